@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with concrete cases worked
+through the data path, the logic's sequences and the budgets. Every finding below is a fault that
+could be shown with a failing case. The second table holds the cases of a later review of the plan,
+each checked here with the shortest simulation that shows it where the part exists.
+
+Severity is S (serious: a row or the data can fail) or M (moderate: a budget is spent).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR-1
+     - Even and odd streams retimed 400 ps apart inside one 560 ps ser5 bit leave 100 to 160 ps for
+       the whole delay range, and B 100 ps late uses it up. Only PRBS shows it.
+     - S
+     - Both streams are retimed on the undelayed wire clock at the bit centre, then on the delayed
+       clock. The half-cycle offsets are latches inside ``delay_mux``.
+     - ``benches/dr1_handover.sp`` (ser5, both retimes and ``delay_mux`` at codes 0, 32 and 63, tt)
+       and the lane's PRBS rows. The codes 16 and 48 and the ss and ff runs are not built yet.
+   * - DR-2
+     - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
+       de-emphasis bench cannot tell from a post-cursor.
+     - S
+     - ``post`` is the previous bit through latches on ``ckd`` (equations in the second table, R2-3).
+     - ``benches/delay_mux_order.sp`` (a single 1 on each input at codes 0, 32 and 63) and
+       ``make pulse`` (lane pulse response with the post tap on).
+   * - DR-3
+     - Loading on ph3 while d[0] is selected in ph0 sends each word as d3, d4, d0, d1, d2.
+     - S
+     - d[0] is selected in the ph3 window after the load, then ph4, ph0, ph1, ph2.
+     - ``benches/ser5_order.sp`` (one-hot words) and the lane's PRBS comparison.
+   * - DR-4
+     - A 5-bit line cannot give 150 ps at ff with 12 ps steps at ss, and rise and fall steps differ.
+     - S
+     - 6-bit code (8 coarse NAND steps, 8 fine MIM steps), stages in inverting pairs.
+     - Bench ``delay`` (all 64 codes on both edges: range, largest step, reversals, duty cycle) at
+       every corner.
+   * - DR-5
+     - Stopping at the first flip leaves a whole step, and the pull-down inherits every pull-up
+       error (10.6 % and 16.2 % at ff).
+     - S
+     - 8 kOhm unit legs, each search run twice with swapped comparator inputs, R_ext = 300 Ohm at
+       0.75 vdd, pull-down compared in a stack at the midpoint.
+     - Not built yet (``zcal`` and the driver bench with the closed loop are pending).
+   * - DR-6
+     - At N = 40 the top de-emphasis step is 1.58 dB.
+     - S
+     - The logic clamps P so that N - 2P >= 11.
+     - Not built yet (``deemph`` bench and logic pending).
+   * - DR-7
+     - One wrong CAL_RES sample ends training as a success, and an open R_ext passes calibration.
+     - S
+     - Majority of five samples, confirmation on the next code, a disagreement limit, and a ZCAL
+       result window of 40 to 127 units with a start check.
+     - Not built yet (logic bench pending).
+   * - DR-8
+     - One comparator cannot work at 0.75 vdd and 0.5 vdd common mode.
+     - M
+     - Complementary input stage on the bench's 20 uA, offset cancelled by swapping.
+     - Not built yet (``zcal`` pending).
+   * - DR-9
+     - An RTL output delay of 1.6 ns leaves no room for the analog side before the ph3 load.
+     - M
+     - Output delay 2.0 ns max and 0.2 ns min.
+     - ``benches/ser5_order.sp`` reports the setup margin of the ph3 load at tt. The flow is not
+       built yet.
+   * - DR-10
+     - Retime-to-mux setup plus hold is 400 ps, which needs a corner spread of 1.67.
+     - M
+     - Setup at least 100 ps at ss and hold at least 40 ps at ff.
+     - ``benches/retime_margin.sp`` at tt. The ss and ff runs are not built yet.
+   * - DR-11
+     - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
+     - M
+     - 6 ps steps, 13 ps total, per-code delays from ``delay_mux`` driven by ``ck_buf``.
+     - The lane's skew figure (toggle words before the PRBS). The model sweep of B's offset is not
+       built yet.
+   * - DR-12
+     - The CPU budget left out the planted faults.
+     - M
+     - A CPU table with every bench and fault.
+     - The sign-off log's time for each bench. The faults are not planted yet.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix or status
+     - Covered by
+   * - R2-1
+     - With C's mid level off by e, toggle training leaves a skew of 2e over the slew, because BC's
+       rising crossing and CA's rising crossing move in opposite directions. A 6 % mid error adds
+       about 60 ps.
+     - S
+     - CAL_RES and every skew figure are taken as the BC-to-CA delay averaged over rising and
+       falling crossings, which cancels the offset. The lane's skew measurement does this now.
+       Training and its phase detector rule are not built yet.
+     - ``tests/test_measure.py`` (a 60 mV mid offset cancels). A training case with C offset by
+       6 % of swing is pending with the training.
+   * - R2-2
+     - The polarity of ``zcal_out`` under ``swap`` and ``sel_pd`` is not defined, so the circuit
+       and the RTL can each pass with their own convention and every part ends in ``zcal_fail``.
+     - S
+     - ``zcal_out`` = 1 means "target reached" for all four ``sel_pd``/``swap`` combinations,
+       corrected inside ``zcal``. The driver bench will check the table on transistors and the
+       model will use the same one.
+     - Not built yet (``zcal`` pending).
+   * - R2-3
+     - ``main = ckd ? E_lo : O`` sends each pair of symbols in reverse order (b1, b0, b3, b2).
+       Toggle training and the delay bench cannot see it.
+     - S
+     - ``main = ckd ? O_lo : E`` and ``post = ckd ? E_lo : O_lohi``, so E leaves while ``ckd`` is
+       low and O while it is high. The lane's rails are still packed in Python until the logic's
+       encoder feeds them.
+     - ``benches/delay_mux_order.sp`` and the lane's PRBS comparison. Rails recorded from the RTL
+       are pending with the logic.

@@ -1,0 +1,371 @@
+"""Transistor lane bench: PRBS7 through pads and channel, figures at the far-end pads."""
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from ratetrio import measure, symbols
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf')
+
+UI = 400e-12
+WORD = 4e-9
+START = 4e-9
+LAUNCH = 0.6e-9
+EDGE = 40e-12
+CLOCK_SOURCE_OHM = 100
+DATA_SOURCE_OHM = 500
+
+# first-cut driver codes, before calibration and presets
+MAIN_CODE = 80
+POST_CODE = 0
+
+# stream: warm-up, toggle for skew, PRBS7, tail
+WARMUP_WORDS = 1
+TOGGLE_WORDS = 2
+PRBS_WORDS = 14
+TAIL_WORDS = 1
+CHANNEL_OFFSET_PS = 100
+
+# pulse response: one UI high on wire A, the rest at mid
+PULSE_WORDS = 5
+PULSE_SYMBOL = 25
+SKEW_TARGET_PS = 100
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def split_subckts(text):
+    """Map each .subckt name to its text, keeping the order."""
+    blocks = {}
+    current = None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == '.subckt':
+            current = words[1]
+            lines = [line]
+        elif current is not None:
+            lines.append(line)
+            if words and words[0].lower() == '.ends':
+                blocks[current] = '\n'.join(lines)
+                current = None
+    if current is not None:
+        raise BenchError(f'.subckt {current} has no .ends')
+    return blocks
+
+
+def cells_text(netlist_path, standins):
+    blocks = {}
+    if netlist_path:
+        path = pathlib.Path(netlist_path)
+        if not path.is_file():
+            raise BenchError(f'cell netlist {path} not found')
+        blocks = split_subckts(path.read_text())
+
+    parts = []
+    if standins:
+        parts.append((ROOT / 'benches/standins/common.spice').read_text())
+    for block in BLOCKS:
+        if block in standins:
+            parts.append((ROOT / f'benches/standins/{block}.spice').read_text())
+        elif block in blocks:
+            parts.append(blocks[block])
+        else:
+            raise BenchError(f'no transistor netlist for {block} in {netlist_path}')
+    return '\n\n'.join(parts)
+
+
+def symbol_stream():
+    toggle_count = (WARMUP_WORDS + TOGGLE_WORDS) * 10
+    prbs_count = (PRBS_WORDS + TAIL_WORDS) * 10
+    toggle = symbols.toggle_states(toggle_count)
+    prbs_symbols = symbols.fold_symbols(symbols.prbs7(3 * prbs_count))
+    prbs_states = symbols.encode(prbs_symbols, start=toggle[-1])
+    return toggle + prbs_states, [int(value) for value in prbs_symbols], toggle_count
+
+
+def pulse_levels():
+    """All wires mid, wire A high for one UI."""
+    levels = np.zeros((PULSE_WORDS * 10, 3), dtype=int)
+    levels[PULSE_SYMBOL, 0] = 1
+    return levels
+
+
+def cursors(t, v, step):
+    """Values one UI apart around the peak of a pulse response."""
+    peak = int(np.argmax(np.abs(v)))
+    return [float(np.interp(t[peak] + k * step, t, v)) for k in range(-1, 3)], t[peak]
+
+
+def pulse_figures(data):
+    t = data['time']
+    figures = {}
+    for end, name in (('near', 'v(pad_a)'), ('far', 'v(far_a)')):
+        v = data[name]
+        before = START + PULSE_SYMBOL * UI
+        baseline = float(np.interp(before, t, v))
+        values, peak_time = cursors(t, v - baseline, UI)
+        for label, value in zip(('pre', 'main', 'post1', 'post2'), values):
+            figures[f'pulse_{end}_{label}_mv'] = value * 1e3
+        figures[f'pulse_{end}_peak_ns'] = peak_time * 1e9
+    return figures
+
+
+def pwl(name, node, values, times, high):
+    """PWL source through a series resistor, one level per interval."""
+    points = [f'0 {values[0] * high:g}']
+    for value, before, at in zip(values[1:], values[:-1], times[1:]):
+        if value != before:
+            points.append(f'{at:.6g} {before * high:g} {at + EDGE:.6g} {value * high:g}')
+    body = ' '.join(points)
+    return (f'V{name} {name}_src 0 PWL({body})\n'
+            f'R{name} {name}_src {node} {DATA_SOURCE_OHM}')
+
+
+def rail_sources(levels, vdd):
+    rail_bits = symbols.rails(levels)
+    word_count = len(levels) // 10
+    launch = [START + word * WORD + LAUNCH for word in range(word_count)]
+    launch[0] = 0.0
+
+    lines = []
+    for name in symbols.RAIL_NAMES:
+        words = rail_bits[name][:word_count * 10].reshape(word_count, 10)
+        for index in range(10):
+            lines.append(pwl(f'{name}{index}', f'{name}{index}', list(words[:, index]), launch, vdd))
+    return '\n'.join(lines)
+
+
+def static_sources(prefix, value, width):
+    lines = []
+    for index, bit in enumerate(bits(value, width)):
+        level = '{vdd}' if bit else '0'
+        lines.append(f'V{prefix}{index} {prefix}{index}_src 0 {level}\n'
+                     f'R{prefix}{index} {prefix}{index}_src {prefix}{index} {DATA_SOURCE_OHM}')
+    return '\n'.join(lines)
+
+
+def clock_sources():
+    lines = ['Vck ck_src 0 PULSE(0 {vdd} 380p 40p 40p 360p 800p)',
+             f'Rck ck_src ck_in {CLOCK_SOURCE_OHM}']
+    for phase in range(5):
+        delay = START + phase * 800e-12 - EDGE / 2
+        lines.append(f'Vph{phase} ph{phase}_src 0 PULSE(0 {{vdd}} {delay:.6g} 40p 40p 760p 4n)')
+        lines.append(f'Rph{phase} ph{phase}_src ph{phase} {CLOCK_SOURCE_OHM}')
+    return '\n'.join(lines)
+
+
+def port_list(prefix, width):
+    return ' '.join(f'{prefix}{index}' for index in range(width))
+
+
+def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
+    rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
+    post = codes['post']
+    return f"""* ratetrio-tx lane, PRBS7 through pads and channel
+.include {header}
+{cells}
+.include {ROOT / 'spice/wire_tx.spice'}
+.include {ROOT / 'spice/trio_tx_lane.spice'}
+.include {codes['channel']}
+.include {ROOT / 'benches/far_end.spice'}
+
+* top-level supply nets are not called vdd, which ngspice would read as the parameter in B lines
+Vvdd vdd_lane 0 {{vdd}}
+Vvss vss_lane 0 0
+
+{clock_sources()}
+
+{rail_sources(levels, vdd)}
+
+{static_sources('dly_ac', codes['ac'], 6)}
+{static_sources('dly_b', codes['b'], 6)}
+{static_sources('main_pu', codes['main'], 7)}
+{static_sources('main_pd', codes['main'], 7)}
+{static_sources('post_pu', post, 5)}
+{static_sources('post_pd', post, 5)}
+
+Xlane ck_in ph0 ph1 ph2 ph3 ph4 {rails}
++ {port_list('dly_ac', 6)} {port_list('dly_b', 6)}
++ {port_list('main_pu', 7)} {port_list('main_pd', 7)}
++ {port_list('post_pu', 5)} {port_list('post_pd', 5)}
++ pad_a pad_b pad_c vdd_lane vss_lane trio_tx_lane
+
+Xch pad_a pad_b pad_c far_a far_b far_c trio_channel b_offset_ps={CHANNEL_OFFSET_PS}
+Xfe far_a far_b far_c rx_ab rx_bc rx_ca cal_res vdd_lane far_end
+
+.control
+set num_threads=1
+set wr_singlescale
+option noinit
+tran 1p {stop:.6g} 0 5p
+wrdata {data_path} v(far_a) v(far_b) v(far_c) i(vvdd) v(cal_res) v(pad_a) v(pad_b) v(pad_c)
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(['ngspice', '-b', str(deck_path)], cwd=deck_path.parent,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log_path.write_text(result.stdout)
+    if result.returncode != 0 or re.search(r'^\s*(Error|error:)|Transient solution failed|timestep too small',
+                                           result.stdout, re.MULTILINE | re.IGNORECASE):
+        tail = '\n'.join(result.stdout.splitlines()[-15:])
+        raise BenchError(f'ngspice failed on {deck_path.name} (exit {result.returncode}):\n{tail}')
+    return cpu
+
+
+def choose_codes(args, header, netlist, workdir, vdd):
+    if args.codes:
+        ac, b = (int(text) for text in args.codes.split(','))
+        return ac, b, None
+    from ratetrio import delay
+    table = delay.sweep(header, netlist, workdir / 'delay', vdd)
+    code = delay.code_nearest(table, SKEW_TARGET_PS)
+    # B arrives late, so A and C wait for it
+    return code, 0, table
+
+
+def analyse(data, states, prbs_symbols, toggle_count, vdd):
+    t = data['time']
+    pairs = measure.pair_waveforms(data['v(far_a)'], data['v(far_b)'], data['v(far_c)'])
+    signs = measure.sent_pair_signs(states)
+
+    # coarse latency from the AB pair against its sent levels
+    grid, ab = measure.on_grid(t, pairs['ab'], 1e-12)
+    sent_ab = symbols.states_to_levels(states) @ np.array([1, -1, 0])
+    index = np.clip(((grid - START) / UI).astype(int), 0, len(states) - 1)
+    ideal = np.where(grid >= START, sent_ab[index], 0.0)
+    lags = np.arange(0, int(16e-9 / 1e-12))
+    scores = [np.dot(ideal[:len(ideal) - lag], ab[lag:]) for lag in lags[::4]]
+    lag = lags[::4][int(np.argmax(scores))] * 1e-12
+
+    # PRBS window at the far end, fine phase from the worst pair
+    first_prbs = toggle_count
+    count = len(states) - first_prbs - 10
+    t_first = START + lag + first_prbs * UI - UI / 2
+    window = {name: sign[first_prbs:first_prbs + count] for name, sign in signs.items()}
+    phase, _ = measure.best_phase(t, pairs, window, t_first, UI)
+    eye = measure.worst_pair_eye(t, pairs, window, t_first, UI)
+
+    # states at the best phase, decoded and aligned with the sent symbols
+    t_sample = t_first + phase * UI
+    received = measure.sample_states(t, data['v(far_a)'], data['v(far_b)'], data['v(far_c)'],
+                                     t_sample - UI, UI, count + 1)
+    decoded = symbols.decode(received)
+    errors, checked, latency = measure.align(prbs_symbols[:count], decoded, min_overlap=count - 4,
+                                             max_latency=3)
+
+    # skew over the toggle words, after the warm-up
+    toggle_start = START + lag + WARMUP_WORDS * WORD
+    toggle_end = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD - UI
+    skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], toggle_start, toggle_end)
+
+    power_start = START + (WARMUP_WORDS + TOGGLE_WORDS) * WORD
+    power = measure.mean_power(t, data['i(vvdd)'], vdd, power_start, power_start + PRBS_WORDS * WORD)
+    cal_res = float(np.interp(toggle_end, t, data['v(cal_res)']) > vdd / 2)
+    return {
+        'symbol_errors': errors,
+        'symbols_checked': checked,
+        'skew_ps': abs(skew),
+        'skew_bc_minus_ca_ps': skew,
+        'eye_height_mv': eye['height'] * 1e3,
+        'eye_width_ui': eye['width'],
+        'eye_height_ab_mv': eye['pairs']['ab'][0] * 1e3,
+        'eye_height_bc_mv': eye['pairs']['bc'][0] * 1e3,
+        'eye_height_ca_mv': eye['pairs']['ca'][0] * 1e3,
+        'power_mw': power,
+        'latency_ns': (lag + phase * UI) * 1e9,
+        'symbol_latency': latency,
+        'cal_res_toggle': cal_res,
+    }
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
+    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
+    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
+    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+    parser.add_argument('--channel', default=str(ROOT / 'build/channel/trio_channel.spice'))
+    parser.add_argument('--standin', default='',
+                        help='comma-separated blocks to replace by benches/standins, or "all"')
+    parser.add_argument('--codes', help='AC,B delay codes instead of the sweep (design runs only)')
+    parser.add_argument('--post', type=int, default=POST_CODE, help='post array units')
+    parser.add_argument('--pulse', action='store_true', help='pulse response of wire A instead of PRBS')
+    args = parser.parse_args(argv)
+    for name in ('header', 'workdir', 'vdd'):
+        if getattr(args, name) in (None, ''):
+            parser.error(f'--{name} or its SIGNOFF_ variable is needed')
+    standins = BLOCKS if args.standin == 'all' else tuple(filter(None, args.standin.split(',')))
+    unknown = [block for block in standins if block not in BLOCKS]
+    if unknown:
+        parser.error(f'unknown block {unknown[0]!r}; blocks are {", ".join(BLOCKS)}')
+    args.standins = standins
+    if not args.netlist and len(standins) < len(BLOCKS):
+        parser.error('--netlist or SIGNOFF_NETLIST is needed for transistor blocks')
+    return args
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    workdir = pathlib.Path(args.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = pathlib.Path(args.header)
+    channel = pathlib.Path(args.channel)
+    for path in (header, channel):
+        if not path.is_file():
+            raise BenchError(f'{path} not found (build the channel with make channel)')
+
+    cells = cells_text(args.netlist, args.standins)
+    ac, b, table = choose_codes(args, header, args.netlist, workdir, args.vdd)
+    if args.pulse:
+        levels = pulse_levels()
+    else:
+        states, prbs_symbols, toggle_count = symbol_stream()
+        levels = symbols.states_to_levels(states)
+    stop = START + len(levels) / 10 * WORD + 2e-9
+
+    name = 'pulse' if args.pulse else 'lane'
+    deck = workdir / f'{name}.sp'
+    data_path = workdir / f'{name}.dat'
+    codes = {'ac': ac, 'b': b, 'main': MAIN_CODE - args.post, 'post': args.post, 'channel': channel}
+    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
+    cpu = run_ngspice(deck, workdir / f'{name}.log')
+
+    names = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'i(vvdd)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)']
+    data = measure.load_wrdata(data_path, names)
+    if args.pulse:
+        figures = pulse_figures(data)
+    else:
+        figures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
+    figures.update({'dly_ac_code': ac, 'dly_b_code': b, 'lane_cpu_s': cpu,
+                    'standin_blocks': len(args.standins)})
+    for name, value in figures.items():
+        print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
+    return 0
+
+
+if __name__ == '__main__':
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f'lane: {error}', file=sys.stderr)
+        sys.exit(1)
