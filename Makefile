@@ -6,7 +6,7 @@ CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 
-.PHONY: all lane netlists channel test pytest signoff pending delay dr clean
+.PHONY: all lane netlists channel test pytest signoff pending delay pulse standin clean
 
 all: lane
 
@@ -29,6 +29,26 @@ lane: netlists channel
 
 delay: netlists
 	signoff sim signoff/ratetrio.toml delay --corner tt
+
+# design runs outside sign-off, at tt, from a header and netlist of our own
+TT := build/tt
+$(TT)/header.spice:
+	@mkdir -p $(TT)
+	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' > $@
+
+$(TT)/cells.spice: $(NETLISTS)
+	@mkdir -p $(TT)
+	cat $^ > $@
+
+# lane pulse response of wire A with the post tap on
+pulse: $(TT)/header.spice $(TT)/cells.spice channel
+	$(PYTHON) -m ratetrio.lane --pulse --header $(TT)/header.spice --netlist $(TT)/cells.spice \
+	  --workdir build/runs/pulse --vdd 1.8 --codes 0,0
+
+# the lane on behavioural stand-ins, as it was closed first
+standin: $(TT)/header.spice channel
+	$(PYTHON) -m ratetrio.lane --standin all --header $(TT)/header.spice \
+	  --workdir build/runs/standin --vdd 1.8 --codes 29,0
 
 test: pytest pending signoff
 

@@ -23,9 +23,9 @@ EDGE = 40e-12
 CLOCK_SOURCE_OHM = 100
 DATA_SOURCE_OHM = 500
 
-# first-cut driver codes, before calibration and presets
+# first-cut driver codes before calibration: 80 units a half, 16 on the post tap (4.4 dB)
 MAIN_CODE = 80
-POST_CODE = 0
+POST_CODE = 16
 
 # stream: warm-up, toggle for skew, PRBS7, tail
 WARMUP_WORDS = 1
@@ -37,6 +37,9 @@ CHANNEL_OFFSET_PS = 100
 # pulse response: one UI high on wire A, the rest at mid
 PULSE_WORDS = 5
 PULSE_SYMBOL = 25
+
+# pipeline and channel, from the first rail word to the far-end pads
+MAX_LATENCY = 16e-9
 SKEW_TARGET_PS = 100
 
 
@@ -248,19 +251,21 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
     pairs = measure.pair_waveforms(data['v(far_a)'], data['v(far_b)'], data['v(far_c)'])
     signs = measure.sent_pair_signs(states)
 
-    # coarse latency from the AB pair against its sent levels
-    grid, ab = measure.on_grid(t, pairs['ab'], 1e-12)
+    # coarse latency from the AB pair against its sent levels, by FFT correlation on a 2 ps grid
+    step = 2e-12
+    grid, ab = measure.on_grid(t, pairs['ab'], step)
     sent_ab = symbols.states_to_levels(states) @ np.array([1, -1, 0])
     index = np.clip(((grid - START) / UI).astype(int), 0, len(states) - 1)
     ideal = np.where(grid >= START, sent_ab[index], 0.0)
-    lags = np.arange(0, int(16e-9 / 1e-12))
-    scores = [np.dot(ideal[:len(ideal) - lag], ab[lag:]) for lag in lags[::4]]
-    lag = lags[::4][int(np.argmax(scores))] * 1e-12
+    size = 2 * len(grid)
+    scores = np.fft.irfft(np.fft.rfft(ab, size) * np.conj(np.fft.rfft(ideal, size)), size)
+    lags = int(MAX_LATENCY / step)
+    lag = int(np.argmax(scores[:lags])) * step
 
     # PRBS window at the far end, fine phase from the worst pair
     first_prbs = toggle_count
-    count = len(states) - first_prbs - 10
-    t_first = START + lag + first_prbs * UI - UI / 2
+    t_first = START + lag + first_prbs * UI
+    count = min(len(states) - first_prbs, int((t[-1] - t_first) / UI) - 1)
     window = {name: sign[first_prbs:first_prbs + count] for name, sign in signs.items()}
     phase, _ = measure.best_phase(t, pairs, window, t_first, UI)
     eye = measure.worst_pair_eye(t, pairs, window, t_first, UI)
@@ -341,7 +346,7 @@ def main(argv=None):
     else:
         states, prbs_symbols, toggle_count = symbol_stream()
         levels = symbols.states_to_levels(states)
-    stop = START + len(levels) / 10 * WORD + 2e-9
+    stop = START + len(levels) / 10 * WORD + 4e-9
 
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'

@@ -87,10 +87,6 @@ Xsdp4 gpu_dp4 gpd_dp4 core vdd vss sst_seg m=16
 Xpad pad core vdd vss tx_pad
 
 * est. wire
-Cw_up_e1 up_e1 vss 4f
-Cw_up_o1 up_o1 vss 4f
-Cw_dn_e1 dn_e1 vss 4f
-Cw_dn_o1 dn_o1 vss 4f
 Cw_up_e2 up_e2 vss 3f
 Cw_up_o2 up_o2 vss 3f
 Cw_dn_e2 dn_e2 vss 3f

@@ -6,6 +6,7 @@ S {}
 E {}
 T {shared input stage} -20 -360 0 0 0.25 0.25 {}
 T {drives three branch inputs} -20 -340 0 0 0.25 0.25 {}
+T {p to n 2.7, equal rise and fall} -20 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
@@ -24,6 +25,7 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l9 lab=ckm}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l10 lab=vss}
 T {branch A} 380 -360 0 0 0.25 0.25 {}
 T {4 retime clocks, delay_mux, wire} 380 -340 0 0 0.25 0.25 {}
+T {18/7.5 um, 63 ps edges} 380 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M3 L=0.15 W=18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l11 lab=vdd}

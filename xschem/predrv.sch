@@ -5,23 +5,29 @@ V {}
 S {}
 E {}
 T {main inverter} -60 -520 0 0 0.4 0.4 {}
-T {post pass gate} 240 -520 0 0 0.4 0.4 {}
-T {d = main and not post} 560 -620 0 0 0.4 0.4 {}
-T {en_pd inverter} 1140 -520 0 0 0.4 0.4 {}
-T {g_pu nand} 1460 -520 0 0 0.4 0.4 {}
-T {g_pd nor} 2060 -620 0 0 0.4 0.4 {}
-T {input cap, threshold near vdd/2} -160 -140 0 0 0.25 0.25 {}
+T {main buffer} 240 -520 0 0 0.4 0.4 {}
+T {post inverter} 540 -520 0 0 0.4 0.4 {}
+T {post pass gate} 840 -520 0 0 0.4 0.4 {}
+T {d_n = nand(main, not post)} 1140 -520 0 0 0.4 0.4 {}
+T {d driver} 1740 -520 0 0 0.4 0.4 {}
+T {en_pd inverter} 2040 -520 0 0 0.4 0.4 {}
+T {g_pu nand} 2340 -520 0 0 0.4 0.4 {}
+T {g_pd nor} 2940 -620 0 0 0.4 0.4 {}
+T {threshold near vdd/2} -160 -140 0 0 0.25 0.25 {}
 T {minimum, sets input cap} -160 260 0 0 0.25 0.25 {}
-T {The pass gate stands in for the inverter in the post path. Its nfet is drawn
-at L=0.27 so that both paths reach g_pu and g_pd within 4 ps of each other at tt.} 200 500 0 0 0.25 0.25 {}
-T {Both stack orders in parallel, so either input sees the same pull-up.
-Standard-Vt nfets keep the threshold near vdd/2 for slow input edges.} 560 500 0 0 0.25 0.25 {}
-T {static} 1140 260 0 0 0.25 0.25 {}
-T {drives the 2 um leg pfet} 1460 480 0 0 0.25 0.25 {}
+T {same as main inverter} 500 260 0 0 0.25 0.25 {}
+T {Both pins see the same minimum inverter, so up_main and dn_main carry equal loads.
+The main buffer gives the main path its extra inversion, and the always-on pass gate gives
+the post path the same delay. The buffer's pfet width sets the match, within 1 ps at tt
+for 40 to 90 ps input edges.} -160 560 0 0 0.25 0.25 {}
+T {Two stacks in opposite order, so either input
+sees the same pull-down whichever one is tied.} 1140 560 0 0 0.25 0.25 {}
+T {static} 2040 260 0 0 0.25 0.25 {}
+T {drives the 2 um leg pfet} 2340 480 0 0 0.25 0.25 {}
 T {Output stages are sized so that g_pu and g_pd
-switch within 2 ps of each other on both edges.} 1900 500 0 0 0.25 0.25 {}
-T {est. wire} 2680 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=0.78 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+switch within 1.5 ps of each other on both edges.} 2700 560 0 0 0.25 0.25 {}
+T {est. wire} 3580 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=main}
@@ -33,120 +39,156 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=main_inv}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=main}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M4 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 lab=post}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 lab=post_pass}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l10 lab=main_inv}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l11 lab=main_buf}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M3 L=0.27 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l13 lab=post}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l15 lab=post_pass}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l13 lab=main_buf}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=main_inv}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -430 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l18 lab=main_inv}
-C {devices/lab_pin.sym} 620 -370 0 0 {name=l19 lab=d_stack1}
-C {devices/lab_pin.sym} 620 -400 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=post}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l19 lab=post_inv}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=d_stack1}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l22 lab=post_pass}
-C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=d}
-C {devices/lab_pin.sym} 620 -200 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 620 170 0 0 {name=l21 lab=post_inv}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l22 lab=post}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -430 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l26 lab=post_pass}
-C {devices/lab_pin.sym} 920 -370 0 0 {name=l27 lab=d_stack2}
-C {devices/lab_pin.sym} 920 -400 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 -230 0 0 {name=l25 lab=post_inv}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=l27 lab=post_pass}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -230 0 0 {name=l29 lab=d_stack2}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l30 lab=main_inv}
-C {devices/lab_pin.sym} 920 -170 0 0 {name=l31 lab=d}
-C {devices/lab_pin.sym} 920 -200 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 170 0 0 {name=l29 lab=post_inv}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l31 lab=post_pass}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 170 0 0 {name=l33 lab=d}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 lab=main_inv}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M6 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l34 lab=main_buf}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l35 lab=d_n}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M14 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l37 lab=d}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l38 lab=post_pass}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1520 -230 0 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l38 lab=post_pass}
+C {devices/lab_pin.sym} 1520 -170 0 0 {name=l39 lab=d_n}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l42 lab=en_pd}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l43 lab=en_pd_inv}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 lab=d_n}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 lab=main_buf}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 lab=core_stack1}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l45 lab=en_pd_inv}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 lab=en_pd}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M15 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=core_stack1}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=post_pass}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -230 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1480 -200 0 0 {name=l50 lab=d}
-C {devices/lab_pin.sym} 1520 -170 0 0 {name=l51 lab=g_pu}
-C {devices/lab_pin.sym} 1520 -200 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M16 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l49 lab=d_n}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l50 lab=post_pass}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l51 lab=core_stack2}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -230 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l54 lab=en_pu}
-C {devices/lab_pin.sym} 1820 -170 0 0 {name=l55 lab=g_pu}
-C {devices/lab_pin.sym} 1820 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=M13 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l53 lab=core_stack2}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l54 lab=main_buf}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M16 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 170 0 0 {name=l57 lab=g_pu}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l58 lab=d}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l59 lab=pu_stack}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M14 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1820 -230 0 0 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l58 lab=d_n}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l59 lab=d}
+C {devices/lab_pin.sym} 1820 -200 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M15 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 370 0 0 {name=l61 lab=pu_stack}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l62 lab=en_pu}
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=M19 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l61 lab=d}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l62 lab=d_n}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -430 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=l66 lab=en_pd_inv}
-C {devices/lab_pin.sym} 2120 -370 0 0 {name=l67 lab=pd_stack}
-C {devices/lab_pin.sym} 2120 -400 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M20 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2120 -230 0 0 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l66 lab=en_pd}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l67 lab=en_pd_inv}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -230 0 0 {name=l69 lab=pd_stack}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l70 lab=d}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l71 lab=g_pd}
-C {devices/lab_pin.sym} 2120 -200 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l69 lab=en_pd_inv}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l70 lab=en_pd}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M21 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l73 lab=g_pd}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l74 lab=d}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l74 lab=d}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l75 lab=g_pu}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l76 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M22 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 170 0 0 {name=l77 lab=g_pd}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l78 lab=en_pd_inv}
-C {devices/lab_pin.sym} 2420 230 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 2700 0 0 0 {name=C1 value=0.5f}
-C {devices/lab_pin.sym} 2700 -30 0 0 {name=l81 lab=g_pu}
-C {devices/lab_pin.sym} 2700 30 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 2900 0 0 0 {name=C2 value=0.5f}
-C {devices/lab_pin.sym} 2900 -30 0 0 {name=l83 lab=g_pd}
-C {devices/lab_pin.sym} 2900 30 0 0 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 2720 -230 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l78 lab=en_pu}
+C {devices/lab_pin.sym} 2720 -170 0 0 {name=l79 lab=g_pu}
+C {devices/lab_pin.sym} 2720 -200 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M19 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l81 lab=g_pu}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l82 lab=d}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l83 lab=pu_stack}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=M20 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l85 lab=pu_stack}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l86 lab=en_pu}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=M23 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 -430 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l90 lab=en_pd_inv}
+C {devices/lab_pin.sym} 3020 -370 0 0 {name=l91 lab=pd_stack}
+C {devices/lab_pin.sym} 3020 -400 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M24 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 -230 0 0 {name=l93 lab=pd_stack}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l94 lab=d}
+C {devices/lab_pin.sym} 3020 -170 0 0 {name=l95 lab=g_pd}
+C {devices/lab_pin.sym} 3020 -200 0 0 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 170 0 0 {name=l97 lab=g_pd}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l98 lab=d}
+C {devices/lab_pin.sym} 3020 230 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 3020 200 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3320 170 0 0 {name=l101 lab=g_pd}
+C {devices/lab_pin.sym} 3280 200 0 0 {name=l102 lab=en_pd_inv}
+C {devices/lab_pin.sym} 3320 230 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 3320 200 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 3600 0 0 0 {name=C1 value=0.5f}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l105 lab=g_pu}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l106 lab=vss}
+C {devices/capa.sym} 3800 0 0 0 {name=C2 value=0.5f}
+C {devices/lab_pin.sym} 3800 -30 0 0 {name=l107 lab=g_pd}
+C {devices/lab_pin.sym} 3800 30 0 0 {name=l108 lab=vss}
 C {devices/ipin.sym} -400 -60 0 0 {name=p1 lab=main}
 C {devices/ipin.sym} -400 -40 0 0 {name=p2 lab=post}
 C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=en_pu}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {local clock inverter} -20 -360 0 0 0.25 0.25 {}
+T {wide, ckb opens the slave pfet} -20 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
@@ -18,21 +19,21 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=ck}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {master pass gate} 180 -360 0 0 0.25 0.25 {}
-T {matches master inverter} 180 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {3/2 um, charges the wide master inverter for short setup} 180 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 lab=d}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 lab=ck}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l11 lab=m1}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l13 lab=d}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=ckb}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l15 lab=m1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l16 lab=vss}
 T {master inverter} 380 -360 0 0 0.25 0.25 {}
-T {drives the slave through TG} 380 -340 0 0 0.25 0.25 {}
+T {6/3 um, drives s1 through the slave gate} 380 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 lab=vdd}
@@ -72,7 +73,7 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l38 lab=m2}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l40 lab=vss}
 T {slave pass gate} 780 -360 0 0 0.25 0.25 {}
-T {nfet gate on ck directly, fast} 780 -340 0 0 0.25 0.25 {}
+T {4/4 um, nfet gate on ck directly} 780 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l41 lab=m2}
@@ -126,6 +127,7 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l72 lab=vss}
 T {output buffer} 1380 -360 0 0 0.25 0.25 {}
 T {drives a delay_mux input or a retime d} 1380 -340 0 0 0.25 0.25 {}
+T {Equal widths skew the threshold low, so q falls as soon as s1 has risen through the nfet of the slave gate.} 1380 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M19 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l73 lab=vdd}

@@ -1,0 +1,132 @@
+* delay_mux bit order: single ones through both retimes, post one UI after main
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+.include build/xschem/ck_buf.spice
+.include build/xschem/retime.spice
+.include build/xschem/delay_mux.spice
+
+.param ui=800p edge=40p
+
+* supplies and wire clock, falling at k*ui
+Vvdd vdd 0 {vdd}
+Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+Rck ck_s ck 100
+Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
+
+* clocks of wires B and C, lumped: four retime clock pins and a delay_mux ck_in each
+Cck_b ck_b 0 70f
+Cck_c ck_c 0 70f
+
+* ser5 streams, a single one in bit 2 (up_e), 4 (up_o), 6 (dn_e) and 8 (dn_o)
+* The latches hold start-up values for the first 2 ns, so pulses are counted from there.
+Vue ue_s 0 PWL(0 0 {2*ui-edge/2} 0 {2*ui+edge/2} {vdd} {3*ui-edge/2} {vdd} {3*ui+edge/2} 0)
+Vuo uo_s 0 PWL(0 0 {4*ui-edge/2} 0 {4*ui+edge/2} {vdd} {5*ui-edge/2} {vdd} {5*ui+edge/2} 0)
+Vde de_s 0 PWL(0 0 {6*ui-edge/2} 0 {6*ui+edge/2} {vdd} {7*ui-edge/2} {vdd} {7*ui+edge/2} 0)
+Vdo do_s 0 PWL(0 0 {8*ui-edge/2} 0 {8*ui+edge/2} {vdd} {9*ui-edge/2} {vdd} {9*ui+edge/2} 0)
+Rue ue_s ue_d 500
+Ruo uo_s uo_d 500
+Rde de_s de_d 500
+Rdo do_s do_d 500
+
+* retime on ck, then on ckd
+X1ue ue_d ck_a ue_1 vdd 0 retime
+X1uo uo_d ck_a uo_1 vdd 0 retime
+X1de de_d ck_a de_1 vdd 0 retime
+X1do do_d ck_a do_1 vdd 0 retime
+X2ue ue_1 ckd up_e vdd 0 retime
+X2uo uo_1 ckd up_o vdd 0 retime
+X2de de_1 ckd dn_e vdd 0 retime
+X2do do_1 ckd dn_o vdd 0 retime
+
+* static code, set by alter below
+Vc0 c0_s 0 0
+Vc1 c1_s 0 0
+Vc2 c2_s 0 0
+Vc3 c3_s 0 0
+Vc4 c4_s 0 0
+Vc5 c5_s 0 0
+Rc0 c0_s c0 500
+Rc1 c1_s c1 500
+Rc2 c2_s c2 500
+Rc3 c3_s c3 500
+Rc4 c4_s c4 500
+Rc5 c5_s c5 500
+
+Xdm ck_a c0 c1 c2 c3 c4 c5 up_e up_o dn_e dn_o up_main up_post dn_main dn_post ckd vdd 0 delay_mux
+
+* predrv inputs and wire
+Cup_main up_main 0 250f
+Cup_post up_post 0 80f
+Cdn_main dn_main 0 250f
+Cdn_post dn_post 0 80f
+
+.control
+set num_threads=1
+save v(up_main) v(up_post) v(dn_main) v(dn_post) v(ckd)
+
+foreach code 0 32 63
+  let bits = $code
+  let k = 0
+  while k < 6
+    let b = floor(bits / 2)
+    let level = (bits - 2 * b) * 1.8
+    alter vc$&k dc = $&level
+    let bits = b
+    let k = k + 1
+  end
+  tran 1p 10n 0 2p
+
+  foreach rail up dn
+    foreach out main post
+      * count the pulses after start-up, a lone one per input gives exactly two
+      let n = 0
+      let k = 1
+      while k <= 4
+        let t = -1
+        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=2n
+        if t > 0
+          let n = n + 1
+        end
+        let k = k + 1
+      end
+      echo "c{$code}_{$rail}_{$out}_pulses = $&n"
+      let r1 = -1
+      let f1 = -1
+      let r2 = -1
+      let f2 = -1
+      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=2n
+      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=2n
+      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=2n
+      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=2n
+      let {$out}_r1 = r1
+      let {$out}_f1 = f1
+      let {$out}_r2 = r2
+      let {$out}_f2 = f2
+    end
+
+    * E pulse first, O pulse second, each one UI wide
+    let x = (main_f1 - main_r1) * 1e12
+    echo "c{$code}_{$rail}_e_main_width_ps = $&x"
+    let x = (main_f2 - main_r2) * 1e12
+    echo "c{$code}_{$rail}_o_main_width_ps = $&x"
+
+    * post repeats main one UI later, on both edges
+    let x = (post_r1 - main_r1) * 1e12
+    echo "c{$code}_{$rail}_e_post_lag_rise_ps = $&x"
+    let x = (post_f1 - main_f1) * 1e12
+    echo "c{$code}_{$rail}_e_post_lag_fall_ps = $&x"
+    let x = (post_r2 - main_r2) * 1e12
+    echo "c{$code}_{$rail}_o_post_lag_rise_ps = $&x"
+    let x = (post_f2 - main_f2) * 1e12
+    echo "c{$code}_{$rail}_o_post_lag_fall_ps = $&x"
+
+    * O is sent two ser5 bits after E, so it leaves 2*ui + 400 ps later when E goes first
+    let x = (main_r2 - main_r1) * 1e12 - 1600
+    echo "c{$code}_{$rail}_o_after_e_ps = $&x"
+  end
+  destroy all
+end
+.endc
+.end

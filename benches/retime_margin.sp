@@ -1,0 +1,196 @@
+* retime hand-over from ck to ckd and the delay_mux latches, setup and hold at tt
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+.include build/xschem/ck_buf.spice
+.include build/xschem/retime.spice
+.include build/xschem/delay_mux.spice
+
+.param ui=800p edge=40p dbuf=118p
+
+* supplies and wire clock, falling at k*ui
+Vvdd vdd 0 {vdd}
+Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+Rck ck_s ck 100
+Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
+Cck_c ck_c 0 70f
+
+* ser5 streams toggling every bit, E and O in opposite phase
+Vue ue_s 0 PULSE({vdd} 0 {-edge/2} {edge} {edge} {ui-edge} {2*ui})
+Vuo uo_s 0 PULSE(0 {vdd} {-edge/2} {edge} {edge} {ui-edge} {2*ui})
+Vde de_s 0 PULSE(0 {vdd} {-edge/2} {edge} {edge} {ui-edge} {2*ui})
+Vdo do_s 0 PULSE({vdd} 0 {-edge/2} {edge} {edge} {ui-edge} {2*ui})
+Rue ue_s ue_d 500
+Ruo uo_s uo_d 500
+Rde de_s de_d 500
+Rdo do_s do_d 500
+
+* retime on ck, then on ckd, into delay_mux
+X1ue ue_d ck_a ue_1 vdd 0 retime
+X1uo uo_d ck_a uo_1 vdd 0 retime
+X1de de_d ck_a de_1 vdd 0 retime
+X1do do_d ck_a do_1 vdd 0 retime
+X2ue ue_1 ckd up_e vdd 0 retime
+X2uo uo_1 ckd up_o vdd 0 retime
+X2de de_1 ckd dn_e vdd 0 retime
+X2do do_1 ckd dn_o vdd 0 retime
+
+Vc0 c0_s 0 0
+Vc1 c1_s 0 0
+Vc2 c2_s 0 0
+Vc3 c3_s 0 0
+Vc4 c4_s 0 0
+Vc5 c5_s 0 0
+Rc0 c0_s c0 500
+Rc1 c1_s c1 500
+Rc2 c2_s c2 500
+Rc3 c3_s c3 500
+Rc4 c4_s c4 500
+Rc5 c5_s c5 500
+
+Xdm ck_a c0 c1 c2 c3 c4 c5 up_e up_o dn_e dn_o up_main up_post dn_main dn_post ckd vdd 0 delay_mux
+Cup_main up_main 0 250f
+Cup_post up_post 0 80f
+Cdn_main dn_main 0 250f
+Cdn_post dn_post 0 80f
+
+* Retime setup and hold found by moving the data edge, on wire B's clock at its rise near 1.2 ns.
+* Setup flops see a rising d, hold flops a d that was high and falls near the edge.
+.param tb={3*ui/2+dbuf}
+Vs0 s0 0 PWL(0 0 {tb-60p-edge/2} 0 {tb-60p+edge/2} {vdd})
+Vs1 s1 0 PWL(0 0 {tb-40p-edge/2} 0 {tb-40p+edge/2} {vdd})
+Vs2 s2 0 PWL(0 0 {tb-20p-edge/2} 0 {tb-20p+edge/2} {vdd})
+Vs3 s3 0 PWL(0 0 {tb-10p-edge/2} 0 {tb-10p+edge/2} {vdd})
+Vs4 s4 0 PWL(0 0 {tb-edge/2} 0 {tb+edge/2} {vdd})
+Vs5 s5 0 PWL(0 0 {tb+10p-edge/2} 0 {tb+10p+edge/2} {vdd})
+Vh0 h0 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-40p-edge/2} {vdd} {tb-40p+edge/2} 0)
+Vh1 h1 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-20p-edge/2} {vdd} {tb-20p+edge/2} 0)
+Vh2 h2 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-10p-edge/2} {vdd} {tb-10p+edge/2} 0)
+Vh3 h3 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-edge/2} {vdd} {tb+edge/2} 0)
+Vh4 h4 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+20p-edge/2} {vdd} {tb+20p+edge/2} 0)
+Vh5 h5 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+40p-edge/2} {vdd} {tb+40p+edge/2} 0)
+XS0 s0 ck_b qs0 vdd 0 retime
+XS1 s1 ck_b qs1 vdd 0 retime
+XS2 s2 ck_b qs2 vdd 0 retime
+XS3 s3 ck_b qs3 vdd 0 retime
+XS4 s4 ck_b qs4 vdd 0 retime
+XS5 s5 ck_b qs5 vdd 0 retime
+XH0 h0 ck_b qh0 vdd 0 retime
+XH1 h1 ck_b qh1 vdd 0 retime
+XH2 h2 ck_b qh2 vdd 0 retime
+XH3 h3 ck_b qh3 vdd 0 retime
+XH4 h4 ck_b qh4 vdd 0 retime
+XH5 h5 ck_b qh5 vdd 0 retime
+
+.control
+set num_threads=1
+
+foreach code 0 32 63
+  let bits = $code
+  let k = 0
+  while k < 6
+    let b = floor(bits / 2)
+    let level = (bits - 2 * b) * 1.8
+    alter vc$&k dc = $&level
+    let bits = b
+    let k = k + 1
+  end
+  tran 1p 6.5n 0 2p
+
+  * retime setup and hold requirement, once
+  if $code = 0
+    meas tran tb when v(ck_b)=0.9 rise=2
+    let after = tb + 300p
+    let setup_req = 1
+    let hold_req = 1
+    foreach i 0 1 2 3 4 5
+      meas tran td when v(s$i)=0.9 rise=1
+      meas tran q find v(qs$i) at=$&after
+      let offset = (tb - td) * 1e12
+      if q > 0.9
+        let setup_req = offset
+      end
+      echo "retime_setup_offset{$i}_ps = $&offset"
+      echo "retime_setup_captured{$i} = $&q"
+    end
+    foreach i 5 4 3 2 1 0
+      meas tran td when v(h$i)=0.9 fall=1
+      meas tran q find v(qh$i) at=$&after
+      let offset = (td - tb) * 1e12
+      if q > 0.9
+        let hold_req = offset
+      end
+      echo "retime_hold_offset{$i}_ps = $&offset"
+    end
+    echo "retime_setup_req_ps = $&setup_req"
+    echo "retime_hold_req_ps = $&hold_req"
+  end
+
+  * hand-over: ue_1 launched on ck, sampled by ckd at its pin
+  let tcap = -1
+  meas tran tcap when v(ckd)=0.9 rise=1 td=4n
+  let tprev = tcap - 800p
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(ue_1)=0.9 cross=1 td=$&tprev
+  meas tran t2 when v(ue_1)=0.9 cross=1 td=$&tcap
+  let x = (tcap - t1) * 1e12
+  echo "c{$code}_handover_setup_ps = $&x"
+  let x = (t2 - tcap) * 1e12
+  echo "c{$code}_handover_hold_ps = $&x"
+
+  * E_lo and O_lo close on ckd rise, when ckdb falls and ckdl rises, and so does the E side of the main mux.
+  * The local clocks switch within 150 ps of ckd, on either side.
+  let tnear = tcap - 200p
+  let tb1 = -1
+  let tl1 = -1
+  meas tran tb1 when v(xdm.ckdb)=0.9 fall=1 td=$&tnear
+  meas tran tl1 when v(xdm.ckdl)=0.9 rise=1 td=$&tnear
+  let tclose = tl1
+  if tb1 > tl1
+    let tclose = tb1
+  end
+  let tback = tclose - 800p
+  foreach node ue1 uo1 ue2
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(xdm.{$node})=0.9 cross=1 td=$&tback
+    meas tran t2 when v(xdm.{$node})=0.9 cross=1 td=$&tclose
+    let x = (tclose - t1) * 1e12
+    echo "c{$code}_{$node}_setup_ps = $&x"
+    let x = (t2 - tclose) * 1e12
+    echo "c{$code}_{$node}_hold_ps = $&x"
+  end
+
+  * O_lohi closes on ckd fall while O_lo opens
+  let tf = -1
+  meas tran tf when v(ckd)=0.9 fall=1 td=$&tcap
+  let tnear = tf - 200p
+  let tb1 = -1
+  let tl1 = -1
+  meas tran tb1 when v(xdm.ckdb)=0.9 rise=1 td=$&tnear
+  meas tran tl1 when v(xdm.ckdl)=0.9 fall=1 td=$&tnear
+  let tclose = tl1
+  if tb1 > tl1
+    let tclose = tb1
+  end
+  let tback = tclose - 800p
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(xdm.uyo)=0.9 cross=1 td=$&tback
+  meas tran t2 when v(xdm.uyo)=0.9 cross=1 td=$&tclose
+  let x = (tclose - t1) * 1e12
+  echo "c{$code}_uyo_setup_ps = $&x"
+  let x = (t2 - tclose) * 1e12
+  echo "c{$code}_uyo_hold_ps = $&x"
+
+  * E reaches the main mux before the mux selects it on the next ckd fall
+  let te = -1
+  meas tran te when v(xdm.ue2)=0.9 cross=1 td=$&tcap
+  let x = (tclose - te) * 1e12
+  echo "c{$code}_ue2_select_setup_ps = $&x"
+  destroy all
+end
+.endc
+.end

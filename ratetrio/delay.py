@@ -1,0 +1,191 @@
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+CODES = 64
+PERIOD_PS = 800.0
+RESULTS = 'delay_sweep.txt'
+DECK = 'delay_sweep.sp'
+LOG = 'delay_sweep.log'
+TSTOP_NS = 1.8
+
+
+class DelaySweepError(Exception):
+    pass
+
+
+@dataclass
+class Delays:
+    rise: list
+    fall: list
+
+
+def sweep_deck(header, netlist, vdd):
+    half = vdd / 2
+    lines = [
+        '* delay_mux delay against code, driven by ck_buf',
+        f'.include {Path(header).resolve()}',
+        f'.include {Path(netlist).resolve()}',
+        '',
+        'Vvdd vdd 0 {vdd}',
+        'Vck ck_src 0 PULSE(0 {vdd} 20p 40p 40p 360p 800p)',
+        'Rck ck_src ck_in 100',
+        'Xbuf ck_in ck_a ck_b ck_c vdd 0 ck_buf',
+    ]
+
+    # codes set by alter between runs
+    lines += [f'Vc{bit} c{bit} 0 0' for bit in range(6)]
+    lines += [
+        'Xline ck_a c0 c1 c2 c3 c4 c5 0 0 0 0 up_main up_post dn_main dn_post ckd vdd 0 delay_mux',
+        'Cup_main up_main 0 250f',
+        'Cup_post up_post 0 80f',
+        'Cdn_main dn_main 0 250f',
+        'Cdn_post dn_post 0 80f',
+    ]
+
+    # Clock loads are lumped to keep the sweep near two CPU minutes. Four retime clock pins match 50 fF
+    # within 1.5 ps on either edge of ckd, and a delay_mux ck_in adds about 22 fF on wires B and C.
+    lines += [
+        'Cckd ckd 0 50f',
+        'Cck_a ck_a 0 50f',
+        'Cck_b ck_b 0 72f',
+        'Cck_c ck_c 0 72f',
+        '',
+        '.control',
+        'set num_threads=1',
+        'save v(ck_in) v(ckd)',
+    ]
+
+    # one transient per code
+    for code in range(CODES):
+        for bit in range(6):
+            level = vdd if (code >> bit) & 1 else 0.0
+            lines.append(f'alter vc{bit} dc = {level}')
+        lines += [
+            f'tran 1p {TSTOP_NS}n 0 2p',
+            'let rise = -1',
+            'let fall = -1',
+            f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',
+            f'meas tran fall trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
+            f'echo "{code} $&rise $&fall" >> {RESULTS}',
+            'destroy all',
+        ]
+    lines += ['.endc', '.end', '']
+    return '\n'.join(lines)
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DelaySweepError(f'{path}: no such file')
+    rise = [None] * CODES
+    fall = [None] * CODES
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != 3:
+            raise DelaySweepError(f'{path}:{line_number}: expected code, rise and fall, got {line!r}')
+        try:
+            code = int(tokens[0])
+            values = [float(token) for token in tokens[1:]]
+        except ValueError:
+            raise DelaySweepError(f'{path}:{line_number}: garbled line {line!r}') from None
+        if not 0 <= code < CODES:
+            raise DelaySweepError(f'{path}:{line_number}: code {code} out of range')
+        if rise[code] is not None:
+            raise DelaySweepError(f'{path}:{line_number}: code {code} repeated')
+
+        # A failed meas leaves the -1 set before it.
+        for name, value in zip(('rise', 'fall'), values):
+            if not math.isfinite(value) or value <= 0:
+                raise DelaySweepError(f'{path}:{line_number}: no {name} edge found for code {code}')
+        rise[code], fall[code] = (value * 1e12 for value in values)
+    missing = [code for code in range(CODES) if rise[code] is None]
+    if missing:
+        raise DelaySweepError(f'{path}: no result for codes {missing[:8]}{"..." if len(missing) > 8 else ""}')
+    return Delays(rise, fall)
+
+
+def sweep(header, netlist, workdir, vdd):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for name in (header, netlist):
+        if not Path(name).is_file():
+            raise DelaySweepError(f'{name}: no such file')
+    results = workdir / RESULTS
+    if results.exists():
+        results.unlink()
+    (workdir / DECK).write_text(sweep_deck(header, netlist, vdd))
+
+    with open(workdir / LOG, 'w') as log:
+        done = subprocess.run(['ngspice', '-b', DECK], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise DelaySweepError(f'ngspice exited with {done.returncode}, see {workdir / LOG}')
+    return read_results(results)
+
+
+def _edges(delays):
+    for edge in (delays.rise, delays.fall):
+        if len(edge) != CODES:
+            raise ValueError(f'expected {CODES} delays per edge, got {len(edge)}')
+    return delays.rise, delays.fall
+
+
+def delay_range_ps(delays):
+    return min(edge[-1] - edge[0] for edge in _edges(delays))
+
+
+def delay_step_ps(delays):
+    return max(edge[code + 1] - edge[code] for edge in _edges(delays) for code in range(CODES - 1))
+
+
+def delay_reversals(delays):
+    return sum(edge[code + 1] - edge[code] <= 0 for edge in _edges(delays) for code in range(CODES - 1))
+
+
+def duty_cycle_pct(delays):
+    # The ck_buf input is a 50 % clock, so ckd is high for half a period plus (fall - rise).
+    rise, fall = _edges(delays)
+    duties = [50 + 100 * (fall[code] - rise[code]) / PERIOD_PS for code in range(CODES)]
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def code_nearest(delays, target_ps):
+    rise, fall = _edges(delays)
+    above = [(rise[code] + fall[code] - rise[0] - fall[0]) / 2 for code in range(CODES)]
+    return min(range(CODES), key=lambda code: (abs(above[code] - target_ps), code))
+
+
+def main():
+    names = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD')
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f'delay: missing environment variable {", ".join(missing)}', file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ['SIGNOFF_VDD'])
+    except ValueError:
+        print(f'delay: SIGNOFF_VDD={os.environ["SIGNOFF_VDD"]!r} is not a number', file=sys.stderr)
+        return 2
+
+    try:
+        delays = sweep(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'],
+                       os.environ['SIGNOFF_DIR'], vdd)
+    except DelaySweepError as error:
+        print(f'delay: {error}', file=sys.stderr)
+        return 1
+
+    print(f'delay_range_ps = {delay_range_ps(delays):.2f}')
+    print(f'delay_step_ps = {delay_step_ps(delays):.2f}')
+    print(f'delay_reversals = {delay_reversals(delays)}')
+    print(f'duty_cycle_pct = {duty_cycle_pct(delays):.2f}')
+    print(f'delay_code0_ps = {(delays.rise[0] + delays.fall[0]) / 2:.2f}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

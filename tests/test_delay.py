@@ -1,0 +1,165 @@
+import pytest
+
+from ratetrio.delay import (CODES, Delays, DelaySweepError, code_nearest, delay_range_ps, delay_reversals,
+                            delay_step_ps, duty_cycle_pct, read_results)
+
+
+def synthetic():
+    # 3.5 ps fine steps, 60 ps per c4 step, 120 ps per c5 step, fall 8 ps later than rise
+    rise = [300.0 + 3.5 * (code % 16) + 60.0 * ((code >> 4) & 1) + 120.0 * (code >> 5) for code in range(CODES)]
+    fall = [delay + 8.0 for delay in rise]
+    return Delays(rise, fall)
+
+
+def write_table(path, delays, scale=1e-12):
+    lines = [f'{code} {rise * scale:.6e} {fall * scale:.6e}'
+             for code, (rise, fall) in enumerate(zip(delays.rise, delays.fall))]
+    path.write_text('\n'.join(lines) + '\n')
+
+
+# figures of a known table
+
+def test_range_of_synthetic_table():
+    assert delay_range_ps(synthetic()) == pytest.approx(3.5 * 15 + 60 + 120)
+
+
+def test_range_takes_the_shorter_edge():
+    delays = synthetic()
+    delays.fall[-1] -= 20
+    assert delay_range_ps(delays) == pytest.approx(3.5 * 15 + 180 - 20)
+
+
+def test_largest_step_is_the_coarse_boundary():
+    # code 15 to 16 is 60 - 52.5, code 31 to 32 is 120 - 60 - 52.5
+    assert delay_step_ps(synthetic()) == pytest.approx(7.5)
+
+
+def test_monotonic_table_has_no_reversal():
+    assert delay_reversals(synthetic()) == 0
+
+
+def test_duty_cycle_from_fall_minus_rise():
+    # 8 ps of 800 ps is 1 %
+    assert duty_cycle_pct(synthetic()) == pytest.approx(51.0)
+
+
+def test_duty_cycle_reports_worst_code():
+    delays = synthetic()
+    delays.rise[40] += 24
+    assert duty_cycle_pct(delays) == pytest.approx(50 - 16 / 8)
+
+
+def test_swapped_edges_flip_duty_cycle():
+    delays = synthetic()
+    swapped = Delays(delays.fall, delays.rise)
+    assert duty_cycle_pct(swapped) == pytest.approx(49.0)
+
+
+def test_code_nearest():
+    delays = synthetic()
+    assert code_nearest(delays, 0) == 0
+    assert code_nearest(delays, 60) == 16
+    assert code_nearest(delays, 100) == 27
+    assert code_nearest(delays, 1000) == 63
+
+
+# reversals on one edge only
+
+@pytest.mark.parametrize('edge', ['rise', 'fall'])
+def test_reversal_on_one_edge(edge):
+    delays = synthetic()
+    getattr(delays, edge)[16] -= 10
+    assert delay_reversals(delays) == 1
+    assert delay_step_ps(delays) == pytest.approx(3.5 + 10)
+
+
+@pytest.mark.parametrize('first, second', [('rise', 'fall'), ('fall', 'rise')])
+def test_reversals_on_both_edges_count_apart(first, second):
+    delays = synthetic()
+    getattr(delays, first)[16] -= 10
+    getattr(delays, second)[48] -= 10
+    assert delay_reversals(delays) == 2
+
+
+def test_flat_step_counts_as_reversal():
+    delays = synthetic()
+    delays.fall[5] = delays.fall[4]
+    assert delay_reversals(delays) == 1
+
+
+def test_short_table_is_refused():
+    delays = synthetic()
+    with pytest.raises(ValueError):
+        delay_range_ps(Delays(delays.rise[:63], delays.fall))
+
+
+# ngspice result files
+
+def test_read_back(tmp_path):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    delays = read_results(path)
+    assert delays.rise[17] == pytest.approx(synthetic().rise[17])
+    assert delays.fall[63] == pytest.approx(synthetic().fall[63])
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(DelaySweepError, match='no such file'):
+        read_results(tmp_path / 'absent.txt')
+
+
+def test_missing_codes(tmp_path):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    path.write_text('\n'.join(path.read_text().splitlines()[:40]) + '\n')
+    with pytest.raises(DelaySweepError, match='no result for codes'):
+        read_results(path)
+
+
+def test_failed_measure(tmp_path):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    lines = path.read_text().splitlines()
+    lines[12] = '12 -1 4.1E-10'
+    path.write_text('\n'.join(lines) + '\n')
+    with pytest.raises(DelaySweepError, match='no rise edge'):
+        read_results(path)
+
+
+@pytest.mark.parametrize('line', ['7 4.1E-10', '7 4.1E-10 abc', '7 4.1E-10 nan', 'x 4.1E-10 4.2E-10',
+                                  '7 4.1E-10 4.2E-10 9'])
+def test_garbled_line(tmp_path, line):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    lines = path.read_text().splitlines()
+    lines[7] = line
+    path.write_text('\n'.join(lines) + '\n')
+    with pytest.raises(DelaySweepError):
+        read_results(path)
+
+
+def test_repeated_code(tmp_path):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    path.write_text(path.read_text() + '5 4.1E-10 4.2E-10\n')
+    with pytest.raises(DelaySweepError, match='repeated'):
+        read_results(path)
+
+
+# sign-off command
+
+def test_main_needs_its_environment(monkeypatch, capsys):
+    from ratetrio.delay import main
+    for name in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD'):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv('SIGNOFF_VDD', '1.8')
+    assert main() != 0
+    assert 'SIGNOFF_HEADER' in capsys.readouterr().err
+
+
+def test_missing_netlist_raises(tmp_path):
+    from ratetrio.delay import sweep
+    header = tmp_path / 'header.spice'
+    header.write_text('* empty\n')
+    with pytest.raises(DelaySweepError, match='no such file'):
+        sweep(header, tmp_path / 'absent.spice', tmp_path / 'work', 1.8)

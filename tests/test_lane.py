@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from ratetrio import lane, measure, symbols
+
+UI = lane.UI
+STEP = 1e-12
+
+
+def far_end(levels, latency, b_late=0.0, edge=30e-12, stop_margin=3e-9):
+    """Far-end pad waveforms of ideal wires with tanh edges, 0.45 V a level around 0.9 V."""
+    t = np.arange(0, lane.START + len(levels) * UI + latency + stop_margin, STEP)
+    waves = []
+    for column, delay in zip(range(3), (0.0, b_late, 0.0)):
+        v = np.full(t.shape, 0.9)
+        previous = 0
+        for index, level in enumerate(levels[:, column]):
+            if level != previous:
+                edge_time = lane.START + index * UI + latency + delay
+                v += 0.45 * (level - previous) * 0.5 * (1 + np.tanh((t - edge_time) / edge))
+                previous = level
+        waves.append(v)
+    return t, waves
+
+
+def lane_data(b_late=0.0, plant=None, current=-10e-3):
+    states, prbs_symbols, toggle_count = lane.symbol_stream()
+    if plant is not None:
+        states = list(states)
+        states[plant] = next(state for state in symbols.STATES
+                             if state not in (states[plant - 1], states[plant], states[plant + 1]))
+    levels = symbols.states_to_levels(states)
+    t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late)
+    data = {'time': t, 'v(far_a)': va, 'v(far_b)': vb, 'v(far_c)': vc,
+            'i(vvdd)': np.full(t.shape, current), 'v(cal_res)': np.zeros(t.shape)}
+    clean_states, _, _ = lane.symbol_stream()
+    return data, clean_states, prbs_symbols, toggle_count
+
+
+def test_clean_stream_has_no_errors_and_full_eye():
+    data, states, prbs_symbols, toggle_count = lane_data()
+    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert figures['symbol_errors'] == 0
+    assert figures['symbols_checked'] >= 127
+    assert figures['eye_height_mv'] == pytest.approx(900, abs=5)
+    assert figures['eye_width_ui'] > 0.7
+    assert figures['power_mw'] == pytest.approx(18.0, rel=1e-6)
+    assert abs(figures['skew_ps']) < 1
+
+
+@pytest.mark.parametrize('b_late', [23e-12, -23e-12])
+def test_skew_sign_follows_wire_b(b_late):
+    data, states, prbs_symbols, toggle_count = lane_data(b_late=b_late)
+    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert figures['skew_bc_minus_ca_ps'] == pytest.approx(b_late * 1e12, abs=1)
+    assert figures['skew_ps'] == pytest.approx(23, abs=1)
+
+
+def test_one_wrong_state_gives_two_symbol_errors():
+    _, prbs_symbols_clean, toggle_count = lane.symbol_stream()
+    data, states, prbs_symbols, toggle_count = lane_data(plant=toggle_count + 40)
+    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert figures['symbol_errors'] == 2
+    assert figures['eye_height_mv'] < 0
+
+
+def test_pulse_cursors_one_ui_apart():
+    t = np.arange(0, 10e-9, STEP)
+    v = np.interp(t, [0, 4e-9, 4.4e-9, 4.8e-9, 5.2e-9, 10e-9], [0, 0.05, 0.4, -0.1, 0.0, 0])
+    values, peak = lane.cursors(t, v, UI)
+    assert peak == pytest.approx(4.4e-9, abs=2e-12)
+    assert values == pytest.approx([0.05, 0.4, -0.1, 0.0], abs=1e-3)
+
+
+def test_split_subckts_keeps_each_block():
+    text = '* cells\n.subckt a x y\nR1 x y 1\n.ends a\n.subckt b x\nC1 x 0 1f\n.ends\n'
+    blocks = lane.split_subckts(text)
+    assert list(blocks) == ['a', 'b']
+    assert blocks['b'].splitlines()[1] == 'C1 x 0 1f'
+
+
+def test_split_subckts_refuses_an_open_block():
+    with pytest.raises(lane.BenchError):
+        lane.split_subckts('.subckt a x\nR1 x 0 1\n')
+
+
+def test_missing_block_netlist_fails(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt ser5 a\n.ends\n')
+    with pytest.raises(lane.BenchError, match='retime'):
+        lane.cells_text(netlist, ())
+
+
+def test_rails_follow_levels():
+    levels = np.array([[1, -1, 0]] * 10 + [[0, 1, -1]] * 10)
+    text = lane.rail_sources(levels, 1.8)
+    assert 'Va_up0 a_up0_src 0 PWL(0 1.8 ' in text
+    assert 'Vc_dn0 c_dn0_src 0 PWL(0 0 ' in text
+    assert text.count('\nR') == 60
+
+
+def test_unknown_standin_is_refused():
+    with pytest.raises(SystemExit):
+        lane.parse_args(['--header', 'h', '--workdir', 'w', '--vdd', '1.8', '--standin', 'nokit_block'])
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / 'lane.dat'
+    path.write_text('0 0.9 0.9\n1e-12 0.9 volts\n')
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(path, ['v(far_a)', 'v(far_b)'])
