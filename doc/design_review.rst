@@ -26,8 +26,9 @@ Findings of the first review
      - S
      - Both streams are retimed on the undelayed wire clock at the bit centre, then on the delayed
        clock. The half-cycle offsets are latches inside ``delay_mux``.
-     - ``benches/dr1_handover.sp`` (ser5, both retimes and ``delay_mux`` at codes 0, 32 and 63, tt)
-       and the lane's PRBS rows. The codes 16 and 48 and the ss and ff runs are not built yet.
+     - ``benches/dr1_chain.sp`` (ser5, both retimes and ``delay_mux`` with PRBS7 at codes 0, 32 and
+       63, tt), ``benches/retime_margin.sp`` and the lane's PRBS rows. The codes 16 and 48 and the ss
+       and ff runs are not built yet.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
@@ -43,7 +44,7 @@ Findings of the first review
    * - DR-4
      - A 5-bit line cannot give 150 ps at ff with 12 ps steps at ss, and rise and fall steps differ.
      - S
-     - 6-bit code (8 coarse NAND steps, 8 fine MIM steps), stages in inverting pairs.
+     - 6-bit code, stages in inverting pairs. The coarse steps were built as MIM loads too (R3-1).
      - Bench ``delay`` (all 64 codes on both edges: range, largest step, reversals, duty cycle) at
        every corner.
    * - DR-5
@@ -131,3 +132,34 @@ Cases of the second review
        encoder feeds them.
      - ``benches/delay_mux_order.sp`` and the lane's PRBS comparison. Rails recorded from the RTL
        are pending with the logic.
+
+Changes found in design
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix or status
+     - Covered by
+   * - R3-1
+     - A NAND coarse step of eight or nine fine steps must be 24 to 36 ps, but two inverting stages
+       at fan-out one take 51 ps (inverters) and 70 ps (NAND2) at tt. A chain with 16 fine steps per
+       NAND tap lost its boundary steps at the corners (15 ps at ss, negative at ff), because gate
+       delay grows faster from tt to ss than an RC step with a MIM load.
+     - S
+     - All 64 steps are switched ``cap_mim_m3_1`` units on three inverter pairs (weights 1 to 8,
+       16 and 32), so coarse and fine steps track at every corner. The code keeps its six bits and
+       its meaning. The NAND coarse steps of the specification are not used, and the pending list
+       says so.
+     - Bench ``delay`` at tt, ss and ff.
+   * - R3-2
+     - With ``ckd`` less than a flip-flop's clock-to-output delay plus setup after ``ck``, the second
+       retime takes the first one's previous bit on some wires and the lane loses two UI on them.
+     - S
+     - The delay line's code-0 delay (467 ps at tt from the ``ck_buf`` input) puts the hand-over near
+       the middle of the first retime's 800 ps output bit over all 64 codes.
+     - ``benches/retime_margin.sp`` and ``benches/dr1_chain.sp``.

@@ -39,8 +39,8 @@ Each side reads 8.0 kOhm at tt with 0.45 V across it, which is the pull-up at ``
 and the pull-down at ``out`` = 0.45 V, as in the high and low wire states. The two sides differ by
 0.01 %. We use ``res_high_po`` because the kit's ``res_xhigh_po`` model has a voltage term that
 goes negative beyond about 30 V, and an array of legs found that false operating point. The
-high-resistance poly has no such term and matches better (2.1 % against 4.6 % per square micron
-in the kit's mismatch model).
+high-resistance poly has no such term and matches better, with a mismatch coefficient of 2.1 %
+against 4.6 % for one square micron in the kit's models.
 
 The leg resistance sets the code that calibration must find. The table gives the units needed for
 100 Ohm per half, all inside the code range of 56 to 112.
@@ -58,7 +58,8 @@ ff, low resistor corner     1.89     −20     6.85            6.60             
 These figures are from the schematic, from the operating-point part of
 ``benches/driver_levels.sp`` (``unit_up_ohm``, ``unit_down_ohm``) run with the kit's ``tt``,
 ``ss`` and ``ff`` libraries. The last two rows take the kit's high and low resistor parameters with
-the ``ss`` and ``ff`` transistors, which is how the sign-off corners are defined.
+the ``ss`` and ``ff`` transistors (and the matching capacitor parameters), which is how the
+sign-off corners are defined.
 
 Pre-driver
 ----------
@@ -145,7 +146,25 @@ The bench takes about 15 minutes at tt on one core, most of it in the three tran
 Corners
 -------
 
-The pre-driver's two pins stay matched best at tt. In a unit run at ss (1.71 V, 85 °C) the post pin
-reaches the gates up to 10 ps after the main pin on the rising gate edge and 3 ps on the falling
-one, and at ff (1.89 V, −20 °C) up to 4 ps before it. Its delay is 230 to 240 ps at ss and 136 to
-144 ps at ff, and the input load is 1.57 fF and 1.80 fF.
+The same deck was run at the sign-off corners, ss with high resistor and capacitor parameters at
+1.71 V and 85 °C and ff with low ones at 1.89 V and −20 °C, up to and including its first transient
+(the de-emphasis runs were left out). The codes stay at 80, so the impedance rows show the driver
+before calibration. The figures are from the schematic.
+
+=============================================  ===========  ===========  ===========
+Figure                                         ss           tt           ff
+=============================================  ===========  ===========  ===========
+output impedance at code 80, up / down (Ohm)   58.8 / 63.1  50.7 / 50.9  43.5 / 41.7
+pad fall time, 20 to 80 % (ps)                 103          79           60
+pre-driver delay (ps)                          238          177          140
+pre-driver, main pin against post pin (ps)     10.0         0.9          3.7
+pre-driver, ``g_pu`` against ``g_pd`` (ps)     1.1          1.2          2.2
+pre-driver input per pin (fF)                  1.66         1.68         1.71
+half U against half D gates (ps)               29.3         12.6         3.0
+of which the stand-in rail buffers (ps)        11.4         6.5          3.3
+=============================================  ===========  ===========  ===========
+
+The two pre-driver pins are matched at tt. At ss the post pin reaches the gates 10 ps after the
+main pin on the rising gate edge, because the pass gate and the main side's second inverter do not
+track over the corners. A standard-Vt nfet in the pass gate drifted as far in simulation. The skew
+between the halves shows up as a short step toward mid level during a high to low transition.

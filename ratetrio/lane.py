@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import measure, symbols
+from ratetrio import delay, measure, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf')
@@ -29,8 +29,8 @@ POST_CODE = 16
 
 # stream: warm-up, toggle for skew, PRBS7, tail
 WARMUP_WORDS = 1
-TOGGLE_WORDS = 2
-PRBS_WORDS = 14
+TOGGLE_WORDS = 1
+PRBS_WORDS = 13
 TAIL_WORDS = 1
 CHANNEL_OFFSET_PS = 100
 
@@ -215,7 +215,8 @@ Xfe far_a far_b far_c rx_ab rx_bc rx_ca cal_res vdd_lane far_end
 set num_threads=1
 set wr_singlescale
 option noinit
-tran 1p {stop:.6g} 0 5p
+option klu
+tran 5p {stop:.6g} 0 10p
 wrdata {data_path} v(far_a) v(far_b) v(far_c) i(vvdd) v(cal_res) v(pad_a) v(pad_b) v(pad_c)
 .endc
 .end
@@ -239,7 +240,6 @@ def choose_codes(args, header, netlist, workdir, vdd):
     if args.codes:
         ac, b = (int(text) for text in args.codes.split(','))
         return ac, b, None
-    from ratetrio import delay
     table = delay.sweep(header, netlist, workdir / 'delay', vdd)
     code = delay.code_nearest(table, SKEW_TARGET_PS)
     # B arrives late, so A and C wait for it
@@ -278,29 +278,36 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
     errors, checked, latency = measure.align(prbs_symbols[:count], decoded, min_overlap=count - 4,
                                              max_latency=3)
 
-    # skew over the toggle words, after the warm-up
-    toggle_start = START + lag + WARMUP_WORDS * WORD
-    toggle_end = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD - UI
-    skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], toggle_start, toggle_end)
-
-    power_start = START + (WARMUP_WORDS + TOGGLE_WORDS) * WORD
-    power = measure.mean_power(t, data['i(vvdd)'], vdd, power_start, power_start + PRBS_WORDS * WORD)
-    cal_res = float(np.interp(toggle_end, t, data['v(cal_res)']) > vdd / 2)
-    return {
+    figures = {
         'symbol_errors': errors,
         'symbols_checked': checked,
-        'skew_ps': abs(skew),
-        'skew_bc_minus_ca_ps': skew,
         'eye_height_mv': eye['height'] * 1e3,
         'eye_width_ui': eye['width'],
         'eye_height_ab_mv': eye['pairs']['ab'][0] * 1e3,
         'eye_height_bc_mv': eye['pairs']['bc'][0] * 1e3,
         'eye_height_ca_mv': eye['pairs']['ca'][0] * 1e3,
-        'power_mw': power,
         'latency_ns': (lag + phase * UI) * 1e9,
         'symbol_latency': latency,
-        'cal_res_toggle': cal_res,
     }
+    failures = []
+
+    # skew over the toggle words, after the warm-up
+    toggle_start = START + lag + WARMUP_WORDS * WORD
+    toggle_end = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD - UI
+    try:
+        skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], toggle_start, toggle_end)
+        figures.update({'skew_ps': abs(skew), 'skew_bc_minus_ca_ps': skew})
+        figures['cal_res_toggle'] = float(np.interp(toggle_end, t, data['v(cal_res)']) > vdd / 2)
+    except measure.MeasureError as error:
+        failures.append(f'skew: {error}')
+
+    power_start = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD
+    try:
+        figures['power_mw'] = measure.mean_power(t, data['i(vvdd)'], vdd, power_start,
+                                                 power_start + (PRBS_WORDS - 1) * WORD)
+    except measure.MeasureError as error:
+        failures.append(f'power: {error}')
+    return figures, failures
 
 
 def parse_args(argv):
@@ -331,10 +338,10 @@ def parse_args(argv):
 
 def main(argv=None):
     args = parse_args(argv)
-    workdir = pathlib.Path(args.workdir)
+    workdir = pathlib.Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    header = pathlib.Path(args.header)
-    channel = pathlib.Path(args.channel)
+    header = pathlib.Path(args.header).resolve()
+    channel = pathlib.Path(args.channel).resolve()
     for path in (header, channel):
         if not path.is_file():
             raise BenchError(f'{path} not found (build the channel with make channel)')
@@ -357,20 +364,25 @@ def main(argv=None):
 
     names = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'i(vvdd)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)']
     data = measure.load_wrdata(data_path, names)
+    failures = []
     if args.pulse:
         figures = pulse_figures(data)
     else:
-        figures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
+        figures, failures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
     figures.update({'dly_ac_code': ac, 'dly_b_code': b, 'lane_cpu_s': cpu,
                     'standin_blocks': len(args.standins)})
     for name, value in figures.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
+
+    # a figure that could not be measured is left unprinted, so its row fails
+    for failure in failures:
+        print(f'lane: not measured, {failure}', file=sys.stderr)
     return 0
 
 
 if __name__ == '__main__':
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, ValueError) as error:
+    except (BenchError, measure.MeasureError, delay.DelaySweepError, ValueError) as error:
         print(f'lane: {error}', file=sys.stderr)
         sys.exit(1)

@@ -39,7 +39,8 @@ def lane_data(b_late=0.0, plant=None, current=-10e-3):
 
 def test_clean_stream_has_no_errors_and_full_eye():
     data, states, prbs_symbols, toggle_count = lane_data()
-    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
     assert figures['symbol_errors'] == 0
     assert figures['symbols_checked'] >= 127
     assert figures['eye_height_mv'] == pytest.approx(900, abs=5)
@@ -51,7 +52,8 @@ def test_clean_stream_has_no_errors_and_full_eye():
 @pytest.mark.parametrize('b_late', [23e-12, -23e-12])
 def test_skew_sign_follows_wire_b(b_late):
     data, states, prbs_symbols, toggle_count = lane_data(b_late=b_late)
-    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
     assert figures['skew_bc_minus_ca_ps'] == pytest.approx(b_late * 1e12, abs=1)
     assert figures['skew_ps'] == pytest.approx(23, abs=1)
 
@@ -59,7 +61,8 @@ def test_skew_sign_follows_wire_b(b_late):
 def test_one_wrong_state_gives_two_symbol_errors():
     _, prbs_symbols_clean, toggle_count = lane.symbol_stream()
     data, states, prbs_symbols, toggle_count = lane_data(plant=toggle_count + 40)
-    figures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
     assert figures['symbol_errors'] == 2
     assert figures['eye_height_mv'] < 0
 
