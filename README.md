@@ -10,61 +10,94 @@ flips. In this first lane the delay codes come from a delay sweep at the run's c
 the channel's 100 ps), and training is still to be built.
 
 ```
- rails (60 bits, 250 MHz)                       ck1g25          ph0..ph4 (250 MHz)
-        |                                          |                  |
-        v                                          v                  |
- +-------------+   +------------+   +----------------------------+    |
- | ser5 x4     |-->| retime on  |-->| retime on ckd, delay_mux:  |    |
- | per wire    |   | ck (centre)|   | delay line -> ckd, latches |    |
- | load on ph3 |   +------------+   | and 2:1 muxes -> main/post |    |
- +-------------+         ^          +----------------------------+    |
-        ^                |                 |            |              |
-        +----------------|-----------------|------------|--------------+
-                    ck_buf (ck_a ck_b ck_c)             v
-                                            predrv + sst_seg, half U and half D,
-                                            main (1..64) and post (1..16) arrays
-                                                        |
-                                                     tx_pad --> channel (10 cm board + 20 cm flex,
-                                                                 8 dB at 1.25 GHz, B 100 ps late)
-                                                                   --> far end: 50 Ohm star,
-                                                                       200 fF pads, AB BC CA, PD
+ rail words, 60 bits at 250 MHz         ph0..ph4 (250 MHz)          ck1g25 (1.25 GHz)
+        |                                      |                          |
+        v                                      v                          v
+ +-------------------+   +------------------+   +-----------------------------------+
+ | ser5 x4 per wire  |-->| retime on ck     |-->| retime on ckd                     |
+ | load on ph3 rise  |   | (bit centre)     |   | delay_mux: delay line -> ckd,     |
+ +-------------------+   +------------------+   | latches and 2:1 muxes -> main,post|
+                              ^     ck_buf       +-----------------------------------+
+                              +---- ck_a/b/c ------------^              |
+                                                                        v
+                             predrv + sst_seg, half U (up rail) and half D (inverted dn rail),
+                             main array 1..64 and post array 1..16 units, 8 kOhm unit legs
+                                                                        |
+                                                                     tx_pad
+                                                                        |
+            channel: 3 coupled lines, 10 cm board + 20 cm flex, 8 dB at 1.25 GHz, B 100 ps late
+                                                                        |
+            far end (bench model): 50 Ohm star, 200 fF pads, receivers AB BC CA, phase detector
 ```
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C). Every figure comes from the schematic (xschem leaf
-blocks, hand-written SPICE above them, no layout yet).
+Every figure below comes from the schematic (xschem leaf blocks and hand-written SPICE above them).
+Nothing is drawn or extracted yet, and no figure comes from a model. Lane figures count the symbols
+that the transistor lane carried; 130 symbols prove no low error rate.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Symbol errors, PRBS7 through pads and channel | see below | 0 | `make` (bench `lane`) |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | bench `lane` |
+| Symbols compared | 133 | 132 | 133 | at least 127 | bench `lane` |
+| Inner eye height, worst far-end pair (mV) | 322 | 274 | 369 | at least 50 at ss | bench `lane` |
+| Inner eye width, worst far-end pair (UI) | 0.75 | 0.78 | 0.73 | at least 0.30 at ss | bench `lane` |
+| Residual skew at the far-end pads, B 100 ps late (ps) | 5.8 | 5.1 | 6.4 | at most 15 | bench `lane` (code nearest 100 ps) |
+| Lane power with PRBS (mW) | 95.5 | 82.0 | 111.2 | at most 200 at tt | bench `lane` |
+| Delay code of A and C from the sweep | 29 | 18 | 50 | | bench `lane` |
+| CPU time of the transistor lane (s) | 3096 | 2811 | 3842 | | bench `lane` |
+| Delay line range (ps) | 218.4 | 356.5 | 122.6 (not met) | at least 150 | bench `delay` |
+| Delay line largest step (ps) | 5.2 | 7.8 | 4.0 | at most 12 | bench `delay` |
+| Delay line reversals | 0 | 1 (not met) | 0 | 0 | bench `delay` |
+| ckd duty cycle, worst code (%) | 49.6 | 48.4 | 49.3 | | bench `delay` |
 
-The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which
-CI prints.
+The figures are from one `signoff run signoff/ratetrio.toml` (through `make test`) on a clean clone.
+The lane's power at tt is 95 mW against the plan's estimate of 67 mW; its split between the blocks
+was not measured. The delay line misses its range at ff and has one reversal at ss, where the capacitor
+corner moves the MIM units (`doc/failures/delay-line-cap-corner.rst`).
+
+The lane uses first-cut driver codes (64 main and 16 post units a half, 4.4 dB of de-emphasis), not
+calibrated ones, and the rails are encoded in Python. The near-end pulse response of wire A with the
+post tap on (`make pulse`, tt) is +370 mV on the main cursor and −58 mV one UI later, and the far-end
+cursors are +281 mV and −7 mV. More block figures are in the design notes under `doc/`.
+
+![Far-end eye at tt](doc/plots/eye_tt.png)
+
+The rows of the specification that are not met or not built yet are listed in `signoff/pending`,
+which CI prints.
 
 ## Building and testing
 
-The project needs the tools on the machine (ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`) and
-Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib. It also needs `signoff`, the project's
-sign-off tool: it runs the benches at the typical, slow and fast corners and holds each figure to the
-specification. Only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` it
-ends in SIGNOFF OPEN.
+The project uses ngspice 45, xschem and the SKY130 PDK under `$PDK_ROOT`, and Python 3 with numpy,
+scipy, scikit-rf, pytest and matplotlib. It also needs `signoff`, the project's sign-off tool, which
+runs the benches at the typical, slow and fast corners and holds each figure to the specification.
+Only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` it ends in
+SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf blocks, builds the channel and runs the lane at typical, printing its figures |
 | `make test` | the test command: pytest, the pending list, then `signoff run signoff/ratetrio.toml` |
+| `make delay` | the delay sweep at typical |
+| `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
+| `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Python packages and runs `make test`. A whole sign-off run simulates the lane at
+three corners in parallel and takes about an hour on 8 cores; the transistor lane costs about 50 to 65
+CPU minutes a corner.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf blocks as xschem schematics: `ser5`, `retime`, `delay_mux`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf` |
+| `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf` |
 | `spice/` | the levels above, `wire_tx` and `trio_tx_lane` |
-| `channel/` | the channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
-| `benches/` | far-end model, block benches, behavioural stand-ins used while closing the lane |
-| `ratetrio/` | symbol coding, measurements, the delay sweep and the lane bench |
+| `channel/` | channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
+| `benches/` | far-end model, block benches and the behavioural stand-ins used while closing the lane |
+| `ratetrio/` | symbol coding, measurements, the delay sweep, the lane bench and plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, block notes, failure notes and plots |
+
+The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
+`python3 channel/build.py --plot`, and `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`
+from the runs named in their titles.
