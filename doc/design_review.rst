@@ -46,7 +46,7 @@ Findings of the first review
      - S
      - 6-bit code, stages in inverting pairs. The coarse steps were built as MIM loads too (R3-1).
      - Bench ``delay`` (all 64 codes on both edges: range, largest step, reversals, duty cycle) at
-       every corner.
+       every corner. It fails at the capacitor corners (R3-3).
    * - DR-5
      - Stopping at the first flip leaves a whole step, and the pull-down inherits every pull-up
        error (10.6 % and 16.2 % at ff).
@@ -163,3 +163,10 @@ Changes found in design
      - The delay line's code-0 delay (467 ps at tt from the ``ck_buf`` input) puts the hand-over near
        the middle of the first retime's 800 ps output bit over all 64 codes.
      - ``benches/retime_margin.sp`` and ``benches/dr1_chain.sp``.
+   * - R3-3
+     - At the sign-off corners the MIM units move with the capacitor corner. The range falls to
+       122.6 ps at ff, and at ss the falling-edge step from code 31 to 32 is -2.5 ps.
+     - S
+     - Not fixed yet. About 25 % more load per unit, and the coarse pair's drive tuned at ss. Both
+       rows stay in the pending list.
+     - Bench ``delay`` at tt, ss and ff.
