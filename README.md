@@ -83,7 +83,7 @@ SIGNOFF OPEN.
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
 `.ci/run` installs the Python packages and runs `make test`. A whole sign-off run simulates the lane at
-three corners in parallel and takes about an hour on 8 cores; the transistor lane costs about 50 to 65
+three corners in parallel and took 70 minutes on 8 cores; the transistor lane costs about 50 to 65
 CPU minutes a corner.
 
 ## Repository
