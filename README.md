@@ -82,6 +82,11 @@ SIGNOFF OPEN.
 | `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
+The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_order.sp`,
+`retime_margin.sp`, `dr1_chain.sp`, `driver_levels.sp`) are plain ngspice decks at tt, run from the
+project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
+the design notes and in `doc/design_review.rst`.
+
 `.ci/run` installs the Python packages and runs `make test`. A whole sign-off run simulates the lane at
 three corners in parallel and took 70 minutes on 8 cores; the transistor lane costs about 50 to 65
 CPU minutes a corner.
