@@ -239,11 +239,11 @@ def run_ngspice(deck_path, log_path):
 def choose_codes(args, header, netlist, workdir, vdd):
     if args.codes:
         ac, b = (int(text) for text in args.codes.split(','))
-        return ac, b, None
+        return ac, b
     table = delay.sweep(header, netlist, workdir / 'delay', vdd)
     code = delay.code_nearest(table, SKEW_TARGET_PS)
     # B arrives late, so A and C wait for it
-    return code, 0, table
+    return code, 0
 
 
 def analyse(data, states, prbs_symbols, toggle_count, vdd):
@@ -347,7 +347,7 @@ def main(argv=None):
             raise BenchError(f'{path} not found (build the channel with make channel)')
 
     cells = cells_text(args.netlist, args.standins)
-    ac, b, table = choose_codes(args, header, args.netlist, workdir, args.vdd)
+    ac, b = choose_codes(args, header, args.netlist, workdir, args.vdd)
     if args.pulse:
         levels = pulse_levels()
     else:
