@@ -38,6 +38,13 @@ CHANNEL_OFFSET_PS = 100
 PULSE_WORDS = 5
 PULSE_SYMBOL = 25
 
+# supply groups of the power split
+SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
+SUPPLY_NAMES = {'ser': 'ser5 and retimes', 'dly': 'delay_mux', 'pre': 'pre-drivers',
+                'out': 'slices and pads', 'ck': 'clock buffer'}
+WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
+    [f'i(vdd_{group})' for group in SUPPLIES]
+
 # pipeline and channel, from the first rail word to the far-end pads
 MAX_LATENCY = 16e-9
 SKEW_TARGET_PS = 100
@@ -179,16 +186,19 @@ def port_list(prefix, width):
 def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
     rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
     post = codes['post']
+    supplies = '\n'.join(f'Vdd_{group} vdd_{group} 0 {{vdd}}' for group in SUPPLIES)
+    supply_ports = ' '.join(f'vdd_{group}' for group in SUPPLIES)
     return f"""* ratetrio-tx lane, PRBS7 through pads and channel
 .include {header}
 {cells}
+.include {ROOT / 'spice/wire_drv.spice'}
 .include {ROOT / 'spice/wire_tx.spice'}
 .include {ROOT / 'spice/trio_tx_lane.spice'}
 .include {codes['channel']}
 .include {ROOT / 'benches/far_end.spice'}
 
 * top-level supply nets are not called vdd, which ngspice would read as the parameter in B lines
-Vvdd vdd_lane 0 {{vdd}}
+{supplies}
 Vvss vss_lane 0 0
 
 {clock_sources()}
@@ -206,10 +216,10 @@ Xlane ck_in ph0 ph1 ph2 ph3 ph4 {rails}
 + {port_list('dly_ac', 6)} {port_list('dly_b', 6)}
 + {port_list('main_pu', 7)} {port_list('main_pd', 7)}
 + {port_list('post_pu', 5)} {port_list('post_pd', 5)}
-+ pad_a pad_b pad_c vdd_lane vss_lane trio_tx_lane
++ pad_a pad_b pad_c {supply_ports} vss_lane trio_tx_lane
 
 Xch pad_a pad_b pad_c far_a far_b far_c trio_channel b_offset_ps={CHANNEL_OFFSET_PS}
-Xfe far_a far_b far_c rx_ab rx_bc rx_ca cal_res vdd_lane far_end
+Xfe far_a far_b far_c rx_ab rx_bc rx_ca cal_res vdd_out far_end
 
 .control
 set num_threads=1
@@ -217,7 +227,7 @@ set wr_singlescale
 option noinit
 option klu
 tran 5p {stop:.6g} 0 10p
-wrdata {data_path} v(far_a) v(far_b) v(far_c) i(vvdd) v(cal_res) v(pad_a) v(pad_b) v(pad_c)
+wrdata {data_path} {' '.join(WAVES)}
 .endc
 .end
 """
@@ -303,8 +313,13 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
 
     power_start = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD
     try:
-        figures['power_mw'] = measure.mean_power(t, data['i(vvdd)'], vdd, power_start,
-                                                 power_start + (PRBS_WORDS - 1) * WORD)
+        total = 0.0
+        for group in SUPPLIES:
+            power = measure.mean_power(t, data[f'i(vdd_{group})'], vdd, power_start,
+                                       power_start + (PRBS_WORDS - 1) * WORD)
+            figures[f'power_{group}_mw'] = power
+            total += power
+        figures['power_mw'] = total
     except measure.MeasureError as error:
         failures.append(f'power: {error}')
     return figures, failures
@@ -362,8 +377,7 @@ def main(argv=None):
     deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
     cpu = run_ngspice(deck, workdir / f'{name}.log')
 
-    names = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'i(vvdd)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)']
-    data = measure.load_wrdata(data_path, names)
+    data = measure.load_wrdata(data_path, WAVES)
     failures = []
     if args.pulse:
         figures = pulse_figures(data)

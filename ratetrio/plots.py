@@ -12,7 +12,7 @@ import numpy as np
 
 from ratetrio import lane, measure
 
-NAMES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'i(vvdd)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)']
+NAMES = lane.WAVES
 
 
 def eye(run_dir, out, title):

@@ -12,9 +12,9 @@
 + main_pd0 main_pd1 main_pd2 main_pd3 main_pd4 main_pd5 main_pd6
 + post_pu0 post_pu1 post_pu2 post_pu3 post_pu4
 + post_pd0 post_pd1 post_pd2 post_pd3 post_pd4
-+ pad_a pad_b pad_c vdd vss
++ pad_a pad_b pad_c vdd_ser vdd_dly vdd_pre vdd_out vdd_ck vss
 
-Xck ck_in ck_a ck_b ck_c vdd vss ck_buf
+Xck ck_in ck_a ck_b ck_c vdd_ck vss ck_buf
 
 Xa ck_a ph0 ph1 ph2 ph3 ph4
 + a_up0 a_up1 a_up2 a_up3 a_up4 a_up5 a_up6 a_up7 a_up8 a_up9
@@ -24,7 +24,7 @@ Xa ck_a ph0 ph1 ph2 ph3 ph4
 + main_pd0 main_pd1 main_pd2 main_pd3 main_pd4 main_pd5 main_pd6
 + post_pu0 post_pu1 post_pu2 post_pu3 post_pu4
 + post_pd0 post_pd1 post_pd2 post_pd3 post_pd4
-+ pad_a vdd vss wire_tx
++ pad_a vdd_ser vdd_dly vdd_pre vdd_out vss wire_tx
 
 Xb ck_b ph0 ph1 ph2 ph3 ph4
 + b_up0 b_up1 b_up2 b_up3 b_up4 b_up5 b_up6 b_up7 b_up8 b_up9
@@ -34,7 +34,7 @@ Xb ck_b ph0 ph1 ph2 ph3 ph4
 + main_pd0 main_pd1 main_pd2 main_pd3 main_pd4 main_pd5 main_pd6
 + post_pu0 post_pu1 post_pu2 post_pu3 post_pu4
 + post_pd0 post_pd1 post_pd2 post_pd3 post_pd4
-+ pad_b vdd vss wire_tx
++ pad_b vdd_ser vdd_dly vdd_pre vdd_out vss wire_tx
 
 Xc ck_c ph0 ph1 ph2 ph3 ph4
 + c_up0 c_up1 c_up2 c_up3 c_up4 c_up5 c_up6 c_up7 c_up8 c_up9
@@ -44,7 +44,7 @@ Xc ck_c ph0 ph1 ph2 ph3 ph4
 + main_pd0 main_pd1 main_pd2 main_pd3 main_pd4 main_pd5 main_pd6
 + post_pu0 post_pu1 post_pu2 post_pu3 post_pu4
 + post_pd0 post_pd1 post_pd2 post_pd3 post_pd4
-+ pad_c vdd vss wire_tx
++ pad_c vdd_ser vdd_dly vdd_pre vdd_out vss wire_tx
 
 * est. wire, clock branches to each wire
 Cw_ck_a ck_a vss 15f

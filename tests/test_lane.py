@@ -31,8 +31,9 @@ def lane_data(b_late=0.0, plant=None, current=-10e-3):
                              if state not in (states[plant - 1], states[plant], states[plant + 1]))
     levels = symbols.states_to_levels(states)
     t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late)
-    data = {'time': t, 'v(far_a)': va, 'v(far_b)': vb, 'v(far_c)': vc,
-            'i(vvdd)': np.full(t.shape, current), 'v(cal_res)': np.zeros(t.shape)}
+    data = {'time': t, 'v(far_a)': va, 'v(far_b)': vb, 'v(far_c)': vc, 'v(cal_res)': np.zeros(t.shape)}
+    for group in lane.SUPPLIES:
+        data[f'i(vdd_{group})'] = np.full(t.shape, current / len(lane.SUPPLIES))
     clean_states, _, _ = lane.symbol_stream()
     return data, clean_states, prbs_symbols, toggle_count
 
