@@ -43,12 +43,12 @@ $(TT)/cells.spice: $(NETLISTS)
 # lane pulse response of wire A with the post tap on
 pulse: $(TT)/header.spice $(TT)/cells.spice channel
 	$(PYTHON) -m ratetrio.lane --pulse --header $(TT)/header.spice --netlist $(TT)/cells.spice \
-	  --workdir build/runs/pulse --vdd 1.8 --codes 0,0
+	  --workdir build/runs/pulse --vdd 1.8 --codes 0,0 --python-rails
 
 # the lane on behavioural stand-ins, as it was closed first
 standin: $(TT)/header.spice channel
 	$(PYTHON) -m ratetrio.lane --standin all --header $(TT)/header.spice \
-	  --workdir build/runs/standin --vdd 1.8 --codes 29,0
+	  --workdir build/runs/standin --vdd 1.8 --codes 29,0 --python-rails
 
 test: pytest pending signoff
 

@@ -170,3 +170,66 @@ Changes found in design
      - Not fixed yet. About 25 % more load per unit, and the coarse pair's drive tuned at ss. Both
        rows stay in the pending list.
      - Bench ``delay`` at tt, ss and ff.
+
+Findings of the review of the first lane
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R4-1
+     - Each of the 24 binary groups of a wire had its own pre-driver, and all of them switched with
+       the rail whether the group was enabled or not. They cost power and about 1900 of the lane's
+       4400 device instances.
+     - M
+     - One data pre-driver per array, and the enable gates inside the unit slice ``sst_seg``, so a
+       disabled group is quiet.
+     - RESULT-R4-1
+   * - R4-2
+     - The delay line had no NAND coarse steps, and a gate-delay coarse step does not track an RC
+       fine step from ss to ff.
+     - S
+     - Seven equal coarse segments, each a NAND-selected choice between two paths of equal gate count
+       that differ only by eight fine units, and three fine bits of one, two and four units.
+     - RESULT-R4-2
+   * - R4-3, R4-8
+     - The lane took 47 to 64 CPU minutes and about 4 GB a corner.
+     - M
+     - A budget of 30 CPU minutes and 3.5 GB a corner, reached with the step limit, the instance count
+       and a shorter start-up span.
+     - RESULT-R4-3
+   * - R4-4
+     - With RC steps the line cannot give 150 ps at ff and 6 ps steps at ss, so a 9 ps boundary step
+       near the trained code passes the delay rows and fails the lane's skew.
+     - S
+     - The line aims at a largest step of 8 ps at ss, equal coarse segments keep boundary steps near
+       one unit, and the model bench sweeps B from 100 to 112 ps late.
+     - RESULT-R4-4
+   * - R4-5
+     - A binary count of MIM units fell 4.5 % short at ss where the 32-unit pair took over.
+     - S
+     - Coarse loads built from the fine unit cell with its switch held on, in seven equal segments.
+     - RESULT-R4-5
+   * - R4-6
+     - Low-threshold devices were allowed in the slice's enable gates.
+     - M
+     - The slice uses ``nfet_01v8`` and ``pfet_01v8`` only.
+     - RESULT-R4-6
+   * - R4-7
+     - The clamp N - 2P >= 11 allows more post units than the post array's 31.
+     - M
+     - P is also clamped at 31.
+     - RESULT-R4-7
+   * - R4-9
+     - A planted fault in the schematic of ``delay_mux`` stops moving the model row once the block is
+       drawn, and crossing the two lowest code bits is absorbed by training.
+     - S
+     - The fault crosses two coarse select lines. Once the block is drawn its patch changes the layout
+       script and the schematic together.
+     - RESULT-R4-9

@@ -3,21 +3,18 @@
 import argparse
 import os
 import pathlib
-import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
-from ratetrio import delay, measure, symbols
+from ratetrio import delay, measure, netlist, spice, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf')
 
 UI = 400e-12
 WORD = 4e-9
-START = 4e-9
+START = 2e-9
 LAUNCH = 0.6e-9
 EDGE = 40e-12
 CLOCK_SOURCE_OHM = 100
@@ -37,6 +34,9 @@ CHANNEL_OFFSET_PS = 100
 # pulse response: one UI high on wire A, the rest at mid
 PULSE_WORDS = 5
 PULSE_SYMBOL = 25
+
+# a 20 ps step limit moved the far-end pads by at most 1.4 mV and took 23 % off the CPU time
+STEP_LIMIT = 20e-12
 
 # supply groups of the power split
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
@@ -100,12 +100,46 @@ def cells_text(netlist_path, standins):
 
 
 def symbol_stream():
+    """The stream encoded in Python, for design runs and tests."""
     toggle_count = (WARMUP_WORDS + TOGGLE_WORDS) * 10
     prbs_count = (PRBS_WORDS + TAIL_WORDS) * 10
     toggle = symbols.toggle_states(toggle_count)
     prbs_symbols = symbols.fold_symbols(symbols.prbs7(3 * prbs_count))
     prbs_states = symbols.encode(prbs_symbols, start=toggle[-1])
     return toggle + prbs_states, [int(value) for value in prbs_symbols], toggle_count
+
+
+def stream_from_rails(rails):
+    """States and sent symbols of rails recorded from the logic, toggle words first."""
+    missing = [name for name in symbols.RAIL_NAMES if name not in rails]
+    if missing:
+        raise BenchError(f'recorded rails lack {", ".join(missing)}')
+    length = {len(rails[name]) for name in symbols.RAIL_NAMES}
+    if len(length) != 1:
+        raise BenchError(f'recorded rails differ in length: {sorted(length)}')
+    for wire in 'abc':
+        both = np.flatnonzero(np.asarray(rails[f'{wire}_up']) & np.asarray(rails[f'{wire}_dn']))
+        if len(both):
+            raise BenchError(f'recorded rails drive wire {wire} up and down at symbol {both[0]}')
+    levels = np.stack([np.asarray(rails[f'{wire}_up'], dtype=int) - np.asarray(rails[f'{wire}_dn'], dtype=int)
+                       for wire in 'abc'], axis=1)
+    names = {value: name for name, value in symbols.STATES.items()}
+    states = []
+    for index, row in enumerate(levels):
+        state = names.get(tuple(int(value) for value in row))
+        if state is None:
+            raise BenchError(f'recorded rails give no wire state at symbol {index}: levels {tuple(row)}')
+        states.append(state)
+    toggle_count = (WARMUP_WORDS + TOGGLE_WORDS) * 10
+    if len(states) < (WARMUP_WORDS + TOGGLE_WORDS + PRBS_WORDS + TAIL_WORDS) * 10:
+        raise BenchError(f'recorded rails hold {len(states)} symbols, fewer than the stream needs')
+    toggle = symbols.toggle_states(toggle_count)
+    if [state[1] for state in states[:toggle_count]] != [state[1] for state in toggle]:
+        raise BenchError('recorded rails do not start with the toggle pattern')
+    sent = symbols.decode(states)[toggle_count - 1:]
+    if -1 in sent:
+        raise BenchError(f'recorded rails repeat a wire state at symbol {toggle_count + sent.index(-1)}')
+    return states, sent, toggle_count
 
 
 def pulse_levels():
@@ -226,24 +260,18 @@ set num_threads=1
 set wr_singlescale
 option noinit
 option klu
-tran 5p {stop:.6g} 0 10p
+tran 5p {stop:.6g} 0 {STEP_LIMIT:.3g}
 wrdata {data_path} {' '.join(WAVES)}
 .endc
 .end
 """
 
 
-def run_ngspice(deck_path, log_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(['ngspice', '-b', str(deck_path)], cwd=deck_path.parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log_path.write_text(result.stdout)
-    if result.returncode != 0 or re.search(r'^\s*(Error|error:)|Transient solution failed|timestep too small',
-                                           result.stdout, re.MULTILINE | re.IGNORECASE):
-        tail = '\n'.join(result.stdout.splitlines()[-15:])
-        raise BenchError(f'ngspice failed on {deck_path.name} (exit {result.returncode}):\n{tail}')
-    return cpu
+def lane_instances(cells):
+    """Kit device instances of the whole lane deck."""
+    text = '\n'.join([cells] + [(ROOT / f'spice/{name}.spice').read_text()
+                                for name in ('wire_drv', 'wire_tx', 'trio_tx_lane')])
+    return netlist.count_instances(text, 'trio_tx_lane')
 
 
 def choose_codes(args, header, netlist, workdir, vdd):
@@ -337,6 +365,8 @@ def parse_args(argv):
     parser.add_argument('--codes', help='AC,B delay codes instead of the sweep (design runs only)')
     parser.add_argument('--post', type=int, default=POST_CODE, help='post array units')
     parser.add_argument('--pulse', action='store_true', help='pulse response of wire A instead of PRBS')
+    parser.add_argument('--python-rails', action='store_true',
+                        help='rails encoded in Python instead of recorded from the logic (design runs only)')
     args = parser.parse_args(argv)
     for name in ('header', 'workdir', 'vdd'):
         if getattr(args, name) in (None, ''):
@@ -366,7 +396,12 @@ def main(argv=None):
     if args.pulse:
         levels = pulse_levels()
     else:
-        states, prbs_symbols, toggle_count = symbol_stream()
+        if args.python_rails:
+            states, prbs_symbols, toggle_count = symbol_stream()
+        else:
+            from ratetrio import logic
+            rails = logic.record_rails(workdir / 'logic', WARMUP_WORDS + TOGGLE_WORDS, PRBS_WORDS + TAIL_WORDS)
+            states, prbs_symbols, toggle_count = stream_from_rails(rails)
         levels = symbols.states_to_levels(states)
     stop = START + len(levels) / 10 * WORD + 4e-9
 
@@ -375,7 +410,9 @@ def main(argv=None):
     data_path = workdir / f'{name}.dat'
     codes = {'ac': ac, 'b': b, 'main': MAIN_CODE - args.post, 'post': args.post, 'channel': channel}
     deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
-    cpu = run_ngspice(deck, workdir / f'{name}.log')
+    instances = lane_instances(cells)
+    print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)
+    run = spice.run(deck, workdir / f'{name}.log', stop=stop, label='lane')
 
     data = measure.load_wrdata(data_path, WAVES)
     failures = []
@@ -383,8 +420,8 @@ def main(argv=None):
         figures = pulse_figures(data)
     else:
         figures, failures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
-    figures.update({'dly_ac_code': ac, 'dly_b_code': b, 'lane_cpu_s': cpu,
-                    'standin_blocks': len(args.standins)})
+    figures.update({'dly_ac_code': ac, 'dly_b_code': b, 'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
+                    'lane_instances': instances, 'standin_blocks': len(args.standins)})
     for name, value in figures.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
 
@@ -397,6 +434,7 @@ def main(argv=None):
 if __name__ == '__main__':
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, delay.DelaySweepError, ValueError) as error:
+    except (BenchError, measure.MeasureError, delay.DelaySweepError, spice.SpiceError,
+            netlist.NetlistError, ValueError) as error:
         print(f'lane: {error}', file=sys.stderr)
         sys.exit(1)

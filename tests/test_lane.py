@@ -113,3 +113,45 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text('0 0.9 0.9\n1e-12 0.9 volts\n')
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(path, ['v(far_a)', 'v(far_b)'])
+
+
+def python_rails():
+    states, _, _ = lane.symbol_stream()
+    return symbols.rails(symbols.states_to_levels(states))
+
+
+def test_stream_from_rails_matches_the_python_stream():
+    states, sent, toggle_count = lane.stream_from_rails(python_rails())
+    reference_states, reference_sent, reference_count = lane.symbol_stream()
+    assert states == reference_states
+    assert toggle_count == reference_count
+    assert sent[:len(reference_sent) - 1] == reference_sent[:len(reference_sent) - 1]
+
+
+def test_stream_from_rails_rejects_a_missing_rail():
+    rails = python_rails()
+    del rails['b_dn']
+    with pytest.raises(lane.BenchError, match='b_dn'):
+        lane.stream_from_rails(rails)
+
+
+def test_stream_from_rails_rejects_up_and_down_together():
+    rails = python_rails()
+    rails['c_up'][30] = 1
+    rails['c_dn'][30] = 1
+    with pytest.raises(lane.BenchError, match='symbol 30'):
+        lane.stream_from_rails(rails)
+
+
+def test_stream_from_rails_rejects_a_stream_without_toggle():
+    rails = python_rails()
+    for name in rails:
+        rails[name] = np.roll(rails[name], -25)
+    with pytest.raises(lane.BenchError, match='toggle'):
+        lane.stream_from_rails(rails)
+
+
+def test_stream_from_rails_rejects_a_short_record():
+    rails = {name: bits[:100] for name, bits in python_rails().items()}
+    with pytest.raises(lane.BenchError, match='fewer'):
+        lane.stream_from_rails(rails)
