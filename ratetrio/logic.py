@@ -1,0 +1,336 @@
+"""Runs of the control logic in Icarus under cocotb, and bench `logic`."""
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ratetrio import symbols
+from ratetrio.plant import Plant, load
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / 'rtl').glob('*.sv'))
+BENCH_DIR = ROOT / 'tests' / 'logic'
+CASES = ROOT / 'tests' / 'cases' / 'logic'
+TOP = 'tb_trio'
+ALPHA = {'short': 6, 'long': 13}
+RESET_KEY = 'reset_unknown_outputs'
+
+
+class LogicRunError(Exception):
+    pass
+
+
+def driver_codes(units, alpha):
+    """Main and post units for N units and alpha in 1/64, as the RTL clamps them."""
+    if not 0 <= units <= 127 or not 0 <= alpha <= 63:
+        raise ValueError(f'units {units} or alpha {alpha} out of range')
+    post = (alpha * units + 32) >> 6
+    limit = min((units - 11) >> 1 if units >= 11 else 0, 31)
+    post = min(post, limit)
+    return units - post, post
+
+
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Simulator:
+    """One Icarus compile of the testbench, then any number of cocotb runs of job lists."""
+
+    def __init__(self, workdir):
+        from cocotb_tools.runner import get_runner
+
+        self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.runner = get_runner('icarus')
+        self.build_dir = self.workdir / 'sim_build'
+        self.runs = 0
+        log = self.workdir / 'build.log'
+        try:
+            self.runner.build(sources=[*RTL, BENCH_DIR / f'{TOP}.sv'], hdl_toplevel=TOP,
+                              build_dir=self.build_dir, timescale=('1ns', '1ps'), always=True,
+                              log_file=log)
+        except Exception as error:
+            raise LogicRunError(f'Icarus compile failed ({error}), see {log}') from None
+
+    def run(self, jobs):
+        self.runs += 1
+        run_dir = self.workdir / f'run{self.runs}'
+        run_dir.mkdir(exist_ok=True)
+        jobs_path = run_dir / 'jobs.json'
+        results_path = run_dir / 'results.json'
+        if results_path.exists():
+            results_path.unlink()
+        jobs_path.write_text(json.dumps(jobs, indent=1))
+        # the runner hands this process's sys.path to the simulator's Python
+        for folder in (str(BENCH_DIR), str(ROOT)):
+            if folder not in sys.path:
+                sys.path.insert(0, folder)
+        log = run_dir / 'sim.log'
+        try:
+            xml = self.runner.test(test_module='trio_bench', hdl_toplevel=TOP, build_dir=self.build_dir,
+                                   test_dir=run_dir, seed=1, log_file=log,
+                                   extra_env={'TRIO_JOBS': str(jobs_path), 'TRIO_RESULTS': str(results_path)})
+        except Exception as error:
+            raise LogicRunError(f'cocotb run failed ({error}), see {log}') from None
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(Path(xml))
+        if tests != 1 or failed or not results_path.is_file():
+            raise LogicRunError(f'cocotb run failed ({failed} of {tests} tests), see {log}')
+        results = json.loads(results_path.read_text())
+        if len(results) != len(jobs):
+            raise LogicRunError(f'{len(jobs)} jobs gave {len(results)} results, see {log}')
+        return results
+
+
+def _plant_path(path):
+    path = Path(path).resolve()
+    load(path)
+    return str(path)
+
+
+def train(plant_paths, workdir):
+    jobs = [{'job': 'train', 'plant': _plant_path(path)} for path in plant_paths]
+    results = Simulator(workdir).run(jobs)
+    keys = ('dly_ac', 'dly_b', 'train_done', 'train_fail', 'train_dir')
+    return [{key: result[key] for key in keys} for result in results]
+
+
+def calibrate(plant_path, workdir, preset='long'):
+    if preset not in ('short', 'long', 'register'):
+        raise ValueError(f'unknown preset {preset!r}')
+    result = Simulator(workdir).run([{'job': 'calibrate', 'plant': _plant_path(plant_path), 'preset': preset}])[0]
+    keys = ('main_pu', 'post_pu', 'main_pd', 'post_pd', 'zcal_done', 'zcal_fail')
+    out = {key: result[key] for key in keys}
+    out.update(zcode_pu=result['zcode_pu'], zcode_pd=result['zcode_pd'])
+    return out
+
+
+def record_rails(workdir, toggle_words, prbs_words):
+    if toggle_words < 0 or prbs_words < 0 or toggle_words + prbs_words == 0:
+        raise ValueError('need a positive number of words')
+    job = {'job': 'rails', 'toggle_words': int(toggle_words), 'prbs_words': int(prbs_words)}
+    result = Simulator(workdir).run([job])[0]
+    return {name: np.array(result[name], dtype=int) for name in symbols.RAIL_NAMES}
+
+
+def reset_test(workdir):
+    """Icarus reset test: the number of output bits that are ever X or Z after reset."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / 'tb_reset.vvp'
+    compile_run = subprocess.run(['iverilog', '-g2012', '-o', str(image), *map(str, RTL),
+                                  str(BENCH_DIR / 'tb_reset.sv')], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise LogicRunError(f'reset test compile failed:\n{compile_run.stderr}')
+    run = subprocess.run(['vvp', '-n', str(image)], capture_output=True, text=True)
+    (workdir / 'reset.log').write_text(run.stdout + run.stderr)
+    found = re.findall(rf'^{RESET_KEY} = (\d+)$', run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(found) != 1:
+        raise LogicRunError(f'reset test did not finish, see {workdir / "reset.log"}')
+    return int(found[0])
+
+
+# bench cases
+TRAIN_CASES = [
+    ('b_late_tt', 'done'), ('b_late_ss', 'done'), ('b_late_ff', 'done'),
+    ('b_early_tt', 'done'), ('b_early_ss', 'done'), ('b_early_ff', 'done'),
+    ('mid_high', 'done'), ('mid_low', 'done'),
+    ('glitch_one_in_five', 'done'), ('error_rate_5', 'done'), ('error_rate_50', 'either'),
+    ('stuck_high', 'fail'), ('stuck_low', 'fail'), ('beyond_range', 'fail'),
+]
+# TIMING with one unit of time-out (2048 cycles) and 255 cycles a step
+TIMEOUT_CASE = ('time_out', 'b_late_tt', (1 << 20) | (128 << 12) | (5 << 8) | 255)
+ZCAL_CASES = [
+    ('zcal_nominal', 'done'), ('zcal_trip_0p3', 'done'), ('zcal_trip_0p7', 'done'),
+    ('zcal_offset_30mv', 'done'), ('zcal_error_rate_5', 'done'),
+    ('rext_open', 'fail'), ('rext_short', 'fail'),
+]
+RESET_ZCODE = (80, 80)
+
+
+def _reference_crossing(path):
+    """Crossing of the skew without C's mid level error, which the averaged detector must see."""
+    spec = json.loads(Path(path).read_text())
+    spec['skew'].pop('mid_offset', None)
+    for key in ('every', 'error_rate', 'stuck'):
+        spec['skew'].pop(key, None)
+    return Plant(spec, base=Path(path).parent).crossing()
+
+
+def _rising_only_crossing(path):
+    spec = json.loads(Path(path).read_text())
+    spec['skew']['detector'] = 'rising'
+    return Plant(spec, base=Path(path).parent).crossing()
+
+
+def check_train(name, path, expect, result):
+    direction, crossing = _reference_crossing(path)
+    code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+    other = result['dly_ac'] if result['train_dir'] else result['dly_b']
+    ended_fail = result['train_fail'] == 1 and result['train_done'] == 0 and result['dly_ac'] == 0 \
+        and result['dly_b'] == 0 and result['dcode_ac'] == 0 and result['dcode_b'] == 0
+    ended_done = result['train_done'] == 1 and result['train_fail'] == 0 and crossing is not None \
+        and result['train_dir'] == direction and abs(code - crossing) <= 1 and other == 0 \
+        and (result['dcode_ac'], result['dcode_b']) == (result['dly_ac'], result['dly_b'])
+    passed = {'done': ended_done, 'fail': ended_fail, 'either': ended_done or ended_fail}[expect]
+    outcome = 'train_done' if result['train_done'] else 'train_fail' if result['train_fail'] else 'neither'
+    detail = (f'{outcome}, dir {result["train_dir"]}, dly_ac {result["dly_ac"]}, dly_b {result["dly_b"]}, '
+              f'crossing {crossing} (dir {direction}), expected {expect}, {result["cycles"]} cycles')
+    return passed, detail
+
+
+def check_zcal(name, path, expect, result, preset='long'):
+    impedance = load(path).impedance
+    if expect == 'fail':
+        passed = result['zcal_fail'] == 1 and result['zcal_done'] == 0 \
+            and (result['zcode_pu'], result['zcode_pd']) == RESET_ZCODE
+        return passed, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
+                        f'{result["zcode_pu"]}/{result["zcode_pd"]}')
+    trip_pu = impedance.trip_pullup()
+    trip_pd = impedance.trip_pulldown(result['zcode_pu'])
+    main_pu, post_pu = driver_codes(result['zcode_pu'], ALPHA[preset])
+    main_pd, post_pd = driver_codes(result['zcode_pd'], ALPHA[preset])
+    passed = result['zcal_done'] == 1 and result['zcal_fail'] == 0 \
+        and abs(result['zcode_pu'] - trip_pu) <= 1 and abs(result['zcode_pd'] - trip_pd) <= 1 \
+        and (result['main_pu'], result['post_pu'], result['main_pd'], result['post_pd']) \
+        == (main_pu, post_pu, main_pd, post_pd)
+    return passed, (f'zcal_done {result["zcal_done"]}, ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} against '
+                    f'trip {trip_pu:.2f}/{trip_pd:.2f}, main/post pu {result["main_pu"]}/{result["post_pu"]} '
+                    f'pd {result["main_pd"]}/{result["post_pd"]}, {result["cycles"]} cycles')
+
+
+DEEMPH_CASES = [
+    # (name, zcode_pu, zcode_pd, preset, register alpha)
+    ('alpha_max_clamp', 80, 50, 'register', 63),
+    ('alpha_max_low_n', 11, 10, 'register', 63),
+    ('preset_short', 80, 76, 'short', 0),
+    ('preset_long', 80, 76, 'long', 0),
+]
+
+
+def check_deemph(case, result):
+    name, pu, pd, preset, alpha_register = case
+    alpha = ALPHA.get(preset, alpha_register)
+    expected = {}
+    expected['main_pu'], expected['post_pu'] = driver_codes(pu, alpha)
+    expected['main_pd'], expected['post_pd'] = driver_codes(pd, alpha)
+    passed = result == expected
+    return passed, f'N {pu}/{pd}, alpha {alpha}/64: got {result}, expected {expected}'
+
+
+def check_registers(result):
+    problems = []
+    off = result['off']
+    if (off['zcode_pu'], off['zcode_pd'], off['dcode_ac'], off['dcode_b'], off['dly_ac'], off['dly_b']) \
+            != (70, 90, 5, 9, 5, 9):
+        problems.append(f'override in OFF not taken: {off}')
+    for mode in ('ZCAL', 'TRAIN', 'HS_PRBS', 'HS_DATA'):
+        seen = result[mode]
+        if (seen['zcode_pu'], seen['zcode_pd'], seen['dly_ac'], seen['dly_b']) != (70, 90, 5, 9):
+            problems.append(f'write in {mode} not refused: {seen}')
+    if result['hs_after_preset'] != result['hs_before']:
+        problems.append(f'driver codes moved in HS_PRBS: {result["hs_before"]} to {result["hs_after_preset"]}')
+    main_pu, post_pu = driver_codes(70, 40)
+    main_pd, post_pd = driver_codes(90, 40)
+    if result['off_after_preset'] != {'main_pu': main_pu, 'post_pu': post_pu, 'main_pd': main_pd,
+                                      'post_pd': post_pd}:
+        problems.append(f'driver codes not updated in OFF: {result["off_after_preset"]}')
+    return not problems, '; '.join(problems) or 'overrides in OFF taken, refused in ZCAL, TRAIN, HS_PRBS, HS_DATA, ' \
+        'driver codes held in HS_PRBS and updated in OFF'
+
+
+def expected_rails(toggle_words, prbs_words):
+    states = symbols.toggle_states(20 * toggle_words)
+    start = states[-1] if states else '+x'
+    values = symbols.fold_symbols(symbols.prbs7(60 * prbs_words))
+    states += symbols.encode(values, start=start)
+    return symbols.rails(symbols.states_to_levels(states))
+
+
+def check_rails(result, toggle_words, prbs_words):
+    expected = expected_rails(toggle_words, prbs_words)
+    wrong = {name: int(np.sum(np.asarray(result[name]) != expected[name])) for name in symbols.RAIL_NAMES}
+    passed = not any(wrong.values()) and all(len(result[name]) == len(expected[name]) for name in wrong)
+    return passed, f'{toggle_words} toggle and {prbs_words} PRBS7 words, wrong rail bits {wrong}'
+
+
+def run_bench(workdir, out=print):
+    workdir = Path(workdir)
+    started = _cpu_seconds()
+    jobs, checks = [], []
+
+    for name, expect in TRAIN_CASES:
+        path = CASES / f'{name}.json'
+        jobs.append({'job': 'train', 'plant': _plant_path(path)})
+        checks.append((f'train_{name}', lambda result, n=name, p=path, e=expect: check_train(n, p, e, result)))
+    name, plant, timing = TIMEOUT_CASE
+    path = CASES / f'{plant}.json'
+    jobs.append({'job': 'train', 'plant': _plant_path(path), 'timing': timing})
+    checks.append((f'train_{name}', lambda result, p=path: check_train(name, p, 'fail', result)))
+
+    for name, expect in ZCAL_CASES:
+        path = CASES / f'{name}.json'
+        jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
+        checks.append((name, lambda result, n=name, p=path, e=expect: check_zcal(n, p, e, result)))
+
+    for case in DEEMPH_CASES:
+        name, pu, pd, preset, alpha_register = case
+        jobs.append({'job': 'driver_codes', 'zcode_pu': pu, 'zcode_pd': pd, 'preset': preset,
+                     'alpha_register': alpha_register})
+        checks.append((f'deemph_{name}', lambda result, c=case: check_deemph(c, result)))
+
+    jobs.append({'job': 'registers'})
+    checks.append(('registers', check_registers))
+
+    toggle_words, prbs_words = 4, 32
+    jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})
+    checks.append(('encoder_prbs7', lambda result: check_rails(result, toggle_words, prbs_words)))
+
+    results = Simulator(workdir / 'cocotb').run(jobs)
+    failures = 0
+    for (name, check), result in zip(checks, results):
+        passed, detail = check(result)
+        failures += not passed
+        out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+
+    # the mid level cases mean something only where a rising-only detector would miss
+    for name in ('mid_high', 'mid_low'):
+        _, rising = _rising_only_crossing(CASES / f'{name}.json')
+        _, reference = _reference_crossing(CASES / f'{name}.json')
+        out(f'note {name}: a rising-only detector would cross at code {rising}, the skew at {reference}')
+
+    unknown = reset_test(workdir / 'reset')
+    cases = len(checks) + 1
+    failures += unknown != 0
+    out(f'case reset: {"pass" if unknown == 0 else "FAIL"}, {unknown} output bits unknown after reset')
+    return {'failures': failures, 'cases': cases, RESET_KEY: unknown,
+            'logic_cpu_s': round(_cpu_seconds() - started, 2)}
+
+
+def main():
+    workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'logic')
+    begun = time.time()
+    try:
+        figures = run_bench(workdir)
+    except Exception as error:
+        print(f'logic: {error}', file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f'{name} = {value}')
+    print(f'logic_wall_s = {time.time() - begun:.1f}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,64 @@
+// One decision at a code: wait, then a majority of consecutive samples
+module trio_decide (
+    input  logic ck,
+    input  logic rst_n,
+    input  logic clear,
+    input  logic go,
+    input  logic [7:0] wait_cycles,
+    input  logic [3:0] samples,
+    input  logic sample,
+    output logic done,
+    output logic decision
+);
+    localparam logic [1:0] IDLE = 2'd0;
+    localparam logic [1:0] WAIT = 2'd1;
+    localparam logic [1:0] TAKE = 2'd2;
+
+    logic [1:0] state;
+    logic [7:0] count;
+    logic [3:0] taken;
+    logic [4:0] ones;
+    logic [4:0] ones_next;
+    logic last;
+
+    assign ones_next = ones + 5'(sample);
+    assign last = taken + 4'd1 >= samples;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            state <= IDLE;
+            count <= '0;
+            taken <= '0;
+            ones <= '0;
+            done <= 1'b0;
+            decision <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (clear) begin
+                state <= IDLE;
+            end else if (go) begin
+                state <= WAIT;
+                count <= wait_cycles;
+                taken <= '0;
+                ones <= '0;
+            end else begin
+                case (state)
+                    WAIT:
+                        if (count == 8'd0)
+                            state <= TAKE;
+                        else
+                            count <= count - 8'd1;
+                    TAKE: begin
+                        ones <= ones_next;
+                        taken <= taken + 4'd1;
+                        if (last) begin
+                            state <= IDLE;
+                            done <= 1'b1;
+                            decision <= {ones_next, 1'b0} > {1'b0, samples};
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+        end
+endmodule

@@ -1,0 +1,18 @@
+// Two-flop synchroniser for an asynchronous input
+module trio_sync2 (
+    input  logic ck,
+    input  logic rst_n,
+    input  logic d,
+    output logic q
+);
+    logic meta;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            meta <= 1'b0;
+            q <= 1'b0;
+        end else begin
+            meta <= d;
+            q <= meta;
+        end
+endmodule

@@ -1,0 +1,221 @@
+"""cocotb jobs on trio_tx_ctrl: training and impedance loops around plants, registers and rails."""
+import json
+import os
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, RisingEdge
+
+from ratetrio.plant import load
+from ratetrio.symbols import RAIL_NAMES
+
+ADDR = {'CTRL': 0x00, 'STATUS': 0x04, 'ZCODE': 0x08, 'DCODE': 0x0c, 'PRESET': 0x10, 'TIMING': 0x14}
+MODES = {'OFF': 0, 'ZCAL': 1, 'TRAIN': 2, 'HS_PRBS': 3, 'HS_DATA': 4}
+PRESETS = {'short': 0, 'long': 1, 'register': 2}
+START = 1 << 12
+LOOP_CYCLES = 200_000
+
+
+def ctrl(mode, preset='long', prbs=0, start=False):
+    return MODES[mode] | (prbs << 4) | (PRESETS[preset] << 8) | (START if start else 0)
+
+
+def status_fields(value):
+    names = ('zcal_done', 'zcal_fail', 'train_done', 'train_fail', 'train_dir', 'busy')
+    return {name: (value >> bit) & 1 for bit, name in enumerate(names)}
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.ck125)
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.sym_in.value = 0
+        dut.sym_valid.value = 0
+        dut.cal_res.value = 0
+        dut.zcal_out.value = 0
+        await self.cycles(4)
+        dut.rst_n.value = 1
+        await self.cycles(4)
+
+    async def write(self, name, value):
+        dut = self.dut
+        dut.reg_addr.value = ADDR[name]
+        dut.reg_wdata.value = value
+        dut.reg_we.value = 1
+        await RisingEdge(dut.ck125)
+        dut.reg_we.value = 0
+
+    async def read(self, name):
+        self.dut.reg_addr.value = ADDR[name]
+        await RisingEdge(self.dut.ck125)
+        await RisingEdge(self.dut.ck125)
+        return int(self.dut.reg_rdata.value)
+
+    def ports(self, *names):
+        return {name: int(getattr(self.dut, name).value) for name in names}
+
+    async def codes(self):
+        zcode = await self.read('ZCODE')
+        dcode = await self.read('DCODE')
+        return {'zcode_pu': zcode & 0x7f, 'zcode_pd': (zcode >> 8) & 0x7f,
+                'dcode_ac': dcode & 0x3f, 'dcode_b': (dcode >> 8) & 0x3f}
+
+    async def loop(self, busy, answer):
+        """Answer the plant every ck125 cycle until the loop has started and ended."""
+        started = False
+        for cycle in range(LOOP_CYCLES):
+            await RisingEdge(self.dut.ck125)
+            answer()
+            running = int(busy.value)
+            if running:
+                started = True
+            elif started:
+                return cycle
+        raise RuntimeError(f'loop still running after {LOOP_CYCLES} cycles')
+
+    # jobs
+    async def train(self, job):
+        dut = self.dut
+        plant = load(job['plant'])
+        await self.reset()
+        if 'timing' in job:
+            await self.write('TIMING', job['timing'])
+        await self.write('CTRL', ctrl('TRAIN', start=True))
+
+        def answer():
+            dut.cal_res.value = plant.cal_res(int(dut.dly_ac.value), int(dut.dly_b.value))
+
+        cycles = await self.loop(dut.dut.u_train.busy, answer)
+        status = status_fields(await self.read('STATUS'))
+        result = {key: status[key] for key in ('train_done', 'train_fail', 'train_dir', 'busy')}
+        result.update(self.ports('dly_ac', 'dly_b'))
+        result.update(await self.codes())
+        result['cycles'] = cycles
+        return result
+
+    async def calibrate(self, job):
+        dut = self.dut
+        plant = load(job['plant'])
+        preset = job.get('preset', 'long')
+        await self.reset()
+        if 'alpha_register' in job:
+            await self.write('PRESET', 6 | (13 << 8) | (job['alpha_register'] << 16))
+        await self.write('CTRL', ctrl('ZCAL', preset=preset, start=True))
+
+        def answer():
+            dut.zcal_out.value = plant.zcal_out(int(dut.zcal_sel_pd.value), int(dut.zcal_swap.value),
+                                                int(dut.zcal_pu.value), int(dut.zcal_pd.value))
+
+        cycles = await self.loop(dut.dut.u_zcal.busy, answer)
+        await self.cycles(2)
+        status = status_fields(await self.read('STATUS'))
+        result = {key: status[key] for key in ('zcal_done', 'zcal_fail', 'busy')}
+        result.update(self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd'))
+        result.update(await self.codes())
+        result['cycles'] = cycles
+        return result
+
+    async def driver_codes(self, job):
+        """Driver codes for a ZCODE override and a preset, all in OFF."""
+        await self.reset()
+        await self.write('ZCODE', job['zcode_pu'] | (job['zcode_pd'] << 8))
+        await self.write('PRESET', job.get('alpha_short', 6) | (job.get('alpha_long', 13) << 8)
+                         | (job.get('alpha_register', 0) << 16))
+        await self.write('CTRL', ctrl('OFF', preset=job['preset']))
+        await self.cycles(3)
+        return self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+
+    async def registers(self, job):
+        """Overrides in OFF, refused writes elsewhere, codes held in the high-speed modes."""
+        await self.reset()
+        seen = {}
+        await self.write('ZCODE', 70 | (90 << 8))
+        await self.write('DCODE', 5 | (9 << 8))
+        await self.cycles(2)
+        seen['off'] = {**await self.codes(), **self.ports('dly_ac', 'dly_b', 'main_pu', 'main_pd')}
+
+        for mode in ('ZCAL', 'TRAIN', 'HS_PRBS', 'HS_DATA'):
+            await self.write('CTRL', ctrl(mode))
+            await self.write('ZCODE', 60 | (61 << 8))
+            await self.write('DCODE', 1 | (2 << 8))
+            await self.cycles(2)
+            seen[mode] = {**await self.codes(), **self.ports('dly_ac', 'dly_b')}
+
+        # a new preset must wait for OFF
+        await self.write('CTRL', ctrl('HS_PRBS'))
+        await self.cycles(2)
+        before = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        await self.write('PRESET', 6 | (13 << 8) | (40 << 16))
+        await self.write('CTRL', ctrl('HS_PRBS', preset='register'))
+        await self.cycles(4)
+        seen['hs_before'] = before
+        seen['hs_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        await self.write('CTRL', ctrl('OFF', preset='register'))
+        await self.cycles(4)
+        seen['off_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        return seen
+
+    async def rails(self, job):
+        """TRAIN words, then HS_PRBS words of PRBS7, as launched on ck250."""
+        dut = self.dut
+        toggle_words = job['toggle_words']
+        prbs_words = job['prbs_words']
+        await self.reset()
+        await self.write('CTRL', ctrl('TRAIN'))
+        await self.cycles(4)
+
+        records = []
+        recorder = cocotb.start_soon(self._record(records, 2 * (toggle_words + prbs_words + 16)))
+        await self.cycles(toggle_words + 8)
+        dut.reg_addr.value = ADDR['CTRL']
+        dut.reg_wdata.value = ctrl('HS_PRBS')
+        dut.reg_we.value = 1
+        await RisingEdge(dut.ck125)
+        switch_ns = get_sim_time('ns')
+        dut.reg_we.value = 0
+        await recorder
+
+        # The first HS_PRBS word leaves on the ck250 edge 2.5 ck125 cycles after the CTRL write
+        # lands, one cycle for the symbol fold, one for the encoder and half for the 2:1 stage.
+        first_ns = switch_ns + 20
+        words = {name: [] for name in RAIL_NAMES}
+        for time_ns, values in records:
+            half = round((time_ns - first_ns) / 4)
+            if -2 * toggle_words <= half < 2 * prbs_words:
+                for name in RAIL_NAMES:
+                    words[name].append(values[name])
+        if any(len(value) != 2 * (toggle_words + prbs_words) for value in words.values()):
+            raise RuntimeError('recorded rail words do not cover the requested span')
+        return {name: [(word >> bit) & 1 for word in value for bit in range(10)]
+                for name, value in words.items()}
+
+    async def _record(self, records, count):
+        dut = self.dut
+        for _ in range(count):
+            await RisingEdge(dut.ck250)
+            await ReadOnly()
+            records.append((get_sim_time('ns'),
+                            {name: int(getattr(dut, f'rail_{name}').value) for name in RAIL_NAMES}))
+
+
+@cocotb.test()
+async def run_jobs(dut):
+    with open(os.environ['TRIO_JOBS']) as handle:
+        jobs = json.load(handle)
+    bench = Bench(dut)
+    results = []
+    for job in jobs:
+        action = getattr(bench, job['job'])
+        results.append(await action(job))
+    with open(os.environ['TRIO_RESULTS'], 'w') as handle:
+        json.dump(results, handle)
