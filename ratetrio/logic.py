@@ -37,6 +37,71 @@ def driver_codes(units, alpha):
     return units - post, post
 
 
+def train_twin(decide):
+    """Training decided as the RTL decides it, from decide(dly_ac, dly_b) -> 0/1 per decision."""
+    direction = decide(0, 0)
+
+    def codes(code):
+        return (0, code) if direction else (code, 0)
+
+    code = 0
+    disagreements = 0
+    while code < 63:
+        code += 1
+        if decide(*codes(code)) == direction:
+            continue
+        if code == 63:
+            break
+        if decide(*codes(code + 1)) != direction:
+            return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'code': code}
+        code += 1
+        disagreements += 1
+        if disagreements > 4:
+            break
+    return {'train_done': 0, 'train_fail': 1, 'train_dir': direction, 'code': 0}
+
+
+def zcal_twin(decide):
+    """Impedance loop decided as the RTL decides it, from decide(sel_pd, swap, code_pu, code_pd)."""
+    stored = {}
+    for sel_pd in (0, 1):
+        results = []
+        for swap in (0, 1):
+            def trial(code):
+                return decide(sel_pd, swap, stored[0], code) if sel_pd else decide(sel_pd, swap, code, 0)
+
+            if trial(0):
+                return {'zcal_done': 0, 'zcal_fail': 1}
+            code = 0
+            disagreements = 0
+            result = None
+            while result is None:
+                code += 1
+                if code > 127:
+                    return {'zcal_done': 0, 'zcal_fail': 1}
+                if not trial(code):
+                    continue
+                if code + 1 > 127:
+                    return {'zcal_done': 0, 'zcal_fail': 1}
+                if trial(code + 1):
+                    result = code
+                else:
+                    code += 1
+                    disagreements += 1
+                    if disagreements > 4:
+                        return {'zcal_done': 0, 'zcal_fail': 1}
+            results.append(result)
+        stored[sel_pd] = (results[0] + results[1] + 1) >> 1
+        if not 40 <= stored[sel_pd] <= 127:
+            return {'zcal_done': 0, 'zcal_fail': 1}
+    return {'zcal_done': 1, 'zcal_fail': 0, 'zcode_pu': stored[0], 'zcode_pd': stored[1]}
+
+
+def majority(sample, samples=5):
+    """A decision from consecutive samples, as trio_decide takes them."""
+    return int(2 * sum(sample() for _ in range(samples)) > samples)
+
+
 def _cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -159,22 +224,38 @@ ZCAL_CASES = [
 RESET_ZCODE = (80, 80)
 
 
+def _plant_spec(path, **changes):
+    spec = json.loads(Path(path).read_text())
+    for part, values in changes.items():
+        for key, value in values.items():
+            if value is None:
+                spec[part].pop(key, None)
+            else:
+                spec[part][key] = value
+    return Plant(spec, base=Path(path).parent)
+
+
+def _clean(path, part):
+    return _plant_spec(path, **{part: {'every': None, 'error_rate': None, 'stuck': None}})
+
+
+def _is_clean(path, part):
+    spec = json.loads(Path(path).read_text())[part]
+    return not ({'every', 'error_rate', 'stuck'} & set(spec))
+
+
 def _reference_crossing(path):
     """Crossing of the skew without C's mid level error, which the averaged detector must see."""
-    spec = json.loads(Path(path).read_text())
-    spec['skew'].pop('mid_offset', None)
-    for key in ('every', 'error_rate', 'stuck'):
-        spec['skew'].pop(key, None)
-    return Plant(spec, base=Path(path).parent).crossing()
+    return _plant_spec(path, skew={'mid_offset': None, 'every': None, 'error_rate': None,
+                                   'stuck': None}).crossing()
 
 
 def _rising_only_crossing(path):
-    spec = json.loads(Path(path).read_text())
-    spec['skew']['detector'] = 'rising'
-    return Plant(spec, base=Path(path).parent).crossing()
+    return _plant_spec(path, skew={'detector': 'rising', 'every': None, 'error_rate': None,
+                                   'stuck': None}).crossing()
 
 
-def check_train(name, path, expect, result):
+def check_train(path, expect, result, compare_twin=True):
     direction, crossing = _reference_crossing(path)
     code = result['dly_b'] if result['train_dir'] else result['dly_ac']
     other = result['dly_ac'] if result['train_dir'] else result['dly_b']
@@ -187,11 +268,33 @@ def check_train(name, path, expect, result):
     outcome = 'train_done' if result['train_done'] else 'train_fail' if result['train_fail'] else 'neither'
     detail = (f'{outcome}, dir {result["train_dir"]}, dly_ac {result["dly_ac"]}, dly_b {result["dly_b"]}, '
               f'crossing {crossing} (dir {direction}), expected {expect}, {result["cycles"]} cycles')
+
+    # without sample errors the twin must reach the same code, decision for decision
+    if compare_twin and _is_clean(path, 'skew'):
+        twin = train_twin(_clean(path, 'skew').clean_cal_res)
+        same = (twin['train_done'], twin['train_fail'], twin['train_dir'], twin['code']) == \
+            (result['train_done'], result['train_fail'], result['train_dir'], code if result['train_done'] else 0)
+        passed = passed and same
+        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+
+    # a mid level case means something only where a rising-only detector would miss by more than a code
+    if _plant_spec(path).skew.mid_offset:
+        _, rising = _rising_only_crossing(path)
+        telling = rising is None or crossing is None or abs(rising - crossing) > 1
+        passed = passed and telling
+        detail += f', a rising-only detector would cross at {rising}'
     return passed, detail
 
 
-def check_zcal(name, path, expect, result, preset='long'):
-    impedance = load(path).impedance
+# Quantisation of one step at the lowest count (1/56) and the comparator after swapping, from the
+# impedance budget of the architecture. A comparator offset case is judged against this, because the
+# mean of two first-reached codes rounds up and the replica's curvature adds to it.
+OFFSET_BUDGET = 1 / 56 + 0.005
+
+
+def check_zcal(path, expect, result, preset='long'):
+    plant = load(path)
+    impedance = plant.impedance
     if expect == 'fail':
         passed = result['zcal_fail'] == 1 and result['zcal_done'] == 0 \
             and (result['zcode_pu'], result['zcode_pd']) == RESET_ZCODE
@@ -199,15 +302,29 @@ def check_zcal(name, path, expect, result, preset='long'):
                         f'{result["zcode_pu"]}/{result["zcode_pd"]}')
     trip_pu = impedance.trip_pullup()
     trip_pd = impedance.trip_pulldown(result['zcode_pu'])
+    error_pu = result['zcode_pu'] - trip_pu
+    error_pd = result['zcode_pd'] - trip_pd
     main_pu, post_pu = driver_codes(result['zcode_pu'], ALPHA[preset])
     main_pd, post_pd = driver_codes(result['zcode_pd'], ALPHA[preset])
-    passed = result['zcal_done'] == 1 and result['zcal_fail'] == 0 \
-        and abs(result['zcode_pu'] - trip_pu) <= 1 and abs(result['zcode_pd'] - trip_pd) <= 1 \
+    if impedance.offset_v:
+        close = abs(error_pu) <= OFFSET_BUDGET * trip_pu and abs(error_pd) <= OFFSET_BUDGET * trip_pd
+        rule = f'within {100 * OFFSET_BUDGET:.1f} % of the trip'
+    else:
+        close = abs(error_pu) <= 1 and abs(error_pd) <= 1
+        rule = 'within one code'
+    passed = result['zcal_done'] == 1 and result['zcal_fail'] == 0 and close \
         and (result['main_pu'], result['post_pu'], result['main_pd'], result['post_pd']) \
         == (main_pu, post_pu, main_pd, post_pd)
-    return passed, (f'zcal_done {result["zcal_done"]}, ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} against '
-                    f'trip {trip_pu:.2f}/{trip_pd:.2f}, main/post pu {result["main_pu"]}/{result["post_pu"]} '
-                    f'pd {result["main_pd"]}/{result["post_pd"]}, {result["cycles"]} cycles')
+    detail = (f'zcal_done {result["zcal_done"]}, ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} against '
+              f'trip {trip_pu:.2f}/{trip_pd:.2f} ({error_pu:+.2f}/{error_pd:+.2f} codes, {rule}), '
+              f'main/post pu {result["main_pu"]}/{result["post_pu"]} pd {result["main_pd"]}/{result["post_pd"]}, '
+              f'{result["cycles"]} cycles')
+    if _is_clean(path, 'impedance'):
+        twin = zcal_twin(plant.clean_zcal_out)
+        same = (twin['zcode_pu'], twin['zcode_pd']) == (result['zcode_pu'], result['zcode_pd'])
+        passed = passed and same
+        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+    return passed, detail
 
 
 DEEMPH_CASES = [
@@ -273,16 +390,16 @@ def run_bench(workdir, out=print):
     for name, expect in TRAIN_CASES:
         path = CASES / f'{name}.json'
         jobs.append({'job': 'train', 'plant': _plant_path(path)})
-        checks.append((f'train_{name}', lambda result, n=name, p=path, e=expect: check_train(n, p, e, result)))
+        checks.append((f'train_{name}', lambda result, p=path, e=expect: check_train(p, e, result)))
     name, plant, timing = TIMEOUT_CASE
     path = CASES / f'{plant}.json'
     jobs.append({'job': 'train', 'plant': _plant_path(path), 'timing': timing})
-    checks.append((f'train_{name}', lambda result, p=path: check_train(name, p, 'fail', result)))
+    checks.append((f'train_{name}', lambda result, p=path: check_train(p, 'fail', result, compare_twin=False)))
 
     for name, expect in ZCAL_CASES:
         path = CASES / f'{name}.json'
         jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
-        checks.append((name, lambda result, n=name, p=path, e=expect: check_zcal(n, p, e, result)))
+        checks.append((name, lambda result, p=path, e=expect: check_zcal(p, e, result)))
 
     for case in DEEMPH_CASES:
         name, pu, pd, preset, alpha_register = case
@@ -303,12 +420,6 @@ def run_bench(workdir, out=print):
         passed, detail = check(result)
         failures += not passed
         out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
-
-    # the mid level cases mean something only where a rising-only detector would miss
-    for name in ('mid_high', 'mid_low'):
-        _, rising = _rising_only_crossing(CASES / f'{name}.json')
-        _, reference = _reference_crossing(CASES / f'{name}.json')
-        out(f'note {name}: a rising-only detector would cross at code {rising}, the skew at {reference}')
 
     unknown = reset_test(workdir / 'reset')
     cases = len(checks) + 1

@@ -1,0 +1,211 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ratetrio import logic
+from ratetrio.plant import Plant, PlantError, load
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / 'tests' / 'cases' / 'logic'
+
+
+def linear_table(path, step_ps=5.0, fall_extra_ps=0.0):
+    lines = [f'{code} {(400 + step_ps * code) * 1e-12:.6e} {(400 + fall_extra_ps + step_ps * code) * 1e-12:.6e}'
+             for code in range(64)]
+    path.write_text('\n'.join(lines) + '\n')
+    return path.name
+
+
+def skew_plant(tmp_path, **skew):
+    table = linear_table(tmp_path / 'linear.txt')
+    return Plant({'skew': {'kind': 'table', 'delays': table, **skew}}, base=tmp_path)
+
+
+# skew plant
+def test_crossing_b_late_and_early(tmp_path):
+    # 102 ps at 5 ps a code lies between codes 20 and 21, so the first code past it is 21
+    assert skew_plant(tmp_path, b_offset_ps=102.0).crossing() == (0, 21)
+    assert skew_plant(tmp_path, b_offset_ps=-102.0).crossing() == (1, 21)
+    assert skew_plant(tmp_path, b_offset_ps=-52.0).crossing() == (1, 11)
+
+
+def test_cal_res_sign(tmp_path):
+    late = skew_plant(tmp_path, b_offset_ps=30.0)
+    assert late.cal_res(0, 0) == 0
+    assert late.cal_res(10, 0) == 1
+    early = skew_plant(tmp_path, b_offset_ps=-30.0)
+    assert early.cal_res(0, 0) == 1
+    assert early.cal_res(0, 10) == 0
+
+
+def test_mid_offset_cancels_only_when_averaged(tmp_path):
+    # 6 % of a 200 ps edge moves each crossing 12 ps, 24 ps on the pair delay
+    averaged = skew_plant(tmp_path, b_offset_ps=102.0, mid_offset=0.06, edge_ps=200.0)
+    rising = skew_plant(tmp_path, b_offset_ps=100.0, mid_offset=0.06, edge_ps=200.0, detector='rising')
+    falling_side = skew_plant(tmp_path, b_offset_ps=100.0, mid_offset=-0.06, edge_ps=200.0, detector='rising')
+    assert averaged.crossing() == (0, 21)
+    assert averaged.skew.delay_ps(0, 0) == pytest.approx(102.0)
+    assert rising.skew.delay_ps(0, 0) == pytest.approx(124.0)
+    assert falling_side.skew.delay_ps(0, 0) == pytest.approx(76.0)
+
+
+def test_rise_fall_difference_averaged(tmp_path):
+    table = linear_table(tmp_path / 'ac.txt')
+    linear_table(tmp_path / 'b.txt', fall_extra_ps=20.0)
+    plant = Plant({'skew': {'kind': 'table', 'delays_ac': table, 'delays_b': 'b.txt'}}, base=tmp_path)
+    assert plant.skew.delay_ps(0, 0) == pytest.approx(10.0)
+    assert plant.skew.residual_ps(2, 0) == pytest.approx(0.0)
+
+
+def test_sample_errors(tmp_path):
+    every = skew_plant(tmp_path, b_offset_ps=100.0, every=5)
+    assert [every.cal_res(0, 0) for _ in range(10)] == [0, 0, 0, 0, 1, 0, 0, 0, 0, 1]
+    stuck = skew_plant(tmp_path, b_offset_ps=100.0, stuck=1)
+    assert {stuck.cal_res(0, 0) for _ in range(20)} == {1}
+    noisy = skew_plant(tmp_path, b_offset_ps=100.0, error_rate=0.5, seed=3)
+    wrong = sum(noisy.cal_res(0, 0) for _ in range(2000))
+    assert 900 < wrong < 1100
+
+
+# impedance plant
+def test_impedance_trip():
+    plant = Plant({'impedance': {'kind': 'table'}})
+    assert plant.impedance.trip_pullup() == pytest.approx(80.0)
+    assert plant.zcal_out(0, 0, 79, 0) == 0
+    assert plant.zcal_out(0, 0, 81, 0) == 1
+    # pull-down reached once its legs are at least as strong as the pull-up's
+    assert plant.zcal_out(1, 0, 80, 79) == 0
+    assert plant.zcal_out(1, 0, 80, 81) == 1
+
+
+def test_comparator_offset_swaps():
+    plant = Plant({'impedance': {'kind': 'table', 'offset_v': 0.03}})
+    straight = min(code for code in range(128) if plant.zcal_out(0, 0, code, 0))
+    swapped = min(code for code in range(128) if plant.zcal_out(0, 1, code, 0))
+    assert straight < 80 < swapped
+    assert swapped - straight > 10
+
+
+def test_rext_open_and_short():
+    open_plant = Plant({'impedance': {'kind': 'table', 'rext_ohm': 'open'}})
+    assert [open_plant.zcal_out(0, 0, code, 0) for code in (0, 1, 2)] == [0, 1, 1]
+    short = Plant({'impedance': {'kind': 'table', 'rext_ohm': 'short'}})
+    assert not any(short.zcal_out(0, 0, code, 0) for code in range(128))
+
+
+@pytest.mark.parametrize('text, message', [
+    ('{', 'not JSON'),
+    ('{"skew": {"kind": "nokit"}}', 'unknown kind'),
+    ('{"impedance": {"kind": "table", "rext_ohm": -5}}', 'positive'),
+    ('{"skew": {"kind": "table"}}', 'needs delays'),
+    ('{"skew": {"kind": "table", "delays": "missing.txt"}}', 'no such file'),
+    ('{"wires": 3}', 'unknown plant keys'),
+])
+def test_bad_plant_files(tmp_path, text, message):
+    path = tmp_path / 'plant.json'
+    path.write_text(text)
+    with pytest.raises(PlantError, match=message):
+        load(path)
+
+
+def test_garbled_delay_table(tmp_path):
+    (tmp_path / 'bad.txt').write_text('0 1e-10\n')
+    with pytest.raises(PlantError, match='expected code, rise and fall'):
+        Plant({'skew': {'kind': 'table', 'delays': 'bad.txt'}}, base=tmp_path)
+
+
+def test_missing_plant_file(tmp_path):
+    with pytest.raises(PlantError, match='no such plant file'):
+        load(tmp_path / 'absent.json')
+
+
+def test_committed_plants_load():
+    for path in sorted(CASES.glob('*.json')):
+        load(path)
+
+
+# de-emphasis twin
+def test_driver_codes():
+    assert logic.driver_codes(80, 13) == (64, 16)
+    assert logic.driver_codes(80, 6) == (72, 8)
+    # N - 2P >= 11 at N = 50, and at most 31 post units at N = 80
+    assert logic.driver_codes(50, 63) == (31, 19)
+    assert logic.driver_codes(80, 63) == (49, 31)
+    assert logic.driver_codes(10, 63) == (10, 0)
+    # halves round up: 40 * 8 / 64 = 5, 36 * 8 / 64 = 4.5
+    assert logic.driver_codes(36, 8) == (31, 5)
+
+
+def test_check_rails_catches_swapped_rails():
+    expected = logic.expected_rails(2, 4)
+    assert logic.check_rails(expected, 2, 4)[0]
+    swapped = dict(expected, a_up=expected['a_dn'], a_dn=expected['a_up'])
+    assert not logic.check_rails(swapped, 2, 4)[0]
+
+
+# RTL
+def test_synthesis_no_error_no_latch(tmp_path):
+    if not shutil.which('yosys'):
+        pytest.fail('yosys is not installed')
+    sources = ' '.join(str(path) for path in sorted((ROOT / 'rtl').glob('*.sv')))
+    script = (f'read_slang {sources}; synth -top trio_tx_ctrl; '
+              'select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH* t:$_DLATCHSR*; stat')
+    done = subprocess.run(['yosys', '-p', script], capture_output=True, text=True, cwd=tmp_path,
+                          env={**os.environ, 'TMPDIR': '/tmp'})
+    assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
+    assert 'Latch inferred' not in done.stdout
+    cells = re.search(r'=== trio_tx_ctrl ===.*?(\d+) cells', done.stdout, re.DOTALL)
+    assert cells and int(cells.group(1)) > 1000
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert logic.reset_test(tmp_path) == 0
+
+
+def test_reset_test_sees_a_missing_reset(tmp_path, monkeypatch):
+    copy = tmp_path / 'rtl'
+    shutil.copytree(ROOT / 'rtl', copy)
+    # the stored pull-up code is loaded only by the loop or an override
+    source = copy / 'trio_zcal.sv'
+    text = source.read_text()
+    assert "            zcode_pu <= 7'd80;\n" in text
+    source.write_text(text.replace("            zcode_pu <= 7'd80;\n", '', 1))
+    monkeypatch.setattr(logic, 'RTL', sorted(copy.glob('*.sv')))
+    assert logic.reset_test(tmp_path / 'run') > 0
+
+
+def test_train_both_signs(tmp_path):
+    results = logic.train([CASES / 'b_late_tt.json', CASES / 'b_early_tt.json'], tmp_path)
+    late, early = results
+    _, crossing = load(CASES / 'b_late_tt.json').crossing()
+    assert late['train_done'] == 1 and late['train_dir'] == 0 and late['dly_b'] == 0
+    assert abs(late['dly_ac'] - crossing) <= 1
+    assert early['train_done'] == 1 and early['train_dir'] == 1 and early['dly_ac'] == 0
+    assert abs(early['dly_b'] - crossing) <= 1
+
+
+def test_calibrate_nominal(tmp_path):
+    result = logic.calibrate(CASES / 'zcal_nominal.json', tmp_path, preset='short')
+    assert result['zcal_done'] == 1 and result['zcal_fail'] == 0
+    assert abs(result['zcode_pu'] - 80.13) <= 1
+    assert (result['main_pu'], result['post_pu']) == logic.driver_codes(result['zcode_pu'], 6)
+
+
+def test_calibrate_rejects_unknown_preset(tmp_path):
+    with pytest.raises(ValueError, match='unknown preset'):
+        logic.calibrate(CASES / 'zcal_nominal.json', tmp_path, preset='nokit')
+
+
+def test_record_rails_matches_symbols(tmp_path):
+    rails = logic.record_rails(tmp_path, 2, 7)
+    expected = logic.expected_rails(2, 7)
+    assert set(rails) == set(expected)
+    for name in rails:
+        assert len(rails[name]) == 20 * 9
+        assert np.array_equal(rails[name], expected[name])
