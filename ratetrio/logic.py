@@ -102,6 +102,22 @@ def majority(sample, samples=5):
     return int(2 * sum(sample() for _ in range(samples)) > samples)
 
 
+def noise_statistics(path, error_rate, trials, samples=5):
+    """Outcomes of the training twin over seeds 0..trials-1 of a plant with random sample errors."""
+    direction, crossing = _reference_crossing(path)
+    counts = {'within_one_code': 0, 'train_fail': 0, 'wrong_code': 0}
+    for seed in range(trials):
+        plant = _plant_spec(path, skew={'error_rate': error_rate, 'seed': seed})
+        result = train_twin(lambda dly_ac, dly_b: majority(lambda: plant.cal_res(dly_ac, dly_b), samples))
+        if result['train_fail']:
+            counts['train_fail'] += 1
+        elif crossing is not None and result['train_dir'] == direction and abs(result['code'] - crossing) <= 1:
+            counts['within_one_code'] += 1
+        else:
+            counts['wrong_code'] += 1
+    return counts
+
+
 def _cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -430,6 +446,16 @@ def run_bench(workdir, out=print):
 
 
 def main():
+    # twin statistics for the documentation, no simulation
+    if len(sys.argv) == 3 and sys.argv[1] == '--noise-trials':
+        for rate in (0.05, 0.5):
+            counts = noise_statistics(CASES / 'b_late_tt.json', rate, int(sys.argv[2]))
+            print(f'error rate {rate}: ' + ', '.join(f'{key} {value}' for key, value in counts.items()))
+        return 0
+    if len(sys.argv) > 1:
+        print('usage: python3 -m ratetrio.logic [--noise-trials N]', file=sys.stderr)
+        return 2
+
     workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'logic')
     begun = time.time()
     try:

@@ -209,3 +209,44 @@ def test_record_rails_matches_symbols(tmp_path):
     for name in rails:
         assert len(rails[name]) == 20 * 9
         assert np.array_equal(rails[name], expected[name])
+
+
+# twins
+def scripted(decisions, default=0):
+    def decide(dly_ac, dly_b):
+        return decisions.get(max(dly_ac, dly_b), default)
+    return decide
+
+
+def test_train_twin_confirms_and_counts_disagreements():
+    # a lone flip at code 5 is not confirmed at 6, the real one at 10 is confirmed at 11
+    result = logic.train_twin(scripted({5: 1, 10: 1, 11: 1, 12: 1}))
+    assert result == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 10}
+    lone_flips = {code: 1 for code in (3, 7, 11, 15, 19)}
+    assert logic.train_twin(scripted(lone_flips))['train_fail'] == 1
+    assert logic.train_twin(scripted({code: 1 for code in (3, 7, 11, 15)} | {30: 1, 31: 1}))['code'] == 30
+
+
+def test_train_twin_direction_and_range():
+    # B early: the first decision is 1 and dly_b steps until a 0 is confirmed
+    early = {0: 1} | {code: 1 for code in range(1, 20)}
+    assert logic.train_twin(scripted(early)) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 20}
+    assert logic.train_twin(scripted({}, default=1))['train_fail'] == 1
+    assert logic.train_twin(scripted({63: 1}))['train_fail'] == 1
+
+
+def test_zcal_twin():
+    plant = Plant({'impedance': {'kind': 'table', 'unit_pu_ohm': 8030.0}})
+    result = logic.zcal_twin(plant.clean_zcal_out)
+    assert (result['zcode_pu'], result['zcode_pd']) == (81, 81)
+    assert logic.zcal_twin(lambda *args: 1)['zcal_fail'] == 1
+    assert logic.zcal_twin(lambda *args: 0)['zcal_fail'] == 1
+    # the window: a loop that reaches at code 30 every time stores 30, below 40
+    assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
+
+
+def test_noise_statistics():
+    clean = logic.noise_statistics(CASES / 'b_late_tt.json', 0.0, 5)
+    assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}
+    noisy = logic.noise_statistics(CASES / 'b_late_tt.json', 0.5, 50)
+    assert noisy['wrong_code'] > 40
