@@ -1,0 +1,280 @@
+Control logic
+=============
+
+``trio_tx_ctrl`` is the synthesisable SystemVerilog control of the lane (``rtl/``). It runs on ``ck125``
+with 20-symbol words and hands each word to a 2:1 stage on ``ck250``, which launches one 10-bit word per
+rail and ``ck250`` cycle, rail bit 0 the earliest symbol. Both clocks come from one source with coincident
+rising edges. Besides the data path it holds the skew training sequencer, the impedance loop, the
+de-emphasis presets and the registers. The delay and driver codes it drives change only in OFF, ZCAL and
+TRAIN, so nothing moves under live data.
+
+Data path
+---------
+
+A word starts as 20 symbols of three bits. In HS_PRBS they are 60 consecutive bits of the selected PRBS
+(PRBS7, 9, 15, 23 or 31), each symbol three bits with the earliest as the most significant, folded onto
+0 to 4. In HS_DATA they come from ``sym_in`` (symbol ``i`` is ``sym_in[3i+2:3i]``, folded the same way),
+and a word with ``sym_valid`` low is sent as twenty symbol 4s so that every wire keeps switching. The
+generators are reseeded to all ones whenever the mode is not HS_PRBS, so PRBS7 starts exactly as the
+project's symbol model does.
+
+Every symbol is a rotation of the wire state (none, clockwise or counter-clockwise) and a polarity flip, so
+the state after symbol ``i`` is the state before the word composed with a prefix sum of rotations (mod 3) and
+of flips (mod 2). The encoder folds the symbols in its first stage and takes the prefix in five levels in its
+second, then registers the six 20-bit rail words. TRAIN replaces the states by the toggle pattern (+x and -x
+alternating, A and B in opposite phase every symbol, C at mid), and OFF and ZCAL send all rails low, which
+is mid level on every wire.
+
+The 2:1 stage keeps a flag that toggles with every ``ck125`` word. Its ``ck250`` copy differs from it only in
+the first ``ck250`` cycle of a word, which launches symbols 0 to 9; the second launches 10 to 19. A new mode
+reaches the rails 2.5 ``ck125`` cycles after the CTRL write lands.
+
+Ports
+-----
+
+============================================== ====== ==============================================================
+Port                                           Dir    Use
+============================================== ====== ==============================================================
+``ck125`` ``ck250``                            in     logic clocks from one source, rising edges coincide
+``rst_n``                                      in     asynchronous reset, released synchronously in each clock domain
+``reg_addr[5:0]`` ``reg_wdata[31:0]``          in     register bus on ``ck125``, byte addresses
+``reg_we``                                     in     write strobe
+``reg_rdata[31:0]``                            out    read data, one ``ck125`` cycle after the address
+``sym_in[59:0]`` ``sym_valid``                 in     20 symbols from the link layer, HS_DATA
+``cal_res``                                    in     far-end phase detector, asynchronous, two-flop synchroniser
+``zcal_out``                                   in     replica comparator, asynchronous, two-flop synchroniser
+``rail_a_up[9:0]`` ... ``rail_c_dn[9:0]``      out    60 rail bits launched on ``ck250``, bit 0 first
+``dly_ac[5:0]`` ``dly_b[5:0]``                 out    delay codes, A and C share ``dly_ac``
+``main_pu[6:0]`` ``main_pd[6:0]``              out    main units of each half
+``post_pu[4:0]`` ``post_pd[4:0]``              out    post units of each half
+``zcal_en``                                    out    the impedance loop is running
+``zcal_sel_pd`` ``zcal_swap``                  out    pull-down step, comparator inputs swapped
+``zcal_pu[6:0]`` ``zcal_pd[6:0]``              out    trial codes of the replicas
+============================================== ====== ==============================================================
+
+Registers
+---------
+
+======= ======== ========= ============================================================ ======
+Address Register Bits      Field                                                        Reset
+======= ======== ========= ============================================================ ======
+0x00    CTRL     2:0       ``mode``: 0 OFF, 1 ZCAL, 2 TRAIN, 3 HS_PRBS, 4 HS_DATA       0
+0x00    CTRL     6:4       ``prbs_sel``: 0 PRBS7, 1 PRBS9, 2 PRBS15, 3 PRBS23, 4 PRBS31 0
+0x00    CTRL     9:8       ``preset_sel``: 0 short flex, 1 long flex, 2 register        1
+0x00    CTRL     12        ``start``, write 1 to start ZCAL or TRAIN, reads 0           0
+0x04    STATUS   0         ``zcal_done``, read only like the rest of STATUS             0
+0x04    STATUS   1         ``zcal_fail``                                                0
+0x04    STATUS   2         ``train_done``                                               0
+0x04    STATUS   3         ``train_fail``                                               0
+0x04    STATUS   4         ``train_dir``, 1 when training stepped ``dly_b``             0
+0x04    STATUS   5         ``busy``, a loop is running                                  0
+0x08    ZCODE    6:0, 14:8 stored pull-up and pull-down unit counts                     80, 80
+0x0c    DCODE    5:0, 13:8 ``dly_ac``, ``dly_b``                                        0, 0
+0x10    PRESET   5:0       α of the short flex preset, in 1/64                          6
+0x10    PRESET   13:8      α of the long flex preset                                    13
+0x10    PRESET   21:16     α of the register preset                                     0
+0x14    TIMING   7:0       ``ck125`` cycles per step                                    64
+0x14    TIMING   11:8      samples per decision (odd)                                   5
+0x14    TIMING   19:12     settle cycles before the first training decision             128
+0x14    TIMING   25:20     training time-out, units of 2048 cycles                      4
+0x14    TIMING   31:26     impedance loop time-out, units of 2048 cycles                20
+======= ======== ========= ============================================================ ======
+
+A CTRL value outside its field's range selects the reset value. ZCODE and DCODE take a write only in OFF,
+as overrides, and a write in any other mode is refused and leaves them unchanged. The driver code outputs
+follow ZCODE and the selected preset in OFF, ZCAL and TRAIN, and hold their value in HS_PRBS and HS_DATA,
+so a new preset takes effect at the next OFF.
+
+Modes
+-----
+
+========= ====================== ======================== =========================================================
+Mode      Rails                  Codes that can change    Use
+========= ====================== ======================== =========================================================
+OFF       all low (mid)          ZCODE, DCODE by override idle, overrides, preset changes
+ZCAL      all low (mid)          ZCODE by the loop        impedance calibration on ``start``
+TRAIN     toggle pattern         DCODE by training        skew training on ``start``
+HS_PRBS   PRBS symbols           none                     link test
+HS_DATA   ``sym_in`` symbols     none                     data
+========= ====================== ======================== =========================================================
+
+Leaving ZCAL or TRAIN while its loop runs stops the loop with neither done nor fail, and a stopped training
+returns both delay codes to zero.
+
+Decisions
+---------
+
+Both loops decide the same way. After a code is applied the logic waits TIMING cycles per step, takes
+TIMING samples consecutive ``ck125`` samples of the synchronised input and decides by majority. With the
+defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs.
+
+Training sequence
+-----------------
+
+Training runs in TRAIN on ``start``. Both delay codes go to zero, the rails send the toggle pattern, and after
+the settle time the first decision picks the direction: CAL_RES high (B early) steps ``dly_b``, low steps
+``dly_ac``. STATUS ``train_dir`` holds it. The chosen code is stepped by one and decided again as long as the
+decision equals the direction. At the first code ``k`` whose decision differs, the code steps to ``k+1`` and
+is decided once more. If that decision also differs, the flip is confirmed, ``k`` (the first code past the
+crossing) is kept and ``train_done`` is set. Otherwise one disagreement is counted and stepping goes on from
+``k+1``.
+
+Training ends in ``train_fail``, with both codes back at zero, after more than four disagreements, when a
+confirmation would need a code past 63 (code 63 without a confirmed flip), or when the training time-out
+runs out. For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30
+with a 0 at every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. This
+takes 32 decisions and the settle time, 2464 cycles or 19.7 µs.
+
+Impedance loop
+--------------
+
+The loop runs in ZCAL on ``start`` with ``zcal_en`` high. It searches the pull-up (``zcal_sel_pd`` = 0,
+``zcal_pd`` = 0) and then the pull-down (``zcal_sel_pd`` = 1, ``zcal_pu`` at the stored pull-up result).
+Each search runs twice, with ``zcal_swap`` at 0 and then 1:
+
+#. The code starts at 0 and is decided. Reading "reached" already at code 0 ends in ``zcal_fail`` (start
+   check).
+#. The code steps by one and is decided until it reads "reached" at some code ``k``. Passing 127 ends in
+   ``zcal_fail``.
+#. The code steps to ``k+1`` (128 ends in ``zcal_fail``) and is decided. "Reached" again gives the result
+   ``k``. Otherwise one disagreement is counted (more than four in a search end in ``zcal_fail``) and
+   stepping goes on from ``k+1``.
+
+The stored count is ``(result_swap0 + result_swap1 + 1) >> 1`` and must lie in 40 to 127, or the loop ends in
+``zcal_fail``. After both steps ZCODE holds the two counts and ``zcal_done`` is set. A failed loop leaves ZCODE
+as it was. The impedance time-out ends the loop in ``zcal_fail`` as well. The disagreement count starts
+again at zero for each of the four searches.
+
+De-emphasis presets
+-------------------
+
+For each half, with ``N`` the ZCODE count and α the selected preset in 1/64, the post units are
+``P = floor((α·N + 32) / 64)``, clamped so that ``N - 2P >= 11`` and ``P <= 31`` (and ``P >= 0``). The main units
+are ``N - P``. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex 64 and 16. At α = 63/64
+the clamps give 49 and 31 at ``N`` = 80 and 31 and 19 at ``N`` = 50.
+
+Verification
+------------
+
+Bench ``logic`` (``python3 -m ratetrio.logic``) compiles the RTL once in Icarus 13 and runs every case under
+cocotb 2.1.0 in one simulation. The bench closes each loop around a plant (``ratetrio.plant``) that answers
+CAL_RES or ``zcal_out`` once every ``ck125`` cycle from the codes on the ports, and checks every result
+itself. The skew plants take the per-code delays of ``delay_mux`` from ``tests/cases/delay_tables``, which
+the delay bench wrote from the schematic at tt, ss and ff (``tests/cases/delay_tables/generate.py`` runs it
+again). CAL_RES is the sign of the BC-to-CA delay averaged over the toggle's rising and falling crossings.
+C's mid level error moves the rising crossings by ``+e`` and the falling ones by ``-e`` times a 200 ps edge.
+The impedance plants have ideal unit legs against R_ext and a comparator offset that changes sign with
+``zcal_swap``.
+
+A training case passes when it ends within one code of the crossing that the clean plant gives without a mid
+level error, or when it is meant to fail and ends in ``train_fail`` with both codes at zero. Where the plant
+has no sample errors, the Python twin of the sequence (``ratetrio.logic.train_twin`` and ``zcal_twin``) must
+reach the same result. An impedance case passes within one code of the plant's trip count, or, for the
+comparator offset case, within the architecture's budget for quantisation and the comparator after
+swapping (1.8 % + 0.5 % of the trip count).
+
+The results below come from ``signoff sim signoff/ratetrio.toml logic`` (RTL in Icarus, no transistor
+corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
+
+============================= ======= ========================================================================
+Case                          Result  Outcome
+============================= ======= ========================================================================
+B 100 ps late, tt             pass    ``dly_ac`` 30, crossing 30
+B 100 ps late, ss             pass    ``dly_ac`` 18, crossing 18
+B 100 ps late, ff             pass    ``dly_ac`` 51, crossing 51
+B 100 ps early, tt            pass    ``dly_b`` 30, crossing 30
+B 100 ps early, ss            pass    ``dly_b`` 18, crossing 18
+B 100 ps early, ff            pass    ``dly_b`` 51, crossing 51
+C mid level +6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 36)
+C mid level -6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 23)
+one wrong sample in five      pass    ``dly_ac`` 30
+5 % sample error rate         pass    ``dly_ac`` 30
+50 % sample error rate        miss    ``train_done`` at ``dly_b`` 2, crossing at ``dly_ac`` 30
+CAL_RES stuck high            pass    ``train_fail``, codes 0
+CAL_RES stuck low             pass    ``train_fail``, codes 0
+B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
+training time-out             pass    ``train_fail`` after 2050 cycles (one unit, 255 cycles a step)
+impedance nominal             pass    ZCODE 81/77 against a trip at 80.13/76.83
+trip at 0.3 of a step         pass    ZCODE 81/79 against 80.30/78.30
+trip at 0.7 of a step         pass    ZCODE 81/80 against 80.70/79.71
+comparator offset 30 mV       pass    ZCODE 82/82 against 80.45/80.52, 1.9 % and 1.8 % high
+5 % comparator error rate     pass    ZCODE 81/80 against 80.45/79.54
+R_ext open                    pass    ``zcal_fail``, ZCODE kept
+R_ext shorted                 pass    ``zcal_fail``, ZCODE kept
+α at its maximum              pass    49/31 at N = 80 and 31/19 at N = 50
+α at its maximum, N = 11, 10  pass    no post units
+short and long flex presets   pass    72/8 and 64/16 at N = 80
+registers                     pass    overrides in OFF taken, refused in the four other modes, driver codes
+                                      held in HS_PRBS and updated in OFF
+encoder against PRBS7         pass    4 TRAIN words and 32 HS_PRBS words, every rail bit as in the symbol
+                                      model
+reset                         pass    0 of 145 output bits unknown
+============================= ======= ========================================================================
+
+The bench prints ``failures = 1``, ``cases = 29`` and ``reset_unknown_outputs = 0`` and took 23 CPU seconds.
+The 50 % case is a listed miss. With half the samples wrong every decision is a coin toss, and the sequence
+has no way to tell that from a real crossing: the first flip that the next code happens to confirm ends
+training. Running the twin over 2000 seeds (``python3 -m ratetrio.logic --noise-trials 2000``, no
+simulation) gives 0 runs within one code, 54 in ``train_fail`` and 1946 with a wrong code at a 50 % error
+rate, and 1998 within one code and 2 with a wrong code at 5 %. The case stays in until the sequence changes.
+
+The 30 mV offset case misses the one-code rule by about half a code. Each search keeps the first code that
+reads "reached", which is on average half a code above the trip, the mean rounds up, and the replica's
+curvature moves the straight and swapped trips by unequal amounts (-6.7 and +7.6 codes here). The result
+stays within the budget that the architecture gives for these terms.
+
+The reset test (``tests/logic/tb_reset.sv``) drives every input, holds ``rst_n`` low for 12 ``ck125`` cycles,
+releases it, and then runs OFF, TRAIN with a start, HS_PRBS, HS_DATA and ZCAL with a start. It counts every
+output bit that is X or Z at any ``ck250`` falling edge after the release. ``tests/test_logic.py`` also
+checks that it reports a flop without reset, synthesises the RTL with Yosys (``read_slang``, ``synth -top
+trio_tx_ctrl``) and fails on any error or latch, and checks the plants, the twins and the runner.
+
+The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
+at the first sample that differs, without majority or confirmation. On a copy with the patch the bench
+prints ``failures = 3``: one wrong sample in five stops training at code 4, and the 5 % and 50 % cases stop
+at code 1.
+
+Runner
+------
+
+``ratetrio.logic`` gives the other parts the logic's own decisions. Each call compiles once (about 1.3 CPU
+seconds) and runs one simulation.
+
+=================== =========================================== =================================================
+Call                Arguments                                   Returns
+=================== =========================================== =================================================
+``train``           ``plant_paths``, ``workdir``                a dict for each plant with ``dly_ac``, ``dly_b``,
+                                                                ``train_done``, ``train_fail``, ``train_dir``
+``calibrate``       ``plant_path``, ``workdir``, ``preset``     ``zcode_pu``, ``zcode_pd``, ``main_pu``,
+                    (``short``, ``long`` or ``register``)       ``post_pu``, ``main_pd``, ``post_pd``,
+                                                                ``zcal_done``, ``zcal_fail``
+``record_rails``    ``workdir``, ``toggle_words``,              rail name to a 0/1 array, TRAIN words then
+                    ``prbs_words``                              HS_PRBS PRBS7 words, symbol by symbol
+=================== =========================================== =================================================
+
+Measured on this machine: ``train`` 2.1 CPU seconds for one plant and 3.2 for two, ``calibrate`` 5.0, and
+``record_rails`` 2.0 for 4 and 32 words.
+
+A plant file is JSON with a ``skew`` part, an ``impedance`` part or both. The ``table`` kinds are read by
+``ratetrio.plant``. The ``model`` skew kind calls ``ratetrio.model.SkewModel.from_spec`` and then its
+``cal_res(dly_ac, dly_b)``, and the ``replica`` impedance kind calls
+``ratetrio.calibration.ReplicaModel.from_spec`` and then its ``zcal_out(sel_pd, swap, code_pu, code_pd)``.
+The sample error keys work with every kind.
+
+======================= ============================================================================
+Key                     Meaning
+======================= ============================================================================
+``delays``              delay table of both lines (``code rise_s fall_s``), or ``delays_ac`` and
+                        ``delays_b``, relative to the plant file
+``b_offset_ps``         wire B's lateness, negative when early
+``mid_offset``          C's mid level error as a fraction of swing
+``edge_ps``             far-end edge, full swing (200)
+``detector``            ``averaged`` or ``rising``
+``rext_ohm``            R_ext in ohms, ``open`` or ``short`` (300)
+``unit_pu_ohm``         unit leg of each replica (8000), ``unit_pd_ohm`` likewise
+``mid_ohm``             poly resistor of the pull-down stack (200)
+``offset_v``            comparator offset, sign changes with ``zcal_swap``
+``every``               one wrong sample in every N
+``error_rate``          probability of a wrong sample, with ``seed``
+``stuck``               0 or 1
+======================= ============================================================================
