@@ -4,7 +4,7 @@ Training reports success on a CAL_RES that is pure noise
 With half of the CAL_RES samples wrong, the logic bench's 50 % case ended in ``train_done`` at ``dly_b`` 2
 while the crossing lay at ``dly_ac`` 30. Every majority decision is then a coin toss, so a flip is found
 after about two steps and confirmed by the next code half of the time, long before four disagreements add
-up. The training twin over 2000 seeds ends within one code in none of them, in ``train_fail`` in 54 and at a
-wrong code in 1946. Counting every 3 to 2 decision as a disagreement as well still leaves 1125 of 2000 at a
-wrong code. The sequence is fixed between the parts, so the case stays in as a listed miss. A fix needs a
-change of the sequence itself, for example a confirmation over more codes or a stricter majority for the flip.
+up. The training twin over 2000 seeds (``python3 -m ratetrio.logic --noise-trials 2000``) ends within one
+code in none of them, in ``train_fail`` in 54 and at a wrong code in 1946. The sequence is fixed between the
+parts of the lane, so the case stays in as a listed miss. A fix needs a change of the sequence itself, for
+example a confirmation over more codes or a stricter majority for the flip.
