@@ -98,8 +98,9 @@ HS_PRBS   PRBS symbols           none                     link test
 HS_DATA   ``sym_in`` symbols     none                     data
 ========= ====================== ======================== =========================================================
 
-Leaving ZCAL or TRAIN while its loop runs stops the loop with neither done nor fail, and a stopped training
-returns both delay codes to zero.
+Leaving ZCAL or TRAIN while its loop runs stops the loop with neither done nor fail. The codes stay where
+the loop left them, because they may not change outside those modes, so a stopped training must be run
+again.
 
 Decisions
 ---------

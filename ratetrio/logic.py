@@ -379,8 +379,13 @@ def check_registers(result):
     if result['off_after_preset'] != {'main_pu': main_pu, 'post_pu': post_pu, 'main_pd': main_pd,
                                       'post_pd': post_pd}:
         problems.append(f'driver codes not updated in OFF: {result["off_after_preset"]}')
+    left = result['left_training']
+    status = result['left_training_status']
+    if any(codes != left[0] for codes in left) or left[0]['dly_ac'] == 0 or status['busy'] \
+            or status['train_done'] or status['train_fail']:
+        problems.append(f'training left halfway: codes {left[0]} to {left[-1]}, status {status}')
     return not problems, '; '.join(problems) or 'overrides in OFF taken, refused in ZCAL, TRAIN, HS_PRBS, HS_DATA, ' \
-        'driver codes held in HS_PRBS and updated in OFF'
+        f'driver codes held in HS_PRBS and updated in OFF, training left halfway keeps dly_ac {left[0]["dly_ac"]}'
 
 
 def expected_rails(toggle_words, prbs_words):

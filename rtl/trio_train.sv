@@ -87,9 +87,8 @@ module trio_train (
                     dly_b <= override_b;
                 end
             end else if (!enable) begin
+                // left TRAIN: the codes may no longer change
                 state <= IDLE;
-                dly_ac <= '0;
-                dly_b <= '0;
             end else if (timed_out) begin
                 state <= IDLE;
                 dly_ac <= '0;

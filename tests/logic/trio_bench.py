@@ -163,6 +163,18 @@ class Bench:
         await self.write('CTRL', ctrl('OFF', preset='register'))
         await self.cycles(4)
         seen['off_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+
+        # training left for HS_PRBS halfway: the codes must stay put
+        self.dut.cal_res.value = 0
+        await self.write('CTRL', ctrl('TRAIN', start=True))
+        await self.cycles(128 + 10 * 73)
+        await self.write('CTRL', ctrl('HS_PRBS'))
+        codes = []
+        for _ in range(300):
+            await RisingEdge(self.dut.ck125)
+            codes.append(self.ports('dly_ac', 'dly_b'))
+        seen['left_training'] = codes
+        seen['left_training_status'] = status_fields(await self.read('STATUS'))
         return seen
 
     async def rails(self, job):
