@@ -20,14 +20,15 @@ project's symbol model does.
 
 Every symbol is a rotation of the wire state (none, clockwise or counter-clockwise) and a polarity flip, so
 the state after symbol ``i`` is the state before the word composed with a prefix sum of rotations (mod 3) and
-of flips (mod 2). The encoder folds the symbols in its first stage and takes the prefix in five levels in its
-second, then registers the six 20-bit rail words. TRAIN replaces the states by the toggle pattern (+x and -x
+of flips (mod 2). The encoder folds the symbols in its first stage, takes the prefix sums in five levels in
+its second, and adds the state carried from the previous word and registers the six 20-bit rail words in
+its third. TRAIN replaces the states by the toggle pattern (+x and -x
 alternating, A and B in opposite phase every symbol, C at mid), and OFF and ZCAL send all rails low, which
 is mid level on every wire.
 
 The 2:1 stage keeps a flag that toggles with every ``ck125`` word. Its ``ck250`` copy differs from it only in
 the first ``ck250`` cycle of a word, which launches symbols 0 to 9; the second launches 10 to 19. A new mode
-reaches the rails 2.5 ``ck125`` cycles after the CTRL write lands.
+reaches the rails 3.5 ``ck125`` cycles after the CTRL write lands.
 
 Ports
 -----

@@ -1,27 +1,60 @@
-// Main and post units from a calibrated count and a de-emphasis preset
+// Main and post units from a calibrated count and a de-emphasis preset. The product is taken in two
+// registered steps to keep the multiply off the ck125 critical path; the codes only follow it in
+// OFF, ZCAL and TRAIN, so two cycles of latency cost nothing.
 module trio_deemph (
+    input  logic ck,
+    input  logic rst_n,
     input  logic [6:0] units,
     input  logic [5:0] alpha,
     output logic [6:0] main_units,
     output logic [4:0] post_units
 );
-    logic [12:0] product;
-    logic [6:0] post_round;
-    logic [6:0] post_limit;
-    logic [6:0] post;
+    // partial products, and the clamp N - 2P >= 11, P <= 31
+    logic [9:0] partial_low, partial_high;
+    logic [4:0] post_limit;
+    logic [6:0] units_first;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            partial_low <= '0;
+            partial_high <= '0;
+            post_limit <= '0;
+            units_first <= '0;
+        end else begin
+            partial_low <= 10'(alpha[2:0]) * 10'(units);
+            partial_high <= 10'(alpha[5:3]) * 10'(units);
+            if (units < 7'd11)
+                post_limit <= 5'd0;
+            else if (units >= 7'd73)
+                post_limit <= 5'd31;
+            else
+                post_limit <= 5'((units - 7'd11) >> 1);
+            units_first <= units;
+        end
 
     // P = round(alpha * N), alpha in 1/64, halves rounded up
-    assign product = 13'(alpha) * 13'(units) + 13'd32;
-    assign post_round = product[12:6];
+    logic [12:0] product;
+    logic [6:0] post_round;
+    logic [4:0] post_limit_second;
+    logic [6:0] units_second;
 
-    // N - 2P >= 11 keeps every step under 1.45 dB, and the post array holds 31 units
-    always_comb begin
-        post_limit = (units >= 7'd11) ? 7'((units - 7'd11) >> 1) : 7'd0;
-        if (post_limit > 7'd31)
-            post_limit = 7'd31;
-        post = (post_round < post_limit) ? post_round : post_limit;
-    end
+    assign product = 13'(partial_low) + {partial_high, 3'd0} + 13'd32;
 
-    assign main_units = units - post;
-    assign post_units = post[4:0];
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            post_round <= '0;
+            post_limit_second <= '0;
+            units_second <= '0;
+        end else begin
+            post_round <= product[12:6];
+            post_limit_second <= post_limit;
+            units_second <= units_first;
+        end
+
+    // clamp
+    logic [4:0] post;
+
+    assign post = (post_round < 7'(post_limit_second)) ? post_round[4:0] : post_limit_second;
+    assign main_units = units_second - 7'(post);
+    assign post_units = post;
 endmodule

@@ -1,7 +1,8 @@
 // Symbol encoder for one 20-symbol word a clock. Each symbol is a rotation (none, clockwise or
 // counter-clockwise) and a polarity flip of the wire state, so the state after symbol i is the state
 // before the word composed with a prefix sum of rotations (mod 3) and of flips (mod 2). The first
-// stage folds the symbols and the second takes the prefix, forms the states and registers the rails.
+// stage folds the symbols, the second takes the prefix sums, and the third adds the state carried
+// from the previous word and registers the rails.
 module trio_encoder (
     input  logic ck,
     input  logic rst_n,
@@ -58,22 +59,36 @@ module trio_encoder (
         end
 
     // prefix over the word
+    logic [1:0] kind_prefix;
     logic [19:0][1:0] rotation_sum;
     logic [19:0] flip_sum;
+    logic [19:0][1:0] rotation_prefix;
+    logic [19:0] flip_prefix;
 
     always_comb begin
         logic [19:0][1:0] partial;
-        rotation_sum = rotation_q;
-        flip_sum = flip_q;
+        rotation_prefix = rotation_q;
+        flip_prefix = flip_q;
         for (int level = 0; level < 5; level++) begin
-            partial = rotation_sum;
+            partial = rotation_prefix;
             for (int i = 0; i < 20; i++)
                 if (i >= (1 << level))
-                    partial[i] = add_mod3(rotation_sum[i], rotation_sum[i-(1 << level)]);
-            rotation_sum = partial;
-            flip_sum = flip_sum ^ (flip_sum << (1 << level));
+                    partial[i] = add_mod3(rotation_prefix[i], rotation_prefix[i-(1 << level)]);
+            rotation_prefix = partial;
+            flip_prefix = flip_prefix ^ (flip_prefix << (1 << level));
         end
     end
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            kind_prefix <= KIND_ZERO;
+            rotation_sum <= '0;
+            flip_sum <= '0;
+        end else begin
+            kind_prefix <= kind_q;
+            rotation_sum <= rotation_prefix;
+            flip_sum <= flip_prefix;
+        end
 
     // states and rails
     logic [1:0] axis_q;
@@ -86,7 +101,7 @@ module trio_encoder (
             logic negative;
             axis = add_mod3(axis_q, rotation_sum[i]);
             negative = sign_q ^ flip_sum[i];
-            if (kind_q == KIND_TOGGLE) begin
+            if (kind_prefix == KIND_TOGGLE) begin
                 axis = AXIS_X;
                 negative = (i % 2) == 1;
             end
@@ -104,7 +119,7 @@ module trio_encoder (
             sign_q <= 1'b0;
             {a_up, a_dn, b_up, b_dn, c_up, c_dn} <= '0;
         end else begin
-            case (kind_q)
+            case (kind_prefix)
                 KIND_ZERO: begin
                     axis_q <= AXIS_X;
                     sign_q <= 1'b0;

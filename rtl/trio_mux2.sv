@@ -1,7 +1,8 @@
-// 2:1 stage from 20-symbol words on ck125 to 10-bit rail words on ck250. A flag that toggles with
-// every word tells the ck250 side which half is due: it differs from its ck250 copy only in the
-// first ck250 cycle after a ck125 edge. Both clocks come from one source with coincident rising
-// edges, so the ck125 to ck250 paths are ordinary synchronous paths of one ck250 period.
+// 2:1 stage from 20-symbol words on ck125 to 10-bit rail words on ck250. A flag toggles with every
+// word, and its ck250 copy differs from it only in the first ck250 cycle of a word. The half select is
+// registered one ck250 cycle ahead from that comparison, so the 60 multiplexers hang on a flop.
+// Both clocks come from one source with coincident rising edges, so the ck125 to ck250 paths are
+// ordinary synchronous paths of one ck250 period.
 module trio_mux2 (
     input  logic ck125,
     input  logic ck250,
@@ -30,13 +31,15 @@ module trio_mux2 (
         else
             word_flag <= !word_flag;
 
+    // the cycle after a second half is a first half
     always_ff @(posedge ck250 or negedge rst250_n)
-        if (!rst250_n)
+        if (!rst250_n) begin
             seen_flag <= 1'b0;
-        else
+            first_half <= 1'b0;
+        end else begin
             seen_flag <= word_flag;
-
-    assign first_half = word_flag != seen_flag;
+            first_half <= word_flag == seen_flag;
+        end
 
     always_ff @(posedge ck250 or negedge rst250_n)
         if (!rst250_n) begin

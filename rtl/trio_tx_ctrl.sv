@@ -136,8 +136,8 @@ module trio_tx_ctrl (
             default: alpha = alpha_long;
         endcase
 
-    trio_deemph u_deemph_pu (.units(zcode_pu), .alpha, .main_units(main_pu_next), .post_units(post_pu_next));
-    trio_deemph u_deemph_pd (.units(zcode_pd), .alpha, .main_units(main_pd_next), .post_units(post_pd_next));
+    trio_deemph u_deemph_pu (.ck(ck125), .rst_n(rst125_n), .units(zcode_pu), .alpha, .main_units(main_pu_next), .post_units(post_pu_next));
+    trio_deemph u_deemph_pd (.ck(ck125), .rst_n(rst125_n), .units(zcode_pd), .alpha, .main_units(main_pd_next), .post_units(post_pd_next));
 
     // driver codes held in the high-speed modes
     always_ff @(posedge ck125 or negedge rst125_n)

@@ -117,7 +117,7 @@ class Bench:
                                                 int(dut.zcal_pu.value), int(dut.zcal_pd.value))
 
         cycles = await self.loop(dut.dut.u_zcal.busy, answer)
-        await self.cycles(2)
+        await self.cycles(8)
         status = status_fields(await self.read('STATUS'))
         result = {key: status[key] for key in ('zcal_done', 'zcal_fail', 'busy')}
         result.update(self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd'))
@@ -132,7 +132,7 @@ class Bench:
         await self.write('PRESET', job.get('alpha_short', 6) | (job.get('alpha_long', 13) << 8)
                          | (job.get('alpha_register', 0) << 16))
         await self.write('CTRL', ctrl('OFF', preset=job['preset']))
-        await self.cycles(3)
+        await self.cycles(8)
         return self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
 
     async def registers(self, job):
@@ -141,7 +141,7 @@ class Bench:
         seen = {}
         await self.write('ZCODE', 70 | (90 << 8))
         await self.write('DCODE', 5 | (9 << 8))
-        await self.cycles(2)
+        await self.cycles(8)
         seen['off'] = {**await self.codes(), **self.ports('dly_ac', 'dly_b', 'main_pu', 'main_pd')}
 
         for mode in ('ZCAL', 'TRAIN', 'HS_PRBS', 'HS_DATA'):
@@ -157,11 +157,11 @@ class Bench:
         before = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
         await self.write('PRESET', 6 | (13 << 8) | (40 << 16))
         await self.write('CTRL', ctrl('HS_PRBS', preset='register'))
-        await self.cycles(4)
+        await self.cycles(8)
         seen['hs_before'] = before
         seen['hs_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
         await self.write('CTRL', ctrl('OFF', preset='register'))
-        await self.cycles(4)
+        await self.cycles(8)
         seen['off_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
 
         # training left for HS_PRBS halfway: the codes must stay put
@@ -197,9 +197,9 @@ class Bench:
         dut.reg_we.value = 0
         await recorder
 
-        # The first HS_PRBS word leaves on the ck250 edge 2.5 ck125 cycles after the CTRL write
-        # lands, one cycle for the symbol fold, one for the encoder and half for the 2:1 stage.
-        first_ns = switch_ns + 20
+        # The first HS_PRBS word leaves on the ck250 edge 3.5 ck125 cycles after the CTRL write
+        # lands, one cycle each for the fold, the prefix and the rails, and half for the 2:1 stage.
+        first_ns = switch_ns + 28
         words = {name: [] for name in RAIL_NAMES}
         for time_ns, values in records:
             half = round((time_ns - first_ns) / 4)
