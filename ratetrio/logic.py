@@ -236,7 +236,10 @@ ZCAL_CASES = [
     ('zcal_nominal', 'done'), ('zcal_trip_0p3', 'done'), ('zcal_trip_0p7', 'done'),
     ('zcal_offset_30mv', 'done'), ('zcal_error_rate_5', 'done'),
     ('rext_open', 'fail'), ('rext_short', 'fail'),
+    ('zcal_stuck_high', 'fail'), ('zcal_stuck_low', 'fail'),
 ]
+# TIMING with one unit of impedance loop time-out (2048 cycles)
+ZCAL_TIMEOUT_CASE = ('zcal_time_out', 'zcal_nominal', (1 << 26) | (4 << 20) | (128 << 12) | (5 << 8) | 64)
 RESET_ZCODE = (80, 80)
 
 
@@ -396,11 +399,22 @@ def expected_rails(toggle_words, prbs_words):
     return symbols.rails(symbols.states_to_levels(states))
 
 
-def check_rails(result, toggle_words, prbs_words):
-    expected = expected_rails(toggle_words, prbs_words)
+def expected_data_rails(toggle_words, words, valid):
+    states = symbols.toggle_states(20 * toggle_words)
+    values = []
+    for word, taken in zip(words, valid):
+        values += [value % 5 if value < 5 else value - 5 for value in word] if taken else [4] * 20
+    states += symbols.encode(values, start=states[-1])
+    return symbols.rails(symbols.states_to_levels(states))
+
+
+def check_rails(result, toggle_words, prbs_words, expected=None):
+    kind = 'PRBS7' if expected is None else 'HS_DATA'
+    if expected is None:
+        expected = expected_rails(toggle_words, prbs_words)
     wrong = {name: int(np.sum(np.asarray(result[name]) != expected[name])) for name in symbols.RAIL_NAMES}
     passed = not any(wrong.values()) and all(len(result[name]) == len(expected[name]) for name in wrong)
-    return passed, f'{toggle_words} toggle and {prbs_words} PRBS7 words, wrong rail bits {wrong}'
+    return passed, f'{toggle_words} toggle and {prbs_words} {kind} words, wrong rail bits {wrong}'
 
 
 def run_bench(workdir, out=print):
@@ -422,6 +436,11 @@ def run_bench(workdir, out=print):
         jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
         checks.append((name, lambda result, p=path, e=expect: check_zcal(p, e, result)))
 
+    name, plant, timing = ZCAL_TIMEOUT_CASE
+    path = CASES / f'{plant}.json'
+    jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long', 'timing': timing})
+    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result)))
+
     for case in DEEMPH_CASES:
         name, pu, pd, preset, alpha_register = case
         jobs.append({'job': 'driver_codes', 'zcode_pu': pu, 'zcode_pd': pd, 'preset': preset,
@@ -434,6 +453,14 @@ def run_bench(workdir, out=print):
     toggle_words, prbs_words = 4, 32
     jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})
     checks.append(('encoder_prbs7', lambda result: check_rails(result, toggle_words, prbs_words)))
+
+    # link-layer words with every 3-bit value, 5 to 7 folded, and one word with sym_valid low
+    generator = np.random.default_rng(7)
+    data_words = generator.integers(0, 8, size=(12, 20)).tolist()
+    data_valid = [index != 5 for index in range(12)]
+    jobs.append({'job': 'data_rails', 'toggle_words': 2, 'words': data_words, 'valid': data_valid})
+    data_expected = expected_data_rails(2, data_words, data_valid)
+    checks.append(('encoder_hs_data', lambda result: check_rails(result, 2, 12, data_expected)))
 
     results = Simulator(workdir / 'cocotb').run(jobs)
     failures = 0

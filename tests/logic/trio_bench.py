@@ -108,6 +108,8 @@ class Bench:
         plant = load(job['plant'])
         preset = job.get('preset', 'long')
         await self.reset()
+        if 'timing' in job:
+            await self.write('TIMING', job['timing'])
         if 'alpha_register' in job:
             await self.write('PRESET', 6 | (13 << 8) | (job['alpha_register'] << 16))
         await self.write('CTRL', ctrl('ZCAL', preset=preset, start=True))
@@ -179,34 +181,48 @@ class Bench:
 
     async def rails(self, job):
         """TRAIN words, then HS_PRBS words of PRBS7, as launched on ck250."""
+        return await self._switch_and_record('HS_PRBS', job['toggle_words'], job['prbs_words'], None)
+
+    async def data_rails(self, job):
+        """TRAIN words, then HS_DATA words from sym_in, with sym_valid low where asked."""
+        return await self._switch_and_record('HS_DATA', job['toggle_words'], len(job['words']),
+                                             list(zip(job['words'], job['valid'])))
+
+    async def _switch_and_record(self, mode, toggle_words, words_after, data):
         dut = self.dut
-        toggle_words = job['toggle_words']
-        prbs_words = job['prbs_words']
         await self.reset()
         await self.write('CTRL', ctrl('TRAIN'))
         await self.cycles(4)
 
         records = []
-        recorder = cocotb.start_soon(self._record(records, 2 * (toggle_words + prbs_words + 16)))
+        recorder = cocotb.start_soon(self._record(records, 2 * (toggle_words + words_after + 16)))
         await self.cycles(toggle_words + 8)
         dut.reg_addr.value = ADDR['CTRL']
-        dut.reg_wdata.value = ctrl('HS_PRBS')
+        dut.reg_wdata.value = ctrl(mode)
         dut.reg_we.value = 1
         await RisingEdge(dut.ck125)
         switch_ns = get_sim_time('ns')
         dut.reg_we.value = 0
-        await recorder
 
-        # The first HS_PRBS word leaves on the ck250 edge 3.5 ck125 cycles after the CTRL write
-        # lands, one cycle each for the fold, the prefix and the rails, and half for the 2:1 stage.
+        # each word is taken on the ck125 edge after it is driven, as the first PRBS word is
+        for symbols, valid in data or []:
+            dut.sym_in.value = sum((value & 7) << (3 * index) for index, value in enumerate(symbols))
+            dut.sym_valid.value = int(valid)
+            await RisingEdge(dut.ck125)
+        dut.sym_valid.value = 0
+        await recorder
+        await RisingEdge(dut.ck125)
+
+        # The first word leaves on the ck250 edge 3.5 ck125 cycles after the CTRL write lands, one
+        # cycle each for the fold, the prefix and the rails, and half for the 2:1 stage.
         first_ns = switch_ns + 28
         words = {name: [] for name in RAIL_NAMES}
         for time_ns, values in records:
             half = round((time_ns - first_ns) / 4)
-            if -2 * toggle_words <= half < 2 * prbs_words:
+            if -2 * toggle_words <= half < 2 * words_after:
                 for name in RAIL_NAMES:
                     words[name].append(values[name])
-        if any(len(value) != 2 * (toggle_words + prbs_words) for value in words.values()):
+        if any(len(value) != 2 * (toggle_words + words_after) for value in words.values()):
             raise RuntimeError('recorded rail words do not cover the requested span')
         return {name: [(word >> bit) & 1 for word in value for bit in range(10)]
                 for name, value in words.items()}
