@@ -152,7 +152,8 @@ De-emphasis presets
 
 For each half, with ``N`` the ZCODE count and α the selected preset in 1/64, the post units are
 ``P = floor((α·N + 32) / 64)``, clamped so that ``N - 2P >= 11`` and ``P <= 31`` (and ``P >= 0``). The main units
-are ``N - P``. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex 64 and 16. At α = 63/64
+are ``N - P``. The product is taken over two registered steps, so the driver codes follow a new ZCODE or
+preset three ``ck125`` cycles later. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex 64 and 16. At α = 63/64
 the clamps give 49 and 31 at ``N`` = 80 and 31 and 19 at ``N`` = 50.
 
 Verification
@@ -203,17 +204,23 @@ comparator offset 30 mV       pass    ZCODE 82/82 against 80.45/80.52, 1.9 % and
 5 % comparator error rate     pass    ZCODE 81/80 against 80.45/79.54
 R_ext open                    pass    ``zcal_fail``, ZCODE kept
 R_ext shorted                 pass    ``zcal_fail``, ZCODE kept
+comparator stuck high         pass    ``zcal_fail`` at the start check, ZCODE kept
+comparator stuck low          pass    ``zcal_fail`` past code 127, ZCODE kept
+impedance loop time-out       pass    ``zcal_fail`` after one unit (2048 cycles), ZCODE kept
 α at its maximum              pass    49/31 at N = 80 and 31/19 at N = 50
 α at its maximum, N = 11, 10  pass    no post units
 short and long flex presets   pass    72/8 and 64/16 at N = 80
 registers                     pass    overrides in OFF taken, refused in the four other modes, driver codes
-                                      held in HS_PRBS and updated in OFF
+                                      held in HS_PRBS and updated in OFF, codes kept when TRAIN is left
+                                      halfway
 encoder against PRBS7         pass    4 TRAIN words and 32 HS_PRBS words, every rail bit as in the symbol
                                       model
+encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with values 0 to 7 and one
+                                      word with ``sym_valid`` low, every rail bit as in the symbol model
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 1``, ``cases = 29`` and ``reset_unknown_outputs = 0`` and took 23 CPU seconds.
+The bench prints ``failures = 1``, ``cases = 33`` and ``reset_unknown_outputs = 0`` and took 22 CPU seconds.
 The 50 % case is a listed miss. With half the samples wrong every decision is a coin toss, and the sequence
 has no way to tell that from a real crossing: the first flip that the next code happens to confirm ends
 training. Running the twin over 2000 seeds (``python3 -m ratetrio.logic --noise-trials 2000``, no
