@@ -261,8 +261,8 @@ Call                Arguments                                   Returns
                     ``prbs_words``                              HS_PRBS PRBS7 words, symbol by symbol
 =================== =========================================== =================================================
 
-Measured on this machine: ``train`` 2.1 CPU seconds for one plant and 3.2 for two, ``calibrate`` 5.0, and
-``record_rails`` 2.0 for 4 and 32 words.
+Measured on this machine while other simulations ran: ``train`` 2.5 CPU seconds for one plant and 3.7 for
+six, ``calibrate`` 5.6, and ``record_rails`` 2.4 for 4 and 32 words.
 
 A plant file is JSON with a ``skew`` part, an ``impedance`` part or both. The ``table`` kinds are read by
 ``ratetrio.plant``. The ``model`` skew kind calls ``ratetrio.model.SkewModel.from_spec`` and then its
