@@ -181,7 +181,10 @@ class Plant:
         if kind == 'table':
             return SkewTable(spec, base)
         if kind == 'model':
-            from ratetrio.model import SkewModel
+            try:
+                from ratetrio.model import SkewModel
+            except ImportError as error:
+                raise PlantError(f'skew kind "model" needs ratetrio.model ({error})') from None
             return SkewModel.from_spec(spec)
         raise PlantError(f'skew: unknown kind {kind!r}, expected one of {SKEW_KINDS}')
 
@@ -191,7 +194,10 @@ class Plant:
         if kind == 'table':
             return ImpedanceTable(spec)
         if kind == 'replica':
-            from ratetrio.calibration import ReplicaModel
+            try:
+                from ratetrio.calibration import ReplicaModel
+            except ImportError as error:
+                raise PlantError(f'impedance kind "replica" needs ratetrio.calibration ({error})') from None
             return ReplicaModel.from_spec(spec)
         raise PlantError(f'impedance: unknown kind {kind!r}, expected one of {IMPEDANCE_KINDS}')
 

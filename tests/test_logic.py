@@ -250,3 +250,41 @@ def test_noise_statistics():
     assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}
     noisy = logic.noise_statistics(CASES / 'b_late_tt.json', 0.5, 50)
     assert noisy['wrong_code'] > 40
+
+
+def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
+    import sys
+    import types
+
+    class Skew:
+        @classmethod
+        def from_spec(cls, spec):
+            skew = cls()
+            skew.offset = spec['offset']
+            return skew
+
+        def cal_res(self, dly_ac, dly_b):
+            return int(dly_ac > self.offset)
+
+    class Replica:
+        @classmethod
+        def from_spec(cls, spec):
+            return cls()
+
+        def zcal_out(self, sel_pd, swap, code_pu, code_pd):
+            return int((code_pd if sel_pd else code_pu) >= 70)
+
+    monkeypatch.setitem(sys.modules, 'ratetrio.model', types.SimpleNamespace(SkewModel=Skew))
+    monkeypatch.setitem(sys.modules, 'ratetrio.calibration', types.SimpleNamespace(ReplicaModel=Replica))
+    plant = Plant({'skew': {'kind': 'model', 'offset': 12, 'every': 3},
+                   'impedance': {'kind': 'replica'}})
+    assert plant.crossing() == (0, 13)
+    assert [plant.cal_res(20, 0) for _ in range(3)] == [1, 1, 0]
+    assert plant.zcal_out(0, 1, 70, 0) == 1 and plant.zcal_out(1, 0, 80, 69) == 0
+
+
+def test_missing_model_module_is_a_clear_error(monkeypatch):
+    import sys
+    monkeypatch.setitem(sys.modules, 'ratetrio.model', None)
+    with pytest.raises(PlantError, match='needs ratetrio.model'):
+        Plant({'skew': {'kind': 'model'}})
