@@ -22,13 +22,13 @@ Every symbol is a rotation of the wire state (none, clockwise or counter-clockwi
 the state after symbol ``i`` is the state before the word composed with a prefix sum of rotations (mod 3) and
 of flips (mod 2). The encoder folds the symbols in its first stage, takes the prefix sums in five levels in
 its second, and adds the state carried from the previous word and registers the six 20-bit rail words in
-its third. TRAIN replaces the states by the toggle pattern (+x and -x
-alternating, A and B in opposite phase every symbol, C at mid), and OFF and ZCAL send all rails low, which
-is mid level on every wire.
+its third. TRAIN replaces the states by the toggle pattern (+x and -x alternating, A and B in opposite
+phase every symbol, C at mid), and OFF and ZCAL send all rails low, which is mid level on every wire.
 
-The 2:1 stage keeps a flag that toggles with every ``ck125`` word. Its ``ck250`` copy differs from it only in
-the first ``ck250`` cycle of a word, which launches symbols 0 to 9; the second launches 10 to 19. A new mode
-reaches the rails 3.5 ``ck125`` cycles after the CTRL write lands.
+The 2:1 stage keeps a flag that toggles with every ``ck125`` word. The ``ck250`` side compares it with its
+own copy and registers the half select one cycle ahead, so the first ``ck250`` cycle of a word launches
+symbols 0 to 9 and the second launches symbols 10 to 19. A new mode reaches the rails 3.5 ``ck125`` cycles
+after the CTRL write lands.
 
 Ports
 -----
@@ -84,7 +84,7 @@ Address Register Bits      Field                                                
 A CTRL value outside its field's range selects the reset value. ZCODE and DCODE take a write only in OFF,
 as overrides, and a write in any other mode is refused and leaves them unchanged. The driver code outputs
 follow ZCODE and the selected preset in OFF, ZCAL and TRAIN, and hold their value in HS_PRBS and HS_DATA,
-so a new preset takes effect at the next OFF.
+so a new preset takes effect at the next OFF, ZCAL or TRAIN.
 
 Modes
 -----
