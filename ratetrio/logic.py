@@ -1,6 +1,5 @@
 """Runs of the control logic in Icarus under cocotb, and bench `logic`."""
 import json
-import math
 import os
 import re
 import resource
