@@ -215,6 +215,8 @@ registers                     pass    overrides in OFF taken, refused in the fou
                                       halfway
 encoder against PRBS7         pass    4 TRAIN words and 32 HS_PRBS words, every rail bit as in the symbol
                                       model
+encoder against PRBS9 to 31   pass    1 TRAIN word and 16 HS_PRBS words of each, every rail bit as in a
+                                      Python generator of the same polynomial
 encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with values 0 to 7 and one
                                       word with ``sym_valid`` low, every rail bit as in the symbol model
 reset                         pass    0 of 145 output bits unknown
@@ -236,7 +238,8 @@ The reset test (``tests/logic/tb_reset.sv``) drives every input, holds ``rst_n``
 releases it, and then runs OFF, TRAIN with a start, HS_PRBS, HS_DATA and ZCAL with a start. It counts every
 output bit that is X or Z at any ``ck250`` falling edge after the release. ``tests/test_logic.py`` also
 checks that it reports a flop without reset, synthesises the RTL with Yosys (``read_slang``, ``synth -top
-trio_tx_ctrl``) and fails on any error or latch, and checks the plants, the twins and the runner.
+trio_tx_ctrl``) and fails on any error, latch or logic loop (which is what yosys-slang makes of an incomplete
+``always_comb``), and checks the plants, the twins and the runner.
 
 The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
 at the first sample that differs, without majority or confirmation. On a copy with the patch the bench

@@ -390,10 +390,26 @@ def check_registers(result):
         f'driver codes held in HS_PRBS and updated in OFF, training left halfway keeps dly_ac {left[0]["dly_ac"]}'
 
 
-def expected_rails(toggle_words, prbs_words):
+# PRBS polynomials x^length + x^tap + 1, by CTRL prbs_sel
+PRBS_TAPS = {0: (7, 6), 1: (9, 5), 2: (15, 14), 3: (23, 18), 4: (31, 28)}
+
+
+def prbs(select, n_bits):
+    """PRBS bits from an all-ones seed, in the same form as symbols.prbs7."""
+    length, tap = PRBS_TAPS[select]
+    register = [1] * length
+    bits = []
+    for _ in range(n_bits):
+        feedback = register[length - 1] ^ register[tap - 1]
+        register = [feedback] + register[:length - 1]
+        bits.append(feedback)
+    return np.array(bits, dtype=int)
+
+
+def expected_rails(toggle_words, prbs_words, select=0):
     states = symbols.toggle_states(20 * toggle_words)
     start = states[-1] if states else '+x'
-    values = symbols.fold_symbols(symbols.prbs7(60 * prbs_words))
+    values = symbols.fold_symbols(prbs(select, 60 * prbs_words))
     states += symbols.encode(values, start=start)
     return symbols.rails(symbols.states_to_levels(states))
 
@@ -407,10 +423,10 @@ def expected_data_rails(toggle_words, words, valid):
     return symbols.rails(symbols.states_to_levels(states))
 
 
-def check_rails(result, toggle_words, prbs_words, expected=None):
-    kind = 'PRBS7' if expected is None else 'HS_DATA'
+def check_rails(result, toggle_words, prbs_words, expected=None, select=0):
+    kind = f'PRBS{PRBS_TAPS[select][0]}' if expected is None else 'HS_DATA'
     if expected is None:
-        expected = expected_rails(toggle_words, prbs_words)
+        expected = expected_rails(toggle_words, prbs_words, select)
     wrong = {name: int(np.sum(np.asarray(result[name]) != expected[name])) for name in symbols.RAIL_NAMES}
     passed = not any(wrong.values()) and all(len(result[name]) == len(expected[name]) for name in wrong)
     return passed, f'{toggle_words} toggle and {prbs_words} {kind} words, wrong rail bits {wrong}'
@@ -452,6 +468,12 @@ def run_bench(workdir, out=print):
     toggle_words, prbs_words = 4, 32
     jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})
     checks.append(('encoder_prbs7', lambda result: check_rails(result, toggle_words, prbs_words)))
+
+    # the longer sequences, each over more words than PRBS7 repeats in
+    for select in (1, 2, 3, 4):
+        jobs.append({'job': 'rails', 'toggle_words': 1, 'prbs_words': 16, 'prbs_sel': select})
+        checks.append((f'encoder_prbs{PRBS_TAPS[select][0]}',
+                       lambda result, c=select: check_rails(result, 1, 16, select=c)))
 
     # link-layer words with every 3-bit value, 5 to 7 folded, and one word with sym_valid low
     generator = np.random.default_rng(7)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratetrio import logic
+from ratetrio import logic, symbols
 from ratetrio.plant import Plant, PlantError, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -149,18 +149,41 @@ def test_check_rails_catches_swapped_rails():
 
 
 # RTL
-def test_synthesis_no_error_no_latch(tmp_path):
+def synthesise(rtl, workdir):
     if not shutil.which('yosys'):
         pytest.fail('yosys is not installed')
-    sources = ' '.join(str(path) for path in sorted((ROOT / 'rtl').glob('*.sv')))
-    script = (f'read_slang {sources}; synth -top trio_tx_ctrl; '
+    sources = ' '.join(str(path) for path in sorted(Path(rtl).glob('*.sv')))
+    # yosys-slang turns an incomplete always_comb into a logic loop rather than a latch cell
+    script = (f'read_slang {sources}; synth -top trio_tx_ctrl; check -assert; '
               'select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH* t:$_DLATCHSR*; stat')
-    done = subprocess.run(['yosys', '-p', script], capture_output=True, text=True, cwd=tmp_path,
+    return subprocess.run(['yosys', '-p', script], capture_output=True, text=True, cwd=workdir,
                           env={**os.environ, 'TMPDIR': '/tmp'})
+
+
+def test_synthesis_no_error_no_latch(tmp_path):
+    done = synthesise(ROOT / 'rtl', tmp_path)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     assert 'Latch inferred' not in done.stdout
     cells = re.search(r'=== trio_tx_ctrl ===.*?(\d+) cells', done.stdout, re.DOTALL)
     assert cells and int(cells.group(1)) > 1000
+
+
+def test_synthesis_check_sees_an_incomplete_always_comb(tmp_path):
+    copy = tmp_path / 'rtl'
+    shutil.copytree(ROOT / 'rtl', copy)
+    source = copy / 'trio_tx_ctrl.sv'
+    text = source.read_text()
+    assert '            default: alpha = alpha_long;\n' in text
+    source.write_text(text.replace('            default: alpha = alpha_long;\n', '            2\'d1: alpha = alpha_long;\n'))
+    assert synthesise(copy, tmp_path).returncode != 0
+
+
+def test_prbs_reference():
+    assert np.array_equal(logic.prbs(0, 400), symbols.prbs7(400))
+    for select, period in ((0, 127), (1, 511), (2, 32767)):
+        bits = logic.prbs(select, 2 * period)
+        assert np.array_equal(bits[:period], bits[period:])
+        assert not np.array_equal(bits[:period // 3], bits[1:period // 3 + 1])
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

@@ -180,15 +180,16 @@ class Bench:
         return seen
 
     async def rails(self, job):
-        """TRAIN words, then HS_PRBS words of PRBS7, as launched on ck250."""
-        return await self._switch_and_record('HS_PRBS', job['toggle_words'], job['prbs_words'], None)
+        """TRAIN words, then HS_PRBS words (PRBS7 unless asked), as launched on ck250."""
+        return await self._switch_and_record('HS_PRBS', job['toggle_words'], job['prbs_words'], None,
+                                             job.get('prbs_sel', 0))
 
     async def data_rails(self, job):
         """TRAIN words, then HS_DATA words from sym_in, with sym_valid low where asked."""
         return await self._switch_and_record('HS_DATA', job['toggle_words'], len(job['words']),
                                              list(zip(job['words'], job['valid'])))
 
-    async def _switch_and_record(self, mode, toggle_words, words_after, data):
+    async def _switch_and_record(self, mode, toggle_words, words_after, data, prbs_sel=0):
         dut = self.dut
         await self.reset()
         await self.write('CTRL', ctrl('TRAIN'))
@@ -198,7 +199,7 @@ class Bench:
         recorder = cocotb.start_soon(self._record(records, 2 * (toggle_words + words_after + 16)))
         await self.cycles(toggle_words + 8)
         dut.reg_addr.value = ADDR['CTRL']
-        dut.reg_wdata.value = ctrl(mode)
+        dut.reg_wdata.value = ctrl(mode, prbs=prbs_sel)
         dut.reg_we.value = 1
         await RisingEdge(dut.ck125)
         switch_ns = get_sim_time('ns')
