@@ -222,7 +222,7 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 1``, ``cases = 33`` and ``reset_unknown_outputs = 0`` and took 22 CPU seconds.
+The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 27 CPU seconds.
 The 50 % case is a listed miss. With half the samples wrong every decision is a coin toss, and the sequence
 has no way to tell that from a real crossing: the first flip that the next code happens to confirm ends
 training. Running the twin over 2000 seeds (``python3 -m ratetrio.logic --noise-trials 2000``, no
