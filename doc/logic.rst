@@ -153,8 +153,8 @@ De-emphasis presets
 For each half, with ``N`` the ZCODE count and α the selected preset in 1/64, the post units are
 ``P = floor((α·N + 32) / 64)``, clamped so that ``N - 2P >= 11`` and ``P <= 31`` (and ``P >= 0``). The main units
 are ``N - P``. The product is taken over two registered steps, so the driver codes follow a new ZCODE or
-preset three ``ck125`` cycles later. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex 64 and 16. At α = 63/64
-the clamps give 49 and 31 at ``N`` = 80 and 31 and 19 at ``N`` = 50.
+preset three ``ck125`` cycles later. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex
+64 and 16. At α = 63/64 the clamps give 49 and 31 at ``N`` = 80 and 31 and 19 at ``N`` = 50.
 
 Verification
 ------------
@@ -231,7 +231,7 @@ rate, and 1998 within one code and 2 with a wrong code at 5 %. The case stays in
 
 The 30 mV offset case misses the one-code rule by about half a code. Each search keeps the first code that
 reads "reached", which is on average half a code above the trip, the mean rounds up, and the replica's
-curvature moves the straight and swapped trips by unequal amounts (-6.7 and +7.6 codes here). The result
+curvature moves the straight and swapped trips by unequal amounts (-6.7 and +7.7 codes here). The result
 stays within the budget that the architecture gives for these terms.
 
 The reset test (``tests/logic/tb_reset.sv``) drives every input, holds ``rst_n`` low for 12 ``ck125`` cycles,
