@@ -407,10 +407,10 @@ def prbs(select, n_bits):
 
 
 def expected_rails(toggle_words, prbs_words, select=0):
+    # the recording always starts in TRAIN, whose words end in -x, even when none of them is kept
     states = symbols.toggle_states(20 * toggle_words)
-    start = states[-1] if states else '+x'
     values = symbols.fold_symbols(prbs(select, 60 * prbs_words))
-    states += symbols.encode(values, start=start)
+    states += symbols.encode(values, start='-x')
     return symbols.rails(symbols.states_to_levels(states))
 
 
@@ -419,7 +419,7 @@ def expected_data_rails(toggle_words, words, valid):
     values = []
     for word, taken in zip(words, valid):
         values += [value % 5 if value < 5 else value - 5 for value in word] if taken else [4] * 20
-    states += symbols.encode(values, start=states[-1])
+    states += symbols.encode(values, start='-x')
     return symbols.rails(symbols.states_to_levels(states))
 
 

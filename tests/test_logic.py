@@ -231,6 +231,15 @@ def test_record_rails_matches_symbols(tmp_path):
     for name in rails:
         assert len(rails[name]) == 20 * 9
         assert np.array_equal(rails[name], expected[name])
+    # toggle pattern: A and B opposite every symbol, C at mid
+    assert list(rails['a_up'][:4]) == [1, 0, 1, 0] and list(rails['b_up'][:4]) == [0, 1, 0, 1]
+    assert not rails['c_up'][:40].any() and not rails['c_dn'][:40].any()
+
+
+def test_record_rails_prbs_only(tmp_path):
+    rails = logic.record_rails(tmp_path, 0, 3)
+    expected = logic.expected_rails(0, 3)
+    assert all(np.array_equal(rails[name], expected[name]) for name in rails)
 
 
 # twins
