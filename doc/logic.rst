@@ -14,9 +14,9 @@ Data path
 A word starts as 20 symbols of three bits. In HS_PRBS they are 60 consecutive bits of the selected PRBS
 (PRBS7, 9, 15, 23 or 31), each symbol three bits with the earliest as the most significant, folded onto
 0 to 4. In HS_DATA they come from ``sym_in`` (symbol ``i`` is ``sym_in[3i+2:3i]``, folded the same way),
-and a word with ``sym_valid`` low is sent as twenty symbol 4s so that every wire keeps switching. The
-generators are reseeded to all ones whenever the mode is not HS_PRBS, so PRBS7 starts exactly as the
-project's symbol model does.
+and a word with ``sym_valid`` low is sent as twenty symbol 4s (polarity flips), so that two wires still
+switch every symbol. The generators are reseeded to all ones whenever the mode is not HS_PRBS, so PRBS7
+starts exactly as the project's symbol model does.
 
 Every symbol is a rotation of the wire state (none, clockwise or counter-clockwise) and a polarity flip, so
 the state after symbol ``i`` is the state before the word composed with a prefix sum of rotations (mod 3) and

@@ -161,8 +161,8 @@ module trio_tx_ctrl (
     trio_prbs u_prbs (.ck(ck125), .rst_n(rst125_n), .run(mode == MODE_HS_PRBS), .select(prbs_sel), .bits(prbs_bits));
 
     // A PRBS symbol is three consecutive bits with the earliest as the most significant. With
-    // sym_valid low the link layer's word is replaced by symbol 4, a polarity flip, to keep every
-    // wire switching.
+    // sym_valid low the link layer's word is replaced by symbol 4s, polarity flips, so that two
+    // wires still switch every symbol and the far end keeps its clock.
     always_comb begin
         kind = KIND_ZERO;
         symbols = {20{3'd4}};
