@@ -37,8 +37,22 @@ def driver_codes(units, alpha):
 
 
 def train_twin(decide):
-    """Training decided as the RTL decides it, from decide(dly_ac, dly_b) -> 0/1 per decision."""
-    direction = decide(0, 0)
+    """Training decided as the RTL decides it.
+
+    decide(dly_ac, dly_b) gives the samples of one decision, or a bare 0/1 for a decision whose
+    samples all agree.
+    """
+    decisions = 0
+    splits = 0
+
+    def vote(code_ac, code_b):
+        nonlocal decisions, splits
+        decision, split = _vote(decide(code_ac, code_b))
+        decisions += 1
+        splits += split
+        return decision
+
+    direction = vote(0, 0)
 
     def codes(code):
         return (0, code) if direction else (code, 0)
@@ -47,17 +61,32 @@ def train_twin(decide):
     disagreements = 0
     while code < 63:
         code += 1
-        if decide(*codes(code)) == direction:
+        if vote(*codes(code)) == direction:
             continue
         if code == 63:
             break
-        if decide(*codes(code + 1)) != direction:
+        if vote(*codes(code + 1)) != direction:
+            # noise check: mostly split votes mean CAL_RES is noise, not a crossing
+            if 2 * splits > decisions:
+                break
             return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'code': code}
         code += 1
         disagreements += 1
         if disagreements > 4:
             break
     return {'train_done': 0, 'train_fail': 1, 'train_dir': direction, 'code': 0}
+
+
+def _vote(samples):
+    if isinstance(samples, (int, np.integer)):
+        if samples not in (0, 1):
+            raise ValueError(f'a decision must be 0 or 1, not {samples}')
+        return int(samples), 0
+    samples = [int(sample) for sample in samples]
+    if not samples or set(samples) - {0, 1}:
+        raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
+    ones = sum(samples)
+    return int(2 * ones > len(samples)), int(0 < ones < len(samples))
 
 
 def zcal_twin(decide):
@@ -101,13 +130,18 @@ def majority(sample, samples=5):
     return int(2 * sum(sample() for _ in range(samples)) > samples)
 
 
+def sampled(sample, samples=5):
+    """The consecutive samples of one decision, for the training twin's noise check."""
+    return [sample() for _ in range(samples)]
+
+
 def noise_statistics(path, error_rate, trials, samples=5):
     """Outcomes of the training twin over seeds 0..trials-1 of a plant with random sample errors."""
     direction, crossing = _reference_crossing(path)
     counts = {'within_one_code': 0, 'train_fail': 0, 'wrong_code': 0}
     for seed in range(trials):
         plant = _plant_spec(path, skew={'error_rate': error_rate, 'seed': seed})
-        result = train_twin(lambda dly_ac, dly_b: majority(lambda: plant.cal_res(dly_ac, dly_b), samples))
+        result = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
         if result['train_fail']:
             counts['train_fail'] += 1
         elif crossing is not None and result['train_dir'] == direction and abs(result['code'] - crossing) <= 1:

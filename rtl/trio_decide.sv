@@ -1,4 +1,5 @@
-// One decision at a code: wait, then a majority of consecutive samples
+// One decision at a code: wait, then a majority of consecutive samples. split marks a decision
+// whose samples did not all agree.
 module trio_decide (
     input  logic ck,
     input  logic rst_n,
@@ -8,7 +9,8 @@ module trio_decide (
     input  logic [3:0] samples,
     input  logic sample,
     output logic done,
-    output logic decision
+    output logic decision,
+    output logic split
 );
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] WAIT = 2'd1;
@@ -32,6 +34,7 @@ module trio_decide (
             ones <= '0;
             done <= 1'b0;
             decision <= 1'b0;
+            split <= 1'b0;
         end else begin
             done <= 1'b0;
             if (clear) begin
@@ -55,6 +58,7 @@ module trio_decide (
                             state <= IDLE;
                             done <= 1'b1;
                             decision <= {ones_next, 1'b0} > {1'b0, samples};
+                            split <= ones_next != 5'd0 && ones_next != 5'(samples);
                         end
                     end
                     default: ;

@@ -2,7 +2,9 @@
 // low steps dly_ac), then the chosen code steps up one decision at a time until the decision
 // differs from the direction. A flip counts only when the next code confirms it, and the first
 // code past the crossing is kept. Code 63 without a confirmed flip, more than four disagreements
-// or the time-out end in train_fail with both codes back at zero.
+// or the time-out end in train_fail with both codes back at zero. So does a confirmed flip when
+// more than half of all decisions so far were split votes, because a CAL_RES that is mostly noise
+// gives coin-toss decisions whose first confirmed flip means nothing.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
@@ -33,16 +35,27 @@ module trio_train (
     logic [2:0] state;
     logic [7:0] settle_count;
     logic [2:0] disagreements;
+    logic [6:0] decisions;
+    logic [6:0] splits;
+    logic [6:0] decisions_now;
+    logic [6:0] splits_now;
+    logic noisy;
     logic [16:0] elapsed;
     logic go;
     logic decided;
     logic decision;
+    logic split;
     logic [5:0] code;
     logic timed_out;
 
     assign busy = state != IDLE;
     assign code = dir ? dly_b : dly_ac;
     assign timed_out = elapsed >= {timeout, 11'd0};
+
+    // vote count, including the decision in hand
+    assign decisions_now = decisions + 7'd1;
+    assign splits_now = splits + 7'(split);
+    assign noisy = {splits_now, 1'b0} > {1'b0, decisions_now};
 
     trio_decide u_decide (
         .ck, .rst_n,
@@ -52,7 +65,8 @@ module trio_train (
         .samples,
         .sample(cal_res),
         .done(decided),
-        .decision
+        .decision,
+        .split
     );
 
     always_ff @(posedge ck or negedge rst_n)
@@ -60,6 +74,8 @@ module trio_train (
             state <= IDLE;
             settle_count <= '0;
             disagreements <= '0;
+            decisions <= '0;
+            splits <= '0;
             elapsed <= '0;
             go <= 1'b0;
             dly_ac <= '0;
@@ -76,6 +92,8 @@ module trio_train (
                     state <= SETTLE;
                     settle_count <= settle;
                     disagreements <= '0;
+                    decisions <= '0;
+                    splits <= '0;
                     elapsed <= '0;
                     dly_ac <= '0;
                     dly_b <= '0;
@@ -96,6 +114,11 @@ module trio_train (
                 fail <= 1'b1;
             end else begin
                 elapsed <= elapsed + 17'd1;
+                if (decided) begin
+                    decisions <= decisions_now;
+                    splits <= splits_now;
+                end
+
                 case (state)
                     SETTLE:
                         if (settle_count == 8'd0) begin
@@ -147,10 +170,15 @@ module trio_train (
                             end
                         end
 
-                    // flip confirmed, keep the first code past the crossing
+                    // flip confirmed, keep the first code past the crossing unless the votes were noise
                     CONFIRM:
                         if (decided) begin
-                            if (decision != dir) begin
+                            if (decision != dir && noisy) begin
+                                state <= IDLE;
+                                dly_ac <= '0;
+                                dly_b <= '0;
+                                fail <= 1'b1;
+                            end else if (decision != dir) begin
                                 if (dir)
                                     dly_b <= dly_b - 6'd1;
                                 else

@@ -71,7 +71,8 @@ module trio_zcal (
         .samples,
         .sample(zcal_out),
         .done(decided),
-        .decision
+        .decision,
+        .split()
     );
 
     always_ff @(posedge ck or negedge rst_n)

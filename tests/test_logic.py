@@ -276,11 +276,45 @@ def test_zcal_twin():
     assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
 
 
+def voted(decisions, split_codes, default=0):
+    # five samples a decision, with one wrong sample at the listed codes
+    def decide(dly_ac, dly_b):
+        code = max(dly_ac, dly_b)
+        decision = decisions.get(code, default)
+        return [decision] * 4 + [1 - decision if code in split_codes else decision]
+    return decide
+
+
+def test_train_twin_noise_check():
+    # flip at 10 confirmed at 11: 12 decisions, so 6 split votes pass and 7 fail
+    flip = {10: 1, 11: 1}
+    assert logic.train_twin(voted(flip, set(range(6))))['code'] == 10
+    assert logic.train_twin(voted(flip, set(range(7))))['train_fail'] == 1
+    # the confirmation itself counts: 13 decisions, 6 split before it
+    later = {11: 1, 12: 1}
+    assert logic.train_twin(voted(later, set(range(6))))['code'] == 11
+    assert logic.train_twin(voted(later, set(range(6)) | {12}))['train_fail'] == 1
+    # split votes end training only at a confirmed flip, not at a lone one
+    lone = {3: 1, 30: 1, 31: 1}
+    assert logic.train_twin(voted(lone, set(range(5))))['code'] == 30
+    # every vote split, and the samples of a decision must be bits
+    assert logic.train_twin(lambda dly_ac, dly_b: [0, 1, 0, 1, 0] if dly_ac < 10 else [1, 1, 0, 1, 0]
+                            )['train_fail'] == 1
+    with pytest.raises(ValueError, match='0 or 1'):
+        logic.train_twin(lambda dly_ac, dly_b: [0, 2, 0])
+    with pytest.raises(ValueError, match='0 or 1'):
+        logic.train_twin(lambda dly_ac, dly_b: [])
+    with pytest.raises(ValueError, match='0 or 1'):
+        logic.train_twin(lambda dly_ac, dly_b: 3)
+
+
 def test_noise_statistics():
     clean = logic.noise_statistics(CASES / 'b_late_tt.json', 0.0, 5)
     assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}
     noisy = logic.noise_statistics(CASES / 'b_late_tt.json', 0.5, 50)
-    assert noisy['wrong_code'] > 40
+    assert noisy['train_fail'] > 45 and noisy['within_one_code'] == 0
+    light = logic.noise_statistics(CASES / 'b_late_tt.json', 0.05, 50)
+    assert light['within_one_code'] > 45
 
 
 def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
