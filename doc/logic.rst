@@ -108,7 +108,8 @@ Decisions
 
 Both loops decide the same way. After a code is applied the logic waits TIMING cycles per step, takes
 TIMING samples consecutive ``ck125`` samples of the synchronised input and decides by majority. With the
-defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs.
+defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs. A decision whose
+samples do not all agree is a split vote, which training counts.
 
 Training sequence
 -----------------
@@ -123,9 +124,12 @@ crossing) is kept and ``train_done`` is set. Otherwise one disagreement is count
 
 Training ends in ``train_fail``, with both codes back at zero, after more than four disagreements, when a
 confirmation would need a code past 63 (code 63 without a confirmed flip), or when the training time-out
-runs out. For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30
-with a 0 at every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. This
-takes 32 decisions and the settle time, 2464 cycles or 19.7 µs.
+runs out. It also fails at a confirmed flip when more than half of all decisions of this training, the
+direction and the confirmation included, were split votes. With half the CAL_RES samples wrong nearly every
+vote is split, while a clean CAL_RES gives none and one with 5 % wrong samples about one in four.
+
+For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30 at every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. None of the 32
+votes is split. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
 
 Impedance loop
 --------------
@@ -190,9 +194,9 @@ B 100 ps early, ss            pass    ``dly_b`` 18, crossing 18
 B 100 ps early, ff            pass    ``dly_b`` 51, crossing 51
 C mid level +6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 36)
 C mid level -6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 23)
-one wrong sample in five      pass    ``dly_ac`` 30
+one wrong sample in five      miss    ``train_fail`` at the confirmed flip (codes 30 and 31), every vote split
 5 % sample error rate         pass    ``dly_ac`` 30
-50 % sample error rate        miss    ``train_done`` at ``dly_b`` 2, crossing at ``dly_ac`` 30
+50 % sample error rate        pass    ``train_fail``, codes 0, after 420 cycles
 CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
@@ -222,12 +226,19 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 27 CPU seconds.
-The 50 % case is a listed miss. With half the samples wrong every decision is a coin toss, and the sequence
-has no way to tell that from a real crossing: the first flip that the next code happens to confirm ends
-training. Running the twin over 2000 seeds (``python3 -m ratetrio.logic --noise-trials 2000``, no
-simulation) gives 0 runs within one code, 54 in ``train_fail`` and 1946 with a wrong code at a 50 % error
-rate, and 1998 within one code and 2 with a wrong code at 5 %. The case stays in until the sequence changes.
+The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 25 CPU seconds.
+The 50 % case passes since the noise check. Running the twin over 2000 seeds
+(``python3 -m ratetrio.logic --noise-trials 2000``, no simulation) gives 0 runs within one code, 1988 in
+``train_fail`` and 12 with a wrong code at a 50 % error rate, and 1998 within one code and 2 with a wrong code
+at 5 %. Without the check the same seeds gave 54 fails and 1946 wrong codes at 50 %.
+
+The case with one wrong sample in five is a listed miss caused by the noise check. Every five consecutive
+samples hold exactly one wrong one, so every vote is 4 to 1 and correct, yet every vote is split, and training
+fails at the right flip. The check counts every vote that is not unanimous, so a CAL_RES with one reliable
+wrong sample a vote looks like noise to it. Random errors show the same trend: the twin study ends 1733
+runs within one code, 246 in ``train_fail`` and 21 at a wrong code at a 10 % error rate, and 60, 1924 and 16
+at 20 %. The training sequence is fixed between the parts of the lane, so the case stays in as a miss until
+the sequence changes.
 
 The 30 mV offset case misses the one-code rule by about half a code. Each search keeps the first code that
 reads "reached", which is on average half a code above the trip, the mean rounds up, and the replica's

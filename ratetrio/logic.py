@@ -535,7 +535,7 @@ def run_bench(workdir, out=print):
 def main():
     # twin statistics for the documentation, no simulation
     if len(sys.argv) == 3 and sys.argv[1] == '--noise-trials':
-        for rate in (0.05, 0.5):
+        for rate in (0.05, 0.1, 0.2, 0.5):
             counts = noise_statistics(CASES / 'b_late_tt.json', rate, int(sys.argv[2]))
             print(f'error rate {rate}: ' + ', '.join(f'{key} {value}' for key, value in counts.items()))
         return 0
