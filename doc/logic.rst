@@ -128,8 +128,9 @@ runs out. It also fails at a confirmed flip when more than half of all decisions
 direction and the confirmation included, were split votes. With half the CAL_RES samples wrong nearly every
 vote is split, while a clean CAL_RES gives none and one with 5 % wrong samples about one in four.
 
-For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30 at every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. None of the 32
-votes is split. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
+For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30 with a 0 at
+every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. None of the 32 votes
+is split. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
 
 Impedance loop
 --------------
@@ -226,8 +227,10 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 25 CPU seconds.
-The 50 % case passes since the noise check. Running the twin over 2000 seeds
+The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 22 CPU seconds.
+With the noise check, Yosys maps the RTL onto 5443 generic cells, 99 more than before (``synth -top
+trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
+The noise check ends the 50 % case in ``train_fail``. Running the twin over 2000 seeds
 (``python3 -m ratetrio.logic --noise-trials 2000``, no simulation) gives 0 runs within one code, 1988 in
 ``train_fail`` and 12 with a wrong code at a 50 % error rate, and 1998 within one code and 2 with a wrong code
 at 5 %. Without the check the same seeds gave 54 fails and 1946 wrong codes at 50 %.
