@@ -43,13 +43,13 @@ def train_twin(decide):
     samples all agree.
     """
     decisions = 0
-    splits = 0
+    closes = 0
 
     def vote(code_ac, code_b):
-        nonlocal decisions, splits
-        decision, split = _vote(decide(code_ac, code_b))
+        nonlocal decisions, closes
+        decision, close = _vote(decide(code_ac, code_b))
         decisions += 1
-        splits += split
+        closes += close
         return decision
 
     direction = vote(0, 0)
@@ -66,8 +66,8 @@ def train_twin(decide):
         if code == 63:
             break
         if vote(*codes(code + 1)) != direction:
-            # noise check: mostly split votes mean CAL_RES is noise, not a crossing
-            if 2 * splits > decisions:
+            # noise check: many votes won by one sample mean CAL_RES is noise, not a crossing
+            if 4 * closes > decisions:
                 break
             return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'code': code}
         code += 1
@@ -86,7 +86,7 @@ def _vote(samples):
     if not samples or set(samples) - {0, 1}:
         raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
     ones = sum(samples)
-    return int(2 * ones > len(samples)), int(0 < ones < len(samples))
+    return int(2 * ones > len(samples)), int(abs(2 * ones - len(samples)) == 1)
 
 
 def zcal_twin(decide):

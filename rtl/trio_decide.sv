@@ -1,5 +1,5 @@
-// One decision at a code: wait, then a majority of consecutive samples. split marks a decision
-// whose samples did not all agree.
+// One decision at a code: wait, then a majority of consecutive samples. close marks a decision
+// whose majority won by a single sample (3 to 2 of five).
 module trio_decide (
     input  logic ck,
     input  logic rst_n,
@@ -10,7 +10,7 @@ module trio_decide (
     input  logic sample,
     output logic done,
     output logic decision,
-    output logic split
+    output logic close
 );
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] WAIT = 2'd1;
@@ -21,10 +21,12 @@ module trio_decide (
     logic [3:0] taken;
     logic [4:0] ones;
     logic [4:0] ones_next;
+    logic [5:0] twice_ones;
     logic last;
 
     assign ones_next = ones + 5'(sample);
     assign last = taken + 4'd1 >= samples;
+    assign twice_ones = {ones_next, 1'b0};
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
@@ -34,7 +36,7 @@ module trio_decide (
             ones <= '0;
             done <= 1'b0;
             decision <= 1'b0;
-            split <= 1'b0;
+            close <= 1'b0;
         end else begin
             done <= 1'b0;
             if (clear) begin
@@ -58,7 +60,7 @@ module trio_decide (
                             state <= IDLE;
                             done <= 1'b1;
                             decision <= {ones_next, 1'b0} > {1'b0, samples};
-                            split <= ones_next != 5'd0 && ones_next != 5'(samples);
+                            close <= twice_ones == 6'(samples) + 6'd1 || twice_ones + 6'd1 == 6'(samples);
                         end
                     end
                     default: ;

@@ -3,8 +3,8 @@
 // differs from the direction. A flip counts only when the next code confirms it, and the first
 // code past the crossing is kept. Code 63 without a confirmed flip, more than four disagreements
 // or the time-out end in train_fail with both codes back at zero. So does a confirmed flip when
-// more than half of all decisions so far were split votes, because a CAL_RES that is mostly noise
-// gives coin-toss decisions whose first confirmed flip means nothing.
+// more than a quarter of all decisions so far were close votes (won by one sample), because a
+// CAL_RES that is mostly noise gives coin-toss decisions whose first confirmed flip means nothing.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
@@ -36,15 +36,15 @@ module trio_train (
     logic [7:0] settle_count;
     logic [2:0] disagreements;
     logic [6:0] decisions;
-    logic [6:0] splits;
+    logic [6:0] closes;
     logic [6:0] decisions_now;
-    logic [6:0] splits_now;
+    logic [6:0] closes_now;
     logic noisy;
     logic [16:0] elapsed;
     logic go;
     logic decided;
     logic decision;
-    logic split;
+    logic close;
     logic [5:0] code;
     logic timed_out;
 
@@ -54,8 +54,8 @@ module trio_train (
 
     // vote count, including the decision in hand
     assign decisions_now = decisions + 7'd1;
-    assign splits_now = splits + 7'(split);
-    assign noisy = {splits_now, 1'b0} > {1'b0, decisions_now};
+    assign closes_now = closes + 7'(close);
+    assign noisy = {closes_now, 2'b00} > {2'b00, decisions_now};
 
     trio_decide u_decide (
         .ck, .rst_n,
@@ -66,7 +66,7 @@ module trio_train (
         .sample(cal_res),
         .done(decided),
         .decision,
-        .split
+        .close
     );
 
     always_ff @(posedge ck or negedge rst_n)
@@ -75,7 +75,7 @@ module trio_train (
             settle_count <= '0;
             disagreements <= '0;
             decisions <= '0;
-            splits <= '0;
+            closes <= '0;
             elapsed <= '0;
             go <= 1'b0;
             dly_ac <= '0;
@@ -93,7 +93,7 @@ module trio_train (
                     settle_count <= settle;
                     disagreements <= '0;
                     decisions <= '0;
-                    splits <= '0;
+                    closes <= '0;
                     elapsed <= '0;
                     dly_ac <= '0;
                     dly_b <= '0;
@@ -116,7 +116,7 @@ module trio_train (
                 elapsed <= elapsed + 17'd1;
                 if (decided) begin
                     decisions <= decisions_now;
-                    splits <= splits_now;
+                    closes <= closes_now;
                 end
 
                 case (state)

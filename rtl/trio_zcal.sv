@@ -72,7 +72,7 @@ module trio_zcal (
         .sample(zcal_out),
         .done(decided),
         .decision,
-        .split()
+        .close()
     );
 
     always_ff @(posedge ck or negedge rst_n)

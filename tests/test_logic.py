@@ -276,30 +276,33 @@ def test_zcal_twin():
     assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
 
 
-def voted(decisions, split_codes, default=0):
-    # five samples a decision, with one wrong sample at the listed codes
+def voted(decisions, close_codes, default=0):
+    # five samples a decision, won 3 to 2 at the listed codes and 4 to 1 elsewhere
     def decide(dly_ac, dly_b):
         code = max(dly_ac, dly_b)
         decision = decisions.get(code, default)
-        return [decision] * 4 + [1 - decision if code in split_codes else decision]
+        wrong = 2 if code in close_codes else 1
+        return [decision] * (5 - wrong) + [1 - decision] * wrong
     return decide
 
 
 def test_train_twin_noise_check():
-    # flip at 10 confirmed at 11: 12 decisions, so 6 split votes pass and 7 fail
+    # flip at 10 confirmed at 11: 12 decisions, so 3 close votes pass and 4 fail
     flip = {10: 1, 11: 1}
-    assert logic.train_twin(voted(flip, set(range(6))))['code'] == 10
-    assert logic.train_twin(voted(flip, set(range(7))))['train_fail'] == 1
-    # the confirmation itself counts: 13 decisions, 6 split before it
+    assert logic.train_twin(voted(flip, set(range(3))))['code'] == 10
+    assert logic.train_twin(voted(flip, set(range(4))))['train_fail'] == 1
+    # the confirmation itself counts: 13 decisions, 3 close before it
     later = {11: 1, 12: 1}
-    assert logic.train_twin(voted(later, set(range(6))))['code'] == 11
-    assert logic.train_twin(voted(later, set(range(6)) | {12}))['train_fail'] == 1
-    # split votes end training only at a confirmed flip, not at a lone one
+    assert logic.train_twin(voted(later, set(range(3))))['code'] == 11
+    assert logic.train_twin(voted(later, set(range(3)) | {12}))['train_fail'] == 1
+    # close votes end training only at a confirmed flip, not at a lone one
     lone = {3: 1, 30: 1, 31: 1}
-    assert logic.train_twin(voted(lone, set(range(5))))['code'] == 30
-    # every vote split, and the samples of a decision must be bits
-    assert logic.train_twin(lambda dly_ac, dly_b: [0, 1, 0, 1, 0] if dly_ac < 10 else [1, 1, 0, 1, 0]
-                            )['train_fail'] == 1
+    assert logic.train_twin(voted(lone, set(range(8))))['code'] == 30
+    assert logic.train_twin(voted(lone, set(range(9))))['train_fail'] == 1
+    # 4 to 1 everywhere is not noise, 3 to 2 everywhere is
+    assert logic.train_twin(voted(flip, set()))['code'] == 10
+    assert logic.train_twin(voted(flip, set(range(64))))['train_fail'] == 1
+    # the samples of a decision must be bits
     with pytest.raises(ValueError, match='0 or 1'):
         logic.train_twin(lambda dly_ac, dly_b: [0, 2, 0])
     with pytest.raises(ValueError, match='0 or 1'):
@@ -308,11 +311,19 @@ def test_train_twin_noise_check():
         logic.train_twin(lambda dly_ac, dly_b: 3)
 
 
+@pytest.mark.parametrize('samples, close', [
+    ([1, 1, 1, 0, 0], (1, 1)), ([0, 0, 1, 1, 0], (0, 1)), ([1, 1, 1, 1, 0], (1, 0)), ([0, 0, 0, 0, 0], (0, 0)),
+    ([1, 0, 1], (1, 1)), ([1, 1, 1], (1, 0)), ([1, 1, 1, 1, 0, 0, 0], (1, 1)), ([1, 1, 1, 1, 1, 0, 0], (1, 0)),
+    ([1], (1, 1)), ([1, 1, 0, 0], (0, 0)), ([1, 1, 1, 0], (1, 0)), (1, (1, 0))])
+def test_close_vote_wins_by_one_sample(samples, close):
+    assert logic._vote(samples) == close
+
+
 def test_noise_statistics():
     clean = logic.noise_statistics(CASES / 'b_late_tt.json', 0.0, 5)
     assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}
     noisy = logic.noise_statistics(CASES / 'b_late_tt.json', 0.5, 50)
-    assert noisy['train_fail'] > 45 and noisy['within_one_code'] == 0
+    assert noisy['train_fail'] > 40 and noisy['within_one_code'] == 0
     light = logic.noise_statistics(CASES / 'b_late_tt.json', 0.05, 50)
     assert light['within_one_code'] > 45
 
