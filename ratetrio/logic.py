@@ -307,6 +307,29 @@ def _rising_only_crossing(path):
                                    'stuck': None}).crossing()
 
 
+def replay_twin(votes, result, code):
+    """Run the training twin on the samples of each RTL decision, in the RTL's order."""
+    votes = [(tuple(codes), samples) for codes, samples in votes]
+    taken = []
+
+    def decide(dly_ac, dly_b):
+        index = len(taken)
+        if index >= len(votes) or votes[index][0] != (dly_ac, dly_b):
+            raise LogicRunError(f'twin decides at {dly_ac}/{dly_b} where the RTL took decision {index} '
+                                f'at {votes[index][0] if index < len(votes) else "none"}')
+        taken.append(votes[index][1])
+        return votes[index][1]
+
+    try:
+        twin = train_twin(decide)
+    except (LogicRunError, ValueError) as error:
+        return False, str(error)
+    same = len(taken) == len(votes) and \
+        (twin['train_done'], twin['train_fail'], twin['train_dir'], twin['code']) == \
+        (result['train_done'], result['train_fail'], result['train_dir'], code if result['train_done'] else 0)
+    return same, f'{twin} after {len(taken)} of {len(votes)} decisions'
+
+
 def check_train(path, expect, result, compare_twin=True):
     direction, crossing = _reference_crossing(path)
     code = result['dly_b'] if result['train_dir'] else result['dly_ac']
@@ -328,6 +351,15 @@ def check_train(path, expect, result, compare_twin=True):
             (result['train_done'], result['train_fail'], result['train_dir'], code if result['train_done'] else 0)
         passed = passed and same
         detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+
+    closes = sum(_vote(samples)[1] for _, samples in result['votes'])
+    detail += f', {closes} of {len(result["votes"])} votes close'
+
+    # with sample errors the twin must end the same way on the samples the RTL took
+    if compare_twin and not _is_clean(path, 'skew'):
+        same, replayed = replay_twin(result['votes'], result, code)
+        passed = passed and same
+        detail += f', twin on the same samples {"agrees" if same else "differs: " + replayed}'
 
     # a mid level case means something only where a rising-only detector would miss by more than a code
     if _plant_spec(path).skew.mid_offset:

@@ -319,6 +319,28 @@ def test_close_vote_wins_by_one_sample(samples, close):
     assert logic._vote(samples) == close
 
 
+def rtl_votes(flip, close_codes):
+    # decisions as the bench records them from the RTL, B late so dly_ac steps
+    decide = voted(flip, close_codes)
+    return [[[code, 0], decide(code, 0)] for code in range(max(flip) + 1)]
+
+
+def test_replay_twin_on_rtl_samples():
+    flip = {10: 1, 11: 1}
+    done = {'train_done': 1, 'train_fail': 0, 'train_dir': 0}
+    failed = {'train_done': 0, 'train_fail': 1, 'train_dir': 0}
+    assert logic.replay_twin(rtl_votes(flip, set(range(3))), done, 10)[0]
+    assert logic.replay_twin(rtl_votes(flip, set(range(4))), failed, 0)[0]
+    # an RTL that ignored the fourth close vote, or stopped one decision early, differs
+    assert not logic.replay_twin(rtl_votes(flip, set(range(4))), done, 10)[0]
+    assert not logic.replay_twin(rtl_votes(flip, set())[:-1], done, 10)[0]
+    # the RTL stepping the other code is caught, with the decision named
+    wrong = rtl_votes(flip, set())
+    wrong[5][0] = [0, 5]
+    same, detail = logic.replay_twin(wrong, done, 10)
+    assert not same and 'decision 5 at (0, 5)' in detail
+
+
 def test_noise_statistics():
     clean = logic.noise_statistics(CASES / 'b_late_tt.json', 0.0, 5)
     assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}

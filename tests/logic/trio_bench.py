@@ -14,6 +14,7 @@ MODES = {'OFF': 0, 'ZCAL': 1, 'TRAIN': 2, 'HS_PRBS': 3, 'HS_DATA': 4}
 PRESETS = {'short': 0, 'long': 1, 'register': 2}
 START = 1 << 12
 LOOP_CYCLES = 200_000
+TAKE = 2
 
 
 def ctrl(mode, preset='long', prbs=0, start=False):
@@ -70,7 +71,7 @@ class Bench:
         return {'zcode_pu': zcode & 0x7f, 'zcode_pd': (zcode >> 8) & 0x7f,
                 'dcode_ac': dcode & 0x3f, 'dcode_b': (dcode >> 8) & 0x3f}
 
-    async def loop(self, busy, answer):
+    async def loop(self, busy, answer, watch=None):
         """Answer the plant every ck125 cycle until the loop has started and ended."""
         started = False
         for cycle in range(LOOP_CYCLES):
@@ -81,6 +82,9 @@ class Bench:
                 started = True
             elif started:
                 return cycle
+            if watch:
+                await ReadOnly()
+                watch()
         raise RuntimeError(f'loop still running after {LOOP_CYCLES} cycles')
 
     # jobs
@@ -95,9 +99,21 @@ class Bench:
         def answer():
             dut.cal_res.value = plant.cal_res(int(dut.dly_ac.value), int(dut.dly_b.value))
 
-        cycles = await self.loop(dut.dut.u_train.busy, answer)
+        # the samples each decision takes, so that the twin can replay them
+        decide = dut.dut.u_train.u_decide
+        votes = []
+
+        def watch():
+            if int(decide.state.value) == TAKE:
+                codes = [int(dut.dly_ac.value), int(dut.dly_b.value)]
+                if not votes or votes[-1][0] != codes:
+                    votes.append([codes, []])
+                votes[-1][1].append(int(decide.sample.value))
+
+        cycles = await self.loop(dut.dut.u_train.busy, answer, watch)
         status = status_fields(await self.read('STATUS'))
         result = {key: status[key] for key in ('train_done', 'train_fail', 'train_dir', 'busy')}
+        result['votes'] = votes
         result.update(self.ports('dly_ac', 'dly_b'))
         result.update(await self.codes())
         result['cycles'] = cycles
