@@ -109,7 +109,13 @@ Decisions
 Both loops decide the same way. After a code is applied the logic waits TIMING cycles per step, takes
 TIMING samples consecutive ``ck125`` samples of the synchronised input and decides by majority. With the
 defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs. A decision whose
-samples do not all agree is a split vote, which training counts.
+majority wins by a single sample is a close vote, which training counts. With five samples that is a 3 to 2
+vote either way, and a 4 to 1 vote is not close.
+
+TIMING should hold an odd sample count. With three samples every 2 to 1 vote is close, and with seven a 4
+to 3 vote is. With a single sample every vote wins by one, so every training ends in ``train_fail`` at its
+confirmed flip. With an even count no majority can win by exactly one, so no vote is close, and a tie
+decides 0.
 
 Training sequence
 -----------------
@@ -124,13 +130,15 @@ crossing) is kept and ``train_done`` is set. Otherwise one disagreement is count
 
 Training ends in ``train_fail``, with both codes back at zero, after more than four disagreements, when a
 confirmation would need a code past 63 (code 63 without a confirmed flip), or when the training time-out
-runs out. It also fails at a confirmed flip when more than half of all decisions of this training, the
-direction and the confirmation included, were split votes. With half the CAL_RES samples wrong nearly every
-vote is split, while a clean CAL_RES gives none and one with 5 % wrong samples about one in four.
+runs out. It also fails at a confirmed flip when more than a quarter of all decisions of this training, the
+direction and the confirmation included, were close votes. A clean CAL_RES gives no close vote, and neither
+does one with exactly one wrong sample in every five, because every vote is then 4 to 1. With independent
+sample errors a vote is close with a probability of 5/8 at a 50 % error rate, 2.3 % at 5 %, 8.1 % at 10 %
+and 25.6 % at 20 %, which is just above the quarter, so at 20 % about half the trainings fail.
 
 For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30 with a 0 at
 every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. None of the 32 votes
-is split. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
+is close. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
 
 Impedance loop
 --------------
@@ -177,7 +185,9 @@ The impedance plants have ideal unit legs against R_ext and a comparator offset 
 A training case passes when it ends within one code of the crossing that the clean plant gives without a mid
 level error, or when it is meant to fail and ends in ``train_fail`` with both codes at zero. Where the plant
 has no sample errors, the Python twin of the sequence (``ratetrio.logic.train_twin`` and ``zcal_twin``) must
-reach the same result. An impedance case passes within one code of the plant's trip count, or, for the
+reach the same result. Where it has sample errors, the bench records the samples that each training decision
+of the RTL took, and the training twin run on exactly those samples must make the same decisions at the
+same codes and end the same way, which checks the noise check decision for decision. An impedance case passes within one code of the plant's trip count, or, for the
 comparator offset case, within the architecture's budget for quantisation and the comparator after
 swapping (1.8 % + 0.5 % of the trip count).
 
@@ -195,9 +205,9 @@ B 100 ps early, ss            pass    ``dly_b`` 18, crossing 18
 B 100 ps early, ff            pass    ``dly_b`` 51, crossing 51
 C mid level +6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 36)
 C mid level -6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 23)
-one wrong sample in five      miss    ``train_fail`` at the confirmed flip (codes 30 and 31), every vote split
-5 % sample error rate         pass    ``dly_ac`` 30
-50 % sample error rate        pass    ``train_fail``, codes 0, after 420 cycles
+one wrong sample in five      pass    ``dly_ac`` 30, every vote 4 to 1, none close
+5 % sample error rate         pass    ``dly_ac`` 30, no close vote
+50 % sample error rate        pass    ``train_fail``, codes 0, after 420 cycles, 3 of 4 votes close
 CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
@@ -227,21 +237,27 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 1``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 22 CPU seconds.
-With the noise check, Yosys maps the RTL onto 5443 generic cells, 99 more than before (``synth -top
+The bench prints ``failures = 0``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 23 CPU seconds.
+With the noise check, Yosys maps the RTL onto 5459 generic cells, 115 more than without it (``synth -top
 trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
-The noise check ends the 50 % case in ``train_fail``. Running the twin over 2000 seeds
-(``python3 -m ratetrio.logic --noise-trials 2000``, no simulation) gives 0 runs within one code, 1988 in
-``train_fail`` and 12 with a wrong code at a 50 % error rate, and 1998 within one code and 2 with a wrong code
-at 5 %. Without the check the same seeds gave 54 fails and 1946 wrong codes at 50 %.
 
-The case with one wrong sample in five is a listed miss caused by the noise check. Every five consecutive
-samples hold exactly one wrong one, so every vote is 4 to 1 and correct, yet every vote is split, and training
-fails at the right flip. The check counts every vote that is not unanimous, so a CAL_RES with one reliable
-wrong sample a vote looks like noise to it. Random errors show the same trend: the twin study ends 1733
-runs within one code, 246 in ``train_fail`` and 21 at a wrong code at a 10 % error rate, and 60, 1924 and 16
-at 20 %. The training sequence is fixed between the parts of the lane, so the case stays in as a miss until
-the sequence changes.
+The noise check ends the 50 % case in ``train_fail``. The twin was run over seeds 0 to 1999 of the B 100 ps
+late plant at tt with random sample errors (``python3 -m ratetrio.logic --noise-trials 2000``, Python only,
+no simulation). A run within one code ended in ``train_done`` within one code of the clean crossing (30).
+
+========== ================= ============== ============
+Error rate Within one code   ``train_fail`` Wrong code
+========== ================= ============== ============
+5 %        1998              0              2
+10 %       1965              16             19
+20 %       940               967            93
+50 %       0                 1896           104
+========== ================= ============== ============
+
+Without the check the same seeds gave 54 fails and 1946 wrong codes at 50 %. At 20 % the close votes come
+near the quarter, so the check fails about half the runs there, which is the price of catching 95 % of the
+runs at 50 %. The 104 wrong codes at 50 % are runs whose coin-toss votes happened to be mostly 4 to 1 or 5 to
+0 before the first confirmed flip, which the check cannot tell from a good training.
 
 The 30 mV offset case misses the one-code rule by about half a code. Each search keeps the first code that
 reads "reached", which is on average half a code above the trip, the mean rounds up, and the replica's
