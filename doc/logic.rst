@@ -237,7 +237,8 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 0``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 23 CPU seconds.
+The bench prints ``failures = 0``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 23 to 29 CPU
+seconds in three runs while other simulations ran.
 With the noise check, Yosys maps the RTL onto 5459 generic cells, 115 more than without it (``synth -top
 trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
 
