@@ -1,0 +1,592 @@
+"""Runs of the control logic in Icarus under cocotb, and bench `logic`."""
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ratetrio import symbols
+from ratetrio.plant import Plant, load
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / 'rtl').glob('*.sv'))
+BENCH_DIR = ROOT / 'tests' / 'logic'
+CASES = ROOT / 'tests' / 'cases' / 'logic'
+TOP = 'tb_trio'
+ALPHA = {'short': 6, 'long': 13}
+RESET_KEY = 'reset_unknown_outputs'
+
+
+class LogicRunError(Exception):
+    pass
+
+
+def driver_codes(units, alpha):
+    """Main and post units for N units and alpha in 1/64, as the RTL clamps them."""
+    if not 0 <= units <= 127 or not 0 <= alpha <= 63:
+        raise ValueError(f'units {units} or alpha {alpha} out of range')
+    post = (alpha * units + 32) >> 6
+    limit = min((units - 11) >> 1 if units >= 11 else 0, 31)
+    post = min(post, limit)
+    return units - post, post
+
+
+def train_twin(decide):
+    """Training decided as the RTL decides it.
+
+    decide(dly_ac, dly_b) gives the samples of one decision, or a bare 0/1 for a decision whose
+    samples all agree.
+    """
+    decisions = 0
+    closes = 0
+
+    def vote(code_ac, code_b):
+        nonlocal decisions, closes
+        decision, close = _vote(decide(code_ac, code_b))
+        decisions += 1
+        closes += close
+        return decision
+
+    direction = vote(0, 0)
+
+    def codes(code):
+        return (0, code) if direction else (code, 0)
+
+    code = 0
+    disagreements = 0
+    while code < 63:
+        code += 1
+        if vote(*codes(code)) == direction:
+            continue
+        if code == 63:
+            break
+        if vote(*codes(code + 1)) != direction:
+            # noise check: many votes won by one sample mean CAL_RES is noise, not a crossing
+            if 4 * closes > decisions:
+                break
+            return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'code': code}
+        code += 1
+        disagreements += 1
+        if disagreements > 4:
+            break
+    return {'train_done': 0, 'train_fail': 1, 'train_dir': direction, 'code': 0}
+
+
+def _vote(samples):
+    if isinstance(samples, (int, np.integer)):
+        if samples not in (0, 1):
+            raise ValueError(f'a decision must be 0 or 1, not {samples}')
+        return int(samples), 0
+    samples = [int(sample) for sample in samples]
+    if not samples or set(samples) - {0, 1}:
+        raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
+    ones = sum(samples)
+    return int(2 * ones > len(samples)), int(abs(2 * ones - len(samples)) == 1)
+
+
+def zcal_twin(decide):
+    """Impedance loop decided as the RTL decides it, from decide(sel_pd, swap, code_pu, code_pd)."""
+    stored = {}
+    for sel_pd in (0, 1):
+        results = []
+        for swap in (0, 1):
+            def trial(code):
+                return decide(sel_pd, swap, stored[0], code) if sel_pd else decide(sel_pd, swap, code, 0)
+
+            if trial(0):
+                return {'zcal_done': 0, 'zcal_fail': 1}
+            code = 0
+            disagreements = 0
+            result = None
+            while result is None:
+                code += 1
+                if code > 127:
+                    return {'zcal_done': 0, 'zcal_fail': 1}
+                if not trial(code):
+                    continue
+                if code + 1 > 127:
+                    return {'zcal_done': 0, 'zcal_fail': 1}
+                if trial(code + 1):
+                    result = code
+                else:
+                    code += 1
+                    disagreements += 1
+                    if disagreements > 4:
+                        return {'zcal_done': 0, 'zcal_fail': 1}
+            results.append(result)
+        stored[sel_pd] = (results[0] + results[1] + 1) >> 1
+        if not 40 <= stored[sel_pd] <= 127:
+            return {'zcal_done': 0, 'zcal_fail': 1}
+    return {'zcal_done': 1, 'zcal_fail': 0, 'zcode_pu': stored[0], 'zcode_pd': stored[1]}
+
+
+def majority(sample, samples=5):
+    """A decision from consecutive samples, as trio_decide takes them."""
+    return int(2 * sum(sample() for _ in range(samples)) > samples)
+
+
+def sampled(sample, samples=5):
+    """The consecutive samples of one decision, for the training twin's noise check."""
+    return [sample() for _ in range(samples)]
+
+
+def noise_statistics(path, error_rate, trials, samples=5):
+    """Outcomes of the training twin over seeds 0..trials-1 of a plant with random sample errors."""
+    direction, crossing = _reference_crossing(path)
+    counts = {'within_one_code': 0, 'train_fail': 0, 'wrong_code': 0}
+    for seed in range(trials):
+        plant = _plant_spec(path, skew={'error_rate': error_rate, 'seed': seed})
+        result = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
+        if result['train_fail']:
+            counts['train_fail'] += 1
+        elif crossing is not None and result['train_dir'] == direction and abs(result['code'] - crossing) <= 1:
+            counts['within_one_code'] += 1
+        else:
+            counts['wrong_code'] += 1
+    return counts
+
+
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Simulator:
+    """One Icarus compile of the testbench, then any number of cocotb runs of job lists."""
+
+    def __init__(self, workdir):
+        from cocotb_tools.runner import get_runner
+
+        self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.runner = get_runner('icarus')
+        self.build_dir = self.workdir / 'sim_build'
+        self.runs = 0
+        log = self.workdir / 'build.log'
+        try:
+            self.runner.build(sources=[*RTL, BENCH_DIR / f'{TOP}.sv'], hdl_toplevel=TOP,
+                              build_dir=self.build_dir, timescale=('1ns', '1ps'), always=True,
+                              log_file=log)
+        except Exception as error:
+            raise LogicRunError(f'Icarus compile failed ({error}), see {log}') from None
+
+    def run(self, jobs):
+        self.runs += 1
+        run_dir = self.workdir / f'run{self.runs}'
+        run_dir.mkdir(exist_ok=True)
+        jobs_path = run_dir / 'jobs.json'
+        results_path = run_dir / 'results.json'
+        if results_path.exists():
+            results_path.unlink()
+        jobs_path.write_text(json.dumps(jobs, indent=1))
+        # the runner hands this process's sys.path to the simulator's Python
+        for folder in (str(BENCH_DIR), str(ROOT)):
+            if folder not in sys.path:
+                sys.path.insert(0, folder)
+        log = run_dir / 'sim.log'
+        try:
+            xml = self.runner.test(test_module='trio_bench', hdl_toplevel=TOP, build_dir=self.build_dir,
+                                   test_dir=run_dir, seed=1, log_file=log,
+                                   extra_env={'TRIO_JOBS': str(jobs_path), 'TRIO_RESULTS': str(results_path)})
+        except Exception as error:
+            raise LogicRunError(f'cocotb run failed ({error}), see {log}') from None
+
+        from cocotb_tools.runner import get_results
+        tests, failed = get_results(Path(xml))
+        if tests != 1 or failed or not results_path.is_file():
+            raise LogicRunError(f'cocotb run failed ({failed} of {tests} tests), see {log}')
+        results = json.loads(results_path.read_text())
+        if len(results) != len(jobs):
+            raise LogicRunError(f'{len(jobs)} jobs gave {len(results)} results, see {log}')
+        return results
+
+
+def _plant_path(path):
+    path = Path(path).resolve()
+    load(path)
+    return str(path)
+
+
+def train(plant_paths, workdir):
+    jobs = [{'job': 'train', 'plant': _plant_path(path)} for path in plant_paths]
+    results = Simulator(workdir).run(jobs)
+    keys = ('dly_ac', 'dly_b', 'train_done', 'train_fail', 'train_dir')
+    return [{key: result[key] for key in keys} for result in results]
+
+
+def calibrate(plant_path, workdir, preset='long'):
+    if preset not in ('short', 'long', 'register'):
+        raise ValueError(f'unknown preset {preset!r}')
+    result = Simulator(workdir).run([{'job': 'calibrate', 'plant': _plant_path(plant_path), 'preset': preset}])[0]
+    keys = ('main_pu', 'post_pu', 'main_pd', 'post_pd', 'zcal_done', 'zcal_fail')
+    out = {key: result[key] for key in keys}
+    out.update(zcode_pu=result['zcode_pu'], zcode_pd=result['zcode_pd'])
+    return out
+
+
+def record_rails(workdir, toggle_words, prbs_words):
+    if toggle_words < 0 or prbs_words < 0 or toggle_words + prbs_words == 0:
+        raise ValueError('need a positive number of words')
+    job = {'job': 'rails', 'toggle_words': int(toggle_words), 'prbs_words': int(prbs_words)}
+    result = Simulator(workdir).run([job])[0]
+    return {name: np.array(result[name], dtype=int) for name in symbols.RAIL_NAMES}
+
+
+def reset_test(workdir):
+    """Icarus reset test: the number of output bits that are ever X or Z after reset."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / 'tb_reset.vvp'
+    compile_run = subprocess.run(['iverilog', '-g2012', '-o', str(image), *map(str, RTL),
+                                  str(BENCH_DIR / 'tb_reset.sv')], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise LogicRunError(f'reset test compile failed:\n{compile_run.stderr}')
+    run = subprocess.run(['vvp', '-n', str(image)], capture_output=True, text=True)
+    (workdir / 'reset.log').write_text(run.stdout + run.stderr)
+    found = re.findall(rf'^{RESET_KEY} = (\d+)$', run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(found) != 1:
+        raise LogicRunError(f'reset test did not finish, see {workdir / "reset.log"}')
+    return int(found[0])
+
+
+# bench cases
+TRAIN_CASES = [
+    ('b_late_tt', 'done'), ('b_late_ss', 'done'), ('b_late_ff', 'done'),
+    ('b_early_tt', 'done'), ('b_early_ss', 'done'), ('b_early_ff', 'done'),
+    ('mid_high', 'done'), ('mid_low', 'done'),
+    ('glitch_one_in_five', 'done'), ('error_rate_5', 'done'), ('error_rate_50', 'either'),
+    ('stuck_high', 'fail'), ('stuck_low', 'fail'), ('beyond_range', 'fail'),
+]
+# TIMING with one unit of time-out (2048 cycles) and 255 cycles a step
+TIMEOUT_CASE = ('time_out', 'b_late_tt', (1 << 20) | (128 << 12) | (5 << 8) | 255)
+ZCAL_CASES = [
+    ('zcal_nominal', 'done'), ('zcal_trip_0p3', 'done'), ('zcal_trip_0p7', 'done'),
+    ('zcal_offset_30mv', 'done'), ('zcal_error_rate_5', 'done'),
+    ('rext_open', 'fail'), ('rext_short', 'fail'),
+    ('zcal_stuck_high', 'fail'), ('zcal_stuck_low', 'fail'),
+]
+# TIMING with one unit of impedance loop time-out (2048 cycles)
+ZCAL_TIMEOUT_CASE = ('zcal_time_out', 'zcal_nominal', (1 << 26) | (4 << 20) | (128 << 12) | (5 << 8) | 64)
+RESET_ZCODE = (80, 80)
+
+
+def _plant_spec(path, **changes):
+    spec = json.loads(Path(path).read_text())
+    for part, values in changes.items():
+        for key, value in values.items():
+            if value is None:
+                spec[part].pop(key, None)
+            else:
+                spec[part][key] = value
+    return Plant(spec, base=Path(path).parent)
+
+
+def _clean(path, part):
+    return _plant_spec(path, **{part: {'every': None, 'error_rate': None, 'stuck': None}})
+
+
+def _is_clean(path, part):
+    spec = json.loads(Path(path).read_text())[part]
+    return not ({'every', 'error_rate', 'stuck'} & set(spec))
+
+
+def _reference_crossing(path):
+    """Crossing of the skew without C's mid level error, which the averaged detector must see."""
+    return _plant_spec(path, skew={'mid_offset': None, 'every': None, 'error_rate': None,
+                                   'stuck': None}).crossing()
+
+
+def _rising_only_crossing(path):
+    return _plant_spec(path, skew={'detector': 'rising', 'every': None, 'error_rate': None,
+                                   'stuck': None}).crossing()
+
+
+def replay_twin(votes, result, code):
+    """Run the training twin on the samples of each RTL decision, in the RTL's order."""
+    votes = [(tuple(codes), samples) for codes, samples in votes]
+    taken = []
+
+    def decide(dly_ac, dly_b):
+        index = len(taken)
+        if index >= len(votes) or votes[index][0] != (dly_ac, dly_b):
+            raise LogicRunError(f'twin decides at {dly_ac}/{dly_b} where the RTL took decision {index} '
+                                f'at {votes[index][0] if index < len(votes) else "none"}')
+        taken.append(votes[index][1])
+        return votes[index][1]
+
+    try:
+        twin = train_twin(decide)
+    except (LogicRunError, ValueError) as error:
+        return False, str(error)
+    same = len(taken) == len(votes) and \
+        (twin['train_done'], twin['train_fail'], twin['train_dir'], twin['code']) == \
+        (result['train_done'], result['train_fail'], result['train_dir'], code if result['train_done'] else 0)
+    return same, f'{twin} after {len(taken)} of {len(votes)} decisions'
+
+
+def check_train(path, expect, result, compare_twin=True):
+    direction, crossing = _reference_crossing(path)
+    code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+    other = result['dly_ac'] if result['train_dir'] else result['dly_b']
+    ended_fail = result['train_fail'] == 1 and result['train_done'] == 0 and result['dly_ac'] == 0 \
+        and result['dly_b'] == 0 and result['dcode_ac'] == 0 and result['dcode_b'] == 0
+    ended_done = result['train_done'] == 1 and result['train_fail'] == 0 and crossing is not None \
+        and result['train_dir'] == direction and abs(code - crossing) <= 1 and other == 0 \
+        and (result['dcode_ac'], result['dcode_b']) == (result['dly_ac'], result['dly_b'])
+    passed = {'done': ended_done, 'fail': ended_fail, 'either': ended_done or ended_fail}[expect]
+    outcome = 'train_done' if result['train_done'] else 'train_fail' if result['train_fail'] else 'neither'
+    detail = (f'{outcome}, dir {result["train_dir"]}, dly_ac {result["dly_ac"]}, dly_b {result["dly_b"]}, '
+              f'crossing {crossing} (dir {direction}), expected {expect}, {result["cycles"]} cycles')
+
+    # without sample errors the twin must reach the same code, decision for decision
+    if compare_twin and _is_clean(path, 'skew'):
+        twin = train_twin(_clean(path, 'skew').clean_cal_res)
+        same = (twin['train_done'], twin['train_fail'], twin['train_dir'], twin['code']) == \
+            (result['train_done'], result['train_fail'], result['train_dir'], code if result['train_done'] else 0)
+        passed = passed and same
+        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+
+    closes = sum(_vote(samples)[1] for _, samples in result['votes'])
+    detail += f', {closes} of {len(result["votes"])} votes close'
+
+    # with sample errors the twin must end the same way on the samples the RTL took
+    if compare_twin and not _is_clean(path, 'skew'):
+        same, replayed = replay_twin(result['votes'], result, code)
+        passed = passed and same
+        detail += f', twin on the same samples {"agrees" if same else "differs: " + replayed}'
+
+    # a mid level case means something only where a rising-only detector would miss by more than a code
+    if _plant_spec(path).skew.mid_offset:
+        _, rising = _rising_only_crossing(path)
+        telling = rising is None or crossing is None or abs(rising - crossing) > 1
+        passed = passed and telling
+        detail += f', a rising-only detector would cross at {rising}'
+    return passed, detail
+
+
+# Quantisation of one step at the lowest count (1/56) and the comparator after swapping, from the
+# impedance budget of the architecture. A comparator offset case is judged against this, because the
+# mean of two first-reached codes rounds up and the replica's curvature adds to it.
+OFFSET_BUDGET = 1 / 56 + 0.005
+
+
+def check_zcal(path, expect, result, preset='long'):
+    plant = load(path)
+    impedance = plant.impedance
+    if expect == 'fail':
+        passed = result['zcal_fail'] == 1 and result['zcal_done'] == 0 \
+            and (result['zcode_pu'], result['zcode_pd']) == RESET_ZCODE
+        return passed, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
+                        f'{result["zcode_pu"]}/{result["zcode_pd"]}')
+    trip_pu = impedance.trip_pullup()
+    trip_pd = impedance.trip_pulldown(result['zcode_pu'])
+    error_pu = result['zcode_pu'] - trip_pu
+    error_pd = result['zcode_pd'] - trip_pd
+    main_pu, post_pu = driver_codes(result['zcode_pu'], ALPHA[preset])
+    main_pd, post_pd = driver_codes(result['zcode_pd'], ALPHA[preset])
+    if impedance.offset_v:
+        close = abs(error_pu) <= OFFSET_BUDGET * trip_pu and abs(error_pd) <= OFFSET_BUDGET * trip_pd
+        rule = f'within {100 * OFFSET_BUDGET:.1f} % of the trip'
+    else:
+        close = abs(error_pu) <= 1 and abs(error_pd) <= 1
+        rule = 'within one code'
+    passed = result['zcal_done'] == 1 and result['zcal_fail'] == 0 and close \
+        and (result['main_pu'], result['post_pu'], result['main_pd'], result['post_pd']) \
+        == (main_pu, post_pu, main_pd, post_pd)
+    detail = (f'zcal_done {result["zcal_done"]}, ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} against '
+              f'trip {trip_pu:.2f}/{trip_pd:.2f} ({error_pu:+.2f}/{error_pd:+.2f} codes, {rule}), '
+              f'main/post pu {result["main_pu"]}/{result["post_pu"]} pd {result["main_pd"]}/{result["post_pd"]}, '
+              f'{result["cycles"]} cycles')
+    if _is_clean(path, 'impedance'):
+        twin = zcal_twin(plant.clean_zcal_out)
+        same = (twin['zcode_pu'], twin['zcode_pd']) == (result['zcode_pu'], result['zcode_pd'])
+        passed = passed and same
+        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+    return passed, detail
+
+
+DEEMPH_CASES = [
+    # (name, zcode_pu, zcode_pd, preset, register alpha)
+    ('alpha_max_clamp', 80, 50, 'register', 63),
+    ('alpha_max_low_n', 11, 10, 'register', 63),
+    ('preset_short', 80, 76, 'short', 0),
+    ('preset_long', 80, 76, 'long', 0),
+]
+
+
+def check_deemph(case, result):
+    name, pu, pd, preset, alpha_register = case
+    alpha = ALPHA.get(preset, alpha_register)
+    expected = {}
+    expected['main_pu'], expected['post_pu'] = driver_codes(pu, alpha)
+    expected['main_pd'], expected['post_pd'] = driver_codes(pd, alpha)
+    passed = result == expected
+    return passed, f'N {pu}/{pd}, alpha {alpha}/64: got {result}, expected {expected}'
+
+
+def check_registers(result):
+    problems = []
+    off = result['off']
+    if (off['zcode_pu'], off['zcode_pd'], off['dcode_ac'], off['dcode_b'], off['dly_ac'], off['dly_b']) \
+            != (70, 90, 5, 9, 5, 9):
+        problems.append(f'override in OFF not taken: {off}')
+    for mode in ('ZCAL', 'TRAIN', 'HS_PRBS', 'HS_DATA'):
+        seen = result[mode]
+        if (seen['zcode_pu'], seen['zcode_pd'], seen['dly_ac'], seen['dly_b']) != (70, 90, 5, 9):
+            problems.append(f'write in {mode} not refused: {seen}')
+    if result['hs_after_preset'] != result['hs_before']:
+        problems.append(f'driver codes moved in HS_PRBS: {result["hs_before"]} to {result["hs_after_preset"]}')
+    main_pu, post_pu = driver_codes(70, 40)
+    main_pd, post_pd = driver_codes(90, 40)
+    if result['off_after_preset'] != {'main_pu': main_pu, 'post_pu': post_pu, 'main_pd': main_pd,
+                                      'post_pd': post_pd}:
+        problems.append(f'driver codes not updated in OFF: {result["off_after_preset"]}')
+    left = result['left_training']
+    status = result['left_training_status']
+    if any(codes != left[0] for codes in left) or left[0]['dly_ac'] == 0 or status['busy'] \
+            or status['train_done'] or status['train_fail']:
+        problems.append(f'training left halfway: codes {left[0]} to {left[-1]}, status {status}')
+    return not problems, '; '.join(problems) or 'overrides in OFF taken, refused in ZCAL, TRAIN, HS_PRBS, HS_DATA, ' \
+        f'driver codes held in HS_PRBS and updated in OFF, training left halfway keeps dly_ac {left[0]["dly_ac"]}'
+
+
+# PRBS polynomials x^length + x^tap + 1, by CTRL prbs_sel
+PRBS_TAPS = {0: (7, 6), 1: (9, 5), 2: (15, 14), 3: (23, 18), 4: (31, 28)}
+
+
+def prbs(select, n_bits):
+    """PRBS bits from an all-ones seed, in the same form as symbols.prbs7."""
+    length, tap = PRBS_TAPS[select]
+    register = [1] * length
+    bits = []
+    for _ in range(n_bits):
+        feedback = register[length - 1] ^ register[tap - 1]
+        register = [feedback] + register[:length - 1]
+        bits.append(feedback)
+    return np.array(bits, dtype=int)
+
+
+def expected_rails(toggle_words, prbs_words, select=0):
+    # the recording always starts in TRAIN, whose words end in -x, even when none of them is kept
+    states = symbols.toggle_states(20 * toggle_words)
+    values = symbols.fold_symbols(prbs(select, 60 * prbs_words))
+    states += symbols.encode(values, start='-x')
+    return symbols.rails(symbols.states_to_levels(states))
+
+
+def expected_data_rails(toggle_words, words, valid):
+    states = symbols.toggle_states(20 * toggle_words)
+    values = []
+    for word, taken in zip(words, valid):
+        values += [value % 5 if value < 5 else value - 5 for value in word] if taken else [4] * 20
+    states += symbols.encode(values, start='-x')
+    return symbols.rails(symbols.states_to_levels(states))
+
+
+def check_rails(result, toggle_words, prbs_words, expected=None, select=0):
+    kind = f'PRBS{PRBS_TAPS[select][0]}' if expected is None else 'HS_DATA'
+    if expected is None:
+        expected = expected_rails(toggle_words, prbs_words, select)
+    wrong = {name: int(np.sum(np.asarray(result[name]) != expected[name])) for name in symbols.RAIL_NAMES}
+    passed = not any(wrong.values()) and all(len(result[name]) == len(expected[name]) for name in wrong)
+    return passed, f'{toggle_words} toggle and {prbs_words} {kind} words, wrong rail bits {wrong}'
+
+
+def run_bench(workdir, out=print):
+    workdir = Path(workdir)
+    started = _cpu_seconds()
+    jobs, checks = [], []
+
+    for name, expect in TRAIN_CASES:
+        path = CASES / f'{name}.json'
+        jobs.append({'job': 'train', 'plant': _plant_path(path)})
+        checks.append((f'train_{name}', lambda result, p=path, e=expect: check_train(p, e, result)))
+    name, plant, timing = TIMEOUT_CASE
+    path = CASES / f'{plant}.json'
+    jobs.append({'job': 'train', 'plant': _plant_path(path), 'timing': timing})
+    checks.append((f'train_{name}', lambda result, p=path: check_train(p, 'fail', result, compare_twin=False)))
+
+    for name, expect in ZCAL_CASES:
+        path = CASES / f'{name}.json'
+        jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
+        checks.append((name, lambda result, p=path, e=expect: check_zcal(p, e, result)))
+
+    name, plant, timing = ZCAL_TIMEOUT_CASE
+    path = CASES / f'{plant}.json'
+    jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long', 'timing': timing})
+    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result)))
+
+    for case in DEEMPH_CASES:
+        name, pu, pd, preset, alpha_register = case
+        jobs.append({'job': 'driver_codes', 'zcode_pu': pu, 'zcode_pd': pd, 'preset': preset,
+                     'alpha_register': alpha_register})
+        checks.append((f'deemph_{name}', lambda result, c=case: check_deemph(c, result)))
+
+    jobs.append({'job': 'registers'})
+    checks.append(('registers', check_registers))
+
+    toggle_words, prbs_words = 4, 32
+    jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})
+    checks.append(('encoder_prbs7', lambda result: check_rails(result, toggle_words, prbs_words)))
+
+    # the longer sequences, each over more words than PRBS7 repeats in
+    for select in (1, 2, 3, 4):
+        jobs.append({'job': 'rails', 'toggle_words': 1, 'prbs_words': 16, 'prbs_sel': select})
+        checks.append((f'encoder_prbs{PRBS_TAPS[select][0]}',
+                       lambda result, c=select: check_rails(result, 1, 16, select=c)))
+
+    # link-layer words with every 3-bit value, 5 to 7 folded, and one word with sym_valid low
+    generator = np.random.default_rng(7)
+    data_words = generator.integers(0, 8, size=(12, 20)).tolist()
+    data_valid = [index != 5 for index in range(12)]
+    jobs.append({'job': 'data_rails', 'toggle_words': 2, 'words': data_words, 'valid': data_valid})
+    data_expected = expected_data_rails(2, data_words, data_valid)
+    checks.append(('encoder_hs_data', lambda result: check_rails(result, 2, 12, data_expected)))
+
+    results = Simulator(workdir / 'cocotb').run(jobs)
+    failures = 0
+    for (name, check), result in zip(checks, results):
+        passed, detail = check(result)
+        failures += not passed
+        out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+
+    unknown = reset_test(workdir / 'reset')
+    cases = len(checks) + 1
+    failures += unknown != 0
+    out(f'case reset: {"pass" if unknown == 0 else "FAIL"}, {unknown} output bits unknown after reset')
+    return {'failures': failures, 'cases': cases, RESET_KEY: unknown,
+            'logic_cpu_s': round(_cpu_seconds() - started, 2)}
+
+
+def main():
+    # twin statistics for the documentation, no simulation
+    if len(sys.argv) == 3 and sys.argv[1] == '--noise-trials':
+        for rate in (0.05, 0.1, 0.2, 0.5):
+            counts = noise_statistics(CASES / 'b_late_tt.json', rate, int(sys.argv[2]))
+            print(f'error rate {rate}: ' + ', '.join(f'{key} {value}' for key, value in counts.items()))
+        return 0
+    if len(sys.argv) > 1:
+        print('usage: python3 -m ratetrio.logic [--noise-trials N]', file=sys.stderr)
+        return 2
+
+    workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'logic')
+    begun = time.time()
+    try:
+        figures = run_bench(workdir)
+    except Exception as error:
+        print(f'logic: {error}', file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f'{name} = {value}')
+    print(f'logic_wall_s = {time.time() - begun:.1f}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
