@@ -21,7 +21,8 @@ def test_run_reports_cpu_and_memory(tmp_path):
     result = spice.run(deck, tmp_path / 'rc.log', stop=20e-9)
     assert result.cpu_s >= 0
     assert result.peak_mb > 1
-    assert (tmp_path / 'rc.log').read_text() == result.log
+    with open(tmp_path / 'rc.log', newline='') as log:
+        assert log.read() == result.log
 
 
 def test_run_fails_on_a_broken_deck(tmp_path):
