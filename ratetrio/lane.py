@@ -24,7 +24,7 @@ DATA_SOURCE_OHM = 500
 MAIN_CODE = 80
 POST_CODE = 16
 
-# stream: warm-up, toggle for skew, PRBS7, tail
+# stream: warm-up, toggle for skew, PRBS7, tail; each pair a 20-symbol word of the logic
 WARMUP_WORDS = 1
 TOGGLE_WORDS = 1
 PRBS_WORDS = 13
@@ -400,7 +400,9 @@ def main(argv=None):
             states, prbs_symbols, toggle_count = symbol_stream()
         else:
             from ratetrio import logic
-            rails = logic.record_rails(workdir / 'logic', WARMUP_WORDS + TOGGLE_WORDS, PRBS_WORDS + TAIL_WORDS)
+            # the logic counts words of 20 symbols at 125 MHz, the lane words of 10 at 250 MHz
+            rails = logic.record_rails(workdir / 'logic', (WARMUP_WORDS + TOGGLE_WORDS) // 2,
+                                       (PRBS_WORDS + TAIL_WORDS) // 2)
             states, prbs_symbols, toggle_count = stream_from_rails(rails)
         levels = symbols.states_to_levels(states)
     stop = START + len(levels) / 10 * WORD + 4e-9
