@@ -1,0 +1,318 @@
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from ratetrio import calibration
+
+ROOT = Path(__file__).resolve().parent.parent
+WIRE_DRV = ROOT / 'spice' / 'wire_drv.spice'
+SOURCE_OHM = 500
+TEST_CURRENT = 1e-3
+IBIAS = 20e-6
+TERMINATION_OHM = 50
+PAD_FF = 200
+CODES = calibration.CODE_MAX + 1
+
+
+class BenchError(Exception):
+    pass
+
+
+def _bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def _cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _run(workdir, deck_name, text):
+    workdir = Path(workdir)
+    (workdir / deck_name).write_text(text)
+    log_name = deck_name.replace('.sp', '.log')
+    with open(workdir / log_name, 'w') as log:
+        done = subprocess.run(['ngspice', '-b', deck_name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (workdir / log_name).read_text(errors='replace')
+    if done.returncode != 0:
+        raise BenchError(f'ngspice exited with {done.returncode}, see {workdir / log_name}')
+    for line in log_text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith('error') or 'singular matrix' in lowered or 'no convergence' in lowered:
+            raise BenchError(f'{workdir / log_name}: {line.strip()}')
+    return log_text
+
+
+def _instances(netlist_text):
+    return sum(1 for line in netlist_text.splitlines() if line[:1] in ('X', 'x', 'M', 'm'))
+
+
+def subckt_text(netlist, name):
+    lines = Path(netlist).read_text().splitlines()
+    inside = False
+    body = []
+    for line in lines:
+        tokens = line.split()
+        if tokens[:1] and tokens[0].lower() == '.subckt' and tokens[1] == name:
+            inside = True
+        elif inside and tokens[:1] and tokens[0].lower() == '.ends':
+            return '\n'.join(body)
+        elif inside:
+            body.append(line)
+    raise BenchError(f'{netlist}: no .subckt {name}')
+
+
+# zcal on transistors, one search at a time
+
+def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, codes):
+    """One search: every code in codes on the stepped replica, the other replica at fixed_code."""
+    lines = [
+        '* zcal search',
+        f'.include {Path(header).resolve()}',
+        f'.include {Path(netlist).resolve()}',
+        'Vvdd vdd 0 {vdd}',
+        f'Ibias vdd ibias {IBIAS}',
+        'Rext rext 0 {300*rext_scale}',
+    ]
+    controls = ['sel_pd', 'swap', 'ck'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
+    for pin in controls:
+        lines += [f'V{pin} {pin}_s 0 0', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
+    ports = ['rext', 'ck'] + controls[3:] + ['sel_pd', 'swap', 'ibias', 'out', 'vdd', '0']
+    lines += [f'Xzcal {" ".join(ports)} zcal', '.control', 'set num_threads=1']
+
+    stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
+    if sel_pd:
+        lines.append(f'alter vsel_pd dc = {vdd}')
+    if swap:
+        lines.append(f'alter vswap dc = {vdd}')
+    for bit, level in enumerate(_bits(fixed_code, 7)):
+        lines.append(f'alter v{fixed}{bit} dc = {vdd if level else 0}')
+    previous = None
+    for code in codes:
+        for bit, level in enumerate(_bits(code, 7)):
+            if previous is None or _bits(previous, 7)[bit] != level:
+                lines.append(f'alter v{stepped}{bit} dc = {vdd if level else 0}')
+        previous = code
+        lines += [
+            'op',
+            f'echo "zcal_point {code} $&v(out) $&v(rext) $&v(xzcal.stack_mid) $&v(xzcal.ref_75) $&v(xzcal.ref_50)"',
+        ]
+    lines += ['.endc', '.end', '']
+    return '\n'.join(lines)
+
+
+def read_zcal_points(log_text, codes, vdd):
+    points = {}
+    for line in log_text.splitlines():
+        tokens = line.split()
+        if tokens[:1] != ['zcal_point']:
+            continue
+        if len(tokens) != 7:
+            raise BenchError(f'garbled zcal line {line!r}')
+        try:
+            code = int(tokens[1])
+            values = [float(token) for token in tokens[2:]]
+        except ValueError:
+            raise BenchError(f'garbled zcal line {line!r}') from None
+        points[code] = dict(zip(('out', 'rext', 'mid', 'ref_75', 'ref_50'), values))
+    missing = [code for code in codes if code not in points]
+    if missing:
+        raise BenchError(f'no zcal result for codes {missing[:8]}')
+    for code in codes:
+        points[code]['reached'] = int(points[code]['out'] > vdd / 2)
+    return points
+
+
+class TransistorZcal:
+    """reached() for the twin, from ngspice runs of the zcal block, a search per run."""
+
+    def __init__(self, header, netlist, workdir, vdd):
+        self.header = header
+        self.netlist = netlist
+        self.workdir = Path(workdir)
+        self.vdd = vdd
+        self.points = {}
+        self.asked = []
+        self.runs = 0
+
+    def __call__(self, sel_pd, swap, code_pu, code_pd):
+        stepped_code, fixed_code = (code_pd, code_pu) if sel_pd else (code_pu, code_pd)
+        search = (sel_pd, swap, fixed_code)
+        if search not in self.points or stepped_code not in self.points[search]:
+            self._simulate(search, stepped_code)
+        self.asked.append((sel_pd, swap, code_pu, code_pd))
+        return self.points[search][stepped_code]['reached']
+
+    def _simulate(self, search, first_code):
+        sel_pd, swap, fixed_code = search
+        codes = list(range(first_code, CODES))
+        name = f'zcal_sel{sel_pd}_swap{swap}_fixed{fixed_code}_from{first_code}.sp'
+        log = _run(self.workdir, name, zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swap, fixed_code, codes))
+        self.runs += 1
+        self.points.setdefault(search, {}).update(read_zcal_points(log, codes, self.vdd))
+
+
+# calibrated driver: three wires, A high, B low, C mid, far-end star
+
+def driver_deck(header, netlist, code_pu, code_pd):
+    lines = [
+        '* calibrated driver, levels and output impedance',
+        f'.include {Path(header).resolve()}',
+        f'.include {Path(netlist).resolve()}',
+        f'.include {WIRE_DRV}',
+        'Vvdd_out vdd_out 0 {vdd}',
+        'Vvdd_pre vdd_pre 0 {vdd}',
+        'Vhi hi_s 0 {vdd}',
+        'Vlo lo_s 0 0',
+    ]
+
+    # rails and codes through the source resistance, held at DC
+    states = {'a': (1, 0), 'b': (0, 1), 'c': (0, 0)}
+    for wire, (up, dn) in states.items():
+        for rail, level in (('up_main', up), ('up_post', up), ('dn_main', dn), ('dn_post', dn)):
+            lines.append(f'R{wire}_{rail} {"hi_s" if level else "lo_s"} {wire}_{rail} {SOURCE_OHM}')
+    enables = []
+    for prefix, code, count in (('mpu', code_pu, 7), ('mpd', code_pd, 7), ('ppu', 0, 5), ('ppd', 0, 5)):
+        for bit, level in enumerate(_bits(code, count)):
+            lines.append(f'R{prefix}{bit} {"hi_s" if level else "lo_s"} {prefix}{bit} {SOURCE_OHM}')
+            enables.append(f'{prefix}{bit}')
+    for wire in states:
+        rails = ' '.join(f'{wire}_{rail}' for rail in ('up_main', 'up_post', 'dn_main', 'dn_post'))
+        lines.append(f'Xw{wire} {rails} {" ".join(enables)} drv_{wire} vdd_pre vdd_out 0 wire_drv')
+        lines += [
+            f'Vsense_{wire} drv_{wire} pad_{wire} 0',
+            f'Itest_{wire} 0 pad_{wire} 0',
+            f'Cpad_{wire} pad_{wire} 0 {PAD_FF}f',
+            f'Rt_{wire} pad_{wire} star {TERMINATION_OHM}',
+        ]
+    lines += [
+        'Cstar star 0 1p',
+        '.control',
+        'set num_threads=1',
+        'op',
+        'echo "levels $&v(pad_a) $&v(pad_b) $&v(pad_c) $&i(vsense_a) $&i(vsense_b)"',
+        f'alter itest_a dc = {TEST_CURRENT}',
+        'op',
+        'echo "test_a $&v(pad_a) $&i(vsense_a)"',
+        'alter itest_a dc = 0',
+        f'alter itest_b dc = {TEST_CURRENT}',
+        'op',
+        'echo "test_b $&v(pad_b) $&i(vsense_b)"',
+        '.endc',
+        '.end',
+        '',
+    ]
+    return '\n'.join(lines)
+
+
+def read_driver(log_text):
+    found = {}
+    for line in log_text.splitlines():
+        tokens = line.split()
+        if tokens[:1] in (['levels'], ['test_a'], ['test_b']):
+            try:
+                found[tokens[0]] = [float(token) for token in tokens[1:]]
+            except ValueError:
+                raise BenchError(f'garbled driver line {line!r}') from None
+    for name, count in (('levels', 5), ('test_a', 2), ('test_b', 2)):
+        if len(found.get(name, [])) != count:
+            raise BenchError(f'driver run printed no {name} line')
+    return found
+
+
+def driver_figures(found):
+    v_high, v_low, v_mid, i_high, i_low = found['levels']
+    swing = v_high - v_low
+    if swing <= 0:
+        raise BenchError(f'high level {v_high:.4f} V is not above low level {v_low:.4f} V')
+
+    # Vsense carries the driver's current out of the pad, so a pad pushed up takes less of it.
+    zout_up = (found['test_a'][0] - v_high) / (i_high - found['test_a'][1])
+    zout_down = (found['test_b'][0] - v_low) / (i_low - found['test_b'][1])
+    return {
+        'level_high_v': v_high,
+        'level_low_v': v_low,
+        'level_mid_v': v_mid,
+        'zout_up_ohm': zout_up,
+        'zout_down_ohm': zout_down,
+        'mid_error_pct': mid_error_pct(v_high, v_mid, v_low),
+    }
+
+
+def mid_error_pct(v_high, v_mid, v_low):
+    swing = v_high - v_low
+    if not swing > 0:
+        raise BenchError(f'no swing: high {v_high} V, low {v_low} V')
+    return abs(v_mid - (v_high + v_low) / 2) / swing * 100
+
+
+def main():
+    names = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD', 'SIGNOFF_REXT_SCALE')
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f'driver: missing environment variable {", ".join(missing)}', file=sys.stderr)
+        return 2
+    try:
+        vdd = float(os.environ['SIGNOFF_VDD'])
+        rext_scale = float(os.environ['SIGNOFF_REXT_SCALE'])
+    except ValueError:
+        print('driver: SIGNOFF_VDD and SIGNOFF_REXT_SCALE must be numbers', file=sys.stderr)
+        return 2
+    header = os.environ['SIGNOFF_HEADER']
+    netlist = os.environ['SIGNOFF_NETLIST']
+    workdir = Path(os.environ['SIGNOFF_DIR'])
+    seed = os.environ.get('SIGNOFF_SEED', '')
+    started = time.time()
+
+    try:
+        for name in (header, netlist, WIRE_DRV):
+            if not Path(name).is_file():
+                raise BenchError(f'{name}: no such file')
+        workdir.mkdir(parents=True, exist_ok=True)
+
+        # impedance loop closed on the zcal block
+        plant = TransistorZcal(header, netlist, workdir, vdd)
+        result = calibration.calibrate(plant)
+        print(f'zcal_decisions = {result.decisions}')
+        print(f'zcal_runs = {plant.runs}')
+        for (sel_pd, swap), code in sorted(result.results.items()):
+            print(f'zcal_result_{"pd" if sel_pd else "pu"}_swap{swap} = {code}')
+        if not result.done:
+            raise BenchError(f'calibration failed in the {result.step} step: {result.reason}')
+        print(f'zcode_pu = {result.code_pu}')
+        print(f'zcode_pd = {result.code_pd}')
+
+        # driver at the stored codes
+        deck = driver_deck(header, netlist, result.code_pu, result.code_pd)
+        figures = driver_figures(read_driver(_run(workdir, 'driver_levels.sp', deck)))
+    except (BenchError, calibration.CalibrationError) as error:
+        print(f'driver: {error}', file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f'{name} = {value:.4f}')
+    zcal_instances = _instances(subckt_text(netlist, 'zcal'))
+    per_wire = sum(_instances(subckt_text(netlist, cell)) * _count(WIRE_DRV, cell) for cell in ('predrv', 'sst_seg', 'tx_pad'))
+    print(f'rext_ohm = {300 * rext_scale:.2f}')
+    print(f'zcal_instances = {zcal_instances}')
+    print(f'driver_instances = {3 * per_wire}')
+    print(f'mismatch_seed = {seed if seed else 0}')
+    print(f'cpu_seconds = {_cpu_seconds():.1f}')
+    print(f'wall_seconds = {time.time() - started:.1f}')
+    return 0
+
+
+def _count(path, cell):
+    count = 0
+    for line in Path(path).read_text().splitlines():
+        tokens = [token for token in line.split() if '=' not in token]
+        if line[:1] in ('X', 'x') and tokens[-1] == cell:
+            count += 1
+    return count
+
+
+if __name__ == '__main__':
+    sys.exit(main())
