@@ -1,0 +1,167 @@
+Impedance calibration
+=====================
+
+``zcal`` sets the number of unit legs that the driver enables on each side, so that every half is
+100 Ohm and every wire 50 Ohm at any corner. It holds replicas of one half's main array, built from
+the same unit legs as the driver slice, and compares them against one off-chip resistor, R_ext =
+300 Ohm to ground on pin ``rext``. The logic steps the codes, reads ``out`` and stores the result in
+``ZCODE``.
+
+The pull-up step (``sel_pd`` = 0) steps ``code_pu`` until the pull-up replica's node against R_ext
+reaches 0.75·vdd. The replica then carries 4.5 mA with 0.45 V across it, as a pull-up half does in the
+high state, and its resistance is R_ext/3 = 100 Ohm. The pull-down step (``sel_pd`` = 1) holds the
+stored pull-up code on a second copy of the pull-up replica, at the top of a stack of that copy, about
+200 Ohm of poly and the pull-down replica. ``code_pd`` is stepped until the middle of the poly
+resistor, which is the midpoint of the two inner nodes, falls to vdd/2. Both legs then carry the same
+current with about 0.45 V each, so the pull-down matches the pull-up at the voltage it works at.
+
+Block
+-----
+
+==================  =========  ====================================================================
+Port                Direction  Function
+==================  =========  ====================================================================
+``rext``            inout      pull-up replica node, R_ext off-chip to ground
+``ck``              in         not used, see below
+``code_pu0..6``     in         pull-up replica code, binary weights 1 to 64
+``code_pd0..6``     in         pull-down replica code, binary weights 1 to 64
+``sel_pd``          in         0: pull-up step, 1: pull-down step
+``swap``            in         comparator inputs exchanged, corrected inside
+``ibias``           in         20 uA from the bench into a diode-connected nfet
+``out``             out        1 when the target is reached, for every ``sel_pd`` and ``swap``
+``vdd`` ``vss``     inout      supply, the same as the driver's ``vdd_out``
+==================  =========  ====================================================================
+
+================================  ===================================================================
+Part                              Built from
+================================  ===================================================================
+pull-up replica against R_ext     7 groups of whole unit legs, ``mult`` = weight: pfet W 2 L 0.15 with
+                                  ``res_high_po`` W 0.69 L 11.43, and the unused pull-down side (L 11.65
+                                  and nfet W 0.6) held off
+pull-up replica, stack top        a second copy of the above, at ``code_pu`` as well
+pull-down replica, stack bottom   the same legs, nfet side enabled by ``code_pd``, pfet side off
+stack resistor                    two ``res_high_po`` W 5.73 L 0.5 in series, about 100 Ohm each
+reference divider                 four ``res_high_po`` W 0.69 L 20 in series, taps at 0.75 and 0.5·vdd
+comparator                        nfet pair (W 4 L 0.5) and pfet pair (W 16 L 0.15) on 20 uA tails,
+                                  each with a mirror load and a second stage, two inverters after them
+================================  ===================================================================
+
+Each replica group sets ``mult`` to its weight as well as ``m``, so that the kit's mismatch model
+draws it as one device of that size. The pull-up step has its own replica because R_ext must not load
+the stack, and a switch in series with 4.5 mA would add its own resistance to the replica.
+
+The two steps are brought to one form by the step select. With ``sel_pd`` = 0 the comparator's
+positive side takes ``rext`` and its negative side the 0.75·vdd tap, and with ``sel_pd`` = 1 the
+positive side takes the vdd/2 tap and the negative side the stack midpoint, so "positive side above
+negative side" means reached in both steps. ``swap`` exchanges the two sides before the comparator
+and inverts its decision after it. The comparator's own offset then moves the straight and the
+swapped search in opposite directions, and the logic stores their rounded mean.
+
+The pull-up step compares near 0.75·vdd (1.28 V at ss) and the pull-down step near vdd/2 (0.86 V at
+ss). Neither pair covers both, because the kit's pfet needs about 0.8 V of gate drive at 10 uA, so
+the comparator has both pairs biased from the bench's 20 uA and ``sel_pd`` picks the output of the
+nfet pair for the pull-up step and of the pfet pair for the pull-down step. Each pair drives a
+second stage that copies its load at the same current, which centres the output when the inputs are
+equal. The comparator is continuous and settles well within the 64 ``ck125`` cycles the logic waits
+after each code, so ``ck`` is not used and ``out`` goes to the logic's two-flop synchroniser.
+
+Sequence
+--------
+
+The logic runs the loop in mode ZCAL on ``CTRL.start``. Every decision is a majority of
+``TIMING.samples`` synchronised samples, taken ``TIMING.cycles_per_step`` cycles after the code is
+applied. For the pull-up step and then the pull-down step, and in each for ``swap`` = 0 and then 1:
+
+1. The code is set to 0 and decided. A search that reads reached at code 0 fails (start check).
+2. The code is stepped by one and decided until a code k reads reached. A step past 127 fails.
+3. Code k + 1 is decided. If it reads reached too, k is the search's result. Otherwise one
+   disagreement is counted, and stepping continues from k + 1. A fifth disagreement fails.
+4. The stored code is (result with ``swap`` = 0 + result with ``swap`` = 1 + 1) / 2, rounded down.
+   A stored code outside 40 to 127 fails.
+
+The pull-down step holds ``code_pu`` at the stored pull-up code, and the pull-up step holds
+``code_pd`` at 0. ``ratetrio.calibration.calibrate`` is the same sequence in Python and takes any
+``reached(sel_pd, swap, code_pu, code_pd)``. It returns the stored codes, or the step and reason of a
+failure (``start``, ``range``, ``disagreements``, ``window``).
+
+With ideal legs the codes can be worked out by hand. A pull-up leg of R_up reaches 0.75·vdd against
+R_ext at N_pu = ceil(3·R_up/R_ext), so 8050 Ohm legs give 81. The pull-down replica reaches the
+midpoint when N_pd·R_up ≥ N_pu·R_down, so 8300 Ohm pull-down legs give 84. The tests use these cases,
+an open R_ext (every code from 1 reads reached, the result 1 fails the window), a shorted one (no code
+reads reached, the search runs out of codes) and a comparator offset of ±5 mV, which moves the two
+searches apart by two codes or more in opposite directions and leaves the stored code within one code.
+
+Measured on transistors
+-----------------------
+
+The driver testbench (``python3 -m ratetrio.driver``, run by ``signoff sim signoff/ratetrio.toml
+driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``. For each of the four
+searches one ngspice run takes the operating point of ``zcal`` at every code from 0 to 127, and the
+Python twin of the sequence reads the codes it asks for, one decision per code. R_ext is a bench
+resistor of 300 Ohm times the corner's ``rext_scale``, the bias a 20 uA bench source, and the code,
+select and swap pins are driven through 500 Ohm.
+
+The table gives the first code of each search that reads reached, with the compared node at the
+code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
+at tt, ss and ff (nominal, no mismatch).
+
+======  =============  ===========  ========================  ==========  ==========
+Corner  Setting        First code   Node before / at (V)      Reference   Stored
+======  =============  ===========  ========================  ==========  ==========
+tt      pull-up, 0     81           1.3500 / 1.3542           1.3500      pu 81
+tt      pull-up, 1     80           1.3457 / 1.3500           1.3500
+tt      pull-down, 0   82           0.9000 / 0.8973           0.9000      pd 82
+tt      pull-down, 1   81           0.9028 / 0.9000           0.9000
+ss      pull-up, 0     93           1.2839 / 1.2874           1.2825      pu 93
+ss      pull-up, 1     92           1.2804 / 1.2839           1.2825
+ss      pull-down, 0   95           0.8634 / 0.8612           0.8550      pd 99
+ss      pull-down, 1   102          0.8488 / 0.8469           0.8550
+ff      pull-up, 0     72           1.4265 / 1.4315           1.4175      pu 70
+ff      pull-up, 1     68           1.4056 / 1.4110           1.4175
+ff      pull-down, 0   73           0.9285 / 0.9251           0.9450      pd 68
+ff      pull-down, 1   63           0.9667 / 0.9625           0.9450
+======  =============  ===========  ========================  ==========  ==========
+
+No search read reached at code 0, and every search stayed reached from its first code on. At tt the
+comparator trips within a code of the reference both ways. At ss and ff the pfet pair's second stage
+is off centre, by about +6 and −8 mV at ss and ±19 mV at ff, and the nfet pair's by about ±10 mV at
+ff. The straight and swapped searches then land 4 to 10 codes apart, and their mean is within a code
+of the point where the node crosses the reference.
+
+The calibrated driver is three ``wire_drv`` with main arrays at the stored codes and post arrays at 0,
+wire A high, wire B low and wire C at mid level, into 200 fF pads and 50 Ohm to a common star node.
+Output impedance is the slope between two DC operating points at the pad, with 1 mA pushed into pad A
+(pull-up) or pad B (pull-down), taken over the driver's own current.
+
+======================================  ===========  ===========  ===========
+Figure (bench ``driver``, schematic)    ss           tt           ff
+======================================  ===========  ===========  ===========
+R_ext (Ohm)                             303          300          297
+ZCODE pull-up / pull-down               93 / 99      81 / 82      70 / 68
+``zout_up_ohm``                         51.09        50.55        50.07
+``zout_down_ohm``                       51.16        50.08        49.41
+``mid_error_pct``                       0.14         0.13         0.31
+CPU seconds                             42.8         35.5         42.4
+======================================  ===========  ===========  ===========
+
+The bench simulates 157 device instances in ``zcal`` and 2166 in the three wires, and takes under a
+minute of CPU at each corner.
+
+Replica model
+-------------
+
+The cocotb plant's impedance part of kind ``replica`` is ``ratetrio.calibration.ReplicaModel``.
+``calibration.measure(header, netlist, workdir, vdd)`` runs one ngspice DC sweep of one ``sst_seg``
+with its pull-up side and then its pull-down side conducting, and keeps both I-V curves. The model
+puts N legs in parallel, solves the pull-up node against R_ext and the stack's midpoint, and returns
+``zcal_out(sel_pd, swap, code_pu, code_pd)`` with an optional comparator offset. ``to_spec`` and
+``from_spec`` write and read it as a dict (``vdd``, ``rext_ohm``, which may be ``"open"``,
+``stack_ohm``, ``offset_v``, ``leg_up`` and ``leg_down`` as volts and amps). At tt the sweep gives
+7998 Ohm on both sides at 0.45 V, and the model calibrates to 80 and 81.
+
+Planted fault
+-------------
+
+``tests/faults/zcal_replica_leg.patch`` draws the resistor of the 64-unit group of the pull-up replica
+against R_ext 14.43 um long instead of 11.43 um. The loop still closes, because it only sees the
+replica, but the replica no longer matches the driver it stands for.
