@@ -137,6 +137,7 @@ class TransistorZcal:
         self.points = {}
         self.asked = []
         self.runs = 0
+        self.taps = None
 
     def __call__(self, sel_pd, swap, code_pu, code_pd):
         stepped_code, fixed_code = (code_pd, code_pu) if sel_pd else (code_pu, code_pd)
@@ -152,7 +153,15 @@ class TransistorZcal:
         name = f'zcal_sel{sel_pd}_swap{swap}_fixed{fixed_code}_from{first_code}.sp'
         log = _run(self.workdir, name, zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swap, fixed_code, codes))
         self.runs += 1
-        self.points.setdefault(search, {}).update(read_zcal_points(log, codes, self.vdd))
+        points = read_zcal_points(log, codes, self.vdd)
+
+        # Every run of a sample must draw the same mismatch, which the divider taps show.
+        taps = (points[first_code]['ref_75'], points[first_code]['ref_50'])
+        if self.taps is None:
+            self.taps = taps
+        elif max(abs(new - old) for new, old in zip(taps, self.taps)) > 1e-5:
+            raise BenchError(f'divider taps {taps} differ from the first run {self.taps}: runs drew different mismatch')
+        self.points.setdefault(search, {}).update(points)
 
 
 # calibrated driver: three wires, A high, B low, C mid, far-end star

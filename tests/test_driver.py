@@ -136,3 +136,16 @@ def test_main_with_missing_files(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv('SIGNOFF_REXT_SCALE', '1.0')
     assert driver.main() == 1
     assert 'no such file' in capsys.readouterr().err
+
+
+def test_transistor_zcal_refuses_runs_with_different_mismatch(monkeypatch, tmp_path):
+    taps = iter(['1.35 0.9', '1.36 0.9'])
+
+    def fake_run(workdir, name, deck):
+        tap = next(taps)
+        return '\n'.join(f'zcal_point {code} {VDD if code >= 80 else 0} 1 1 {tap}' for code in range(128))
+
+    monkeypatch.setattr(driver, '_run', fake_run)
+    plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
+    with pytest.raises(BenchError, match='different mismatch'):
+        calibrate(plant)
