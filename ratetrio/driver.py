@@ -41,7 +41,8 @@ def _run(workdir, deck_name, text):
         raise BenchError(f'ngspice exited with {done.returncode}, see {workdir / log_name}')
     for line in log_text.splitlines():
         lowered = line.lower()
-        if lowered.startswith('error') or 'singular matrix' in lowered or 'no convergence' in lowered:
+        if lowered.startswith('error') or any(sign in lowered for sign in ('singular matrix', 'no convergence',
+                                                                         'aborted', 'timestep too small')):
             raise BenchError(f'{workdir / log_name}: {line.strip()}')
     return log_text
 
