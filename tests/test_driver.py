@@ -149,3 +149,28 @@ def test_transistor_zcal_refuses_runs_with_different_mismatch(monkeypatch, tmp_p
     plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
     with pytest.raises(BenchError, match='different mismatch'):
         calibrate(plant)
+
+
+@pytest.mark.parametrize('printed, code', [
+    ('Error: no such vector v(out)\n', 0),
+    ('warning, singular matrix:  check node xzcal.amp\n', 0),
+    ('op simulation(s) aborted\n', 0),
+    ('all fine\n', 1),
+])
+def test_run_stops_on_a_failed_simulation(monkeypatch, tmp_path, printed, code):
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write(printed)
+        return driver.subprocess.CompletedProcess(command, code)
+
+    monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
+    with pytest.raises(BenchError):
+        driver._run(tmp_path, 'deck.sp', '* deck\n')
+
+
+def test_run_passes_model_warnings(monkeypatch, tmp_path):
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write('Warning: xwa.xpad.xd2:ndiode: IKR too small - model effect disabled!\nzcal_point 0 0 1 1 1 1\n')
+        return driver.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
+    assert 'zcal_point' in driver._run(tmp_path, 'deck.sp', '* deck\n')
