@@ -147,6 +147,30 @@ CPU seconds                             42.8         35.5         42.4
 The bench simulates 157 device instances in ``zcal`` and 2166 in the three wires, and takes under a
 minute of CPU at each corner.
 
+The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
+--corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
+with the kit's mismatch switch on, and the bench includes that header in every deck of the sample.
+The four ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
+and the bench stops if the divider taps differ between them. The driver deck draws its own devices.
+
+======================================  ===============  ==========
+Figure (bench ``driver``, tt, 20 runs)  Range            Sigma
+======================================  ===============  ==========
+pull-up search, straight / swapped      78..86 / 76..81  1.7 / 1.5
+pull-down search, straight / swapped    77..85 / 72..88  2.5 / 4.5
+ZCODE pull-up                           80..82           0.64
+ZCODE pull-down                         76..85           2.4
+``zout_up_ohm``                         49.64..51.59     0.46
+``zout_down_ohm``                       47.74..53.98     1.49
+``mid_error_pct``                       0.04..0.93       0.28
+CPU seconds a sample                    31..42
+======================================  ===============  ==========
+
+The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's
+mismatch through the stack and adds its own and that of the pfet comparator pair. Note that the
+driver's groups are ``sst_seg`` instances with ``mult`` = 1 inside, so the kit draws each group's
+mismatch as for a single leg, which overstates the driver's share of the spread.
+
 Replica model
 -------------
 
