@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from ratetrio import calibration
 from ratetrio.calibration import Calibration, CalibrationError, ReplicaModel, calibrate
 
 VDD = 1.8
@@ -186,3 +187,62 @@ def test_bad_spec(spec, message):
 def test_zcal_out_rejects_bad_arguments(args):
     with pytest.raises(CalibrationError):
         ideal_model().zcal_out(*args)
+
+
+# unit leg deck and its printed tables
+
+
+@pytest.mark.parametrize('ports, up_line, down_line', [
+    ('g_pu g_pd out vdd vss', 'Xup lo lo up_out vdd 0 sst_seg', 'Xdown hi hi down_out vdd 0 sst_seg'),
+    ('d en_pu en_pd out vdd vss', 'Xup hi hi hi up_out vdd 0 sst_seg', 'Xdown lo hi hi down_out vdd 0 sst_seg'),
+])
+def test_leg_deck_drives_either_slice(tmp_path, ports, up_line, down_line):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text(f'.subckt sst_seg {ports}\n.ends\n')
+    deck = calibration.leg_deck(tmp_path / 'h.spice', netlist, 1.8)
+    assert up_line in deck and down_line in deck
+    assert 'set num_threads=1' in deck
+
+
+def test_leg_deck_refuses_an_unknown_slice(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt sst_seg a b out vdd vss\n.ends\n')
+    with pytest.raises(CalibrationError, match='pin a unknown'):
+        calibration.leg_deck(tmp_path / 'h.spice', netlist, 1.8)
+    netlist.write_text('.subckt other a\n.ends\n')
+    with pytest.raises(CalibrationError, match='no .subckt sst_seg'):
+        calibration.leg_deck(tmp_path / 'h.spice', netlist, 1.8)
+
+
+PRINTED = """                      * unit leg i-v for the replica model
+--------------------------------------------------------------------------------
+Index   v-sweep         across          leg_up
+--------------------------------------------------------------------------------
+0\t0.000000e+00\t1.800000e+00\t2.2e-04\t
+1\t9.000000e-01\t9.000000e-01\t1.1e-04\t
+2\t1.800000e+00\t0.000000e+00\t0.0e+00\t
+"""
+
+
+def test_read_print_sorts_by_voltage(tmp_path):
+    path = tmp_path / 'leg_up.txt'
+    path.write_text(PRINTED)
+    table = calibration._read_print(path, 3)
+    assert table == {'volts': [0.0, 0.9, 1.8], 'amps': [0.0, 1.1e-4, 2.2e-4]}
+
+
+def test_read_print_missing_or_garbled(tmp_path):
+    path = tmp_path / 'leg_up.txt'
+    with pytest.raises(CalibrationError, match='no such file'):
+        calibration._read_print(path, 3)
+    path.write_text(PRINTED.replace('1.1e-04', '1.1e-0x'))
+    with pytest.raises(CalibrationError, match='garbled'):
+        calibration._read_print(path, 3)
+    path.write_text(PRINTED)
+    with pytest.raises(CalibrationError, match='expected 37 points, read 3'):
+        calibration._read_print(path, 37)
+
+
+def test_measure_needs_its_files(tmp_path):
+    with pytest.raises(CalibrationError, match='no such file'):
+        calibration.measure(tmp_path / 'h.spice', tmp_path / 'n.spice', tmp_path, 1.8)
