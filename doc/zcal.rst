@@ -183,9 +183,32 @@ puts N legs in parallel, solves the pull-up node against R_ext and the stack's m
 ``stack_ohm``, ``offset_v``, ``leg_up`` and ``leg_down`` as volts and amps). At tt the sweep gives
 7998 Ohm on both sides at 0.45 V, and the model calibrates to 80 and 81.
 
+Failures on transistors
+-----------------------
+
+The same bench with R_ext at 3 MOhm (``--at rext_scale=10000``, tt) stands for an open pin. The
+replica node sits at 0.12 V on leakage at code 0 and reads reached from code 1 on, so both pull-up
+searches return 1 and the loop fails the window. With R_ext at 0.3 Ohm (``--at rext_scale=0.001``)
+no code reads reached and the first search fails past code 127. In both cases the bench exits with
+the failure and prints no impedance, so the rows fail.
+
 Planted fault
 -------------
 
-``tests/faults/zcal_replica_leg.patch`` draws the resistor of the 64-unit group of the pull-up replica
-against R_ext 14.43 um long instead of 11.43 um. The loop still closes, because it only sees the
-replica, but the replica no longer matches the driver it stands for.
+``tests/faults/zcal_replica_leg.patch`` draws the resistors of the pull-up replica against R_ext
+14.43 um long instead of 11.43 um, in all seven groups. The loop still closes, because it only sees
+the replica, but the replica no longer matches the driver it stands for, and the pull-down inherits
+the error through the stack. It was applied to a copy of the project in ``/tmp`` and bench
+``driver`` was run there at each corner (schematic).
+
+======================================  ===========  ===========  ===========
+Figure, with the fault                  ss           tt           ff
+======================================  ===========  ===========  ===========
+ZCODE pull-up / pull-down               109 / 115    94 / 95      82 / 80
+``zout_up_ohm``                         43.59        43.53        42.67
+``zout_down_ohm``                       43.96        43.18        41.96
+``mid_error_pct``                       0.26         0.12         0.39
+======================================  ===========  ===========  ===========
+
+Rows ``zout_pullup`` and ``zout_pulldown`` fail at every corner, while ``mid_level`` still passes
+because both sides move together.
