@@ -1,80 +1,13 @@
-* driver levels, impedance, edge and de-emphasis
+* driver levels, impedance, edges, enables and de-emphasis
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 .include build/xschem/predrv.spice
 .include build/xschem/sst_seg.spice
+.include build/xschem/tx_pad.spice
+.include spice/wire_drv.spice
 
 .param main_pu_code=80 main_pd_code=80 post_pu_code=0 post_pd_code=0
-
-* one wire's driver, both halves, built as in the lane
-.subckt wire_driver up_main up_post dn_main dn_post
-+ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpu6 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 mpd6
-+ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 core vdd vss
-
-* half U, main array
-Xpum0 up_main vss mpu0 mpd0 gpu_um0 gpd_um0 vdd vss predrv m=1
-Xpum1 up_main vss mpu1 mpd1 gpu_um1 gpd_um1 vdd vss predrv m=2
-Xpum2 up_main vss mpu2 mpd2 gpu_um2 gpd_um2 vdd vss predrv m=4
-Xpum3 up_main vss mpu3 mpd3 gpu_um3 gpd_um3 vdd vss predrv m=8
-Xpum4 up_main vss mpu4 mpd4 gpu_um4 gpd_um4 vdd vss predrv m=16
-Xpum5 up_main vss mpu5 mpd5 gpu_um5 gpd_um5 vdd vss predrv m=32
-Xpum6 up_main vss mpu6 mpd6 gpu_um6 gpd_um6 vdd vss predrv m=64
-Xsum0 gpu_um0 gpd_um0 core vdd vss sst_seg m=1
-Xsum1 gpu_um1 gpd_um1 core vdd vss sst_seg m=2
-Xsum2 gpu_um2 gpd_um2 core vdd vss sst_seg m=4
-Xsum3 gpu_um3 gpd_um3 core vdd vss sst_seg m=8
-Xsum4 gpu_um4 gpd_um4 core vdd vss sst_seg m=16
-Xsum5 gpu_um5 gpd_um5 core vdd vss sst_seg m=32
-Xsum6 gpu_um6 gpd_um6 core vdd vss sst_seg m=64
-
-* half U, post array
-Xpup0 vdd up_post ppu0 ppd0 gpu_up0 gpd_up0 vdd vss predrv m=1
-Xpup1 vdd up_post ppu1 ppd1 gpu_up1 gpd_up1 vdd vss predrv m=2
-Xpup2 vdd up_post ppu2 ppd2 gpu_up2 gpd_up2 vdd vss predrv m=4
-Xpup3 vdd up_post ppu3 ppd3 gpu_up3 gpd_up3 vdd vss predrv m=8
-Xpup4 vdd up_post ppu4 ppd4 gpu_up4 gpd_up4 vdd vss predrv m=16
-Xsup0 gpu_up0 gpd_up0 core vdd vss sst_seg m=1
-Xsup1 gpu_up1 gpd_up1 core vdd vss sst_seg m=2
-Xsup2 gpu_up2 gpd_up2 core vdd vss sst_seg m=4
-Xsup3 gpu_up3 gpd_up3 core vdd vss sst_seg m=8
-Xsup4 gpu_up4 gpd_up4 core vdd vss sst_seg m=16
-
-* half D, main array
-Xpdm0 vdd dn_main mpu0 mpd0 gpu_dm0 gpd_dm0 vdd vss predrv m=1
-Xpdm1 vdd dn_main mpu1 mpd1 gpu_dm1 gpd_dm1 vdd vss predrv m=2
-Xpdm2 vdd dn_main mpu2 mpd2 gpu_dm2 gpd_dm2 vdd vss predrv m=4
-Xpdm3 vdd dn_main mpu3 mpd3 gpu_dm3 gpd_dm3 vdd vss predrv m=8
-Xpdm4 vdd dn_main mpu4 mpd4 gpu_dm4 gpd_dm4 vdd vss predrv m=16
-Xpdm5 vdd dn_main mpu5 mpd5 gpu_dm5 gpd_dm5 vdd vss predrv m=32
-Xpdm6 vdd dn_main mpu6 mpd6 gpu_dm6 gpd_dm6 vdd vss predrv m=64
-Xsdm0 gpu_dm0 gpd_dm0 core vdd vss sst_seg m=1
-Xsdm1 gpu_dm1 gpd_dm1 core vdd vss sst_seg m=2
-Xsdm2 gpu_dm2 gpd_dm2 core vdd vss sst_seg m=4
-Xsdm3 gpu_dm3 gpd_dm3 core vdd vss sst_seg m=8
-Xsdm4 gpu_dm4 gpd_dm4 core vdd vss sst_seg m=16
-Xsdm5 gpu_dm5 gpd_dm5 core vdd vss sst_seg m=32
-Xsdm6 gpu_dm6 gpd_dm6 core vdd vss sst_seg m=64
-
-* half D, post array
-Xpdp0 dn_post vss ppu0 ppd0 gpu_dp0 gpd_dp0 vdd vss predrv m=1
-Xpdp1 dn_post vss ppu1 ppd1 gpu_dp1 gpd_dp1 vdd vss predrv m=2
-Xpdp2 dn_post vss ppu2 ppd2 gpu_dp2 gpd_dp2 vdd vss predrv m=4
-Xpdp3 dn_post vss ppu3 ppd3 gpu_dp3 gpd_dp3 vdd vss predrv m=8
-Xpdp4 dn_post vss ppu4 ppd4 gpu_dp4 gpd_dp4 vdd vss predrv m=16
-Xsdp0 gpu_dp0 gpd_dp0 core vdd vss sst_seg m=1
-Xsdp1 gpu_dp1 gpd_dp1 core vdd vss sst_seg m=2
-Xsdp2 gpu_dp2 gpd_dp2 core vdd vss sst_seg m=4
-Xsdp3 gpu_dp3 gpd_dp3 core vdd vss sst_seg m=8
-Xsdp4 gpu_dp4 gpd_dp4 core vdd vss sst_seg m=16
-
-* est. wire, as in wire_tx
-Cw_up_main up_main vss 40f
-Cw_dn_main dn_main vss 40f
-Cw_up_post up_post vss 15f
-Cw_dn_post dn_post vss 15f
-Cw_core core vss 120f
-.ends wire_driver
 
 * Stand-in for delay_mux's output stage (bench only). The main rails carry four times
 * the post rails' load, so their buffer is four units wide and both arrive together.
@@ -87,8 +20,9 @@ XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=
 XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 m=1
 .ends rail_buffer
 
-* supplies, the rail buffers and unit fixtures apart so that vdd carries the driver alone
-Vvdd vdd 0 {vdd}
+* supplies: pre-drivers and slices apart, the rail buffers and unit fixtures on their own
+Vvdd_pre vdd_pre 0 {vdd}
+Vvdd_out vdd_out 0 {vdd}
 Vvdd_rail vdd_rail 0 {vdd}
 Vvdd_unit vdd_unit 0 {vdd}
 
@@ -179,18 +113,18 @@ Rppd4 ppd4_s ppd4 500
 * three wire drivers
 Xwa a_up_main a_up_post a_dn_main a_dn_post
 + mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpu6 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 mpd6
-+ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 core_a vdd 0 wire_driver
++ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 drv_a vdd_pre vdd_out 0 wire_drv
 Xwb b_up_main b_up_post b_dn_main b_dn_post
 + mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpu6 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 mpd6
-+ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 core_b vdd 0 wire_driver
++ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 drv_b vdd_pre vdd_out 0 wire_drv
 Xwc c_up_main c_up_post c_dn_main c_dn_post
 + mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpu6 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 mpd6
-+ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 core_c vdd 0 wire_driver
++ ppu0 ppu1 ppu2 ppu3 ppu4 ppd0 ppd1 ppd2 ppd3 ppd4 drv_c vdd_pre vdd_out 0 wire_drv
 
 * driver current sense and test current into the pads
-Vsense_a core_a pad_a 0
-Vsense_b core_b pad_b 0
-Vsense_c core_c pad_c 0
+Vsense_a drv_a pad_a 0
+Vsense_b drv_b pad_b 0
+Vsense_c drv_c pad_c 0
 Itest_a 0 pad_a 0
 Itest_b 0 pad_b 0
 
@@ -203,34 +137,46 @@ Rt_b pad_b star 50
 Rt_c pad_c star 50
 Cstar star 0 1p
 
-* unit fixtures: one leg on each side at its operating point, and one pre-driver on
-* each data pin driving its own leg
+* unit fixtures: one leg on each side at its operating point
 Vgate_lo gate_lo_s 0 0
 Vgate_hi gate_hi_s 0 {vdd}
 Rgate_lo gate_lo_s gate_lo 500
 Rgate_hi gate_hi_s gate_hi 500
 Vunit_up unit_up_out 0 {vdd-0.45}
 Vunit_down unit_down_out 0 0.45
-Xleg_up gate_lo gate_lo unit_up_out vdd_unit 0 sst_seg
-Xleg_down gate_hi gate_hi unit_down_out vdd_unit 0 sst_seg
+Xleg_up gate_hi gate_hi gate_lo unit_up_out vdd_unit 0 sst_seg
+Xleg_down gate_lo gate_lo gate_hi unit_down_out vdd_unit 0 sst_seg
 
+* one pre-driver on each data pin, each with a full post array of 31 enabled units
 Run_m pat_m un_m_in 500
 Run_p pat_mn un_p_in 500
 Vq_main un_m_in un_m_pin 0
 Vq_post un_p_in un_p_pin 0
-Xpre_main un_m_pin 0 gate_hi gate_hi ug_m_pu ug_m_pd vdd_unit 0 predrv
-Xpre_post gate_hi un_p_pin gate_hi gate_hi ug_p_pu ug_p_pd vdd_unit 0 predrv
-Xleg_main ug_m_pu ug_m_pd un_m_out vdd_unit 0 sst_seg
-Xleg_post ug_p_pu ug_p_pd un_p_out vdd_unit 0 sst_seg
-Run_m_load un_m_out un_mid 8k
-Run_p_load un_p_out un_mid 8k
+Xpre_main un_m_pin 0 ud_m vdd_unit 0 predrv
+Xpre_post gate_hi un_p_pin ud_p vdd_unit 0 predrv
+Cw_ud_m ud_m 0 15f
+Cw_ud_p ud_p 0 15f
+Xseg_main ud_m gate_hi gate_hi un_m_out vdd_unit 0 sst_seg m=31
+Xseg_post ud_p gate_hi gate_hi un_p_out vdd_unit 0 sst_seg m=31
+Run_m_load un_m_out un_mid {8k/31}
+Run_p_load un_p_out un_mid {8k/31}
 Vun_mid un_mid 0 {vdd/2}
+
+* a disabled group of 64 units on its own supply, fed switching data
+Vvdd_off vdd_off 0 {vdd}
+Roff_in pat_m off_pin 500
+Xpre_off off_pin 0 off_d vdd_unit 0 predrv m=2
+Xseg_off off_d gate_lo gate_lo off_out vdd_off 0 sst_seg m=64
+Voff_out off_out 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(vdd) v(pad_a) v(pad_b) v(pad_c) i(vsense_a) i(vsense_b) i(vvdd) i(vunit_up) i(vunit_down)
-+ v(un_m_pin) v(un_p_pin) i(vq_main) i(vq_post) v(ug_m_pu) v(ug_m_pd) v(ug_p_pu) v(ug_p_pd)
-+ v(xwa.gpu_um6) v(xwa.gpu_dm6) v(a_up_main) v(a_dn_main)
+save v(vdd_out) v(pad_a) v(pad_b) v(pad_c) i(vsense_a) i(vsense_b) i(vvdd_pre) i(vvdd_out)
++ i(vunit_up) i(vunit_down) v(un_m_pin) v(un_p_pin) i(vq_main) i(vq_post) v(ud_m) v(ud_p)
++ v(xseg_main.g_pu) v(xseg_main.g_pd) v(xseg_post.g_pu) v(xseg_post.g_pd)
++ v(xwa.d_um) v(xwa.d_dm) v(xwa.xsum6.g_pu) v(xwa.xsdm6.g_pu) v(a_up_main) v(a_dn_main)
++ v(xwa.xsum0.g_pu) v(xwa.xsum0.g_pd) v(xwa.xsdm5.g_pu) v(xwa.xsdm5.g_pd) i(vvdd_off) i(voff_out) v(off_d)
+rusage cputime
 
 * levels, supply and output impedance: A high, B low, C mid
 op
@@ -248,9 +194,11 @@ let v_mid = v(pad_c)
 let swing = v_high - v_low
 let mid_offset = 100 * (v_mid - (v_high + v_low) / 2) / swing
 let mid_error = abs(mid_offset)
-let supply_ma = -1000 * i(vvdd)
-let power = -1000 * v(vdd) * i(vvdd)
-let supply_v = v(vdd)
+let supply_v = v(vdd_out)
+let supply_ma = -1000 * (i(vvdd_pre) + i(vvdd_out))
+let power_out = -1000 * supply_v * i(vvdd_out)
+let power_pre = -1000 * supply_v * i(vvdd_pre)
+let power = power_out + power_pre
 let i_a = i(vsense_a)
 let i_b = i(vsense_b)
 echo "level_high_v = $&v_high"
@@ -260,6 +208,8 @@ echo "mid_offset_pct = $&mid_offset"
 echo "mid_error_pct = $&mid_error"
 echo "supply_current_ma = $&supply_ma"
 echo "power_mw = $&power"
+echo "power_out_mw = $&power_out"
+echo "power_pre_static_mw = $&power_pre"
 
 * Each op opens a new plot, so the first point is carried over in shell variables.
 set v_high = $&v_high
@@ -280,64 +230,109 @@ let zout_down = (v(pad_b) - $v_low) / ($i_b - i(vsense_b))
 echo "zout_down_ohm = $&zout_down"
 alter itest_b dc = 0
 
-* edge with the post tap off: A falls and B rises after bit 3
+* edges with the post tap off: A falls and B rises after bit 3, the reverse after bit 9
 tran 2p 7800p 0 2p
 meas tran a_before find v(pad_a) at=2500p
 meas tran a_after find v(pad_a) at=4900p
 let v80 = a_after + 0.8 * (a_before - a_after)
 let v20 = a_after + 0.2 * (a_before - a_after)
-meas tran t80 when v(pad_a)=$&v80 fall=1
-meas tran t20 when v(pad_a)=$&v20 fall=1
-let edge = (t20 - t80) * 1e12
-echo "edge_fall_ps = $&edge"
+meas tran t80f when v(pad_a)=$&v80 fall=1
+meas tran t20f when v(pad_a)=$&v20 fall=1
+meas tran t20r when v(pad_a)=$&v20 rise=1
+meas tran t80r when v(pad_a)=$&v80 rise=1
+let edge_fall = (t20f - t80f) * 1e12
+let edge_rise = (t80r - t20r) * 1e12
+echo "edge_fall_ps = $&edge_fall"
+echo "edge_rise_ps = $&edge_rise"
+
+* pre-driver energy for that edge (A falls, B rises, C holds), and for the slices' gates and legs
+meas tran q_pre integ i(vvdd_pre) from=2500p to=4900p
+meas tran q_out integ i(vvdd_out) from=2500p to=4900p
+let energy_pre = -1e12 * q_pre * $supply_v
+let energy_out = -1e12 * q_out * $supply_v
+echo "predrv_energy_pj = $&energy_pre"
+echo "slices_energy_pj = $&energy_out"
+
+* disabled groups: code 80 leaves groups 1, 2, 4, 8 and 32 off in every array
+meas tran dis_pu_max max v(xwa.xsum0.g_pu) from=100p to=7800p
+meas tran dis_pu_min min v(xwa.xsum0.g_pu) from=100p to=7800p
+meas tran dis_pd_max max v(xwa.xsum0.g_pd) from=100p to=7800p
+meas tran dis_pd_min min v(xwa.xsum0.g_pd) from=100p to=7800p
+meas tran dis5_pu_min min v(xwa.xsdm5.g_pu) from=100p to=7800p
+meas tran dis5_pd_max max v(xwa.xsdm5.g_pd) from=100p to=7800p
+let dis_swings = vector(4)
+let dis_swings[0] = 1000 * (dis_pu_max - dis_pu_min)
+let dis_swings[1] = 1000 * (dis_pd_max - dis_pd_min)
+let dis_swings[2] = 1000 * ($supply_v - dis5_pu_min)
+let dis_swings[3] = 1000 * dis5_pd_max
+let dis_swing = vecmax(dis_swings)
+echo "disabled_gate_swing_mv = $&dis_swing"
+meas tran off_q integ i(vvdd_off) from=100p to=7800p
+meas tran off_i_max max i(voff_out) from=100p to=7800p
+meas tran off_i_min min i(voff_out) from=100p to=7800p
+let off_power = -1e6 * off_q * $supply_v / 7.7e-9
+let off_legs = vector(2)
+let off_legs[0] = 1e6 * abs(off_i_max)
+let off_legs[1] = 1e6 * abs(off_i_min)
+let off_leg = vecmax(off_legs)
+echo "disabled_group_power_uw = $&off_power"
+echo "disabled_group_leg_ua = $&off_leg"
 
 * pre-driver: main pin falls while post pin rises at 2.6 ns, then the reverse at 5 ns
 meas tran in_m_fall when v(un_m_pin)=$half_v fall=1
 meas tran in_p_rise when v(un_p_pin)=$half_v rise=1
 meas tran in_m_rise when v(un_m_pin)=$half_v rise=1
 meas tran in_p_fall when v(un_p_pin)=$half_v fall=1
-meas tran m_pu_r when v(ug_m_pu)=$half_v rise=1
-meas tran m_pd_r when v(ug_m_pd)=$half_v rise=1
-meas tran p_pu_r when v(ug_p_pu)=$half_v rise=1
-meas tran p_pd_r when v(ug_p_pd)=$half_v rise=1
-meas tran m_pu_f when v(ug_m_pu)=$half_v fall=1
-meas tran m_pd_f when v(ug_m_pd)=$half_v fall=1
-meas tran p_pu_f when v(ug_p_pu)=$half_v fall=1
-meas tran p_pd_f when v(ug_p_pd)=$half_v fall=1
-let delay_main_pu_r = 1e12 * (m_pu_r - in_m_fall)
-let delay_main_pd_r = 1e12 * (m_pd_r - in_m_fall)
-let delay_post_pu_r = 1e12 * (p_pu_r - in_p_rise)
-let delay_post_pd_r = 1e12 * (p_pd_r - in_p_rise)
-let delay_main_pu_f = 1e12 * (m_pu_f - in_m_rise)
-let delay_main_pd_f = 1e12 * (m_pd_f - in_m_rise)
-let delay_post_pu_f = 1e12 * (p_pu_f - in_p_fall)
-let delay_post_pd_f = 1e12 * (p_pd_f - in_p_fall)
-let pin_skews = vector(4)
-let pin_skews[0] = abs(delay_main_pu_r - delay_post_pu_r)
-let pin_skews[1] = abs(delay_main_pd_r - delay_post_pd_r)
-let pin_skews[2] = abs(delay_main_pu_f - delay_post_pu_f)
-let pin_skews[3] = abs(delay_main_pd_f - delay_post_pd_f)
+meas tran dm_f when v(ud_m)=$half_v fall=1
+meas tran dp_f when v(ud_p)=$half_v fall=1
+meas tran dm_r when v(ud_m)=$half_v rise=1
+meas tran dp_r when v(ud_p)=$half_v rise=1
+meas tran m_pu_r when v(xseg_main.g_pu)=$half_v rise=1
+meas tran m_pd_r when v(xseg_main.g_pd)=$half_v rise=1
+meas tran p_pu_r when v(xseg_post.g_pu)=$half_v rise=1
+meas tran p_pd_r when v(xseg_post.g_pd)=$half_v rise=1
+meas tran m_pu_f when v(xseg_main.g_pu)=$half_v fall=1
+meas tran m_pd_f when v(xseg_main.g_pd)=$half_v fall=1
+meas tran p_pu_f when v(xseg_post.g_pu)=$half_v fall=1
+meas tran p_pd_f when v(xseg_post.g_pd)=$half_v fall=1
+let delay_main_f = 1e12 * (dm_f - in_m_fall)
+let delay_post_f = 1e12 * (dp_f - in_p_rise)
+let delay_main_r = 1e12 * (dm_r - in_m_rise)
+let delay_post_r = 1e12 * (dp_r - in_p_fall)
+let pin_skews = vector(2)
+let pin_skews[0] = abs(delay_main_f - delay_post_f)
+let pin_skews[1] = abs(delay_main_r - delay_post_r)
 let skew_pins = vecmax(pin_skews)
+let delay_mean = (delay_main_f + delay_main_r + delay_post_f + delay_post_r) / 4
 let gate_skews = vector(4)
-let gate_skews[0] = abs(delay_main_pu_r - delay_main_pd_r)
-let gate_skews[1] = abs(delay_main_pu_f - delay_main_pd_f)
-let gate_skews[2] = abs(delay_post_pu_r - delay_post_pd_r)
-let gate_skews[3] = abs(delay_post_pu_f - delay_post_pd_f)
-let skew_gates = vecmax(gate_skews)
-let delay_mean = (delay_main_pu_r + delay_main_pu_f + delay_post_pu_r + delay_post_pu_f) / 4
+let gate_skews[0] = abs(m_pu_r - m_pd_r)
+let gate_skews[1] = abs(m_pu_f - m_pd_f)
+let gate_skews[2] = abs(p_pu_r - p_pd_r)
+let gate_skews[3] = abs(p_pu_f - p_pd_f)
+let skew_gates = 1e12 * vecmax(gate_skews)
+let slice_delay = 1e12 * ((m_pu_r - dm_f) + (m_pu_f - dm_r)) / 2
 meas tran q_main integ i(vq_main) from=2550p to=3000p
 meas tran q_post integ i(vq_post) from=2550p to=3000p
 let cin_main = 1e15 * abs(q_main) / $supply_v
 let cin_post = 1e15 * abs(q_post) / $supply_v
+meas tran d_lo find v(ud_m) at=2500p
+meas tran d_hi find v(ud_m) at=4900p
+let d80 = d_lo + 0.8 * (d_hi - d_lo)
+let d20 = d_lo + 0.2 * (d_hi - d_lo)
+meas tran d20 when v(ud_m)=$&d20 fall=1
+meas tran d80 when v(ud_m)=$&d80 fall=1
+let d_edge = 1e12 * abs(d20 - d80)
 echo "predrv_delay_ps = $&delay_mean"
 echo "predrv_main_post_skew_ps = $&skew_pins"
-echo "predrv_pu_pd_skew_ps = $&skew_gates"
+echo "predrv_edge_ps = $&d_edge"
+echo "slice_delay_ps = $&slice_delay"
+echo "slice_pu_pd_skew_ps = $&skew_gates"
 echo "predrv_cin_main_ff = $&cin_main"
 echo "predrv_cin_post_ff = $&cin_post"
 
-* half U against half D gates in wire A, with the stand-in rail buffers
-meas tran half_u when v(xwa.gpu_um6)=$half_v rise=1
-meas tran half_d when v(xwa.gpu_dm6)=$half_v rise=1
+* half U against half D data in wire A, with the stand-in rail buffers
+meas tran half_u when v(xwa.xsum6.g_pu)=$half_v rise=1
+meas tran half_d when v(xwa.xsdm6.g_pu)=$half_v rise=1
 meas tran rail_u when v(a_up_main)=$half_v fall=1
 meas tran rail_d when v(a_dn_main)=$half_v rise=1
 let half_skew = 1e12 * (half_u - half_d)
@@ -384,5 +379,6 @@ foreach post 10 20
   echo "deemph_ideal_db_p$post = $&ideal"
   echo "post_delay_ps_p$post = $&post_delay"
 end
+rusage cputime
 .endc
 .end

@@ -9,24 +9,7 @@ T {main buffer} 240 -520 0 0 0.4 0.4 {}
 T {post inverter} 540 -520 0 0 0.4 0.4 {}
 T {post pass gate} 840 -520 0 0 0.4 0.4 {}
 T {d_n = nand(main, not post)} 1140 -520 0 0 0.4 0.4 {}
-T {d driver} 1740 -520 0 0 0.4 0.4 {}
-T {en_pd inverter} 2040 -520 0 0 0.4 0.4 {}
-T {g_pu nand} 2340 -520 0 0 0.4 0.4 {}
-T {g_pd nor} 2940 -620 0 0 0.4 0.4 {}
-T {threshold near vdd/2} -160 -140 0 0 0.25 0.25 {}
-T {minimum, sets input cap} -160 260 0 0 0.25 0.25 {}
-T {same as main inverter} 500 260 0 0 0.25 0.25 {}
-T {Both pins see the same minimum inverter, so up_main and dn_main carry equal loads.
-The main buffer gives the main path its extra inversion, and the always-on pass gate gives
-the post path the same delay. The buffer's pfet width sets the match, within 1 ps at tt
-for 40 to 90 ps input edges.} -160 560 0 0 0.25 0.25 {}
-T {Two stacks in opposite order, so either input
-sees the same pull-down whichever one is tied.} 1140 560 0 0 0.25 0.25 {}
-T {static} 2040 260 0 0 0.25 0.25 {}
-T {drives the 2 um leg pfet} 2340 480 0 0 0.25 0.25 {}
-T {Output stages are sized so that g_pu and g_pd
-switch within 1.5 ps of each other on both edges.} 2700 560 0 0 0.25 0.25 {}
-T {est. wire} 3580 -100 0 0 0.25 0.25 {}
+T {d buffer} 1740 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
@@ -39,6 +22,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=main_inv}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=main}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+T {threshold near vdd/2} -160 -140 0 0 0.25 0.25 {}
+T {minimum, sets input cap} -160 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M4 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l9 lab=vdd}
@@ -63,6 +48,7 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l21 lab=post_inv}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l22 lab=post}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
+T {same as main inverter} 500 260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l25 lab=post_inv}
@@ -75,6 +61,9 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l29 lab=post_inv}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l31 lab=post_pass}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l32 lab=vss}
+T {Both pins see the same minimum inverter, so up_main and dn_main carry equal loads.
+The main buffer gives the main path its extra inversion, and the always-on pass gate gives
+the post path the same delay. The buffer's pfet width sets the match.} -160 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M13 L=0.15 W=0.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l33 lab=vdd}
@@ -111,89 +100,55 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l53 lab=core_stack2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l54 lab=main_buf}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l56 lab=vss}
+T {Two stacks in opposite order, so either input
+sees the same pull-down whichever one is tied.} 1140 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M16 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l58 lab=d_n}
-C {devices/lab_pin.sym} 1820 -170 0 0 {name=l59 lab=d}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l59 lab=d_1}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M15 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l61 lab=d}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l61 lab=d_1}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l62 lab=d_n}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M18 L=0.15 W=3.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 -230 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l66 lab=en_pd}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l67 lab=en_pd_inv}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l66 lab=d_1}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l67 lab=d_2}
 C {devices/lab_pin.sym} 2120 -200 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l69 lab=en_pd_inv}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l70 lab=en_pd}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l69 lab=d_2}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l70 lab=d_1}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M21 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M20 L=0.15 W=11.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l74 lab=d}
-C {devices/lab_pin.sym} 2420 -170 0 0 {name=l75 lab=g_pu}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l74 lab=d_2}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l75 lab=d}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M22 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M19 L=0.15 W=5.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 -230 0 0 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 2680 -200 0 0 {name=l78 lab=en_pu}
-C {devices/lab_pin.sym} 2720 -170 0 0 {name=l79 lab=g_pu}
-C {devices/lab_pin.sym} 2720 -200 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M19 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 170 0 0 {name=l81 lab=g_pu}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l82 lab=d}
-C {devices/lab_pin.sym} 2420 230 0 0 {name=l83 lab=pu_stack}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=M20 L=0.15 W=0.85 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 370 0 0 {name=l85 lab=pu_stack}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l86 lab=en_pu}
-C {devices/lab_pin.sym} 2420 430 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 2420 400 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=M23 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 -430 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=l90 lab=en_pd_inv}
-C {devices/lab_pin.sym} 3020 -370 0 0 {name=l91 lab=pd_stack}
-C {devices/lab_pin.sym} 3020 -400 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=M24 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 -230 0 0 {name=l93 lab=pd_stack}
-C {devices/lab_pin.sym} 2980 -200 0 0 {name=l94 lab=d}
-C {devices/lab_pin.sym} 3020 -170 0 0 {name=l95 lab=g_pd}
-C {devices/lab_pin.sym} 3020 -200 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3020 170 0 0 {name=l97 lab=g_pd}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l98 lab=d}
-C {devices/lab_pin.sym} 3020 230 0 0 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 3020 200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3320 170 0 0 {name=l101 lab=g_pd}
-C {devices/lab_pin.sym} 3280 200 0 0 {name=l102 lab=en_pd_inv}
-C {devices/lab_pin.sym} 3320 230 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 3320 200 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} 3600 0 0 0 {name=C1 value=0.5f}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l105 lab=g_pu}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l106 lab=vss}
-C {devices/capa.sym} 3800 0 0 0 {name=C2 value=0.5f}
-C {devices/lab_pin.sym} 3800 -30 0 0 {name=l107 lab=g_pd}
-C {devices/lab_pin.sym} 3800 30 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=l77 lab=d}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l78 lab=d_2}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=l80 lab=vss}
+T {Three inverters taper up to the data input of 31 slices.
+The main arrays place four pre-drivers in parallel (m=4).} 1740 560 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2800 0 0 0 {name=C1 value=0.5f}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l81 lab=d_1}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 3000 0 0 0 {name=C2 value=1f}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l83 lab=d_2}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l84 lab=vss}
+T {est. wire} 2780 -100 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -60 0 0 {name=p1 lab=main}
 C {devices/ipin.sym} -400 -40 0 0 {name=p2 lab=post}
-C {devices/ipin.sym} -400 -20 0 0 {name=p3 lab=en_pu}
-C {devices/ipin.sym} -400 0 0 0 {name=p4 lab=en_pd}
-C {devices/opin.sym} -400 20 0 0 {name=p5 lab=g_pu}
-C {devices/opin.sym} -400 40 0 0 {name=p6 lab=g_pd}
-C {devices/iopin.sym} -400 60 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=vss}
+C {devices/opin.sym} -400 -20 0 0 {name=p3 lab=d}
+C {devices/iopin.sym} -400 0 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -400 20 0 0 {name=p5 lab=vss}
