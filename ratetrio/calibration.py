@@ -298,3 +298,35 @@ def measure(header, netlist, workdir, vdd, rext_ohm=REXT_OHM, corner=None):
     leg_up = _read_print(workdir / 'leg_up.txt', LEG_POINTS)
     leg_down = _read_print(workdir / 'leg_down.txt', LEG_POINTS)
     return ReplicaModel(vdd, leg_up, leg_down, rext_ohm, corner=corner)
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+
+    parser = argparse.ArgumentParser(prog='python3 -m ratetrio.calibration',
+                                     description='write a replica impedance plant for the logic bench')
+    parser.add_argument('--header', required=True, help='corner header with the kit models')
+    parser.add_argument('--netlist', required=True, help='cell netlists holding sst_seg')
+    parser.add_argument('--vdd', type=float, required=True)
+    parser.add_argument('--rext-ohm', type=float, default=REXT_OHM)
+    parser.add_argument('--corner')
+    parser.add_argument('--workdir', default='build/runs/replica')
+    parser.add_argument('--out', required=True, help='plant JSON file')
+    options = parser.parse_args(argv)
+    try:
+        model = measure(options.header, options.netlist, options.workdir, options.vdd, options.rext_ohm,
+                        options.corner)
+    except CalibrationError as error:
+        print(f'calibration: {error}', file=sys.stderr)
+        return 1
+    Path(options.out).write_text(json.dumps({'impedance': model.to_spec()}, indent=1) + '\n')
+    result = calibrate(model.zcal_out)
+    print(f'replica_code_pu = {result.code_pu}')
+    print(f'replica_code_pd = {result.code_pd}')
+    return 0
+
+
+if __name__ == '__main__':
+    raise SystemExit(main())

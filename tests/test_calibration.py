@@ -246,3 +246,13 @@ def test_read_print_missing_or_garbled(tmp_path):
 def test_measure_needs_its_files(tmp_path):
     with pytest.raises(CalibrationError, match='no such file'):
         calibration.measure(tmp_path / 'h.spice', tmp_path / 'n.spice', tmp_path, 1.8)
+
+
+def test_command_fails_on_a_missing_header(tmp_path, capsys):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt sst_seg d en_pu en_pd out vdd vss\n.ends\n')
+    code = calibration.main(['--header', str(tmp_path / 'none.spice'), '--netlist', str(netlist), '--vdd', '1.8',
+                             '--workdir', str(tmp_path), '--out', str(tmp_path / 'plant.json')])
+    assert code == 1
+    assert 'no such file' in capsys.readouterr().err
+    assert not (tmp_path / 'plant.json').exists()
