@@ -48,7 +48,7 @@ def _run(workdir, deck_name, text):
 
 
 def _instances(netlist_text):
-    return sum(1 for line in netlist_text.splitlines() if line[:1] in ('X', 'x', 'M', 'm'))
+    return sum(1 for line in netlist_text.splitlines() if line[:1].upper() in ('X', 'M', 'R', 'D'))
 
 
 def subckt_text(netlist, name):
