@@ -42,8 +42,9 @@ pull-up replica, stack top        a second copy of the above, at ``code_pu`` as 
 pull-down replica, stack bottom   the same legs, nfet side enabled by ``code_pd``, pfet side off
 stack resistor                    two ``res_high_po`` W 5.73 L 0.5 in series, about 100 Ohm each
 reference divider                 four ``res_high_po`` W 0.69 L 20 in series, taps at 0.75 and 0.5·vdd
-comparator                        nfet pair (W 4 L 0.5) and pfet pair (W 16 L 0.15) on 20 uA tails,
-                                  each with a mirror load and a second stage, two inverters after them
+comparator                        nfet pair (W 4 L 0.5) on a 20 uA tail and pfet pair (W 16 L 0.15) on
+                                  a tail of 40 uA nominal, each with a mirror load and a second stage,
+                                  two inverters after them
 ================================  ===================================================================
 
 Each replica group sets ``mult`` to its weight as well as ``m``, so that the kit's mismatch model
@@ -141,11 +142,12 @@ ZCODE pull-up / pull-down               93 / 99      81 / 82      70 / 68
 ``zout_up_ohm``                         51.09        50.55        50.07
 ``zout_down_ohm``                       51.16        50.08        49.41
 ``mid_error_pct``                       0.14         0.13         0.31
-CPU seconds                             42.8         35.5         42.4
+CPU seconds                             27.3         26.5         47.6
 ======================================  ===========  ===========  ===========
 
-The bench simulates 157 device instances in ``zcal`` and 2166 in the three wires, and takes under a
-minute of CPU at each corner.
+The bench simulates 157 device instances in ``zcal`` and 1257 in the three wires (one data
+pre-driver per array, enable gates inside the slice), and takes under a minute of CPU at each
+corner.
 
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``

@@ -9,9 +9,9 @@ mid-rail with equal inputs. The gain from the comparator inputs to the second st
 the nfet side and 39 on the pfet side at tt. The extra inversion flipped the decision, so the swap
 correction now passes the inverted comparator output when ``swap`` is low.
 
-The pfet pair's tail runs short of current at vdd/2 (13 uA of 20 uA at tt, 7 uA before the pair was
-widened to 16 um). With a second-stage source at the full half-tail current, the pfet stage could
-never reach its trip with the inputs straight, so the pull-down search would have run out of codes.
-The source is now a quarter of the tail, and the two swapped searches trip at 81 and 80 at tt. At
-the corners the two searches are still 4 to 10 codes apart (see the zcal document), which the
-swap removes.
+The pfet pair's tail runs short of current at vdd/2. With the pair and the tail 8 um wide it gave
+7 uA of a nominal 20 uA at tt, and widened to 16 um it gives 13 uA of a nominal 40 uA. With a
+second-stage source at the nominal half-tail current, the pfet stage could never reach its trip
+with the inputs straight, so the pull-down search would have run out of codes. The source now takes
+5 uA, a quarter of the 20 uA pfet bias diode, and the two swapped searches trip at 82 and 81 at tt.
+At the corners they are still 4 to 10 codes apart (see the zcal document), which the swap removes.
