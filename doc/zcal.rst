@@ -162,10 +162,10 @@ pull-up search, straight / swapped      78..86 / 76..81  1.7 / 1.5
 pull-down search, straight / swapped    77..85 / 72..88  2.5 / 4.5
 ZCODE pull-up                           80..82           0.64
 ZCODE pull-down                         76..85           2.4
-``zout_up_ohm``                         49.64..51.59     0.46
-``zout_down_ohm``                       47.74..53.98     1.49
-``mid_error_pct``                       0.04..0.93       0.28
-CPU seconds a sample                    31..42
+``zout_up_ohm``                         49.74..51.45     0.41
+``zout_down_ohm``                       48.51..54.41     1.58
+``mid_error_pct``                       0.08..0.95       0.26
+CPU seconds a sample                    24..33
 ======================================  ===============  ==========
 
 The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's

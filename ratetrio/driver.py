@@ -165,6 +165,75 @@ class TransistorZcal:
         self.points.setdefault(search, {}).update(points)
 
 
+SETTLE_START_NS = 20
+SETTLE_BACK_NS = 270
+SETTLE_STOP_NS = 520
+EDGE_PS = 200
+
+
+def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
+    """Transient of zcal while the stepped code goes from before to after and back."""
+    start, back = SETTLE_START_NS, SETTLE_BACK_NS
+    lines = [
+        '* zcal settling after one code step',
+        f'.include {Path(header).resolve()}',
+        f'.include {Path(netlist).resolve()}',
+        'Vvdd vdd 0 {vdd}',
+        f'Ibias vdd ibias {IBIAS}',
+        'Rext rext 0 {300*rext_scale}',
+        'Cpin rext 0 2p',
+        'Cout out 0 10f',
+    ]
+    stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
+    levels = {'sel_pd': sel_pd, 'swap': swap, 'ck': 0}
+    levels.update({f'{fixed}{bit}': level for bit, level in enumerate(_bits(fixed_code, 7))})
+    for bit, (old, new) in enumerate(zip(_bits(before, 7), _bits(after, 7))):
+        pin = f'{stepped}{bit}'
+        if old == new:
+            levels[pin] = old
+            continue
+        low, high = (0, vdd) if new else (vdd, 0)
+        times = [start * 1e-9, start * 1e-9 + EDGE_PS * 1e-12, back * 1e-9, back * 1e-9 + EDGE_PS * 1e-12]
+        lines.append(f'V{pin} {pin}_s 0 PWL(0 {low} {times[0]:.6g} {low} {times[1]:.6g} {high} '
+                     f'{times[2]:.6g} {high} {times[3]:.6g} {low})')
+        lines.append(f'R{pin} {pin}_s {pin} {SOURCE_OHM}')
+    for pin, level in levels.items():
+        lines += [f'V{pin} {pin}_s 0 {vdd if level else 0}', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
+    ports = ['rext', 'ck'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
+    ports += ['sel_pd', 'swap', 'ibias', 'out', 'vdd', '0']
+    half = vdd / 2
+    lines += [
+        f'Xzcal {" ".join(ports)} zcal',
+        '.control',
+        'set num_threads=1',
+        f'tran 100p {SETTLE_STOP_NS}n',
+        'let reach = -1',
+        'let leave = -1',
+        f'meas tran reach when v(out)={half} rise=1 td={start}n',
+        f'meas tran leave when v(out)={half} fall=1 td={back}n',
+        'echo "settle $&reach $&leave"',
+        '.endc',
+        '.end',
+        '',
+    ]
+    return '\n'.join(lines)
+
+
+def read_settle(log_text):
+    """Delays in ns from the code step to out reading reached, and from the step back to out clearing."""
+    for line in log_text.splitlines():
+        tokens = line.split()
+        if tokens[:1] == ['settle']:
+            try:
+                reach, leave = (float(token) for token in tokens[1:])
+            except ValueError:
+                raise BenchError(f'garbled settle line {line!r}') from None
+            if reach <= SETTLE_START_NS * 1e-9 or leave <= SETTLE_BACK_NS * 1e-9:
+                raise BenchError('zcal out did not follow the code step both ways')
+            return (reach * 1e9 - SETTLE_START_NS, leave * 1e9 - SETTLE_BACK_NS)
+    raise BenchError('settle run printed no result')
+
+
 # calibrated driver: three wires, A high, B low, C mid, far-end star
 
 def driver_deck(header, netlist, code_pu, code_pd):
@@ -294,6 +363,14 @@ def main():
             raise BenchError(f'calibration failed in the {result.step} step: {result.reason}')
         print(f'zcode_pu = {result.code_pu}')
         print(f'zcode_pd = {result.code_pd}')
+
+        # out after a one-code step onto the straight result of each step
+        for sel_pd, step in ((0, 'pu'), (1, 'pd')):
+            result_code = result.results[(sel_pd, 0)]
+            fixed_code = result.code_pu if sel_pd else 0
+            deck = settle_deck(header, netlist, vdd, sel_pd, 0, fixed_code, result_code - 1, result_code)
+            reach, leave = read_settle(_run(workdir, f'zcal_settle_{step}.sp', deck))
+            print(f'zcal_settle_{step}_ns = {max(reach, leave):.1f}')
 
         # driver at the stored codes
         deck = driver_deck(header, netlist, result.code_pu, result.code_pd)

@@ -174,3 +174,27 @@ def test_run_passes_model_warnings(monkeypatch, tmp_path):
 
     monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
     assert 'zcal_point' in driver._run(tmp_path, 'deck.sp', '* deck\n')
+
+
+def test_settle_deck_steps_only_the_changing_bits():
+    # 95 = 1011111 to 96 = 1100000 on the pull-down replica, pull-up held at 81
+    deck = driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96)
+    steps = [line for line in deck.splitlines() if 'PWL' in line]
+    assert len(steps) == 6
+    assert all(line.startswith('Vcode_pd') for line in steps)
+    assert 'Vcode_pd5 code_pd5_s 0 PWL(0 0 2e-08 0 2.02e-08 1.8 ' in deck
+    assert 'Vcode_pd0 code_pd0_s 0 PWL(0 1.8 2e-08 1.8 2.02e-08 0 ' in deck
+    assert 'Vcode_pu0 code_pu0_s 0 1.8' in deck and 'Vcode_pu1 code_pu1_s 0 0' in deck
+    assert 'Vsel_pd sel_pd_s 0 1.8' in deck and 'Vswap swap_s 0 0' in deck
+
+
+def test_read_settle_known_delays_and_failures():
+    assert driver.read_settle('settle 4.5e-08 2.72e-07') == pytest.approx((25.0, 2.0))
+    with pytest.raises(BenchError, match='did not follow'):
+        driver.read_settle('settle -1 2.72e-07')
+    with pytest.raises(BenchError, match='did not follow'):
+        driver.read_settle('settle 4.5e-08 -1')
+    with pytest.raises(BenchError, match='garbled'):
+        driver.read_settle('settle 4.5e-08')
+    with pytest.raises(BenchError, match='no result'):
+        driver.read_settle('')
