@@ -63,8 +63,9 @@ ss). Neither pair covers both, because the kit's pfet needs about 0.8 V of gate 
 the comparator has both pairs biased from the bench's 20 uA and ``sel_pd`` picks the output of the
 nfet pair for the pull-up step and of the pfet pair for the pull-down step. Each pair drives a
 second stage that copies its load at the same current, which centres the output when the inputs are
-equal. The comparator is continuous and settles well within the 64 ``ck125`` cycles the logic waits
-after each code, so ``ck`` is not used and ``out`` goes to the logic's two-flop synchroniser.
+equal. The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
+synchroniser. It must settle within the 64 ``ck125`` cycles (512 ns) that the logic waits after
+each code, and the testbench checks that with a one-code step.
 
 Sequence
 --------
@@ -142,8 +143,14 @@ ZCODE pull-up / pull-down               93 / 99      81 / 82      70 / 68
 ``zout_up_ohm``                         51.09        50.55        50.07
 ``zout_down_ohm``                       51.16        50.08        49.41
 ``mid_error_pct``                       0.14         0.13         0.31
-CPU seconds                             27.3         26.5         47.6
+settling after one code, pu / pd (ns)   21.6 / 24.0  5.3 / 8.5    4.1 / 4.3
+CPU seconds                             42.5         42.0         62.1
 ======================================  ===========  ===========  ===========
+
+The settling row is a transient of ``zcal`` in the same bench, with 2 pF on ``rext`` for the pin and
+10 fF on ``out``. The stepped code moves by one, with 200 ps edges, from the code below the straight
+search's result onto it, and back 250 ns later. The figure is the longer of the two delays until
+``out`` crosses vdd/2, and it is at most 24 ns against the 512 ns the logic allows.
 
 The bench simulates 157 device instances in ``zcal`` and 1257 in the three wires (one data
 pre-driver per array, enable gates inside the slice), and takes under a minute of CPU at each
