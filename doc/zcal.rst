@@ -172,7 +172,9 @@ ZCODE pull-down                         76..85           2.4
 ``zout_up_ohm``                         49.74..51.45     0.41
 ``zout_down_ohm``                       48.51..54.41     1.58
 ``mid_error_pct``                       0.08..0.95       0.26
-CPU seconds a sample                    24..33
+settling, pu / pd (ns)                  3.5..25.7 /      4.9 / 2.4
+                                        4.1..13.1
+CPU seconds a sample                    40..52
 ======================================  ===============  ==========
 
 The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's
