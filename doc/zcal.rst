@@ -43,8 +43,8 @@ pull-down replica, stack bottom   the same legs, nfet side enabled by ``code_pd`
 stack resistor                    two ``res_high_po`` W 5.73 L 0.5 in series, about 100 Ohm each
 reference divider                 four ``res_high_po`` W 0.69 L 20 in series, taps at 0.75 and 0.5·vdd
 comparator                        nfet pair (W 4 L 0.5) on a 20 uA tail and pfet pair (W 16 L 0.15) on
-                                  a tail of 40 uA nominal, each with a mirror load and a second stage,
-                                  two inverters after them
+                                  a tail of 40 uA nominal, each with a mirror load and a second stage
+                                  biased from a copy of that load, two inverters after them
 ================================  ===================================================================
 
 Each replica group sets ``mult`` to its weight as well as ``m``, so that the kit's mismatch model
@@ -62,8 +62,10 @@ The pull-up step compares near 0.75·vdd (1.28 V at ss) and the pull-down step n
 ss). Neither pair covers both, because the kit's pfet needs about 0.8 V of gate drive at 10 uA, so
 the comparator has both pairs biased from the bench's 20 uA and ``sel_pd`` picks the output of the
 nfet pair for the pull-up step and of the pfet pair for the pull-down step. Each pair drives a
-second stage that copies its load at the same current, which centres the output when the inputs are
-equal. The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
+common-source second stage whose current source is set by a copy of the pair's load, so it carries
+the half-tail current that the pair really gets. The second stage then rests at the same point with
+equal inputs whatever the tail gives, which matters for the pfet pair because its tail has little
+headroom at vdd/2 and gives about 13 uA at tt instead of its nominal 40 uA. The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
 synchroniser. It must settle within the 64 ``ck125`` cycles (512 ns) that the logic waits after
 each code, and the testbench checks that with a one-code step.
 
@@ -112,23 +114,23 @@ Corner  Setting        First code   Node before / at (V)      Reference   Stored
 ======  =============  ===========  ========================  ==========  ==========
 tt      pull-up, 0     81           1.3500 / 1.3542           1.3500      pu 81
 tt      pull-up, 1     80           1.3457 / 1.3500           1.3500
-tt      pull-down, 0   82           0.9000 / 0.8973           0.9000      pd 82
-tt      pull-down, 1   81           0.9028 / 0.9000           0.9000
-ss      pull-up, 0     93           1.2839 / 1.2874           1.2825      pu 93
+tt      pull-down, 0   83           0.8973 / 0.8945           0.9000      pd 82
+tt      pull-down, 1   80           0.9057 / 0.9028           0.9000
+ss      pull-up, 0     92           1.2804 / 1.2839           1.2825      pu 92
 ss      pull-up, 1     92           1.2804 / 1.2839           1.2825
-ss      pull-down, 0   95           0.8634 / 0.8612           0.8550      pd 99
-ss      pull-down, 1   102          0.8488 / 0.8469           0.8550
-ff      pull-up, 0     72           1.4265 / 1.4315           1.4175      pu 70
-ff      pull-up, 1     68           1.4056 / 1.4110           1.4175
-ff      pull-down, 0   73           0.9285 / 0.9251           0.9450      pd 68
-ff      pull-down, 1   63           0.9667 / 0.9625           0.9450
+ss      pull-down, 0   98           0.8548 / 0.8527           0.8550      pd 98
+ss      pull-down, 1   97           0.8569 / 0.8548           0.8550
+ff      pull-up, 0     70           1.4163 / 1.4215           1.4175      pu 70
+ff      pull-up, 1     69           1.4110 / 1.4163           1.4175
+ff      pull-down, 0   71           0.9355 / 0.9320           0.9450      pd 68
+ff      pull-down, 1   65           0.9583 / 0.9543           0.9450
 ======  =============  ===========  ========================  ==========  ==========
 
-No search read reached at code 0, and every search stayed reached from its first code on. At tt the
-comparator trips within a code of the reference both ways. At ss and ff the pfet pair's second stage
-is off centre, by about +6 and −8 mV at ss and ±19 mV at ff, and the nfet pair's by about ±10 mV at
-ff. The straight and swapped searches then land 4 to 10 codes apart, and their mean is within a code
-of the point where the node crosses the reference.
+No search read reached at code 0, no output was left between 10 and 90 % of vdd, and every search
+stayed reached from its first code on. The pull-up searches trip within about 3 mV of the
+reference both ways at every corner. The pfet pair is off by about ±4 mV at tt and ±11 mV at ff,
+so the straight and swapped pull-down searches land 3 and 6 codes apart there, and their mean is
+within a code of the point where the midpoint crosses vdd/2.
 
 The calibrated driver is three ``wire_drv`` with main arrays at the stored codes and post arrays at 0,
 wire A high, wire B low and wire C at mid level, into 200 fF pads and 50 Ohm to a common star node.
@@ -139,20 +141,20 @@ Output impedance is the slope between two DC operating points at the pad, with 1
 Figure (bench ``driver``, schematic)    ss           tt           ff
 ======================================  ===========  ===========  ===========
 R_ext (Ohm)                             303          300          297
-ZCODE pull-up / pull-down               93 / 99      81 / 82      70 / 68
-``zout_up_ohm``                         51.09        50.55        50.07
-``zout_down_ohm``                       51.16        50.08        49.41
-``mid_error_pct``                       0.14         0.13         0.31
-settling after one code, pu / pd (ns)   21.6 / 24.0  5.3 / 8.5    4.1 / 4.3
-CPU seconds                             42.5         42.0         62.1
+ZCODE pull-up / pull-down               92 / 98      81 / 82      70 / 68
+``zout_up_ohm``                         51.66        50.55        50.07
+``zout_down_ohm``                       51.69        50.08        49.41
+``mid_error_pct``                       0.13         0.13         0.31
+settling after one code, pu / pd (ns)   6.5 / 10.4   5.1 / 6.4    2.4 / 3.6
+CPU seconds                             51.6         51.0         67.6
 ======================================  ===========  ===========  ===========
 
 The settling row is a transient of ``zcal`` in the same bench, with 2 pF on ``rext`` for the pin and
 10 fF on ``out``. The stepped code moves by one, with 200 ps edges, from the code below the straight
 search's result onto it, and back 250 ns later. The figure is the longer of the two delays until
-``out`` crosses vdd/2, and it is at most 24 ns against the 512 ns the logic allows.
+``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows.
 
-The bench simulates 157 device instances in ``zcal`` and 1257 in the three wires (one data
+The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
 pre-driver per array, enable gates inside the slice), and takes under a minute of CPU at each
 corner.
 

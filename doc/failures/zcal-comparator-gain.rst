@@ -15,3 +15,10 @@ second-stage source at the nominal half-tail current, the pfet stage could never
 with the inputs straight, so the pull-down search would have run out of codes. The source now takes
 5 uA, a quarter of the 20 uA pfet bias diode, and the two swapped searches trip at 82 and 81 at tt.
 At the corners they are still 4 to 10 codes apart (see the zcal document), which the swap removes.
+
+With the 5 uA source fixed from the pfet bias, the pfet tail's current still moved with the corner,
+and the straight and swapped pull-down searches landed 7 codes apart at ss (95 and 102) and 10 at
+ff (73 and 63). Each second stage now takes its current from a copy of its pair's load, a device
+of the load's size with the load's gate voltage feeding a diode that the second-stage source
+mirrors, so its current follows the half-tail current. The pull-down searches are now 1 code apart
+at ss (98 and 97) and 6 at ff (71 and 65), and the pull-up searches at most 1 apart at every corner.
