@@ -14,7 +14,6 @@ The pfet pair's tail runs short of current at vdd/2. With the pair and the tail 
 second-stage source at the nominal half-tail current, the pfet stage could never reach its trip
 with the inputs straight, so the pull-down search would have run out of codes. The source now takes
 5 uA, a quarter of the 20 uA pfet bias diode, and the two swapped searches trip at 82 and 81 at tt.
-At the corners they are still 4 to 10 codes apart (see the zcal document), which the swap removes.
 
 With the 5 uA source fixed from the pfet bias, the pfet tail's current still moved with the corner,
 and the straight and swapped pull-down searches landed 7 codes apart at ss (95 and 102) and 10 at
