@@ -65,7 +65,9 @@ nfet pair for the pull-up step and of the pfet pair for the pull-down step. Each
 common-source second stage whose current source is set by a copy of the pair's load, so it carries
 the half-tail current that the pair really gets. The second stage then rests at the same point with
 equal inputs whatever the tail gives, which matters for the pfet pair because its tail has little
-headroom at vdd/2 and gives about 13 uA at tt instead of its nominal 40 uA. The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
+headroom at vdd/2 and gives about 13 uA at tt instead of its nominal 40 uA.
+
+The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
 synchroniser. It must settle within the 64 ``ck125`` cycles (512 ns) that the logic waits after
 each code, and the testbench checks that with a one-code step.
 
