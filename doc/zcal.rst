@@ -169,16 +169,16 @@ and the bench stops if the divider taps differ between them. The driver deck dra
 ======================================  ===============  ==========
 Figure (bench ``driver``, tt, 20 runs)  Range            Sigma
 ======================================  ===============  ==========
-pull-up search, straight / swapped      78..86 / 76..81  1.7 / 1.5
-pull-down search, straight / swapped    77..85 / 72..88  2.5 / 4.5
-ZCODE pull-up                           80..82           0.64
-ZCODE pull-down                         76..85           2.4
-``zout_up_ohm``                         49.74..51.45     0.41
-``zout_down_ohm``                       48.51..54.41     1.58
-``mid_error_pct``                       0.08..0.95       0.26
-settling, pu / pd (ns)                  3.5..25.7 /      4.9 / 2.4
-                                        4.1..13.1
-CPU seconds a sample                    40..52
+pull-up search, straight / swapped      77..85 / 76..82  1.8 / 1.7
+pull-down search, straight / swapped    77..86 / 73..89  2.6 / 4.5
+ZCODE pull-up                           79..82           0.72
+ZCODE pull-down                         76..85           2.3
+``zout_up_ohm``                         49.74..52.12     0.48
+``zout_down_ohm``                       48.51..54.41     1.50
+``mid_error_pct``                       0.08..0.95       0.24
+settling, pu / pd (ns)                  3.6..23.8 /      4.4 / 2.6
+                                        4.0..14.8
+CPU seconds a sample                    37..52
 ======================================  ===============  ==========
 
 The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's
