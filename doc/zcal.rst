@@ -219,9 +219,9 @@ the error through the stack. It was applied to a copy of the project in ``/tmp``
 ======================================  ===========  ===========  ===========
 Figure, with the fault                  ss           tt           ff
 ======================================  ===========  ===========  ===========
-ZCODE pull-up / pull-down               109 / 115    94 / 95      82 / 80
-``zout_up_ohm``                         43.59        43.53        42.67
-``zout_down_ohm``                       43.96        43.18        41.96
+ZCODE pull-up / pull-down               108 / 114    95 / 96      82 / 80
+``zout_up_ohm``                         43.99        43.07        42.67
+``zout_down_ohm``                       44.35        42.72        41.96
 ``mid_error_pct``                       0.26         0.12         0.39
 ======================================  ===========  ===========  ===========
 
