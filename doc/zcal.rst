@@ -213,7 +213,7 @@ Planted fault
 ``tests/faults/zcal_replica_leg.patch`` draws the resistors of the pull-up replica against R_ext
 14.43 um long instead of 11.43 um, in all seven groups. The loop still closes, because it only sees
 the replica, but the replica no longer matches the driver it stands for, and the pull-down inherits
-the error through the stack. It was applied to a copy of the project in ``/tmp`` and bench
+the error through the stack. It was applied to a copy of the project and bench
 ``driver`` was run there at each corner (schematic).
 
 ======================================  ===========  ===========  ===========
