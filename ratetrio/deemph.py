@@ -284,8 +284,8 @@ def run(deck_path):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     deck_path.with_suffix('.log').write_text(result.stdout)
-    if result.returncode != 0 or re.search(r'^\s*(Error|error:)|singular matrix|no convergence',
-                                           result.stdout, re.MULTILINE | re.IGNORECASE):
+    failed = r'^\s*(Error|error:)|singular matrix|no convergence|simulation\(s\) aborted|iteration limit'
+    if result.returncode != 0 or re.search(failed, result.stdout, re.MULTILINE | re.IGNORECASE):
         tail = '\n'.join(result.stdout.splitlines()[-15:])
         raise DeemphError(f'ngspice failed on {deck_path.name} (exit {result.returncode}):\n{tail}')
     return result.stdout, cpu

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from ratetrio.deemph import (DeemphError, array_codes, count_devices, deemphasis_db, largest_step,
+from ratetrio.deemph import (DeemphError, array_codes, cells_text, count_devices, deemphasis_db, largest_step,
                              parse_points, post_settings, sweep)
 
 VDD = 1.8
@@ -221,3 +221,12 @@ def test_devices_counted_through_the_hierarchy():
 def test_counting_unknown_cell_fails():
     with pytest.raises(DeemphError, match='no .subckt leg'):
         count_devices(NETLIST.replace('.subckt leg', '.subckt other'), 'top')
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    path = tmp_path / 'cells.spice'
+    path.write_text('.subckt predrv main post d vdd vss\n.ends\n.subckt tx_pad pad core vdd vss\n.ends\n')
+    with pytest.raises(DeemphError, match='sst_seg'):
+        cells_text(str(path))
+    with pytest.raises(DeemphError, match='not found'):
+        cells_text(str(tmp_path / 'absent.spice'))
