@@ -176,7 +176,6 @@ save v(vdd_out) v(pad_a) v(pad_b) v(pad_c) i(vsense_a) i(vsense_b) i(vvdd_pre) i
 + v(xseg_main.g_pu) v(xseg_main.g_pd) v(xseg_post.g_pu) v(xseg_post.g_pd)
 + v(xwa.d_um) v(xwa.d_dm) v(xwa.xsum6.g_pu) v(xwa.xsdm6.g_pu) v(a_up_main) v(a_dn_main)
 + v(xwa.xsum0.g_pu) v(xwa.xsum0.g_pd) v(xwa.xsdm5.g_pu) v(xwa.xsdm5.g_pd) i(vvdd_off) i(voff_out) v(off_d)
-rusage cputime
 
 * levels, supply and output impedance: A high, B low, C mid
 op
@@ -379,6 +378,6 @@ foreach post 10 20
   echo "deemph_ideal_db_p$post = $&ideal"
   echo "post_delay_ps_p$post = $&post_delay"
 end
-rusage cputime
+rusage totaltime
 .endc
 .end

@@ -1,46 +1,75 @@
 Output driver
 =============
 
-Each wire is driven by two halves of identical unit legs. Half U follows the up rail and half D
+Each wire is driven by two halves of identical unit slices. Half U follows the up rail and half D
 the inverted down rail, so a wire is high when both halves pull up, low when both pull down and
-at mid level when half U pulls down while half D pulls up. Every unit leg is one ``sst_seg`` with
-its own ``predrv``. A half holds a main array of binary groups 1 to 64 and a post array of groups
-1 to 16, each group being one ``predrv`` and one ``sst_seg`` instance at the same multiplicity
-``m``. About 80 enabled units give the 100 Ohm of a half at tt, and the two halves in parallel give
-the wire's 50 Ohm.
+at mid level when half U pulls down while half D pulls up. A half holds a main array of binary
+groups 1 to 64 and a post array of groups 1 to 16. Every group is one ``sst_seg`` instance whose
+multiplicity ``m`` is its weight, and every array has one data pre-driver, ``predrv``, that fans
+out to all of its groups. Each group gates that data with its own pull-up and pull-down enables
+(the code bits), so a disabled group neither switches nor draws current. About 80 enabled units
+give the 100 Ohm of a half at tt, and the two halves in parallel give the wire's 50 Ohm.
 
-Unit leg
---------
+An earlier version gave every group its own 26-transistor pre-driver with the enable gates in it.
+All of those switched with the rail whether their group was enabled or not, and they made up most
+of the driver's device instances. The table counts kit device instances (transistors, poly
+resistors and pad diodes) after flattening, with ``m`` adding none, as ``wire_drv_devices`` of
+bench ``deemph`` prints it.
+
+==================================  ===========  ===========
+Device instances                    Earlier      Now
+==================================  ===========  ===========
+one ``wire_drv``                    722          418
+transistor lane, three wires        4412         3500
+==================================  ===========  ===========
+
+Unit slice
+----------
 
 ``sst_seg`` is a pull-up pfet in series with a poly resistor from ``vdd`` to ``out`` and a poly
-resistor in series with a pull-down nfet from ``out`` to ``vss``. The resistors sit on the pad
-side, so the transistors see a fraction of any pad event and the leg stays close to linear.
+resistor in series with a pull-down nfet from ``out`` to ``vss``, with the gates that enable each
+side. A NAND of ``d`` and ``en_pu`` drives the pfet and a NOR of ``d`` and the inverted ``en_pd``
+drives the nfet. The resistors sit on the pad side, so the transistors see a fraction of any pad
+event and the leg stays close to linear. The gates use ``nfet_01v8`` and ``pfet_01v8`` only. Since
+``m`` weights the whole slice, the gates scale with the leg they drive.
 
 =======  =========  ==========================================
 Port     Direction  Function
 =======  =========  ==========================================
-g_pu     in         pull-up gate, leg pulls up while low
-g_pd     in         pull-down gate, leg pulls down while high
+d        in         data, 1 pulls up and 0 pulls down
+en_pu    in         pull-up enable, code bit
+en_pd    in         pull-down enable, code bit
 out      inout      leg output, joined to the pad bus
 vdd      inout      supply
 vss      inout      ground
 =======  =========  ==========================================
 
-======  ======================  =======================  ================================
-Device  Model                   Size (um)                Share of the leg at tt
-======  ======================  =======================  ================================
-M1      pfet_01v8               W 2, L 0.15              26 %
-R1      res_high_po             W 0.69, L 11.43          74 %
-R2      res_high_po             W 0.69, L 11.65          75 %
-M2      nfet_01v8               W 0.6, L 0.15            25 %
-======  ======================  =======================  ================================
+======  ======================  =================  ==========================================
+Device  Model                   Size (um)          Use
+======  ======================  =================  ==========================================
+M1      pfet_01v8               W 2, L 0.15        pull-up, 26 % of the leg at tt
+R1      res_high_po             W 0.69, L 11.43    pull-up, 74 % of the leg
+R2      res_high_po             W 0.69, L 11.65    pull-down, 75 % of the leg
+M2      nfet_01v8               W 0.6, L 0.15      pull-down, 25 % of the leg at tt
+M3, M4  pfet_01v8               W 1.2              NAND, ``d`` and ``en_pu``
+M5, M6  nfet_01v8               W 1.0              NAND stack, ``d`` next to the output
+M7, M8  pfet_01v8               W 1.1              NOR stack, ``d`` next to the output
+M9,     nfet_01v8               W 0.5              NOR, ``d`` and inverted ``en_pd``
+M10
+M11,    pfet_01v8, nfet_01v8    W 0.42             static inverter of ``en_pd``
+M12
+======  ======================  =================  ==========================================
 
-Each side reads 8.0 kOhm at tt with 0.45 V across it, which is the pull-up at ``out`` = 1.35 V
-and the pull-down at ``out`` = 0.45 V, as in the high and low wire states. The two sides differ by
-0.01 %. We use ``res_high_po`` because the kit's ``res_xhigh_po`` model has a voltage term that
+The leg itself is unchanged. Each side reads 8.0 kOhm at tt with 0.45 V across it, which is the
+pull-up at ``out`` = 1.35 V and the pull-down at ``out`` = 0.45 V, as in the high and low wire
+states. We use ``res_high_po`` because the kit's ``res_xhigh_po`` model has a voltage term that
 goes negative beyond about 30 V, and an array of legs found that false operating point. The
 high-resistance poly has no such term and matches better, with a mismatch coefficient of 2.1 %
 against 4.6 % for one square micron in the kit's models.
+
+In a disabled slice the enable transistor at the rail end of each stack is off and the other one
+holds the gate, so ``d`` can only couple into the gate through the NAND's and NOR's own overlap
+capacitance. The stack nodes charge once and then stay, because ``d`` sits next to the output.
 
 The leg resistance sets the code that calibration must find. The table gives the units needed for
 100 Ohm per half, all inside the code range of 56 to 112.
@@ -56,115 +85,185 @@ ff, low resistor corner     1.89     −20     6.85            6.60             
 ==========================  =======  ======  ==============  ================  =================
 
 These figures are from the schematic, from the operating-point part of
-``benches/driver_levels.sp`` (``unit_up_ohm``, ``unit_down_ohm``) run with the kit's ``tt``,
-``ss`` and ``ff`` libraries. The last two rows take the kit's high and low resistor parameters with
-the ``ss`` and ``ff`` transistors (and the matching capacitor parameters), which is how the
-sign-off corners are defined.
+``benches/driver_levels.sp`` (``unit_up_ohm``, ``unit_down_ohm``) with the kit's ``tt``, ``ss`` and
+``ff`` libraries, run on the leg before its enable gates were added. The leg's devices did not change,
+and the rerun at tt with the gated slice reads 8.00 kOhm on both sides again. The last two rows take
+the kit's high and low resistor parameters with the ``ss`` and ``ff`` transistors (and the matching
+capacitor parameters), which is how the sign-off corners are defined.
 
 Pre-driver
 ----------
 
-``predrv`` drives one unit leg. With ``d = main and not post`` it makes ``g_pu = not (d and en_pu)``
-and ``g_pd = (not d) and en_pd``. A unit with both enables low holds its leg off on both sides.
+``predrv`` makes ``d = main and not post`` and drives the data input of every slice of its array.
+It is sized for a post array (31 units and 15 fF of estimated wire), and each main array takes four
+of them in parallel (``m=4``) for its 127 units, so all four arrays of a wire see the same delay.
 
 =======  =========  ==========================================
 Port     Direction  Function
 =======  =========  ==========================================
 main     in         data, counts as ``d``
 post     in         data, counts as ``not d``
-en_pu    in         pull-up enable, code bit
-en_pd    in         pull-down enable, code bit
-g_pu     out        to the leg's ``g_pu``
-g_pd     out        to the leg's ``g_pd``
+d        out        to the ``d`` input of every slice of the array
 vdd      inout      supply
 vss      inout      ground
 =======  =========  ==========================================
 
 The four uses in a wire differ only in which pin carries the data and what the other is tied to.
 
-==========================  ============  ============  ================
-Use                         ``main``      ``post``      ``d``
-==========================  ============  ============  ================
-half U, main array (1..64)  up_main       vss           up_main
-half U, post array (1..16)  vdd           up_post       not up_post
-half D, main array (1..64)  vdd           dn_main       not dn_main
-half D, post array (1..16)  dn_post       vss           dn_post
-==========================  ============  ============  ================
+==========================  ============  ============  ================  ====
+Use                         ``main``      ``post``      ``d``             m
+==========================  ============  ============  ================  ====
+half U, main array (1..64)  up_main       vss           up_main           4
+half U, post array (1..16)  vdd           up_post       not up_post       1
+half D, main array (1..64)  vdd           dn_main       not dn_main       4
+half D, post array (1..16)  dn_post       vss           dn_post           1
+==========================  ============  ============  ================  ====
 
 Half D's main array is driven on its ``post`` pins, so both pins must load their rail equally and
-reach the gates at the same time. Each pin goes into the same minimum inverter (nfet 0.42 um, pfet
-0.9 um), which puts 1.68 fF on either rail per unit. The main side then has a second inverter and
-the post side an always-on pass gate, and both meet in a small NAND with two stacks in opposite
-order, so neither input is favoured whichever one is tied. An inverter restores ``d``, and a NAND
-with ``en_pu`` and a NOR with the inverted ``en_pd`` drive the leg's gates. The output stages use
-``nfet_01v8_lvt``. The width of the main side's second inverter sets the match between the two
-pins. Each gate output carries 0.5 fF of estimated wire to its leg.
+reach ``d`` at the same time. Each pin goes into the same minimum inverter (nfet 0.42 um, pfet
+0.9 um). The main side then has a second inverter and the post side an always-on pass gate, and
+both meet in a small NAND with two stacks in opposite order, so neither input is favoured whichever
+one is tied. Three inverters then taper up to the slices (nfet 0.55, 1.5 and 5 um of
+``nfet_01v8_lvt``, pfet 1.1, 3.4 and 11 um). A rail now carries one pre-driver input per array,
+1.7 fF on a post rail and 6.7 fF on a main rail, where it used to carry one per group of 127 units.
 
 Figures at tt
 -------------
 
-All figures are from the schematic, from ``benches/driver_levels.sp`` at tt (1.8 V, 27 °C) with the
-netlists of ``make netlists``. The bench builds three wires as in the lane, codes 80 on the main
-arrays and 0 on the post arrays unless stated, into the far-end load of 200 fF per pad and 50 Ohm
-to a common star node, with no channel. Each rail is fed from a 500 Ohm source with 40 ps edges
-through a two-inverter stand-in for the output stage of ``delay_mux``, four times wider on the main
-rails than on the post rails. Impedance is the slope between two operating points 1 mA apart.
+All figures in this section are from the schematic, from ``benches/driver_levels.sp`` at tt
+(1.8 V, 27 °C) with the netlists of ``make netlists``. The bench builds three wires from
+``spice/wire_drv.spice`` as in the lane, codes 80 on the main arrays and 0 on the post arrays
+unless stated, into the far-end load of 200 fF per pad and 50 Ohm to a common star node, with no
+channel. Each rail is fed from a 500 Ohm source with 40 ps edges through a two-inverter stand-in for
+the output stage of ``delay_mux``, four times wider on the main rails than on the post rails.
+Impedance is the slope between two operating points 1 mA apart. Levels, impedance and supply
+current are DC operating points, the rest comes from transients.
 
-===============================================  ==========  ==============================
+===============================================  ==========  ===============================
 Figure                                           Value       Printed as
-===============================================  ==========  ==============================
-pull-up output impedance, one wire               50.7 Ohm    ``zout_up_ohm``
-pull-down output impedance, one wire             50.9 Ohm    ``zout_down_ohm``
-high level (A high, B low, C mid)                1.350 V     ``level_high_v``
-mid level                                        0.900 V     ``level_mid_v``
-low level                                        0.450 V     ``level_low_v``
+===============================================  ==========  ===============================
+pull-up output impedance, one wire               51.2 Ohm    ``zout_up_ohm``
+pull-down output impedance, one wire             51.4 Ohm    ``zout_down_ohm``
+high level (A high, B low, C mid)                1.347 V     ``level_high_v``
+mid level                                        0.899 V     ``level_mid_v``
+low level                                        0.452 V     ``level_low_v``
 mid level error, share of swing                  0.03 %      ``mid_error_pct``
 supply current, DC in that state                 17.8 mA     ``supply_current_ma``
 supply power, DC in that state                   32.1 mW     ``power_mw``
-pad fall time, 20 to 80 %                        79 ps       ``edge_fall_ps``
-de-emphasis, N = 80, P = 10 (ideal 2.50 dB)      2.49 dB     ``deemph_db_p10``
-de-emphasis, N = 80, P = 20 (ideal 6.02 dB)      6.02 dB     ``deemph_db_p20``
-post step after main step, P = 10                396 ps      ``post_delay_ps_p10``
-post step after main step, P = 20                397 ps      ``post_delay_ps_p20``
-pre-driver delay, pin to gate                    177 ps      ``predrv_delay_ps``
+pad fall time, 20 to 80 %                        77 ps       ``edge_fall_ps``
+pad rise time, 20 to 80 %                        81 ps       ``edge_rise_ps``
+pre-driver energy, one edge of A and B           6.4 pJ      ``predrv_energy_pj``
+disabled group, largest gate movement            61 mV       ``disabled_gate_swing_mv``
+disabled group of 64 units, supply power         72 uW       ``disabled_group_power_uw``
+disabled group of 64 units, peak leg current     13 uA       ``disabled_group_leg_ua``
+de-emphasis, N = 80, P = 10 (ideal 2.50 dB)      DEEMPH10    ``deemph_db_p10``
+de-emphasis, N = 80, P = 20 (ideal 6.02 dB)      DEEMPH20    ``deemph_db_p20``
+post step after main step, P = 10                POST10      ``post_delay_ps_p10``
+post step after main step, P = 20                POST20      ``post_delay_ps_p20``
+pre-driver delay, pin to ``d``                   301 ps      ``predrv_delay_ps``
 pre-driver, main pin against post pin            0.9 ps      ``predrv_main_post_skew_ps``
-pre-driver, ``g_pu`` against ``g_pd``            1.2 ps      ``predrv_pu_pd_skew_ps``
+pre-driver ``d`` edge into 31 units, 20 to 80 %  80 ps       ``predrv_edge_ps``
+slice delay, ``d`` to leg gate                   59 ps       ``slice_delay_ps``
+slice, ``g_pu`` against ``g_pd``                 1.6 ps      ``slice_pu_pd_skew_ps``
 pre-driver input, ``main`` and ``post``          1.68 fF     ``predrv_cin_main_ff``
-half U against half D gates, wire A fall         12.6 ps     ``half_u_d_skew_ps``
-===============================================  ==========  ==============================
+half U against half D gates, wire A fall         8.6 ps      ``half_u_d_skew_ps``
+===============================================  ==========  ===============================
 
-De-emphasis is 20·log10 of the peak difference of wires A and B in the first UI after an edge over
-the difference late in a run of equal bits. The post step is timed from the main step, each at its
-own half height, and one UI (400 ps) later shows that the post arrays act on the previous bit. The
-pre-driver rows come from single units driven straight from the 500 Ohm sources, with the main pin
-falling while the post pin rises and the reverse. In the arrays the stand-in rail buffers add
-6.5 ps between ``up_main`` and ``dn_main`` (``rail_u_d_skew_ps``), which is part of the 12.6 ps
-between the halves.
+The pre-driver rows come from two pre-drivers of their own, each driving a full post array of 31
+enabled units (one ``sst_seg`` at ``m=31``), with the main pin falling while the post pin rises and
+the reverse. De-emphasis is 20·log10 of the peak difference of wires A and B in the first UI after an
+edge over the difference late in a run of equal bits. The post step is timed from the main step, each
+at its own half height, and one UI (400 ps) later shows that the post arrays act on the previous bit.
+The stand-in rail buffers add 5.4 ps between ``up_main`` and ``dn_main`` (``rail_u_d_skew_ps``), which
+is part of the 8.6 ps between the halves.
 
-The bench takes about 15 minutes at tt on one core, most of it in the three transient runs.
+Code 80 leaves the groups of 1, 2, 4, 8 and 32 units disabled in every array. The disabled-group
+rows take the gates of two such groups in wire A while its data switches, and a separate group of
+64 disabled units with its own supply, fed by its own pre-driver with switching data. The gate of a
+disabled pull-up pfet dips by up to 61 mV below ``vdd`` through the overlap capacitance of the NAND's
+data transistors, which leaves the pfet far from conduction. What the disabled group draws is the
+charge that restores those gates, 72 uW for 64 units with two edges in 4.8 ns, and its leg carries
+at most 13 uA while those gates move.
+
+De-emphasis settings
+--------------------
+
+Bench ``deemph`` (``python3 -m ratetrio.deemph``) measures every post setting that the logic can
+choose at two codes. It drives three ``wire_drv`` instances with static rail levels through 500 Ohm
+into the far end's 50 Ohm star, wire A high, wire B low and wire C at mid (state +x). For each
+setting it solves two DC operating points. In the steady one the post rails repeat the main rails,
+as in a run of equal symbols. In the transition one they carry the opposite level, as in the first
+UI after a change. DC operating points are enough here because the figures are levels.
+De-emphasis is 20·log10 of the transition swing over the steady swing, each taken from wire C's
+level in the same operating point, for wire A's high and wire B's low level. The figures take the
+worse of the two wires.
+
+The code N = 56 is the lowest the impedance loop may return, where steps are coarsest. P runs from
+0 up to the clamp of the Impedance loop section of the architecture (N − 2P ≥ 11 and P ≤ 31), so up
+to 22 at N = 56 and up to 31 at N = 80. The main arrays get N − P units and the post arrays P, for
+the pull-up and the pull-down alike.
+
+The figures below are from the schematic, bench ``deemph`` at tt through
+``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 174 CPU seconds).
+
+=============================================  ===========  ===========  ==========================
+Figure                                         N = 56       N = 80       Printed as (N = 56)
+=============================================  ===========  ===========  ==========================
+settings, P from 0 to                          22           31           ``deemph_max_post``
+de-emphasis with the tap off (dB)              0.000        0.000        ``deemph_off_db``
+de-emphasis at the largest P (dB)              13.31        12.85        ``deemph_max_db``
+ideal at the largest P (dB)                    13.38        12.96
+largest step between adjacent P (dB)           1.34         0.91         ``deemph_step_db``
+where the largest step is                      P 21 to 22   P 30 to 31
+=============================================  ===========  ===========  ==========================
+
+The specification's limits are at most 0.5 dB with the tap off, at least 6 dB at the top and steps
+of at most 1.5 dB, at tt. The N = 80 figures are printed with the suffix ``_n80``. With the tap off
+the steady and transition levels agree to all ten printed digits, because a disabled post group
+holds its leg gates at the rails whatever its data.
+
+The ideal figure is −20·log10(1 − 2P/N). The measured levels fall short of it by at most 0.07 dB at
+N = 56 and 0.10 dB at N = 80, at the top settings, because the leg is not perfectly linear. Bench ``deemph`` also writes every
+setting's levels to ``deemph_table.csv`` in its run folder.
+
+Lane
+----
+
+The whole transistor lane was run once at tt with this driver, through
+``signoff sim signoff/ratetrio.toml lane --corner tt`` after ``make netlists channel``. Every block is
+a schematic, and the driver codes are the lane bench's first cut (64 main and 16 post units a half),
+not calibrated ones. The lane carried 132 PRBS7 symbols, which proves no low error rate.
+
+====================================================  ==========  ======================
+Figure                                                tt          Printed as
+====================================================  ==========  ======================
+symbol errors                                         0           ``symbol_errors``
+symbols compared                                      132         ``symbols_checked``
+inner eye height, worst far-end pair (mV)             322.8       ``eye_height_mv``
+inner eye width, worst far-end pair (UI)              0.72        ``eye_width_ui``
+residual skew at the far-end pads (ps)                7.0         ``skew_ps``
+lane power with PRBS (mW)                             73.6        ``power_mw``
+of which ser5 and retimes (mW)                        3.5         ``power_ser_mw``
+of which ``delay_mux`` (mW)                           9.8         ``power_dly_mw``
+of which pre-drivers (mW)                             12.9        ``power_pre_mw``
+of which slices and pads (mW)                         45.4        ``power_out_mw``
+of which clock buffer (mW)                            2.1         ``power_ck_mw``
+CPU time of the transistor lane (s)                   3072        ``lane_cpu_s``
+peak resident memory of the lane's ngspice (GB)       3.9
+====================================================  ==========  ======================
+
+The slices' own enable gates draw from the slice supply, so their switching is counted with the
+slices and pads. The first lane, with a pre-driver per group, drew 95.5 mW in all at tt. The peak
+memory is the kernel's high-water mark (``VmHWM``) of the lane's ngspice process, read every 10 s
+while it ran, the last time about a minute before it ended. The
+lane's kit device instances fell from 4412 to 3500, but its CPU time did not fall with them in this
+run. The machine was running about eight simulations on its eight cores at the time, against an
+unknown load for the first lane's 3096 s, so the two times do not compare. The memory stays above the 3.5 GB a corner of the
+architecture's CPU and memory budget (Budgets).
 
 Corners
 -------
 
-The same deck was run at the sign-off corners, ss with high resistor and capacitor parameters at
-1.71 V and 85 °C and ff with low ones at 1.89 V and −20 °C, up to and including its first transient
-(the de-emphasis runs were left out). The codes stay at 80, so the impedance rows show the driver
-before calibration. The figures are from the schematic.
-
-=============================================  ===========  ===========  ===========
-Figure                                         ss           tt           ff
-=============================================  ===========  ===========  ===========
-output impedance at code 80, up / down (Ohm)   58.8 / 63.1  50.7 / 50.9  43.5 / 41.7
-pad fall time, 20 to 80 % (ps)                 103          79           60
-pre-driver delay (ps)                          238          177          140
-pre-driver, main pin against post pin (ps)     10.0         0.9          3.7
-pre-driver, ``g_pu`` against ``g_pd`` (ps)     1.1          1.2          2.2
-pre-driver input per pin (fF)                  1.66         1.68         1.71
-half U against half D gates (ps)               29.3         12.6         3.0
-of which the stand-in rail buffers (ps)        11.4         6.5          3.3
-=============================================  ===========  ===========  ===========
-
-The two pre-driver pins are matched at tt. At ss the post pin reaches the gates 10 ps after the
-main pin on the rising gate edge, because the pass gate and the main side's second inverter do not
-track over the corners. A standard-Vt nfet in the pass gate drifted as far in simulation. The skew
-between the halves shows up as a short step toward mid level during a high to low transition.
+The gated slice and the shared pre-driver have been run at tt only. The corner figures of the
+earlier structure no longer apply to it, and the ss and ff runs of ``benches/driver_levels.sp`` and
+of the lane with the new driver are still to be made.
