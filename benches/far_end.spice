@@ -22,11 +22,30 @@ Cbc rx_bc 0 20f
 Rca rca rx_ca 1k
 Cca rx_ca 0 20f
 
-* phase detector: CA sampled on the BC rise, high when B is early
-Apd_in [rx_bc rx_ca] [d_bc d_ca] fe_adc
-Apd d_ca d_bc NULL NULL pd_q pd_qb fe_dff
-Apd_out [pd_qb] [cal_res] fe_dac
-.model fe_adc adc_bridge(in_low=0.89 in_high=0.91)
-.model fe_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
-.model fe_dac dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
+* phase detector, both edge senses into one integrator
+* The latch holds the level on which BC and CA last agreed, so while they disagree it tells a rising
+* gap (last agreed low) from a falling one (last agreed high). The leader is the pair that is high in
+* a rising gap and low in a falling gap, as a rising-edge and a falling-edge phase-frequency detector
+* would report it.
+* sharp slicers at half vp, so a partly switched receiver counts on neither side
+Bpd_x x 0 V=0.5*(1+tanh((v(rx_bc)-0.5*v(vp))/1m))
+Bpd_y y 0 V=0.5*(1+tanh((v(rx_ca)-0.5*v(vp))/1m))
+Bpd_last 0 last I=1m*(v(x)*v(y)+(1-v(x))*(1-v(y)))*(v(x)-v(last))
+Cpd_last last 0 10f
+Bpd_gap gap 0 V=v(x)*(1-v(y))+v(y)*(1-v(x))
+Bpd_lead_b lead_b 0 V=v(gap)*(v(x)*(1-v(last))+v(last)*(1-v(x)))
+Bpd_lead_c lead_c 0 V=v(gap)*(v(y)*(1-v(last))+v(last)*(1-v(y)))
+
+* leaky integrator, 4 ns, then 1 ns of smoothing
+* One volt at pd_int is 400 ps of BC lead averaged over the rising and falling gaps of the toggle.
+Gpd_int 0 pd_int lead_b lead_c 1m
+Rpd_int pd_int 0 1k
+Cpd_int pd_int 0 4p
+Rpd_smooth pd_int pd_avg 1k
+Cpd_smooth pd_avg 0 1p
+
+* CAL_RES high when B is early
+Bpd_out cal_src 0 V=0.5*v(vp)*(1+tanh(2000*v(pd_avg)))
+Rpd_out cal_src cal_res 1k
+Cpd_out cal_res 0 20f
 .ends far_end
