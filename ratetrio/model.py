@@ -1,0 +1,376 @@
+"""Trio lane model: skew, coupling and the three receiver pairs, built from block runs at the corner."""
+
+import functools
+import math
+import pathlib
+
+import numpy as np
+
+from ratetrio import measure, pulses, symbols
+
+UI = pulses.UI
+STEP = pulses.STEP
+PAIRS = {'ab': (0, 1), 'bc': (1, 2), 'ca': (2, 0)}
+
+# statistical eye assumptions
+RJ_RMS = 1e-12
+NOISE_RMS = 1e-3
+TARGET_BER = 1e-12
+VOLTAGE_BIN = 0.2e-3
+PHASE_STEP = 1e-12
+SPAN_SHARE = 0.005
+
+# toggle pattern for the phase detector: the first symbols fill the response span, the last ones are read
+TOGGLE_SYMBOLS = 48
+TOGGLE_READ = 16
+
+# even symbols leave on the rising edge of the delayed clock, odd ones on the falling edge
+EVEN_EDGE, ODD_EDGE = 0, 1
+
+
+class ModelError(Exception):
+    pass
+
+
+def state_levels(states):
+    return symbols.states_to_levels(states)
+
+
+class Model:
+    """Far-end pads as a sum of shifted pulse responses.
+
+    v_pad(t) = sum_n sum_w g_w(l_w[n]) h_w,pad(t - n UI - d_w(n))
+
+    with l_w[n] in {-1, 0, +1} the level of wire w in symbol n, g_w(+1) = 1, g_w(-1) = -(mid - low)/(high - mid)
+    from the driver's own levels, g_w(0) = 0, h_w,pad the response of pad to one UI of wire w from mid to high,
+    and d_w(n) the delay of wire w's code on the clock edge that launches symbol n, plus B's channel offset.
+    """
+
+    def __init__(self, runs, b_offset_ps=0.0, mid_offset_pct=0.0):
+        self.runs = pulses.check(runs)
+        self.b_offset_ps = float(b_offset_ps)
+        self.mid_offset_pct = float(mid_offset_pct)
+        if not math.isfinite(self.b_offset_ps) or not math.isfinite(self.mid_offset_pct):
+            raise ModelError('channel offset and mid offset must be finite numbers')
+        self.time = np.asarray(runs.time, dtype=float)
+        self.response = np.asarray(runs.response, dtype=float)
+        high, mid, low = np.asarray(runs.levels, dtype=float).T
+        self.gain_low = (mid - low) / (high - mid)
+        self.edges = np.array([runs.delay_rise, runs.delay_fall], dtype=float)
+
+        # latency of the own response peak, and the far-end swing of one wire from low to high
+        own = np.array([self.response[k, k] for k in range(3)])
+        self.latency = float(np.mean(self.time[np.argmax(own, axis=1)]))
+        samples = own[:, ::int(round(UI / STEP))]
+        self.far_swing = float(np.mean(samples.sum(axis=1) * (1 + self.gain_low)))
+        self._toggle_cache = {}
+
+    # delays
+
+    def code_delay_ps(self, code, edge):
+        if not 0 <= code < self.edges.shape[1]:
+            raise ModelError(f'delay code {code} outside 0..{self.edges.shape[1] - 1}')
+        return float(self.edges[edge, code] - self.edges[edge, 0])
+
+    def wire_delays_ps(self, dly_ac, dly_b, edge):
+        ac = self.code_delay_ps(dly_ac, edge)
+        return np.array([ac, self.code_delay_ps(dly_b, edge) + self.b_offset_ps, ac])
+
+    # waveform by superposition
+
+    def amplitudes(self, levels):
+        levels = np.asarray(levels)
+        if levels.ndim != 2 or levels.shape[1] != 3 or not np.isin(levels, (-1, 0, 1)).all():
+            raise ModelError('levels must be an (n, 3) array of -1, 0 and +1')
+        return np.where(levels > 0, 1.0, np.where(levels < 0, -self.gain_low, 0.0))
+
+    def waveform(self, levels, dly_ac, dly_b, start=0.0):
+        """Far-end pads for symbol levels starting at `start`, on a STEP grid."""
+        amplitude = self.amplitudes(levels)
+        count = len(amplitude)
+        per_ui = int(round(UI / STEP))
+        span = len(self.time)
+        length = count * per_ui + span
+        t = start + STEP * np.arange(length)
+        pads = np.zeros((3, length))
+        if self.mid_offset_pct:
+            pads[2] += self.mid_offset_pct / 100 * self.far_swing
+
+        # each wire's response moved by its delay on that edge, then one copy per symbol
+        for edge in (EVEN_EDGE, ODD_EDGE):
+            delays = self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12
+            for wire in range(3):
+                shifted = np.array([np.interp(self.time - delays[wire], self.time, self.response[wire, pad],
+                                              left=0.0, right=0.0) for pad in range(3)])
+                for n in range(edge, count, 2):
+                    if amplitude[n, wire]:
+                        at = n * per_ui
+                        pads[:, at:at + span] += amplitude[n, wire] * shifted
+        return t, pads
+
+    def pairs(self, pads):
+        return measure.pair_waveforms(*pads)
+
+    # phase detector
+
+    def toggle_skew_ps(self, dly_ac, dly_b):
+        """BC-to-CA delay averaged over rising and falling crossings of the toggle (negative: B early)."""
+        key = (int(dly_ac), int(dly_b))
+        if key not in self._toggle_cache:
+            levels = state_levels(symbols.toggle_states(TOGGLE_SYMBOLS))
+            t, pads = self.waveform(levels, dly_ac, dly_b)
+            pairs = self.pairs(pads)
+            end = self.latency + (TOGGLE_SYMBOLS - 1) * UI
+            skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], end - TOGGLE_READ * UI, end)
+            self._toggle_cache[key] = skew
+        return self._toggle_cache[key]
+
+    def cal_res(self, dly_ac, dly_b):
+        return int(self.toggle_skew_ps(dly_ac, dly_b) < 0)
+
+    def residual_ps(self, dly_ac, dly_b):
+        return abs(self.toggle_skew_ps(dly_ac, dly_b))
+
+    # deterministic eye of a given stream
+
+    def stream_eye(self, states, dly_ac, dly_b, first, count, phases=64):
+        """Worst-pair inner eye of the model waveform over sent states first..first+count-1."""
+        levels = state_levels(states)
+        t, pads = self.waveform(levels, dly_ac, dly_b)
+        signs = measure.sent_pair_signs(states)
+        window = {name: sign[first:first + count] for name, sign in signs.items()}
+        t_first = stream_start(t, pads, states, 0.0) + first * UI
+        return measure.worst_pair_eye(t, self.pairs(pads), window, t_first, UI, phases)
+
+    # statistical eye
+
+    def pair_response(self, pair):
+        i, j = PAIRS[pair]
+        return self.response[:, i] - self.response[:, j]
+
+    def centre_time(self, pair):
+        """Middle of the half-height span of the pair's largest response, where its eye is sampled."""
+        own = np.abs(self.pair_response(pair)).max(axis=0)
+        above = np.nonzero(own >= own.max() / 2)[0]
+        return float(self.time[above[0]] + self.time[above[-1]]) / 2
+
+    def statistical_eye(self, dly_ac, dly_b, rj_rms=RJ_RMS, noise_rms=NOISE_RMS, ber=TARGET_BER):
+        """Inner eye of each pair over every transition sequence in the response span, at `ber`."""
+        figures = {}
+        for pair in PAIRS:
+            openings = np.minimum(*(self._pair_openings(pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber)
+                                    for parity in (0, 1)))
+            figures[pair] = (float(openings.max()), float((openings > 0).mean()), openings)
+        worst = min(figures, key=lambda name: figures[name][:2])
+        height, width, openings = figures[worst]
+        return {'pair': worst, 'height': height, 'width': width, 'openings': openings,
+                'pairs': {name: value[:2] for name, value in figures.items()}}
+
+    def _pair_openings(self, pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber):
+        response = self.pair_response(pair)
+        peak_time = self.centre_time(pair)
+        delays = [self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12 for edge in (EVEN_EDGE, ODD_EDGE)]
+        state_list = list(symbols.STATES)
+        levels = state_levels(state_list)
+        amplitude = self.amplitudes(levels)
+        sign = np.sign(levels @ np.array(_pair_vector(pair)))
+
+        # cursors: symbol m after the sampled one contributes h(t - m UI - d)
+        reach = max(2, int(math.ceil(8 * rj_rms / PHASE_STEP)))
+        phases = peak_time - UI / 2 + PHASE_STEP * np.arange(-reach, int(round(UI / PHASE_STEP)) + reach)
+        first = int(math.floor((self.time[0] - peak_time) / UI)) - 1
+        last = int(math.ceil((self.time[-1] - peak_time) / UI)) + 1
+        offsets = np.arange(-last, -first + 1)
+        # contribution[m, phase, state]
+        contribution = np.zeros((len(offsets), len(phases), len(state_list)))
+        for index, m in enumerate(offsets):
+            edge = (parity + m) % 2
+            for wire in range(3):
+                at = phases[:, None] - m * UI - delays[edge][wire]
+                h = np.interp(at, self.time, response[wire], left=0.0, right=0.0)
+                contribution[index] += h * amplitude[None, :, wire]
+
+        # cursors below SPAN_SHARE of the main one are taken at their worst
+        size = np.abs(contribution).max(axis=(1, 2))
+        main = int(np.nonzero(offsets == 0)[0][0])
+        keep = size >= SPAN_SHARE * size[main]
+        keep[main] = True
+        tail = np.abs(contribution[~keep]).max(axis=2).sum(axis=0)
+        span = contribution[keep]
+        span_main = int(np.nonzero(np.nonzero(keep)[0] == main)[0][0])
+
+        bins = np.rint(span / VOLTAGE_BIN).astype(int)
+        reach_bins = int(np.abs(bins).max(axis=2).sum(axis=0).max()) + int(math.ceil(9 * noise_rms / VOLTAGE_BIN)) + 1
+        kernel = _gaussian_kernel(noise_rms / VOLTAGE_BIN)
+        tops, bottoms = [], []
+        for phase in range(len(phases)):
+            plus, minus = _sequence_distributions(bins[:, phase, :], span_main, sign, 2 * reach_bins + 1,
+                                                  reach_bins)
+            tops.append(np.convolve(plus, kernel, mode='same'))
+            bottoms.append(np.convolve(minus, kernel, mode='same'))
+        tops, bottoms = np.array(tops), np.array(bottoms)
+
+        # random jitter as a mixture of neighbouring phases
+        weights = np.exp(-0.5 * (PHASE_STEP * np.arange(-reach, reach + 1) / rj_rms) ** 2) if rj_rms > 0 \
+            else (np.arange(-reach, reach + 1) == 0).astype(float)
+        weights /= weights.sum()
+        count = len(phases) - 2 * reach
+        openings = np.empty(count)
+        volts = VOLTAGE_BIN * (np.arange(2 * reach_bins + 1) - reach_bins)
+        for phase in range(count):
+            plus = weights @ tops[phase:phase + 2 * reach + 1]
+            minus = weights @ bottoms[phase:phase + 2 * reach + 1]
+            below = np.cumsum(plus) / plus.sum()
+            above = np.cumsum(minus[::-1])[::-1] / minus.sum()
+            top = volts[np.nonzero(below > ber)[0][0]]
+            bottom = volts[np.nonzero(above > ber)[0][-1]]
+            openings[phase] = top - bottom - 2 * tail[reach + phase]
+        return openings
+
+
+def _pair_vector(pair):
+    i, j = PAIRS[pair]
+    vector = [0, 0, 0]
+    vector[i], vector[j] = 1, -1
+    return vector
+
+
+def _gaussian_kernel(sigma_bins):
+    if sigma_bins <= 0:
+        return np.array([1.0])
+    half = int(math.ceil(9 * sigma_bins))
+    x = np.arange(-half, half + 1)
+    kernel = np.exp(-0.5 * (x / sigma_bins) ** 2)
+    return kernel / kernel.sum()
+
+
+def _shift(values, offset):
+    shifted = np.zeros_like(values)
+    if offset >= 0:
+        shifted[offset:] = values[:len(values) - offset]
+    else:
+        shifted[:offset] = values[-offset:]
+    return shifted
+
+
+def _sequence_distributions(bins, main, sign, size, zero):
+    """Distributions of the sum over every state sequence, split by the sampled pair's sign.
+
+    The states form a chain in which each symbol moves to any of the five other states with equal
+    probability, so each step is P'[s] = shift((sum P - P[s]) / 5, c[s]).
+    """
+    states = bins.shape[1]
+    start = np.zeros(size)
+    start[zero] = 1.0 / states
+    chains = {None: np.array([_shift(start, int(bins[0, s])) for s in range(states)])}
+    if main == 0:
+        chains = _split(chains[None], sign)
+    for cursor in range(1, len(bins)):
+        moved = {}
+        for tag, chain in chains.items():
+            total = chain.sum(axis=0)
+            moved[tag] = np.array([_shift((total - chain[s]) / (states - 1), int(bins[cursor, s]))
+                                   for s in range(states)])
+        chains = _split(moved[None], sign) if cursor == main else moved
+    return chains[1].sum(axis=0), chains[-1].sum(axis=0)
+
+
+def _split(chain, sign):
+    return {tag: np.where((sign == tag)[:, None], chain, 0.0) for tag in (1, -1)}
+
+
+def stream_start(t, pads, states, start, step=2e-12, max_latency=16e-9):
+    """Time of the first symbol at the far end, from the AB pair against its sent levels."""
+    pair = pads[0] - pads[1]
+    grid, ab = measure.on_grid(t, pair, step)
+    sent = state_levels(states) @ np.array([1, -1, 0])
+    index = np.clip(((grid - start) / UI).astype(int), 0, len(states) - 1)
+    ideal = np.where(grid >= start, sent[index], 0.0)
+    size = 2 * len(grid)
+    scores = np.fft.irfft(np.fft.rfft(ab, size) * np.conj(np.fft.rfft(ideal, size)), size)
+    lag = int(np.argmax(scores[:int(max_latency / step)])) * step
+    return start + lag
+
+
+def compare_with_lane(model, t, far, states, first, count, start, dly_ac, dly_b, phases=64):
+    """Model eye against the lane's on the same sent states, in % of the lane's height and width.
+
+    far holds the lane's three far-end pads, the states start at `start` at the rails.
+    """
+    t = np.asarray(t, dtype=float)
+    far = [np.asarray(v, dtype=float) for v in far]
+    if len(far) != 3:
+        raise ModelError('three far-end waveforms are needed')
+    signs = measure.sent_pair_signs(states)
+    window = {name: sign[first:first + count] for name, sign in signs.items()}
+    lane_first = stream_start(t, far, states, start) + first * UI
+    lane = measure.worst_pair_eye(t, measure.pair_waveforms(*far), window, lane_first, UI, phases)
+    modelled = model.stream_eye(states, dly_ac, dly_b, first, count, phases)
+    if lane['height'] <= 0 or lane['width'] <= 0:
+        raise ModelError(f'the lane eye is closed ({lane["height"] * 1e3:.3g} mV, {lane["width"]:.3g} UI), '
+                         'so no error can be taken against it')
+    return {'model_height_error_pct': 100 * abs(modelled['height'] - lane['height']) / lane['height'],
+            'model_width_error_pct': 100 * abs(modelled['width'] - lane['width']) / lane['width'],
+            'lane': lane, 'model': modelled}
+
+
+class SkewModel:
+    """Phase detector and residual of the model for the cocotb plant."""
+
+    def __init__(self, model, npz):
+        self.model = model
+        self.npz = str(npz)
+
+    @classmethod
+    def from_spec(cls, spec):
+        if spec.get('kind', 'model') != 'model':
+            raise ModelError(f'skew kind {spec.get("kind")!r} is not "model"')
+        if 'npz' not in spec:
+            raise ModelError('skew model spec names no npz')
+        runs = pulses.load(spec['npz'])
+        return cls(Model(runs, spec.get('b_offset_ps', 0.0), spec.get('mid_offset_pct', 0.0)), spec['npz'])
+
+    def to_spec(self):
+        return {'kind': 'model', 'npz': str(pathlib.Path(self.npz).resolve()),
+                'b_offset_ps': self.model.b_offset_ps, 'mid_offset_pct': self.model.mid_offset_pct}
+
+    def cal_res(self, dly_ac, dly_b):
+        return self.model.cal_res(dly_ac, dly_b)
+
+    def residual_ps(self, dly_ac, dly_b):
+        return self.model.residual_ps(dly_ac, dly_b)
+
+
+def train(cal_res, last_code=63, disagreement_limit=4):
+    """Training sequence as the RTL runs it, on a deterministic CAL_RES (every sample agrees)."""
+    codes = {'ac': 0, 'b': 0}
+    direction = cal_res(0, 0)
+    chosen = 'b' if direction else 'ac'
+
+    def decide(code):
+        codes[chosen] = code
+        return cal_res(codes['ac'], codes['b'])
+
+    def result(done):
+        if not done:
+            codes['ac'] = codes['b'] = 0
+        return {'dly_ac': codes['ac'], 'dly_b': codes['b'], 'train_done': int(done),
+                'train_fail': int(not done), 'train_dir': direction}
+
+    code = 0
+    disagreements = 0
+    while True:
+        code += 1
+        if code > last_code:
+            return result(False)
+        if decide(code) == direction:
+            continue
+        if code + 1 > last_code:
+            return result(False)
+        if decide(code + 1) != direction:
+            decide(code)
+            return result(True)
+        disagreements += 1
+        if disagreements > disagreement_limit:
+            return result(False)
+        code += 1

@@ -1,0 +1,147 @@
+"""Model bench: block runs at the corner, the model, training with B late and early, and the flex eye."""
+
+import argparse
+import json
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from ratetrio import measure, model, pulses
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / 'build/channel/trio_channel.spice'
+B_LATE_PS = 100.0
+B_EARLY_PS = -100.0
+# the largest B offset of the sweep, in 2 ps steps from B_LATE_PS
+SWEEP_LAST_PS = 112.0
+SWEEP_STEP_PS = 2.0
+
+
+def training_runner(workdir):
+    """The RTL through ratetrio.logic when it is there, otherwise the Python twin of its sequence."""
+    try:
+        from ratetrio import logic
+    except ImportError:
+        logic = None
+
+    def with_twin(models):
+        return [model.train(skew.cal_res) for skew in models]
+
+    def with_rtl(models):
+        paths = []
+        for index, skew in enumerate(models):
+            path = workdir / f'plant_{index}.json'
+            path.write_text(json.dumps({'skew': skew.to_spec()}, indent=1) + '\n')
+            paths.append(str(path))
+        return logic.train(paths, str(workdir / 'logic'))
+
+    return (with_rtl, 1) if logic is not None else (with_twin, 0)
+
+
+def trained(skew, result):
+    if not result['train_done'] or result['train_fail']:
+        raise model.ModelError(f'training failed with B {skew.model.b_offset_ps:+g} ps: {result}')
+    return result['dly_ac'], result['dly_b']
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
+    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
+    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
+    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+    parser.add_argument('--main', type=int, default=pulses.MAIN_CODE, help='main units a half')
+    parser.add_argument('--post', type=int, default=pulses.POST_CODE, help='post units a half')
+    parser.add_argument('--no-flex', action='store_true', help='leave out the 12 dB flex runs')
+    args = parser.parse_args(argv)
+    for name in ('header', 'netlist', 'workdir', 'vdd'):
+        if getattr(args, name) in (None, ''):
+            parser.error(f'--{name} or its SIGNOFF_ variable is needed')
+    return args
+
+
+def show(name, value):
+    print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    workdir = pathlib.Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not CHANNEL.is_file():
+        raise pulses.BlockRunError(f'{CHANNEL} not found (build the channel with make channel)')
+
+    # block runs at the corner
+    runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, args.main, args.post,
+                                 CHANNEL)
+    npz = workdir / 'model_blocks.npz'
+    pulses.save(runs, npz)
+    show('main_code', args.main)
+    show('post_code', args.post)
+    for wire, (high, mid, low) in zip('abc', runs.levels):
+        show(f'level_{wire}_high_v', high)
+        show(f'level_{wire}_mid_v', mid)
+        show(f'level_{wire}_low_v', low)
+        show(f'mid_error_{wire}_pct', 100 * (mid - (high + low) / 2) / (high - low))
+    show('far_peak_mv', 1e3 * float(np.mean([runs.response[k, k].max() for k in range(3)])))
+    code_delays = (runs.delay_rise + runs.delay_fall) / 2
+    show('delay_range_ps', float(code_delays[-1] - code_delays[0]))
+    show('delay_step_ps', float(np.diff(code_delays).max()))
+
+    # training with B late and early
+    train, with_rtl = training_runner(workdir)
+    show('training_rtl', with_rtl)
+    offsets = [B_LATE_PS, B_EARLY_PS] + list(np.arange(B_LATE_PS + SWEEP_STEP_PS, SWEEP_LAST_PS + 1e-9,
+                                                       SWEEP_STEP_PS))
+    skews = [model.SkewModel(model.Model(runs, offset), npz) for offset in offsets]
+    results = train(skews)
+    codes = [trained(skew, result) for skew, result in zip(skews, results)]
+    residuals = [skew.residual_ps(*code) for skew, code in zip(skews, codes)]
+
+    show('skew_b_late_ps', residuals[0])
+    show('dly_ac_b_late', codes[0][0])
+    show('dly_b_b_late', codes[0][1])
+    show('skew_b_early_ps', residuals[1])
+    show('dly_ac_b_early', codes[1][0])
+    show('dly_b_b_early', codes[1][1])
+    sweep = [residuals[0]] + residuals[2:]
+    worst = int(np.argmax(sweep))
+    show('skew_sweep_worst_ps', float(sweep[worst]))
+    show('skew_sweep_worst_offset_ps', float(([B_LATE_PS] + offsets[2:])[worst]))
+
+    # statistical eye at the trained codes, B late
+    show('rj_rms_ps', model.RJ_RMS * 1e12)
+    show('noise_rms_mv', model.NOISE_RMS * 1e3)
+    show('ber_target', model.TARGET_BER)
+    eye = skews[0].model.statistical_eye(*codes[0])
+    show('stat_eye_height_mv', eye['height'] * 1e3)
+    show('stat_eye_width_ui', eye['width'])
+
+    # 12 dB flex, B late, trained on its own model
+    if not args.no_flex:
+        flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
+                                         args.main, args.post, CHANNEL, subckt='trio_channel_flex12')
+        spice_cpu += flex_cpu
+        flex_npz = workdir / 'model_blocks_flex12.npz'
+        pulses.save(flex_runs, flex_npz)
+        flex = model.SkewModel(model.Model(flex_runs, B_LATE_PS), flex_npz)
+        flex_codes = trained(flex, train([flex])[0])
+        flex_eye = flex.model.statistical_eye(*flex_codes)
+        show('flex12_skew_ps', flex.residual_ps(*flex_codes))
+        show('flex12_eye_mv', flex_eye['height'] * 1e3)
+        show('flex12_eye_width_ui', flex_eye['width'])
+
+    show('spice_cpu_s', spice_cpu)
+    show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    return 0
+
+
+if __name__ == '__main__':
+    try:
+        sys.exit(main())
+    except (pulses.BlockRunError, model.ModelError, measure.MeasureError, ValueError) as error:
+        print(f'model: {error}', file=sys.stderr)
+        sys.exit(1)

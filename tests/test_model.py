@@ -1,0 +1,295 @@
+import math
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ratetrio import measure, model, pulses, symbols
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = model.UI
+STEP = model.STEP
+
+
+def smooth_pulse(time, peak, centre=2e-9, width=UI, edge=120e-12):
+    """One UI of a smoothed rectangle."""
+    rise = 0.5 * (1 + np.tanh((time - (centre - width / 2)) / (edge / 2)))
+    fall = 0.5 * (1 + np.tanh((time - (centre + width / 2)) / (edge / 2)))
+    return peak * (rise - fall)
+
+
+def synthetic_runs(peak=0.1, coupling=0.0, step_ps=6.0, levels=(1.2, 0.9, 0.6), amplitudes=(1, 1, 1),
+                   shape=None):
+    time = np.arange(0, 6e-9, STEP)
+    pulse = smooth_pulse(time, peak) if shape is None else shape(time)
+    response = np.zeros((3, 3, len(time)))
+    for wire in range(3):
+        for pad in range(3):
+            response[wire, pad] = amplitudes[wire] * pulse * (1.0 if wire == pad else -coupling)
+    codes = np.arange(64)
+    rise = 300 + step_ps * codes
+    fall = 305 + step_ps * codes
+    return pulses.BlockRuns(rise, fall, time, response, np.array([levels] * 3, dtype=float), 64, 16)
+
+
+# delays and the phase detector
+
+def test_pure_delay_moves_residual_by_that_delay():
+    runs = synthetic_runs()
+    assert model.Model(runs, 0.0).toggle_skew_ps(0, 0) == pytest.approx(0.0, abs=0.05)
+    assert model.Model(runs, 7.0).toggle_skew_ps(0, 0) == pytest.approx(7.0, abs=0.05)
+    assert model.Model(runs, -13.0).toggle_skew_ps(0, 0) == pytest.approx(-13.0, abs=0.05)
+
+    # five codes of 6 ps on A and C take 30 ps off B's lateness
+    late = model.Model(runs, 40.0)
+    assert late.residual_ps(5, 0) == pytest.approx(10.0, abs=0.05)
+    assert late.residual_ps(0, 2) == pytest.approx(52.0, abs=0.05)
+
+
+def test_cal_res_sign_for_b_early_and_late():
+    runs = synthetic_runs(coupling=0.05)
+    assert model.Model(runs, -20.0).cal_res(0, 0) == 1
+    assert model.Model(runs, 20.0).cal_res(0, 0) == 0
+
+    early = model.train(model.Model(runs, -100.0).cal_res)
+    late = model.train(model.Model(runs, 100.0).cal_res)
+    assert (early['train_dir'], early['dly_ac'], early['dly_b'], early['train_done']) == (1, 0, 17, 1)
+    assert (late['train_dir'], late['dly_ac'], late['dly_b'], late['train_done']) == (0, 17, 0, 1)
+
+
+def rising_only_ps(skew_model, dly_ac, dly_b):
+    levels = symbols.states_to_levels(symbols.toggle_states(model.TOGGLE_SYMBOLS))
+    t, pads = skew_model.waveform(levels, dly_ac, dly_b)
+    pairs = measure.pair_waveforms(*pads)
+    end = skew_model.latency + (model.TOGGLE_SYMBOLS - 1) * UI
+    inside = (t > end - model.TOGGLE_READ * UI) & (t < end)
+    bc, bc_rising = measure._crossings(t[inside], pairs['bc'][inside])
+    ca, ca_rising = measure._crossings(t[inside], pairs['ca'][inside])
+    return 1e12 * np.mean(bc[bc_rising][:4] - ca[ca_rising][:4])
+
+
+def test_mid_offset_cancels_in_averaged_detector():
+    runs = synthetic_runs(coupling=0.05)
+    for offset_ps in (-3.0, 3.0):
+        plain = model.Model(runs, offset_ps)
+        for mid in (-6.0, 6.0):
+            shifted = model.Model(runs, offset_ps, mid_offset_pct=mid)
+            assert shifted.toggle_skew_ps(0, 0) == pytest.approx(plain.toggle_skew_ps(0, 0), abs=0.1)
+            assert shifted.cal_res(0, 0) == plain.cal_res(0, 0)
+            # the rising crossings alone move by more than the skew
+            assert abs(rising_only_ps(shifted, 0, 0) - rising_only_ps(plain, 0, 0)) > 6.0
+
+
+def test_asymmetric_low_level_cancels_too():
+    runs = synthetic_runs(levels=(1.2, 0.9, 0.5))
+    assert model.Model(runs, 5.0).toggle_skew_ps(0, 0) == pytest.approx(5.0, abs=0.1)
+
+
+# superposition
+
+def test_superposition_of_a_known_pulse():
+    runs = synthetic_runs(coupling=0.1, levels=(1.2, 0.9, 0.5))
+    skew_model = model.Model(runs, 0.0)
+    levels = np.array([[1, 0, 0], [0, 0, 0], [-1, 0, 0]])
+    t, pads = skew_model.waveform(levels, 0, 0)
+    pulse = smooth_pulse(t, 0.1)
+    later = smooth_pulse(t, 0.1, centre=2e-9 + 2 * UI)
+    expected_a = pulse - (0.4 / 0.3) * later
+    assert np.abs(pads[0] - expected_a).max() < 1e-6
+    assert np.abs(pads[1] + 0.1 * expected_a).max() < 1e-6
+    assert np.abs(pads[2] + 0.1 * expected_a).max() < 1e-6
+
+
+def test_code_delay_moves_waveform():
+    runs = synthetic_runs(step_ps=6.0)
+    skew_model = model.Model(runs, 0.0)
+    levels = np.array([[1, 0, 0], [0, 0, 0]])
+    t, base = skew_model.waveform(levels, 0, 0)
+    _, moved = skew_model.waveform(levels, 10, 0)
+    assert t[np.argmax(moved[0])] - t[np.argmax(base[0])] == pytest.approx(60e-12, abs=1.5e-12)
+    with pytest.raises(model.ModelError):
+        skew_model.waveform(levels, 64, 0)
+    with pytest.raises(model.ModelError):
+        skew_model.waveform(np.array([[2, 0, 0]]), 0, 0)
+
+
+# statistical eye
+
+def rectangle(time, peak=0.1):
+    return np.where((time >= 2e-9) & (time < 2e-9 + UI), peak, 0.0)
+
+
+def test_statistical_eye_without_isi_is_the_noise_margin():
+    runs = synthetic_runs(shape=rectangle)
+    eye = model.Model(runs, 0.0).statistical_eye(0, 0, rj_rms=0.0, noise_rms=1e-3, ber=1e-12)
+    q = 7.0345
+    assert eye['height'] == pytest.approx(0.2 - 2 * q * 1e-3, abs=0.5e-3)
+    assert eye['width'] > 0.95
+
+
+def test_statistical_eye_sees_isi_and_noise():
+    runs = synthetic_runs(coupling=0.05)
+    skew_model = model.Model(runs, 0.0)
+    quiet = skew_model.statistical_eye(0, 0, rj_rms=0.0, noise_rms=0.2e-3)
+    noisy = skew_model.statistical_eye(0, 0, rj_rms=2e-12, noise_rms=3e-3)
+    assert 0 < noisy['height'] < quiet['height'] - 2 * 7 * 2.5e-3
+    assert noisy['width'] < quiet['width']
+
+
+@pytest.mark.parametrize('amplitudes', [(0.7, 1, 1), (1, 1, 0.7)])
+def test_statistical_eye_picks_worst_pair(amplitudes):
+    runs = synthetic_runs(coupling=0.05, amplitudes=amplitudes)
+    eye = model.Model(runs, 0.0).statistical_eye(0, 0)
+    heights = {name: value[0] for name, value in eye['pairs'].items()}
+    assert eye['pair'] == min(eye['pairs'], key=lambda name: eye['pairs'][name])
+    assert eye['height'] == min(heights.values())
+    assert len(set(np.round(list(heights.values()), 6))) > 1
+    # a weak wire closes a pair it is in; BC when C is weak, CA or AB when A is
+    assert eye['pair'] in (('ab', 'ca') if amplitudes[0] < 1 else ('bc', 'ca'))
+
+
+# comparison with the transistor lane
+
+def lane_like(skew_model, states, start, scale=1.0):
+    t, pads = skew_model.waveform(symbols.states_to_levels(states), 0, 0, start=start)
+    return t, [scale * pad for pad in pads]
+
+
+def test_comparison_of_identical_waveforms_is_zero():
+    runs = synthetic_runs(coupling=0.05)
+    skew_model = model.Model(runs, 0.0)
+    prbs = symbols.fold_symbols(symbols.prbs7(3 * 60))
+    states = symbols.toggle_states(10) + symbols.encode(prbs, start='-x')
+    t, far = lane_like(skew_model, states, start=4e-9)
+    figures = model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+    assert figures['model_height_error_pct'] == pytest.approx(0.0, abs=0.5)
+    assert figures['model_width_error_pct'] == pytest.approx(0.0, abs=0.5)
+
+
+def test_comparison_catches_a_smaller_lane_eye():
+    runs = synthetic_runs(coupling=0.05)
+    skew_model = model.Model(runs, 0.0)
+    prbs = symbols.fold_symbols(symbols.prbs7(3 * 60))
+    states = symbols.toggle_states(10) + symbols.encode(prbs, start='-x')
+    t, far = lane_like(skew_model, states, start=4e-9, scale=0.8)
+    figures = model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+    assert figures['model_height_error_pct'] == pytest.approx(25.0, abs=0.5)
+    assert figures['model_width_error_pct'] == pytest.approx(0.0, abs=0.5)
+
+    t, far = lane_like(skew_model, states, start=4e-9, scale=0.0)
+    with pytest.raises(model.ModelError, match='closed'):
+        model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+
+
+# training twin
+
+def step_plant(crossing_code, direction, glitches=()):
+    def cal_res(dly_ac, dly_b):
+        code = dly_b if direction else dly_ac
+        value = direction if code < crossing_code else 1 - direction
+        return 1 - value if code in glitches else value
+    return cal_res
+
+
+@pytest.mark.parametrize('direction', [0, 1])
+def test_training_stores_first_code_past_crossing(direction):
+    result = model.train(step_plant(17, direction))
+    stored = result['dly_b'] if direction else result['dly_ac']
+    other = result['dly_ac'] if direction else result['dly_b']
+    assert (stored, other, result['train_dir'], result['train_done'], result['train_fail']) == \
+        (17, 0, direction, 1, 0)
+
+
+def test_training_rides_over_one_glitch_and_fails_past_63():
+    assert model.train(step_plant(30, 1, glitches=(9,)))['dly_b'] == 30
+    assert model.train(step_plant(30, 1, glitches=(9, 11, 13, 15, 17)))['train_fail'] == 1
+    result = model.train(step_plant(80, 0))
+    assert (result['train_fail'], result['dly_ac'], result['dly_b']) == (1, 0, 0)
+    assert model.train(step_plant(63, 0))['train_fail'] == 1
+
+
+# skew model for the plant
+
+def test_skew_model_spec_round_trip(tmp_path):
+    runs = synthetic_runs(coupling=0.05)
+    npz = tmp_path / 'blocks.npz'
+    pulses.save(runs, npz)
+    skew = model.SkewModel.from_spec({'kind': 'model', 'npz': str(npz), 'b_offset_ps': 100.0})
+    again = model.SkewModel.from_spec(skew.to_spec())
+    assert again.cal_res(0, 0) == skew.cal_res(0, 0) == 0
+    assert again.residual_ps(10, 0) == pytest.approx(skew.residual_ps(10, 0))
+    assert skew.residual_ps(10, 0) == pytest.approx(40.0, abs=1.0)
+    with pytest.raises(model.ModelError):
+        model.SkewModel.from_spec({'kind': 'table'})
+    with pytest.raises(model.ModelError):
+        model.SkewModel.from_spec({'kind': 'model'})
+
+
+# missing and garbled block runs
+
+def test_missing_block_runs_fail(tmp_path):
+    with pytest.raises(pulses.BlockRunError, match='no block runs'):
+        pulses.load(tmp_path / 'none.npz')
+    (tmp_path / 'text.npz').write_text('not numpy\n')
+    with pytest.raises(pulses.BlockRunError, match='not a block-run file'):
+        pulses.load(tmp_path / 'text.npz')
+
+
+def garbled(**change):
+    runs = synthetic_runs()
+    for name, value in change.items():
+        setattr(runs, name, value)
+    return runs
+
+
+@pytest.mark.parametrize('change, message', [
+    (dict(delay_rise=np.arange(63) + 300.0), 'delay_rise holds 63 codes'),
+    (dict(delay_fall=np.r_[np.arange(63) + 300.0, -1.0]), 'not a positive number'),
+    (dict(response=np.zeros((3, 3, 6000))), 'no peak'),
+    (dict(response=np.ones((3, 3, 6000))), 'no peak'),
+    (dict(levels=np.array([[0.6, 0.9, 1.2]] * 3)), 'order high, mid, low'),
+])
+def test_garbled_block_runs_fail(change, message):
+    with pytest.raises(pulses.BlockRunError, match=message):
+        model.Model(garbled(**change))
+
+
+def test_unsettled_response_fails():
+    step = synthetic_runs(shape=lambda time: 0.1 * (time > 2e-9))
+    with pytest.raises(pulses.BlockRunError, match='not settled'):
+        model.Model(step)
+
+
+def test_garbled_pulse_data_fails(tmp_path):
+    path = tmp_path / 'pulse.dat'
+    path.write_text('0 0.1 0.2\n1e-12 nan 0.2\n')
+    with pytest.raises(pulses.BlockRunError):
+        pulses.read_pulse(path, 0)
+    with pytest.raises(pulses.BlockRunError, match='no such file'):
+        pulses.read_pulse(tmp_path / 'missing.dat', 0)
+
+
+def test_bad_driver_codes_fail():
+    with pytest.raises(pulses.BlockRunError):
+        pulses.check_codes(0, 16)
+    with pytest.raises(pulses.BlockRunError):
+        pulses.check_codes(64, 32)
+
+
+# far-end phase detector deck
+
+def test_far_end_detector_ignores_mid_offset():
+    done = subprocess.run(['ngspice', '-b', 'far_end_pd.sp'], cwd=ROOT / 'benches', capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:]
+    rows = {}
+    for line in done.stdout.splitlines():
+        if line.startswith('cal_res_'):
+            name, values = line.split(' = ')
+            rows[name] = [float(value) > 0.9 for value in values.split()]
+    # cases: B early with C at -6, 0, +6 % of swing, then B late likewise
+    assert rows['cal_res_averaged'] == [True, True, True, False, False, False]
+    assert rows['cal_res_rising'] != rows['cal_res_averaged']
+    assert rows['cal_res_rising'][1] and not rows['cal_res_rising'][4]
