@@ -18,7 +18,7 @@ NOISE_RMS = 1e-3
 TARGET_BER = 1e-12
 VOLTAGE_BIN = 0.2e-3
 PHASE_STEP = 1e-12
-SPAN_SHARE = 0.005
+SPAN_SHARE = 0.001
 
 # toggle pattern for the phase detector: the first symbols fill the response span, the last ones are read
 TOGGLE_SYMBOLS = 48
@@ -164,7 +164,8 @@ class Model:
         worst = min(figures, key=lambda name: figures[name][:2])
         height, width, openings = figures[worst]
         return {'pair': worst, 'height': height, 'width': width, 'openings': openings,
-                'pairs': {name: value[:2] for name, value in figures.items()}}
+                'pairs': {name: value[:2] for name, value in figures.items()},
+                'pair_openings': {name: value[2] for name, value in figures.items()}}
 
     def _pair_openings(self, pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber):
         response = self.pair_response(pair)

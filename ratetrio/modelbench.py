@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import measure, model, pulses
+from ratetrio import delay, measure, model, pulses
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
@@ -45,6 +45,30 @@ def trained(skew, result):
     if not result['train_done'] or result['train_fail']:
         raise model.ModelError(f'training failed with B {skew.model.b_offset_ps:+g} ps: {result}')
     return result['dly_ac'], result['dly_b']
+
+
+def write_plot(path, eyes, title):
+    """Inner opening at the target error rate against sampling phase, each pair of each channel."""
+    import matplotlib
+    matplotlib.use('Agg')
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for (label, eye), style in zip(eyes.items(), ('-', '--')):
+        for pair, colour in zip(model.PAIRS, ('tab:blue', 'tab:orange', 'tab:green')):
+            openings = eye['pair_openings'][pair]
+            phase = (np.arange(len(openings)) + 0.5) / len(openings)
+            axes.plot(phase, 1e3 * openings, style, color=colour, lw=1.2, label=f'{pair.upper()}, {label}')
+    axes.axhline(0, color='grey', lw=0.8)
+    axes.set_xlim(0, 1)
+    axes.set_xlabel('Sampling phase (UI)')
+    axes.set_ylabel('Inner opening (mV)')
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
 
 
 def parse_args(argv):
@@ -123,7 +147,8 @@ def main(argv=None):
     # 12 dB flex, B late, trained on its own model
     if not args.no_flex:
         flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
-                                         args.main, args.post, CHANNEL, subckt='trio_channel_flex12')
+                                         args.main, args.post, CHANNEL, subckt='trio_channel_flex12',
+                                         delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
         spice_cpu += flex_cpu
         flex_npz = workdir / 'model_blocks_flex12.npz'
         pulses.save(flex_runs, flex_npz)
@@ -134,6 +159,14 @@ def main(argv=None):
         show('flex12_eye_mv', flex_eye['height'] * 1e3)
         show('flex12_eye_width_ui', flex_eye['width'])
 
+    eyes = {'8 dB': eye}
+    if not args.no_flex:
+        eyes['12 dB flex'] = flex_eye
+    corner = os.environ.get('SIGNOFF_CORNER', 'design run')
+    write_plot(workdir / 'stat_eye.png', eyes,
+               f'Model statistical eye at {model.TARGET_BER:g}, B {B_LATE_PS:g} ps late, trained codes, '
+               f'corner {corner}\nRJ {model.RJ_RMS * 1e12:g} ps rms, noise {model.NOISE_RMS * 1e3:g} mV rms')
+
     show('spice_cpu_s', spice_cpu)
     show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
     return 0
@@ -142,6 +175,7 @@ def main(argv=None):
 if __name__ == '__main__':
     try:
         sys.exit(main())
-    except (pulses.BlockRunError, model.ModelError, measure.MeasureError, ValueError) as error:
+    except (pulses.BlockRunError, model.ModelError, measure.MeasureError, delay.DelaySweepError,
+            ValueError) as error:
         print(f'model: {error}', file=sys.stderr)
         sys.exit(1)

@@ -20,9 +20,9 @@ MAIN_CODE = 64
 POST_CODE = 16
 
 # rail timing of each run: mid, one UI high, mid until the response has died, then steady high and low
-PULSE_AT = 2e-9
-RESPONSE = 12e-9
-HOLD = 2.5e-9
+PULSE_AT = 0.8e-9
+RESPONSE = 11e-9
+HOLD = 1.2e-9
 EDGE = 40e-12
 RAIL_SOURCE_OHM = 100
 CODE_SOURCE_OHM = 500
@@ -235,21 +235,22 @@ def read_pulse(data_path, pulsed_index):
     grid = np.arange(0.0, RESPONSE, STEP)
     responses = []
     for name in FAR:
-        baseline = mean_between(t, data[name], PULSE_AT - 0.5e-9, PULSE_AT)
+        baseline = mean_between(t, data[name], PULSE_AT - 0.3e-9, PULSE_AT)
         responses.append(np.interp(PULSE_AT + grid, t, data[name]) - baseline)
 
     near = data[NEAR[pulsed_index]]
     high_at = PULSE_AT + RESPONSE
     low_at = high_at + HOLD
-    mid = mean_between(t, near, PULSE_AT - 0.5e-9, PULSE_AT)
+    mid = mean_between(t, near, PULSE_AT - 0.3e-9, PULSE_AT)
     high = mean_between(t, near, low_at - 0.3e-9, low_at)
     low = mean_between(t, near, low_at + HOLD - 0.3e-9, low_at + HOLD)
     return grid, np.array(responses), (high, mid, low)
 
 
 def run(header, netlist, workdir, vdd, main_code=MAIN_CODE, post_code=POST_CODE, channel=None,
-        subckt='trio_channel', parallel=2):
-    """Delay sweep and the three pulse runs, at most `parallel` ngspice processes at once."""
+        subckt='trio_channel', delays=None, parallel=2):
+    """Delay sweep (unless `delays` is given) and the three pulse runs, at most `parallel` ngspice processes
+    at once."""
     check_codes(main_code, post_code)
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -272,12 +273,12 @@ def run(header, netlist, workdir, vdd, main_code=MAIN_CODE, post_code=POST_CODE,
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        sweep = pool.submit(delay.sweep, header, netlist, workdir / 'delay', vdd)
+        sweep = pool.submit(delay.sweep, header, netlist, workdir / 'delay', vdd) if delays is None else None
         pulses = [pool.submit(run_ngspice, deck) for deck, _ in decks]
         for job in pulses:
             job.result()
         try:
-            table = sweep.result()
+            table = sweep.result() if sweep else delays
         except delay.DelaySweepError as error:
             raise BlockRunError(f'delay sweep: {error}') from None
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
