@@ -293,3 +293,29 @@ def test_far_end_detector_ignores_mid_offset():
     assert rows['cal_res_averaged'] == [True, True, True, False, False, False]
     assert rows['cal_res_rising'] != rows['cal_res_averaged']
     assert rows['cal_res_rising'][1] and not rows['cal_res_rising'][4]
+
+
+# block-run readers
+
+def test_post_rail_follows_main_by_one_ui():
+    steps = pulses.rail_steps('b', 'b')
+    main_up = [step[0] for step in steps[1:3]]
+    assert steps[1] == (pulses.PULSE_AT, 1, 0, 0, 0)
+    assert steps[2] == (pulses.PULSE_AT + UI, 0, 1, 0, 0)
+    assert main_up[1] - main_up[0] == pytest.approx(UI)
+    assert pulses.rail_steps('a', 'b') == [(0.0, 0, 0, 0, 0)]
+
+
+def test_read_pulse_known_answer(tmp_path):
+    t = np.arange(0, pulses.PULSE_AT + pulses.RESPONSE + 2 * pulses.HOLD + 1e-10, 5e-12)
+    high_at = pulses.PULSE_AT + pulses.RESPONSE
+    near = np.where(t < high_at, 0.9, np.where(t < high_at + pulses.HOLD, 1.2, 0.65))
+    bump = smooth_pulse(t, 0.25, centre=pulses.PULSE_AT + 2.5e-9)
+    far = [0.5 + bump, 0.45 + 0.3 * bump, 0.45 + 0.2 * bump]
+    columns = [t, near, near, near] + far
+    np.savetxt(tmp_path / 'pulse.dat', np.column_stack(columns))
+    time, response, levels = pulses.read_pulse(tmp_path / 'pulse.dat', 1)
+    assert levels == pytest.approx((1.2, 0.9, 0.65), abs=1e-9)
+    assert response[0].max() == pytest.approx(bump.max(), rel=1e-4)
+    assert response[2].max() == pytest.approx(0.2 * bump.max(), rel=1e-4)
+    assert time[np.argmax(response[1])] == pytest.approx(2.5e-9, abs=2e-12)

@@ -1,0 +1,153 @@
+Lane model
+==========
+
+The lane model is a NumPy description of the far end of the trio link that keeps skew, coupling and the three
+receiver pairs (AB, BC, CA) explicit. It is built at each corner from ngspice runs of the lane's own blocks, and it
+serves three purposes: it trains the delay codes through the real logic, it gives the statistical eye over every
+transition sequence, and it is compared with the transistor lane on the same symbols.
+
+Block runs
+----------
+
+Bench ``model`` first simulates the blocks at the run's corner, from the netlists and header that sign-off
+hands it (``ratetrio/pulses.py``).
+
+============================ ==============================================================================
+Run                          What it gives the model
+============================ ==============================================================================
+delay sweep                  ``delay_mux`` driven by ``ck_buf``, delay of the rising and the falling ``ckd``
+                             edge for each of the 64 codes (the delay bench's own sweep)
+pulse run, wire A, B and C   three ``wire_drv`` (transistor pre-drivers, slices and pads) into the 8 dB
+                             channel with ``b_offset_ps = 0`` and the far end; the pulsed wire goes from mid to
+                             high for one UI with the post tap on, the other two stay at mid; the response of
+                             all three far-end pads is kept
+same runs, later             the pulsed wire holds high and then low, which gives the driver's high, mid and
+                             low levels at its own pad
+pulse runs on 12 dB flex     as above, on ``trio_channel_flex12``, for the stretch row only
+============================ ==============================================================================
+
+The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
+500 Ω, as in the lane bench. The driver codes default to the lane's first cut (64 main and 16 post units a
+half) and can be given on the command line. Responses are stored for 11 ns after the rail edge on a 1 ps grid,
+together with the delay tables and levels, in ``model_blocks.npz`` in the run folder.
+
+A block run that is missing or garbled stops the bench with an error: a delay table short of a code or holding a
+failed measurement, a pulse response with no peak at its own pad or one that has not settled by the end of its
+run, and levels that are not in the order high, mid, low.
+
+Waveform
+--------
+
+The far-end pads are a sum of shifted pulse responses. For pad *p* and a stream of symbols *n*,
+
+.. math::
+
+   v_p(t) = \sum_n \sum_{w \in \{A,B,C\}} g_w(l_w[n])\, h_{w,p}\bigl(t - nT - d_w(n)\bigr)
+
+where *l_w[n]* is the level (−1, 0 or +1) of wire *w* in symbol *n*, *T* is one UI (400 ps), *h_w,p* is the
+response of pad *p* to one UI of wire *w* from mid to high, and *g_w(+1) = 1*, *g_w(0) = 0* and
+*g_w(−1) = −(mid − low)/(high − mid)* from the driver's own levels, so a mid level that is off centre is kept.
+The delay of a wire is that of its code on the clock edge that launches the symbol, taken from code 0,
+
+.. math::
+
+   d_A(n) = d_C(n) = D_e(\mathrm{dly\_ac}) - D_e(0), \qquad
+   d_B(n) = D_e(\mathrm{dly\_b}) - D_e(0) + \Delta_B
+
+with *e* the rising ``ckd`` edge for even symbols and the falling edge for odd ones, and Δ_B the channel offset
+of wire B (positive when B is late). The channel carries its offset in a lossless line, so the block runs use
+``b_offset_ps = 0`` and the model adds Δ_B as a pure delay. The three pairs are *v_A − v_B*, *v_B − v_C* and
+*v_C − v_A*.
+
+Phase detector and residual skew
+--------------------------------
+
+The model sends 48 symbols of the toggle pattern (A and B in opposite phase, C at mid) and reads the last 16.
+For every rising crossing of BC it takes the time to the nearest rising crossing of CA, and likewise for the
+falling crossings. The BC-to-CA delay is the mean of the rising and the falling means, so an error of C's mid
+level, which moves the two crossings in opposite directions, cancels. CAL_RES is 1 when this delay is negative
+(B early), and the residual skew is its magnitude at the trained codes. The measurement is the one the lane bench
+uses (``skew_toggle``).
+
+The far end of the transistor benches decides the same way. Each receiver output is sliced at half supply, a
+latch holds the level on which BC and CA last agreed, and while they disagree the pair that is high in a rising
+gap, or low in a falling gap, is the leader. The leader of both gap senses drives one leaky integrator (4 ns),
+whose sign is CAL_RES. The deck ``benches/far_end_pd.sp`` shows the difference from the former detector, which
+sampled CA on the BC rise only. Wire B leads or lags by 4 ps and C sits 6 % of swing off mid:
+
+========================= ================= ===================
+Case                      Averaged detector Rising-only detector
+========================= ================= ===================
+B 4 ps early, C −6 %      1 (early)         1 (early)
+B 4 ps early, C at mid    1 (early)         1 (early)
+B 4 ps early, C +6 %      1 (early)         0 (late), wrong
+B 4 ps late, C −6 %       0 (late)          1 (early), wrong
+B 4 ps late, C at mid     0 (late)          0 (late)
+B 4 ps late, C +6 %       0 (late)          0 (late)
+========================= ================= ===================
+
+The deck runs in ngspice with behavioural sources only, 16 ns, and its check is part of the tests.
+
+Training
+--------
+
+The bench trains twice, with B 100 ps late and 100 ps early, and then for B late from 102 to 112 ps in 2 ps
+steps to find the worst residual over the span of one or two codes. Training runs through the RTL
+(``ratetrio.logic.train``) on a plant that points at the model's ``.npz`` when that module is present, and
+otherwise through a Python copy of the training sequence that decides identically on a CAL_RES without
+glitches. The bench prints ``training_rtl`` as 1 or 0 to say which one was used.
+
+For the plant the model is written as
+
+.. code-block:: json
+
+   {"skew": {"kind": "model", "npz": "<run folder>/model_blocks.npz", "b_offset_ps": 100, "mid_offset_pct": 0}}
+
+and ``ratetrio.model.SkewModel.from_spec`` reads it back, with ``cal_res(dly_ac, dly_b)`` and
+``residual_ps(dly_ac, dly_b)``. ``mid_offset_pct`` adds a fixed offset to pad C, as a share of the far-end swing.
+
+Statistical eye
+---------------
+
+The eye of each pair is built over every state sequence that the encoder can send within the recorded
+response. Each symbol moves to any of the five other states with equal probability, so the distribution of the
+sum of all cursors can be carried along the sequence as six distributions, one per current state, each step
+being *P'[s] = shift((ΣP − P[s]) / 5, c[s])*. At the sampled symbol the six are split by the sign of the pair in
+that state. Cursors below 0.1 % of the main one are not carried but added at their worst case. The
+distributions are kept on a 0.2 mV grid at every picosecond of sampling phase, then convolved with Gaussian
+noise, and random jitter is applied as a Gaussian mixture of neighbouring phases. The inner eye height at a
+phase is the distance between the level that the lower tail of the "+" distribution reaches with probability
+1e-12 and the level the upper tail of the "−" distribution reaches, less the worst case of the dropped
+cursors. The eye height is the largest over the UI, the width the share of the UI in which the eye is open,
+as the lane's measurement defines them. Both symbol parities are built and the smaller opening is kept.
+
+============================= =========================================================
+Assumption                    Value
+============================= =========================================================
+random jitter                 1 ps rms, Gaussian, at the sampler
+noise                         1 mV rms, Gaussian, at each pair's input
+error rate of the eye         1e-12, an estimate from the model, not a measured rate
+response span                 11 ns after the rail edge (about 21 UI after the main cursor)
+============================= =========================================================
+
+The bench prints these with its figures. Crosstalk is in the pulse responses, since every wire's response into
+all three pads is kept. The driver is taken as linear about its mid level, apart from the asymmetry of the
+high and low levels.
+
+Comparison with the transistor lane
+-----------------------------------
+
+``ratetrio.model.compare_with_lane`` takes the lane's three far-end waveforms, the states it sent, the window of
+symbols to judge and the codes, builds the model waveform of the same states, finds the first symbol of each by
+correlating the AB pair with its sent levels, and measures both with the lane's ``worst_pair_eye``. It returns
+``model_height_error_pct`` and ``model_width_error_pct`` against the lane, and fails on a closed lane eye.
+
+Results
+-------
+
+Bench ``model``, from the model built on schematic block runs (no layout is extracted here).
+
+=============================== ========= ========= ========= ========
+Figure                          tt        ss        ff        Limit
+=============================== ========= ========= ========= ========
+=============================== ========= ========= ========= ========
