@@ -9,15 +9,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ratetrio import delay, measure
+from ratetrio import delay, lane, measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIRES = ('a', 'b', 'c')
 
 UI = 400e-12
-# first-cut driver codes of the lane: 64 main units a half, 16 on the post tap
-MAIN_CODE = 64
-POST_CODE = 16
+# the lane's first-cut driver codes, 64 main and 16 post units a half
+MAIN_CODE = lane.MAIN_CODE - lane.POST_CODE
+POST_CODE = lane.POST_CODE
 
 # rail timing of each run: mid, one UI high, mid until the response has died, then steady high and low
 PULSE_AT = 0.8e-9
