@@ -69,6 +69,11 @@ level, which moves the two crossings in opposite directions, cancels. CAL_RES is
 (B early), and the residual skew is its magnitude at the trained codes. The measurement is the one the lane bench
 uses (``skew_toggle``).
 
+The detector's zero is not at equal launch times. Wire B is the middle one of the coupled group, so C picks up
+more of B's edge than of A's, and with all three wires launched together the averaged BC-to-CA delay is 7.7 ps
+(model, tt). Training nulls the detector, which is what the far end sees, so at tt B 100 ps late is trained to
+``dly_ac`` = 32 and B 100 ps early to ``dly_b`` = 27.
+
 The far end of the transistor benches decides the same way. Each receiver output is sliced at half supply, a
 latch holds the level on which BC and CA last agreed, and while they disagree the pair that is high in a rising
 gap, or low in a falling gap, is the leader. The leader of both gap senses drives one leaky integrator (4 ns),

@@ -168,9 +168,18 @@ class Model:
                 'pair_openings': {name: value[2] for name, value in figures.items()}}
 
     def _pair_openings(self, pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber):
-        response = self.pair_response(pair)
-        peak_time = self.centre_time(pair)
+        # The window follows the pair's wires by their mean delay, and moves once more onto the open part
+        # when the best phase falls near its edge.
         delays = [self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12 for edge in (EVEN_EDGE, ODD_EDGE)]
+        centre = self.centre_time(pair) + float(np.mean(delays[parity][list(PAIRS[pair])]))
+        openings = self._openings_around(centre, pair, parity, delays, rj_rms, noise_rms, ber)
+        best = (np.argmax(openings) + 0.5) / len(openings) - 0.5
+        if abs(best) > 0.25:
+            openings = self._openings_around(centre + best * UI, pair, parity, delays, rj_rms, noise_rms, ber)
+        return openings
+
+    def _openings_around(self, peak_time, pair, parity, delays, rj_rms, noise_rms, ber):
+        response = self.pair_response(pair)
         state_list = list(symbols.STATES)
         levels = state_levels(state_list)
         amplitude = self.amplitudes(levels)
