@@ -173,7 +173,8 @@ class Model:
         delays = [self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12 for edge in (EVEN_EDGE, ODD_EDGE)]
         centre = self.centre_time(pair) + float(np.mean(delays[parity][list(PAIRS[pair])]))
         openings = self._openings_around(centre, pair, parity, delays, rj_rms, noise_rms, ber)
-        best = (np.argmax(openings) + 0.5) / len(openings) - 0.5
+        top = np.nonzero(openings >= openings.max() - 0.01 * np.ptp(openings))[0]
+        best = ((top[0] + top[-1]) / 2 + 0.5) / len(openings) - 0.5
         if abs(best) > 0.25:
             openings = self._openings_around(centre + best * UI, pair, parity, delays, rj_rms, noise_rms, ber)
         return openings

@@ -319,3 +319,13 @@ def test_read_pulse_known_answer(tmp_path):
     assert response[0].max() == pytest.approx(bump.max(), rel=1e-4)
     assert response[2].max() == pytest.approx(0.2 * bump.max(), rel=1e-4)
     assert time[np.argmax(response[1])] == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_statistical_eye_window_follows_trained_delays():
+    runs = synthetic_runs(coupling=0.05)
+    aligned = model.Model(runs, 0.0).statistical_eye(0, 0)
+    # 120 ps of B lateness taken up by 20 codes of 6 ps on A and C moves every wire by 120 ps
+    moved = model.Model(runs, 120.0).statistical_eye(20, 0)
+    assert moved['height'] == pytest.approx(aligned['height'], abs=0.5e-3)
+    assert moved['width'] == pytest.approx(aligned['width'], abs=0.01)
+    assert 0.3 < moved['width'] < 0.99
