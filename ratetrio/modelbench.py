@@ -80,7 +80,13 @@ def parse_args(argv):
     parser.add_argument('--main', type=int, default=pulses.MAIN_CODE, help='main units a half')
     parser.add_argument('--post', type=int, default=pulses.POST_CODE, help='post units a half')
     parser.add_argument('--no-flex', action='store_true', help='leave out the 12 dB flex runs')
+    parser.add_argument('--from-blocks', type=pathlib.Path,
+                        help='run folder of an earlier model bench: its block runs instead of new ones (design runs)')
+    parser.add_argument('--plot', type=pathlib.Path, help='PNG of the statistical eye (default: in the run folder)')
     args = parser.parse_args(argv)
+    if args.from_blocks:
+        args.workdir = args.workdir or str(args.from_blocks)
+        return args
     for name in ('header', 'netlist', 'workdir', 'vdd'):
         if getattr(args, name) in (None, ''):
             parser.error(f'--{name} or its SIGNOFF_ variable is needed')
@@ -99,10 +105,15 @@ def main(argv=None):
         raise pulses.BlockRunError(f'{CHANNEL} not found (build the channel with make channel)')
 
     # block runs at the corner
-    runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, args.main, args.post,
-                                 CHANNEL)
-    npz = workdir / 'model_blocks.npz'
-    pulses.save(runs, npz)
+    if args.from_blocks:
+        npz = args.from_blocks.resolve() / 'model_blocks.npz'
+        runs, spice_cpu = pulses.load(npz), 0.0
+        args.main, args.post = runs.main_code, runs.post_code
+    else:
+        runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, args.main,
+                                     args.post, CHANNEL)
+        npz = workdir / 'model_blocks.npz'
+        pulses.save(runs, npz)
     show('main_code', args.main)
     show('post_code', args.post)
     for wire, (high, mid, low) in zip('abc', runs.levels):
@@ -146,15 +157,21 @@ def main(argv=None):
 
     # 12 dB flex, B late, trained on its own model
     if not args.no_flex:
-        flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
-                                         args.main, args.post, CHANNEL, subckt='trio_channel_flex12',
-                                         delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
-        spice_cpu += flex_cpu
-        flex_npz = workdir / 'model_blocks_flex12.npz'
-        pulses.save(flex_runs, flex_npz)
+        if args.from_blocks:
+            flex_npz = args.from_blocks.resolve() / 'model_blocks_flex12.npz'
+            flex_runs = pulses.load(flex_npz)
+        else:
+            flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
+                                             args.main, args.post, CHANNEL, subckt='trio_channel_flex12',
+                                             delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
+            spice_cpu += flex_cpu
+            flex_npz = workdir / 'model_blocks_flex12.npz'
+            pulses.save(flex_runs, flex_npz)
         flex = model.SkewModel(model.Model(flex_runs, B_LATE_PS), flex_npz)
         flex_codes = trained(flex, train([flex])[0])
         flex_eye = flex.model.statistical_eye(*flex_codes)
+        show('flex12_dly_ac', flex_codes[0])
+        show('flex12_dly_b', flex_codes[1])
         show('flex12_skew_ps', flex.residual_ps(*flex_codes))
         show('flex12_eye_mv', flex_eye['height'] * 1e3)
         show('flex12_eye_width_ui', flex_eye['width'])
@@ -162,10 +179,10 @@ def main(argv=None):
     eyes = {'8 dB': eye}
     if not args.no_flex:
         eyes['12 dB flex'] = flex_eye
-    corner = os.environ.get('SIGNOFF_CORNER', 'design run')
-    write_plot(workdir / 'stat_eye.png', eyes,
+    corner = os.environ.get('SIGNOFF_CORNER') or (args.from_blocks.name if args.from_blocks else 'design run')
+    write_plot(args.plot or workdir / 'stat_eye.png', eyes,
                f'Model statistical eye at {model.TARGET_BER:g}, B {B_LATE_PS:g} ps late, trained codes, '
-               f'corner {corner}\nRJ {model.RJ_RMS * 1e12:g} ps rms, noise {model.NOISE_RMS * 1e3:g} mV rms')
+               f'{corner}\nRJ {model.RJ_RMS * 1e12:g} ps rms, noise {model.NOISE_RMS * 1e3:g} mV rms')
 
     show('spice_cpu_s', spice_cpu)
     show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
