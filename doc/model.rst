@@ -150,9 +150,47 @@ correlating the AB pair with its sent levels, and measures both with the lane's 
 Results
 -------
 
-Bench ``model``, from the model built on schematic block runs (no layout is extracted here).
+The figures below come from the model, built on block runs of the schematic blocks (no block is extracted from
+layout here). Each column is one run of bench ``model`` at that corner with the lane's first-cut driver codes
+(64 main and 16 post units a half). Training used the Python copy of the training sequence, because the RTL
+runner was not yet in this tree.
 
-=============================== ========= ========= ========= ========
+=============================== ========= ========= ========= ============
 Figure                          tt        ss        ff        Limit
-=============================== ========= ========= ========= ========
-=============================== ========= ========= ========= ========
+=============================== ========= ========= ========= ============
+``skew_b_late_ps``              3.67      5.80      FF_LATE   at most 15
+``skew_b_early_ps``             0.48      3.54      FF_EARLY  at most 15
+codes, B late (``dly_ac``)      32        20        FF_CL
+codes, B early (``dly_b``)      27        17        FF_CE
+worst residual, B 100 to 112 ps 3.67      5.80      FF_SW
+``stat_eye_height_mv``, 8 dB    251.6     214.2     FF_EH
+``stat_eye_width_ui``, 8 dB     0.63      0.62      FF_EW
+``flex12_eye_mv``               TT_FLEX   52.2      FF_FLEX   at least 25
+``flex12_eye_width_ui``         TT_FLEXW  0.27      FF_FLEXW
+delay range over 64 codes (ps)  219.8     358.2     FF_RANGE
+largest step (ps)               4.70      7.17      FF_STEP
+ngspice CPU (s)                 1425      4746      FF_CPU
+=============================== ========= ========= ========= ============
+
+Residual against B's lateness, after training (ss): 5.8 ps at 100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6
+at 108, 1.6 at 110 and 5.6 at 112, so the residual follows the position of the offset within a 7 ps code step
+and stays below one step. At tt the worst of the same sweep is 3.7 ps.
+
+The eye figures of the tt and ss columns were evaluated again with the final eye code on the block runs that
+those bench runs saved (``python3 -m ratetrio.modelbench --from-blocks RUN_FOLDER``), because the first runs
+sampled a window that did not follow the trained delays and cut the eye short (the height did not change, the
+width grew from 0.53 to 0.63 UI at tt). TT_FLEX_NOTE
+
+The pulse runs each hold three ``wire_drv`` of the first lane, 2166 kit device instances, and take 14.2 ns of
+transient. They set the bench's CPU time: about 3 minutes each at tt and 12 to 16 at ss on a loaded machine,
+against 0.5 minute for the model itself. The smaller pre-driver arrangement of the block table cuts the
+instance count of these runs by more than half.
+
+.. figure:: plots/model_stat_eye_ss.png
+
+   Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
+   B 100 ps late with trained codes. Model, bench ``model`` at ss on schematic blocks, drawn by
+   ``python3 -m ratetrio.modelbench --from-blocks`` from that run's block runs.
+
+Not run here: the comparison with the transistor lane, which belongs to the lane bench and needs its waveforms,
+and training through the RTL.

@@ -1,6 +1,5 @@
 """Trio lane model: skew, coupling and the three receiver pairs, built from block runs at the corner."""
 
-import functools
 import math
 import pathlib
 
@@ -30,10 +29,6 @@ EVEN_EDGE, ODD_EDGE = 0, 1
 
 class ModelError(Exception):
     pass
-
-
-def state_levels(states):
-    return symbols.states_to_levels(states)
 
 
 class Model:
@@ -117,7 +112,7 @@ class Model:
         """BC-to-CA delay averaged over rising and falling crossings of the toggle (negative: B early)."""
         key = (int(dly_ac), int(dly_b))
         if key not in self._toggle_cache:
-            levels = state_levels(symbols.toggle_states(TOGGLE_SYMBOLS))
+            levels = symbols.states_to_levels(symbols.toggle_states(TOGGLE_SYMBOLS))
             t, pads = self.waveform(levels, dly_ac, dly_b)
             pairs = self.pairs(pads)
             end = self.latency + (TOGGLE_SYMBOLS - 1) * UI
@@ -135,7 +130,7 @@ class Model:
 
     def stream_eye(self, states, dly_ac, dly_b, first, count, phases=64):
         """Worst-pair inner eye of the model waveform over sent states first..first+count-1."""
-        levels = state_levels(states)
+        levels = symbols.states_to_levels(states)
         t, pads = self.waveform(levels, dly_ac, dly_b)
         signs = measure.sent_pair_signs(states)
         window = {name: sign[first:first + count] for name, sign in signs.items()}
@@ -182,7 +177,7 @@ class Model:
     def _openings_around(self, peak_time, pair, parity, delays, rj_rms, noise_rms, ber):
         response = self.pair_response(pair)
         state_list = list(symbols.STATES)
-        levels = state_levels(state_list)
+        levels = symbols.states_to_levels(state_list)
         amplitude = self.amplitudes(levels)
         sign = np.sign(levels @ np.array(_pair_vector(pair)))
 
@@ -294,7 +289,7 @@ def stream_start(t, pads, states, start, step=2e-12, max_latency=16e-9):
     """Time of the first symbol at the far end, from the AB pair against its sent levels."""
     pair = pads[0] - pads[1]
     grid, ab = measure.on_grid(t, pair, step)
-    sent = state_levels(states) @ np.array([1, -1, 0])
+    sent = symbols.states_to_levels(states) @ np.array([1, -1, 0])
     index = np.clip(((grid - start) / UI).astype(int), 0, len(states) - 1)
     ideal = np.where(grid >= start, sent[index], 0.0)
     size = 2 * len(grid)

@@ -1,4 +1,3 @@
-import math
 import pathlib
 import shutil
 import subprocess
