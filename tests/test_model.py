@@ -1,5 +1,4 @@
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
