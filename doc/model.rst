@@ -158,18 +158,18 @@ runner was not yet in this tree.
 =============================== ========= ========= ========= ============
 Figure                          tt        ss        ff        Limit
 =============================== ========= ========= ========= ============
-``skew_b_late_ps``              3.67      5.80      FF_LATE   at most 15
-``skew_b_early_ps``             0.48      3.54      FF_EARLY  at most 15
-codes, B late (``dly_ac``)      32        20        FF_CL
-codes, B early (``dly_b``)      27        17        FF_CE
-worst residual, B 100 to 112 ps 3.67      5.80      FF_SW
-``stat_eye_height_mv``, 8 dB    251.6     214.2     FF_EH
-``stat_eye_width_ui``, 8 dB     0.63      0.62      FF_EW
-``flex12_eye_mv``               TT_FLEX   52.2      FF_FLEX   at least 25
-``flex12_eye_width_ui``         TT_FLEXW  0.27      FF_FLEXW
-delay range over 64 codes (ps)  219.8     358.2     FF_RANGE
-largest step (ps)               4.70      7.17      FF_STEP
-ngspice CPU (s)                 1425      4746      FF_CPU
+``skew_b_late_ps``              3.67      5.80      1.65      at most 15
+``skew_b_early_ps``             0.48      3.54      0.07      at most 15
+codes, B late (``dly_ac``)      32        20        55   
+codes, B early (``dly_b``)      27        17        47   
+worst residual, B 100 to 112 ps 3.67      5.80      1.65 
+``stat_eye_height_mv``, 8 dB    251.6     214.2     291.4
+``stat_eye_width_ui``, 8 dB     0.63      0.62      0.64 
+``flex12_eye_mv``               TT_FLEX   52.2      83.2      at least 25
+``flex12_eye_width_ui``         TT_FLEXW  0.27      0.29    
+delay range over 64 codes (ps)  219.8     358.2     124.6   
+largest step (ps)               4.70      7.17      3.84   
+ngspice CPU (s)                 1425      4746      1892  
 =============================== ========= ========= ========= ============
 
 Residual against B's lateness, after training (ss): 5.8 ps at 100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6
