@@ -15,15 +15,15 @@ hands it (``ratetrio/pulses.py``).
 ============================ ==============================================================================
 Run                          What it gives the model
 ============================ ==============================================================================
-delay sweep                  ``delay_mux`` driven by ``ck_buf``, delay of the rising and the falling ``ckd``
-                             edge for each of the 64 codes (the delay bench's own sweep)
-pulse run, wire A, B and C   three ``wire_drv`` (transistor pre-drivers, slices and pads) into the 8 dB
-                             channel with ``b_offset_ps = 0`` and the far end; the pulsed wire goes from mid to
-                             high for one UI with the post tap on, the other two stay at mid; the response of
-                             all three far-end pads is kept
-same runs, later             the pulsed wire holds high and then low, which gives the driver's high, mid and
-                             low levels at its own pad
-pulse runs on 12 dB flex     as above, on ``trio_channel_flex12``, for the stretch row only
+delay sweep                  Delay of the rising and the falling ``ckd`` edge for each of the 64 codes, from
+                             ``delay_mux`` driven by ``ck_buf`` (the delay bench's own sweep).
+pulse run, wire A, B and C   Three ``wire_drv`` (transistor pre-drivers, slices and pads) drive the 8 dB
+                             channel with ``b_offset_ps = 0`` and the far end. The pulsed wire goes from mid
+                             to high for one UI with the post tap on while the other two stay at mid, and the
+                             response of all three far-end pads is kept.
+same runs, later             The pulsed wire holds high and then low, which gives the driver's high, mid and
+                             low levels at its own pad.
+pulse runs on 12 dB flex     The same three runs on ``trio_channel_flex12``, for the stretch row only.
 ============================ ==============================================================================
 
 The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
