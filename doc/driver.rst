@@ -7,14 +7,16 @@ at mid level when half U pulls down while half D pulls up. A half holds a main a
 groups 1 to 64 and a post array of groups 1 to 16. Every group is one ``sst_seg`` instance whose
 multiplicity ``m`` is its weight, and every array has one data pre-driver, ``predrv``, that fans
 out to all of its groups. Each group gates that data with its own pull-up and pull-down enables
-(the code bits), so a disabled group neither switches nor draws current. About 80 enabled units
-give the 100 Ohm of a half at tt, and the two halves in parallel give the wire's 50 Ohm.
+(the code bits), so the gates of a disabled group stay at the rails and its leg stays off. About
+80 enabled units give the 100 Ohm of a half at tt, and the two halves in parallel give the wire's
+50 Ohm.
 
 An earlier version gave every group its own 26-transistor pre-driver with the enable gates in it.
 All of those switched with the rail whether their group was enabled or not, and they made up most
 of the driver's device instances. The table counts kit device instances (transistors, poly
 resistors and pad diodes) after flattening, with ``m`` adding none, as ``wire_drv_devices`` of
-bench ``deemph`` prints it.
+bench ``deemph`` prints it. The earlier figures were counted the same way on the earlier netlists, and
+the lane figures on the deck that bench ``lane`` wrote at tt.
 
 ==================================  ===========  ===========
 Device instances                    Earlier      Now
@@ -96,7 +98,8 @@ Pre-driver
 
 ``predrv`` makes ``d = main and not post`` and drives the data input of every slice of its array.
 It is sized for a post array (31 units and 15 fF of estimated wire), and each main array takes four
-of them in parallel (``m=4``) for its 127 units, so all four arrays of a wire see the same delay.
+of them in parallel (``m=4``) for its 127 units, so every pre-driver of a wire carries about the
+same load.
 
 =======  =========  ==========================================
 Port     Direction  Function
@@ -156,10 +159,10 @@ pre-driver energy, one edge of A and B           6.4 pJ      ``predrv_energy_pj`
 disabled group, largest gate movement            61 mV       ``disabled_gate_swing_mv``
 disabled group of 64 units, supply power         72 uW       ``disabled_group_power_uw``
 disabled group of 64 units, peak leg current     13 uA       ``disabled_group_leg_ua``
-de-emphasis, N = 80, P = 10 (ideal 2.50 dB)      DEEMPH10    ``deemph_db_p10``
-de-emphasis, N = 80, P = 20 (ideal 6.02 dB)      DEEMPH20    ``deemph_db_p20``
-post step after main step, P = 10                POST10      ``post_delay_ps_p10``
-post step after main step, P = 20                POST20      ``post_delay_ps_p20``
+de-emphasis, N = 80, P = 10 (ideal 2.50 dB)      2.45 dB     ``deemph_db_p10``
+de-emphasis, N = 80, P = 20 (ideal 6.02 dB)      5.97 dB     ``deemph_db_p20``
+post step after main step, P = 10                396 ps      ``post_delay_ps_p10``
+post step after main step, P = 20                406 ps      ``post_delay_ps_p20``
 pre-driver delay, pin to ``d``                   301 ps      ``predrv_delay_ps``
 pre-driver, main pin against post pin            0.9 ps      ``predrv_main_post_skew_ps``
 pre-driver ``d`` edge into 31 units, 20 to 80 %  80 ps       ``predrv_edge_ps``
@@ -176,6 +179,9 @@ edge over the difference late in a run of equal bits. The post step is timed fro
 at its own half height, and one UI (400 ps) later shows that the post arrays act on the previous bit.
 The stand-in rail buffers add 5.4 ps between ``up_main`` and ``dn_main`` (``rail_u_d_skew_ps``), which
 is part of the 8.6 ps between the halves.
+
+The bench took 53 CPU minutes at tt, most of it in the two de-emphasis transients, on a machine
+that was running about eight simulations on eight cores. Its last line prints the elapsed time.
 
 Code 80 leaves the groups of 1, 2, 4, 8 and 32 units disabled in every array. The disabled-group
 rows take the gates of two such groups in wire A while its data switches, and a separate group of
@@ -223,8 +229,8 @@ the steady and transition levels agree to all ten printed digits, because a disa
 holds its leg gates at the rails whatever its data.
 
 The ideal figure is −20·log10(1 − 2P/N). The measured levels fall short of it by at most 0.07 dB at
-N = 56 and 0.10 dB at N = 80, at the top settings, because the leg is not perfectly linear. Bench ``deemph`` also writes every
-setting's levels to ``deemph_table.csv`` in its run folder.
+N = 56 and 0.10 dB at N = 80, at the top settings, because the leg is not perfectly linear. Bench
+``deemph`` also writes every setting's levels to ``deemph_table.csv`` in its run folder.
 
 Lane
 ----
@@ -258,8 +264,8 @@ memory is the kernel's high-water mark (``VmHWM``) of the lane's ngspice process
 while it ran, the last time about a minute before it ended. The
 lane's kit device instances fell from 4412 to 3500, but its CPU time did not fall with them in this
 run. The machine was running about eight simulations on its eight cores at the time, against an
-unknown load for the first lane's 3096 s, so the two times do not compare. The memory stays above the 3.5 GB a corner of the
-architecture's CPU and memory budget (Budgets).
+unknown load for the first lane's 3096 s, so the two times do not compare. The memory stays above
+the 3.5 GB a corner of the architecture's CPU and memory budget (Budgets).
 
 Corners
 -------
