@@ -181,7 +181,7 @@ The stand-in rail buffers add 5.4 ps between ``up_main`` and ``dn_main`` (``rail
 is part of the 8.6 ps between the halves.
 
 The bench took 53 CPU minutes at tt, most of it in the two de-emphasis transients, on a machine
-that was running about eight simulations on eight cores. Its last line prints the elapsed time.
+that was running about eight simulations on eight cores. Its last line prints the total analysis time.
 
 Code 80 leaves the groups of 1, 2, 4, 8 and 32 units disabled in every array. The disabled-group
 rows take the gates of two such groups in wire A while its data switches, and a separate group of
@@ -210,7 +210,7 @@ to 22 at N = 56 and up to 31 at N = 80. The main arrays get N − P units and th
 the pull-up and the pull-down alike.
 
 The figures below are from the schematic, bench ``deemph`` at tt through
-``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 174 CPU seconds).
+``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 189 CPU seconds).
 
 =============================================  ===========  ===========  ==========================
 Figure                                         N = 56       N = 80       Printed as (N = 56)
