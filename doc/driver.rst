@@ -188,8 +188,8 @@ rows take the gates of two such groups in wire A while its data switches, and a 
 64 disabled units with its own supply, fed by its own pre-driver with switching data. The gate of a
 disabled pull-up pfet dips by up to 61 mV below ``vdd`` through the overlap capacitance of the NAND's
 data transistors, which leaves the pfet far from conduction. What the disabled group draws is the
-charge that restores those gates, 72 uW for 64 units with three data edges in 7.7 ns, and its leg carries
-at most 13 uA while those gates move.
+charge that restores those gates, 72 uW for 64 units with three data edges in 7.7 ns, and its leg
+carries at most 13 uA while those gates move.
 
 De-emphasis settings
 --------------------
