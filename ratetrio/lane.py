@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import delay, measure, netlist, spice, symbols
+from ratetrio import calibration, delay, logic, measure, model, modelbench, netlist, pulses, spice, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf')
@@ -40,14 +40,11 @@ STEP_LIMIT = 20e-12
 
 # supply groups of the power split
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
-SUPPLY_NAMES = {'ser': 'ser5 and retimes', 'dly': 'delay_mux', 'pre': 'pre-drivers',
-                'out': 'slices and pads', 'ck': 'clock buffer'}
 WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
     [f'i(vdd_{group})' for group in SUPPLIES]
 
 # pipeline and channel, from the first rail word to the far-end pads
 MAX_LATENCY = 16e-9
-SKEW_TARGET_PS = 100
 
 
 class BenchError(Exception):
@@ -219,7 +216,6 @@ def port_list(prefix, width):
 
 def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
     rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
-    post = codes['post']
     supplies = '\n'.join(f'Vdd_{group} vdd_{group} 0 {{vdd}}' for group in SUPPLIES)
     supply_ports = ' '.join(f'vdd_{group}' for group in SUPPLIES)
     return f"""* ratetrio-tx lane, PRBS7 through pads and channel
@@ -241,10 +237,10 @@ Vvss vss_lane 0 0
 
 {static_sources('dly_ac', codes['ac'], 6)}
 {static_sources('dly_b', codes['b'], 6)}
-{static_sources('main_pu', codes['main'], 7)}
-{static_sources('main_pd', codes['main'], 7)}
-{static_sources('post_pu', post, 5)}
-{static_sources('post_pd', post, 5)}
+{static_sources('main_pu', codes['main_pu'], 7)}
+{static_sources('main_pd', codes['main_pd'], 7)}
+{static_sources('post_pu', codes['post_pu'], 5)}
+{static_sources('post_pd', codes['post_pd'], 5)}
 
 Xlane ck_in ph0 ph1 ph2 ph3 ph4 {rails}
 + {port_list('dly_ac', 6)} {port_list('dly_b', 6)}
@@ -274,14 +270,27 @@ def lane_instances(cells):
     return netlist.count_instances(text, 'trio_tx_lane')
 
 
-def choose_codes(args, header, netlist, workdir, vdd):
-    if args.codes:
-        ac, b = (int(text) for text in args.codes.split(','))
-        return ac, b
-    table = delay.sweep(header, netlist, workdir / 'delay', vdd)
-    code = delay.code_nearest(table, SKEW_TARGET_PS)
-    # B arrives late, so A and C wait for it
-    return code, 0
+def design_codes(args):
+    """Codes given on the command line, first-cut driver codes (design runs only)."""
+    ac, b = (int(text) for text in args.codes.split(','))
+    main = MAIN_CODE - args.post
+    return {'ac': ac, 'b': b, 'main_pu': main, 'main_pd': main, 'post_pu': args.post, 'post_pd': args.post}
+
+
+def trained_codes(header, netlist, workdir, vdd, channel):
+    """The model bench's steps again: the logic calibrates the driver and trains the delay codes on
+    this corner's model, B late."""
+    driver, zcal = modelbench.calibrated_codes(header, netlist, workdir, vdd)
+    runs, spice_cpu = pulses.run(header, netlist, workdir / 'blocks', vdd, driver, channel)
+    npz = workdir / 'model_blocks.npz'
+    pulses.save(runs, npz)
+    skew = model.SkewModel(model.Model(runs, CHANNEL_OFFSET_PS), npz)
+    ac, b = modelbench.trained(skew, modelbench.train([skew], workdir)[0])
+    codes = {'ac': ac, 'b': b, 'main_pu': driver.main_pu, 'main_pd': driver.main_pd,
+             'post_pu': driver.post_pu, 'post_pd': driver.post_pd}
+    figures = {'zcode_pu': zcal['zcode_pu'], 'zcode_pd': zcal['zcode_pd'],
+               'model_skew_ps': skew.residual_ps(ac, b), 'block_runs_cpu_s': spice_cpu}
+    return codes, skew.model, figures
 
 
 def analyse(data, states, prbs_symbols, toggle_count, vdd):
@@ -317,6 +326,7 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
                                              max_latency=3)
 
     figures = {
+        'prbs_window': count,
         'symbol_errors': errors,
         'symbols_checked': checked,
         'eye_height_mv': eye['height'] * 1e3,
@@ -353,6 +363,21 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
     return figures, failures
 
 
+def compare(lane_model, data, states, toggle_count, codes, figures):
+    """Model eye against the transistor eye on the same PRBS symbols."""
+    far = [data[f'v(far_{wire})'] for wire in 'abc']
+    try:
+        result = model.compare_with_lane(lane_model, data['time'], far, states, toggle_count,
+                                         figures['prbs_window'], START, codes['ac'], codes['b'])
+    except model.ModelError as error:
+        return [f'model comparison: {error}']
+    figures.update({'model_height_error_pct': result['model_height_error_pct'],
+                    'model_width_error_pct': result['model_width_error_pct'],
+                    'model_eye_height_mv': result['model']['height'] * 1e3,
+                    'model_eye_width_ui': result['model']['width']})
+    return []
+
+
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
@@ -362,7 +387,8 @@ def parse_args(argv):
     parser.add_argument('--channel', default=str(ROOT / 'build/channel/trio_channel.spice'))
     parser.add_argument('--standin', default='',
                         help='comma-separated blocks to replace by benches/standins, or "all"')
-    parser.add_argument('--codes', help='AC,B delay codes instead of the sweep (design runs only)')
+    parser.add_argument('--codes', help='AC,B delay codes with first-cut driver codes, instead of calibration '
+                        'and training on the model (design runs only)')
     parser.add_argument('--post', type=int, default=POST_CODE, help='post array units')
     parser.add_argument('--pulse', action='store_true', help='pulse response of wire A instead of PRBS')
     parser.add_argument('--python-rails', action='store_true',
@@ -392,7 +418,12 @@ def main(argv=None):
             raise BenchError(f'{path} not found (build the channel with make channel)')
 
     cells = cells_text(args.netlist, args.standins)
-    ac, b = choose_codes(args, header, args.netlist, workdir, args.vdd)
+    lane_model, setup = None, {}
+    if args.codes:
+        codes = design_codes(args)
+    else:
+        codes, lane_model, setup = trained_codes(header, args.netlist, workdir, args.vdd, channel)
+    codes['channel'] = channel
     if args.pulse:
         levels = pulse_levels()
     else:
@@ -410,7 +441,6 @@ def main(argv=None):
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'
     data_path = workdir / f'{name}.dat'
-    codes = {'ac': ac, 'b': b, 'main': MAIN_CODE - args.post, 'post': args.post, 'channel': channel}
     deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
     instances = lane_instances(cells)
     print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)
@@ -422,7 +452,13 @@ def main(argv=None):
         figures = pulse_figures(data)
     else:
         figures, failures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
-    figures.update({'dly_ac_code': ac, 'dly_b_code': b, 'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
+        if lane_model is not None:
+            failures += compare(lane_model, data, states, toggle_count, codes, figures)
+    figures.update(setup)
+    figures.update({'dly_ac_code': codes['ac'], 'dly_b_code': codes['b'],
+                    'main_pu_code': codes['main_pu'], 'main_pd_code': codes['main_pd'],
+                    'post_pu_code': codes['post_pu'], 'post_pd_code': codes['post_pd'],
+                    'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
                     'lane_instances': instances, 'standin_blocks': len(args.standins)})
     for name, value in figures.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
@@ -436,7 +472,8 @@ def main(argv=None):
 if __name__ == '__main__':
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, delay.DelaySweepError, spice.SpiceError,
-            netlist.NetlistError, ValueError) as error:
+    except (BenchError, measure.MeasureError, delay.DelaySweepError, spice.SpiceError, netlist.NetlistError,
+            pulses.BlockRunError, model.ModelError, calibration.CalibrationError, logic.LogicRunError,
+            ValueError) as error:
         print(f'lane: {error}', file=sys.stderr)
         sys.exit(1)

@@ -345,38 +345,3 @@ class SkewModel:
 
     def residual_ps(self, dly_ac, dly_b):
         return self.model.residual_ps(dly_ac, dly_b)
-
-
-def train(cal_res, last_code=63, disagreement_limit=4):
-    """Training sequence as the RTL runs it, on a deterministic CAL_RES (every sample agrees)."""
-    codes = {'ac': 0, 'b': 0}
-    direction = cal_res(0, 0)
-    chosen = 'b' if direction else 'ac'
-
-    def decide(code):
-        codes[chosen] = code
-        return cal_res(codes['ac'], codes['b'])
-
-    def result(done):
-        if not done:
-            codes['ac'] = codes['b'] = 0
-        return {'dly_ac': codes['ac'], 'dly_b': codes['b'], 'train_done': int(done),
-                'train_fail': int(not done), 'train_dir': direction}
-
-    code = 0
-    disagreements = 0
-    while True:
-        code += 1
-        if code > last_code:
-            return result(False)
-        if decide(code) == direction:
-            continue
-        if code + 1 > last_code:
-            return result(False)
-        if decide(code + 1) != direction:
-            decide(code)
-            return result(True)
-        disagreements += 1
-        if disagreements > disagreement_limit:
-            return result(False)
-        code += 1

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import delay, measure, model, pulses
+from ratetrio import calibration, delay, logic, measure, model, pulses
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
@@ -18,27 +18,40 @@ B_EARLY_PS = -100.0
 # the largest B offset of the sweep, in 2 ps steps from B_LATE_PS
 SWEEP_LAST_PS = 112.0
 SWEEP_STEP_PS = 2.0
+MID_OFFSETS_PCT = (6.0, -6.0)
 
 
-def training_runner(workdir):
-    """The RTL through ratetrio.logic when it is there, otherwise the Python twin of its sequence."""
+def train(models, workdir):
+    """The logic's training sequence in Icarus, once for each skew model."""
+    paths = []
+    for index, skew in enumerate(models):
+        path = workdir / f'plant_{index}.json'
+        path.write_text(json.dumps({'skew': skew.to_spec()}, indent=1) + '\n')
+        paths.append(str(path))
+    return logic.train(paths, str(workdir / 'logic'))
+
+
+def rext_ohm():
+    """The off-chip resistor at the run's corner."""
+    text = os.environ.get('SIGNOFF_REXT_SCALE', '1')
     try:
-        from ratetrio import logic
-    except ImportError:
-        logic = None
+        scale = float(text)
+    except ValueError:
+        raise model.ModelError(f'SIGNOFF_REXT_SCALE={text!r} is not a number') from None
+    return calibration.REXT_OHM * scale
 
-    def with_twin(models):
-        return [model.train(skew.cal_res) for skew in models]
 
-    def with_rtl(models):
-        paths = []
-        for index, skew in enumerate(models):
-            path = workdir / f'plant_{index}.json'
-            path.write_text(json.dumps({'skew': skew.to_spec()}, indent=1) + '\n')
-            paths.append(str(path))
-        return logic.train(paths, str(workdir / 'logic'))
-
-    return (with_rtl, 1) if logic is not None else (with_twin, 0)
+def calibrated_codes(header, netlist, workdir, vdd, preset='long'):
+    """Driver codes from the logic's impedance loop closed on the replica model of this corner."""
+    replica = calibration.measure(header, netlist, workdir / 'replica', vdd, rext_ohm(),
+                                  os.environ.get('SIGNOFF_CORNER'))
+    plant = workdir / 'replica_plant.json'
+    plant.write_text(json.dumps({'impedance': replica.to_spec()}, indent=1) + '\n')
+    result = logic.calibrate(plant, workdir / 'logic_zcal', preset)
+    if not result['zcal_done'] or result['zcal_fail']:
+        raise model.ModelError(f'impedance calibration on the replica model failed: {result}')
+    codes = pulses.DriverCodes(result['main_pu'], result['main_pd'], result['post_pu'], result['post_pd'])
+    return codes, result
 
 
 def trained(skew, result):
@@ -77,8 +90,6 @@ def parse_args(argv):
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
     parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
     parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
-    parser.add_argument('--main', type=int, default=pulses.MAIN_CODE, help='main units a half')
-    parser.add_argument('--post', type=int, default=pulses.POST_CODE, help='post units a half')
     parser.add_argument('--no-flex', action='store_true', help='leave out the 12 dB flex runs')
     parser.add_argument('--from-blocks', type=pathlib.Path,
                         help='run folder of an earlier model bench: its block runs instead of new ones (design runs)')
@@ -108,14 +119,15 @@ def main(argv=None):
     if args.from_blocks:
         npz = args.from_blocks.resolve() / 'model_blocks.npz'
         runs, spice_cpu = pulses.load(npz), 0.0
-        args.main, args.post = runs.main_code, runs.post_code
     else:
-        runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, args.main,
-                                     args.post, CHANNEL)
+        codes, zcal = calibrated_codes(args.header, args.netlist, workdir, args.vdd)
+        show('zcode_pu', zcal['zcode_pu'])
+        show('zcode_pd', zcal['zcode_pd'])
+        runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
         npz = workdir / 'model_blocks.npz'
         pulses.save(runs, npz)
-    show('main_code', args.main)
-    show('post_code', args.post)
+    for name, value in zip(('main_pu', 'main_pd', 'post_pu', 'post_pd'), runs.codes.as_list()):
+        show(f'{name}_code', value)
     for wire, (high, mid, low) in zip('abc', runs.levels):
         show(f'level_{wire}_high_v', high)
         show(f'level_{wire}_mid_v', mid)
@@ -127,14 +139,20 @@ def main(argv=None):
     show('delay_step_ps', float(np.diff(code_delays).max()))
 
     # training with B late and early
-    train, with_rtl = training_runner(workdir)
-    show('training_rtl', with_rtl)
     offsets = [B_LATE_PS, B_EARLY_PS] + list(np.arange(B_LATE_PS + SWEEP_STEP_PS, SWEEP_LAST_PS + 1e-9,
                                                        SWEEP_STEP_PS))
     skews = [model.SkewModel(model.Model(runs, offset), npz) for offset in offsets]
-    results = train(skews)
+
+    # C's mid level 6 % of swing high and low, B late
+    skews += [model.SkewModel(model.Model(runs, B_LATE_PS, offset), npz) for offset in MID_OFFSETS_PCT]
+    results = train(skews, workdir)
     codes = [trained(skew, result) for skew, result in zip(skews, results)]
     residuals = [skew.residual_ps(*code) for skew, code in zip(skews, codes)]
+    for offset, code, residual in zip(MID_OFFSETS_PCT, codes[-2:], residuals[-2:]):
+        label = 'high' if offset > 0 else 'low'
+        show(f'skew_mid_{label}_ps', residual)
+        show(f'dly_ac_mid_{label}', code[0])
+    skews, codes, residuals = skews[:-2], codes[:-2], residuals[:-2]
 
     show('skew_b_late_ps', residuals[0])
     show('dly_ac_b_late', codes[0][0])
@@ -162,13 +180,13 @@ def main(argv=None):
             flex_runs = pulses.load(flex_npz)
         else:
             flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
-                                             args.main, args.post, CHANNEL, subckt='trio_channel_flex12',
+                                             runs.codes, CHANNEL, subckt='trio_channel_flex12',
                                              delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
             spice_cpu += flex_cpu
             flex_npz = workdir / 'model_blocks_flex12.npz'
             pulses.save(flex_runs, flex_npz)
         flex = model.SkewModel(model.Model(flex_runs, B_LATE_PS), flex_npz)
-        flex_codes = trained(flex, train([flex])[0])
+        flex_codes = trained(flex, train([flex], workdir)[0])
         flex_eye = flex.model.statistical_eye(*flex_codes)
         show('flex12_dly_ac', flex_codes[0])
         show('flex12_dly_b', flex_codes[1])
@@ -193,6 +211,6 @@ if __name__ == '__main__':
     try:
         sys.exit(main())
     except (pulses.BlockRunError, model.ModelError, measure.MeasureError, delay.DelaySweepError,
-            ValueError) as error:
+            calibration.CalibrationError, logic.LogicRunError, ValueError) as error:
         print(f'model: {error}', file=sys.stderr)
         sys.exit(1)

@@ -9,15 +9,28 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ratetrio import delay, lane, measure
+from ratetrio import delay, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIRES = ('a', 'b', 'c')
 
 UI = 400e-12
-# the lane's first-cut driver codes, 64 main and 16 post units a half
-MAIN_CODE = lane.MAIN_CODE - lane.POST_CODE
-POST_CODE = lane.POST_CODE
+
+
+@dataclass(frozen=True)
+class DriverCodes:
+    """Units of the main and post arrays, pull-up and pull-down enables apart."""
+    main_pu: int
+    main_pd: int
+    post_pu: int
+    post_pd: int
+
+    def as_list(self):
+        return [self.main_pu, self.main_pd, self.post_pu, self.post_pd]
+
+
+# first-cut driver codes, 64 main and 16 post units a half, for design runs
+FIRST_CUT = DriverCodes(64, 64, 16, 16)
 
 # rail timing of each run: mid, one UI high, mid until the response has died, then steady high and low
 PULSE_AT = 0.8e-9
@@ -49,13 +62,12 @@ class BlockRuns:
     time: np.ndarray
     response: np.ndarray
     levels: np.ndarray
-    main_code: int
-    post_code: int
+    codes: DriverCodes
 
     def arrays(self):
         return {'delay_rise_ps': self.delay_rise, 'delay_fall_ps': self.delay_fall,
                 'time_s': self.time, 'response_v': self.response, 'levels_v': self.levels,
-                'codes': np.array([self.main_code, self.post_code])}
+                'codes': np.array(self.codes.as_list())}
 
 
 def check(runs):
@@ -83,6 +95,7 @@ def check(runs):
         if np.abs(own[-len(own) // 20:]).max() > SETTLED_SHARE * own[peak]:
             raise BlockRunError(f'pulse response of wire {wire.upper()} has not settled by the end of its run')
 
+    check_codes(runs.codes)
     levels = np.asarray(runs.levels, dtype=float)
     if levels.shape != (3, 3) or not np.isfinite(levels).all():
         raise BlockRunError('driver levels must be three (high, mid, low) rows')
@@ -102,8 +115,8 @@ def load(path):
     except (KeyError, ValueError, OSError) as error:
         raise BlockRunError(f'{path}: not a block-run file ({error})') from None
     return check(BlockRuns(arrays['delay_rise_ps'], arrays['delay_fall_ps'], arrays['time_s'],
-                           arrays['response_v'], arrays['levels_v'], int(arrays['codes'][0]),
-                           int(arrays['codes'][1])))
+                           arrays['response_v'], arrays['levels_v'],
+                           DriverCodes(*(int(code) for code in arrays['codes']))))
 
 
 def save(runs, path):
@@ -144,10 +157,10 @@ def rail_sources(wire, pulsed, vdd):
     return '\n'.join(lines)
 
 
-def code_sources(main_code, post_code, vdd):
+def code_sources(codes, vdd):
     lines = []
-    for prefix, value, width in (('mpu', main_code, 7), ('mpd', main_code, 7),
-                                 ('ppu', post_code, 5), ('ppd', post_code, 5)):
+    for prefix, value, width in (('mpu', codes.main_pu, 7), ('mpd', codes.main_pd, 7),
+                                 ('ppu', codes.post_pu, 5), ('ppd', codes.post_pd, 5)):
         for bit in range(width):
             level = vdd if (value >> bit) & 1 else 0.0
             lines.append(f'V{prefix}{bit} {prefix}{bit}_src 0 {level:g}')
@@ -155,17 +168,20 @@ def code_sources(main_code, post_code, vdd):
     return '\n'.join(lines)
 
 
-def check_codes(main_code, post_code):
-    if not 0 < main_code <= 127 or not 0 <= post_code <= 31:
-        raise BlockRunError(f'driver codes main {main_code}, post {post_code} outside 1..127 and 0..31')
+def check_codes(codes):
+    if not isinstance(codes, DriverCodes):
+        raise BlockRunError(f'driver codes must be DriverCodes, not {codes!r}')
+    mains, posts = (codes.main_pu, codes.main_pd), (codes.post_pu, codes.post_pd)
+    if not all(0 < code <= 127 for code in mains) or not all(0 <= code <= 31 for code in posts):
+        raise BlockRunError(f'driver codes main {mains}, post {posts} outside 1..127 and 0..31')
 
 
-def pulse_deck(header, netlist, channel, pulsed, main_code, post_code, vdd, data_path, subckt='trio_channel'):
-    check_codes(main_code, post_code)
-    codes = (' '.join(f'mpu{k}' for k in range(7)) + ' ' + ' '.join(f'mpd{k}' for k in range(7)) + ' '
+def pulse_deck(header, netlist, channel, pulsed, codes, vdd, data_path, subckt='trio_channel'):
+    check_codes(codes)
+    pins = (' '.join(f'mpu{k}' for k in range(7)) + ' ' + ' '.join(f'mpd{k}' for k in range(7)) + ' '
              + ' '.join(f'ppu{k}' for k in range(5)) + ' ' + ' '.join(f'ppd{k}' for k in range(5)))
     drivers = '\n'.join(f'X{wire} {wire}_up_main {wire}_up_post {wire}_dn_main {wire}_dn_post\n'
-                        f'+ {codes}\n+ pad_{wire} vdd_pre vdd_out 0 wire_drv' for wire in WIRES)
+                        f'+ {pins}\n+ pad_{wire} vdd_pre vdd_out 0 wire_drv' for wire in WIRES)
     rails = '\n'.join(rail_sources(wire, pulsed, vdd) for wire in WIRES)
     stop = PULSE_AT + RESPONSE + 2 * HOLD
     return f"""* wire {pulsed.upper()} pulse response, three wire drivers into the channel and far end
@@ -184,7 +200,7 @@ Vfar vfar 0 {vdd:g}
 {rails}
 
 * driver codes
-{code_sources(main_code, post_code, vdd)}
+{code_sources(codes, vdd)}
 
 {drivers}
 
@@ -205,6 +221,7 @@ wrdata {data_path} {' '.join(NEAR + FAR)}
 
 def run_ngspice(deck_path):
     log_path = deck_path.with_suffix('.log')
+    spice.prepare(deck_path.parent)
     with open(log_path, 'w') as log:
         done = subprocess.run(['ngspice', '-b', deck_path.name], cwd=deck_path.parent,
                               stdout=log, stderr=subprocess.STDOUT)
@@ -247,11 +264,11 @@ def read_pulse(data_path, pulsed_index):
     return grid, np.array(responses), (high, mid, low)
 
 
-def run(header, netlist, workdir, vdd, main_code=MAIN_CODE, post_code=POST_CODE, channel=None,
+def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
         subckt='trio_channel', delays=None, parallel=2):
     """Delay sweep (unless `delays` is given) and the three pulse runs, at most `parallel` ngspice processes
     at once."""
-    check_codes(main_code, post_code)
+    check_codes(codes)
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     channel = pathlib.Path(channel or ROOT / 'build/channel/trio_channel.spice').resolve()
@@ -268,7 +285,7 @@ def run(header, netlist, workdir, vdd, main_code=MAIN_CODE, post_code=POST_CODE,
         if data_path.exists():
             data_path.unlink()
         deck = folder / 'pulse.sp'
-        deck.write_text(pulse_deck(header, netlist, channel, wire, main_code, post_code, vdd, data_path, subckt))
+        deck.write_text(pulse_deck(header, netlist, channel, wire, codes, vdd, data_path, subckt))
         decks.append((deck, data_path))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -289,5 +306,5 @@ def run(header, netlist, workdir, vdd, main_code=MAIN_CODE, post_code=POST_CODE,
         responses.append(response)
         levels.append(level)
     runs = BlockRuns(np.array(table.rise, dtype=float), np.array(table.fall, dtype=float), time,
-                     np.array(responses), np.array(levels), main_code, post_code)
+                     np.array(responses), np.array(levels), codes)
     return check(runs), cpu

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ratetrio import measure, model, pulses, symbols
+from ratetrio import logic, measure, model, pulses, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = model.UI
@@ -29,7 +29,8 @@ def synthetic_runs(peak=0.1, coupling=0.0, step_ps=6.0, levels=(1.2, 0.9, 0.6), 
     codes = np.arange(64)
     rise = 300 + step_ps * codes
     fall = 305 + step_ps * codes
-    return pulses.BlockRuns(rise, fall, time, response, np.array([levels] * 3, dtype=float), 64, 16)
+    return pulses.BlockRuns(rise, fall, time, response, np.array([levels] * 3, dtype=float),
+                             pulses.FIRST_CUT)
 
 
 # delays and the phase detector
@@ -51,10 +52,10 @@ def test_cal_res_sign_for_b_early_and_late():
     assert model.Model(runs, -20.0).cal_res(0, 0) == 1
     assert model.Model(runs, 20.0).cal_res(0, 0) == 0
 
-    early = model.train(model.Model(runs, -100.0).cal_res)
-    late = model.train(model.Model(runs, 100.0).cal_res)
-    assert (early['train_dir'], early['dly_ac'], early['dly_b'], early['train_done']) == (1, 0, 17, 1)
-    assert (late['train_dir'], late['dly_ac'], late['dly_b'], late['train_done']) == (0, 17, 0, 1)
+    early = logic.train_twin(model.Model(runs, -100.0).cal_res)
+    late = logic.train_twin(model.Model(runs, 100.0).cal_res)
+    assert (early['train_dir'], early['code'], early['train_done']) == (1, 17, 1)
+    assert (late['train_dir'], late['code'], late['train_done']) == (0, 17, 1)
 
 
 def rising_only_ps(skew_model, dly_ac, dly_b):
@@ -181,33 +182,6 @@ def test_comparison_catches_a_smaller_lane_eye():
         model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
 
 
-# training twin
-
-def step_plant(crossing_code, direction, glitches=()):
-    def cal_res(dly_ac, dly_b):
-        code = dly_b if direction else dly_ac
-        value = direction if code < crossing_code else 1 - direction
-        return 1 - value if code in glitches else value
-    return cal_res
-
-
-@pytest.mark.parametrize('direction', [0, 1])
-def test_training_stores_first_code_past_crossing(direction):
-    result = model.train(step_plant(17, direction))
-    stored = result['dly_b'] if direction else result['dly_ac']
-    other = result['dly_ac'] if direction else result['dly_b']
-    assert (stored, other, result['train_dir'], result['train_done'], result['train_fail']) == \
-        (17, 0, direction, 1, 0)
-
-
-def test_training_rides_over_one_glitch_and_fails_past_63():
-    assert model.train(step_plant(30, 1, glitches=(9,)))['dly_b'] == 30
-    assert model.train(step_plant(30, 1, glitches=(9, 11, 13, 15, 17)))['train_fail'] == 1
-    result = model.train(step_plant(80, 0))
-    assert (result['train_fail'], result['dly_ac'], result['dly_b']) == (1, 0, 0)
-    assert model.train(step_plant(63, 0))['train_fail'] == 1
-
-
 # skew model for the plant
 
 def test_skew_model_spec_round_trip(tmp_path):
@@ -271,9 +245,9 @@ def test_garbled_pulse_data_fails(tmp_path):
 
 def test_bad_driver_codes_fail():
     with pytest.raises(pulses.BlockRunError):
-        pulses.check_codes(0, 16)
+        pulses.check_codes(pulses.DriverCodes(0, 64, 16, 16))
     with pytest.raises(pulses.BlockRunError):
-        pulses.check_codes(64, 32)
+        pulses.check_codes(pulses.DriverCodes(64, 64, 16, 32))
 
 
 # far-end phase detector deck
