@@ -160,26 +160,26 @@ Figure                          tt        ss        ff        Limit
 =============================== ========= ========= ========= ============
 ``skew_b_late_ps``              3.67      5.80      1.65      at most 15
 ``skew_b_early_ps``             0.48      3.54      0.07      at most 15
-codes, B late (``dly_ac``)      32        20        55   
-codes, B early (``dly_b``)      27        17        47   
-worst residual, B 100 to 112 ps 3.67      5.80      1.65 
+codes, B late (``dly_ac``)      32        20        55
+codes, B early (``dly_b``)      27        17        47
+worst residual, B 100 to 112 ps 3.67      5.80      1.65
 ``stat_eye_height_mv``, 8 dB    251.6     214.2     291.4
-``stat_eye_width_ui``, 8 dB     0.63      0.62      0.64 
-``flex12_eye_mv``               TT_FLEX   52.2      83.2      at least 25
-``flex12_eye_width_ui``         TT_FLEXW  0.27      0.29    
-delay range over 64 codes (ps)  219.8     358.2     124.6   
-largest step (ps)               4.70      7.17      3.84   
-ngspice CPU (s)                 1425      4746      1892  
+``stat_eye_width_ui``, 8 dB     0.63      0.62      0.64
+``flex12_eye_mv``               67.8      52.2      83.2      at least 25
+``flex12_eye_width_ui``         0.28      0.27      0.29
+delay range over 64 codes (ps)  219.8     358.2     124.6
+largest step (ps)               4.70      7.17      3.84
+ngspice CPU (s)                 1307      4746      1892
 =============================== ========= ========= ========= ============
 
 Residual against B's lateness, after training (ss): 5.8 ps at 100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6
 at 108, 1.6 at 110 and 5.6 at 112, so the residual follows the position of the offset within a 7 ps code step
 and stays below one step. At tt the worst of the same sweep is 3.7 ps.
 
-The eye figures of the tt and ss columns were evaluated again with the final eye code on the block runs that
-those bench runs saved (``python3 -m ratetrio.modelbench --from-blocks RUN_FOLDER``), because the first runs
-sampled a window that did not follow the trained delays and cut the eye short (the height did not change, the
-width grew from 0.53 to 0.63 UI at tt). TT_FLEX_NOTE
+The eye figures of the ss column were evaluated again with the final eye code on the block runs that the ss
+bench run saved (``python3 -m ratetrio.modelbench --from-blocks RUN_FOLDER``), because that run sampled a window
+that did not follow the trained delays and cut the eye short. The height did not change and the width grew from
+0.53 to 0.62 UI. The tt and ff columns are bench runs with the final code.
 
 The pulse runs each hold three ``wire_drv`` of the first lane, 2166 kit device instances, and take 14.2 ns of
 transient. They set the bench's CPU time: about 3 minutes each at tt and 12 to 16 at ss on a loaded machine,
