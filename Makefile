@@ -5,8 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf zcal
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
+TT := build/tt
 
-.PHONY: all lane netlists channel test pytest signoff pending delay pulse standin clean
+.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic pulse standin clean
 
 all: lane
 
@@ -24,14 +25,18 @@ channel: $(CHANNEL)
 $(CHANNEL): channel/build.py
 	$(PYTHON) channel/build.py --out build/channel
 
-lane: netlists channel
-	signoff sim signoff/ratetrio.toml lane --corner tt
+# the lane at tt with its progress on the terminal: calibration and training on the model, then transistors
+lane: netlists channel $(TT)/header.spice $(TT)/cells.spice
+	$(PYTHON) -m ratetrio.lane --header $(TT)/header.spice --netlist $(TT)/cells.spice \
+	  --workdir build/runs/lane --vdd 1.8
 
-delay: netlists
-	signoff sim signoff/ratetrio.toml delay --corner tt
+delay model driver deemph: netlists channel
+	signoff sim signoff/ratetrio.toml $@ --corner tt
+
+logic:
+	signoff sim signoff/ratetrio.toml logic
 
 # design runs outside sign-off, at tt, from a header and netlist of our own
-TT := build/tt
 $(TT)/header.spice:
 	@mkdir -p $(TT)
 	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n' > $@

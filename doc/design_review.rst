@@ -53,23 +53,27 @@ Findings of the first review
      - S
      - 8 kOhm unit legs, each search run twice with swapped comparator inputs, R_ext = 300 Ohm at
        0.75 vdd, pull-down compared in a stack at the midpoint.
-     - Not built yet (``zcal`` and the driver bench with the closed loop are pending).
+     - Bench ``driver`` at tt, ss and ff with R_ext at +-1 % (``rext_scale``) and its 20-sample
+       mismatch run, and the logic bench's impedance cases (comparator tripping at 0.3 and 0.7 of a step).
    * - DR-6
      - At N = 40 the top de-emphasis step is 1.58 dB.
      - S
      - The logic clamps P so that N - 2P >= 11.
-     - Not built yet (``deemph`` bench and logic pending).
+     - Bench ``deemph`` at tt over every P up to the clamp at N = 56 and N = 80, and the logic
+       bench's preset cases.
    * - DR-7
      - One wrong CAL_RES sample ends training as a success, and an open R_ext passes calibration.
      - S
      - Majority of five samples, confirmation on the next code, a disagreement limit, and a ZCAL
        result window of 40 to 127 units with a start check.
-     - Not built yet (logic bench pending).
+     - The logic bench: one glitch in five samples, 5 % and 50 % error rates, CAL_RES stuck high and
+       low, skew beyond the range, R_ext open and shorted, and the training and calibration time-outs.
    * - DR-8
      - One comparator cannot work at 0.75 vdd and 0.5 vdd common mode.
      - M
      - Complementary input stage on the bench's 20 uA, offset cancelled by swapping.
-     - Not built yet (``zcal`` pending).
+     - Bench ``driver`` at tt, ss and ff, both steps with swapped inputs, and its mismatch run. The
+       swapped searches differ by at most 1 code on the pull-up and 6 codes on the pull-down.
    * - DR-9
      - An RTL output delay of 1.6 ns leaves no room for the analog side before the ph3 load.
      - M
@@ -85,8 +89,8 @@ Findings of the first review
      - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
      - M
      - 6 ps steps, 13 ps total, per-code delays from ``delay_mux`` driven by ``ck_buf``.
-     - The lane's skew figure (toggle words before the PRBS). The model sweep of B's offset is not
-       built yet.
+     - The lane's skew figure (toggle words before the PRBS), and bench ``model``, which takes every
+       code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late.
    * - DR-12
      - The CPU budget left out the planted faults.
      - M
@@ -111,27 +115,27 @@ Cases of the second review
        about 60 ps.
      - S
      - CAL_RES and every skew figure are taken as the BC-to-CA delay averaged over rising and
-       falling crossings, which cancels the offset. The lane's skew measurement does this now.
-       Training and its phase detector rule are not built yet.
-     - ``tests/test_measure.py`` (a 60 mV mid offset cancels). A training case with C offset by
-       6 % of swing is pending with the training.
+       falling crossings, which cancels the offset, in the far-end bench model, the lane's skew
+       measurement and the model's phase detector alike.
+     - ``tests/test_measure.py`` (a 60 mV mid offset cancels), ``benches/far_end_pd.sp`` (the rising-only
+       detector is wrong in two of six cases, the averaged one in none), the logic bench's cases with C
+       6 % high and low, and bench ``model`` (``skew_mid_high_ps``, ``skew_mid_low_ps``).
    * - R2-2
      - The polarity of ``zcal_out`` under ``swap`` and ``sel_pd`` is not defined, so the circuit
        and the RTL can each pass with their own convention and every part ends in ``zcal_fail``.
      - S
      - ``zcal_out`` = 1 means "target reached" for all four ``sel_pd``/``swap`` combinations,
-       corrected inside ``zcal``. The driver bench will check the table on transistors and the
-       model will use the same one.
-     - Not built yet (``zcal`` pending).
+       corrected inside ``zcal``. The driver bench, the replica model and the logic share it.
+     - Bench ``driver`` closes the loop on transistors at tt, ss and ff through all four settings,
+       and ``doc/zcal.rst`` tables ``zcal_out`` for each of them.
    * - R2-3
      - ``main = ckd ? E_lo : O`` sends each pair of symbols in reverse order (b1, b0, b3, b2).
        Toggle training and the delay bench cannot see it.
      - S
      - ``main = ckd ? O_lo : E`` and ``post = ckd ? E_lo : O_lohi``, so E leaves while ``ckd`` is
-       low and O while it is high. The lane's rails are still packed in Python until the logic's
-       encoder feeds them.
-     - ``benches/delay_mux_order.sp`` and the lane's PRBS comparison. Rails recorded from the RTL
-       are pending with the logic.
+       low and O while it is high.
+     - ``benches/delay_mux_order.sp`` and the lane's PRBS comparison on rails recorded from the
+       logic's encoder.
 
 Changes found in design
 -----------------------
@@ -190,46 +194,46 @@ Findings of the review of the first lane
      - M
      - One data pre-driver per array, and the enable gates inside the unit slice ``sst_seg``, so a
        disabled group is quiet.
-     - RESULT-R4-1
+     - The lane's instance count (4412 before, 3500 after, printed as ``lane_instances``) and its power split by supply group (``power_pre_mw``). ``benches/driver_levels.sp`` checks that a disabled group does not switch.
    * - R4-2
      - The delay line had no NAND coarse steps, and a gate-delay coarse step does not track an RC
        fine step from ss to ff.
      - S
      - Seven equal coarse segments, each a NAND-selected choice between two paths of equal gate count
        that differ only by eight fine units, and three fine bits of one, two and four units.
-     - RESULT-R4-2
+     - Bench ``delay`` at tt, ss and ff. The NAND line met every delay row but moved the hand-over out of the first retime's bit at ss (``doc/failures/delay_mux-handover-spread.rst``), so the lane keeps the MIM line and the rows stay pending.
    * - R4-3, R4-8
      - The lane took 47 to 64 CPU minutes and about 4 GB a corner.
      - M
      - A budget of 30 CPU minutes and 3.5 GB a corner, reached with the step limit, the instance count
        and a shorter start-up span.
-     - RESULT-R4-3
+     - The CPU time, peak memory and instance count that bench ``lane`` prints, in the README. Not met: the lane still takes more than 30 CPU minutes a corner.
    * - R4-4
      - With RC steps the line cannot give 150 ps at ff and 6 ps steps at ss, so a 9 ps boundary step
        near the trained code passes the delay rows and fails the lane's skew.
      - S
      - The line aims at a largest step of 8 ps at ss, equal coarse segments keep boundary steps near
        one unit, and the model bench sweeps B from 100 to 112 ps late.
-     - RESULT-R4-4
+     - Bench ``delay`` (largest step) and bench ``model``, which sweeps B from 100 to 112 ps late (``skew_sweep_worst_ps``).
    * - R4-5
      - A binary count of MIM units fell 4.5 % short at ss where the 32-unit pair took over.
      - S
      - Coarse loads built from the fine unit cell with its switch held on, in seven equal segments.
-     - RESULT-R4-5
+     - The cause was found with the first line at ss: the switched-off units load their node with about 0.3 of an on unit (``doc/failures/delay-line-off-units.rst``).
    * - R4-6
      - Low-threshold devices were allowed in the slice's enable gates.
      - M
      - The slice uses ``nfet_01v8`` and ``pfet_01v8`` only.
-     - RESULT-R4-6
+     - The ``sst_seg`` netlist holds only ``nfet_01v8`` and ``pfet_01v8`` (read in ``build/xschem/sst_seg.spice``).
    * - R4-7
      - The clamp N - 2P >= 11 allows more post units than the post array's 31.
      - M
      - P is also clamped at 31.
-     - RESULT-R4-7
+     - The logic bench's preset cases (alpha at its maximum gives 49/31 at N = 80), and bench ``deemph`` up to P = 31 at N = 80.
    * - R4-9
      - A planted fault in the schematic of ``delay_mux`` stops moving the model row once the block is
        drawn, and crossing the two lowest code bits is absorbed by training.
      - S
      - The fault crosses two coarse select lines. Once the block is drawn its patch changes the layout
        script and the schematic together.
-     - RESULT-R4-9
+     - The ``[[fault]]`` entry with ``tests/faults/delay_mux_coarse_swap.patch``, aimed at the model's skew row. The layout does not exist yet, so the patch changes the schematic only.
