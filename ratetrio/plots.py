@@ -10,14 +10,17 @@ matplotlib.use('Agg')
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ratetrio import lane, measure
+from ratetrio import lane, logic, measure
 
 NAMES = lane.WAVES
 
 
 def eye(run_dir, out, title):
-    data = measure.load_wrdata(pathlib.Path(run_dir) / 'lane.dat', NAMES)
-    states, prbs_symbols, toggle_count = lane.symbol_stream()
+    run_dir = pathlib.Path(run_dir)
+    data = measure.load_wrdata(run_dir / 'lane.dat', NAMES)
+    rails = logic.record_rails(run_dir / 'plot_rails', (lane.WARMUP_WORDS + lane.TOGGLE_WORDS) // 2,
+                               (lane.PRBS_WORDS + lane.TAIL_WORDS) // 2)
+    states, prbs_symbols, toggle_count = lane.stream_from_rails(rails)
     figures, _ = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
     t = data['time']
     pairs = measure.pair_waveforms(data['v(far_a)'], data['v(far_b)'], data['v(far_c)'])

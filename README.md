@@ -5,29 +5,34 @@ ratetrio-tx is a 2.5 GSym/s three-wire, three-level transmitter lane on SKY130 a
 mid or low, and every symbol is one of the five transitions between the six wire states, so the lane
 carries about 5.8 Gb/s. What sets it apart is skew training. A toggle pattern on wires A and B, with
 C at mid level, lets the far end's phase detector compare the BC and CA pairs and return one bit,
-CAL_RES. The transmitter then steps a 6-bit delay code on A and C together or on B alone until CAL_RES
-flips. In this first lane the delay codes come from a delay sweep at the run's corner (the code nearest
-the channel's 100 ps), and training is still to be built.
+CAL_RES, the sign of the BC-to-CA delay averaged over rising and falling crossings. The control logic
+then steps a 6-bit delay code on A and C together or on B alone until CAL_RES flips, and stores the
+first code past the crossing. The same logic calibrates the driver's impedance against one off-chip
+resistor through the replica block `zcal`.
+
+In sign-off the SystemVerilog logic runs in Icarus under cocotb and closes both loops around the
+lane model of the run's corner. The model is built from block simulations at that corner (every
+delay code, the unit leg, and the pulse response of each wire into all three far-end pads). The
+transistor lane then carries the rails that the logic's encoder produced, with the codes that the
+logic found on the model.
 
 ```
- rail words, 60 bits at 250 MHz         ph0..ph4 (250 MHz)          ck1g25 (1.25 GHz)
-        |                                      |                          |
-        v                                      v                          v
- +-------------------+   +------------------+   +-----------------------------------+
- | ser5 x4 per wire  |-->| retime on ck     |-->| retime on ckd                     |
- | load on ph3 rise  |   | (bit centre)     |   | delay_mux: delay line -> ckd,     |
- +-------------------+   +------------------+   | latches and 2:1 muxes -> main,post|
-                              ^     ck_buf       +-----------------------------------+
-                              +---- ck_a/b/c ------------^              |
-                                                                        v
-                             predrv + sst_seg, half U (up rail) and half D (inverted dn rail),
-                             main array 1..64 and post array 1..16 units, 8 kOhm unit legs
-                                                                        |
-                                                                     tx_pad
-                                                                        |
+ trio_tx_ctrl (SystemVerilog, 125/250 MHz): PRBS, encoder, 2:1 stage, training, impedance loop, registers
+        |  60 rail bits on ck250         |  dly_ac, dly_b           |  main/post codes   ^ cal_res  ^ zcal_out
+        v                                v                          v                    |          |
+ +-------------------+   +------------------+   +-----------------------------------+    |   +-------------+
+ | ser5 x4 per wire  |-->| retime on ck     |-->| retime on ckd                     |    |   | zcal        |
+ | load on ph3 rise  |   | (bit centre)     |   | delay_mux: delay line -> ckd,     |    |   | replica legs|
+ +-------------------+   +------------------+   | latches and 2:1 muxes -> main,post|    |   | vs R_ext    |
+        ^ ph0..ph4 (250 MHz)  ^ ck_buf (1.25 GHz)+-----------------------------------+    |   +-------------+
+                                                                        |                |
+                      wire_drv: one predrv per array, sst_seg groups with their own enable gates,
+                      half U (up rail) and half D (inverted dn rail), main 1..64 and post 1..16 units,
+                      8 kOhm unit legs, tx_pad
+                                                                        |                |
             channel: 3 coupled lines, 10 cm board + 20 cm flex, 8 dB at 1.25 GHz, B 100 ps late
-                                                                        |
-            far end (bench model): 50 Ohm star, 200 fF pads, receivers AB BC CA, phase detector
+                                                                        |                |
+            far end (bench model): 50 Ohm star, 200 fF pads, receivers AB BC CA, averaged phase detector
 ```
 
 ## Results
@@ -68,41 +73,55 @@ which CI prints.
 
 ## Building and testing
 
-The project uses ngspice 45, xschem and the SKY130 PDK under `$PDK_ROOT`, and Python 3 with numpy,
-scipy, scikit-rf, pytest and matplotlib. It also needs `signoff`, the project's sign-off tool, which
-runs the benches at the typical, slow and fast corners and holds each figure to the specification.
-Only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` it ends in
-SIGNOFF OPEN.
+The project uses ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog and Yosys, and
+Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and cocotb. It also needs `signoff`, the
+project's sign-off tool, which runs the benches at the typical, slow and fast corners and holds each
+figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stay in
+`signoff/pending` it ends in SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf blocks, builds the channel and runs the lane at typical, printing its figures |
+| `make` | netlists the leaf blocks, builds the channel and runs the lane at typical, showing its progress |
 | `make test` | the test command: pytest, the pending list, then `signoff run signoff/ratetrio.toml` |
-| `make delay` | the delay sweep at typical |
+| `make delay`, `make model`, `make driver`, `make deemph` | one bench at typical through `signoff sim` |
+| `make logic` | the logic bench (RTL in Icarus under cocotb) |
 | `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
+
+| Bench | What it runs | Corners |
+|---|---|---|
+| `delay` | `delay_mux` driven by `ck_buf`, all 64 codes on both clock edges | tt, ss, ff |
+| `deemph` | three `wire_drv` into the far-end star, every post setting up to the clamp | tt |
+| `driver` | the impedance loop closed on `zcal`, then the calibrated driver's impedance and mid level | tt, ss, ff, 20 mismatch samples at tt |
+| `model` | block runs, calibration and training through the logic on the model, B 100 ps late and early | tt, ss, ff |
+| `lane` | the model bench's steps again, then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
+| `logic` | the logic's self-checking bench around plants, the encoder and the reset test | none |
+
+Every bench that runs ngspice copies the kit's own start-up file (`libs.tech/ngspice/spinit`) beside
+its deck. Without it ngspice reads the lane's netlist in about 520 CPU seconds instead of 32, because
+its reading time grows with the square of the device count (`doc/failures/lane-parse-time.rst`).
 
 The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_order.sp`,
 `retime_margin.sp`, `dr1_chain.sp`, `driver_levels.sp`) are plain ngspice decks at tt, run from the
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
-the design notes and in `doc/design_review.rst`.
+the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. A whole sign-off run simulates the lane at
-three corners in parallel and took 70 minutes on 8 cores; the transistor lane costs about 50 to 65
-CPU minutes a corner.
+`.ci/run` installs the Python packages and runs `make test`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf` |
-| `spice/` | the levels above, `wire_tx` and `trio_tx_lane` |
+| `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf`, `zcal` |
+| `spice/` | the levels above, `wire_drv`, `wire_tx` and `trio_tx_lane` |
 | `channel/` | channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
 | `benches/` | far-end model, block benches and the behavioural stand-ins used while closing the lane |
-| `ratetrio/` | symbol coding, measurements, the delay sweep, the lane bench and plots |
+| `rtl/` | the control logic `trio_tx_ctrl`, one module a file |
+| `ratetrio/` | symbol coding, measurements, the model and its block runs, calibration, the benches, the logic runner and plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, the cocotb bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review, block notes, failure notes and plots |
 
 The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
-`python3 channel/build.py --plot`, and `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`
-from the runs named in their titles.
+`python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`, and
+`model_stat_eye_ss.png` by bench `model`, each from the run named in its title.
