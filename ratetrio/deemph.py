@@ -2,12 +2,13 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+
+from ratetrio import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ('predrv', 'sst_seg', 'tx_pad')
@@ -306,10 +307,7 @@ def write_table(path, tables):
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
-    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
-    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
-    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+    spice.corner_arguments(parser)
     args = parser.parse_args(argv)
     for name in ('header', 'netlist', 'workdir', 'vdd'):
         if getattr(args, name) in (None, ''):

@@ -1,7 +1,6 @@
 """Transistor lane bench: PRBS7 through pads and channel, figures at the far-end pads."""
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -380,10 +379,7 @@ def compare(lane_model, data, states, toggle_count, codes, figures):
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
-    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
-    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
-    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+    spice.corner_arguments(parser)
     parser.add_argument('--channel', default=str(ROOT / 'build/channel/trio_channel.spice'))
     parser.add_argument('--standin', default='',
                         help='comma-separated blocks to replace by benches/standins, or "all"')

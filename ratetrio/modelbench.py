@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import calibration, delay, logic, measure, model, pulses
+from ratetrio import calibration, delay, logic, measure, model, pulses, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
@@ -86,10 +86,7 @@ def write_plot(path, eyes, title):
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
-    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
-    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
-    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+    spice.corner_arguments(parser)
     parser.add_argument('--no-flex', action='store_true', help='leave out the 12 dB flex runs')
     parser.add_argument('--from-blocks', type=pathlib.Path,
                         help='run folder of an earlier model bench: its block runs instead of new ones (design runs)')

@@ -84,3 +84,11 @@ def run(deck_path, log_path, stop=None, label='ngspice'):
         tail = '\n'.join(log.replace('\r', '\n').splitlines()[-15:])
         raise SpiceError(f'ngspice failed on {deck_path.name} (exit {process.returncode}):\n{tail}')
     return Run(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=usage.ru_maxrss / 1024, log=log)
+
+
+def corner_arguments(parser):
+    """The run's header, netlist, folder and supply, from the command line or signoff's variables."""
+    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
+    parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
+    parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
+    parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
