@@ -1,4 +1,3 @@
-
 import pytest
 
 from ratetrio import spice
