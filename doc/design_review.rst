@@ -236,4 +236,4 @@ Findings of the review of the first lane
      - S
      - The fault crosses two coarse select lines. Once the block is drawn its patch changes the layout
        script and the schematic together.
-     - The ``[[fault]]`` entry with ``tests/faults/delay_mux_coarse_swap.patch``, aimed at the model's skew row. The layout does not exist yet, so the patch changes the schematic only.
+     - The ``[[fault]]`` entry with ``tests/faults/delay_mux_coarse_swap.patch`` (the 16- and 32-unit selects crossed), aimed at the model's skew row. On a patched copy bench ``model`` gave 72.4 and 85.6 ps at ss (B late and early) against 1.6 and 2.5 ps at ff, where training ends above code 32 and never sees the crossing. tt was not run on it. The layout does not exist yet, so the patch changes the schematic only.
