@@ -20,8 +20,8 @@ Lane deck                                           kit instances  read (CPU s) 
 =================================================== ============== ============ ========== ===========
 first lane, 10 ps step limit, default ngspice mode  4412           about 500    3096       about 4 GB
 same blocks, 20 ps step, 2 ns start, kit start-up   4412           32           3374       4.41 GB
-one pre-driver an array, 20 ps step, 2 ns start     3500           about 300    3072       3.89 GB
-the same with the kit start-up file (now)           3500           under 32     1148       3.12 GB
+one pre-driver an array, 20 ps step, 2 ns start     3500           not apart    3072       3.89 GB
+the same with the kit start-up file (now)           3500           not apart    1148       3.12 GB
 =================================================== ============== ============ ========== ===========
 
 The CPU times depend strongly on what else runs. The second and third rows ran beside seven other
