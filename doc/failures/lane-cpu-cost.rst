@@ -8,3 +8,6 @@ every unit pre-driver of a wire switches with its rail whether its group is enab
 10 ps step limit took about 20 % off, and the stream was cut to one toggle word and 13 PRBS words.
 The three corners run in parallel in sign-off, so the wall time stays within CI's limit, but the
 benches that are still to come must not add another whole lane.
+
+With one pre-driver an array and the kit's start-up file beside the deck, the transistor part of the
+lane took 1148 CPU seconds at tt (``doc/lane.rst``).
