@@ -27,8 +27,9 @@ pulse runs on 12 dB flex     The same three runs on ``trio_channel_flex12``, for
 ============================ ==============================================================================
 
 The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
-500 Ω, as in the lane bench. The driver codes default to the lane's first cut (64 main and 16 post units a
-half) and can be given on the command line. Responses are stored for 11 ns after the rail edge on a 1 ps grid,
+500 Ω, as in the lane bench. The driver codes are those that the logic's impedance loop finds on the replica
+model of the same corner (``ratetrio.calibration``, built from one unit leg's I-V), with the long-flex preset,
+for example 64 main and 16 post units up and 65 and 16 down at tt. Responses are stored for 11 ns after the rail edge on a 1 ps grid,
 together with the delay tables and levels, in ``model_blocks.npz`` in the run folder.
 
 A block run that is missing or garbled stops the bench with an error: a delay table short of a code or holding a
@@ -97,10 +98,9 @@ Training
 --------
 
 The bench trains twice, with B 100 ps late and 100 ps early, and then for B late from 102 to 112 ps in 2 ps
-steps to find the worst residual over the span of one or two codes. Training runs through the RTL
-(``ratetrio.logic.train``) on a plant that points at the model's ``.npz`` when that module is present, and
-otherwise through a Python copy of the training sequence that decides identically on a CAL_RES without
-glitches. The bench prints ``training_rtl`` as 1 or 0 to say which one was used.
+steps to find the worst residual over the span of one or two codes, and with B late and C's mid level 6 % of
+swing high and low (``skew_mid_high_ps``, ``skew_mid_low_ps``). Training runs through the RTL in Icarus
+(``ratetrio.logic.train``) on a plant that points at the model's ``.npz``.
 
 For the plant the model is written as
 
