@@ -1,0 +1,207 @@
+Crossed corners
+===============
+
+The sign-off corners move devices, supply, temperature and passives together: ss is slow devices at 1.71 V and
+85 °C with the kit's high resistor and capacitor corner, ff is fast devices at 1.89 V and −20 °C with the low
+ones. The specification allows 1.71 to 1.89 V and −20 to 85 °C on their own, and the resistor and capacitor
+corners of SKY130 do not follow the device corner, so we ran each block's shortest bench once at four crossings
+that the sign-off corners do not reach. These runs are outside CI and gate nothing. They show which block holds
+its rows only because the corners move together.
+
+=============== ======== ======== ======= ====== ====== ==========
+Crossing        Devices  vdd (V)  T (°C)  res    cap    rext_scale
+=============== ======== ======== ======= ====== ====== ==========
+``ss_cold``     ss       1.71     −20     high   high   1.01
+``ff_hot``      ff       1.71     85      low    low    0.99
+``ss_rc_low``   ss       1.71     85      low    low    1.01
+``ff_rc_high``  ff       1.89     −20     high   high   0.99
+=============== ======== ======== ======= ====== ====== ==========
+
+The off-chip resistor keeps the value of the device corner at every crossing, because it moves with neither.
+
+How the runs were made
+----------------------
+
+Every figure on this page is from the schematics, netlisted by ``make netlists``. The headers are written by
+``python3 -m ratetrio.corners headers tests/cases/corners`` in the form that ``signoff`` writes for its own
+corners: the kit's combined library, ``parameters_fet_<devices>``, ``parameters_res_<res>`` and
+``parameters_cap_<cap>``, the legacy ``corners/<devices>.spice`` and ``rescap/res_<res>__cap_<cap>`` files, then
+``.temp``, ``vdd`` and ``rext_scale``. Apart from those lines they match the ss header that
+``signoff sim signoff/ratetrio.toml delay --corner ss`` writes.
+
+``python3 -m ratetrio.corners prepare CROSSING FOLDER CELLS...`` makes one run folder with the header, the cells'
+netlists in one file and the start-up lines that ``signoff`` gives ngspice, and prints the environment that
+``signoff`` sets for a command bench (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``,
+``SIGNOFF_TEMP``, ``SIGNOFF_CORNER``, ``SIGNOFF_REXT_SCALE`` and the rest). The command benches then ran
+unchanged from the project root. With ``--deck`` it also copies a plain deck with its ``.lib``, ``vdd``,
+``.temp`` and cell lines replaced by the header and the cells, as ``signoff`` drops a deck's own copies. The
+copied ``retime_margin.sp`` still drives the code pins to 1.8 V and times at 0.9 V, as the deck does at tt.
+
+============================ ================================== ========================== ========= ===========
+Bench                        Run                                Cells                      Instances CPU (s)
+============================ ================================== ========================== ========= ===========
+``delay``                    ``python3 -m ratetrio.delay``      ``ck_buf`` ``delay_mux``   162       111 to 168
+``driver``                   ``python3 -m ratetrio.driver``     ``zcal`` ``predrv``        1257      42 to 57
+                                                                ``sst_seg`` ``tx_pad``
+``deemph``                   ``python3 -m ratetrio.deemph``     ``predrv`` ``sst_seg``     418       176 to 703
+                                                                ``tx_pad``
+``ser5_order.sp``            ``ngspice -b`` on the copy         ``ser5`` ``retime``        384       472 to RETIMECPU
+``retime_margin.sp``         ``ngspice -b`` on the copy         ``ck_buf`` ``retime``      562       RETIMECPU
+                                                                ``delay_mux``
+============================ ================================== ========================== ========= ===========
+
+Instances are kit devices in the circuit simulated (for the driver, the lane-sized bench of three wires and
+``zcal``). CPU times are for one run each, on a machine shared with other simulations.
+
+Delay line (``ck_buf`` and ``delay_mux``)
+-----------------------------------------
+
+Bench ``delay`` sweeps all 64 codes with ``ck_buf`` driving ``delay_mux`` and times the second rising and the
+first falling edge of ``ckd`` against the ``ck_buf`` input. The specification asks for a range of at least
+150 ps, steps of at most 12 ps and no step that is not positive, at every corner.
+
+==================================== ========== ========== ========== =========== ==========
+Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` ss (sign-off)
+==================================== ========== ========== ========== =========== ==========
+bench result                         failed     ran        ran        ran         ran
+range, code 63 minus code 0 (ps)     DCRANGE    146.45     180.43     240.62      356.54
+largest step, either edge (ps)       DCSTEP     3.86       3.72       7.21        7.81
+steps that are not positive          DCREV      0          0          0           1
+duty cycle of ``ckd``, worst (%)     DCDUTY     48.92      48.77      49.23       48.40
+code-0 delay, mean of edges (ps)     DCCODE0    442.69     579.94     359.22      592.30
+==================================== ========== ========== ========== =========== ==========
+
+The last column is the sign-off ss corner from ``signoff sim signoff/ratetrio.toml delay --corner ss`` on the
+same netlists, for comparison.
+
+At ``ss_cold`` the bench stopped with ``no rise edge found for code 62``. Its transients end at 1.8 ns, and the
+second rising edge of ``ckd`` came after that at codes 62 and 63, because the line there is 958 ps and more from
+the ``ck_buf`` input. A check that cannot run fails, so the bench has no figures at this crossing. To see the
+line itself, the same deck was run once more with the transients stopped at 2.4 ns instead of 1.8 ns (nothing
+else changed) and its table read with the bench's own functions. Those figures are in the ``ss_cold`` column and
+are from that longer run, not from the bench as it stands. Through code 61 the bench's own run agrees with it.
+
+Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
+---------------------------------------------------------------------------------
+
+Bench ``driver`` closes the impedance loop on the ``zcal`` transistors with the twin of the logic's sequence,
+then measures three calibrated wires into the far-end load. The specification asks for 45 to 55 Ohm on each
+side and a mid level within 6 % of swing, at every corner.
+
+==================================== =========== ========== ============= ============== =============
+Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
+==================================== =========== ========== ============= ============== =============
+bench result                         ran         failed     ran           ran
+pull-up code                         89          FHPU       76            87
+pull-down code                       87          FHPD       82            86
+pull-up output impedance (Ohm)       51.64       FHZU       51.46         49.80          45 to 55
+pull-down output impedance (Ohm)     51.60       FHZD       51.67         48.98          45 to 55
+mid level error, share of swing (%)  0.10        FHMID      0.26          0.31           at most 6
+high level (V)                       1.278       FHHIGH     1.280         1.417
+mid level (V)                        0.853       FHMIDV     0.855         0.937
+low level (V)                        0.429       FHLOW      0.425         0.463
+pull-down step settling (ns)         26.5        FHSET      10.8          5.4
+==================================== =========== ========== ============= ============== =============
+
+At ``ff_hot`` the bench stopped after its third ``zcal`` search with ``divider taps (1.28255, 0.855092) differ
+from the first run (1.28251, 0.855008): runs drew different mismatch``. The bench takes any change of more than
+10 uV in the divider taps between its searches as a sign of different mismatch draws. There is no mismatch in
+these runs. At ff and 85 °C the taps move by 40 uV and 84 uV between the pull-up search and the pull-down
+search, from leakage that depends on which replica is selected (at ``ss_rc_low`` the move is 4 uV, elsewhere
+less than 1 uV). So the bench cannot run at this crossing, and the guard needs a threshold that holds at a hot
+fast corner. To see the loop itself, a copy of the bench with that threshold at 1 mV and nothing else changed
+was run once. Its figures are in the ``ff_hot`` column and come from that copy, not from the bench.
+
+Bench ``deemph`` solves the wire levels at every post setting for codes 56 and 80. Its rows are held at tt
+only, where the specification states de-emphasis, so the crossings are compared with the tt limits for
+information.
+
+==================================== =========== ========== ============= ============== =============
+Figure, code 56 (code 80)            ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` tt limit
+==================================== =========== ========== ============= ============== =============
+bench result                         ran         ran        ran           failed
+tap off (dB)                         0.000       0.000      0.000         0.000          at most 0.5
+                                     (0.000)     (0.000)    (0.000)       (0.000)
+largest setting (dB)                 13.26       13.26      13.08         13.30          at least 6
+                                     (12.79)     (12.79)    (12.56)       (12.85)
+largest step (dB)                    1.340       1.339      1.343         1.341          at most 1.5
+                                     (0.915)     (0.915)    (0.918)       (0.916)
+CPU time (s)                         193         176        189           703
+==================================== =========== ========== ============= ============== =============
+
+At ``ff_rc_high`` every one of the 110 operating points needed ngspice's dynamic gmin stepping, which took the
+run to 703 CPU seconds, and its notes on the error stream landed inside a printed level (``v(pa``, the notes,
+then ``d_a) = 1.3108...``). The bench reads the merged output, so it stopped with ``point (56, 8,
+'transition') has pad levels ['b', 'c'], not a, b and c``, and has no figures at this crossing. Every point had
+converged. The ``ff_rc_high`` column is read from that run's own log with the gmin notes taken out and the
+bench's own parser and figures. The same reading gives exactly the bench's figures on the ``ss_cold`` log.
+
+ser5
+----
+
+``ser5_order.sp`` sends a word of zeros, each one-hot and one-cold word and a word of ones through a ``ser5``
+into a transistor ``retime``, then moves the launch of a second word toward the ph3 rise by bisection. The block
+has no row of its own. It stops working if a bit lands in the wrong window, if the retime takes a wrong bit, or if
+a word launched at the budget's edge (400 ps before the ph3 rise, finding DR-9 of the design review) is not
+loaded.
+
+==================================== =========== ========== ============= ==============
+Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
+==================================== =========== ========== ============= ==============
+window of d0, d1, d2, d3, d4         3 4 0 1 2   3 4 0 1 2  3 4 0 1 2     S5WIN
+order errors, 10 lone bits           0           0          0             S5ORD
+retime errors, 50 bits               0           0          0             S5RT
+valid time, lone high bit (ps)       913         866        892           S5VH
+valid time, lone low bit (ps)        656         711        674           S5VL
+delay, phase edge to q rise (ps)     198         153        210           S5DR
+delay, phase edge to q fall (ps)     331         231        320           S5DF
+highest q in a run of zeros (mV)     48          38         61            S5GL
+lowest q in a run of ones (V)        1.641       1.640      1.630         S5GH
+word at the budget's edge loaded     yes         yes        yes           S5BUD
+latest launch before ph3 rise (ps)   16          2          67            S5LATE
+left for route of 400 ps (ps)        384         398        333           S5ROUTE
+power, order pattern (µW)            74          83         82            S5PWR
+==================================== =========== ========== ============= ==============
+
+The bisection resolves the latest launch to 4.7 ps. The low capacitor corner costs ``ser5`` setup time at ss
+devices: the latest launch moves from 16 ps (``ss_cold``, high capacitors) to 67 ps before the ph3 rise
+(``ss_rc_low``), against 44 ps at the sign-off ss corner in the ``ser5`` document.
+
+retime
+------
+
+``retime_margin.sp`` moves the data edge of twelve retimes on wire B's clock to find their setup and hold, and
+runs a toggling pattern through both retimes into ``delay_mux`` at codes 0, 32 and 63. It times the hand-over
+from ``ck`` to ``ckd`` and each latch of ``delay_mux`` against its own clock. The block stops working where a
+hand-over setup or hold falls below what the retime needs, or a latch margin below zero.
+
+============================================ =========== ========== ============= ==============
+Figure                                       ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
+============================================ =========== ========== ============= ==============
+retime setup needed, rising ``d`` (ps)       95          54         77            RTSU
+retime hold needed, falling ``d`` (ps)       see below   −6         see below     RTHO
+hand-over, data before ``ckd`` (ps),         330 / 524   239 / 317  320 / 423     RTHS
+codes 0 / 32 / 63                            / 716       / 400      / 515
+hand-over, data after ``ckd`` (ps),          450 / 261   573 / 488  478 / 362     RTHH
+codes 0 / 32 / 63                            / 78        / 388      / 270
+``E_lo`` input, change after close (ps)      177         129        165           RTE
+``O_lo`` input, change after close (ps)      125         88         117           RTO
+``O_lohi`` input, change after close (ps)    170         120        174           RTOH
+E at main mux, change after deselect (ps)    209         153        199           RTM
+E at main mux, settled before select (ps)    229         260        204           RTSEL
+============================================ =========== ========== ============= ==============
+
+The latch rows give the smallest figure over the three codes. The hold search places its data edges from 40 ps
+before to 40 ps after the clock edge that the deck expects from the ``ck_buf`` delay at tt (118 ps). At
+``ss_cold`` and ``ss_rc_low`` the buffer is slower, so every edge of the search falls at least 37 ps before the
+real clock edge. None of them kept the old one, which is the right answer for a data change that early, and the
+deck then prints its starting value of 1 ps as ``retime_hold_req_ps``. That figure is not a measurement. The
+hold that the retime needs is therefore not resolved at those two crossings. At tt it keeps a one whose ``d``
+falls 1 ps before the clock, and at ``ff_hot`` 6 ps before.
+
+The hand-over hold at code 63 is the smallest margin on this page. At ``ss_cold`` the first retime's output
+changes only 78 ps after ``ckd`` rises, against 301 ps at tt, because the line is at its longest there. Where
+the retime's hold was resolved (tt and ``ff_hot``) it keeps its bit when ``d`` falls a few ps before the clock,
+so 78 ps is still a positive margin if the retime behaves alike at ss, which this deck did not show. It is the
+crossing where the line comes closest to wrapping the hand-over. The setup search steps by 10 to 20 ps, so the
+setup figures are the first offset that captured.
