@@ -60,26 +60,30 @@ Bench ``delay`` sweeps all 64 codes with ``ck_buf`` driving ``delay_mux`` and ti
 first falling edge of ``ckd`` against the ``ck_buf`` input. The specification asks for a range of at least
 150 ps, steps of at most 12 ps and no step that is not positive, at every corner.
 
-==================================== ========== ========== ========== =========== ==========
-Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` ss (sign-off)
-==================================== ========== ========== ========== =========== ==========
-bench result                         failed     ran        ran        ran         ran
-range, code 63 minus code 0 (ps)     DCRANGE    146.45     180.43     240.62      356.54
-largest step, either edge (ps)       DCSTEP     3.86       3.72       7.21        7.81
-steps that are not positive          DCREV      0          0          0           1
-duty cycle of ``ckd``, worst (%)     DCDUTY     48.92      48.77      49.23       48.40
-code-0 delay, mean of edges (ps)     DCCODE0    442.69     579.94     359.22      592.30
-==================================== ========== ========== ========== =========== ==========
+================================ =========== ========== ============= ============== =============
+Figure                           ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` ss (sign-off)
+================================ =========== ========== ============= ============== =============
+bench result                     failed      ran        ran           ran            ran
+range, code 63 minus code 0 (ps) 376.15      146.45     180.43        240.62         356.54
+largest step, either edge (ps)   6.96        3.86       3.72          7.21           7.81
+steps that are not positive      0           0          0             0              1
+duty cycle of ``ckd``, worst (%) 51.23       48.92      48.77         49.23          48.40
+code-0 delay, mean of edges (ps) 591.34      442.69     579.94        359.22         592.30
+code-63 delay, rising edge (ps)  964.20      595.28     766.55        605.27         956.12
+================================ =========== ========== ============= ============== =============
 
 The last column is the sign-off ss corner from ``signoff sim signoff/ratetrio.toml delay --corner ss`` on the
-same netlists, for comparison.
+same netlists, for comparison. Its one reversal is the falling-edge step from code 31 to 32 (−2.5 ps) that the
+pending list already carries. None of the crossings shows it.
 
 At ``ss_cold`` the bench stopped with ``no rise edge found for code 62``. Its transients end at 1.8 ns, and the
-second rising edge of ``ckd`` came after that at codes 62 and 63, because the line there is 958 ps and more from
+second rising edge of ``ckd`` came after that at codes 62 and 63, because the line there is 958 ps and 964 ps from
 the ``ck_buf`` input. A check that cannot run fails, so the bench has no figures at this crossing. To see the
 line itself, the same deck was run once more with the transients stopped at 2.4 ns instead of 1.8 ns (nothing
 else changed) and its table read with the bench's own functions. Those figures are in the ``ss_cold`` column and
-are from that longer run, not from the bench as it stands. Through code 61 the bench's own run agrees with it.
+are from that longer run, not from the bench as it stands. Every edge that the bench's own run found agrees with
+it to the last printed digit. Note that at the sign-off ss corner the code-63 edge comes within 4 ps of the same
+stop time, so the bench is that close to failing there as well.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
@@ -92,15 +96,15 @@ side and a mid level within 6 % of swing, at every corner.
 Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
 ==================================== =========== ========== ============= ============== =============
 bench result                         ran         failed     ran           ran
-pull-up code                         89          FHPU       76            87
-pull-down code                       87          FHPD       82            86
-pull-up output impedance (Ohm)       51.64       FHZU       51.46         49.80          45 to 55
-pull-down output impedance (Ohm)     51.60       FHZD       51.67         48.98          45 to 55
-mid level error, share of swing (%)  0.10        FHMID      0.26          0.31           at most 6
-high level (V)                       1.278       FHHIGH     1.280         1.417
-mid level (V)                        0.853       FHMIDV     0.855         0.937
-low level (V)                        0.429       FHLOW      0.425         0.463
-pull-down step settling (ns)         26.5        FHSET      10.8          5.4
+pull-up code                         89          75         76            87
+pull-down code                       87          77         82            86
+pull-up output impedance (Ohm)       51.64       50.01      51.46         49.80          45 to 55
+pull-down output impedance (Ohm)     51.60       49.72      51.67         48.98          45 to 55
+mid level error, share of swing (%)  0.10        0.09       0.26          0.31           at most 6
+high level (V)                       1.278       1.285      1.280         1.417
+mid level (V)                        0.853       0.852      0.855         0.937
+low level (V)                        0.429       0.421      0.425         0.463
+pull-down step settling (ns)         26.5        7.7        10.8          5.4
 ==================================== =========== ========== ============= ============== =============
 
 At ``ff_hot`` the bench stopped after its third ``zcal`` search with ``divider taps (1.28255, 0.855092) differ
@@ -178,17 +182,19 @@ hand-over setup or hold falls below what the retime needs, or a latch margin bel
 ============================================ =========== ========== ============= ==============
 Figure                                       ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
 ============================================ =========== ========== ============= ==============
-retime setup needed, rising ``d`` (ps)       95          54         77            RTSU
-retime hold needed, falling ``d`` (ps)       see below   −6         see below     RTHO
-hand-over, data before ``ckd`` (ps),         330 / 524   239 / 317  320 / 423     RTHS
-codes 0 / 32 / 63                            / 716       / 400      / 515
-hand-over, data after ``ckd`` (ps),          450 / 261   573 / 488  478 / 362     RTHH
-codes 0 / 32 / 63                            / 78        / 388      / 270
-``E_lo`` input, change after close (ps)      177         129        165           RTE
-``O_lo`` input, change after close (ps)      125         88         117           RTO
-``O_lohi`` input, change after close (ps)    170         120        174           RTOH
-E at main mux, change after deselect (ps)    209         153        199           RTM
-E at main mux, settled before select (ps)    229         260        204           RTSEL
+retime setup needed, rising ``d`` (ps)       95          54         77            46
+retime hold needed, falling ``d`` (ps)       see below   −6         see below     −4
+hand-over, data before ``ckd``, code 0 (ps)  330         239        320           185
+hand-over, data before ``ckd``, code 32 (ps) 524         317        423           320
+hand-over, data before ``ckd``, code 63 (ps) 716         400        515           449
+hand-over, data after ``ckd``, code 0 (ps)   450         573        478           606
+hand-over, data after ``ckd``, code 32 (ps)  261         488        362           483
+hand-over, data after ``ckd``, code 63 (ps)  78          388        270           339
+``E_lo`` input, change after close (ps)      177         129        165           99
+``O_lo`` input, change after close (ps)      125         88         117           68
+``O_lohi`` input, change after close (ps)    170         120        174           103
+E at main mux, change after deselect (ps)    209         153        199           117
+E at main mux, settled before select (ps)    229         260        204           293
 ============================================ =========== ========== ============= ==============
 
 The latch rows give the smallest figure over the three codes. The hold search places its data edges from 40 ps
@@ -197,11 +203,46 @@ before to 40 ps after the clock edge that the deck expects from the ``ck_buf`` d
 real clock edge. None of them kept the old one, which is the right answer for a data change that early, and the
 deck then prints its starting value of 1 ps as ``retime_hold_req_ps``. That figure is not a measurement. The
 hold that the retime needs is therefore not resolved at those two crossings. At tt it keeps a one whose ``d``
-falls 1 ps before the clock, and at ``ff_hot`` 6 ps before.
+falls 1 ps before the clock, at ``ff_hot`` 6 ps before and at ``ff_rc_high`` 4 ps before.
 
 The hand-over hold at code 63 is the smallest margin on this page. At ``ss_cold`` the first retime's output
 changes only 78 ps after ``ckd`` rises, against 301 ps at tt, because the line is at its longest there. Where
-the retime's hold was resolved (tt and ``ff_hot``) it keeps its bit when ``d`` falls a few ps before the clock,
+the retime's hold was resolved (tt, ``ff_hot`` and ``ff_rc_high``) it keeps its bit when ``d`` falls a few ps before the clock,
 so 78 ps is still a positive margin if the retime behaves alike at ss, which this deck did not show. It is the
 crossing where the line comes closest to wrapping the hand-over. The setup search steps by 10 to 20 ps, so the
 setup figures are the first offset that captured.
+
+What fails
+----------
+
+One block misses a row of the specification at a crossing, and three benches cannot run at one crossing each.
+
+==================== ============== ================================================== =========================
+Block or bench       Crossing       What happens                                        By how much
+==================== ============== ================================================== =========================
+``delay_mux``        ``ff_hot``     delay range 146.45 ps, limit at least 150 ps        3.55 ps short (2.4 %)
+bench ``delay``      ``ss_cold``    codes 62 and 63 end after the 1.8 ns transient,     no figures, the line
+                                    the bench fails                                     itself meets every row
+bench ``driver``     ``ff_hot``     divider-tap guard trips on 84 uV of leakage,        no figures, the loop
+                                    the bench fails                                     itself meets every row
+bench ``deemph``     ``ff_rc_high`` gmin notes split a printed level, the bench fails   no figures, the levels
+                                                                                        meet the tt limits
+==================== ============== ================================================== =========================
+
+The delay range follows the capacitor corner far more than the devices or the temperature. It is 146 ps with
+low capacitors at ``ff_hot`` and 241 ps with high ones at ``ff_rc_high``, and 180 ps against 376 ps for the two
+ss crossings. That matches the cause that the pending list gives for the sign-off ff corner, and the fix named
+there, about 25 % more load per unit, would cover ``ff_hot`` too.
+
+``ser5`` and ``retime`` keep every bit in order at every crossing. Their smallest margins are the ``ser5`` setup
+at ``ss_rc_low`` (67 ps before the ph3 rise, so 333 ps of the 400 ps budget left for the route) and the
+hand-over hold at code 63 at ``ss_cold`` (78 ps). The ``zcal`` loop lands both sides within 1.7 Ohm of 50 Ohm
+and the mid level within 0.31 % of swing at every crossing, and the largest de-emphasis moves by at most 0.3 dB
+from one crossing to another.
+
+Not run
+-------
+
+Each bench ran once at each crossing, with no mismatch samples, and nothing was run on an extracted layout.
+The lane, ``ser5_prbs.sp``, ``delay_mux_order.sp``, ``dr1_chain.sp`` and ``driver_levels.sp`` were not run at
+the crossings. The retime hold at ``ss_cold`` and ``ss_rc_low`` is not resolved by its deck, as described above.
