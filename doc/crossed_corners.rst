@@ -43,15 +43,20 @@ Bench                        Run                                Cells           
 ``delay``                    ``python3 -m ratetrio.delay``      ``ck_buf`` ``delay_mux``   162       111 to 168
 ``driver``                   ``python3 -m ratetrio.driver``     ``zcal`` ``predrv``        1257      42 to 57
                                                                 ``sst_seg`` ``tx_pad``
-``deemph``                   ``python3 -m ratetrio.deemph``     ``predrv`` ``sst_seg``     418       176 to 703
+``deemph``                   ``python3 -m ratetrio.deemph``     ``predrv`` ``sst_seg``     1254      176 to 703
                                                                 ``tx_pad``
-``ser5_order.sp``            ``ngspice -b`` on the copy         ``ser5`` ``retime``        384       472 to RETIMECPU
-``retime_margin.sp``         ``ngspice -b`` on the copy         ``ck_buf`` ``retime``      562       RETIMECPU
+``ser5_order.sp``            ``ngspice -b`` on the copy         ``ser5`` ``retime``        384       472 to 616
+``retime_margin.sp``         ``ngspice -b`` on the copy         ``ck_buf`` ``retime``      562       167 to 182
                                                                 ``delay_mux``
 ============================ ================================== ========================== ========= ===========
 
-Instances are kit devices in the circuit simulated (for the driver, the lane-sized bench of three wires and
-``zcal``). CPU times are for one run each, on a machine shared with other simulations.
+Instances are kit devices in the circuit simulated. For ``driver`` it is the bench's ``driver_instances``, and
+its ``zcal`` runs hold another 161. For ``deemph`` it is three times the 418 devices of one wire. CPU times are for one run each, on a machine shared with other simulations, and the two
+longer runs described below took 189 s (``delay`` at ``ss_cold``) and 45 s (``driver`` at ``ff_hot``).
+
+At ``ff_rc_high`` ngspice needed dynamic gmin stepping for the initial operating point of every transient of
+the delay sweep (64 of 64), of every ``deemph`` point and of the ``ser5`` and ``retime`` decks. Every one
+converged, and it is the only crossing where this happens more than a few times.
 
 Delay line (``ck_buf`` and ``delay_mux``)
 -----------------------------------------
@@ -152,19 +157,19 @@ loaded.
 ==================================== =========== ========== ============= ==============
 Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
 ==================================== =========== ========== ============= ==============
-window of d0, d1, d2, d3, d4         3 4 0 1 2   3 4 0 1 2  3 4 0 1 2     S5WIN
-order errors, 10 lone bits           0           0          0             S5ORD
-retime errors, 50 bits               0           0          0             S5RT
-valid time, lone high bit (ps)       913         866        892           S5VH
-valid time, lone low bit (ps)        656         711        674           S5VL
-delay, phase edge to q rise (ps)     198         153        210           S5DR
-delay, phase edge to q fall (ps)     331         231        320           S5DF
-highest q in a run of zeros (mV)     48          38         61            S5GL
-lowest q in a run of ones (V)        1.641       1.640      1.630         S5GH
-word at the budget's edge loaded     yes         yes        yes           S5BUD
-latest launch before ph3 rise (ps)   16          2          67            S5LATE
-left for route of 400 ps (ps)        384         398        333           S5ROUTE
-power, order pattern (µW)            74          83         82            S5PWR
+window of d0, d1, d2, d3, d4         3 4 0 1 2   3 4 0 1 2  3 4 0 1 2     3 4 0 1 2
+order errors, 10 lone bits           0           0          0             0
+retime errors, 50 bits               0           0          0             0
+valid time, lone high bit (ps)       913         866        892           859
+valid time, lone low bit (ps)        656         711        674           723
+delay, phase edge to q rise (ps)     198         153        210           126
+delay, phase edge to q fall (ps)     331         231        320           195
+highest q in a run of zeros (mV)     48          38         61            39
+deepest dip in a run of ones (mV)    69          70         80            67
+word at the budget's edge loaded     yes         yes        yes           yes
+latest launch before ph3 rise (ps)   16          2          67            2
+left for route of 400 ps (ps)        384         398        333           398
+power, order pattern (µW)            74          83         82            96
 ==================================== =========== ========== ============= ==============
 
 The bisection resolves the latest launch to 4.7 ps. The low capacitor corner costs ``ser5`` setup time at ss
