@@ -116,8 +116,8 @@ At ``ff_hot`` the bench stopped after its third ``zcal`` search with ``divider t
 from the first run (1.28251, 0.855008): runs drew different mismatch``. The bench takes any change of more than
 10 uV in the divider taps between its searches as a sign of different mismatch draws. There is no mismatch in
 these runs. At ff and 85 °C the taps move by 40 uV and 84 uV between the pull-up search and the pull-down
-search, from leakage that depends on which replica is selected (at ``ss_rc_low`` the move is 4 uV, elsewhere
-less than 1 uV). So the bench cannot run at this crossing, and the guard needs a threshold that holds at a hot
+search, most likely from leakage that depends on which replica is selected (at ``ss_rc_low`` the move is
+4 uV, and elsewhere none shows in the printed digits). So the bench cannot run at this crossing, and the guard needs a threshold that holds at a hot
 fast corner. To see the loop itself, a copy of the bench with that threshold at 1 mV and nothing else changed
 was run once. Its figures are in the ``ff_hot`` column and come from that copy, not from the bench.
 
@@ -138,8 +138,8 @@ largest step (dB)                    1.340       1.339      1.343         1.341 
 CPU time (s)                         193         176        189           703
 ==================================== =========== ========== ============= ============== =============
 
-At ``ff_rc_high`` every one of the 110 operating points needed ngspice's dynamic gmin stepping, which took the
-run to 703 CPU seconds, and its notes on the error stream landed inside a printed level (``v(pa``, the notes,
+At ``ff_rc_high`` every one of the 110 operating points needed ngspice's dynamic gmin stepping, the run took
+703 CPU seconds against about 190 s elsewhere, and the notes on the error stream landed inside a printed level (``v(pa``, the notes,
 then ``d_a) = 1.3108...``). The bench reads the merged output, so it stopped with ``point (56, 8,
 'transition') has pad levels ['b', 'c'], not a, b and c``, and has no figures at this crossing. Every point had
 converged. The ``ff_rc_high`` column is read from that run's own log with the gmin notes taken out and the
@@ -174,7 +174,7 @@ power, order pattern (µW)            74          83         82            96
 
 The bisection resolves the latest launch to 4.7 ps. The low capacitor corner costs ``ser5`` setup time at ss
 devices: the latest launch moves from 16 ps (``ss_cold``, high capacitors) to 67 ps before the ph3 rise
-(``ss_rc_low``), against 44 ps at the sign-off ss corner in the ``ser5`` document.
+(``ss_rc_low``), against 44 ps at ss devices with nominal passives (ser5, section Results).
 
 retime
 ------
@@ -233,6 +233,10 @@ bench ``driver``     ``ff_hot``     divider-tap guard trips on 84 uV of leakage,
 bench ``deemph``     ``ff_rc_high`` gmin notes split a printed level, the bench fails   no figures, the levels
                                                                                         meet the tt limits
 ==================== ============== ================================================== =========================
+
+Each of the three benches needs a change before it can close these crossings. Bench ``delay`` needs a stop
+time that covers the longest line at the slow crossings, bench ``driver`` a divider-tap guard that allows
+leakage at a hot fast corner, and bench ``deemph`` to read ngspice's error stream apart from the printed levels.
 
 The delay range follows the capacitor corner far more than the devices or the temperature. It is 146 ps with
 low capacitors at ``ff_hot`` and 241 ps with high ones at ``ff_rc_high``, and 180 ps against 376 ps for the two
