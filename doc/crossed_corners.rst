@@ -204,7 +204,7 @@ E at main mux, settled before select (ps)    229         260        204         
 
 The latch rows give the smallest figure over the three codes. The hold search places its data edges from 40 ps
 before to 40 ps after the clock edge that the deck expects from the ``ck_buf`` delay at tt (118 ps). At
-``ss_cold`` and ``ss_rc_low`` the buffer is slower, so every edge of the search falls at least 37 ps before the
+``ss_cold`` and ``ss_rc_low`` the buffer is slower, so every edge of the search falls at least 36 ps before the
 real clock edge. None of them kept the old one, which is the right answer for a data change that early, and the
 deck then prints its starting value of 1 ps as ``retime_hold_req_ps``. That figure is not a measurement. The
 hold that the retime needs is therefore not resolved at those two crossings. At tt it keeps a one whose ``d``
@@ -212,8 +212,8 @@ falls 1 ps before the clock, at ``ff_hot`` 6 ps before and at ``ff_rc_high`` 4 p
 
 The hand-over hold at code 63 is the smallest margin on this page. At ``ss_cold`` the first retime's output
 changes only 78 ps after ``ckd`` rises, against 301 ps at tt, because the line is at its longest there. Where
-the retime's hold was resolved (tt, ``ff_hot`` and ``ff_rc_high``) it keeps its bit when ``d`` falls a few ps before the clock,
-so 78 ps is still a positive margin if the retime behaves alike at ss, which this deck did not show. It is the
+the retime's hold was resolved (tt, ``ff_hot`` and ``ff_rc_high``) it keeps its bit when ``d`` falls a few ps
+before the clock, so 78 ps is still a positive margin if the retime behaves alike at ss, which this deck did not show. It is the
 crossing where the line comes closest to wrapping the hand-over. The setup search steps by 10 to 20 ps, so the
 setup figures are the first offset that captured.
 
