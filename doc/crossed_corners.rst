@@ -234,9 +234,11 @@ bench ``deemph``     ``ff_rc_high`` gmin notes split a printed level, the bench 
                                                                                         meet the tt limits
 ==================== ============== ================================================== =========================
 
-Each of the three benches needs a change before it can close these crossings. Bench ``delay`` needs a stop
-time that covers the longest line at the slow crossings, bench ``driver`` a divider-tap guard that allows
-leakage at a hot fast corner, and bench ``deemph`` to read ngspice's error stream apart from the printed levels.
+The three benches were mended after these runs. Bench ``delay`` now runs each code for 2.4 ns instead of
+1.8 ns, bench ``driver`` allows 1 mV of divider-tap movement between searches instead of 10 uV, and bench
+``deemph`` reads the printed levels from ngspice's standard output alone. The mended benches were not run
+again at the crossings, so the figures above for those three cases still come from the copies described
+with each table.
 
 The delay range follows the capacitor corner far more than the devices or the temperature. It is 146 ps with
 low capacitors at ``ff_hot`` and 241 ps with high ones at ``ff_rc_high``, and 180 ps against 376 ps for the two

@@ -281,13 +281,16 @@ def cells_text(netlist):
 
 def run(deck_path):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # ngspice's notes (gmin stepping and the like) go to stderr and can land inside a printed line,
+    # so the levels are read from stdout alone
     result = subprocess.run(['ngspice', '-b', str(deck_path)], cwd=deck_path.parent,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    deck_path.with_suffix('.log').write_text(result.stdout)
+    log = result.stdout + '\n' + result.stderr
+    deck_path.with_suffix('.log').write_text(log)
     failed = r'^\s*(Error|error:)|singular matrix|no convergence|simulation\(s\) aborted|iteration limit'
-    if result.returncode != 0 or re.search(failed, result.stdout, re.MULTILINE | re.IGNORECASE):
-        tail = '\n'.join(result.stdout.splitlines()[-15:])
+    if result.returncode != 0 or re.search(failed, log, re.MULTILINE | re.IGNORECASE):
+        tail = '\n'.join(log.splitlines()[-15:])
         raise DeemphError(f'ngspice failed on {deck_path.name} (exit {result.returncode}):\n{tail}')
     return result.stdout, cpu
 

@@ -10,7 +10,8 @@ PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
 DECK = 'delay_sweep.sp'
 LOG = 'delay_sweep.log'
-TSTOP_NS = 1.8
+# code 63 ends at 964 ps at ss and -20 C, which a 1.8 ns run cut off
+TSTOP_NS = 2.4
 
 
 class DelaySweepError(Exception):
