@@ -151,46 +151,41 @@ Results
 -------
 
 The figures below come from the model, built on block runs of the schematic blocks (no block is extracted from
-layout here). Each column is one run of bench ``model`` at that corner with the lane's first-cut driver codes
-(64 main and 16 post units a half). Training used the Python copy of the training sequence, because the RTL
-runner was not yet in this tree.
+layout here), in one ``signoff run`` through ``.ci/run`` on a clean clone. Each column is bench ``model`` at that
+corner, with the driver codes that the logic's impedance loop found on the replica model and training through
+the RTL in Icarus.
 
 =============================== ========= ========= ========= ============
 Figure                          tt        ss        ff        Limit
 =============================== ========= ========= ========= ============
-``skew_b_late_ps``              3.67      5.80      1.65      at most 15
-``skew_b_early_ps``             0.48      3.54      0.07      at most 15
+``skew_b_late_ps``              3.69      5.78      1.63      at most 15
+``skew_b_early_ps``             0.52      3.51      0.02      at most 15
 codes, B late (``dly_ac``)      32        20        55
 codes, B early (``dly_b``)      27        17        47
-worst residual, B 100 to 112 ps 3.67      5.80      1.65
-``stat_eye_height_mv``, 8 dB    251.6     214.2     291.4
-``stat_eye_width_ui``, 8 dB     0.63      0.62      0.64
-``flex12_eye_mv``               67.8      52.2      83.2      at least 25
-``flex12_eye_width_ui``         0.28      0.27      0.29
+worst residual, B 100 to 112 ps 3.69      5.78      1.70
+C mid level +6 % / -6 % (ps)    3.6/3.5   5.5/5.9   1.6/1.5
+``stat_eye_height_mv``, 8 dB    259.2     254.0     274.6
+``stat_eye_width_ui``, 8 dB     0.65      0.66      0.65
+``flex12_eye_mv``               92.0      110.4     102.0     at least 25
+``flex12_eye_width_ui``         0.35      0.42      0.35
 delay range over 64 codes (ps)  219.8     358.2     124.6
 largest step (ps)               4.70      7.17      3.84
-ngspice CPU (s)                 1307      4746      1892
+ngspice CPU (s)                 659       1112      887
 =============================== ========= ========= ========= ============
 
-Residual against B's lateness, after training (ss): 5.8 ps at 100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6
-at 108, 1.6 at 110 and 5.6 at 112, so the residual follows the position of the offset within a 7 ps code step
-and stays below one step. At tt the worst of the same sweep is 3.7 ps.
+Residual against B's lateness, after training (ss, an earlier bench run with first-cut driver codes): 5.8 ps at
+100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6 at 108, 1.6 at 110 and 5.6 at 112, so the residual follows the
+position of the offset within a 7 ps code step and stays below one step.
 
-The eye figures of the ss column were evaluated again with the final eye code on the block runs that the ss
-bench run saved (``python3 -m ratetrio.modelbench --from-blocks RUN_FOLDER``), because that run sampled a window
-that did not follow the trained delays and cut the eye short. The height did not change and the width grew from
-0.53 to 0.62 UI. The tt and ff columns are bench runs with the final code.
-
-The pulse runs each hold three ``wire_drv`` of the first lane, 2166 kit device instances, and take 14.2 ns of
-transient. They set the bench's CPU time: about 3 minutes each at tt and 12 to 16 at ss on a loaded machine,
-against 0.5 minute for the model itself. The smaller pre-driver arrangement of the block table cuts the
-instance count of these runs by more than half.
+Each pulse run holds three ``wire_drv``, 1254 kit device instances, for 14.2 ns of transient, and reads its
+netlist with the kit's own ngspice start-up file. The bench's CPU time is mostly the six pulse runs and the
+delay sweep. The model itself takes under a minute.
 
 .. figure:: plots/model_stat_eye_ss.png
 
    Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
-   B 100 ps late with trained codes. Model, bench ``model`` at ss on schematic blocks, drawn by
-   ``python3 -m ratetrio.modelbench --from-blocks`` from that run's block runs.
+   B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the sign-off
+   run of the table above (``stat_eye.png`` in its run folder).
 
-Not run here: the comparison with the transistor lane, which belongs to the lane bench and needs its waveforms,
-and training through the RTL.
+The comparison with the transistor lane belongs to bench ``lane``. In the same run the model's inner eye was
+within 3.4, 0.9 and 4.8 % of the lane's height and within 0, 0 and 6.7 % of its width at tt, ss and ff.

@@ -37,34 +37,67 @@ logic found on the model.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf blocks and hand-written SPICE above them).
-Nothing is drawn or extracted yet, and no figure comes from a model. Lane figures count the symbols
-that the transistor lane carried; 130 symbols prove no low error rate.
+The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
+(RUNDESC). Every transistor figure comes from the schematic (xschem leaf blocks and hand-written SPICE
+above them), and nothing is drawn or extracted yet. Figures marked "model" come from the NumPy lane model,
+built at each corner from block simulations of the schematic. Lane figures count the symbols that the
+transistor lane carried, and about 131 symbols a corner prove no low error rate.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | bench `lane` |
-| Symbols compared | 133 | 132 | 133 | at least 127 | bench `lane` |
-| Inner eye height, worst far-end pair (mV) | 322 | 274 | 369 | at least 50 at ss | bench `lane` |
-| Inner eye width, worst far-end pair (UI) | 0.75 | 0.78 | 0.73 | at least 0.30 at ss | bench `lane` |
-| Residual skew at the far-end pads, B 100 ps late (ps) | 5.8 | 5.1 | 6.4 | at most 15 | bench `lane` (code nearest 100 ps) |
-| Lane power with PRBS (mW) | 95.5 | 82.0 | 111.2 | at most 200 at tt | bench `lane` |
-| Delay code of A and C from the sweep | 29 | 18 | 50 | | bench `lane` |
-| CPU time of the transistor lane (s) | 3096 | 2811 | 3842 | | bench `lane` |
-| Delay line range (ps) | 218.4 | 356.5 | 122.6 (not met) | at least 150 | bench `delay` |
-| Delay line largest step (ps) | 5.2 | 7.8 | 4.0 | at most 12 | bench `delay` |
-| Delay line reversals | 0 | 1 (not met) | 0 | 0 | bench `delay` |
-| ckd duty cycle, worst code (%) | 49.6 | 48.4 | 49.3 | | bench `delay` |
+| Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
+| Symbols compared | 131 | 131 | 132 | at least 127 | transistors, bench `lane` |
+| Inner eye height, worst far-end pair (mV) | 326 | 306 | 350 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, worst far-end pair (UI) | 0.73 | 0.75 | 0.70 | at least 0.30 at ss | transistors, bench `lane` |
+| Residual skew at the far-end pads, B 100 ps late (ps) | 5.0 | 6.5 | 3.4 | at most 15 | transistors, bench `lane`, trained codes |
+| Delay codes of A and C / B, trained by the logic on the model | 32 / 0 | 20 / 0 | 55 / 0 | | logic on the model, bench `lane` |
+| Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
+| Lane power with PRBS (mW) | 74.1 | 68.9 | 81.1 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height against the lane (%) | 3.4 | 0.9 | 4.8 | at most 20 | model and transistors, bench `lane` |
+| Model eye width against the lane (%) | 0.0 | 0.0 | 6.7 | at most 20 | model and transistors, bench `lane` |
+| Residual skew after training, B 100 ps late (ps) | 3.7 | 5.8 | 1.6 | at most 15 | model, bench `model` |
+| Residual skew after training, B 100 ps early (ps) | 0.5 | 3.5 | 0.0 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 3.7 | 5.8 | 1.7 | | model, bench `model` |
+| Residual with C's mid level 6 % high / low (ps) | 3.6 / 3.5 | 5.5 / 5.9 | 1.6 / 1.5 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 259 | 254 | 275 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 92 | 110 | 102 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Output impedance, pull-up after calibration (Ohm) | 50.5 | 51.7 | 50.1 | 45 to 55 | transistors, bench `driver` |
+| Output impedance, pull-down after calibration (Ohm) | 50.1 | 51.7 | 49.4 | 45 to 55 | transistors, bench `driver` |
+| Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
+| Delay line range (ps) | 218.4 | 356.5 | 122.6 | at least 150 | transistors, bench `delay` |
+| Delay line largest step (ps) | 5.2 | 7.8 | 4.0 | at most 12 | transistors, bench `delay` |
+| Delay line reversals | 0 | 1 | 0 | 0 | transistors, bench `delay` |
 
-The figures are from one `signoff run signoff/ratetrio.toml` (through `make test`) on a clean clone.
-The lane's power at tt is 95 mW against the plan's estimate of 67 mW; its split between the blocks
-was not measured. The delay line misses its range at ff and has one reversal at ss, where the capacitor
-corner moves the MIM units (`doc/failures/delay-line-cap-corner.rst`).
+| Figure at tt | Value | Limit | Source and run |
+|---|---|---|---|
+| De-emphasis with the post tap off (dB) | 0.00 | at most 0.5 | transistors, bench `deemph` |
+| Largest de-emphasis at N = 56 (dB) | 13.31 | at least 6 | transistors, bench `deemph` |
+| Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
+| Mid level error, worst of 20 mismatch samples (% of swing) | 0.95 | at most 6 | transistors, bench `driver` |
+| Output impedance over the 20 samples, up / down (Ohm) | 49.7 to 52.1 / 48.5 to 54.4 | 45 to 55 | transistors, bench `driver` |
+| Logic bench failures / cases | 0 / 37 | 0 / at least 6 | RTL in Icarus, bench `logic` |
+| Output bits unknown after reset | 0 | 0 | RTL in Icarus, bench `logic` |
 
-The lane uses first-cut driver codes (64 main and 16 post units a half, 4.4 dB of de-emphasis), not
-calibrated ones, and the rails are encoded in Python. The near-end pulse response of wire A with the
-post tap on (`make pulse`, tt) is +370 mV on the main cursor and −58 mV one UI later, and the far-end
-cursors are +281 mV and −7 mV. More block figures are in the design notes under `doc/`.
+The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, `delay_mux`
+9.9 mW, pre-drivers 12.9 mW, slices and pads 45.6 mW and the clock buffer 2.1 mW, 74.1 mW in all
+against the plan's estimate of 67 mW (`doc/lane.rst`).
+
+| Lane bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| kit device instances of the transistor lane | 3500 | 3500 | 3500 |
+| CPU of the transistor lane (s) | 1214 | 1079 | 1459 |
+| peak memory of the transistor lane (MB) | 3119 | 3096 | 3164 |
+| CPU of the block runs before it (s) | 472 | 692 | 496 |
+| CPU of bench `model` (s), ngspice and model | 659 + 38 | 1112 + 36 | 887 + 40 |
+
+The lane benches ran three at a time beside the other benches, so their CPU times include contention.
+With its block runs the lane takes 28, 30 and 33 CPU minutes at tt, ss and ff, against a budget of 30.
+
+The delay line misses its range at ff and has one reversal at ss, where the capacitor corner moves
+the MIM units (`doc/failures/delay-line-cap-corner.rst`). A line with NAND coarse segments met every
+delay row but moved the hand-over from `ck` to `ckd` out of the first retime's bit at ss, so it is not
+in the lane yet (`doc/failures/delay_mux-handover-spread.rst`). The crossed corners of every block are
+in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
