@@ -38,8 +38,8 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-(commit 744103a, later commits change only documents). Every transistor figure comes from the schematic (xschem leaf blocks and hand-written SPICE
-above them), and nothing is drawn or extracted yet. Figures marked "model" come from the NumPy lane model,
+of commit 744103a (later commits change only documents). Every transistor figure comes from the
+schematic (xschem leaf blocks and hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from the NumPy lane model,
 built at each corner from block simulations of the schematic. Lane figures count the symbols that the
 transistor lane carried, and about 131 symbols a corner prove no low error rate.
 
@@ -141,9 +141,9 @@ the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds
 
 `.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 744103a it took
 57 minutes of wall time on 8 cores and 225 CPU minutes in all, and its largest process (a transistor lane)
-peaked at 3.2 GB. The three lanes run at once, so about 10 GB are in use together at their peak. The
-specification aims at 30 minutes for CI and the plan at 45, so the run is 12 minutes over the plan. On a
-2-core machine the same CPU sum takes about 115 minutes, close to CI's limit of 120. The sign-off run
+peaked at 3.2 GB. The three lanes run at once, about 3.1 GB each (the sum in use at once was not
+measured). The specification aims at 30 minutes for CI and the plan at 45, so the run is 12 minutes over
+the plan. On a 2-core machine the same CPU sum would need at least 113 minutes, close to CI's limit of 120. The sign-off run
 ends in SIGNOFF OPEN: every row fails only where `signoff/pending` lists it, and the three planted faults
 are caught.
 
