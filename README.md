@@ -39,9 +39,10 @@ logic found on the model.
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
 of commit 744103a (later commits change only documents). Every transistor figure comes from the
-schematic (xschem leaf blocks and hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from the NumPy lane model,
-built at each corner from block simulations of the schematic. Lane figures count the symbols that the
-transistor lane carried, and about 131 symbols a corner prove no low error rate.
+schematic (xschem leaf blocks and hand-written SPICE above them), and nothing is drawn or extracted
+yet. Figures marked "model" come from the NumPy lane model, built at each corner from block simulations
+of the schematic. Lane figures count the symbols that the transistor lane carried, and about 131
+symbols a corner prove no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
