@@ -312,9 +312,7 @@ def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     spice.corner_arguments(parser)
     args = parser.parse_args(argv)
-    for name in ('header', 'netlist', 'workdir', 'vdd'):
-        if getattr(args, name) in (None, ''):
-            parser.error(f'--{name} or its SIGNOFF_ variable is needed')
+    spice.require(parser, args)
     return args
 
 

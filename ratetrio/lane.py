@@ -390,9 +390,7 @@ def parse_args(argv):
     parser.add_argument('--python-rails', action='store_true',
                         help='rails encoded in Python instead of recorded from the logic (design runs only)')
     args = parser.parse_args(argv)
-    for name in ('header', 'workdir', 'vdd'):
-        if getattr(args, name) in (None, ''):
-            parser.error(f'--{name} or its SIGNOFF_ variable is needed')
+    spice.require(parser, args, ('header', 'workdir', 'vdd'))
     standins = BLOCKS if args.standin == 'all' else tuple(filter(None, args.standin.split(',')))
     unknown = [block for block in standins if block not in BLOCKS]
     if unknown:

@@ -95,9 +95,7 @@ def parse_args(argv):
     if args.from_blocks:
         args.workdir = args.workdir or str(args.from_blocks)
         return args
-    for name in ('header', 'netlist', 'workdir', 'vdd'):
-        if getattr(args, name) in (None, ''):
-            parser.error(f'--{name} or its SIGNOFF_ variable is needed')
+    spice.require(parser, args)
     return args
 
 

@@ -181,10 +181,7 @@ class Plant:
         if kind == 'table':
             return SkewTable(spec, base)
         if kind == 'model':
-            try:
-                from ratetrio.model import SkewModel
-            except ImportError as error:
-                raise PlantError(f'skew kind "model" needs ratetrio.model ({error})') from None
+            from ratetrio.model import SkewModel
             return SkewModel.from_spec(spec)
         raise PlantError(f'skew: unknown kind {kind!r}, expected one of {SKEW_KINDS}')
 
@@ -194,10 +191,7 @@ class Plant:
         if kind == 'table':
             return ImpedanceTable(spec)
         if kind == 'replica':
-            try:
-                from ratetrio.calibration import ReplicaModel
-            except ImportError as error:
-                raise PlantError(f'impedance kind "replica" needs ratetrio.calibration ({error})') from None
+            from ratetrio.calibration import ReplicaModel
             return ReplicaModel.from_spec(spec)
         raise PlantError(f'impedance: unknown kind {kind!r}, expected one of {IMPEDANCE_KINDS}')
 

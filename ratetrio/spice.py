@@ -92,3 +92,10 @@ def corner_arguments(parser):
     parser.add_argument('--netlist', default=os.environ.get('SIGNOFF_NETLIST'))
     parser.add_argument('--workdir', default=os.environ.get('SIGNOFF_DIR'))
     parser.add_argument('--vdd', type=float, default=os.environ.get('SIGNOFF_VDD'))
+
+
+def require(parser, args, names=('header', 'netlist', 'workdir', 'vdd')):
+    """Stop with a usage error for a corner argument that neither the command line nor signoff gave."""
+    for name in names:
+        if getattr(args, name) in (None, ''):
+            parser.error(f'--{name} or its SIGNOFF_ variable is needed')

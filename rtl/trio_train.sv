@@ -50,6 +50,11 @@ module trio_train (
 
     assign busy = state != IDLE;
     assign code = dir ? dly_b : dly_ac;
+
+    // the chosen line one code up
+    logic [5:0] next_ac, next_b;
+    assign next_ac = dir ? dly_ac : dly_ac + 6'd1;
+    assign next_b = dir ? dly_b + 6'd1 : dly_b;
     assign timed_out = elapsed >= {timeout, 11'd0};
 
     // vote count, including the decision in hand
@@ -143,10 +148,8 @@ module trio_train (
                             dly_b <= '0;
                             fail <= 1'b1;
                         end else begin
-                            if (dir)
-                                dly_b <= dly_b + 6'd1;
-                            else
-                                dly_ac <= dly_ac + 6'd1;
+                            dly_ac <= next_ac;
+                            dly_b <= next_b;
                             go <= 1'b1;
                             state <= STEP;
                         end
@@ -161,10 +164,8 @@ module trio_train (
                                 dly_b <= '0;
                                 fail <= 1'b1;
                             end else begin
-                                if (dir)
-                                    dly_b <= dly_b + 6'd1;
-                                else
-                                    dly_ac <= dly_ac + 6'd1;
+                                dly_ac <= next_ac;
+                                dly_b <= next_b;
                                 go <= 1'b1;
                                 state <= CONFIRM;
                             end

@@ -379,10 +379,3 @@ def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
     assert plant.crossing() == (0, 13)
     assert [plant.cal_res(20, 0) for _ in range(3)] == [1, 1, 0]
     assert plant.zcal_out(0, 1, 70, 0) == 1 and plant.zcal_out(1, 0, 80, 69) == 0
-
-
-def test_missing_model_module_is_a_clear_error(monkeypatch):
-    import sys
-    monkeypatch.setitem(sys.modules, 'ratetrio.model', None)
-    with pytest.raises(PlantError, match='needs ratetrio.model'):
-        Plant({'skew': {'kind': 'model'}})

@@ -38,7 +38,10 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit 744103a (later commits change only documents). Every transistor figure comes from the
+of commit 744103a. Later commits change documents, merge three copies of the benches' argument check,
+drop an unused import fallback in the logic's plant and write the training sequencer's code step once.
+After them the logic bench (0 failures in 37 cases), its planted fault (3 failures) and pytest were
+run again, and the lane and model benches were not. Every transistor figure comes from the
 schematic (xschem leaf blocks and hand-written SPICE above them), and nothing is drawn or extracted
 yet. Figures marked "model" come from the NumPy lane model, built at each corner from block simulations
 of the schematic. Lane figures count the symbols that the transistor lane carried, and about 131
