@@ -236,9 +236,24 @@ bench ``deemph``     ``ff_rc_high`` gmin notes split a printed level, the bench 
 
 The three benches were mended after these runs. Bench ``delay`` now runs each code for 2.4 ns instead of
 1.8 ns, bench ``driver`` allows 1 mV of divider-tap movement between searches instead of 10 uV, and bench
-``deemph`` reads the printed levels from ngspice's standard output alone. The mended benches were not run
-again at the crossings, so the figures above for those three cases still come from the copies described
-with each table.
+``deemph`` reads the printed levels from ngspice's standard output alone. Each mended bench then ran once more,
+unchanged, at the crossing where it had stopped, from run folders made by ``python3 -m ratetrio.corners
+prepare`` on the netlists of the current schematics:
+
+=============================== ============== ============================================== ==========
+Bench                           Crossing       Figures                                        CPU (s)
+=============================== ============== ============================================== ==========
+``python3 -m ratetrio.delay``   ``ss_cold``    range 376.15 ps, largest step 6.96 ps,         181
+                                               no reversal, duty cycle 51.23 %
+``python3 -m ratetrio.driver``  ``ff_hot``     codes 75 / 77, 50.01 / 49.72 Ohm,               44
+                                               mid level error 0.09 %
+``python3 -m ratetrio.deemph``  ``ff_rc_high`` off 0 dB, largest 13.30 dB, step 1.34 dB        781
+                                               (N = 80: 12.85 dB, 0.92 dB)
+=============================== ============== ============================================== ==========
+
+All three ran to the end and printed the figures that the copies had given, to the digits shown in the tables
+above, so each case is closed by the bench itself. The ``deemph`` run again needed gmin stepping at every
+point.
 
 The delay range follows the capacitor corner far more than the devices or the temperature. It is 146 ps with
 low capacitors at ``ff_hot`` and 241 ps with high ones at ``ff_rc_high``, and 180 ps against 376 ps for the two

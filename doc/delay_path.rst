@@ -100,31 +100,34 @@ Port                            Dir    Use
 Results
 -------
 
-Figures are from the schematics. The sweep is ``python3 -m ratetrio.delay`` with ``SIGNOFF_HEADER`` set to a
-header with the corner's ``.lib``, ``vdd`` and ``.temp``, and ``SIGNOFF_NETLIST`` to the ``ck_buf`` and
-``delay_mux`` netlists. It runs one transient per code in one ngspice run, with ``ck_buf`` driving
-``delay_mux`` as in the lane, and measures ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are
-lumped into capacitors there (45.5 fF on ``ckd``), which matches four transistor retimes within 0.7 ps on
-either edge at every code. ``benches/delay_mux_order.sp`` sends a single one on each data input through both
-retimes at codes 0, 32 and 63, and ``benches/retime_margin.sp`` runs a toggling pattern through the same chain
-and measures the time from each data change to the clock edge that captures or closes on it. Both decks run
-from the project root on the netlists in ``build/xschem``.
+Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m ratetrio.delay``) in the sign-off
+run of ``.ci/run`` on a clean clone of commit 744103a, at the sign-off corners: ss is ss devices with the high
+resistor and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C.
+It runs one transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as in the lane, and
+measures ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there
+(45.5 fF on ``ckd``), which matches four transistor retimes within 0.7 ps on either edge at every code. The
+smallest step and the code-0 delays were read from the same run's delay table. ``benches/delay_mux_order.sp``
+sends a single one on each data input through both retimes at codes 0, 32 and 63, and
+``benches/retime_margin.sp`` runs a toggling pattern through the same chain and measures the time from each
+data change to the clock edge that captures or closes on it. Both decks run from the project root on the
+netlists in ``build/xschem``.
 
 .. table:: Delay line
 
    ========================================= ======== ======== ======== ===========================
    Figure                                    tt       ss       ff       Run
    ========================================= ======== ======== ======== ===========================
-   range, code 63 minus code 0 (ps)          218      261      176      ``python3 -m ratetrio.delay``
-   largest step, either edge (ps)            5.2      5.7      5.2      ``python3 -m ratetrio.delay``
-   smallest step, either edge (ps)           2.5      3.3      2.0      ``python3 -m ratetrio.delay``
-   steps that are not positive               0        0        0        ``python3 -m ratetrio.delay``
-   ``ckd`` duty cycle, worst code (%)        49.6     48.7     49.3     ``python3 -m ratetrio.delay``
-   code 0 delay from ``ck_buf`` input (ps)   467      587      358      ``python3 -m ratetrio.delay``
-   CPU time of the sweep (s)                 136                        ``python3 -m ratetrio.delay``
+   range, code 63 minus code 0 (ps)          218.4    356.5    122.6    bench ``delay``, sign-off
+   largest step, either edge (ps)            5.22     7.81     3.99     bench ``delay``, sign-off
+   smallest step, either edge (ps)           2.52     −2.54    1.20     bench ``delay``, sign-off
+   steps that are not positive               0        1        0        bench ``delay``, sign-off
+   ``ckd`` duty cycle, worst code (%)        49.6     48.4     49.3     bench ``delay``, sign-off
+   code 0 delay, rising edge (ps)            467.3    596.3    354.4    bench ``delay``, sign-off
    ========================================= ======== ======== ======== ===========================
 
-The ss corner is 1.71 V and 85 °C, the ff corner 1.89 V and −20 °C.
+The range misses the specification's 150 ps at ff and the falling-edge step from code 31 to 32 is negative at
+ss (``doc/failures/delay-line-cap-corner.rst`` and ``doc/failures/delay-line-off-units.rst``). Both rows are in
+``signoff/pending``.
 
 .. table:: Bit order and timing at tt
 
@@ -154,3 +157,37 @@ than 400 ps comes from the ``main`` and ``post`` edges, which follow the data po
 The time from the previous data change to each latch closing is about 600 ps and is left out. Retime
 clock-to-output at tt is 77 ps to a rising and 87 ps to a falling ``q`` into another retime, with its
 ``ck_buf`` branch loaded by four retimes and a ``delay_mux`` input (``ck_buf`` delay 125 ps, 63 ps edges).
+
+Hand-over at ss and ff
+----------------------
+
+The hand-over budget is at least 100 ps of setup and hold from ``ck`` to ``ckd`` over codes 0 to 63, and
+the latches need 100 ps of setup at ss and 40 ps of hold at ff (findings DR-1 and DR-10). We ran
+``retime_margin.sp`` and ``dr1_chain.sp`` once each at the sign-off ss and ff corners, outside CI, on copies
+whose ``.lib``, ``vdd``, ``.temp`` and cell lines were replaced by the ss and ff headers of the same sign-off
+run (``ratetrio.corners.plain_deck``). The copies still drive the code pins at 1.8 V and time at 0.9 V, as the
+decks do at tt.
+
+.. table:: Hand-over and latches of the line in the lane, codes 0 / 32 / 63
+
+   ================================================== ======================= =======================
+   Figure                                             ss                      ff
+   ================================================== ======================= =======================
+   hand-over, data before ``ckd`` (ps)                333 / 522 / 705         180 / 254 / 318
+   hand-over, data after ``ckd`` (ps)                 450 / 262 / 85          611 / 555 / 486
+   ``E_lo`` input, change after close (ps)            168 / 160 / 160         99 / 104 / 104
+   ``O_lo`` input, change after close (ps)            121 / 113 / 112         79 / 71 / 71
+   ``O_lohi`` input, change after close (ps)          175 / 173 / 173         139 / 103 / 103
+   E at main mux, change after deselect (ps)          202 / 194 / 194         117 / 126 / 126
+   E at main mux, settled before select (ps)          206 / 209 / 205         308 / 295 / 292
+   retime setup needed, rising ``d`` (ps)             77                      46
+   PRBS7 rail bits through ``dr1_chain.sp``, errors   0 of 60 at each code    0 of 60 at each code
+   first retime, smallest setup / hold (ps)           249 / 409               305 / 396
+   hand-over hold in ``dr1_chain.sp`` (ps)            461 / 267 / 90          610 / 545 / 480
+   ================================================== ======================= =======================
+
+Every latch keeps its margin, so DR-10 holds at both corners. The hand-over keeps 180 ps of setup at ff, but
+at ss code 63 the first retime's output changes only 85 ps after ``ckd`` rises (90 ps on the PRBS pattern),
+15 ps short of the 100 ps budget, although no bit was lost. The hold that the retime needs at ss is not
+resolved by the deck, because its search edges all fall before the slower clock edge there, as at the ss
+crossings (``doc/crossed_corners.rst``).
