@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf zcal
+CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf ck_rep zcal
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 TT := build/tt

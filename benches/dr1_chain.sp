@@ -7,8 +7,10 @@
 .include build/xschem/retime.spice
 .include build/xschem/ck_buf.spice
 .include build/xschem/delay_mux.spice
+.include build/xschem/ck_rep.spice
 
-.param t0=0 tck=800p edge=40p
+* shift: clock_shift_ps that bench lane prints for the corner, so the replica edge sits where ck_a sat
+.param t0=0 tck=800p edge=40p shift=0
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies
@@ -16,7 +18,7 @@ Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
 * ck1g25, falling at k*tck, and phases
-Vck ck_s 0 PULSE(0 {vdd} {tck/2-edge/2} {edge} {edge} {tck/2-edge} {tck})
+Vck ck_s 0 PULSE(0 {vdd} {tck/2-edge/2+shift} {edge} {edge} {tck/2-edge} {tck})
 Rck ck_s ck1g25 100
 Vph0 ph0_s 0 PULSE(0 {vdd} {t0+0*tck-edge/2} {edge} {edge} {tck-edge} {5*tck})
 Vph1 ph1_s 0 PULSE(0 {vdd} {t0+1*tck-edge/2} {edge} {edge} {tck-edge} {5*tck})
@@ -65,19 +67,20 @@ Rup9 up9_s up9 500
 Xser_e up0 up2 up4 up6 up8 ph0 ph1 ph2 ph3 ph4 up_e1 vdd vss ser5
 Xser_o up1 up3 up5 up7 up9 ph0 ph1 ph2 ph3 ph4 up_o1 vdd vss ser5
 
-* wire clock, B and C branches lumped with est. wire
+* wire clock and line replica, the B and C lines lumped with est. wire
 Xbuf ck1g25 ck_a ck_b ck_c vdd vss ck_buf
-Cck_b ck_b vss 85f
-Cck_c ck_c vss 85f
+Xrep ck_b ckr vdd vss ck_rep
+Cck_b ck_b vss 25f
+Cck_c ck_c vss 25f
 
-* retime on ck_a, then on ckd
-Xrt1_e up_e1 ck_a up_e2 vdd vss retime
-Xrt1_o up_o1 ck_a up_o2 vdd vss retime
+* retime on the replica clock, then on ckd
+Xrt1_e up_e1 ckr up_e2 vdd vss retime
+Xrt1_o up_o1 ckr up_o2 vdd vss retime
 Xrt2_e up_e2 ckd up_e vdd vss retime
 Xrt2_o up_o2 ckd up_o vdd vss retime
 
-* Clock pins of the down rail flops, 13 fF each by their charge at tt, lumped to save CPU time.
-Cck_a_dn ck_a vss 27f
+* The other ten first retimes of the lane, 13 fF each by their charge at tt, lumped to save CPU time.
+Cckr_rest ckr vss 130f
 Cckd_dn ckd vss 27f
 
 * static code, set by alter below
@@ -105,13 +108,14 @@ Cdn_post dn_post vss 80f
 
 * est. wire, as in the lane
 Cw_ck_a ck_a vss 15f
+Cw_ckr ckr vss 45f
 Cw_up_e2 up_e2 vss 3f
 Cw_up_o2 up_o2 vss 3f
 Cw_ckd ckd vss 10f
 
 .control
 set num_threads=1
-save v(ck_a) v(ckd) v(up_e1) v(up_o1) v(up_e2) v(up_o2) v(up_main)
+save v(ckr) v(ckd) v(up_e1) v(up_o1) v(up_e2) v(up_o2) v(up_main)
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 let nbits = length(sent)
 let t0 = 0
@@ -181,7 +185,7 @@ foreach code 0 32 63
   echo "c{$code}_up_main_latency_ps = $&latency_ps"
 
   * setup from each data change to the next clock rise, hold from the rise before it
-  let clk1 = v(ck_a)
+  let clk1 = v(ckr)
   let clk2 = v(ckd)
   let tfrom = tload - 100p
   foreach stage 1 2

@@ -10,8 +10,9 @@ PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
 DECK = 'delay_sweep.sp'
 LOG = 'delay_sweep.log'
-# code 63 ends at 964 ps at ss and -20 C, which a 1.8 ns run cut off
-TSTOP_NS = 2.4
+# the second rising edge of ckd comes at about 3.1 ns for code 63 at ss
+TSTOP_NS = 3.9
+MAX_STEP_PS = 10
 
 
 class DelaySweepError(Exception):
@@ -32,7 +33,10 @@ def sweep_deck(header, netlist, vdd):
         f'.include {Path(netlist).resolve()}',
         '',
         'Vvdd vdd 0 {vdd}',
-        'Vck ck_src 0 PULSE(0 {vdd} 20p 40p 40p 360p 800p)',
+        # The first pulse is a whole period wide. The first falling edge on a node with units switched off pumps
+        # their floating plates and comes late, and at ss a narrow first pulse was lost on the way.
+        'Vck ck_src 0 PWL(0 0 20p 0 60p {vdd} 820p {vdd} 860p 0 1220p 0 1260p {vdd} 1620p {vdd} 1660p 0',
+        '+ 2020p 0 2060p {vdd} 2420p {vdd} 2460p 0 2820p 0 2860p {vdd} 3220p {vdd} 3260p 0)',
         'Rck ck_src ck_in 100',
         'Xbuf ck_in ck_a ck_b ck_c vdd 0 ck_buf',
     ]
@@ -48,12 +52,13 @@ def sweep_deck(header, netlist, vdd):
     ]
 
     # Clock loads are lumped to keep the sweep near two CPU minutes. Four retime clock pins match 50 fF
-    # within 1.5 ps on either edge of ckd, and a delay_mux ck_in adds about 22 fF on wires B and C.
+    # within 1.5 ps on either edge of ckd. Each branch carries 15 fF of wire, a delay_mux ck_in adds about
+    # 10 fF on wires B and C, and the line replica another 10 fF on wire B.
     lines += [
         'Cckd ckd 0 50f',
-        'Cck_a ck_a 0 50f',
-        'Cck_b ck_b 0 72f',
-        'Cck_c ck_c 0 72f',
+        'Cck_a ck_a 0 15f',
+        'Cck_b ck_b 0 35f',
+        'Cck_c ck_c 0 25f',
         '',
         '.control',
         'set num_threads=1',
@@ -66,7 +71,7 @@ def sweep_deck(header, netlist, vdd):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
         lines += [
-            f'tran 1p {TSTOP_NS}n 0 2p',
+            f'tran 1p {TSTOP_NS}n 0 {MAX_STEP_PS}p',
             'let rise = -1',
             'let fall = -1',
             f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',

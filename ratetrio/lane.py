@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -9,7 +10,7 @@ import numpy as np
 from ratetrio import calibration, delay, logic, measure, model, modelbench, netlist, pulses, spice, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf')
+BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf', 'ck_rep')
 
 UI = 400e-12
 WORD = 4e-9
@@ -199,8 +200,8 @@ def static_sources(prefix, value, width):
     return '\n'.join(lines)
 
 
-def clock_sources():
-    lines = ['Vck ck_src 0 PULSE(0 {vdd} 380p 40p 40p 360p 800p)',
+def clock_sources(shift=0.0):
+    lines = [f'Vck ck_src 0 PULSE(0 {{vdd}} {380e-12 + shift:.6g} 40p 40p 360p 800p)',
              f'Rck ck_src ck_in {CLOCK_SOURCE_OHM}']
     for phase in range(5):
         delay = START + phase * 800e-12 - EDGE / 2
@@ -209,11 +210,76 @@ def clock_sources():
     return '\n'.join(lines)
 
 
+def replica_deck(header, cells, vdd):
+    half = vdd / 2
+    return f"""* ck_buf and the line replica, clock edges for the phase windows
+.include {header}
+{cells}
+
+Vvdd vdd 0 {{vdd}}
+{clock_sources()}
+Xck ck_in ck_a ck_b ck_c vdd 0 ck_buf
+Xrep ck_b ckr vdd 0 ck_rep
+
+* lane loads: a delay_mux input and 15 fF of wire a branch, 12 retime clocks and 45 fF on ckr
+Cck_a ck_a 0 25f
+Cck_b ck_b 0 25f
+Cck_c ck_c 0 25f
+Cckr ckr 0 200f
+
+.control
+set num_threads=1
+tran 2p 8n 0 10p
+let clock = -1
+let buffered = -1
+let replica = -1
+meas tran clock when v(ck_in)={half:g} rise=6
+meas tran buffered when v(ck_a)={half:g} rise=1 td=$&clock
+meas tran replica when v(ckr)={half:g} rise=1 td=$&clock
+echo "replica_times $&clock $&buffered $&replica"
+.endc
+.end
+"""
+
+
+def replica_times(log, where):
+    """Edge times that the replica deck printed: a clock source rise, the next ck_a rise and the next ckr rise."""
+    found = re.findall(r'^replica_times (\S+) (\S+) (\S+)\s*$', log, re.M)
+    if len(found) != 1:
+        raise BenchError(f'replica run printed {len(found)} lines of edge times, not one, see {where}')
+    try:
+        times = [float(value) for value in found[0]]
+    except ValueError:
+        raise BenchError(f'replica run printed garbled edge times {found[0]}, see {where}') from None
+    if min(times) <= 0:
+        raise BenchError(f'replica run missed a clock edge {times}, see {where}')
+    return times
+
+
+def clock_shift(buffered, replica, period=800e-12):
+    """Shift of the clock source that puts the replica's rise where the ck_buf rise was, and the replica's
+    delay beyond ck_buf, both modulo one period."""
+    beyond = (replica - buffered) % period
+    return (-beyond) % period, beyond
+
+
+def replica_shift(header, cells, workdir, vdd):
+    """The phase windows come from the replica's clock, so the source is moved until the replica's rising
+    edge sits where ck_buf's own edge sat in the windows."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / 'replica.sp'
+    deck.write_text(replica_deck(header, cells, vdd))
+    run = spice.run(deck, workdir / 'replica.log', label='replica')
+    _, buffered, replica = replica_times(run.log, workdir / 'replica.log')
+    shift, beyond = clock_shift(buffered, replica)
+    return shift, beyond, run.cpu_s
+
+
 def port_list(prefix, width):
     return ' '.join(f'{prefix}{index}' for index in range(width))
 
 
-def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
+def lane_deck(header, cells, codes, levels, stop, data_path, vdd, shift=0.0):
     rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
     supplies = '\n'.join(f'Vdd_{group} vdd_{group} 0 {{vdd}}' for group in SUPPLIES)
     supply_ports = ' '.join(f'vdd_{group}' for group in SUPPLIES)
@@ -230,7 +296,7 @@ def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
 {supplies}
 Vvss vss_lane 0 0
 
-{clock_sources()}
+{clock_sources(shift)}
 
 {rail_sources(levels, vdd)}
 
@@ -435,7 +501,8 @@ def main(argv=None):
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'
     data_path = workdir / f'{name}.dat'
-    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
+    shift, replica_ps, replica_cpu = replica_shift(header, cells, workdir / 'replica', args.vdd)
+    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd, shift))
     instances = lane_instances(cells)
     print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)
     run = spice.run(deck, workdir / f'{name}.log', stop=stop, label='lane')
@@ -453,7 +520,9 @@ def main(argv=None):
                     'main_pu_code': codes['main_pu'], 'main_pd_code': codes['main_pd'],
                     'post_pu_code': codes['post_pu'], 'post_pd_code': codes['post_pd'],
                     'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
-                    'lane_instances': instances, 'standin_blocks': len(args.standins)})
+                    'lane_instances': instances, 'standin_blocks': len(args.standins),
+                    'replica_beyond_ps': replica_ps * 1e12, 'clock_shift_ps': shift * 1e12,
+                    'replica_cpu_s': replica_cpu})
     for name, value in figures.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
 

@@ -1,5 +1,5 @@
 * wire_tx: one wire of the trio lane, both rails from ser5 to pad
-.subckt wire_tx ck ph0 ph1 ph2 ph3 ph4
+.subckt wire_tx ck ckr ph0 ph1 ph2 ph3 ph4
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
 + c0 c1 c2 c3 c4 c5
@@ -13,11 +13,11 @@ Xser_up_o up1 up3 up5 up7 up9 ph0 ph1 ph2 ph3 ph4 up_o1 vdd_ser vss ser5
 Xser_dn_e dn0 dn2 dn4 dn6 dn8 ph0 ph1 ph2 ph3 ph4 dn_e1 vdd_ser vss ser5
 Xser_dn_o dn1 dn3 dn5 dn7 dn9 ph0 ph1 ph2 ph3 ph4 dn_o1 vdd_ser vss ser5
 
-* retime on the wire clock, centre of the ser5 bit
-Xrt1_up_e up_e1 ck up_e2 vdd_ser vss retime
-Xrt1_up_o up_o1 ck up_o2 vdd_ser vss retime
-Xrt1_dn_e dn_e1 ck dn_e2 vdd_ser vss retime
-Xrt1_dn_o dn_o1 ck dn_o2 vdd_ser vss retime
+* retime on the replica clock, centre of the ser5 bit
+Xrt1_up_e up_e1 ckr up_e2 vdd_ser vss retime
+Xrt1_up_o up_o1 ckr up_o2 vdd_ser vss retime
+Xrt1_dn_e dn_e1 ckr dn_e2 vdd_ser vss retime
+Xrt1_dn_o dn_o1 ckr dn_o2 vdd_ser vss retime
 
 * retime on the delayed clock
 Xrt2_up_e up_e2 ckd up_e vdd_ser vss retime

@@ -155,3 +155,37 @@ def test_stream_from_rails_rejects_a_short_record():
     rails = {name: bits[:100] for name, bits in python_rails().items()}
     with pytest.raises(lane.BenchError, match='fewer'):
         lane.stream_from_rails(rails)
+
+
+# clock source shift from the replica's edges
+
+def test_shift_puts_replica_on_the_buffer_edge():
+    shift, beyond = lane.clock_shift(4.5e-9, 5.1e-9)
+    assert beyond == pytest.approx(600e-12)
+    assert shift == pytest.approx(200e-12)
+
+
+def test_shift_of_a_replica_edge_just_after_the_buffer():
+    shift, beyond = lane.clock_shift(4.5e-9, 4.6e-9)
+    assert beyond == pytest.approx(100e-12)
+    assert shift == pytest.approx(700e-12)
+
+
+def test_shift_with_the_edges_swapped():
+    shift, beyond = lane.clock_shift(4.6e-9, 4.5e-9)
+    assert beyond == pytest.approx(700e-12)
+    assert shift == pytest.approx(100e-12)
+
+
+def test_replica_times_read_back():
+    log = 'noise\nreplica_times 4.40e-09 4.52e-09 5.31e-09\n'
+    assert lane.replica_times(log, 'log') == pytest.approx([4.40e-9, 4.52e-9, 5.31e-9])
+
+
+@pytest.mark.parametrize('log', ['', 'replica_times 4.4e-09 4.5e-09\n',
+                                 'replica_times 4.4e-09 x 5.3e-09\n',
+                                 'replica_times 4.4e-09 -1 5.3e-09\n',
+                                 'replica_times 1e-9 2e-9 3e-9\nreplica_times 1e-9 2e-9 3e-9\n'])
+def test_replica_times_refuse_bad_logs(log):
+    with pytest.raises(lane.BenchError):
+        lane.replica_times(log, 'log')
