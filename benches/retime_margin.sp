@@ -6,15 +6,20 @@
 .include build/xschem/ck_buf.spice
 .include build/xschem/retime.spice
 .include build/xschem/delay_mux.spice
+.include build/xschem/ck_rep.spice
 
-.param ui=800p edge=40p dbuf=118p
+* shift: clock_shift_ps that bench lane prints for the corner, so the replica edge sits where ck_a sat
+.param ui=800p edge=40p dbuf=118p shift=0
 
 * supplies and wire clock, falling at k*ui
 Vvdd vdd 0 {vdd}
-Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2+shift} {edge} {edge} {ui/2-edge} {ui})
 Rck ck_s ck 100
 Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
-Cck_c ck_c 0 70f
+Xrep ck_b ckr vdd 0 ck_rep
+* the other eight first retimes of the lane and the wire of ckr
+Cckr ckr 0 150f
+Cck_c ck_c 0 25f
 
 * ser5 streams toggling every bit, E and O in opposite phase
 Vue ue_s 0 PULSE({vdd} 0 {-edge/2} {edge} {edge} {ui-edge} {2*ui})
@@ -27,10 +32,10 @@ Rde de_s de_d 500
 Rdo do_s do_d 500
 
 * retime on ck, then on ckd, into delay_mux
-X1ue ue_d ck_a ue_1 vdd 0 retime
-X1uo uo_d ck_a uo_1 vdd 0 retime
-X1de de_d ck_a de_1 vdd 0 retime
-X1do do_d ck_a do_1 vdd 0 retime
+X1ue ue_d ckr ue_1 vdd 0 retime
+X1uo uo_d ckr uo_1 vdd 0 retime
+X1de de_d ckr de_1 vdd 0 retime
+X1do do_d ckr do_1 vdd 0 retime
 X2ue ue_1 ckd up_e vdd 0 retime
 X2uo uo_1 ckd up_o vdd 0 retime
 X2de de_1 ckd dn_e vdd 0 retime
@@ -55,9 +60,9 @@ Cup_post up_post 0 80f
 Cdn_main dn_main 0 250f
 Cdn_post dn_post 0 80f
 
-* Retime setup and hold found by moving the data edge, on wire B's clock at its rise near 1.2 ns.
+* Retime setup and hold found by moving the data edge, on wire C's clock at its rise near 1.2 ns.
 * Setup flops see a rising d, hold flops a d that was high and falls near the edge.
-.param tb={3*ui/2+dbuf}
+.param tb={3*ui/2+dbuf+shift}
 Vs0 s0 0 PWL(0 0 {tb-60p-edge/2} 0 {tb-60p+edge/2} {vdd})
 Vs1 s1 0 PWL(0 0 {tb-40p-edge/2} 0 {tb-40p+edge/2} {vdd})
 Vs2 s2 0 PWL(0 0 {tb-20p-edge/2} 0 {tb-20p+edge/2} {vdd})
@@ -70,18 +75,18 @@ Vh2 h2 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-10p-edge/2} {vdd} {tb-10p+edge/
 Vh3 h3 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-edge/2} {vdd} {tb+edge/2} 0)
 Vh4 h4 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+20p-edge/2} {vdd} {tb+20p+edge/2} 0)
 Vh5 h5 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+40p-edge/2} {vdd} {tb+40p+edge/2} 0)
-XS0 s0 ck_b qs0 vdd 0 retime
-XS1 s1 ck_b qs1 vdd 0 retime
-XS2 s2 ck_b qs2 vdd 0 retime
-XS3 s3 ck_b qs3 vdd 0 retime
-XS4 s4 ck_b qs4 vdd 0 retime
-XS5 s5 ck_b qs5 vdd 0 retime
-XH0 h0 ck_b qh0 vdd 0 retime
-XH1 h1 ck_b qh1 vdd 0 retime
-XH2 h2 ck_b qh2 vdd 0 retime
-XH3 h3 ck_b qh3 vdd 0 retime
-XH4 h4 ck_b qh4 vdd 0 retime
-XH5 h5 ck_b qh5 vdd 0 retime
+XS0 s0 ck_c qs0 vdd 0 retime
+XS1 s1 ck_c qs1 vdd 0 retime
+XS2 s2 ck_c qs2 vdd 0 retime
+XS3 s3 ck_c qs3 vdd 0 retime
+XS4 s4 ck_c qs4 vdd 0 retime
+XS5 s5 ck_c qs5 vdd 0 retime
+XH0 h0 ck_c qh0 vdd 0 retime
+XH1 h1 ck_c qh1 vdd 0 retime
+XH2 h2 ck_c qh2 vdd 0 retime
+XH3 h3 ck_c qh3 vdd 0 retime
+XH4 h4 ck_c qh4 vdd 0 retime
+XH5 h5 ck_c qh5 vdd 0 retime
 
 .control
 set num_threads=1
@@ -96,11 +101,11 @@ foreach code 0 32 63
     let bits = b
     let k = k + 1
   end
-  tran 1p 6.5n 0 2p
+  tran 1p 8n 0 2p
 
   * retime setup and hold requirement, once
   if $code = 0
-    meas tran tb when v(ck_b)=0.9 rise=2
+    meas tran tb when v(ck_c)=0.9 rise=2
     let after = tb + 300p
     let setup_req = 1
     let hold_req = 1

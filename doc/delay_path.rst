@@ -2,7 +2,7 @@ Delay path: ck_buf, retime and delay_mux
 =========================================
 
 Each wire takes its clock from one branch of ``ck_buf``. Two ``retime`` flip-flops per stream move the ser5 bits
-onto that clock and then onto the delayed clock ``ckd``, and ``delay_mux`` makes ``ckd`` and turns the even and
+onto the replica clock ``ckr`` and then onto the delayed clock ``ckd``, and ``delay_mux`` makes ``ckd`` and turns the even and
 odd bits of both rails into the ``main`` and ``post`` streams of the pre-drivers. The trained delay code moves
 ``ckd`` and with it every edge that the wire sends.
 
@@ -10,9 +10,9 @@ Clock buffer
 ------------
 
 ``ck_buf`` is two inverters deep. A shared input stage (12/4.5 µm) drives three identical branches (18/7.5 µm),
-one per wire, and each branch carries four retime clock pins, one ``delay_mux`` input and 20 fF of estimated wire
-drawn in the schematic. The pfets are 2.7 times the nfets, so rising and falling delays differ by 3 ps. The
-branches match by construction.
+one per wire, and each branch carries one ``delay_mux`` input, 20 fF of estimated wire drawn in the schematic and
+15 fF more in the lane. Wire B's branch also drives the line replica. The pfets are 2.7 times the nfets, so
+rising and falling delays differ by 3 ps.
 
 Retime
 ------
@@ -25,36 +25,70 @@ nfet. The output carries 4 fF of estimated wire, which is enough for a ``delay_m
 Delay line
 ----------
 
-The line is three pairs of inverters in series, followed by the two-stage ``ckd`` driver. Every node of a pair
-carries switched loads made of one 1 × 1 µm ``cap_mim_m3_1`` unit (2.6 fF) in series with a 1 µm nfet to
-``vss`` whose gate is a code bit:
+The line is a fine stage and seven coarse segments in series, followed by the two-stage
+``ckd`` driver. All of its loads are made of one unit cell, a 1 × 1 µm ``cap_mim_m3_1`` (2.65 fF at tt) in
+series with a 0.42 µm nfet to ``vss``. A unit is on when the nfet's gate is high.
 
-=========== ================ ===================== ====================
-Pair        Nodes            Units per node        Code bits
-=========== ================ ===================== ====================
-fine        ``f1`` ``f2``    1, 2, 4, 8            ``c0`` .. ``c3``
-middle      ``g1`` ``g2``    16                    ``c4``
-coarse      ``h1`` ``h2``    32                    ``c5``
-=========== ================ ===================== ====================
+=================== ============================================ ======================================== =================
+Stage               Gates                                        Units                                    Select
+=================== ============================================ ======================================== =================
+fine stage          path NAND with its select tied high, merge   1, 2 and 4 switched on ``pf``            ``c0`` .. ``c2``
+coarse segment k    two path NANDs and a merge NAND              8 held on at ``pak``, 8 held off at      ``tk``
+                                                                 ``pbk``
+``ckd`` driver      two inverters (4/1.5 µm, 14/6.5 µm)          none                                     none
+=================== ============================================ ======================================== =================
 
-Both nodes of a pair carry the same load, so a rising clock edge sees one node pulled down and one pulled up, as
-a falling edge does, and both edges move by the same amount. One unit moves the line by about 3.4 ps at tt. All
-64 steps come from the same unit in the same kind of stage, so the fine and coarse weights keep their ratio at
-every corner. The middle pair has the drive of the fine pair and the coarse pair is 2 % weaker, which sets the
-steps at codes 15 to 16, 31 to 32 and 47 to 48 between one and two units at tt.
+A coarse segment is a choice between two paths of one NAND gate each. The gate of path A drives ``pak`` with
+eight units held on, the gate of path B drives ``pbk`` with eight units held off, and the merge NAND takes
+both. The select ``tk`` is high when the coarse code ``c5 c4 c3`` is k or more, so coarse code 3 sends the
+clock through path A of segments 1 to 3 and path B of segments 4 to 7. The path that is not selected sits
+high, which the merge gate ignores. The fine stage is a segment with only one path, whose node carries the
+switched units. Every path gate is the same (nfets 2.6 µm in series, pfet 4 µm), so a coarse step is eight
+times a fine step at every corner, and each boundary step is the eighth unit on a node against the seventh
+on the fine node. The merge gates have two nfet stacks in opposite orders (2.1 µm each) and 7 µm pfets, so
+both paths see the same gate.
 
-The architecture (section Blocks) and finding DR-4 of the design review plan eight NAND coarse steps of eight
-or nine fine steps each, which needs a coarse step of 24 to 36 ps. Two inverting stages at fan-out one already
-take 51 ps (inverters) and 70 ps (NAND2) at tt in SKY130, and a NAND chain with 16 fine steps per coarse step
-lost its boundary steps at the corners, because gate delay grows faster from tt to ss than an RC step with a
-MIM load. The coarse steps are therefore MIM loads as well, and the code keeps its six bits and its meaning.
+Each segment is two inverting stages, so every clock edge crosses its loaded node once, falling for a
+rising clock edge and rising for a falling one. The path gates are sized so that both edges move by the same
+step at tt, and by steps within 7 % of each other at ff. At ss the rising-edge steps are about 9 % larger,
+because the series nfets slow down more from ff to ss than the pfet does, and the ``ckd`` duty cycle drifts
+by about 4 % over the codes there.
 
-A unit that is off leaves the node between its capacitor and its switch floating. That node pumps itself to
-about −0.3 V within the first clock cycle, so the first rising edge after start-up is late by up to 38 ps and
-later edges settle to within 0.5 ps. The sweep measures the second rising edge.
+A unit that is off leaves its plate floating, and each falling edge of its node pulls the plate below
+ground, where it clamps. An off unit therefore loads its node with a fraction of an on unit, about 0.3 at ss
+in the first lane, where it made the 32-unit step short (see the failure note on switched-off units). Here the
+held-off units on ``pbk`` make a coarse step eight on units against eight off units, as each fine step is one
+on unit against one off unit.
 
-The ``ckd`` driver (4/1.5 µm and 14/6.5 µm) carries four retime clock pins and 10 fF of wire. Its falling
-edge is made slightly faster than its rising edge to bring the ``ckd`` duty cycle toward 50 %.
+The coarse decode is static. ``t4`` is ``c5`` itself, and the other six selects and all seven complements come
+from one gate and one inverter each (an inverter, two NAND2, two NOR2, an AOI21 and an OAI21 with their
+inverters, 42 devices).
+
+The ``ckd`` driver and the local clocks of the latches are those of the first lane. They hang on ``h2``, the
+output of segment 7, whose load of about 12 µm of gate matches what a merge gate drives inside the line.
+
+``delay_mux`` holds 302 device instances, against 154 in the first line of MIM loads alone, so the three
+delay lines of a lane add 444 instances.
+
+Line replica
+------------
+
+The 16 gates of the line put about 1 ns between ``ck_buf`` and ``ckd`` at code 0, and that delay moves by
+about 500 ps from ff to ss. With the first retime on ``ck`` the hand-over to ``ckd`` would have to hold that
+spread and the 433 ps code range at ss inside one 800 ps bit, which it cannot (``doc/failures/delay_mux-handover-spread.rst``
+and ``doc/failures/delay_mux-replica-retime.rst``). So the lane has one ``ck_rep``, a copy of the line at code
+0, on wire B's ``ck_buf`` branch. Its fine stage, ``d0`` and seven segments are the line's own gates with every
+select on the short path, and the static long paths keep their gates as loads but not their units (136 devices).
+Its output is the ``ckd`` driver of the line and one more inverter (24/11 µm) for the twelve first retimes of the
+lane and 45 fF of wire, so ``ckr`` rises half a period after a code-0 ``ckd`` would, and the retime onto ``ckd``
+sees half a period plus the code's own delay at every corner.
+
+The five phase windows and the ser5 load are taken from the replica's clock too, so the first retime keeps its
+place in the ser5 bit at every corner and only the 250 MHz word into ``ser5`` (4 ns) sees the code-0 delay. In
+the benches the phases are sources, so the lane bench moves the clock source instead: a short run of ``ck_buf``
+and ``ck_rep`` at the corner finds how far the replica's rising edge lies beyond ``ck_buf``'s, and the source is
+shifted so that ``ckr`` rises where ``ck_a`` rose in the phase windows before. The lane prints both figures
+(``replica_beyond_ps`` and ``clock_shift_ps``).
 
 Latches and multiplexers
 ------------------------
@@ -100,34 +134,35 @@ Port                            Dir    Use
 Results
 -------
 
-Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m ratetrio.delay``) in the sign-off
-run of ``.ci/run`` on a clean clone of commit 744103a, at the sign-off corners: ss is ss devices with the high
-resistor and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C.
-It runs one transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as in the lane, and
-measures ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there
-(45.5 fF on ``ckd``), which matches four transistor retimes within 0.7 ps on either edge at every code. The
-smallest step and the code-0 delays were read from the same run's delay table. ``benches/delay_mux_order.sp``
-sends a single one on each data input through both retimes at codes 0, 32 and 63, and
-``benches/retime_margin.sp`` runs a toggling pattern through the same chain and measures the time from each
-data change to the clock edge that captures or closes on it. Both decks run from the project root on the
-netlists in ``build/xschem``.
+Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m ratetrio.delay``), run with
+``signoff sim signoff/ratetrio.toml delay --corner`` at tt, ss and ff: ss is ss devices with the high resistor
+and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C. It runs one
+transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as in the lane, and measures
+``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there (50 fF on
+``ckd``). The smallest step and the code-0 delays were read from the same runs' delay tables.
 
 .. table:: Delay line
 
    ========================================= ======== ======== ======== ===========================
    Figure                                    tt       ss       ff       Run
    ========================================= ======== ======== ======== ===========================
-   range, code 63 minus code 0 (ps)          218.4    356.5    122.6    bench ``delay``, sign-off
-   largest step, either edge (ps)            5.22     7.81     3.99     bench ``delay``, sign-off
-   smallest step, either edge (ps)           2.52     −2.54    1.20     bench ``delay``, sign-off
-   steps that are not positive               0        1        0        bench ``delay``, sign-off
-   ``ckd`` duty cycle, worst code (%)        49.6     48.4     49.3     bench ``delay``, sign-off
-   code 0 delay, rising edge (ps)            467.3    596.3    354.4    bench ``delay``, sign-off
+   range, code 63 minus code 0 (ps)          276.0    433.5    157.2    bench ``delay``
+   largest step, either edge (ps)            4.74     7.86     2.90     bench ``delay``
+   smallest step, either edge (ps)           4.06     5.90     2.27     bench ``delay``
+   steps that are not positive               0        0        0        bench ``delay``
+   ``ckd`` duty cycle, worst code (%)        51.8     47.4     52.8     bench ``delay``
+   code 0 delay, rising edge (ps)            1003     1295     778      bench ``delay``
    ========================================= ======== ======== ======== ===========================
 
-The range misses the specification's 150 ps at ff and the falling-edge step from code 31 to 32 is negative at
-ss (``doc/failures/delay-line-cap-corner.rst`` and ``doc/failures/delay-line-off-units.rst``). Both rows are in
-``signoff/pending``.
+The range is the shorter of the two edges. At ss the rising edge moves by 461 ps over the codes and the
+falling edge by 434 ps.
+
+The bit-order figures below were taken at tt on the first line of MIM loads, with the first retime on ``ck``.
+``benches/delay_mux_order.sp`` sends a single one on each data input through both retimes at codes 0, 32 and
+63, and ``benches/retime_margin.sp`` runs a toggling pattern through the same chain and measures the time from
+each data change to the clock edge that captures or closes on it. Both decks run from the project root on the
+netlists in ``build/xschem``. They were not run again on the NAND line, except ``retime_margin.sp`` in the
+section Hand-over.
 
 .. table:: Bit order and timing at tt
 
@@ -158,36 +193,52 @@ The time from the previous data change to each latch closing is about 600 ps and
 clock-to-output at tt is 77 ps to a rising and 87 ps to a falling ``q`` into another retime, with its
 ``ck_buf`` branch loaded by four retimes and a ``delay_mux`` input (``ck_buf`` delay 125 ps, 63 ps edges).
 
-Hand-over at ss and ff
-----------------------
+Hand-over
+---------
 
-The hand-over budget is at least 100 ps of setup and hold from ``ck`` to ``ckd`` over codes 0 to 63, and
-the latches need 100 ps of setup at ss and 40 ps of hold at ff (findings DR-1 and DR-10). We ran
-``retime_margin.sp`` and ``dr1_chain.sp`` once each at the sign-off ss and ff corners, outside CI, on copies
-whose ``.lib``, ``vdd``, ``.temp`` and cell lines were replaced by the ss and ff headers of the same sign-off
-run (``ratetrio.corners.plain_deck``). The copies still drive the code pins at 1.8 V and time at 0.9 V, as the
-decks do at tt.
+The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over codes 0 to 63 (finding DR-1).
+``benches/dr1_chain.sp`` sends 60 PRBS7 rail bits through ``ser5``, the first retime on ``ckr``, the retime on
+``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. We ran
+it once at each sign-off corner, outside CI, on copies whose ``.lib``, ``vdd``, ``.temp`` and cell lines were
+replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose clock source was moved by the
+``clock_shift_ps`` that the lane bench finds at that corner (215.5, 738.8 and 431.7 ps at tt, ss and ff).
 
-.. table:: Hand-over and latches of the line in the lane, codes 0 / 32 / 63
+.. table:: Hand-over, codes 0 / 32 / 63
 
-   ================================================== ======================= =======================
-   Figure                                             ss                      ff
-   ================================================== ======================= =======================
-   hand-over, data before ``ckd`` (ps)                333 / 522 / 705         180 / 254 / 318
-   hand-over, data after ``ckd`` (ps)                 450 / 262 / 85          611 / 555 / 486
-   ``E_lo`` input, change after close (ps)            168 / 160 / 160         99 / 104 / 104
-   ``O_lo`` input, change after close (ps)            121 / 113 / 112         79 / 71 / 71
-   ``O_lohi`` input, change after close (ps)          175 / 173 / 173         139 / 103 / 103
-   E at main mux, change after deselect (ps)          202 / 194 / 194         117 / 126 / 126
-   E at main mux, settled before select (ps)          206 / 209 / 205         308 / 295 / 292
-   retime setup needed, rising ``d`` (ps)             77                      46
-   PRBS7 rail bits through ``dr1_chain.sp``, errors   0 of 60 at each code    0 of 60 at each code
-   first retime, smallest setup / hold (ps)           249 / 409               305 / 396
-   hand-over hold in ``dr1_chain.sp`` (ps)            461 / 267 / 90          610 / 545 / 480
-   ================================================== ======================= =======================
+   ================================================== ===================== ===================== =====================
+   Figure                                             tt                    ss                    ff
+   ================================================== ===================== ===================== =====================
+   rail bits in error, of 60                          0 / 0 / 0             0 / 0 / 0             0 / 0 / 0
+   first retime, data change before ``ckr`` (ps)      260                   219                   281
+   first retime, data change after ``ckr`` (ps)       420                   437                   425
+   onto ``ckd``, data change before (ps)              201 / 358 / 497       125 / 397 / 625       241 / 333 / 416
+   onto ``ckd``, data change after (ps)               587 / 426 / 289       471 / 295 / 136       549 / 452 / 371
+   ================================================== ===================== ===================== =====================
 
-Every latch keeps its margin, so DR-10 holds at both corners. The hand-over keeps 180 ps of setup at ff, but
-at ss code 63 the first retime's output changes only 85 ps after ``ckd`` rises (90 ps on the PRBS pattern),
-15 ps short of the 100 ps budget, although no bit was lost. The hold that the retime needs at ss is not
-resolved by the deck, because its search edges all fall before the slower clock edge there, as at the ss
-crossings (``doc/crossed_corners.rst``).
+The first retime does not depend on the code. The smallest margins are at ss, 125 ps of setup at code 0 and
+136 ps of hold at code 63, so DR-1 holds at every corner.
+
+The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
+ran on copies made the same way, with its twelve characterising retimes on wire C's branch so that wire B's
+branch carries only its line and the replica as in the lane.
+
+.. table:: Latches and the retime on ``ckd``, smallest over codes 0, 32 and 63
+
+   ================================================== ========= ========= =========
+   Figure                                             tt        ss        ff
+   ================================================== ========= ========= =========
+   retime setup needed, rising ``d`` (ps)             62        80        34
+   hand-over, data before ``ckd`` (ps)                216       185       252
+   hand-over, data after ``ckd`` (ps)                 281       126       365
+   ``E_lo`` input, change after close (ps)            133       167       106
+   ``O_lo`` input, change after close (ps)            95        120       73
+   ``O_lohi`` input, change after close (ps)          134       180       104
+   E at main mux, change after deselect (ps)          161       201       129
+   E at main mux, settled before select (ps)          272       182       310
+   ``E_lo`` and E inputs, settled before close (ps)   644       603       683
+   ================================================== ========= ========= =========
+
+DR-10 holds, with 182 ps of setup at ss and 73 ps of hold at ff. At ss the deck finds no change of the
+``O_lo`` and ``O_lohi`` inputs in the 800 ps before their latches close, so their setup is not resolved there,
+and the retime's hold at tt and ss is not resolved either (the deck prints its starting value of 1 ps). Both
+decks drive the code pins at 1.8 V and time at 0.9 V, as at tt.

@@ -26,11 +26,10 @@ Findings of the first review
      - S
      - Both streams are retimed on the undelayed wire clock at the bit centre, then on the delayed
        clock. The half-cycle offsets are latches inside ``delay_mux``.
-     - ``benches/dr1_chain.sp`` (ser5, both retimes and ``delay_mux`` with PRBS7 at codes 0, 32 and
-       63), ``benches/retime_margin.sp`` and the lane's PRBS rows. Both decks ran at tt and, on copies
-       with the sign-off headers, at ss and ff: no bit lost, but the hand-over hold at ss and code 63 is
-       85 ps against 100 (``doc/delay_path.rst``, section Hand-over at ss and ff). Codes 16 and 48 were
-       not run.
+     - ``benches/dr1_chain.sp`` (ser5, both retimes, ``ck_rep`` and ``delay_mux`` with PRBS7 at codes 0, 32
+       and 63) and the lane's PRBS rows. On copies at the sign-off tt, ss and ff corners, with the clock source
+       moved as the lane bench moves it, no bit was lost and the hand-over kept at least 125 ps of setup and
+       136 ps of hold (``doc/delay_path.rst``, section Hand-over). Codes 16 and 48 were not run.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
@@ -86,8 +85,8 @@ Findings of the first review
      - Retime-to-mux setup plus hold is 400 ps, which needs a corner spread of 1.67.
      - M
      - Setup at least 100 ps at ss and hold at least 40 ps at ff.
-     - ``benches/retime_margin.sp`` at tt, and on copies at the sign-off ss and ff corners: at least 205 ps
-       of setup at ss and 71 ps of hold at ff (``doc/delay_path.rst``, section Hand-over at ss and ff).
+     - ``benches/retime_margin.sp`` on copies at the sign-off tt, ss and ff corners: at least 182 ps of setup
+       at ss and 73 ps of hold at ff (``doc/delay_path.rst``, section Hand-over).
    * - DR-11
      - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
      - M
@@ -204,7 +203,8 @@ Findings of the review of the first lane
      - S
      - Seven equal coarse segments, each a NAND-selected choice between two paths of equal gate count
        that differ only by eight fine units, and three fine bits of one, two and four units.
-     - Bench ``delay`` at tt, ss and ff. The NAND line met every delay row but moved the hand-over out of the first retime's bit at ss (``doc/failures/delay_mux-handover-spread.rst``), and a replica of its code-0 path on the first retime moved the failure into the ser5 step (``doc/failures/delay_mux-replica-retime.rst``), so the lane keeps the MIM line and the rows stay pending (finding H-1 below).
+     - Bench ``delay`` at tt, ss and ff, and at the four crossed corners. The line needs the replica clock of
+       finding H-1 to keep the hand-over.
    * - R4-3, R4-8
      - The lane took 47 to 64 CPU minutes and about 4 GB a corner.
      - M
@@ -255,12 +255,13 @@ Found during the design
      - Covered by
    * - H-1
      - A line of seven NAND-selected segments has 16 gates at code 0, so its code-0 delay moves by about
-       700 ps from ff to ss. Added to the 433 ps range at ss it no longer fits the one 800 ps bit that
-       the hand-over from ``ck`` to ``ckd`` has, and a replica of the code-0 path on the first retime
+       500 ps from ff to ss. Added to the 433 ps range at ss it no longer fits the one 800 ps bit that
+       the hand-over from ``ck`` to ``ckd`` has, and a replica of the code-0 path on the first retime alone
        moves the same spread into the step from ``ser5``.
      - S
-     - Make the five phase windows and the ser5 load from the replica's clock, so that only the 4 ns word
-       into ``ser5`` sees the code-0 delay, and find about 630 devices elsewhere in the lane to pay for
-       the replica and the larger line.
-     - Not built. The measured cases are in ``doc/failures/delay_mux-handover-spread.rst`` and
-       ``doc/failures/delay_mux-replica-retime.rst``.
+     - A replica of the line at code 0 (``ck_rep``) clocks the first retimes, and the five phase windows
+       and the ser5 load come from its clock too, so only the 4 ns word into ``ser5`` sees the code-0
+       delay. The replica and the larger line cost 580 devices in the lane.
+     - ``benches/dr1_chain.sp`` at tt, ss and ff (section Hand-over of the delay path notes) and the lane's
+       PRBS rows at every corner. The cases that failed are in ``doc/failures/delay_mux-handover-spread.rst``
+       and ``doc/failures/delay_mux-replica-retime.rst``.

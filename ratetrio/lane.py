@@ -501,7 +501,7 @@ def main(argv=None):
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'
     data_path = workdir / f'{name}.dat'
-    shift, replica_ps, replica_cpu = replica_shift(header, cells, workdir / 'replica', args.vdd)
+    shift, replica_ps, replica_cpu = replica_shift(header, cells, workdir / 'line_replica', args.vdd)
     deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd, shift))
     instances = lane_instances(cells)
     print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)

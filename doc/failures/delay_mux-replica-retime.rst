@@ -29,7 +29,15 @@ data changed at tt and 39 ps after it at ff. So one of the two steps always take
 
 The fix is to make the five phase windows, and with them the ser5 load, from the replica's clock as well, so
 that the first retime keeps its place in the bit at every corner and only the 250 MHz word into ``ser5``
-(a 4 ns bit) sees the code-0 delay. The phases come from the bench today, aligned to ``ck1g25``, so that is
-a change of the architecture. It also costs devices: the replica is about 160 and the NAND line has 310
-against the first line's 154 in each wire, about 630 more in the lane, which would take the lane past its
-budgets of 3.5 GB and 30 CPU minutes (3500 devices and 3.1 GB now). The lane keeps the first line.
+(a 4 ns bit) sees the code-0 delay. That is how the lane is built now, with the replica as its own block
+``ck_rep`` (section Line replica of the delay path notes). Run the same way as variant B, with the clock
+source moved as the lane bench moves it, the chain gave at code 0:
+
+======================================================= =======================
+Figure at code 0, tt / ss / ff                          phases on the replica
+======================================================= =======================
+rail bits in error, of 60                               0 / 0 / 0
+first retime, data change before its clock (ps)         260 / 219 / 281
+first retime, data change after its clock (ps)          420 / 437 / 425
+hand-over onto ``ckd``, data change before (ps)         201 / 125 / 241
+======================================================= =======================

@@ -21,10 +21,11 @@ logic found on the model.
         |  60 rail bits on ck250         |  dly_ac, dly_b           |  main/post codes   ^ cal_res  ^ zcal_out
         v                                v                          v                    |          |
  +-------------------+   +------------------+   +-----------------------------------+    |   +-------------+
- | ser5 x4 per wire  |-->| retime on ck     |-->| retime on ckd                     |    |   | zcal        |
- | load on ph3 rise  |   | (bit centre)     |   | delay_mux: delay line -> ckd,     |    |   | replica legs|
+ | ser5 x4 per wire  |-->| retime on ckr    |-->| retime on ckd                     |    |   | zcal        |
+ | load on ph3 rise  |   | (bit centre)     |   | delay_mux: NAND delay line -> ckd,|    |   | replica legs|
  +-------------------+   +------------------+   | latches and 2:1 muxes -> main,post|    |   | vs R_ext    |
-        ^ ph0..ph4 (250 MHz)  ^ ck_buf (1.25 GHz)+-----------------------------------+    |   +-------------+
+   ^ ph0..ph4 (250 MHz)    ^ ck_rep: code-0 line +-----------------------------------+    |   +-------------+
+     from ckr's clock        replica -> ckr         ^ ck_buf (1.25 GHz), one branch a wire
                                                                         |                |
                       wire_drv: one predrv per array, sst_seg groups with their own enable gates,
                       half U (up rail) and half D (inverted dn rail), main 1..64 and post 1..16 units,
@@ -155,7 +156,7 @@ are caught.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf`, `zcal` |
+| `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `ck_rep`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf`, `zcal` |
 | `spice/` | the levels above, `wire_drv`, `wire_tx` and `trio_tx_lane` |
 | `channel/` | channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
 | `benches/` | far-end model, block benches and the behavioural stand-ins used while closing the lane |
