@@ -235,7 +235,7 @@ branch carries only its line and the replica as in the lane.
    ``O_lohi`` input, change after close (ps)          134       180       104
    E at main mux, change after deselect (ps)          161       201       129
    E at main mux, settled before select (ps)          272       182       310
-   ``E_lo`` and E inputs, settled before close (ps)   644       603       683
+   ``E_lo`` and E inputs, settled before close (ps)   648       603       683
    ================================================== ========= ========= =========
 
 DR-10 holds, with 182 ps of setup at ss and 73 ps of hold at ff. At ss the deck finds no change of the
