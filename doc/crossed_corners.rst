@@ -61,6 +61,9 @@ converged, and it is the only crossing where this happens more than a few times.
 Delay line (``ck_buf`` and ``delay_mux``)
 -----------------------------------------
 
+This section covers the first line, of MIM loads alone, on which the crossings were first run. The lane now
+has the line of NAND segments and its replica, which follow in the next section.
+
 Bench ``delay`` sweeps all 64 codes with ``ck_buf`` driving ``delay_mux`` and times the second rising and the
 first falling edge of ``ckd`` against the ``ck_buf`` input. The specification asks for a range of at least
 150 ps, steps of at most 12 ps and no step that is not positive, at every corner.
@@ -89,6 +92,31 @@ else changed) and its table read with the bench's own functions. Those figures a
 are from that longer run, not from the bench as it stands. Every edge that the bench's own run found agrees with
 it to the last printed digit. Note that at the sign-off ss corner the code-63 edge comes within 4 ps of the same
 stop time, so the bench is that close to failing there as well.
+
+NAND delay line and replica (``ck_buf``, ``delay_mux``, ``ck_rep``)
+----------------------------------------------------------------
+
+The line of seven NAND-selected segments ran once at each crossing with bench ``delay`` as it stands, and
+``dr1_chain.sp`` ran at ``ss_cold``, the crossing with the longest line, on a copy made as in the section on
+retime below, with the clock source moved by the 738.6 ps that the lane's replica run finds there.
+
+================================ =========== ========== ============= ============== ========
+Figure                           ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
+================================ =========== ========== ============= ============== ========
+range, code 63 minus code 0 (ps) 396.78      189.10     240.00        277.05         at least 150
+largest step, either edge (ps)   8.44        3.31       4.40          5.06           at most 12
+steps that are not positive      1           0          0             0              0
+duty cycle of ``ckd``, worst (%) 70.47       48.69      48.10         54.29
+================================ =========== ========== ============= ============== ========
+
+The range at ``ff_hot``, which the first line missed, is now met. At ``ss_cold`` the falling edge moves by
+513 ps over the codes and the rising edge by 397 ps, so the duty cycle of ``ckd`` drifts to 70 % at code 63,
+and the rising edge steps back by 0.2 ps from code 55 to 56. The path gates pull their loaded node up through
+one 4 µm pfet and down through two 2.6 µm nfets in series, and at ss devices and −20 °C the pull-up is slower
+by more than the sizing allows for. The chain deck lost bits there at codes 0 and 63 (17 and 12 of 60, none
+at code 32), and its first retime found a data change with no ``ckr`` edge in the 800 ps before it, at every
+code. The first line with its first retime on ``ck`` lost no bit at code 0 in the same deck at ``ss_cold``.
+The cause was not found. Both cases are listed in ``signoff/pending``. The lane was not run at the crossings.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
@@ -220,12 +248,19 @@ setup figures are the first offset that captured.
 What fails
 ----------
 
-One block misses a row of the specification at a crossing, and three benches cannot run at one crossing each.
+The first delay line missed its range at ``ff_hot``. The NAND line that replaced it meets the range there but has one
+reversal at ``ss_cold``, where the chain with the replica also loses bits. Three benches could not run at one
+crossing each until they were mended.
 
 ==================== ============== ================================================== =========================
 Block or bench       Crossing       What happens                                        By how much
 ==================== ============== ================================================== =========================
-``delay_mux``        ``ff_hot``     delay range 146.45 ps, limit at least 150 ps        3.55 ps short (2.4 %)
+``delay_mux``        ``ff_hot``     first line: delay range 146.45 ps, limit at least   3.55 ps short (2.4 %),
+                                    150 ps                                              met by the NAND line
+``delay_mux``        ``ss_cold``    NAND line: one rising-edge step of −0.2 ps,         one reversal
+                                    ``ckd`` duty cycle 70 %
+``ck_rep`` and       ``ss_cold``    ``dr1_chain.sp`` loses 17 and 12 of 60 rail bits    cause not found
+``delay_mux``                       at codes 0 and 63
 bench ``delay``      ``ss_cold``    codes 62 and 63 end after the 1.8 ns transient,     no figures, the line
                                     the bench fails                                     itself meets every row
 bench ``driver``     ``ff_hot``     divider-tap guard trips on 84 uV of leakage,        no figures, the loop
