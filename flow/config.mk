@@ -1,0 +1,34 @@
+# trio_tx_ctrl on sky130hd through the stock flow
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = trio_tx_ctrl
+export DESIGN_NICKNAME = trio_tx_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)constraint.sdc
+
+# The port budgets follow the clock tree, so the SDC is read again once the tree is built
+# (SDC_FILE is unset by then), and timing is repaired after that.
+export TRIO_SDC = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
+
+# corners
+# ss at 1.60 V and 100 C lies beyond the lane's slow corner (1.71 V, 85 C), ff at 1.95 V and -40 C beyond
+# its fast one (1.89 V, -20 C), since the kit has no Liberty at the lane's own points.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+
+# repair
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
