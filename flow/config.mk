@@ -25,8 +25,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
+# Global routing leaves met1 and met2 under 40 % used, so placement need not be routability driven.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.45
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # repair
 export HOLD_SLACK_MARGIN = 0.05
