@@ -1,0 +1,118 @@
+Control logic layout
+====================
+
+``trio_tx_ctrl`` is placed and routed on sky130hd by the stock OpenROAD flow scripts (ORFS) as installed in
+``$FLOW_HOME``. The project adds only a design configuration, the constraints and a short script, all in
+``flow/``, and the bench ``flow`` runs them:
+
+.. code-block:: sh
+
+   signoff sim signoff/ratetrio.toml flow      # or: python3 -m ratetrio.flow
+
+The script works in ``$SIGNOFF_DIR`` (``build/flow`` when that is unset) and starts each run from an empty
+``orfs`` folder there, so that make redoes every step. It calls ``make`` in ``$FLOW_HOME`` with our
+``flow/config.mk`` and ``WORK_HOME`` in the run folder, through synthesis, floorplan, placement, clock tree,
+routing and the final report, on at most 4 threads. Nothing is written into ``$FLOW_HOME``. Yosys reads
+``rtl/*.sv`` with its built-in ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``). The flow's ``make lvs``
+fails as installed and is not run.
+
+Corners and constraints
+-----------------------
+
+The flow repairs timing at two Liberty corners at once. The kit has no Liberty at the lane's own slow and
+fast points, so we take the nearest ones beyond them:
+
+====== =============================== ======================================
+Corner Liberty (sky130_fd_sc_hd)        Lane corner that it covers
+====== =============================== ======================================
+slow   ``ss_100C_1v60``                ss, 1.71 V, 85 C
+fast   ``ff_n40C_1v95``                ff, 1.89 V, -20 C
+====== =============================== ======================================
+
+Synthesis maps onto the typical Liberty, which is the platform's own. ``flow/constraint.sdc`` holds the
+following. Every time carries a derate of 5 % (0.95 early, 1.05 late) and a clock uncertainty of 0.10 ns for
+setup and 0.05 ns for hold.
+
+========================================= ========= ============ ============ =====================================
+Ports                                     Clock     Max (ns)     Min (ns)     Note
+========================================= ========= ============ ============ =====================================
+``ck250``                                 own       period 4.0                master of the 2:1 stage
+``ck125``                                 own       period 8.0                same source, rising edges coincide
+``rail_*`` (out)                          ``ck250`` 2.0          0.2          ser5 loads on ph3 (DR-9)
+``reg_*`` ``sym_*`` (in)                  ``ck125`` 2.0          0.5
+``reg_rdata`` and the code outputs        ``ck125`` 2.0          0.0
+``cal_res`` ``zcal_out`` ``rst_n`` (in)   none      4.0 bound    no hold      synchronisers
+========================================= ========= ============ ============ =====================================
+
+The two clocks are created on their own ports and are not split into asynchronous groups, so the ``ck125`` to
+``ck250`` paths of the 2:1 stage are timed as single-cycle paths. Port delays count from the mean clock
+arrival at the registers (``at_mean_arrival`` from ``/opt/signoff/sdc.tcl``), because ser5's phases and the
+register bus line up with the clock that the registers see. Before the clock tree that is the clock at its
+port. The flow therefore skips its repair in the clock tree step (``SKIP_CTS_REPAIR_TIMING``), and
+``flow/post_cts.tcl`` reads the SDC again once the tree is built, then repairs timing and legalises. Inputs
+are driven by ``sky130_fd_sc_hd__buf_2`` and every output carries 10 fF.
+
+Timing at each corner
+---------------------
+
+The flow's own report times both corners in one session, which mixes their clock latencies. After routing,
+the script therefore opens the final database once for each corner with only that corner's Liberty, the
+flow's OpenRCX parasitics (``6_final.spef``) and the SDC (``flow/corner_sta.tcl``), and takes the worst
+setup and hold slack over every path group, recovery and removal included. Router violations and the cell
+count come from the flow's own metrics of the routing and final steps.
+
+Results
+-------
+
+The figures below come from one run of the bench ``flow`` (``signoff sim signoff/ratetrio.toml flow``,
+no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it.
+
+=============================== ============ ==============================================================
+Figure                          Value        Note
+=============================== ============ ==============================================================
+``route_violations``            0            after detailed routing, five router iterations
+``setup_slack_slow_ns``         -0.435       ``preset_sel`` into the de-emphasis product, ``ck125``
+``hold_slack_slow_ns``          0.261
+``setup_slack_fast_ns``         1.437        rail outputs on ``ck250``
+``hold_slack_fast_ns``          0.100
+``cells``                       7250         of them 1600 tap cells, 781 registers, 752 repair buffers
+``area_um2``                    60747        cells only; the die is 121487 um2 at 40 % core utilisation
+``cpu_seconds``                 2871         the whole flow and both timing runs
+``wall_seconds``                1135         on 4 threads
+=============================== ============ ==============================================================
+
+The slow corner misses setup, so the row on it is not met. The note on the missed ``ck125`` paths gives the
+paths and the change in the RTL that they need. The rail outputs meet their 2.0 ns budget at the slow corner
+with 0.48 ns to spare, and the flow's own two-corner report agrees with the slow figure to the picosecond
+and puts the fast hold slack 8 ps lower than the single-corner run.
+
+.. image:: plots/flow_trio_tx_ctrl.png
+   :width: 60 %
+
+The picture shows metal 1 to 5 of the final GDS (``$PYTHON_EXE flow/plot.py RUN_FOLDER``, KLayout). The
+steps took the following CPU time in the same run:
+
+=================================== ======== ====================================================
+Step                                CPU (s)  Where it goes
+=================================== ======== ====================================================
+synthesis                           30
+floorplan                           31       repair of the unbuffered reset nets
+placement                           113      global placement without routability mode
+clock tree and repair               59
+global routing                      761      pin access 497, timing repair
+detailed routing                    1785     pin access 479, five iterations
+fill, GDS and final report          42
+timing at the two corners           48
+=================================== ======== ====================================================
+
+Pin access is computed afresh in both routing steps and takes about a sixth of the run each time. The
+repair in global routing will shrink once the slow corner meets, since most of its time goes into paths
+that it cannot fix.
+
+What is not done
+----------------
+
+The GDS is not checked with Magic or Netgen here, and the flow's antenna and IR-drop reports are not judged.
+There is no gate-level simulation of the routed netlist. Sign-off's own timing checks of a digital block
+(kind ``block``) are not run on this layout, and the corners above are Liberty corners, not the lane's
+transistor corners.
