@@ -17,8 +17,11 @@ from the mean clock arrival at the registers, which is where ser5's phases line 
 Without the kit's full-adder map, ABC's own adders made the encoder's rotation sums worse (-0.68 ns after
 the tree against -0.45 ns with the map), so the map stays.
 
-The fix is in the RTL. With the selected preset registered in ``trio_tx_ctrl`` (``alpha`` one ``ck125``
-cycle earlier, which costs nothing because the codes only follow it in OFF, ZCAL and TRAIN), the same flow
-left 5 endpoints negative after the tree, the worst at -0.13 ns in the encoder's rotation sums, then
-``main_pd`` and ``main_pu``. The rotation sums and the de-emphasis second step then each need a register
-stage, or lighter logic per stage, to leave margin for routing.
+The fix is in the RTL. We ran the flow once more on a copy of the RTL with the selected preset registered
+in ``trio_tx_ctrl`` (``alpha`` one ``ck125`` cycle earlier, which costs nothing because the codes only follow
+it in OFF, ZCAL and TRAIN), placed at a density of 0.55 with routability mode. Routed and timed in the same
+way, it missed the slow corner by only 0.075 ns (total -0.14 ns), now on the clamp and subtraction of the
+de-emphasis second step into ``main_pd``. Hold stayed at 0.27 ns (slow) and 0.09 ns (fast) with no router
+violation. Only ``main_pd[6]`` and ``main_pd[5]`` still missed, and ``main_pu[6]`` met by 0.02 ns. The
+second step then needs one more register, or its clamp taken in the first step. The encoder's rotation
+sums came next with 0.15 ns to spare.
