@@ -2,8 +2,8 @@ Control logic layout
 ====================
 
 ``trio_tx_ctrl`` is placed and routed on sky130hd by the stock OpenROAD flow scripts (ORFS) as installed in
-``$FLOW_HOME``. The project adds only a design configuration, the constraints and a short script, all in
-``flow/``, and the bench ``flow`` runs them:
+``$FLOW_HOME``. The project adds only a design configuration, the constraints and two Tcl steps in
+``flow/``, and the bench ``flow`` runs them with ``ratetrio/flow.py``:
 
 .. code-block:: sh
 
@@ -73,16 +73,17 @@ Figure                          Value        Note
 ``route_violations``            0            after detailed routing, five router iterations
 ``setup_slack_slow_ns``         -0.435       ``preset_sel`` into the de-emphasis product, ``ck125``
 ``hold_slack_slow_ns``          0.261
-``setup_slack_fast_ns``         1.437        rail outputs on ``ck250``
+``setup_slack_fast_ns``         1.437        on ``ck250``
 ``hold_slack_fast_ns``          0.100
 ``cells``                       7250         of them 1600 tap cells, 781 registers, 752 repair buffers
-``area_um2``                    60747        cells only; the die is 121487 um2 at 40 % core utilisation
+``area_um2``                    60747        cells only; the die is 121487 um2, floorplanned at 40 %
 ``cpu_seconds``                 2871         the whole flow and both timing runs
 ``wall_seconds``                1135         on 4 threads
 =============================== ============ ==============================================================
 
-The slow corner misses setup, so the row on it is not met. The note on the missed ``ck125`` paths gives the
-paths and the change in the RTL that they need. The rail outputs meet their 2.0 ns budget at the slow corner
+The slow corner misses setup, so the row ``flow_setup_slow`` is not met. The note on the missed ``ck125``
+paths gives the paths and the change in the RTL that they need. With the selected preset registered, a trial
+run on a copy of the RTL missed by only 0.075 ns. The rail outputs meet their 2.0 ns budget at the slow corner
 with 0.48 ns to spare, and the flow's own two-corner report agrees with the slow figure to the picosecond
 and puts the fast hold slack 8 ps lower than the single-corner run.
 
@@ -96,7 +97,7 @@ steps took the following CPU time in the same run:
 Step                                CPU (s)  Where it goes
 =================================== ======== ====================================================
 synthesis                           30
-floorplan                           31       repair of the unbuffered reset nets
+floorplan                           31
 placement                           113      global placement without routability mode
 clock tree and repair               59
 global routing                      761      pin access 497, timing repair
