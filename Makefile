@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 TT := build/tt
 
-.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic pulse standin clean
+.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin clean
 
 all: lane
 
@@ -35,6 +35,9 @@ delay model driver deemph: netlists channel
 
 logic:
 	signoff sim signoff/ratetrio.toml logic
+
+flow:
+	signoff sim signoff/ratetrio.toml flow
 
 # design runs outside sign-off, at tt, from a header and netlist of our own
 $(TT)/header.spice:

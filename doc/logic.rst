@@ -165,8 +165,9 @@ De-emphasis presets
 
 For each half, with ``N`` the ZCODE count and α the selected preset in 1/64, the post units are
 ``P = floor((α·N + 32) / 64)``, clamped so that ``N - 2P >= 11`` and ``P <= 31`` (and ``P >= 0``). The main units
-are ``N - P``. The product is taken over two registered steps, so the driver codes follow a new ZCODE or
-preset three ``ck125`` cycles later. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex
+are ``N - P``. The selected preset is registered, and the product, the clamp and the subtraction take three
+registered steps, so the driver codes follow a new ZCODE four ``ck125`` cycles later and a new preset five
+cycles later. The register stages were added after the flow missed ``ck125`` at the slow Liberty. With the defaults and ``N`` = 80, short flex gives 72 and 8 and long flex
 64 and 16. At α = 63/64 the clamps give 49 and 31 at ``N`` = 80 and 31 and 19 at ``N`` = 50.
 
 Verification

@@ -1,6 +1,6 @@
-// Main and post units from a calibrated count and a de-emphasis preset. The product is taken in two
-// registered steps to keep the multiply off the ck125 critical path; the codes only follow it in
-// OFF, ZCAL and TRAIN, so two cycles of latency cost nothing.
+// Main and post units from a calibrated count and a de-emphasis preset. The product, the clamp and the
+// subtraction are taken in three registered steps to keep them off the ck125 critical path; the codes only
+// follow them in OFF, ZCAL and TRAIN, so three cycles of latency cost nothing.
 module trio_deemph (
     input  logic ck,
     input  logic rst_n,
@@ -51,10 +51,19 @@ module trio_deemph (
             units_second <= units_first;
         end
 
-    // clamp
-    logic [4:0] post;
+    // clamp, then main units
+    logic [4:0] post_third;
+    logic [6:0] units_third;
 
-    assign post = (post_round < 7'(post_limit_second)) ? post_round[4:0] : post_limit_second;
-    assign main_units = units_second - 7'(post);
-    assign post_units = post;
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            post_third <= '0;
+            units_third <= '0;
+        end else begin
+            post_third <= (post_round < 7'(post_limit_second)) ? post_round[4:0] : post_limit_second;
+            units_third <= units_second;
+        end
+
+    assign main_units = units_third - 7'(post_third);
+    assign post_units = post_third;
 endmodule

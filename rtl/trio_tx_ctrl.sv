@@ -129,12 +129,17 @@ module trio_tx_ctrl (
     logic [6:0] main_pu_next, main_pd_next;
     logic [4:0] post_pu_next, post_pd_next;
 
-    always_comb
-        case (preset_sel)
-            2'd0:    alpha = alpha_short;
-            2'd2:    alpha = alpha_register;
-            default: alpha = alpha_long;
-        endcase
+    // The selected preset is registered, because the multiplexer in front of the partial products missed ck125
+    // at the slow corner. The codes only follow it in OFF, ZCAL and TRAIN, so the cycle costs nothing.
+    always_ff @(posedge ck125 or negedge rst125_n)
+        if (!rst125_n)
+            alpha <= '0;
+        else
+            case (preset_sel)
+                2'd0:    alpha <= alpha_short;
+                2'd2:    alpha <= alpha_register;
+                default: alpha <= alpha_long;
+            endcase
 
     trio_deemph u_deemph_pu (.ck(ck125), .rst_n(rst125_n), .units(zcode_pu), .alpha, .main_units(main_pu_next), .post_units(post_pu_next));
     trio_deemph u_deemph_pd (.ck(ck125), .rst_n(rst125_n), .units(zcode_pd), .alpha, .main_units(main_pd_next), .post_units(post_pd_next));

@@ -111,7 +111,8 @@ which CI prints.
 
 ## Building and testing
 
-The project uses ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog and Yosys, and
+The project uses ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with its
+flow scripts under `$FLOW_HOME` and KLayout, and
 Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and cocotb. It also needs `signoff`, the
 project's sign-off tool, which runs the benches at the typical, slow and fast corners and holds each
 figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stay in
@@ -123,6 +124,7 @@ figure to the specification. Only a last line of SIGNOFF PASS is signed off. Whi
 | `make test` | the test command: pytest, the pending list, then `signoff run signoff/ratetrio.toml` |
 | `make delay`, `make model`, `make driver`, `make deemph` | one bench at typical through `signoff sim` |
 | `make logic` | the logic bench (RTL in Icarus under cocotb) |
+| `make flow` | the control logic through the stock OpenROAD flow on sky130hd, routed and timed at its slow and fast Liberty |
 | `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
@@ -134,6 +136,7 @@ figure to the specification. Only a last line of SIGNOFF PASS is signed off. Whi
 | `model` | block runs, calibration and training through the logic on the model, B 100 ps late and early | tt, ss, ff |
 | `lane` | the model bench's steps again, then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
 | `logic` | the logic's self-checking bench around plants, the encoder and the reset test | none |
+| `flow` | `trio_tx_ctrl` through the installed OpenROAD flow scripts (`flow/`), router violations and slack at the slow and fast Liberty | none |
 
 Every bench that runs ngspice copies the kit's own start-up file (`libs.tech/ngspice/spinit`) beside
 its deck. Without it ngspice reads the lane's netlist in about 520 CPU seconds instead of 32, because
@@ -161,6 +164,7 @@ are caught.
 | `channel/` | channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
 | `benches/` | far-end model, block benches and the behavioural stand-ins used while closing the lane |
 | `rtl/` | the control logic `trio_tx_ctrl`, one module a file |
+| `flow/` | the flow's configuration, constraints and timing scripts for `trio_tx_ctrl` |
 | `ratetrio/` | symbol coding, measurements, the model and its block runs, calibration, the benches, the logic runner and plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
