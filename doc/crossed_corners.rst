@@ -114,9 +114,14 @@ The range at ``ff_hot``, which the first line missed, is now met. At ``ss_cold``
 and the rising edge steps back by 0.2 ps from code 55 to 56. The path gates pull their loaded node up through
 one 4 µm pfet and down through two 2.6 µm nfets in series, and at ss devices and −20 °C the pull-up is slower
 by more than the sizing allows for. The chain deck lost bits there at codes 0 and 63 (17 and 12 of 60, none
-at code 32), and its first retime found a data change with no ``ckr`` edge in the 800 ps before it, at every
-code. The first line with its first retime on ``ck`` lost no bit at code 0 in the same deck at ``ss_cold``.
-The cause was not found. Both cases are listed in ``signoff/pending``. The lane was not run at the crossings.
+at code 32). Its first retime found a data change with no ``ckr`` edge in the 800 ps before it, because the
+line drops the first clock pulse at ``ss_cold`` and ``ckr`` starts one period late. With the data started
+1.6 ns later that start-up case went away, but 14 and 12 of 60 bits were still lost at codes 0 and 63. At
+code 0 the hand-over onto ``ckd`` has 103 ps of setup against about 95 ps that the retime needs at this
+crossing, and at code 63 the ``ckd`` duty cycle of 70 % leaves the latches about 240 ps of low phase, which
+are the likely causes, not yet shown one by one. The first line with its first retime on ``ck`` lost no bit at
+codes 0, 32 and 63 in the same deck at ``ss_cold``. Both cases are listed in ``signoff/pending``. The lane
+was not run at the crossings.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
@@ -259,7 +264,7 @@ Block or bench       Crossing       What happens                                
                                     150 ps                                              met by the NAND line
 ``delay_mux``        ``ss_cold``    NAND line: one rising-edge step of −0.2 ps,         one reversal
                                     ``ckd`` duty cycle 70 %
-``ck_rep`` and       ``ss_cold``    ``dr1_chain.sp`` loses 17 and 12 of 60 rail bits    cause not found
+``ck_rep`` and       ``ss_cold``    ``dr1_chain.sp`` loses 14 and 12 of 60 rail bits    cause not shown
 ``delay_mux``                       at codes 0 and 63
 bench ``delay``      ``ss_cold``    codes 62 and 63 end after the 1.8 ns transient,     no figures, the line
                                     the bench fails                                     itself meets every row

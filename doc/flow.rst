@@ -65,33 +65,35 @@ Results
 -------
 
 The figures below come from one run of the bench ``flow`` (``signoff sim signoff/ratetrio.toml flow``,
-no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it.
+no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it, after
+the preset register and the third de-emphasis step were added to the logic.
 
 =============================== ============ ==============================================================
 Figure                          Value        Note
 =============================== ============ ==============================================================
-``route_violations``            0            after detailed routing, five router iterations
-``setup_slack_slow_ns``         -0.435       ``preset_sel`` into the de-emphasis product, ``ck125``
-``hold_slack_slow_ns``          0.261
-``setup_slack_fast_ns``         1.437        on ``ck250``
-``hold_slack_fast_ns``          0.100
-``cells``                       7250         of them 1600 tap cells, 781 registers, 752 repair buffers
-``area_um2``                    60747        cells only; the die is 121487 um2, floorplanned at 40 %
-``cpu_seconds``                 2871         the whole flow and both timing runs
-``wall_seconds``                1135         on 4 threads
+``route_violations``            0            after detailed routing
+``setup_slack_slow_ns``         -0.235       the mean of the two searches in ``trio_zcal`` into ``zcode_pu``
+``hold_slack_slow_ns``          0.307
+``setup_slack_fast_ns``         1.475
+``hold_slack_fast_ns``          0.111
+``cells``                       7181
+``area_um2``                    60004        cells only, floorplanned at 40 %
+``cpu_seconds``                 3372         the whole flow and both timing runs, beside about ten other runs
+``wall_seconds``                1505         on 4 threads
 =============================== ============ ==============================================================
 
-The slow corner misses setup, so the row ``flow_setup_slow`` is not met. The note on the missed ``ck125``
-paths gives the paths and the change in the RTL that they need. With the selected preset registered, a trial
-run on a copy of the RTL missed by only 0.075 ns. The rail outputs meet their 2.0 ns budget at the slow corner
-with 0.48 ns to spare, and the flow's own two-corner report agrees with the slow figure to the picosecond
-and puts the fast hold slack 8 ps lower than the single-corner run.
+The slow corner still misses setup, so the row ``flow_setup_slow`` is not met. Before the register stages the
+worst path ran from ``preset_sel`` into the de-emphasis product and missed by 0.435 ns (the failure note on the
+missed ``ck125`` paths). Now it runs from the first search result of ``trio_zcal`` through the adder and the
+comparison of its mean into ``zcode_pu``, which needs a register stage of its own. The rail outputs meet their
+2.0 ns budget at the slow corner.
 
 .. image:: plots/flow_trio_tx_ctrl.png
    :width: 60 %
 
-The picture shows metal 1 to 5 of the final GDS (``$PYTHON_EXE flow/plot.py RUN_FOLDER``, KLayout). The
-steps took the following CPU time in the same run:
+The picture shows metal 1 to 5 of the final GDS of that run (``$PYTHON_EXE flow/plot.py RUN_FOLDER``,
+KLayout). The steps took the following CPU time in the first run, before the register stages, with fewer
+other runs beside it:
 
 =================================== ======== ====================================================
 Step                                CPU (s)  Where it goes

@@ -25,3 +25,8 @@ de-emphasis second step into ``main_pd``. Hold stayed at 0.27 ns (slow) and 0.09
 violation. Only ``main_pd[6]`` and ``main_pd[5]`` still missed, and ``main_pu[6]`` met by 0.02 ns. The
 second step then needs one more register, or its clamp taken in the first step. The encoder's rotation
 sums came next with 0.15 ns to spare.
+
+The logic now registers the selected preset and takes the clamp of the second step in a third registered step.
+Routed and timed the same way, the slow corner misses by 0.235 ns instead of 0.435 ns, and the worst path has
+moved to the mean of the two searches in ``trio_zcal`` (first search result, adder and comparison into
+``zcode_pu``), which needs a register stage too. The logic bench still passes its 37 cases after the change.
