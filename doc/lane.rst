@@ -21,11 +21,14 @@ Lane deck                                           kit instances  read (CPU s) 
 first lane, 10 ps step limit, default ngspice mode  4412           about 500    3096       about 4 GB
 same blocks, 20 ps step, 2 ns start, kit start-up   4412           32           3374       4.41 GB
 one pre-driver an array, 20 ps step, 2 ns start     3500           not apart    3072       3.89 GB
-the same with the kit start-up file (now)           3500           not apart    1148       3.12 GB
+the same with the kit start-up file                 3500           not apart    1148       3.12 GB
+NAND delay line and its replica (now)               4080           not apart    1594       3.74 GB
 =================================================== ============== ============ ========== ===========
 
 The CPU times depend strongly on what else runs. The second and third rows ran beside seven other
-simulations on the 8 cores, the last one beside about three, so they cannot be compared one to one.
+simulations on the 8 cores, the fourth beside about three and the last beside about ten, so they cannot be
+compared one to one. The NAND line has 302 devices against the first line's 154, and the replica 136, so the
+lane grew by 580 devices and passed its budgets of 3.5 GB and 30 CPU minutes.
 The reading time of the netlist is measured on its own (``doc/failures/lane-parse-time.rst``). The
 block runs before the lane (replica leg, delay sweep and three pulse runs) add 348 CPU s at tt, and the
 logic's runs about 10 s. The whole bench at tt thus took about 25 CPU minutes.
@@ -33,39 +36,44 @@ logic's runs about 10 s. The whole bench at tt thus took about 25 CPU minutes.
 How the figures moved
 ---------------------
 
-================================ ============ ================ ============== ==============
-Figure at tt                     first lane   20 ps, kit init  one pre-driver trained (now)
-================================ ============ ================ ============== ==============
-symbol errors / compared         0 / 133      0 / 132          0 / 132        0 / 131
-inner eye, worst pair (mV)       322          322.1            322.8          326.1
-inner eye width (UI)             0.75         0.75             0.72           0.73
-skew at the far-end pads (ps)    5.8          5.6              7.0            5.0
-power (mW)                       95.5         95.5             73.6           74.1
-codes A and C / B                29 / 0       29 / 0           29 / 0         32 / 0
-driver codes main / post         64 / 16      64 / 16          64 / 16        64 (65) / 16
-================================ ============ ================ ============== ==============
+================================ ============ ================ ============== ============== ==============
+Figure at tt                     first lane   20 ps, kit init  one pre-driver trained         NAND line (now)
+================================ ============ ================ ============== ============== ==============
+symbol errors / compared         0 / 133      0 / 132          0 / 132        0 / 131        0 / 131
+inner eye, worst pair (mV)       322          322.1            322.8          326.1          320.0
+inner eye width (UI)             0.75         0.75             0.72           0.73           0.67
+skew at the far-end pads (ps)    5.8          5.6              7.0            5.0            3.5
+power (mW)                       95.5         95.5             73.6           74.1           78.7
+codes A and C / B                29 / 0       29 / 0           29 / 0         32 / 0         25 / 0
+driver codes main / post         64 / 16      64 / 16          64 / 16        64 (65) / 16   64 (65) / 16
+================================ ============ ================ ============== ============== ==============
 
 The 20 ps step limit and the kit's start-up file moved the eye by 0.1 mV and the skew by 0.2 ps. The
 start of the stream moved 2 ns earlier, which dropped one compared symbol. The shared pre-driver took
 22 mW off the lane. The last column uses the codes that the logic found on the model (32 and 0 for the
 delay line, 64 main units up and 65 down with 16 post units from the impedance loop) instead of the
-sweep's code nearest 100 ps.
+sweep's code nearest 100 ps. The last column has the NAND line, whose code 25 gives B's 100 ps, and the
+replica clocking the first retimes. It is from ``signoff sim signoff/ratetrio.toml lane --corner tt``.
 
 Power at tt
 -----------
 
 Each block group has its own supply source in the lane, measured over 12 words of PRBS7:
 
-======================================= ============ ===========
-Group                                   lane (mW)    plan (mW)
-======================================= ============ ===========
-``ser5`` and retimes                    3.5          5
-``delay_mux``                           9.9          17 (with the retimes and clock buffer)
-pre-drivers                             12.9         12
-slices and pads                         45.6         33
-clock buffer                            2.1          (in the 17 above)
-total                                   74.1         67
-======================================= ============ ===========
+======================================= ============ ============ ===========
+Group                                   first line   NAND line    plan (mW)
+                                        (mW)         (mW)
+======================================= ============ ============ ===========
+``ser5`` and retimes                    3.5          3.5          5
+``delay_mux`` (and ``ck_rep``)          9.9          15.1         17 (with the retimes and clock buffer)
+pre-drivers                             12.9         12.9         12
+slices and pads                         45.6         45.8         33
+clock buffer                            2.1          1.3          (in the 17 above)
+total                                   74.1         78.7         67
+======================================= ============ ============ ===========
+
+The NAND lines and the replica draw 5.2 mW more than the first line, and the clock buffer 0.8 mW less,
+because its branches no longer carry the first retimes.
 
 The slices draw 13 mW more than the plan's 33 mW of output DC, because the enable gates of every
 enabled group switch with the data from the same supply, and the post tap pulls against the main

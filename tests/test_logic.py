@@ -171,10 +171,10 @@ def test_synthesis_no_error_no_latch(tmp_path):
 def test_synthesis_check_sees_an_incomplete_always_comb(tmp_path):
     copy = tmp_path / 'rtl'
     shutil.copytree(ROOT / 'rtl', copy)
-    source = copy / 'trio_tx_ctrl.sv'
+    source = copy / 'trio_prbs.sv'
     text = source.read_text()
-    assert '            default: alpha = alpha_long;\n' in text
-    source.write_text(text.replace('            default: alpha = alpha_long;\n', '            2\'d1: alpha = alpha_long;\n'))
+    assert '            default: bits = prbs7;\n' in text
+    source.write_text(text.replace('            default: bits = prbs7;\n', '            3\'d0: bits = prbs7;\n'))
     assert synthesise(copy, tmp_path).returncode != 0
 
 
