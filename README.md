@@ -39,39 +39,35 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit 744103a. Later commits change documents, merge three copies of the benches' argument check,
-drop an unused import fallback in the logic's plant and write the training sequencer's code step once.
-After them the logic bench (0 failures in 37 cases), its planted fault (3 failures) and pytest were
-run again, and the lane and model benches were not. Every transistor figure comes from the
-schematic (xschem leaf blocks and hand-written SPICE above them), and nothing is drawn or extracted
-yet. Figures marked "model" come from the NumPy lane model, built at each corner from block simulations
-of the schematic. Lane figures count the symbols that the transistor lane carried, and about 131
-symbols a corner prove no low error rate.
+of commit 2d25435. Every transistor figure comes from the schematic (xschem leaf blocks and
+hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from
+the NumPy lane model, built at each corner from block simulations of the schematic. Lane figures count
+the symbols that the transistor lane carried, and about 131 symbols a corner prove no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 131 | 131 | 132 | at least 127 | transistors, bench `lane` |
-| Inner eye height, worst far-end pair (mV) | 326 | 306 | 350 | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, worst far-end pair (UI) | 0.73 | 0.75 | 0.70 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the far-end pads, B 100 ps late (ps) | 5.0 | 6.5 | 3.4 | at most 15 | transistors, bench `lane`, trained codes |
-| Delay codes of A and C / B, trained by the logic on the model | 32 / 0 | 20 / 0 | 55 / 0 | | logic on the model, bench `lane` |
+| Inner eye height, worst far-end pair (mV) | 320 | 301 | 331 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, worst far-end pair (UI) | 0.67 | 0.70 | 0.66 | at least 0.30 at ss | transistors, bench `lane` |
+| Residual skew at the far-end pads, B 100 ps late (ps) | 3.5 | 2.5 | 2.9 | at most 15 | transistors, bench `lane`, trained codes |
+| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 42 / 0 | | logic on the model, bench `lane` |
 | Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
-| Lane power with PRBS (mW) | 74.1 | 68.9 | 81.1 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height against the lane (%) | 3.4 | 0.9 | 4.8 | at most 20 | model and transistors, bench `lane` |
-| Model eye width against the lane (%) | 0.0 | 0.0 | 6.7 | at most 20 | model and transistors, bench `lane` |
-| Residual skew after training, B 100 ps late (ps) | 3.7 | 5.8 | 1.6 | at most 15 | model, bench `model` |
-| Residual skew after training, B 100 ps early (ps) | 0.5 | 3.5 | 0.0 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 3.7 | 5.8 | 1.7 | | model, bench `model` |
-| Residual with C's mid level 6 % high / low (ps) | 3.6 / 3.5 | 5.5 / 5.9 | 1.6 / 1.5 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 259 | 254 | 275 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 92 | 110 | 102 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Lane power with PRBS (mW) | 78.7 | 72.6 | 85.8 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height against the lane (%) | 1.5 | 0.1 | 1.4 | at most 20 | model and transistors, bench `lane` |
+| Model eye width against the lane (%) | 9.3 | 6.7 | 14.3 | at most 20 | model and transistors, bench `lane` |
+| Residual skew after training, B 100 ps late (ps) | 2.1 | 5.6 | 1.1 | at most 15 | model, bench `model` |
+| Residual skew after training, B 100 ps early (ps) | 4.1 | 0.1 | 0.6 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 3.6 | 6.7 | 2.5 | | model, bench `model` |
+| Residual with C's mid level 6 % high / low (ps) | 2.0 / 2.0 | 5.3 / 5.7 | 1.1 / 1.0 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 259 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 92 | 110 | 101 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up after calibration (Ohm) | 50.5 | 51.7 | 50.1 | 45 to 55 | transistors, bench `driver` |
 | Output impedance, pull-down after calibration (Ohm) | 50.1 | 51.7 | 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 218.4 | 356.5 | 122.6 | at least 150 | transistors, bench `delay` |
-| Delay line largest step (ps) | 5.2 | 7.8 | 4.0 | at most 12 | transistors, bench `delay` |
-| Delay line reversals | 0 | 1 | 0 | 0 | transistors, bench `delay` |
+| Delay line range (ps) | 276.0 | 433.5 | 157.2 | at least 150 | transistors, bench `delay` |
+| Delay line largest step (ps) | 4.7 | 7.9 | 2.9 | at most 12 | transistors, bench `delay` |
+| Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay` |
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
@@ -82,27 +78,34 @@ symbols a corner prove no low error rate.
 | Output impedance over the 20 samples, up / down (Ohm) | 49.7 to 52.1 / 48.5 to 54.4 | 45 to 55 | transistors, bench `driver` |
 | Logic bench failures / cases | 0 / 37 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus, bench `logic` |
+| Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
+| Setup / hold slack at the slow Liberty (ns) | -0.235 / 0.307 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the fast Liberty (ns) | 1.475 / 0.111 | at least 0 | routed, extracted, bench `flow` |
 
-The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, `delay_mux`
-9.9 mW, pre-drivers 12.9 mW, slices and pads 45.6 mW and the clock buffer 2.1 mW, 74.1 mW in all
-against the plan's estimate of 67 mW (`doc/lane.rst`).
+The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, the delay lines
+and their replica 15.1 mW, pre-drivers 12.9 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
+78.7 mW in all against the plan's estimate of 67 mW (`doc/lane.rst`).
 
 | Lane bench, schematic | tt | ss | ff |
 |---|---|---|---|
-| kit device instances of the transistor lane | 3500 | 3500 | 3500 |
-| CPU of the transistor lane (s) | 1214 | 1079 | 1459 |
-| peak memory of the transistor lane (MB) | 3119 | 3096 | 3164 |
-| CPU of the block runs before it (s) | 472 | 692 | 496 |
-| CPU of bench `model` (s), ngspice and model | 659 + 38 | 1112 + 36 | 887 + 40 |
+| kit device instances of the transistor lane | 4080 | 4080 | 4080 |
+| CPU of the transistor lane (s) | 1686 | 1537 | 1652 |
+| peak memory of the transistor lane (MB) | 3738 | 3676 | 3764 |
+| CPU of the block runs before it (s) | 448 | 661 | 512 |
+| CPU of bench `model` (s), ngspice and model | 624 + 38 | 1059 + 35 | 856 + 38 |
 
 The lane benches ran three at a time beside the other benches, so their CPU times include contention.
-With its block runs the lane takes 28, 30 and 33 CPU minutes at tt, ss and ff, against a budget of 30.
+With its block runs the lane takes 36, 37 and 36 CPU minutes at tt, ss and ff, against a budget of 30, and
+its transistor lane peaks at about 3.7 GB against a budget of 3.5 GB. The NAND delay lines and their
+replica added 580 devices to the lane (`doc/lane.rst`).
 
-The delay line misses its range at ff and has one reversal at ss, where the capacitor corner moves
-the MIM units (`doc/failures/delay-line-cap-corner.rst`). A line with NAND coarse segments met every
-delay row but moved the hand-over from `ck` to `ckd` out of the first retime's bit at ss, so it is not
-in the lane yet (`doc/failures/delay_mux-handover-spread.rst`). The crossed corners of every block are
-in `doc/crossed_corners.rst`.
+Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
+Its 16 gates put about 1 ns between `ck_buf` and `ckd` at code 0, so a replica of the line at code 0
+(`ck_rep`) clocks the first retimes, and the five phase windows and the ser5 load come from that clock too.
+In the benches the phases are sources, so the lane bench moves the clock source by the replica's delay at
+the corner. At the crossed corner of ss devices and −20 °C the line has one reversal and loses bits in the
+hand-over chain, and the logic misses setup at the flow's slow Liberty; both are listed in
+`signoff/pending`. The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
@@ -147,13 +150,13 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 744103a it took
-57 minutes of wall time on 8 cores and 225 CPU minutes in all, and its largest process (a transistor lane)
-peaked at 3.2 GB. The three lanes run at once, about 3.1 GB each (the sum in use at once was not
-measured). The specification aims at 30 minutes for CI and the plan at 45, so the run is 12 minutes over
-the plan. On a 2-core machine the same CPU sum would need at least 113 minutes, close to CI's limit of 120. The sign-off run
-ends in SIGNOFF OPEN: every row fails only where `signoff/pending` lists it, and the three planted faults
-are caught.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 2d25435 it took
+59 minutes of wall time on 8 cores and 290 CPU minutes in all, and its largest process (a transistor lane)
+peaked at 3.7 GB. The three lanes run at once, about 3.7 GB each (the sum in use at once was not
+measured), and bench `flow` takes another 57 CPU minutes on up to 4 threads. The specification aims at 30
+minutes for CI and the plan at 45, so the run is 14 minutes over the plan. On a 2-core machine the same
+CPU sum would need at least 145 minutes, past CI's limit of 120. The sign-off run ends in SIGNOFF OPEN:
+every row fails only where `signoff/pending` lists it, and the three planted faults are caught.
 
 ## Repository
 
