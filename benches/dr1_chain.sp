@@ -9,8 +9,8 @@
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps that bench lane prints for the corner, so the replica edge sits where ck_a sat
-.param t0=0 tck=800p edge=40p shift=0
+* shift: clock_shift_ps that bench lane prints for the corner (215.5 ps at tt), so the replica edge sits where ck_a sat
+.param t0=0 tck=800p edge=40p shift=215.5p
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies
