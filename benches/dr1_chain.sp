@@ -10,7 +10,9 @@
 .include build/xschem/ck_rep.spice
 
 * shift: clock_shift_ps that bench lane prints for the corner (215.5 ps at tt), so the replica edge sits where ck_a sat
-.param t0=0 tck=800p edge=40p shift=215.5p
+* t0: the phases and data start two periods late, so that ckr and ckd run before the first word (at ss and -20 C
+* the line drops its first clock pulse)
+.param t0=1.6n tck=800p edge=40p shift=215.5p
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies
@@ -118,7 +120,7 @@ set num_threads=1
 save v(ckr) v(ckd) v(up_e1) v(up_o1) v(up_e2) v(up_o2) v(up_main)
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 let nbits = length(sent)
-let t0 = 0
+let t0 = 1.6n
 let tck = 800p
 let ui = 400p
 let vh = 0.9
