@@ -9,10 +9,10 @@
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps that bench lane prints for the corner (215.5 ps at tt), so the replica edge sits where ck_a sat
+* shift: clock_shift_ps that bench lane prints for the corner (225.6 ps at tt), so the replica edge sits where ck_a sat
 * t0: the phases and data start two periods late, so that ckr and ckd run before the first word (at ss and -20 C
 * the line drops its first clock pulse)
-.param t0=1.6n tck=800p edge=40p shift=215.5p
+.param t0=1.6n tck=800p edge=40p shift=225.6p
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies

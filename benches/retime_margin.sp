@@ -8,8 +8,8 @@
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps that bench lane prints for the corner (215.5 ps at tt), so the replica edge sits where ck_a sat
-.param ui=800p edge=40p dbuf=118p shift=215.5p
+* shift: clock_shift_ps that bench lane prints for the corner (225.6 ps at tt), so the replica edge sits where ck_a sat
+.param ui=800p edge=40p dbuf=118p shift=225.6p
 
 * supplies and wire clock, falling at k*ui
 Vvdd vdd 0 {vdd}

@@ -98,10 +98,12 @@ NAND delay line and replica (``ck_buf``, ``delay_mux``, ``ck_rep``)
 
 The line of seven NAND-selected segments ran once at each crossing with bench ``delay`` as it stands, and
 ``dr1_chain.sp`` ran at ``ss_cold``, the crossing with the longest line, on a copy made as in the section on
-retime below, with the clock source moved by the 738.6 ps that the lane's replica run finds there.
+retime below, with the clock source moved by the ``clock_shift_ps`` that the lane's replica run finds there.
+
+With the path gate pfets at 4 µm, as the line was first drawn, it missed at ``ss_cold``:
 
 ================================ =========== ========== ============= ============== ========
-Figure                           ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
+Figure, 4 µm path gate pfets     ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
 ================================ =========== ========== ============= ============== ========
 range, code 63 minus code 0 (ps) 396.78      189.10     240.00        277.05         at least 150
 largest step, either edge (ps)   8.44        3.31       4.40          5.06           at most 12
@@ -109,19 +111,34 @@ steps that are not positive      1           0          0             0         
 duty cycle of ``ckd``, worst (%) 70.47       48.69      48.10         54.29
 ================================ =========== ========== ============= ============== ========
 
-The range at ``ff_hot``, which the first line missed, is now met. At ``ss_cold`` the falling edge moves by
-513 ps over the codes and the rising edge by 397 ps, so the duty cycle of ``ckd`` drifts to 70 % at code 63,
-and the rising edge steps back by 0.2 ps from code 55 to 56. The path gates pull their loaded node up through
-one 4 µm pfet and down through two 2.6 µm nfets in series, and at ss devices and −20 °C the pull-up is slower
-by more than the sizing allows for. The chain deck lost bits there at codes 0 and 63 (17 and 12 of 60, none
-at code 32). Its first retime found a data change with no ``ckr`` edge in the 800 ps before it, because the
-line drops the first clock pulse at ``ss_cold`` and ``ckr`` starts one period late. With the data started
-1.6 ns later that start-up case went away, but 14 and 12 of 60 bits were still lost at codes 0 and 63. At
-code 0 the hand-over onto ``ckd`` has 103 ps of setup against about 95 ps that the retime needs at this
-crossing, and at code 63 the ``ckd`` duty cycle of 70 % leaves the latches about 240 ps of low phase, which
-are the likely causes, not yet shown one by one. The first line with its first retime on ``ck`` lost no bit at
-codes 0, 32 and 63 in the same deck at ``ss_cold``. Both cases are listed in ``signoff/pending``. The lane
-was not run at the crossings.
+At ``ss_cold`` the falling edge moved by 513 ps over the codes and the rising edge by 397 ps, so the duty
+cycle of ``ckd`` drifted from 56 % at code 0 to 70 % at code 63, and the rising edge stepped back by 0.2 ps
+from code 55 to 56. The chain deck lost 14 and 12 of 60 rail bits at codes 0 and 63 (with its data started
+1.6 ns late, 17 and 12 without). The path gates pull their loaded node up through one pfet and down through
+two nfets in series, and at ss devices and −20 °C the pfet is 1.68 times slower than the nfets on that node,
+against 1.07 times at 85 °C. Every loaded segment then narrows the low phase of the clock, the later rising
+edges start before the nodes have settled and come early, and at code 0 the replica's late falling edge
+left 103 ps of setup onto ``ckd`` against about 95 ps that the retime needs. The failure note on the cold
+duty cycle of ``delay_mux`` takes these apart one at a time and lists three attempts.
+
+The mend is wider path gate pfets, 4.15 µm instead of 4 µm, in the line and the replica alike, with no
+device added. They give up part of the balance at the hot ss corners to win it back in the cold:
+
+================================ =========== ========== ============= ============== ========
+Figure, 4.15 µm pfets            ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
+================================ =========== ========== ============= ============== ========
+range, code 63 minus code 0 (ps) 427.97      182.21     231.95        FFRC_RANGE     at least 150
+largest step, either edge (ps)   8.19        3.27       4.35          FFRC_STEP      at most 12
+steps that are not positive      0           0          0             FFRC_REV       0
+duty cycle of ``ckd``, worst (%) 61.87       45.68      44.40         FFRC_DUTY
+CPU time (s)                     183         163        193           FFRC_CPU
+================================ =========== ========== ============= ============== ========
+
+The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because
+the line drops its first clock pulse at ``ss_cold``. At ``ss_cold`` (clock shift 752.7 ps, 756 CPU s) it
+lost no bit at codes 0, 32 and 63, with 126.5 ps of setup onto ``ckd`` at code 0 and 203.5 ps of hold at
+code 63. The first retime had 202.6 ps of setup and 456.2 ps of hold on ``ckr`` at every code. The sign-off
+figures of the mended line are in the delay path notes. The lane was not run at the crossings.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
@@ -253,19 +270,19 @@ setup figures are the first offset that captured.
 What fails
 ----------
 
-The first delay line missed its range at ``ff_hot``. The NAND line that replaced it meets the range there but has one
-reversal at ``ss_cold``, where the chain with the replica also loses bits. Three benches could not run at one
-crossing each until they were mended.
+The first delay line missed its range at ``ff_hot``. The NAND line that replaced it met the range there, but with
+4 µm path gate pfets it had one reversal at ``ss_cold``, where the chain with the replica also lost bits. Both
+were mended with 4.15 µm pfets. Three benches could not run at one crossing each until they were mended.
 
 ==================== ============== ================================================== =========================
 Block or bench       Crossing       What happens                                        By how much
 ==================== ============== ================================================== =========================
 ``delay_mux``        ``ff_hot``     first line: delay range 146.45 ps, limit at least   3.55 ps short (2.4 %),
                                     150 ps                                              met by the NAND line
-``delay_mux``        ``ss_cold``    NAND line: one rising-edge step of −0.2 ps,         one reversal
-                                    ``ckd`` duty cycle 70 %
-``ck_rep`` and       ``ss_cold``    ``dr1_chain.sp`` loses 14 and 12 of 60 rail bits    cause not shown
-``delay_mux``                       at codes 0 and 63
+``delay_mux``        ``ss_cold``    NAND line, 4 µm pfets: one rising-edge step of      one reversal, none with
+                                    −0.2 ps, ``ckd`` duty cycle 70 %                    4.15 µm pfets (61.9 %)
+``ck_rep`` and       ``ss_cold``    ``dr1_chain.sp``, 4 µm pfets: loses 14 and 12 of    no bit lost with
+``delay_mux``                       60 rail bits at codes 0 and 63                      4.15 µm pfets
 bench ``delay``      ``ss_cold``    codes 62 and 63 end after the 1.8 ns transient,     no figures, the line
                                     the bench fails                                     itself meets every row
 bench ``driver``     ``ff_hot``     divider-tap guard trips on 84 uV of leakage,        no figures, the loop

@@ -43,16 +43,21 @@ eight units held on, the gate of path B drives ``pbk`` with eight units held off
 both. The select ``tk`` is high when the coarse code ``c5 c4 c3`` is k or more, so coarse code 3 sends the
 clock through path A of segments 1 to 3 and path B of segments 4 to 7. The path that is not selected sits
 high, which the merge gate ignores. The fine stage is a segment with only one path, whose node carries the
-switched units. Every path gate is the same (nfets 2.6 µm in series, pfet 4 µm), so a coarse step is eight
+switched units. Every path gate is the same (nfets 2.6 µm in series, pfets 4.15 µm), so a coarse step is eight
 times a fine step at every corner, and each boundary step is the eighth unit on a node against the seventh
 on the fine node. The merge gates have two nfet stacks in opposite orders (2.1 µm each) and 7 µm pfets, so
 both paths see the same gate.
 
 Each segment is two inverting stages, so every clock edge crosses its loaded node once, falling for a
-rising clock edge and rising for a falling one. The path gates are sized so that both edges move by the same
-step at tt, and by steps within 7 % of each other at ff. At ss the rising-edge steps are about 9 % larger,
-because the series nfets slow down more from ff to ss than the pfet does, and the ``ckd`` duty cycle drifts
-by about 4 % over the codes there.
+rising clock edge and rising for a falling one. The rising edge of ``ckd`` therefore sees only the series
+nfets pull loaded nodes down, and the falling edge only the pfets pull them up. Their ratio moves with
+temperature more than with the device corner. With 4 µm pfets at ss devices, the loaded node of segment 7
+rose 1.07 times slower than it fell at 85 °C and 1.68 times slower at −20 °C. Each loaded segment adds the
+difference of its two edges to the width of the clock pulse, so a line that is balanced at tt drifts by
+about 15 % of duty cycle over the codes in the cold. The pfets are 4.15 µm, a little wider than equal
+steps at tt would need, so that the cold pull-up and the hot pull-down at ss devices move the duty cycle
+of ``ckd`` about equally far from 50 % (61.9 % at ``ss_cold`` and 42.1 % at ss, both at code 63). The
+failure note on the cold duty cycle has the runs and the other attempts.
 
 A unit that is off leaves its plate floating, and each falling edge of its node pulls the plate below
 ground, where it clamps. An off unit therefore loads its node with a fraction of an on unit, about 0.3 at ss
@@ -146,16 +151,18 @@ transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as 
    ========================================= ======== ======== ======== ===========================
    Figure                                    tt       ss       ff       Run
    ========================================= ======== ======== ======== ===========================
-   range, code 63 minus code 0 (ps)          276.0    433.5    157.2    bench ``delay``
-   largest step, either edge (ps)            4.74     7.86     2.90     bench ``delay``
-   smallest step, either edge (ps)           4.06     5.90     2.27     bench ``delay``
+   range, code 63 minus code 0 (ps)          266.96   418.30   157.38   bench ``delay``
+   largest step, either edge (ps)            4.74     7.89     3.10     bench ``delay``
+   smallest step, either edge (ps)           3.94     6.28     2.22     bench ``delay``
    steps that are not positive               0        0        0        bench ``delay``
-   ``ckd`` duty cycle, worst code (%)        51.8     47.4     52.8     bench ``delay``
-   code 0 delay, rising edge (ps)            1003     1295     778      bench ``delay``
+   ``ckd`` duty cycle, worst code (%)        48.40    42.12    49.61    bench ``delay``
+   code 0 delay, rising edge (ps)            1009     1304     783      bench ``delay``
+   CPU time (s)                              176      199      229      bench ``delay``
    ========================================= ======== ======== ======== ===========================
 
-The range is the shorter of the two edges. At ss the rising edge moves by 461 ps over the codes and the
-falling edge by 434 ps.
+The range is the shorter of the two edges. The rising and falling edges move by 277.0 and 267.0 ps over the
+codes at tt, by 468.0 and 418.3 ps at ss and by 157.4 and 162.6 ps at ff, so the range at ff is 7.4 ps
+above its limit. The worst duty cycle is at code 63 at tt and ss, and 49.6 % at code 0 at ff.
 
 The bit-order figures below were taken at tt on the first line of MIM loads, with the first retime on ``ck``.
 ``benches/delay_mux_order.sp`` sends a single one on each data input through both retimes at codes 0, 32 and
