@@ -127,11 +127,11 @@ device added. They give up part of the balance at the hot ss corners to win it b
 ================================ =========== ========== ============= ============== ========
 Figure, 4.15 µm pfets            ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high`` limit
 ================================ =========== ========== ============= ============== ========
-range, code 63 minus code 0 (ps) 427.97      182.21     231.95        FFRC_RANGE     at least 150
-largest step, either edge (ps)   8.19        3.27       4.35          FFRC_STEP      at most 12
-steps that are not positive      0           0          0             FFRC_REV       0
-duty cycle of ``ckd``, worst (%) 61.87       45.68      44.40         FFRC_DUTY
-CPU time (s)                     183         163        193           FFRC_CPU
+range, code 63 minus code 0 (ps) 427.97      182.21     231.95        278.05         at least 150
+largest step, either edge (ps)   8.19        3.27       4.35          4.92           at most 12
+steps that are not positive      0           0          0             0              0
+duty cycle of ``ckd``, worst (%) 61.87       45.68      44.40         51.02
+CPU time (s)                     183         163        193           221
 ================================ =========== ========== ============= ============== ========
 
 The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because

@@ -208,7 +208,9 @@ The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over code
 ``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. We ran
 it once at each sign-off corner, outside CI, on copies whose ``.lib``, ``vdd``, ``.temp`` and cell lines were
 replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose clock source was moved by the
-``clock_shift_ps`` that the lane bench finds at that corner (215.5, 738.8 and 431.7 ps at tt, ss and ff).
+``clock_shift_ps`` that the lane bench's replica run (``ratetrio.lane.replica_shift``) finds at that corner
+for these netlists (225.6, 750.9 and 440.7 ps at tt, ss and ff). The deck starts its phases and data 1.6 ns
+late, so that the replica's clock runs before the first word.
 
 .. table:: Hand-over, codes 0 / 32 / 63
 
@@ -216,14 +218,18 @@ replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose cloc
    Figure                                             tt                    ss                    ff
    ================================================== ===================== ===================== =====================
    rail bits in error, of 60                          0 / 0 / 0             0 / 0 / 0             0 / 0 / 0
-   first retime, data change before ``ckr`` (ps)      260                   219                   281
-   first retime, data change after ``ckr`` (ps)       420                   437                   425
-   onto ``ckd``, data change before (ps)              201 / 358 / 497       125 / 397 / 625       241 / 333 / 416
-   onto ``ckd``, data change after (ps)               587 / 426 / 289       471 / 295 / 136       549 / 452 / 371
+   first retime, data change before ``ckr`` (ps)      260                   220                   282
+   first retime, data change after ``ckr`` (ps)       420                   437                   418
+   onto ``ckd``, data change before (ps)              218 / 374 / 515       184 / 442 / 675       255 / 348 / 431
+   onto ``ckd``, data change after (ps)               571 / 409 / 271       602 / 344 / 112       534 / 448 / 356
+   CPU time (s)                                       770                   736                   863
    ================================================== ===================== ===================== =====================
 
-The first retime does not depend on the code. The smallest margins are at ss, 125 ps of setup at code 0 and
-136 ps of hold at code 63, so DR-1 holds at every corner.
+The first retime does not depend on the code. The smallest margin is the hold at code 63 at ss, 112 ps,
+so DR-1 holds at every corner. It was 136 ps with 4 µm path gate pfets, and the setup at code 0 at ss was
+125 ps then and is 184 ps now, because the wider pfets make the line's code-0 falling edge, and with it
+``ckr``, earlier against ``ckd`` at ss. At ``ss_cold`` the same deck lost no bit, with 126.5 ps of setup at
+code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
 
 The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
 ran on copies made the same way, with its twelve characterising retimes on wire C's branch so that wire B's
