@@ -133,8 +133,9 @@ foreach code 0 32 63
   end
 
   * hand-over: ue_1 launched on ck, sampled by ckd at its pin
+  * The first ckd rise after 5.6 ns, because at ss the first retimes do not capture before about 4.5 ns.
   let tcap = -1
-  meas tran tcap when v(ckd)=0.9 rise=1 td=4n
+  meas tran tcap when v(ckd)=0.9 rise=1 td=5.6n
   let tprev = tcap - 800p
   let t1 = -1
   let t2 = -1

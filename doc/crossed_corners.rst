@@ -116,9 +116,9 @@ cycle of ``ckd`` drifted from 56 % at code 0 to 70 % at code 63, and the rising 
 from code 55 to 56. The chain deck lost 14 and 12 of 60 rail bits at codes 0 and 63 (with its data started
 1.6 ns late, 17 and 12 without). The path gates pull their loaded node up through one pfet and down through
 two nfets in series, and at ss devices and −20 °C the pfet is 1.68 times slower than the nfets on that node,
-against 1.07 times at 85 °C. Every loaded segment then narrows the low phase of the clock, the later rising
-edges start before the nodes have settled and come early, and at code 0 the replica's late falling edge
-left 103 ps of setup onto ``ckd`` against about 95 ps that the retime needs. The failure note on the cold
+against 1.07 times at 85 °C. Every loaded segment then narrows the low phase of the clock, a rising edge
+that follows a short low phase comes early, and at code 0 the replica's late falling edge left 103 ps of
+setup onto ``ckd`` against about 95 ps that the retime needs. The failure note on the cold
 duty cycle of ``delay_mux`` takes these apart one at a time and lists three attempts.
 
 The mend is wider path gate pfets, 4.15 µm instead of 4 µm, in the line and the replica alike, with no
@@ -135,10 +135,14 @@ CPU time (s)                     183         163        193           221
 ================================ =========== ========== ============= ============== ========
 
 The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because
-the line drops its first clock pulse at ``ss_cold``. At ``ss_cold`` (clock shift 752.7 ps, 756 CPU s) it
+the line drops its first clock pulse at ``ss_cold``. The chain used the 4.15 µm line and replica, with the
+clock shift from the replica run on the same netlists. At ``ss_cold`` (clock shift 752.7 ps, 756 CPU s) it
 lost no bit at codes 0, 32 and 63, with 126.5 ps of setup onto ``ckd`` at code 0 and 203.5 ps of hold at
-code 63. The first retime had 202.6 ps of setup and 456.2 ps of hold on ``ckr`` at every code. The sign-off
-figures of the mended line are in the delay path notes. The lane was not run at the crossings.
+code 63. The first retime had 202.6 ps of setup and 456.2 ps of hold on ``ckr`` at every code. The duty cycle
+now drifts downward at the hot corners (ss at 85 °C reaches 42.1 %), where the chain lost no bit either
+(delay path notes, section Hand-over). The sign-off figures of the mended line are in the same notes. The
+lane was not run at the crossings, and ``dr1_chain.sp`` was not run at ``ff_hot``, ``ss_rc_low`` and
+``ff_rc_high``.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
