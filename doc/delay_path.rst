@@ -233,25 +233,32 @@ code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
 
 The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
 ran on copies made the same way, with its twelve characterising retimes on wire C's branch so that wire B's
-branch carries only its line and the replica as in the lane.
+branch carries only its line and the replica as in the lane. It times the ``ckd`` edges after 5.6 ns. With
+the 4.15 µm path gate pfets, the first retimes at ss did not capture before about 4.5 ns, and the window
+after 4 ns that the deck used before found no data change there.
 
 .. table:: Latches and the retime on ``ckd``, smallest over codes 0, 32 and 63
 
    ================================================== ========= ========= =========
    Figure                                             tt        ss        ff
    ================================================== ========= ========= =========
-   retime setup needed, rising ``d`` (ps)             62        80        34
-   hand-over, data before ``ckd`` (ps)                216       185       252
-   hand-over, data after ``ckd`` (ps)                 281       126       365
-   ``E_lo`` input, change after close (ps)            133       167       106
-   ``O_lo`` input, change after close (ps)            95        120       73
-   ``O_lohi`` input, change after close (ps)          134       180       104
-   E at main mux, change after deselect (ps)          161       201       129
-   E at main mux, settled before select (ps)          272       182       310
-   ``E_lo`` and E inputs, settled before close (ps)   648       603       683
+   retime setup needed, rising ``d`` (ps)             62        80        35
+   hand-over, data before ``ckd`` (ps)                232       203       268
+   hand-over, data after ``ckd`` (ps)                 264       102       350
+   ``E_lo`` input, change after close (ps)            133       168       107
+   ``O_lo`` input, change after close (ps)            95        120       74
+   ``O_lohi`` input, change after close (ps)          135       175       104
+   E at main mux, change after deselect (ps)          161       202       129
+   E at main mux, settled before select (ps)          245       133       295
+   ``E_lo`` and E inputs, settled before close (ps)   648       602       683
+   ``O_lo`` and ``O_lohi`` inputs, settled (ps)       612       551       661
+   CPU time (s)                                       211       212       208
    ================================================== ========= ========= =========
 
-DR-10 holds, with 182 ps of setup at ss and 73 ps of hold at ff. At ss the deck finds no change of the
-``O_lo`` and ``O_lohi`` inputs in the 800 ps before their latches close, so their setup is not resolved there,
-and the retime's hold at tt and ss is not resolved either (the deck prints its starting value of 1 ps). Both
-decks drive the code pins at 1.8 V and time at 0.9 V, as at tt.
+DR-10 holds, with 133 ps of setup at ss and 74 ps of hold at ff. The setup at ss is E settling at the main
+multiplexer before ``ckd`` falls at code 63, which was 182 ps in the run with 4 µm pfets. The wider pfets shorten the
+high phase of ``ckd`` at ss (42.1 % duty at code 63), and that phase is what E has. The hand-over hold at
+code 63 at ss is 102 ps here against 112 ps in the chain deck, which has other clock loads. The retime's
+hold at tt and ss is not resolved (the deck prints its starting value of 1 ps), and at ff it keeps a one
+whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks drive
+the code pins at 1.8 V and time at 0.9 V, as at tt.
