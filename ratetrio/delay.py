@@ -8,8 +8,6 @@ from pathlib import Path
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
-DECK = 'delay_sweep.sp'
-LOG = 'delay_sweep.log'
 # the second rising edge of ckd comes at about 3.1 ns for code 63 at ss
 TSTOP_NS = 3.9
 MAX_STEP_PS = 10
@@ -25,7 +23,7 @@ class Delays:
     fall: list
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
     half = vdd / 2
     lines = [
         '* delay_mux delay against code, driven by ck_buf',
@@ -66,7 +64,7 @@ def sweep_deck(header, netlist, vdd):
     ]
 
     # one transient per code
-    for code in range(CODES):
+    for code in codes:
         for bit in range(6):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
@@ -76,7 +74,7 @@ def sweep_deck(header, netlist, vdd):
             'let fall = -1',
             f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',
             f'meas tran fall trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
-            f'echo "{code} $&rise $&fall" >> {RESULTS}',
+            f'echo "{code} $&rise $&fall" >> {results}',
             'destroy all',
         ]
     lines += ['.endc', '.end', '']
@@ -116,7 +114,8 @@ def read_results(path):
     return Delays(rise, fall)
 
 
-def sweep(header, netlist, workdir, vdd):
+def sweep(header, netlist, workdir, vdd, parts=2):
+    """All codes, split over `parts` ngspice processes that run at once."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for name in (header, netlist):
@@ -125,12 +124,29 @@ def sweep(header, netlist, workdir, vdd):
     results = workdir / RESULTS
     if results.exists():
         results.unlink()
-    (workdir / DECK).write_text(sweep_deck(header, netlist, vdd))
 
-    with open(workdir / LOG, 'w') as log:
-        done = subprocess.run(['ngspice', '-b', DECK], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise DelaySweepError(f'ngspice exited with {done.returncode}, see {workdir / LOG}')
+    processes = []
+    for part in range(parts):
+        stem = f'delay_sweep_{part}'
+        part_results = workdir / f'{stem}.txt'
+        if part_results.exists():
+            part_results.unlink()
+        codes = range(part * CODES // parts, (part + 1) * CODES // parts)
+        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, codes, part_results.name))
+        log = open(workdir / f'{stem}.log', 'w')
+        processes.append((subprocess.Popen(['ngspice', '-b', f'{stem}.sp'], cwd=workdir, stdout=log,
+                                           stderr=subprocess.STDOUT), log, stem, part_results))
+    failed = []
+    for process, log, stem, _ in processes:
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            failed.append(f'ngspice exited with {process.returncode}, see {workdir / (stem + ".log")}')
+    if failed:
+        raise DelaySweepError('; '.join(failed))
+
+    # one table of every code, read as a whole
+    results.write_text(''.join(part.read_text() if part.is_file() else '' for *_, part in processes))
     return read_results(results)
 
 

@@ -40,6 +40,8 @@ STEP_LIMIT = 20e-12
 
 # supply groups of the power split
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
+
+# Only these vectors are saved. Every node, the devices' internal ones too, took about 0.7 GB of the lane's peak.
 WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
     [f'i(vdd_{group})' for group in SUPPLIES]
 
@@ -321,6 +323,7 @@ set num_threads=1
 set wr_singlescale
 option noinit
 option klu
+save {' '.join(WAVES)}
 tran 5p {stop:.6g} 0 {STEP_LIMIT:.3g}
 wrdata {data_path} {' '.join(WAVES)}
 .endc

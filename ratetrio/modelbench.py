@@ -13,6 +13,7 @@ from ratetrio import calibration, delay, logic, measure, model, pulses, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
+MODEL_NICENESS = 5
 B_LATE_PS = 100.0
 B_EARLY_PS = -100.0
 # the largest B offset of the sweep, in 2 ps steps from B_LATE_PS
@@ -105,6 +106,9 @@ def show(name, value):
 
 def main(argv=None):
     args = parse_args(argv)
+
+    # The model's runs yield the cores to the transistor lanes, which are a sign-off's longest runs.
+    os.nice(MODEL_NICENESS)
     workdir = pathlib.Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if not CHANNEL.is_file():

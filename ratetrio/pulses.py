@@ -41,6 +41,9 @@ RAIL_SOURCE_OHM = 100
 CODE_SOURCE_OHM = 500
 STEP = 1e-12
 
+# the lane's own step limit
+STEP_LIMIT = 20e-12
+
 # a response whose own far-end peak is below this is taken as no pulse at all
 SMALLEST_PEAK = 5e-3
 SETTLED_SHARE = 0.05
@@ -212,7 +215,8 @@ set num_threads=1
 set wr_singlescale
 option noinit
 option klu
-tran 5p {stop:.6g} 0 10p
+save {' '.join(NEAR + FAR)}
+tran 5p {stop:.6g} 0 {STEP_LIMIT:g}
 wrdata {data_path} {' '.join(NEAR + FAR)}
 .endc
 .end
@@ -265,7 +269,7 @@ def read_pulse(data_path, pulsed_index):
 
 
 def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
-        subckt='trio_channel', delays=None, parallel=2):
+        subckt='trio_channel', delays=None, parallel=4):
     """Delay sweep (unless `delays` is given) and the three pulse runs, at most `parallel` ngspice processes
     at once."""
     check_codes(codes)

@@ -163,3 +163,12 @@ def test_missing_netlist_raises(tmp_path):
     header.write_text('* empty\n')
     with pytest.raises(DelaySweepError, match='no such file'):
         sweep(header, tmp_path / 'absent.spice', tmp_path / 'work', 1.8)
+
+
+def test_sweep_deck_holds_only_its_codes():
+    from ratetrio.delay import sweep_deck
+    deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(32, 64), 'part.txt')
+    assert deck.count('tran 1p') == 32
+    assert 'echo "32 ' in deck and 'echo "63 ' in deck
+    assert 'echo "31 ' not in deck
+    assert '>> part.txt' in deck
