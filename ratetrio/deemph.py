@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ratetrio import spice
 
@@ -212,9 +213,9 @@ def alter_lines(prefix, value, width, vdd):
     return [f'alter v{prefix}{index} dc = {vdd if (value >> index) & 1 else 0}' for index in range(width)]
 
 
-def control(vdd):
+def control(vdd, codes=CODES):
     lines = []
-    for code in CODES:
+    for code in codes:
         for post in post_settings(code):
             main, post_code = array_codes(code, post)
             for side in ('pu', 'pd'):
@@ -230,13 +231,13 @@ def control(vdd):
     return '\n'.join(lines)
 
 
-def deck(header, cells, vdd):
-    codes = ' '.join([f'mpu{i}' for i in range(7)] + [f'mpd{i}' for i in range(7)] +
+def deck(header, cells, vdd, codes=CODES):
+    code_pins = ' '.join([f'mpu{i}' for i in range(7)] + [f'mpd{i}' for i in range(7)] +
                      [f'ppu{i}' for i in range(5)] + [f'ppd{i}' for i in range(5)])
     wires = []
     for wire in WIRE_LEVELS:
         rails = ' '.join(f'{wire}_{port}' for port in RAIL_PORTS)
-        wires.append(f'X{wire} {rails}\n+ {codes}\n+ pad_{wire} vdd_pre vdd_out 0 wire_drv\n'
+        wires.append(f'X{wire} {rails}\n+ {code_pins}\n+ pad_{wire} vdd_pre vdd_out 0 wire_drv\n'
                      f'Rt_{wire} pad_{wire} star {TERMINATION_OHM}\n'
                      f'Cpad_{wire} pad_{wire} 0 {PAD_CAP}')
     wire_text = '\n'.join(wires)
@@ -261,7 +262,7 @@ Cstar star 0 1p
 .control
 set num_threads=1
 set numdgt=10
-{control(vdd)}
+{control(vdd, codes)}
 .endc
 .end
 """
@@ -280,19 +281,17 @@ def cells_text(netlist):
 
 
 def run(deck_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     # ngspice's notes (gmin stepping and the like) go to stderr and can land inside a printed line,
     # so the levels are read from stdout alone
     result = subprocess.run(['ngspice', '-b', str(deck_path)], cwd=deck_path.parent,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = result.stdout + '\n' + result.stderr
     deck_path.with_suffix('.log').write_text(log)
     failed = r'^\s*(Error|error:)|singular matrix|no convergence|simulation\(s\) aborted|iteration limit'
     if result.returncode != 0 or re.search(failed, log, re.MULTILINE | re.IGNORECASE):
         tail = '\n'.join(log.splitlines()[-15:])
         raise DeemphError(f'ngspice failed on {deck_path.name} (exit {result.returncode}):\n{tail}')
-    return result.stdout, cpu
+    return result.stdout
 
 
 def write_table(path, tables):
@@ -326,10 +325,18 @@ def main(argv=None):
 
     cells = cells_text(args.netlist)
     devices = count_devices(cells + '\n' + (ROOT / 'spice/wire_drv.spice').read_text(), 'wire_drv')
-    deck_path = workdir / 'deemph.sp'
-    deck_path.write_text(deck(header, cells, args.vdd))
-    output, cpu = run(deck_path)
-    points = parse_points(output)
+
+    # one ngspice process a code, run at once
+    decks = []
+    for code in CODES:
+        deck_path = workdir / f'deemph_{code}.sp'
+        deck_path.write_text(deck(header, cells, args.vdd, (code,)))
+        decks.append(deck_path)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        outputs = list(pool.map(run, decks))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    points = parse_points('\n'.join(outputs))
 
     tables = {}
     figures = {}

@@ -230,3 +230,10 @@ def test_missing_cell_netlist_fails(tmp_path):
         cells_text(str(path))
     with pytest.raises(DeemphError, match='not found'):
         cells_text(str(tmp_path / 'absent.spice'))
+
+
+def test_deck_holds_only_its_codes():
+    from ratetrio.deemph import deck
+    text = deck('header.spice', '* cells', VDD, (80,))
+    assert 'deemph_point 80 0 steady' in text
+    assert 'deemph_point 56 ' not in text
