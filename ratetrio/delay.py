@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ratetrio import netlist, spice
+
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
@@ -206,6 +208,12 @@ def main():
     print(f'delay_reversals = {delay_reversals(delays)}')
     print(f'duty_cycle_pct = {duty_cycle_pct(delays):.2f}')
     print(f'delay_code0_ps = {(delays.rise[0] + delays.fall[0]) / 2:.2f}')
+
+    cpu, peak = spice.children_usage()
+    text = Path(os.environ['SIGNOFF_NETLIST']).read_text()
+    print(f'sweep_instances = {sum(netlist.count_instances(text, cell) for cell in ("ck_buf", "delay_mux"))}')
+    print(f'cpu_s = {cpu:.1f}')
+    print(f'peak_mb = {peak:.0f}')
     return 0
 
 

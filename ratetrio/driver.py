@@ -390,6 +390,7 @@ def main():
     print(f'driver_instances = {3 * per_wire}')
     print(f'mismatch_seed = {seed if seed else 0}')
     print(f'cpu_seconds = {_cpu_seconds():.1f}')
+    print(f'peak_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.0f}')
     print(f'wall_seconds = {time.time() - started:.1f}')
     return 0
 

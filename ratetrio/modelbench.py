@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import calibration, delay, logic, measure, model, pulses, spice
+from ratetrio import calibration, delay, logic, measure, model, netlist, pulses, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
@@ -203,6 +203,11 @@ def main(argv=None):
 
     show('spice_cpu_s', spice_cpu)
     show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    if args.netlist:
+        text = pathlib.Path(args.netlist).read_text() + (ROOT / 'spice/wire_drv.spice').read_text()
+        show('pulse_run_instances', 3 * netlist.count_instances(text, 'wire_drv'))
+        show('sweep_instances', sum(netlist.count_instances(text, cell) for cell in ('ck_buf', 'delay_mux')))
+    show('peak_mb', resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)
     return 0
 
 

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -84,6 +85,12 @@ def run(deck_path, log_path, stop=None, label='ngspice'):
         tail = '\n'.join(log.replace('\r', '\n').splitlines()[-15:])
         raise SpiceError(f'ngspice failed on {deck_path.name} (exit {process.returncode}):\n{tail}')
     return Run(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=usage.ru_maxrss / 1024, log=log)
+
+
+def children_usage():
+    """CPU seconds of every finished child and the peak memory (MB) of the largest, for a bench's report."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024
 
 
 def corner_arguments(parser):
