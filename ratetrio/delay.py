@@ -12,6 +12,8 @@ PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
 # the second rising edge of ckd comes at about 3.1 ns for code 63 at ss
 TSTOP_NS = 3.9
+SECOND_RISE_PS = 1240
+STOP_MARGIN_PS = 400
 MAX_STEP_PS = 10
 
 
@@ -65,18 +67,22 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
         'save v(ck_in) v(ckd)',
     ]
 
-    # one transient per code
+    # One transient per code. Each stops a margin after the edge that the code before it gave, because the
+    # delay grows by a step at a time. A code far later than that finds no edge, and the sweep stops there.
+    lines.append(f'set tstop = {TSTOP_NS}n')
     for code in codes:
         for bit in range(6):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
         lines += [
-            f'tran 1p {TSTOP_NS}n 0 {MAX_STEP_PS}p',
+            f'tran 1p $tstop 0 {MAX_STEP_PS}p',
             'let rise = -1',
             'let fall = -1',
             f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',
             f'meas tran fall trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
             f'echo "{code} $&rise $&fall" >> {results}',
+            f'let next = {SECOND_RISE_PS}p + rise + {STOP_MARGIN_PS}p',
+            'set tstop = "$&next"',
             'destroy all',
         ]
     lines += ['.endc', '.end', '']
