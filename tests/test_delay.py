@@ -172,3 +172,13 @@ def test_sweep_deck_holds_only_its_codes():
     assert 'echo "32 ' in deck and 'echo "63 ' in deck
     assert 'echo "31 ' not in deck
     assert '>> part.txt' in deck
+
+
+def test_sweep_deck_stops_each_code_after_the_last_edge():
+    from ratetrio.delay import STOP_MARGIN_PS, TSTOP_NS, sweep_deck
+    deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(4))
+    assert deck.count(f'set tstop = {TSTOP_NS}n') == 1
+    assert deck.count('tran 1p $tstop ') == 4
+    assert deck.count(f'+ rise + {STOP_MARGIN_PS}p') == 4
+    # the next stop is set after the code's own result is written
+    assert deck.index('echo "0 ') < deck.index('set tstop = "$&next"')
