@@ -22,16 +22,31 @@ first lane, 10 ps step limit, default ngspice mode  4412           about 500    
 same blocks, 20 ps step, 2 ns start, kit start-up   4412           32           3374       4.41 GB
 one pre-driver an array, 20 ps step, 2 ns start     3500           not apart    3072       3.89 GB
 the same with the kit start-up file                 3500           not apart    1148       3.12 GB
-NAND delay line and its replica (now)               4080           not apart    1594       3.74 GB
+NAND delay line and its replica                     4080           not apart    1594       3.74 GB
+the same, saving only the vectors read (now)        4080           not apart    1546       3.01 GB
 =================================================== ============== ============ ========== ===========
 
 The CPU times depend strongly on what else runs. The second and third rows ran beside seven other
 simulations on the 8 cores, the fourth beside about three and the last beside about ten, so they cannot be
 compared one to one. The NAND line has 302 devices against the first line's 154, and the replica 136, so the
-lane grew by 580 devices and passed its budgets of 3.5 GB and 30 CPU minutes.
-The reading time of the netlist is measured on its own (``doc/failures/lane-parse-time.rst``). The
-block runs before the lane (replica leg, delay sweep and three pulse runs) add 348 CPU s at tt, and the
-logic's runs about 10 s. The whole bench at tt thus took about 25 CPU minutes.
+lane grew by 580 devices and passed its budget of 3.5 GB. About 0.7 GB of that peak was every node's
+waveform, internal device nodes included, kept for every time point. The lane deck now saves only the
+vectors that the bench reads, which brought the peak to 3.0 GB with the same figures
+(``doc/failures/lane-saved-vectors.rst``). The reading time of the netlist is measured on its own
+(``doc/failures/lane-parse-time.rst``).
+
+The block runs before the lane (replica leg, delay sweep and three pulse runs) took 355 CPU s at tt in the
+same run. Since then the delay sweep stops each code's transient 400 ps after the edge of the code before,
+which took its CPU time from 205 s to 142 s at tt with the same table to the last digit, and its 64 codes
+run as two processes at once. The pulse runs use the lane's 20 ps step limit and run at once with the
+sweep. The transistor lane thus takes about 26 CPU minutes at tt and the whole bench about 31, against a
+budget of 30 for the lane.
+
+The step limit does move the NAND line. In the sweep deck at tt a 20 ps limit makes every code 3 to 7 ps
+later than the 10 ps that the delay bench uses, the same to within about 1.5 ps for every code, so the
+largest step grows from 4.74 to 5.95 ps. The sweep therefore keeps 10 ps. In the lane the shift is common
+to both trained lines to within that spread, and the skew that the lane reports is measured at the far-end
+pads of the lane itself.
 
 How the figures moved
 ---------------------
