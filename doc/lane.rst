@@ -42,11 +42,11 @@ run as two processes at once. The pulse runs use the lane's 20 ps step limit and
 sweep. The transistor lane thus takes about 26 CPU minutes at tt and the whole bench about 31, against a
 budget of 30 for the lane.
 
-The step limit does move the NAND line. In the sweep deck at tt a 20 ps limit makes every code 3 to 7 ps
-later than the 10 ps that the delay bench uses, the same to within about 1.5 ps for every code, so the
-largest step grows from 4.74 to 5.95 ps. The sweep therefore keeps 10 ps. In the lane the shift is common
-to both trained lines to within that spread, and the skew that the lane reports is measured at the far-end
-pads of the lane itself.
+The step limit does move the NAND line. In the sweep deck at tt a 20 ps limit makes every code 2.7 to
+6.6 ps later than the 10 ps that the delay bench uses, less at the high codes, and the largest step grows
+from 4.74 to 5.95 ps, so the sweep keeps 10 ps. At the codes trained at tt (25 for A and C, 0 for B) the
+mean of both edges moves by 5.2 and 5.8 ps, so about 0.6 ps of the lane's skew can come from its step
+limit. The skew that the lane reports is measured at its own far-end pads.
 
 How the figures moved
 ---------------------
