@@ -54,8 +54,6 @@ module trio_zcal (
     assign busy = state != IDLE;
     assign timed_out = elapsed >= {timeout, 11'd0};
 
-    // the result is code - 1 here, the first of the two codes that read "reached"
-    assign mean = (8'(first_result) + 8'(code - 7'd1) + 8'd1) >> 1;
 
     assign zcal_en = busy;
     assign zcal_sel_pd = busy & pulldown_step;
@@ -74,6 +72,15 @@ module trio_zcal (
         .decision,
         .close()
     );
+
+    // The mean is registered because the sum and the window check behind it miss ck125 at the slow
+    // corner. The code holds from CONFIRM into RESULT and the decision takes several cycles, so the
+    // register is ready when RESULT reads it. The result is code - 1, the first code that read "reached".
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n)
+            mean <= '0;
+        else
+            mean <= (8'(first_result) + 8'(code - 7'd1) + 8'd1) >> 1;
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
