@@ -1,8 +1,8 @@
 // Symbol encoder for one 20-symbol word a clock. Each symbol is a rotation (none, clockwise or
 // counter-clockwise) and a polarity flip of the wire state, so the state after symbol i is the state
 // before the word composed with a prefix sum of rotations (mod 3) and of flips (mod 2). The first
-// stage folds the symbols, the second takes the prefix sums, and the third adds the state carried
-// from the previous word and registers the rails.
+// stage folds the symbols and sums neighbouring pairs, the second completes the prefix sums, and
+// the third adds the state carried from the previous word and registers the rails.
 module trio_encoder (
     input  logic ck,
     input  logic rst_n,
@@ -33,6 +33,8 @@ module trio_encoder (
     logic [19:0] flip_q;
     logic [19:0][1:0] rotation;
     logic [19:0] flip;
+    logic [19:0][1:0] rotation_pair;
+    logic [19:0] flip_pair;
 
     always_comb
         for (int i = 0; i < 20; i++) begin
@@ -47,6 +49,17 @@ module trio_encoder (
                 rotation[i] = value[1] ? 2'd1 : 2'd2;
         end
 
+    // The first level of the prefix is taken here, where the symbol inputs leave time for it,
+    // because the five levels together miss ck125 at the slow corner.
+    always_comb begin
+        rotation_pair[0] = rotation[0];
+        flip_pair[0] = flip[0];
+        for (int i = 1; i < 20; i++) begin
+            rotation_pair[i] = add_mod3(rotation[i], rotation[i-1]);
+            flip_pair[i] = flip[i] ^ flip[i-1];
+        end
+    end
+
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
             kind_q <= KIND_ZERO;
@@ -54,8 +67,8 @@ module trio_encoder (
             flip_q <= '0;
         end else begin
             kind_q <= kind;
-            rotation_q <= rotation;
-            flip_q <= flip;
+            rotation_q <= rotation_pair;
+            flip_q <= flip_pair;
         end
 
     // prefix over the word
@@ -69,7 +82,7 @@ module trio_encoder (
         logic [19:0][1:0] partial;
         rotation_prefix = rotation_q;
         flip_prefix = flip_q;
-        for (int level = 0; level < 5; level++) begin
+        for (int level = 1; level < 5; level++) begin
             partial = rotation_prefix;
             for (int i = 0; i < 20; i++)
                 if (i >= (1 << level))
