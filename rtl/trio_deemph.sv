@@ -9,22 +9,20 @@ module trio_deemph (
     output logic [6:0] main_units,
     output logic [4:0] post_units
 );
-    // partial products of two alpha bits each, and the clamp N - 2P >= 11, P <= 31
-    logic [8:0] partial_low, partial_middle, partial_high;
+    // partial products, and the clamp N - 2P >= 11, P <= 31
+    logic [9:0] partial_low, partial_high;
     logic [4:0] post_limit;
     logic [6:0] units_first;
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
             partial_low <= '0;
-            partial_middle <= '0;
             partial_high <= '0;
             post_limit <= '0;
             units_first <= '0;
         end else begin
-            partial_low <= 9'(alpha[1:0]) * 9'(units);
-            partial_middle <= 9'(alpha[3:2]) * 9'(units);
-            partial_high <= 9'(alpha[5:4]) * 9'(units);
+            partial_low <= 10'(alpha[2:0]) * 10'(units);
+            partial_high <= 10'(alpha[5:3]) * 10'(units);
             if (units < 7'd11)
                 post_limit <= 5'd0;
             else if (units >= 7'd73)
@@ -40,7 +38,7 @@ module trio_deemph (
     logic [4:0] post_limit_second;
     logic [6:0] units_second;
 
-    assign product = 13'(partial_low) + 13'({partial_middle, 2'd0}) + 13'({partial_high, 4'd0}) + 13'd32;
+    assign product = 13'(partial_low) + {partial_high, 3'd0} + 13'd32;
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
