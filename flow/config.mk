@@ -25,10 +25,20 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
-# Global routing leaves met1 and met2 under 40 % used, so placement need not be routability driven.
+# One free site on either side of every cell keeps neighbouring pins' access vias apart, which the
+# router would otherwise fight over on met1. The target density counts that padding.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.62
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_ROUTABILITY_DRIVEN = 0
+
+# routing
+# Global routing gets little of met1, so horizontal runs go to met3 (flow/fastroute.tcl). The
+# detailed router takes the access points that global routing computed and kept up to date,
+# because computing them again costs as much as a routing iteration.
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 # repair
 export HOLD_SLACK_MARGIN = 0.05
