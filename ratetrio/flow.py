@@ -58,6 +58,17 @@ def route_violations(metrics):
     return int(count)
 
 
+def antenna_nets(metrics):
+    """Nets that still break an antenna rule after routing, from the metrics of step 5_2_route."""
+    key = 'detailedroute__antenna__violating__nets'
+    if key not in metrics:
+        raise FlowError(f'the routing metrics have no {key}')
+    count = _number(metrics[key], key)
+    if count < 0 or count != int(count):
+        raise FlowError(f'{key} is {count}')
+    return int(count)
+
+
 def block_size(metrics):
     """Standard cells and their area in um2, from the metrics of step 6_report."""
     keys = ('finish__design__instance__count__stdcell', 'finish__design__instance__area__stdcell')
@@ -134,7 +145,12 @@ def run_flow(workdir):
             raise FlowError(f'no timing log {log}')
         slacks[corner] = corner_slacks(log.read_text(), corner)
 
-    figures = {'route_violations': route_violations(read_metrics(logs / '5_2_route.json'))}
+    # The flow repairs antennas before detailed routing only, so one left over fails the run.
+    routed = read_metrics(logs / '5_2_route.json')
+    antennas = antenna_nets(routed)
+    if antennas:
+        raise FlowError(f'{antennas} nets break an antenna rule after routing, see {logs / "5_2_route.log"}')
+    figures = {'route_violations': route_violations(routed)}
     for corner in CORNERS:
         figures[f'setup_slack_{corner}_ns'] = round(slacks[corner][0], 4)
         figures[f'hold_slack_{corner}_ns'] = round(slacks[corner][1], 4)

@@ -53,6 +53,18 @@ def test_garbled_violation_count_fails(value):
         flow.route_violations({'detailedroute__route__drc_errors': value})
 
 
+def test_antenna_nets_from_metrics():
+    assert flow.antenna_nets(flow.read_metrics(CASES / '5_2_route.json')) == 1
+    assert flow.antenna_nets({'detailedroute__antenna__violating__nets': 0}) == 0
+
+
+@pytest.mark.parametrize('metrics', [{}, {'detailedroute__antenna__violating__nets': '2'},
+                                     {'detailedroute__antenna__violating__nets': -1}])
+def test_missing_or_garbled_antenna_count_fails(metrics):
+    with pytest.raises(FlowError):
+        flow.antenna_nets(metrics)
+
+
 def test_missing_metrics_fail(tmp_path):
     with pytest.raises(FlowError, match='no metrics file'):
         flow.read_metrics(tmp_path / '5_2_route.json')
