@@ -2,7 +2,7 @@ Control logic layout
 ====================
 
 ``trio_tx_ctrl`` is placed and routed on sky130hd by the stock OpenROAD flow scripts (ORFS) as installed in
-``$FLOW_HOME``. The project adds only a design configuration, the constraints and two Tcl steps in
+``$FLOW_HOME``. The project adds only a design configuration, the constraints and a few Tcl steps in
 ``flow/``, and the bench ``flow`` runs them with ``ratetrio/flow.py``:
 
 .. code-block:: sh
@@ -51,6 +51,26 @@ register bus line up with the clock that the registers see. Before the clock tre
 port. The flow therefore skips its repair in the clock tree step (``SKIP_CTS_REPAIR_TIMING``), and
 ``flow/post_cts.tcl`` reads the SDC again once the tree is built, then repairs timing and legalises. Inputs
 are driven by ``sky130_fd_sc_hd__buf_2`` and every output carries 10 fF.
+
+Placement and routing
+---------------------
+
+The core is floorplanned at 40 % utilisation. Every cell is placed with one free site on either side
+(``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``), at a target density of
+0.62 that counts the padding, so the access vias of neighbouring pins never meet on met1. Global placement
+is timing driven but not routability driven.
+
+Cell pins are on li1 and reach met1 through their access vias, right beside the met1 rails. Global routing
+therefore gets only a fifth of met1 and half of met2 (``flow/fastroute.tcl``, read at the floorplan), and
+sends the long horizontal runs to met3. Left to the platform's even reduction on every layer, it had put
+almost everything on met1 and met2, and the detailed router then needed many iterations to clear the met1
+shorts (see the failure note on the flow's CPU time). Clocks are routed on met3 to met5 as before.
+
+Pin access is computed once, in global routing, which keeps the access points up to date through its
+repairs. The detailed router takes them from the database (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``).
+New antenna diodes have no access points, so the flow's own antenna loop after detailed routing is switched
+off and ``flow/post_drt.tcl`` runs the same loop with a routing pass that computes access points afresh.
+It costs something only when a net is over an antenna ratio.
 
 Timing at each corner
 ---------------------
