@@ -36,9 +36,11 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # routing
 # Global routing gets little of met1, so horizontal runs go to met3 (flow/fastroute.tcl). The
 # detailed router takes the access points that global routing computed and kept up to date,
-# because computing them again costs about five CPU minutes. The antenna repair after it is
-# therefore our own (flow/post_drt.tcl).
+# because computing them again costs about five CPU minutes. Both antenna repairs are therefore
+# our own (flow/post_grt.tcl, flow/post_drt.tcl).
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export SKIP_ANTENNA_REPAIR = 1
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)post_grt.tcl
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)post_drt.tcl
