@@ -57,7 +57,7 @@ Placement and routing
 
 The core is floorplanned at 40 % utilisation. Every cell is placed with one free site on either side
 (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``), at a target density of
-0.62 that counts the padding, so the access vias of neighbouring pins never meet on met1. Global placement
+0.62 that counts the padding, so that the access vias of neighbouring cells keep apart on met1. Global placement
 is timing driven but not routability driven.
 
 Cell pins are on li1 and reach met1 through their access vias, right beside the met1 rails. Global routing
@@ -68,9 +68,12 @@ shorts (see the failure note on the flow's CPU time). Clocks are routed on met3 
 
 Pin access is computed once, in global routing, which keeps the access points up to date through its
 repairs. The detailed router takes them from the database (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``).
-New antenna diodes have no access points, so the flow's own antenna loop after detailed routing is switched
-off and ``flow/post_drt.tcl`` runs the same loop with a routing pass that computes access points afresh.
-It costs something only when a net is over an antenna ratio.
+Antennas are repaired with diodes only, and with a 10 % margin on the ratio, right after global routing
+(``flow/post_grt.tcl``), in place of the flow's own repair, which mostly moved long runs to another layer
+that the detailed router did not keep. Diodes put in after detailed routing would have no access points,
+so the flow's antenna loop there is switched off too, and ``flow/post_drt.tcl`` runs the same loop with a
+routing pass that computes access points afresh. It costs about 7 CPU minutes, but only when a net is
+still over an antenna ratio after detailed routing, which none was in the run below.
 
 Timing at each corner
 ---------------------
@@ -85,57 +88,61 @@ Results
 -------
 
 The figures below come from one run of the bench ``flow`` (``signoff sim signoff/ratetrio.toml flow``,
-no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it, after
-the preset register and the third de-emphasis step were added to the logic.
+no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it. It
+is the run with the zcal mean register, the encoder's first prefix level in its fold stage and the placement
+and routing settings above.
 
 =============================== ============ ==============================================================
 Figure                          Value        Note
 =============================== ============ ==============================================================
 ``route_violations``            0            after detailed routing
-``setup_slack_slow_ns``         -0.235       the mean of the two searches in ``trio_zcal`` into ``zcode_pu``
-``hold_slack_slow_ns``          0.307
-``setup_slack_fast_ns``         1.475
-``hold_slack_fast_ns``          0.111
-``cells``                       7181
-``area_um2``                    60004        cells only, floorplanned at 40 %
-``cpu_seconds``                 3372         the whole flow and both timing runs, beside about ten other runs
-``wall_seconds``                1505         on 4 threads
+``antenna_nets``                0            after detailed routing
+``setup_slack_slow_ns``         0.138        ``trio_deemph`` partial product into ``partial_high[9]``
+``hold_slack_slow_ns``          0.256
+``setup_slack_fast_ns``         1.489
+``hold_slack_fast_ns``          0.085
+``cells``                       6721
+``area_um2``                    56084        cells only, floorplanned at 40 %
+``cpu_seconds``                 1074         the whole flow and both timing runs, on a shared machine
+``wall_seconds``                481          on 4 threads
 =============================== ============ ==============================================================
 
-The slow corner still misses setup, so the row ``flow_setup_slow`` is not met. Before the register stages the
-worst path ran from ``preset_sel`` into the de-emphasis product and missed by 0.435 ns (the failure note on the
-missed ``ck125`` paths). Now it runs from the first search result of ``trio_zcal`` through the adder and the
-comparison of its mean into ``zcode_pu``, which needs a register stage of its own. The rail outputs meet their
-2.0 ns budget at the slow corner.
+Every slack row is met. At the slow corner the next ``ck125`` paths are the other de-emphasis partial
+products and the encoder's fold stage (``rotation_q``, 0.24 ns), and the rail outputs meet their 2.0 ns
+budget with about 0.6 ns to spare. The worst paths of the earlier runs and their fixes are in the failure
+note on the missed ``ck125`` paths.
 
 .. image:: plots/flow_trio_tx_ctrl.png
    :width: 60 %
 
 The picture shows metal 1 to 5 of the final GDS of that run (``$PYTHON_EXE flow/plot.py RUN_FOLDER``,
-KLayout). The steps took the following CPU time in the first run, before the register stages, with fewer
-other runs beside it:
+KLayout, with the ``orfs`` folder as ``RUN_FOLDER``). The steps took the following CPU time in that run:
 
 =================================== ======== ====================================================
 Step                                CPU (s)  Where it goes
 =================================== ======== ====================================================
-synthesis                           30
-floorplan                           31
-placement                           113      global placement without routability mode
-clock tree and repair               59
-global routing                      761      pin access 497, timing repair
-detailed routing                    1785     pin access 479, five iterations
-fill, GDS and final report          42
-timing at the two corners           48
+synthesis                           29
+floorplan                           22
+placement                           101      global placement without routability mode
+clock tree and repair               32
+global routing                      327      pin access 251, timing repair, 20 diodes
+detailed routing                    468      four iterations (1009, 111, 73 and 0 violations)
+fill, GDS and final report          45
+timing at the two corners           49
 =================================== ======== ====================================================
 
-Pin access is computed afresh in both routing steps and takes about a sixth of the run each time. The
-repair in global routing will shrink once the slow corner meets, since most of its time goes into paths
-that it cannot fix.
+Global routing used 77 % of the met1 capacity that it is given, 54 % of met2, 36 % of met3, 17 % of met4
+and 7 % of met5, and the detailed router laid 40.6 mm of wire on met1, 55.2 mm on met2 and 46.7 mm on
+met3 to met5. Its first iteration still leaves about a thousand violations, and the router then rips up
+most of the block in each of the next two iterations, which is now the largest cost after pin access.
+Before these settings the flow took 3406 CPU seconds and 1428 s of wall time (the failure note on the
+flow's CPU time).
 
 What is not done
 ----------------
 
-The GDS is not checked with Magic or Netgen here, and the flow's antenna and IR-drop reports are not judged.
+The GDS is not checked with Magic or Netgen here. The bench prints the nets left over an antenna ratio, but
+no row judges them, and the flow's IR-drop report is not judged.
 There is no gate-level simulation of the routed netlist. Sign-off's own timing checks of a digital block
 (kind ``block``) are not run on this layout, and the corners above are Liberty corners, not the lane's
 transistor corners.

@@ -6,12 +6,18 @@ crashed the router (bench ``flow``, two runs). The repair found two and three ne
 ratio of met3 and met5, put in diodes and routed again with the same arguments. The new diodes had no
 access points, and the router aborted with signal 6 in its guide processing.
 
-A repair with a 20 % ratio margin after global routing did not help. It put in six more diodes, yet
-three nets still broke the rule after detailed routing (``reg_wdata[20]`` at 1245 against 400 on met3,
-``reg_wdata[18]`` on met5 and one internal net), because the detailed routes of those nets lay on other
-layers than their global routes.
+Most of those nets are register bus inputs whose pin lies on the right edge while their input buffer
+sits near the middle of the block, 140 to 160 um away on met3 (``reg_wdata[20]`` came to a ratio of 1245
+against 400). The flow's repair after global routing had found them and fixed most of them with jumpers
+to another layer, but the detailed router did not keep the jumpers. A repair with a 20 % margin after
+global routing went the same way and still left three nets over the ratio after detailed routing.
 
-The fix is ``flow/post_drt.tcl``. The flow's loop is switched off (``SKIP_ANTENNA_REPAIR_POST_DRT``), and
-our step after detailed routing runs the same loop of check, repair and routing, with the routing pass
-computing access points afresh. The bench prints the nets still over an antenna ratio as
+The fix has two parts. After global routing, ``flow/post_grt.tcl`` repairs antennas with diodes only and
+a 10 % margin, in place of the flow's own repair (``SKIP_ANTENNA_REPAIR``). A diode holds whatever layers
+the detailed route takes, and the router still finds access points for it, since global routing keeps
+them up to date. In the bench run given in the control logic layout document it put in 20 diodes, and
+no net was over a ratio after detailed routing. After detailed routing, ``flow/post_drt.tcl`` replaces
+the flow's loop (``SKIP_ANTENNA_REPAIR_POST_DRT``) with the same check, repair and routing, where the
+routing pass computes access points afresh. In a run with only the second part, it repaired two nets
+and cost about 400 CPU seconds more (1672 in all). The bench prints the nets still over a ratio as
 ``antenna_nets``.

@@ -30,3 +30,21 @@ The logic now registers the selected preset and takes the clamp of the second st
 Routed and timed the same way, the slow corner misses by 0.235 ns instead of 0.435 ns, and the worst path has
 moved to the mean of the two searches in ``trio_zcal`` (first search result, adder and comparison into
 ``zcode_pu``), which needs a register stage too. The logic bench still passes its 37 cases after the change.
+
+The mean is now registered. A register in ``trio_zcal`` takes the sum of the first search result and the
+current code on every cycle, and RESULT compares and stores the registered value. The code holds from
+CONFIRM into RESULT, and a decision takes at least four cycles, so the register is ready when RESULT
+reads it and every code appears in the same cycle as before. The logic bench gives 0 failures in 37
+cases with no unknown output, unchanged.
+
+With the zcal path gone and the new routing layers, the encoder's rotation sums came next and missed by
+0.12 ns in the estimate after global routing. The encoder's fold stage now also takes the first of the
+five prefix levels, the pairs of neighbouring symbols, where the symbol inputs leave time, so the second
+stage has four levels left and the rails keep their latency. We also tried three partial products of two
+alpha bits in ``trio_deemph`` instead of two of three bits, but the second step then adds three operands
+in a ripple adder and missed by 1.5 ns after the clock tree, so the product stays as it was.
+
+Routed and timed in the same way (bench ``flow``, the run given in the control logic layout document,
+section Results), every path now meets setup at the slow corner, by 0.138 ns at worst. That path runs
+into the de-emphasis partial product ``partial_high[9]`` of ``trio_deemph``, and the encoder's fold stage
+follows with 0.24 ns. Hold is met by 0.256 ns at the slow corner and 0.085 ns at the fast one.

@@ -38,8 +38,10 @@ Setting                                      Effect
 ``PLACE_DENSITY = 0.62``                     the target density counts the padding
 ``DETAILED_ROUTE_ARGS = -no_pin_access ...`` detailed routing takes the access points that global
                                              routing computed and kept up to date
-``SKIP_ANTENNA_REPAIR_POST_DRT = 1`` and     antenna repair after routing in our own step, see
-``POST_DETAIL_ROUTE_TCL``                    the note on the antenna repair after detailed routing
+``SKIP_ANTENNA_REPAIR = 1`` and              antenna repair in our own steps, with diodes after
+``POST_GLOBAL_ROUTE_TCL``,                   global routing, see the note on the antenna repair
+``SKIP_ANTENNA_REPAIR_POST_DRT = 1`` and     after detailed routing
+``POST_DETAIL_ROUTE_TCL``
 ============================================ ====================================================
 
 The effect of each step, in runs of the flow steps in the build folder:
@@ -51,7 +53,8 @@ The effect of each step, in runs of the flow steps in the build folder:
   abutting cells are gone, and the first iteration to 999 violations.
 * The stored access points take pin access out of detailed routing altogether.
 
-The bench now runs in the figures given in the control logic layout document, section Results. What
-remains is about 5 CPU minutes of pin access in global routing and three full router iterations,
-because any violation left after the first one makes the router rip up nearly the whole block twice
-more.
+With all of it, the bench took 1074 CPU seconds and 481 s of wall time, 327 in global routing (251 of
+them pin access) and 468 in detailed routing, with route violations 0 and every slack row met (the
+control logic layout document, section Results). What remains is mostly the pin access in global
+routing and the router's first three iterations, because the thousand violations left after the first
+one make it rip up most of the block twice more.
