@@ -16,12 +16,13 @@ access via of every cell pin. In a run of the same steps with the old settings o
 ``trio_zcal`` mean register (build folder, not the bench), the detailed router laid 71.6 mm of wire on
 met1, 61.3 mm on met2 and 11.6 mm on met3 to met5 together. Its first iteration left 2150 violations,
 1732 of them on met1 (1003 shorts), and every further iteration ripped up and routed most of the block
-again. The violations were spread over the block and did not gather at the 60 rail outputs or at the
-register ports, which the pin placer had spread over all four sides.
+again. Where we mapped them, after the second iteration of later runs, the violations were spread over
+the block and did not gather at the 60 rail outputs or at the register ports, which the pin placer had
+spread over all four sides.
 
 Pin access came second. It was computed once in global routing and again in detailed routing, 7.0 and
-7.8 CPU minutes for 18 600 pins. A third of the first went into the rows of abutting cells, whose
-access vias the router has to fit together.
+7.8 CPU minutes for 18 600 pins. In one run, 56 of its 130 s of wall time went into the rows of
+abutting cells, whose access vias the router has to fit together.
 
 Fix
 ---
