@@ -32,7 +32,7 @@ All of it is in ``flow/config.mk`` and the flow's own Tcl steps.
 ============================================ ====================================================
 Setting                                      Effect
 ============================================ ====================================================
-``FASTROUTE_TCL`` (``flow/fastroute.tcl``)    met1 capacity reduced by 80 %, met2 by 50 %, met3 to
+``FASTROUTE_TCL`` (``flow/fastroute.tcl``)   met1 capacity reduced by 80 %, met2 by 50 %, met3 to
                                              met5 by 20 %, so horizontal runs go to met3
 ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1``   a free site on either side of every cell, so
 ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``   neighbours' access vias no longer meet
