@@ -21,6 +21,7 @@ TARGETS = ('synth', 'floorplan', 'place', 'cts', 'route', 'finish')
 
 NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
 SLACK_LINE = re.compile(rf'^corner (\S+) (setup|hold) (\S+) ({NUMBER})\s*$')
+FLOW_NICENESS = 5
 
 
 class FlowError(Exception):
@@ -161,6 +162,9 @@ def main():
         print('usage: python3 -m ratetrio.flow', file=sys.stderr)
         return 2
     workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'flow')
+
+    # The flow's threads yield the cores to the transistor lanes, which are a sign-off's longest runs.
+    os.nice(FLOW_NICENESS)
     begun = time.time()
     started = _cpu_seconds()
     try:
