@@ -16,12 +16,12 @@ DESIGN = 'trio_tx_ctrl'
 PLATFORM = 'sky130hd'
 CORNERS = ('slow', 'fast')
 NUM_CORES = 4
+FLOW_NICENESS = 5
 TOOLS = ('make', 'yosys', 'openroad', 'klayout')
 TARGETS = ('synth', 'floorplan', 'place', 'cts', 'route', 'finish')
 
 NUMBER = r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?'
 SLACK_LINE = re.compile(rf'^corner (\S+) (setup|hold) (\S+) ({NUMBER})\s*$')
-FLOW_NICENESS = 5
 
 
 class FlowError(Exception):
