@@ -5,13 +5,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ratetrio import netlist, spice
+
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
-DECK = 'delay_sweep.sp'
-LOG = 'delay_sweep.log'
 # the second rising edge of ckd comes at about 3.1 ns for code 63 at ss
 TSTOP_NS = 3.9
+SECOND_RISE_PS = 1240
+STOP_MARGIN_PS = 400
 MAX_STEP_PS = 10
 
 
@@ -25,7 +27,7 @@ class Delays:
     fall: list
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
     half = vdd / 2
     lines = [
         '* delay_mux delay against code, driven by ck_buf',
@@ -65,18 +67,22 @@ def sweep_deck(header, netlist, vdd):
         'save v(ck_in) v(ckd)',
     ]
 
-    # one transient per code
-    for code in range(CODES):
+    # One transient per code. Each stops a margin after the edge that the code before it gave, because the
+    # delay grows by a step at a time. A code far later than that finds no edge, and the sweep stops there.
+    lines.append(f'set tstop = {TSTOP_NS}n')
+    for code in codes:
         for bit in range(6):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
         lines += [
-            f'tran 1p {TSTOP_NS}n 0 {MAX_STEP_PS}p',
+            f'tran 1p $tstop 0 {MAX_STEP_PS}p',
             'let rise = -1',
             'let fall = -1',
             f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',
             f'meas tran fall trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
-            f'echo "{code} $&rise $&fall" >> {RESULTS}',
+            f'echo "{code} $&rise $&fall" >> {results}',
+            f'let next = {SECOND_RISE_PS}p + rise + {STOP_MARGIN_PS}p',
+            'set tstop = "$&next"',
             'destroy all',
         ]
     lines += ['.endc', '.end', '']
@@ -116,7 +122,8 @@ def read_results(path):
     return Delays(rise, fall)
 
 
-def sweep(header, netlist, workdir, vdd):
+def sweep(header, netlist, workdir, vdd, parts=2):
+    """All codes, split over `parts` ngspice processes that run at once."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for name in (header, netlist):
@@ -125,12 +132,29 @@ def sweep(header, netlist, workdir, vdd):
     results = workdir / RESULTS
     if results.exists():
         results.unlink()
-    (workdir / DECK).write_text(sweep_deck(header, netlist, vdd))
 
-    with open(workdir / LOG, 'w') as log:
-        done = subprocess.run(['ngspice', '-b', DECK], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise DelaySweepError(f'ngspice exited with {done.returncode}, see {workdir / LOG}')
+    processes = []
+    for part in range(parts):
+        stem = f'delay_sweep_{part}'
+        part_results = workdir / f'{stem}.txt'
+        if part_results.exists():
+            part_results.unlink()
+        codes = range(part * CODES // parts, (part + 1) * CODES // parts)
+        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, codes, part_results.name))
+        log = open(workdir / f'{stem}.log', 'w')
+        processes.append((subprocess.Popen(['ngspice', '-b', f'{stem}.sp'], cwd=workdir, stdout=log,
+                                           stderr=subprocess.STDOUT), log, stem, part_results))
+    failed = []
+    for process, log, stem, _ in processes:
+        process.wait()
+        log.close()
+        if process.returncode != 0:
+            failed.append(f'ngspice exited with {process.returncode}, see {workdir / (stem + ".log")}')
+    if failed:
+        raise DelaySweepError('; '.join(failed))
+
+    # one table of every code, read as a whole
+    results.write_text(''.join(part.read_text() if part.is_file() else '' for *_, part in processes))
     return read_results(results)
 
 
@@ -190,6 +214,12 @@ def main():
     print(f'delay_reversals = {delay_reversals(delays)}')
     print(f'duty_cycle_pct = {duty_cycle_pct(delays):.2f}')
     print(f'delay_code0_ps = {(delays.rise[0] + delays.fall[0]) / 2:.2f}')
+
+    cpu, peak = spice.children_usage()
+    text = Path(os.environ['SIGNOFF_NETLIST']).read_text()
+    print(f'sweep_instances = {sum(netlist.count_instances(text, cell) for cell in ("ck_buf", "delay_mux"))}')
+    print(f'cpu_s = {cpu:.1f}')
+    print(f'peak_mb = {peak:.0f}')
     return 0
 
 

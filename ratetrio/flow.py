@@ -16,6 +16,7 @@ DESIGN = 'trio_tx_ctrl'
 PLATFORM = 'sky130hd'
 CORNERS = ('slow', 'fast')
 NUM_CORES = 4
+FLOW_NICENESS = 5
 TOOLS = ('make', 'yosys', 'openroad', 'klayout')
 TARGETS = ('synth', 'floorplan', 'place', 'cts', 'route', 'finish')
 
@@ -50,6 +51,17 @@ def read_metrics(path):
 def route_violations(metrics):
     """Violations left by the detailed router, from the metrics of step 5_2_route."""
     key = 'detailedroute__route__drc_errors'
+    if key not in metrics:
+        raise FlowError(f'the routing metrics have no {key}')
+    count = _number(metrics[key], key)
+    if count < 0 or count != int(count):
+        raise FlowError(f'{key} is {count}')
+    return int(count)
+
+
+def antenna_nets(metrics):
+    """Nets that still break an antenna rule after routing, from the metrics of step 5_2_route."""
+    key = 'detailedroute__antenna__violating__nets'
     if key not in metrics:
         raise FlowError(f'the routing metrics have no {key}')
     count = _number(metrics[key], key)
@@ -134,7 +146,8 @@ def run_flow(workdir):
             raise FlowError(f'no timing log {log}')
         slacks[corner] = corner_slacks(log.read_text(), corner)
 
-    figures = {'route_violations': route_violations(read_metrics(logs / '5_2_route.json'))}
+    routed = read_metrics(logs / '5_2_route.json')
+    figures = {'route_violations': route_violations(routed), 'antenna_nets': antenna_nets(routed)}
     for corner in CORNERS:
         figures[f'setup_slack_{corner}_ns'] = round(slacks[corner][0], 4)
         figures[f'hold_slack_{corner}_ns'] = round(slacks[corner][1], 4)
@@ -149,6 +162,9 @@ def main():
         print('usage: python3 -m ratetrio.flow', file=sys.stderr)
         return 2
     workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'flow')
+
+    # The flow's threads yield the cores to the transistor lanes, which are a sign-off's longest runs.
+    os.nice(FLOW_NICENESS)
     begun = time.time()
     started = _cpu_seconds()
     try:

@@ -9,10 +9,11 @@ import sys
 
 import numpy as np
 
-from ratetrio import calibration, delay, logic, measure, model, pulses, spice
+from ratetrio import calibration, delay, logic, measure, model, netlist, pulses, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
+MODEL_NICENESS = 5
 B_LATE_PS = 100.0
 B_EARLY_PS = -100.0
 # the largest B offset of the sweep, in 2 ps steps from B_LATE_PS
@@ -105,6 +106,9 @@ def show(name, value):
 
 def main(argv=None):
     args = parse_args(argv)
+
+    # The model's runs yield the cores to the transistor lanes, which are a sign-off's longest runs.
+    os.nice(MODEL_NICENESS)
     workdir = pathlib.Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if not CHANNEL.is_file():
@@ -199,6 +203,11 @@ def main(argv=None):
 
     show('spice_cpu_s', spice_cpu)
     show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    if args.netlist:
+        text = pathlib.Path(args.netlist).read_text() + (ROOT / 'spice/wire_drv.spice').read_text()
+        show('pulse_run_instances', 3 * netlist.count_instances(text, 'wire_drv'))
+        show('sweep_instances', sum(netlist.count_instances(text, cell) for cell in ('ck_buf', 'delay_mux')))
+    show('peak_mb', resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)
     return 0
 
 
