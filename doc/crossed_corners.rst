@@ -134,6 +134,9 @@ duty cycle of ``ckd``, worst (%) 61.87       45.68      44.40         51.02
 CPU time (s)                     183         163        193           221
 ================================ =========== ========== ============= ============== ========
 
+These four runs used bench ``delay`` in one ngspice process, before it was split over two. At tt, ss and
+ff the split bench gave the same figures to the last digit.
+
 The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because
 the line drops its first clock pulse at ``ss_cold``. The chain used the 4.15 µm line and replica, with the
 clock shift from the replica run on the same netlists. At ``ss_cold`` (clock shift 752.7 ps, 756 CPU s) it

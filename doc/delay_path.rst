@@ -157,7 +157,7 @@ transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as 
    steps that are not positive               0        0        0        bench ``delay``
    ``ckd`` duty cycle, worst code (%)        48.40    42.12    49.61    bench ``delay``
    code 0 delay, rising edge (ps)            1009     1304     783      bench ``delay``
-   CPU time (s)                              176      199      229      bench ``delay``
+   CPU time (s)                              105      128      152      bench ``delay``
    ========================================= ======== ======== ======== ===========================
 
 The range is the shorter of the two edges. The rising and falling edges move by 277.0 and 267.0 ps over the
