@@ -142,7 +142,7 @@ Results
 Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m ratetrio.delay``), run with
 ``signoff sim signoff/ratetrio.toml delay --corner`` at tt, ss and ff: ss is ss devices with the high resistor
 and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C. It runs one
-transient per code in one ngspice run, with ``ck_buf`` driving ``delay_mux`` as in the lane, and measures
+transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side, with ``ck_buf`` driving ``delay_mux`` as in the lane, and measures
 ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there (50 fF on
 ``ckd``). The smallest step and the code-0 delays were read from the same runs' delay tables.
 
@@ -256,8 +256,8 @@ after 4 ns that the deck used before found no data change there.
    ================================================== ========= ========= =========
 
 DR-10 holds, with 133 ps of setup at ss and 74 ps of hold at ff. The setup at ss is E settling at the main
-multiplexer before ``ckd`` falls at code 63, which was 182 ps in the run with 4 µm pfets. The wider pfets shorten the
-high phase of ``ckd`` at ss (42.1 % duty at code 63), and that phase is what E has. The hand-over hold at
+multiplexer before ``ckd`` falls at code 63, which was 182 ps in the run with 4 µm pfets. The wider pfets
+shorten the high phase of ``ckd`` at ss (42.1 % duty at code 63), and that phase is what E has. The hand-over hold at
 code 63 at ss is 102 ps here against 112 ps in the chain deck, which has other clock loads. The retime's
 hold at tt and ss is not resolved (the deck prints its starting value of 1 ps), and at ff it keeps a one
 whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks drive
