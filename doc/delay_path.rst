@@ -142,8 +142,8 @@ Results
 Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m ratetrio.delay``), run with
 ``signoff sim signoff/ratetrio.toml delay --corner`` at tt, ss and ff: ss is ss devices with the high resistor
 and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C. It runs one
-transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side, with ``ck_buf`` driving ``delay_mux`` as in the lane, and measures
-``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there (50 fF on
+transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side, with ``ck_buf`` driving
+``delay_mux`` as in the lane, and measures ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there (50 fF on
 ``ckd``). The smallest step and the code-0 delays were read from the same runs' delay tables.
 
 .. table:: Delay line
