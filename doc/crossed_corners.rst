@@ -138,14 +138,26 @@ These four runs used bench ``delay`` in one ngspice process, before it was split
 ff the split bench gave the same figures to the last digit.
 
 The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because
-the line drops its first clock pulse at ``ss_cold``. The chain used the 4.15 µm line and replica, with the
-clock shift from the replica run on the same netlists. At ``ss_cold`` (clock shift 752.7 ps, 756 CPU s) it
-lost no bit at codes 0, 32 and 63, with 126.5 ps of setup onto ``ckd`` at code 0 and 203.5 ps of hold at
-code 63. The first retime had 202.6 ps of setup and 456.2 ps of hold on ``ckr`` at every code. The duty cycle
-now drifts downward at the hot corners (ss at 85 °C reaches 42.1 %), where the chain lost no bit either
-(delay path notes, section Hand-over). The sign-off figures of the mended line are in the same notes. The
-lane was not run at the crossings, and ``dr1_chain.sp`` was not run at ``ff_hot``, ``ss_rc_low`` and
-``ff_rc_high``.
+the line drops its first clock pulse at ``ss_cold``. It ran on the 4.15 µm line and replica at three
+crossings, with the clock shift from the replica run on the same netlists:
+
+================================================== ===================== ===================== =====================
+Figure, codes 0 / 32 / 63                          ``ss_cold``           ``ff_hot``            ``ss_rc_low``
+================================================== ===================== ===================== =====================
+clock shift (ps)                                   752.7                 275.3                 755.0
+rail bits in error, of 60                          0 / 0 / 0             0 / 0 / 0             0 / 0 / 0
+first retime, data change before ``ckr`` (ps)      203                   284                   220
+first retime, data change after ``ckr`` (ps)       456                   413                   438
+onto ``ckd``, data change before (ps)              127 / 377 / 584       245 / 353 / 463       184 / 327 / 472
+onto ``ckd``, data change after (ps)               648 / 410 / 204       539 / 439 / 325       601 / 466 / 313
+CPU time (s)                                       756                   744                   684
+================================================== ===================== ===================== =====================
+
+The smallest margin at the crossings is the setup onto ``ckd`` at code 0 at ``ss_cold``, 127 ps against
+about 95 ps that the retime needs there. The duty cycle now drifts downward at the hot corners (ss at
+85 °C reaches 42.1 %), where the chain lost no bit either (delay path notes, section Hand-over). The
+sign-off figures of the mended line are in the same notes. The lane was not run at the crossings, and
+``dr1_chain.sp`` was not run at ``ff_rc_high``.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
