@@ -28,8 +28,10 @@ Findings of the first review
        clock. The half-cycle offsets are latches inside ``delay_mux``.
      - ``benches/dr1_chain.sp`` (ser5, both retimes, ``ck_rep`` and ``delay_mux`` with PRBS7 at codes 0, 32
        and 63) and the lane's PRBS rows. On copies at the sign-off tt, ss and ff corners, with the clock source
-       moved as the lane bench moves it, no bit was lost and the hand-over kept at least 125 ps of setup and
-       136 ps of hold (``doc/delay_path.rst``, section Hand-over). Codes 16 and 48 were not run.
+       moved as the lane bench moves it, no bit was lost and the hand-over kept at least 184 ps of setup and
+       112 ps of hold, the hold at ss and code 63 (``doc/delay_path.rst``, section Hand-over). The same chain
+       lost no bit at the crossed corners ``ss_cold``, ``ff_hot`` and ``ss_rc_low``. Codes 16 and 48 were not
+       run.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
@@ -85,8 +87,8 @@ Findings of the first review
      - Retime-to-mux setup plus hold is 400 ps, which needs a corner spread of 1.67.
      - M
      - Setup at least 100 ps at ss and hold at least 40 ps at ff.
-     - ``benches/retime_margin.sp`` on copies at the sign-off tt, ss and ff corners: at least 182 ps of setup
-       at ss and 73 ps of hold at ff (``doc/delay_path.rst``, section Hand-over).
+     - ``benches/retime_margin.sp`` on copies at the sign-off tt, ss and ff corners: at least 133 ps of setup
+       at ss and 74 ps of hold at ff (``doc/delay_path.rst``, section Hand-over).
    * - DR-11
      - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
      - M
