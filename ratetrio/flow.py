@@ -48,26 +48,23 @@ def read_metrics(path):
     return metrics
 
 
-def route_violations(metrics):
-    """Violations left by the detailed router, from the metrics of step 5_2_route."""
-    key = 'detailedroute__route__drc_errors'
+def _route_count(metrics, key):
     if key not in metrics:
         raise FlowError(f'the routing metrics have no {key}')
     count = _number(metrics[key], key)
     if count < 0 or count != int(count):
         raise FlowError(f'{key} is {count}')
     return int(count)
+
+
+def route_violations(metrics):
+    """Violations left by the detailed router, from the metrics of step 5_2_route."""
+    return _route_count(metrics, 'detailedroute__route__drc_errors')
 
 
 def antenna_nets(metrics):
     """Nets that still break an antenna rule after routing, from the metrics of step 5_2_route."""
-    key = 'detailedroute__antenna__violating__nets'
-    if key not in metrics:
-        raise FlowError(f'the routing metrics have no {key}')
-    count = _number(metrics[key], key)
-    if count < 0 or count != int(count):
-        raise FlowError(f'{key} is {count}')
-    return int(count)
+    return _route_count(metrics, 'detailedroute__antenna__violating__nets')
 
 
 def block_size(metrics):
