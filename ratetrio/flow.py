@@ -16,7 +16,7 @@ DESIGN = 'trio_tx_ctrl'
 PLATFORM = 'sky130hd'
 CORNERS = ('slow', 'fast')
 NUM_CORES = 4
-FLOW_NICENESS = 5
+FLOW_NICENESS = 19
 TOOLS = ('make', 'yosys', 'openroad', 'klayout')
 TARGETS = ('synth', 'floorplan', 'place', 'cts', 'route', 'finish')
 

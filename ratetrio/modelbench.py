@@ -13,7 +13,7 @@ from ratetrio import calibration, delay, logic, measure, model, netlist, pulses,
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / 'build/channel/trio_channel.spice'
-MODEL_NICENESS = 5
+MODEL_NICENESS = 19
 B_LATE_PS = 100.0
 B_EARLY_PS = -100.0
 # the largest B offset of the sweep, in 2 ps steps from B_LATE_PS
