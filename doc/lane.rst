@@ -51,24 +51,26 @@ limit. The skew that the lane reports is measured at its own far-end pads.
 How the figures moved
 ---------------------
 
-================================ ============ ================ ============== ============== ==============
-Figure at tt                     first lane   20 ps, kit init  one pre-driver trained         NAND line (now)
-================================ ============ ================ ============== ============== ==============
-symbol errors / compared         0 / 133      0 / 132          0 / 132        0 / 131        0 / 131
-inner eye, worst pair (mV)       322          322.1            322.8          326.1          320.0
-inner eye width (UI)             0.75         0.75             0.72           0.73           0.67
-skew at the far-end pads (ps)    5.8          5.6              7.0            5.0            3.5
-power (mW)                       95.5         95.5             73.6           74.1           78.7
-codes A and C / B                29 / 0       29 / 0           29 / 0         32 / 0         25 / 0
-driver codes main / post         64 / 16      64 / 16          64 / 16        64 (65) / 16   64 (65) / 16
-================================ ============ ================ ============== ============== ==============
+============================= ========== =============== ============== ============ ============ =============
+Figure at tt                  first lane 20 ps, kit init one pre-driver trained      NAND line    4.15 um gates
+============================= ========== =============== ============== ============ ============ =============
+symbol errors / compared      0 / 133    0 / 132         0 / 132        0 / 131      0 / 131      0 / 131
+inner eye, worst pair (mV)    322        322.1           322.8          326.1        320.0        331.4
+inner eye width (UI)          0.75       0.75            0.72           0.73         0.67         0.73
+skew at the far-end pads (ps) 5.8        5.6             7.0            5.0          3.5          4.2
+power (mW)                    95.5       95.5            73.6           74.1         78.7         78.8
+codes A and C / B             29 / 0     29 / 0          29 / 0         32 / 0       25 / 0       25 / 0
+driver codes main / post      64 / 16    64 / 16         64 / 16        64 (65) / 16 64 (65) / 16 64 (65) / 16
+============================= ========== =============== ============== ============ ============ =============
 
 The 20 ps step limit and the kit's start-up file moved the eye by 0.1 mV and the skew by 0.2 ps. The
 start of the stream moved 2 ns earlier, which dropped one compared symbol. The shared pre-driver took
-22 mW off the lane. The last column uses the codes that the logic found on the model (32 and 0 for the
+22 mW off the lane. The column "trained" uses the codes that the logic found on the model (32 and 0 for the
 delay line, 64 main units up and 65 down with 16 post units from the impedance loop) instead of the
-sweep's code nearest 100 ps. The last column has the NAND line, whose code 25 gives B's 100 ps, and the
-replica clocking the first retimes. It is from ``signoff sim signoff/ratetrio.toml lane --corner tt``.
+sweep's code nearest 100 ps. The column "NAND line" has the NAND line, whose code 25 gives B's 100 ps, and
+the replica clocking the first retimes, from ``signoff sim signoff/ratetrio.toml lane --corner tt``. The
+last column has the path gate pfets at 4.15 um and the lane decks saving only the vectors read, and is from
+the clean-clone sign-off run of commit 11d94e6.
 
 Power at tt
 -----------

@@ -39,7 +39,7 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit 2d25435. Every transistor figure comes from the schematic (xschem leaf blocks and
+of commit 11d94e6. Every transistor figure comes from the schematic (xschem leaf blocks and
 hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from
 the NumPy lane model, built at each corner from block simulations of the schematic. Lane figures count
 the symbols that the transistor lane carried, and about 131 symbols a corner prove no low error rate.
@@ -48,26 +48,27 @@ the symbols that the transistor lane carried, and about 131 symbols a corner pro
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 131 | 131 | 132 | at least 127 | transistors, bench `lane` |
-| Inner eye height, worst far-end pair (mV) | 320 | 301 | 331 | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, worst far-end pair (UI) | 0.67 | 0.70 | 0.66 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the far-end pads, B 100 ps late (ps) | 3.5 | 2.5 | 2.9 | at most 15 | transistors, bench `lane`, trained codes |
-| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 42 / 0 | | logic on the model, bench `lane` |
-| Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
-| Lane power with PRBS (mW) | 78.7 | 72.6 | 85.8 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height against the lane (%) | 1.5 | 0.1 | 1.4 | at most 20 | model and transistors, bench `lane` |
-| Model eye width against the lane (%) | 9.3 | 6.7 | 14.3 | at most 20 | model and transistors, bench `lane` |
-| Residual skew after training, B 100 ps late (ps) | 2.1 | 5.6 | 1.1 | at most 15 | model, bench `model` |
-| Residual skew after training, B 100 ps early (ps) | 4.1 | 0.1 | 0.6 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 3.6 | 6.7 | 2.5 | | model, bench `model` |
-| Residual with C's mid level 6 % high / low (ps) | 2.0 / 2.0 | 5.3 / 5.7 | 1.1 / 1.0 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 259 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 92 | 110 | 101 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Inner eye height, worst far-end pair (mV) | 331 | 298 | 344 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, worst far-end pair (UI) | 0.73 | 0.75 | 0.70 | at least 0.30 at ss | transistors, bench `lane` |
+| Residual skew at the far-end pads, B 100 ps late (ps) | 4.2 | 2.4 | 2.9 | at most 15 | transistors, bench `lane`, trained codes |
+| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `lane` |
+| Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 / 20 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
+| Lane power with PRBS (mW) | 78.8 | 72.7 | 85.9 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height against the lane (%) | 4.9 | 2.6 | 2.8 | at most 20 | model and transistors, bench `lane` |
+| Model eye width against the lane (%) | 0.0 | 2.1 | 6.7 | at most 20 | model and transistors, bench `lane` |
+| Residual skew after training, B 100 ps late (ps) | 0.2 | 4.6 | 1.6 | at most 15 | model, bench `model` |
+| Residual skew after training, B 100 ps early (ps) | 2.7 | 5.8 | 1.4 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 3.5 | 6.8 | 2.6 | | model, bench `model` |
+| Residual with C's mid level 6 % high / low (ps) | 0.1 / 0.2 | 4.4 / 4.4 | 1.5 / 1.6 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 251 | 274 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 92 | 104 | 98 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up after calibration (Ohm) | 50.5 | 51.7 | 50.1 | 45 to 55 | transistors, bench `driver` |
 | Output impedance, pull-down after calibration (Ohm) | 50.1 | 51.7 | 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 276.0 | 433.5 | 157.2 | at least 150 | transistors, bench `delay` |
-| Delay line largest step (ps) | 4.7 | 7.9 | 2.9 | at most 12 | transistors, bench `delay` |
+| Delay line range (ps) | 267.0 | 418.3 | 157.4 | at least 150 | transistors, bench `delay` |
+| Delay line largest step (ps) | 4.7 | 7.9 | 3.1 | at most 12 | transistors, bench `delay` |
 | Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay` |
+| Worst duty cycle of `ckd` over the codes (%) | 48.4 | 42.1 | 49.6 | | transistors, bench `delay` |
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
@@ -79,38 +80,44 @@ the symbols that the transistor lane carried, and about 131 symbols a corner pro
 | Logic bench failures / cases | 0 / 37 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown after reset | 0 | 0 | RTL in Icarus, bench `logic` |
 | Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
-| Setup / hold slack at the slow Liberty (ns) | -0.235 / 0.307 | at least 0 | routed, extracted, bench `flow` |
-| Setup / hold slack at the fast Liberty (ns) | 1.475 / 0.111 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the slow Liberty (ns) | 0.138 / 0.256 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the fast Liberty (ns) | 1.489 / 0.085 | at least 0 | routed, extracted, bench `flow` |
 
 The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, the delay lines
-and their replica 15.1 mW, pre-drivers 12.9 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
-78.7 mW in all against the plan's estimate of 67 mW (`doc/lane.rst`).
+and their replica 15.2 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
+78.8 mW in all against the plan's estimate of 67 mW (`doc/lane.rst`).
 
-| Lane bench, schematic | tt | ss | ff |
+| Cost in the same run | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4080 | 4080 | 4080 |
-| CPU of the transistor lane (s) | 1686 | 1537 | 1652 |
-| peak memory of the transistor lane (MB) | 3738 | 3676 | 3764 |
-| CPU of the block runs before it (s) | 448 | 661 | 512 |
-| CPU of bench `model` (s), ngspice and model | 624 + 38 | 1059 + 35 | 856 + 38 |
+| CPU of the transistor lane (s) | 1634 | 1263 | 1779 |
+| peak memory of the transistor lane (MB) | 3014 | 3014 | 3015 |
+| CPU of the lane bench's block runs before it (s) | 386 | 311 | 302 |
+| CPU of bench `model` (s), ngspice and model | 531 + 38 | 404 + 35 | 439 + 38 |
+| CPU and peak memory of bench `delay` (s, MB), 310 instances | 163, 245 | 186, 245 | 206, 245 |
+| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 47, 855 | 46, 855 | 59, 855 |
 
-The lane benches ran three at a time beside the other benches, so their CPU times include contention.
-With its block runs the lane takes 36, 37 and 36 CPU minutes at tt, ss and ff, against a budget of 30, and
-its transistor lane peaks at about 3.7 GB against a budget of 3.5 GB. The NAND delay lines and their
-replica added 580 devices to the lane (`doc/lane.rst`).
+Bench `deemph` (1254 instances) took 137 CPU s and 924 MB at tt, bench `logic` 29 CPU s and bench `flow`
+1147 CPU s. The CPU times include contention, because up to 25 processes shared the 8 cores at the start
+of the run. The transistor lane stays within its budget of 30 CPU minutes and 3.5 GB at every corner
+(27, 21 and 30 CPU minutes, 3.0 GB). With its block runs the lane bench took 34, 26 and 35 CPU minutes.
+The lane decks now save only the vectors that the bench reads, which took 0.7 GB off each lane
+(`doc/failures/lane-saved-vectors.rst`), and the delay sweep stops each code's transient shortly after
+its edge (`doc/lane.rst`).
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Its 16 gates put about 1 ns between `ck_buf` and `ckd` at code 0, so a replica of the line at code 0
 (`ck_rep`) clocks the first retimes, and the five phase windows and the ser5 load come from that clock too.
 In the benches the phases are sources, so the lane bench moves the clock source by the replica's delay at
-the corner. At the crossed corner of ss devices and −20 °C the line has one reversal and loses bits in the
-hand-over chain, and the logic misses setup at the flow's slow Liberty; both are listed in
-`signoff/pending`. The crossed corners of every block are in `doc/crossed_corners.rst`.
+the corner. The path gates' pfets are 4.15 um wide, so that the line keeps its duty cycle and its hand-over
+at ss devices and −20 °C as well (`doc/failures/delay_mux-cold-duty.rst`). The crossed corners of every
+block are in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The rows of the specification that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+Every row that `signoff` judges is met. The parts of the specification that are not built yet (the drawn
+delay line and its planted layout fault, the datasheet and the mode table) are listed in
+`signoff/pending`, which CI prints.
 
 ## Building and testing
 
@@ -118,8 +125,9 @@ The project uses ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Ve
 flow scripts under `$FLOW_HOME` and KLayout, and
 Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and cocotb. It also needs `signoff`, the
 project's sign-off tool, which runs the benches at the typical, slow and fast corners and holds each
-figure to the specification. Only a last line of SIGNOFF PASS is signed off. While rows stay in
-`signoff/pending` it ends in SIGNOFF OPEN.
+figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row listed in
+`signoff/pending` that fails makes it end in SIGNOFF OPEN. It judges only what is built, so the parts of
+the specification that `signoff/pending` lists as not built yet are not signed off by a SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
@@ -150,13 +158,13 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 2d25435 it took
-59 minutes of wall time on 8 cores and 290 CPU minutes in all, and its largest process (a transistor lane)
-peaked at 3.7 GB. The three lanes run at once, about 3.7 GB each (the sum in use at once was not
-measured), and bench `flow` takes another 57 CPU minutes on up to 4 threads. The specification aims at 30
-minutes for CI and the plan at 45, so the run is 14 minutes over the plan. On a 2-core machine the same
-CPU sum would need at least 145 minutes, past CI's limit of 120. The sign-off run ends in SIGNOFF OPEN:
-every row fails only where `signoff/pending` lists it, and the three planted faults are caught.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 11d94e6 it took
+46 minutes of wall time on 8 cores (pytest 1.5, the specification rows 37.6 and the planted faults 6.7) and
+203 CPU minutes in all, and its largest process (a transistor lane) peaked at 3.1 GB. At most 17.9 GB of
+the machine's memory was in use at once, while the three lanes ran beside the model benches. The
+specification aims at 30 minutes for CI and the plan at 45. On a 2-core machine the same CPU sum needs at
+least 102 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF PASS, with every
+specification row met and the three planted faults caught.
 
 ## Repository
 
@@ -174,5 +182,7 @@ every row fails only where `signoff/pending` lists it, and the three planted fau
 | `doc/` | design review, block notes, failure notes and plots |
 
 The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
-`python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`, and
-`model_stat_eye_ss.png` by bench `model`, each from the run named in its title.
+`python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
+`model_stat_eye_ss.png` by bench `model` and `flow_trio_tx_ctrl.png` by `flow/plot.py`. `eye_tt.png`
+and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit 11d94e6, `pulse_tt.png`
+from `make pulse` on the first lane, and the routed block from the flow run in `doc/flow.rst`.
