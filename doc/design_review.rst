@@ -212,7 +212,7 @@ Findings of the review of the first lane
      - M
      - A budget of 30 CPU minutes and 3.5 GB a corner, reached with the step limit, the instance count
        and a shorter start-up span.
-     - The CPU time, peak memory and instance count that bench ``lane`` prints, in the README and ``doc/lane.rst``. With the first delay line the bench took 28, 30 and 33 CPU minutes at tt, ss and ff with its block runs and peaked at 3.1 to 3.2 GB. The NAND lines and their replica (finding H-1) added 580 devices, and the lane peaked at about 3.7 GB until its deck saved only the vectors that the bench reads. In the clean-clone sign-off run of commit 11d94e6 the transistor lane took 27, 21 and 30 CPU minutes at tt, ss and ff and peaked at 3.0 GB, within the budget, and the bench with its block runs took 34, 26 and 35 CPU minutes.
+     - The CPU time, peak memory and instance count that bench ``lane`` prints, in the README and ``doc/lane.rst``. With the first delay line the bench took 28, 30 and 33 CPU minutes at tt, ss and ff with its block runs and peaked at 3.1 to 3.2 GB. The NAND lines and their replica (finding H-1) added 580 devices, and the lane peaked at about 3.7 GB until its deck saved only the vectors that the bench reads. In the clean-clone sign-off run of commit ad88fb6 the transistor lane took 26, 20 and 27 CPU minutes at tt, ss and ff and peaked at 3.0 GB, within the budget, and the bench with its block runs took 32, 25 and 32 CPU minutes.
    * - R4-4
      - With RC steps the line cannot give 150 ps at ff and 6 ps steps at ss, so a 9 ps boundary step
        near the trained code passes the delay rows and fails the lane's skew.

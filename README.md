@@ -87,23 +87,24 @@ The lane's power at tt is split by supply group (bench `lane`): `ser5` and retim
 and their replica 15.2 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
 78.8 mW in all against the plan's estimate of 67 mW (`doc/lane.rst`).
 
-| Cost in the same run | tt | ss | ff |
+| Cost in the clean-clone run of commit ad88fb6 | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4080 | 4080 | 4080 |
-| CPU of the transistor lane (s) | 1634 | 1263 | 1779 |
-| peak memory of the transistor lane (MB) | 3014 | 3014 | 3015 |
-| CPU of the lane bench's block runs before it (s) | 386 | 311 | 302 |
-| CPU of bench `model` (s), ngspice and model | 531 + 38 | 404 + 35 | 439 + 38 |
-| CPU and peak memory of bench `delay` (s, MB), 310 instances | 163, 245 | 186, 245 | 206, 245 |
-| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 47, 855 | 46, 855 | 59, 855 |
+| CPU of the transistor lane (s) | 1540 | 1185 | 1601 |
+| peak memory of the transistor lane (MB) | 3015 | 3014 | 3015 |
+| CPU of the lane bench's block runs before it (s) | 381 | 315 | 317 |
+| CPU of bench `model` (s), ngspice and model | 593 + 36 | 439 + 34 | 492 + 39 |
+| CPU and peak memory of bench `delay` (s, MB), 310 instances | 164, 245 | 182, 245 | 198, 245 |
+| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 40, 855 | 45, 855 | 54, 855 |
 
-Bench `deemph` (1254 instances) took 137 CPU s and 924 MB at tt, bench `logic` 29 CPU s and bench `flow`
-1147 CPU s. The CPU times include contention, because up to 25 processes shared the 8 cores at the start
-of the run. The transistor lane stays within its budget of 30 CPU minutes and 3.5 GB at every corner
-(27, 21 and 30 CPU minutes, 3.0 GB). With its block runs the lane bench took 34, 26 and 35 CPU minutes.
-The lane decks now save only the vectors that the bench reads, which took 0.7 GB off each lane
-(`doc/failures/lane-saved-vectors.rst`), and the delay sweep stops each code's transient shortly after
-its edge (`doc/lane.rst`).
+That run, of the commit that only adds these notes and lowers the model and flow benches' priority, gave
+every figure of the results above to the last digit. Bench `deemph` (1254 instances) took 134 CPU s and
+925 MB at tt, bench `logic` 28 CPU s and bench `flow` 1212 CPU s. The CPU times include contention,
+because up to 18 processes shared the 8 cores at the start of the run. The transistor lane stays within its
+budget of 30 CPU minutes and 3.5 GB at every corner (26, 20 and 27 CPU minutes, 3.0 GB). With its block
+runs the lane bench took 32, 25 and 32 CPU minutes. The lane decks now save only the vectors that the bench
+reads, which took 0.7 GB off each lane (`doc/failures/lane-saved-vectors.rst`), and the delay sweep stops
+each code's transient shortly after its edge (`doc/lane.rst`).
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Its 16 gates put about 1 ns between `ck_buf` and `ckd` at code 0, so a replica of the line at code 0
@@ -158,13 +159,14 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 11d94e6 it took
-46 minutes of wall time on 8 cores (pytest 1.5, the specification rows 37.6 and the planted faults 6.7) and
-203 CPU minutes in all, and its largest process (a transistor lane) peaked at 3.1 GB. At most 17.9 GB of
-the machine's memory was in use at once, while the three lanes ran beside the model benches. The
-specification aims at 30 minutes for CI and the plan at 45. On a 2-core machine the same CPU sum needs at
-least 102 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF PASS, with every
-specification row met and the three planted faults caught.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit ad88fb6 it took
+40.5 minutes of wall time on 8 cores (pytest 1.5, the specification rows 33.2 and the planted faults 5.8)
+and 196 CPU minutes in all, and its largest process (a transistor lane) peaked at 3.1 GB. At most 19.0 GB
+of the machine's memory was in use at once, while the three lanes ran beside the model benches. The
+specification aims at 30 minutes for CI, so the run is 10.5 minutes over that aim. On a 2-core machine
+the same CPU sum needs at least 98 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF
+PASS, with every specification row met and the three planted faults caught. The run of commit 11d94e6,
+before the model and flow benches ran at the lowest priority, took 45.8 minutes and 203 CPU minutes.
 
 ## Repository
 
