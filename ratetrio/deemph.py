@@ -353,7 +353,7 @@ def main(argv=None):
     figures['wire_drv_devices'] = devices
     figures['deemph_cpu_s'] = cpu
     figures['deemph_instances'] = 3 * devices
-    figures['peak_mb'] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    figures['peak_mb'] = spice.children_usage()[1]
     for name, value in figures.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
     return 0

@@ -158,6 +158,11 @@ def sweep(header, netlist, workdir, vdd, parts=2):
     return read_results(results)
 
 
+def sweep_instances(text):
+    """Kit device instances of the sweep deck: ck_buf driving delay_mux."""
+    return sum(netlist.count_instances(text, cell) for cell in ('ck_buf', 'delay_mux'))
+
+
 def _edges(delays):
     for edge in (delays.rise, delays.fall):
         if len(edge) != CODES:
@@ -217,7 +222,7 @@ def main():
 
     cpu, peak = spice.children_usage()
     text = Path(os.environ['SIGNOFF_NETLIST']).read_text()
-    print(f'sweep_instances = {sum(netlist.count_instances(text, cell) for cell in ("ck_buf", "delay_mux"))}')
+    print(f'sweep_instances = {sweep_instances(text)}')
     print(f'cpu_s = {cpu:.1f}')
     print(f'peak_mb = {peak:.0f}')
     return 0

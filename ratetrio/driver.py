@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from ratetrio import calibration
+from ratetrio import calibration, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TAP_TOLERANCE_V = 1e-3
@@ -390,7 +390,7 @@ def main():
     print(f'driver_instances = {3 * per_wire}')
     print(f'mismatch_seed = {seed if seed else 0}')
     print(f'cpu_seconds = {_cpu_seconds():.1f}')
-    print(f'peak_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.0f}')
+    print(f'peak_mb = {spice.children_usage()[1]:.0f}')
     print(f'wall_seconds = {time.time() - started:.1f}')
     return 0
 

@@ -35,9 +35,6 @@ CHANNEL_OFFSET_PS = 100
 PULSE_WORDS = 5
 PULSE_SYMBOL = 25
 
-# a 20 ps step limit moved the far-end pads by at most 1.4 mV and took 23 % off the CPU time
-STEP_LIMIT = 20e-12
-
 # supply groups of the power split
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
 
@@ -324,7 +321,7 @@ set wr_singlescale
 option noinit
 option klu
 save {' '.join(WAVES)}
-tran 5p {stop:.6g} 0 {STEP_LIMIT:.3g}
+tran 5p {stop:.6g} 0 {spice.STEP_LIMIT:.3g}
 wrdata {data_path} {' '.join(WAVES)}
 .endc
 .end

@@ -206,8 +206,8 @@ def main(argv=None):
     if args.netlist:
         text = pathlib.Path(args.netlist).read_text() + (ROOT / 'spice/wire_drv.spice').read_text()
         show('pulse_run_instances', 3 * netlist.count_instances(text, 'wire_drv'))
-        show('sweep_instances', sum(netlist.count_instances(text, cell) for cell in ('ck_buf', 'delay_mux')))
-    show('peak_mb', resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024)
+        show('sweep_instances', delay.sweep_instances(text))
+    show('peak_mb', spice.children_usage()[1])
     return 0
 
 

@@ -41,9 +41,6 @@ RAIL_SOURCE_OHM = 100
 CODE_SOURCE_OHM = 500
 STEP = 1e-12
 
-# the lane's own step limit
-STEP_LIMIT = 20e-12
-
 # a response whose own far-end peak is below this is taken as no pulse at all
 SMALLEST_PEAK = 5e-3
 SETTLED_SHARE = 0.05
@@ -216,7 +213,7 @@ set wr_singlescale
 option noinit
 option klu
 save {' '.join(NEAR + FAR)}
-tran 5p {stop:.6g} 0 {STEP_LIMIT:g}
+tran 5p {stop:.6g} 0 {spice.STEP_LIMIT:g}
 wrdata {data_path} {' '.join(NEAR + FAR)}
 .endc
 .end
