@@ -54,7 +54,6 @@ module trio_zcal (
     assign busy = state != IDLE;
     assign timed_out = elapsed >= {timeout, 11'd0};
 
-
     assign zcal_en = busy;
     assign zcal_sel_pd = busy & pulldown_step;
     assign zcal_swap = busy & swap;
