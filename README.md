@@ -166,7 +166,7 @@ of the machine's memory was in use at once, while the three lanes ran beside the
 specification aims at 30 minutes for CI, so the run is 10.5 minutes over that aim. On a 2-core machine
 the same CPU sum needs at least 98 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF
 PASS, with every specification row met and the three planted faults caught. The run of commit 11d94e6,
-before the model and flow benches ran at the lowest priority, took 45.8 minutes and 203 CPU minutes.
+before the model and flow benches ran at the lowest priority, took 45.8 minutes and 203 CPU minutes. A later run of commit c0c9915, which only shares code between the benches, gave the same values and ended in SIGNOFF PASS in 44.9 minutes and 208 CPU minutes, so the wall time varies by a few minutes from run to run.
 
 ## Repository
 
