@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 import subprocess
@@ -15,6 +16,9 @@ TSTOP_NS = 3.9
 SECOND_RISE_PS = 1240
 STOP_MARGIN_PS = 400
 MAX_STEP_PS = 10
+# cells whose netlists a stored delay table comes from
+TABLE_CELLS = ('ck_buf', 'delay_mux')
+DIGEST_TAG = '# sha256'
 
 
 class DelaySweepError(Exception):
@@ -97,7 +101,7 @@ def read_results(path):
     fall = [None] * CODES
     for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         tokens = line.split()
-        if not tokens:
+        if not tokens or tokens[0].startswith('#'):
             continue
         if len(tokens) != 3:
             raise DelaySweepError(f'{path}:{line_number}: expected code, rise and fall, got {line!r}')
@@ -120,6 +124,36 @@ def read_results(path):
     if missing:
         raise DelaySweepError(f'{path}: no result for codes {missing[:8]}{"..." if len(missing) > 8 else ""}')
     return Delays(rise, fall)
+
+
+def netlist_digest(path):
+    """SHA-256 of a netlist, without xschem's line naming the folder it was netlisted from."""
+    path = Path(path)
+    if not path.is_file():
+        raise DelaySweepError(f'{path}: no such netlist')
+    lines = [line for line in path.read_text().splitlines() if not line.startswith('** sch_path:')]
+    return hashlib.sha256('\n'.join(lines).encode()).hexdigest()
+
+
+def table_digests(path):
+    """Cell name to netlist digest, from the '# sha256 CELL HEX' lines of a stored table."""
+    path = Path(path)
+    if not path.is_file():
+        raise DelaySweepError(f'{path}: no such file')
+    digests = {}
+    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.startswith(DIGEST_TAG):
+            continue
+        tokens = line.split()
+        if len(tokens) != 4 or len(tokens[3]) != 64 or set(tokens[3]) - set('0123456789abcdef'):
+            raise DelaySweepError(f'{path}:{line_number}: garbled digest line {line!r}')
+        if tokens[2] in digests:
+            raise DelaySweepError(f'{path}:{line_number}: digest of {tokens[2]} repeated')
+        digests[tokens[2]] = tokens[3]
+    missing = [cell for cell in TABLE_CELLS if cell not in digests]
+    if missing:
+        raise DelaySweepError(f'{path}: no digest of {", ".join(missing)}')
+    return digests
 
 
 def sweep(header, netlist, workdir, vdd, parts=2):

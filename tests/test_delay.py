@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import pytest
 
-from ratetrio.delay import (CODES, Delays, DelaySweepError, code_nearest, delay_range_ps, delay_reversals,
-                            delay_step_ps, duty_cycle_pct, read_results)
+from ratetrio.delay import (CODES, TABLE_CELLS, Delays, DelaySweepError, code_nearest, delay_range_ps,
+                            delay_reversals, delay_step_ps, duty_cycle_pct, netlist_digest, read_results,
+                            table_digests)
 
 
 def synthetic():
@@ -182,3 +185,65 @@ def test_sweep_deck_stops_each_code_after_the_last_edge():
     assert deck.count(f'+ rise + {STOP_MARGIN_PS}p') == 4
     # the next stop is set after the code's own result is written
     assert deck.index('echo "0 ') < deck.index('set tstop = "$&next"')
+
+
+# stored tables of the logic bench and the netlists they came from
+
+TABLES = Path(__file__).resolve().parent / 'cases' / 'delay_tables'
+NETLISTS = Path(__file__).resolve().parents[1] / 'build' / 'xschem'
+
+
+def netlist_file(path, width='4.15', folder='/a'):
+    path.write_text(f'** sch_path: {folder}/xschem/delay_mux.sch\n.subckt delay_mux ck_in ckd vdd vss\n'
+                    f'XM1 ckd ck_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={width}\n.ends\n')
+    return path
+
+
+def test_digest_ignores_the_netlisting_folder(tmp_path):
+    first = netlist_digest(netlist_file(tmp_path / 'one.spice', folder='/work/main'))
+    second = netlist_digest(netlist_file(tmp_path / 'two.spice', folder='/tmp/clone'))
+    assert first == second
+
+
+def test_digest_follows_a_device_change(tmp_path):
+    assert netlist_digest(netlist_file(tmp_path / 'one.spice')) != \
+        netlist_digest(netlist_file(tmp_path / 'two.spice', width='4'))
+
+
+def test_digest_of_missing_netlist(tmp_path):
+    with pytest.raises(DelaySweepError, match='no such netlist'):
+        netlist_digest(tmp_path / 'absent.spice')
+
+
+def digest_table(path, lines):
+    write_table(path, synthetic())
+    path.write_text('\n'.join(lines) + '\n' + path.read_text())
+    return path
+
+
+def test_table_digests_read_back(tmp_path):
+    path = digest_table(tmp_path / 't.txt', ['# sha256 ck_buf ' + '0' * 64, '# sha256 delay_mux ' + 'a' * 64])
+    assert table_digests(path) == {'ck_buf': '0' * 64, 'delay_mux': 'a' * 64}
+    assert read_results(path).rise[3] == pytest.approx(synthetic().rise[3])
+
+
+@pytest.mark.parametrize('lines, message', [
+    (['# sha256 ck_buf ' + '0' * 64], 'no digest of delay_mux'),
+    ([], 'no digest of ck_buf, delay_mux'),
+    (['# sha256 ck_buf ' + '0' * 63, '# sha256 delay_mux ' + 'a' * 64], 'garbled digest'),
+    (['# sha256 ck_buf ' + 'g' * 64, '# sha256 delay_mux ' + 'a' * 64], 'garbled digest'),
+    (['# sha256 ck_buf ' + '0' * 64, '# sha256 ck_buf ' + '1' * 64, '# sha256 delay_mux ' + 'a' * 64],
+     'repeated'),
+])
+def test_table_digests_missing_or_garbled(tmp_path, lines, message):
+    with pytest.raises(DelaySweepError, match=message):
+        table_digests(digest_table(tmp_path / 't.txt', lines))
+
+
+@pytest.mark.parametrize('corner', ['tt', 'ss', 'ff'])
+def test_stored_tables_come_from_todays_netlists(corner):
+    # a changed delay line, drawn or not, needs new tables: python3 tests/cases/delay_tables/generate.py
+    stored = table_digests(TABLES / f'{corner}.txt')
+    today = {cell: netlist_digest(NETLISTS / f'{cell}.spice') for cell in TABLE_CELLS}
+    assert stored == today
+    read_results(TABLES / f'{corner}.txt')
