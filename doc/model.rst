@@ -71,9 +71,10 @@ level, which moves the two crossings in opposite directions, cancels. CAL_RES is
 uses (``skew_toggle``).
 
 The detector's zero is not at equal launch times. Wire B is the middle one of the coupled group, so C picks up
-more of B's edge than of A's, and with all three wires launched together the averaged BC-to-CA delay is 7.7 ps
-(model, tt). Training nulls the detector, which is what the far end sees, so at tt B 100 ps late is trained to
-``dly_ac`` = 32 and B 100 ps early to ``dly_b`` = 27.
+more of B's edge than of A's. With all three wires launched together the averaged BC-to-CA delay was 7.7 ps in a
+model run at tt recorded in commit d2e235b, on the first delay line and the driver's first-cut codes, and that
+figure has not been taken again. Training nulls the detector, which is what the far end sees, rather than the
+launch times. In the clean-clone run of commit ad88fb6, B 100 ps late trained to ``dly_ac`` = 25 at tt.
 
 The far end of the transistor benches decides the same way. Each receiver output is sliced at half supply, a
 latch holds the level on which BC and CA last agreed, and while they disagree the pair that is high in a rising
@@ -150,42 +151,43 @@ correlating the AB pair with its sent levels, and measures both with the lane's 
 Results
 -------
 
-The figures below come from the model, built on block runs of the schematic blocks (no block is extracted from
-layout here), in one ``signoff run`` through ``.ci/run`` on a clean clone. Each column is bench ``model`` at that
-corner, with the driver codes that the logic's impedance loop found on the replica model and training through
-the RTL in Icarus.
+The figures below are from the clean-clone run of commit ad88fb6, one ``signoff run`` through ``.ci/run`` on a
+fresh clone of that commit, and the runs of commits 11d94e6 and c0c9915 gave the same figures to the last digit.
+They come from the model, built on block runs of the schematic blocks (no block is extracted from layout here).
+Each column is bench ``model`` at that corner, with the driver codes that the logic's impedance loop found on
+the replica model and training through the RTL in Icarus. The agreement rows are from bench ``lane`` in the same
+run, which repeats these steps and compares the model with the transistor lane on the same symbols.
 
-=============================== ========= ========= ========= ============
-Figure                          tt        ss        ff        Limit
-=============================== ========= ========= ========= ============
-``skew_b_late_ps``              3.69      5.78      1.63      at most 15
-``skew_b_early_ps``             0.52      3.51      0.02      at most 15
-codes, B late (``dly_ac``)      32        20        55
-codes, B early (``dly_b``)      27        17        47
-worst residual, B 100 to 112 ps 3.69      5.78      1.70
-C mid level +6 % / -6 % (ps)    3.6/3.5   5.5/5.9   1.6/1.5
-``stat_eye_height_mv``, 8 dB    259.2     254.0     274.6
-``stat_eye_width_ui``, 8 dB     0.65      0.66      0.65
-``flex12_eye_mv``               92.0      110.4     102.0     at least 25
-``flex12_eye_width_ui``         0.35      0.42      0.35
-delay range over 64 codes (ps)  219.8     358.2     124.6
-largest step (ps)               4.70      7.17      3.84
-ngspice CPU (s)                 659       1112      887
-=============================== ========= ========= ========= ============
+=================================== ========= ========= ========= ============
+Figure                              tt        ss        ff        Limit
+=================================== ========= ========= ========= ============
+``skew_b_late_ps``                  0.2       4.6       1.6       at most 15
+``skew_b_early_ps``                 2.7       5.8       1.4       at most 15
+codes with B late, A and C / B      25 / 0    16 / 0    43 / 0
+worst residual, B 100 to 112 ps     3.5       6.8       2.6
+C mid level +6 % / -6 % (ps)        0.1/0.2   4.4/4.4   1.5/1.6
+``stat_eye_height_mv``, 8 dB        260       251       274
+``flex12_eye_mv``, stretch          92        104       98        at least 25
+eye height against the lane (%)     4.9       2.6       2.8       at most 20
+eye width against the lane (%)      0.0       2.1       6.7       at most 20
+ngspice CPU (s)                     593       439       492
+model CPU (s)                       36        34        39
+=================================== ========= ========= ========= ============
 
-Residual against B's lateness, after training (ss, an earlier bench run with first-cut driver codes): 5.8 ps at
-100 ps, 3.7 at 102, 1.7 at 104, 5.7 at 106, 3.6 at 108, 1.6 at 110 and 5.6 at 112, so the residual follows the
-position of the offset within a 7 ps code step and stays below one step.
+The codes with B late are those that bench ``lane`` trained on the same model in the same run. The eye figures
+are estimates at 1e-12 with the jitter and noise given under Statistical eye. The bench's other figures of that
+run (the codes with B early, the eye widths, the model's own delay table and the residual at each offset of the
+sweep) are not recorded here. The sweep of B from 100 to 112 ps in 2 ps steps puts the offset at several places
+within one code step, and its worst residual at ss, 6.8 ps, stays below the largest step of the line there,
+7.89 ps (bench ``delay``, same run).
 
 Each pulse run holds three ``wire_drv``, 1254 kit device instances, for 14.2 ns of transient, and reads its
-netlist with the kit's own ngspice start-up file. The bench's CPU time is mostly the six pulse runs and the
-delay sweep. The model itself takes under a minute.
+netlist with the kit's own ngspice start-up file. The bench's ngspice time is mostly the pulse runs and the
+delay sweep, and it ran at the lowest priority beside the three transistor lanes. The model itself takes under
+a minute.
 
 .. figure:: plots/model_stat_eye_ss.png
 
    Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
-   B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the sign-off
-   run of the table above (``stat_eye.png`` in its run folder).
-
-The comparison with the transistor lane belongs to bench ``lane``. In the same run the model's inner eye was
-within 3.4, 0.9 and 4.8 % of the lane's height and within 0, 0 and 6.7 % of its width at tt, ss and ff.
+   B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the clean-clone
+   run of commit 11d94e6 (``stat_eye.png`` in its run folder), whose figures match those of the table.
