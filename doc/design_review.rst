@@ -1,12 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with concrete cases worked
-through the data path, the logic's sequences and the budgets. Every finding below is a fault that
-could be shown with a failing case. The second table holds the cases of a later review of the plan,
-each checked here with the shortest simulation that shows it where the part exists.
+The design was reviewed before any circuit was drawn, by reading and arithmetic, with concrete cases
+worked through the data path, the logic's sequences and the budgets. Every finding below is a fault that
+could be shown with a failing case. Later reviews read the built lane, then its logic, model and corners,
+and ran the doubtful points on short cases.
 
 Severity is S (serious: a row or the data can fail) or M (moderate: a budget is spent).
+
+A run is named by the commit it ran on. The clean-clone run of a commit is the whole sign-off
+(``signoff run signoff/ratetrio.toml`` through ``.ci/run``) on a fresh clone of it. The clean-clone run
+of commit ad88fb6 gave the figures of the README, and the runs of commits 11d94e6 and c0c9915 gave the
+same figures to the last digit. Deck runs outside CI are named by the commit whose schematics they
+simulated. Today's schematics are those of commit 7a191bd, unchanged since. Every figure here is from
+the schematic, or from the model where it says so.
 
 Findings of the first review
 ----------------------------
@@ -27,79 +34,102 @@ Findings of the first review
      - Both streams are retimed on the undelayed wire clock at the bit centre, then on the delayed
        clock. The half-cycle offsets are latches inside ``delay_mux``.
      - ``benches/dr1_chain.sp`` (ser5, both retimes, ``ck_rep`` and ``delay_mux`` with PRBS7 at codes 0, 32
-       and 63) and the lane's PRBS rows. On copies at the sign-off tt, ss and ff corners, with the clock source
-       moved as the lane bench moves it, no bit was lost and the hand-over kept at least 184 ps of setup and
-       112 ps of hold, the hold at ss and code 63 (``doc/delay_path.rst``, section Hand-over). The same chain
-       lost no bit at the crossed corners ``ss_cold``, ``ff_hot`` and ``ss_rc_low``. Codes 16 and 48 were not
-       run.
+       and 63), outside CI on copies at tt, ss and ff with the clock source moved as the lane bench moves it,
+       on the schematics of commit 7a191bd: no bit lost, and the hand-over kept at least 184 ps of setup and
+       112 ps of hold, the hold at ss and code 63 (delay path notes, section Hand-over). The same chain lost
+       no bit at the crossed corners ``ss_cold``, ``ff_hot`` and ``ss_rc_low``. Codes 16 and 48 and the
+       crossing ``ff_rc_high`` were not run. The lane's PRBS rows had no symbol error at tt, ss and ff in the
+       clean-clone run of ad88fb6, with B late. B early is not run on the lane. Every one of these runs moves
+       the clock source at each corner, which R5-5 finds hides the replica's drift.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
      - S
      - ``post`` is the previous bit through latches on ``ckd`` (equations in the second table, R2-3).
-     - ``benches/delay_mux_order.sp`` (a single 1 on each input at codes 0, 32 and 63) and
-       ``make pulse`` (lane pulse response with the post tap on).
+     - ``benches/delay_mux_order.sp`` (a single 1 on each input at codes 0, 32 and 63, commit aed1eff) and
+       ``make pulse`` (lane pulse response with the post tap on, commit 394b204) ran only on the first line of
+       MIM loads. Neither has been run on today's line. Both reruns wait for the work on ``delay_mux`` before
+       the block is drawn (R5-8).
    * - DR-3
      - Loading on ph3 while d[0] is selected in ph0 sends each word as d3, d4, d0, d1, d2.
      - S
      - d[0] is selected in the ph3 window after the load, then ph4, ph0, ph1, ph2.
-     - ``benches/ser5_order.sp`` (one-hot words) and the lane's PRBS comparison.
+     - ``benches/ser5_order.sp`` (one-hot and one-cold words) at tt, ss and ff on the ``ser5`` and ``retime``
+       schematics of commit aed1eff, which are unchanged since (ser5 notes, section Results), and the lane's
+       PRBS comparison, with no error on 131, 131 and 132 symbols in the clean-clone run of ad88fb6.
    * - DR-4
      - A 5-bit line cannot give 150 ps at ff with 12 ps steps at ss, and rise and fall steps differ.
      - S
-     - 6-bit code, stages in inverting pairs. The coarse steps were built as MIM loads too (R3-1).
-     - Bench ``delay`` (all 64 codes on both edges: range, largest step, reversals, duty cycle) at
-       every corner. It fails at the capacitor corners (R3-3).
+     - 6-bit code, stages in inverting pairs. The coarse steps are NAND-selected segments of eight MIM units
+       (R4-2). This replaced a line of MIM loads alone (R3-1), which failed at the capacitor corners (R3-3).
+     - Bench ``delay`` (all 64 codes on both edges) in the clean-clone run of ad88fb6: range 267.0, 418.3 and
+       157.4 ps, largest step 4.74, 7.89 and 3.10 ps, no reversal, worst ``ckd`` duty cycle 48.4, 42.1 and
+       49.6 % at tt, ss and ff. The bench does not print the coarse-boundary steps apart, and its largest step
+       includes them.
    * - DR-5
      - Stopping at the first flip leaves a whole step, and the pull-down inherits every pull-up
        error (10.6 % and 16.2 % at ff).
      - S
      - 8 kOhm unit legs, each search run twice with swapped comparator inputs, R_ext = 300 Ohm at
        0.75 vdd, pull-down compared in a stack at the midpoint.
-     - Bench ``driver`` at tt, ss and ff with R_ext at +-1 % (``rext_scale``) and its 20-sample
-       mismatch run, and the logic bench's impedance cases (comparator tripping at 0.3 and 0.7 of a step).
+     - Bench ``driver`` at tt, ss and ff with R_ext at +-1 % (``rext_scale``) and its 20-sample mismatch run
+       at tt, in the clean-clone run of ad88fb6: 49.4 to 51.7 Ohm at the corners and 48.5 to 54.4 Ohm over
+       the samples. The logic bench's impedance cases (comparator tripping at 0.3 and 0.7 of a step) passed
+       in the same run. The mismatch run overstates the driver's share (R5-10).
    * - DR-6
      - At N = 40 the top de-emphasis step is 1.58 dB.
      - S
      - The logic clamps P so that N - 2P >= 11.
-     - Bench ``deemph`` at tt over every P up to the clamp at N = 56 and N = 80, and the logic
-       bench's preset cases.
+     - Bench ``deemph`` at tt over every P up to the clamp: largest step 1.34 dB at N = 56 in the clean-clone
+       run of ad88fb6, and 0.91 dB at N = 80 in the run recorded in commit 972ca28 (output driver notes,
+       section De-emphasis settings). The logic bench's preset cases passed in the clean-clone run.
    * - DR-7
      - One wrong CAL_RES sample ends training as a success, and an open R_ext passes calibration.
      - S
      - Majority of five samples, confirmation on the next code, a disagreement limit, and a ZCAL
        result window of 40 to 127 units with a start check.
-     - The logic bench: one glitch in five samples, 5 % and 50 % error rates, CAL_RES stuck high and
-       low, skew beyond the range, R_ext open and shorted, and the training and calibration time-outs.
+     - The logic bench, with no failure of its 37 cases in the clean-clone run of ad88fb6: one glitch in five
+       samples, 5 % and 50 % error rates, CAL_RES stuck high and low, skew beyond the range, R_ext open and
+       shorted, and the training and calibration time-outs. R5-1, R5-2 and R5-18 show cases that these miss.
    * - DR-8
      - One comparator cannot work at 0.75 vdd and 0.5 vdd common mode.
      - M
      - Complementary input stage on the bench's 20 uA, offset cancelled by swapping.
-     - Bench ``driver`` at tt, ss and ff, both steps with swapped inputs, and its mismatch run. The
-       swapped searches differ by at most 1 code on the pull-up and 6 codes on the pull-down.
+     - Bench ``driver`` at tt, ss and ff, both steps with swapped inputs, and its mismatch run. In the run
+       recorded in commit 876995c, on today's ``zcal``, the swapped searches differ by at most 1 code on the
+       pull-up and 6 codes on the pull-down (impedance calibration notes, section Measured on transistors).
    * - DR-9
      - An RTL output delay of 1.6 ns leaves no room for the analog side before the ph3 load.
      - M
      - Output delay 2.0 ns max and 0.2 ns min.
-     - ``benches/ser5_order.sp`` reports the setup margin of the ph3 load at tt. The flow is not
-       built yet.
+     - Superseded the note that the flow was not built. Bench ``flow`` constrains the rail outputs at 2.0 ns
+       max and 0.2 ns min and, in the clean-clone run of ad88fb6, routed the logic with no violation and
+       0.138 and 0.256 ns of setup and hold slack at the slow Liberty, 1.489 and 0.085 ns at the fast one.
+       ``benches/ser5_order.sp`` (commit aed1eff) loads a word launched 6, 44 and 2 ps before the ph3 rise at
+       tt, ss and ff, so 394, 356 and 398 ps of the 400 ps stay for the route.
    * - DR-10
      - Retime-to-mux setup plus hold is 400 ps, which needs a corner spread of 1.67.
      - M
      - Setup at least 100 ps at ss and hold at least 40 ps at ff.
-     - ``benches/retime_margin.sp`` on copies at the sign-off tt, ss and ff corners: at least 133 ps of setup
-       at ss and 74 ps of hold at ff (``doc/delay_path.rst``, section Hand-over).
+     - ``benches/retime_margin.sp`` outside CI on copies at tt, ss and ff, on the schematics of commit 7a191bd
+       with the deck of commit 4c1294f: at least 133 ps of setup at ss and 74 ps of hold at ff (delay path
+       notes, section Hand-over).
    * - DR-11
      - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
      - M
      - 6 ps steps, 13 ps total, per-code delays from ``delay_mux`` driven by ``ck_buf``.
-     - The lane's skew figure (toggle words before the PRBS), and bench ``model``, which takes every
-       code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late.
+     - The lane's skew figure (toggle words before the PRBS), 4.2, 2.4 and 2.9 ps, and bench ``model``, which
+       takes every code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late,
+       worst 3.5, 6.8 and 2.6 ps (model), both in the clean-clone run of ad88fb6. The A-to-C term is not
+       measured (R5-6), and the skew figure averages the rising and falling crossings (R5-9).
    * - DR-12
      - The CPU budget left out the planted faults.
      - M
      - A CPU table with every bench and fault.
-     - The sign-off log's time for each bench. The faults are not planted yet.
+     - Superseded the note that the faults were not planted. Every bench prints its CPU time, and the CI log
+       gives each part's time. In the clean-clone run of ad88fb6 the three planted faults took 5.8 of the
+       40.5 minutes, and the run took 196 CPU minutes in all. The layout fault is not planted because there
+       is no layout yet. The budget that the run overruns is R5-19.
 
 Cases of the second review
 --------------------------
@@ -121,28 +151,35 @@ Cases of the second review
      - CAL_RES and every skew figure are taken as the BC-to-CA delay averaged over rising and
        falling crossings, which cancels the offset, in the far-end bench model, the lane's skew
        measurement and the model's phase detector alike.
-     - ``tests/test_measure.py`` (a 60 mV mid offset cancels), ``benches/far_end_pd.sp`` (the rising-only
-       detector is wrong in two of six cases, the averaged one in none), the logic bench's cases with C
-       6 % high and low, and bench ``model`` (``skew_mid_high_ps``, ``skew_mid_low_ps``).
+     - ``tests/test_measure.py`` (a 60 mV mid offset cancels) and the check of ``benches/far_end_pd.sp``
+       (the rising-only detector is wrong in two of six cases, the averaged one in none), both in the pytest
+       run of the clean-clone run of ad88fb6, the logic bench's cases with C 6 % high and low, and bench
+       ``model`` in the same run (``skew_mid_high_ps`` and ``skew_mid_low_ps``: 0.1 and 0.2, 4.4 and 4.4,
+       1.5 and 1.6 ps at tt, ss and ff, model).
    * - R2-2
      - The polarity of ``zcal_out`` under ``swap`` and ``sel_pd`` is not defined, so the circuit
        and the RTL can each pass with their own convention and every part ends in ``zcal_fail``.
      - S
      - ``zcal_out`` = 1 means "target reached" for all four ``sel_pd``/``swap`` combinations,
        corrected inside ``zcal``. The driver bench, the replica model and the logic share it.
-     - Bench ``driver`` closes the loop on transistors at tt, ss and ff through all four settings,
-       and ``doc/zcal.rst`` tables ``zcal_out`` for each of them.
+     - Bench ``driver`` closes the loop on transistors at tt, ss and ff through all four settings, in the
+       clean-clone run of ad88fb6. The impedance calibration notes table ``zcal_out`` for each setting from
+       the run recorded in commit 876995c.
    * - R2-3
      - ``main = ckd ? E_lo : O`` sends each pair of symbols in reverse order (b1, b0, b3, b2).
        Toggle training and the delay bench cannot see it.
      - S
      - ``main = ckd ? O_lo : E`` and ``post = ckd ? E_lo : O_lohi``, so E leaves while ``ckd`` is
        low and O while it is high.
-     - ``benches/delay_mux_order.sp`` and the lane's PRBS comparison on rails recorded from the
-       logic's encoder.
+     - The lane's PRBS comparison on rails recorded from the logic's encoder, with no error at tt, ss and ff
+       in the clean-clone run of ad88fb6. ``benches/delay_mux_order.sp`` ran only on the first line and
+       waits for the work on ``delay_mux`` (R5-8).
 
-Changes found in design
------------------------
+Changes found in design, superseded
+-----------------------------------
+
+These changes were made to the first line of MIM loads. That line is gone, and each row says what
+replaced it.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +196,24 @@ Changes found in design
        NAND tap lost its boundary steps at the corners (15 ps at ss, negative at ff), because gate
        delay grows faster from tt to ss than an RC step with a MIM load.
      - S
-     - All 64 steps are switched ``cap_mim_m3_1`` units on three inverter pairs (weights 1 to 8,
-       16 and 32), so coarse and fine steps track at every corner. The code keeps its six bits and
-       its meaning. The NAND coarse steps of the specification are not used, and the pending list
-       says so.
-     - Bench ``delay`` at tt, ss and ff.
+     - Superseded by R4-2. The change made every step a switched ``cap_mim_m3_1`` unit on three inverter
+       pairs, without the NAND coarse steps of the specification. Today's line has NAND-selected segments
+       that differ only by eight identical MIM units, so coarse and fine steps still track.
+     - Superseded. Today's line is covered under R4-2.
    * - R3-2
      - With ``ckd`` less than a flip-flop's clock-to-output delay plus setup after ``ck``, the second
        retime takes the first one's previous bit on some wires and the lane loses two UI on them.
      - S
-     - The delay line's code-0 delay (467 ps at tt from the ``ck_buf`` input) puts the hand-over near
-       the middle of the first retime's 800 ps output bit over all 64 codes.
-     - ``benches/retime_margin.sp`` and ``benches/dr1_chain.sp``.
+     - Superseded by H-1. The first line's code-0 delay (467 ps at tt) placed the hand-over. Today the first
+       retimes run on ``ckr`` from the code-0 replica ``ck_rep``.
+     - Superseded. Today's hand-over is covered under DR-1 and H-1.
    * - R3-3
      - At the sign-off corners the MIM units move with the capacitor corner. The range falls to
        122.6 ps at ff, and at ss the falling-edge step from code 31 to 32 is -2.5 ps.
      - S
-     - Not fixed yet. About 25 % more load per unit, and the coarse pair's drive tuned at ss. Both
-       rows stay in the pending list.
-     - Bench ``delay`` at tt, ss and ff.
+     - Superseded by R4-2 and R4-5. The NAND line meets the three delay rows at tt, ss and ff, and they left
+       the pending list.
+     - Superseded. Bench ``delay`` in the clean-clone run of ad88fb6 (see DR-4).
 
 Findings of the review of the first lane
 ----------------------------------------
@@ -198,50 +234,71 @@ Findings of the review of the first lane
      - M
      - One data pre-driver per array, and the enable gates inside the unit slice ``sst_seg``, so a
        disabled group is quiet.
-     - The lane's instance count (4412 before, 3500 after, printed as ``lane_instances``) and its power split by supply group (``power_pre_mw``). ``benches/driver_levels.sp`` checks that a disabled group does not switch.
+     - The lane's instance count (``lane_instances``), 4412 before and 3500 after with the first line, and
+       4080 with the NAND lines and their replica in the clean-clone run of ad88fb6, where the pre-drivers
+       drew 13.0 mW at tt (``power_pre_mw``). ``benches/driver_levels.sp`` at tt (commit 972ca28) shows
+       that a disabled group's gates move by at most 61 mV and its legs carry at most 13 uA.
    * - R4-2
      - The delay line had no NAND coarse steps, and a gate-delay coarse step does not track an RC
        fine step from ss to ff.
      - S
      - Seven equal coarse segments, each a NAND-selected choice between two paths of equal gate count
        that differ only by eight fine units, and three fine bits of one, two and four units.
-     - Bench ``delay`` at tt, ss and ff, and at the four crossed corners. The line needs the replica clock of
-       finding H-1 to keep the hand-over.
+     - Bench ``delay`` at tt, ss and ff in the clean-clone run of ad88fb6 (see DR-4), and outside CI at the
+       four crossed corners on the schematics of commit 7a191bd: range at least 182.2 ps, largest step at
+       most 8.19 ps, no reversal (crossed-corner notes). The line needs the replica clock of H-1 to keep
+       the hand-over.
    * - R4-3, R4-8
      - The lane took 47 to 64 CPU minutes and about 4 GB a corner.
      - M
      - A budget of 30 CPU minutes and 3.5 GB a corner, reached with the step limit, the instance count
        and a shorter start-up span.
-     - The CPU time, peak memory and instance count that bench ``lane`` prints, in the README and ``doc/lane.rst``. With the first delay line the bench took 28, 30 and 33 CPU minutes at tt, ss and ff with its block runs and peaked at 3.1 to 3.2 GB. The NAND lines and their replica (finding H-1) added 580 devices, and the lane peaked at about 3.7 GB until its deck saved only the vectors that the bench reads. In the clean-clone sign-off run of commit ad88fb6 the transistor lane took 26, 20 and 27 CPU minutes at tt, ss and ff and peaked at 3.0 GB, within the budget, and the bench with its block runs took 32, 25 and 32 CPU minutes.
+     - The CPU time, peak memory and instance count that bench ``lane`` prints. In the clean-clone run of
+       ad88fb6 the transistor lane took 26, 20 and 27 CPU minutes at tt, ss and ff and peaked at 3.0 GB,
+       within the budget, and the bench with its block runs took 32, 25 and 32 CPU minutes. The steps that
+       brought it there are in the lane notes, section Cost.
    * - R4-4
      - With RC steps the line cannot give 150 ps at ff and 6 ps steps at ss, so a 9 ps boundary step
        near the trained code passes the delay rows and fails the lane's skew.
      - S
      - The line aims at a largest step of 8 ps at ss, equal coarse segments keep boundary steps near
        one unit, and the model bench sweeps B from 100 to 112 ps late.
-     - Bench ``delay`` (largest step) and bench ``model``, which sweeps B from 100 to 112 ps late (``skew_sweep_worst_ps``).
+     - Bench ``delay``, largest step 7.89 ps at ss, and bench ``model``, worst residual 6.8 ps at ss over B
+       from 100 to 112 ps late (``skew_sweep_worst_ps``, model), both in the clean-clone run of ad88fb6.
+       The ck to ``ckd`` hand-over at codes 0 and 63 at ss and ff is under DR-1. The split between the
+       rising and the falling edge adds to this budget (R5-16).
    * - R4-5
      - A binary count of MIM units fell 4.5 % short at ss where the 32-unit pair took over.
      - S
      - Coarse loads built from the fine unit cell with its switch held on, in seven equal segments.
-     - The cause was found with the first line at ss: the switched-off units load their node with about 0.3 of an on unit (``doc/failures/delay-line-off-units.rst``).
+     - The cause was found on the first line at ss: a switched-off unit loads its node with about 0.3 of an
+       on unit (failure note on switched-off units). Today's line has no reversal at ss and a smallest step
+       of 6.28 ps there (bench ``delay``, run recorded in commit 04f3360 on the schematics of commit 7a191bd).
    * - R4-6
      - Low-threshold devices were allowed in the slice's enable gates.
      - M
      - The slice uses ``nfet_01v8`` and ``pfet_01v8`` only.
-     - The ``sst_seg`` netlist holds only ``nfet_01v8`` and ``pfet_01v8`` (read in ``build/xschem/sst_seg.spice``).
+     - The ``sst_seg`` netlist holds only ``nfet_01v8`` and ``pfet_01v8`` (read in
+       ``build/xschem/sst_seg.spice``, netlisted from the schematic of commit 9c66e29, unchanged since).
    * - R4-7
      - The clamp N - 2P >= 11 allows more post units than the post array's 31.
      - M
      - P is also clamped at 31.
-     - The logic bench's preset cases (alpha at its maximum gives 49/31 at N = 80), and bench ``deemph`` up to P = 31 at N = 80.
+     - The logic bench's preset cases (alpha at its maximum gives 49/31 at N = 80), which passed in the
+       clean-clone run of ad88fb6, and bench ``deemph`` up to P = 31 at N = 80 in the run recorded in
+       commit 972ca28.
    * - R4-9
      - A planted fault in the schematic of ``delay_mux`` stops moving the model row once the block is
        drawn, and crossing the two lowest code bits is absorbed by training.
      - S
-     - The fault crosses two coarse select lines. Once the block is drawn its patch changes the layout
-       script and the schematic together.
-     - The ``[[fault]]`` entry with ``tests/faults/delay_mux_coarse_swap.patch`` (the 16- and 32-unit selects crossed), aimed at the model's skew row. On a patched copy bench ``model`` gave 72.4 and 85.6 ps at ss (B late and early) against 1.6 and 2.5 ps at ff, where training ends above code 32 and never sees the crossing. tt was not run on it. The layout does not exist yet, so the patch changes the schematic only.
+     - The fault crosses two coarse code bits. Once the block is drawn its patch must change the layout
+       script and the schematic together. The block is not drawn yet, so today the patch changes the
+       schematic only.
+     - The ``[[fault]]`` entry ``delay-mux-coarse-swap`` (``tests/faults/delay_mux_coarse_swap.patch``, c3
+       and c5 crossed where they enter the coarse decode), aimed at ``skew_model_b_late``. In the
+       clean-clone run of ad88fb6 it moved that row to 123 ps at ss against the limit of 15 ps, and the
+       sign-off caught it. Its figures at tt and ff are not recorded. The layout part waits for the drawn
+       block (pending ``fault-layout``).
 
 Found during the design
 -----------------------
@@ -264,6 +321,205 @@ Found during the design
      - A replica of the line at code 0 (``ck_rep``) clocks the first retimes, and the five phase windows
        and the ser5 load come from its clock too, so only the 4 ns word into ``ser5`` sees the code-0
        delay. The replica and the larger line cost 580 devices in the lane.
-     - ``benches/dr1_chain.sp`` at tt, ss and ff (section Hand-over of the delay path notes) and the lane's
-       PRBS rows at every corner. The cases that failed are in ``doc/failures/delay_mux-handover-spread.rst``
-       and ``doc/failures/delay_mux-replica-retime.rst``.
+     - ``benches/dr1_chain.sp`` at tt, ss and ff (see DR-1) and the lane's PRBS rows at every corner in the
+       clean-clone run of ad88fb6. The cases that failed are in the failure notes on the hand-over spread and
+       the replica retime. The benches move the clock source by the replica's delay at each corner (R5-5).
+
+Findings of the review of the logic, the model and the corners
+--------------------------------------------------------------
+
+The landed design was read again (every leaf netlist, the RTL, the model, the benches and the documents),
+and the doubtful points were run on short cases: one Icarus bench, 30 cocotb trainings, the Python twin of
+training over thousands of seeded runs, six ``delay_mux`` lines with mismatch, and the project's own
+measurement functions on crafted inputs. R5-16 to R5-20 come from a reading of the fixes proposed for R5-1
+to R5-15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R5-1
+     - With B within a few ps of A the crossing is near code 0, so training makes only three or four
+       decisions, and the votes at the crossing are close by nature. More than a quarter of close votes
+       ends in ``train_fail``. B 2 ps late with 2 ps rms of detector noise failed 13 of 30 RTL trainings
+       under cocotb, and 38 % of 2000 seeded runs of the twin (11 % at 5 ps, none at 100 ps).
+     - S
+     - The close-vote limit leaves out the flip and its confirmation, and applies only after enough
+       decisions to judge. A matched board must train.
+     - PENDING-R5-1
+   * - R5-2
+     - The first decision sets the direction and is never confirmed. After a wrong first vote the line that
+       needs no delay is stepped, the true sign shows at code 1 and is confirmed at code 2, and
+       ``train_done`` stores a code with the whole skew left. With B 100 ps late at tt, 20000 seeded runs of
+       the twin gave 9 such false successes (103 to 110 ps left) at a 10 % sample error rate and 90 at 20 %.
+     - S
+     - The direction is confirmed before stepping, or a flip at code 1 is checked again at code 0.
+     - PENDING-R5-2
+   * - R5-3
+     - The path from ZCODE or the preset to the driver outputs is four to five registers deep, and the
+       outputs follow it only in OFF, ZCAL and TRAIN. In Icarus, ZCODE written as 70/90 in OFF and CTRL set
+       to HS_PRBS on the next bus cycle left the outputs at main 64 and post 16, while ZCODE read back the
+       new codes.
+     - S
+     - The driver codes keep following until the pipeline has drained, or the mode change waits for it.
+     - PENDING-R5-3
+   * - R5-4
+     - ``worst_pair_eye`` took the smallest (height, width) pair, so the width was that of the lowest pair,
+       not the narrowest, and the model and the lane could be compared on different pairs. AB at 0.70 V and
+       0.875 UI with BC at 1.0 V and 0.719 UI reports 0.875 UI, and a lane with one pair at 60 mV and
+       0.40 UI and another at 80 mV and 0.25 UI passes the 0.30 UI row.
+     - S
+     - Height and width are each the worst over the three pairs, and the model and the lane are compared
+       pair by pair.
+     - PENDING-R5-4
+   * - R5-5
+     - The lane bench moves the 1.25 GHz source by the code-0 replica's delay at each corner (225.6, 750.9
+       and 440.7 ps at tt, ss and ff), which hides about 490 ps of drift between the phases and ``ckr``. The
+       IP has no ``ckr`` output and no divider, so no clock generator outside it could follow. With the tt
+       alignment kept, ``ckr`` comes 215 ps early at ff, leaving about 67 ps from the ser5 data change to
+       the clock, and 275 ps late at ss.
+     - S
+     - The benches give the phases and the 1.25 GHz clock one fixed relation at every corner and crossing,
+       at the centre of the window in which every corner samples the ser5 bit, and the datasheet states it
+       with its tolerance. If no such window holds at every corner, the design changes, not the bench.
+     - Not fixed in this round. It waits for the work on ``delay_mux`` and its clock timing before the
+       block is drawn. Until then every figure of the lane, ``dr1_chain.sp`` and ``retime_margin.sp`` is
+       taken with the clock source moved at each corner.
+   * - R5-6
+     - A and C share ``dly_ac``, and the toggle pattern holds C at mid, so C's own delay enters neither
+       CAL_RES nor the lane's skew figure. Six ``delay_mux`` lines at code 25 with mismatch at tt gave a
+       ``ckd`` delay sigma of 3.8 ps rising and 2.2 ps falling, about 5.4 ps sigma between A and C from the
+       line alone, against a budget term of 2 ps (six samples, so +-35 %).
+     - S
+     - The lane prints each wire's far-end timing from PRBS edges, C's included, and a 20-sample mismatch
+       run of the clock path (``ck_buf``, ``delay_mux``, ``predrv``) gives the A-to-C spread, which the
+       skew budget takes at 3 sigma.
+     - Not fixed in this round. The A-to-C run comes with the work on ``delay_mux`` before the block is
+       drawn, and the result decides R5-17.
+   * - R5-7
+     - ``tests/cases/delay_tables`` were generated from the first line (code 0 at 467 ps), so the logic
+       cases ran against a line that no longer exists.
+     - S
+     - The tables are regenerated, each records a digest of the netlists it came from, and a test fails
+       when they differ from today's.
+     - PENDING-R5-7
+   * - R5-8
+     - The post tap following main (DR-2) is shown only by the first lane's pulse plot and a
+       ``delay_mux_order.sp`` run on the first line, and the PRBS rows cannot tell a pre-tap from a
+       post-tap. The model notes held the first line's figures, this table called the flow and the faults
+       unbuilt and described a fault patch that no longer exists, and the README called the eye rows met
+       although the specification states them on the extracted block.
+     - S
+     - Every figure is brought to a named run of today's design, and the pulse and mux-order benches are
+       run again on today's line.
+     - The documents name the run of each figure, most of them the clean-clone run of ad88fb6, and say what
+       was superseded (DR-4, DR-9, DR-12, R3-1 to R3-3, R4-9) and what is not yet run. The pulse and
+       mux-order benches have not been run on today's line. They come with the work on ``delay_mux`` before
+       the block is drawn.
+   * - R5-9
+     - The skew figure averages the rising-only and the falling-only BC-to-CA delays. Read apart from the
+       lane waveforms of a clean-clone run over the toggle words, they are +19.2 and -10.9 ps at tt (4.2 on
+       average, the bench's figure), +24.2 and -19.2 ps at ss and +9.5 and -3.3 ps at ff. Each wire's rising
+       edge lags its falling edge by an amount that depends on its code, because every MIM-loaded node is
+       crossed by one polarity for a given clock edge, and C at mid moves about 30 mV peak to peak with A
+       and B through the coupled channel.
+     - M
+     - The row's figure is the larger of the two, CAL_RES keeps the average (R2-1), the lane prints each
+       wire's rising and falling timing from PRBS edges, and the line's edges are balanced so that the split
+       does not depend on the code (R5-16).
+     - Not fixed in this round. It comes with the balanced line, in the work on ``delay_mux`` before the
+       block is drawn.
+   * - R5-10
+     - The driver's groups are weighted by ``m`` on the ``sst_seg`` instance, while the kit devices inside
+       keep ``mult`` = 1, so each group is one mismatch draw at unit-leg sigma, about eight times too wide
+       for the 64-unit group.
+     - M
+     - The weight reaches the kit devices' ``mult``.
+     - Not fixed in this round. The driver's mismatch weights come with the work on ``delay_mux`` before the
+       block is drawn. Until then the driver bench's mismatch run overstates the driver's spread.
+   * - R5-11
+     - The ``delay_mux`` output buffers are sized for 250 and 80 fF, and the benches load them so, while
+       the next stage is about 47 fF on main and 17 fF on post.
+     - M
+     - The buffers are sized for the pre-driver and its wire, and the benches loaded the same way, before
+       the block is drawn.
+     - Not fixed in this round. It comes with the work on ``delay_mux`` before the block is drawn.
+   * - R5-12
+     - The driver bench closes the impedance loop with ``calibration.calibrate``, while the logic bench
+       checks ``logic.zcal_twin`` against the RTL, so two Python copies of the loop can drift apart.
+     - M
+     - One copy, checked against the RTL decision by decision.
+     - PENDING-R5-12
+   * - R5-13
+     - The table plant averages the crossings in Python, so the mid-level cases give the RTL the same
+       CAL_RES as the plain case and cannot fail, yet count as logic cases.
+     - M
+     - They move to the model's tests, and the logic count holds only cases that the RTL can fail.
+     - PENDING-R5-13
+   * - R5-14
+     - The reset test looks at the outputs only after reset is released.
+     - M
+     - Outputs are checked while reset is held and after a reset in the middle of training.
+     - PENDING-R5-14
+   * - R5-15
+     - Every bench has ideal supplies. About 1.4 ns of CMOS lies between ``ck_in`` and the legs, and the
+       drivers switch about 9 mA a wire in about 80 ps, with no package, grid or decoupling.
+     - M
+     - A supply network in the lane at ss, and the clock path's sensitivity in ps/mV in the datasheet.
+     - Not fixed in this round. It comes with the work on ``delay_mux`` and its clock timing before the
+       block is drawn.
+   * - R5-16
+     - At ss the line's rising and falling edges move 468 and 418 ps over the codes, 0.79 ps a code apart,
+       so at code 18 (B 112 ps late) each edge is 7.1 ps from the mean, which training cannot remove. The
+       skew budget becomes 6.9 + 7.1 + 2 + 3 + 2 = 21 ps against 15 ps.
+     - S
+     - Half of every step's MIM units on a node that falls and half on one that rises for the same clock
+       edge, in the line and in ``ck_rep``, so that the split stays within about 1 ps at code 18 at ss. The
+       split is its own budget term, and the delay bench prints the largest split of any code against
+       code 0.
+     - Not fixed in this round. The balanced line comes with the work on ``delay_mux`` before the block is
+       drawn.
+   * - R5-17
+     - Three times 5.4 ps alone exceeds 15 ps, and even the six-sample low bound gives 22.4 ps in the sum.
+       A and C share ``dly_ac``, so no code can train C, and training C against A puts two residuals
+       between B and C.
+     - S
+     - The A-to-C spread is measured first (20 samples of the clock path). If it exceeds its term,
+       ``dly_ac`` splits into ``dly_a`` and ``dly_c`` (ports, DCODE, model and lane), A and C are trained
+       together against B, and then C alone against B with A at mid, ending on the same side of B as A.
+     - Not fixed in this round. It waits for the A-to-C run, which comes with the work on ``delay_mux``
+       before the block is drawn.
+   * - R5-18
+     - Leaving the crossing's votes out of the close-vote limit (R5-1) lets pure noise pass. With CAL_RES
+       at 50 % errors, or floating, and B 100 ps late at tt, after two agreeing direction decisions codes 1
+       and 2 both read "flipped" with a probability of 1/4, so training ends in ``train_done`` at code 1
+       with about 95 ps left in at least a quarter of the runs.
+     - S
+     - A flip is accepted only when each of the next two codes wins at least four of five samples in the
+       new sign (noise passes about 3.5 % of candidates, a matched board with 2 ps of detector noise over
+       99 % of the time). After a flip at code 1, code 0 is decided again, and a firm opposite result
+       restarts training the other way.
+     - PENDING-R5-18
+   * - R5-19
+     - The clean-clone run of ad88fb6 took 196 CPU minutes, at least 98 minutes on two cores, and the
+       analog configuration, the extracted line in the lane and the model, the layout fault and a mismatch
+       run of the clock path are still to come, at least 260 CPU minutes in all.
+     - S
+     - A CPU table rebuilt from the measured run: 150 CPU minutes for everything before the layout and 180
+       with it, the crossed corners kept as recorded make targets, and the clock-path mismatch run as one
+       short transient a sample at the trained codes.
+     - Not fixed in this round. The CI budget comes with the work on ``delay_mux`` before the block is
+       drawn.
+   * - R5-20
+     - ``preset_sel`` sits in CTRL beside ``mode``, and the preset's path to the driver is five cycles, so
+       CTRL = {HS_DATA, long preset} after training at the short preset leaves main 72 and post 8 (1.9 dB)
+       on the driver while CTRL reads back the long preset. A PRESET write in HS is dropped silently too.
+     - M
+     - After every entry to an HS mode the driver codes follow the pipeline for its depth, whatever
+       changed, and PRESET and ``preset_sel`` writes in HS are refused, as ZCODE writes are.
+     - PENDING-R5-20
