@@ -16,13 +16,15 @@ All of those switched with the rail whether their group was enabled or not, and 
 of the driver's device instances. The table counts kit device instances (transistors, poly
 resistors and pad diodes) after flattening, with ``m`` adding none, as ``wire_drv_devices`` of
 bench ``deemph`` prints it. The earlier figures were counted the same way on the earlier netlists, and
-the lane figures on the deck that bench ``lane`` wrote at tt.
+the lane figures on the deck that bench ``lane`` wrote at tt. Both lane figures are with the first delay
+line. With the NAND delay lines and their replica the lane holds 4080 instances, of which the three
+drivers are still 1254 (clean-clone run of commit ad88fb6).
 
 ==================================  ===========  ===========
 Device instances                    Earlier      Now
 ==================================  ===========  ===========
 one ``wire_drv``                    722          418
-transistor lane, three wires        4412         3500
+transistor lane, first delay line   4412         3500
 ==================================  ===========  ===========
 
 Unit slice
@@ -88,8 +90,9 @@ ff, low resistor corner     1.89     −20     6.85            6.60             
 
 These figures are from the schematic, from the operating-point part of
 ``benches/driver_levels.sp`` (``unit_up_ohm``, ``unit_down_ohm``) with the kit's ``tt``, ``ss`` and
-``ff`` libraries, run on the leg before its enable gates were added. The leg's devices did not change,
-and the rerun at tt with the gated slice reads 8.00 kOhm on both sides again. The last two rows take
+``ff`` libraries, run at commit aed1eff on the leg before its enable gates were added. The leg's devices
+did not change, and the rerun at tt with the gated slice (commit 972ca28) reads 8.00 kOhm on both sides
+again. The ss and ff rows were not run again on the gated slice. The last two rows take
 the kit's high and low resistor parameters with the ``ss`` and ``ff`` transistors (and the matching
 capacitor parameters), which is how the sign-off corners are defined.
 
@@ -134,7 +137,8 @@ Figures at tt
 -------------
 
 All figures in this section are from the schematic, from ``benches/driver_levels.sp`` at tt
-(1.8 V, 27 °C) with the netlists of ``make netlists``. The bench builds three wires from
+(1.8 V, 27 °C) with the netlists of ``make netlists``, run once on the deck and the driver of commit
+972ca28. The driver's schematics are unchanged since. The bench builds three wires from
 ``spice/wire_drv.spice`` as in the lane, codes 80 on the main arrays and 0 on the post arrays
 unless stated, into the far-end load of 200 fF per pad and 50 Ohm to a common star node, with no
 channel. Each rail is fed from a 500 Ohm source with 40 ps edges through a two-inverter stand-in for
@@ -205,12 +209,15 @@ level in the same operating point, for wire A's high and wire B's low level. The
 worse of the two wires.
 
 The code N = 56 is the lowest the impedance loop may return, where steps are coarsest. P runs from
-0 up to the clamp of the Impedance loop section of the architecture (N − 2P ≥ 11 and P ≤ 31), so up
-to 22 at N = 56 and up to 31 at N = 80. The main arrays get N − P units and the post arrays P, for
+0 up to the logic's clamp (N − 2P ≥ 11 and P ≤ 31, control logic notes, section De-emphasis presets),
+so up to 22 at N = 56 and up to 31 at N = 80. The main arrays get N − P units and the post arrays P, for
 the pull-up and the pull-down alike.
 
 The figures below are from the schematic, bench ``deemph`` at tt through
-``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 189 CPU seconds).
+``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 189 CPU seconds), in
+the run recorded in commit 972ca28. The clean-clone run of commit ad88fb6 gave the same figures at
+N = 56 (0.00, 13.31 and 1.34 dB), with one ngspice process a code, in 134 CPU seconds and 925 MB.
+Its N = 80 figures are not recorded.
 
 =============================================  ===========  ===========  ==========================
 Figure                                         N = 56       N = 80       Printed as (N = 56)
@@ -235,41 +242,46 @@ N = 56 and 0.10 dB at N = 80, at the top settings, because the leg is not perfec
 Lane
 ----
 
-The whole transistor lane was run once at tt with this driver, through
-``signoff sim signoff/ratetrio.toml lane --corner tt`` after ``make netlists channel``. Every block is
-a schematic, and the driver codes are the lane bench's first cut (64 main and 16 post units a half),
-not calibrated ones. The lane carried 132 PRBS7 symbols, which proves no low error rate.
+The whole transistor lane carries this driver at tt, ss and ff in bench ``lane``. The figures below are
+from the clean-clone run of commit ad88fb6, with the NAND delay lines, the driver codes that the logic's
+impedance loop found on the replica model (main 64 up and 65 down, post 16, at tt) and the delay codes
+that it trained on the model. Every block is a schematic. The lane carried about 131 PRBS7 symbols a corner,
+which proves no low error rate.
 
-====================================================  ==========  ======================
-Figure                                                tt          Printed as
-====================================================  ==========  ======================
-symbol errors                                         0           ``symbol_errors``
-symbols compared                                      132         ``symbols_checked``
-inner eye height, worst far-end pair (mV)             322.8       ``eye_height_mv``
-inner eye width, worst far-end pair (UI)              0.72        ``eye_width_ui``
-residual skew at the far-end pads (ps)                7.0         ``skew_ps``
-lane power with PRBS (mW)                             73.6        ``power_mw``
-of which ser5 and retimes (mW)                        3.5         ``power_ser_mw``
-of which ``delay_mux`` (mW)                           9.8         ``power_dly_mw``
-of which pre-drivers (mW)                             12.9        ``power_pre_mw``
-of which slices and pads (mW)                         45.4        ``power_out_mw``
-of which clock buffer (mW)                            2.1         ``power_ck_mw``
-CPU time of the transistor lane (s)                   3072        ``lane_cpu_s``
-peak resident memory of the lane's ngspice (GB)       3.9
-====================================================  ==========  ======================
+====================================================  ========  ========  ========  ======================
+Figure                                                tt        ss        ff        Printed as
+====================================================  ========  ========  ========  ======================
+symbol errors                                         0         0         0         ``symbol_errors``
+symbols compared                                      131       131       132       ``symbols_checked``
+inner eye height, worst far-end pair (mV)             331       298       344       ``eye_height_mv``
+inner eye width, worst far-end pair (UI)              0.73      0.75      0.70      ``eye_width_ui``
+residual skew at the far-end pads (ps)                4.2       2.4       2.9       ``skew_ps``
+lane power with PRBS (mW)                             78.8      72.7      85.9      ``power_mw``
+of which ser5 and retimes (mW)                        3.5                           ``power_ser_mw``
+of which delay lines and replica (mW)                 15.2                          ``power_dly_mw``
+of which pre-drivers (mW)                             13.0                          ``power_pre_mw``
+of which slices and pads (mW)                         45.8                          ``power_out_mw``
+of which clock buffer (mW)                            1.3                           ``power_ck_mw``
+CPU time of the transistor lane (s)                   1540      1185      1601      ``lane_cpu_s``
+peak memory of the lane's ngspice (MB)                3015      3014      3015
+====================================================  ========  ========  ========  ======================
 
-The slices' own enable gates draw from the slice supply, so their switching is counted with the
-slices and pads. The first lane, with a pre-driver per group, drew 95.5 mW in all at tt. The peak
-memory is the kernel's high-water mark (``VmHWM``) of the lane's ngspice process, read every 10 s
-while it ran, the last time about a minute before it ended. The
-lane's kit device instances fell from 4412 to 3500, but its CPU time did not fall with them in this
-run. The machine was running about eight simulations on its eight cores at the time, against an
-unknown load for the first lane's 3096 s, so the two times do not compare. The memory stays above
-the 3.5 GB a corner of the architecture's CPU and memory budget (Budgets).
+The split by supply group is recorded at tt only. The slices' own enable gates draw from the slice supply,
+so their switching is counted with the slices and pads. The first lane, with a pre-driver per group and the
+first delay line, drew 95.5 mW at tt (clean-clone run of commit 735e680), and the same lane with the shared
+pre-driver drew 73.6 mW (``signoff sim`` at tt with first-cut driver codes, recorded in commit 972ca28), so
+the shared pre-driver took about 22 mW off. The peak memory is the kernel's high-water mark of the lane's
+ngspice process, and it stays within the project's budget of 3.5 GB a corner. The lane notes give the cost of
+each step that brought it there.
+
+The eye rows are met on the schematic only. The specification states them with the delay line and mux drawn
+and extracted, so they stay open until that block is drawn.
 
 Corners
 -------
 
-The gated slice and the shared pre-driver have been run at tt only. The corner figures of the
-earlier structure no longer apply to it, and the ss and ff runs of ``benches/driver_levels.sp`` and
-of the lane with the new driver are still to be made.
+The driver's impedance and mid level at tt, ss and ff and over 20 mismatch samples come from bench
+``driver`` (impedance calibration notes), and its levels at every post setting from bench ``deemph`` at tt.
+``benches/driver_levels.sp`` has run at tt only with the gated slice and the shared pre-driver, so its edge,
+pre-driver and disabled-group figures at ss and ff have not been run. The crossed corners of bench
+``driver`` and bench ``deemph`` are in the crossed-corner notes.
