@@ -109,7 +109,8 @@ select and swap pins are driven through 500 Ohm.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
-at tt, ss and ff (nominal, no mismatch).
+at tt, ss and ff (nominal, no mismatch) recorded in commit 876995c. The ``zcal`` and driver schematics
+of that commit are today's.
 
 ======  =============  ===========  ========================  ==========  ==========
 Corner  Setting        First code   Node before / at (V)      Reference   Stored
@@ -158,13 +159,17 @@ search's result onto it, and back 250 ns later. The figure is the longer of the 
 
 The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
 pre-driver per array, enable gates inside the slice), and takes under a minute of CPU at each
-corner.
+corner. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
+digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB.
 
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
 with the kit's mismatch switch on, and the bench includes that header in every deck of the sample.
 The four ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
 and the bench stops if the divider taps differ between them. The driver deck draws its own devices.
+
+The figures below are from the run recorded in commit 46b3a40, on the same schematics. The clean-clone
+run of commit ad88fb6 gave the same impedance ranges and largest mid-level error to the README's digits.
 
 ======================================  ===============  ==========
 Figure (bench ``driver``, tt, 20 runs)  Range            Sigma
@@ -184,7 +189,8 @@ CPU seconds a sample                    37..52
 The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's
 mismatch through the stack and adds its own and that of the pfet comparator pair. Note that the
 driver's groups are ``sst_seg`` instances with ``mult`` = 1 inside, so the kit draws each group's
-mismatch as for a single leg, which overstates the driver's share of the spread.
+mismatch as for a single leg, which overstates the driver's share of the spread (finding R5-10, not
+fixed yet).
 
 Replica model
 -------------
@@ -196,7 +202,9 @@ puts N legs in parallel, solves the pull-up node against R_ext and the stack's m
 ``zcal_out(sel_pd, swap, code_pu, code_pd)`` with an optional comparator offset. ``to_spec`` and
 ``from_spec`` write and read it as a dict (``vdd``, ``rext_ohm``, which may be ``"open"``,
 ``stack_ohm``, ``offset_v``, ``leg_up`` and ``leg_down`` as volts and amps). At tt the sweep gives
-7998 Ohm on both sides at 0.45 V, and the model calibrates to 80 and 81.
+7998 Ohm on both sides at 0.45 V, and the model calibrates to 80 and 81 (run recorded in commit
+5926ec6). The logic calibrated to the same 80 and 81 at tt on the replica model in the clean-clone run of
+commit ad88fb6.
 
 Failures on transistors
 -----------------------
@@ -205,7 +213,8 @@ The same bench with R_ext at 3 MOhm (``--at rext_scale=10000``, tt) stands for a
 replica node sits at 0.12 V on leakage at code 0 and reads reached from code 1 on, so both pull-up
 searches return 1 and the loop fails the window. With R_ext at 0.3 Ohm (``--at rext_scale=0.001``)
 no code reads reached and the first search fails past code 127. In both cases the bench exits with
-the failure and prints no impedance, so the rows fail.
+the failure and prints no impedance, so the rows fail. These two runs were made before commit 8cdcb32,
+which changed the comparator's second stages, and have not been repeated on today's ``zcal``.
 
 Planted fault
 -------------
@@ -214,7 +223,9 @@ Planted fault
 14.43 um long instead of 11.43 um, in all seven groups. The loop still closes, because it only sees
 the replica, but the replica no longer matches the driver it stands for, and the pull-down inherits
 the error through the stack. It was applied to a copy of the project and bench
-``driver`` was run there at each corner (schematic).
+``driver`` was run there at each corner (schematic, run recorded in commit dd713a2 on today's
+``zcal``). In the clean-clone run of commit ad88fb6 the sign-off's own fault run caught it, with the
+pull-up at 42.7 Ohm at ff.
 
 ======================================  ===========  ===========  ===========
 Figure, with the fault                  ss           tt           ff
