@@ -93,7 +93,10 @@ place in the ser5 bit at every corner and only the 250 MHz word into ``ser5`` (4
 the benches the phases are sources, so the lane bench moves the clock source instead: a short run of ``ck_buf``
 and ``ck_rep`` at the corner finds how far the replica's rising edge lies beyond ``ck_buf``'s, and the source is
 shifted so that ``ckr`` rises where ``ck_a`` rose in the phase windows before. The lane prints both figures
-(``replica_beyond_ps`` and ``clock_shift_ps``).
+(``replica_beyond_ps`` and ``clock_shift_ps``). Note that this hides the replica's drift of about 490 ps from
+ff to ss, which a clock generator outside the IP could not follow, since the IP has no ``ckr`` output. The
+benches are to give the phases and the clock one fixed relation at every corner instead (finding R5-5, not
+fixed yet).
 
 Latches and multiplexers
 ------------------------
@@ -116,7 +119,9 @@ gates of a multiplexer conduct at once and moves its output edges, so the one-st
 cross-coupled inverter pair holds it back until the two-stage ``ckdl`` switches. The latch outputs that feed a
 multiplexer have their own inverters (6/2.4 µm for ``main``), because a weak latch inverter dipped by half the
 supply when the multiplexer node was connected to it. The output buffers (8/2.7 µm then 25/8 µm for ``main``,
-2.7/0.9 µm then 8.5/2.8 µm for ``post``) use ``nfet_01v8_lvt`` and drive 250 fF and 80 fF.
+2.7/0.9 µm then 8.5/2.8 µm for ``post``) use ``nfet_01v8_lvt`` and drive 250 fF and 80 fF. The next stage
+is only about 47 fF on ``main`` and 17 fF on ``post``, so the buffers and the benches' loads are to be sized
+again before the block is drawn (finding R5-11, not fixed yet).
 
 Ports
 -----
@@ -162,43 +167,27 @@ transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side,
 
 The range is the shorter of the two edges. The rising and falling edges move by 277.0 and 267.0 ps over the
 codes at tt, by 468.0 and 418.3 ps at ss and by 157.4 and 162.6 ps at ff, so the range at ff is 7.4 ps
-above its limit. The worst duty cycle is at code 63 at tt and ss, and 49.6 % at code 0 at ff.
+above its limit. The worst duty cycle is at code 63 at tt and ss, and 49.6 % at code 0 at ff. The two edges
+drift apart by about 0.8 ps a code at ss, which training cannot remove and the skew budget cannot hold. Half
+of each step's units are to move onto a node that rises for the same clock edge (finding R5-16, not fixed
+yet).
 
-The bit-order figures below were taken at tt on the first line of MIM loads, with the first retime on ``ck``.
-``benches/delay_mux_order.sp`` sends a single one on each data input through both retimes at codes 0, 32 and
-63, and ``benches/retime_margin.sp`` runs a toggling pattern through the same chain and measures the time from
-each data change to the clock edge that captures or closes on it. Both decks run from the project root on the
-netlists in ``build/xschem``. They were not run again on the NAND line, except ``retime_margin.sp`` in the
-section Hand-over.
+The table is from bench ``delay`` through ``signoff sim`` on the schematics of commit 7a191bd, which are
+today's, as recorded in commit 04f3360. The CPU row is from a later run of the bench as two processes (commit
+9b4b2a2), which gave the same delays. The clean-clone run of commit ad88fb6 gave the same range, largest step,
+reversals and duty cycle to the README's digits, in 164, 182 and 198 CPU seconds with up to 18 processes
+sharing the 8 cores.
 
-.. table:: Bit order and timing at tt
+The bit order through ``delay_mux`` has been shown on the first line of MIM loads only, at tt and with the first
+retime on ``ck`` (``benches/delay_mux_order.sp``, commit aed1eff). There a single one on each data input left one
+pulse on each output at codes 0, 32 and 63, with E before O on ``main`` and ``post`` following ``main`` by 378 to
+420 ps. The deck has not been run on the NAND line and the replica clock. That run, and the lane's pulse
+response (``make pulse``), come with the work on ``delay_mux`` before the block is drawn (finding R5-8).
 
-   ================================================== ======================= ========================
-   Figure                                             codes 0 / 32 / 63       Run
-   ================================================== ======================= ========================
-   pulses on each output for a lone one per input     2 / 2 / 2               ``delay_mux_order.sp``
-   main pulse width, E (ps)                           362 / 362 / 365         ``delay_mux_order.sp``
-   main pulse width, O (ps)                           396 / 394 / 391         ``delay_mux_order.sp``
-   post after main, four edges, least (ps)            378 / 378 / 381         ``delay_mux_order.sp``
-   post after main, four edges, most (ps)             419 / 420 / 417         ``delay_mux_order.sp``
-   O after E on main, less two ser5 bits (ps)         387 / 390 / 393         ``delay_mux_order.sp``
-   hand-over ck to ``ckd``, data before edge (ps)     253 / 371 / 486         ``retime_margin.sp``
-   hand-over ck to ``ckd``, data after edge (ps)      555 / 413 / 301         ``retime_margin.sp``
-   ``E_lo`` input, change after close (ps)            134 / 129 / 129         ``retime_margin.sp``
-   ``O_lo`` input, change after close (ps)            95 / 90 / 90            ``retime_margin.sp``
-   ``O_lohi`` input, change after close (ps)          135 / 134 / 134         ``retime_margin.sp``
-   E at main mux, change after deselect (ps)          161 / 156 / 156         ``retime_margin.sp``
-   E at main mux, settled before select (ps)          257 / 258 / 255         ``retime_margin.sp``
-   ================================================== ======================= ========================
-
-The same deck moves the data edge of twelve extra retimes on wire B's clock. They capture a rising ``d`` 61 ps
-before the clock and fail at 41 ps (51 ps is marginal), and they keep a one whose ``d`` falls 1 ps before the
-clock, so the hand-over keeps at least 190 ps of setup and 300 ps of hold over the code range. A post lag other
-than 400 ps comes from the ``main`` and ``post`` edges, which follow the data polarity by up to 20 ps.
-
-The time from the previous data change to each latch closing is about 600 ps and is left out. Retime
-clock-to-output at tt is 77 ps to a rising and 87 ps to a falling ``q`` into another retime, with its
-``ck_buf`` branch loaded by four retimes and a ``delay_mux`` input (``ck_buf`` delay 125 ps, 63 ps edges).
+``benches/retime_margin.sp`` on the first line (commit aed1eff) gave the retime's clock-to-output at tt, 77 ps to a rising and
+87 ps to a falling ``q`` into another retime, with its ``ck_buf`` branch loaded by four retimes and a
+``delay_mux`` input (``ck_buf`` delay 125 ps, 63 ps edges). ``retime`` and ``ck_buf`` are unchanged since, but
+their loads in today's lane differ.
 
 Hand-over
 ---------
@@ -210,7 +199,8 @@ it once at each sign-off corner, outside CI, on copies whose ``.lib``, ``vdd``, 
 replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose clock source was moved by the
 ``clock_shift_ps`` that the lane bench's replica run (``ratetrio.lane.replica_shift``) finds at that corner
 for these netlists (225.6, 750.9 and 440.7 ps at tt, ss and ff). The deck starts its phases and data 1.6 ns
-late, so that the replica's clock runs before the first word.
+late, so that the replica's clock runs before the first word. The runs are on the schematics of commit
+7a191bd with the deck of commit 04f3360, and were recorded in commit 664c681.
 
 .. table:: Hand-over, codes 0 / 32 / 63
 
@@ -232,7 +222,8 @@ so DR-1 holds at every corner. It was 136 ps with 4 µm path gate pfets, and the
 code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
 
 The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
-ran on copies made the same way, with its twelve characterising retimes on wire C's branch so that wire B's
+ran on copies made the same way (deck of commit 4c1294f, schematics of commit 7a191bd, recorded in commit
+b9e62ce), with its twelve characterising retimes on wire C's branch so that wire B's
 branch carries only its line and the replica as in the lane. It times the ``ckd`` edges after 5.6 ns. With
 the 4.15 µm path gate pfets, the first retimes at ss did not capture before about 4.5 ns, and the window
 after 4 ns that the deck used before found no data change there.
