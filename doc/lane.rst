@@ -12,47 +12,56 @@ symbols go through the model, so its eye can be compared with the transistor eye
 Cost
 ----
 
-The first lane took 52, 47 and 64 CPU minutes at tt, ss and ff and about 4 GB a process. Three things
-brought it down, each measured at tt on the schematic:
+The first lane took 52, 47 and 64 CPU minutes at tt, ss and ff and about 4 GB a process. The table gives each
+step that brought it down, measured at tt on the schematic, and the run that measured it:
 
-=================================================== ============== ============ ========== ===========
-Lane deck                                           kit instances  read (CPU s) lane CPU s peak memory
-=================================================== ============== ============ ========== ===========
-first lane, 10 ps step limit, default ngspice mode  4412           about 500    3096       about 4 GB
-same blocks, 20 ps step, 2 ns start, kit start-up   4412           32           3374       4.41 GB
-one pre-driver an array, 20 ps step, 2 ns start     3500           not apart    3072       3.89 GB
-the same with the kit start-up file                 3500           not apart    1148       3.12 GB
-NAND delay line and its replica                     4080           not apart    1594       3.74 GB
-the same, saving only the vectors read (now)        4080           not apart    1546       3.01 GB
-=================================================== ============== ============ ========== ===========
+=================================================== ========= ============ ========== =========== ==========================
+Lane deck                                           kit       read (CPU s) lane CPU s peak memory Run
+                                                    instances
+=================================================== ========= ============ ========== =========== ==========================
+first lane, 10 ps step limit, default ngspice mode  4412      about 500    3096       about 4 GB  clean clone of 735e680
+same blocks, 20 ps step, 2 ns start, kit start-up   4412      32           3374       4.41 GB     ``signoff sim``, recorded
+                                                                                                  in 4c9e0bb
+one pre-driver an array, 20 ps step, 2 ns start     3500      not apart    3072       3.89 GB     ``signoff sim``, recorded
+                                                                                                  in 972ca28
+the same with the kit start-up file                 3500      not apart    1148       3.12 GB     ``signoff sim``, recorded
+                                                                                                  in 4c9e0bb
+NAND delay line and its replica                     4080      not apart    1594       3.74 GB     ``signoff sim``, recorded
+                                                                                                  in 2d25435
+the same, saving only the vectors read              4080      not apart    1546       3.01 GB     ``signoff sim``, recorded
+                                                                                                  in f770534
+the same with 4.15 µm path gate pfets (today)       4080      not apart    1540       3.02 GB     clean clone of ad88fb6
+=================================================== ========= ============ ========== =========== ==========================
 
 The CPU times depend strongly on what else runs. The second and third rows ran beside seven other
-simulations on the 8 cores, the fourth beside about three and the last beside about ten, so they cannot be
-compared one to one. The NAND line has 302 devices against the first line's 154, and the replica 136, so the
-lane grew by 580 devices and passed its budget of 3.5 GB. About 0.7 GB of that peak was every node's
-waveform, internal device nodes included, kept for every time point. The lane deck now saves only the
-vectors that the bench reads, which brought the peak to 3.0 GB with the same figures
-(``doc/failures/lane-saved-vectors.rst``). The reading time of the netlist is measured on its own
-(``doc/failures/lane-parse-time.rst``).
+simulations on the 8 cores, the fourth beside about three, the sixth beside about ten and the last beside up
+to 17 at the start of the run, so they cannot be compared one to one. The NAND line has 302 devices against the
+first line's 154, and the replica 136, so the lane grew by 580 devices and passed the project's budget of
+3.5 GB a corner. About 0.7 GB of that peak was every node's waveform, internal device nodes included, kept for
+every time point. The lane deck now saves only the vectors that the bench reads, which brought the peak to
+3.0 GB with the same figures (``doc/failures/lane-saved-vectors.rst``). The reading time of the netlist is
+measured on its own (``doc/failures/lane-parse-time.rst``).
 
-The block runs before the lane (replica leg, delay sweep and three pulse runs) took 355 CPU s at tt in the
-same run. Since then the delay sweep stops each code's transient 400 ps after the edge of the code before,
-which took its CPU time from 205 s to 142 s at tt with the same table to the last digit, and its 64 codes
-run as two processes at once. The pulse runs use the lane's 20 ps step limit and run at once with the
-sweep. The transistor lane thus takes about 26 CPU minutes at tt and the whole bench about 31, against a
-budget of 30 for the lane.
+In the clean-clone run of commit ad88fb6 the transistor lane took 1540, 1185 and 1601 CPU s at tt, ss and ff
+and peaked at 3015, 3014 and 3015 MB, within the project's budget of 30 CPU minutes and 3.5 GB a corner. The
+block runs before it (replica leg, delay sweep and three pulse runs) took 381, 315 and 317 CPU s, so the
+whole bench took 32, 25 and 32 CPU minutes. The delay sweep stops each code's transient 400 ps after the edge
+of the code before, which took its CPU time from 205 s to 142 s at tt with the same table to the last digit
+(``signoff sim`` runs recorded in commit f770534), and its 64 codes run as two processes at once. The pulse
+runs use the lane's 20 ps step limit and run at once with the sweep.
 
 The step limit does move the NAND line. In the sweep deck at tt a 20 ps limit makes every code 2.7 to
 6.6 ps later than the 10 ps that the delay bench uses, less at the high codes, and the largest step grows
 from 4.74 to 5.95 ps, so the sweep keeps 10 ps. At the codes trained at tt (25 for A and C, 0 for B) the
 mean of both edges moves by 5.2 and 5.8 ps, so about 0.6 ps of the lane's skew can come from its step
-limit. The skew that the lane reports is measured at its own far-end pads.
+limit. These figures are from runs of the sweep deck with 4 µm path gate pfets (recorded in commit 1b299ab),
+not repeated with 4.15 µm. The skew that the lane reports is measured at its own far-end pads.
 
 How the figures moved
 ---------------------
 
 ============================= ========== =============== ============== ============ ============ =============
-Figure at tt                  first lane 20 ps, kit init one pre-driver trained      NAND line    4.15 um gates
+Figure at tt                  first lane 20 ps, kit init one pre-driver trained      NAND line    4.15 µm gates
 ============================= ========== =============== ============== ============ ============ =============
 symbol errors / compared      0 / 133    0 / 132         0 / 132        0 / 131      0 / 131      0 / 131
 inner eye, worst pair (mV)    322        322.1           322.8          326.1        320.0        331.4
@@ -68,9 +77,15 @@ start of the stream moved 2 ns earlier, which dropped one compared symbol. The s
 22 mW off the lane. The column "trained" uses the codes that the logic found on the model (32 and 0 for the
 delay line, 64 main units up and 65 down with 16 post units from the impedance loop) instead of the
 sweep's code nearest 100 ps. The column "NAND line" has the NAND line, whose code 25 gives B's 100 ps, and
-the replica clocking the first retimes, from ``signoff sim signoff/ratetrio.toml lane --corner tt``. The
-last column has the path gate pfets at 4.15 um and the lane decks saving only the vectors read, and is from
-the clean-clone sign-off run of commit 11d94e6.
+the replica clocking the first retimes. The last column is today's lane, with the path gate pfets at 4.15 µm
+and the lane decks saving only the vectors read.
+
+Each column is one run of bench ``lane`` at tt. The first is from the clean-clone run of commit 735e680, the
+second and the fourth from ``signoff sim signoff/ratetrio.toml lane --corner tt`` as recorded in commit
+4c9e0bb, and the third from the same command as recorded in commit 972ca28. The column "NAND line" is from the
+same command as recorded in commit 2d25435, and the clean-clone run of that commit gave the same figures to the
+digits of its own summary (320 mV, 0.67 UI, 3.5 ps, 78.7 mW). The last column is from the clean-clone run of
+commit ad88fb6, and the runs of commits 11d94e6 and c0c9915 gave the same figures to the last digit.
 
 Power at tt
 -----------
@@ -78,20 +93,22 @@ Power at tt
 Each block group has its own supply source in the lane, measured over 12 words of PRBS7:
 
 ======================================= ============ ============ ===========
-Group                                   first line   NAND line    plan (mW)
-                                        (mW)         (mW)
+Group                                   first line   today        estimate
+                                        (mW)         (mW)         (mW)
 ======================================= ============ ============ ===========
 ``ser5`` and retimes                    3.5          3.5          5
-``delay_mux`` (and ``ck_rep``)          9.9          15.1         17 (with the retimes and clock buffer)
-pre-drivers                             12.9         12.9         12
+``delay_mux`` (and ``ck_rep``)          9.9          15.2         17 (with the retimes and clock buffer)
+pre-drivers                             12.9         13.0         12
 slices and pads                         45.6         45.8         33
 clock buffer                            2.1          1.3          (in the 17 above)
-total                                   74.1         78.7         67
+total                                   74.1         78.8         67
 ======================================= ============ ============ ===========
 
-The NAND lines and the replica draw 5.2 mW more than the first line, and the clock buffer 0.8 mW less,
-because its branches no longer carry the first retimes.
+The first column is the column "trained" above, and the second is from the clean-clone run of commit
+ad88fb6. The last is the estimate that the lane was designed to, from hand calculation before any circuit
+was drawn. The NAND lines and the replica draw 5.3 mW more than the first line, and the clock buffer 0.8 mW
+less, because its branches no longer carry the first retimes.
 
-The slices draw 13 mW more than the plan's 33 mW of output DC, because the enable gates of every
+The slices draw 13 mW more than the estimate's 33 mW of output DC, because the enable gates of every
 enabled group switch with the data from the same supply, and the post tap pulls against the main
 array after every transition. The lane stays well inside the specification's 200 mW.
