@@ -85,7 +85,7 @@ the symbols that the transistor lane carried, and about 131 symbols a corner pro
 
 The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, the delay lines
 and their replica 15.2 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
-78.8 mW in all against the plan's estimate of 67 mW (`doc/lane.rst`).
+78.8 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
 
 | Cost in the clean-clone run of commit ad88fb6 | tt | ss | ff |
 |---|---|---|---|
@@ -110,15 +110,19 @@ Each wire's delay line is a fine stage and seven NAND-selected segments of eight
 Its 16 gates put about 1 ns between `ck_buf` and `ckd` at code 0, so a replica of the line at code 0
 (`ck_rep`) clocks the first retimes, and the five phase windows and the ser5 load come from that clock too.
 In the benches the phases are sources, so the lane bench moves the clock source by the replica's delay at
-the corner. The path gates' pfets are 4.15 um wide, so that the line keeps its duty cycle and its hand-over
-at ss devices and −20 °C as well (`doc/failures/delay_mux-cold-duty.rst`). The crossed corners of every
-block are in `doc/crossed_corners.rst`.
+the corner. Every lane figure above is taken so, which hides the replica's drift of about 490 ps from ff
+to ss (finding R5-5, not fixed yet). The path gates' pfets are 4.15 um wide, so that the line keeps its
+duty cycle and its hand-over at ss devices and −20 °C as well (`doc/failures/delay_mux-cold-duty.rst`).
+The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-Every row that `signoff` judges is met. The parts of the specification that are not built yet (the drawn
-delay line and its planted layout fault, the datasheet and the mode table) are listed in
-`signoff/pending`, which CI prints.
+Every row that `signoff` judges is met, on the schematic. The specification states the eye rows
+(`eye_height`, `eye_width`) with the delay line and mux drawn and extracted, so those two are met on the
+schematic only and stay open until that block is drawn. The parts of the specification that are not built
+yet (the drawn delay line and its planted layout fault, and the datasheet), and the mode table and training
+sequence, which wait for the logic's fixes of the latest review, are listed in `signoff/pending`, which CI
+prints. Findings of that review that are still open are in `doc/design_review.rst`.
 
 ## Building and testing
 
@@ -165,7 +169,8 @@ and 196 CPU minutes in all, and its largest process (a transistor lane) peaked a
 of the machine's memory was in use at once, while the three lanes ran beside the model benches. The
 specification aims at 30 minutes for CI, so the run is 10.5 minutes over that aim. On a 2-core machine
 the same CPU sum needs at least 98 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF
-PASS, with every specification row met and the three planted faults caught. The run of commit 11d94e6,
+PASS, with every row that it judges met (30 of 30, the eye rows on the schematic) and the three planted
+faults caught. The run of commit 11d94e6,
 before the model and flow benches ran at the lowest priority, took 45.8 minutes and 203 CPU minutes. A later run of commit c0c9915, which only shares code between the benches, gave the same values and ended in SIGNOFF PASS in 44.9 minutes and 208 CPU minutes, so the wall time varies by a few minutes from run to run.
 
 ## Repository
