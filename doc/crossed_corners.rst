@@ -29,6 +29,11 @@ corners: the kit's combined library, ``parameters_fet_<devices>``, ``parameters_
 ``.temp``, ``vdd`` and ``rext_scale``. Apart from those lines they match the ss header that
 ``signoff sim signoff/ratetrio.toml delay --corner ss`` writes.
 
+The runs of ``ser5``, ``retime``, the driver and the de-emphasis levels were recorded in commits 24086b4 and
+53b241c, on schematics of those blocks that are unchanged since. The first delay line's runs were recorded in
+commit 53b241c, the NAND line's with 4 µm path gate pfets in commit fa61601, and today's line, with 4.15 µm
+pfets, in commits 04f3360 and c5ad9f5 on the schematics of commit 7a191bd.
+
 ``python3 -m ratetrio.corners prepare CROSSING FOLDER CELLS...`` makes one run folder with the header, the cells'
 netlists in one file and the start-up lines that ``signoff`` gives ngspice, and prints the environment that
 ``signoff`` sets for a command bench (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``,
@@ -81,8 +86,8 @@ code-63 delay, rising edge (ps)  964.20      595.28     766.55        605.27    
 ================================ =========== ========== ============= ============== =============
 
 The last column is the sign-off ss corner from ``signoff sim signoff/ratetrio.toml delay --corner ss`` on the
-same netlists, for comparison. Its one reversal is the falling-edge step from code 31 to 32 (−2.5 ps) that the
-pending list already carries. None of the crossings shows it.
+same netlists, for comparison. Its one reversal is the falling-edge step from code 31 to 32 (−2.5 ps), which
+the pending list carried until the NAND line replaced the first line. None of the crossings shows it.
 
 At ``ss_cold`` the bench stopped with ``no rise edge found for code 62``. Its transients end at 1.8 ns, and the
 second rising edge of ``ckd`` came after that at codes 62 and 63, because the line there is 958 ps and 964 ps from
@@ -94,7 +99,7 @@ it to the last printed digit. Note that at the sign-off ss corner the code-63 ed
 stop time, so the bench is that close to failing there as well.
 
 NAND delay line and replica (``ck_buf``, ``delay_mux``, ``ck_rep``)
-----------------------------------------------------------------
+-------------------------------------------------------------------
 
 The line of seven NAND-selected segments ran once at each crossing with bench ``delay`` as it stands, and
 ``dr1_chain.sp`` ran at ``ss_cold``, the crossing with the longest line, on a copy made as in the section on
@@ -252,6 +257,9 @@ retime
 runs a toggling pattern through both retimes into ``delay_mux`` at codes 0, 32 and 63. It times the hand-over
 from ``ck`` to ``ckd`` and each latch of ``delay_mux`` against its own clock. The block stops working where a
 hand-over setup or hold falls below what the retime needs, or a latch margin below zero.
+These runs were made on the first line, with the first retime on ``ck``, so the hand-over and latch rows
+below belong to that line. Today's chain at the crossings is in the section on the NAND line above, and the
+latch deck has not been run at the crossings on today's line.
 
 ============================================ =========== ========== ============= ==============
 Figure                                       ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
@@ -333,12 +341,13 @@ point.
 
 The delay range follows the capacitor corner far more than the devices or the temperature. It is 146 ps with
 low capacitors at ``ff_hot`` and 241 ps with high ones at ``ff_rc_high``, and 180 ps against 376 ps for the two
-ss crossings. That matches the cause that the pending list gives for the sign-off ff corner, and the fix named
-there, about 25 % more load per unit, would cover ``ff_hot`` too.
+ss crossings. That was also the cause of the first line's miss at the sign-off ff corner. The NAND line that
+replaced it keeps at least 182 ps at every crossing.
 
 ``ser5`` and ``retime`` keep every bit in order at every crossing. Their smallest margins are the ``ser5`` setup
-at ``ss_rc_low`` (67 ps before the ph3 rise, so 333 ps of the 400 ps budget left for the route) and the
-hand-over hold at code 63 at ``ss_cold`` (78 ps). The ``zcal`` loop lands both sides within 1.7 Ohm of 50 Ohm
+at ``ss_rc_low`` (67 ps before the ph3 rise, so 333 ps of the 400 ps budget left for the route) and, on
+today's line, the hand-over setup at code 0 at ``ss_cold`` (127 ps in the chain deck). On the first line the
+hand-over hold at code 63 at ``ss_cold`` was 78 ps. The ``zcal`` loop lands both sides within 1.7 Ohm of 50 Ohm
 and the mid level within 0.31 % of swing at every crossing, and the largest de-emphasis moves by at most 0.3 dB
 from one crossing to another.
 
