@@ -78,7 +78,7 @@ still over an antenna ratio after detailed routing, which none was in the run be
 Timing at each corner
 ---------------------
 
-The flow's own report times both corners in one session, which mixes their clock latencies. After routing,
+The flow's own report times both corners in one OpenSTA run, which mixes their clock latencies. After routing,
 the script therefore opens the final database once for each corner with only that corner's Liberty, the
 flow's OpenRCX parasitics (``6_final.spef``) and the SDC (``flow/corner_sta.tcl``), and takes the worst
 setup and hold slack over every path group, recovery and removal included. Router violations and the cell
@@ -90,7 +90,8 @@ Results
 The figures below come from one run of the bench ``flow`` (``signoff sim signoff/ratetrio.toml flow``,
 no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it. It
 is the run with the zcal mean register, the encoder's first prefix level in its fold stage and the placement
-and routing settings above.
+and routing settings above, as recorded in commit 3fc1b53. The clean-clone run of commit ad88fb6 gave the
+same violations, antenna nets, slacks, cell count and area, in 1212 CPU seconds and 820 s of wall time.
 
 =============================== ============ ==============================================================
 Figure                          Value        Note

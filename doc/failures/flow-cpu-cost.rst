@@ -1,7 +1,7 @@
 The flow takes twice its share of CI
 ====================================
 
-The plan gives the logic bench and the flow about 10 minutes of CI together. The last run of bench
+Our CPU budget gave the logic bench and the flow about 10 minutes of CI together. The last run of bench
 ``flow`` before the fix took 3406 CPU seconds and 1428 s of wall time on 4 threads, 741 CPU seconds of
 it in global routing and 2279 in detailed routing, and the router's first iteration left 2361
 violations on a block of 7181 cells.

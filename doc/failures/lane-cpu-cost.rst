@@ -1,7 +1,7 @@
 Transistor lane over its CPU budget
 ===================================
 
-The plan budgeted about one CPU second per simulated bit, or 6 CPU minutes for 127 symbols a corner.
+Our first budget allowed about one CPU second per simulated bit, or 6 CPU minutes for 127 symbols a corner.
 The whole transistor lane costs about ten times that. With every block but the flip-flops on
 stand-ins the lane took 13 CPU minutes, and the pre-drivers and unit legs added another 29, because
 every unit pre-driver of a wire switches with its rail whether its group is enabled or not. KLU and a
