@@ -122,7 +122,7 @@ Every row that `signoff` judges is met, on the schematic. The specification stat
 schematic only and stay open until that block is drawn. The parts of the specification that are not built
 yet (the drawn delay line and its planted layout fault, and the datasheet), and the mode table and training
 sequence, which wait for the logic's fixes of the latest review, are listed in `signoff/pending`, which CI
-prints. Findings of that review that are still open are in `doc/design_review.rst`.
+prints. The findings of that review that are still open are listed in the design review.
 
 ## Building and testing
 
