@@ -54,7 +54,7 @@ The same deck moves the launch of a second word toward the ph3 rise by bisection
 counts as loaded when ``q`` is on its side of vdd/2 by 10 % of vdd at every window centre. ``ser5_prbs.sp`` runs
 26 words of PRBS7 (130 bits) at tt and samples ``q`` at each window centre. Both decks run from the project root
 on the netlists that ``make netlists`` writes into ``build/xschem``. The ss and ff columns come from the order
-deck with its ``.lib`` corner, ``vdd`` and ``.temp`` lines changed. The runs were made at commit aed1eff, and the ``ser5`` and
+deck with its ``.lib`` corner, ``vdd`` and ``.temp`` lines changed. The runs were recorded in commit aed1eff, and the ``ser5`` and
 ``retime`` schematics are unchanged since.
 
 =================================== ========= ========= ========= ===================
