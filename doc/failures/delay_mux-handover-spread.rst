@@ -24,6 +24,6 @@ every bit one 800 ps period early (``benches/retime_margin.sp`` and ``benches/dr
 Without the launch delay tt failed instead (4.7 ps of setup at code 0).
 
 A line that wraps at ss would break the lane's PRBS rows there, which the first lane met, so the lane keeps
-the first line of MIM loads for now. The lasting fix changes how the hand-over is clocked. One way is to retime the
-data a second time on a copy of the line's code-0 path shortened by a few gates, so that the hand-over onto
-``ckd`` sees only the code range plus a fixed offset that tracks the corners.
+the first line of MIM loads for now. The lasting fix changes how the hand-over is clocked. One way is to
+retime the data a second time on a copy of the line's code-0 path shortened by a few gates, so that the
+hand-over onto ``ckd`` sees only the code range plus a fixed offset that tracks the corners.
