@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratetrio import symbols
+from ratetrio import calibration, symbols
 from ratetrio.plant import Plant, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,42 +87,6 @@ def _vote(samples):
         raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
     ones = sum(samples)
     return int(2 * ones > len(samples)), int(abs(2 * ones - len(samples)) == 1)
-
-
-def zcal_twin(decide):
-    """Impedance loop decided as the RTL decides it, from decide(sel_pd, swap, code_pu, code_pd)."""
-    stored = {}
-    for sel_pd in (0, 1):
-        results = []
-        for swap in (0, 1):
-            def trial(code):
-                return decide(sel_pd, swap, stored[0], code) if sel_pd else decide(sel_pd, swap, code, 0)
-
-            if trial(0):
-                return {'zcal_done': 0, 'zcal_fail': 1}
-            code = 0
-            disagreements = 0
-            result = None
-            while result is None:
-                code += 1
-                if code > 127:
-                    return {'zcal_done': 0, 'zcal_fail': 1}
-                if not trial(code):
-                    continue
-                if code + 1 > 127:
-                    return {'zcal_done': 0, 'zcal_fail': 1}
-                if trial(code + 1):
-                    result = code
-                else:
-                    code += 1
-                    disagreements += 1
-                    if disagreements > 4:
-                        return {'zcal_done': 0, 'zcal_fail': 1}
-            results.append(result)
-        stored[sel_pd] = (results[0] + results[1] + 1) >> 1
-        if not 40 <= stored[sel_pd] <= 127:
-            return {'zcal_done': 0, 'zcal_fail': 1}
-    return {'zcal_done': 1, 'zcal_fail': 0, 'zcode_pu': stored[0], 'zcode_pd': stored[1]}
 
 
 def majority(sample, samples=5):
@@ -376,14 +340,47 @@ def check_train(path, expect, result, compare_twin=True):
 OFFSET_BUDGET = 1 / 56 + 0.005
 
 
-def check_zcal(path, expect, result, preset='long'):
+def replay_calibration(votes, result):
+    """Run calibration.calibrate on the samples of each RTL decision, in the RTL's order."""
+    votes = [(tuple(codes), samples) for codes, samples in votes]
+    taken = []
+
+    def reached(sel_pd, swap, code_pu, code_pd):
+        index = len(taken)
+        codes = (sel_pd, swap, code_pu, code_pd)
+        if index >= len(votes) or votes[index][0] != codes:
+            raise LogicRunError(f'calibrate tries {codes} where the RTL took decision {index} '
+                                f'at {votes[index][0] if index < len(votes) else "none"}')
+        taken.append(index)
+        return _vote(votes[index][1])[0]
+
+    try:
+        copy = calibration.calibrate(reached)
+    except (LogicRunError, ValueError, calibration.CalibrationError) as error:
+        return False, str(error)
+    ours = (1, 0, copy.code_pu, copy.code_pd) if copy.done else (0, 1, *RESET_ZCODE)
+    same = len(taken) == len(votes) and \
+        ours == (result['zcal_done'], result['zcal_fail'], result['zcode_pu'], result['zcode_pd'])
+    outcome = f'{copy.code_pu}/{copy.code_pd}' if copy.done else f'fail in the {copy.step} step ({copy.reason})'
+    return same, f'{outcome} after {len(taken)} of {len(votes)} decisions'
+
+
+def check_zcal(path, expect, result, preset='long', replay=True):
     plant = load(path)
     impedance = plant.impedance
+
+    # the one Python copy of the loop, on the samples that each RTL decision took
+    replayed = ''
+    same = True
+    if replay:
+        same, detail = replay_calibration(result['votes'], result)
+        replayed = f', calibrate on the same samples {"agrees" if same else "differs"}: {detail}'
+
     if expect == 'fail':
         passed = result['zcal_fail'] == 1 and result['zcal_done'] == 0 \
             and (result['zcode_pu'], result['zcode_pd']) == RESET_ZCODE
-        return passed, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
-                        f'{result["zcode_pu"]}/{result["zcode_pd"]}')
+        return passed and same, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
+                                 f'{result["zcode_pu"]}/{result["zcode_pd"]}{replayed}')
     trip_pu = impedance.trip_pullup()
     trip_pd = impedance.trip_pulldown(result['zcode_pu'])
     error_pu = result['zcode_pu'] - trip_pu
@@ -403,11 +400,13 @@ def check_zcal(path, expect, result, preset='long'):
               f'trip {trip_pu:.2f}/{trip_pd:.2f} ({error_pu:+.2f}/{error_pd:+.2f} codes, {rule}), '
               f'main/post pu {result["main_pu"]}/{result["post_pu"]} pd {result["main_pd"]}/{result["post_pd"]}, '
               f'{result["cycles"]} cycles')
+    passed = passed and same
+    detail += replayed
     if _is_clean(path, 'impedance'):
-        twin = zcal_twin(plant.clean_zcal_out)
-        same = (twin['zcode_pu'], twin['zcode_pd']) == (result['zcode_pu'], result['zcode_pd'])
-        passed = passed and same
-        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+        copy = calibration.calibrate(plant.clean_zcal_out)
+        agrees = (copy.code_pu, copy.code_pd) == (result['zcode_pu'], result['zcode_pd'])
+        passed = passed and agrees
+        detail += f', calibrate on the plant {"agrees" if agrees else f"differs: {copy.code_pu}/{copy.code_pd}"}'
     return passed, detail
 
 
@@ -517,10 +516,11 @@ def run_bench(workdir, out=print):
         jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
         checks.append((name, lambda result, p=path, e=expect: check_zcal(p, e, result)))
 
+    # a timed-out loop stops in the middle of a decision, so there is nothing to replay
     name, plant, timing = ZCAL_TIMEOUT_CASE
     path = CASES / f'{plant}.json'
     jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long', 'timing': timing})
-    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result)))
+    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result, replay=False)))
 
     for case in DEEMPH_CASES:
         name, pu, pd, preset, alpha_register = case

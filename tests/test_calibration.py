@@ -4,6 +4,7 @@ import pytest
 
 from ratetrio import calibration
 from ratetrio.calibration import Calibration, CalibrationError, ReplicaModel, calibrate
+from ratetrio.plant import Plant
 
 VDD = 1.8
 
@@ -88,6 +89,17 @@ def test_window_edges():
     outside = calibrate(pullup_only(lambda code: code >= 39))
     assert inside.done and inside.code_pu == 40
     assert (outside.reason, outside.step) == ('window', 'pull-up')
+
+
+def test_logic_bench_table_plant():
+    # the impedance plant of the logic bench: 8030 Ohm pull-up legs trip at 80.3 units
+    plant = Plant({'impedance': {'kind': 'table', 'unit_pu_ohm': 8030.0}})
+    result = calibrate(plant.clean_zcal_out)
+    assert result.done and (result.code_pu, result.code_pd) == (81, 81)
+    assert (calibrate(lambda *args: 1).reason, calibrate(lambda *args: 0).reason) == ('start', 'range')
+    # a loop that reaches at code 30 every time stores 30, below the window
+    low = calibrate(lambda sel_pd, swap, code_pu, code_pd: int((code_pd if sel_pd else code_pu) >= 30))
+    assert (low.reason, low.step, low.results) == ('window', 'pull-up', {(0, 0): 30, (0, 1): 30})
 
 
 def test_start_check():

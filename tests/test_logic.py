@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratetrio import logic, symbols
+from ratetrio import calibration, logic, symbols
 from ratetrio.plant import Plant, PlantError, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -266,14 +266,55 @@ def test_train_twin_direction_and_range():
     assert logic.train_twin(scripted({63: 1}))['train_fail'] == 1
 
 
-def test_zcal_twin():
+def zcal_votes(reached, samples=5):
+    # decisions as the bench records them from the RTL: trial codes, then the samples, all agreeing
+    votes = []
+
+    def record(sel_pd, swap, code_pu, code_pd):
+        value = reached(sel_pd, swap, code_pu, code_pd)
+        votes.append([[sel_pd, swap, code_pu, code_pd], [value] * samples])
+        return value
+    calibration.calibrate(record)
+    return votes
+
+
+def zcal_result(done, pu=80, pd=80):
+    return {'zcal_done': int(done), 'zcal_fail': int(not done), 'zcode_pu': pu, 'zcode_pd': pd}
+
+
+def test_replay_calibration_on_rtl_samples():
     plant = Plant({'impedance': {'kind': 'table', 'unit_pu_ohm': 8030.0}})
-    result = logic.zcal_twin(plant.clean_zcal_out)
-    assert (result['zcode_pu'], result['zcode_pd']) == (81, 81)
-    assert logic.zcal_twin(lambda *args: 1)['zcal_fail'] == 1
-    assert logic.zcal_twin(lambda *args: 0)['zcal_fail'] == 1
-    # the window: a loop that reaches at code 30 every time stores 30, below 40
-    assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
+    votes = zcal_votes(plant.clean_zcal_out)
+    same, detail = logic.replay_calibration(votes, zcal_result(True, 81, 81))
+    assert same and detail == f'81/81 after {len(votes)} of {len(votes)} decisions'
+    # another result, one decision too few or too many, or a pull-down code swapped with the pull-up's
+    assert not logic.replay_calibration(votes, zcal_result(True, 81, 80))[0]
+    assert not logic.replay_calibration(votes, zcal_result(False))[0]
+    assert not logic.replay_calibration(votes[:-1], zcal_result(True, 81, 81))[0]
+    assert not logic.replay_calibration(votes + [votes[-1]], zcal_result(True, 81, 81))[0]
+    wrong = [[list(codes), samples] for codes, samples in votes]
+    wrong[-3][0] = [1, 1, wrong[-3][0][3], wrong[-3][0][2]]
+    same, detail = logic.replay_calibration(wrong, zcal_result(True, 81, 81))
+    assert not same and f'decision {len(votes) - 3} at' in detail
+
+
+def test_replay_calibration_decides_by_majority():
+    # every decision won 3 to 2 gives the same codes, every decision lost 2 to 3 fails the start check
+    votes = [[codes, [1 - value] * 2 + [value] * 3] for codes, (value, *_) in
+             zcal_votes(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 60), samples=1)]
+    assert logic.replay_calibration(votes, zcal_result(True, 60, 60))[0]
+    flipped = [[codes, [1 - sample for sample in samples]] for codes, samples in votes]
+    same, detail = logic.replay_calibration(flipped[:1], zcal_result(False))
+    assert same and 'start' in detail
+
+
+def test_replay_calibration_refuses_garbled_samples():
+    votes = zcal_votes(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 60))
+    votes[4][1] = [0, 2, 0]
+    same, detail = logic.replay_calibration(votes, zcal_result(True, 60, 60))
+    assert not same and '0 or 1' in detail
+    votes[4][1] = []
+    assert not logic.replay_calibration(votes, zcal_result(True, 60, 60))[0]
 
 
 def voted(decisions, close_codes, default=0):

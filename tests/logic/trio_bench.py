@@ -130,9 +130,19 @@ class Bench:
             await self.write('PRESET', 6 | (13 << 8) | (job['alpha_register'] << 16))
         await self.write('CTRL', ctrl('ZCAL', preset=preset, start=True))
 
+        # Trial codes and samples of each decision, for the replay through calibration.calibrate. On
+        # the rising edge the signals still hold their values from before it, so a sample read in TAKE
+        # is the one that this edge counts.
+        decide = dut.dut.u_zcal.u_decide
+        votes = []
+
         def answer():
-            dut.zcal_out.value = plant.zcal_out(int(dut.zcal_sel_pd.value), int(dut.zcal_swap.value),
-                                                int(dut.zcal_pu.value), int(dut.zcal_pd.value))
+            codes = [int(getattr(dut, name).value) for name in ('zcal_sel_pd', 'zcal_swap', 'zcal_pu', 'zcal_pd')]
+            if int(decide.state.value) == TAKE:
+                if int(decide.taken.value) == 0:
+                    votes.append([codes, []])
+                votes[-1][1].append(int(decide.sample.value))
+            dut.zcal_out.value = plant.zcal_out(*codes)
 
         cycles = await self.loop(dut.dut.u_zcal.busy, answer)
         await self.cycles(8)
@@ -140,6 +150,7 @@ class Bench:
         result = {key: status[key] for key in ('zcal_done', 'zcal_fail', 'busy')}
         result.update(self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd'))
         result.update(await self.codes())
+        result['votes'] = votes
         result['cycles'] = cycles
         return result
 
