@@ -202,8 +202,12 @@ def record_rails(workdir, toggle_words, prbs_words):
     return {name: np.array(result[name], dtype=int) for name in symbols.RAIL_NAMES}
 
 
+RESET_FIGURES = ('output_bits', 'unknown_held', 'wrong_held', 'unknown_released', 'unknown_mid_held',
+                 'wrong_mid_held', 'unknown_mid_released', 'training_errors', 'unknown_outputs')
+
+
 def reset_test(workdir):
-    """Icarus reset test: the number of output bits that are ever X or Z after reset."""
+    """Icarus reset test: output bits that were X or Z, or off their reset value, in each phase."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / 'tb_reset.vvp'
@@ -213,10 +217,37 @@ def reset_test(workdir):
         raise LogicRunError(f'reset test compile failed:\n{compile_run.stderr}')
     run = subprocess.run(['vvp', '-n', str(image)], capture_output=True, text=True)
     (workdir / 'reset.log').write_text(run.stdout + run.stderr)
-    found = re.findall(rf'^{RESET_KEY} = (\d+)$', run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(found) != 1:
-        raise LogicRunError(f'reset test did not finish, see {workdir / "reset.log"}')
-    return int(found[0])
+    return read_reset_figures(run.stdout, run.returncode, workdir / 'reset.log')
+
+
+def read_reset_figures(text, returncode=0, log='the reset log'):
+    figures = {}
+    for name in RESET_FIGURES:
+        found = re.findall(rf'^reset_{name} = (\d+)$', text, re.MULTILINE)
+        if len(found) != 1:
+            raise LogicRunError(f'reset test did not print reset_{name} once, see {log}')
+        figures[name] = int(found[0])
+    if returncode != 0:
+        raise LogicRunError(f'reset test did not finish, see {log}')
+    return figures
+
+
+def check_reset(figures):
+    """Reset cases: held after a few cycles, released, and asserted in the middle of training."""
+    held = figures['unknown_held'] + figures['wrong_held']
+    mid = figures['unknown_mid_held'] + figures['wrong_mid_held'] + figures['unknown_mid_released'] \
+        + figures['training_errors']
+    bits = figures['output_bits']
+    return [
+        ('reset_held', held == 0, f'{figures["unknown_held"]} of {bits} output bits unknown and '
+                                   f'{figures["wrong_held"]} off their reset value while reset is held'),
+        ('reset_release', figures['unknown_released'] == 0,
+         f'{figures["unknown_released"]} output bits unknown after the release, in every mode'),
+        ('reset_mid_training', mid == 0,
+         f'reset during training: {figures["unknown_mid_held"]} bits unknown and {figures["wrong_mid_held"]} '
+         f'off their reset value while held, {figures["unknown_mid_released"]} unknown after the release, '
+         f'{figures["training_errors"]} checks of the stopped training failed'),
+    ]
 
 
 # bench cases
@@ -556,11 +587,12 @@ def run_bench(workdir, out=print):
         failures += not passed
         out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
 
-    unknown = reset_test(workdir / 'reset')
-    cases = len(checks) + 1
-    failures += unknown != 0
-    out(f'case reset: {"pass" if unknown == 0 else "FAIL"}, {unknown} output bits unknown after reset')
-    return {'failures': failures, 'cases': cases, RESET_KEY: unknown,
+    figures = reset_test(workdir / 'reset')
+    reset_cases = check_reset(figures)
+    for name, passed, detail in reset_cases:
+        failures += not passed
+        out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+    return {'failures': failures, 'cases': len(checks) + len(reset_cases), RESET_KEY: figures['unknown_outputs'],
             'logic_cpu_s': round(_cpu_seconds() - started, 2)}
 
 

@@ -187,19 +187,74 @@ def test_prbs_reference():
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    assert logic.reset_test(tmp_path) == 0
+    figures = logic.reset_test(tmp_path)
+    assert figures['output_bits'] == 145
+    assert all(value == 0 for name, value in figures.items() if name != 'output_bits')
+    assert all(passed for _, passed, _ in logic.check_reset(figures))
+
+
+def rtl_copy(tmp_path, monkeypatch, name, old, new):
+    copy = tmp_path / 'rtl'
+    shutil.copytree(ROOT / 'rtl', copy)
+    source = copy / name
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    monkeypatch.setattr(logic, 'RTL', sorted(copy.glob('*.sv')))
 
 
 def test_reset_test_sees_a_missing_reset(tmp_path, monkeypatch):
-    copy = tmp_path / 'rtl'
-    shutil.copytree(ROOT / 'rtl', copy)
     # the stored pull-up code is loaded only by the loop or an override
-    source = copy / 'trio_zcal.sv'
-    text = source.read_text()
-    assert "            zcode_pu <= 7'd80;\n" in text
-    source.write_text(text.replace("            zcode_pu <= 7'd80;\n", '', 1))
-    monkeypatch.setattr(logic, 'RTL', sorted(copy.glob('*.sv')))
-    assert logic.reset_test(tmp_path / 'run') > 0
+    rtl_copy(tmp_path, monkeypatch, 'trio_zcal.sv', "            zcode_pu <= 7'd80;\n", '')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['unknown_outputs'] > 0 and figures['unknown_released'] > 0
+
+
+def test_reset_test_sees_an_output_without_reset_while_held(tmp_path, monkeypatch):
+    # main_pu stays unknown while held, and keeps its training value through the later reset
+    rtl_copy(tmp_path, monkeypatch, 'trio_tx_ctrl.sv', "            main_pu <= '0;\n", '')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['unknown_held'] == 7 and figures['wrong_mid_held'] > 0
+    assert figures['unknown_outputs'] == 7
+    assert not logic.check_reset(figures)[0][1]
+
+
+def test_reset_test_sees_a_reset_asserted_on_the_clock(tmp_path, monkeypatch):
+    # a synchroniser that asserts on the next edge leaves training's codes out for part of a cycle
+    rtl_copy(tmp_path, monkeypatch, 'trio_reset_sync.sv', 'always_ff @(posedge ck or negedge rst_n)',
+             'always_ff @(posedge ck)')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['wrong_mid_held'] > 0 and figures['unknown_outputs'] == 0
+    assert [passed for _, passed, _ in logic.check_reset(figures)] == [True, True, False]
+
+
+RESET_PRINT = '''reset_output_bits = 145
+reset_unknown_held = 0
+reset_wrong_held = 0
+reset_unknown_released = 2
+reset_unknown_mid_held = 0
+reset_wrong_mid_held = 0
+reset_unknown_mid_released = 0
+reset_training_errors = 1
+reset_unknown_outputs = 2
+'''
+
+
+def test_reset_figures_read_and_judged():
+    figures = logic.read_reset_figures(RESET_PRINT)
+    assert figures['unknown_released'] == 2 and figures['training_errors'] == 1
+    assert [passed for _, passed, _ in logic.check_reset(figures)] == [True, False, False]
+
+
+@pytest.mark.parametrize('text, returncode', [
+    (RESET_PRINT.replace('reset_training_errors = 1\n', ''), 0),
+    (RESET_PRINT.replace('= 2\n', '= x\n', 1), 0),
+    (RESET_PRINT + 'reset_unknown_held = 3\n', 0),
+    (RESET_PRINT, 1),
+])
+def test_reset_figures_missing_garbled_or_failed(text, returncode):
+    with pytest.raises(logic.LogicRunError):
+        logic.read_reset_figures(text, returncode)
 
 
 def test_train_both_signs(tmp_path):
