@@ -486,6 +486,150 @@ def check_registers(result):
         f'driver codes held in HS_PRBS and updated in OFF, training left halfway keeps dly_ac {left[0]["dly_ac"]}'
 
 
+# Mode changes. A trace holds the driver codes on the 40 ck125 edges after a CTRL write, and the codes
+# must have reached their final value within DRAIN_CYCLES, which is longer than the de-emphasis pipeline.
+DRAIN_CYCLES = 8
+# short, long and register alpha written in HS and again in OFF
+PRESET_WRITE = (20, 9, 40)
+
+
+def expected_codes(zcode_pu, zcode_pd, alpha):
+    codes = {}
+    codes['main_pu'], codes['post_pu'] = driver_codes(zcode_pu, alpha)
+    codes['main_pd'], codes['post_pd'] = driver_codes(zcode_pd, alpha)
+    return codes
+
+
+def _short(codes):
+    return f'{codes["main_pu"]}/{codes["post_pu"]} {codes["main_pd"]}/{codes["post_pd"]}'
+
+
+def settled(trace, expected):
+    """The first cycle from which a trace holds the expected codes to its end, or None."""
+    if not trace:
+        raise ValueError('empty trace of driver codes')
+    cycle = len(trace)
+    while cycle > 0 and trace[cycle - 1] == expected:
+        cycle -= 1
+    return cycle if cycle < len(trace) else None
+
+
+def _trace_problems(name, trace, expected, old=None):
+    """Codes that do not reach the expected value within DRAIN_CYCLES and hold it, or that move at all
+    when old is given."""
+    cycle = settled(trace, expected)
+    if old is not None and any(codes != old for codes in trace):
+        moved = next(codes for codes in trace if codes != old)
+        return [f'{name}: codes moved from {_short(old)} to {_short(moved)}']
+    if cycle is None:
+        return [f'{name}: codes end at {_short(trace[-1])}, expected {_short(expected)}']
+    if cycle > DRAIN_CYCLES:
+        return [f'{name}: codes reach {_short(expected)} only {cycle} cycles after the write']
+    return []
+
+
+def _fields_problems(name, seen, mode, preset_sel, alpha=None):
+    problems = []
+    if (seen['mode'], seen['preset_sel']) != (mode, preset_sel):
+        problems.append(f'{name}: CTRL reads mode {seen["mode"]} preset_sel {seen["preset_sel"]}, '
+                        f'expected {mode} and {preset_sel}')
+    if alpha is not None and seen['alpha'] != list(alpha):
+        problems.append(f'{name}: PRESET reads {seen["alpha"]}, expected {list(alpha)}')
+    return problems
+
+
+def _telling(expected, before):
+    # a case whose final codes equal the stale ones could not fail
+    return [] if expected != before else [f'case cannot tell: expected codes {_short(expected)} are the old ones']
+
+
+def check_zcode_then_hs(job, result):
+    expected = expected_codes(job['zcode_pu'], job['zcode_pd'], ALPHA['long'])
+    problems = _telling(expected, result['before'])
+    if (result['zcode_pu'], result['zcode_pd']) != (job['zcode_pu'], job['zcode_pd']):
+        problems.append(f'ZCODE reads {result["zcode_pu"]}/{result["zcode_pd"]}')
+    problems += _fields_problems('CTRL', result, 3, 1)
+    problems += _trace_problems('HS_PRBS', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'ZCODE {job["zcode_pu"]}/{job["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the CTRL write'
+
+
+def check_preset_with_mode(job, result):
+    short = expected_codes(*RESET_ZCODE, ALPHA['short'])
+    expected = expected_codes(*RESET_ZCODE, ALPHA['long'])
+    problems = _telling(expected, short)
+    if not result['train_done'] or result['before'] != short:
+        problems.append(f'training at the short preset: train_done {result["train_done"]}, '
+                        f'codes {_short(result["before"])}, expected {_short(short)}')
+    problems += _fields_problems('CTRL', result, 4, 1)
+    problems += _trace_problems('HS_DATA', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'short {_short(short)} to long {_short(expected)} {cycle} cycles after one CTRL write'
+
+
+def check_hs_after_zcal(job, result):
+    expected = expected_codes(result['zcode_pu'], result['zcode_pd'], ALPHA['long'])
+    problems = _telling(expected, result['before'])
+    if not result['zcal_done']:
+        problems.append('impedance loop did not end in zcal_done')
+    problems += _fields_problems('CTRL', result, 3, 1)
+    problems += _trace_problems('HS_PRBS', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the write'
+
+
+def check_refused_in_hs(job, result):
+    units = RESET_ZCODE
+    reset_alpha = (ALPHA['short'], ALPHA['long'], 0)
+    hs = result['hs']['codes']
+    problems = _fields_problems('HS_PRBS', result['hs'], 3, 1, reset_alpha)
+    if hs != expected_codes(*units, ALPHA['long']):
+        problems.append(f'HS_PRBS entered from reset with codes {_short(hs)}')
+
+    # refused in HS, the codes never move
+    for name, mode in (('preset_in_hs', 3), ('ctrl_in_hs', 3), ('data_in_hs', 4), ('leave_hs', 0)):
+        problems += _fields_problems(name, result[name], mode, 1, reset_alpha)
+        problems += _trace_problems(name, result[name]['trace'], hs, old=hs)
+
+    # taken in OFF, and on the write that enters HS from OFF
+    later = (('preset_in_off', 1, PRESET_WRITE[1]), ('ctrl_in_off', 0, PRESET_WRITE[0]),
+             ('enter_hs', 2, PRESET_WRITE[2]))
+    for name, preset_sel, alpha in later:
+        mode = 3 if name == 'enter_hs' else 0
+        problems += _fields_problems(name, result[name], mode, preset_sel, PRESET_WRITE)
+        problems += _trace_problems(name, result[name]['trace'], expected_codes(*units, alpha))
+    finals = [result[name]['trace'][-1] for name, _, _ in later]
+    if len({_short(codes) for codes in finals + [hs]}) != 4:
+        problems.append('case cannot tell: two steps end at the same codes')
+    return not problems, '; '.join(problems) or \
+        'PRESET and preset_sel writes refused in HS_PRBS and HS_DATA and on the write that leaves HS, ' \
+        f'codes held at {_short(hs)}, then taken in OFF ({_short(finals[0])}, {_short(finals[1])}) and ' \
+        f'on the entry to HS_PRBS ({_short(finals[2])})'
+
+
+MODE_CASES = [
+    ('mode_zcode_then_hs', {'job': 'zcode_then_hs', 'zcode_pu': 70, 'zcode_pd': 90}, check_zcode_then_hs),
+    ('mode_preset_with_mode', {'job': 'preset_with_mode', 'plant': 'b_late_tt'}, check_preset_with_mode),
+    ('mode_hs_after_zcal', {'job': 'hs_after_zcal', 'plant': 'zcal_nominal'}, check_hs_after_zcal),
+    ('mode_refused_in_hs', {'job': 'refused_in_hs',
+                            'preset': PRESET_WRITE[0] | (PRESET_WRITE[1] << 8) | (PRESET_WRITE[2] << 16)},
+     check_refused_in_hs),
+]
+
+
+def mode_cases():
+    """The mode change cases as (name, job, check), plant names resolved to files."""
+    cases = []
+    for name, job, check in MODE_CASES:
+        if 'plant' in job:
+            job = dict(job, plant=_plant_path(CASES / f'{job["plant"]}.json'))
+        cases.append((name, job, check))
+    return cases
+
+
 # PRBS polynomials x^length + x^tap + 1, by CTRL prbs_sel
 PRBS_TAPS = {0: (7, 6), 1: (9, 5), 2: (15, 14), 3: (23, 18), 4: (31, 28)}
 
@@ -561,6 +705,10 @@ def run_bench(workdir, out=print):
 
     jobs.append({'job': 'registers'})
     checks.append(('registers', check_registers))
+
+    for name, job, check in mode_cases():
+        jobs.append(job)
+        checks.append((name, lambda result, j=job, c=check: c(j, result)))
 
     toggle_words, prbs_words = 4, 32
     jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})

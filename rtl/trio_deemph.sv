@@ -1,6 +1,6 @@
 // Main and post units from a calibrated count and a de-emphasis preset. The product, the clamp and the
-// subtraction are taken in three registered steps to keep them off the ck125 critical path; the codes only
-// follow them in OFF, ZCAL and TRAIN, so three cycles of latency cost nothing.
+// subtraction are taken in three registered steps to keep them off the ck125 critical path. The driver
+// codes change only outside HS and in the follow window after entering it, so the latency costs nothing.
 module trio_deemph (
     input  logic ck,
     input  logic rst_n,

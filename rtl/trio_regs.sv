@@ -36,6 +36,12 @@ module trio_regs (
     localparam logic [5:0] ADDR_TIMING = 6'h14;
 
     localparam logic [2:0] MODE_OFF = 3'd0;
+    localparam logic [2:0] MODE_HS_PRBS = 3'd3;
+    localparam logic [2:0] MODE_HS_DATA = 3'd4;
+
+    logic high_speed;
+
+    assign high_speed = mode == MODE_HS_PRBS || mode == MODE_HS_DATA;
 
     // code overrides are taken in OFF only, and refused in every other mode
     assign zcode_write = reg_we && reg_addr == ADDR_ZCODE && mode == MODE_OFF;
@@ -60,17 +66,22 @@ module trio_regs (
             start <= 1'b0;
             if (reg_we)
                 case (reg_addr)
+                    // The preset reaches the driver only while the codes follow the pipeline, so
+                    // preset_sel and PRESET are refused in HS. A CTRL write that enters HS from OFF,
+                    // ZCAL or TRAIN still takes its preset_sel.
                     ADDR_CTRL: begin
                         mode <= (reg_wdata[2:0] <= 3'd4) ? reg_wdata[2:0] : MODE_OFF;
                         prbs_sel <= (reg_wdata[6:4] <= 3'd4) ? reg_wdata[6:4] : 3'd0;
-                        preset_sel <= (reg_wdata[9:8] <= 2'd2) ? reg_wdata[9:8] : 2'd1;
+                        if (!high_speed)
+                            preset_sel <= (reg_wdata[9:8] <= 2'd2) ? reg_wdata[9:8] : 2'd1;
                         start <= reg_wdata[12];
                     end
-                    ADDR_PRESET: begin
-                        alpha_short <= reg_wdata[5:0];
-                        alpha_long <= reg_wdata[13:8];
-                        alpha_register <= reg_wdata[21:16];
-                    end
+                    ADDR_PRESET:
+                        if (!high_speed) begin
+                            alpha_short <= reg_wdata[5:0];
+                            alpha_long <= reg_wdata[13:8];
+                            alpha_register <= reg_wdata[21:16];
+                        end
                     ADDR_TIMING: begin
                         cycles_per_step <= reg_wdata[7:0];
                         samples <= reg_wdata[11:8];

@@ -1,8 +1,9 @@
 // Control logic of the trio transmitter lane. On ck125 it builds 20-symbol words from the PRBS
 // generator, the link layer or the toggle pattern, encodes them into wire states and hands them to
 // the 2:1 stage, which launches 10-bit rail words on ck250 with rail bit 0 the earliest symbol.
-// It also runs skew training and the impedance loop, and holds the delay and driver codes, which
-// change only in OFF, ZCAL and TRAIN.
+// It also runs skew training and the impedance loop, and holds the delay and driver codes. They
+// change only in OFF, ZCAL and TRAIN, except that the driver codes follow the de-emphasis pipeline
+// for its depth after every entry to HS, so that a code or preset written just before reaches them.
 module trio_tx_ctrl (
     input  logic ck125,
     input  logic ck250,
@@ -130,7 +131,7 @@ module trio_tx_ctrl (
     logic [4:0] post_pu_next, post_pd_next;
 
     // The selected preset is registered, because the multiplexer in front of the partial products missed ck125
-    // at the slow corner. The codes only follow it in OFF, ZCAL and TRAIN, so the cycle costs nothing.
+    // at the slow corner. It costs one cycle of the follow window below.
     always_ff @(posedge ck125 or negedge rst125_n)
         if (!rst125_n)
             alpha <= '0;
@@ -144,14 +145,33 @@ module trio_tx_ctrl (
     trio_deemph u_deemph_pu (.ck(ck125), .rst_n(rst125_n), .units(zcode_pu), .alpha, .main_units(main_pu_next), .post_units(post_pu_next));
     trio_deemph u_deemph_pd (.ck(ck125), .rst_n(rst125_n), .units(zcode_pd), .alpha, .main_units(main_pd_next), .post_units(post_pd_next));
 
-    // driver codes held in the high-speed modes
+    // Registers from preset_sel to the driver codes: alpha, the three stages of trio_deemph and the
+    // codes themselves. ZCODE enters a stage later, so this depth covers both.
+    localparam int CODE_PIPELINE_DEPTH = 5;
+
+    logic high_speed;
+    logic [$clog2(CODE_PIPELINE_DEPTH + 1) - 1:0] follow;
+
+    assign high_speed = mode == MODE_HS_PRBS || mode == MODE_HS_DATA;
+
+    // Cycles left in which the codes follow the pipeline in HS. The count is full whenever the mode
+    // is not HS, so the window starts on the edge that enters HS and runs for the whole depth.
+    always_ff @(posedge ck125 or negedge rst125_n)
+        if (!rst125_n)
+            follow <= CODE_PIPELINE_DEPTH;
+        else if (!high_speed)
+            follow <= CODE_PIPELINE_DEPTH;
+        else if (follow != 0)
+            follow <= follow - 1'b1;
+
+    // driver codes, held in HS once the pipeline has drained
     always_ff @(posedge ck125 or negedge rst125_n)
         if (!rst125_n) begin
             main_pu <= '0;
             main_pd <= '0;
             post_pu <= '0;
             post_pd <= '0;
-        end else if (mode == MODE_OFF || mode == MODE_ZCAL || mode == MODE_TRAIN) begin
+        end else if (!high_speed || follow != 0) begin
             main_pu <= main_pu_next;
             main_pd <= main_pd_next;
             post_pu <= post_pu_next;

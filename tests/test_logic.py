@@ -475,3 +475,82 @@ def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
     assert plant.crossing() == (0, 13)
     assert [plant.cal_res(20, 0) for _ in range(3)] == [1, 1, 0]
     assert plant.zcal_out(0, 1, 70, 0) == 1 and plant.zcal_out(1, 0, 80, 69) == 0
+
+
+# mode changes
+LONG = 13
+
+
+def test_settled():
+    old, new = logic.expected_codes(80, 80, LONG), logic.expected_codes(70, 90, LONG)
+    assert logic.settled([old, old, new, new], new) == 2
+    assert logic.settled([new, new], new) == 0
+    assert logic.settled([new, old], new) is None
+    with pytest.raises(ValueError, match='empty'):
+        logic.settled([], new)
+
+
+def zcode_result(trace, **changes):
+    return {'before': logic.expected_codes(80, 80, LONG), 'trace': trace, 'zcode_pu': 70, 'zcode_pd': 90,
+            'mode': 3, 'preset_sel': 1, 'alpha': [6, 13, 0], **changes}
+
+
+def test_check_zcode_then_hs():
+    job = {'zcode_pu': 70, 'zcode_pd': 90}
+    old, new = logic.expected_codes(80, 80, LONG), logic.expected_codes(70, 90, LONG)
+    passed, detail = logic.check_zcode_then_hs(job, zcode_result([old] * 3 + [new] * 37))
+    assert passed and '3 cycles after' in detail
+    # stale, late by two cycles past the drain, moving on afterwards, halves swapped, ZCODE read wrong
+    for trace in ([old] * 40, [old] * 10 + [new] * 30, [old] * 3 + [new] * 36 + [old],
+                  [logic.expected_codes(90, 70, LONG)] * 40):
+        assert not logic.check_zcode_then_hs(job, zcode_result(trace))[0]
+    assert not logic.check_zcode_then_hs(job, zcode_result([new] * 40, zcode_pd=80))[0]
+    assert not logic.check_zcode_then_hs(job, zcode_result([new] * 40, preset_sel=0))[0]
+
+
+def test_mode_check_refuses_a_case_that_cannot_tell():
+    same = logic.expected_codes(80, 80, LONG)
+    passed, detail = logic.check_zcode_then_hs({'zcode_pu': 80, 'zcode_pd': 80},
+                                               zcode_result([same] * 40, zcode_pu=80, zcode_pd=80))
+    assert not passed and 'cannot tell' in detail
+
+
+def refused_result():
+    # what the rule gives, step by step
+    hs = logic.expected_codes(80, 80, LONG)
+    reset_alpha = [6, 13, 0]
+    seen = {'hs': {'codes': hs, 'mode': 3, 'preset_sel': 1, 'alpha': reset_alpha}}
+    for name, mode in (('preset_in_hs', 3), ('ctrl_in_hs', 3), ('data_in_hs', 4), ('leave_hs', 0)):
+        seen[name] = {'trace': [hs] * 40, 'mode': mode, 'preset_sel': 1, 'alpha': reset_alpha}
+    short, long, register = logic.PRESET_WRITE
+    for name, mode, preset_sel, alpha in (('preset_in_off', 0, 1, long), ('ctrl_in_off', 0, 0, short),
+                                          ('enter_hs', 3, 2, register)):
+        seen[name] = {'trace': [logic.expected_codes(80, 80, alpha)] * 40, 'mode': mode,
+                      'preset_sel': preset_sel, 'alpha': list(logic.PRESET_WRITE)}
+    return seen
+
+
+def test_check_refused_in_hs():
+    assert logic.check_refused_in_hs({}, refused_result())[0]
+    # a PRESET write taken in HS, a preset_sel taken on the write that leaves HS, codes moving in HS
+    taken = refused_result()
+    taken['preset_in_hs']['alpha'] = list(logic.PRESET_WRITE)
+    left = refused_result()
+    left['leave_hs']['preset_sel'] = 0
+    moved = refused_result()
+    moved['data_in_hs']['trace'][20] = logic.expected_codes(80, 80, 6)
+    late = refused_result()
+    late['enter_hs']['trace'][:10] = [logic.expected_codes(80, 80, 6)] * 10
+    for result in (taken, left, moved, late):
+        assert not logic.check_refused_in_hs({}, result)[0]
+
+
+def test_a_follow_window_one_cycle_short_is_caught(tmp_path, monkeypatch):
+    # ZCODE reaches the codes a cycle before the preset does, so only the preset cases fail
+    rtl_copy(tmp_path, monkeypatch, 'trio_tx_ctrl.sv', 'localparam int CODE_PIPELINE_DEPTH = 5;',
+             'localparam int CODE_PIPELINE_DEPTH = 4;')
+    cases = logic.mode_cases()
+    results = logic.Simulator(tmp_path / 'sim').run([job for _, job, _ in cases])
+    passed = {name: check(job, result)[0] for (name, job, check), result in zip(cases, results)}
+    assert passed == {'mode_zcode_then_hs': True, 'mode_preset_with_mode': False, 'mode_hs_after_zcal': True,
+                      'mode_refused_in_hs': False}

@@ -4,7 +4,7 @@ import os
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from ratetrio.plant import load
 from ratetrio.symbols import RAIL_NAMES
@@ -15,6 +15,8 @@ PRESETS = {'short': 0, 'long': 1, 'register': 2}
 START = 1 << 12
 LOOP_CYCLES = 200_000
 TAKE = 2
+DRIVER = ('main_pu', 'post_pu', 'main_pd', 'post_pd')
+TRACE_CYCLES = 40
 
 
 def ctrl(mode, preset='long', prbs=0, start=False):
@@ -180,7 +182,7 @@ class Bench:
             await self.cycles(2)
             seen[mode] = {**await self.codes(), **self.ports('dly_ac', 'dly_b')}
 
-        # a new preset must wait for OFF
+        # a new preset is refused in HS and must wait for OFF
         await self.write('CTRL', ctrl('HS_PRBS'))
         await self.cycles(2)
         before = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
@@ -189,6 +191,9 @@ class Bench:
         await self.cycles(8)
         seen['hs_before'] = before
         seen['hs_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        # both writes were refused in HS, so they are made again in OFF
+        await self.write('CTRL', ctrl('OFF'))
+        await self.write('PRESET', 6 | (13 << 8) | (40 << 16))
         await self.write('CTRL', ctrl('OFF', preset='register'))
         await self.cycles(8)
         seen['off_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
@@ -204,6 +209,94 @@ class Bench:
             codes.append(self.ports('dly_ac', 'dly_b'))
         seen['left_training'] = codes
         seen['left_training_status'] = status_fields(await self.read('STATUS'))
+        return seen
+
+    # mode changes: the driver codes on every ck125 edge after a CTRL write
+    async def trace(self, count=TRACE_CYCLES):
+        seen = []
+        for _ in range(count):
+            await RisingEdge(self.dut.ck125)
+            seen.append(self.ports(*DRIVER))
+        return seen
+
+    async def fields(self):
+        value = await self.read('CTRL')
+        preset = await self.read('PRESET')
+        return {'mode': value & 7, 'preset_sel': (value >> 8) & 3,
+                'alpha': [preset & 0x3f, (preset >> 8) & 0x3f, (preset >> 16) & 0x3f]}
+
+    async def zcode_then_hs(self, job):
+        """ZCODE in OFF, then CTRL = HS_PRBS on the very next bus cycle."""
+        await self.reset()
+        await self.cycles(8)
+        before = self.ports(*DRIVER)
+        await self.write('ZCODE', job['zcode_pu'] | (job['zcode_pd'] << 8))
+        await self.write('CTRL', ctrl('HS_PRBS'))
+        trace = await self.trace()
+        return {'before': before, 'trace': trace, **await self.codes(), **await self.fields()}
+
+    async def preset_with_mode(self, job):
+        """Training at the short preset, then one CTRL write with HS_DATA and the long preset."""
+        dut = self.dut
+        plant = load(job['plant'])
+        await self.reset()
+        await self.write('CTRL', ctrl('TRAIN', preset='short', start=True))
+
+        def answer():
+            dut.cal_res.value = plant.cal_res(int(dut.dly_ac.value), int(dut.dly_b.value))
+
+        await self.loop(dut.dut.u_train.busy, answer)
+        await self.cycles(8)
+        before = self.ports(*DRIVER)
+        status = status_fields(await self.read('STATUS'))
+        await self.write('CTRL', ctrl('HS_DATA', preset='long'))
+        trace = await self.trace()
+        return {'before': before, 'trace': trace, 'train_done': status['train_done'],
+                **await self.codes(), **await self.fields()}
+
+    async def hs_after_zcal(self, job):
+        """Impedance loop, then CTRL = HS_PRBS on the cycle after zcal_done rises."""
+        dut = self.dut
+        plant = load(job['plant'])
+        await self.reset()
+        await self.cycles(8)
+        before = self.ports(*DRIVER)
+        await self.write('CTRL', ctrl('ZCAL', start=True))
+        for _ in range(LOOP_CYCLES):
+            await RisingEdge(dut.ck125)
+            dut.zcal_out.value = plant.zcal_out(int(dut.zcal_sel_pd.value), int(dut.zcal_swap.value),
+                                                int(dut.zcal_pu.value), int(dut.zcal_pd.value))
+            await ReadOnly()
+            if int(dut.dut.u_zcal.done.value) or int(dut.dut.u_zcal.fail.value):
+                break
+        else:
+            raise RuntimeError(f'impedance loop still running after {LOOP_CYCLES} cycles')
+        await FallingEdge(dut.ck125)
+        await self.write('CTRL', ctrl('HS_PRBS'))
+        trace = await self.trace()
+        status = status_fields(await self.read('STATUS'))
+        return {'before': before, 'trace': trace, 'zcal_done': status['zcal_done'],
+                **await self.codes(), **await self.fields()}
+
+    async def refused_in_hs(self, job):
+        """PRESET and preset_sel written in HS, then the same writes in OFF."""
+        seen = {}
+        await self.reset()
+        await self.write('CTRL', ctrl('HS_PRBS', preset='long'))
+        await self.cycles(16)
+        seen['hs'] = {'codes': self.ports(*DRIVER), **await self.fields()}
+
+        steps = (('preset_in_hs', 'PRESET', job['preset']),
+                 ('ctrl_in_hs', 'CTRL', ctrl('HS_PRBS', preset='short')),
+                 ('data_in_hs', 'CTRL', ctrl('HS_DATA', preset='register')),
+                 ('leave_hs', 'CTRL', ctrl('OFF', preset='short')),
+                 ('preset_in_off', 'PRESET', job['preset']),
+                 ('ctrl_in_off', 'CTRL', ctrl('OFF', preset='short')),
+                 ('enter_hs', 'CTRL', ctrl('HS_PRBS', preset='register')))
+        for name, register, value in steps:
+            await self.write(register, value)
+            trace = await self.trace()
+            seen[name] = {'trace': trace, **await self.fields()}
         return seen
 
     async def rails(self, job):
