@@ -6,7 +6,8 @@ with 20-symbol words and hands each word to a 2:1 stage on ``ck250``, which laun
 rail and ``ck250`` cycle, rail bit 0 the earliest symbol. Both clocks come from one source with coincident
 rising edges. Besides the data path it holds the skew training sequencer, the impedance loop, the
 de-emphasis presets and the registers. The delay and driver codes it drives change only in OFF, ZCAL and
-TRAIN, so nothing moves under live data.
+TRAIN, apart from the few cycles after entering HS in which the driver codes catch up with what was
+written before, so nothing moves under live data once a link runs.
 
 Data path
 ---------
@@ -82,9 +83,11 @@ Address Register Bits      Field                                                
 ======= ======== ========= ============================================================ ======
 
 A CTRL value outside its field's range selects the reset value. ZCODE and DCODE take a write only in OFF,
-as overrides, and a write in any other mode is refused and leaves them unchanged. The driver code outputs
-follow ZCODE and the selected preset in OFF, ZCAL and TRAIN, and hold their value in HS_PRBS and HS_DATA,
-so a new preset takes effect at the next OFF, ZCAL or TRAIN.
+as overrides, and a write in any other mode is refused and leaves them unchanged. PRESET and ``preset_sel``
+are refused in the same way in HS_PRBS and HS_DATA. A CTRL write made in HS still sets ``mode``, ``prbs_sel``
+and ``start`` but keeps the old ``preset_sel``, also when it leaves HS, while a CTRL write made in OFF, ZCAL
+or TRAIN takes its ``preset_sel`` together with its mode, an HS mode included. A preset written in HS is
+therefore lost and must be written again once the mode is back in OFF, ZCAL or TRAIN.
 
 Modes
 -----
@@ -98,6 +101,23 @@ TRAIN     toggle pattern         DCODE by training        skew training on ``sta
 HS_PRBS   PRBS symbols           none                     link test
 HS_DATA   ``sym_in`` symbols     none                     data
 ========= ====================== ======================== =========================================================
+
+The driver codes come out of a pipeline of five registers: the selected α, the three de-emphasis stages
+and the code register itself. In OFF, ZCAL and TRAIN the codes follow it every cycle. From the write that
+enters HS_PRBS or HS_DATA they follow it for five more cycles, the pipeline's depth
+(``CODE_PIPELINE_DEPTH`` in ``trio_tx_ctrl``), and then hold. Every write that could reach the pipeline is
+refused in HS, so what arrives in those cycles is exactly what was written before the mode change, and
+nothing moves after it (R5-3, R5-20). For example, ZCODE written as 70/90 in OFF and CTRL = HS_PRBS on the
+next bus cycle give main 56 and post 14 on the pull-up and 72 and 18 on the pull-down at the long flex
+preset, three cycles after the CTRL write. After training at the short preset (72 and 8 at N = 80), one
+CTRL write of HS_DATA with the long flex preset gives 64 and 16 five cycles after it. Without the window
+both kept the codes of the cycle before the write. Switching between HS_PRBS and HS_DATA does not start the
+window again, because nothing in the pipeline can have changed.
+
+Note that the first HS word leaves 3.5 cycles after the CTRL write, and a preset carried in that write
+reaches the driver after five, so the first two words can go out at the old preset. A ZCODE written on
+the cycle before the CTRL write, or a preset written two cycles before it, is in place for the first word.
+Where the first words matter, the preset should be written in OFF, ahead of the mode change.
 
 Leaving ZCAL or TRAIN while its loop runs stops the loop with neither done nor fail. The codes stay where
 the loop left them, because they may not change outside those modes, so a stopped training must be run
@@ -185,12 +205,24 @@ The impedance plants have ideal unit legs against R_ext and a comparator offset 
 
 A training case passes when it ends within one code of the crossing that the clean plant gives without a mid
 level error, or when it is meant to fail and ends in ``train_fail`` with both codes at zero. Where the plant
-has no sample errors, the Python twin of the sequence (``ratetrio.logic.train_twin`` and ``zcal_twin``) must
+has no sample errors, the Python twin of the sequence (``ratetrio.logic.train_twin`` and ``calibration.calibrate``) must
 reach the same result. Where it has sample errors, the bench records the samples that each training decision
 of the RTL took, and the training twin run on exactly those samples must make the same decisions at the
 same codes and end the same way, which checks the noise check decision for decision. An impedance case passes within one code of the plant's trip count, or, for the
 comparator offset case, within the architecture's budget for quantisation and the comparator after
 swapping (1.8 % + 0.5 % of the trip count).
+
+The impedance loop has one Python copy, ``calibration.calibrate``, which the driver bench also closes its
+loop with (R5-12). In every impedance case the bench records the trial codes (``zcal_sel_pd``,
+``zcal_swap``, ``zcal_pu``, ``zcal_pd``) and the samples of each RTL decision, and ``calibrate`` run on
+those samples, decided by the same majority, must ask for the same trial codes in the same order and end
+with the same ZCODE or the same failure. The time-out case stops in the middle of a decision and is not
+replayed. The samples are read on the ``ck125`` rising edge, where they still hold the value that the edge
+takes.
+
+The mode cases write CTRL and read the driver codes on each of the 40 ``ck125`` edges that follow. The codes
+must reach the expected value within 8 cycles and hold it to the end. Each case also fails when its expected
+codes equal the ones it starts from, since it could then not tell a stale code from a new one.
 
 The results below come from ``signoff sim signoff/ratetrio.toml logic`` (RTL in Icarus, no transistor
 corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
@@ -213,7 +245,8 @@ CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
 training time-out             pass    ``train_fail`` after 2050 cycles (one unit, 255 cycles a step)
-impedance nominal             pass    ZCODE 81/77 against a trip at 80.13/76.83
+impedance nominal             pass    ZCODE 81/77 against a trip at 80.13/76.83, ``calibrate`` agrees on
+                                      all 324 decisions
 trip at 0.3 of a step         pass    ZCODE 81/79 against 80.30/78.30
 trip at 0.7 of a step         pass    ZCODE 81/80 against 80.70/79.71
 comparator offset 30 mV       pass    ZCODE 82/82 against 80.45/80.52, 1.9 % and 1.8 % high
@@ -227,19 +260,39 @@ impedance loop time-out       pass    ``zcal_fail`` after one unit (2048 cycles)
 α at its maximum, N = 11, 10  pass    no post units
 short and long flex presets   pass    72/8 and 64/16 at N = 80
 registers                     pass    overrides in OFF taken, refused in the four other modes, driver codes
-                                      held in HS_PRBS and updated in OFF, codes kept when TRAIN is left
-                                      halfway
+                                      held in HS_PRBS while a preset is written, updated when it is written
+                                      again in OFF, codes kept when TRAIN is left halfway
+ZCODE, then HS_PRBS           pass    ZCODE 70/90 and CTRL on the next bus cycle: 56/14 and 72/18 three
+                                      cycles after the CTRL write
+HS_DATA with long flex        pass    after training at short flex, one CTRL write: 72/8 to 64/16 five
+                                      cycles after it
+HS_PRBS after ``zcal_done``   pass    CTRL on the cycle after ``zcal_done`` rises: ZCODE 81/77 gives 65/16
+                                      and 61/16 three cycles after the write
+preset writes in HS           pass    PRESET, and ``preset_sel`` in CTRL writes to HS_PRBS, HS_DATA and OFF,
+                                      refused in HS with the codes held at 64/16, then taken in OFF and on
+                                      the write that enters HS_PRBS (49/31)
 encoder against PRBS7         pass    4 TRAIN words and 32 HS_PRBS words, every rail bit as in the symbol
                                       model
 encoder against PRBS9 to 31   pass    1 TRAIN word and 16 HS_PRBS words of each, every rail bit as in a
                                       Python generator of the same polynomial
 encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with values 0 to 7 and one
                                       word with ``sym_valid`` low, every rail bit as in the symbol model
-reset                         pass    0 of 145 output bits unknown
+reset held                    pass    0 of 145 output bits unknown or off their reset value
+reset released                pass    0 output bits unknown after the release, in every mode
+reset during training         pass    0 bits unknown or off their reset value while held, 0 unknown after
+                                      the release, training stopped with both codes at 0
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 0``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 23 to 29 CPU
-seconds in three runs while other simulations ran.
+In every other impedance case ``calibrate`` on the RTL's samples agreed as well, over 328 to 335 decisions
+where the loop ended in ``zcal_done`` and 1 to 128 where it failed.
+
+On the RTL before the follow window and the refused writes, the four mode cases failed and every other case
+passed. The driver codes stayed at 64/16 with ZCODE 70/90 and at 64/16 after ``zcal_done``, stayed at the
+short preset's 72/8 after the CTRL write with the long one, and PRESET and ``preset_sel`` were taken in HS.
+
+The bench prints ``failures = 0``, ``cases = 43`` and ``reset_unknown_outputs = 0`` and took 29 and 30 CPU
+seconds in two runs while other simulations ran, against 31 and 33 for the bench without the mode cases,
+the reset phases and the recorded impedance decisions, in runs made alternately with them.
 With the noise check, Yosys maps the RTL onto 5459 generic cells, 115 more than without it (``synth -top
 trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
 
@@ -266,12 +319,24 @@ reads "reached", which is on average half a code above the trip, the mean rounds
 curvature moves the straight and swapped trips by unequal amounts (-6.7 and +7.7 codes here). The result
 stays within the budget that the architecture gives for these terms.
 
-The reset test (``tests/logic/tb_reset.sv``) drives every input, holds ``rst_n`` low for 12 ``ck125`` cycles,
-releases it, and then runs OFF, TRAIN with a start, HS_PRBS, HS_DATA and ZCAL with a start. It counts every
-output bit that is X or Z at any ``ck250`` falling edge after the release. ``tests/test_logic.py`` also
-checks that it reports a flop without reset, synthesises the RTL with Yosys (``read_slang``, ``synth -top
-trio_tx_ctrl``) and fails on any error, latch or logic loop (which is what yosys-slang makes of an incomplete
-``always_comb``), and checks the plants, the twins and the runner.
+The reset test (``tests/logic/tb_reset.sv``) drives every input and holds ``rst_n`` low while the clocks
+run. After four ``ck125`` cycles it checks every output bit at the next eight ``ck250`` falling edges, and
+each must be known and at its reset value, which is 0 for every output (``reg_addr`` rests on STATUS). It
+then releases reset and runs OFF, TRAIN with a start, HS_PRBS, HS_DATA and ZCAL with a start, noting every
+output bit that is X or Z. Last, it starts a training with CAL_RES high and, once ``dly_b`` has reached 4,
+asserts reset 1 ns after a ``ck125`` edge. While it is held for eight ``ck125`` cycles, every output must
+again be known and 0 from the first ``ck250`` falling edge on. After the release the outputs must stay
+known, both delay codes at 0 and STATUS clear for 300 cycles, and CTRL and DCODE must read back 0.
+``reset_unknown_outputs`` counts the output bits that were unknown in any of these phases. The RTL needed no
+change for it.
+
+``tests/test_logic.py`` checks that the reset test reports a flop without reset, a driver code register
+without reset (seen only while reset is held) and a reset synchroniser that asserts on the clock instead of
+at once (seen only in the reset during training). It also synthesises the RTL with Yosys (``read_slang``,
+``synth -top trio_tx_ctrl``) and fails on any error, latch or logic loop (which is what yosys-slang makes of
+an incomplete ``always_comb``), checks that a follow window one cycle short fails the two cases that carry a
+new preset, and checks the plants, the twins and the runner. With the follow window and the refused writes,
+the same Yosys script gives 5408 generic cells, against 5418 without them in a run made just before.
 
 The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
 at the first sample that differs, without majority or confirmation. On a copy with the patch the bench

@@ -88,7 +88,9 @@ applied. For the pull-up step and then the pull-down step, and in each for ``swa
 The pull-down step holds ``code_pu`` at the stored pull-up code, and the pull-up step holds
 ``code_pd`` at 0. ``ratetrio.calibration.calibrate`` is the same sequence in Python and takes any
 ``reached(sel_pd, swap, code_pu, code_pd)``. It returns the stored codes, or the step and reason of a
-failure (``start``, ``range``, ``disagreements``, ``window``).
+failure (``start``, ``range``, ``disagreements``, ``window``). It is the only Python copy of the loop (R5-12).
+The driver bench below closes the loop on transistors with it, and the logic bench runs it on the samples
+of every RTL decision and requires the same trial codes in the same order and the same result.
 
 With ideal legs the codes can be worked out by hand. A pull-up leg of R_up reaches 0.75·vdd against
 R_ext at N_pu = ceil(3·R_up/R_ext), so 8050 Ohm legs give 81. The pull-down replica reaches the
@@ -102,8 +104,8 @@ Measured on transistors
 
 The driver testbench (``python3 -m ratetrio.driver``, run by ``signoff sim signoff/ratetrio.toml
 driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``. For each of the four
-searches one ngspice run takes the operating point of ``zcal`` at every code from 0 to 127, and the
-Python twin of the sequence reads the codes it asks for, one decision per code. R_ext is a bench
+searches one ngspice run takes the operating point of ``zcal`` at every code from 0 to 127, and
+``calibration.calibrate`` reads the codes it asks for, one decision per code. R_ext is a bench
 resistor of 300 Ohm times the corner's ``rext_scale``, the bias a 20 uA bench source, and the code,
 select and swap pins are driven through 500 Ohm.
 
