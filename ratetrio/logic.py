@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ratetrio import symbols
+from ratetrio import calibration, symbols
 from ratetrio.plant import Plant, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,42 +87,6 @@ def _vote(samples):
         raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
     ones = sum(samples)
     return int(2 * ones > len(samples)), int(abs(2 * ones - len(samples)) == 1)
-
-
-def zcal_twin(decide):
-    """Impedance loop decided as the RTL decides it, from decide(sel_pd, swap, code_pu, code_pd)."""
-    stored = {}
-    for sel_pd in (0, 1):
-        results = []
-        for swap in (0, 1):
-            def trial(code):
-                return decide(sel_pd, swap, stored[0], code) if sel_pd else decide(sel_pd, swap, code, 0)
-
-            if trial(0):
-                return {'zcal_done': 0, 'zcal_fail': 1}
-            code = 0
-            disagreements = 0
-            result = None
-            while result is None:
-                code += 1
-                if code > 127:
-                    return {'zcal_done': 0, 'zcal_fail': 1}
-                if not trial(code):
-                    continue
-                if code + 1 > 127:
-                    return {'zcal_done': 0, 'zcal_fail': 1}
-                if trial(code + 1):
-                    result = code
-                else:
-                    code += 1
-                    disagreements += 1
-                    if disagreements > 4:
-                        return {'zcal_done': 0, 'zcal_fail': 1}
-            results.append(result)
-        stored[sel_pd] = (results[0] + results[1] + 1) >> 1
-        if not 40 <= stored[sel_pd] <= 127:
-            return {'zcal_done': 0, 'zcal_fail': 1}
-    return {'zcal_done': 1, 'zcal_fail': 0, 'zcode_pu': stored[0], 'zcode_pd': stored[1]}
 
 
 def majority(sample, samples=5):
@@ -238,8 +202,12 @@ def record_rails(workdir, toggle_words, prbs_words):
     return {name: np.array(result[name], dtype=int) for name in symbols.RAIL_NAMES}
 
 
+RESET_FIGURES = ('output_bits', 'unknown_held', 'wrong_held', 'unknown_released', 'unknown_mid_held',
+                 'wrong_mid_held', 'unknown_mid_released', 'training_errors', 'unknown_outputs')
+
+
 def reset_test(workdir):
-    """Icarus reset test: the number of output bits that are ever X or Z after reset."""
+    """Icarus reset test: output bits that were X or Z, or off their reset value, in each phase."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / 'tb_reset.vvp'
@@ -249,10 +217,37 @@ def reset_test(workdir):
         raise LogicRunError(f'reset test compile failed:\n{compile_run.stderr}')
     run = subprocess.run(['vvp', '-n', str(image)], capture_output=True, text=True)
     (workdir / 'reset.log').write_text(run.stdout + run.stderr)
-    found = re.findall(rf'^{RESET_KEY} = (\d+)$', run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(found) != 1:
-        raise LogicRunError(f'reset test did not finish, see {workdir / "reset.log"}')
-    return int(found[0])
+    return read_reset_figures(run.stdout, run.returncode, workdir / 'reset.log')
+
+
+def read_reset_figures(text, returncode=0, log='the reset log'):
+    figures = {}
+    for name in RESET_FIGURES:
+        found = re.findall(rf'^reset_{name} = (\d+)$', text, re.MULTILINE)
+        if len(found) != 1:
+            raise LogicRunError(f'reset test did not print reset_{name} once, see {log}')
+        figures[name] = int(found[0])
+    if returncode != 0:
+        raise LogicRunError(f'reset test did not finish, see {log}')
+    return figures
+
+
+def check_reset(figures):
+    """Reset cases: held after a few cycles, released, and asserted in the middle of training."""
+    held = figures['unknown_held'] + figures['wrong_held']
+    mid = figures['unknown_mid_held'] + figures['wrong_mid_held'] + figures['unknown_mid_released'] \
+        + figures['training_errors']
+    bits = figures['output_bits']
+    return [
+        ('reset_held', held == 0, f'{figures["unknown_held"]} of {bits} output bits unknown and '
+                                   f'{figures["wrong_held"]} off their reset value while reset is held'),
+        ('reset_release', figures['unknown_released'] == 0,
+         f'{figures["unknown_released"]} output bits unknown after the release, in every mode'),
+        ('reset_mid_training', mid == 0,
+         f'reset during training: {figures["unknown_mid_held"]} bits unknown and {figures["wrong_mid_held"]} '
+         f'off their reset value while held, {figures["unknown_mid_released"]} unknown after the release, '
+         f'{figures["training_errors"]} checks of the stopped training failed'),
+    ]
 
 
 # bench cases
@@ -376,14 +371,47 @@ def check_train(path, expect, result, compare_twin=True):
 OFFSET_BUDGET = 1 / 56 + 0.005
 
 
-def check_zcal(path, expect, result, preset='long'):
+def replay_calibration(votes, result):
+    """Run calibration.calibrate on the samples of each RTL decision, in the RTL's order."""
+    votes = [(tuple(codes), samples) for codes, samples in votes]
+    taken = []
+
+    def reached(sel_pd, swap, code_pu, code_pd):
+        index = len(taken)
+        codes = (sel_pd, swap, code_pu, code_pd)
+        if index >= len(votes) or votes[index][0] != codes:
+            raise LogicRunError(f'calibrate tries {codes} where the RTL took decision {index} '
+                                f'at {votes[index][0] if index < len(votes) else "none"}')
+        taken.append(index)
+        return _vote(votes[index][1])[0]
+
+    try:
+        copy = calibration.calibrate(reached)
+    except (LogicRunError, ValueError, calibration.CalibrationError) as error:
+        return False, str(error)
+    ours = (1, 0, copy.code_pu, copy.code_pd) if copy.done else (0, 1, *RESET_ZCODE)
+    same = len(taken) == len(votes) and \
+        ours == (result['zcal_done'], result['zcal_fail'], result['zcode_pu'], result['zcode_pd'])
+    outcome = f'{copy.code_pu}/{copy.code_pd}' if copy.done else f'fail in the {copy.step} step ({copy.reason})'
+    return same, f'{outcome} after {len(taken)} of {len(votes)} decisions'
+
+
+def check_zcal(path, expect, result, preset='long', replay=True):
     plant = load(path)
     impedance = plant.impedance
+
+    # the one Python copy of the loop, on the samples that each RTL decision took
+    replayed = ''
+    same = True
+    if replay:
+        same, detail = replay_calibration(result['votes'], result)
+        replayed = f', calibrate on the same samples {"agrees" if same else "differs"}: {detail}'
+
     if expect == 'fail':
         passed = result['zcal_fail'] == 1 and result['zcal_done'] == 0 \
             and (result['zcode_pu'], result['zcode_pd']) == RESET_ZCODE
-        return passed, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
-                        f'{result["zcode_pu"]}/{result["zcode_pd"]}')
+        return passed and same, (f'zcal_fail {result["zcal_fail"]}, zcal_done {result["zcal_done"]}, ZCODE kept at '
+                                 f'{result["zcode_pu"]}/{result["zcode_pd"]}{replayed}')
     trip_pu = impedance.trip_pullup()
     trip_pd = impedance.trip_pulldown(result['zcode_pu'])
     error_pu = result['zcode_pu'] - trip_pu
@@ -403,11 +431,13 @@ def check_zcal(path, expect, result, preset='long'):
               f'trip {trip_pu:.2f}/{trip_pd:.2f} ({error_pu:+.2f}/{error_pd:+.2f} codes, {rule}), '
               f'main/post pu {result["main_pu"]}/{result["post_pu"]} pd {result["main_pd"]}/{result["post_pd"]}, '
               f'{result["cycles"]} cycles')
+    passed = passed and same
+    detail += replayed
     if _is_clean(path, 'impedance'):
-        twin = zcal_twin(plant.clean_zcal_out)
-        same = (twin['zcode_pu'], twin['zcode_pd']) == (result['zcode_pu'], result['zcode_pd'])
-        passed = passed and same
-        detail += f', twin {"agrees" if same else "differs: " + str(twin)}'
+        copy = calibration.calibrate(plant.clean_zcal_out)
+        agrees = (copy.code_pu, copy.code_pd) == (result['zcode_pu'], result['zcode_pd'])
+        passed = passed and agrees
+        detail += f', calibrate on the plant {"agrees" if agrees else f"differs: {copy.code_pu}/{copy.code_pd}"}'
     return passed, detail
 
 
@@ -454,6 +484,150 @@ def check_registers(result):
         problems.append(f'training left halfway: codes {left[0]} to {left[-1]}, status {status}')
     return not problems, '; '.join(problems) or 'overrides in OFF taken, refused in ZCAL, TRAIN, HS_PRBS, HS_DATA, ' \
         f'driver codes held in HS_PRBS and updated in OFF, training left halfway keeps dly_ac {left[0]["dly_ac"]}'
+
+
+# Mode changes. A trace holds the driver codes on the 40 ck125 edges after a CTRL write, and the codes
+# must have reached their final value within DRAIN_CYCLES, which is longer than the de-emphasis pipeline.
+DRAIN_CYCLES = 8
+# short, long and register alpha written in HS and again in OFF
+PRESET_WRITE = (20, 9, 40)
+
+
+def expected_codes(zcode_pu, zcode_pd, alpha):
+    codes = {}
+    codes['main_pu'], codes['post_pu'] = driver_codes(zcode_pu, alpha)
+    codes['main_pd'], codes['post_pd'] = driver_codes(zcode_pd, alpha)
+    return codes
+
+
+def _short(codes):
+    return f'{codes["main_pu"]}/{codes["post_pu"]} {codes["main_pd"]}/{codes["post_pd"]}'
+
+
+def settled(trace, expected):
+    """The first cycle from which a trace holds the expected codes to its end, or None."""
+    if not trace:
+        raise ValueError('empty trace of driver codes')
+    cycle = len(trace)
+    while cycle > 0 and trace[cycle - 1] == expected:
+        cycle -= 1
+    return cycle if cycle < len(trace) else None
+
+
+def _trace_problems(name, trace, expected, old=None):
+    """Codes that do not reach the expected value within DRAIN_CYCLES and hold it, or that move at all
+    when old is given."""
+    cycle = settled(trace, expected)
+    if old is not None and any(codes != old for codes in trace):
+        moved = next(codes for codes in trace if codes != old)
+        return [f'{name}: codes moved from {_short(old)} to {_short(moved)}']
+    if cycle is None:
+        return [f'{name}: codes end at {_short(trace[-1])}, expected {_short(expected)}']
+    if cycle > DRAIN_CYCLES:
+        return [f'{name}: codes reach {_short(expected)} only {cycle} cycles after the write']
+    return []
+
+
+def _fields_problems(name, seen, mode, preset_sel, alpha=None):
+    problems = []
+    if (seen['mode'], seen['preset_sel']) != (mode, preset_sel):
+        problems.append(f'{name}: CTRL reads mode {seen["mode"]} preset_sel {seen["preset_sel"]}, '
+                        f'expected {mode} and {preset_sel}')
+    if alpha is not None and seen['alpha'] != list(alpha):
+        problems.append(f'{name}: PRESET reads {seen["alpha"]}, expected {list(alpha)}')
+    return problems
+
+
+def _telling(expected, before):
+    # a case whose final codes equal the stale ones could not fail
+    return [] if expected != before else [f'case cannot tell: expected codes {_short(expected)} are the old ones']
+
+
+def check_zcode_then_hs(job, result):
+    expected = expected_codes(job['zcode_pu'], job['zcode_pd'], ALPHA['long'])
+    problems = _telling(expected, result['before'])
+    if (result['zcode_pu'], result['zcode_pd']) != (job['zcode_pu'], job['zcode_pd']):
+        problems.append(f'ZCODE reads {result["zcode_pu"]}/{result["zcode_pd"]}')
+    problems += _fields_problems('CTRL', result, 3, 1)
+    problems += _trace_problems('HS_PRBS', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'ZCODE {job["zcode_pu"]}/{job["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the CTRL write'
+
+
+def check_preset_with_mode(job, result):
+    short = expected_codes(*RESET_ZCODE, ALPHA['short'])
+    expected = expected_codes(*RESET_ZCODE, ALPHA['long'])
+    problems = _telling(expected, short)
+    if not result['train_done'] or result['before'] != short:
+        problems.append(f'training at the short preset: train_done {result["train_done"]}, '
+                        f'codes {_short(result["before"])}, expected {_short(short)}')
+    problems += _fields_problems('CTRL', result, 4, 1)
+    problems += _trace_problems('HS_DATA', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'short {_short(short)} to long {_short(expected)} {cycle} cycles after one CTRL write'
+
+
+def check_hs_after_zcal(job, result):
+    expected = expected_codes(result['zcode_pu'], result['zcode_pd'], ALPHA['long'])
+    problems = _telling(expected, result['before'])
+    if not result['zcal_done']:
+        problems.append('impedance loop did not end in zcal_done')
+    problems += _fields_problems('CTRL', result, 3, 1)
+    problems += _trace_problems('HS_PRBS', result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or \
+        f'ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the write'
+
+
+def check_refused_in_hs(job, result):
+    units = RESET_ZCODE
+    reset_alpha = (ALPHA['short'], ALPHA['long'], 0)
+    hs = result['hs']['codes']
+    problems = _fields_problems('HS_PRBS', result['hs'], 3, 1, reset_alpha)
+    if hs != expected_codes(*units, ALPHA['long']):
+        problems.append(f'HS_PRBS entered from reset with codes {_short(hs)}')
+
+    # refused in HS, the codes never move
+    for name, mode in (('preset_in_hs', 3), ('ctrl_in_hs', 3), ('data_in_hs', 4), ('leave_hs', 0)):
+        problems += _fields_problems(name, result[name], mode, 1, reset_alpha)
+        problems += _trace_problems(name, result[name]['trace'], hs, old=hs)
+
+    # taken in OFF, and on the write that enters HS from OFF
+    later = (('preset_in_off', 1, PRESET_WRITE[1]), ('ctrl_in_off', 0, PRESET_WRITE[0]),
+             ('enter_hs', 2, PRESET_WRITE[2]))
+    for name, preset_sel, alpha in later:
+        mode = 3 if name == 'enter_hs' else 0
+        problems += _fields_problems(name, result[name], mode, preset_sel, PRESET_WRITE)
+        problems += _trace_problems(name, result[name]['trace'], expected_codes(*units, alpha))
+    finals = [result[name]['trace'][-1] for name, _, _ in later]
+    if len({_short(codes) for codes in finals + [hs]}) != 4:
+        problems.append('case cannot tell: two steps end at the same codes')
+    return not problems, '; '.join(problems) or \
+        'PRESET and preset_sel writes refused in HS_PRBS and HS_DATA and on the write that leaves HS, ' \
+        f'codes held at {_short(hs)}, then taken in OFF ({_short(finals[0])}, {_short(finals[1])}) and ' \
+        f'on the entry to HS_PRBS ({_short(finals[2])})'
+
+
+MODE_CASES = [
+    ('mode_zcode_then_hs', {'job': 'zcode_then_hs', 'zcode_pu': 70, 'zcode_pd': 90}, check_zcode_then_hs),
+    ('mode_preset_with_mode', {'job': 'preset_with_mode', 'plant': 'b_late_tt'}, check_preset_with_mode),
+    ('mode_hs_after_zcal', {'job': 'hs_after_zcal', 'plant': 'zcal_nominal'}, check_hs_after_zcal),
+    ('mode_refused_in_hs', {'job': 'refused_in_hs',
+                            'preset': PRESET_WRITE[0] | (PRESET_WRITE[1] << 8) | (PRESET_WRITE[2] << 16)},
+     check_refused_in_hs),
+]
+
+
+def mode_cases():
+    """The mode change cases as (name, job, check), plant names resolved to files."""
+    cases = []
+    for name, job, check in MODE_CASES:
+        if 'plant' in job:
+            job = dict(job, plant=_plant_path(CASES / f'{job["plant"]}.json'))
+        cases.append((name, job, check))
+    return cases
 
 
 # PRBS polynomials x^length + x^tap + 1, by CTRL prbs_sel
@@ -517,10 +691,11 @@ def run_bench(workdir, out=print):
         jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long'})
         checks.append((name, lambda result, p=path, e=expect: check_zcal(p, e, result)))
 
+    # a timed-out loop stops in the middle of a decision, so there is nothing to replay
     name, plant, timing = ZCAL_TIMEOUT_CASE
     path = CASES / f'{plant}.json'
     jobs.append({'job': 'calibrate', 'plant': _plant_path(path), 'preset': 'long', 'timing': timing})
-    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result)))
+    checks.append((name, lambda result, p=path: check_zcal(p, 'fail', result, replay=False)))
 
     for case in DEEMPH_CASES:
         name, pu, pd, preset, alpha_register = case
@@ -530,6 +705,10 @@ def run_bench(workdir, out=print):
 
     jobs.append({'job': 'registers'})
     checks.append(('registers', check_registers))
+
+    for name, job, check in mode_cases():
+        jobs.append(job)
+        checks.append((name, lambda result, j=job, c=check: c(j, result)))
 
     toggle_words, prbs_words = 4, 32
     jobs.append({'job': 'rails', 'toggle_words': toggle_words, 'prbs_words': prbs_words})
@@ -556,11 +735,12 @@ def run_bench(workdir, out=print):
         failures += not passed
         out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
 
-    unknown = reset_test(workdir / 'reset')
-    cases = len(checks) + 1
-    failures += unknown != 0
-    out(f'case reset: {"pass" if unknown == 0 else "FAIL"}, {unknown} output bits unknown after reset')
-    return {'failures': failures, 'cases': cases, RESET_KEY: unknown,
+    figures = reset_test(workdir / 'reset')
+    reset_cases = check_reset(figures)
+    for name, passed, detail in reset_cases:
+        failures += not passed
+        out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+    return {'failures': failures, 'cases': len(checks) + len(reset_cases), RESET_KEY: figures['unknown_outputs'],
             'logic_cpu_s': round(_cpu_seconds() - started, 2)}
 
 

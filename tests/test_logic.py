@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ratetrio import logic, symbols
+from ratetrio import calibration, logic, symbols
 from ratetrio.plant import Plant, PlantError, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -187,19 +187,74 @@ def test_prbs_reference():
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    assert logic.reset_test(tmp_path) == 0
+    figures = logic.reset_test(tmp_path)
+    assert figures['output_bits'] == 145
+    assert all(value == 0 for name, value in figures.items() if name != 'output_bits')
+    assert all(passed for _, passed, _ in logic.check_reset(figures))
+
+
+def rtl_copy(tmp_path, monkeypatch, name, old, new):
+    copy = tmp_path / 'rtl'
+    shutil.copytree(ROOT / 'rtl', copy)
+    source = copy / name
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    monkeypatch.setattr(logic, 'RTL', sorted(copy.glob('*.sv')))
 
 
 def test_reset_test_sees_a_missing_reset(tmp_path, monkeypatch):
-    copy = tmp_path / 'rtl'
-    shutil.copytree(ROOT / 'rtl', copy)
     # the stored pull-up code is loaded only by the loop or an override
-    source = copy / 'trio_zcal.sv'
-    text = source.read_text()
-    assert "            zcode_pu <= 7'd80;\n" in text
-    source.write_text(text.replace("            zcode_pu <= 7'd80;\n", '', 1))
-    monkeypatch.setattr(logic, 'RTL', sorted(copy.glob('*.sv')))
-    assert logic.reset_test(tmp_path / 'run') > 0
+    rtl_copy(tmp_path, monkeypatch, 'trio_zcal.sv', "            zcode_pu <= 7'd80;\n", '')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['unknown_outputs'] > 0 and figures['unknown_released'] > 0
+
+
+def test_reset_test_sees_an_output_without_reset_while_held(tmp_path, monkeypatch):
+    # main_pu stays unknown while held, and keeps its training value through the later reset
+    rtl_copy(tmp_path, monkeypatch, 'trio_tx_ctrl.sv', "            main_pu <= '0;\n", '')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['unknown_held'] == 7 and figures['wrong_mid_held'] > 0
+    assert figures['unknown_outputs'] == 7
+    assert not logic.check_reset(figures)[0][1]
+
+
+def test_reset_test_sees_a_reset_asserted_on_the_clock(tmp_path, monkeypatch):
+    # a synchroniser that asserts on the next edge leaves training's codes out for part of a cycle
+    rtl_copy(tmp_path, monkeypatch, 'trio_reset_sync.sv', 'always_ff @(posedge ck or negedge rst_n)',
+             'always_ff @(posedge ck)')
+    figures = logic.reset_test(tmp_path / 'run')
+    assert figures['wrong_mid_held'] > 0 and figures['unknown_outputs'] == 0
+    assert [passed for _, passed, _ in logic.check_reset(figures)] == [True, True, False]
+
+
+RESET_PRINT = '''reset_output_bits = 145
+reset_unknown_held = 0
+reset_wrong_held = 0
+reset_unknown_released = 2
+reset_unknown_mid_held = 0
+reset_wrong_mid_held = 0
+reset_unknown_mid_released = 0
+reset_training_errors = 1
+reset_unknown_outputs = 2
+'''
+
+
+def test_reset_figures_read_and_judged():
+    figures = logic.read_reset_figures(RESET_PRINT)
+    assert figures['unknown_released'] == 2 and figures['training_errors'] == 1
+    assert [passed for _, passed, _ in logic.check_reset(figures)] == [True, False, False]
+
+
+@pytest.mark.parametrize('text, returncode', [
+    (RESET_PRINT.replace('reset_training_errors = 1\n', ''), 0),
+    (RESET_PRINT.replace('= 2\n', '= x\n', 1), 0),
+    (RESET_PRINT + 'reset_unknown_held = 3\n', 0),
+    (RESET_PRINT, 1),
+])
+def test_reset_figures_missing_garbled_or_failed(text, returncode):
+    with pytest.raises(logic.LogicRunError):
+        logic.read_reset_figures(text, returncode)
 
 
 def test_train_both_signs(tmp_path):
@@ -266,14 +321,55 @@ def test_train_twin_direction_and_range():
     assert logic.train_twin(scripted({63: 1}))['train_fail'] == 1
 
 
-def test_zcal_twin():
+def zcal_votes(reached, samples=5):
+    # decisions as the bench records them from the RTL: trial codes, then the samples, all agreeing
+    votes = []
+
+    def record(sel_pd, swap, code_pu, code_pd):
+        value = reached(sel_pd, swap, code_pu, code_pd)
+        votes.append([[sel_pd, swap, code_pu, code_pd], [value] * samples])
+        return value
+    calibration.calibrate(record)
+    return votes
+
+
+def zcal_result(done, pu=80, pd=80):
+    return {'zcal_done': int(done), 'zcal_fail': int(not done), 'zcode_pu': pu, 'zcode_pd': pd}
+
+
+def test_replay_calibration_on_rtl_samples():
     plant = Plant({'impedance': {'kind': 'table', 'unit_pu_ohm': 8030.0}})
-    result = logic.zcal_twin(plant.clean_zcal_out)
-    assert (result['zcode_pu'], result['zcode_pd']) == (81, 81)
-    assert logic.zcal_twin(lambda *args: 1)['zcal_fail'] == 1
-    assert logic.zcal_twin(lambda *args: 0)['zcal_fail'] == 1
-    # the window: a loop that reaches at code 30 every time stores 30, below 40
-    assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
+    votes = zcal_votes(plant.clean_zcal_out)
+    same, detail = logic.replay_calibration(votes, zcal_result(True, 81, 81))
+    assert same and detail == f'81/81 after {len(votes)} of {len(votes)} decisions'
+    # another result, one decision too few or too many, or a pull-down code swapped with the pull-up's
+    assert not logic.replay_calibration(votes, zcal_result(True, 81, 80))[0]
+    assert not logic.replay_calibration(votes, zcal_result(False))[0]
+    assert not logic.replay_calibration(votes[:-1], zcal_result(True, 81, 81))[0]
+    assert not logic.replay_calibration(votes + [votes[-1]], zcal_result(True, 81, 81))[0]
+    wrong = [[list(codes), samples] for codes, samples in votes]
+    wrong[-3][0] = [1, 1, wrong[-3][0][3], wrong[-3][0][2]]
+    same, detail = logic.replay_calibration(wrong, zcal_result(True, 81, 81))
+    assert not same and f'decision {len(votes) - 3} at' in detail
+
+
+def test_replay_calibration_decides_by_majority():
+    # every decision won 3 to 2 gives the same codes, every decision lost 2 to 3 fails the start check
+    votes = [[codes, [1 - value] * 2 + [value] * 3] for codes, (value, *_) in
+             zcal_votes(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 60), samples=1)]
+    assert logic.replay_calibration(votes, zcal_result(True, 60, 60))[0]
+    flipped = [[codes, [1 - sample for sample in samples]] for codes, samples in votes]
+    same, detail = logic.replay_calibration(flipped[:1], zcal_result(False))
+    assert same and 'start' in detail
+
+
+def test_replay_calibration_refuses_garbled_samples():
+    votes = zcal_votes(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 60))
+    votes[4][1] = [0, 2, 0]
+    same, detail = logic.replay_calibration(votes, zcal_result(True, 60, 60))
+    assert not same and '0 or 1' in detail
+    votes[4][1] = []
+    assert not logic.replay_calibration(votes, zcal_result(True, 60, 60))[0]
 
 
 def voted(decisions, close_codes, default=0):
@@ -379,3 +475,82 @@ def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
     assert plant.crossing() == (0, 13)
     assert [plant.cal_res(20, 0) for _ in range(3)] == [1, 1, 0]
     assert plant.zcal_out(0, 1, 70, 0) == 1 and plant.zcal_out(1, 0, 80, 69) == 0
+
+
+# mode changes
+LONG = 13
+
+
+def test_settled():
+    old, new = logic.expected_codes(80, 80, LONG), logic.expected_codes(70, 90, LONG)
+    assert logic.settled([old, old, new, new], new) == 2
+    assert logic.settled([new, new], new) == 0
+    assert logic.settled([new, old], new) is None
+    with pytest.raises(ValueError, match='empty'):
+        logic.settled([], new)
+
+
+def zcode_result(trace, **changes):
+    return {'before': logic.expected_codes(80, 80, LONG), 'trace': trace, 'zcode_pu': 70, 'zcode_pd': 90,
+            'mode': 3, 'preset_sel': 1, 'alpha': [6, 13, 0], **changes}
+
+
+def test_check_zcode_then_hs():
+    job = {'zcode_pu': 70, 'zcode_pd': 90}
+    old, new = logic.expected_codes(80, 80, LONG), logic.expected_codes(70, 90, LONG)
+    passed, detail = logic.check_zcode_then_hs(job, zcode_result([old] * 3 + [new] * 37))
+    assert passed and '3 cycles after' in detail
+    # stale, late by two cycles past the drain, moving on afterwards, halves swapped, ZCODE read wrong
+    for trace in ([old] * 40, [old] * 10 + [new] * 30, [old] * 3 + [new] * 36 + [old],
+                  [logic.expected_codes(90, 70, LONG)] * 40):
+        assert not logic.check_zcode_then_hs(job, zcode_result(trace))[0]
+    assert not logic.check_zcode_then_hs(job, zcode_result([new] * 40, zcode_pd=80))[0]
+    assert not logic.check_zcode_then_hs(job, zcode_result([new] * 40, preset_sel=0))[0]
+
+
+def test_mode_check_refuses_a_case_that_cannot_tell():
+    same = logic.expected_codes(80, 80, LONG)
+    passed, detail = logic.check_zcode_then_hs({'zcode_pu': 80, 'zcode_pd': 80},
+                                               zcode_result([same] * 40, zcode_pu=80, zcode_pd=80))
+    assert not passed and 'cannot tell' in detail
+
+
+def refused_result():
+    # what the rule gives, step by step
+    hs = logic.expected_codes(80, 80, LONG)
+    reset_alpha = [6, 13, 0]
+    seen = {'hs': {'codes': hs, 'mode': 3, 'preset_sel': 1, 'alpha': reset_alpha}}
+    for name, mode in (('preset_in_hs', 3), ('ctrl_in_hs', 3), ('data_in_hs', 4), ('leave_hs', 0)):
+        seen[name] = {'trace': [hs] * 40, 'mode': mode, 'preset_sel': 1, 'alpha': reset_alpha}
+    short, long, register = logic.PRESET_WRITE
+    for name, mode, preset_sel, alpha in (('preset_in_off', 0, 1, long), ('ctrl_in_off', 0, 0, short),
+                                          ('enter_hs', 3, 2, register)):
+        seen[name] = {'trace': [logic.expected_codes(80, 80, alpha)] * 40, 'mode': mode,
+                      'preset_sel': preset_sel, 'alpha': list(logic.PRESET_WRITE)}
+    return seen
+
+
+def test_check_refused_in_hs():
+    assert logic.check_refused_in_hs({}, refused_result())[0]
+    # a PRESET write taken in HS, a preset_sel taken on the write that leaves HS, codes moving in HS
+    taken = refused_result()
+    taken['preset_in_hs']['alpha'] = list(logic.PRESET_WRITE)
+    left = refused_result()
+    left['leave_hs']['preset_sel'] = 0
+    moved = refused_result()
+    moved['data_in_hs']['trace'][20] = logic.expected_codes(80, 80, 6)
+    late = refused_result()
+    late['enter_hs']['trace'][:10] = [logic.expected_codes(80, 80, 6)] * 10
+    for result in (taken, left, moved, late):
+        assert not logic.check_refused_in_hs({}, result)[0]
+
+
+def test_a_follow_window_one_cycle_short_is_caught(tmp_path, monkeypatch):
+    # ZCODE reaches the codes a cycle before the preset does, so only the preset cases fail
+    rtl_copy(tmp_path, monkeypatch, 'trio_tx_ctrl.sv', 'localparam int CODE_PIPELINE_DEPTH = 5;',
+             'localparam int CODE_PIPELINE_DEPTH = 4;')
+    cases = logic.mode_cases()
+    results = logic.Simulator(tmp_path / 'sim').run([job for _, job, _ in cases])
+    passed = {name: check(job, result)[0] for (name, job, check), result in zip(cases, results)}
+    assert passed == {'mode_zcode_then_hs': True, 'mode_preset_with_mode': False, 'mode_hs_after_zcal': True,
+                      'mode_refused_in_hs': False}
