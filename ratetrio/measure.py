@@ -166,10 +166,19 @@ def worst_pair_eye(t, pairs, sent_signs, t_first, ui, phases=64):
     figures = {}
     for name, v in pairs.items():
         figures[name] = inner_eye(t, v, sent_signs[name], t_first, ui, phases)
+    return worst_of_pairs(figures)
 
-    worst = min(figures, key=lambda name: figures[name])
-    height, width = figures[worst]
-    return {'pair': worst, 'height': height, 'width': width, 'pairs': figures}
+
+def worst_of_pairs(figures):
+    """Lowest height and narrowest width over the pairs, each with its own pair."""
+    if not figures:
+        raise MeasureError('no pairs given')
+
+    # a tie goes to the first name in alphabetical order, whatever the order of the pairs
+    lowest = min(sorted(figures), key=lambda name: figures[name][0])
+    narrowest = min(sorted(figures), key=lambda name: figures[name][1])
+    return {'height': figures[lowest][0], 'height_pair': lowest,
+            'width': figures[narrowest][1], 'width_pair': narrowest, 'pairs': dict(figures)}
 
 
 def best_phase(t, pairs, sent_signs, t_first, ui, phases=64):

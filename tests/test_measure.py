@@ -31,9 +31,9 @@ def rising_crossings(t, v):
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def isi_pair(t, signs, isi, centre):
+def isi_pair(t, signs, isi, centre, level=0.45):
     knots = (np.arange(len(signs)) + centre) * UI
-    values = 0.45 * signs + isi * np.roll(signs, 1)
+    values = level * signs + isi * np.roll(signs, 1)
     return np.interp(t, knots, values)
 
 
@@ -174,11 +174,54 @@ def test_worst_pair_eye_both_orders(order):
     sent = {name: signs[127:254] for name in order}
 
     result = worst_pair_eye(t, pairs, sent, 127 * UI, UI)
-    assert result['pair'] == 'bc'
+    assert result['height_pair'] == result['width_pair'] == 'bc'
     assert result['height'] == pytest.approx(0.5, abs=1e-6)
     assert result['pairs']['ab'][0] == pytest.approx(0.7, abs=1e-6)
     assert result['pairs']['ca'][0] == pytest.approx(0.8, abs=1e-6)
     assert result['width'] < result['pairs']['ab'][1] < result['pairs']['ca'][1]
+
+
+# The lowest pair has 0.25 V levels and no ISI, so 0.5 V and 63/64 UI. The narrowest has 0.45 V levels and 0.15 V
+# of ISI, so 0.6 V and 53/64 UI. The third has 0.05 V of ISI, so 0.8 V and 60/64 UI.
+@pytest.mark.parametrize('lowest, narrowest, order', [
+    ('ab', 'ca', ('ab', 'bc', 'ca')),
+    ('ca', 'ab', ('ab', 'bc', 'ca')),
+    ('ca', 'ab', ('ca', 'bc', 'ab')),
+    ('bc', 'ab', ('ab', 'bc', 'ca')),
+])
+def test_worst_pair_eye_lowest_and_narrowest_apart(lowest, narrowest, order):
+    t, signs = eye_case()
+    (third,) = set(order) - {lowest, narrowest}
+    shapes = {lowest: (0.0, 0.25), narrowest: (0.15, 0.45), third: (0.05, 0.45)}
+    pairs = {}
+    for name in order:
+        isi, level = shapes[name]
+        pairs[name] = isi_pair(t, signs, isi, 0.5, level)
+    sent = {name: signs[127:254] for name in order}
+
+    result = worst_pair_eye(t, pairs, sent, 127 * UI, UI)
+    assert result['height_pair'] == lowest
+    assert result['width_pair'] == narrowest
+    assert result['height'] == pytest.approx(0.5, abs=1e-6)
+    assert result['width'] == 53 / 64
+    assert result['pairs'][lowest] == pytest.approx((0.5, 63 / 64), abs=1e-6)
+    assert result['pairs'][narrowest] == pytest.approx((0.6, 53 / 64), abs=1e-6)
+    assert result['pairs'][third] == pytest.approx((0.8, 60 / 64), abs=1e-6)
+
+
+def test_worst_pair_eye_bad_input():
+    t, signs = eye_case()
+    pairs = {'ab': isi_pair(t, signs, 0.1, 0.5), 'bc': isi_pair(t, signs, 0.0, 0.5)}
+    with pytest.raises(MeasureError):
+        worst_pair_eye(t, {}, {}, 127 * UI, UI)
+    with pytest.raises(MeasureError, match='bc'):
+        worst_pair_eye(t, pairs, {'ab': signs[127:254]}, 127 * UI, UI)
+    with pytest.raises(MeasureError):
+        worst_pair_eye(t, {'ab': pairs['ab'][:-1]}, {'ab': signs[127:254]}, 127 * UI, UI)
+    garbled = pairs['ab'].copy()
+    garbled[4000] = np.nan
+    with pytest.raises(MeasureError):
+        worst_pair_eye(t, {'ab': garbled}, {'ab': signs[127:254]}, 127 * UI, UI)
 
 
 def test_best_phase_between_two_pairs():
