@@ -129,7 +129,7 @@ class Model:
     # deterministic eye of a given stream
 
     def stream_eye(self, states, dly_ac, dly_b, first, count, phases=64):
-        """Worst-pair inner eye of the model waveform over sent states first..first+count-1."""
+        """Inner eye of each pair of the model waveform over sent states first..first+count-1, and the worst."""
         levels = symbols.states_to_levels(states)
         t, pads = self.waveform(levels, dly_ac, dly_b)
         signs = measure.sent_pair_signs(states)
@@ -156,11 +156,9 @@ class Model:
             openings = np.minimum(*(self._pair_openings(pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber)
                                     for parity in (0, 1)))
             figures[pair] = (float(openings.max()), float((openings > 0).mean()), openings)
-        worst = min(figures, key=lambda name: figures[name][:2])
-        height, width, openings = figures[worst]
-        return {'pair': worst, 'height': height, 'width': width, 'openings': openings,
-                'pairs': {name: value[:2] for name, value in figures.items()},
-                'pair_openings': {name: value[2] for name, value in figures.items()}}
+        eye = measure.worst_of_pairs({name: value[:2] for name, value in figures.items()})
+        eye['pair_openings'] = {name: value[2] for name, value in figures.items()}
+        return eye
 
     def _pair_openings(self, pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber):
         # The window follows the pair's wires by their mean delay, and moves once more onto the open part
@@ -299,25 +297,39 @@ def stream_start(t, pads, states, start, step=2e-12, max_latency=16e-9):
 
 
 def compare_with_lane(model, t, far, states, first, count, start, dly_ac, dly_b, phases=64):
-    """Model eye against the lane's on the same sent states, in % of the lane's height and width.
+    """Model eye against the lane's on the same sent states, pair by pair, in % of the lane's height and width.
 
-    far holds the lane's three far-end pads, the states start at `start` at the rails.
+    far holds the lane's three far-end pads, the states start at `start` at the rails. The errors are the
+    largest over the three pairs.
     """
     t = np.asarray(t, dtype=float)
     far = [np.asarray(v, dtype=float) for v in far]
     if len(far) != 3:
         raise ModelError('three far-end waveforms are needed')
+    if any(v.shape != t.shape for v in far):
+        raise ModelError(f'far-end waveforms of {[len(v) for v in far]} points do not match {len(t)} times')
     signs = measure.sent_pair_signs(states)
     window = {name: sign[first:first + count] for name, sign in signs.items()}
     lane_first = stream_start(t, far, states, start) + first * UI
     lane = measure.worst_pair_eye(t, measure.pair_waveforms(*far), window, lane_first, UI, phases)
     modelled = model.stream_eye(states, dly_ac, dly_b, first, count, phases)
-    if lane['height'] <= 0 or lane['width'] <= 0:
-        raise ModelError(f'the lane eye is closed ({lane["height"] * 1e3:.3g} mV, {lane["width"]:.3g} UI), '
-                         'so no error can be taken against it')
-    return {'model_height_error_pct': 100 * abs(modelled['height'] - lane['height']) / lane['height'],
-            'model_width_error_pct': 100 * abs(modelled['width'] - lane['width']) / lane['width'],
-            'lane': lane, 'model': modelled}
+
+    errors = {}
+    for pair in PAIRS:
+        lane_height, lane_width = lane['pairs'][pair]
+        model_height, model_width = modelled['pairs'][pair]
+        if lane_height <= 0 or lane_width <= 0:
+            raise ModelError(f'the lane eye is closed on {pair.upper()} ({lane_height * 1e3:.3g} mV, '
+                             f'{lane_width:.3g} UI), so no error can be taken against it')
+        errors[pair] = (100 * abs(model_height - lane_height) / lane_height,
+                        100 * abs(model_width - lane_width) / lane_width)
+
+    # largest error of each kind over the pairs
+    height_pair = max(sorted(errors), key=lambda pair: errors[pair][0])
+    width_pair = max(sorted(errors), key=lambda pair: errors[pair][1])
+    return {'model_height_error_pct': errors[height_pair][0], 'height_error_pair': height_pair,
+            'model_width_error_pct': errors[width_pair][1], 'width_error_pair': width_pair,
+            'errors': errors, 'lane': lane, 'model': modelled}
 
 
 class SkewModel:

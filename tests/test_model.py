@@ -142,18 +142,27 @@ def test_statistical_eye_picks_worst_pair(amplitudes):
     runs = synthetic_runs(coupling=0.05, amplitudes=amplitudes)
     eye = model.Model(runs, 0.0).statistical_eye(0, 0)
     heights = {name: value[0] for name, value in eye['pairs'].items()}
-    assert eye['pair'] == min(eye['pairs'], key=lambda name: eye['pairs'][name])
+    widths = {name: value[1] for name, value in eye['pairs'].items()}
+    assert eye['height_pair'] == min(heights, key=heights.get)
+    assert eye['width_pair'] == min(widths, key=widths.get)
     assert eye['height'] == min(heights.values())
+    assert eye['width'] == min(widths.values())
     assert len(set(np.round(list(heights.values()), 6))) > 1
     # a weak wire closes a pair it is in; BC when C is weak, CA or AB when A is
-    assert eye['pair'] in (('ab', 'ca') if amplitudes[0] < 1 else ('bc', 'ca'))
+    assert eye['height_pair'] in (('ab', 'ca') if amplitudes[0] < 1 else ('bc', 'ca'))
 
 
 # comparison with the transistor lane
 
-def lane_like(skew_model, states, start, scale=1.0):
+def lane_like(skew_model, states, start, scale=1.0, delays=(0.0, 0.0, 0.0)):
     t, pads = skew_model.waveform(symbols.states_to_levels(states), 0, 0, start=start)
-    return t, [scale * pad for pad in pads]
+    scales = np.broadcast_to(scale, 3)
+    return t, [factor * np.interp(t - delay, t, pad) for pad, factor, delay in zip(pads, scales, delays)]
+
+
+def comparison_case():
+    prbs = symbols.fold_symbols(symbols.prbs7(3 * 60))
+    return symbols.toggle_states(10) + symbols.encode(prbs, start='-x')
 
 
 def test_comparison_of_identical_waveforms_is_zero():
@@ -180,6 +189,69 @@ def test_comparison_catches_a_smaller_lane_eye():
     t, far = lane_like(skew_model, states, start=4e-9, scale=0.0)
     with pytest.raises(model.ModelError, match='closed'):
         model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+
+
+# Rectangular pulses without ISI, high 0.3 V and low 0.4 V from mid. A pair's inner eye is then
+# min(g_i, 4/3 g_j) + min(4/3 g_i, g_j) of the model's 0.2 V for wire gains g, and a pair whose wires are skewed
+# closes by about the skew.
+@pytest.mark.parametrize('scale, delays, height_errors, worst', [
+    ((1.0, 0.9, 0.8), (25e-12, 0.0, -50e-12), {'ab': 0.1 / 1.9, 'bc': 0.3 / 1.7, 'ca': 0.2 / 1.8}, ('bc', 'ca')),
+    ((0.9, 1.0, 0.8), (0.0, 25e-12, -50e-12), {'ab': 0.1 / 1.9, 'bc': 0.2 / 1.8, 'ca': 0.3 / 1.7}, ('ca', 'bc')),
+])
+def test_comparison_pair_by_pair(scale, delays, height_errors, worst):
+    skew_model = model.Model(synthetic_runs(shape=rectangle, levels=(1.2, 0.9, 0.5)), 0.0)
+    states = comparison_case()
+    t, far = lane_like(skew_model, states, 4e-9, scale, delays)
+    figures = model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+
+    for pair, error in height_errors.items():
+        assert figures['errors'][pair][0] == pytest.approx(100 * error, abs=0.1)
+    assert (figures['height_error_pair'], figures['width_error_pair']) == worst
+    assert figures['model_height_error_pct'] == pytest.approx(100 * 0.3 / 1.7, abs=0.1)
+
+    # the narrowest lane pair is open 52 of 64 phases and the next 53, against 64 in the model
+    assert figures['model_width_error_pct'] == pytest.approx(100 * 12 / 52, abs=0.1)
+    assert figures['errors'][worst[0]][1] == pytest.approx(100 * 11 / 53, abs=0.1)
+    assert figures['errors']['ab'][1] == pytest.approx(100 * 4 / 60, abs=0.1)
+    assert figures['lane']['pairs'][worst[1]][1] == 52 / 64
+
+
+def test_comparison_takes_each_pair_against_its_own():
+    # model with C at 0.8, lane with A at 0.85: the lowest pairs differ, and the largest error (BC, 10 %)
+    # is not the 2.7 % between the two lowest eyes
+    skew_model = model.Model(synthetic_runs(shape=rectangle, levels=(1.2, 0.9, 0.5), amplitudes=(1, 1, 0.8)), 0.0)
+    states = comparison_case()
+    t, far = lane_like(skew_model, states, 4e-9, scale=(0.85, 1.0, 1.25))
+    figures = model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+    assert figures['lane']['height'] == pytest.approx(0.185, abs=1e-4)
+    assert figures['model']['height'] == pytest.approx(0.18, abs=1e-4)
+    assert figures['model_height_error_pct'] == pytest.approx(10.0, abs=0.1)
+    assert figures['height_error_pair'] == 'bc'
+    assert figures['errors']['ab'][0] == pytest.approx(100 * 0.15 / 1.85, abs=0.1)
+    assert figures['errors']['ca'][0] == pytest.approx(100 * 0.05 / 1.85, abs=0.1)
+
+
+@pytest.mark.parametrize('scale, pair', [((0.0, 1.0, 1.0), 'AB'), ((1.0, 1.0, 0.0), 'BC')])
+def test_comparison_refuses_a_closed_pair(scale, pair):
+    skew_model = model.Model(synthetic_runs(shape=rectangle, levels=(1.2, 0.9, 0.5)), 0.0)
+    states = comparison_case()
+    t, far = lane_like(skew_model, states, 4e-9, scale)
+    with pytest.raises(model.ModelError, match=f'closed on {pair}'):
+        model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
+
+
+def test_comparison_refuses_missing_and_garbled_waveforms():
+    skew_model = model.Model(synthetic_runs(coupling=0.05), 0.0)
+    states = comparison_case()
+    t, far = lane_like(skew_model, states, 4e-9)
+    with pytest.raises(model.ModelError, match='three'):
+        model.compare_with_lane(skew_model, t, far[:2], states, 10, 50, 4e-9, 0, 0)
+    garbled = [far[0], far[1].copy(), far[2]]
+    garbled[1][5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model.compare_with_lane(skew_model, t, garbled, states, 10, 50, 4e-9, 0, 0)
+    with pytest.raises(model.ModelError, match='do not match'):
+        model.compare_with_lane(skew_model, t, [far[0], far[1][:-1], far[2]], states, 10, 50, 4e-9, 0, 0)
 
 
 # skew model for the plant
