@@ -396,12 +396,14 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
         'symbols_checked': checked,
         'eye_height_mv': eye['height'] * 1e3,
         'eye_width_ui': eye['width'],
-        'eye_height_ab_mv': eye['pairs']['ab'][0] * 1e3,
-        'eye_height_bc_mv': eye['pairs']['bc'][0] * 1e3,
-        'eye_height_ca_mv': eye['pairs']['ca'][0] * 1e3,
+        'eye_lowest_pair': eye['height_pair'],
+        'eye_narrowest_pair': eye['width_pair'],
         'latency_ns': (lag + phase * UI) * 1e9,
         'symbol_latency': latency,
     }
+    for pair, (height, width) in eye['pairs'].items():
+        figures[f'eye_height_{pair}_mv'] = height * 1e3
+        figures[f'eye_width_{pair}_ui'] = width
     failures = []
 
     # skew over the toggle words, after the warm-up
@@ -438,9 +440,25 @@ def compare(lane_model, data, states, toggle_count, codes, figures):
         return [f'model comparison: {error}']
     figures.update({'model_height_error_pct': result['model_height_error_pct'],
                     'model_width_error_pct': result['model_width_error_pct'],
+                    'model_height_error_pair': result['height_error_pair'],
+                    'model_width_error_pair': result['width_error_pair'],
                     'model_eye_height_mv': result['model']['height'] * 1e3,
                     'model_eye_width_ui': result['model']['width']})
+    for pair, (height, width) in result['model']['pairs'].items():
+        height_error, width_error = result['errors'][pair]
+        figures.update({f'model_eye_height_{pair}_mv': height * 1e3, f'model_eye_width_{pair}_ui': width,
+                        f'model_height_error_{pair}_pct': height_error,
+                        f'model_width_error_{pair}_pct': width_error})
     return []
+
+
+def print_figures(figures):
+    # Pair names go out as "name: pair", because sign-off reads every "name = value" line as a number.
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f'{name}: {value.upper()}')
+        else:
+            print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
 
 
 def parse_args(argv):
@@ -523,8 +541,7 @@ def main(argv=None):
                     'lane_instances': instances, 'standin_blocks': len(args.standins),
                     'replica_beyond_ps': replica_ps * 1e12, 'clock_shift_ps': shift * 1e12,
                     'replica_cpu_s': replica_cpu})
-    for name, value in figures.items():
-        print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
+    print_figures(figures)
 
     # a figure that could not be measured is left unprinted, so its row fails
     for failure in failures:

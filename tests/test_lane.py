@@ -1,36 +1,37 @@
 import numpy as np
 import pytest
 
-from ratetrio import lane, measure, symbols
+from ratetrio import lane, measure, model, pulses, symbols
 
 UI = lane.UI
 STEP = 1e-12
 
 
-def far_end(levels, latency, b_late=0.0, edge=30e-12, stop_margin=3e-9):
-    """Far-end pad waveforms of ideal wires with tanh edges, 0.45 V a level around 0.9 V."""
+def far_end(levels, latency, b_late=0.0, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0), edge=30e-12, stop_margin=3e-9):
+    """Far-end pad waveforms of ideal wires with tanh edges, 0.45 V a level around 0.9 V, mid moved by an offset."""
     t = np.arange(0, lane.START + len(levels) * UI + latency + stop_margin, STEP)
     waves = []
-    for column, delay in zip(range(3), (0.0, b_late, 0.0)):
-        v = np.full(t.shape, 0.9)
+    for column, delay, offset in zip(range(3), (a_late, b_late, 0.0), mid_offsets):
+        volts = {-1: -0.45, 0: offset, 1: 0.45}
+        v = np.full(t.shape, 0.9 + offset)
         previous = 0
         for index, level in enumerate(levels[:, column]):
             if level != previous:
                 edge_time = lane.START + index * UI + latency + delay
-                v += 0.45 * (level - previous) * 0.5 * (1 + np.tanh((t - edge_time) / edge))
+                v += (volts[level] - volts[previous]) * 0.5 * (1 + np.tanh((t - edge_time) / edge))
                 previous = level
         waves.append(v)
     return t, waves
 
 
-def lane_data(b_late=0.0, plant=None, current=-10e-3):
+def lane_data(b_late=0.0, plant=None, current=-10e-3, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0)):
     states, prbs_symbols, toggle_count = lane.symbol_stream()
     if plant is not None:
         states = list(states)
         states[plant] = next(state for state in symbols.STATES
                              if state not in (states[plant - 1], states[plant], states[plant + 1]))
     levels = symbols.states_to_levels(states)
-    t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late)
+    t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late, a_late=a_late, mid_offsets=mid_offsets)
     data = {'time': t, 'v(far_a)': va, 'v(far_b)': vb, 'v(far_c)': vc, 'v(cal_res)': np.zeros(t.shape)}
     for group in lane.SUPPLIES:
         data[f'i(vdd_{group})'] = np.full(t.shape, current / len(lane.SUPPLIES))
@@ -59,6 +60,36 @@ def test_skew_sign_follows_wire_b(b_late):
     assert figures['skew_ps'] == pytest.approx(23, abs=1)
 
 
+# Mid levels moved up by 0.1 V on one wire and 0.05 V on another take that much off the inner eye of every
+# pair that holds the wire, and a wire 100 ps late narrows both of its pairs, one more than the other.
+@pytest.mark.parametrize('a_late, b_late, mid_offsets, lowest, narrowest', [
+    (40e-12, 100e-12, (0.1, 0.0, 0.05), 'ca', 'bc'),
+    (100e-12, 40e-12, (0.0, 0.1, 0.05), 'bc', 'ca'),
+])
+def test_eye_lowest_and_narrowest_pairs_apart(a_late, b_late, mid_offsets, lowest, narrowest):
+    data, states, prbs_symbols, toggle_count = lane_data(b_late=b_late, a_late=a_late, mid_offsets=mid_offsets)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
+    assert figures['symbol_errors'] == 0
+    (third,) = {'ab', 'bc', 'ca'} - {lowest, narrowest}
+    assert (figures['eye_lowest_pair'], figures['eye_narrowest_pair']) == (lowest, narrowest)
+    assert figures[f'eye_height_{lowest}_mv'] == pytest.approx(750, abs=1)
+    assert figures[f'eye_height_{narrowest}_mv'] == pytest.approx(850, abs=1)
+    assert figures[f'eye_height_{third}_mv'] == pytest.approx(800, abs=1)
+    assert figures['eye_height_mv'] == figures[f'eye_height_{lowest}_mv']
+
+    assert figures['eye_width_ui'] == figures[f'eye_width_{narrowest}_ui']
+    assert figures['eye_width_ui'] == pytest.approx(48 / 64, abs=1.5 / 64)
+    assert figures[f'eye_width_{lowest}_ui'] - figures['eye_width_ui'] > 4 / 64
+    assert figures[f'eye_width_{third}_ui'] - figures['eye_width_ui'] > 4 / 64
+
+
+def test_figures_print_pair_names_apart(capsys):
+    lane.print_figures({'eye_width_ui': 0.75, 'eye_narrowest_pair': 'bc', 'symbol_errors': 0})
+    assert capsys.readouterr().out.splitlines() == ['eye_width_ui = 0.75', 'eye_narrowest_pair: BC',
+                                                    'symbol_errors = 0']
+
+
 def test_one_wrong_state_gives_two_symbol_errors():
     _, prbs_symbols_clean, toggle_count = lane.symbol_stream()
     data, states, prbs_symbols, toggle_count = lane_data(plant=toggle_count + 40)
@@ -66,6 +97,54 @@ def test_one_wrong_state_gives_two_symbol_errors():
     assert not failures
     assert figures['symbol_errors'] == 2
     assert figures['eye_height_mv'] < 0
+
+
+def rectangle_model():
+    time = np.arange(0, 6e-9, pulses.STEP)
+    pulse = np.where((time >= 2e-9) & (time < 2e-9 + UI), 0.1, 0.0)
+    response = np.zeros((3, 3, len(time)))
+    for wire in range(3):
+        response[wire, wire] = pulse
+    codes = np.arange(64)
+    runs = pulses.BlockRuns(300 + 6.0 * codes, 305 + 6.0 * codes, time, response,
+                            np.array([(1.2, 0.9, 0.5)] * 3), pulses.FIRST_CUT)
+    return model.Model(runs, 0.0)
+
+
+def model_lane_data(lane_model, scale):
+    states, prbs_symbols, toggle_count = lane.symbol_stream()
+    t, pads = lane_model.waveform(symbols.states_to_levels(states), 0, 0, start=lane.START)
+    data = {'time': t, 'v(cal_res)': np.zeros(t.shape)}
+    for wire, pad, factor in zip('abc', pads, scale):
+        data[f'v(far_{wire})'] = 0.9 + factor * pad
+    for group in lane.SUPPLIES:
+        data[f'i(vdd_{group})'] = np.full(t.shape, -2e-3)
+    return data, states, prbs_symbols, toggle_count
+
+
+# Lane pads scaled by (1, 0.9, 0.8) against the model's own: on rectangular pulses the pair eyes are 190, 170
+# and 180 mV against 200 mV.
+def test_model_comparison_pair_by_pair():
+    lane_model = rectangle_model()
+    data, states, prbs_symbols, toggle_count = model_lane_data(lane_model, (1.0, 0.9, 0.8))
+    figures, _ = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert lane.compare(lane_model, data, states, toggle_count, {'ac': 0, 'b': 0}, figures) == []
+    for pair, height in (('ab', 190), ('bc', 170), ('ca', 180)):
+        assert figures[f'eye_height_{pair}_mv'] == pytest.approx(height, abs=0.5)
+        assert figures[f'model_eye_height_{pair}_mv'] == pytest.approx(200, abs=0.5)
+        assert figures[f'model_height_error_{pair}_pct'] == pytest.approx(100 * (200 - height) / height, abs=0.2)
+        assert figures[f'model_width_error_{pair}_pct'] == pytest.approx(0, abs=0.2)
+    assert figures['model_height_error_pct'] == pytest.approx(100 * 30 / 170, abs=0.2)
+    assert figures['model_height_error_pair'] == 'bc'
+
+
+def test_model_comparison_of_a_closed_pair_is_a_failure():
+    lane_model = rectangle_model()
+    data, states, prbs_symbols, toggle_count = model_lane_data(lane_model, (1.0, 1.0, 0.0))
+    figures, _ = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    failures = lane.compare(lane_model, data, states, toggle_count, {'ac': 0, 'b': 0}, figures)
+    assert len(failures) == 1 and 'closed on BC' in failures[0]
+    assert 'model_height_error_pct' not in figures and 'model_width_error_pct' not in figures
 
 
 def test_pulse_cursors_one_ui_apart():
