@@ -191,9 +191,9 @@ def test_comparison_catches_a_smaller_lane_eye():
         model.compare_with_lane(skew_model, t, far, states, 10, 50, 4e-9, 0, 0)
 
 
-# Rectangular pulses without ISI, high 0.3 V and low 0.4 V from mid. A pair's inner eye is then
-# min(g_i, 4/3 g_j) + min(4/3 g_i, g_j) of the model's 0.2 V for wire gains g, and a pair whose wires are skewed
-# closes by about the skew.
+# Rectangular pulses without ISI, with the driver's low level 4/3 as far from mid as its high level. A pair's inner
+# eye is then 0.1 V times min(g_i, 4/3 g_j) + min(4/3 g_i, g_j) for wire gains g, 0.2 V in the model, and a pair
+# whose wires are skewed closes by about the skew.
 @pytest.mark.parametrize('scale, delays, height_errors, worst', [
     ((1.0, 0.9, 0.8), (25e-12, 0.0, -50e-12), {'ab': 0.1 / 1.9, 'bc': 0.3 / 1.7, 'ca': 0.2 / 1.8}, ('bc', 'ca')),
     ((0.9, 1.0, 0.8), (0.0, 25e-12, -50e-12), {'ab': 0.1 / 1.9, 'bc': 0.2 / 1.8, 'ca': 0.3 / 1.7}, ('ca', 'bc')),
