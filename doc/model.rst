@@ -125,7 +125,8 @@ noise, and random jitter is applied as a Gaussian mixture of neighbouring phases
 phase is the distance between the level that the lower tail of the "+" distribution reaches with probability
 1e-12 and the level the upper tail of the "−" distribution reaches, less the worst case of the dropped
 cursors. The eye height is the largest over the UI, the width the share of the UI in which the eye is open,
-as the lane's measurement defines them. Both symbol parities are built and the smaller opening is kept.
+as the lane's measurement defines them. Both symbol parities are built and the smaller opening is kept. The
+eye's height is that of the lowest pair and its width that of the narrowest, which need not be the same pair.
 
 ============================= =========================================================
 Assumption                    Value
@@ -145,8 +146,17 @@ Comparison with the transistor lane
 
 ``ratetrio.model.compare_with_lane`` takes the lane's three far-end waveforms, the states it sent, the window of
 symbols to judge and the codes, builds the model waveform of the same states, finds the first symbol of each by
-correlating the AB pair with its sent levels, and measures both with the lane's ``worst_pair_eye``. It returns
-``model_height_error_pct`` and ``model_width_error_pct`` against the lane, and fails on a closed lane eye.
+correlating the AB pair with its sent levels, and measures both with the lane's ``worst_pair_eye``. The two are
+compared pair by pair: each pair's model height and width against the lane's same pair, on the same symbols.
+``model_height_error_pct`` and ``model_width_error_pct`` are the largest of the three errors, and the bench
+prints every pair's figures and errors with them. A closed lane eye on any pair fails, naming the pair.
+
+Before R5-4 the lane's eye was read as the pair with the lowest height, and its width taken from that pair,
+and the model was compared with the lane on their worst pairs only. On the lane run at tt of commit ee3e94e
+(transistors, 131 symbols, trained codes 25 and 0) the lowest pair is BC at 331.4 mV, while AB and BC are
+equally narrow at 0.734 UI (47 of 64 phases) and CA is 0.750 UI. The model's width error was 0 % on BC and is
+6.4 % on AB, which the comparison now reports. Widths come in steps of 1/64 UI, so one phase on a 47-phase
+eye is 2.1 % of width error.
 
 Results
 -------
