@@ -163,6 +163,36 @@ class ImpedanceTable:
         return int(self.margin_v(sel_pd, swap, code_pu, code_pd) >= 0)
 
 
+class DetectorNoise:
+    """Gaussian noise on the BC-to-CA delay of every sample, and the first decision's samples inverted."""
+
+    def __init__(self, spec, skew):
+        where = 'skew'
+        self.rms_ps = _number(spec, 'noise_ps', 0.0, where)
+        if self.rms_ps < 0:
+            raise PlantError(f'{where}: noise_ps must be 0 or more')
+        if self.rms_ps and 'seed' not in spec:
+            raise PlantError(f'{where}: noise_ps needs a seed')
+        if self.rms_ps and not hasattr(skew, 'delay_ps'):
+            raise PlantError(f'{where}: noise_ps needs a skew kind that gives the delay')
+        # its own stream, so that adding sample errors to a noisy plant leaves the noise as it was
+        self.random = random.Random(f'detector noise {int(_number(spec, "seed", 1, where))}')
+        self.invert_first = spec.get('invert_first_decision', False)
+        if not isinstance(self.invert_first, bool):
+            raise PlantError(f'{where}: invert_first_decision must be true or false')
+        self.stepped = False
+
+    def apply(self, skew, dly_ac, dly_b):
+        if self.rms_ps:
+            value = int(skew.delay_ps(dly_ac, dly_b) + self.random.gauss(0.0, self.rms_ps) < 0)
+        else:
+            value = int(skew.cal_res(dly_ac, dly_b))
+
+        # the first decision is taken at codes 0/0, before either code has moved
+        self.stepped = self.stepped or (dly_ac, dly_b) != (0, 0)
+        return value ^ int(self.invert_first and not self.stepped)
+
+
 class Plant:
     def __init__(self, spec, base='.'):
         if not isinstance(spec, dict):
@@ -174,6 +204,7 @@ class Plant:
         self.impedance = self._impedance(spec['impedance']) if 'impedance' in spec else None
         self.skew_errors = SampleErrors(spec.get('skew', {}), 'skew')
         self.impedance_errors = SampleErrors(spec.get('impedance', {}), 'impedance')
+        self.detector_noise = DetectorNoise(spec['skew'], self.skew) if 'skew' in spec else None
 
     @staticmethod
     def _skew(spec, base):
@@ -201,7 +232,12 @@ class Plant:
         return int(self.skew.cal_res(dly_ac, dly_b))
 
     def cal_res(self, dly_ac, dly_b):
-        return self.skew_errors.apply(self.clean_cal_res(dly_ac, dly_b))
+        if self.skew is None:
+            raise PlantError('this plant has no skew part')
+        for code in (dly_ac, dly_b):
+            if not 0 <= code < CODES:
+                raise PlantError(f'delay code {code} outside 0..{CODES - 1}')
+        return self.skew_errors.apply(self.detector_noise.apply(self.skew, dly_ac, dly_b))
 
     def clean_zcal_out(self, sel_pd, swap, code_pu, code_pd):
         if self.impedance is None:
@@ -221,7 +257,8 @@ class Plant:
         return direction, None
 
 
-def load(path):
+def load(path, skew=None):
+    """A plant file, with the keys of skew (a seed or B's offset, say) put over its skew part."""
     path = Path(path)
     if not path.is_file():
         raise PlantError(f'{path}: no such plant file')
@@ -230,6 +267,10 @@ def load(path):
     except json.JSONDecodeError as error:
         raise PlantError(f'{path}: not JSON ({error})') from None
     try:
+        if skew:
+            if not isinstance(spec.get('skew'), dict):
+                raise PlantError('skew keys given for a plant with no skew part')
+            spec['skew'].update(skew)
         return Plant(spec, base=path.parent)
     except PlantError as error:
         raise PlantError(f'{path}: {error}') from None

@@ -72,6 +72,76 @@ def test_sample_errors(tmp_path):
     assert 900 < wrong < 1100
 
 
+def test_detector_noise_known_answer(tmp_path):
+    # B 2 ps late against 2 ps rms reads "B early" with a probability of Phi(-1) = 15.9 %
+    def early_fraction(**skew):
+        plant = skew_plant(tmp_path, seed=4, **skew)
+        return sum(plant.cal_res(0, 0) for _ in range(20000)) / 20000
+
+    assert early_fraction(b_offset_ps=2.0, noise_ps=2.0) == pytest.approx(0.159, abs=0.01)
+    # twice the rms gives Phi(-0.5) = 30.9 %, and B early reads the other way
+    assert early_fraction(b_offset_ps=2.0, noise_ps=4.0) == pytest.approx(0.309, abs=0.01)
+    assert early_fraction(b_offset_ps=-2.0, noise_ps=2.0) == pytest.approx(0.841, abs=0.01)
+    # the noise sits on the delay at the codes: ten 5 ps codes on A put B 48 ps ahead
+    plant = skew_plant(tmp_path, b_offset_ps=2.0, noise_ps=2.0, seed=4)
+    assert all(plant.cal_res(10, 0) for _ in range(200))
+
+
+def test_detector_noise_is_seeded(tmp_path):
+    first = skew_plant(tmp_path, b_offset_ps=1.0, noise_ps=2.0, seed=9)
+    again = skew_plant(tmp_path, b_offset_ps=1.0, noise_ps=2.0, seed=9)
+    other = skew_plant(tmp_path, b_offset_ps=1.0, noise_ps=2.0, seed=10)
+    samples = [first.cal_res(0, 0) for _ in range(200)]
+    assert samples == [again.cal_res(0, 0) for _ in range(200)]
+    assert samples != [other.cal_res(0, 0) for _ in range(200)]
+
+
+@pytest.mark.parametrize('skew, message', [
+    ({'noise_ps': 2.0}, 'needs a seed'),
+    ({'noise_ps': 'two', 'seed': 1}, 'finite number'),
+    ({'noise_ps': None, 'seed': 1}, 'finite number'),
+    ({'noise_ps': float('nan'), 'seed': 1}, 'finite number'),
+    ({'noise_ps': -1.0, 'seed': 1}, '0 or more'),
+    ({'noise_ps': 2.0, 'seed': 'one'}, 'finite number'),
+    ({'invert_first_decision': 'yes'}, 'true or false'),
+])
+def test_bad_detector_noise(tmp_path, skew, message):
+    with pytest.raises(PlantError, match=message):
+        skew_plant(tmp_path, b_offset_ps=2.0, **skew)
+
+
+def test_first_decision_inverted(tmp_path):
+    plant = skew_plant(tmp_path, b_offset_ps=100.0, invert_first_decision=True)
+    assert [plant.cal_res(0, 0) for _ in range(5)] == [1] * 5
+    assert plant.cal_res(0, 1) == 0
+    # code 0 decided again after a step reads true
+    assert [plant.cal_res(0, 0) for _ in range(5)] == [0] * 5
+
+
+def test_plant_overrides(tmp_path):
+    path = tmp_path / 'plant.json'
+    linear_table(tmp_path / 'linear.txt')
+    path.write_text('{"skew": {"kind": "table", "delays": "linear.txt", "b_offset_ps": 102.0}}')
+    assert load(path).crossing() == (0, 21)
+    assert load(path, {'b_offset_ps': -52.0}).crossing() == (1, 11)
+    with pytest.raises(PlantError, match='needs a seed'):
+        load(path, {'noise_ps': 2.0})
+    path.write_text('{"impedance": {"kind": "table"}}')
+    with pytest.raises(PlantError, match='no skew part'):
+        load(path, {'seed': 3})
+
+
+@pytest.mark.parametrize('name', ['mid_high', 'mid_low'])
+def test_mid_level_cancels_in_the_averaged_detector(name):
+    # C's mid level error moves a rising-only detector's crossing by more than a code, while the
+    # averaged detector keeps the crossing of B 100 ps late without it
+    path = CASES / f'{name}.json'
+    plain = load(CASES / 'b_late_tt.json').crossing()
+    rising = logic._plant_spec(path, skew={'detector': 'rising'}).crossing()
+    assert load(path).crossing() == plain
+    assert abs(rising[1] - plain[1]) > 1
+
+
 # impedance plant
 def test_impedance_trip():
     plant = Plant({'impedance': {'kind': 'table'}})
@@ -379,3 +449,5 @@ def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):
     assert plant.crossing() == (0, 13)
     assert [plant.cal_res(20, 0) for _ in range(3)] == [1, 1, 0]
     assert plant.zcal_out(0, 1, 70, 0) == 1 and plant.zcal_out(1, 0, 80, 69) == 0
+    with pytest.raises(PlantError, match='gives the delay'):
+        Plant({'skew': {'kind': 'model', 'offset': 12, 'noise_ps': 2.0, 'seed': 1}})
