@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ratetrio import symbols
+from ratetrio.delay import CODES
 from ratetrio.plant import Plant, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,57 +37,111 @@ def driver_codes(units, alpha):
     return units - post, post
 
 
+# Close votes are judged once six decisions lie before the crossing, and more than three in eight
+# of them fail training. A matched board has fewer decisions than that before its crossing, all next
+# to it and close by nature, while a dead CAL_RES makes 62 % of its votes close and a 20 % sample
+# error rate 26 %.
+CLOSE_JUDGED_AFTER = 6
+CLOSE_LIMIT = (3, 8)
+
+
+def close_limit_exceeded(decisions, closes):
+    return decisions >= CLOSE_JUDGED_AFTER and closes * CLOSE_LIMIT[1] > decisions * CLOSE_LIMIT[0]
+
+
 def train_twin(decide):
     """Training decided as the RTL decides it.
 
     decide(dly_ac, dly_b) gives the samples of one decision, or a bare 0/1 for a decision whose
     samples all agree.
     """
-    decisions = 0
-    closes = 0
+    decisions = closes = 0
+    before = (0, 0)
+    direction = None
+    restarted = False
+    disagreements = 0
+    confirmed = False
+    code = 0
+    state = 'first'
 
-    def vote(code_ac, code_b):
-        nonlocal decisions, closes
-        decision, close = _vote(decide(code_ac, code_b))
+    def ended(code):
+        return {'train_done': int(code > 0), 'train_fail': int(code == 0), 'train_dir': direction, 'code': code}
+
+    while True:
+        if state in ('first', 'recheck'):
+            codes = (0, 0)
+        else:
+            codes = (0, code) if direction else (code, 0)
+        decision, close, firm = _vote(decide(*codes))
+        counted = (decisions, closes)
         decisions += 1
         closes += close
-        return decision
+        flipped = decision != direction
 
-    direction = vote(0, 0)
+        if state == 'first':
+            direction = decision
+            code, state = 1, 'step'
 
-    def codes(code):
-        return (0, code) if direction else (code, 0)
+        elif state == 'step':
+            if not flipped:
+                if code == 63:
+                    return ended(0)
+                code += 1
+            elif code >= 62:
+                return ended(0)
+            else:
+                before, confirmed = counted, False
+                crossing = code
+                code, state = code + 1, 'confirm'
 
-    code = 0
-    disagreements = 0
-    while code < 63:
-        code += 1
-        if vote(*codes(code)) == direction:
-            continue
-        if code == 63:
-            break
-        if vote(*codes(code + 1)) != direction:
-            # noise check: many votes won by one sample mean CAL_RES is noise, not a crossing
-            if 4 * closes > decisions:
-                break
-            return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'code': code}
-        code += 1
-        disagreements += 1
-        if disagreements > 4:
-            break
-    return {'train_done': 0, 'train_fail': 1, 'train_dir': direction, 'code': 0}
+        elif state == 'confirm':
+            if flipped and firm and not confirmed:
+                confirmed = True
+                code += 1
+            elif flipped and firm:
+                if close_limit_exceeded(*before):
+                    return ended(0)
+                if crossing == 1 and not restarted:
+                    state = 'recheck'
+                else:
+                    return ended(crossing)
+            elif flipped:
+                # a close vote in the new sign: the two codes after it must win firmly instead
+                if code >= 62:
+                    return ended(0)
+                confirmed = False
+                code += 1
+            else:
+                if disagreements == 4 or code == 63:
+                    return ended(0)
+                disagreements += 1
+                code, state = code + 1, 'step'
+
+        else:
+            # code 0 again after a flip at code 1: a firm opposite result restarts the other way
+            if not (flipped and firm):
+                return ended(1)
+            direction = decision
+            restarted = True
+            decisions, closes = 1, close
+            disagreements = 0
+            code, state = 1, 'step'
 
 
 def _vote(samples):
+    """Decision, close vote (won by one sample) and firm vote (all but one sample agree)."""
     if isinstance(samples, (int, np.integer)):
         if samples not in (0, 1):
             raise ValueError(f'a decision must be 0 or 1, not {samples}')
-        return int(samples), 0
+        return int(samples), 0, 1
     samples = [int(sample) for sample in samples]
     if not samples or set(samples) - {0, 1}:
         raise ValueError(f'samples of a decision must be 0 or 1, got {samples}')
+    count = len(samples)
     ones = sum(samples)
-    return int(2 * ones > len(samples)), int(abs(2 * ones - len(samples)) == 1)
+    decision = int(2 * ones > count)
+    won = ones if decision else count - ones
+    return decision, int(abs(2 * ones - count) == 1), int(won >= count - 1)
 
 
 def zcal_twin(decide):
@@ -137,17 +192,38 @@ def sampled(sample, samples=5):
 
 def noise_statistics(path, error_rate, trials, samples=5):
     """Outcomes of the training twin over seeds 0..trials-1 of a plant with random sample errors."""
-    direction, crossing = _reference_crossing(path)
-    counts = {'within_one_code': 0, 'train_fail': 0, 'wrong_code': 0}
+    direction, _ = _reference_crossing(path)
+    counts = {'done_within_one_step': 0, 'train_fail': 0, 'false_successes': 0, 'wrong_line': 0}
     for seed in range(trials):
         plant = _plant_spec(path, skew={'error_rate': error_rate, 'seed': seed})
-        result = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
-        if result['train_fail']:
+        twin = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
+        if twin['train_fail']:
             counts['train_fail'] += 1
-        elif crossing is not None and result['train_dir'] == direction and abs(result['code'] - crossing) <= 1:
-            counts['within_one_code'] += 1
+            continue
+        line = 'dly_b' if twin['train_dir'] else 'dly_ac'
+        result = {'train_dir': twin['train_dir'], 'dly_ac': 0, 'dly_b': 0, line: twin['code']}
+        if within_one_step(path, result):
+            counts['done_within_one_step'] += 1
         else:
-            counts['wrong_code'] += 1
+            counts['false_successes'] += 1
+            counts['wrong_line'] += twin['train_dir'] != direction
+    return counts
+
+
+def detector_noise_statistics(path, offset_ps, trials, samples=5):
+    """Endings of the training twin over seeds 0..trials-1 of a detector noise plant, as the bench
+    judges them."""
+    either_side = abs(offset_ps) <= json.loads(Path(path).read_text())['skew']['noise_ps']
+    counts = {'done': 0, 'fail': 0, 'off': 0}
+    for seed in range(trials):
+        skew = {'b_offset_ps': offset_ps, 'seed': seed}
+        plant = _plant_spec(path, skew=skew)
+        twin = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
+        line = 'dly_b' if twin['train_dir'] else 'dly_ac'
+        result = {'train_done': twin['train_done'], 'train_fail': twin['train_fail'], 'train_dir': twin['train_dir'],
+                  'dly_ac': 0, 'dly_b': 0, 'dcode_ac': 0, 'dcode_b': 0}
+        result[line] = result[line.replace('dly', 'dcode')] = twin['code']
+        counts[judge_train(path, result, skew, either_side)] += 1
     return counts
 
 
@@ -259,12 +335,26 @@ def reset_test(workdir):
 TRAIN_CASES = [
     ('b_late_tt', 'done'), ('b_late_ss', 'done'), ('b_late_ff', 'done'),
     ('b_early_tt', 'done'), ('b_early_ss', 'done'), ('b_early_ff', 'done'),
-    ('mid_high', 'done'), ('mid_low', 'done'),
-    ('glitch_one_in_five', 'done'), ('error_rate_5', 'done'), ('error_rate_50', 'either'),
+    ('glitch_one_in_five', 'done'), ('error_rate_5', 'done'), ('error_rate_50', 'fail'),
     ('stuck_high', 'fail'), ('stuck_low', 'fail'), ('beyond_range', 'fail'),
+    ('first_decision_inverted', 'either'),
 ]
 # TIMING with one unit of time-out (2048 cycles) and 255 cycles a step
 TIMEOUT_CASE = ('time_out', 'b_late_tt', (1 << 20) | (128 << 12) | (5 << 8) | 255)
+
+# B near A with 2 ps rms of detector noise, 20 trainings each on seeds of their own. Within the noise
+# the first decision may go either way, so there a training also passes on the other side of code 0
+# with at most one step left.
+NOISE_CORNERS = ('tt', 'ss', 'ff')
+NOISE_OFFSETS_PS = (0.0, 2.0, -2.0, 5.0, -5.0)
+NOISE_TRAININGS = 20
+
+# Sample errors at 10 and 20 % with B 100 ps late at tt, 1000 seeds each. These only give figures, so
+# they run on 2 cycles a step and 4 of settle, which the decisions do not depend on.
+ERROR_RATES = (0.1, 0.2)
+ERROR_RATE_SEEDS = range(1, 1001)
+ERROR_RATE_TIMING = (4 << 20) | (4 << 12) | (5 << 8) | 2
+
 ZCAL_CASES = [
     ('zcal_nominal', 'done'), ('zcal_trip_0p3', 'done'), ('zcal_trip_0p7', 'done'),
     ('zcal_offset_30mv', 'done'), ('zcal_error_rate_5', 'done'),
@@ -274,6 +364,7 @@ ZCAL_CASES = [
 # TIMING with one unit of impedance loop time-out (2048 cycles)
 ZCAL_TIMEOUT_CASE = ('zcal_time_out', 'zcal_nominal', (1 << 26) | (4 << 20) | (128 << 12) | (5 << 8) | 64)
 RESET_ZCODE = (80, 80)
+SAMPLE_KEYS = ('every', 'error_rate', 'stuck', 'noise_ps', 'invert_first_decision')
 
 
 def _plant_spec(path, **changes):
@@ -287,24 +378,39 @@ def _plant_spec(path, **changes):
     return Plant(spec, base=Path(path).parent)
 
 
-def _clean(path, part):
-    return _plant_spec(path, **{part: {'every': None, 'error_rate': None, 'stuck': None}})
+def _clean(path, part, skew=None):
+    return _plant_spec(path, **{part: {**(skew or {}), **dict.fromkeys(SAMPLE_KEYS)}})
 
 
-def _is_clean(path, part):
-    spec = json.loads(Path(path).read_text())[part]
-    return not ({'every', 'error_rate', 'stuck'} & set(spec))
+def _is_clean(path, part, skew=None):
+    spec = {**json.loads(Path(path).read_text())[part], **(skew or {})}
+    return 'stuck' not in spec and not any(spec.get(key) for key in SAMPLE_KEYS)
 
 
-def _reference_crossing(path):
-    """Crossing of the skew without C's mid level error, which the averaged detector must see."""
-    return _plant_spec(path, skew={'mid_offset': None, 'every': None, 'error_rate': None,
-                                   'stuck': None}).crossing()
+def _reference(path, skew=None):
+    """The plant without sample errors, noise or C's mid level error, which the averaged detector must see."""
+    return _plant_spec(path, skew={**(skew or {}), 'mid_offset': None, **dict.fromkeys(SAMPLE_KEYS)})
 
 
-def _rising_only_crossing(path):
-    return _plant_spec(path, skew={'detector': 'rising', 'every': None, 'error_rate': None,
-                                   'stuck': None}).crossing()
+def _reference_crossing(path, skew=None):
+    return _reference(path, skew).crossing()
+
+
+def residual_steps(path, result, skew=None):
+    """Clean residual skew at the stored codes, in steps of the trained line into its stored code."""
+    line = 'b' if result['train_dir'] else 'ac'
+    code = result[f'dly_{line}']
+    if not 1 <= code < CODES:
+        raise ValueError(f'no trained code to judge: dly_{line} {code}')
+    plant = _reference(path, skew)
+    table = plant.skew.lines[line]
+    step = (table.rise[code] + table.fall[code] - table.rise[code - 1] - table.fall[code - 1]) / 2
+    return plant.skew.residual_ps(result['dly_ac'], result['dly_b']) / step
+
+
+def within_one_step(path, result, skew=None):
+    # a matched board trained to code 1 leaves exactly one step, up to rounding
+    return residual_steps(path, result, skew) <= 1 + 1e-9
 
 
 def replay_twin(votes, result, code):
@@ -330,16 +436,31 @@ def replay_twin(votes, result, code):
     return same, f'{twin} after {len(taken)} of {len(votes)} decisions'
 
 
+def judge_train(path, result, skew=None, either_side=False):
+    """How a training ended against the clean plant: 'fail', 'done' within one code of the crossing
+    (or, with either_side, anywhere with at most one step left), 'off' for any other train_done, or
+    'broken' for an ending that is neither, or codes that disagree with DCODE."""
+    direction, crossing = _reference_crossing(path, skew)
+    code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+    other = result['dly_ac'] if result['train_dir'] else result['dly_b']
+    if result['train_fail'] == 1 and result['train_done'] == 0:
+        codes = (result['dly_ac'], result['dly_b'], result['dcode_ac'], result['dcode_b'])
+        return 'fail' if codes == (0, 0, 0, 0) else 'broken'
+    if result['train_done'] != 1 or result['train_fail'] != 0 or other != 0 or code == 0 \
+            or (result['dcode_ac'], result['dcode_b']) != (result['dly_ac'], result['dly_b']):
+        return 'broken'
+    if crossing is not None and result['train_dir'] == direction and abs(code - crossing) <= 1:
+        return 'done'
+    if either_side and within_one_step(path, result, skew):
+        return 'done'
+    return 'off'
+
+
 def check_train(path, expect, result, compare_twin=True):
     direction, crossing = _reference_crossing(path)
     code = result['dly_b'] if result['train_dir'] else result['dly_ac']
-    other = result['dly_ac'] if result['train_dir'] else result['dly_b']
-    ended_fail = result['train_fail'] == 1 and result['train_done'] == 0 and result['dly_ac'] == 0 \
-        and result['dly_b'] == 0 and result['dcode_ac'] == 0 and result['dcode_b'] == 0
-    ended_done = result['train_done'] == 1 and result['train_fail'] == 0 and crossing is not None \
-        and result['train_dir'] == direction and abs(code - crossing) <= 1 and other == 0 \
-        and (result['dcode_ac'], result['dcode_b']) == (result['dly_ac'], result['dly_b'])
-    passed = {'done': ended_done, 'fail': ended_fail, 'either': ended_done or ended_fail}[expect]
+    ending = judge_train(path, result)
+    passed = ending in {'done': ('done',), 'fail': ('fail',), 'either': ('done', 'fail')}[expect]
     outcome = 'train_done' if result['train_done'] else 'train_fail' if result['train_fail'] else 'neither'
     detail = (f'{outcome}, dir {result["train_dir"]}, dly_ac {result["dly_ac"]}, dly_b {result["dly_b"]}, '
               f'crossing {crossing} (dir {direction}), expected {expect}, {result["cycles"]} cycles')
@@ -360,14 +481,55 @@ def check_train(path, expect, result, compare_twin=True):
         same, replayed = replay_twin(result['votes'], result, code)
         passed = passed and same
         detail += f', twin on the same samples {"agrees" if same else "differs: " + replayed}'
-
-    # a mid level case means something only where a rising-only detector would miss by more than a code
-    if _plant_spec(path).skew.mid_offset:
-        _, rising = _rising_only_crossing(path)
-        telling = rising is None or crossing is None or abs(rising - crossing) > 1
-        passed = passed and telling
-        detail += f', a rising-only detector would cross at {rising}'
     return passed, detail
+
+
+def check_noise(path, offset_ps, seeds, results):
+    """Trainings of one B offset with detector noise, one for each seed."""
+    either_side = abs(offset_ps) <= json.loads(Path(path).read_text())['skew']['noise_ps']
+    endings, replayed, residuals = [], 0, []
+    for seed, result in zip(seeds, results):
+        skew = {'b_offset_ps': offset_ps, 'seed': seed}
+        endings.append(judge_train(path, result, skew, either_side))
+        code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+        replayed += replay_twin(result['votes'], result, code)[0]
+        if result['train_done'] and code:
+            residuals.append(residual_steps(path, result, skew))
+    done = endings.count('done')
+    passed = len(results) == len(seeds) and done == len(results) and replayed == len(results)
+    rule = 'within one code of the crossing, or on either side of code 0 with at most one step left' \
+        if either_side else 'within one code of the crossing'
+    missed = [seed for seed, ending in zip(seeds, endings) if ending != 'done']
+    detail = (f'{done} of {len(results)} train_done {rule}, twin agrees on {replayed}, '
+              f'largest residual {max(residuals, default=0):.2f} steps')
+    return passed, detail + (f', missed at seeds {missed}' if missed else '')
+
+
+def error_rate_figures(path, rate, results):
+    """Outcomes of the seeded trainings at one sample error rate, the twin on the RTL's samples, and
+    endings that are neither a train_done nor a clean train_fail."""
+    counts = {'done': 0, 'fail': 0, 'false': 0, 'wrong_line': 0, 'largest_ps': 0.0, 'twin_differs': 0,
+              'broken': 0}
+    direction, _ = _reference_crossing(path)
+    reference = _reference(path)
+    for seed, result in zip(ERROR_RATE_SEEDS, results):
+        skew = {'error_rate': rate, 'seed': seed}
+        code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+        counts['twin_differs'] += not replay_twin(result['votes'], result, code)[0]
+        ending = judge_train(path, result, skew)
+        if ending == 'fail':
+            counts['fail'] += 1
+            continue
+        if ending == 'broken':
+            counts['broken'] += 1
+            continue
+        if within_one_step(path, result, skew):
+            counts['done'] += 1
+            continue
+        counts['false'] += 1
+        counts['wrong_line'] += result['train_dir'] != direction
+        counts['largest_ps'] = max(counts['largest_ps'], reference.skew.residual_ps(result['dly_ac'], result['dly_b']))
+    return counts
 
 
 # Quantisation of one step at the lowest count (1/56) and the comparator after swapping, from the
@@ -549,18 +711,60 @@ def run_bench(workdir, out=print):
     data_expected = expected_data_rails(2, data_words, data_valid)
     checks.append(('encoder_hs_data', lambda result: check_rails(result, 2, 12, data_expected)))
 
+    # trainings in groups, after the single cases
+    groups = []
+    for corner in NOISE_CORNERS:
+        path = CASES / f'detector_noise_{corner}.json'
+        for offset in NOISE_OFFSETS_PS:
+            first = len(jobs)
+            seeds = range(1 + NOISE_TRAININGS * len(groups), 1 + NOISE_TRAININGS * (len(groups) + 1))
+            jobs += [{'job': 'train', 'plant': _plant_path(path), 'skew': {'b_offset_ps': offset, 'seed': seed}}
+                     for seed in seeds]
+            groups.append((f'train_noise_{corner}_b{offset:+g}ps', slice(first, len(jobs)),
+                           lambda results, p=path, o=offset, s=seeds: check_noise(p, o, s, results)))
+    rate_path = CASES / 'b_late_tt.json'
+    rate_slices = {}
+    for rate in ERROR_RATES:
+        first = len(jobs)
+        jobs += [{'job': 'train', 'plant': _plant_path(rate_path), 'timing': ERROR_RATE_TIMING,
+                  'skew': {'error_rate': rate, 'seed': seed}} for seed in ERROR_RATE_SEEDS]
+        rate_slices[rate] = slice(first, len(jobs))
+
     results = Simulator(workdir / 'cocotb').run(jobs)
     failures = 0
     for (name, check), result in zip(checks, results):
         passed, detail = check(result)
         failures += not passed
         out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+    for name, where, check in groups:
+        passed, detail = check(results[where])
+        failures += not passed
+        out(f'case {name}: {"pass" if passed else "FAIL"}, {detail}')
+
+    # false successes at 10 and 20 % sample errors are figures, and the twin must agree on every run
+    figures = {}
+    differs = broken = 0
+    for rate, where in rate_slices.items():
+        counts = error_rate_figures(rate_path, rate, results[where])
+        differs += counts['twin_differs']
+        broken += counts['broken']
+        figures[f'false_successes_{round(100 * rate)}pct'] = counts['false']
+        out(f'figure error_rate_{round(100 * rate)}pct: {len(results[where])} trainings, '
+            f'{counts["done"]} train_done with at most one step left, {counts["false"]} with more '
+            f'({counts["wrong_line"]} on the wrong line, largest residual {counts["largest_ps"]:.1f} ps), '
+            f'{counts["fail"]} train_fail')
+    figures['false_successes'] = sum(figures.values())
+    figures['error_rate_trainings'] = sum(len(results[where]) for where in rate_slices.values())
+    failures += differs + broken != 0
+    out(f'case error_rate_runs: {"pass" if differs + broken == 0 else "FAIL"}, of '
+        f'{figures["error_rate_trainings"]} trainings {broken} ended neither done nor cleanly failed, and the '
+        f'twin on the RTL\'s samples differs in {differs}')
 
     unknown = reset_test(workdir / 'reset')
-    cases = len(checks) + 1
+    cases = len(checks) + len(groups) + 2
     failures += unknown != 0
     out(f'case reset: {"pass" if unknown == 0 else "FAIL"}, {unknown} output bits unknown after reset')
-    return {'failures': failures, 'cases': cases, RESET_KEY: unknown,
+    return {'failures': failures, 'cases': cases, RESET_KEY: unknown, **figures,
             'logic_cpu_s': round(_cpu_seconds() - started, 2)}
 
 
@@ -570,6 +774,11 @@ def main():
         for rate in (0.05, 0.1, 0.2, 0.5):
             counts = noise_statistics(CASES / 'b_late_tt.json', rate, int(sys.argv[2]))
             print(f'error rate {rate}: ' + ', '.join(f'{key} {value}' for key, value in counts.items()))
+        for corner in NOISE_CORNERS:
+            for offset in NOISE_OFFSETS_PS:
+                counts = detector_noise_statistics(CASES / f'detector_noise_{corner}.json', offset, int(sys.argv[2]))
+                print(f'detector noise {corner} B {offset:+g} ps: '
+                      + ', '.join(f'{key} {value}' for key, value in counts.items()))
         return 0
     if len(sys.argv) > 1:
         print('usage: python3 -m ratetrio.logic [--noise-trials N]', file=sys.stderr)

@@ -1,5 +1,6 @@
 // One decision at a code: wait, then a majority of consecutive samples. close marks a decision
-// whose majority won by a single sample (3 to 2 of five).
+// whose majority won by a single sample (3 to 2 of five), firm one that all but one sample agree with
+// (4 of five or more).
 module trio_decide (
     input  logic ck,
     input  logic rst_n,
@@ -10,7 +11,8 @@ module trio_decide (
     input  logic sample,
     output logic done,
     output logic decision,
-    output logic close
+    output logic close,
+    output logic firm
 );
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] WAIT = 2'd1;
@@ -37,6 +39,7 @@ module trio_decide (
             done <= 1'b0;
             decision <= 1'b0;
             close <= 1'b0;
+            firm <= 1'b0;
         end else begin
             done <= 1'b0;
             if (clear) begin
@@ -61,6 +64,7 @@ module trio_decide (
                             done <= 1'b1;
                             decision <= {ones_next, 1'b0} > {1'b0, samples};
                             close <= twice_ones == 6'(samples) + 6'd1 || twice_ones + 6'd1 == 6'(samples);
+                            firm <= twice_ones > 6'(samples) ? ones_next + 5'd1 >= 5'(samples) : ones_next <= 5'd1;
                         end
                     end
                     default: ;

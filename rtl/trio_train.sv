@@ -1,10 +1,8 @@
 // Skew training. The first decision at codes 0/0 picks the direction (CAL_RES high steps dly_b,
-// low steps dly_ac), then the chosen code steps up one decision at a time until the decision
-// differs from the direction. A flip counts only when the next code confirms it, and the first
-// code past the crossing is kept. Code 63 without a confirmed flip, more than four disagreements
-// or the time-out end in train_fail with both codes back at zero. So does a confirmed flip when
-// more than a quarter of all decisions so far were close votes (won by one sample), because a
-// CAL_RES that is mostly noise gives coin-toss decisions whose first confirmed flip means nothing.
+// low steps dly_ac), and the chosen code then steps up one decision at a time until a decision
+// differs. That flip is accepted once two codes in a row win all but one sample in the new sign with
+// no decision back in the old sign, and the first code of the flip is kept. A flip at code 1 is
+// checked again at code 0, where a firm opposite result restarts training once the other way.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
@@ -31,25 +29,38 @@ module trio_train (
     localparam logic [2:0] ISSUE = 3'd3;
     localparam logic [2:0] STEP = 3'd4;
     localparam logic [2:0] CONFIRM = 3'd5;
+    localparam logic [2:0] RECHECK = 3'd6;
+
+    // Close votes are judged once six decisions lie before the crossing, and more than three in
+    // eight of them fail training. A matched board has fewer decisions than that before its crossing,
+    // all next to it and close by nature, while a dead CAL_RES makes 62 % of its votes close and a
+    // 20 % sample error rate 26 %.
+    localparam logic [6:0] CLOSE_JUDGED_AFTER = 7'd6;
 
     logic [2:0] state;
     logic [7:0] settle_count;
     logic [2:0] disagreements;
     logic [6:0] decisions;
     logic [6:0] closes;
-    logic [6:0] decisions_now;
-    logic [6:0] closes_now;
+    logic [6:0] before_decisions;
+    logic [6:0] before_closes;
+    logic [5:0] crossing;
+    logic confirmed;
+    logic restarted;
     logic noisy;
     logic [16:0] elapsed;
     logic go;
     logic decided;
     logic decision;
     logic close;
+    logic firm;
+    logic flipped;
     logic [5:0] code;
     logic timed_out;
 
     assign busy = state != IDLE;
     assign code = dir ? dly_b : dly_ac;
+    assign flipped = decision != dir;
 
     // the chosen line one code up
     logic [5:0] next_ac, next_b;
@@ -57,10 +68,9 @@ module trio_train (
     assign next_b = dir ? dly_b + 6'd1 : dly_b;
     assign timed_out = elapsed >= {timeout, 11'd0};
 
-    // vote count, including the decision in hand
-    assign decisions_now = decisions + 7'd1;
-    assign closes_now = closes + 7'(close);
-    assign noisy = {closes_now, 2'b00} > {2'b00, decisions_now};
+    // close votes before the crossing, more than 3/8 of at least six
+    assign noisy = before_decisions >= CLOSE_JUDGED_AFTER
+        && {3'b000, before_closes} << 3 > {3'b000, before_decisions} * 10'd3;
 
     trio_decide u_decide (
         .ck, .rst_n,
@@ -71,7 +81,8 @@ module trio_train (
         .sample(cal_res),
         .done(decided),
         .decision,
-        .close
+        .close,
+        .firm
     );
 
     always_ff @(posedge ck or negedge rst_n)
@@ -81,6 +92,11 @@ module trio_train (
             disagreements <= '0;
             decisions <= '0;
             closes <= '0;
+            before_decisions <= '0;
+            before_closes <= '0;
+            crossing <= '0;
+            confirmed <= 1'b0;
+            restarted <= 1'b0;
             elapsed <= '0;
             go <= 1'b0;
             dly_ac <= '0;
@@ -99,6 +115,11 @@ module trio_train (
                     disagreements <= '0;
                     decisions <= '0;
                     closes <= '0;
+                    before_decisions <= '0;
+                    before_closes <= '0;
+                    crossing <= '0;
+                    confirmed <= 1'b0;
+                    restarted <= 1'b0;
                     elapsed <= '0;
                     dly_ac <= '0;
                     dly_b <= '0;
@@ -120,8 +141,8 @@ module trio_train (
             end else begin
                 elapsed <= elapsed + 17'd1;
                 if (decided) begin
-                    decisions <= decisions_now;
-                    closes <= closes_now;
+                    decisions <= decisions + 7'd1;
+                    closes <= closes + 7'(close);
                 end
 
                 case (state)
@@ -154,16 +175,21 @@ module trio_train (
                             state <= STEP;
                         end
 
+                    // a flip needs two more codes
                     STEP:
                         if (decided) begin
-                            if (decision == dir) begin
+                            if (!flipped) begin
                                 state <= ISSUE;
-                            end else if (code == 6'd63) begin
+                            end else if (code >= 6'd62) begin
                                 state <= IDLE;
                                 dly_ac <= '0;
                                 dly_b <= '0;
                                 fail <= 1'b1;
                             end else begin
+                                before_decisions <= decisions;
+                                before_closes <= closes;
+                                crossing <= code;
+                                confirmed <= 1'b0;
                                 dly_ac <= next_ac;
                                 dly_b <= next_b;
                                 go <= 1'b1;
@@ -171,21 +197,42 @@ module trio_train (
                             end
                         end
 
-                    // flip confirmed, keep the first code past the crossing unless the votes were noise
+                    // A close vote in the new sign keeps the flip but needs two firm codes after it,
+                    // and a vote in the old sign is a disagreement.
                     CONFIRM:
                         if (decided) begin
-                            if (decision != dir && noisy) begin
+                            if (flipped && firm && !confirmed) begin
+                                confirmed <= 1'b1;
+                                dly_ac <= next_ac;
+                                dly_b <= next_b;
+                                go <= 1'b1;
+                            end else if (flipped && firm && noisy) begin
                                 state <= IDLE;
                                 dly_ac <= '0;
                                 dly_b <= '0;
                                 fail <= 1'b1;
-                            end else if (decision != dir) begin
+                            end else if (flipped && firm && crossing == 6'd1 && !restarted) begin
+                                dly_ac <= '0;
+                                dly_b <= '0;
+                                go <= 1'b1;
+                                state <= RECHECK;
+                            end else if (flipped && firm) begin
                                 if (dir)
-                                    dly_b <= dly_b - 6'd1;
+                                    dly_b <= crossing;
                                 else
-                                    dly_ac <= dly_ac - 6'd1;
+                                    dly_ac <= crossing;
                                 done <= 1'b1;
                                 state <= IDLE;
+                            end else if (flipped && code >= 6'd62) begin
+                                state <= IDLE;
+                                dly_ac <= '0;
+                                dly_b <= '0;
+                                fail <= 1'b1;
+                            end else if (flipped) begin
+                                confirmed <= 1'b0;
+                                dly_ac <= next_ac;
+                                dly_b <= next_b;
+                                go <= 1'b1;
                             end else if (disagreements == 3'd4) begin
                                 state <= IDLE;
                                 dly_ac <= '0;
@@ -194,6 +241,26 @@ module trio_train (
                             end else begin
                                 disagreements <= disagreements + 3'd1;
                                 state <= ISSUE;
+                            end
+                        end
+
+                    // code 0 again after a flip at code 1
+                    RECHECK:
+                        if (decided) begin
+                            if (flipped && firm) begin
+                                dir <= decision;
+                                restarted <= 1'b1;
+                                decisions <= 7'd1;
+                                closes <= 7'(close);
+                                disagreements <= '0;
+                                state <= ISSUE;
+                            end else begin
+                                if (dir)
+                                    dly_b <= 6'd1;
+                                else
+                                    dly_ac <= 6'd1;
+                                done <= 1'b1;
+                                state <= IDLE;
                             end
                         end
 

@@ -320,12 +320,15 @@ def scripted(decisions, default=0):
 
 
 def test_train_twin_confirms_and_counts_disagreements():
-    # a lone flip at code 5 is not confirmed at 6, the real one at 10 is confirmed at 11
+    # a lone flip at code 5 is refused at 6, the real one at 10 is accepted at 11 and 12
     result = logic.train_twin(scripted({5: 1, 10: 1, 11: 1, 12: 1}))
     assert result == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 10}
     lone_flips = {code: 1 for code in (3, 7, 11, 15, 19)}
     assert logic.train_twin(scripted(lone_flips))['train_fail'] == 1
-    assert logic.train_twin(scripted({code: 1 for code in (3, 7, 11, 15)} | {30: 1, 31: 1}))['code'] == 30
+    four = {code: 1 for code in (3, 7, 11, 15)}
+    assert logic.train_twin(scripted(four | {30: 1, 31: 1, 32: 1}))['code'] == 30
+    # one code in the new sign after the flip is not enough
+    assert logic.train_twin(scripted({10: 1, 11: 1, 20: 1, 21: 1, 22: 1}))['code'] == 20
 
 
 def test_train_twin_direction_and_range():
@@ -333,7 +336,10 @@ def test_train_twin_direction_and_range():
     early = {0: 1} | {code: 1 for code in range(1, 20)}
     assert logic.train_twin(scripted(early)) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 20}
     assert logic.train_twin(scripted({}, default=1))['train_fail'] == 1
+    # a flip needs the two codes after it, so the last that can be kept is 61
     assert logic.train_twin(scripted({63: 1}))['train_fail'] == 1
+    assert logic.train_twin(scripted({62: 1, 63: 1}))['train_fail'] == 1
+    assert logic.train_twin(scripted({61: 1, 62: 1, 63: 1}))['code'] == 61
 
 
 def test_zcal_twin():
@@ -346,6 +352,75 @@ def test_zcal_twin():
     assert logic.zcal_twin(lambda sel_pd, swap, pu, pd: int((pd if sel_pd else pu) >= 30))['zcal_fail'] == 1
 
 
+# five samples: firm is 4 or 5 of them, close is 3 to 2
+FIRM_0, CLOSE_0, CLOSE_1, FIRM_1 = [0, 0, 0, 1, 0], [0, 1, 0, 1, 0], [1, 0, 1, 0, 1], [1, 1, 0, 1, 1]
+
+
+def run_script(script):
+    """The training twin on (codes, samples) that it must ask for in exactly this order."""
+    asked = []
+
+    def decide(dly_ac, dly_b):
+        assert len(asked) < len(script), f'decision {len(asked)} at {dly_ac}/{dly_b} past the script'
+        codes, samples = script[len(asked)]
+        assert (dly_ac, dly_b) == codes, f'decision {len(asked)} at {dly_ac}/{dly_b}, scripted at {codes}'
+        asked.append(codes)
+        return samples
+
+    result = logic.train_twin(decide)
+    assert len(asked) == len(script)
+    return result
+
+
+def late(codes_and_samples):
+    # B late: the first decision reads 0 and dly_ac steps
+    return [((0, 0), FIRM_0)] + [((code, 0), samples) for code, samples in codes_and_samples]
+
+
+def test_twin_flip_refused_by_a_close_code_then_accepted():
+    # the flip at 5 is refused because code 6 wins only 3 of 5, and accepted once 7 and 8 win
+    # 4 of 5, with no code back in the old sign: code 5 is kept
+    script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, CLOSE_1), (6, CLOSE_1), (7, FIRM_1), (8, FIRM_1)])
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 5}
+    # a close code between two firm ones starts the count again
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, CLOSE_1), (4, FIRM_1), (5, 1)])
+    assert run_script(script)['code'] == 2
+
+
+def test_twin_flip_refused_by_the_old_sign():
+    # code 6 reads the old sign: a disagreement, and stepping goes on from 7
+    script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, FIRM_1), (6, CLOSE_0), (7, FIRM_0),
+                                                             (8, FIRM_1), (9, FIRM_1), (10, FIRM_1)])
+    assert run_script(script)['code'] == 8
+    # the second confirmation in the old sign counts as well
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, CLOSE_0), (5, FIRM_1), (6, FIRM_1), (7, 1)])
+    assert run_script(script)['code'] == 5
+
+
+def test_twin_restart_after_a_flip_at_code_1():
+    # The first decision is wrong, so dly_b steps and flips at once. Code 0 decided again reads the
+    # other sign firmly, and training restarts on dly_ac, where it crosses at 4.
+    script = [((0, 0), CLOSE_1), ((0, 1), FIRM_0), ((0, 2), FIRM_0), ((0, 3), 0), ((0, 0), FIRM_0),
+              ((1, 0), 0), ((2, 0), 0), ((3, 0), CLOSE_0), ((4, 0), FIRM_1), ((5, 0), 1), ((6, 0), 1)]
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 4}
+    # a close opposite result at code 0 keeps the flip
+    script = script[:4] + [((0, 0), CLOSE_0)]
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 1}
+    # and so does one in the first direction
+    script = script[:4] + [((0, 0), FIRM_1)]
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 1}
+
+
+def test_twin_restarts_only_once():
+    # a matched board: the flip at code 1 is found both ways, and the second is kept without a recheck
+    script = [((0, 0), CLOSE_1), ((0, 1), CLOSE_0), ((0, 2), FIRM_0), ((0, 3), FIRM_0), ((0, 0), FIRM_0),
+              ((1, 0), CLOSE_1), ((2, 0), FIRM_1), ((3, 0), FIRM_1)]
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 1}
+    # a flip at code 2 is not rechecked
+    script = late([(1, CLOSE_0), (2, CLOSE_1), (3, FIRM_1), (4, FIRM_1)])
+    assert run_script(script)['code'] == 2
+
+
 def voted(decisions, close_codes, default=0):
     # five samples a decision, won 3 to 2 at the listed codes and 4 to 1 elsewhere
     def decide(dly_ac, dly_b):
@@ -356,22 +431,24 @@ def voted(decisions, close_codes, default=0):
     return decide
 
 
-def test_train_twin_noise_check():
-    # flip at 10 confirmed at 11: 12 decisions, so 3 close votes pass and 4 fail
-    flip = {10: 1, 11: 1}
+def test_train_twin_close_vote_limit():
+    # flip at 10: ten decisions before it, so 3 close votes pass and 4 (more than 3/8) fail
+    flip = {10: 1, 11: 1, 12: 1}
     assert logic.train_twin(voted(flip, set(range(3))))['code'] == 10
     assert logic.train_twin(voted(flip, set(range(4))))['train_fail'] == 1
-    # the confirmation itself counts: 13 decisions, 3 close before it
-    later = {11: 1, 12: 1}
-    assert logic.train_twin(voted(later, set(range(3))))['code'] == 11
-    assert logic.train_twin(voted(later, set(range(3)) | {12}))['train_fail'] == 1
-    # close votes end training only at a confirmed flip, not at a lone one
-    lone = {3: 1, 30: 1, 31: 1}
-    assert logic.train_twin(voted(lone, set(range(8))))['code'] == 30
-    assert logic.train_twin(voted(lone, set(range(9))))['train_fail'] == 1
-    # 4 to 1 everywhere is not noise, 3 to 2 everywhere is
+    # the votes at the crossing do not count
+    assert logic.train_twin(voted(flip, set(range(3)) | {10}))['code'] == 10
+    # six decisions before the crossing are judged, five are not
+    assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1}))['code'] == 6
+    assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1, 2}))['train_fail'] == 1
+    assert logic.train_twin(voted({5: 1, 6: 1, 7: 1}, set(range(5))))['code'] == 5
+    # a refused flip and its codes lie before a later crossing
+    lone = {3: 1, 30: 1, 31: 1, 32: 1}
+    assert logic.train_twin(voted(lone, set(range(11))))['code'] == 30
+    assert logic.train_twin(voted(lone, set(range(12))))['train_fail'] == 1
+    # 4 to 1 everywhere is not noise, 3 to 2 before the crossing is
     assert logic.train_twin(voted(flip, set()))['code'] == 10
-    assert logic.train_twin(voted(flip, set(range(64))))['train_fail'] == 1
+    assert logic.train_twin(voted(flip, set(range(10))))['train_fail'] == 1
     # the samples of a decision must be bits
     with pytest.raises(ValueError, match='0 or 1'):
         logic.train_twin(lambda dly_ac, dly_b: [0, 2, 0])
@@ -381,12 +458,14 @@ def test_train_twin_noise_check():
         logic.train_twin(lambda dly_ac, dly_b: 3)
 
 
-@pytest.mark.parametrize('samples, close', [
-    ([1, 1, 1, 0, 0], (1, 1)), ([0, 0, 1, 1, 0], (0, 1)), ([1, 1, 1, 1, 0], (1, 0)), ([0, 0, 0, 0, 0], (0, 0)),
-    ([1, 0, 1], (1, 1)), ([1, 1, 1], (1, 0)), ([1, 1, 1, 1, 0, 0, 0], (1, 1)), ([1, 1, 1, 1, 1, 0, 0], (1, 0)),
-    ([1], (1, 1)), ([1, 1, 0, 0], (0, 0)), ([1, 1, 1, 0], (1, 0)), (1, (1, 0))])
-def test_close_vote_wins_by_one_sample(samples, close):
-    assert logic._vote(samples) == close
+@pytest.mark.parametrize('samples, vote', [
+    ([1, 1, 1, 0, 0], (1, 1, 0)), ([0, 0, 1, 1, 0], (0, 1, 0)), ([1, 1, 1, 1, 0], (1, 0, 1)),
+    ([0, 0, 0, 0, 0], (0, 0, 1)), ([0, 1, 0, 0, 0], (0, 0, 1)), ([1, 0, 1], (1, 1, 1)), ([1, 1, 1], (1, 0, 1)),
+    ([1, 1, 1, 1, 0, 0, 0], (1, 1, 0)), ([1, 1, 1, 1, 1, 0, 0], (1, 0, 0)), ([1, 1, 1, 1, 1, 1, 0], (1, 0, 1)),
+    ([1], (1, 1, 1)), ([1, 1, 0, 0], (0, 0, 0)), ([1, 1, 1, 0], (1, 0, 1)), (1, (1, 0, 1)), (0, (0, 0, 1))])
+def test_vote_close_and_firm(samples, vote):
+    # close: won by one sample; firm: all but one sample agree
+    assert logic._vote(samples) == vote
 
 
 def rtl_votes(flip, close_codes):
@@ -396,7 +475,7 @@ def rtl_votes(flip, close_codes):
 
 
 def test_replay_twin_on_rtl_samples():
-    flip = {10: 1, 11: 1}
+    flip = {10: 1, 11: 1, 12: 1}
     done = {'train_done': 1, 'train_fail': 0, 'train_dir': 0}
     failed = {'train_done': 0, 'train_fail': 1, 'train_dir': 0}
     assert logic.replay_twin(rtl_votes(flip, set(range(3))), done, 10)[0]
@@ -404,6 +483,9 @@ def test_replay_twin_on_rtl_samples():
     # an RTL that ignored the fourth close vote, or stopped one decision early, differs
     assert not logic.replay_twin(rtl_votes(flip, set(range(4))), done, 10)[0]
     assert not logic.replay_twin(rtl_votes(flip, set())[:-1], done, 10)[0]
+    # an RTL that kept the flip after one code, or kept the wrong code, differs
+    assert not logic.replay_twin(rtl_votes({10: 1, 11: 1}, set()), done, 10)[0]
+    assert not logic.replay_twin(rtl_votes(flip, set()), done, 11)[0]
     # the RTL stepping the other code is caught, with the decision named
     wrong = rtl_votes(flip, set())
     wrong[5][0] = [0, 5]
@@ -411,13 +493,68 @@ def test_replay_twin_on_rtl_samples():
     assert not same and 'decision 5 at (0, 5)' in detail
 
 
+def residual_plant(tmp_path, offset_ps):
+    linear_table(tmp_path / 'linear.txt')
+    path = tmp_path / 'plant.json'
+    path.write_text(f'{{"skew": {{"kind": "table", "delays": "linear.txt", "b_offset_ps": {offset_ps}}}}}')
+    return path
+
+
+def trained(dly_ac, dly_b, direction):
+    return {'train_done': 1, 'train_fail': 0, 'train_dir': direction, 'dly_ac': dly_ac, 'dly_b': dly_b,
+            'dcode_ac': dly_ac, 'dcode_b': dly_b}
+
+
+def test_residual_steps(tmp_path):
+    # B 102 ps late on 5 ps steps: 3 ps left at dly_ac 21, 8 ps at 22, and 107 ps on the wrong line
+    path = residual_plant(tmp_path, 102.0)
+    assert logic.residual_steps(path, trained(21, 0, 0)) == pytest.approx(0.6)
+    assert logic.residual_steps(path, trained(22, 0, 0)) == pytest.approx(1.6)
+    assert logic.residual_steps(path, trained(0, 1, 1)) == pytest.approx(21.4)
+    # B early trains dly_b, and the overrides of the case are taken
+    assert logic.residual_steps(path, trained(0, 21, 1), {'b_offset_ps': -102.0}) == pytest.approx(0.6)
+    with pytest.raises(ValueError, match='no trained code'):
+        logic.residual_steps(path, trained(0, 0, 0))
+
+
+def test_judge_train(tmp_path):
+    path = residual_plant(tmp_path, 2.0)
+    failed = {'train_done': 0, 'train_fail': 1, 'train_dir': 0, 'dly_ac': 0, 'dly_b': 0, 'dcode_ac': 0,
+              'dcode_b': 0}
+    assert logic.judge_train(path, failed) == 'fail'
+    assert logic.judge_train(path, dict(failed, dcode_b=3)) == 'broken'
+    # B 2 ps late crosses at dly_ac 1, and 2 is within one code
+    assert logic.judge_train(path, trained(2, 0, 0)) == 'done'
+    assert logic.judge_train(path, trained(3, 0, 0)) == 'off'
+    # dly_b 1 leaves 7 ps, more than the 5 ps step, on either side or not
+    assert logic.judge_train(path, trained(0, 1, 1), either_side=True) == 'off'
+    # with B on A, dly_b 1 leaves one step and passes only on either side
+    assert logic.judge_train(path, trained(0, 1, 1), {'b_offset_ps': 0.0}) == 'off'
+    assert logic.judge_train(path, trained(0, 1, 1), {'b_offset_ps': 0.0}, either_side=True) == 'done'
+    # both codes moved, or DCODE differing from the ports, is broken
+    assert logic.judge_train(path, trained(1, 1, 0)) == 'broken'
+    assert logic.judge_train(path, dict(trained(1, 0, 0), dcode_ac=2)) == 'broken'
+
+
 def test_noise_statistics():
     clean = logic.noise_statistics(CASES / 'b_late_tt.json', 0.0, 5)
-    assert clean == {'within_one_code': 5, 'train_fail': 0, 'wrong_code': 0}
+    assert clean == {'done_within_one_step': 5, 'train_fail': 0, 'false_successes': 0, 'wrong_line': 0}
     noisy = logic.noise_statistics(CASES / 'b_late_tt.json', 0.5, 50)
-    assert noisy['train_fail'] > 40 and noisy['within_one_code'] == 0
+    assert noisy['train_fail'] > 40 and noisy['done_within_one_step'] == 0
     light = logic.noise_statistics(CASES / 'b_late_tt.json', 0.05, 50)
-    assert light['within_one_code'] > 45
+    assert light['done_within_one_step'] > 45
+
+
+def test_plant_answers_every_sample(tmp_path):
+    # One wrong sample in every two: the samples of each decision must alternate, at the default
+    # TIMING and at the short one of the error-rate runs, which they would not if the plant's answer
+    # were taken twice or came from the codes before.
+    plant = str(CASES / 'b_late_tt.json')
+    jobs = [{'job': 'train', 'plant': plant, 'skew': {'every': 2}},
+            {'job': 'train', 'plant': plant, 'skew': {'every': 2}, 'timing': logic.ERROR_RATE_TIMING}]
+    for result in logic.Simulator(tmp_path).run(jobs):
+        assert len(result['votes']) > 5
+        assert all(samples in ([0, 1, 0, 1, 0], [1, 0, 1, 0, 1]) for _, samples in result['votes'])
 
 
 def test_model_and_replica_kinds_are_loaded_lazily(monkeypatch):

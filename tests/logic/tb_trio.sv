@@ -25,5 +25,42 @@ module tb_trio;
             ck125 = !ck125;
     end
 
+    // The plant fills this queue and clears the index once a training decision starts, and the queue
+    // plays out one bit a ck125 cycle, so that the plant is asked only when a code changes and not
+    // every cycle. An index costs Icarus far less than shifting 512 bits every cycle.
+    logic [511:0] cal_res_queue = '0;
+    logic [8:0] cal_res_next = '0;
+    always @(posedge ck125) begin
+        cal_res <= cal_res_queue[cal_res_next];
+        if (cal_res_next != 9'd511)
+            cal_res_next <= cal_res_next + 9'd1;
+    end
+
+    // a training decision starts, training ends, or nothing has happened for 2^17 cycles
+    logic train_busy_was = 1'b0;
+    logic [16:0] train_quiet = '0;
+    logic train_wake;
+    always @(posedge ck125) begin
+        train_busy_was <= dut.u_train.busy;
+        train_quiet <= train_wake ? '0 : train_quiet + 17'd1;
+    end
+    assign train_wake = dut.u_train.go || (train_busy_was && !dut.u_train.busy) || &train_quiet;
+
+    // samples that the training decision took, oldest in the highest bit, and whether it was decided
+    logic [15:0] taken = '0;
+    logic [4:0] taken_count = '0;
+    logic taken_decided = 1'b0;
+    always @(posedge ck125)
+        if (dut.u_train.u_decide.go) begin
+            taken <= '0;
+            taken_count <= '0;
+            taken_decided <= 1'b0;
+        end else if (dut.u_train.u_decide.state == 2'd2) begin
+            taken <= {taken[14:0], dut.u_train.u_decide.sample};
+            taken_count <= taken_count + 5'd1;
+        end else if (dut.u_train.u_decide.done) begin
+            taken_decided <= 1'b1;
+        end
+
     trio_tx_ctrl dut (.*);
 endmodule

@@ -14,7 +14,8 @@ MODES = {'OFF': 0, 'ZCAL': 1, 'TRAIN': 2, 'HS_PRBS': 3, 'HS_DATA': 4}
 PRESETS = {'short': 0, 'long': 1, 'register': 2}
 START = 1 << 12
 LOOP_CYCLES = 200_000
-TAKE = 2
+TIMING_DEFAULT = 64 | (5 << 8)
+QUEUE_BITS = 512
 
 
 def ctrl(mode, preset='long', prbs=0, start=False):
@@ -43,6 +44,8 @@ class Bench:
         dut.sym_in.value = 0
         dut.sym_valid.value = 0
         dut.cal_res.value = 0
+        dut.cal_res_queue.value = 0
+        dut.cal_res_next.value = 0
         dut.zcal_out.value = 0
         await self.cycles(4)
         dut.rst_n.value = 1
@@ -90,27 +93,44 @@ class Bench:
     # jobs
     async def train(self, job):
         dut = self.dut
-        plant = load(job['plant'])
+        plant = load(job['plant'], job.get('skew'))
+        timing = job.get('timing', TIMING_DEFAULT)
+        # the wait and the samples of a decision, with room for the synchroniser and the steps between
+        fill = (timing & 0xff) + ((timing >> 8) & 0xf) + 16
+        if fill > QUEUE_BITS:
+            raise ValueError(f'TIMING {timing:#x} needs {fill} queued CAL_RES bits, more than {QUEUE_BITS}')
         await self.reset()
         if 'timing' in job:
-            await self.write('TIMING', job['timing'])
+            await self.write('TIMING', timing)
         await self.write('CTRL', ctrl('TRAIN', start=True))
+        begun = get_sim_time('ns')
 
-        def answer():
-            dut.cal_res.value = plant.cal_res(int(dut.dly_ac.value), int(dut.dly_b.value))
-
-        # the samples each decision takes, so that the twin can replay them
-        decide = dut.dut.u_train.u_decide
+        # Every decision starts with go at its codes, and the plant answers them once for the decision.
+        # The codes change in the same process and cycle as go, so they are read as go rises.
+        training = dut.dut.u_train
         votes = []
+        while True:
+            await RisingEdge(dut.train_wake)
+            stalled = int(training.busy.value) and not int(training.go.value)
+            if stalled or get_sim_time('ns') - begun > 8 * LOOP_CYCLES:
+                raise RuntimeError(f'training stalled or still running after {LOOP_CYCLES} cycles')
+            if votes:
+                count = int(dut.taken_count.value)
+                taken = int(dut.taken.value)
+                votes[-1][1] = [(taken >> (count - 1 - index)) & 1 for index in range(count)]
+            if not int(training.busy.value):
+                break
+            codes = [int(dut.dly_ac.value), int(dut.dly_b.value)]
+            votes.append([codes, []])
+            dut.cal_res_queue.value = sum(plant.cal_res(*codes) << bit for bit in range(fill))
+            dut.cal_res_next.value = 0
+        cycles = round((get_sim_time('ns') - begun) / 8)
 
-        def watch():
-            if int(decide.state.value) == TAKE:
-                codes = [int(dut.dly_ac.value), int(dut.dly_b.value)]
-                if not votes or votes[-1][0] != codes:
-                    votes.append([codes, []])
-                votes[-1][1].append(int(decide.sample.value))
+        # a decision that the time-out cut short, seen once the edge that ended training has settled
+        await RisingEdge(dut.ck125)
+        if votes and not int(dut.taken_decided.value):
+            votes.pop()
 
-        cycles = await self.loop(dut.dut.u_train.busy, answer, watch)
         status = status_fields(await self.read('STATUS'))
         result = {key: status[key] for key in ('train_done', 'train_fail', 'train_dir', 'busy')}
         result['votes'] = votes
