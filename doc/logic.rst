@@ -108,14 +108,14 @@ Decisions
 
 Both loops decide the same way. After a code is applied the logic waits TIMING cycles per step, takes
 TIMING samples consecutive ``ck125`` samples of the synchronised input and decides by majority. With the
-defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs. A decision whose
-majority wins by a single sample is a close vote, which training counts. With five samples that is a 3 to 2
-vote either way, and a 4 to 1 vote is not close.
+defaults a decision takes 64 + 5 cycles and 4 more between states, 73 cycles or 0.58 µs. Training also
+grades its decisions. A decision whose majority wins by a single sample is a close vote (3 to 2 of five),
+and one that all but one sample agree with is firm (4 or 5 of five).
 
-TIMING should hold an odd sample count. With three samples every 2 to 1 vote is close, and with seven a 4
-to 3 vote is. With a single sample every vote wins by one, so every training ends in ``train_fail`` at its
-confirmed flip. With an even count no majority can win by exactly one, so no vote is close, and a tie
-decides 0.
+TIMING should hold an odd sample count. With three samples a 2 to 1 vote is both close and firm, and with
+seven a 4 to 3 vote is close and only 6 or 7 of seven are firm. With a single sample every vote is close
+and firm, so every training with six or more decisions before its crossing ends in ``train_fail``. With an
+even count no majority can win by exactly one, so no vote is close, and a tie decides 0.
 
 Training sequence
 -----------------
@@ -123,22 +123,50 @@ Training sequence
 Training runs in TRAIN on ``start``. Both delay codes go to zero, the rails send the toggle pattern, and after
 the settle time the first decision picks the direction: CAL_RES high (B early) steps ``dly_b``, low steps
 ``dly_ac``. STATUS ``train_dir`` holds it. The chosen code is stepped by one and decided again as long as the
-decision equals the direction. At the first code ``k`` whose decision differs, the code steps to ``k+1`` and
-is decided once more. If that decision also differs, the flip is confirmed, ``k`` (the first code past the
-crossing) is kept and ``train_done`` is set. Otherwise one disagreement is counted and stepping goes on from
-``k+1``.
+decision equals the direction.
 
-Training ends in ``train_fail``, with both codes back at zero, after more than four disagreements, when a
-confirmation would need a code past 63 (code 63 without a confirmed flip), or when the training time-out
-runs out. It also fails at a confirmed flip when more than a quarter of all decisions of this training, the
-direction and the confirmation included, were close votes. A clean CAL_RES gives no close vote, and neither
-does one with exactly one wrong sample in every five, because every vote is then 4 to 1. With independent
-sample errors a vote is close with a probability of 5/8 at a 50 % error rate, 2.3 % at 5 %, 8.1 % at 10 %
-and 25.6 % at 20 %, which is just above the quarter, so at 20 % about half the trainings fail.
+The first code ``k`` whose decision differs is a flip, and stepping goes on to check it. A true crossing grows
+by a step a code, so the codes past it read the new sign more and more firmly, while a wrong sample flips at
+random. The flip is therefore accepted only when two codes in a row win firmly in the new sign. Each code
+after ``k`` counts by its vote:
 
-For example, with B 100 ps late at tt the first decision reads 0, ``dly_ac`` steps from 1 to 30 with a 0 at
-every code up to 29, code 30 reads 1, code 31 confirms it, and ``dly_ac`` returns to 30. None of the 32 votes
-is close. Training takes the 32 decisions and the settle time, 2464 cycles or 19.7 µs.
+* A firm vote in the new sign counts, and the second one in a row accepts the flip.
+* A close vote in the new sign keeps the flip at ``k``, but the two firm codes must come after it.
+* A vote in the old sign refuses the flip. One disagreement is counted, and stepping goes on from this code
+  as before.
+
+Once the flip is accepted, ``k`` is stored in the chosen code and ``train_done`` is set. It is the first code
+past the crossing, because every code from ``k`` on read the new sign.
+
+A flip at code 1 is checked once more. If the first decision was wrong, training steps the line that needs
+no delay, CAL_RES takes the true sign at once, and the flip at code 1 would store a code with the whole skew
+left (R5-2). After a flip at code 1 both codes therefore return to zero and code 0 is decided again. A firm
+result opposite to the direction restarts training the other way from code 1 of the other line, with the
+disagreements cleared and the decision counts started again at this decision. Any other result keeps code 1
+and ends training. Training restarts at most once, so a board matched to within the detector's noise, whose
+code 0 can read either way, stores code 1 of the second line instead of going round again.
+
+Training ends in ``train_fail``, with both codes back at zero, when the chosen code reaches 63 without an
+accepted flip (a flip at 62 or 63 leaves no room for the two codes after it), after more than four
+disagreements, when the training time-out runs out, or when too many of the decisions before the crossing
+were close votes.
+
+The close-vote rule is judged when a flip is accepted. It counts the decisions taken before the flip's code
+since the start or the restart (the direction, every step, and every refused flip with the codes after it),
+and only once there are at least six of them. More than three in eight close then ends training in
+``train_fail``. The votes at the crossing are left out, because they lie next to it and are close by nature,
+and a matched board normally has fewer than six decisions before its crossing, so it is not judged. With
+independent sample errors a vote is close with a probability of 62 % at a 50 % error rate (a dead or floating
+CAL_RES), 26 % at 20 %, 8.1 % at 10 % and 2.3 % at 5 %. Three in eight lies between the 26 % and the 62 %,
+and a clean 100 ps skew has 15 to 40 decisions before its crossing with hardly a close vote.
+
+For example, with B 100 ps late at tt the first decision reads 0 and ``dly_ac`` steps from 1 to 24 with a 0
+at every code up to 23. Code 24 reads 1, codes 25 and 26 read 1 with all five samples, and ``dly_ac``
+returns to 24. None of the 27 votes is close, and training takes the 27 decisions and the settle time, 2098
+cycles or 16.8 µs. If the first decision is read wrong instead, ``dly_b`` flips at code 1 and codes 2 and 3
+confirm it. Code 0 then reads 0 with all five samples, training restarts on ``dly_ac`` and stores 24 after 31
+decisions and 2387 cycles. The longest training, to code 63 after a restart, takes about 5200 cycles, within
+the default time-out of 8192.
 
 Impedance loop
 --------------
@@ -174,44 +202,67 @@ Verification
 ------------
 
 Bench ``logic`` (``python3 -m ratetrio.logic``) compiles the RTL once in Icarus 13 and runs every case under
-cocotb 2.1.0 in one simulation. The bench closes each loop around a plant (``ratetrio.plant``) that answers
-CAL_RES or ``zcal_out`` once every ``ck125`` cycle from the codes on the ports, and checks every result
-itself. The skew plants take the per-code delays of ``delay_mux`` from ``tests/cases/delay_tables``, which
-the delay bench wrote from the schematic at tt, ss and ff (``tests/cases/delay_tables/generate.py`` runs it
-again). CAL_RES is the sign of the BC-to-CA delay averaged over the toggle's rising and falling crossings.
-C's mid level error moves the rising crossings by ``+e`` and the falling ones by ``-e`` times a 200 ps edge.
-The impedance plants have ideal unit legs against R_ext and a comparator offset that changes sign with
-``zcal_swap``.
+cocotb 2.1.0 in one simulation. The bench closes each loop around a plant (``ratetrio.plant``) and checks
+every result itself. The skew plants take the per-code delays of ``delay_mux`` from
+``tests/cases/delay_tables``, which the delay bench wrote from the schematic at tt, ss and ff
+(``tests/cases/delay_tables/generate.py`` runs it again). CAL_RES is the sign of the BC-to-CA delay averaged
+over the toggle's rising and falling crossings. C's mid level error moves the rising crossings by ``+e`` and
+the falling ones by ``-e`` times a 200 ps edge. The impedance plants have ideal unit legs against R_ext and a
+comparator offset that changes sign with ``zcal_swap``.
+
+The impedance plants answer ``zcal_out`` once every ``ck125`` cycle. Training asks its plant once a decision
+instead, because the bench runs about 2300 trainings and a Python call every cycle would cost most of its
+time. As ``go`` starts a decision, the cocotb job reads the codes and fills a queue in the testbench
+(``tests/logic/tb_trio.sv``) with a fresh answer for every cycle of the wait and the samples, which the
+testbench plays onto ``cal_res`` one a cycle. Each sample still gets its own error or noise. The testbench
+also records the samples that ``trio_decide`` took, which the twin replays.
+
+Besides the sample errors (one wrong sample in every N, a seeded error rate, or stuck), a skew plant can add
+Gaussian noise of a given rms to the BC-to-CA delay of every sample (``noise_ps``, seeded), or invert the
+samples of the first decision, which are those taken before either code has moved.
 
 A training case passes when it ends within one code of the crossing that the clean plant gives without a mid
 level error, or when it is meant to fail and ends in ``train_fail`` with both codes at zero. Where the plant
 has no sample errors, the Python twin of the sequence (``ratetrio.logic.train_twin`` and ``zcal_twin``) must
-reach the same result. Where it has sample errors, the bench records the samples that each training decision
-of the RTL took, and the training twin run on exactly those samples must make the same decisions at the
-same codes and end the same way, which checks the noise check decision for decision. An impedance case passes within one code of the plant's trip count, or, for the
-comparator offset case, within the architecture's budget for quantisation and the comparator after
-swapping (1.8 % + 0.5 % of the trip count).
+reach the same result. Elsewhere the training twin is run on exactly the samples that each RTL decision took,
+and must make the same decisions at the same codes in the same order and end the same way. An impedance case
+passes within one code of the plant's trip count, or, for the comparator offset case, within the
+architecture's budget for quantisation and the comparator after swapping (1.8 % + 0.5 % of the trip count).
 
-The results below come from ``signoff sim signoff/ratetrio.toml logic`` (RTL in Icarus, no transistor
-corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
+The detector noise cases train a board whose B is 0, ±2 or ±5 ps from A, at each corner's delay table and
+with 2 ps rms of noise, 20 times each on seeds of their own (1 to 300). Where B lies within the noise (0 and
+±2 ps) the first decision can go either way, so the crossing may be found on either side of code 0. There a
+training also passes when the clean residual skew at its codes is at most one step of the trained line into
+its code. At ±5 ps it must end within one code of the crossing. Every one of these trainings is replayed
+through the twin as well.
+
+The error-rate runs train B 100 ps late at tt 1000 times at a 10 % and 1000 times at a 20 % sample error rate
+(seeds 1 to 1000), on 2 cycles a step and 4 of settle, which the decisions do not depend on. They give figures,
+not cases. A false success is a ``train_done`` that leaves more than one step of the trained line at its
+code, and the bench prints ``false_successes_10pct``, ``false_successes_20pct``, their sum
+``false_successes``, and ``error_rate_trainings``. Case ``error_rate_runs`` passes when every one of these
+trainings ends in ``train_done`` or a clean ``train_fail`` and the twin agrees with each.
+
+The results below come from bench logic, commit 01585a5 of branch train (``python3 -m ratetrio.logic``, RTL
+in Icarus, no transistor corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
 
 ============================= ======= ========================================================================
 Case                          Result  Outcome
 ============================= ======= ========================================================================
-B 100 ps late, tt             pass    ``dly_ac`` 30, crossing 30
-B 100 ps late, ss             pass    ``dly_ac`` 18, crossing 18
-B 100 ps late, ff             pass    ``dly_ac`` 51, crossing 51
-B 100 ps early, tt            pass    ``dly_b`` 30, crossing 30
-B 100 ps early, ss            pass    ``dly_b`` 18, crossing 18
-B 100 ps early, ff            pass    ``dly_b`` 51, crossing 51
-C mid level +6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 36)
-C mid level -6 %              pass    ``dly_ac`` 30 (a rising-only detector would cross at 23)
-one wrong sample in five      pass    ``dly_ac`` 30, every vote 4 to 1, none close
-5 % sample error rate         pass    ``dly_ac`` 30, no close vote
-50 % sample error rate        pass    ``train_fail``, codes 0, after 420 cycles, 3 of 4 votes close
+B 100 ps late, tt             pass    ``dly_ac`` 24, crossing 24
+B 100 ps late, ss             pass    ``dly_ac`` 15, crossing 15
+B 100 ps late, ff             pass    ``dly_ac`` 40, crossing 40
+B 100 ps early, tt            pass    ``dly_b`` 24, crossing 24
+B 100 ps early, ss            pass    ``dly_b`` 15, crossing 15
+B 100 ps early, ff            pass    ``dly_b`` 40, crossing 40
+one wrong sample in five      pass    ``dly_ac`` 24, every vote 4 to 1, none close
+5 % sample error rate         pass    ``dly_ac`` 24, 1 of 27 votes close
+50 % sample error rate        pass    ``train_fail``, codes 0, after 1216 cycles, 10 of 15 votes close
 CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
+first decision inverted       pass    ``dly_b`` flips at code 1, code 0 reads 0 firmly, restart on ``dly_ac``,
+                                      ``dly_ac`` 24 after 31 decisions
 training time-out             pass    ``train_fail`` after 2050 cycles (one unit, 255 cycles a step)
 impedance nominal             pass    ZCODE 81/77 against a trip at 80.13/76.83
 trip at 0.3 of a step         pass    ZCODE 81/79 against 80.30/78.30
@@ -238,28 +289,69 @@ encoder in HS_DATA            pass    2 TRAIN words and 12 ``sym_in`` words with
 reset                         pass    0 of 145 output bits unknown
 ============================= ======= ========================================================================
 
-The bench prints ``failures = 0``, ``cases = 37`` and ``reset_unknown_outputs = 0`` and took 23 to 29 CPU
-seconds in three runs while other simulations ran.
-With the noise check, Yosys maps the RTL onto 5459 generic cells, 115 more than without it (``synth -top
-trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
+Each detector noise case passed 20 of its 20 trainings, and the twin agreed with every one. The table gives
+the largest clean residual of each case in steps of the trained line. A residual above one step at ±2 and
+±5 ps is a training stored one code past the crossing, which the one-code rule allows.
 
-The noise check ends the 50 % case in ``train_fail``. The twin was run over seeds 0 to 1999 of the B 100 ps
-late plant at tt with random sample errors (``python3 -m ratetrio.logic --noise-trials 2000``, Python only,
-no simulation). A run within one code ended in ``train_done`` within one code of the clean crossing (30).
+====== ======= ======= ======= ======= =======
+Corner B 0 ps  +2 ps   -2 ps   +5 ps   -5 ps
+====== ======= ======= ======= ======= =======
+tt     1.00    1.49    1.49    0.81    0.81
+ss     1.00    0.71    0.71    1.28    1.28
+ff     1.00    1.22    1.22    1.04    1.04
+====== ======= ======= ======= ======= =======
 
-========== ================= ============== ============
-Error rate Within one code   ``train_fail`` Wrong code
-========== ================= ============== ============
-5 %        1998              0              2
-10 %       1965              16             19
-20 %       940               967            93
-50 %       0                 1896           104
-========== ================= ============== ============
+The error-rate runs gave these figures, and case ``error_rate_runs`` passed with the twin agreeing on all
+2000 trainings.
 
-Without the check the same seeds gave 54 fails and 1946 wrong codes at 50 %. At 20 % the close votes come
-near the quarter, so the check fails about half the runs there, which is the price of catching 95 % of the
-runs at 50 %. The 104 wrong codes at 50 % are runs whose coin-toss votes happened to be mostly 4 to 1 or 5 to
-0 before the first confirmed flip, which the check cannot tell from a good training.
+========== =============== ================== ========== =============== ============== ================
+Error rate Trainings       At most one step   More       On the wrong    Largest        ``train_fail``
+                           left               (false)    line            residual
+========== =============== ================== ========== =============== ============== ================
+10 %       1000            973                27         2               104.2 ps       0
+20 %       1000            717                198        28              121.8 ps       85
+========== =============== ================== ========== =============== ============== ================
+
+The bench prints ``failures = 0``, ``cases = 52``, ``reset_unknown_outputs = 0``, ``false_successes = 225``
+and ``error_rate_trainings = 2000``. It took 88 and 97 CPU seconds in two runs of that commit, one direct and
+one under ``signoff sim``, and 1000 error-rate trainings alone took 35 CPU seconds, so these runs are most of
+it. Yosys maps the RTL onto 5630 generic cells, 212 more than with the training sequence before these rules
+(``synth -top trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
+
+The twin was also run over seeds 0 to 1999 of the same plants (``python3 -m ratetrio.logic --noise-trials
+2000``, Python only, no simulation, on the commit above). With random sample errors on B 100 ps late at tt it
+gave:
+
+========== ================== ============== ================== ============
+Error rate At most one step   ``train_fail`` More than one step On the wrong
+           left                              left               line
+========== ================== ============== ================== ============
+5 %        1995               0              5                  0
+10 %       1943               0              57                 0
+20 %       1428               197            375                40
+50 %       0                  1824           176                92
+========== ================== ============== ================== ============
+
+Most false successes at 10 and 20 % are trainings on the right line stored one to a few codes past the
+crossing (up to 5 at 10 % and 14 at 20 % in these seeds). There the crossing's own code read the old sign,
+or a vote in the old sign broke the two firm codes and the flip was found again further on. The ones on the
+wrong line are runs whose first decision was wrong and whose code 0 did not read firmly the other way when
+decided again (a decision at 20 % is firm with a probability of 74 %), or whose flip was broken at code 1
+and found again at code 2 to 5, where no recheck is made. At 50 % 176 runs (8.8 %) end in ``train_done``,
+165 of them at codes 1 to 6, where fewer than six decisions lie before the crossing for the close-vote rule
+to judge. Each such flip needs two firm codes, which noise gives with a probability of (6/32)² = 3.5 %, and a
+run meets several flips before it reaches six decisions.
+
+On the detector noise plants the twin ended every training in ``train_done``. Judged as the bench judges them,
+it missed none at tt and ss for B 0 and ±5 ps, 8 to 20 of 2000 at ±2 ps at every corner, and 10 to 24 of
+2000 at ff for B 0 and ±5 ps. Each of these was stored two codes past the crossing, or on the line that
+needs no delay. The bench's 20 seeds of each case all pass, and at these rates a new set of seeds could
+miss once.
+
+The mid level cases (C's mid level 6 % high and low) left the bench, because the table plant averages the
+crossings in Python and gives the RTL exactly the CAL_RES of the plain case, so they could not fail on any
+RTL (R5-13). ``tests/test_logic.py`` checks the averaged detector on their plants directly: both keep the
+crossing of B 100 ps late (code 24 at tt), while a rising-only detector moves it by more than a code.
 
 The 30 mV offset case misses the one-code rule by about half a code. Each search keeps the first code that
 reads "reached", which is on average half a code above the trip, the mean rounds up, and the replica's
@@ -274,9 +366,12 @@ trio_tx_ctrl``) and fails on any error, latch or logic loop (which is what yosys
 ``always_comb``), and checks the plants, the twins and the runner.
 
 The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
-at the first sample that differs, without majority or confirmation. On a copy with the patch the bench
-prints ``failures = 3``: one wrong sample in five stops training at code 4, and the 5 % and 50 % cases stop
-at code 1.
+at the first sample that differs, without majority or confirmation. On a copy of commit 01585a5 with the
+patch the bench prints ``failures = 20``. The 5 % case stops at ``dly_ac`` 21, the 50 % case ends in
+``train_done`` at 5, and the inverted first decision stores ``dly_b`` 1. Every detector noise case fails,
+10 of them on their endings (one to six of 20 trainings stored off the crossing) and all on the twin, and
+the twin differs on all 2000 error-rate trainings, of which 920 and 991 end as false successes. One wrong
+sample in five still ends at ``dly_ac`` 24 but fails on the twin.
 
 Runner
 ------
@@ -296,29 +391,35 @@ Call                Arguments                                   Returns
                     ``prbs_words``                              HS_PRBS PRBS7 words, symbol by symbol
 =================== =========================================== =================================================
 
-Measured on this machine while other simulations ran: ``train`` 2.5 CPU seconds for one plant and 3.7 for
-six, ``calibrate`` 5.6, and ``record_rails`` 2.4 for 4 and 32 words.
+Measured on this machine: ``train`` 2.7 CPU seconds for one plant and 3.3 for six (commit 01585a5 of branch
+train). ``calibrate`` took 5.6 and ``record_rails`` 2.4 for 4 and 32 words in an earlier run, while other
+simulations ran, and training's way of asking its plant does not touch them.
 
 A plant file is JSON with a ``skew`` part, an ``impedance`` part or both. The ``table`` kinds are read by
 ``ratetrio.plant``. The ``model`` skew kind calls ``ratetrio.model.SkewModel.from_spec`` and then its
 ``cal_res(dly_ac, dly_b)``, and the ``replica`` impedance kind calls
 ``ratetrio.calibration.ReplicaModel.from_spec`` and then its ``zcal_out(sel_pd, swap, code_pu, code_pd)``.
-The sample error keys work with every kind.
+The sample error keys work with every kind, and ``noise_ps`` with the ``table`` kind, which gives the delay.
+A cocotb job may put keys over the skew part of its plant file, which is how the bench sets B's offset and
+the seed of each detector noise training.
 
-======================= ============================================================================
-Key                     Meaning
-======================= ============================================================================
-``delays``              delay table of both lines (``code rise_s fall_s``), or ``delays_ac`` and
-                        ``delays_b``, relative to the plant file
-``b_offset_ps``         wire B's lateness, negative when early
-``mid_offset``          C's mid level error as a fraction of swing
-``edge_ps``             far-end edge, full swing (200)
-``detector``            ``averaged`` or ``rising``
-``rext_ohm``            R_ext in ohms, ``open`` or ``short`` (300)
-``unit_pu_ohm``         unit leg of each replica (8000), ``unit_pd_ohm`` likewise
-``mid_ohm``             poly resistor of the pull-down stack (200)
-``offset_v``            comparator offset, sign changes with ``zcal_swap``
-``every``               one wrong sample in every N
-``error_rate``          probability of a wrong sample, with ``seed``
-``stuck``               0 or 1
-======================= ============================================================================
+=========================== ============================================================================
+Key                         Meaning
+=========================== ============================================================================
+``delays``                  delay table of both lines (``code rise_s fall_s``), or ``delays_ac`` and
+                            ``delays_b``, relative to the plant file
+``b_offset_ps``             wire B's lateness, negative when early
+``mid_offset``              C's mid level error as a fraction of swing
+``edge_ps``                 far-end edge, full swing (200)
+``detector``                ``averaged`` or ``rising``
+``rext_ohm``                R_ext in ohms, ``open`` or ``short`` (300)
+``unit_pu_ohm``             unit leg of each replica (8000), ``unit_pd_ohm`` likewise
+``mid_ohm``                 poly resistor of the pull-down stack (200)
+``offset_v``                comparator offset, sign changes with ``zcal_swap``
+``every``                   one wrong sample in every N
+``error_rate``              probability of a wrong sample, with ``seed``
+``stuck``                   0 or 1
+``noise_ps``                rms of Gaussian noise on the BC-to-CA delay of every sample, needs ``seed``
+``invert_first_decision``   ``true`` inverts every sample taken before either code has moved
+``seed``                    seed of the sample errors and, in a stream of its own, of the noise (1)
+=========================== ============================================================================
