@@ -37,10 +37,7 @@ def driver_codes(units, alpha):
     return units - post, post
 
 
-# Close votes are judged once six decisions lie before the crossing, and more than three in eight
-# of them fail training. A matched board has fewer decisions than that before its crossing, all next
-# to it and close by nature, while a dead CAL_RES makes 62 % of its votes close and a 20 % sample
-# error rate 26 %.
+# close-vote limit of trio_train
 CLOSE_JUDGED_AFTER = 6
 CLOSE_LIMIT = (3, 8)
 

@@ -1,8 +1,8 @@
-// Skew training. The first decision at codes 0/0 picks the direction (CAL_RES high steps dly_b,
-// low steps dly_ac), and the chosen code then steps up one decision at a time until a decision
-// differs. That flip is accepted once two codes in a row win all but one sample in the new sign with
-// no decision back in the old sign, and the first code of the flip is kept. A flip at code 1 is
-// checked again at code 0, where a firm opposite result restarts training once the other way.
+// Skew training. The first decision at codes 0/0 picks the direction (CAL_RES high steps dly_b, low
+// steps dly_ac), and the chosen code steps up a decision at a time until a decision differs. That flip is
+// accepted once two codes in a row win all but one sample in the new sign with none back in the old
+// sign, and its first code is kept. A flip at code 1 is checked at code 0 again, where a firm opposite
+// result restarts training once the other way.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
