@@ -132,8 +132,10 @@ after ``k`` counts by its vote:
 
 * A firm vote in the new sign counts, and the second one in a row accepts the flip.
 * A close vote in the new sign keeps the flip at ``k``, but the two firm codes must come after it.
-* A vote in the old sign refuses the flip. One disagreement is counted, and stepping goes on from this code
-  as before.
+* A vote in the old sign refuses the flip. One disagreement is counted, and code ``k`` is decided again, as
+  a code is before a flip. It either flips again and is checked as before, or reads the old sign, and then
+  stepping goes on from ``k + 1``. A single wrong sample on a code past a true crossing would otherwise move
+  the stored code up by the codes already spent on the check.
 
 Once the flip is accepted, ``k`` is stored in the chosen code and ``train_done`` is set. It is the first code
 past the crossing, because every code from ``k`` on read the new sign.

@@ -109,10 +109,10 @@ def train_twin(decide):
                 confirmed = False
                 code += 1
             else:
-                if disagreements == 4 or code == 63:
+                if disagreements == 4:
                     return ended(0)
                 disagreements += 1
-                code, state = code + 1, 'step'
+                code, state = crossing, 'step'
 
         else:
             # code 0 again after a flip at code 1: a firm opposite result restarts the other way

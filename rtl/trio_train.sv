@@ -1,8 +1,9 @@
 // Skew training. The first decision at codes 0/0 picks the direction (CAL_RES high steps dly_b, low
 // steps dly_ac), and the chosen code steps up a decision at a time until a decision differs. That flip is
 // accepted once two codes in a row win all but one sample in the new sign with none back in the old
-// sign, and its first code is kept. A flip at code 1 is checked at code 0 again, where a firm opposite
-// result restarts training once the other way.
+// sign, and its first code is kept, while a vote back in the old sign decides the flip's code again. A
+// flip at code 1 is checked at code 0 again, where a firm opposite result restarts training once the
+// other way.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
@@ -239,8 +240,15 @@ module trio_train (
                                 dly_b <= '0;
                                 fail <= 1'b1;
                             end else begin
+                                // back to the flip's code, since a wrong sample here would otherwise
+                                // move the crossing up by the codes already spent on it
                                 disagreements <= disagreements + 3'd1;
-                                state <= ISSUE;
+                                if (dir)
+                                    dly_b <= crossing;
+                                else
+                                    dly_ac <= crossing;
+                                go <= 1'b1;
+                                state <= STEP;
                             end
                         end
 

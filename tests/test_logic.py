@@ -319,16 +319,31 @@ def scripted(decisions, default=0):
     return decide
 
 
+def visited(decisions, default=0):
+    """A decision per visit of a code: the list's last entry holds for every later visit."""
+    visits = {}
+
+    def decide(dly_ac, dly_b):
+        code = max(dly_ac, dly_b)
+        visits[code] = visits.get(code, 0) + 1
+        answers = decisions.get(code, [default])
+        return answers[min(visits[code], len(answers)) - 1]
+    return decide
+
+
 def test_train_twin_confirms_and_counts_disagreements():
-    # a lone flip at code 5 is refused at 6, the real one at 10 is accepted at 11 and 12
-    result = logic.train_twin(scripted({5: 1, 10: 1, 11: 1, 12: 1}))
+    # a lone flip at code 5 is refused at 6 and reads the old sign when decided again, and the real
+    # flip at 10 is accepted at 11 and 12
+    result = logic.train_twin(visited({5: [1, 0], 10: [1], 11: [1], 12: [1]}))
     assert result == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 10}
-    lone_flips = {code: 1 for code in (3, 7, 11, 15, 19)}
-    assert logic.train_twin(scripted(lone_flips))['train_fail'] == 1
-    four = {code: 1 for code in (3, 7, 11, 15)}
-    assert logic.train_twin(scripted(four | {30: 1, 31: 1, 32: 1}))['code'] == 30
+    lone_flips = {code: [1, 0] for code in (3, 7, 11, 15, 19)}
+    assert logic.train_twin(visited(lone_flips))['train_fail'] == 1
+    four = {code: [1, 0] for code in (3, 7, 11, 15)}
+    assert logic.train_twin(visited(four | {30: [1], 31: [1], 32: [1]}))['code'] == 30
     # one code in the new sign after the flip is not enough
-    assert logic.train_twin(scripted({10: 1, 11: 1, 20: 1, 21: 1, 22: 1}))['code'] == 20
+    assert logic.train_twin(visited({10: [1, 0], 11: [1, 0], 20: [1], 21: [1], 22: [1]}))['code'] == 20
+    # a flip whose next code keeps reading the old sign is decided again until the disagreements run out
+    assert logic.train_twin(scripted({5: 1}))['train_fail'] == 1
 
 
 def test_train_twin_direction_and_range():
@@ -388,13 +403,14 @@ def test_twin_flip_refused_by_a_close_code_then_accepted():
 
 
 def test_twin_flip_refused_by_the_old_sign():
-    # code 6 reads the old sign: a disagreement, and stepping goes on from 7
-    script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, FIRM_1), (6, CLOSE_0), (7, FIRM_0),
-                                                             (8, FIRM_1), (9, FIRM_1), (10, FIRM_1)])
+    # code 6 reads the old sign: a disagreement, and code 5 is decided again, reads the old sign too,
+    # and stepping goes on from 6
+    script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, FIRM_1), (6, CLOSE_0), (5, FIRM_0), (6, FIRM_0),
+                                                             (7, FIRM_0), (8, FIRM_1), (9, FIRM_1), (10, FIRM_1)])
     assert run_script(script)['code'] == 8
-    # the second confirmation in the old sign counts as well
-    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, CLOSE_0), (5, FIRM_1), (6, FIRM_1), (7, 1)])
-    assert run_script(script)['code'] == 5
+    # a wrong second confirmation sends training back to the flip, which is then kept
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, CLOSE_0), (2, FIRM_1), (3, FIRM_1), (4, 1)])
+    assert run_script(script)['code'] == 2
 
 
 def test_twin_restart_after_a_flip_at_code_1():
@@ -423,9 +439,14 @@ def test_twin_restarts_only_once():
 
 def voted(decisions, close_codes, default=0):
     # five samples a decision, won 3 to 2 at the listed codes and 4 to 1 elsewhere
+    visits = {}
+
     def decide(dly_ac, dly_b):
         code = max(dly_ac, dly_b)
+        visits[code] = visits.get(code, 0) + 1
         decision = decisions.get(code, default)
+        if isinstance(decision, list):
+            decision = decision[min(visits[code], len(decision)) - 1]
         wrong = 2 if code in close_codes else 1
         return [decision] * (5 - wrong) + [1 - decision] * wrong
     return decide
@@ -442,10 +463,11 @@ def test_train_twin_close_vote_limit():
     assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1}))['code'] == 6
     assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1, 2}))['train_fail'] == 1
     assert logic.train_twin(voted({5: 1, 6: 1, 7: 1}, set(range(5))))['code'] == 5
-    # a refused flip and its codes lie before a later crossing
-    lone = {3: 1, 30: 1, 31: 1, 32: 1}
-    assert logic.train_twin(voted(lone, set(range(11))))['code'] == 30
-    assert logic.train_twin(voted(lone, set(range(12))))['train_fail'] == 1
+    # a refused flip, its code decided again and the codes after it lie before a later crossing: with
+    # code 3 decided twice, codes 0 to 9 give 11 close votes of 31 and codes 0 to 10 give 12
+    lone = {3: [1, 0], 30: 1, 31: 1, 32: 1}
+    assert logic.train_twin(voted(lone, set(range(10))))['code'] == 30
+    assert logic.train_twin(voted(lone, set(range(11))))['train_fail'] == 1
     # 4 to 1 everywhere is not noise, 3 to 2 before the crossing is
     assert logic.train_twin(voted(flip, set()))['code'] == 10
     assert logic.train_twin(voted(flip, set(range(10))))['train_fail'] == 1
