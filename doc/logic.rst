@@ -245,7 +245,7 @@ code, and the bench prints ``false_successes_10pct``, ``false_successes_20pct``,
 ``false_successes``, and ``error_rate_trainings``. Case ``error_rate_runs`` passes when every one of these
 trainings ends in ``train_done`` or a clean ``train_fail`` and the twin agrees with each.
 
-The results below come from bench logic, commit 01585a5 of branch train (``python3 -m ratetrio.logic``, RTL
+The results below come from bench logic on commit 4f990d7 (``python3 -m ratetrio.logic``, RTL
 in Icarus, no transistor corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
 
 ============================= ======= ========================================================================
@@ -259,7 +259,7 @@ B 100 ps early, ss            pass    ``dly_b`` 15, crossing 15
 B 100 ps early, ff            pass    ``dly_b`` 40, crossing 40
 one wrong sample in five      pass    ``dly_ac`` 24, every vote 4 to 1, none close
 5 % sample error rate         pass    ``dly_ac`` 24, 1 of 27 votes close
-50 % sample error rate        pass    ``train_fail``, codes 0, after 1216 cycles, 10 of 15 votes close
+50 % sample error rate        pass    ``train_fail``, codes 0, after 1212 cycles, 10 of 15 votes close
 CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
@@ -310,45 +310,50 @@ The error-rate runs gave these figures, and case ``error_rate_runs`` passed with
 Error rate Trainings       At most one step   More       On the wrong    Largest        ``train_fail``
                            left               (false)    line            residual
 ========== =============== ================== ========== =============== ============== ================
-10 %       1000            973                27         2               104.2 ps       0
-20 %       1000            717                198        28              121.8 ps       85
+10 %       1000            991                9          2               104.2 ps       0
+20 %       1000            828                69         19              108.6 ps       103
 ========== =============== ================== ========== =============== ============== ================
 
-The bench prints ``failures = 0``, ``cases = 52``, ``reset_unknown_outputs = 0``, ``false_successes = 225``
-and ``error_rate_trainings = 2000``. It took 88 and 97 CPU seconds in two runs of that commit, one direct and
-one under ``signoff sim``, and 1000 error-rate trainings alone took 35 CPU seconds, so these runs are most of
-it. Yosys maps the RTL onto 5630 generic cells, 212 more than with the training sequence before these rules
+The bench prints ``failures = 0``, ``cases = 52``, ``reset_unknown_outputs = 0``, ``false_successes = 78``
+and ``error_rate_trainings = 2000``. It took 116 CPU seconds on that commit while other simulations ran, and
+1000 error-rate trainings alone took about 35 CPU seconds in an earlier run, so these runs are most of it.
+Before this training sequence, the RTL of commit f665936 gave 19 and 59 false successes on the same seeds,
+with 14 and 554 trainings in ``train_fail``. At 20 % the new sequence ends 828 trainings correctly instead of
+387, at the cost of ten more false successes. Yosys maps the RTL onto 5630 generic cells, 212 more than with the training sequence before these rules
 (``synth -top trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
 
 The twin was also run over seeds 0 to 1999 of the same plants (``python3 -m ratetrio.logic --noise-trials
-2000``, Python only, no simulation, on the commit above). With random sample errors on B 100 ps late at tt it
+2000``, Python only, no simulation, on commit 4f990d7). With random sample errors on B 100 ps late at tt it
 gave:
 
 ========== ================== ============== ================== ============
 Error rate At most one step   ``train_fail`` More than one step On the wrong
            left                              left               line
 ========== ================== ============== ================== ============
-5 %        1995               0              5                  0
-10 %       1943               0              57                 0
-20 %       1428               197            375                40
-50 %       0                  1824           176                92
+5 %        1999               0              1                  0
+10 %       1979               0              21                 0
+20 %       1666               217            117                26
+50 %       0                  1829           171                88
 ========== ================== ============== ================== ============
 
-Most false successes at 10 and 20 % are trainings on the right line stored one to a few codes past the
-crossing (up to 5 at 10 % and 14 at 20 % in these seeds). There the crossing's own code read the old sign,
-or a vote in the old sign broke the two firm codes and the flip was found again further on. The ones on the
-wrong line are runs whose first decision was wrong and whose code 0 did not read firmly the other way when
-decided again (a decision at 20 % is firm with a probability of 74 %), or whose flip was broken at code 1
-and found again at code 2 to 5, where no recheck is made. At 50 % 176 runs (8.8 %) end in ``train_done``,
-165 of them at codes 1 to 6, where fewer than six decisions lie before the crossing for the close-vote rule
-to judge. Each such flip needs two firm codes, which noise gives with a probability of (6/32)² = 3.5 %, and a
-run meets several flips before it reaches six decisions.
+Most false successes at 10 and 20 % are trainings on the right line stored one or a few codes past the
+crossing, where the crossing's own code read the old sign, or where it was found, refused by a wrong vote on
+a code after it, decided again and read wrong a second time. Deciding the flip's code again after a refused
+flip took the twin's false successes from 57 to 21 at 10 % and from 375 to 117 at 20 %, against stepping on
+from the refusing code (``doc/failures/logic-flip-moved-up.rst``). The ones on the wrong line are runs
+whose first decision was wrong and whose code 0 did not read firmly the other way when decided again (a
+decision at 20 % is firm with a probability of 74 %), or whose flip was broken at code 1 and found again at
+code 2 to 5, where no recheck is made. At 50 % 171 runs (8.6 %) end in ``train_done``, most of them at codes
+1 to 6, where fewer than six decisions lie before the crossing for the close-vote rule to judge. Each such
+flip needs two firm codes, which noise gives with a probability of (6/32)² = 3.5 %, and a run meets several
+flips before it reaches six decisions. A dead CAL_RES is therefore caught in about 91 % of trainings, not in
+all, and the bench's 50 % case, one fixed seed, ends in ``train_fail``.
 
 On the detector noise plants the twin ended every training in ``train_done``. Judged as the bench judges them,
-it missed none at tt and ss for B 0 and ±5 ps, 8 to 20 of 2000 at ±2 ps at every corner, and 10 to 24 of
-2000 at ff for B 0 and ±5 ps. Each of these was stored two codes past the crossing, or on the line that
-needs no delay. The bench's 20 seeds of each case all pass, and at these rates a new set of seeds could
-miss once.
+it missed none at tt and ss for B 0 and ±5 ps, 8 to 20 of 2000 at ±2 ps at every corner, and 10 to 14 of
+2000 at ff for B 0 and ±5 ps. Each of these was stored two
+codes past the crossing, or on the line that needs no delay. The bench's 20 seeds of each case all pass, and
+at these rates a new set of seeds could miss once.
 
 The mid level cases (C's mid level 6 % high and low) left the bench, because the table plant averages the
 crossings in Python and gives the RTL exactly the CAL_RES of the plain case, so they could not fail on any
@@ -368,7 +373,7 @@ trio_tx_ctrl``) and fails on any error, latch or logic loop (which is what yosys
 ``always_comb``), and checks the plants, the twins and the runner.
 
 The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
-at the first sample that differs, without majority or confirmation. On a copy of commit 01585a5 with the
+at the first sample that differs, without majority or confirmation. On a copy of commit 4f990d7 with the
 patch the bench prints ``failures = 20``. The 5 % case stops at ``dly_ac`` 21, the 50 % case ends in
 ``train_done`` at 5, and the inverted first decision stores ``dly_b`` 1. Every detector noise case fails,
 10 of them on their endings (one to six of 20 trainings stored off the crossing) and all on the twin, and
