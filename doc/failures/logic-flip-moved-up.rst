@@ -15,5 +15,5 @@ A refused flip then still moved the stored code up. After a vote in the old sign
 the refusing code, so when that vote was a wrong sample on a code past a true crossing, the crossing was
 found again one or two codes further on and stored there. The flip's code is now decided again after a
 refusal, as a code is before a flip, and stepping goes on from the code after it only when it reads the old
-sign too. The twin over the same seeds gives 21 at 10 % and 117 at 20 %, and the RTL's 1000 error-rate
-trainings a rate in the logic bench give 9 and 69, against 27 and 198 before.
+sign too. The twin over the same seeds gives 21 at 10 % and 117 at 20 %, and the logic bench's 1000 RTL
+trainings at each rate give 9 and 69, against 27 and 198 before.
