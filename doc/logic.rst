@@ -278,7 +278,7 @@ code, and the bench prints ``false_successes_10pct``, ``false_successes_20pct``,
 ``false_successes``, and ``error_rate_trainings``. Case ``error_rate_runs`` passes when every one of these
 trainings ends in ``train_done`` or a clean ``train_fail`` and the twin agrees with each.
 
-The results below come from bench logic on commit MERGECOMMIT (``python3 -m ratetrio.logic``, RTL
+The results below come from bench logic on commit 838af53 (``signoff sim signoff/ratetrio.toml logic``, RTL
 in Icarus, no transistor corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
 
 ============================= ======= ========================================================================
@@ -371,8 +371,8 @@ Error rate Trainings       At most one step   More       On the wrong    Largest
 20 %       1000            828                69         19              108.6 ps       103
 ========== =============== ================== ========== =============== ============== ================
 
-The bench prints ``failures = 0``, ``cases = 52``, ``reset_unknown_outputs = 0``, ``false_successes = 78``
-and ``error_rate_trainings = 2000``. It took 116 CPU seconds on that commit while other simulations ran, and
+The bench prints ``failures = 0``, ``cases = 58``, ``reset_unknown_outputs = 0``, ``false_successes = 78``
+and ``error_rate_trainings = 2000``. It took 114 CPU seconds on that commit while other simulations ran, and
 1000 error-rate trainings alone took about 35 CPU seconds in an earlier run, so these runs are most of it.
 Before this training sequence, the RTL of commit f665936 gave 19 and 59 false successes on the same seeds,
 with 14 and 554 trainings in ``train_fail``. At 20 % the new sequence ends 828 trainings correctly instead of
