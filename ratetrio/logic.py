@@ -46,6 +46,11 @@ def close_limit_exceeded(decisions, closes):
     return decisions >= CLOSE_JUDGED_AFTER and closes * CLOSE_LIMIT[1] > decisions * CLOSE_LIMIT[0]
 
 
+def firm_codes_needed(decisions, closes):
+    # a flip too early for the close-vote limit to be judged needs a third firm code
+    return 2 if decisions >= CLOSE_JUDGED_AFTER else 3
+
+
 def train_twin(decide):
     """Training decided as the RTL decides it.
 
@@ -57,9 +62,10 @@ def train_twin(decide):
     direction = None
     restarted = False
     disagreements = 0
-    confirmed = False
+    firm_codes = 0
     code = 0
     state = 'first'
+    rechecked_again = False
 
     def ended(code):
         return {'train_done': int(code > 0), 'train_fail': int(code == 0), 'train_dir': direction, 'code': code}
@@ -87,26 +93,29 @@ def train_twin(decide):
             elif code >= 62:
                 return ended(0)
             else:
-                before, confirmed = counted, False
+                before, firm_codes = counted, 0
                 crossing = code
                 code, state = code + 1, 'confirm'
 
         elif state == 'confirm':
-            if flipped and firm and not confirmed:
-                confirmed = True
+            if flipped and firm and firm_codes + 1 < firm_codes_needed(*before):
+                firm_codes += 1
                 code += 1
             elif flipped and firm:
                 if close_limit_exceeded(*before):
                     return ended(0)
                 if crossing == 1 and not restarted:
                     state = 'recheck'
+                elif crossing >= 2:
+                    state = 'back'
+                    code = crossing - 1
                 else:
                     return ended(crossing)
             elif flipped:
                 # a close vote in the new sign: the two codes after it must win firmly instead
                 if code >= 62:
                     return ended(0)
-                confirmed = False
+                firm_codes = 0
                 code += 1
             else:
                 if disagreements == 4:
@@ -114,8 +123,16 @@ def train_twin(decide):
                 disagreements += 1
                 code, state = crossing, 'step'
 
+        elif state == 'back':
+            # the code below the flip is kept only on a firm vote in the new sign
+            return ended(code if flipped and firm else crossing)
+
         else:
-            # code 0 again after a flip at code 1: a firm opposite result restarts the other way
+            # code 0 again after a flip at code 1, twice on a close vote: a firm opposite result
+            # restarts the other way
+            if close and not rechecked_again:
+                rechecked_again = True
+                continue
             if not (flipped and firm):
                 return ended(1)
             direction = decision

@@ -1,9 +1,9 @@
 // Skew training. The first decision at codes 0/0 picks the direction (CAL_RES high steps dly_b, low
 // steps dly_ac), and the chosen code steps up a decision at a time until a decision differs. That flip is
-// accepted once two codes in a row win all but one sample in the new sign with none back in the old
-// sign, and its first code is kept, while a vote back in the old sign decides the flip's code again. A
-// flip at code 1 is checked at code 0 again, where a firm opposite result restarts training once the
-// other way.
+// accepted once two codes in a row (three for a flip among the first decisions) win all but one sample in
+// the new sign, while a vote back in the old sign decides the flip's code again. The code below an
+// accepted flip is decided once more and kept if it is firmly in the new sign. A flip at code 1 is checked
+// at code 0 instead, where a firm opposite result restarts training once the other way.
 module trio_train (
     input  logic ck,
     input  logic rst_n,
@@ -31,6 +31,7 @@ module trio_train (
     localparam logic [2:0] STEP = 3'd4;
     localparam logic [2:0] CONFIRM = 3'd5;
     localparam logic [2:0] RECHECK = 3'd6;
+    localparam logic [2:0] BACK = 3'd7;
 
     // Close votes are judged once six decisions lie before the crossing, and more than three in
     // eight of them fail training. A matched board has fewer decisions than that before its crossing,
@@ -46,8 +47,10 @@ module trio_train (
     logic [6:0] before_decisions;
     logic [6:0] before_closes;
     logic [5:0] crossing;
-    logic confirmed;
+    logic [1:0] firm_codes;
+    logic [1:0] firm_needed;
     logic restarted;
+    logic recheck_again;
     logic noisy;
     logic [16:0] elapsed;
     logic go;
@@ -68,6 +71,10 @@ module trio_train (
     assign next_ac = dir ? dly_ac : dly_ac + 6'd1;
     assign next_b = dir ? dly_b + 6'd1 : dly_b;
     assign timed_out = elapsed >= {timeout, 11'd0};
+
+    // A flip too early for the close-vote limit needs a third firm code, because a dead CAL_RES gives
+    // two firm codes in a row to 3.5 % of its flips and three to 0.7 %.
+    assign firm_needed = before_decisions >= CLOSE_JUDGED_AFTER ? 2'd2 : 2'd3;
 
     // close votes before the crossing, more than 3/8 of at least six
     assign noisy = before_decisions >= CLOSE_JUDGED_AFTER
@@ -96,8 +103,9 @@ module trio_train (
             before_decisions <= '0;
             before_closes <= '0;
             crossing <= '0;
-            confirmed <= 1'b0;
+            firm_codes <= '0;
             restarted <= 1'b0;
+            recheck_again <= 1'b0;
             elapsed <= '0;
             go <= 1'b0;
             dly_ac <= '0;
@@ -119,8 +127,9 @@ module trio_train (
                     before_decisions <= '0;
                     before_closes <= '0;
                     crossing <= '0;
-                    confirmed <= 1'b0;
+                    firm_codes <= '0;
                     restarted <= 1'b0;
+                    recheck_again <= 1'b0;
                     elapsed <= '0;
                     dly_ac <= '0;
                     dly_b <= '0;
@@ -190,7 +199,7 @@ module trio_train (
                                 before_decisions <= decisions;
                                 before_closes <= closes;
                                 crossing <= code;
-                                confirmed <= 1'b0;
+                                firm_codes <= '0;
                                 dly_ac <= next_ac;
                                 dly_b <= next_b;
                                 go <= 1'b1;
@@ -202,8 +211,8 @@ module trio_train (
                     // and a vote in the old sign is a disagreement.
                     CONFIRM:
                         if (decided) begin
-                            if (flipped && firm && !confirmed) begin
-                                confirmed <= 1'b1;
+                            if (flipped && firm && firm_codes + 2'd1 < firm_needed) begin
+                                firm_codes <= firm_codes + 2'd1;
                                 dly_ac <= next_ac;
                                 dly_b <= next_b;
                                 go <= 1'b1;
@@ -217,6 +226,13 @@ module trio_train (
                                 dly_b <= '0;
                                 go <= 1'b1;
                                 state <= RECHECK;
+                            end else if (flipped && firm && crossing >= 6'd2) begin
+                                if (dir)
+                                    dly_b <= crossing - 6'd1;
+                                else
+                                    dly_ac <= crossing - 6'd1;
+                                go <= 1'b1;
+                                state <= BACK;
                             end else if (flipped && firm) begin
                                 if (dir)
                                     dly_b <= crossing;
@@ -230,7 +246,7 @@ module trio_train (
                                 dly_b <= '0;
                                 fail <= 1'b1;
                             end else if (flipped) begin
-                                confirmed <= 1'b0;
+                                firm_codes <= '0;
                                 dly_ac <= next_ac;
                                 dly_b <= next_b;
                                 go <= 1'b1;
@@ -252,10 +268,13 @@ module trio_train (
                             end
                         end
 
-                    // code 0 again after a flip at code 1
+                    // code 0 again after a flip at code 1, twice if the first vote is close
                     RECHECK:
                         if (decided) begin
-                            if (flipped && firm) begin
+                            if (close && !recheck_again) begin
+                                recheck_again <= 1'b1;
+                                go <= 1'b1;
+                            end else if (flipped && firm) begin
                                 dir <= decision;
                                 restarted <= 1'b1;
                                 decisions <= 7'd1;
@@ -270,6 +289,20 @@ module trio_train (
                                 done <= 1'b1;
                                 state <= IDLE;
                             end
+                        end
+
+                    // The code below the flip once more, since noise there can hide the crossing for a
+                    // code. It is kept only on a firm vote in the new sign.
+                    BACK:
+                        if (decided) begin
+                            if (!(flipped && firm)) begin
+                                if (dir)
+                                    dly_b <= crossing;
+                                else
+                                    dly_ac <= crossing;
+                            end
+                            done <= 1'b1;
+                            state <= IDLE;
                         end
 
                     default: state <= IDLE;

@@ -489,12 +489,36 @@ def late(codes_and_samples):
 
 
 def test_twin_flip_refused_by_a_close_code_then_accepted():
-    # the flip at 5 is refused because code 6 wins only 3 of 5, and accepted once 7 and 8 win
-    # 4 of 5, with no code back in the old sign: code 5 is kept
-    script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, CLOSE_1), (6, CLOSE_1), (7, FIRM_1), (8, FIRM_1)])
-    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 5}
+    # the flip at 7 is refused because code 8 wins only 3 of 5, and accepted once 9 and 10 win
+    # 4 of 5, with no code back in the old sign; code 6 decided again stays in the old sign, so 7 is kept
+    script = late([(code, FIRM_0) for code in range(1, 7)] + [(7, CLOSE_1), (8, CLOSE_1), (9, FIRM_1), (10, FIRM_1),
+                                                             (6, FIRM_0)])
+    assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 7}
     # a close code between two firm ones starts the count again
-    script = late([(1, FIRM_0), (2, FIRM_1), (3, CLOSE_1), (4, FIRM_1), (5, 1)])
+    script = late([(code, FIRM_0) for code in range(1, 7)] + [(7, FIRM_1), (8, FIRM_1), (9, CLOSE_1), (10, FIRM_1),
+                                                             (11, 1), (6, FIRM_0)])
+    assert run_script(script)['code'] == 7
+
+
+def test_twin_keeps_the_code_below_a_flip_only_when_firm():
+    # the crossing hid at 7 behind a wrong vote: decided again after the flip at 8, it reads the new sign
+    flip = late([(code, FIRM_0) for code in range(1, 8)] + [(8, FIRM_1), (9, FIRM_1), (10, FIRM_1)])
+    assert run_script(flip + [((7, 0), FIRM_1)])['code'] == 7
+    assert run_script(flip + [((7, 0), CLOSE_1)])['code'] == 8
+    assert run_script(flip + [((7, 0), FIRM_0)])['code'] == 8
+
+
+def test_twin_early_flip_needs_a_third_firm_code():
+    # two decisions lie before the flip at 2, too few for the close-vote limit, so a third firm code is asked
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, FIRM_1), (5, FIRM_1)])
+    assert run_script(script + [((1, 0), FIRM_0)])['code'] == 2
+    with pytest.raises(AssertionError, match='past the script'):
+        run_script(script[:-1])
+    # six decisions before the flip at 6 are enough for two
+    script = late([(code, FIRM_0) for code in range(1, 6)] + [(6, FIRM_1), (7, FIRM_1), (8, FIRM_1), (5, FIRM_0)])
+    assert run_script(script)['code'] == 6
+    # a close code between firm ones starts the count of three again
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, CLOSE_1), (4, FIRM_1), (5, FIRM_1), (6, 1), (1, FIRM_0)])
     assert run_script(script)['code'] == 2
 
 
@@ -502,34 +526,40 @@ def test_twin_flip_refused_by_the_old_sign():
     # code 6 reads the old sign: a disagreement, and code 5 is decided again, reads the old sign too,
     # and stepping goes on from 6
     script = late([(code, FIRM_0) for code in range(1, 5)] + [(5, FIRM_1), (6, CLOSE_0), (5, FIRM_0), (6, FIRM_0),
-                                                             (7, FIRM_0), (8, FIRM_1), (9, FIRM_1), (10, FIRM_1)])
+                                                             (7, FIRM_0), (8, FIRM_1), (9, FIRM_1), (10, FIRM_1),
+                                                             (7, FIRM_0)])
     assert run_script(script)['code'] == 8
-    # a wrong second confirmation sends training back to the flip, which is then kept
-    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, CLOSE_0), (2, FIRM_1), (3, FIRM_1), (4, 1)])
+    # a wrong code after the flip sends training back to the flip, which is then kept
+    script = late([(1, FIRM_0), (2, FIRM_1), (3, FIRM_1), (4, CLOSE_0), (2, FIRM_1), (3, FIRM_1), (4, 1), (5, 1),
+                   (1, FIRM_0)])
     assert run_script(script)['code'] == 2
 
 
 def test_twin_restart_after_a_flip_at_code_1():
     # The first decision is wrong, so dly_b steps and flips at once. Code 0 decided again reads the
     # other sign firmly, and training restarts on dly_ac, where it crosses at 4.
-    script = [((0, 0), CLOSE_1), ((0, 1), FIRM_0), ((0, 2), FIRM_0), ((0, 3), 0), ((0, 0), FIRM_0),
-              ((1, 0), 0), ((2, 0), 0), ((3, 0), CLOSE_0), ((4, 0), FIRM_1), ((5, 0), 1), ((6, 0), 1)]
+    script = [((0, 0), CLOSE_1), ((0, 1), FIRM_0), ((0, 2), FIRM_0), ((0, 3), 0), ((0, 4), 0), ((0, 0), FIRM_0),
+              ((1, 0), 0), ((2, 0), 0), ((3, 0), CLOSE_0), ((4, 0), FIRM_1), ((5, 0), 1), ((6, 0), 1), ((7, 0), 1),
+              ((3, 0), FIRM_0)]
     assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 4}
-    # a close opposite result at code 0 keeps the flip
-    script = script[:4] + [((0, 0), CLOSE_0)]
+    # a close result at code 0 is decided once more, and a firm opposite one then restarts
+    script = script[:5] + [((0, 0), CLOSE_0)] + script[5:]
+    assert run_script(script)['code'] == 4
+    # two close results keep the flip
+    script = script[:5] + [((0, 0), CLOSE_0), ((0, 0), CLOSE_1)]
     assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 1}
-    # and so does one in the first direction
-    script = script[:4] + [((0, 0), FIRM_1)]
+    # and so does a firm one in the first direction
+    script = script[:5] + [((0, 0), FIRM_1)]
     assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 1, 'code': 1}
 
 
 def test_twin_restarts_only_once():
     # a matched board: the flip at code 1 is found both ways, and the second is kept without a recheck
-    script = [((0, 0), CLOSE_1), ((0, 1), CLOSE_0), ((0, 2), FIRM_0), ((0, 3), FIRM_0), ((0, 0), FIRM_0),
-              ((1, 0), CLOSE_1), ((2, 0), FIRM_1), ((3, 0), FIRM_1)]
+    script = [((0, 0), CLOSE_1), ((0, 1), CLOSE_0), ((0, 2), FIRM_0), ((0, 3), FIRM_0), ((0, 4), FIRM_0),
+              ((0, 0), FIRM_0), ((1, 0), CLOSE_1), ((2, 0), FIRM_1), ((3, 0), FIRM_1), ((4, 0), FIRM_1)]
     assert run_script(script) == {'train_done': 1, 'train_fail': 0, 'train_dir': 0, 'code': 1}
-    # a flip at code 2 is not rechecked
-    script = late([(1, CLOSE_0), (2, CLOSE_1), (3, FIRM_1), (4, FIRM_1)])
+    # a flip at code 2 is not rechecked at code 0, only at the code below it
+    script = late([(1, CLOSE_0), (2, CLOSE_1), (3, FIRM_1), (4, FIRM_1), (5, FIRM_1), (1, FIRM_0)])
     assert run_script(script)['code'] == 2
 
 
@@ -558,7 +588,7 @@ def test_train_twin_close_vote_limit():
     # six decisions before the crossing are judged, five are not
     assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1}))['code'] == 6
     assert logic.train_twin(voted({6: 1, 7: 1, 8: 1}, {0, 1, 2}))['train_fail'] == 1
-    assert logic.train_twin(voted({5: 1, 6: 1, 7: 1}, set(range(5))))['code'] == 5
+    assert logic.train_twin(voted({5: 1, 6: 1, 7: 1, 8: 1}, set(range(5))))['code'] == 5
     # a refused flip, its code decided again and the codes after it lie before a later crossing: with
     # code 3 decided twice, codes 0 to 9 give 11 close votes of 31 and codes 0 to 10 give 12
     lone = {3: [1, 0], 30: 1, 31: 1, 32: 1}
@@ -586,10 +616,14 @@ def test_vote_close_and_firm(samples, vote):
     assert logic._vote(samples) == vote
 
 
-def rtl_votes(flip, close_codes):
-    # decisions as the bench records them from the RTL, B late so dly_ac steps
+def rtl_votes(flip, close_codes, accepted=True):
+    # decisions as the bench records them from the RTL, B late so dly_ac steps, with the code below an
+    # accepted flip decided last
     decide = voted(flip, close_codes)
-    return [[[code, 0], decide(code, 0)] for code in range(max(flip) + 1)]
+    votes = [[[code, 0], decide(code, 0)] for code in range(max(flip) + 1)]
+    if accepted:
+        votes.append([[min(flip) - 1, 0], decide(min(flip) - 1, 0)])
+    return votes
 
 
 def test_replay_twin_on_rtl_samples():
@@ -597,9 +631,9 @@ def test_replay_twin_on_rtl_samples():
     done = {'train_done': 1, 'train_fail': 0, 'train_dir': 0}
     failed = {'train_done': 0, 'train_fail': 1, 'train_dir': 0}
     assert logic.replay_twin(rtl_votes(flip, set(range(3))), done, 10)[0]
-    assert logic.replay_twin(rtl_votes(flip, set(range(4))), failed, 0)[0]
+    assert logic.replay_twin(rtl_votes(flip, set(range(4)), accepted=False), failed, 0)[0]
     # an RTL that ignored the fourth close vote, or stopped one decision early, differs
-    assert not logic.replay_twin(rtl_votes(flip, set(range(4))), done, 10)[0]
+    assert not logic.replay_twin(rtl_votes(flip, set(range(4)), accepted=False), done, 10)[0]
     assert not logic.replay_twin(rtl_votes(flip, set())[:-1], done, 10)[0]
     # an RTL that kept the flip after one code, or kept the wrong code, differs
     assert not logic.replay_twin(rtl_votes({10: 1, 11: 1}, set()), done, 10)[0]
