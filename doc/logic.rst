@@ -147,25 +147,28 @@ decision equals the direction.
 
 The first code ``k`` whose decision differs is a flip, and stepping goes on to check it. A true crossing grows
 by a step a code, so the codes past it read the new sign more and more firmly, while a wrong sample flips at
-random. The flip is therefore accepted only when two codes in a row win firmly in the new sign. Each code
-after ``k`` counts by its vote:
+random. The flip is therefore accepted only when two codes in a row win firmly in the new sign, or three
+when fewer than six decisions lie before ``k`` (see the close-vote rule below). Each code after ``k`` counts
+by its vote:
 
-* A firm vote in the new sign counts, and the second one in a row accepts the flip.
-* A close vote in the new sign keeps the flip at ``k``, but the two firm codes must come after it.
+* A firm vote in the new sign counts, and the second (or third) one in a row accepts the flip.
+* A close vote in the new sign keeps the flip at ``k``, but the firm codes must all come after it.
 * A vote in the old sign refuses the flip. One disagreement is counted, and code ``k`` is decided again, as
   a code is before a flip. It either flips again and is checked as before, or reads the old sign, and then
   stepping goes on from ``k + 1``. A single wrong sample on a code past a true crossing would otherwise move
   the stored code up by the codes already spent on the check.
 
-Once the flip is accepted, ``k`` is stored in the chosen code and ``train_done`` is set. It is the first code
-past the crossing, because every code from ``k`` on read the new sign.
+Once the flip is accepted, code ``k − 1`` is decided once more. A wrong vote just past the crossing would
+otherwise leave the flip one code late, because that code read the old sign. If ``k − 1`` now wins firmly in
+the new sign it is stored, and otherwise ``k`` is stored, and ``train_done`` is set. Either way the stored code
+is the first code past the crossing that training saw, or the code on it.
 
 A flip at code 1 is checked once more. If the first decision was wrong, training steps the line that needs
 no delay, CAL_RES takes the true sign at once, and the flip at code 1 would store a code with the whole skew
-left (R5-2). After a flip at code 1 both codes therefore return to zero and code 0 is decided again. A firm
-result opposite to the direction restarts training the other way from code 1 of the other line, with the
-disagreements cleared and the decision counts started again at this decision. Any other result keeps code 1
-and ends training. Training restarts at most once, so a board matched to within the detector's noise, whose
+left (R5-2). After a flip at code 1 both codes therefore return to zero and code 0 is decided again, in
+place of the check of ``k − 1``. A close result is decided once more. A firm result opposite to the direction
+restarts training the other way from code 1 of the other line, with the disagreements cleared and the
+decision counts started again at this decision. Any other result keeps code 1 and ends training. Training restarts at most once, so a board matched to within the detector's noise, whose
 code 0 can read either way, stores code 1 of the second line instead of going round again.
 
 Training ends in ``train_fail``, with both codes back at zero, when the chosen code reaches 63 without an
@@ -176,19 +179,20 @@ were close votes.
 The close-vote rule is judged when a flip is accepted. It counts the decisions taken before the flip's code
 since the start or the restart (the direction, every step, and every refused flip with the codes after it),
 and only once there are at least six of them. More than three in eight close then ends training in
-``train_fail``. The votes at the crossing are left out, because they lie next to it and are close by nature,
+``train_fail``. A flip with fewer decisions before it cannot be judged so, and it needs the third firm code
+instead. A dead CAL_RES gives two firm codes in a row to (6/32)² = 3.5 % of its flips and three to 0.7 %. The votes at the crossing are left out, because they lie next to it and are close by nature,
 and a matched board normally has fewer than six decisions before its crossing, so it is not judged. With
 independent sample errors a vote is close with a probability of 62 % at a 50 % error rate (a dead or floating
 CAL_RES), 26 % at 20 %, 8.1 % at 10 % and 2.3 % at 5 %. Three in eight lies between the 26 % and the 62 %,
 and a clean 100 ps skew has 15 to 40 decisions before its crossing with hardly a close vote.
 
 For example, with B 100 ps late at tt the first decision reads 0 and ``dly_ac`` steps from 1 to 24 with a 0
-at every code up to 23. Code 24 reads 1, codes 25 and 26 read 1 with all five samples, and ``dly_ac``
-returns to 24. None of the 27 votes is close, and training takes the 27 decisions and the settle time, 2098
-cycles or 16.8 µs. If the first decision is read wrong instead, ``dly_b`` flips at code 1 and codes 2 and 3
-confirm it. Code 0 then reads 0 with all five samples, training restarts on ``dly_ac`` and stores 24 after 31
-decisions and 2387 cycles. The longest training, to code 63 after a restart, takes about 5200 cycles, within
-the default time-out of 8192.
+at every code up to 23. Code 24 reads 1, codes 25 and 26 read 1 with all five samples, code 23 decided
+again reads 0, and ``dly_ac`` returns to 24. None of the 28 votes is close, and training takes the 28
+decisions and the settle time, 2170 cycles or 17.4 µs. If the first decision is read wrong instead, ``dly_b`` flips
+at code 1 and codes 2 to 4 confirm it. Code 0 then reads 0 with all five samples, training restarts on
+``dly_ac`` and stores 24 after 33 decisions and 2531 cycles. The longest training, to
+code 63 after a restart, takes about 5300 cycles, within the default time-out of 8192.
 
 Impedance loop
 --------------
@@ -278,7 +282,7 @@ code, and the bench prints ``false_successes_10pct``, ``false_successes_20pct``,
 ``false_successes``, and ``error_rate_trainings``. Case ``error_rate_runs`` passes when every one of these
 trainings ends in ``train_done`` or a clean ``train_fail`` and the twin agrees with each.
 
-The results below come from bench logic on commit 838af53 (``signoff sim signoff/ratetrio.toml logic``, RTL
+The results below come from bench logic on commit 8eaece7 (``signoff sim signoff/ratetrio.toml logic``, RTL
 in Icarus, no transistor corner; the tt, ss and ff in a case name is the corner of the schematic delay table).
 
 ============================= ======= ========================================================================
@@ -297,7 +301,7 @@ CAL_RES stuck high            pass    ``train_fail``, codes 0
 CAL_RES stuck low             pass    ``train_fail``, codes 0
 B 400 ps late (beyond range)  pass    ``train_fail``, codes 0
 first decision inverted       pass    ``dly_b`` flips at code 1, code 0 reads 0 firmly, restart on ``dly_ac``,
-                                      ``dly_ac`` 24 after 31 decisions
+                                      ``dly_ac`` 24 after 33 decisions
 training time-out             pass    ``train_fail`` after 2050 cycles (one unit, 255 cycles a step)
 impedance nominal             pass    ZCODE 81/77 against a trip at 80.13/76.83, ``calibrate`` agrees on
                                       all 324 decisions
@@ -355,8 +359,8 @@ the largest clean residual of each case in steps of the trained line. A residual
 ====== ======= ======= ======= ======= =======
 Corner B 0 ps  +2 ps   -2 ps   +5 ps   -5 ps
 ====== ======= ======= ======= ======= =======
-tt     1.00    1.49    1.49    0.81    0.81
-ss     1.00    0.71    0.71    1.28    1.28
+tt     1.00    0.52    0.52    0.81    0.81
+ss     1.00    0.71    0.71    0.28    0.28
 ff     1.00    1.22    1.22    1.04    1.04
 ====== ======= ======= ======= ======= =======
 
@@ -367,50 +371,48 @@ The error-rate runs gave these figures, and case ``error_rate_runs`` passed with
 Error rate Trainings       At most one step   More       On the wrong    Largest        ``train_fail``
                            left               (false)    line            residual
 ========== =============== ================== ========== =============== ============== ================
-10 %       1000            991                9          2               104.2 ps       0
-20 %       1000            828                69         19              108.6 ps       103
+10 %       1000            999                1          0               7.8 ps         0
+20 %       1000            870                24         5               104.2 ps       106
 ========== =============== ================== ========== =============== ============== ================
 
-The bench prints ``failures = 0``, ``cases = 58``, ``reset_unknown_outputs = 0``, ``false_successes = 78``
-and ``error_rate_trainings = 2000``. It took 114 CPU seconds on that commit while other simulations ran, and
-1000 error-rate trainings alone took about 35 CPU seconds in an earlier run, so these runs are most of it.
-Before this training sequence, the RTL of commit f665936 gave 19 and 59 false successes on the same seeds,
-with 14 and 554 trainings in ``train_fail``. At 20 % the new sequence ends 828 trainings correctly instead of
-387, at the cost of ten more false successes. Yosys maps the RTL onto 5630 generic cells, 212 more than with the training sequence before these rules
-(``synth -top trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
+The bench prints ``failures = 0``, ``cases = 58``, ``reset_unknown_outputs = 0``, ``false_successes = 25``
+and ``error_rate_trainings = 2000``. It took 97 CPU seconds on that commit while other simulations ran, most
+of it in the error-rate runs. Before this training sequence, the RTL of commit f665936 gave 19 and 59 false
+successes on the same seeds, with 14 and 554 trainings in ``train_fail``, so the new sequence both ends more
+trainings correctly and leaves fewer codes wrong. Yosys maps the RTL onto generic cells without error or
+latch (``synth -top trio_tx_ctrl``, not mapped onto the kit's cells and not timed).
 
 The twin was also run over seeds 0 to 1999 of the same plants (``python3 -m ratetrio.logic --noise-trials
-2000``, Python only, no simulation, on commit 4f990d7). With random sample errors on B 100 ps late at tt it
+2000``, Python only, no simulation, on commit 8eaece7). With random sample errors on B 100 ps late at tt it
 gave:
 
 ========== ================== ============== ================== ============
 Error rate At most one step   ``train_fail`` More than one step On the wrong
            left                              left               line
 ========== ================== ============== ================== ============
-5 %        1999               0              1                  0
-10 %       1979               0              21                 0
-20 %       1666               217            117                26
-50 %       0                  1829           171                88
+5 %        2000               0              0                  0
+10 %       1998               0              2                  0
+20 %       1739               220            41                 14
+50 %       0                  1956           44                 21
 ========== ================== ============== ================== ============
 
-Most false successes at 10 and 20 % are trainings on the right line stored one or a few codes past the
-crossing, where the crossing's own code read the old sign, or where it was found, refused by a wrong vote on
-a code after it, decided again and read wrong a second time. Deciding the flip's code again after a refused
-flip took the twin's false successes from 57 to 21 at 10 % and from 375 to 117 at 20 %, against stepping on
-from the refusing code (``doc/failures/logic-flip-moved-up.rst``). The ones on the wrong line are runs
-whose first decision was wrong and whose code 0 did not read firmly the other way when decided again (a
-decision at 20 % is firm with a probability of 74 %), or whose flip was broken at code 1 and found again at
-code 2 to 5, where no recheck is made. At 50 % 171 runs (8.6 %) end in ``train_done``, most of them at codes
-1 to 6, where fewer than six decisions lie before the crossing for the close-vote rule to judge. Each such
-flip needs two firm codes, which noise gives with a probability of (6/32)² = 3.5 %, and a run meets several
-flips before it reaches six decisions. A dead CAL_RES is therefore caught in about 91 % of trainings, not in
-all, and the bench's 50 % case, one fixed seed, ends in ``train_fail``.
+The three refinements of this sequence were each judged on the twin over these seeds. Deciding the flip's
+code again after a refused flip, instead of stepping on, took the false successes from 57 to 21 at 10 % and
+from 375 to 117 at 20 %. Deciding the code below an accepted flip once more took them to 2 and 41, and a
+second decision of code 0 on a close recheck halved the trainings stored on the wrong line at 20 %. The third
+firm code for an early flip took the dead CAL_RES (50 %) from 171 runs in ``train_done`` to 44
+(``doc/failures/logic-flip-moved-up.rst``). The false successes left at 20 % are mostly runs whose first
+decision was wrong and whose code 0 did not read firmly the other way in two decisions, or whose crossing
+code and the code below it both read wrong. At 50 % the 44 runs (2.2 %) that end in ``train_done`` flipped
+before six decisions could be judged and then drew three firm codes by chance, so a dead CAL_RES is caught
+in about 98 % of trainings, not in all. The bench's 50 % case, one fixed seed, ends in ``train_fail``.
 
 On the detector noise plants the twin ended every training in ``train_done``. Judged as the bench judges them,
-it missed none at tt and ss for B 0 and ±5 ps, 8 to 20 of 2000 at ±2 ps at every corner, and 10 to 14 of
-2000 at ff for B 0 and ±5 ps. Each of these was stored two
-codes past the crossing, or on the line that needs no delay. The bench's 20 seeds of each case all pass, and
-at these rates a new set of seeds could miss once.
+it missed none at tt and ss for B 0 and ±5 ps, 5 to 9 of 2000 at ±2 ps at every corner, and 1 to 3 of 2000
+at ff for B 0 and ±5 ps. The misses at ±2 ps are trainings whose code 0 read firmly the wrong way, so they
+stored code 1 of the line that needs no delay, 4 to 6 ps from zero. The bench's 20 seeds of each case all
+pass. At these rates 300 new seeds would give a miss about a third of the time, which is why the seeds are
+fixed and the rates are given here.
 
 The mid level cases (C's mid level 6 % high and low) left the bench, because the table plant averages the
 crossings in Python and gives the RTL exactly the CAL_RES of the plain case, so they could not fail on any
@@ -442,7 +444,7 @@ new preset, and checks the plants, the twins and the runner. With the follow win
 the same Yosys script gives 5408 generic cells, against 5418 without them in a run made just before.
 
 The planted fault ``tests/faults/logic_first_sample.patch`` makes training take one sample a code and stop
-at the first sample that differs, without majority or confirmation. On a copy of commit 4f990d7 with the
+at the first sample that differs, without majority or confirmation. On a copy of commit 8eaece7 with the
 patch the bench prints ``failures = 20``. The 5 % case stops at ``dly_ac`` 21, the 50 % case ends in
 ``train_done`` at 5, and the inverted first decision stores ``dly_b`` 1. Every detector noise case fails,
 10 of them on their endings (one to six of 20 trainings stored off the crossing) and all on the twin, and
@@ -467,8 +469,8 @@ Call                Arguments                                   Returns
                     ``prbs_words``                              HS_PRBS PRBS7 words, symbol by symbol
 =================== =========================================== =================================================
 
-Measured on this machine: ``train`` 2.7 CPU seconds for one plant and 3.3 for six (commit 01585a5 of branch
-train). ``calibrate`` took 5.6 and ``record_rails`` 2.4 for 4 and 32 words in an earlier run, while other
+Measured on this machine: ``train`` 2.7 CPU seconds for one plant and 3.3 for six (commit 01585a5).
+``calibrate`` took 5.6 and ``record_rails`` 2.4 for 4 and 32 words in an earlier run, while other
 simulations ran, and training's way of asking its plant does not touch them.
 
 A plant file is JSON with a ``skew`` part, an ``impedance`` part or both. The ``table`` kinds are read by

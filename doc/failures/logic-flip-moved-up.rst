@@ -17,3 +17,14 @@ found again one or two codes further on and stored there. The flip's code is now
 refusal, as a code is before a flip, and stepping goes on from the code after it only when it reads the old
 sign too. The twin over the same seeds gives 21 at 10 % and 117 at 20 %, and the logic bench's 1000 RTL
 trainings at each rate give 9 and 69, against 27 and 198 before.
+
+Two more refinements were weighed on the same twin run before the bench took them (commit 8eaece7). The code
+below an accepted flip is decided once more and kept when it reads the new sign firmly, so a wrong vote on
+the first code past the crossing no longer leaves the flip a code late (21 and 117 became 2 and 41), and a
+close recheck of code 0 is decided a second time (26 trainings on the wrong line at 20 % became 14). A flip
+among the first six decisions, which the close-vote rule cannot judge, needs a third firm code, so a dead
+CAL_RES ends in ``train_done`` in 44 of 2000 runs instead of 171. The bench's 1000 RTL trainings at each rate
+then give 1 and 24 false successes. On the way, the third firm code alone reshuffled the samples of the
+detector noise cases and one training at ff, B 2 ps late, stored code 1 of ``dly_b`` after a close recheck
+(1.78 steps from zero). The second decision of a close recheck, added for the wrong-line runs, removed that
+miss as well.

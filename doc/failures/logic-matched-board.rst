@@ -9,7 +9,7 @@ one stepped the line that needs no delay, flipped at code 1, was confirmed at co
 the whole skew left (R5-2).
 
 The new cases of the logic bench were run with the training RTL of main before the change (``trio_train``
-and ``trio_decide``, everything else as on branch train at commit 01585a5). Every detector noise case
+and ``trio_decide``, everything else as at commit 01585a5). Every detector noise case
 missed, 2 to 14 of its 20 trainings each and 86 of the 300 in all, 85 of them in ``train_fail``. The inverted
 first decision stored ``dly_b`` 1 with 104 ps left. The error-rate runs gave 19 false successes at
 10 % and 59 at 20 % (none and 5 on the wrong line), with 14 and 554 trainings in ``train_fail``. The 50 % case
