@@ -351,10 +351,10 @@ to R5-15.
      - S
      - The close-vote limit leaves out the flip and its confirmation, and applies only after enough
        decisions to judge. A matched board must train.
-     - Bench ``logic`` on commit 838af53: cases ``train_noise_{tt,ss,ff}_b{+0,+2,-2,+5,-5}ps``, 20
+     - Bench ``logic`` on commit 8eaece7: cases ``train_noise_{tt,ss,ff}_b{+0,+2,-2,+5,-5}ps``, 20
        trainings each with 2 ps rms of detector noise at each corner's delay table, all 300 pass and the
        twin agrees with each. On the RTL of f665936 all 15 cases failed (85 of 300 trainings in
-       ``train_fail``). Over 2000 seeds of the twin 0 to 20 trainings a case end off by more than the
+       ``train_fail``). Over 2000 seeds of the twin 0 to 9 trainings a case end off by more than the
        bench allows (``doc/logic.rst``).
    * - R5-2
      - The first decision sets the direction and is never confirmed. After a wrong first vote the line that
@@ -363,10 +363,10 @@ to R5-15.
        the twin gave 9 such false successes (103 to 110 ps left) at a 10 % sample error rate and 90 at 20 %.
      - S
      - The direction is confirmed before stepping, or a flip at code 1 is checked again at code 0.
-     - Bench ``logic`` on commit 838af53: case ``train_first_decision_inverted`` restarts on ``dly_ac`` and
+     - Bench ``logic`` on commit 8eaece7: case ``train_first_decision_inverted`` restarts on ``dly_ac`` and
        stores 24, the crossing (on the RTL of f665936 it stored ``dly_b`` 1 with 104 ps left). Of 1000 RTL
-       trainings at 10 % and at 20 % sample errors, 2 and 19 end on the wrong line, when code 0 decided
-       again is not firm (``doc/logic.rst``).
+       trainings at 10 % and at 20 % sample errors, none and 5 end on the wrong line, when code 0 decided
+       again is not firm twice (``doc/logic.rst``).
    * - R5-3
      - The path from ZCODE or the preset to the driver outputs is four to five registers deep, and the
        outputs follow it only in OFF, ZCAL and TRAIN. In Icarus, ZCODE written as 70/90 in OFF and CTRL set
@@ -374,7 +374,7 @@ to R5-15.
        new codes.
      - S
      - The driver codes keep following until the pipeline has drained, or the mode change waits for it.
-     - Bench ``logic`` on commit 838af53: cases ``mode_zcode_then_hs`` (70/90 reaches the driver 3 cycles
+     - Bench ``logic`` on commit 8eaece7: cases ``mode_zcode_then_hs`` (70/90 reaches the driver 3 cycles
        after the CTRL write) and ``mode_hs_after_zcal``, both failed on the RTL of f665936. A follow window
        one cycle short fails the preset cases in ``tests/test_logic.py``.
    * - R5-4
@@ -468,7 +468,7 @@ to R5-15.
        checks ``logic.zcal_twin`` against the RTL, so two Python copies of the loop can drift apart.
      - M
      - One copy, checked against the RTL decision by decision.
-     - ``zcal_twin`` is gone. In every impedance case of bench ``logic`` on commit 838af53 the RTL's
+     - ``zcal_twin`` is gone. In every impedance case of bench ``logic`` on commit 8eaece7 the RTL's
        samples are replayed through ``calibration.calibrate``, which asks for the same trial codes in the
        same order and ends the same way (324 to 335 decisions where the loop succeeds).
    * - R5-13
@@ -477,13 +477,13 @@ to R5-15.
      - M
      - They move to the model's tests, and the logic count holds only cases that the RTL can fail.
      - The mid level cases are a plant test in ``tests/test_logic.py``. Every case of bench ``logic`` on
-       commit 838af53 that is new in this round failed on the RTL of f665936 or, for the reset phases, on
+       commit 8eaece7 that is new in this round failed on the RTL of f665936 or, for the reset phases, on
        RTL copies with a planted reset fault in ``tests/test_logic.py``.
    * - R5-14
      - The reset test looks at the outputs only after reset is released.
      - M
      - Outputs are checked while reset is held and after a reset in the middle of training.
-     - Bench ``logic`` on commit 838af53: cases ``reset_held``, ``reset_release`` and
+     - Bench ``logic`` on commit 8eaece7: cases ``reset_held``, ``reset_release`` and
        ``reset_mid_training``, 0 of 145 output bits unknown or off their reset value. In
        ``tests/test_logic.py`` a flop without reset is caught while reset is held, and a reset synchroniser
        that asserts on the clock only by the reset during training.
@@ -525,10 +525,11 @@ to R5-15.
        new sign (noise passes about 3.5 % of candidates, a matched board with 2 ps of detector noise over
        99 % of the time). After a flip at code 1, code 0 is decided again, and a firm opposite result
        restarts training the other way.
-     - Bench ``logic`` on commit 838af53: case ``train_error_rate_50`` (one seed) ends in ``train_fail``,
-       and ``false_successes`` is 9 and 69 of 1000 RTL trainings at 10 % and 20 % sample errors (19 and 59
-       on the RTL of f665936, which failed 554 at 20 %). Over 2000 seeds of the twin a dead CAL_RES still
-       ends in ``train_done`` in 171 runs (8.6 %), when the flip comes before six decisions can be judged.
+     - Bench ``logic`` on commit 8eaece7: case ``train_error_rate_50`` (one seed) ends in ``train_fail``,
+       and ``false_successes`` is 1 and 24 of 1000 RTL trainings at 10 % and 20 % sample errors (19 and 59
+       on the RTL of f665936, which failed 554 at 20 %). A flip among the first six decisions needs a third
+       firm code. Over 2000 seeds of the twin a dead CAL_RES still ends in ``train_done`` in 44 runs
+       (2.2 %), so it is caught in about 98 % of trainings, not in all.
    * - R5-19
      - The clean-clone run of ad88fb6 took 196 CPU minutes, at least 98 minutes on two cores, and the
        analog configuration, the extracted line in the lane and the model, the layout fault and a mismatch
@@ -546,6 +547,6 @@ to R5-15.
      - M
      - After every entry to an HS mode the driver codes follow the pipeline for its depth, whatever
        changed, and PRESET and ``preset_sel`` writes in HS are refused, as ZCODE writes are.
-     - Bench ``logic`` on commit 838af53: cases ``mode_preset_with_mode`` (the long-flex codes 64/16 reach
+     - Bench ``logic`` on commit 8eaece7: cases ``mode_preset_with_mode`` (the long-flex codes 64/16 reach
        the driver 5 cycles after one CTRL write) and ``mode_refused_in_hs``, both failed on the RTL of
        f665936.

@@ -24,3 +24,6 @@ instead of 554, but give 198 false successes, 28 of them on the wrong line. Thos
 decision was wrong and whose code 0 did not read firmly the other way, or whose flip at code 1 was broken and
 found again at code 2 to 5, which is not rechecked. The old sequence caught most of them with the close-vote
 rule that failed the matched boards.
+
+The refinements in ``doc/failures/logic-flip-moved-up.rst`` then took the false successes at 20 % to 24, 5 of
+them on the wrong line, with 106 trainings in ``train_fail`` (commit 8eaece7).
