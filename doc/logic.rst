@@ -28,8 +28,9 @@ phase every symbol, C at mid), and OFF and ZCAL send all rails low, which is mid
 
 The 2:1 stage keeps a flag that toggles with every ``ck125`` word. The ``ck250`` side compares it with its
 own copy and registers the half select one cycle ahead, so the first ``ck250`` cycle of a word launches
-symbols 0 to 9 and the second launches symbols 10 to 19. A new mode reaches the rails 3.5 ``ck125`` cycles
-after the CTRL write lands.
+symbols 0 to 9 and the second launches symbols 10 to 19. A new mode reaches the rails 4.5 ``ck125`` cycles
+after the CTRL write lands, one cycle each for the encoder's input register, its fold, its prefix and the
+rails, and half a cycle for the 2:1 stage.
 
 Ports
 -----
@@ -114,8 +115,8 @@ CTRL write of HS_DATA with the long flex preset gives 64 and 16 five cycles afte
 both kept the codes of the cycle before the write. Switching between HS_PRBS and HS_DATA does not start the
 window again, because nothing in the pipeline can have changed.
 
-Note that the first HS word leaves 3.5 cycles after the CTRL write, and a preset carried in that write
-reaches the driver after five, so the first two words can go out at the old preset. A ZCODE written on
+Note that the first HS word leaves 4.5 cycles after the CTRL write, and a preset carried in that write
+reaches the driver after five, so the first half of the first word can go out at the old preset. A ZCODE written on
 the cycle before the CTRL write, or a preset written two cycles before it, is in place for the first word.
 Where the first words matter, the preset should be written in OFF, ahead of the mode change.
 

@@ -1,8 +1,9 @@
 // Symbol encoder for one 20-symbol word a clock. Each symbol is a rotation (none, clockwise or
 // counter-clockwise) and a polarity flip of the wire state, so the state after symbol i is the state
-// before the word composed with a prefix sum of rotations (mod 3) and of flips (mod 2). The first
-// stage folds the symbols and sums neighbouring pairs, the second completes the prefix sums, and
-// the third adds the state carried from the previous word and registers the rails.
+// before the word composed with a prefix sum of rotations (mod 3) and of flips (mod 2). The word is
+// registered on entry, the first stage folds the symbols and sums neighbouring pairs, the second
+// completes the prefix sums, and the third adds the state carried from the previous word and
+// registers the rails.
 module trio_encoder (
     input  logic ck,
     input  logic rst_n,
@@ -27,6 +28,20 @@ module trio_encoder (
         return (sum >= 3'd3) ? 2'(sum - 3'd3) : sum[1:0];
     endfunction
 
+    // The word is registered before the fold, because the symbol source's selection and the PRBS
+    // generator's parallel output in front of the fold missed ck125 at the slow corner.
+    logic [1:0] kind_in;
+    logic [59:0] symbols_in;
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            kind_in <= KIND_ZERO;
+            symbols_in <= '0;
+        end else begin
+            kind_in <= kind;
+            symbols_in <= symbols;
+        end
+
     // fold and split into rotation and flip
     logic [1:0] kind_q;
     logic [19:0][1:0] rotation_q;
@@ -39,7 +54,7 @@ module trio_encoder (
     always_comb
         for (int i = 0; i < 20; i++) begin
             logic [2:0] value;
-            value = symbols[3*i +: 3];
+            value = symbols_in[3*i +: 3];
             if (value >= 3'd5)
                 value = value - 3'd5;
             flip[i] = (value == 3'd4) | value[0];
@@ -66,7 +81,7 @@ module trio_encoder (
             rotation_q <= '0;
             flip_q <= '0;
         end else begin
-            kind_q <= kind;
+            kind_q <= kind_in;
             rotation_q <= rotation_pair;
             flip_q <= flip_pair;
         end

@@ -355,9 +355,10 @@ class Bench:
         await recorder
         await RisingEdge(dut.ck125)
 
-        # The first word leaves on the ck250 edge 3.5 ck125 cycles after the CTRL write lands, one
-        # cycle each for the fold, the prefix and the rails, and half for the 2:1 stage.
-        first_ns = switch_ns + 28
+        # The first word leaves on the ck250 edge 4.5 ck125 cycles after the CTRL write lands, one
+        # cycle each for the input register, the fold, the prefix and the rails, and half for the 2:1
+        # stage.
+        first_ns = switch_ns + 36
         words = {name: [] for name in RAIL_NAMES}
         for time_ns, values in records:
             half = round((time_ns - first_ns) / 4)
