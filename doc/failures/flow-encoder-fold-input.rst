@@ -15,3 +15,7 @@ The encoder now registers its 20-symbol word and its kind on entry, ahead of the
 and the PRBS output have a cycle of their own. The rails leave one ``ck125`` cycle later, 4.5 cycles after
 the CTRL write instead of 3.5. Nothing downstream counts on that latency but the logic bench's recording
 of the rails, which moved by the same cycle. The logic bench gives 58 cases and no failure after the change.
+
+Routed and timed again on commit b325da1 (bench ``flow`` through ``signoff sim``), every path meets the slow
+corner, by 0.135 ns at worst on the de-emphasis partial product ``partial_high[9]`` as before the training
+changes, and the encoder's paths no longer come among the worst three.
