@@ -87,30 +87,31 @@ count come from the flow's own metrics of the routing and final steps.
 Results
 -------
 
-The figures below come from one run of the bench ``flow`` (``signoff sim signoff/ratetrio.toml flow``,
-no transistor corner applies) on the routed layout, with the parasitics that OpenRCX extracted from it. It
-is the run with the zcal mean register, the encoder's first prefix level in its fold stage and the placement
-and routing settings above, as recorded in commit 3fc1b53. The clean-clone run of commit ad88fb6 gave the
-same violations, antenna nets, slacks, cell count and area, in 1212 CPU seconds and 820 s of wall time.
+The figures below come from the bench ``flow`` in the clean-clone run of commit 0aa20bb (no transistor
+corner applies), on the routed layout, with the parasitics that OpenRCX extracted from it. That RTL has the
+training sequence of R5-1, R5-2 and R5-18, the driver codes' follow window of R5-3, and the encoder's input
+register (``doc/failures/flow-encoder-fold-input.rst``). The earlier figures of this table, from commit 3fc1b53
+and the clean-clone run of ad88fb6, were 0.138 and 0.256 ns at the slow corner, 1.489 and 0.085 ns at the
+fast one, 6721 cells and 56084 um2.
 
 =============================== ============ ==============================================================
 Figure                          Value        Note
 =============================== ============ ==============================================================
 ``route_violations``            0            after detailed routing
 ``antenna_nets``                0            after detailed routing
-``setup_slack_slow_ns``         0.138        ``trio_deemph`` partial product into ``partial_high[9]``
-``hold_slack_slow_ns``          0.256
-``setup_slack_fast_ns``         1.489
-``hold_slack_fast_ns``          0.085
-``cells``                       6721
-``area_um2``                    56084        cells only, floorplanned at 40 %
-``cpu_seconds``                 1074         the whole flow and both timing runs, on a shared machine
-``wall_seconds``                481          on 4 threads
+``setup_slack_slow_ns``         0.135        ``trio_deemph`` partial product into ``partial_high[9]``
+``hold_slack_slow_ns``          0.311
+``setup_slack_fast_ns``         1.482
+``hold_slack_fast_ns``          0.110
+``cells``                       7481
+``area_um2``                    61129        cells only, floorplanned at 40 %
+``cpu_seconds``                 1742         the whole flow and both timing runs, on a shared machine
+``wall_seconds``                983          on 4 threads
 =============================== ============ ==============================================================
 
 Every slack row is met. At the slow corner the next ``ck125`` paths are the other de-emphasis partial
-products and the encoder's fold stage (``rotation_q``, 0.24 ns), and the rail outputs meet their 2.0 ns
-budget with about 0.6 ns to spare. The worst paths of the earlier runs and their fixes are in the failure
+products (0.21 and 0.28 ns in a timing run on the same routed block of commit b325da1), and the rail outputs
+meet their 2.0 ns budget with about 0.6 ns to spare. The worst paths of the earlier runs and their fixes are in the failure
 note on the missed ``ck125`` paths.
 
 .. image:: plots/flow_trio_tx_ctrl.png

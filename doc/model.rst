@@ -161,8 +161,9 @@ eye is 2.1 % of width error.
 Results
 -------
 
-The figures below are from the clean-clone run of commit ad88fb6, one ``signoff run`` through ``.ci/run`` on a
-fresh clone of that commit, and the runs of commits 11d94e6 and c0c9915 gave the same figures to the last digit.
+The figures below are from the clean-clone run of commit 0aa20bb, one ``signoff run`` through ``.ci/run`` on a
+fresh clone of that commit. The runs of commits ad88fb6, 11d94e6 and c0c9915 gave the same model figures to the
+last digit, and the agreement rows before the pair-by-pair comparison are given below the table.
 They come from the model, built on block runs of the schematic blocks (no block is extracted from layout here).
 Each column is bench ``model`` at that corner, with the driver codes that the logic's impedance loop found on
 the replica model and training through the RTL in Icarus. The agreement rows are from bench ``lane`` in the same
@@ -178,13 +179,16 @@ worst residual, B 100 to 112 ps     3.5       6.8       2.6
 C mid level +6 % / -6 % (ps)        0.1/0.2   4.4/4.4   1.5/1.6
 ``stat_eye_height_mv``, 8 dB        260       251       274
 ``flex12_eye_mv``, stretch          92        104       98        at least 25
-eye height against the lane (%)     4.9       2.6       2.8       at most 20
-eye width against the lane (%)      0.0       2.1       6.7       at most 20
-ngspice CPU (s)                     593       439       492
-model CPU (s)                       36        34        39
+eye height against the lane (%)     4.9       2.7       5.0       at most 20
+eye width against the lane (%)      6.4       6.5       8.9       at most 20
+ngspice CPU (s)                     540       405       454
+model CPU (s)                       35        37        37
 =================================== ========= ========= ========= ============
 
-The codes with B late are those that bench ``lane`` trained on the same model in the same run. The eye figures
+The codes with B late are those that bench ``lane`` trained on the same model in the same run. The agreement
+rows are the largest error over the three pairs (BC for the height at every corner, AB, CA and AB for the
+width). Compared on the worst pairs only, as before R5-4, the clean-clone run of ad88fb6 gave 4.9, 2.6 and
+2.8 % for the height and 0.0, 2.1 and 6.7 % for the width. The eye figures
 are estimates at 1e-12 with the jitter and noise given under Statistical eye. The bench's other figures of that
 run (the codes with B early, the eye widths, the model's own delay table and the residual at each offset of the
 sweep) are not recorded here. The sweep of B from 100 to 112 ps in 2 ps steps puts the offset at several places

@@ -39,7 +39,7 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit 11d94e6. Every transistor figure comes from the schematic (xschem leaf blocks and
+of commit 0aa20bb. Every transistor figure comes from the schematic (xschem leaf blocks and
 hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from
 the NumPy lane model, built at each corner from block simulations of the schematic. Lane figures count
 the symbols that the transistor lane carried, and about 131 symbols a corner prove no low error rate.
@@ -48,14 +48,14 @@ the symbols that the transistor lane carried, and about 131 symbols a corner pro
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 131 | 131 | 132 | at least 127 | transistors, bench `lane` |
-| Inner eye height, worst far-end pair (mV) | 331 | 298 | 344 | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, worst far-end pair (UI) | 0.73 | 0.75 | 0.70 | at least 0.30 at ss | transistors, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 331 (BC) | 298 (BC) | 344 (AB) | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, narrowest far-end pair (UI) | 0.73 (AB) | 0.72 (CA) | 0.70 (AB) | at least 0.30 at ss | transistors, bench `lane` |
 | Residual skew at the far-end pads, B 100 ps late (ps) | 4.2 | 2.4 | 2.9 | at most 15 | transistors, bench `lane`, trained codes |
 | Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `lane` |
 | Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 / 20 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
 | Lane power with PRBS (mW) | 78.8 | 72.7 | 85.9 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height against the lane (%) | 4.9 | 2.6 | 2.8 | at most 20 | model and transistors, bench `lane` |
-| Model eye width against the lane (%) | 0.0 | 2.1 | 6.7 | at most 20 | model and transistors, bench `lane` |
+| Model eye height against the lane, worst pair (%) | 4.9 (BC) | 2.7 (BC) | 5.0 (BC) | at most 20 | model and transistors, bench `lane` |
+| Model eye width against the lane, worst pair (%) | 6.4 (AB) | 6.5 (CA) | 8.9 (AB) | at most 20 | model and transistors, bench `lane` |
 | Residual skew after training, B 100 ps late (ps) | 0.2 | 4.6 | 1.6 | at most 15 | model, bench `model` |
 | Residual skew after training, B 100 ps early (ps) | 2.7 | 5.8 | 1.4 | at most 15 | model, bench `model` |
 | Worst residual, B 100 to 112 ps late (ps) | 3.5 | 6.8 | 2.6 | | model, bench `model` |
@@ -77,32 +77,48 @@ the symbols that the transistor lane carried, and about 131 symbols a corner pro
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
 | Mid level error, worst of 20 mismatch samples (% of swing) | 0.95 | at most 6 | transistors, bench `driver` |
 | Output impedance over the 20 samples, up / down (Ohm) | 49.7 to 52.1 / 48.5 to 54.4 | 45 to 55 | transistors, bench `driver` |
-| Logic bench failures / cases | 0 / 37 | 0 / at least 6 | RTL in Icarus, bench `logic` |
-| Output bits unknown after reset | 0 | 0 | RTL in Icarus, bench `logic` |
+| Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
+| Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
+| Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 24 | | RTL in Icarus, bench `logic` |
 | Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
-| Setup / hold slack at the slow Liberty (ns) | 0.138 / 0.256 | at least 0 | routed, extracted, bench `flow` |
-| Setup / hold slack at the fast Liberty (ns) | 1.489 / 0.085 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the slow Liberty (ns) | 0.135 / 0.311 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the fast Liberty (ns) | 1.482 / 0.110 | at least 0 | routed, extracted, bench `flow` |
 
 The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, the delay lines
 and their replica 15.2 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
 78.8 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
 
-| Cost in the clean-clone run of commit ad88fb6 | tt | ss | ff |
+The eye of every far-end pair, from the same lane runs (transistors, and the model on the same symbols):
+
+| Pair | tt height (mV), width (UI) | ss | ff |
+|---|---|---|---|
+| AB, lane | 333, 0.73 | 314, 0.75 | 344, 0.70 |
+| BC, lane | 331, 0.73 | 298, 0.75 | 352, 0.70 |
+| CA, lane | 342, 0.75 | 305, 0.72 | 353, 0.72 |
+| AB, model | 329, 0.78 | 318, 0.78 | 346, 0.77 |
+| BC, model | 315, 0.73 | 306, 0.75 | 334, 0.75 |
+| CA, model | 328, 0.77 | 306, 0.77 | 349, 0.75 |
+
+The height and the width are each the worst over the three pairs, and the model is compared with the lane
+pair by pair, the largest error counting (`doc/model.rst`). Before that change the width was read on the
+lowest pair, so the runs before commit 0aa20bb give 0.75 UI at ss and a model width error of 0 % at tt.
+
+| Cost in the clean-clone run of commit 0aa20bb | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4080 | 4080 | 4080 |
-| CPU of the transistor lane (s) | 1540 | 1185 | 1601 |
-| peak memory of the transistor lane (MB) | 3015 | 3014 | 3015 |
-| CPU of the lane bench's block runs before it (s) | 381 | 315 | 317 |
-| CPU of bench `model` (s), ngspice and model | 593 + 36 | 439 + 34 | 492 + 39 |
-| CPU and peak memory of bench `delay` (s, MB), 310 instances | 164, 245 | 182, 245 | 198, 245 |
-| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 40, 855 | 45, 855 | 54, 855 |
+| CPU of the transistor lane (s) | 1661 | 1193 | 1712 |
+| peak memory of the transistor lane (MB) | 3014 | 3015 | 3015 |
+| CPU of the lane bench's block runs before it (s) | 376 | 289 | 304 |
+| CPU of bench `model` (s), ngspice and model | 540 + 35 | 405 + 37 | 454 + 37 |
+| CPU and peak memory of bench `delay` (s, MB), 310 instances | 164, 245 | 180, 244 | 194, 245 |
+| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 47, 855 | 42, 854 | 55, 855 |
 
-That run, of the commit that only adds these notes and lowers the model and flow benches' priority, gave
-every figure of the results above to the last digit. Bench `deemph` (1254 instances) took 134 CPU s and
-925 MB at tt, bench `logic` 28 CPU s and bench `flow` 1212 CPU s. The CPU times include contention,
-because up to 18 processes shared the 8 cores at the start of the run. The transistor lane stays within its
-budget of 30 CPU minutes and 3.5 GB at every corner (26, 20 and 27 CPU minutes, 3.0 GB). With its block
-runs the lane bench took 32, 25 and 32 CPU minutes. The lane decks now save only the vectors that the bench
+Bench `deemph` (1254 instances) peaked at 925 MB at tt, bench `logic` took 112 CPU s (28 before its
+training, mode-change and reset cases were added) and bench `flow` 1742 CPU s. The CPU times include
+contention, because up to 18 processes shared the 8 cores at the start of the run, and they vary by about
+10 % from run to run (the flow took 1212 CPU s in the run of commit ad88fb6). The transistor lane stays
+within its budget of 3.5 GB at every corner (3.0 GB), and took 28, 20 and 29 CPU minutes against its
+budget of 30. With its block runs the lane bench took 34, 25 and 34 CPU minutes. The lane decks now save only the vectors that the bench
 reads, which took 0.7 GB off each lane (`doc/failures/lane-saved-vectors.rst`), and the delay sweep stops
 each code's transient shortly after its edge (`doc/lane.rst`).
 
@@ -163,15 +179,20 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit ad88fb6 it took
-40.5 minutes of wall time on 8 cores (pytest 1.5, the specification rows 33.2 and the planted faults 5.8)
-and 196 CPU minutes in all, and its largest process (a transistor lane) peaked at 3.1 GB. At most 19.0 GB
-of the machine's memory was in use at once, while the three lanes ran beside the model benches. The
-specification aims at 30 minutes for CI, so the run is 10.5 minutes over that aim. On a 2-core machine
-the same CPU sum needs at least 98 minutes, within CI's limit of 120. The sign-off run ended in SIGNOFF
-PASS, with every row that it judges met (30 of 30, the eye rows on the schematic) and the three planted
-faults caught. The run of commit 11d94e6,
-before the model and flow benches ran at the lowest priority, took 45.8 minutes and 203 CPU minutes. A later run of commit c0c9915, which only shares code between the benches, gave the same values and ended in SIGNOFF PASS in 44.9 minutes and 208 CPU minutes, so the wall time varies by a few minutes from run to run.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 0aa20bb, with a
+copy of the locked limits beside it, it took 43.6 minutes of wall time on 8 cores (pytest 1.4, the
+specification rows 35.4 and the planted faults 6.5) and 211 CPU minutes in all (GNU time), and its largest
+process (a transistor lane) peaked at 3.1 GB. At most 19.0 GB of the machine's memory was in use at once,
+while the three lanes ran beside the model benches. The sign-off run ended in SIGNOFF PASS, with every row
+that it judges met (30 of 30, the eye rows on the schematic) and the three planted faults caught
+(`skew_model_b_late` 123 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with training
+on the first sample, `zout_pullup` 42.7 Ohm at ff with the replica leg drawn long).
+
+The specification aims at 30 minutes for CI, so the run is 13.6 minutes over that aim. On a 2-core machine
+the same CPU sum needs at least 106 minutes, within CI's limit of 120 but above our budget of 150 CPU minutes
+before the layout (R5-19), which is not met yet. The earlier clean-clone runs took 196 CPU minutes (commit
+ad88fb6), 203 (11d94e6) and 208 (c0c9915) with the same figures to the last digit, so about 10 CPU minutes of
+the sum are run-to-run spread. The logic bench's new cases and its planted fault add about 2 CPU minutes.
 
 ## Repository
 
