@@ -387,8 +387,9 @@ to R5-15.
        pair by pair.
      - ``tests/test_measure.py``, ``tests/test_model.py`` and ``tests/test_lane.py`` put the lowest and the
        narrowest eye on different pairs, in every order. Rerun offline on the lane waveforms at tt of
-       commit ee3e94e (transistors, 131 symbols), the model's width error moved from 0 % to 6.4 % (AB). The
-       figures at every corner are in the clean-clone run named in the README.
+       commit ee3e94e (transistors, 131 symbols), the model's width error moved from 0 % to 6.4 % (AB). In the
+       clean-clone run of commit 0aa20bb the narrowest pair at ss is CA at 0.72 UI, while BC is the lowest
+       at 298 mV, and the worst model width error is 6.5 % at ss (CA) and 8.9 % at ff (AB).
    * - R5-5
      - The lane bench moves the 1.25 GHz source by the code-0 replica's delay at each corner (225.6, 750.9
        and 440.7 ps at tt, ss and ff), which hides about 490 ps of drift between the phases and ``ckr``. The

@@ -136,9 +136,10 @@ The crossed corners of every block are in `doc/crossed_corners.rst`.
 Every row that `signoff` judges is met, on the schematic. The specification states the eye rows
 (`eye_height`, `eye_width`) with the delay line and mux drawn and extracted, so those two are met on the
 schematic only and stay open until that block is drawn. The parts of the specification that are not built
-yet (the drawn delay line and its planted layout fault, and the datasheet), and the mode table and training
-sequence, which wait for the logic's fixes of the latest review, are listed in `signoff/pending`, which CI
-prints. The findings of that review that are still open are listed in the design review.
+yet (the drawn delay line and its planted layout fault, the datasheet, and the training trace that goes
+with the mode table and training sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI
+prints. The findings of the latest review that are still open (the clock timing, the line's edges and loads,
+the driver's mismatch weights, the A-to-C run and the CPU budget) are listed in the design review.
 
 ## Building and testing
 
