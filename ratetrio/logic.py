@@ -46,7 +46,7 @@ def close_limit_exceeded(decisions, closes):
     return decisions >= CLOSE_JUDGED_AFTER and closes * CLOSE_LIMIT[1] > decisions * CLOSE_LIMIT[0]
 
 
-def firm_codes_needed(decisions, closes):
+def firm_codes_needed(decisions):
     # a flip too early for the close-vote limit to be judged needs a third firm code
     return 2 if decisions >= CLOSE_JUDGED_AFTER else 3
 
@@ -98,7 +98,7 @@ def train_twin(decide):
                 code, state = code + 1, 'confirm'
 
         elif state == 'confirm':
-            if flipped and firm and firm_codes + 1 < firm_codes_needed(*before):
+            if flipped and firm and firm_codes + 1 < firm_codes_needed(before[0]):
                 firm_codes += 1
                 code += 1
             elif flipped and firm:
@@ -142,6 +142,19 @@ def train_twin(decide):
             code, state = 1, 'step'
 
 
+def trained_code(result):
+    return result['dly_b'] if result['train_dir'] else result['dly_ac']
+
+
+def twin_result(twin):
+    """A twin's ending in the form of a bench result, DCODE included."""
+    line = 'dly_b' if twin['train_dir'] else 'dly_ac'
+    result = {'train_done': twin['train_done'], 'train_fail': twin['train_fail'], 'train_dir': twin['train_dir'],
+              'dly_ac': 0, 'dly_b': 0, 'dcode_ac': 0, 'dcode_b': 0}
+    result[line] = result[line.replace('dly', 'dcode')] = twin['code']
+    return result
+
+
 def _vote(samples):
     """Decision, close vote (won by one sample) and firm vote (all but one sample agree)."""
     if isinstance(samples, (int, np.integer)):
@@ -178,9 +191,7 @@ def noise_statistics(path, error_rate, trials, samples=5):
         if twin['train_fail']:
             counts['train_fail'] += 1
             continue
-        line = 'dly_b' if twin['train_dir'] else 'dly_ac'
-        result = {'train_dir': twin['train_dir'], 'dly_ac': 0, 'dly_b': 0, line: twin['code']}
-        if within_one_step(path, result):
+        if within_one_step(path, twin_result(twin)):
             counts['done_within_one_step'] += 1
         else:
             counts['false_successes'] += 1
@@ -197,11 +208,7 @@ def detector_noise_statistics(path, offset_ps, trials, samples=5):
         skew = {'b_offset_ps': offset_ps, 'seed': seed}
         plant = _plant_spec(path, skew=skew)
         twin = train_twin(lambda dly_ac, dly_b: sampled(lambda: plant.cal_res(dly_ac, dly_b), samples))
-        line = 'dly_b' if twin['train_dir'] else 'dly_ac'
-        result = {'train_done': twin['train_done'], 'train_fail': twin['train_fail'], 'train_dir': twin['train_dir'],
-                  'dly_ac': 0, 'dly_b': 0, 'dcode_ac': 0, 'dcode_b': 0}
-        result[line] = result[line.replace('dly', 'dcode')] = twin['code']
-        counts[judge_train(path, result, skew, either_side)] += 1
+        counts[judge_train(path, twin_result(twin), skew, either_side)] += 1
     return counts
 
 
@@ -450,7 +457,7 @@ def judge_train(path, result, skew=None, either_side=False):
     (or, with either_side, anywhere with at most one step left), 'off' for any other train_done, or
     'broken' for an ending that is neither, or codes that disagree with DCODE."""
     direction, crossing = _reference_crossing(path, skew)
-    code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+    code = trained_code(result)
     other = result['dly_ac'] if result['train_dir'] else result['dly_b']
     if result['train_fail'] == 1 and result['train_done'] == 0:
         codes = (result['dly_ac'], result['dly_b'], result['dcode_ac'], result['dcode_b'])
@@ -467,7 +474,7 @@ def judge_train(path, result, skew=None, either_side=False):
 
 def check_train(path, expect, result, compare_twin=True):
     direction, crossing = _reference_crossing(path)
-    code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+    code = trained_code(result)
     ending = judge_train(path, result)
     passed = ending in {'done': ('done',), 'fail': ('fail',), 'either': ('done', 'fail')}[expect]
     outcome = 'train_done' if result['train_done'] else 'train_fail' if result['train_fail'] else 'neither'
@@ -500,7 +507,7 @@ def check_noise(path, offset_ps, seeds, results):
     for seed, result in zip(seeds, results):
         skew = {'b_offset_ps': offset_ps, 'seed': seed}
         endings.append(judge_train(path, result, skew, either_side))
-        code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+        code = trained_code(result)
         replayed += replay_twin(result['votes'], result, code)[0]
         if result['train_done'] and code:
             residuals.append(residual_steps(path, result, skew))
@@ -523,7 +530,7 @@ def error_rate_figures(path, rate, results):
     reference = _reference(path)
     for seed, result in zip(ERROR_RATE_SEEDS, results):
         skew = {'error_rate': rate, 'seed': seed}
-        code = result['dly_b'] if result['train_dir'] else result['dly_ac']
+        code = trained_code(result)
         counts['twin_differs'] += not replay_twin(result['votes'], result, code)[0]
         ending = judge_train(path, result, skew)
         if ending == 'fail':
@@ -719,16 +726,21 @@ def _telling(expected, before):
     return [] if expected != before else [f'case cannot tell: expected codes {_short(expected)} are the old ones']
 
 
+def _follow_result(problems, result, mode, mode_name, expected, reached):
+    """CTRL as written and the driver codes settling on the expected value, or every problem found."""
+    problems += _fields_problems('CTRL', result, mode, 1)
+    problems += _trace_problems(mode_name, result['trace'], expected)
+    cycle = settled(result['trace'], expected)
+    return not problems, '; '.join(problems) or reached.format(cycle=cycle)
+
+
 def check_zcode_then_hs(job, result):
     expected = expected_codes(job['zcode_pu'], job['zcode_pd'], ALPHA['long'])
     problems = _telling(expected, result['before'])
     if (result['zcode_pu'], result['zcode_pd']) != (job['zcode_pu'], job['zcode_pd']):
         problems.append(f'ZCODE reads {result["zcode_pu"]}/{result["zcode_pd"]}')
-    problems += _fields_problems('CTRL', result, 3, 1)
-    problems += _trace_problems('HS_PRBS', result['trace'], expected)
-    cycle = settled(result['trace'], expected)
-    return not problems, '; '.join(problems) or \
-        f'ZCODE {job["zcode_pu"]}/{job["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the CTRL write'
+    reached = f'ZCODE {job["zcode_pu"]}/{job["zcode_pd"]} reaches {_short(expected)} {{cycle}} cycles after the CTRL write'
+    return _follow_result(problems, result, 3, 'HS_PRBS', expected, reached)
 
 
 def check_preset_with_mode(job, result):
@@ -738,11 +750,8 @@ def check_preset_with_mode(job, result):
     if not result['train_done'] or result['before'] != short:
         problems.append(f'training at the short preset: train_done {result["train_done"]}, '
                         f'codes {_short(result["before"])}, expected {_short(short)}')
-    problems += _fields_problems('CTRL', result, 4, 1)
-    problems += _trace_problems('HS_DATA', result['trace'], expected)
-    cycle = settled(result['trace'], expected)
-    return not problems, '; '.join(problems) or \
-        f'short {_short(short)} to long {_short(expected)} {cycle} cycles after one CTRL write'
+    reached = f'short {_short(short)} to long {_short(expected)} {{cycle}} cycles after one CTRL write'
+    return _follow_result(problems, result, 4, 'HS_DATA', expected, reached)
 
 
 def check_hs_after_zcal(job, result):
@@ -750,11 +759,8 @@ def check_hs_after_zcal(job, result):
     problems = _telling(expected, result['before'])
     if not result['zcal_done']:
         problems.append('impedance loop did not end in zcal_done')
-    problems += _fields_problems('CTRL', result, 3, 1)
-    problems += _trace_problems('HS_PRBS', result['trace'], expected)
-    cycle = settled(result['trace'], expected)
-    return not problems, '; '.join(problems) or \
-        f'ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} reaches {_short(expected)} {cycle} cycles after the write'
+    reached = f'ZCODE {result["zcode_pu"]}/{result["zcode_pd"]} reaches {_short(expected)} {{cycle}} cycles after the write'
+    return _follow_result(problems, result, 3, 'HS_PRBS', expected, reached)
 
 
 def check_refused_in_hs(job, result):

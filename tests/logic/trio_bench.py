@@ -171,7 +171,7 @@ class Bench:
         await self.cycles(8)
         status = status_fields(await self.read('STATUS'))
         result = {key: status[key] for key in ('zcal_done', 'zcal_fail', 'busy')}
-        result.update(self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd'))
+        result.update(self.ports(*DRIVER))
         result.update(await self.codes())
         result['votes'] = votes
         result['cycles'] = cycles
@@ -185,7 +185,7 @@ class Bench:
                          | (job.get('alpha_register', 0) << 16))
         await self.write('CTRL', ctrl('OFF', preset=job['preset']))
         await self.cycles(8)
-        return self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        return self.ports(*DRIVER)
 
     async def registers(self, job):
         """Overrides in OFF, refused writes elsewhere, codes held in the high-speed modes."""
@@ -206,18 +206,18 @@ class Bench:
         # a new preset is refused in HS and must wait for OFF
         await self.write('CTRL', ctrl('HS_PRBS'))
         await self.cycles(2)
-        before = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        before = self.ports(*DRIVER)
         await self.write('PRESET', 6 | (13 << 8) | (40 << 16))
         await self.write('CTRL', ctrl('HS_PRBS', preset='register'))
         await self.cycles(8)
         seen['hs_before'] = before
-        seen['hs_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        seen['hs_after_preset'] = self.ports(*DRIVER)
         # both writes were refused in HS, so they are made again in OFF
         await self.write('CTRL', ctrl('OFF'))
         await self.write('PRESET', 6 | (13 << 8) | (40 << 16))
         await self.write('CTRL', ctrl('OFF', preset='register'))
         await self.cycles(8)
-        seen['off_after_preset'] = self.ports('main_pu', 'post_pu', 'main_pd', 'post_pd')
+        seen['off_after_preset'] = self.ports(*DRIVER)
 
         # training left for HS_PRBS halfway: the codes must stay put
         self.dut.cal_res.value = 0
