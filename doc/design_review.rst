@@ -120,8 +120,9 @@ Findings of the first review
      - 6 ps steps, 13 ps total, per-code delays from ``delay_mux`` driven by ``ck_buf``.
      - The lane's skew figure (toggle words before the PRBS), 4.2, 2.4 and 2.9 ps, and bench ``model``, which
        takes every code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late,
-       worst 3.5, 6.8 and 2.6 ps (model), both in the clean-clone run of ad88fb6. The A-to-C term is not
-       measured (R5-6), and the skew figure averages the rising and falling crossings (R5-9).
+       worst 3.5, 6.8 and 2.6 ps (model), both in the clean-clone run of ad88fb6. The A-to-C term measures
+       20.0 and 21.1 ps at 3 sigma against its 2 ps (R5-6), and the skew figure averages the rising and
+       falling crossings (R5-9).
    * - DR-12
      - The CPU budget left out the planted faults.
      - M
@@ -412,8 +413,12 @@ to R5-15.
      - The lane prints each wire's far-end timing from PRBS edges, C's included, and a 20-sample mismatch
        run of the clock path (``ck_buf``, ``delay_mux``, ``predrv``) gives the A-to-C spread, which the
        skew budget takes at 3 sigma.
-     - Not fixed in this round. The A-to-C run comes with the work on ``delay_mux`` before the block is
-       drawn, and the result decides R5-17.
+     - Bench ``clockpath``, rows ``ac_path_rise`` and ``ac_path_fall``: the sigma of one wire's delay from
+       ``ck_in`` to the slice output over 20 mismatch samples at tt, at most 0.471 ps. On the schematics of
+       commit 7a191bd (this branch before merge) the sigma is 4.71 ps for the rising and 4.98 ps for the
+       falling output, and 2.31 and 2.57 ps at ``ckd``, so A against C at 3 sigma is 20.0 and 21.1 ps
+       against 2 ps (clock path notes). Both rows are pending under R5-17. The lane's per-wire timing from
+       PRBS edges is not built.
    * - R5-7
      - ``tests/cases/delay_tables`` were generated from the first line (code 0 at 467 ps), so the logic
        cases ran against a line that no longer exists.
@@ -514,8 +519,9 @@ to R5-15.
      - The A-to-C spread is measured first (20 samples of the clock path). If it exceeds its term,
        ``dly_ac`` splits into ``dly_a`` and ``dly_c`` (ports, DCODE, model and lane), A and C are trained
        together against B, and then C alone against B with A at mid, ending on the same side of B as A.
-     - Not fixed in this round. It waits for the A-to-C run, which comes with the work on ``delay_mux``
-       before the block is drawn.
+     - Not fixed. The A-to-C run (R5-6) gives 20.0 and 21.1 ps at 3 sigma, ten times the 2 ps term, and
+       ``ckd`` alone gives 9.8 and 10.9 ps, so ``dly_ac`` is to split and C to be trained against B with A
+       at mid. That is the step after the specification is built.
    * - R5-18
      - Leaving the crossing's votes out of the close-vote limit (R5-1) lets pure noise pass. With CAL_RES
        at 50 % errors, or floating, and B 100 ps late at tt, after two agreeing direction decisions codes 1
