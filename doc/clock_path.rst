@@ -82,8 +82,9 @@ Results
 -------
 
 All figures are from the schematics of commit 7a191bd, unchanged at 53b9d77, through ``signoff sim
-signoff/ratetrio.toml clockpath`` on this branch before merge. The first table is one run at each corner
-without mismatch.
+signoff/ratetrio.toml clockpath`` on this branch before merge. The mismatch run was repeated on commit
+2c89d99 with the same figures to every printed digit. The first table is one run at each corner without
+mismatch.
 
 =========================== ======== ======== ========
 Figure (ps)                 tt       ss       ff
@@ -137,7 +138,7 @@ rows stand in ``signoff/pending`` with these figures.
 Cost
 ----
 
-The 20 samples took 249 CPU s in all, 9.8 to 19.3 s each, with 3407 to 3458 Newton iterations and a peak of
-340 MB a sample. The deck holds 438 kit device instances. The machine was running about 15 processes on its
-8 cores at the time, so the CPU time is high by an unknown share, while the iteration count does not depend
-on the load.
+The two runs of 20 samples took 249 and 279 CPU s, 9.5 to 21.7 s a sample, with 3407 to 3458 Newton
+iterations and a peak of 340 MB a sample. The deck holds 438 kit device instances. The machine was running
+about 12 to 15 processes on its 8 cores at the time, so the CPU time is high by an unknown share, while the
+iteration count does not depend on the load.
