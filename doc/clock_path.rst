@@ -21,8 +21,8 @@ duty cycle and 40 ps edges, through 100 Ohm, as in the lane.
 =================== ==========================================================================================
 Part                In the bench
 =================== ==========================================================================================
-``ck_buf``          the whole block; branch A carries the path and 15 fF of wire, branches B and C carry 35 and
-                    25 fF for their ``delay_mux`` inputs, the line replica on B and their wire
+``ck_buf``          the whole block, with the path and 15 fF of wire on branch A, and 35 and 25 fF on branches
+                    B and C for their ``delay_mux`` inputs, their wire and the line replica on B
 ``delay_mux``       at ``dly_ac`` as the logic trained it on the model in the clean-clone run of commit 0aa20bb:
                     25 at tt, 16 at ss and 43 at ff
 retimes on ``ckd``  the four of the wire, with their data inputs held, and 10 fF of wire on ``ckd``
@@ -39,7 +39,7 @@ pad and far end     183 fF for ``tx_pad``, then 200 fF and 50 Ohm to vdd/2
 The pre-driver, the 64-unit group and their wire capacitors are copied from ``spice/wire_drv.spice``, so
 the bench follows the lane's driver. ``tx_pad`` is lumped into its capacitance at the levels of this run
 (0.64 to 1.16 V), because its reverse-biased diodes made ngspice take up to eight times the Newton iterations
-(``doc/failures/clockpath-pad-diodes.rst``). The trained code of each corner is fixed in the bench and can
+(see the failure note on the pad diodes). The trained code of each corner is fixed in the bench and can
 be overridden with ``--code``.
 
 Every delay is taken at vdd/2 in the third clock cycle, after the first two have set the retimes and the
@@ -67,9 +67,9 @@ Printed as                  Delay
 ``slice_rise_ps``, and likewise for the falling output.
 
 The transient runs 4.5 ns with a 5 ps step limit. At tt that limit puts the path delays 0.9 and 1.0 ps and
-the ``ckd`` delays 0.5 ps above those of a 1 ps limit, in a quarter of the iterations. Six mismatch samples at 5 ps and at 2 ps differed by 0.79
-to 0.87 ps on the path figures, and their sigmas agreed within 0.01 ps, so the limit adds an offset and no
-spread.
+the ``ckd`` delays 0.5 ps above those of a 1 ps limit, in a quarter of the iterations. Six mismatch samples
+at 5 ps and at 2 ps differed by 0.79 to 0.87 ps on the path figures, and their sigmas agreed within
+0.01 ps, so the limit adds an offset and no spread.
 
 Rows
 ----
@@ -126,11 +126,12 @@ about ±16 %, which does not change this.
 
 Two parts of the figure are too large today. The shared input stage of ``ck_buf`` sits in both paths and
 cancels between A and C, but the bench counts it in each. The pre-driver (``m=4``) and the 64-unit group
-(``m=64``) are each one mismatch draw, because the instance multiplier does not reach the kit devices
-(R5-10), so their shares are overstated. Neither can bring the figure near 2 ps, because ``ckd`` alone,
-with the line and ``ck_buf`` only, already gives 9.8 and 10.9 ps.
+(``m=64``) are each one mismatch draw, because the instance multiplier does not reach the kit devices, as
+R5-10 finds for the slice groups, so their shares are overstated. Neither can bring the figure near 2 ps.
+``ckd``, which holds only ``ck_buf`` and the line, gives 9.8 and 10.9 ps, and the six ``delay_mux`` lines
+of R5-6 gave a sigma of 3.8 and 2.2 ps without ``ck_buf``.
 
-A and C cannot share a code, then. Finding R5-17 gives the way out: ``dly_ac`` splits into ``dly_a`` and
+A and C cannot share a code, then. Finding R5-17 gives the way out. ``dly_ac`` splits into ``dly_a`` and
 ``dly_c``, A and C are trained together against B as today, and C is then trained alone against B with A
 at mid. That step comes after the specification is built and is not part of this bench. Until then both
 rows stand in ``signoff/pending`` with these figures.
