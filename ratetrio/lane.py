@@ -353,8 +353,10 @@ def trained_codes(header, netlist, workdir, vdd, channel):
     ac, b = modelbench.trained(skew, modelbench.train([skew], workdir)[0])
     codes = {'ac': ac, 'b': b, 'main_pu': driver.main_pu, 'main_pd': driver.main_pd,
              'post_pu': driver.post_pu, 'post_pd': driver.post_pd}
+    edges = skew.toggle_skews_ps(ac, b)
     figures = {'zcode_pu': zcal['zcode_pu'], 'zcode_pd': zcal['zcode_pd'],
-               'model_skew_ps': skew.residual_ps(ac, b), 'block_runs_cpu_s': spice_cpu}
+               'model_skew_ps': skew.residual_ps(ac, b), 'model_skew_rise_ps': edges['rising'],
+               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu}
     return codes, skew.model, figures
 
 
@@ -406,15 +408,30 @@ def analyse(data, states, prbs_symbols, toggle_count, vdd):
         figures[f'eye_width_{pair}_ui'] = width
     failures = []
 
-    # skew over the toggle words, after the warm-up
+    # skew over the toggle words, after the warm-up, at the worse edge
     toggle_start = START + lag + WARMUP_WORDS * WORD
     toggle_end = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD - UI
     try:
-        skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], toggle_start, toggle_end)
-        figures.update({'skew_ps': abs(skew), 'skew_bc_minus_ca_ps': skew})
+        skews, _ = measure.skew_edges(t, pairs['bc'], pairs['ca'], toggle_start, toggle_end)
+        worse, edge = measure.worse_edge(skews)
+        figures.update({'skew_ps': worse, 'skew_worse_edge': edge, 'skew_rise_ps': skews['rising'],
+                        'skew_fall_ps': skews['falling'],
+                        'skew_bc_minus_ca_ps': (skews['rising'] + skews['falling']) / 2})
         figures['cal_res_toggle'] = float(np.interp(toggle_end, t, data['v(cal_res)']) > vdd / 2)
     except measure.MeasureError as error:
         failures.append(f'skew: {error}')
+
+    # each wire's timing from the PRBS edges
+    try:
+        timing = measure.wire_timing(t, [data[f'v(far_{wire})'] for wire in 'abc'],
+                                     symbols.states_to_levels(states), START + lag, UI, first_prbs, count, phase)
+        for wire in 'abc':
+            for name, label in (('rising', 'rise'), ('falling', 'fall'), ('even', 'even'), ('odd', 'odd')):
+                figures[f'wire_{wire}_{label}_ps'] = timing[wire][name]
+        figures['wire_a_minus_c_ps'] = timing['a_minus_c']
+        figures['wire_b_minus_c_ps'] = timing['b_minus_c']
+    except measure.MeasureError as error:
+        failures.append(f'wire timing: {error}')
 
     power_start = START + lag + (WARMUP_WORDS + TOGGLE_WORDS) * WORD
     try:

@@ -241,7 +241,8 @@ def _matched_differences(first, second):
     return np.array(differences)
 
 
-def skew_toggle(t, vbc, vca, t_start, t_end):
+def skew_edges(t, vbc, vca, t_start, t_end):
+    """BC-to-CA delay of the rising and of the falling crossings apart, in ps (negative: B early)."""
     t, (vbc, vca) = _check_waveforms(t, vbc, vca)
     inside = (t >= t_start) & (t <= t_end)
     if inside.sum() < 2:
@@ -252,16 +253,119 @@ def skew_toggle(t, vbc, vca, t_start, t_end):
     if min(counts.values()) < 4:
         raise MeasureError(f'too few crossings in the toggle window (BC {counts["bc"]}, CA {counts["ca"]})')
 
-    # rising and falling apart, so a mid-level offset cancels
-    means = []
+    skews = {}
     for direction, label in ((True, 'rising'), (False, 'falling')):
         differences = _matched_differences(bc_times[bc_rising == direction],
                                            ca_times[ca_rising == direction])
         counts[label] = len(differences)
         if not len(differences):
             raise MeasureError(f'no matched {label} crossings')
-        means.append(differences.mean())
-    return float(np.mean(means) * 1e12), counts
+        skews[label] = float(differences.mean() * 1e12)
+    return skews, counts
+
+
+def skew_toggle(t, vbc, vca, t_start, t_end):
+    """The phase detector's BC-to-CA delay: the mean of the rising and the falling delays, so that an offset of
+    C's mid level, which moves the two in opposite directions, cancels."""
+    skews, counts = skew_edges(t, vbc, vca, t_start, t_end)
+    return (skews['rising'] + skews['falling']) / 2, counts
+
+
+def worse_edge(skews):
+    """The larger magnitude of the rising and the falling skew, and its edge (rising on a tie)."""
+    if sorted(skews) != ['falling', 'rising']:
+        raise MeasureError(f'skews must be given for the rising and the falling edge, not {sorted(skews)}')
+    values = {edge: float(value) for edge, value in skews.items()}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f'skews {values} are not finite numbers')
+    edge = 'rising' if abs(values['rising']) >= abs(values['falling']) else 'falling'
+    return abs(values[edge]), edge
+
+
+WIRES = ('a', 'b', 'c')
+
+# share of a wire's transitions that may go without a crossing, as a wrong symbol's do
+MISSED_SHARE = 0.05
+
+
+def _edge_offsets(t, v, sent, t_zero, ui, first, count, phase, wire):
+    """Crossing times of one wire's transitions against their nominal edges, with direction and parity."""
+    window = np.arange(first, first + count)
+    samples = np.interp(t_zero + (window + phase) * ui, t, v)
+    far = {}
+    for level, name in ((-1, 'low'), (0, 'mid'), (1, 'high')):
+        chosen = sent[window] == level
+        if not chosen.any():
+            raise MeasureError(f'wire {wire.upper()} never sends its {name} level in the window')
+        far[level] = float(np.median(samples[chosen]))
+    if not far[-1] < far[0] < far[1]:
+        raise MeasureError(f'far-end levels of wire {wire.upper()} ({far[-1]:.4g}, {far[0]:.4g}, {far[1]:.4g} V) '
+                           f'are not in the order low, mid, high')
+
+    offsets, missed = [], []
+    for n in window[1:]:
+        before, after = sent[n - 1], sent[n]
+        if before == after:
+            continue
+        edge = t_zero + n * ui
+        start, stop = np.searchsorted(t, [edge - ui / 2, edge + ui / 2])
+        times, rising = _crossings(t[start:stop], v[start:stop] - (far[before] + far[after]) / 2)
+        times = times[rising == (after > before)]
+        if not len(times):
+            missed.append(int(n))
+            continue
+        offsets.append((times[np.argmin(np.abs(times - edge))] - edge, after > before, n % 2))
+    if len(missed) > MISSED_SHARE * (len(offsets) + len(missed)):
+        raise MeasureError(f'wire {wire.upper()} does not cross into {len(missed)} of its '
+                           f'{len(offsets) + len(missed)} transitions within half a UI of the edge, '
+                           f'the first into symbol {missed[0]}')
+    return offsets, len(missed)
+
+
+def wire_timing(t, wires, levels, t_zero, ui, first, count, phase=0.5):
+    """Far-end timing of each wire over symbols first..first+count-1, in ps.
+
+    A transition into symbol n is timed where the wire crosses halfway between its far-end levels of the two
+    symbols, nearest to the nominal edge t_zero + n ui. Each level is the median of the wire at `phase` of the
+    symbols that sent it, so that a wrong symbol does not move it. Every figure is a mean over transitions,
+    taken against the mean of the three wires' rising and falling figures. A transition without such a
+    crossing within half a UI is left out and counted as missed.
+    """
+    if len(wires) != len(WIRES):
+        raise MeasureError(f'{len(wires)} wire waveforms given, three are needed')
+    t, wires = _check_waveforms(t, *wires)
+    levels = np.asarray(levels)
+    if levels.ndim != 2 or levels.shape[1] != 3 or not np.isin(levels, (-1, 0, 1)).all():
+        raise MeasureError('levels must be an (n, 3) array of -1, 0 and +1')
+    if not ui > 0 or not 0 <= phase < 1:
+        raise MeasureError('ui must be positive and the phase within 0..1')
+    if first < 0 or count < 2 or first + count > len(levels):
+        raise MeasureError(f'symbols {first}..{first + count - 1} are not within the {len(levels)} sent')
+    reach = [first + min(phase, 0.5), first + count - 1 + max(phase, 0.5)]
+    _check_times(t, [t_zero + symbol * ui for symbol in reach])
+
+    figures = {}
+    for column, (wire, v) in enumerate(zip(WIRES, wires)):
+        offsets, missed = _edge_offsets(t, v, levels[:, column], t_zero, ui, first, count, phase, wire)
+        groups = {'rising': [time for time, rising, _ in offsets if rising],
+                  'falling': [time for time, rising, _ in offsets if not rising],
+                  'even': [time for time, _, odd in offsets if not odd],
+                  'odd': [time for time, _, odd in offsets if odd]}
+        empty = [name for name, times in groups.items() if not times]
+        if empty:
+            raise MeasureError(f'wire {wire.upper()} has no {empty[0]} transitions in the window')
+        figures[wire] = {name: float(np.mean(times)) * 1e12 for name, times in groups.items()}
+        figures[wire].update({'transitions': len(offsets), 'missed': missed})
+
+    # common reference: each wire's rising and falling figures weigh the same
+    centres = {wire: (figures[wire]['rising'] + figures[wire]['falling']) / 2 for wire in WIRES}
+    reference = float(np.mean(list(centres.values())))
+    for wire in WIRES:
+        for name in ('rising', 'falling', 'even', 'odd'):
+            figures[wire][name] -= reference
+    figures['a_minus_c'] = float(centres['a'] - centres['c'])
+    figures['b_minus_c'] = float(centres['b'] - centres['c'])
+    return figures
 
 
 def _window_integral(t, y, t_start, t_end):

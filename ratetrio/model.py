@@ -23,8 +23,12 @@ SPAN_SHARE = 0.001
 TOGGLE_SYMBOLS = 48
 TOGGLE_READ = 16
 
-# even symbols leave on the rising edge of the delayed clock, odd ones on the falling edge
-EVEN_EDGE, ODD_EDGE = 0, 1
+# rows of the delay tables
+RISING_EDGE, FALLING_EDGE = 0, 1
+
+# Even rail bits go out while ckd is low and odd ones while it is high, so an even symbol follows the falling
+# edge of the delayed clock and an odd one the rising edge. Indexed by the symbol's parity.
+PARITY_EDGES = (FALLING_EDGE, RISING_EDGE)
 
 
 class ModelError(Exception):
@@ -32,13 +36,15 @@ class ModelError(Exception):
 
 
 class Model:
-    """Far-end pads as a sum of shifted pulse responses.
+    """Far-end pads as a sum of pulse responses, each edge on the clock edge that launches it.
 
-    v_pad(t) = sum_n sum_w g_w(l_w[n]) h_w,pad(t - n UI - d_w(n))
+    v_pad(t) = sum_n sum_w g_w(l_w[n]) h_w,pad(t - n UI - D_w(n, t - n UI))
 
     with l_w[n] in {-1, 0, +1} the level of wire w in symbol n, g_w(+1) = 1, g_w(-1) = -(mid - low)/(high - mid)
-    from the driver's own levels, g_w(0) = 0, h_w,pad the response of pad to one UI of wire w from mid to high,
-    and d_w(n) the delay of wire w's code on the clock edge that launches symbol n, plus B's channel offset.
+    from the driver's own levels, g_w(0) = 0, and h_w,pad the response of pad to one UI of wire w from mid to
+    high. The shift D_w(n, t) is d_w(n) up to the symbol's rising edge and d_w(n + 1) from its falling edge
+    on, and goes over linearly in between, with d_w(n) the delay of wire w's code on the clock edge that
+    launches symbol n, plus B's channel offset.
     """
 
     def __init__(self, runs, b_offset_ps=0.0, mid_offset_pct=0.0):
@@ -58,6 +64,9 @@ class Model:
         self.latency = float(np.mean(self.time[np.argmax(own, axis=1)]))
         samples = own[:, ::int(round(UI / STEP))]
         self.far_swing = float(np.mean(samples.sum(axis=1) * (1 + self.gain_low)))
+
+        # each symbol's rising edge, at half height of its own pad's response
+        self.starts = np.array([self.time[np.nonzero(wave >= wave.max() / 2)[0][0]] for wave in own])
         self._toggle_cache = {}
 
     # delays
@@ -70,6 +79,28 @@ class Model:
     def wire_delays_ps(self, dly_ac, dly_b, edge):
         ac = self.code_delay_ps(dly_ac, edge)
         return np.array([ac, self.code_delay_ps(dly_b, edge) + self.b_offset_ps, ac])
+
+    def symbol_responses(self, dly_ac, dly_b):
+        """Response of each pad to one symbol of each wire, [parity, wire, pad, time].
+
+        A symbol starts on the clock edge that launches it and ends on the next symbol's edge, which is the
+        other edge of the clock, so every transition of a wire carries the delay of its own edge.
+        """
+        # The pulse is stretched rather than rebuilt from a step response: the driver's rising and falling
+        # edges differ, so a sum of pulses leaves a ripple every UI that a step response would carry on.
+        delays = [self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12 for edge in PARITY_EDGES]
+        shapes = np.empty((2,) + self.response.shape)
+        for parity in (0, 1):
+            for wire in range(3):
+                own, following = delays[parity][wire], delays[1 - parity][wire]
+                if abs(following - own) >= UI / 2:
+                    raise ModelError(f'the two edge delays of wire {"ABC"[wire]} are '
+                                     f'{abs(following - own) * 1e12:.4g} ps apart')
+                shift = own + (following - own) * np.clip((self.time - self.starts[wire]) / UI, 0.0, 1.0)
+                source = np.interp(self.time, self.time + shift, self.time, left=-np.inf, right=np.inf)
+                shapes[parity, wire] = [np.interp(source, self.time, self.response[wire, pad], left=0.0, right=0.0)
+                                        for pad in range(3)]
+        return shapes
 
     # waveform by superposition
 
@@ -91,40 +122,44 @@ class Model:
         if self.mid_offset_pct:
             pads[2] += self.mid_offset_pct / 100 * self.far_swing
 
-        # each wire's response moved by its delay on that edge, then one copy per symbol
-        for edge in (EVEN_EDGE, ODD_EDGE):
-            delays = self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12
+        # one copy of the symbol response per symbol
+        shapes = self.symbol_responses(dly_ac, dly_b)
+        for parity in (0, 1):
             for wire in range(3):
-                shifted = np.array([np.interp(self.time - delays[wire], self.time, self.response[wire, pad],
-                                              left=0.0, right=0.0) for pad in range(3)])
-                for n in range(edge, count, 2):
+                for n in range(parity, count, 2):
                     if amplitude[n, wire]:
                         at = n * per_ui
-                        pads[:, at:at + span] += amplitude[n, wire] * shifted
+                        pads[:, at:at + span] += amplitude[n, wire] * shapes[parity, wire]
         return t, pads
 
     def pairs(self, pads):
         return measure.pair_waveforms(*pads)
 
-    # phase detector
+    # phase detector and residual skew
 
-    def toggle_skew_ps(self, dly_ac, dly_b):
-        """BC-to-CA delay averaged over rising and falling crossings of the toggle (negative: B early)."""
+    def toggle_skews_ps(self, dly_ac, dly_b):
+        """BC-to-CA delay of the toggle's rising and falling crossings apart (negative: B early)."""
         key = (int(dly_ac), int(dly_b))
         if key not in self._toggle_cache:
             levels = symbols.states_to_levels(symbols.toggle_states(TOGGLE_SYMBOLS))
             t, pads = self.waveform(levels, dly_ac, dly_b)
             pairs = self.pairs(pads)
             end = self.latency + (TOGGLE_SYMBOLS - 1) * UI
-            skew, _ = measure.skew_toggle(t, pairs['bc'], pairs['ca'], end - TOGGLE_READ * UI, end)
-            self._toggle_cache[key] = skew
-        return self._toggle_cache[key]
+            skews, _ = measure.skew_edges(t, pairs['bc'], pairs['ca'], end - TOGGLE_READ * UI, end)
+            self._toggle_cache[key] = skews
+        return dict(self._toggle_cache[key])
+
+    def toggle_skew_ps(self, dly_ac, dly_b):
+        """The phase detector's delay, averaged over the rising and falling crossings."""
+        skews = self.toggle_skews_ps(dly_ac, dly_b)
+        return (skews['rising'] + skews['falling']) / 2
 
     def cal_res(self, dly_ac, dly_b):
         return int(self.toggle_skew_ps(dly_ac, dly_b) < 0)
 
     def residual_ps(self, dly_ac, dly_b):
-        return abs(self.toggle_skew_ps(dly_ac, dly_b))
+        """Residual skew at the worse of the two edges."""
+        return measure.worse_edge(self.toggle_skews_ps(dly_ac, dly_b))[0]
 
     # deterministic eye of a given stream
 
@@ -163,23 +198,25 @@ class Model:
     def _pair_openings(self, pair, parity, dly_ac, dly_b, rj_rms, noise_rms, ber):
         # The window follows the pair's wires by their mean delay, and moves once more onto the open part
         # when the best phase falls near its edge.
-        delays = [self.wire_delays_ps(dly_ac, dly_b, edge) * 1e-12 for edge in (EVEN_EDGE, ODD_EDGE)]
-        centre = self.centre_time(pair) + float(np.mean(delays[parity][list(PAIRS[pair])]))
-        openings = self._openings_around(centre, pair, parity, delays, rj_rms, noise_rms, ber)
+        delays = self.wire_delays_ps(dly_ac, dly_b, PARITY_EDGES[parity]) * 1e-12
+        centre = self.centre_time(pair) + float(np.mean(delays[list(PAIRS[pair])]))
+        i, j = PAIRS[pair]
+        shapes = self.symbol_responses(dly_ac, dly_b)
+        responses = shapes[:, :, i] - shapes[:, :, j]
+        openings = self._openings_around(centre, pair, parity, responses, rj_rms, noise_rms, ber)
         top = np.nonzero(openings >= openings.max() - 0.01 * np.ptp(openings))[0]
         best = ((top[0] + top[-1]) / 2 + 0.5) / len(openings) - 0.5
         if abs(best) > 0.25:
-            openings = self._openings_around(centre + best * UI, pair, parity, delays, rj_rms, noise_rms, ber)
+            openings = self._openings_around(centre + best * UI, pair, parity, responses, rj_rms, noise_rms, ber)
         return openings
 
-    def _openings_around(self, peak_time, pair, parity, delays, rj_rms, noise_rms, ber):
-        response = self.pair_response(pair)
+    def _openings_around(self, peak_time, pair, parity, responses, rj_rms, noise_rms, ber):
         state_list = list(symbols.STATES)
         levels = symbols.states_to_levels(state_list)
         amplitude = self.amplitudes(levels)
         sign = np.sign(levels @ np.array(_pair_vector(pair)))
 
-        # cursors: symbol m after the sampled one contributes h(t - m UI - d)
+        # cursors: symbol m after the sampled one contributes its parity's response at t - m UI
         reach = max(2, int(math.ceil(8 * rj_rms / PHASE_STEP)))
         phases = peak_time - UI / 2 + PHASE_STEP * np.arange(-reach, int(round(UI / PHASE_STEP)) + reach)
         first = int(math.floor((self.time[0] - peak_time) / UI)) - 1
@@ -188,10 +225,9 @@ class Model:
         # contribution[m, phase, state]
         contribution = np.zeros((len(offsets), len(phases), len(state_list)))
         for index, m in enumerate(offsets):
-            edge = (parity + m) % 2
             for wire in range(3):
-                at = phases[:, None] - m * UI - delays[edge][wire]
-                h = np.interp(at, self.time, response[wire], left=0.0, right=0.0)
+                at = phases[:, None] - m * UI
+                h = np.interp(at, self.time, responses[(parity + m) % 2, wire], left=0.0, right=0.0)
                 contribution[index] += h * amplitude[None, :, wire]
 
         # cursors below SPAN_SHARE of the main one are taken at their worst
@@ -357,3 +393,6 @@ class SkewModel:
 
     def residual_ps(self, dly_ac, dly_b):
         return self.model.residual_ps(dly_ac, dly_b)
+
+    def toggle_skews_ps(self, dly_ac, dly_b):
+        return self.model.toggle_skews_ps(dly_ac, dly_b)

@@ -104,6 +104,14 @@ def show(name, value):
     print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
 
 
+def show_skew(name, skew, code):
+    """Residual skew at the worse edge, and the rising and falling skews it is taken from."""
+    edges = skew.toggle_skews_ps(*code)
+    show(f'{name}_ps', skew.residual_ps(*code))
+    show(f'{name}_rise_ps', edges['rising'])
+    show(f'{name}_fall_ps', edges['falling'])
+
+
 def main(argv=None):
     args = parse_args(argv)
 
@@ -147,22 +155,22 @@ def main(argv=None):
     results = train(skews, workdir)
     codes = [trained(skew, result) for skew, result in zip(skews, results)]
     residuals = [skew.residual_ps(*code) for skew, code in zip(skews, codes)]
-    for offset, code, residual in zip(MID_OFFSETS_PCT, codes[-2:], residuals[-2:]):
+    for offset, skew, code in zip(MID_OFFSETS_PCT, skews[-2:], codes[-2:]):
         label = 'high' if offset > 0 else 'low'
-        show(f'skew_mid_{label}_ps', residual)
+        show_skew(f'skew_mid_{label}', skew, code)
         show(f'dly_ac_mid_{label}', code[0])
     skews, codes, residuals = skews[:-2], codes[:-2], residuals[:-2]
 
-    show('skew_b_late_ps', residuals[0])
+    show_skew('skew_b_late', skews[0], codes[0])
     show('dly_ac_b_late', codes[0][0])
     show('dly_b_b_late', codes[0][1])
-    show('skew_b_early_ps', residuals[1])
+    show_skew('skew_b_early', skews[1], codes[1])
     show('dly_ac_b_early', codes[1][0])
     show('dly_b_b_early', codes[1][1])
-    sweep = [residuals[0]] + residuals[2:]
-    worst = int(np.argmax(sweep))
-    show('skew_sweep_worst_ps', float(sweep[worst]))
-    show('skew_sweep_worst_offset_ps', float(([B_LATE_PS] + offsets[2:])[worst]))
+    sweep = [0] + list(range(2, len(skews)))
+    worst = sweep[int(np.argmax([residuals[index] for index in sweep]))]
+    show_skew('skew_sweep_worst', skews[worst], codes[worst])
+    show('skew_sweep_worst_offset_ps', float(offsets[worst]))
 
     # statistical eye at the trained codes, B late
     show('rj_rms_ps', model.RJ_RMS * 1e12)
@@ -189,7 +197,7 @@ def main(argv=None):
         flex_eye = flex.model.statistical_eye(*flex_codes)
         show('flex12_dly_ac', flex_codes[0])
         show('flex12_dly_b', flex_codes[1])
-        show('flex12_skew_ps', flex.residual_ps(*flex_codes))
+        show_skew('flex12_skew', flex, flex_codes)
         show('flex12_eye_mv', flex_eye['height'] * 1e3)
         show('flex12_eye_width_ui', flex_eye['width'])
 

@@ -7,8 +7,10 @@ UI = lane.UI
 STEP = 1e-12
 
 
-def far_end(levels, latency, b_late=0.0, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0), edge=30e-12, stop_margin=3e-9):
-    """Far-end pad waveforms of ideal wires with tanh edges, 0.45 V a level around 0.9 V, mid moved by an offset."""
+def far_end(levels, latency, b_late=0.0, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0), edge=30e-12, stop_margin=3e-9,
+            rise_late=(0.0, 0.0, 0.0), fall_late=(0.0, 0.0, 0.0), odd_late=(0.0, 0.0, 0.0)):
+    """Far-end pad waveforms of ideal wires with tanh edges, 0.45 V a level around 0.9 V, mid moved by an offset.
+    Each wire's edges move by its rising or falling delay, and by its odd delay on odd symbols."""
     t = np.arange(0, lane.START + len(levels) * UI + latency + stop_margin, STEP)
     waves = []
     for column, delay, offset in zip(range(3), (a_late, b_late, 0.0), mid_offsets):
@@ -18,20 +20,23 @@ def far_end(levels, latency, b_late=0.0, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0)
         for index, level in enumerate(levels[:, column]):
             if level != previous:
                 edge_time = lane.START + index * UI + latency + delay
+                edge_time += rise_late[column] if level > previous else fall_late[column]
+                edge_time += odd_late[column] if index % 2 else 0.0
                 v += (volts[level] - volts[previous]) * 0.5 * (1 + np.tanh((t - edge_time) / edge))
                 previous = level
         waves.append(v)
     return t, waves
 
 
-def lane_data(b_late=0.0, plant=None, current=-10e-3, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0)):
+def lane_data(b_late=0.0, plant=None, current=-10e-3, a_late=0.0, mid_offsets=(0.0, 0.0, 0.0), **edges):
     states, prbs_symbols, toggle_count = lane.symbol_stream()
     if plant is not None:
         states = list(states)
         states[plant] = next(state for state in symbols.STATES
                              if state not in (states[plant - 1], states[plant], states[plant + 1]))
     levels = symbols.states_to_levels(states)
-    t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late, a_late=a_late, mid_offsets=mid_offsets)
+    t, (va, vb, vc) = far_end(levels, latency=6.2e-9, b_late=b_late, a_late=a_late, mid_offsets=mid_offsets,
+                              **edges)
     data = {'time': t, 'v(far_a)': va, 'v(far_b)': vb, 'v(far_c)': vc, 'v(cal_res)': np.zeros(t.shape)}
     for group in lane.SUPPLIES:
         data[f'i(vdd_{group})'] = np.full(t.shape, current / len(lane.SUPPLIES))
@@ -49,6 +54,9 @@ def test_clean_stream_has_no_errors_and_full_eye():
     assert figures['eye_width_ui'] > 0.7
     assert figures['power_mw'] == pytest.approx(18.0, rel=1e-6)
     assert abs(figures['skew_ps']) < 1
+    for wire in 'abc':
+        for label in ('rise', 'fall', 'even', 'odd'):
+            assert abs(figures[f'wire_{wire}_{label}_ps']) < 0.5
 
 
 @pytest.mark.parametrize('b_late', [23e-12, -23e-12])
@@ -57,7 +65,52 @@ def test_skew_sign_follows_wire_b(b_late):
     figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
     assert not failures
     assert figures['skew_bc_minus_ca_ps'] == pytest.approx(b_late * 1e12, abs=1)
+    assert figures['skew_rise_ps'] == pytest.approx(b_late * 1e12, abs=1)
+    assert figures['skew_fall_ps'] == pytest.approx(b_late * 1e12, abs=1)
     assert figures['skew_ps'] == pytest.approx(23, abs=1)
+    assert figures['wire_b_minus_c_ps'] == pytest.approx(b_late * 1e12, abs=0.5)
+    assert figures['wire_a_minus_c_ps'] == pytest.approx(0, abs=0.5)
+
+
+# Wire B's rising edges 30 ps late and its falling ones 10 ps early, then the other way round: the toggle's
+# rising BC crossings follow B's rising edges, and the row takes the worse of the two.
+@pytest.mark.parametrize('rise_b, fall_b, edge', [(30e-12, -10e-12, 'rising'), (10e-12, -30e-12, 'falling')])
+def test_skew_at_the_worse_edge(rise_b, fall_b, edge):
+    data, states, prbs_symbols, toggle_count = lane_data(rise_late=(0.0, rise_b, 0.0), fall_late=(0.0, fall_b, 0.0))
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
+    assert figures['skew_rise_ps'] == pytest.approx(rise_b * 1e12, abs=1)
+    assert figures['skew_fall_ps'] == pytest.approx(fall_b * 1e12, abs=1)
+    assert figures['skew_bc_minus_ca_ps'] == pytest.approx((rise_b + fall_b) / 2 * 1e12, abs=1)
+    assert figures['skew_ps'] == pytest.approx(30, abs=1)
+    assert figures['skew_worse_edge'] == edge
+    assert figures['wire_b_rise_ps'] - figures['wire_b_fall_ps'] == pytest.approx(40, abs=0.5)
+    assert figures['wire_a_rise_ps'] - figures['wire_a_fall_ps'] == pytest.approx(0, abs=0.5)
+
+
+# A 20 ps late on every edge, C 12 ps late on odd symbols only
+def test_each_wire_timed_from_prbs_edges():
+    data, states, prbs_symbols, toggle_count = lane_data(a_late=20e-12)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
+    assert figures['wire_a_minus_c_ps'] == pytest.approx(20, abs=0.5)
+    assert figures['wire_b_minus_c_ps'] == pytest.approx(0, abs=0.5)
+    assert figures['wire_a_rise_ps'] == pytest.approx(20 * 2 / 3, abs=0.5)
+    assert figures['wire_c_fall_ps'] == pytest.approx(-20 / 3, abs=0.5)
+
+    data, states, prbs_symbols, toggle_count = lane_data(odd_late=(0.0, 0.0, 12e-12))
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert not failures
+    assert figures['wire_c_odd_ps'] - figures['wire_c_even_ps'] == pytest.approx(12, abs=0.5)
+    assert figures['wire_a_odd_ps'] - figures['wire_a_even_ps'] == pytest.approx(0, abs=0.5)
+
+
+def test_a_wire_that_does_not_follow_its_levels_is_not_timed():
+    data, states, prbs_symbols, toggle_count = lane_data()
+    data['v(far_c)'] = np.full(data['time'].shape, 0.9)
+    figures, failures = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
+    assert any(failure.startswith('wire timing:') and 'wire C' in failure for failure in failures)
+    assert not any(name.startswith('wire_') for name in figures)
 
 
 # Mid levels moved up by 0.1 V on one wire and 0.05 V on another take that much off the inner eye of every

@@ -2,26 +2,30 @@ import numpy as np
 import pytest
 
 from ratetrio.measure import (MeasureError, align, best_phase, inner_eye, load_wrdata, mean_power,
-                              on_grid, pair_waveforms, sample_states, sent_pair_signs, skew_toggle,
-                              worst_pair_eye)
+                              on_grid, pair_waveforms, sample_states, sent_pair_signs, skew_edges, skew_toggle,
+                              wire_timing, worse_edge, worst_pair_eye)
 from ratetrio.symbols import encode, fold_symbols, prbs7, states_to_levels, toggle_states
 
 UI = 400e-12
 
 
-def wire_waveform(t, levels, delay=0.0, swing=0.2, offset=0.0, tau=25e-12):
-    v = np.full_like(t, levels[0] * swing + offset)
+def wire_waveform(t, levels, delay=0.0, swing=0.2, offset=0.0, tau=25e-12, rise=0.0, fall=0.0, odd=0.0,
+                  volts=None):
+    """Tanh edges between levels, each moved by its direction and by the parity of the symbol it starts."""
+    volts = volts or {level: level * swing for level in (-1, 0, 1)}
+    v = np.full_like(t, volts[levels[0]] + offset)
     for index in range(1, len(levels)):
-        step = (levels[index] - levels[index - 1]) * swing
-        v += step * (1 + np.tanh((t - index * UI - delay) / tau)) / 2
+        step = volts[levels[index]] - volts[levels[index - 1]]
+        at = index * UI + delay + (rise if step > 0 else fall) + (odd if index % 2 else 0.0)
+        v += step * (1 + np.tanh((t - at) / tau)) / 2
     return v
 
 
-def toggle_wires(delay_a=0.0, delay_b=0.0, offset_c=0.0, count=30):
+def toggle_wires(delay_a=0.0, delay_b=0.0, offset_c=0.0, count=30, rise_b=0.0, fall_b=0.0):
     t = np.arange(0, count * UI, 1e-12)
     levels = states_to_levels(toggle_states(count))
     va = wire_waveform(t, levels[:, 0], delay_a)
-    vb = wire_waveform(t, levels[:, 1], delay_b)
+    vb = wire_waveform(t, levels[:, 1], delay_b, rise=rise_b, fall=fall_b)
     vc = wire_waveform(t, levels[:, 2], offset=offset_c)
     return t, pair_waveforms(va, vb, vc)
 
@@ -317,6 +321,126 @@ def test_skew_toggle_too_few_crossings():
         skew_toggle(t, pairs['bc'], pairs['ca'], 2.5 * UI, 5.5 * UI)
     with pytest.raises(MeasureError):
         skew_toggle(t, pairs['bc'], np.zeros_like(t) + 0.1, 2.5 * UI, 20.5 * UI)
+
+
+# B's rising edges 30 ps late and its falling ones 10 ps early, then the other way round
+@pytest.mark.parametrize('rise_b, fall_b, edge', [(30e-12, -10e-12, 'rising'), (10e-12, -30e-12, 'falling')])
+def test_skew_edges_apart(rise_b, fall_b, edge):
+    t, pairs = toggle_wires(rise_b=rise_b, fall_b=fall_b)
+    skews, counts = skew_edges(t, pairs['bc'], pairs['ca'], 2 * UI + 100e-12, 20 * UI + 100e-12)
+    assert skews['rising'] == pytest.approx(rise_b * 1e12, abs=0.3)
+    assert skews['falling'] == pytest.approx(fall_b * 1e12, abs=0.3)
+    assert (counts['rising'], counts['falling']) == (9, 9)
+    assert worse_edge(skews) == pytest.approx((30.0, edge), abs=0.3)
+
+    average, _ = skew_toggle(t, pairs['bc'], pairs['ca'], 2 * UI + 100e-12, 20 * UI + 100e-12)
+    assert average == pytest.approx((rise_b + fall_b) / 2 * 1e12, abs=0.3)
+
+
+# C 60 mV off mid on 0.2 V levels with 25 ps tanh edges: each pair crosses 25 ps * atanh(0.3) = 7.74 ps off its
+# edge, later for BC and earlier for CA on a rising crossing and the other way on a falling one.
+@pytest.mark.parametrize('offset_c, edge', [(0.06, 'rising'), (-0.06, 'falling')])
+def test_skew_edges_split_by_mid_offset(offset_c, edge):
+    t, pairs = toggle_wires(delay_b=37e-12, offset_c=offset_c)
+    skews, _ = skew_edges(t, pairs['bc'], pairs['ca'], 2 * UI + 100e-12, 20 * UI + 100e-12)
+    split = 2 * 25 * np.arctanh(0.3) * np.sign(offset_c)
+    assert skews['rising'] == pytest.approx(37 + split, abs=0.3)
+    assert skews['falling'] == pytest.approx(37 - split, abs=0.3)
+    assert worse_edge(skews) == pytest.approx((37 + abs(split), edge), abs=0.3)
+
+
+def test_worse_edge_picks_the_larger_magnitude():
+    assert worse_edge({'rising': -12.0, 'falling': 5.0}) == (12.0, 'rising')
+    assert worse_edge({'rising': 5.0, 'falling': -12.0}) == (12.0, 'falling')
+    assert worse_edge({'falling': 7.0, 'rising': -7.0}) == (7.0, 'rising')
+
+
+@pytest.mark.parametrize('skews', [{}, {'rising': 1.0}, {'rising': 1.0, 'falling': 2.0, 'both': 3.0},
+                                   {'rising': float('nan'), 'falling': 2.0}])
+def test_worse_edge_bad_input(skews):
+    with pytest.raises(MeasureError):
+        worse_edge(skews)
+
+
+# wire timing from PRBS edges
+
+def timing_case(delays=((0, 0, 0), (0, 0, 0), (0, 0, 0)), common=60e-12, volts=None):
+    """PRBS trio states on three wires, each with its (rising, falling, odd) delays in ps."""
+    states = encode(fold_symbols(prbs7(3 * 127)), start='+y')
+    levels = states_to_levels(states)
+    t = np.arange(0, (len(states) + 1) * UI, 1e-12)
+    wires = [wire_waveform(t, levels[:, column], common, rise=rise * 1e-12, fall=fall * 1e-12, odd=odd * 1e-12,
+                           volts=volts)
+             for column, (rise, fall, odd) in enumerate(delays)]
+    return t, wires, levels
+
+
+def test_wire_timing_known_delays():
+    # rising and falling means of 4, 0 and 2 ps put the reference at 2 ps, whatever the common delay
+    volts = {-1: -0.25, 0: 0.0, 1: 0.18}
+    t, wires, levels = timing_case(((12, -4, 0), (0, 0, 0), (6, -2, 0)), volts=volts)
+    figures = wire_timing(t, wires, levels, 0.0, UI, 10, 110)
+    expected = {'a': (10, -6), 'b': (-2, -2), 'c': (4, -4)}
+    for wire, (rising, falling) in expected.items():
+        assert figures[wire]['rising'] == pytest.approx(rising, abs=0.2)
+        assert figures[wire]['falling'] == pytest.approx(falling, abs=0.2)
+        assert 60 < figures[wire]['transitions'] < 110
+    assert figures['a_minus_c'] == pytest.approx(2.0, abs=0.2)
+    assert figures['b_minus_c'] == pytest.approx(-2.0, abs=0.2)
+
+
+def test_wire_timing_even_and_odd_symbols():
+    t, wires, levels = timing_case(((0, 0, 0), (0, 0, 8), (0, 0, -5)))
+    figures = wire_timing(t, wires, levels, 0.0, UI, 10, 110, phase=0.6)
+    assert figures['a']['odd'] - figures['a']['even'] == pytest.approx(0.0, abs=0.2)
+    assert figures['b']['odd'] - figures['b']['even'] == pytest.approx(8.0, abs=0.2)
+    assert figures['c']['odd'] - figures['c']['even'] == pytest.approx(-5.0, abs=0.2)
+    assert figures['a']['rising'] - figures['a']['falling'] == pytest.approx(0.0, abs=0.2)
+
+
+def test_wire_timing_bad_input():
+    t, wires, levels = timing_case()
+    with pytest.raises(MeasureError, match='three'):
+        wire_timing(t, wires[:2], levels, 0.0, UI, 10, 110)
+    with pytest.raises(MeasureError):
+        wire_timing(t, wires, levels[:, :2], 0.0, UI, 10, 110)
+    with pytest.raises(MeasureError):
+        wire_timing(t, wires, 2 * levels, 0.0, UI, 10, 110)
+    with pytest.raises(MeasureError):
+        wire_timing(t, wires, levels, 0.0, UI, 10, 200)
+    with pytest.raises(MeasureError):
+        wire_timing(t, wires, levels, 20e-9, UI, 10, 110)
+    garbled = [wires[0], wires[1].copy(), wires[2]]
+    garbled[1][3000] = np.nan
+    with pytest.raises(MeasureError):
+        wire_timing(t, garbled, levels, 0.0, UI, 10, 110)
+
+
+def test_wire_timing_refuses_wires_that_do_not_follow_their_levels():
+    t, wires, levels = timing_case()
+    with pytest.raises(MeasureError, match='wire B .* order'):
+        wire_timing(t, [wires[0], -wires[1], wires[2]], levels, 0.0, UI, 10, 110)
+    with pytest.raises(MeasureError, match='wire C'):
+        wire_timing(t, [wires[0], wires[1], np.zeros_like(t)], levels, 0.0, UI, 10, 110)
+
+
+
+# Wire A sent otherwise than its waveform shows, in one symbol and then in one of every ten: a single wrong
+# symbol leaves its two transitions out, while a wire that often misses its edges is refused.
+def test_wire_timing_leaves_out_a_wrong_symbol():
+    t, wires, levels = timing_case(((12, -4, 0), (0, 0, 0), (0, 0, 0)))
+    lone = [n for n in range(20, 110) if levels[n - 1, 0] == levels[n + 1, 0] == 0 and levels[n, 0] != 0]
+    changed = levels.copy()
+    changed[lone[0], 0] = -levels[lone[0], 0]
+    figures = wire_timing(t, wires, changed, 0.0, UI, 10, 110)
+    assert figures['a']['missed'] == 2
+    assert figures['b']['missed'] == figures['c']['missed'] == 0
+    assert figures['a']['rising'] - figures['a']['falling'] == pytest.approx(16.0, abs=0.2)
+
+    for index in lone[::2]:
+        changed[index, 0] = -levels[index, 0]
+    with pytest.raises(MeasureError, match=f'wire A does not cross into [0-9]+ of .* symbol {lone[0]}'):
+        wire_timing(t, wires, changed, 0.0, UI, 10, 110)
 
 
 # power

@@ -19,7 +19,7 @@ def smooth_pulse(time, peak, centre=2e-9, width=UI, edge=120e-12):
 
 
 def synthetic_runs(peak=0.1, coupling=0.0, step_ps=6.0, levels=(1.2, 0.9, 0.6), amplitudes=(1, 1, 1),
-                   shape=None):
+                   shape=None, fall_step_ps=None):
     time = np.arange(0, 6e-9, STEP)
     pulse = smooth_pulse(time, peak) if shape is None else shape(time)
     response = np.zeros((3, 3, len(time)))
@@ -28,7 +28,7 @@ def synthetic_runs(peak=0.1, coupling=0.0, step_ps=6.0, levels=(1.2, 0.9, 0.6), 
             response[wire, pad] = amplitudes[wire] * pulse * (1.0 if wire == pad else -coupling)
     codes = np.arange(64)
     rise = 300 + step_ps * codes
-    fall = 305 + step_ps * codes
+    fall = 305 + (step_ps if fall_step_ps is None else fall_step_ps) * codes
     return pulses.BlockRuns(rise, fall, time, response, np.array([levels] * 3, dtype=float),
                              pulses.FIRST_CUT)
 
@@ -79,6 +79,65 @@ def test_mid_offset_cancels_in_averaged_detector():
             assert shifted.cal_res(0, 0) == plain.cal_res(0, 0)
             # the rising crossings alone move by more than the skew
             assert abs(rising_only_ps(shifted, 0, 0) - rising_only_ps(plain, 0, 0)) > 6.0
+
+
+# A and C 6 ps a code on the rising clock edge and 5 ps on the falling one. Odd symbols leave on the rising
+# edge, and the toggle's rising BC crossings are B's rises on odd symbols, so five codes against B 40 ps late
+# leave 40 - 30 ps on the rising crossings and 40 - 25 ps on the falling ones; with B 20 ps late, -10 and -5 ps.
+@pytest.mark.parametrize('b_offset_ps, rising, falling, worse', [(40.0, 10.0, 15.0, 15.0), (20.0, -10.0, -5.0, 10.0)])
+def test_rising_and_falling_skews_from_edge_delays(b_offset_ps, rising, falling, worse):
+    skew_model = model.Model(synthetic_runs(fall_step_ps=5.0), b_offset_ps)
+    skews = skew_model.toggle_skews_ps(5, 0)
+    assert skews['rising'] == pytest.approx(rising, abs=0.1)
+    assert skews['falling'] == pytest.approx(falling, abs=0.1)
+    assert skew_model.residual_ps(5, 0) == pytest.approx(worse, abs=0.1)
+    assert skew_model.toggle_skew_ps(5, 0) == pytest.approx((rising + falling) / 2, abs=0.1)
+    assert skew_model.cal_res(5, 0) == int(rising + falling < 0)
+
+
+def test_mid_offset_splits_the_edges_but_not_the_detector():
+    runs = synthetic_runs(coupling=0.05)
+    plain = model.Model(runs, 3.0)
+    for mid in (6.0, -6.0):
+        shifted = model.Model(runs, 3.0, mid_offset_pct=mid)
+        skews = shifted.toggle_skews_ps(0, 0)
+        assert shifted.toggle_skew_ps(0, 0) == pytest.approx(plain.toggle_skew_ps(0, 0), abs=0.1)
+        assert np.sign(skews['rising'] - skews['falling']) == np.sign(mid)
+        assert shifted.residual_ps(0, 0) > plain.residual_ps(0, 0) + 6.0
+
+
+# A lone symbol of wire A starts on the edge that launches it and ends on the next one: at code 10 with 6 ps a
+# code rising and 5 ps falling, an even symbol moves its rise by 50 ps and its fall by 60 ps, an odd one the
+# other way round.
+@pytest.mark.parametrize('symbol, rise_ps, fall_ps', [(2, 50.0, 60.0), (3, 60.0, 50.0)])
+def test_each_edge_of_a_symbol_on_its_own_clock_edge(symbol, rise_ps, fall_ps):
+    skew_model = model.Model(synthetic_runs(fall_step_ps=5.0), 0.0)
+    levels = np.zeros((6, 3), dtype=int)
+    levels[symbol, 0] = 1
+    t, base = skew_model.waveform(levels, 0, 0)
+    _, moved = skew_model.waveform(levels, 10, 0)
+    half = base[0].max() / 2
+    for wave in (base, moved):
+        assert wave[0].max() == pytest.approx(0.1, abs=1e-3)
+    edges = [measure._crossings(t, wave[0] - half)[0] for wave in (base, moved)]
+    assert len(edges[0]) == len(edges[1]) == 2
+    assert 1e12 * (edges[1][0] - edges[0][0]) == pytest.approx(rise_ps, abs=0.2)
+    assert 1e12 * (edges[1][1] - edges[0][1]) == pytest.approx(fall_ps, abs=0.2)
+
+
+def test_symbol_with_unequal_edges_leaves_no_tail():
+    # a pulse that rises slower than it falls, as the driver's does, summed over UIs leaves a ripple
+    def lopsided(time):
+        rise = 0.5 * (1 + np.tanh((time - 1.8e-9) / 80e-12))
+        fall = 0.5 * (1 + np.tanh((time - 1.8e-9 - UI) / 30e-12))
+        return 0.1 * (rise - fall)
+
+    skew_model = model.Model(synthetic_runs(shape=lopsided, fall_step_ps=5.0), 0.0)
+    shapes = skew_model.symbol_responses(10, 0)
+    after = skew_model.time > 1.8e-9 + 3 * UI
+    assert np.abs(shapes[:, :, :, after]).max() < 1e-6
+    assert shapes[0, 0, 0].sum() * STEP == pytest.approx((UI + 10e-12) * 0.1, rel=0.01)
+    assert shapes[1, 0, 0].sum() * STEP == pytest.approx((UI - 10e-12) * 0.1, rel=0.01)
 
 
 def test_asymmetric_low_level_cancels_too():
@@ -373,3 +432,14 @@ def test_statistical_eye_window_follows_trained_delays():
     assert moved['height'] == pytest.approx(aligned['height'], abs=0.5e-3)
     assert moved['width'] == pytest.approx(aligned['width'], abs=0.01)
     assert 0.3 < moved['width'] < 0.99
+
+
+def test_model_bench_prints_both_edges(capsys):
+    from ratetrio import modelbench
+    skew = model.SkewModel(model.Model(synthetic_runs(fall_step_ps=5.0), 40.0), 'blocks.npz')
+    modelbench.show_skew('skew_b_late', skew, (5, 0))
+    lines = dict(line.split(' = ') for line in capsys.readouterr().out.splitlines())
+    assert list(lines) == ['skew_b_late_ps', 'skew_b_late_rise_ps', 'skew_b_late_fall_ps']
+    assert float(lines['skew_b_late_ps']) == pytest.approx(15.0, abs=0.1)
+    assert float(lines['skew_b_late_rise_ps']) == pytest.approx(10.0, abs=0.1)
+    assert float(lines['skew_b_late_fall_ps']) == pytest.approx(15.0, abs=0.1)
