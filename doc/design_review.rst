@@ -447,8 +447,18 @@ to R5-15.
      - The row's figure is the larger of the two, CAL_RES keeps the average (R2-1), the lane prints each
        wire's rising and falling timing from PRBS edges, and the line's edges are balanced so that the split
        does not depend on the code (R5-16).
-     - Not fixed in this round. It comes with the balanced line, in the work on ``delay_mux`` before the
-       block is drawn.
+     - The skew rows of bench ``lane`` and bench ``model`` are now the worse edge, and both benches print
+       the rising-only and falling-only skews with it. The model takes them from its own waveform, in which
+       each transition carries the delay of its own ``ckd`` edge (failure note on model symbols on the
+       wrong clock edge). The lane also prints each wire's rising, falling, even and odd timing from the
+       PRBS edges, and A and B against C (lane notes, section Skew and wire timing). Read with today's
+       measurement, the lane waveforms of the clean-clone run of 0aa20bb give 19.1, 24.0 and 9.2 ps at tt,
+       ss and ff (rising edge each time), and every wire there rises 27 to 48 ps later than it falls at
+       tt and ss, on B at code 0 as on A and C, so most of the split is the driver's and the balanced line
+       alone will not bring the row under 15 ps (failure note on wires that rise later than they fall).
+       Bench ``model`` on this branch before merge gives 7.3 and 6.7 ps at tt with B late and early
+       (model), and 5.3 and 15.9 ps at ss, against 0.2, 2.7, 4.6 and 5.8 ps averaged. ``skew_lane`` at tt
+       and ss and ``skew_model_b_early`` at ss are in the pending list. The balanced line is not built yet.
    * - R5-10
      - The driver's groups are weighted by ``m`` on the ``sst_seg`` instance, while the kit devices inside
        keep ``mult`` = 1, so each group is one mismatch draw at unit-leg sigma, about eight times too wide

@@ -9,6 +9,84 @@ seven words of PRBS7. ngspice then carries those rails from ``ser5`` through the
 bench model, and the bench compares the decoded symbols with those that the logic sent. The same
 symbols go through the model, so its eye can be compared with the transistor eye.
 
+Skew and wire timing
+--------------------
+
+The skew row is read over the toggle word after the warm-up. For every rising crossing of BC the bench takes
+the time to the nearest rising crossing of CA, and likewise for the falling crossings. The two means are
+``skew_rise_ps`` and ``skew_fall_ps``, positive when B is late. The row's figure ``skew_ps`` is the larger
+magnitude of the two (finding R5-9), and ``skew_worse_edge`` names the edge it came from.
+``skew_bc_minus_ca_ps`` is their mean, which is what the far-end phase detector and training null, so it is
+small after training while the worse edge need not be. An error of C's mid level, or wires whose rising and
+falling transitions arrive at different times, move the two in opposite directions.
+
+The toggle holds C at mid, so it says nothing about C's own delay (finding R5-6). The bench therefore also
+times every wire from the PRBS symbols of the eye window. A transition into symbol *n* is timed where the
+wire's far-end pad crosses halfway between its far-end levels of the two symbols, nearest to the nominal edge,
+which is the first symbol's time from the AB correlation plus *n* UI. Each level is the wire's median voltage at
+the eye's best sampling phase over the symbols that sent it. The crossing times are averaged over four groups
+of transitions (X is a, b or c):
+
+======================== ========================================================================
+Figure                   Transitions averaged
+======================== ========================================================================
+``wire_X_rise_ps``       wire X to a higher level (low to mid, mid to high, low to high)
+``wire_X_fall_ps``       wire X to a lower level
+``wire_X_even_ps``       wire X into an even symbol, launched on the falling ``ckd`` edge
+``wire_X_odd_ps``        wire X into an odd symbol, launched on the rising ``ckd`` edge
+``wire_a_minus_c_ps``    A's mean of rise and fall less C's, positive when A is later
+``wire_b_minus_c_ps``    B's mean of rise and fall less C's
+======================== ========================================================================
+
+The first four are taken against a common reference, the mean of the six rising and falling figures, so that
+the rising and falling figures of the three wires add up to zero. The difference between a wire's rising and
+falling figures is its rise-to-fall split, which a driver with unequal pull-up and pull-down gives, and the
+difference between its even and odd figures is its split between the two ``ckd`` edges, which the delay line
+and the multiplexers give. Symbols are counted from the first rail bit, and even rail bits leave while ``ckd``
+is low (delay path notes, section Latches and multiplexers). A transition that does not cross within half a UI
+of its edge, as happens around a wrong symbol, is left out, and a wire that misses more than 5 % of its
+transitions, or whose far-end levels are not in the order of the sent ones, is not timed. The measurement is
+``ratetrio.measure.wire_timing``.
+
+The figures below are from the lane waveforms of the clean-clone run of commit 0aa20bb (transistors, trained
+codes 25, 16 and 43 for A and C and 0 for B), read again with today's ``analyse``. The rails were taken from
+the PWL sources of each recorded deck, and the eye, symbol count and average skew came out as the run printed
+them. The lane was not simulated again.
+
+============================ ============= ============= ============= ==========
+Figure (ps)                  tt            ss            ff            Limit
+============================ ============= ============= ============= ==========
+``skew_rise_ps``             19.1          24.0          9.2
+``skew_fall_ps``             −10.7         −19.2         −3.4
+``skew_bc_minus_ca_ps``      4.2           2.4           2.9
+``skew_ps``, worse edge      19.1          24.0          9.2           at most 15
+A rise / fall                17.8 / −14.0  25.8 / −20.7  9.4 / −4.9
+B rise / fall                9.8 / −17.5   16.9 / −25.5  1.5 / −11.0
+C rise / fall                17.4 / −13.5  25.7 / −22.2  8.1 / −3.1
+A even / odd                 8.2 / −6.0    −8.2 / 11.4   16.1 / −12.6
+B even / odd                 6.0 / −12.6   2.1 / −10.0   8.4 / −16.2
+C even / odd                 6.2 / −1.0    −12.6 / 16.8  17.1 / −10.5
+``wire_a_minus_c_ps``        0.0           0.8           −0.3
+``wire_b_minus_c_ps``        −5.7          −6.0          −7.2
+============================ ============= ============= ============= ==========
+
+Every wire rises later than it falls, by 27 to 32 ps at tt, 42 to 48 ps at ss and 11 to 14 ps at ff, whatever its
+code, so most of the gap between the toggle's two edges is not the delay line's. The same function on the near-end
+pads of the same runs gives 10 to 16 ps at tt, 16 to 29 ps at ss and 1 to 8 ps at ff, so the split is already
+there at the pads and grows in the channel. The worse edge is over the limit at tt and ss (failure note on wires
+that rise later than they fall). A and C arrive together within 1 ps, and B arrives 6 to 7 ps before them, because
+the averaged detector's zero is not at equal arrival on the coupled channel (model notes, section Phase detector
+and residual skew).
+
+The model does not place B as the lane does. Its waveform of the same symbols at the same codes, built from the
+block runs of the same run, puts B 13.2, 19.9 and 15.0 ps before C at the far end. At the near-end pads of the
+lane A is 103.8, 103.8 and 105.2 ps after B, while the delay table that the model trains on gives 107.9, 111.8
+and 108.9 ps between the trained codes and code 0 (mean of both edges). The lane's line therefore moves A and C
+4 to 8 ps less against B than the table says, which is more than the skew budget's 2 ps for the model against
+the transistor delay. The model takes every wire's delays from one table, a line on the ``ck_a`` branch of
+``ck_buf``, while in the lane wire B's line hangs on the ``ck_b`` branch, which also drives the line replica.
+A difference between the branches would account for part of it, but that has not been run apart.
+
 Cost
 ----
 

@@ -39,36 +39,54 @@ run, and levels that are not in the order high, mid, low.
 Waveform
 --------
 
-The far-end pads are a sum of shifted pulse responses. For pad *p* and a stream of symbols *n*,
+The far-end pads are a sum of pulse responses, one for each symbol of each wire. A symbol's response starts on
+the clock edge that launches the symbol and ends on the edge that launches the next, so every transition of a
+wire carries the delay of its own edge. For pad *p* and a stream of symbols *n*,
 
 .. math::
 
-   v_p(t) = \sum_n \sum_{w \in \{A,B,C\}} g_w(l_w[n])\, h_{w,p}\bigl(t - nT - d_w(n)\bigr)
+   v_p(t) = \sum_n \sum_{w \in \{A,B,C\}} g_w(l_w[n])\, h_{w,p}\bigl(t - nT - D_w(n, t - nT)\bigr)
 
 where *l_w[n]* is the level (−1, 0 or +1) of wire *w* in symbol *n*, *T* is one UI (400 ps), *h_w,p* is the
 response of pad *p* to one UI of wire *w* from mid to high, and *g_w(+1) = 1*, *g_w(0) = 0* and
 *g_w(−1) = −(mid − low)/(high − mid)* from the driver's own levels, so a mid level that is off centre is kept.
-The delay of a wire is that of its code on the clock edge that launches the symbol, taken from code 0,
+The shift *D_w(n, t)* is *d_w(n)* up to the half-height point of the rise of *h_w,w*, *d_w(n+1)* from one UI
+later on, and goes over linearly in between, so the pulse is stretched or shortened by the difference of the
+two edges. We stretch the pulse rather than sum step responses built from it, because the driver's rising and
+falling edges differ. A sum of pulses then carries a ripple every UI (12 mV peak to peak at tt and 26 mV at ss
+in the block runs of the clean-clone run of commit 0aa20bb), and a step response would pass it on to every
+later symbol as a tail. The delay of a wire is that of its code on the clock edge that launches the symbol,
+taken from code 0,
 
 .. math::
 
    d_A(n) = d_C(n) = D_e(\mathrm{dly\_ac}) - D_e(0), \qquad
    d_B(n) = D_e(\mathrm{dly\_b}) - D_e(0) + \Delta_B
 
-with *e* the rising ``ckd`` edge for even symbols and the falling edge for odd ones, and Δ_B the channel offset
-of wire B (positive when B is late). The channel carries its offset in a lossless line, so the block runs use
-``b_offset_ps = 0`` and the model adds Δ_B as a pure delay. The three pairs are *v_A − v_B*, *v_B − v_C* and
+with *e* the falling ``ckd`` edge for even symbols and the rising edge for odd ones, because ``delay_mux`` sends
+the even rail bit while ``ckd`` is low (delay path notes, section Latches and multiplexers), and Δ_B the channel
+offset of wire B (positive when B is late). The channel carries its offset in a lossless line, so the block runs
+use ``b_offset_ps = 0`` and the model adds Δ_B as a pure delay. The three pairs are *v_A − v_B*, *v_B − v_C* and
 *v_C − v_A*.
+
+The post tap's second edge, one UI after the end of the symbol, takes the delay of the symbol's end rather than
+that of its own clock edge. The post tap is about a fifth of the swing. The model has one pulse response per
+wire, so a driver whose rising edges are slower than its falling ones is not modelled (see Comparison with the
+transistor lane).
 
 Phase detector and residual skew
 --------------------------------
 
 The model sends 48 symbols of the toggle pattern (A and B in opposite phase, C at mid) and reads the last 16.
-For every rising crossing of BC it takes the time to the nearest rising crossing of CA, and likewise for the
-falling crossings. The BC-to-CA delay is the mean of the rising and the falling means, so an error of C's mid
-level, which moves the two crossings in opposite directions, cancels. CAL_RES is 1 when this delay is negative
-(B early), and the residual skew is its magnitude at the trained codes. The measurement is the one the lane bench
-uses (``skew_toggle``).
+For every rising crossing of BC it takes the time to the nearest rising crossing of CA, which gives the
+rising-only skew, and likewise the falling-only skew from the falling crossings (``skew_edges``, as in the lane
+bench). The toggle's rising BC crossings are B's rises, which fall on odd symbols, so the rising-only skew comes
+from the rising ``ckd`` edge and the falling-only skew from the falling one.
+
+The phase detector takes the mean of the two, so an error of C's mid level, which moves the two crossings in
+opposite directions, cancels (finding R2-1). CAL_RES is 1 when this mean is negative (B early), and training
+does not look at anything else. The residual skew is the larger magnitude of the rising-only and the
+falling-only skew at the trained codes (finding R5-9), since a receiver sees both edges.
 
 The detector's zero is not at equal launch times. Wire B is the middle one of the coupled group, so C picks up
 more of B's edge than of A's. With all three wires launched together the averaged BC-to-CA delay was 7.7 ps in a
@@ -109,8 +127,13 @@ For the plant the model is written as
 
    {"skew": {"kind": "model", "npz": "<run folder>/model_blocks.npz", "b_offset_ps": 100, "mid_offset_pct": 0}}
 
-and ``ratetrio.model.SkewModel.from_spec`` reads it back, with ``cal_res(dly_ac, dly_b)`` and
-``residual_ps(dly_ac, dly_b)``. ``mid_offset_pct`` adds a fixed offset to pad C, as a share of the far-end swing.
+and ``ratetrio.model.SkewModel.from_spec`` reads it back, with ``cal_res(dly_ac, dly_b)``,
+``toggle_skews_ps(dly_ac, dly_b)`` (rising-only and falling-only) and ``residual_ps(dly_ac, dly_b)`` (the worse
+of the two). ``mid_offset_pct`` adds a fixed offset to pad C, as a share of the far-end swing.
+
+Every skew figure of the bench is the residual at the worse edge, and the bench prints the two edges with it
+(for example ``skew_b_late_ps``, ``skew_b_late_rise_ps`` and ``skew_b_late_fall_ps``, likewise for B early, the
+worst of the sweep, the mid-level cases and the flex). Their mean is what training nulled.
 
 Statistical eye
 ---------------
@@ -119,7 +142,8 @@ The eye of each pair is built over every state sequence that the encoder can sen
 response. Each symbol moves to any of the five other states with equal probability, so the distribution of the
 sum of all cursors can be carried along the sequence as six distributions, one per current state, each step
 being *P'[s] = shift((ΣP − P[s]) / 5, c[s])*. At the sampled symbol the six are split by the sign of the pair in
-that state. Cursors below 0.1 % of the main one are not carried but added at their worst case. The
+that state. The cursors come from the symbol responses of the waveform above, each with the parity of its own
+symbol. Cursors below 0.1 % of the main one are not carried but added at their worst case. The
 distributions are kept on a 0.2 mV grid at every picosecond of sampling phase, then convolved with Gaussian
 noise, and random jitter is applied as a Gaussian mixture of neighbouring phases. The inner eye height at a
 phase is the distance between the level that the lower tail of the "+" distribution reaches with probability
@@ -158,25 +182,34 @@ equally narrow at 0.734 UI (47 of 64 phases) and CA is 0.750 UI. The model's wid
 6.4 % on AB, which the comparison now reports. Widths come in steps of 1/64 UI, so one phase on a 47-phase
 eye is 2.1 % of width error.
 
+The eye agrees better than the skew does. On the lane waveforms of the clean-clone run of commit 0aa20bb the
+toggle's rising-only and falling-only skews are 19.1 and −10.7 ps at tt, 24.0 and −19.2 ps at ss and 9.2 and
+−3.4 ps at ff (transistors), while today's model of the same codes, built from that run's block runs, gives
+−7.3 and 6.9, −3.7 and −5.3, and −5.2 and 2.0 ps. The lane's wires rise 27 to 48 ps later than they fall at
+tt and ss, which one pulse response per wire cannot give, and its line moves A and C 4 to 8 ps less against B
+than the delay table says (lane notes, section Skew and wire timing). The model's residual skew is therefore
+no bound on the lane's.
+
 Results
 -------
 
-The figures below are from the clean-clone run of commit 0aa20bb, one ``signoff run`` through ``.ci/run`` on a
+The figures below are from the clean-clone run of commit 0aa20bb, before the skew rows took the worse edge and
+before each edge of a symbol took its own clock edge (finding R5-9), one ``signoff run`` through ``.ci/run`` on a
 fresh clone of that commit. The runs of commits ad88fb6, 11d94e6 and c0c9915 gave the same model figures to the
-last digit, and the agreement rows before the pair-by-pair comparison are given below the table.
-They come from the model, built on block runs of the schematic blocks (no block is extracted from layout here).
-Each column is bench ``model`` at that corner, with the driver codes that the logic's impedance loop found on
-the replica model and training through the RTL in Icarus. The agreement rows are from bench ``lane`` in the same
-run, which repeats these steps and compares the model with the transistor lane on the same symbols.
+last digit, and the agreement rows before the pair-by-pair comparison are given below the table. They come from the
+model, built on block runs of the schematic blocks (no block is extracted from layout here). Each column is bench
+``model`` at that corner, with the driver codes that the logic's impedance loop found on the replica model and
+training through the RTL in Icarus. The agreement rows are from bench ``lane`` in the same run, which repeats these
+steps and compares the model with the transistor lane on the same symbols.
 
 =================================== ========= ========= ========= ============
 Figure                              tt        ss        ff        Limit
 =================================== ========= ========= ========= ============
-``skew_b_late_ps``                  0.2       4.6       1.6       at most 15
-``skew_b_early_ps``                 2.7       5.8       1.4       at most 15
+``skew_b_late_ps``, averaged        0.2       4.6       1.6       at most 15
+``skew_b_early_ps``, averaged       2.7       5.8       1.4       at most 15
 codes with B late, A and C / B      25 / 0    16 / 0    43 / 0
-worst residual, B 100 to 112 ps     3.5       6.8       2.6
-C mid level +6 % / -6 % (ps)        0.1/0.2   4.4/4.4   1.5/1.6
+worst residual, averaged            3.5       6.8       2.6
+C mid level +6 % / -6 %, averaged   0.1/0.2   4.4/4.4   1.5/1.6
 ``stat_eye_height_mv``, 8 dB        260       251       274
 ``flex12_eye_mv``, stretch          92        104       98        at least 25
 eye height against the lane (%)     4.9       2.7       5.0       at most 20
@@ -195,6 +228,43 @@ sweep) are not recorded here. The sweep of B from 100 to 112 ps in 2 ps steps pu
 within one code step, and its worst residual at ss, 6.8 ps, stays below the largest step of the line there,
 7.89 ps (bench ``delay``, same run).
 
+Skew at the worse edge
+~~~~~~~~~~~~~~~~~~~~~~
+
+The next table has the skew rows as they are now, each the worse of the rising-only and the falling-only skew
+(rising / falling in ps, positive when B is late). The tt and ss columns are ``signoff sim
+signoff/ratetrio.toml model --corner tt`` (and ``ss``) on this branch before merge. The ff column is today's
+model on the block runs of the ff lane of the clean-clone run of commit 0aa20bb (``--from-blocks``, without the
+flex runs), since bench ``model`` was not run at ff. The old model on the same block runs gives the averaged
+figures of the table above to the last digit at every corner, so the columns differ from it only in the
+model. All are model figures on schematic blocks.
+
+=============================== ===================== ===================== ===================== ==========
+Figure                          tt                    ss                    ff                    Limit
+=============================== ===================== ===================== ===================== ==========
+``skew_b_late_ps``              7.3 (−7.3 / 6.9)      5.3 (−3.7 / −5.3)     5.2 (−5.2 / 2.0)      at most 15
+``skew_b_early_ps``             6.7 (−1.2 / 6.7)      15.9 (15.9 / −4.7)    7.9 (−5.0 / 7.9)      at most 15
+``skew_sweep_worst_ps``         10.7 (−10.7 / 3.8)    6.9 (−6.9 / −6.5)     5.8 (−5.8 / 0.6)
+at B late by (ps)               110                   112                   112
+``skew_mid_high_ps``            40.7 (31.9 / −40.7)   46.0 (37.7 / −46.0)   38.6 (35.4 / −38.6)
+``skew_mid_low_ps``             50.9 (−50.9 / 50.5)   44.4 (−44.4 / 35.0)   46.1 (−46.1 / 43.0)
+``flex12_skew_ps``              13.2 (−13.2 / 12.1)   0.3 (−0.3 / 0.2)      not run
+``stat_eye_height_mv``, 8 dB    261.0                 254.6                 274.8
+``stat_eye_width_ui``           0.653                 0.643                 0.655
+``flex12_eye_mv``               91.4                  103.8                 not run               at least 25
+ngspice CPU (s)                 563                   410                   none
+model CPU (s)                   31                    32                    18
+=============================== ===================== ===================== ===================== ==========
+
+The codes are those of the averaged figures, since training did not change: 25, 16 and 43 for A and C with B
+late, and 22, 14 and 37 for B with B early, except that C's mid level 6 % high now trains to 26 at tt. The old
+model on the same block runs gives 0.6 and 0.1 ps for the flex skew at tt and ss, 92.2 and 103.8 mV for the
+flex eye, and 0.648, 0.638 and 0.650 UI for the eye width. C's mid level 6 % off moves the two crossings in
+opposite directions by 30 to 50 ps, which the worse edge keeps and the detector cancels. With B early at ss
+the line's own split between its edges at code 14 (11.0 ps against code 0) makes about half of the 20.6 ps
+between the two edges, and the row is over its limit there (pending list). The lane's own skew at the worse
+edge is in the lane notes, section Skew and wire timing.
+
 Each pulse run holds three ``wire_drv``, 1254 kit device instances, for 14.2 ns of transient, and reads its
 netlist with the kit's own ngspice start-up file. The bench's ngspice time is mostly the pulse runs and the
 delay sweep, and it ran at the lowest priority beside the three transistor lanes. The model itself takes under
@@ -204,4 +274,4 @@ a minute.
 
    Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
    B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the clean-clone
-   run of commit 11d94e6 (``stat_eye.png`` in its run folder), whose figures match those of the table.
+   run of commit 11d94e6 (``stat_eye.png`` in its run folder), whose figures match those of the first table.
