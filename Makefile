@@ -13,12 +13,18 @@ all: lane
 
 netlists: $(NETLISTS)
 
+# xschem writes no parameters on a top-level .subckt line, so a cell's own are added after it
+PARAMS_sst_seg := units=1
+
 # xschem needs a writable HOME with .xschem in it
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	$(if $(PARAMS_$*),awk -v cell=$* -v params='$(PARAMS_$*)' \
+	  'open && !/^\+/ { print "+ " params; open = 0 } { print } $$1 == ".subckt" && $$2 == cell { open = 1 }' \
+	  $@ > $@.tmp && mv $@.tmp $@ || { rm -f $@ $@.tmp; exit 1; })
 
 channel: $(CHANNEL)
 

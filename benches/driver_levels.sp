@@ -156,8 +156,8 @@ Xpre_main un_m_pin 0 ud_m vdd_unit 0 predrv
 Xpre_post gate_hi un_p_pin ud_p vdd_unit 0 predrv
 Cw_ud_m ud_m 0 15f
 Cw_ud_p ud_p 0 15f
-Xseg_main ud_m gate_hi gate_hi un_m_out vdd_unit 0 sst_seg m=31
-Xseg_post ud_p gate_hi gate_hi un_p_out vdd_unit 0 sst_seg m=31
+Xseg_main ud_m gate_hi gate_hi un_m_out vdd_unit 0 sst_seg units=31
+Xseg_post ud_p gate_hi gate_hi un_p_out vdd_unit 0 sst_seg units=31
 Run_m_load un_m_out un_mid {8k/31}
 Run_p_load un_p_out un_mid {8k/31}
 Vun_mid un_mid 0 {vdd/2}
@@ -166,7 +166,7 @@ Vun_mid un_mid 0 {vdd/2}
 Vvdd_off vdd_off 0 {vdd}
 Roff_in pat_m off_pin 500
 Xpre_off off_pin 0 off_d vdd_unit 0 predrv m=2
-Xseg_off off_d gate_lo gate_lo off_out vdd_off 0 sst_seg m=64
+Xseg_off off_d gate_lo gate_lo off_out vdd_off 0 sst_seg units=64
 Voff_out off_out 0 {vdd/2}
 
 .control

@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -212,11 +211,16 @@ class ReplicaModel:
 
 
 def _sst_seg_pins(netlist):
-    text = Path(netlist).read_text()
-    found = re.search(r'^\.subckt\s+sst_seg\s+(.+?)$', text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise CalibrationError(f'{netlist}: no .subckt sst_seg')
-    return found.group(1).split()
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == '.subckt' and words[1].lower() == 'sst_seg':
+            for more in lines[index + 1:]:
+                if not more.startswith('+'):
+                    break
+                words += more[1:].split()
+            return [word for word in words[2:] if '=' not in word]
+    raise CalibrationError(f'{netlist}: no .subckt sst_seg')
 
 
 def leg_deck(header, netlist, vdd):

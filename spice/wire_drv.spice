@@ -11,36 +11,36 @@ Xpdm vdd_pre dn_main d_dm vdd_pre vss predrv m=4
 Xpdp dn_post vss d_dp vdd_pre vss predrv m=1
 
 * half U, main array
-Xsum0 d_um mpu0 mpd0 core vdd_out vss sst_seg m=1
-Xsum1 d_um mpu1 mpd1 core vdd_out vss sst_seg m=2
-Xsum2 d_um mpu2 mpd2 core vdd_out vss sst_seg m=4
-Xsum3 d_um mpu3 mpd3 core vdd_out vss sst_seg m=8
-Xsum4 d_um mpu4 mpd4 core vdd_out vss sst_seg m=16
-Xsum5 d_um mpu5 mpd5 core vdd_out vss sst_seg m=32
-Xsum6 d_um mpu6 mpd6 core vdd_out vss sst_seg m=64
+Xsum0 d_um mpu0 mpd0 core vdd_out vss sst_seg units=1
+Xsum1 d_um mpu1 mpd1 core vdd_out vss sst_seg units=2
+Xsum2 d_um mpu2 mpd2 core vdd_out vss sst_seg units=4
+Xsum3 d_um mpu3 mpd3 core vdd_out vss sst_seg units=8
+Xsum4 d_um mpu4 mpd4 core vdd_out vss sst_seg units=16
+Xsum5 d_um mpu5 mpd5 core vdd_out vss sst_seg units=32
+Xsum6 d_um mpu6 mpd6 core vdd_out vss sst_seg units=64
 
 * half U, post array, inverted post data
-Xsup0 d_up ppu0 ppd0 core vdd_out vss sst_seg m=1
-Xsup1 d_up ppu1 ppd1 core vdd_out vss sst_seg m=2
-Xsup2 d_up ppu2 ppd2 core vdd_out vss sst_seg m=4
-Xsup3 d_up ppu3 ppd3 core vdd_out vss sst_seg m=8
-Xsup4 d_up ppu4 ppd4 core vdd_out vss sst_seg m=16
+Xsup0 d_up ppu0 ppd0 core vdd_out vss sst_seg units=1
+Xsup1 d_up ppu1 ppd1 core vdd_out vss sst_seg units=2
+Xsup2 d_up ppu2 ppd2 core vdd_out vss sst_seg units=4
+Xsup3 d_up ppu3 ppd3 core vdd_out vss sst_seg units=8
+Xsup4 d_up ppu4 ppd4 core vdd_out vss sst_seg units=16
 
 * half D, main array, inverted down rail
-Xsdm0 d_dm mpu0 mpd0 core vdd_out vss sst_seg m=1
-Xsdm1 d_dm mpu1 mpd1 core vdd_out vss sst_seg m=2
-Xsdm2 d_dm mpu2 mpd2 core vdd_out vss sst_seg m=4
-Xsdm3 d_dm mpu3 mpd3 core vdd_out vss sst_seg m=8
-Xsdm4 d_dm mpu4 mpd4 core vdd_out vss sst_seg m=16
-Xsdm5 d_dm mpu5 mpd5 core vdd_out vss sst_seg m=32
-Xsdm6 d_dm mpu6 mpd6 core vdd_out vss sst_seg m=64
+Xsdm0 d_dm mpu0 mpd0 core vdd_out vss sst_seg units=1
+Xsdm1 d_dm mpu1 mpd1 core vdd_out vss sst_seg units=2
+Xsdm2 d_dm mpu2 mpd2 core vdd_out vss sst_seg units=4
+Xsdm3 d_dm mpu3 mpd3 core vdd_out vss sst_seg units=8
+Xsdm4 d_dm mpu4 mpd4 core vdd_out vss sst_seg units=16
+Xsdm5 d_dm mpu5 mpd5 core vdd_out vss sst_seg units=32
+Xsdm6 d_dm mpu6 mpd6 core vdd_out vss sst_seg units=64
 
 * half D, post array, post data as sent
-Xsdp0 d_dp ppu0 ppd0 core vdd_out vss sst_seg m=1
-Xsdp1 d_dp ppu1 ppd1 core vdd_out vss sst_seg m=2
-Xsdp2 d_dp ppu2 ppd2 core vdd_out vss sst_seg m=4
-Xsdp3 d_dp ppu3 ppd3 core vdd_out vss sst_seg m=8
-Xsdp4 d_dp ppu4 ppd4 core vdd_out vss sst_seg m=16
+Xsdp0 d_dp ppu0 ppd0 core vdd_out vss sst_seg units=1
+Xsdp1 d_dp ppu1 ppd1 core vdd_out vss sst_seg units=2
+Xsdp2 d_dp ppu2 ppd2 core vdd_out vss sst_seg units=4
+Xsdp3 d_dp ppu3 ppd3 core vdd_out vss sst_seg units=8
+Xsdp4 d_dp ppu4 ppd4 core vdd_out vss sst_seg units=16
 
 Xpad pad core vdd_out vss tx_pad
 

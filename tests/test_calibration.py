@@ -207,6 +207,8 @@ def test_zcal_out_rejects_bad_arguments(args):
 @pytest.mark.parametrize('ports, up_line, down_line', [
     ('g_pu g_pd out vdd vss', 'Xup lo lo up_out vdd 0 sst_seg', 'Xdown hi hi down_out vdd 0 sst_seg'),
     ('d en_pu en_pd out vdd vss', 'Xup hi hi hi up_out vdd 0 sst_seg', 'Xdown lo hi hi down_out vdd 0 sst_seg'),
+    ('d en_pu\n+ en_pd out vdd vss\n+ units=1', 'Xup hi hi hi up_out vdd 0 sst_seg',
+     'Xdown lo hi hi down_out vdd 0 sst_seg'),
 ])
 def test_leg_deck_drives_either_slice(tmp_path, ports, up_line, down_line):
     netlist = tmp_path / 'cells.spice'
