@@ -16,6 +16,8 @@ IBIAS = 20e-6
 TERMINATION_OHM = 50
 PAD_FF = 200
 CODES = calibration.CODE_MAX + 1
+ZCAL_PINS = (['rext'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
+             + ['sel_pd', 'swap', 'ibias', 'out', 'vdd', 'vss'])
 
 
 class BenchError(Exception):
@@ -67,6 +69,29 @@ def subckt_text(netlist, name):
     raise BenchError(f'{netlist}: no .subckt {name}')
 
 
+def subckt_pins(netlist, name):
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == '.subckt' and tokens[1] == name:
+            for more in lines[index + 1:]:
+                if not more.startswith('+'):
+                    break
+                tokens += more[1:].split()
+            return [token for token in tokens[2:] if '=' not in token]
+    raise BenchError(f'{netlist}: no .subckt {name}')
+
+
+def check_zcal_pins(netlist):
+    pins = subckt_pins(netlist, 'zcal')
+    if pins != ZCAL_PINS:
+        raise BenchError(f'{netlist}: zcal pins {" ".join(pins)} are not the bench\'s {" ".join(ZCAL_PINS)}')
+
+
+def _zcal_nodes():
+    return ['0' if pin == 'vss' else pin for pin in ZCAL_PINS]
+
+
 # zcal on transistors, one search at a time
 
 def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, codes):
@@ -79,11 +104,10 @@ def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, codes):
         f'Ibias vdd ibias {IBIAS}',
         'Rext rext 0 {300*rext_scale}',
     ]
-    controls = ['sel_pd', 'swap', 'ck'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
+    controls = ['sel_pd', 'swap'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
     for pin in controls:
         lines += [f'V{pin} {pin}_s 0 0', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
-    ports = ['rext', 'ck'] + controls[3:] + ['sel_pd', 'swap', 'ibias', 'out', 'vdd', '0']
-    lines += [f'Xzcal {" ".join(ports)} zcal', '.control', 'set num_threads=1']
+    lines += [f'Xzcal {" ".join(_zcal_nodes())} zcal', '.control', 'set num_threads=1']
 
     stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
     if sel_pd:
@@ -187,7 +211,7 @@ def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
         'Cout out 0 10f',
     ]
     stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
-    levels = {'sel_pd': sel_pd, 'swap': swap, 'ck': 0}
+    levels = {'sel_pd': sel_pd, 'swap': swap}
     levels.update({f'{fixed}{bit}': level for bit, level in enumerate(_bits(fixed_code, 7))})
     for bit, (old, new) in enumerate(zip(_bits(before, 7), _bits(after, 7))):
         pin = f'{stepped}{bit}'
@@ -201,11 +225,9 @@ def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
         lines.append(f'R{pin} {pin}_s {pin} {SOURCE_OHM}')
     for pin, level in levels.items():
         lines += [f'V{pin} {pin}_s 0 {vdd if level else 0}', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
-    ports = ['rext', 'ck'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
-    ports += ['sel_pd', 'swap', 'ibias', 'out', 'vdd', '0']
     half = vdd / 2
     lines += [
-        f'Xzcal {" ".join(ports)} zcal',
+        f'Xzcal {" ".join(_zcal_nodes())} zcal',
         '.control',
         'set num_threads=1',
         f'tran 100p {SETTLE_STOP_NS}n',
@@ -352,6 +374,7 @@ def main():
         for name in (header, netlist, WIRE_DRV):
             if not Path(name).is_file():
                 raise BenchError(f'{name}: no such file')
+        check_zcal_pins(netlist)
         workdir.mkdir(parents=True, exist_ok=True)
 
         # impedance loop closed on the zcal block

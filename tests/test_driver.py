@@ -90,6 +90,44 @@ def test_zcal_deck_sets_the_fixed_code_and_steps_the_other():
     assert 'alter vcode_pu2 dc = 1.8' in straight
 
 
+ZCAL_SUBCKT = """.subckt zcal rext code_pu0 code_pu1 code_pu2 code_pu3 code_pu4 code_pu5 code_pu6 code_pd0
++ code_pd1 code_pd2 code_pd3 code_pd4 code_pd5 code_pd6 sel_pd swap ibias out vdd vss
+R1 rext vss 1k
+.ends
+"""
+
+
+def test_zcal_pins_read_across_continuation_lines(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text(ZCAL_SUBCKT)
+    driver.check_zcal_pins(netlist)
+    assert driver.subckt_pins(netlist, 'zcal')[-3:] == ['out', 'vdd', 'vss']
+
+    netlist.write_text('.subckt leg a b\n+ units=1\n.ends\n' + ZCAL_SUBCKT)
+    assert driver.subckt_pins(netlist, 'leg') == ['a', 'b']
+
+
+@pytest.mark.parametrize('text', [
+    ZCAL_SUBCKT.replace('rext code_pu0', 'rext ck code_pu0'),
+    ZCAL_SUBCKT.replace('sel_pd swap', 'swap sel_pd'),
+    ZCAL_SUBCKT.replace(' vss\n', '\n', 1),
+    ZCAL_SUBCKT.replace('.subckt zcal', '.subckt zcal_old'),
+])
+def test_zcal_pins_other_than_the_bench_fail(tmp_path, text):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text(text)
+    with pytest.raises(BenchError, match='zcal'):
+        driver.check_zcal_pins(netlist)
+
+
+def test_zcal_decks_wire_every_pin_in_order():
+    nodes = ' '.join(pin if pin != 'vss' else '0' for pin in driver.ZCAL_PINS)
+    for deck in (driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, [5]),
+                 driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96)):
+        assert f'Xzcal {nodes} zcal' in deck
+        assert ' ck ' not in deck and 'Vck' not in deck
+
+
 def test_transistor_zcal_runs_each_search_once(monkeypatch, tmp_path):
     runs = []
 
