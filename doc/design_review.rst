@@ -75,7 +75,8 @@ Findings of the first review
      - Bench ``driver`` at tt, ss and ff with R_ext at +-1 % (``rext_scale``) and its 20-sample mismatch run
        at tt, in the clean-clone run of ad88fb6: 49.4 to 51.7 Ohm at the corners and 48.5 to 54.4 Ohm over
        the samples. The logic bench's impedance cases (comparator tripping at 0.3 and 0.7 of a step) passed
-       in the same run. The mismatch run overstates the driver's share (R5-10).
+       in the same run. With the driver's mismatch weights fixed (R5-10), the 20 samples of this branch
+       before merge gave 49.9 to 51.9 Ohm pulling up and 48.3 to 54.2 Ohm pulling down.
    * - DR-6
      - At N = 40 the top de-emphasis step is 1.58 dB.
      - S
@@ -455,8 +456,13 @@ to R5-15.
        for the 64-unit group.
      - M
      - The weight reaches the kit devices' ``mult``.
-     - Not fixed in this round. The driver's mismatch weights come with the work on ``delay_mux`` before the
-       block is drawn. Until then the driver bench's mismatch run overstates the driver's spread.
+     - Fixed on this branch before merge. The slice's parameter ``units`` is every kit device's ``mult``
+       inside ``sst_seg``, enable gates included, and ``wire_drv`` and the benches pass ``units`` where they
+       passed ``m``. Bench ``driver`` at tt, ss and ff and bench ``deemph`` at tt gave the earlier nominal
+       figures to every printed digit, with 418 devices a wire as before. Bench ``driver`` over 20 samples at
+       tt gave 49.91 to 51.89 Ohm pulling up, 48.30 to 54.16 Ohm pulling down and a worst mid-level error of
+       0.85 %, against 49.74 to 52.12 Ohm, 48.51 to 54.41 Ohm and 0.95 % before. What remains is the spread
+       of the stored codes (impedance calibration notes, section Measured on transistors).
    * - R5-11
      - The ``delay_mux`` output buffers are sized for 250 and 80 fF, and the benches load them so, while
        the next stage is about 47 fF on main and 17 fF on post.

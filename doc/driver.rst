@@ -5,18 +5,18 @@ Each wire is driven by two halves of identical unit slices. Half U follows the u
 the inverted down rail, so a wire is high when both halves pull up, low when both pull down and
 at mid level when half U pulls down while half D pulls up. A half holds a main array of binary
 groups 1 to 64 and a post array of groups 1 to 16. Every group is one ``sst_seg`` instance whose
-multiplicity ``m`` is its weight, and every array has one data pre-driver, ``predrv``, that fans
+parameter ``units`` is its weight, and every array has one data pre-driver, ``predrv``, that fans
 out to all of its groups. Each group gates that data with its own pull-up and pull-down enables
 (the code bits), so the gates of a disabled group stay at the rails and its leg stays off. About
 80 enabled units give the 100 Ohm of a half at tt, and the two halves in parallel give the wire's
 50 Ohm.
 
-An earlier version gave every group its own 26-transistor pre-driver with the enable gates in it.
-All of those switched with the rail whether their group was enabled or not, and they made up most
-of the driver's device instances. The table counts kit device instances (transistors, poly
-resistors and pad diodes) after flattening, with ``m`` adding none, as ``wire_drv_devices`` of
-bench ``deemph`` prints it. The earlier figures were counted the same way on the earlier netlists, and
-the lane figures on the deck that bench ``lane`` wrote at tt. Both lane figures are with the first delay
+An earlier version gave every group its own 26-transistor pre-driver with the enable gates in it. All of
+those switched with the rail whether their group was enabled or not, and they made up most of the
+driver's device instances. The table counts kit device instances (transistors, poly resistors and pad
+diodes) after flattening, with ``units`` and ``m`` adding none, as ``wire_drv_devices`` of bench
+``deemph`` prints it. The earlier figures were counted the same way on the earlier netlists, and the
+lane figures on the deck that bench ``lane`` wrote at tt. Both lane figures are with the first delay
 line. With the NAND delay lines and their replica the lane holds 4080 instances, of which the three
 drivers are still 1254 (clean-clone run of commit ad88fb6).
 
@@ -34,8 +34,15 @@ Unit slice
 resistor in series with a pull-down nfet from ``out`` to ``vss``, with the gates that enable each
 side. A NAND of ``d`` and ``en_pu`` drives the pfet and a NOR of ``d`` and the inverted ``en_pd``
 drives the nfet. The resistors sit on the pad side, so the transistors see a fraction of any pad
-event and the leg stays close to linear. The gates use ``nfet_01v8`` and ``pfet_01v8`` only. Since
-``m`` weights the whole slice, the gates scale with the leg they drive.
+event and the leg stays close to linear. The gates use ``nfet_01v8`` and ``pfet_01v8`` only.
+
+The slice's parameter ``units`` (1 unless given) weights the whole slice, so the gates scale with the
+leg they drive. Every kit device inside takes it as its ``mult``, and the estimated wire capacitors as
+their ``m``. The kit divides a device's mismatch by the square root of its ``mult``, so a group of 64
+units is drawn as one device of 64 times the area, as in ``zcal``'s replica groups. A plain ``m`` on
+the ``sst_seg`` instance gives the same nominal currents but leaves ``mult`` at 1, and the kit would draw
+every group with the sigma of a single leg (R5-10). xschem writes no parameters on the ``.subckt`` line
+of a netlisted schematic, so ``make netlists`` adds ``units=1`` after it.
 
 =======  =========  ==========================================
 Port     Direction  Function
@@ -46,6 +53,7 @@ en_pd    in         pull-down enable, code bit
 out      inout      leg output, joined to the pad bus
 vdd      inout      supply
 vss      inout      ground
+units    parameter  weight of the group in unit slices
 =======  =========  ==========================================
 
 ======  ======================  =================  ==========================================
@@ -137,10 +145,11 @@ Figures at tt
 -------------
 
 All figures in this section are from the schematic, from ``benches/driver_levels.sp`` at tt
-(1.8 V, 27 °C) with the netlists of ``make netlists``, run once on the deck and the driver of commit
-972ca28. The driver's schematics are unchanged since. The bench builds three wires from
-``spice/wire_drv.spice`` as in the lane, codes 80 on the main arrays and 0 on the post arrays
-unless stated, into the far-end load of 200 fF per pad and 50 Ohm to a common star node, with no
+(1.8 V, 27 °C) with the netlists of ``make netlists``, run on the deck and the driver of commit
+972ca28. The deck ran again on this branch before merge, after the groups' weights moved into the kit
+devices' ``mult``, and gave every figure of the table to its printed digits in 2870 CPU seconds. The
+bench builds three wires from ``spice/wire_drv.spice`` as in the lane, codes 80 on the main arrays
+and 0 on the post arrays unless stated, into the far-end load of 200 fF per pad and 50 Ohm to a common star node, with no
 channel. Each rail is fed from a 500 Ohm source with 40 ps edges through a two-inverter stand-in for
 the output stage of ``delay_mux``, four times wider on the main rails than on the post rails.
 Impedance is the slope between two operating points 1 mA apart. Levels, impedance and supply
@@ -177,7 +186,7 @@ half U against half D gates, wire A fall         8.6 ps      ``half_u_d_skew_ps`
 ===============================================  ==========  ===============================
 
 The pre-driver rows come from two pre-drivers of their own, each driving a full post array of 31
-enabled units (one ``sst_seg`` at ``m=31``), with the main pin falling while the post pin rises and
+enabled units (one ``sst_seg`` at ``units=31``), with the main pin falling while the post pin rises and
 the reverse. De-emphasis is 20·log10 of the peak difference of wires A and B in the first UI after an
 edge over the difference late in a run of equal bits. The post step is timed from the main step, each
 at its own half height, and one UI (400 ps) later shows that the post arrays act on the previous bit.
@@ -217,7 +226,10 @@ The figures below are from the schematic, bench ``deemph`` at tt through
 ``signoff sim signoff/ratetrio.toml deemph --corner tt`` (110 operating points, 189 CPU seconds), in
 the run recorded in commit 972ca28. The clean-clone run of commit ad88fb6 gave the same figures at
 N = 56 (0.00, 13.31 and 1.34 dB), with one ngspice process a code, in 134 CPU seconds and 925 MB.
-Its N = 80 figures are not recorded.
+Its N = 80 figures are not recorded. On this branch before merge the bench ran once before and once
+after the groups' weights moved into the kit devices' ``mult`` (section Unit slice), in 153 and 144 CPU
+seconds. Both runs gave the figures of the table at both codes, and their ``deemph_table.csv`` files are
+identical.
 
 =============================================  ===========  ===========  ==========================
 Figure                                         N = 56       N = 80       Printed as (N = 56)
@@ -282,6 +294,11 @@ Corners
 
 The driver's impedance and mid level at tt, ss and ff and over 20 mismatch samples come from bench
 ``driver`` (impedance calibration notes), and its levels at every post setting from bench ``deemph`` at tt.
+After the groups' weights moved from ``m`` on the instance into the kit devices' ``mult``, bench
+``driver`` gave the codes, impedances and mid-level errors of the impedance calibration notes at tt, ss
+and ff to every printed digit, and at tt the same pad levels and test currents to six digits as a run
+just before the change (runs of this branch before merge). The instance counts did not change either,
+418 devices a wire and 1257 in the bench's three wires.
 ``benches/driver_levels.sp`` has run at tt only with the gated slice and the shared pre-driver, so its edge,
 pre-driver and disabled-group figures at ss and ff have not been run. The crossed corners of bench
 ``driver`` and bench ``deemph`` are in the crossed-corner notes.

@@ -22,7 +22,6 @@ Block
 Port                Direction  Function
 ==================  =========  ====================================================================
 ``rext``            inout      pull-up replica node, R_ext off-chip to ground
-``ck``              in         not used, see below
 ``code_pu0..6``     in         pull-up replica code, binary weights 1 to 64
 ``code_pd0..6``     in         pull-down replica code, binary weights 1 to 64
 ``sel_pd``          in         0: pull-up step, 1: pull-down step
@@ -67,8 +66,8 @@ the half-tail current that the pair really gets. The second stage then rests at 
 equal inputs whatever the tail gives, which matters for the pfet pair because its tail has little
 headroom at vdd/2 and gives about 13 uA at tt instead of its nominal 40 uA.
 
-The comparator is continuous, so ``ck`` is not used and ``out`` goes to the logic's two-flop
-synchroniser. It must settle within the 64 ``ck125`` cycles (512 ns) that the logic waits after
+The comparator is continuous, and ``out`` goes to the logic's two-flop synchroniser, so the block
+has no clock pin. It must settle within the 64 ``ck125`` cycles (512 ns) that the logic waits after
 each code, and the testbench checks that with a one-code step.
 
 Sequence
@@ -111,8 +110,9 @@ select and swap pins are driven through 500 Ohm.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
-at tt, ss and ff (nominal, no mismatch) recorded in commit 876995c. The ``zcal`` and driver schematics
-of that commit are today's.
+at tt, ss and ff (nominal, no mismatch) recorded in commit 876995c. Since then ``zcal`` has lost its
+unused clock pin and the driver's groups carry their weight in the kit devices' ``mult`` (R5-10), and
+the runs of this branch before merge gave the same codes at every corner.
 
 ======  =============  ===========  ========================  ==========  ==========
 Corner  Setting        First code   Node before / at (V)      Reference   Stored
@@ -160,9 +160,10 @@ search's result onto it, and back 250 ns later. The figure is the longer of the 
 ``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows.
 
 The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
-pre-driver per array, enable gates inside the slice), and takes under a minute of CPU at each
+pre-driver per array, enable gates inside the slice), and takes about a minute of CPU at each
 corner. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
-digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB.
+digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB. The runs of
+this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU seconds.
 
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
@@ -170,29 +171,37 @@ with the kit's mismatch switch on, and the bench includes that header in every d
 The four ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
 and the bench stops if the divider taps differ between them. The driver deck draws its own devices.
 
-The figures below are from the run recorded in commit 46b3a40, on the same schematics. The clean-clone
-run of commit ad88fb6 gave the same impedance ranges and largest mid-level error to the README's digits.
+The figures below are from the schematic, in the run of this branch before merge, where every kit
+device of a driver group takes the group's weight as its ``mult`` (output driver notes, section Unit
+slice). The earlier column is the run recorded in commit 46b3a40, whose groups kept ``mult`` = 1 inside
+(R5-10). A rerun of the design just before the change (commit 53b9d77) gave that column again to every
+printed digit but the CPU time, and so did the clean-clone run of commit ad88fb6 to the README's digits.
+The ``zcal`` devices are the same in both designs, so each sample draws the same ``zcal`` mismatch and
+reaches the same codes, and only the driver's draws differ.
 
-======================================  ===============  ==========
-Figure (bench ``driver``, tt, 20 runs)  Range            Sigma
-======================================  ===============  ==========
-pull-up search, straight / swapped      77..85 / 76..82  1.8 / 1.7
-pull-down search, straight / swapped    77..86 / 73..89  2.6 / 4.5
-ZCODE pull-up                           79..82           0.72
-ZCODE pull-down                         76..85           2.3
-``zout_up_ohm``                         49.74..52.12     0.48
-``zout_down_ohm``                       48.51..54.41     1.50
-``mid_error_pct``                       0.08..0.95       0.24
-settling, pu / pd (ns)                  3.6..23.8 /      4.4 / 2.6
+======================================  ===============  ==========  ===============
+Figure (bench ``driver``, tt, 20 runs)  Range            Sigma       Earlier range
+======================================  ===============  ==========  ===============
+pull-up search, straight / swapped      77..85 / 76..82  1.8 / 1.7   the same
+pull-down search, straight / swapped    77..86 / 73..89  2.6 / 4.5   the same
+ZCODE pull-up                           79..82           0.72        the same
+ZCODE pull-down                         76..85           2.3         the same
+``zout_up_ohm``                         49.91..51.89     0.46        49.74..52.12
+``zout_down_ohm``                       48.30..54.16     1.47        48.51..54.41
+``mid_error_pct``                       0.01..0.85       0.25        0.08..0.95
+settling, pu / pd (ns)                  3.6..23.8 /      4.4 / 2.6   the same
                                         4.0..14.8
-CPU seconds a sample                    37..52
-======================================  ===============  ==========
+CPU seconds a sample                    42..47                       37..52
+======================================  ===============  ==========  ===============
 
-The pull-down code spreads more than the pull-up code because it inherits the pull-up replica's
-mismatch through the stack and adds its own and that of the pfet comparator pair. Note that the
-driver's groups are ``sst_seg`` instances with ``mult`` = 1 inside, so the kit draws each group's
-mismatch as for a single leg, which overstates the driver's share of the spread (finding R5-10, not
-fixed yet).
+The spread that remains is the spread of the stored codes, about 0.63 Ohm a code near 80 units. The
+pull-down code spreads more than the pull-up code because it inherits the pull-up replica's mismatch
+through the stack and adds its own and that of the pfet comparator pair. The driver's own share shows
+in samples that stored the same code. The twelve samples with pull-up code 81 give ``zout_up_ohm`` from
+50.48 to 50.59 Ohm, where the rerun of the earlier design gave 50.31 to 50.73 Ohm for the same
+samples, and the five with pull-down code 81 give ``zout_down_ohm`` from 50.65 to 50.72 Ohm, against
+50.19 to 50.77 Ohm. The 20 samples took 887 CPU seconds of the bench, and 889 in the rerun of the earlier
+design.
 
 Replica model
 -------------
@@ -239,4 +248,6 @@ ZCODE pull-up / pull-down               108 / 114    95 / 96      82 / 80
 ======================================  ===========  ===========  ===========
 
 Rows ``zout_pullup`` and ``zout_pulldown`` fail at every corner, while ``mid_level`` still passes
-because both sides move together.
+because both sides move together. When the clock pin was removed, the patch was written again against
+the new schematic with the same seven changed lines. Applied to a copy of this branch before merge, it
+gave the ff column again to every digit in bench ``driver`` (58 CPU seconds).
