@@ -6,35 +6,40 @@
 .include build/xschem/ck_buf.spice
 .include build/xschem/retime.spice
 .include build/xschem/delay_mux.spice
+.include build/xschem/ck_rep.spice
 
-.param ui=800p edge=40p
+* shift: clock_shift_ps of the lane's replica run at tt for these netlists, so ckr rises mid-bit
+.param ui=800p edge=40p shift=188.9p t0=1.6n
 
 * supplies and wire clock, falling at k*ui
 Vvdd vdd 0 {vdd}
-Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2} {edge} {edge} {ui/2-edge} {ui})
+Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2+shift} {edge} {edge} {ui/2-edge} {ui})
 Rck ck_s ck 100
 Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
 
-* clocks of wires B and C, lumped: four retime clock pins and a delay_mux ck_in each
-Cck_b ck_b 0 70f
-Cck_c ck_c 0 70f
+* clocks of wires B and C, lumped: a delay_mux ck_in and 15 fF of wire each, the replica on B
+Cck_b ck_b 0 40f
+Cck_c ck_c 0 40f
+Xrep ck_b ckr vdd 0 ck_rep
+* eight more retime clocks and 45 fF of wire on ckr
+Cckr ckr 0 150f
 
-* ser5 streams, a single one in bit 2 (up_e), 4 (up_o), 6 (dn_e) and 8 (dn_o)
-* The latches hold start-up values for the first 2 ns, so pulses are counted from there.
-Vue ue_s 0 PWL(0 0 {2*ui-edge/2} 0 {2*ui+edge/2} {vdd} {3*ui-edge/2} {vdd} {3*ui+edge/2} 0)
-Vuo uo_s 0 PWL(0 0 {4*ui-edge/2} 0 {4*ui+edge/2} {vdd} {5*ui-edge/2} {vdd} {5*ui+edge/2} 0)
-Vde de_s 0 PWL(0 0 {6*ui-edge/2} 0 {6*ui+edge/2} {vdd} {7*ui-edge/2} {vdd} {7*ui+edge/2} 0)
-Vdo do_s 0 PWL(0 0 {8*ui-edge/2} 0 {8*ui+edge/2} {vdd} {9*ui-edge/2} {vdd} {9*ui+edge/2} 0)
+* ser5 streams, a single one in bit 2 (up_e), 4 (up_o), 6 (dn_e) and 8 (dn_o), two periods late
+* The latches hold start-up values until ckr and ckd run, so pulses are counted from 3.6 ns.
+Vue ue_s 0 PWL(0 0 {t0+2*ui-edge/2} 0 {t0+2*ui+edge/2} {vdd} {t0+3*ui-edge/2} {vdd} {t0+3*ui+edge/2} 0)
+Vuo uo_s 0 PWL(0 0 {t0+4*ui-edge/2} 0 {t0+4*ui+edge/2} {vdd} {t0+5*ui-edge/2} {vdd} {t0+5*ui+edge/2} 0)
+Vde de_s 0 PWL(0 0 {t0+6*ui-edge/2} 0 {t0+6*ui+edge/2} {vdd} {t0+7*ui-edge/2} {vdd} {t0+7*ui+edge/2} 0)
+Vdo do_s 0 PWL(0 0 {t0+8*ui-edge/2} 0 {t0+8*ui+edge/2} {vdd} {t0+9*ui-edge/2} {vdd} {t0+9*ui+edge/2} 0)
 Rue ue_s ue_d 500
 Ruo uo_s uo_d 500
 Rde de_s de_d 500
 Rdo do_s do_d 500
 
-* retime on ck, then on ckd
-X1ue ue_d ck_a ue_1 vdd 0 retime
-X1uo uo_d ck_a uo_1 vdd 0 retime
-X1de de_d ck_a de_1 vdd 0 retime
-X1do do_d ck_a do_1 vdd 0 retime
+* retime on the replica clock, then on ckd, as in the lane
+X1ue ue_d ckr ue_1 vdd 0 retime
+X1uo uo_d ckr uo_1 vdd 0 retime
+X1de de_d ckr de_1 vdd 0 retime
+X1do do_d ckr do_1 vdd 0 retime
 X2ue ue_1 ckd up_e vdd 0 retime
 X2uo uo_1 ckd up_o vdd 0 retime
 X2de de_1 ckd dn_e vdd 0 retime
@@ -56,11 +61,11 @@ Rc5 c5_s c5 500
 
 Xdm ck_a c0 c1 c2 c3 c4 c5 up_e up_o dn_e dn_o up_main up_post dn_main dn_post ckd vdd 0 delay_mux
 
-* predrv inputs and wire
-Cup_main up_main 0 250f
-Cup_post up_post 0 80f
-Cdn_main dn_main 0 250f
-Cdn_post dn_post 0 80f
+* predrv inputs and wire: four inputs and 40 fF on main, one and 15 fF on post
+Cup_main up_main 0 47f
+Cup_post up_post 0 17f
+Cdn_main dn_main 0 47f
+Cdn_post dn_post 0 17f
 
 .control
 set num_threads=1
@@ -76,7 +81,7 @@ foreach code 0 32 63
     let bits = b
     let k = k + 1
   end
-  tran 1p 10n 0 2p
+  tran 1p 11.6n 0 2p
 
   foreach rail up dn
     foreach out main post
@@ -85,7 +90,7 @@ foreach code 0 32 63
       let k = 1
       while k <= 4
         let t = -1
-        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=2n
+        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=3.6n
         if t > 0
           let n = n + 1
         end
@@ -96,10 +101,10 @@ foreach code 0 32 63
       let f1 = -1
       let r2 = -1
       let f2 = -1
-      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=2n
-      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=2n
-      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=2n
-      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=2n
+      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=3.6n
+      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=3.6n
+      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=3.6n
+      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=3.6n
       let {$out}_r1 = r1
       let {$out}_f1 = f1
       let {$out}_r2 = r2

@@ -102,11 +102,11 @@ Rc5 c5_s c5 500
 * delay line and latches, down rail inputs held low
 Xdm ck_a c0 c1 c2 c3 c4 c5 up_e up_o vss vss up_main up_post dn_main dn_post ckd vdd vss delay_mux
 
-* predrv inputs and wire
-Cup_main up_main vss 250f
-Cup_post up_post vss 80f
-Cdn_main dn_main vss 250f
-Cdn_post dn_post vss 80f
+* predrv inputs and wire: four inputs and 40 fF on main, one and 15 fF on post
+Cup_main up_main vss 47f
+Cup_post up_post vss 17f
+Cdn_main dn_main vss 47f
+Cdn_post dn_post vss 17f
 
 * est. wire, as in the lane
 Cw_ck_a ck_a vss 15f

@@ -55,10 +55,11 @@ Rc4 c4_s c4 500
 Rc5 c5_s c5 500
 
 Xdm ck_a c0 c1 c2 c3 c4 c5 up_e up_o dn_e dn_o up_main up_post dn_main dn_post ckd vdd 0 delay_mux
-Cup_main up_main 0 250f
-Cup_post up_post 0 80f
-Cdn_main dn_main 0 250f
-Cdn_post dn_post 0 80f
+* predrv inputs and wire: four inputs and 40 fF on main, one and 15 fF on post
+Cup_main up_main 0 47f
+Cup_post up_post 0 17f
+Cdn_main dn_main 0 47f
+Cdn_post dn_post 0 17f
 
 * Retime setup and hold found by moving the data edge, on wire C's clock at its rise near 1.2 ns.
 * Setup flops see a rising d, hold flops a d that was high and falls near the edge.

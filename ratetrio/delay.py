@@ -11,11 +11,12 @@ from ratetrio import netlist, spice
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
-# the second rising edge of ckd comes at about 3.1 ns for code 63 at ss
-TSTOP_NS = 3.9
-SECOND_RISE_PS = 1240
+# the third falling edge of ckd comes at about 4.0 ns for code 32 at ss
+TSTOP_NS = 4.6
+THIRD_FALL_PS = 2440
 STOP_MARGIN_PS = 400
-MAX_STEP_PS = 10
+# A 10 ps step limit moved the edge split of single codes by up to 0.4 ps at ff.
+MAX_STEP_PS = 5
 # cells whose netlists a stored delay table comes from
 TABLE_CELLS = ('ck_buf', 'delay_mux')
 DIGEST_TAG = '# sha256'
@@ -51,10 +52,14 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
     lines += [f'Vc{bit} c{bit} 0 0' for bit in range(6)]
     lines += [
         'Xline ck_a c0 c1 c2 c3 c4 c5 0 0 0 0 up_main up_post dn_main dn_post ckd vdd 0 delay_mux',
-        'Cup_main up_main 0 250f',
-        'Cup_post up_post 0 80f',
-        'Cdn_main dn_main 0 250f',
-        'Cdn_post dn_post 0 80f',
+    ]
+
+    # four predrv inputs and 40 fF of wire on main, one predrv input and 15 fF on post
+    lines += [
+        'Cup_main up_main 0 47f',
+        'Cup_post up_post 0 17f',
+        'Cdn_main dn_main 0 47f',
+        'Cdn_post dn_post 0 17f',
     ]
 
     # Clock loads are lumped to keep the sweep near two CPU minutes. Four retime clock pins match 50 fF
@@ -71,8 +76,10 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
         'save v(ck_in) v(ckd)',
     ]
 
-    # One transient per code. Each stops a margin after the edge that the code before it gave, because the
-    # delay grows by a step at a time. A code far later than that finds no edge, and the sweep stops there.
+    # One transient per code. The third edges are timed: after the wide first pulse a code's edges settle
+    # over two periods, and the second edges still split by 2 ps more than settled ones at ss. Each transient
+    # stops a margin after the edge that the code before it gave, because the delay grows by a step at a time.
+    # A code far later than that finds no edge, and the sweep stops there.
     lines.append(f'set tstop = {TSTOP_NS}n')
     for code in codes:
         for bit in range(6):
@@ -82,10 +89,10 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
             f'tran 1p $tstop 0 {MAX_STEP_PS}p',
             'let rise = -1',
             'let fall = -1',
-            f'meas tran rise trig v(ck_in) val={half} rise=2 targ v(ckd) val={half} rise=2',
-            f'meas tran fall trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
+            f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
+            f'meas tran fall trig v(ck_in) val={half} fall=3 targ v(ckd) val={half} fall=3',
             f'echo "{code} $&rise $&fall" >> {results}',
-            f'let next = {SECOND_RISE_PS}p + rise + {STOP_MARGIN_PS}p',
+            f'let next = {THIRD_FALL_PS}p + fall + {STOP_MARGIN_PS}p',
             'set tstop = "$&next"',
             'destroy all',
         ]
@@ -223,6 +230,14 @@ def duty_cycle_pct(delays):
     return max(duties, key=lambda duty: abs(duty - 50))
 
 
+def edge_split(delays):
+    """Largest split of the two edges against code 0 and its code: (rise - rise[0]) - (fall - fall[0])."""
+    rise, fall = _edges(delays)
+    splits = [(rise[code] - rise[0]) - (fall[code] - fall[0]) for code in range(CODES)]
+    worst = max(range(CODES), key=lambda code: (abs(splits[code]), -code))
+    return splits[worst], worst
+
+
 def code_nearest(delays, target_ps):
     rise, fall = _edges(delays)
     above = [(rise[code] + fall[code] - rise[0] - fall[0]) / 2 for code in range(CODES)]
@@ -253,6 +268,12 @@ def main():
     print(f'delay_reversals = {delay_reversals(delays)}')
     print(f'duty_cycle_pct = {duty_cycle_pct(delays):.2f}')
     print(f'delay_code0_ps = {(delays.rise[0] + delays.fall[0]) / 2:.2f}')
+    print(f'delay_code0_rise_ps = {delays.rise[0]:.2f}')
+    print(f'delay_code0_fall_ps = {delays.fall[0]:.2f}')
+    split, code = edge_split(delays)
+    print(f'edge_split_ps = {abs(split):.2f}')
+    print(f'edge_split_signed_ps = {split:.2f}')
+    print(f'edge_split_code = {code}')
 
     cpu, peak = spice.children_usage()
     text = Path(os.environ['SIGNOFF_NETLIST']).read_text()

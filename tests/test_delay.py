@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from ratetrio.delay import (CODES, TABLE_CELLS, Delays, DelaySweepError, code_nearest, delay_range_ps,
-                            delay_reversals, delay_step_ps, duty_cycle_pct, netlist_digest, read_results,
-                            table_digests)
+                            delay_reversals, delay_step_ps, duty_cycle_pct, edge_split, netlist_digest,
+                            read_results, table_digests)
 
 
 def synthetic():
@@ -64,6 +64,59 @@ def test_code_nearest():
     assert code_nearest(delays, 60) == 16
     assert code_nearest(delays, 100) == 27
     assert code_nearest(delays, 1000) == 63
+
+
+# split of the two edges against code 0
+
+def test_equal_edges_do_not_split():
+    # synthetic() has fall 8 ps after rise at every code, which code 0 takes out
+    assert edge_split(synthetic()) == (pytest.approx(0.0), 0)
+
+
+def test_split_of_a_slow_rising_edge():
+    # rise gains 0.1 ps a code over fall, 6.3 ps at code 63
+    delays = synthetic()
+    delays = Delays([delay + 0.1 * code for code, delay in enumerate(delays.rise)], delays.fall)
+    assert edge_split(delays) == (pytest.approx(6.3), 63)
+
+
+def test_split_is_rise_minus_fall():
+    delays = synthetic()
+    delays.fall[20] += 1.5
+    assert edge_split(delays) == (pytest.approx(-1.5), 20)
+    assert edge_split(Delays(delays.fall, delays.rise)) == (pytest.approx(1.5), 20)
+
+
+def test_split_is_taken_against_code_0():
+    # a later code 0 fall moves every other code's split by the same amount
+    delays = synthetic()
+    delays.fall[0] += 2
+    assert edge_split(delays) == (pytest.approx(2.0), 1)
+
+
+@pytest.mark.parametrize('first, second', [(1.2, -1.9), (-1.9, 1.2), (1.9, -1.2), (-1.2, 1.9)])
+def test_split_takes_the_larger_magnitude_in_either_order(first, second):
+    delays = synthetic()
+    delays.rise[10] += first
+    delays.rise[50] += second
+    worst = (first, 10) if abs(first) > abs(second) else (second, 50)
+    assert edge_split(delays) == (pytest.approx(worst[0]), worst[1])
+
+
+def test_split_of_a_short_table_is_refused():
+    delays = synthetic()
+    with pytest.raises(ValueError):
+        edge_split(Delays(delays.rise, delays.fall[:62]))
+
+
+def test_split_from_a_garbled_file_is_refused(tmp_path):
+    path = tmp_path / 'sweep.txt'
+    write_table(path, synthetic())
+    lines = path.read_text().splitlines()
+    lines[30] = '30 4.1E-10'
+    path.write_text('\n'.join(lines) + '\n')
+    with pytest.raises(DelaySweepError):
+        edge_split(read_results(path))
 
 
 # reversals on one edge only
@@ -182,7 +235,10 @@ def test_sweep_deck_stops_each_code_after_the_last_edge():
     deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(4))
     assert deck.count(f'set tstop = {TSTOP_NS}n') == 1
     assert deck.count('tran 1p $tstop ') == 4
-    assert deck.count(f'+ rise + {STOP_MARGIN_PS}p') == 4
+    assert deck.count(f'+ fall + {STOP_MARGIN_PS}p') == 4
+    # settled edges: the third of each, after the wide first pulse
+    assert deck.count('rise=3 targ v(ckd) val=0.9 rise=3') == 4
+    assert deck.count('fall=3 targ v(ckd) val=0.9 fall=3') == 4
     # the next stop is set after the code's own result is written
     assert deck.index('echo "0 ') < deck.index('set tstop = "$&next"')
 
