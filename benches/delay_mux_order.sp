@@ -25,7 +25,7 @@ Xrep ck_b ckr vdd 0 ck_rep
 Cckr ckr 0 150f
 
 * ser5 streams, a single one in bit 2 (up_e), 4 (up_o), 6 (dn_e) and 8 (dn_o), two periods late
-* The latches hold start-up values until ckr and ckd run, so pulses are counted from 3.6 ns.
+* The latches hold start-up values until ckr and ckd run, so pulses are counted from 4 ns.
 Vue ue_s 0 PWL(0 0 {t0+2*ui-edge/2} 0 {t0+2*ui+edge/2} {vdd} {t0+3*ui-edge/2} {vdd} {t0+3*ui+edge/2} 0)
 Vuo uo_s 0 PWL(0 0 {t0+4*ui-edge/2} 0 {t0+4*ui+edge/2} {vdd} {t0+5*ui-edge/2} {vdd} {t0+5*ui+edge/2} 0)
 Vde de_s 0 PWL(0 0 {t0+6*ui-edge/2} 0 {t0+6*ui+edge/2} {vdd} {t0+7*ui-edge/2} {vdd} {t0+7*ui+edge/2} 0)
@@ -90,7 +90,7 @@ foreach code 0 32 63
       let k = 1
       while k <= 4
         let t = -1
-        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=3.6n
+        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=4n
         if t > 0
           let n = n + 1
         end
@@ -101,10 +101,10 @@ foreach code 0 32 63
       let f1 = -1
       let r2 = -1
       let f2 = -1
-      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=3.6n
-      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=3.6n
-      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=3.6n
-      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=3.6n
+      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=4n
+      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=4n
+      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=4n
+      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=4n
       let {$out}_r1 = r1
       let {$out}_f1 = f1
       let {$out}_r2 = r2

@@ -29,64 +29,79 @@ The line is a fine stage and seven coarse segments in series, followed by the tw
 ``ckd`` driver. All of its loads are made of one unit cell, a 1 × 1 µm ``cap_mim_m3_1`` (2.65 fF at tt) in
 series with a 0.42 µm nfet to ``vss``. A unit is on when the nfet's gate is high.
 
-=================== ============================================ ======================================== =================
-Stage               Gates                                        Units                                    Select
-=================== ============================================ ======================================== =================
-fine stage          path NAND with its select tied high, merge   1, 2 and 4 switched on ``pf``            ``c0`` .. ``c2``
-coarse segment k    two path NANDs and a merge NAND              8 held on at ``pak``, 8 held off at      ``tk``
-                                                                 ``pbk``
-``ckd`` driver      two inverters (4/1.5 µm, 14/6.5 µm)          none                                     none
-=================== ============================================ ======================================== =================
+=================== ============================================ ============================================ =================
+Stage               Gates                                        Units                                        Select
+=================== ============================================ ============================================ =================
+fine stage          path NAND with its select tied high, merge   1, 2 and 4 switched on ``pf`` and as many    ``c0`` .. ``c2``
+                    NAND, both 1.9 times a segment's gates       on ``d0``
+coarse segment k    two path NANDs and a merge NAND              4 held on at ``pak``, 4 held off at          ``tk``
+                                                                 ``pbk``, 4 switched on ``dk`` (segment 7's
+                                                                 on ``d6``)
+``ckd`` driver      two inverters (4/1.5 µm, 14/6.5 µm)          none                                         none
+=================== ============================================ ============================================ =================
 
 A coarse segment is a choice between two paths of one NAND gate each. The gate of path A drives ``pak`` with
-eight units held on, the gate of path B drives ``pbk`` with eight units held off, and the merge NAND takes
+four units held on, the gate of path B drives ``pbk`` with four units held off, and the merge NAND takes
 both. The select ``tk`` is high when the coarse code ``c5 c4 c3`` is k or more, so coarse code 3 sends the
 clock through path A of segments 1 to 3 and path B of segments 4 to 7. The path that is not selected sits
-high, which the merge gate ignores. The fine stage is a segment with only one path, whose node carries the
-switched units. Every path gate is the same (nfets 2.6 µm in series, pfets 4.15 µm), so a coarse step is eight
-times a fine step at every corner, and each boundary step is the eighth unit on a node against the seventh
-on the fine node. The merge gates have two nfet stacks in opposite orders (2.1 µm each) and 7 µm pfets, so
-both paths see the same gate.
+high, which the merge gate ignores. The same select switches four more units on the segment's output
+``dk``, so a coarse step is four units on ``pak`` and four on ``dk``.
 
-Each segment is two inverting stages, so every clock edge crosses its loaded node once, falling for a
-rising clock edge and rising for a falling one. The rising edge of ``ckd`` therefore sees only the series
-nfets pull loaded nodes down, and the falling edge only the pfets pull them up. Their ratio moves with
-temperature more than with the device corner. With 4 µm pfets at ss devices, the loaded node of segment 7
-rose 1.07 times slower than it fell at 85 °C and 1.68 times slower at −20 °C. Each loaded segment adds the
-difference of its two edges to the width of the clock pulse, so a line that is balanced at tt drifts by
-about 15 % of duty cycle over the codes in the cold. The pfets are 4.15 µm, a little wider than equal
-steps at tt would need, so that the cold pull-up and the hot pull-down at ss devices move the duty cycle
-of ``ckd`` about equally far from 50 % (61.9 % at ``ss_cold`` and 42.1 % at ss, both at code 63). The
-failure note on the cold duty cycle has the runs and the other attempts.
+Each segment is two inverting stages. A rising clock edge pulls the path node down and the merge node up,
+and a falling edge does the opposite, so either edge of ``ckd`` meets half of every step on a pull-down and
+half on a pull-up. Path and merge gates are one gate, 4.55 µm pfets and two stacks of 1.45 µm nfets in
+opposite orders, so both edges pass the same kinds of device and their delays move alike from corner to
+corner. The merge pfets are 4.57 µm, which trims what is left of the split between the edges. In the line
+before, every loaded node was crossed by one polarity for a given clock edge, so a rising ``ckd`` stepped
+on nfets and a falling one on pfets, and the two edges drifted apart by 0.8 ps a code at ss (R5-16). The
+failure notes on the gates, the select line kick, the fine bits and the settled edges have the attempts
+on the way.
+
+The fine stage has the path gate and the merge gate of a segment, 1.9 times as wide (8.65 µm pfets on
+``pf``, 8.95 µm on ``d0``, 2.75 µm nfets). A unit on ``pf`` or ``d0`` therefore weighs about half a coarse
+unit, and every fine bit switches as many units on ``d0`` as on ``pf``. The one-unit step of ``c0`` is
+thus split over both edges like every other step. The factor 1.9 rather than 2 makes the step from code 7
+to 8 about one fine step (6.9 ps at ss against fine steps of 6.6 to 7.4 ps). The fine path gate puts about
+14 µm of gate on ``ck_in``, 7 µm more than the line before.
 
 A unit that is off leaves its plate floating, and each falling edge of its node pulls the plate below
 ground, where it clamps. An off unit therefore loads its node with a fraction of an on unit, about 0.3 at ss
-in the first lane, where it made the 32-unit step short (see the failure note on switched-off units). Here the
-held-off units on ``pbk`` make a coarse step eight on units against eight off units, as each fine step is one
-on unit against one off unit.
+in the first lane (see the failure note on switched-off units). Here every step is on units against off
+units on both kinds of node: four held on at ``pak`` and four switched on at ``dk`` against four held off at
+``pbk`` and four switched off at ``dk``, as each fine step is on units against off units on ``pf`` and
+``d0``.
 
-The coarse decode is static. ``t4`` is ``c5`` itself, and the other six selects and all seven complements come
-from one gate and one inverter each (an inverter, two NAND2, two NOR2, an AOI21 and an OAI21 with their
-inverters, 42 devices).
+The coarse decode is static. ``t4`` is ``c5`` itself, and the other six selects and all seven complements
+come from one gate and one inverter each (an inverter, two NAND2, two NOR2, an AOI21 and an OAI21 with their
+inverters, 42 devices). Every select line, ``c5`` and ``c5b`` included, carries a 4 × 2 µm nfet as a
+capacitor, about 70 fF of gate while the line is high. A selected path gate kicks its select line through
+the gate capacitance of its select devices, and a minimum decode gate lets the line dip long enough to slow
+one edge of that path. Without the capacitors the split changed by up to 3.4 ps from one segment to the
+next at ss.
 
-The ``ckd`` driver and the local clocks of the latches are those of the first lane. They hang on ``h2``, the
-output of segment 7, whose load of about 12 µm of gate matches what a merge gate drives inside the line.
+The ``ckd`` driver and the local clocks of the latches are those of the first lane. They hang on ``h2``,
+the output of segment 7, whose load of about 12 µm of gate matches what a merge gate drives inside the
+line. Segment 7's switched units sit on ``d6``, so ``h2`` carries the same load at every code.
 
-``delay_mux`` holds 302 device instances, against 154 in the first line of MIM loads alone, so the three
-delay lines of a lane add 444 instances.
+``delay_mux`` holds 366 device instances, 64 more than the line before (the second nfet stacks of 15 path
+gates, the units on the merge nodes and the 14 select line capacitors), so the three delay lines of a lane
+add 192 instances.
 
 Line replica
 ------------
 
 The 16 gates of the line put about 1 ns between ``ck_buf`` and ``ckd`` at code 0, and that delay moves by
-about 500 ps from ff to ss. With the first retime on ``ck`` the hand-over to ``ckd`` would have to hold that
-spread and the 433 ps code range at ss inside one 800 ps bit, which it cannot (``doc/failures/delay_mux-handover-spread.rst``
-and ``doc/failures/delay_mux-replica-retime.rst``). So the lane has one ``ck_rep``, a copy of the line at code
-0, on wire B's ``ck_buf`` branch. Its fine stage, ``d0`` and seven segments are the line's own gates with every
-select on the short path, and the static long paths keep their gates as loads but not their units (136 devices).
-Its output is the ``ckd`` driver of the line and one more inverter (24/11 µm) for the twelve first retimes of the
-lane and 45 fF of wire, so ``ckr`` rises half a period after a code-0 ``ckd`` would, and the retime onto ``ckd``
-sees half a period plus the code's own delay at every corner.
+about 540 ps from ff to ss. With the first retime on ``ck`` the hand-over to ``ckd`` would have to hold that
+spread and the code range (456 ps at ss) inside one 800 ps bit, which it cannot (failure notes on the
+hand-over spread and on the replica retime). So the lane has one ``ck_rep``, a copy of the line at code 0,
+on wire B's ``ck_buf`` branch. Its fine stage, ``d0`` and seven segments are the line's own gates with every
+select on the short path. The static long paths keep their gates as loads but not their units, and the
+units that are off at code 0 stay, seven on ``pf``, seven on ``d0``, four on each ``pbk`` and on ``d1`` to
+``d5`` and eight on ``d6`` (180 devices). With both on equal branches at tt, the replica's ``h2`` rose
+0.9 ps later than the line's at code 0 and fell 0.2 ps later (a run outside CI on the schematics of this
+branch). Its output is the ``ckd`` driver of the line and one more inverter (24/11 µm) for the twelve first
+retimes of the lane and 45 fF of wire, so ``ckr`` rises half a period after a code-0 ``ckd`` would, and the
+retime onto ``ckd`` sees half a period plus the code's own delay at every corner.
 
 The five phase windows and the ser5 load are taken from the replica's clock too, so the first retime keeps its
 place in the ser5 bit at every corner and only the 250 MHz word into ``ser5`` (4 ns) sees the code-0 delay. In
@@ -118,10 +133,33 @@ reaches the latches about 90 ps after the latches have closed. A skew between ``
 gates of a multiplexer conduct at once and moves its output edges, so the one-stage ``ckdb`` is weak and a
 cross-coupled inverter pair holds it back until the two-stage ``ckdl`` switches. The latch outputs that feed a
 multiplexer have their own inverters (6/2.4 µm for ``main``), because a weak latch inverter dipped by half the
-supply when the multiplexer node was connected to it. The output buffers (8/2.7 µm then 25/8 µm for ``main``,
-2.7/0.9 µm then 8.5/2.8 µm for ``post``) use ``nfet_01v8_lvt`` and drive 250 fF and 80 fF. The next stage
-is only about 47 fF on ``main`` and 17 fF on ``post``, so the buffers and the benches' loads are to be sized
-again before the block is drawn (finding R5-11, not fixed yet).
+supply when the multiplexer node was connected to it.
+
+The output buffers drive the pre-drivers of ``wire_drv``: four pre-driver inputs and 40 fF of wire on
+``main`` (47 fF), one pre-driver input and 15 fF of wire on ``post`` (17 fF). They are 3/1 µm then 4.7/1.5 µm
+for ``main`` and 1.5/0.5 µm then 1.8/0.6 µm for ``post``, with ``nfet_01v8_lvt`` nfets. The output stages
+were scaled down from the buffers for 250 and 80 fF before them (25/8 and 8.5/2.8 µm), so the edges stay
+as they were, and the first stages were cut so that ``main`` and ``post`` still leave ``ckd`` within 5 ps of
+each other (finding R5-11). The figures below are from a deck of ``ck_buf``, ``ck_rep``, the two retimes of
+the up rail and ``delay_mux`` at code 0 with alternating bits, run outside CI on the schematics of this
+branch, with edges from 20 to 80 % of the supply averaged over the edges after 4 ns and delays from
+``ckd`` at half the supply.
+
+.. table:: Output buffers, rising / falling (ps)
+
+   ================================= ================= ================= =================
+   Figure                            tt                ss                ff
+   ================================= ================= ================= =================
+   ``main`` edge, 47 fF              91.7 / 81.2       107.7 / 105.8     77.9 / 64.4
+   ``main`` edge before, 250 fF      92.4 / 79.6       108.1 / 100.8     79.1 / 64.6
+   ``post`` edge, 17 fF              90.4 / 78.6       105.6 / 109.0     80.9 / 60.0
+   ``post`` edge before, 80 fF       87.9 / 76.1       103.7 / 96.8      74.9 / 61.7
+   ``ckd`` to ``main``, 47 fF        180.5 / 169.1     230.4 / 219.2     145.4 / 135.8
+   ``ckd`` to ``post``, 17 fF        182.2 / 164.6     235.4 / 219.1     150.4 / 131.6
+   ================================= ================= ================= =================
+
+The outputs now leave ``ckd`` about 40 ps earlier at tt than with the old buffers and loads (220.9 and
+204.1 ps to ``main``), by the same amount on every wire.
 
 Ports
 -----
@@ -133,8 +171,8 @@ Port                            Dir    Use
 ``c0`` .. ``c5``                in     static delay code, ``c0`` is the LSB
 ``up_e`` ``up_o``               in     up rail even and odd bits from the retimes on ``ckd``
 ``dn_e`` ``dn_o``               in     down rail even and odd bits
-``up_main`` ``dn_main``         out    main array inputs, up to 112 pre-drivers and wire
-``up_post`` ``dn_post``         out    post array inputs, up to 31 pre-drivers and wire
+``up_main`` ``dn_main``         out    main array inputs, four pre-drivers and 40 fF of wire
+``up_post`` ``dn_post``         out    post array inputs, one pre-driver and 15 fF of wire
 ``ckd``                         out    delayed clock for the four retimes on ``ckd``
 ``vdd`` ``vss``                 inout  1.8 V supply
 =============================== ====== ============================================================
@@ -148,41 +186,71 @@ Figures are from the schematics. The sweep is bench ``delay`` (``python3 -m rate
 ``signoff sim signoff/ratetrio.toml delay --corner`` at tt, ss and ff: ss is ss devices with the high resistor
 and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones at 1.89 V and −20 °C. It runs one
 transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side, with ``ck_buf`` driving
-``delay_mux`` as in the lane, and measures ``ckd`` against the ``ck_buf`` input at vdd/2. Retime clock pins are lumped into capacitors there (50 fF on
-``ckd``). The smallest step and the code-0 delays were read from the same runs' delay tables.
+``delay_mux`` as in the lane, and measures ``ckd`` against the ``ck_buf`` input at vdd/2. The clock starts
+with a pulse a whole period wide, and the sweep times the third rising and the third falling edge, after
+the line has settled, with a 5 ps step limit (failure note on the settled edges). Retime clock pins are
+lumped into capacitors (50 fF on ``ckd``), and the outputs carry 47 and 17 fF. The edge split of a code is
+its rising delay less its falling delay, each taken against code 0, and the bench prints the largest
+magnitude over the codes (``edge_split_ps``), which the project's configuration limits to 1 ps, the edge
+term of the skew budget. The smallest step, the split at code 18 and the duty cycle over the codes were
+read from the same runs' delay tables (``tests/cases/delay_tables``).
 
 .. table:: Delay line
 
-   ========================================= ======== ======== ======== ===========================
-   Figure                                    tt       ss       ff       Run
-   ========================================= ======== ======== ======== ===========================
-   range, code 63 minus code 0 (ps)          266.96   418.30   157.38   bench ``delay``
-   largest step, either edge (ps)            4.74     7.89     3.10     bench ``delay``
-   smallest step, either edge (ps)           3.94     6.28     2.22     bench ``delay``
-   steps that are not positive               0        0        0        bench ``delay``
-   ``ckd`` duty cycle, worst code (%)        48.40    42.12    49.61    bench ``delay``
-   code 0 delay, rising edge (ps)            1009     1304     783      bench ``delay``
-   CPU time (s)                              105      128      152      bench ``delay``
-   ========================================= ======== ======== ======== ===========================
+   ========================================= ================ ================ ================
+   Figure                                    tt               ss               ff
+   ========================================= ================ ================ ================
+   range, code 63 minus code 0 (ps)          277.05           456.10           160.49
+   rising / falling range (ps)               277.05 / 277.13  456.67 / 456.10  160.49 / 161.03
+   largest step, either edge (ps)            4.60             8.00             2.66
+   smallest step, either edge (ps)           3.54             6.62             1.63
+   steps that are not positive               0                0                0
+   edge split, largest (ps)                  0.49 (code 47)   0.75 (code 21)   0.77 (code 55)
+   edge split at code 18 (ps)                −0.19            0.71             −0.34
+   ``ckd`` duty cycle over the codes (%)     49.50 to 49.57   50.36 to 50.46   48.56 to 48.66
+   code 0 delay, rising / falling (ps)       1044.5 / 1040.5  1348.2 / 1351.9  807.0 / 795.5
+   sweep instances                           374              374              374
+   CPU time (s)                              484              517              497
+   ========================================= ================ ================ ================
 
-The range is the shorter of the two edges. The rising and falling edges move by 277.0 and 267.0 ps over the
-codes at tt, by 468.0 and 418.3 ps at ss and by 157.4 and 162.6 ps at ff, so the range at ff is 7.4 ps
-above its limit. The worst duty cycle is at code 63 at tt and ss, and 49.6 % at code 0 at ff. The two edges
-drift apart by about 0.8 ps a code at ss, which training cannot remove and the skew budget cannot hold. Half
-of each step's units are to move onto a node that rises for the same clock edge (finding R5-16, not fixed
-yet).
+Every delay row is met at the three corners, and so is the edge split. The duty cycle of ``ckd`` now moves
+by at most 0.1 % over the codes, where the line before went from 48.4 to 42.1 % at ss. At ss the coarse
+boundaries from code 16 to 48 step by 7.8 to 8.0 ps, the fine steps by 6.6 to 7.4 ps, and the step from
+code 7 to 8 by 6.9 ps.
+The range at ff is 10.5 ps above its limit. The table is from bench ``delay`` through ``signoff sim`` on the
+schematics of commit 9cc9c97, run by ``tests/cases/delay_tables/generate.py``, which stored the tables.
 
-The table is from bench ``delay`` through ``signoff sim`` on the schematics of commit 7a191bd, which are
-today's, as recorded in commit 04f3360. The CPU row is from a later run of the bench as two processes (commit
-9b4b2a2), which gave the same delays. The clean-clone run of commit ad88fb6 gave the same range, largest step,
-reversals and duty cycle to the README's digits, in 164, 182 and 198 CPU seconds with up to 18 processes
-sharing the 8 cores.
+For the line before this change the bench gave rising and falling ranges of 277.0 and 267.0 ps at tt, 468.0
+and 418.3 ps at ss and 157.4 and 162.6 ps at ff, duty cycles down to 48.40, 42.12 and 49.61 %, and 105 to
+152 CPU seconds a corner, on the second rising and first falling edge with a 10 ps step limit. Timed on
+settled edges, its split at code 63 at ss was 71.8 ps rather than the 49.7 ps of the bench. The sweep costs
+about three times as much CPU as before, because each code runs 1.2 ns longer for the third edges, the step
+limit is halved and the block has 64 more instances.
 
-The bit order through ``delay_mux`` has been shown on the first line of MIM loads only, at tt and with the first
-retime on ``ck`` (``benches/delay_mux_order.sp``, commit aed1eff). There a single one on each data input left one
-pulse on each output at codes 0, 32 and 63, with E before O on ``main`` and ``post`` following ``main`` by 378 to
-420 ps. The deck has not been run on the NAND line and the replica clock. That run, and the lane's pulse
-response (``make pulse``), come with the work on ``delay_mux`` before the block is drawn (finding R5-8).
+At ``ss_cold`` (ss devices at −20 °C, outside sign-off) a copy of the sweep deck at codes 0, 7, 8, 32, 56 and
+63 gave duty cycles of 49.3 to 49.5 % and an edge split of up to 2.1 ps (code 32), on the line of this branch
+with the old output buffers and loads. The line before reached 61.9 % duty at code 63 there.
+
+The bit order through ``delay_mux`` (``benches/delay_mux_order.sp``) was run at tt on the schematics of
+this branch with the deck of this branch, which now clocks the first retimes from ``ck_rep`` as the lane
+does, with the clock source moved by the lane's ``clock_shift_ps`` for these netlists (188.9 ps), the data
+two periods late and the pulses counted from 4 ns (304 CPU s). A single one on each data input left
+exactly two pulses on each output at codes 0, 32 and 63, E before O, and ``post`` repeated ``main`` one UI
+later (finding R5-8):
+
+.. table:: Bit order at tt, codes 0, 32 and 63, both rails
+
+   ============================================== ==================
+   Figure                                         Value (ps)
+   ============================================== ==================
+   E pulse on ``main``, width at half the supply  375.0 to 375.2
+   O pulse on ``main``, width                     395.5 to 395.7
+   O after E on ``main``, less two periods        398.2 to 398.5
+   ``post`` after ``main``, rising edges          397.5 to 401.6
+   ``post`` after ``main``, falling edges         379.2 to 415.9
+   ============================================== ==================
+
+The lane's pulse response (``make pulse``) was not run.
 
 ``benches/retime_margin.sp`` on the first line (commit aed1eff) gave the retime's clock-to-output at tt, 77 ps to a rising and
 87 ps to a falling ``q`` into another retime, with its ``ck_buf`` branch loaded by four retimes and a

@@ -463,7 +463,12 @@ to R5-15.
      - M
      - The buffers are sized for the pre-driver and its wire, and the benches loaded the same way, before
        the block is drawn.
-     - Not fixed in this round. It comes with the work on ``delay_mux`` before the block is drawn.
+     - The output stages are 4.7/1.5 µm on ``main`` and 1.8/0.6 µm on ``post``, scaled from the 250 and
+       80 fF buffers, with first stages of 3/1 and 1.5/0.5 µm, and bench ``delay``, ``dr1_chain.sp``,
+       ``retime_margin.sp`` and ``delay_mux_order.sp`` load them with 47 and 17 fF. At 47 fF ``main``
+       rises in 91.7 ps and falls in 81.2 ps at tt (92.4 and 79.6 ps before at 250 fF), and ``main`` and
+       ``post`` leave ``ckd`` within 5 ps of each other at tt, ss and ff (delay path notes, section
+       Latches and multiplexers, a run outside CI on this branch's schematics).
    * - R5-12
      - The driver bench closes the impedance loop with ``calibration.calibrate``, while the logic bench
        checks ``logic.zcal_twin`` against the RTL, so two Python copies of the loop can drift apart.
@@ -504,8 +509,14 @@ to R5-15.
        edge, in the line and in ``ck_rep``, so that the split stays within about 1 ps at code 18 at ss. The
        split is its own budget term, and the delay bench prints the largest split of any code against
        code 0.
-     - Not fixed in this round. The balanced line comes with the work on ``delay_mux`` before the block is
-       drawn.
+     - Each coarse segment has four units held on at ``pak``, four held off at ``pbk`` and four on its
+       output switched by its select, the fine stage switches as many units on ``d0`` as on ``pf`` at 1.9
+       times a segment's drive, path and merge gates are one dual-stack gate, and every select line carries
+       a capacitor, in ``delay_mux`` and ``ck_rep``. Bench ``delay`` now times settled edges and prints
+       ``edge_split_ps``, a row of the project's configuration at 1 ps: 0.49, 0.75 and 0.77 ps at tt, ss
+       and ff, 0.71 ps at code 18 at ss, with every delay row met (range 277.05, 456.10 and 160.49 ps,
+       largest step 4.60, 8.00 and 2.66 ps), in the runs on the schematics of commit 9cc9c97 that stored
+       the delay tables (delay path notes, section Results). The split reached 2.1 ps at ``ss_cold``.
    * - R5-17
      - Three times 5.4 ps alone exceeds 15 ps, and even the six-sample low bound gives 22.4 ps in the sum.
        A and C share ``dly_ac``, so no code can train C, and training C against A puts two residuals
