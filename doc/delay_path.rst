@@ -283,9 +283,31 @@ late, so that the replica's clock runs before the first word. The runs are on th
    CPU time (s)                                       770                   736                   863
    ================================================== ===================== ===================== =====================
 
-The first retime does not depend on the code. The smallest margin is the hold at code 63 at ss, 112 ps,
-so DR-1 holds at every corner. It was 136 ps with 4 µm path gate pfets, and the setup at code 0 at ss was
-125 ps then and is 184 ps now, because the wider pfets make the line's code-0 falling edge, and with it
+The table above is from the line before this change. On the balanced line the deck was run again at ss
+only, the corner of the smallest margin, outside CI, on the schematics of commit 9cc9c97 with the deck of
+this branch (47 and 17 fF output loads) and the clock moved by 687.0 ps, the ``clock_shift_ps`` of the
+lane's replica run for these netlists (188.9 and 421.4 ps at tt and ff). It took 1334 CPU s on a busy
+machine.
+
+.. table:: Hand-over at ss on the balanced line, codes 0 / 32 / 63
+
+   ================================================== =====================
+   Figure                                             ss
+   ================================================== =====================
+   rail bits in error, of 60                          0 / 0 / 0
+   first retime, data change before ``ckr`` (ps)      219
+   first retime, data change after ``ckr`` (ps)       437
+   onto ``ckd``, data change before (ps)              167 / 420 / 645
+   onto ``ckd``, data change after (ps)               618 / 366 / 140
+   ================================================== =====================
+
+The hold at code 63 grew from 112 to 140 ps and the setup at code 0 fell from 184 to 167 ps: the window
+moved by 17 ps against ``ckr``, and the rising range at ss is 11 ps shorter. DR-1 holds at ss. The deck was
+not run again at tt and ff, nor ``retime_margin.sp`` at any corner.
+
+The first retime does not depend on the code. On the line before, the smallest margin was the hold at
+code 63 at ss, 112 ps, so DR-1 held at every corner. It was 136 ps with 4 µm path gate pfets, and the setup
+at code 0 at ss was 125 ps then and 184 ps with 4.15 µm pfets, because the wider pfets make the line's code-0 falling edge, and with it
 ``ckr``, earlier against ``ckd`` at ss. At ``ss_cold`` the same deck lost no bit, with 126.5 ps of setup at
 code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
 
@@ -314,10 +336,14 @@ after 4 ns that the deck used before found no data change there.
    CPU time (s)                                       211       212       208
    ================================================== ========= ========= =========
 
-DR-10 holds, with 133 ps of setup at ss and 74 ps of hold at ff. The setup at ss is E settling at the main
+On the line before, DR-10 held, with 133 ps of setup at ss and 74 ps of hold at ff. The setup at ss is E settling at the main
 multiplexer before ``ckd`` falls at code 63, which was 182 ps in the run with 4 µm pfets. The wider pfets
 shorten the high phase of ``ckd`` at ss (42.1 % duty at code 63), and that phase is what E has. The hand-over hold at
 code 63 at ss is 102 ps here against 112 ps in the chain deck, which has other clock loads. The retime's
 hold at tt and ss is not resolved (the deck prints its starting value of 1 ps), and at ff it keeps a one
 whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks drive
 the code pins at 1.8 V and time at 0.9 V, as at tt.
+
+These latch figures are from the line before the balanced one and were not run again. The balanced line
+keeps the duty cycle of ``ckd`` at 50.4 % at ss over all codes (42.1 % at code 63 before), which gives E a
+longer high phase of ``ckd`` at code 63 than the line before gave it.
