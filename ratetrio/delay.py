@@ -17,6 +17,9 @@ THIRD_FALL_PS = 2440
 STOP_MARGIN_PS = 400
 # A 10 ps step limit moved the edge split of single codes by up to 0.4 ps at ff.
 MAX_STEP_PS = 5
+# The model's own sweep keeps 10 ps. At tt it moved both edges of every code by 1.8 ps alike, the steps by at
+# most 0.23 ps and the edge split by at most 0.21 ps, in 199 CPU s against about 480 at 5 ps.
+MODEL_STEP_PS = 10
 # cells whose netlists a stored delay table comes from
 TABLE_CELLS = ('ck_buf', 'delay_mux')
 DIGEST_TAG = '# sha256'
@@ -32,7 +35,7 @@ class Delays:
     fall: list
 
 
-def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
+def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_step_ps=MAX_STEP_PS):
     half = vdd / 2
     lines = [
         '* delay_mux delay against code, driven by ck_buf',
@@ -86,7 +89,7 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
         lines += [
-            f'tran 1p $tstop 0 {MAX_STEP_PS}p',
+            f'tran 1p $tstop 0 {max_step_ps}p',
             'let rise = -1',
             'let fall = -1',
             f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
@@ -163,7 +166,7 @@ def table_digests(path):
     return digests
 
 
-def sweep(header, netlist, workdir, vdd, parts=2):
+def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS):
     """All codes, split over `parts` ngspice processes that run at once."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -181,7 +184,7 @@ def sweep(header, netlist, workdir, vdd, parts=2):
         if part_results.exists():
             part_results.unlink()
         codes = range(part * CODES // parts, (part + 1) * CODES // parts)
-        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, codes, part_results.name))
+        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, codes, part_results.name, max_step_ps))
         log = open(workdir / f'{stem}.log', 'w')
         processes.append((subprocess.Popen(['ngspice', '-b', f'{stem}.sp'], cwd=workdir, stdout=log,
                                            stderr=subprocess.STDOUT), log, stem, part_results))

@@ -291,7 +291,8 @@ def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        sweep = pool.submit(delay.sweep, header, netlist, workdir / 'delay', vdd) if delays is None else None
+        sweep = pool.submit(delay.sweep, header, netlist, workdir / 'delay', vdd,
+                            max_step_ps=delay.MODEL_STEP_PS) if delays is None else None
         pulses = [pool.submit(run_ngspice, deck) for deck, _ in decks]
         for job in pulses:
             job.result()

@@ -303,3 +303,12 @@ def test_stored_tables_come_from_todays_netlists(corner):
     today = {cell: netlist_digest(NETLISTS / f'{cell}.spice') for cell in TABLE_CELLS}
     assert stored == today
     read_results(TABLES / f'{corner}.txt')
+
+
+def test_sweep_deck_step_limit_bench_and_model():
+    from ratetrio.delay import MAX_STEP_PS, MODEL_STEP_PS, sweep_deck
+    bench = sweep_deck('header.spice', 'cells.spice', 1.8, range(2))
+    model = sweep_deck('header.spice', 'cells.spice', 1.8, range(2), max_step_ps=MODEL_STEP_PS)
+    assert bench.count(f'tran 1p $tstop 0 {MAX_STEP_PS}p') == 2
+    assert model.count(f'tran 1p $tstop 0 {MODEL_STEP_PS}p') == 2
+    assert MAX_STEP_PS < MODEL_STEP_PS
