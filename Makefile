@@ -7,7 +7,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 TT := build/tt
 
-.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin clean
+.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin clean \
+	clock-window clock-crossed
 
 all: lane
 
@@ -57,6 +58,15 @@ pulse: $(TT)/header.spice $(TT)/cells.spice channel
 standin: $(TT)/header.spice channel
 	$(PYTHON) -m ratetrio.lane --standin all --header $(TT)/header.spice \
 	  --workdir build/runs/standin --vdd 1.8 --codes 29,0 --python-rails
+
+# Window of ck_in delays after ph0 in which the first retimes on ckr take every ser5 bit, at the sign-off
+# corners and the crossings, and its centre. Outside CI, about 13 short runs a corner.
+clock-window: netlists
+	$(PYTHON) -m ratetrio.clock --workdir build/runs/clock/window
+
+# the same at the four crossings alone
+clock-crossed: netlists
+	$(PYTHON) -m ratetrio.clock --corners ss_cold ff_hot ss_rc_low ff_rc_high --workdir build/runs/clock/crossed
 
 test: pytest pending signoff
 

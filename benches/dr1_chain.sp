@@ -9,18 +9,18 @@
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps that bench lane prints for the corner (225.6 ps at tt), so the replica edge sits where ck_a sat
+* ck_in_delay: ck1g25 rises this long after every ph0 rise, at every corner (the fixed clock relation)
 * t0: the phases and data start two periods late, so that ckr and ckd run before the first word (at ss and -20 C
 * the line drops its first clock pulse)
-.param t0=1.6n tck=800p edge=40p shift=225.6p
+.param t0=1.6n tck=800p edge=40p ck_in_delay=689p
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 
-* ck1g25, falling at k*tck, and phases
-Vck ck_s 0 PULSE(0 {vdd} {tck/2-edge/2+shift} {edge} {edge} {tck/2-edge} {tck})
+* ck1g25 and phases
+Vck ck_s 0 PULSE(0 {vdd} {t0-2*tck+ck_in_delay-edge/2} {edge} {edge} {tck/2-edge} {tck})
 Rck ck_s ck1g25 100
 Vph0 ph0_s 0 PULSE(0 {vdd} {t0+0*tck-edge/2} {edge} {edge} {tck-edge} {5*tck})
 Vph1 ph1_s 0 PULSE(0 {vdd} {t0+1*tck-edge/2} {edge} {edge} {tck-edge} {5*tck})

@@ -1,19 +1,21 @@
-* retime hand-over from ck to ckd and the delay_mux latches, setup and hold at tt
+* first retimes on ckr from ser5, hand-over to ckd and the delay_mux latches, setup and hold at tt
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
+.include build/xschem/ser5.spice
 .include build/xschem/ck_buf.spice
 .include build/xschem/retime.spice
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps that bench lane prints for the corner (225.6 ps at tt), so the replica edge sits where ck_a sat
-.param ui=800p edge=40p dbuf=118p shift=225.6p
+* ck_in_delay: ck rises this long after every ph0 rise, at every corner (the fixed clock relation)
+* t0: first ph0 rise, so that the first word is loaded on ph3 at 3.2 ns
+.param ui=800p edge=40p dbuf=118p ck_in_delay=689p t0=0.8n
 
-* supplies and wire clock, falling at k*ui
+* supplies and wire clock
 Vvdd vdd 0 {vdd}
-Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2+shift} {edge} {edge} {ui/2-edge} {ui})
+Vck ck_s 0 PULSE(0 {vdd} {t0-ui+ck_in_delay-edge/2} {edge} {edge} {ui/2-edge} {ui})
 Rck ck_s ck 100
 Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
 Xrep ck_b ckr vdd 0 ck_rep
@@ -21,21 +23,45 @@ Xrep ck_b ckr vdd 0 ck_rep
 Cckr ckr 0 150f
 Cck_c ck_c 0 25f
 
-* ser5 streams toggling every bit, E and O in opposite phase
-Vue ue_s 0 PULSE({vdd} 0 {-edge/2} {edge} {edge} {ui-edge} {2*ui})
-Vuo uo_s 0 PULSE(0 {vdd} {-edge/2} {edge} {edge} {ui-edge} {2*ui})
-Vde de_s 0 PULSE(0 {vdd} {-edge/2} {edge} {edge} {ui-edge} {2*ui})
-Vdo do_s 0 PULSE({vdd} 0 {-edge/2} {edge} {edge} {ui-edge} {2*ui})
-Rue ue_s ue_d 500
-Ruo uo_s uo_d 500
-Rde de_s de_d 500
-Rdo do_s do_d 500
+* phases, with the phase inputs of the other ten ser5s of a lane by their charge at tt
+Vph0 ph0_s 0 PULSE(0 {vdd} {t0-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph1 ph1_s 0 PULSE(0 {vdd} {t0+ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph2 ph2_s 0 PULSE(0 {vdd} {t0+2*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph3 ph3_s 0 PULSE(0 {vdd} {t0+3*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph4 ph4_s 0 PULSE(0 {vdd} {t0+4*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Rph0 ph0_s ph0 100
+Rph1 ph1_s ph1 100
+Rph2 ph2_s ph2 100
+Rph3 ph3_s ph3 100
+Rph4 ph4_s ph4 100
+Cph0 ph0 0 40f
+Cph1 ph1 0 40f
+Cph2 ph2 0 40f
+Cph3 ph3 0 80f
+Cph4 ph4 0 40f
 
-* retime on ck, then on ckd, into delay_mux
-X1ue ue_d ckr ue_1 vdd 0 retime
-X1uo uo_d ckr uo_1 vdd 0 retime
-X1de de_d ckr de_1 vdd 0 retime
-X1do do_d ckr do_1 vdd 0 retime
+* Rail words of alternate bits, every input flipping each word 1.8 ns before its load, so that both ser5
+* outputs toggle every bit, E and O in opposite phase.
+Vwa wa_s 0 PULSE({vdd} 0 {t0+8*ui-1.8n-edge/2} {edge} {edge} {5*ui-edge} {10*ui})
+Vwb wb_s 0 PULSE(0 {vdd} {t0+8*ui-1.8n-edge/2} {edge} {edge} {5*ui-edge} {10*ui})
+Re0 wa_s e0 500
+Re1 wb_s e1 500
+Re2 wa_s e2 500
+Re3 wb_s e3 500
+Re4 wa_s e4 500
+Ro0 wb_s o0 500
+Ro1 wa_s o1 500
+Ro2 wb_s o2 500
+Ro3 wa_s o3 500
+Ro4 wb_s o4 500
+Xser_e e0 e1 e2 e3 e4 ph0 ph1 ph2 ph3 ph4 ser_e vdd 0 ser5
+Xser_o o0 o1 o2 o3 o4 ph0 ph1 ph2 ph3 ph4 ser_o vdd 0 ser5
+
+* retime on ckr, then on ckd, into delay_mux; the down rail takes the up rail's streams crossed
+X1ue ser_e ckr ue_1 vdd 0 retime
+X1uo ser_o ckr uo_1 vdd 0 retime
+X1de ser_o ckr de_1 vdd 0 retime
+X1do ser_e ckr do_1 vdd 0 retime
 X2ue ue_1 ckd up_e vdd 0 retime
 X2uo uo_1 ckd up_o vdd 0 retime
 X2de de_1 ckd dn_e vdd 0 retime
@@ -60,9 +86,9 @@ Cup_post up_post 0 80f
 Cdn_main dn_main 0 250f
 Cdn_post dn_post 0 80f
 
-* Retime setup and hold found by moving the data edge, on wire C's clock at its rise near 1.2 ns.
+* Retime setup and hold found by moving the data edge, on wire C's clock at its second rise.
 * Setup flops see a rising d, hold flops a d that was high and falls near the edge.
-.param tb={3*ui/2+dbuf+shift}
+.param tb={ck_in_delay+ui+dbuf}
 Vs0 s0 0 PWL(0 0 {tb-60p-edge/2} 0 {tb-60p+edge/2} {vdd})
 Vs1 s1 0 PWL(0 0 {tb-40p-edge/2} 0 {tb-40p+edge/2} {vdd})
 Vs2 s2 0 PWL(0 0 {tb-20p-edge/2} 0 {tb-20p+edge/2} {vdd})
@@ -132,8 +158,8 @@ foreach code 0 32 63
     echo "retime_hold_req_ps = $&hold_req"
   end
 
-  * hand-over: ue_1 launched on ck, sampled by ckd at its pin
-  * The first ckd rise after 5.6 ns, because at ss the first retimes do not capture before about 4.5 ns.
+  * hand-over: ue_1 launched on ckr, sampled by ckd at its pin
+  * The first ckd rise after 5.6 ns, when the first retimes have run on ser5 bits for at least two periods.
   let tcap = -1
   meas tran tcap when v(ckd)=0.9 rise=1 td=5.6n
   let tprev = tcap - 800p

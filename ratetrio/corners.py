@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 import sys
+import tomllib
 from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -33,6 +34,26 @@ CROSSINGS = (
              'ff devices, supply and temperature with res and cap high'),
 )
 
+
+
+def signoff_corners(limits=ROOT / 'signoff/ratetrio.limits.toml'):
+    """The sign-off corners in the same form, for plain runs outside signoff. A corner without res and cap
+    takes the kit's typical passives."""
+    with open(limits, 'rb') as file:
+        table = tomllib.load(file)
+    found = []
+    for corner in table.get('corner', []):
+        try:
+            found.append(Crossing(corner['name'], corner['process'], float(corner['vdd']), float(corner['temp']),
+                                  corner.get('res', 'typical'), corner.get('cap', 'typical'),
+                                  float(corner['params']['rext_scale']), f'sign-off corner {corner["name"]}'))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f'{limits}: corner {corner.get("name", "?")} is incomplete ({error})') from None
+    if not found:
+        raise ValueError(f'{limits}: no corner')
+    return tuple(found)
+
+
 # start-up lines of signoff's own runs
 SPICEINIT = 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n'
 
@@ -40,16 +61,20 @@ MODEL_FILES = ('models_global', 'models_fet', 'models_bjt', 'models_diodes', 'mo
 
 
 def by_name(name):
-    for crossing in CROSSINGS:
+    every = CROSSINGS + signoff_corners()
+    for crossing in every:
         if crossing.name == name:
             return crossing
-    known = ', '.join(crossing.name for crossing in CROSSINGS)
-    raise KeyError(f'no crossing named {name!r} (known: {known})')
+    known = ', '.join(crossing.name for crossing in every)
+    raise KeyError(f'no corner named {name!r} (known: {known})')
 
 
 def header(crossing, pdk_root):
     kit = pathlib.Path(pdk_root) / 'sky130A/libs.tech/combined'
     rescap = f'res_{crossing.res}__cap_{crossing.cap}'
+
+    # the continuous parameter files call the typical passives nom
+    res, cap = (('nom' if value == 'typical' else value) for value in (crossing.res, crossing.cap))
     lines = [
         f'* {crossing.name}: {crossing.about}',
         '.param MC_MM_SWITCH=0',
@@ -58,8 +83,8 @@ def header(crossing, pdk_root):
         '.param process_mc_factor=1',
         '.param mismatch_factor=1',
         f'.include {kit}/continuous/parameters_fet_{crossing.process}.spice',
-        f'.include {kit}/continuous/parameters_res_{crossing.res}.spice',
-        f'.include {kit}/continuous/parameters_cap_{crossing.cap}.spice',
+        f'.include {kit}/continuous/parameters_res_{res}.spice',
+        f'.include {kit}/continuous/parameters_cap_{cap}.spice',
     ]
     lines += [f'.include {kit}/continuous/{name}.spice' for name in MODEL_FILES]
     lines += [

@@ -2,12 +2,11 @@
 
 import argparse
 import pathlib
-import re
 import sys
 
 import numpy as np
 
-from ratetrio import calibration, delay, logic, measure, model, modelbench, netlist, pulses, spice, symbols
+from ratetrio import calibration, clock, delay, logic, measure, model, modelbench, netlist, pulses, spice, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf', 'ck_rep')
@@ -38,9 +37,14 @@ PULSE_SYMBOL = 25
 # supply groups of the power split
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
 
+# ser5 outputs and the replica clock, for the first retimes' setup and hold
+CKR_WAVE = 'v(xlane.ckr)'
+SER5_WAVES = {f'{wire}_{rail}_{parity}': f'v(xlane.x{wire}.{rail}_{parity}1)'
+              for wire in 'abc' for rail in ('up', 'dn') for parity in 'eo'}
+
 # Only these vectors are saved. Every node, the devices' internal ones too, took about 0.7 GB of the lane's peak.
 WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
-    [f'i(vdd_{group})' for group in SUPPLIES]
+    [f'i(vdd_{group})' for group in SUPPLIES] + [CKR_WAVE] + list(SER5_WAVES.values())
 
 # pipeline and channel, from the first rail word to the far-end pads
 MAX_LATENCY = 16e-9
@@ -199,9 +203,8 @@ def static_sources(prefix, value, width):
     return '\n'.join(lines)
 
 
-def clock_sources(shift=0.0):
-    lines = [f'Vck ck_src 0 PULSE(0 {{vdd}} {380e-12 + shift:.6g} 40p 40p 360p 800p)',
-             f'Rck ck_src ck_in {CLOCK_SOURCE_OHM}']
+def clock_sources():
+    lines = [clock.clock_source('ck_in', START)]
     for phase in range(5):
         delay = START + phase * 800e-12 - EDGE / 2
         lines.append(f'Vph{phase} ph{phase}_src 0 PULSE(0 {{vdd}} {delay:.6g} 40p 40p 760p 4n)')
@@ -209,76 +212,23 @@ def clock_sources(shift=0.0):
     return '\n'.join(lines)
 
 
-def replica_deck(header, cells, vdd):
-    half = vdd / 2
-    return f"""* ck_buf and the line replica, clock edges for the phase windows
-.include {header}
-{cells}
-
-Vvdd vdd 0 {{vdd}}
-{clock_sources()}
-Xck ck_in ck_a ck_b ck_c vdd 0 ck_buf
-Xrep ck_b ckr vdd 0 ck_rep
-
-* lane loads: a delay_mux input and 15 fF of wire a branch, 12 retime clocks and 45 fF on ckr
-Cck_a ck_a 0 25f
-Cck_b ck_b 0 25f
-Cck_c ck_c 0 25f
-Cckr ckr 0 200f
-
-.control
-set num_threads=1
-tran 2p 8n 0 10p
-let clock = -1
-let buffered = -1
-let replica = -1
-meas tran clock when v(ck_in)={half:g} rise=6
-meas tran buffered when v(ck_a)={half:g} rise=1 td=$&clock
-meas tran replica when v(ckr)={half:g} rise=1 td=$&clock
-echo "replica_times $&clock $&buffered $&replica"
-.endc
-.end
-"""
-
-
-def replica_times(log, where):
-    """Edge times that the replica deck printed: a clock source rise, the next ck_a rise and the next ckr rise."""
-    found = re.findall(r'^replica_times (\S+) (\S+) (\S+)\s*$', log, re.M)
-    if len(found) != 1:
-        raise BenchError(f'replica run printed {len(found)} lines of edge times, not one, see {where}')
-    try:
-        times = [float(value) for value in found[0]]
-    except ValueError:
-        raise BenchError(f'replica run printed garbled edge times {found[0]}, see {where}') from None
-    if min(times) <= 0:
-        raise BenchError(f'replica run missed a clock edge {times}, see {where}')
-    return times
-
-
-def clock_shift(buffered, replica, period=800e-12):
-    """Shift of the clock source that puts the replica's rise where the ck_buf rise was, and the replica's
-    delay beyond ck_buf, both modulo one period."""
-    beyond = (replica - buffered) % period
-    return (-beyond) % period, beyond
-
-
-def replica_shift(header, cells, workdir, vdd):
-    """The phase windows come from the replica's clock, so the source is moved until the replica's rising
-    edge sits where ck_buf's own edge sat in the windows."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / 'replica.sp'
-    deck.write_text(replica_deck(header, cells, vdd))
-    run = spice.run(deck, workdir / 'replica.log', label='replica')
-    _, buffered, replica = replica_times(run.log, workdir / 'replica.log')
-    shift, beyond = clock_shift(buffered, replica)
-    return shift, beyond, run.cpu_s
+def ser5_timing(data, vdd):
+    """Smallest setup and hold of every ser5 output against the ckr rises that sample it, from the first load."""
+    missing = [vector for vector in [CKR_WAVE, *SER5_WAVES.values()] if vector not in data]
+    if missing:
+        raise clock.ClockError(f'lane data lacks {", ".join(missing)}')
+    streams = {name: data[vector] for name, vector in SER5_WAVES.items()}
+    margins = clock.sampling_margins(data['time'], data[CKR_WAVE], streams, vdd / 2, START + 3 * clock.PERIOD)
+    return {'ser5_setup_ps': margins.setup * 1e12, 'ser5_hold_ps': margins.hold * 1e12,
+            'ser5_changes': margins.changes, 'ser5_setup_stream': margins.setup_stream,
+            'ser5_hold_stream': margins.hold_stream}
 
 
 def port_list(prefix, width):
     return ' '.join(f'{prefix}{index}' for index in range(width))
 
 
-def lane_deck(header, cells, codes, levels, stop, data_path, vdd, shift=0.0):
+def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
     rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
     supplies = '\n'.join(f'Vdd_{group} vdd_{group} 0 {{vdd}}' for group in SUPPLIES)
     supply_ports = ' '.join(f'vdd_{group}' for group in SUPPLIES)
@@ -295,7 +245,7 @@ def lane_deck(header, cells, codes, levels, stop, data_path, vdd, shift=0.0):
 {supplies}
 Vvss vss_lane 0 0
 
-{clock_sources(shift)}
+{clock_sources()}
 
 {rail_sources(levels, vdd)}
 
@@ -519,8 +469,7 @@ def main(argv=None):
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'
     data_path = workdir / f'{name}.dat'
-    shift, replica_ps, replica_cpu = replica_shift(header, cells, workdir / 'line_replica', args.vdd)
-    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd, shift))
+    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
     instances = lane_instances(cells)
     print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)
     run = spice.run(deck, workdir / f'{name}.log', stop=stop, label='lane')
@@ -533,14 +482,17 @@ def main(argv=None):
         figures, failures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
         if lane_model is not None:
             failures += compare(lane_model, data, states, toggle_count, codes, figures)
+    try:
+        figures.update(ser5_timing(data, args.vdd))
+    except clock.ClockError as error:
+        failures.append(f'ser5 timing: {error}')
     figures.update(setup)
     figures.update({'dly_ac_code': codes['ac'], 'dly_b_code': codes['b'],
                     'main_pu_code': codes['main_pu'], 'main_pd_code': codes['main_pd'],
                     'post_pu_code': codes['post_pu'], 'post_pd_code': codes['post_pd'],
                     'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
                     'lane_instances': instances, 'standin_blocks': len(args.standins),
-                    'replica_beyond_ps': replica_ps * 1e12, 'clock_shift_ps': shift * 1e12,
-                    'replica_cpu_s': replica_cpu})
+                    'ck_in_delay_ps': clock.CK_IN_DELAY_PS})
     print_figures(figures)
 
     # a figure that could not be measured is left unprinted, so its row fails

@@ -236,35 +236,61 @@ def test_stream_from_rails_rejects_a_short_record():
         lane.stream_from_rails(rails)
 
 
-# clock source shift from the replica's edges
+# ser5 outputs against ckr
 
-def test_shift_puts_replica_on_the_buffer_edge():
-    shift, beyond = lane.clock_shift(4.5e-9, 5.1e-9)
-    assert beyond == pytest.approx(600e-12)
-    assert shift == pytest.approx(200e-12)
+def ser5_data(late=None, early=None, stop=20e-9):
+    """Every ser5 output changing 250 ps after each ph0-window edge, ckr rising 320 ps after it; one stream
+    changes late and one early if named."""
+    t = np.arange(0, stop, STEP)
+    first_edge = lane.START
+    ckr_first = first_edge + 570e-12
+    phase = (t - ckr_first + 20e-12) % 800e-12
+    data = {'time': t, lane.CKR_WAVE: 1.8 * (np.clip(phase / 40e-12, 0, 1) - np.clip((phase - 400e-12) / 40e-12, 0, 1))}
+    for index, (name, vector) in enumerate(lane.SER5_WAVES.items()):
+        shift = {late: 60e-12, early: -45e-12}.get(name, 0.0)
+        v = np.zeros(t.shape)
+        level = 0
+        for k in range(int((stop - first_edge) / 800e-12) - 1):
+            if (k + index) % 3:
+                change = first_edge + 250e-12 + k * 800e-12 + shift
+                ramp = np.clip((t - change + 20e-12) / 40e-12, 0, 1)
+                v = v + (1 - 2 * level) * 1.8 * ramp
+                level = 1 - level
+        data[vector] = v
+    return data
 
 
-def test_shift_of_a_replica_edge_just_after_the_buffer():
-    shift, beyond = lane.clock_shift(4.5e-9, 4.6e-9)
-    assert beyond == pytest.approx(100e-12)
-    assert shift == pytest.approx(700e-12)
+def test_ser5_timing_of_known_streams():
+    figures = lane.ser5_timing(ser5_data(), 1.8)
+    assert figures['ser5_setup_ps'] == pytest.approx(320, abs=0.5)
+    assert figures['ser5_hold_ps'] == pytest.approx(480, abs=0.5)
+    assert figures['ser5_changes'] > 100
 
 
-def test_shift_with_the_edges_swapped():
-    shift, beyond = lane.clock_shift(4.6e-9, 4.5e-9)
-    assert beyond == pytest.approx(700e-12)
-    assert shift == pytest.approx(100e-12)
+@pytest.mark.parametrize('late,early', [('a_up_e', 'c_dn_o'), ('c_dn_o', 'a_up_e')])
+def test_ser5_timing_names_the_worst_streams_in_either_order(late, early):
+    figures = lane.ser5_timing(ser5_data(late, early), 1.8)
+    assert figures['ser5_setup_ps'] == pytest.approx(260, abs=0.5)
+    assert figures['ser5_hold_ps'] == pytest.approx(435, abs=0.5)
+    assert figures['ser5_setup_stream'] == late
+    assert figures['ser5_hold_stream'] == early
 
 
-def test_replica_times_read_back():
-    log = 'noise\nreplica_times 4.40e-09 4.52e-09 5.31e-09\n'
-    assert lane.replica_times(log, 'log') == pytest.approx([4.40e-9, 4.52e-9, 5.31e-9])
+def test_ser5_timing_refuses_missing_vectors():
+    data = ser5_data()
+    del data['v(xlane.xb.dn_o1)']
+    with pytest.raises(lane.clock.ClockError, match='xb.dn_o1'):
+        lane.ser5_timing(data, 1.8)
 
 
-@pytest.mark.parametrize('log', ['', 'replica_times 4.4e-09 4.5e-09\n',
-                                 'replica_times 4.4e-09 x 5.3e-09\n',
-                                 'replica_times 4.4e-09 -1 5.3e-09\n',
-                                 'replica_times 1e-9 2e-9 3e-9\nreplica_times 1e-9 2e-9 3e-9\n'])
-def test_replica_times_refuse_bad_logs(log):
-    with pytest.raises(lane.BenchError):
-        lane.replica_times(log, 'log')
+def test_ser5_timing_refuses_a_stopped_replica_clock():
+    data = ser5_data()
+    data[lane.CKR_WAVE] = np.zeros(data['time'].shape)
+    with pytest.raises(lane.clock.ClockError, match='clock rises'):
+        lane.ser5_timing(data, 1.8)
+
+
+def test_lane_saves_ckr_and_every_ser5_output():
+    assert lane.CKR_WAVE in lane.WAVES
+    assert len(lane.SER5_WAVES) == 12
+    assert set(lane.SER5_WAVES.values()) <= set(lane.WAVES)
