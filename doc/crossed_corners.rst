@@ -53,6 +53,8 @@ Bench                        Run                                Cells           
 ``ser5_order.sp``            ``ngspice -b`` on the copy         ``ser5`` ``retime``        384       472 to 616
 ``retime_margin.sp``         ``ngspice -b`` on the copy         ``ck_buf`` ``retime``      562       167 to 182
                                                                 ``delay_mux``
+``clock``                    ``make clock-crossed``             ``ck_buf`` ``ck_rep``      600       822 to 884
+                                                                ``ser5`` ``retime``                  a crossing
 ============================ ================================== ========================== ========= ===========
 
 Instances are kit devices in the circuit simulated. For ``driver`` it is the bench's ``driver_instances``, and
@@ -103,7 +105,8 @@ NAND delay line and replica (``ck_buf``, ``delay_mux``, ``ck_rep``)
 
 The line of seven NAND-selected segments ran once at each crossing with bench ``delay`` as it stands, and
 ``dr1_chain.sp`` ran at ``ss_cold``, the crossing with the longest line, on a copy made as in the section on
-retime below, with the clock source moved by the ``clock_shift_ps`` that the lane's replica run finds there.
+retime below, with the clock source moved by the replica's delay there, as the lane bench did before the fixed
+clock relation (next section).
 
 With the path gate pfets at 4 µm, as the line was first drawn, it missed at ``ss_cold``:
 
@@ -144,7 +147,7 @@ ff the split bench gave the same figures to the last digit.
 
 The chain deck now starts its phases and data two periods late at every corner (``t0`` = 1.6 ns), because
 the line drops its first clock pulse at ``ss_cold``. It ran on the 4.15 µm line and replica at three
-crossings, with the clock shift from the replica run on the same netlists:
+crossings, with the clock shift that the lane bench's replica run found on the same netlists:
 
 ================================================== ===================== ===================== =====================
 Figure, codes 0 / 32 / 63                          ``ss_cold``           ``ff_hot``            ``ss_rc_low``
@@ -163,6 +166,38 @@ about 95 ps that the retime needs there. The duty cycle now drifts downward at t
 85 °C reaches 42.1 %), where the chain lost no bit either (delay path notes, section Hand-over). The
 sign-off figures of the mended line are in the same notes. The lane was not run at the crossings, and
 ``dr1_chain.sp`` was not run at ``ff_rc_high``.
+
+Clock relation (``ck_buf``, ``ck_rep``, ``ser5``, ``retime``)
+----------------------------------------------------------------
+
+The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 689 ps after every ``ph0``
+rise, at the centre of the window in which every corner samples the ser5 bit with the first retimes on
+``ckr`` (delay path notes, section Clock relation). ``make clock-crossed`` runs the window search of
+``python3 -m ratetrio.clock`` at the four crossings: one run at 689 ps for the setup and hold, then a bisection
+of the ``ck_in`` delay to 2.5 ps on either side. A crossing samples the bit while each first retime takes every
+ser5 bit on the same ``ckr`` edge as inside the window, with a clock-to-output no more than 20 ps above its
+value there. It ran on the schematics of commit 7a191bd, on this branch before merge:
+
+==================================== =========== ========== ============= ==============
+Figure                               ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
+==================================== =========== ========== ============= ==============
+setup at 689 ps (ps)                 543.4       283.1      563.5         126.3
+hold at 689 ps (ps)                  106.3       397.7      111.4         589.8
+window, early edge (ps)              227.6       445.6      210.3         592.5
+window, late edge (ps)               783.2       1136.7     827.0         1285.6
+window width (ps)                    555.7       691.1      616.8         693.1
+``ck_in`` can come earlier by (ps)   461.4       243.4      478.7         96.5
+``ck_in`` can come later by (ps)     94.2        447.7      138.0         596.6
+runs                                 15          14         15            15
+CPU time (s)                         832         822        863           884
+==================================== =========== ========== ============= ==============
+
+Setup is the time from the last ser5 output change to the ``ckr`` rise that samples the new bit, and hold the
+time from that rise to the next change, the smallest over every change of two ``ser5`` outputs. No run at
+689 ps lost a bit. The edges agree within 0.6 ps with the same search in the run of all seven corners, which
+set the relation. ``ss_cold`` has the smallest margin of any corner, 94.2 ps on the late side, and
+``ff_rc_high`` is within 2 ps of ff on the early side. Over the four crossings alone the common window runs
+from 592.6 to 783.2 ps, so the crossings do not move the relation.
 
 Driver and impedance calibration (``zcal``, ``predrv``, ``sst_seg``, ``tx_pad``)
 ---------------------------------------------------------------------------------
@@ -259,7 +294,9 @@ from ``ck`` to ``ckd`` and each latch of ``delay_mux`` against its own clock. Th
 hand-over setup or hold falls below what the retime needs, or a latch margin below zero.
 These runs were made on the first line, with the first retime on ``ck``, so the hand-over and latch rows
 below belong to that line. Today's chain at the crossings is in the section on the NAND line above, and the
-latch deck has not been run at the crossings on today's line.
+latch deck has not been run at the crossings on today's line. The deck now takes its first retimes' data
+from two ``ser5`` on the phases, with the fixed clock relation, so a copy of it needs the cells ``ser5``,
+``ck_buf``, ``retime``, ``delay_mux`` and ``ck_rep``.
 
 ============================================ =========== ========== ============= ==============
 Figure                                       ``ss_cold`` ``ff_hot`` ``ss_rc_low`` ``ff_rc_high``
@@ -355,5 +392,6 @@ Not run
 -------
 
 Each bench ran once at each crossing, with no mismatch samples, and nothing was run on an extracted layout.
-The lane, ``ser5_prbs.sp``, ``delay_mux_order.sp``, ``dr1_chain.sp`` and ``driver_levels.sp`` were not run at
-the crossings. The retime hold at ``ss_cold`` and ``ss_rc_low`` is not resolved by its deck, as described above.
+The lane, ``ser5_prbs.sp``, ``delay_mux_order.sp`` and ``driver_levels.sp`` were not run at the crossings,
+and ``dr1_chain.sp`` was run at three of them with the clock source moved by the replica's delay, not with the
+fixed clock relation. The retime hold at ``ss_cold`` and ``ss_rc_low`` is not resolved by its deck, as described above.

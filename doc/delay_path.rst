@@ -88,15 +88,74 @@ Its output is the ``ckd`` driver of the line and one more inverter (24/11 µm) f
 lane and 45 fF of wire, so ``ckr`` rises half a period after a code-0 ``ckd`` would, and the retime onto ``ckd``
 sees half a period plus the code's own delay at every corner.
 
-The five phase windows and the ser5 load are taken from the replica's clock too, so the first retime keeps its
-place in the ser5 bit at every corner and only the 250 MHz word into ``ser5`` (4 ns) sees the code-0 delay. In
-the benches the phases are sources, so the lane bench moves the clock source instead: a short run of ``ck_buf``
-and ``ck_rep`` at the corner finds how far the replica's rising edge lies beyond ``ck_buf``'s, and the source is
-shifted so that ``ckr`` rises where ``ck_a`` rose in the phase windows before. The lane prints both figures
-(``replica_beyond_ps`` and ``clock_shift_ps``). Note that this hides the replica's drift of about 490 ps from
-ff to ss, which a clock generator outside the IP could not follow, since the IP has no ``ckr`` output. The
-benches are to give the phases and the clock one fixed relation at every corner instead (finding R5-5, not
-fixed yet).
+The phases and ``ck_in`` come from outside the IP, and the IP has no ``ckr`` output, so nothing outside can
+follow the replica's delay, which moves by about 490 ps from ff to ss. The first retime therefore takes the
+ser5 bit wherever ``ckr`` falls in it at the corner, and the phases and ``ck_in`` keep one fixed relation at
+every corner (next section). Only the hand-over from ``ckr`` to ``ckd`` is shielded from the code-0 spread.
+
+Clock relation
+--------------
+
+``ck_in`` rises 689 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
+supply, and every clock and phase reaches the IP through 100 Ω with 40 ps edges, as in the lane. The relation
+is ``CK_IN_DELAY_PS`` in ``ratetrio/clock.py``, which the lane bench uses, and ``benches/dr1_chain.sp`` and
+``benches/retime_margin.sp`` carry it as the parameter ``ck_in_delay``. A test fails when a deck's value
+differs from the Python constant.
+
+We chose it at the centre of the window in which every corner samples the ser5 bit. A corner samples the
+bit when each first retime on ``ckr`` takes every ser5 bit, on the ``ckr`` edge that took it well inside the
+window, with a clock-to-output no more than 20 ps above its value there. The window's edges at each corner
+come from a bisection of the ``ck_in`` delay to 2.5 ps (``python3 -m ratetrio.clock``, started from 673 ps,
+the first guess from the chain figures), and the setup and hold at 689 ps from one run a corner at that
+delay (``python3 -m ratetrio.clock --no-search``). Both are on the schematics of commit 7a191bd, on this
+branch before merge.
+
+.. table:: Window of the ``ck_in`` delay after ``ph0``
+
+   ============== ========== ========== ======== ============ ============ ============ ============
+   Corner         early (ps) late (ps)  width    earlier at   later at     setup at     hold at
+                                        (ps)     689 ps       689 ps       689 ps       689 ps
+   ============== ========== ========== ======== ============ ============ ============ ============
+   tt             416.0      1077.1     661.1    273.0        388.1        317.7        355.9
+   ss             206.5      822.7      616.2    482.5        133.7        568.0        107.8
+   ff             594.2      1287.6     693.4    94.8         598.6        124.3        591.8
+   ``ss_cold``    227.7      783.3      555.6    461.3        94.3         543.4        106.3
+   ``ff_hot``     445.1      1136.8     691.7    243.9        447.8        283.1        397.7
+   ``ss_rc_low``  210.8      827.0      616.2    478.2        138.0        563.5        111.4
+   ``ff_rc_high`` 592.4      1285.6     693.2    96.6         596.6        126.3        589.8
+   ============== ========== ========== ======== ============ ============ ============ ============
+
+The edges are delays of ``ck_in`` after a ``ph0`` rise, and a late edge beyond 800 ps lies in the next
+period. "Earlier" and "later" are how far ``ck_in`` can move from 689 ps before the corner stops sampling.
+Setup is the time from the last ser5 output change to the ``ckr`` rise that samples the new bit, and hold the
+time from that rise to the next change, both at half supply and the smallest over every change. No run at
+689 ps lost a bit.
+
+The common window runs from 594.2 ps, where ``ckr`` comes too soon after the slowest ser5 change at ff, to
+783.2 ps, where it comes too late before the next change at ``ss_cold``. Its centre is 688.7 ps, so the
+datasheet can state the relation as 689 ps ± 94 ps between the sources that drive ``ph0`` and ``ck_in``
+through 100 Ω, from the schematics, without jitter or mismatch. ff and ``ff_rc_high`` bind one side and
+``ss_cold`` the other. Their spread in the delay from ``ck_in`` to ``ckr`` against the ser5 outputs can
+therefore grow by 189 ps before the window closes.
+
+The window deck (``make clock-window``) holds ``ck_buf`` with a 25 fF load on each branch, ``ck_rep`` with the
+twelve first retimes of a lane and 45 fF of wire on ``ckr``, and two ``ser5`` with their first retimes. The
+other ten retimes take toggling data, and the phase inputs of the other ten ``ser5`` are lumped by their
+charge at tt (4 fF on ``ph0``, ``ph1``, ``ph2`` and ``ph4``, 8 fF on ``ph3``, each). It has 600 device
+instances and runs 14.8 ns with a 5 ps step limit, in 55 to 76 CPU s a run on the shared machine. Three rail
+words of alternate bits give every ser5 window a rising and a falling change. The search took 14 or 15 runs
+a corner and 104 CPU minutes for the seven corners. In an earlier version of the deck, with its first load at
+2.4 ns, the tt setup moved by 0.5 ps from a 2 ps step limit to 5 ps, by 2.1 ps to 10 ps and by 8.1 ps to
+20 ps.
+
+The edges cannot be read off one run by shifting the clock. A ser5 output also drives the master node of its
+retime while that retime's clock is low, so its edges move with the clock relation. In two runs of the
+earlier deck at tt, with ``ck_in`` at 673 ps and at 275 ps, the same ser5 change came up to 28 ps apart. The
+search therefore simulates each relation.
+
+The lane prints the same setup and hold (``ser5_setup_ps`` and ``ser5_hold_ps``, the smallest over all twelve
+``ser5`` outputs and its whole run), from the saved ``ser5`` outputs and ``ckr``, and the stream that gave each.
+It has not been run with the fixed relation yet.
 
 Latches and multiplexers
 ------------------------
@@ -197,8 +256,8 @@ The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over code
 ``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. We ran
 it once at each sign-off corner, outside CI, on copies whose ``.lib``, ``vdd``, ``.temp`` and cell lines were
 replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose clock source was moved by the
-``clock_shift_ps`` that the lane bench's replica run (``ratetrio.lane.replica_shift``) finds at that corner
-for these netlists (225.6, 750.9 and 440.7 ps at tt, ss and ff). The deck starts its phases and data 1.6 ns
+replica's delay at that corner, as the lane bench did before the fixed clock relation (225.6, 750.9 and
+440.7 ps at tt, ss and ff, finding R5-5). The deck starts its phases and data 1.6 ns
 late, so that the replica's clock runs before the first word. The runs are on the schematics of commit
 7a191bd with the deck of commit 04f3360, and were recorded in commit 664c681.
 
@@ -220,6 +279,13 @@ so DR-1 holds at every corner. It was 136 ps with 4 µm path gate pfets, and the
 125 ps then and is 184 ps now, because the wider pfets make the line's code-0 falling edge, and with it
 ``ckr``, earlier against ``ckd`` at ss. At ``ss_cold`` the same deck lost no bit, with 126.5 ps of setup at
 code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
+
+With the fixed relation (``ck_in`` 689 ps after ``ph0``) the deck ran once more at tt, on a copy made the same
+way from the schematics of commit 7a191bd (this branch before merge). No rail bit was in error at codes 0, 32
+and 63, and the first retime had 326.8 ps of setup and 356.8 ps of hold. The hand-over onto ``ckd`` kept
+217.5, 374.3 and 514.9 ps before and 570.7, 409.1 and 271.0 ps after, which is the tt column above to the
+ps, because ``ckr`` and ``ckd`` both follow ``ck_in`` and the relation moves neither against the other. The run
+took 1148 CPU s. ss and ff were not run again with the fixed relation.
 
 The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
 ran on copies made the same way (deck of commit 4c1294f, schematics of commit 7a191bd, recorded in commit
@@ -253,3 +319,16 @@ code 63 at ss is 102 ps here against 112 ps in the chain deck, which has other c
 hold at tt and ss is not resolved (the deck prints its starting value of 1 ps), and at ff it keeps a one
 whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks drive
 the code pins at 1.8 V and time at 0.9 V, as at tt.
+
+For the fixed relation the deck's first retimes now take their data from two ``ser5`` on the phases, with
+rail words of alternate bits, instead of from sources that toggled at fixed times, because a source cannot
+follow the ``ser5`` delay from one corner to another. The down rail's retimes take the up rail's ``ser5``
+outputs crossed. It ran once at tt on the schematics of commit 7a191bd (this branch before merge), in
+516 CPU s. Over codes 0, 32 and 63 the retime needed 62 ps of setup and the hand-over kept 226.8 ps before
+and 280.3 ps after ``ckd``. The latch figures were 123.9 ps (``E_lo``), 102.1 ps (``O_lo``), 187.5 ps
+(``O_lohi``), 151.3 ps after deselect and 254.7 ps before select at the main multiplexer, and 638.8 and
+665.2 ps settled before close. They moved by up to 52 ps against the tt column above, although the relation
+does not reach them. The deck times one ``ckd`` edge of each latch, whose data polarity now comes from the
+``ser5`` pattern, and we have not checked them edge by edge. The retime's hold is still not resolved at tt.
+The deck's setup and hold flops sit on ``ck_c`` with twelve retime clock pins, which put ``ck_c`` 52 ps later
+than the deck's ``dbuf`` of 118 ps assumes, so every hold edge fell before the clock.

@@ -40,7 +40,8 @@ Findings of the first review
        no bit at the crossed corners ``ss_cold``, ``ff_hot`` and ``ss_rc_low``. Codes 16 and 48 and the
        crossing ``ff_rc_high`` were not run. The lane's PRBS rows had no symbol error at tt, ss and ff in the
        clean-clone run of ad88fb6, with B late. B early is not run on the lane. Every one of these runs moves
-       the clock source at each corner, which R5-5 finds hides the replica's drift.
+       the clock source at each corner, which R5-5 finds hides the replica's drift. With the fixed relation
+       of R5-5 the chain ran again at tt alone, with no bit lost and the same hand-over margins to the ps.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
@@ -318,12 +319,14 @@ Found during the design
        the hand-over from ``ck`` to ``ckd`` has, and a replica of the code-0 path on the first retime alone
        moves the same spread into the step from ``ser5``.
      - S
-     - A replica of the line at code 0 (``ck_rep``) clocks the first retimes, and the five phase windows
-       and the ser5 load come from its clock too, so only the 4 ns word into ``ser5`` sees the code-0
-       delay. The replica and the larger line cost 580 devices in the lane.
+     - A replica of the line at code 0 (``ck_rep``) clocks the first retimes, so the hand-over onto ``ckd``
+       sees only the code's delay. The phases keep one fixed relation to ``ck_in``, and the first retime
+       takes the code-0 spread inside the ser5 bit (R5-5). The replica and the larger line cost 580 devices
+       in the lane.
      - ``benches/dr1_chain.sp`` at tt, ss and ff (see DR-1) and the lane's PRBS rows at every corner in the
        clean-clone run of ad88fb6. The cases that failed are in the failure notes on the hand-over spread and
-       the replica retime. The benches move the clock source by the replica's delay at each corner (R5-5).
+       the replica retime. These runs moved the clock source by the replica's delay at each corner. The
+       fixed relation of R5-5 holds at every corner and crossing with a window of 189 ps.
 
 Findings of the review of the logic, the model and the corners
 --------------------------------------------------------------
@@ -400,9 +403,17 @@ to R5-15.
      - The benches give the phases and the 1.25 GHz clock one fixed relation at every corner and crossing,
        at the centre of the window in which every corner samples the ser5 bit, and the datasheet states it
        with its tolerance. If no such window holds at every corner, the design changes, not the bench.
-     - Not fixed in this round. It waits for the work on ``delay_mux`` and its clock timing before the
-       block is drawn. Until then every figure of the lane, ``dr1_chain.sp`` and ``retime_margin.sp`` is
-       taken with the clock source moved at each corner.
+       ``ck_in`` rises 689 ps after every ``ph0`` rise (``ratetrio.clock.CK_IN_DELAY_PS``), which the lane
+       bench, ``dr1_chain.sp`` and ``retime_margin.sp`` use, and the lane prints the ser5 setup and hold
+       against ``ckr``.
+     - The search of ``make clock-window``, from a first guess of 673 ps, on the schematics of commit
+       7a191bd (this branch before merge, 104 CPU minutes): the common window over tt, ss, ff and the four crossings runs from 594.2 to 783.2 ps,
+       bound by ff and ``ss_cold``, so the relation holds ± 94 ps. At 689 ps no corner lost a bit, with
+       at least 124.3 ps of setup (ff) and 106.3 ps of hold (``ss_cold``) (delay path notes, section Clock
+       relation). ``make clock-crossed`` repeated the four crossings (crossed-corner notes).
+       ``dr1_chain.sp`` at tt with the relation lost no bit at codes 0, 32 and 63.
+       ``tests/test_clock.py`` fails when a deck's ``ck_in_delay`` differs from the constant. The lane has
+       not been run with the relation, and ``dr1_chain.sp`` not at ss, ff or the crossings.
    * - R5-6
      - A and C share ``dly_ac``, and the toggle pattern holds C at mid, so C's own delay enters neither
        CAL_RES nor the lane's skew figure. Six ``delay_mux`` lines at code 25 with mismatch at tt gave a

@@ -9,6 +9,12 @@ seven words of PRBS7. ngspice then carries those rails from ``ser5`` through the
 bench model, and the bench compares the decoded symbols with those that the logic sent. The same
 symbols go through the model, so its eye can be compared with the transistor eye.
 
+The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 689 ps after each ``ph0``
+rise (delay path notes, section Clock relation). Before that relation the bench moved its clock source by
+the replica's delay at each corner, and every lane figure in these notes was taken so. The bench also saves
+the twelve ``ser5`` outputs and ``ckr``, and prints the smallest setup and hold of any ``ser5`` output against
+the ``ckr`` rise that samples it (``ser5_setup_ps`` and ``ser5_hold_ps``), with the stream that gave each.
+
 Cost
 ----
 

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -67,7 +68,8 @@ def clock_source(node, first_rise, delay_ps=CK_IN_DELAY_PS):
 
 
 def phase_sources(first_rise):
-    """The five phases, ph0 first rising at first_rise, each one period after the one before."""
+    """The five phases, each rising one period after the one before it and ph0 at first_rise. Every source
+    starts within its first 4 ns, so some phases rise before ph0 does."""
     lines = []
     for phase in range(5):
         delay = (first_rise + phase * PERIOD - EDGE / 2) % (5 * PERIOD)
@@ -414,7 +416,7 @@ def corner_window(corner, folder, cells_path, delay_ps, pdk_root, jobs=1):
         reference = run(centre)
         runs.append(reference)
         if reference.errors:
-            raise ClockError(f'{corner.name}: the first retimes lose bits at ck_in {centre % 800:.1f} ps '
+            raise ClockError(f'{corner.name}: the first retimes lose bits at ck_in {centre % (PERIOD * 1e12):.1f} ps '
                              'after ph0, the centre of the bit')
 
     # zero-margin edges from the reference run, then the search inside them
@@ -478,6 +480,7 @@ def margins_at(window, delay_ps, period_ps=PERIOD * 1e12):
 
 
 def report(found, delay_ps):
+    period_ps = PERIOD * 1e12
     windows = {item.corner: (item.early, item.late) for item in found}
     early, late, centre = common_window(windows)
     lines = [f'ck_in delay under test: {delay_ps:.1f} ps after ph0',
@@ -487,14 +490,14 @@ def report(found, delay_ps):
     for item in found:
         earlier, later = margins_at((item.early, item.late), delay_ps)
         lines.append(f'{item.corner:<12}{item.at.margins.setup * 1e12:8.1f}{item.at.margins.hold * 1e12:8.1f}'
-                     f'{item.early % 800:9.1f}{item.late % 800:9.1f}{item.late - item.early:8.1f}'
+                     f'{item.early % period_ps:9.1f}{item.late % period_ps:9.1f}{item.late - item.early:8.1f}'
                      f'{earlier:9.1f}{later:8.1f}{item.runs:6d}{item.cpu_s:8.0f}')
-    lines += ['', f'common window {early:.1f} to {late % 800:.1f} ps, {late - early:.1f} ps wide, '
+    lines += ['', f'common window {early:.1f} to {late % period_ps:.1f} ps, {late - early:.1f} ps wide, '
               f'centre {centre:.1f} ps (+-{(late - early) / 2:.1f} ps)']
     for item in found:
         earlier, later = margins_at((item.early, item.late), centre)
         lines.append(f'  at the centre, {item.corner} allows {earlier:.1f} ps earlier and {later:.1f} ps later')
-    return '\n'.join(lines), {'window_early_ps': early, 'window_late_ps': late % 800,
+    return '\n'.join(lines), {'window_early_ps': early, 'window_late_ps': late % period_ps,
                                'window_width_ps': late - early, 'window_centre_ps': centre}
 
 
@@ -531,7 +534,7 @@ def main(argv=None):
     parser.add_argument('--no-search', action='store_true',
                         help='one run a corner at the delay under test, without the window\'s edges')
     args = parser.parse_args(argv)
-    pdk_root = __import__('os').environ.get('PDK_ROOT')
+    pdk_root = os.environ.get('PDK_ROOT')
     if not pdk_root:
         parser.error('PDK_ROOT is not set')
     try:
@@ -550,7 +553,7 @@ def main(argv=None):
     for corner in chosen:
         item = corner_window(corner, workdir / corner.name, cells_path, args.delay, pdk_root, args.jobs)
         print(f'{corner.name}: setup {item.at.margins.setup * 1e12:.1f} ps, hold {item.at.margins.hold * 1e12:.1f} ps, '
-              f'window {item.early % 800:.1f} to {item.late % 800:.1f} ps, {item.runs} runs, '
+              f'window {item.early % (PERIOD * 1e12):.1f} to {item.late % (PERIOD * 1e12):.1f} ps, {item.runs} runs, '
               f'{item.cpu_s:.0f} CPU s', flush=True)
         found.append(item)
     text, figures = report(found, args.delay)
