@@ -1,4 +1,4 @@
-"""Model headers for the crossed corners, written as signoff writes its own corner headers."""
+"""Model headers for the crossed corners and the sign-off corners, written as signoff writes its own."""
 
 import argparse
 import os
