@@ -170,9 +170,15 @@ sign-off figures of the mended line are in the same notes. The lane was not run 
 Clock relation (``ck_buf``, ``ck_rep``, ``ser5``, ``retime``)
 ----------------------------------------------------------------
 
-The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 689 ps after every ``ph0``
+The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 662 ps after every ``ph0``
 rise, at the centre of the window in which every corner samples the ser5 bit with the first retimes on
-``ckr`` (delay path notes, section Clock relation). ``make clock-crossed`` runs the window search of
+``ckr`` (delay path notes, section Clock relation). On the balanced line (schematics of commit a26ad21) the
+window was searched again at ff, ``ff_rc_high``, ss, ``ss_cold`` and ``ss_rc_low``, and runs 574.9 to 749.4 ps,
+bound by ff and ``ss_cold`` as before. At 662 ps every crossing sampled every bit, with setup and hold of
+552.9 and 99.5 ps at ``ss_cold``, 289.3 and 390.9 ps at ``ff_hot``, 601.2 and 82.1 ps at ``ss_rc_low`` and
+118.4 and 598.4 ps at ``ff_rc_high`` (``python3 -m ratetrio.clock --no-search``, 39 to 49 CPU s a run).
+
+The table below is from the line before the balanced one, where the relation was 689 ps. ``make clock-crossed`` runs the window search of
 ``python3 -m ratetrio.clock`` at the four crossings: one run at 689 ps for the setup and hold, then a bisection
 of the ``ck_in`` delay to 2.5 ps on either side. A crossing samples the bit while each first retime takes every
 ser5 bit on the same ``ckr`` edge as inside the window, with a clock-to-output no more than 20 ps above its

@@ -111,7 +111,7 @@ every corner (next section). Only the hand-over from ``ckr`` to ``ckd`` is shiel
 Clock relation
 --------------
 
-``ck_in`` rises 689 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
+``ck_in`` rises 662 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
 supply, and every clock and phase reaches the IP through 100 Ω with 40 ps edges, as in the lane. The relation
 is ``CK_IN_DELAY_PS`` in ``ratetrio/clock.py``, which the lane bench uses, and ``benches/dr1_chain.sp`` and
 ``benches/retime_margin.sp`` carry it as the parameter ``ck_in_delay``. A test fails when a deck's value
@@ -119,39 +119,45 @@ differs from the Python constant.
 
 We chose it at the centre of the window in which every corner samples the ser5 bit. A corner samples the
 bit when each first retime on ``ckr`` takes every ser5 bit, on the ``ckr`` edge that took it well inside the
-window, with a clock-to-output no more than 20 ps above its value there. The window's edges at each corner
-come from a bisection of the ``ck_in`` delay to 2.5 ps (``python3 -m ratetrio.clock``, started from 673 ps,
-the first guess from the chain figures), and the setup and hold at 689 ps from one run a corner at that
-delay (``python3 -m ratetrio.clock --no-search``). Both are on the schematics of commit 7a191bd, on this
-branch before merge.
+window, with a clock-to-output no more than 20 ps above its value there. The window's edges at a corner come
+from a bisection of the ``ck_in`` delay to 2.5 ps (``python3 -m ratetrio.clock --corners ...``), and the setup
+and hold at 662 ps from one run a corner at that delay (``python3 -m ratetrio.clock --no-search``).
 
-.. table:: Window of the ``ck_in`` delay after ``ph0``
+The balanced line and its replica put ``ckr`` 19 to 64 ps later than the line before them, so the window was
+searched again on them (schematics of commit a26ad21), at the corners that bound it: ff and ``ff_rc_high`` on
+the early side, ss, ``ss_cold`` and ``ss_rc_low`` on the late side, each started from 650 ps, 828 to 973 CPU s a
+corner. tt and ``ff_hot`` lay more than 240 ps inside the window on the line before, and were run at 662 ps only.
+
+.. table:: Window of the ``ck_in`` delay after ``ph0``, balanced line
 
    ============== ========== ========== ======== ============ ============ ============ ============
    Corner         early (ps) late (ps)  width    earlier at   later at     setup at     hold at
-                                        (ps)     689 ps       689 ps       689 ps       689 ps
+                                        (ps)     662 ps       662 ps       662 ps       662 ps
    ============== ========== ========== ======== ============ ============ ============ ============
-   tt             416.0      1077.1     661.1    273.0        388.1        317.7        355.9
-   ss             206.5      822.7      616.2    482.5        133.7        568.0        107.8
-   ff             594.2      1287.6     693.4    94.8         598.6        124.3        591.8
-   ``ss_cold``    227.7      783.3      555.6    461.3        94.3         543.4        106.3
-   ``ff_hot``     445.1      1136.8     691.7    243.9        447.8        283.1        397.7
-   ``ss_rc_low``  210.8      827.0      616.2    478.2        138.0        563.5        111.4
-   ``ff_rc_high`` 592.4      1285.6     693.2    96.6         596.6        126.3        589.8
+   tt             not run    not run                                        328.8        346.6
+   ss             142.5      759.0      616.5    519.5        97.0         604.9        79.4
+   ff             574.9      1268.3     693.4    87.1         606.3        116.9        599.9
+   ``ss_cold``    190.3      749.4      559.1    471.7        87.4         552.9        99.5
+   ``ff_hot``     not run    not run                                        289.3        390.9
+   ``ss_rc_low``  146.3      762.7      616.4    515.7        100.7        601.2        82.1
+   ``ff_rc_high`` 573.5      1266.8     693.3    88.5         604.8        118.4        598.4
    ============== ========== ========== ======== ============ ============ ============ ============
 
 The edges are delays of ``ck_in`` after a ``ph0`` rise, and a late edge beyond 800 ps lies in the next
-period. "Earlier" and "later" are how far ``ck_in`` can move from 689 ps before the corner stops sampling.
+period. "Earlier" and "later" are how far ``ck_in`` can move from 662 ps before the corner stops sampling.
 Setup is the time from the last ser5 output change to the ``ckr`` rise that samples the new bit, and hold the
 time from that rise to the next change, both at half supply and the smallest over every change. No run at
-689 ps lost a bit.
+662 ps lost a bit.
 
-The common window runs from 594.2 ps, where ``ckr`` comes too soon after the slowest ser5 change at ff, to
-783.2 ps, where it comes too late before the next change at ``ss_cold``. Its centre is 688.7 ps, so the
-datasheet can state the relation as 689 ps ± 94 ps between the sources that drive ``ph0`` and ``ck_in``
+The common window runs from 574.9 ps, where ``ckr`` comes too soon after the slowest ser5 change at ff, to
+749.4 ps, where it comes too late before the next change at ``ss_cold``. Its centre is 662.2 ps, so the
+datasheet can state the relation as 662 ps ± 87 ps between the sources that drive ``ph0`` and ``ck_in``
 through 100 Ω, from the schematics, without jitter or mismatch. ff and ``ff_rc_high`` bind one side and
-``ss_cold`` the other. Their spread in the delay from ``ck_in`` to ``ckr`` against the ser5 outputs can
-therefore grow by 189 ps before the window closes.
+``ss_cold`` the other.
+
+On the line before the balanced one (schematics of commit 7a191bd) the same search over all seven corners gave
+a window of 594.2 to 783.2 ps, with its centre at 688.7 ps (104 CPU minutes). That search and its runs at
+689 ps are kept in the crossed-corner notes.
 
 The window deck (``make clock-window``) holds ``ck_buf`` with a 25 fF load on each branch, ``ck_rep`` with the
 twelve first retimes of a lane and 45 fF of wire on ``ckr``, and two ``ser5`` with their first retimes. The
@@ -370,7 +376,7 @@ at code 0 at ss was 125 ps then and 184 ps with 4.15 µm pfets, because the wide
 ``ckr``, earlier against ``ckd`` at ss. At ``ss_cold`` the same deck lost no bit, with 126.5 ps of setup at
 code 0 and 203.5 ps of hold at code 63 (see the crossed-corner notes).
 
-With the fixed relation (``ck_in`` 689 ps after ``ph0``) the deck ran once more at tt, on a copy made the same
+With the relation first chosen on the line before (``ck_in`` 689 ps after ``ph0``) the deck ran once more at tt, on a copy made the same
 way from the schematics of commit 7a191bd (this branch before merge). No rail bit was in error at codes 0, 32
 and 63, and the first retime had 326.8 ps of setup and 356.8 ps of hold. The hand-over onto ``ckd`` kept
 217.5, 374.3 and 514.9 ps before and 570.7, 409.1 and 271.0 ps after, which is the tt column above to the

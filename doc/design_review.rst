@@ -405,7 +405,7 @@ to R5-15.
      - The benches give the phases and the 1.25 GHz clock one fixed relation at every corner and crossing,
        at the centre of the window in which every corner samples the ser5 bit, and the datasheet states it
        with its tolerance. If no such window holds at every corner, the design changes, not the bench.
-       ``ck_in`` rises 689 ps after every ``ph0`` rise (``ratetrio.clock.CK_IN_DELAY_PS``), which the lane
+       ``ck_in`` rises 662 ps after every ``ph0`` rise (``ratetrio.clock.CK_IN_DELAY_PS``), which the lane
        bench, ``dr1_chain.sp`` and ``retime_margin.sp`` use, and the lane prints the ser5 setup and hold
        against ``ckr``.
      - The search of ``make clock-window``, from a first guess of 673 ps, on the schematics of commit
@@ -413,7 +413,10 @@ to R5-15.
        bound by ff and ``ss_cold``, so the relation holds ± 94 ps. At 689 ps no corner lost a bit, with
        at least 124.3 ps of setup (ff) and 106.3 ps of hold (``ss_cold``) (delay path notes, section Clock
        relation). ``make clock-crossed`` repeated the four crossings (crossed-corner notes).
-       ``dr1_chain.sp`` at tt with the relation lost no bit at codes 0, 32 and 63.
+       ``dr1_chain.sp`` at tt with the relation lost no bit at codes 0, 32 and 63. On the balanced line
+       (schematics of commit a26ad21) the bounding corners were searched again: the window runs from 574.9
+       (ff) to 749.4 ps (``ss_cold``), so the relation moved to 662 ps ± 87 ps, and at 662 ps all seven
+       corners sampled every bit with at least 116.9 ps of setup (ff) and 79.4 ps of hold (ss).
        ``tests/test_clock.py`` fails when a deck's ``ck_in_delay`` differs from the constant. The lane has
        not been run with the relation, and ``dr1_chain.sp`` not at ss, ff or the crossings.
    * - R5-6

@@ -27,7 +27,7 @@ which is the first symbol's time from the AB correlation plus *n* UI. Each level
 the eye's best sampling phase over the symbols that sent it. The crossing times are averaged over four groups
 of transitions (X is a, b or c):
 
-======================== =================================================================
+======================== ========================================================================
 Figure                   Transitions averaged
 ======================== ========================================================================
 ``wire_X_rise_ps``       wire X to a higher level (low to mid, mid to high, low to high)
@@ -86,8 +86,8 @@ and 108.9 ps between the trained codes and code 0 (mean of both edges). The lane
 the transistor delay. The model takes every wire's delays from one table, a line on the ``ck_a`` branch of
 ``ck_buf``, while in the lane wire B's line hangs on the ``ck_b`` branch, which also drives the line replica.
 A difference between the branches would account for part of it, but that has not been run apart.
-=======
-The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 689 ps after each ``ph0``
+
+The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 662 ps after each ``ph0``
 rise (delay path notes, section Clock relation). Before that relation the bench moved its clock source by
 the replica's delay at each corner, and every lane figure in these notes was taken so. The bench also saves
 the twelve ``ser5`` outputs and ``ckr``, and prints the smallest setup and hold of any ``ser5`` output against
