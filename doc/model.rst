@@ -17,14 +17,25 @@ Run                          What it gives the model
 ============================ ==============================================================================
 delay sweep                  Delay of the rising and the falling ``ckd`` edge for each of the 64 codes, from
                              ``delay_mux`` driven by ``ck_buf`` (the delay bench's own sweep).
-pulse run, wire A, B and C   Three ``wire_drv`` (transistor pre-drivers, slices and pads) drive the 8 dB
+pulse run, wire A and B      Three ``wire_drv`` (transistor pre-drivers, slices and pads) drive the 8 dB
                              channel with ``b_offset_ps = 0`` and the far end. The pulsed wire goes from mid
                              to high for one UI with the post tap on while the other two stay at mid, and the
                              response of all three far-end pads is kept.
 same runs, later             The pulsed wire holds high and then low, which gives the driver's high, mid and
                              low levels at its own pad.
-pulse runs on 12 dB flex     The same three runs on ``trio_channel_flex12``, for the stretch row only.
+wire C                       Wire A's responses with pads A and C swapped, and wire A's levels.
+pulse runs on 12 dB flex     The same two runs on ``trio_channel_flex12``, for the stretch row only.
 ============================ ==============================================================================
+
+Wire C gets no run of its own, because the pulse deck is the same circuit seen from A as from C. The three
+drivers are one subcircuit with one set of codes, the channel's modes weigh A and C alike and its offset line
+is at 0 ps, and the far end is a symmetric star. Wire B's run checks this on every build: its responses at
+pads A and C must agree within 0.5 % of its own peak, or the bench stops and asks for a run of C. In bench
+``model`` on this branch before merge they agree within 1 nV at every corner. Where C still had its own run (bench
+``model`` at tt on commit 53b9d77, and the lane benches of the clean-clone run of commit 0aa20bb at ss and ff,
+schematic blocks), C's responses matched A's swapped ones within 0.08 mV on the 8 dB channel and 0.57 mV on the
+flex, against a peak of 284 mV. C's levels differed from A's by up to 2.7 mV at ss. The two runs differ only in
+the order of the devices in the deck, so that is the spread of the level reading itself.
 
 The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
 500 Ω, as in the lane bench. The driver codes are those that the logic's impedance loop finds on the replica

@@ -14,6 +14,10 @@ from ratetrio import delay, measure, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIRES = ('a', 'b', 'c')
 
+# The pulse deck is the same seen from A as from C, so wire C's run is wire A's with pads A and C swapped.
+PULSED = ('a', 'b')
+MIRROR = (2, 1, 0)
+
 UI = 400e-12
 
 
@@ -44,6 +48,8 @@ STEP = 1e-12
 # a response whose own far-end peak is below this is taken as no pulse at all
 SMALLEST_PEAK = 5e-3
 SETTLED_SHARE = 0.05
+# B's responses at pads A and C may differ by this share of its own peak before the mirror is refused
+MIRROR_SHARE = 0.005
 
 NEAR = [f'v(pad_{wire})' for wire in WIRES]
 FAR = [f'v(far_{wire})' for wire in WIRES]
@@ -265,10 +271,20 @@ def read_pulse(data_path, pulsed_index):
     return grid, np.array(responses), (high, mid, low)
 
 
+def mirrored(responses, levels, what):
+    """Wire C's responses and levels from wire A's, once B's own run has shown the deck to be symmetric."""
+    b_to_a, b_to_b, b_to_c = responses[1]
+    gap = float(np.abs(b_to_a - b_to_c).max())
+    if gap > MIRROR_SHARE * b_to_b.max():
+        raise BlockRunError(f'{what}: wire B reaches pads A and C {1e3 * gap:.3g} mV apart, so the deck is not '
+                            f'symmetric and wire C needs a run of its own')
+    return responses[0][list(MIRROR)], levels[0]
+
+
 def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
         subckt='trio_channel', delays=None, parallel=4):
-    """Delay sweep (unless `delays` is given) and the three pulse runs, at most `parallel` ngspice processes
-    at once."""
+    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, at most `parallel` ngspice
+    processes at once."""
     check_codes(codes)
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -279,7 +295,7 @@ def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
 
     decks = []
-    for wire in WIRES:
+    for wire in PULSED:
         folder = workdir / f'pulse_{wire}'
         folder.mkdir(exist_ok=True)
         data_path = folder / 'pulse.dat'
@@ -306,6 +322,9 @@ def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
         time, response, level = read_pulse(data_path, index)
         responses.append(response)
         levels.append(level)
+    response, level = mirrored(responses, levels, workdir)
+    responses.append(response)
+    levels.append(level)
     runs = BlockRuns(np.array(table.rise, dtype=float), np.array(table.fall, dtype=float), time,
                      np.array(responses), np.array(levels), codes)
     return check(runs), cpu

@@ -365,6 +365,34 @@ def test_read_pulse_known_answer(tmp_path):
     assert time[np.argmax(response[1])] == pytest.approx(2.5e-9, abs=2e-12)
 
 
+def mirror_case(gap=0.0):
+    """Runs of wires A and B: A reaches its own pad most, then B's, then C's; B reaches A and C alike."""
+    time = np.arange(0, 6e-9, STEP)
+    pulse = smooth_pulse(time, 0.2)
+    a_run = np.array([pulse, 0.3 * pulse, 0.1 * pulse])
+    b_run = np.array([0.25 * pulse, pulse, (0.25 + gap) * pulse])
+    return [a_run, b_run], [(1.2, 0.9, 0.6), (1.21, 0.9, 0.61)]
+
+
+def test_wire_c_is_wire_a_with_pads_a_and_c_swapped():
+    responses, levels = mirror_case()
+    peak = responses[0][0].max()
+    c_run, c_levels = pulses.mirrored(responses, levels, 'case')
+    assert c_run[0].max() == pytest.approx(0.1 * peak)
+    assert c_run[1].max() == pytest.approx(0.3 * peak)
+    assert c_run[2].max() == pytest.approx(peak)
+    assert c_levels == (1.2, 0.9, 0.6)
+
+
+@pytest.mark.parametrize('gap', [0.01, -0.01])
+def test_mirror_refused_when_b_reaches_a_and_c_apart(gap):
+    responses, levels = mirror_case(gap)
+    with pytest.raises(pulses.BlockRunError, match='not symmetric'):
+        pulses.mirrored(responses, levels, 'case')
+    responses, levels = mirror_case(gap / 4)
+    pulses.mirrored(responses, levels, 'case')
+
+
 def test_statistical_eye_window_follows_trained_delays():
     runs = synthetic_runs(coupling=0.05)
     aligned = model.Model(runs, 0.0).statistical_eye(0, 0)
