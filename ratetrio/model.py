@@ -248,12 +248,18 @@ def _gaussian_kernel(sigma_bins):
     return kernel / kernel.sum()
 
 
-def _shift(values, offset):
-    shifted = np.zeros_like(values)
-    if offset >= 0:
-        shifted[offset:] = values[:len(values) - offset]
-    else:
-        shifted[:offset] = values[-offset:]
+def _shift_rows(rows, offsets):
+    """Each row moved by its own offset, rows[s, k - offsets[s]] at k and zero where that falls outside."""
+    shifted = np.empty_like(rows)
+    size = rows.shape[1]
+    for row, (values, offset) in enumerate(zip(rows, offsets)):
+        offset = int(offset)
+        if offset >= 0:
+            shifted[row, :offset] = 0.0
+            shifted[row, offset:] = values[:size - offset]
+        else:
+            shifted[row, offset:] = 0.0
+            shifted[row, :offset] = values[-offset:]
     return shifted
 
 
@@ -264,17 +270,16 @@ def _sequence_distributions(bins, main, sign, size, zero):
     probability, so each step is P'[s] = shift((sum P - P[s]) / 5, c[s]).
     """
     states = bins.shape[1]
-    start = np.zeros(size)
-    start[zero] = 1.0 / states
-    chains = {None: np.array([_shift(start, int(bins[0, s])) for s in range(states)])}
+    start = np.zeros((states, size))
+    start[:, zero] = 1.0 / states
+    chains = {None: _shift_rows(start, bins[0])}
     if main == 0:
         chains = _split(chains[None], sign)
     for cursor in range(1, len(bins)):
         moved = {}
         for tag, chain in chains.items():
             total = chain.sum(axis=0)
-            moved[tag] = np.array([_shift((total - chain[s]) / (states - 1), int(bins[cursor, s]))
-                                   for s in range(states)])
+            moved[tag] = _shift_rows((total - chain) / (states - 1), bins[cursor])
         chains = _split(moved[None], sign) if cursor == main else moved
     return chains[1].sum(axis=0), chains[-1].sum(axis=0)
 

@@ -152,6 +152,25 @@ def test_statistical_eye_picks_worst_pair(amplitudes):
     assert eye['height_pair'] in (('ab', 'ca') if amplitudes[0] < 1 else ('bc', 'ca'))
 
 
+def test_each_row_moves_by_its_own_offset():
+    rows = np.arange(1.0, 13.0).reshape(3, 4)
+    shifted = model._shift_rows(rows, np.array([2, -1, 0]))
+    assert shifted.tolist() == [[0, 0, 1, 2], [6, 7, 8, 0], [9, 10, 11, 12]]
+    assert model._shift_rows(rows, np.array([-4, 4, 0])).tolist() == [[0] * 4, [0] * 4, [9, 10, 11, 12]]
+
+
+def test_sequence_distributions_of_two_states_by_hand():
+    # Two states that alternate, cursors +1 and -1 bin in state 0 and 1, the second cursor sampled. With
+    # two states each step moves all of the other state's weight, so the sum is 0 after two cursors.
+    bins = np.array([[1, -1], [1, -1]])
+    plus, minus = model._sequence_distributions(bins, 1, np.array([1, -1]), 5, 2)
+    assert plus.tolist() == [0, 0, 0.5, 0, 0]
+    assert minus.tolist() == [0, 0, 0.5, 0, 0]
+    # a larger second cursor in state 0 moves the "+" side only
+    plus, minus = model._sequence_distributions(np.array([[1, -1], [2, -1]]), 1, np.array([1, -1]), 7, 3)
+    assert np.nonzero(plus)[0].tolist() == [3 - 1 + 2] and np.nonzero(minus)[0].tolist() == [3 + 1 - 1]
+
+
 # comparison with the transistor lane
 
 def lane_like(skew_model, states, start, scale=1.0, delays=(0.0, 0.0, 0.0)):
