@@ -12,7 +12,7 @@ Control logic layout
 The script works in ``$SIGNOFF_DIR`` (``build/flow`` when that is unset) and starts each run from an empty
 ``orfs`` folder there, so that make redoes every step. It calls ``make`` in ``$FLOW_HOME`` with our
 ``flow/config.mk`` and ``WORK_HOME`` in the run folder, through synthesis, floorplan, placement, clock tree,
-routing and the final report, on at most 4 threads. Nothing is written into ``$FLOW_HOME``. Yosys reads
+routing and the final report, on one thread. Nothing is written into ``$FLOW_HOME``. Yosys reads
 ``rtl/*.sv`` with its built-in ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``). The flow's ``make lvs``
 fails as installed and is not run.
 
@@ -72,8 +72,10 @@ Antennas are repaired with diodes only, and with a 10 % margin on the ratio, rig
 (``flow/post_grt.tcl``), in place of the flow's own repair, which mostly moved long runs to another layer
 that the detailed router did not keep. Diodes put in after detailed routing would have no access points,
 so the flow's antenna loop there is switched off too, and ``flow/post_drt.tcl`` runs the same loop with a
-routing pass that computes access points afresh. It costs about 7 CPU minutes, but only when a net is
-still over an antenna ratio after detailed routing, which none was in the run below.
+routing pass that computes access points afresh. It costs about 6 CPU minutes, but only when a net is
+still over an antenna ratio after detailed routing. On the RTL of commit 0aa20bb one net is, the one from the
+repair buffer ``wire671`` to an ``o22ai_1`` input, which global routing's repair could not fix with diodes
+(GRT-0243). The pass puts one diode on it and took 386 s of the 1400 CPU seconds in the one-thread run below.
 
 Timing at each corner
 ---------------------
@@ -139,6 +141,25 @@ met3 to met5. Its first iteration still leaves about a thousand violations, and 
 most of the block in each of the next two iterations, which is now the largest cost after pin access.
 Before these settings the flow took 3406 CPU seconds and 1428 s of wall time (the failure note on the
 flow's CPU time).
+
+The flow ran on four threads until the CPU budget of CI was rebuilt (the failure note on CI's CPU budget). On
+this branch before merge (commit 53b9d77, the same RTL and settings as 0aa20bb), bench ``flow`` gave the
+figures of the table above on one, two and four threads, the same to the last digit among the three runs, with
+the same router iterations (1172, 159, 130, 12 and 0 violations, then 2, 1 and 0 in the antenna pass):
+
+================================== ============ ============ ==============================================
+Threads                            CPU (s)      wall (s)     cores it ran on (shared with other runs)
+================================== ============ ============ ==============================================
+4, clean-clone run of 0aa20bb      1742         983          8, with up to 18 processes at the start
+4, ``OMP_WAIT_POLICY=PASSIVE``     1503         2405         1
+2, ``OMP_WAIT_POLICY=PASSIVE``     1635         1901         2
+1                                  1400         1916         1
+================================== ============ ============ ==============================================
+
+One thread needs the least CPU time. The routing step (``5_2_route`` with the antenna pass) took 938 CPU
+seconds on one thread and 1032 on four, global routing 247 and 271. Its wall time of 1916 s on a shared core
+is within the 34 minutes that each transistor lane bench took in the clean-clone run, so a sign-off run on
+8 cores should not get longer, but no clean-clone run has checked that yet.
 
 What is not done
 ----------------

@@ -15,7 +15,9 @@ CORNER_STA = ROOT / 'flow' / 'corner_sta.tcl'
 DESIGN = 'trio_tx_ctrl'
 PLATFORM = 'sky130hd'
 CORNERS = ('slow', 'fast')
-NUM_CORES = 4
+# One thread: the router's result is the same on one thread as on four, and on a shared machine the
+# extra threads cost CPU time without shortening the sign-off run, whose length the transistor lanes set.
+NUM_CORES = 1
 FLOW_NICENESS = 19
 TOOLS = ('make', 'yosys', 'openroad', 'klayout')
 TARGETS = ('synth', 'floorplan', 'place', 'cts', 'route', 'finish')
@@ -160,7 +162,7 @@ def main():
         return 2
     workdir = os.environ.get('SIGNOFF_DIR') or str(ROOT / 'build' / 'flow')
 
-    # The flow's threads yield the cores to the transistor lanes, which are a sign-off's longest runs.
+    # The flow yields the cores to the transistor lanes, which are a sign-off's longest runs.
     os.nice(FLOW_NICENESS)
     begun = time.time()
     started = _cpu_seconds()
