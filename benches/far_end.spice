@@ -1,5 +1,12 @@
 * far_end: receiver bench model, star termination, pads, pair receivers and phase detector
 .subckt far_end a b c rx_ab rx_bc rx_ca cal_res vp
+Xpads a b c far_end_pads
+Xdetect a b c rx_ab rx_bc rx_ca cal_res vp far_end_detector
+.ends far_end
+
+* The receivers draw no current from the pads, so a transistor deck can end in the pads alone and run the
+* detector afterwards on the pads' waveforms. Its sharp slicers cost the lane about a fifth of its CPU time.
+.subckt far_end_pads a b c
 * pad and ESD per wire
 Cpad_a a 0 200f
 Cpad_b b 0 200f
@@ -10,7 +17,9 @@ Rt_a a star 50
 Rt_b b star 50
 Rt_c c star 50
 Cstar star 0 1p
+.ends far_end_pads
 
+.subckt far_end_detector a b c rx_ab rx_bc rx_ca cal_res vp
 * pair receivers, 0 V threshold, about 8 GHz bandwidth
 Bab rab 0 V=0.5*v(vp)*(1+tanh(40*(v(a)-v(b))))
 Bbc rbc 0 V=0.5*v(vp)*(1+tanh(40*(v(b)-v(c))))
@@ -48,4 +57,4 @@ Cpd_smooth pd_avg 0 1p
 Bpd_out cal_src 0 V=0.5*v(vp)*(1+tanh(2000*v(pd_avg)))
 Rpd_out cal_src cal_res 1k
 Cpd_out cal_res 0 20f
-.ends far_end
+.ends far_end_detector

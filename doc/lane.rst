@@ -30,7 +30,11 @@ NAND delay line and its replica                     4080      not apart    1594 
                                                                                                   in 2d25435
 the same, saving only the vectors read              4080      not apart    1546       3.01 GB     ``signoff sim``, recorded
                                                                                                   in f770534
-the same with 4.15 µm path gate pfets (today)       4080      not apart    1540       3.02 GB     clean clone of ad88fb6
+the same with 4.15 µm path gate pfets               4080      not apart    1540       3.02 GB     clean clone of ad88fb6
+the same deck again, one core, 70 ns                4080      not apart    1647       3.01 GB     ngspice on the deck of the
+                                                                                                  clean clone of 0aa20bb
+far end ending in the pads, detector run after      4080      not apart    1422       3.01 GB     the same, this branch
+(today)                                                                                           before merge
 =================================================== ========= ============ ========== =========== ==========================
 
 The CPU times depend strongly on what else runs. The second and third rows ran beside seven other
@@ -49,6 +53,23 @@ whole bench took 32, 25 and 32 CPU minutes. The delay sweep stops each code's tr
 of the code before, which took its CPU time from 205 s to 142 s at tt with the same table to the last digit
 (``signoff sim`` runs recorded in commit f770534), and its 64 codes run as two processes at once. The pulse
 runs use the lane's 20 ps step limit and run at once with the sweep.
+
+The far end's receivers and phase detector are behavioural sources that draw no current from the pads, and
+their slicers are 1 mV wide, so every crossing of a pair forced short steps on the whole lane. The lane deck
+now ends in the pads and the star (``far_end_pads``), and bench ``lane`` runs the receivers and the detector
+(``far_end_detector``) afterwards on the three recorded far-end waveforms, in a deck of its own that takes
+about 2 CPU seconds. The two rows above it are the lane deck of the clean-clone run of commit 0aa20bb at tt,
+run by ngspice on one core of this machine with and without the detector in it. Over the first 20 ns the
+deck took 549 and 418 CPU seconds with 17520 and 13990 Newton iterations, run one after the other, and over
+the whole 70 ns 1647 and 1422 CPU seconds, two hours apart. Every figure that the bench judges stayed within
+the last digits: 0 errors in 131 symbols, an eye of 331.41 and 331.45 mV at 0.734 UI, 4.17 and 4.12 ps of
+skew, 78.79 and 78.80 mW, and a model height error of 4.87 and 4.88 %. CAL_RES over the toggle words stays 0.
+In the PRBS words, where nothing reads it, its edges move by up to 0.6 ns, since the detector's integrator
+follows the slicers' edges, which now fall on other time steps.
+
+A 40 ps step limit took 3.5 % off the same deck (1589 against 1647 CPU seconds) and moved the skew from 4.17
+to 3.65 ps and the eye by 1.1 mV, because the lane's steps are set by its edges rather than by the limit, so
+the lane keeps 20 ps.
 
 The step limit does move the NAND line. In the sweep deck at tt a 20 ps limit makes every code 2.7 to
 6.6 ps later than the 10 ps that the delay bench uses, less at the high codes, and the largest step grows

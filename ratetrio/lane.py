@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ratetrio import calibration, delay, logic, measure, model, modelbench, netlist, pulses, spice, symbols
+from ratetrio import calibration, delay, detector, logic, measure, model, modelbench, netlist, pulses, spice, symbols
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BLOCKS = ('ser5', 'retime', 'delay_mux', 'predrv', 'sst_seg', 'tx_pad', 'ck_buf', 'ck_rep')
@@ -39,7 +39,8 @@ PULSE_SYMBOL = 25
 SUPPLIES = ('ser', 'dly', 'pre', 'out', 'ck')
 
 # Only these vectors are saved. Every node, the devices' internal ones too, took about 0.7 GB of the lane's peak.
-WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(cal_res)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
+# CAL_RES comes from the far end's detector, run afterwards on the far-end pads.
+WAVES = ['v(far_a)', 'v(far_b)', 'v(far_c)', 'v(pad_a)', 'v(pad_b)', 'v(pad_c)'] + \
     [f'i(vdd_{group})' for group in SUPPLIES]
 
 # pipeline and channel, from the first rail word to the far-end pads
@@ -313,7 +314,7 @@ Xlane ck_in ph0 ph1 ph2 ph3 ph4 {rails}
 + pad_a pad_b pad_c {supply_ports} vss_lane trio_tx_lane
 
 Xch pad_a pad_b pad_c far_a far_b far_c trio_channel b_offset_ps={CHANNEL_OFFSET_PS}
-Xfe far_a far_b far_c rx_ab rx_bc rx_ca cal_res vdd_out far_end
+Xfe far_a far_b far_c far_end_pads
 
 .control
 set num_threads=1
@@ -530,7 +531,10 @@ def main(argv=None):
     if args.pulse:
         figures = pulse_figures(data)
     else:
+        far = [data[f'v(far_{wire})'] for wire in 'abc']
+        data['v(cal_res)'], detector_cpu = detector.cal_res(workdir / 'detector', data['time'], far, args.vdd)
         figures, failures = analyse(data, states, prbs_symbols, toggle_count, args.vdd)
+        figures['detector_cpu_s'] = detector_cpu
         if lane_model is not None:
             failures += compare(lane_model, data, states, toggle_count, codes, figures)
     figures.update(setup)
@@ -554,6 +558,6 @@ if __name__ == '__main__':
         sys.exit(main())
     except (BenchError, measure.MeasureError, delay.DelaySweepError, spice.SpiceError, netlist.NetlistError,
             pulses.BlockRunError, model.ModelError, calibration.CalibrationError, logic.LogicRunError,
-            ValueError) as error:
+            detector.DetectorError, ValueError) as error:
         print(f'lane: {error}', file=sys.stderr)
         sys.exit(1)
