@@ -539,8 +539,12 @@ to R5-15.
      - A CPU table rebuilt from the measured run: 150 CPU minutes for everything before the layout and 180
        with it, the crossed corners kept as recorded make targets, and the clock-path mismatch run as one
        short transient a sample at the trained codes.
-     - Not fixed in this round. The CI budget comes with the work on ``delay_mux`` before the block is
-       drawn.
+     - Not met yet. Wire C's pulse runs come from wire A's by symmetry, the transistor lane ends in the
+       far-end pads with the detector run afterwards, and the flow runs on one thread, with every judged
+       figure within its last digits. Scaled from the parts measured on this branch before merge, the
+       run of 0aa20bb would take about 180 CPU minutes instead of 211, 185 with the clock-path mismatch
+       run. The lane bench is within its 80 minutes, while ``model``, its fault, the flow and the small
+       benches are not (the failure note on CI's CPU budget).
    * - R5-20
      - ``preset_sel`` sits in CTRL beside ``mode``, and the preset's path to the driver is five cycles, so
        CTRL = {HS_DATA, long preset} after training at the short preset leaves main 72 and post 8 (1.9 dB)

@@ -1,0 +1,124 @@
+CI over its CPU budget
+======================
+
+The clean-clone run of commit 0aa20bb took 211 CPU minutes. CI may get a machine with 2 cores and 120 minutes,
+and our budget is 150 CPU minutes for everything before the layout, with about 5 of them for a clock-path
+mismatch run that is still to come (R5-19). The budget is split as follows: the lane bench 80, bench ``model``
+15, the planted faults 15, the flow 15, the benches ``driver``, ``delay``, ``deemph`` and ``logic`` together
+20, pytest 5 and the clock-path mismatch run 5.
+
+Where the time went
+-------------------
+
+================================================== ============ ==========================================
+Part of the clean-clone run of 0aa20bb             CPU (min)    What runs
+================================================== ============ ==========================================
+bench ``lane``, tt, ss and ff                      92           3 transistor lanes (76) and their block runs
+bench ``model``, tt, ss and ff                     25           block runs, training, statistical eyes
+planted faults                                     about 29     ``model`` at 3 corners again, ``logic``,
+                                                                ``driver`` at 3 corners
+bench ``flow``                                     29           OpenROAD on 4 threads
+benches ``driver``, ``delay``, ``deemph``,         about 31     ``driver`` 17 with its 20 mismatch samples,
+``logic``                                                       ``delay`` 9
+pytest                                             about 1.5
+================================================== ============ ==========================================
+
+We took each part apart at tt on this machine, mostly with ``signoff sim`` on two or three cores beside other
+people's runs, so a CPU time moves by 10 to 15 % from one run to the next. The block runs of bench ``model``
+(commit 53b9d77) are the delay sweep, 104 CPU s in two processes, six pulse runs of 1254 instances of 40 to 80
+s each, three on the 8 dB channel and three on the 12 dB flex, the replica leg (0.4 s), three Icarus runs of
+the logic (2 to 7 s each) and the model itself, 35 s, most of it in the two statistical eyes. A pulse run
+takes 868 time points with 5.6 Newton iterations each, and three quarters of its time is the evaluation of the
+devices. On one thread the flow's detailed routing takes 552 CPU s, a second routing pass for one antenna net
+386 s and global routing 247 s. The transistor lane takes about 1650 s at tt.
+
+What we changed
+---------------
+
+=========================================== ================ ============================================
+Cut                                         Where            Effect on the figures
+=========================================== ================ ============================================
+wire C's pulse runs taken from wire A's     ``model``,       skew rows unchanged to the last digit, eye
+with pads A and C swapped                   ``lane``, fault  estimates within 0.2 mV, flex eye 0.6 mV
+statistical eye: one shift a state row      ``model``, fault the same distributions to the bit
+on one array
+the lane deck ends in the far-end pads,     ``lane``         eye 331.41 to 331.45 mV, skew 4.17 to
+and the detector runs afterwards                             4.12 ps, power 78.79 to 78.80 mW at tt
+the flow on one thread                      ``flow``         the same layout and slack to the last digit
+=========================================== ================ ============================================
+
+The pulse deck is one circuit seen alike from wire A and wire C, so wire C's run only repeats wire A's with
+the pads swapped. Where it still ran, the two agreed within 0.08 mV on the 8 dB channel and 0.57 mV on the
+flex (Lane model, section Block runs). Wire B's run now checks that the deck is symmetric before its mirror is
+used. The far end's phase detector has slicers 1 mV wide, and every crossing of a pair forced short steps on
+the whole transistor lane. It draws no current from the pads, so it now runs on the recorded pads after the
+lane (Transistor lane, section Cost). The router gives the same result on one thread as on four, and the extra
+threads only cost CPU time (Control logic layout, section Results).
+
+Measured before and after, CPU seconds at each corner:
+
+=================================== ==================== ==================== ============================
+Bench                               before               after                runs
+=================================== ==================== ==================== ============================
+``model`` tt / ss / ff              597 / 464 / 550      473 / 393 / 435,     ``signoff sim``, 2 cores,
+                                                         476 / 348 / 340      53b9d77 and this branch
+                                                                              (two runs after)
+``model``, its ngspice part         532 / 401 / 478      418 / 338 / 380,     the same runs
+                                                         418 / 293 / 280
+``model``, the model itself         35 / 34 / 36         25 / 25 / 23         the same runs
+``lane``, transistor lane at tt     1647                 1422                 ngspice on the lane deck of
+                                                                              0aa20bb, one core
+``lane``, block runs at tt          376                  295                  clean clone of 0aa20bb, and
+                                                                              ``signoff sim`` here
+``flow``                            1742                 1400                 clean clone of 0aa20bb, and
+                                                                              ``signoff``'s script here
+=================================== ==================== ==================== ============================
+
+What we tried and left
+----------------------
+
+* A 40 ps step limit on the lane took 3.5 % off and moved its skew by 0.5 ps. The lane's steps are set by
+  its edges.
+* A 50 or 100 ps step limit on the pulse runs took a third to four fifths off them, but moved the responses
+  by up to 15 mV and the model's residual skew at the codes trained at tt from 0.23 to 2.7 and 3.6 ps.
+* The driver's levels from operating points instead of 1.2 ns holds would take about a fifth of each pulse
+  run's points. The operating points give a high level of 1285 mV and a low one of 508 mV at tt against
+  1173 and 628 mV after the hold, because 1.2 ns after a step the pad sees the line's impedance, and at DC
+  the far-end star and the other two drivers. The model's gain for a low level would move from 0.957 to
+  0.991 and its eye by 7 mV, which is a change of the model, not of its cost.
+* The pulse runs without the far end's detector, ``abstol`` of 1 nA or ``vntol`` of 10 µV took as many
+  iterations as before. KLU made the operating points of bench ``deemph`` twice as slow.
+* The flow on two or four threads with ``OMP_WAIT_POLICY=PASSIVE`` took 1635 and 1503 CPU s against 1400
+  on one thread.
+
+What is left
+------------
+
+Scaled by the measured ratios, the parts of the run of 0aa20bb come to about 180 CPU minutes instead of
+211, or 185 with the clock-path mismatch run. These are estimates from the parts, not a clean-clone run.
+
+=================================== ============ ============ ============
+Part                                before (min) after (min)  share (min)
+=================================== ============ ============ ============
+bench ``lane``                      92.2         78.5         80
+bench ``model``                     25.1         19.2         15
+planted faults                      29.4         23.5         15
+bench ``flow``                      29.0         23.3         15
+``driver``, ``delay``, ``deemph``,  30.5         30.5         20
+``logic``
+pytest                              1.5          1.5          5
+clock-path mismatch run             (none)       5            5
+=================================== ============ ============ ============
+
+Bench ``model`` and its planted fault stay over their shares because the delay sweep and four pulse runs
+remain in each. The largest costs left that no one has cut yet are:
+
+* the flow's second routing pass for one antenna net, 386 CPU s a run, because global routing's repair could
+  not fix that net with diodes (Control logic layout, section Placement and routing);
+* the driver's 20 mismatch samples, 855 CPU s at tt, where each sample's impedance searches run all 128 codes
+  (21 s) and its two settling runs last 520 ns for 5 to 6 ns of settling (14 s);
+* the delay sweep, about 105 CPU s at tt, which runs four times a corner (benches ``delay``, ``model``, the
+  fault's ``model`` and ``lane``);
+* bench ``deemph``, 138 CPU s for 110 operating points that each start afresh.
+
+So the budget of 150 CPU minutes is not met yet.

@@ -191,9 +191,30 @@ on the first sample, `zout_pullup` 42.7 Ohm at ff with the replica leg drawn lon
 
 The specification aims at 30 minutes for CI, so the run is 13.6 minutes over that aim. On a 2-core machine
 the same CPU sum needs at least 106 minutes, within CI's limit of 120 but above our budget of 150 CPU minutes
-before the layout (R5-19), which is not met yet. The earlier clean-clone runs took 196 CPU minutes (commit
+before the layout (R5-19). The earlier clean-clone runs took 196 CPU minutes (commit
 ad88fb6), 203 (11d94e6) and 208 (c0c9915) with the same figures to the last digit, so about 10 CPU minutes of
 the sum are run-to-run spread. The logic bench's new cases and its planted fault add about 2 CPU minutes.
+
+Since that run, wire C's pulse runs are taken from wire A's by symmetry, the transistor lane ends in the
+far-end pads with the phase detector run afterwards on the recorded pads, the statistical eye is cheaper and
+the flow runs on one thread (the failure note on CI's CPU budget). The CPU seconds before and after, measured
+on this branch before merge on a shared machine, where a CPU time moves by 10 to 15 % from run to run:
+
+| CPU (s) | before | after | runs |
+|---|---|---|---|
+| bench `model`, tt / ss / ff | 597 / 464 / 550 | 473 / 393 / 435 and 476 / 348 / 340 | `signoff sim` on 53b9d77 and after, two runs |
+| transistor lane at tt | 1647 | 1422 | the lane deck of the clean clone of 0aa20bb, one core |
+| lane bench's block runs at tt | 376 | 295 | clean clone of 0aa20bb, `signoff sim` after |
+| bench `flow` | 1742 | 1400 | clean clone of 0aa20bb, the bench's script on one thread after |
+| bench `driver` at tt, and its 20 mismatch samples | 47, about 900 | 38, 855 (not changed) | clean clone of 0aa20bb, `signoff sim` |
+| bench `deemph` at tt | | 138 (not changed) | `signoff sim` |
+| pytest | 87 | 87 | one core, 389 and 395 tests |
+
+Every figure that sign-off judges moved by no more than its last digits (the eye at tt by 0.04 mV, the lane's
+skew by 0.05 ps, the model's eye estimates by 0.6 mV at most, its skew rows not at all). Scaled by these
+ratios, the clean-clone run would take about 180 CPU minutes, or 185 with the clock-path mismatch run that is
+still to come, so the budget of 150 is not met yet. Bench `model` and its planted fault, the flow and the
+four small benches stay over their shares, and the note lists what is left.
 
 ## Repository
 
