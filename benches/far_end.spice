@@ -5,7 +5,8 @@ Xdetect a b c rx_ab rx_bc rx_ca cal_res vp far_end_detector
 .ends far_end
 
 * The receivers draw no current from the pads, so a transistor deck can end in the pads alone and run the
-* detector afterwards on the pads' waveforms. Its sharp slicers cost the lane about a fifth of its CPU time.
+* detector afterwards on the pads' waveforms. Its sharp slicers cost the transistor lane about 14 % of its
+* CPU time.
 .subckt far_end_pads a b c
 * pad and ESD per wire
 Cpad_a a 0 200f
