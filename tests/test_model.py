@@ -211,6 +211,25 @@ def test_statistical_eye_picks_worst_pair(amplitudes):
     assert eye['height_pair'] in (('ab', 'ca') if amplitudes[0] < 1 else ('bc', 'ca'))
 
 
+def test_each_row_moves_by_its_own_offset():
+    rows = np.arange(1.0, 13.0).reshape(3, 4)
+    shifted = model._shift_rows(rows, np.array([2, -1, 0]))
+    assert shifted.tolist() == [[0, 0, 1, 2], [6, 7, 8, 0], [9, 10, 11, 12]]
+    assert model._shift_rows(rows, np.array([-4, 4, 0])).tolist() == [[0] * 4, [0] * 4, [9, 10, 11, 12]]
+
+
+def test_sequence_distributions_of_two_states_by_hand():
+    # Two states that alternate, cursors +1 and -1 bin in state 0 and 1, the second cursor sampled. With
+    # two states each step moves all of the other state's weight, so the sum is 0 after two cursors.
+    bins = np.array([[1, -1], [1, -1]])
+    plus, minus = model._sequence_distributions(bins, 1, np.array([1, -1]), 5, 2)
+    assert plus.tolist() == [0, 0, 0.5, 0, 0]
+    assert minus.tolist() == [0, 0, 0.5, 0, 0]
+    # a larger second cursor in state 0 moves the "+" side only
+    plus, minus = model._sequence_distributions(np.array([[1, -1], [2, -1]]), 1, np.array([1, -1]), 7, 3)
+    assert np.nonzero(plus)[0].tolist() == [3 - 1 + 2] and np.nonzero(minus)[0].tolist() == [3 + 1 - 1]
+
+
 # comparison with the transistor lane
 
 def lane_like(skew_model, states, start, scale=1.0, delays=(0.0, 0.0, 0.0)):
@@ -422,6 +441,34 @@ def test_read_pulse_known_answer(tmp_path):
     assert response[0].max() == pytest.approx(bump.max(), rel=1e-4)
     assert response[2].max() == pytest.approx(0.2 * bump.max(), rel=1e-4)
     assert time[np.argmax(response[1])] == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def mirror_case(gap=0.0):
+    """Runs of wires A and B: A reaches its own pad most, then B's, then C's; B reaches A and C alike."""
+    time = np.arange(0, 6e-9, STEP)
+    pulse = smooth_pulse(time, 0.2)
+    a_run = np.array([pulse, 0.3 * pulse, 0.1 * pulse])
+    b_run = np.array([0.25 * pulse, pulse, (0.25 + gap) * pulse])
+    return [a_run, b_run], [(1.2, 0.9, 0.6), (1.21, 0.9, 0.61)]
+
+
+def test_wire_c_is_wire_a_with_pads_a_and_c_swapped():
+    responses, levels = mirror_case()
+    peak = responses[0][0].max()
+    c_run, c_levels = pulses.mirrored(responses, levels, 'case')
+    assert c_run[0].max() == pytest.approx(0.1 * peak)
+    assert c_run[1].max() == pytest.approx(0.3 * peak)
+    assert c_run[2].max() == pytest.approx(peak)
+    assert c_levels == (1.2, 0.9, 0.6)
+
+
+@pytest.mark.parametrize('gap', [0.01, -0.01])
+def test_mirror_refused_when_b_reaches_a_and_c_apart(gap):
+    responses, levels = mirror_case(gap)
+    with pytest.raises(pulses.BlockRunError, match='not symmetric'):
+        pulses.mirrored(responses, levels, 'case')
+    responses, levels = mirror_case(gap / 4)
+    pulses.mirrored(responses, levels, 'case')
 
 
 def test_statistical_eye_window_follows_trained_delays():
