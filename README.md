@@ -123,12 +123,33 @@ reads, which took 0.7 GB off each lane (`doc/failures/lane-saved-vectors.rst`), 
 each code's transient shortly after its edge (`doc/lane.rst`).
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
-Its 16 gates put about 1 ns between `ck_buf` and `ckd` at code 0, so a replica of the line at code 0
-(`ck_rep`) clocks the first retimes, and the five phase windows and the ser5 load come from that clock too.
-In the benches the phases are sources, so the lane bench moves the clock source by the replica's delay at
-the corner. Every lane figure above is taken so, which hides the replica's drift of about 490 ps from ff
-to ss (finding R5-5, not fixed yet). The path gates' pfets are 4.15 um wide, so that the line keeps its
-duty cycle and its hand-over at ss devices and −20 °C as well (`doc/failures/delay_mux-cold-duty.rst`).
+Half of every step's units sit on a node that falls and half on one that rises for the same clock edge, so the
+rising and falling delays of every code move together (finding R5-16). Its gates put about 1 ns between `ck_buf`
+and `ckd` at code 0, so a replica of the line at code 0 (`ck_rep`) clocks the first retimes, and the hand-over
+onto `ckd` sees only the code's delay.
+
+The phases and the 1.25 GHz clock come from outside the IP with one fixed relation at every corner: `ck_in`
+rises 662 ps after every `ph0` rise, both taken at their sources at half supply, each source behind 100 Ohm
+with 40 ps edges. On the schematics every sign-off corner and every crossing samples the ser5 bit with `ck_in`
+anywhere from 575 to 749 ps after `ph0`, so the relation holds within ±87 ps, bound by ff on one side and by
+`ss_cold` on the other (`make clock-window`, `doc/delay_path.rst`, section Clock relation). The window has no
+jitter or mismatch in it. The lane, `benches/dr1_chain.sp` and `benches/retime_margin.sp` use that relation,
+and the lane prints the smallest setup and hold of every ser5 output against `ckr`.
+
+A and C share one delay code, so their skew comes from mismatch alone. Bench `clockpath` runs one wire's clock
+path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main pre-driver and its 64-unit
+slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
+which leaves one path a sigma of 0.47 ps. The run gives several times that (the table below), so A against C at
+3 sigma is about 20 ps, and rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to
+split `dly_ac` and train C against B with A at mid (finding R5-17), which is the step after the specification
+is built (`doc/clock_path.rst`).
+
+The residual skew row is taken at the worse edge, the larger of the rising-only and the falling-only BC-to-CA
+skews (finding R5-9), and the lane prints each wire's far-end timing for its rising and falling transitions.
+Every wire rises later than it falls at the far-end pads, by 27 to 32 ps at tt and 42 to 48 ps at ss on the
+line before the balanced one, mostly from the driver, so `skew_lane` misses its 15 ps at the worse edge and
+stands in `signoff/pending` (`doc/failures/lane-edge-split.rst`).
+
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
