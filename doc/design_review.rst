@@ -453,9 +453,12 @@ to R5-15.
      - Every figure is brought to a named run of today's design, and the pulse and mux-order benches are
        run again on today's line.
      - The documents name the run of each figure, most of them the clean-clone run of ad88fb6, and say what
-       was superseded (DR-4, DR-9, DR-12, R3-1 to R3-3, R4-9) and what is not yet run. The pulse and
-       mux-order benches have not been run on today's line. They come with the work on ``delay_mux`` before
-       the block is drawn.
+       was superseded (DR-4, DR-9, DR-12, R3-1 to R3-3, R4-9) and what is not yet run.
+       ``delay_mux_order.sp`` ran at tt on the balanced line, with its first retimes on ``ck_rep``: at codes
+       0, 32 and 63 every output carried exactly two pulses, E before O, and post followed main by 397.5 to
+       401.6 ps on rising edges and 379 to 416 ps on falling ones (304 CPU s, delay path notes). The lane's
+       pulse response (``make pulse``) and ``doc/plots/pulse_tt.png`` have not been run again on the
+       balanced line and the fixed clock relation.
    * - R5-9
      - The skew figure averages the rising-only and the falling-only BC-to-CA delays. Read apart from the
        lane waveforms of a clean-clone run over the toggle words, they are +19.2 and -10.9 ps at tt (4.2 on
