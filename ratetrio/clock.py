@@ -82,20 +82,10 @@ def phase_sources(first_rise):
 # measurement
 
 def _checked(t, *waveforms):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or len(t) < 2:
-        raise ClockError('time must be a 1-D array of at least two points')
-    if not np.isfinite(t).all() or not (np.diff(t) > 0).all():
-        raise ClockError('time must be finite and increasing')
-    checked = []
-    for waveform in waveforms:
-        waveform = np.asarray(waveform, dtype=float)
-        if waveform.shape != t.shape:
-            raise ClockError(f'waveform of shape {waveform.shape} does not match time {t.shape}')
-        if not np.isfinite(waveform).all():
-            raise ClockError('waveform holds NaN or infinity')
-        checked.append(waveform)
-    return t, checked
+    try:
+        return measure._check_waveforms(t, *waveforms)
+    except measure.MeasureError as error:
+        raise ClockError(str(error)) from None
 
 
 def crossings(t, v, level):
