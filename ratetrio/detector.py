@@ -57,6 +57,7 @@ set num_threads=1
 set wr_singlescale
 save v(cal_res)
 tran 1p {time[-1]:.9e} 0 {spice.STEP_LIMIT:g}
+linearize v(cal_res)
 wrdata {data_path} v(cal_res)
 .endc
 .end

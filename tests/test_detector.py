@@ -51,3 +51,14 @@ def test_lane_deck_ends_in_the_pads():
                           np.zeros((20, 3), dtype=int), 10e-9, 'lane.dat', 1.8)
     assert 'Xfe far_a far_b far_c far_end_pads' in deck
     assert 'cal_res' not in deck
+
+
+def test_detector_deck_writes_a_uniform_time_axis():
+    # ngspice's own time points can repeat at the printed precision near a breakpoint
+    import numpy as np
+    from ratetrio.detector import detector_deck
+    time = np.linspace(0, 2e-9, 201)
+    far = [np.full_like(time, 0.9) for _ in range(3)]
+    deck = detector_deck(time, far, 1.8, 'out.dat')
+    lines = [line.strip() for line in deck.splitlines()]
+    assert lines.index('linearize v(cal_res)') == lines.index('wrdata out.dat v(cal_res)') - 1
