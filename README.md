@@ -39,56 +39,68 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit 0aa20bb. Every transistor figure comes from the schematic (xschem leaf blocks and
-hand-written SPICE above them), and nothing is drawn or extracted yet. Figures marked "model" come from
-the NumPy lane model, built at each corner from block simulations of the schematic. Lane figures count
-the symbols that the transistor lane carried, and about 131 symbols a corner prove no low error rate.
+of commit ab4d6eb, with the balanced delay line, its output buffers for the pre-driver load, the fixed clock
+relation and the worse-edge skew. Every transistor figure comes from the schematic (xschem leaf blocks and
+hand-written SPICE above them), and nothing is drawn or extracted yet. In that run the transistor lane at tt
+simulated to its end, but the far-end detector that runs afterwards on the recorded pads stopped on a time
+point that ngspice wrote twice, so the tt lane gave no figure to sign-off and the run ended in SIGNOFF FAIL.
+The detector's output is now linearised before it is written (commit 1604431). The tt lane column below is
+that run's recorded tt waveforms read again with the fixed detector and the same analysis, outside sign-off.
+Figures marked "model" come from the NumPy lane model, built at each corner from block simulations of the
+schematic. About 131 symbols a corner prove no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
-| Symbols compared | 131 | 131 | 132 | at least 127 | transistors, bench `lane` |
-| Inner eye height, lowest far-end pair (mV) | 331 (BC) | 298 (BC) | 344 (AB) | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, narrowest far-end pair (UI) | 0.73 (AB) | 0.72 (CA) | 0.70 (AB) | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the far-end pads, B 100 ps late (ps) | 4.2 | 2.4 | 2.9 | at most 15 | transistors, bench `lane`, trained codes |
-| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `lane` |
-| Driver codes, main up / down, post (units a half) | 64 / 65, 16 | 73 / 77, 19 / 20 | 56 / 54, 14 | | logic on the replica model, bench `lane` |
-| Lane power with PRBS (mW) | 78.8 | 72.7 | 85.9 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height against the lane, worst pair (%) | 4.9 (BC) | 2.7 (BC) | 5.0 (BC) | at most 20 | model and transistors, bench `lane` |
-| Model eye width against the lane, worst pair (%) | 6.4 (AB) | 6.5 (CA) | 8.9 (AB) | at most 20 | model and transistors, bench `lane` |
-| Residual skew after training, B 100 ps late (ps) | 0.2 | 4.6 | 1.6 | at most 15 | model, bench `model` |
-| Residual skew after training, B 100 ps early (ps) | 2.7 | 5.8 | 1.4 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 3.5 | 6.8 | 2.6 | | model, bench `model` |
-| Residual with C's mid level 6 % high / low (ps) | 0.1 / 0.2 | 4.4 / 4.4 | 1.5 / 1.6 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 251 | 274 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 92 | 104 | 98 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Output impedance, pull-up after calibration (Ohm) | 50.5 | 51.7 | 50.1 | 45 to 55 | transistors, bench `driver` |
-| Output impedance, pull-down after calibration (Ohm) | 50.1 | 51.7 | 49.4 | 45 to 55 | transistors, bench `driver` |
+| Symbols compared | 132 | 131 | 133 | at least 127 | transistors, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 329 | 300 | 348 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, narrowest far-end pair (UI) | 0.73 | 0.70 | 0.72 | at least 0.30 at ss | transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 22.8 | 36.8 | 7.5 | at most 15 (pending) | transistors, bench `lane`, trained codes |
+| Rising-only / falling-only skew (ps) | 22.8 / −6.6 | 36.8 / −26.1 | 7.5 / 7.3 | | transistors, bench `lane` |
+| A against C from PRBS edges (ps) | −1.0 | −1.6 | −0.9 | | transistors, bench `lane` |
+| ser5 to `ckr` setup / hold, smallest (ps) | 342 / 336 | 616 / 73 | 129 / 591 | | transistors, bench `lane` |
+| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` |
+| Lane power with PRBS (mW) | 77.6 | 71.6 | 84.6 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height / width against the lane, worst pair (%) | | 6.5 / 11.1 | 4.3 / 4.3 | at most 20 | model and transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.4 | 12.3 | 6.7 | at most 15 | model, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 12.2 | 6.5 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 9.7 | 12.3 | 7.3 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 262 | 256 | 275 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 92 | 106 | 98 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 267.0 | 418.3 | 157.4 | at least 150 | transistors, bench `delay` |
-| Delay line largest step (ps) | 4.7 | 7.9 | 3.1 | at most 12 | transistors, bench `delay` |
+| Delay line range (ps) | 277.1 | 456.1 | 160.5 | at least 150 | transistors, bench `delay` |
+| Delay line largest step (ps) | 4.6 | 8.0 | 2.7 | at most 12 | transistors, bench `delay` |
 | Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay` |
-| Worst duty cycle of `ckd` over the codes (%) | 48.4 | 42.1 | 49.6 | | transistors, bench `delay` |
+| Largest split of the rising and falling delays against code 0 (ps) | 0.49 | 0.75 | 0.77 | at most 1 (own row) | transistors, bench `delay` |
+| Worst duty cycle of `ckd` over the codes (%) | 49.5 | 50.5 | 48.6 | | transistors, bench `delay` |
+
+The lane figures at tt other than the errors and symbols are not signed off, since sign-off got no tt lane
+figure in that run. The model's eye error against the lane at tt was not computed again.
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
 | De-emphasis with the post tap off (dB) | 0.00 | at most 0.5 | transistors, bench `deemph` |
 | Largest de-emphasis at N = 56 (dB) | 13.31 | at least 6 | transistors, bench `deemph` |
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
-| Mid level error, worst of 20 mismatch samples (% of swing) | 0.95 | at most 6 | transistors, bench `driver` |
-| Output impedance over the 20 samples, up / down (Ohm) | 49.7 to 52.1 / 48.5 to 54.4 | 45 to 55 | transistors, bench `driver` |
+| Mid level error, worst of 20 mismatch samples (% of swing) | 0.85 | at most 6 | transistors, bench `driver`, group weights on the kit devices |
+| Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, `signoff sim` of bench `driver` on the changed `sst_seg`, before merge |
+| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 7.60 / 4.49 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
+| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 32.3 / 19.1 | 2 (skew budget term) | from the row above |
 | Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
-| Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 24 | | RTL in Icarus, bench `logic` |
+| Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 26 | | RTL in Icarus, bench `logic` |
 | Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
 | Setup / hold slack at the slow Liberty (ns) | 0.135 / 0.311 | at least 0 | routed, extracted, bench `flow` |
 | Setup / hold slack at the fast Liberty (ns) | 1.482 / 0.110 | at least 0 | routed, extracted, bench `flow` |
 
-The lane's power at tt is split by supply group (bench `lane`): `ser5` and retimes 3.5 mW, the delay lines
-and their replica 15.2 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.3 mW,
-78.8 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
+The lane's power at tt was split by supply group in the run of commit 0aa20bb, before the balanced line (bench
+`lane`): `ser5` and retimes 3.5 mW, the delay lines and their replica 15.2 mW, pre-drivers 13.0 mW, slices and
+pads 45.8 mW and the clock buffer 1.3 mW, 78.8 mW in all against the estimate of 67 mW that the lane was
+designed to (`doc/lane.rst`).
 
-The eye of every far-end pair, from the same lane runs (transistors, and the model on the same symbols):
+The eye of every far-end pair, from the lane runs of the clean-clone run of commit 0aa20bb, before the balanced
+line (transistors, and the model on the same symbols):
 
 | Pair | tt height (mV), width (UI) | ss | ff |
 |---|---|---|---|
