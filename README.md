@@ -115,6 +115,21 @@ The height and the width are each the worst over the three pairs, and the model 
 pair by pair, the largest error counting (`doc/model.rst`). Before that change the width was read on the
 lowest pair, so the runs before commit 0aa20bb give 0.75 UI at ss and a model width error of 0 % at tt.
 
+| Cost in the clean-clone run of commit ab4d6eb | tt | ss | ff |
+|---|---|---|---|
+| kit device instances of the transistor lane | 4316 | 4316 | 4316 |
+| CPU of the transistor lane (s) | not printed | 1146 | 1422 |
+| peak memory of the transistor lane (MB) | not printed | 3167 | 3167 |
+| CPU of the lane bench's block runs before it (s) | not printed | 408 | 346 |
+| CPU of bench `model` (s), ngspice and model | 502 + 22 | 413 + 23 | 447 + 24 |
+| CPU of bench `delay` (s), 5 ps step limit, third edges | 518 | 532 | 550 |
+| CPU of bench `driver` (s) | 44 | | |
+
+In the same run bench `flow` took 1237 CPU s on one thread, bench `deemph` 151 s, bench `logic` 95 s, and bench
+`clockpath` about 14 s a sample over its 20 samples. The balanced line added 236 instances to the lane, and the
+delay bench now times settled edges at a 5 ps step limit, about three times its CPU before. The model's and
+the lane's own delay sweeps keep a 10 ps step limit (`ratetrio/delay.py`).
+
 | Cost in the clean-clone run of commit 0aa20bb | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4080 | 4080 | 4080 |
