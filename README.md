@@ -228,22 +228,23 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 0aa20bb, with a
-copy of the locked limits beside it, it took 43.6 minutes of wall time on 8 cores (pytest 1.4, the
-specification rows 35.4 and the planted faults 6.5) and 211 CPU minutes in all (GNU time), and its largest
-process (a transistor lane) peaked at 3.1 GB. At most 19.0 GB of the machine's memory was in use at once,
-while the three lanes ran beside the model benches. The sign-off run ended in SIGNOFF PASS, with every row
-that it judges met (30 of 30, the eye rows on the schematic) and the three planted faults caught
-(`skew_model_b_late` 123 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with training
-on the first sample, `zout_pullup` 42.7 Ohm at ff with the replica leg drawn long).
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit ab4d6eb, with a
+copy of the locked limits beside it, it took 49.6 minutes of wall time on 8 cores and 217 CPU minutes in all
+(GNU time, 12851 s user and 179 s system), and its largest process (a transistor lane) peaked at 3.2 GB. At
+most 20.5 GB of the machine's memory was in use at once, which includes other runs on the machine at the end.
+The sign-off run ended in SIGNOFF FAIL, only because the tt lane's detector run stopped on a repeated time
+point (the results section). The three planted faults were caught (`skew_model_b_late` 135 ps with the coarse
+selects crossed, `logic_bench` 20 failures with training on the first sample, `zout_pullup` 42.7 Ohm with the
+replica leg drawn long), and every other row was met or stands in `signoff/pending`.
 
-The specification aims at 30 minutes for CI, so the run is 13.6 minutes over that aim. On a 2-core machine
-the same CPU sum needs at least 106 minutes, within CI's limit of 120 but above our budget of 150 CPU minutes
-before the layout (R5-19). The earlier clean-clone runs took 196 CPU minutes (commit
-ad88fb6), 203 (11d94e6) and 208 (c0c9915) with the same figures to the last digit, so about 10 CPU minutes of
-the sum are run-to-run spread. The logic bench's new cases and its planted fault add about 2 CPU minutes.
+The specification aims at 30 minutes for CI. On a 2-core machine the CPU sum of that run needs at least 109
+minutes, within CI's limit of 120 but above our budget of 150 CPU minutes before the layout (R5-19), which is
+not met. The cuts below took about 30 CPU minutes off, and the balanced line, the settled-edge delay bench
+and the clock-path mismatch run added about 35 back: the delay bench three times about 9 minutes, the lane's
+236 more instances and the 20 clock-path samples. The earlier clean-clone run of 0aa20bb took 211 CPU
+minutes.
 
-Since that run, wire C's pulse runs are taken from wire A's by symmetry, the transistor lane ends in the
+Since the run of 0aa20bb, wire C's pulse runs are taken from wire A's by symmetry, the transistor lane ends in the
 far-end pads with the phase detector run afterwards on the recorded pads, the statistical eye is cheaper and
 the flow runs on one thread (the failure note on CI's CPU budget). The CPU seconds before and after, measured
 on this branch before merge on a shared machine, where a CPU time moves by 10 to 15 % from run to run:
@@ -260,8 +261,8 @@ on this branch before merge on a shared machine, where a CPU time moves by 10 to
 
 Every figure that sign-off judges moved by no more than its last digits (the eye at tt by 0.04 mV, the lane's
 skew by 0.05 ps, the model's eye estimates by 0.6 mV at most, its skew rows not at all). Scaled by these
-ratios, the clean-clone run would take about 180 CPU minutes, or 185 with the clock-path mismatch run that is
-still to come, so the budget of 150 is not met yet. Bench `model` and its planted fault, the flow and the
+ratios, the clean-clone run of 0aa20bb would have taken about 180 CPU minutes, so the budget of 150 is not
+met. Bench `model` and its planted fault, the flow and the
 four small benches stay over their shares, and the note lists what is left.
 
 ## Repository
