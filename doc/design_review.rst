@@ -594,7 +594,11 @@ to R5-15.
        figure within its last digits. Scaled from the parts measured on this branch before merge, the
        run of 0aa20bb would take about 180 CPU minutes instead of 211, 185 with the clock-path mismatch
        run. The lane bench is within its 80 minutes, while ``model``, its fault, the flow and the small
-       benches are not (the failure note on CI's CPU budget).
+       benches are not (the failure note on CI's CPU budget). The clean-clone run of ab4d6eb, with the
+       balanced line, the settled-edge delay bench and the clock-path mismatch run, took 217 CPU minutes
+       (49.6 minutes on 8 cores), so the budget is not met. Cuts measured but not made: the driver's
+       impedance searches run all 128 codes in every mismatch sample, and the flow reroutes once for one
+       antenna net.
    * - R5-20
      - ``preset_sel`` sits in CTRL beside ``mode``, and the preset's path to the driver is five cycles, so
        CTRL = {HS_DATA, long preset} after training at the short preset leaves main 72 and post 8 (1.9 dB)
