@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 TT := build/tt
 
-.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin clean
+.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin edges clean
 
 all: lane
 
@@ -52,6 +52,12 @@ $(TT)/cells.spice: $(NETLISTS)
 pulse: $(TT)/header.spice $(TT)/cells.spice channel
 	$(PYTHON) -m ratetrio.lane --pulse --header $(TT)/header.spice --netlist $(TT)/cells.spice \
 	  --workdir build/runs/pulse --vdd 1.8 --codes 0,0 --python-rails
+
+# one wire's rising against falling transitions at both pads, at every corner (6 to 13 CPU minutes each)
+edges: netlists channel
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m ratetrio.edges --corner $$corner --workdir build/runs/edges/$$corner || exit 1; \
+	done
 
 # the lane on behavioural stand-ins, as it was closed first
 standin: $(TT)/header.spice channel

@@ -129,7 +129,8 @@ Half D's main array is driven on its ``post`` pins, so both pins must load their
 reach ``d`` at the same time. Each pin goes into the same minimum inverter (nfet 0.42 um, pfet
 0.9 um). The main side then has a second inverter and the post side an always-on pass gate, and
 both meet in a small NAND with two stacks in opposite order, so neither input is favoured whichever
-one is tied. Three inverters then taper up to the slices (nfet 0.55, 1.5 and 5 um of
+one is tied. The stacks are 0.53 um ``nfet_01v8_lvt``, wider than the rest of the NAND, because they set
+how much later ``d`` rises than it falls (section Rising and falling edges). Three inverters then taper up to the slices (nfet 0.55, 1.5 and 5 um of
 ``nfet_01v8_lvt``, pfet 1.1, 3.4 and 11 um). A rail now carries one pre-driver input per array,
 1.7 fF on a post rail and 6.7 fF on a main rail, where it used to carry one per group of 127 units.
 
@@ -138,7 +139,9 @@ Figures at tt
 
 All figures in this section are from the schematic, from ``benches/driver_levels.sp`` at tt
 (1.8 V, 27 °C) with the netlists of ``make netlists``, run once on the deck and the driver of commit
-972ca28. The driver's schematics are unchanged since. The bench builds three wires from
+972ca28. The driver's schematics were unchanged since, up to the pre-driver's wider NAND stacks, and the
+deck has not been run again with them, so the pre-driver rows below are those of the narrower stacks. The
+bench builds three wires from
 ``spice/wire_drv.spice`` as in the lane, codes 80 on the main arrays and 0 on the post arrays
 unless stated, into the far-end load of 200 fF per pad and 50 Ohm to a common star node, with no
 channel. Each rail is fed from a 500 Ohm source with 40 ps edges through a two-inverter stand-in for
@@ -238,6 +241,136 @@ holds its leg gates at the rails whatever its data.
 The ideal figure is −20·log10(1 − 2P/N). The measured levels fall short of it by at most 0.07 dB at
 N = 56 and 0.10 dB at N = 80, at the top settings, because the leg is not perfectly linear. Bench
 ``deemph`` also writes every setting's levels to ``deemph_table.csv`` in its run folder.
+
+Rising and falling edges
+------------------------
+
+The lane's residual skew is taken at the worse edge, the larger of the rising-only and the falling-only
+BC-to-CA delays of the toggle (finding R5-9). In the toggle B rises while A falls, so a wire that rises later
+than it falls moves the rising skew one way and the falling skew the other, and the row sees half their
+difference on top of their mean. Bench ``edges`` (``python3 -m ratetrio.edges --corner tt``, or ``make edges`` for the
+three corners) shows one wire's rising against its falling transitions at both pads. It is a design bench
+outside sign-off.
+
+=================== ===========================================================================================
+Part                In the bench
+=================== ===========================================================================================
+``ck_buf``          the whole block, branch A into wire A's line, 35 and 25 fF on branches B and C, as in bench
+                    ``clockpath``
+``delay_mux``       wire A's, at the code that the logic trained for A and C on the model in the clean-clone run
+                    of commit 0aa20bb (25 at tt, 16 at ss, 43 at ff), and the four retimes on ``ckd``
+wire A              ``spice/wire_drv.spice`` at the driver codes of the same run (main 64 up and 65 down with 16
+                    post at tt, 73 and 77 with 19 and 20 at ss, 56 and 54 with 14 at ff)
+wires B and C       the same driver with every rail held low, so at mid
+channel             ``build/channel/trio_channel.spice``, B 100 ps late
+far end             the pads, terminations and star of ``benches/far_end.spice``
+=================== ===========================================================================================
+
+The far end's receivers and phase detector are left out. With B and C both at mid the BC receiver sits at
+its threshold, where the detector's 1 mV slicers made ngspice crawl. The retimes' data change every five
+clock periods, and in each stretch the wire toggles on every ``ckd`` edge:
+
+============= ====================================================================
+Stretch       Wire A
+============= ====================================================================
+``mid``       mid, while the line settles
+``full_even`` high on the even bits and low on the odd ones, the training toggle
+``full_odd``  the same, high on the odd bits
+``upper``     high on the even bits and mid on the odd ones (half U alone)
+``lower``     mid on the even bits and low on the odd ones (half D alone)
+============= ====================================================================
+
+A transition is timed where the wave crosses half way between its extremes on either side, so that the
+slow drift of the far end after a change of stretch does not move it. The first period of every stretch
+and its last 1.25 periods are left out. A stretch's figure is the mean arrival of its rising transitions
+less that of its falling ones, less half a period, so that it is positive when the wire rises late. In the
+even toggle the wire rises after a falling ``ckd`` edge and falls after a rising one, and in the odd toggle
+the other way round, so ``ckd``'s duty cycle and the mux's dependence on the clock edge add to one toggle
+and take from the other. The mean of the two is the wire's own split (``split_near_ps``,
+``split_far_ps``), and ``rail_parity_ps`` is what the rails add to the even toggle. The other stage
+figures are differences of the nodes' splits over both toggles, in the wire's sense: the pre-driver of
+half U (``up_main`` to ``d_um``) and of half D (``dn_main`` to ``d_dm``), the slices (the mean of
+``d_um`` and ``d_dm`` to the pad) and the channel (pad to far end). With ``--toggle`` wire B runs on its
+own ``delay_mux`` at code 0 and sends the opposite of A in the two full stretches, as in the training
+toggle, and the bench prints the BC-to-CA delay of the rising and of the falling zero crossings of the two
+pairs in each (``full_even_skew_rise_ps`` and the like), and the worse of the even toggle's two
+(``skew_worse_ps``).
+
+Before the change every wire rose 9.4, 13.3 and 4.6 ps later than it fell at the far-end pad at tt, ss and
+ff. The pre-driver took 21 to 38 ps longer to a rising ``d`` than to a falling one, because its NAND pulled
+down through two stacks of minimum lvt nfets, and the slices, whose NOR pulls up through a pfet stack, took
+11 to 16 ps of it back. The NAND's stacks are now 0.53 µm instead of 0.42 µm (failure note on the
+pre-driver rising later than it fell).
+
+The figures below are from the schematic, bench ``edges`` at the trained codes, each pair before and after
+the change. "Before" is the schematic of commit 7b497b8 and "after" this branch before merge.
+
+============================================ ============= ============= ============= ======================
+Figure (ps, before / after)                  tt            ss            ff            Printed as
+============================================ ============= ============= ============= ======================
+wire's own split, far-end pad                9.4 / 0.9     13.3 / −0.1   4.6 / −1.8    ``split_far_ps``
+wire's own split, near-end pad               13.5 / 2.7    21.1 / 3.3    6.4 / −1.6    ``split_near_ps``
+even toggle, far-end pad                     16.4 / 7.9    0.9 / −12.6   25.0 / 18.6   ``full_even_far_ps``
+odd toggle, far-end pad                      2.4 / −6.0    25.8 / 12.5   −15.9 / −22.2 ``full_odd_far_ps``
+high and mid, far-end pad                    20.9 / 12.9   9.8 / −2.5    26.5 / 20.7   ``upper_far_ps``
+mid and low, far-end pad                     11.3 / 2.0    −6.7 / −21.6  21.8 / 14.7   ``lower_far_ps``
+pre-driver of half U                         29.3 / 19.3   38.0 / 22.9   21.4 / 14.4   ``predrv_u_split_ps``
+pre-driver of half D                         24.7 / 13.3   25.6 / 6.7    22.5 / 13.4   ``predrv_d_split_ps``
+slices                                       −13.5 / −13.6 −10.6 / −11.5 −15.6 / −15.5 ``slice_split_ps``
+channel                                      −4.1 / −1.8   −7.8 / −3.4   −1.9 / −0.2   ``channel_split_ps``
+``ckd``, rising against falling edge         10.6          31.9          3.0           ``ckd_split_ps``
+rails, added to the even toggle              10.5          −13.7         27.0          ``rail_parity_ps``
+pre-driver power, wire A toggling (mW)       7.99 / 8.03   7.21 / 7.27   8.72 / 8.76   ``predrv_power_mw``
+CPU time of the run (s), after               336           338           507           ``cpu_s``
+============================================ ============= ============= ============= ======================
+
+The pre-drivers now cancel the slices, and the wire's own split at the far end is within 2 ps at every
+corner. What is left in a single toggle is the rails' parity term, −14 to 27 ps at A's code. It comes from
+``ckd``'s duty cycle and from the mux, whose outputs are slower after one ``ckd`` edge than after the other
+and add 18 to 30 ps to the even toggle (``rail_parity_ps`` plus ``ckd_split_ps``). It does not reach the
+skew row as it is, because B toggles in the other parity, so the two wires' terms cancel as far as they
+agree at their two codes. The training toggle shows what is left, before and after the change as above:
+
+============================================ ============= ============= ============= ==========================
+Training toggle, ``--toggle`` (ps)           tt            ss            ff            Printed as
+============================================ ============= ============= ============= ==========================
+rising BC-to-CA delay, before / after        18.8 / 3.4    25.2 / 0.1    8.6 / −2.4    ``full_even_skew_rise_ps``
+falling BC-to-CA delay, before / after       −7.4 / 7.4    −16.8 / 8.6   −6.2 / 4.6    ``full_even_skew_fall_ps``
+rising less falling, before / after          26.2 / −4.0   42.0 / −8.5   14.8 / −7.0
+the worse of the two, before / after         18.8 / 7.4    25.2 / 8.6    8.6 / 4.6     ``skew_worse_ps``
+CPU time of the run (s), after               496           454           609           ``cpu_s``
+============================================ ============= ============= ============= ==========================
+
+The lane of the clean-clone run of commit 0aa20bb gave +19.1 and −10.7 ps at tt, +24.0 and −19.2 ps at ss
+and +9.2 and −3.4 ps at ff on its toggle words, read apart from its recorded waveforms, so rising less
+falling was 29.8, 43.2 and 12.6 ps against the bench's 26.2, 42.0 and 14.8 ps before the change. The mean of
+the two (``skew_mean_ps``) is the residual of training and depends on the codes and on the lane's clock
+loads, which the bench copies only roughly. Half the difference adds to it at the worse edge, 2.0, 4.3 and
+3.5 ps after the change, against 13.1, 21.0 and 7.4 ps before. With the lane's own means (4.2, 2.4 and
+2.9 ps) that would put the row at about 6 to 7 ps at every corner. The lane has not been run again.
+
+The difference is now negative at every corner, because in the toggle A runs the even parity at its code
+and B the odd one at code 0, and their rails' parity terms do not cancel. Narrower stacks would centre it
+with today's line and mux, at the cost of the wire's own split, and would then follow terms that the
+balancing of the line and of the mux will change.
+
+The two halves of the pre-driver do not move together at ss. There half D's split is 16 ps smaller than
+half U's (12 ps before the change), against 6 and 1 ps at tt and ff, because its path through the pass gate
+falls more slowly there. It shows in the half-swing stretches, where half U or half D switches alone, and
+evens out in the full transitions.
+
+The pre-driver's supply draws 0.5 to 0.8 % more with the wider stacks in this bench, so the lane's 13.0 mW
+at tt would become about 13.1 mW. The lane has not been run again.
+
+The impedance loop and the levels do not see the stacks. On this branch bench ``driver`` at tt
+(``signoff sim -j 1 --samples 0``) gave 50.5 and 50.1 Ohm and a mid-level error of 0.13 %, and over its 20
+mismatch samples a worst mid-level error of 0.95 % with 49.7 to 52.1 and 48.5 to 54.4 Ohm, all as before.
+Bench ``deemph`` at tt gave 0.00, 13.31 and 1.34 dB at N = 56 and 0.00, 12.85 and 0.91 dB at N = 80, as
+before.
+
+The bench uses a 5 ps step limit. At tt a 2 ps limit moved every figure by at most 0.1 ps (786 against
+344 CPU s). The deck holds 1644 kit device instances and 2026 with ``--toggle``, and peaks at 1.1 and
+1.4 GB.
 
 Lane
 ----

@@ -76,32 +76,34 @@ C {devices/lab_pin.sym} 1520 -230 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l38 lab=post_pass}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l39 lab=d_n}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M9 L=0.15 W=0.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l41 lab=d_n}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 lab=main_buf}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l43 lab=core_stack1}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M10 L=0.15 W=0.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=core_stack1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=post_pass}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=M11 L=0.15 W=0.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l49 lab=d_n}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l50 lab=post_pass}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l51 lab=core_stack2}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M12 L=0.15 W=0.53 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l53 lab=core_stack2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l54 lab=main_buf}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l56 lab=vss}
 T {Two stacks in opposite order, so either input
-sees the same pull-down whichever one is tied.} 1140 560 0 0 0.25 0.25 {}
+sees the same pull-down whichever one is tied.
+Stacks of 0.53 um set the rising d edge against the falling one,
+so that the slices' faster rise is taken back.} 1140 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M16 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l57 lab=vdd}
