@@ -298,7 +298,7 @@ def trained_codes(header, netlist, workdir, vdd, channel):
     """The model bench's steps again: the logic calibrates the driver and trains the delay codes on
     this corner's model, B late."""
     driver, zcal = modelbench.calibrated_codes(header, netlist, workdir, vdd)
-    runs, spice_cpu = pulses.run(header, netlist, workdir / 'blocks', vdd, driver, channel)
+    runs, spice_cpu, reused = pulses.run(header, netlist, workdir / 'blocks', vdd, driver, channel)
     npz = workdir / 'model_blocks.npz'
     pulses.save(runs, npz)
     skew = model.SkewModel(model.Model(runs, CHANNEL_OFFSET_PS), npz)
@@ -308,7 +308,8 @@ def trained_codes(header, netlist, workdir, vdd, channel):
     edges = skew.toggle_skews_ps(ac, b)
     figures = {'zcode_pu': zcal['zcode_pu'], 'zcode_pd': zcal['zcode_pd'],
                'model_skew_ps': skew.residual_ps(ac, b), 'model_skew_rise_ps': edges['rising'],
-               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu}
+               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu,
+               'block_runs_stored': int(reused)}
     return codes, skew.model, figures
 
 

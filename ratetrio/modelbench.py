@@ -115,8 +115,6 @@ def show_skew(name, skew, code):
 def main(argv=None):
     args = parse_args(argv)
 
-    # The model's runs yield the cores to the transistor lanes, which are a sign-off's longest runs.
-    os.nice(MODEL_NICENESS)
     workdir = pathlib.Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if not CHANNEL.is_file():
@@ -130,9 +128,14 @@ def main(argv=None):
         codes, zcal = calibrated_codes(args.header, args.netlist, workdir, args.vdd)
         show('zcode_pu', zcal['zcode_pu'])
         show('zcode_pd', zcal['zcode_pd'])
-        runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
+        runs, spice_cpu, reused = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
+        show('block_runs_stored', int(reused))
         npz = workdir / 'model_blocks.npz'
         pulses.save(runs, npz)
+
+    # The lane at this corner may be waiting for the runs above. The rest yields the cores to the transistor
+    # lanes, which are a sign-off's longest runs.
+    os.nice(MODEL_NICENESS)
     for name, value in zip(('main_pu', 'main_pd', 'post_pu', 'post_pd'), runs.codes.as_list()):
         show(f'{name}_code', value)
     for wire, (high, mid, low) in zip('abc', runs.levels):
@@ -186,7 +189,7 @@ def main(argv=None):
             flex_npz = args.from_blocks.resolve() / 'model_blocks_flex12.npz'
             flex_runs = pulses.load(flex_npz)
         else:
-            flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
+            flex_runs, flex_cpu, _ = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
                                              runs.codes, CHANNEL, subckt='trio_channel_flex12',
                                              delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
             spice_cpu += flex_cpu

@@ -1,5 +1,8 @@
 """Block runs for the model: delay of every code and pulse responses of every wire into the far-end pads."""
 
+import fcntl
+import hashlib
+import os
 import pathlib
 import re
 import resource
@@ -9,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ratetrio import delay, measure, spice
+from ratetrio import delay, measure, netlist, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIRES = ('a', 'b', 'c')
@@ -19,6 +22,13 @@ PULSED = ('a', 'b')
 MIRROR = (2, 1, 0)
 
 UI = 400e-12
+
+# Block runs already made with the same inputs are read from here. The lane and the model bench at one corner
+# ask for the same runs, and each used to make them.
+STORE = ROOT / 'build/blockruns'
+# files whose text the runs depend on beyond the cells, the header and the channel
+KEYED_FILES = ('ratetrio/pulses.py', 'ratetrio/delay.py', 'ratetrio/spice.py', 'ratetrio/measure.py',
+               'spice/wire_drv.spice', 'benches/far_end.spice')
 
 
 @dataclass(frozen=True)
@@ -281,17 +291,62 @@ def mirrored(responses, levels, what):
     return responses[0][list(MIRROR)], levels[0]
 
 
+def store_key(header, cells, channel, vdd, codes, subckt, delays):
+    """SHA-256 of everything that the block runs read: the header, the subcircuits that the decks reach in the
+    cells, the channel, the bench files and the call's values. Folder names are left out."""
+    text = pathlib.Path(cells).read_text() + '\n' + (ROOT / 'spice/wire_drv.spice').read_text()
+    tops = ['wire_drv'] + (['ck_buf', 'delay_mux'] if delays is None else [])
+    try:
+        used = netlist.used_subcircuits(text, tops)
+    except netlist.NetlistError as error:
+        raise BlockRunError(f'{cells}: {error}') from None
+    digest = hashlib.sha256()
+
+    def add(label, content):
+        digest.update(f'{label} {len(content)}\n{content}\n'.encode())
+
+    add('header', pathlib.Path(header).read_text())
+    for name in sorted(used):
+        add(f'subckt {name}', '\n'.join(used[name]))
+    add('channel', pathlib.Path(channel).read_text())
+    for name in KEYED_FILES:
+        add(name, (ROOT / name).read_text())
+    table = None if delays is None else [[float(value) for value in edge] for edge in (delays.rise, delays.fall)]
+    add('call', repr((float(vdd), codes.as_list(), subckt, table)))
+    return digest.hexdigest()
+
+
 def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
-        subckt='trio_channel', delays=None, parallel=4):
-    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, at most `parallel` ngspice
-    processes at once."""
+        subckt='trio_channel', delays=None, parallel=4, store=STORE):
+    """Block runs of these inputs: read from the store when they were made before, else made here and stored.
+    Returns the runs, the CPU seconds spent here and whether they came from the store."""
     check_codes(codes)
-    workdir = pathlib.Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
     channel = pathlib.Path(channel or ROOT / 'build/channel/trio_channel.spice').resolve()
     for path in (header, netlist, channel):
         if not pathlib.Path(path).is_file():
             raise BlockRunError(f'{path}: no such file')
+    key = store_key(header, netlist, channel, vdd, codes, subckt, delays)
+    store = pathlib.Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+
+    # A second bench asking for the same runs waits here until the first has stored them.
+    with open(store / f'{key}.lock', 'w') as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = store / f'{key}.npz'
+        if stored.is_file():
+            return load(stored), 0.0, True
+        runs, cpu = simulate(header, netlist, workdir, vdd, codes, channel, subckt, delays, parallel)
+        partial = store / f'{key}.partial.npz'
+        save(runs, partial)
+        os.replace(partial, stored)
+    return runs, cpu, False
+
+
+def simulate(header, netlist, workdir, vdd, codes, channel, subckt='trio_channel', delays=None, parallel=4):
+    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, at most `parallel` ngspice
+    processes at once."""
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
 
     decks = []
