@@ -38,13 +38,14 @@ flex, against a peak of 284 mV. C's levels differed from A's by up to 2.7 mV at 
 the order of the devices in the deck, so that is the spread of the level reading itself.
 
 The lane bench asks for the same block runs at its corner, to train its codes and to build the model it is
-compared with. Both benches keep their runs in ``build/blockruns``, under the SHA-256 of everything the runs
-read: the header, the subcircuits that the decks reach (``wire_drv`` and below, ``ck_buf`` and ``delay_mux``), the
-channel, the far end, the deck generators and the driver codes. Folder names are left out, and so are cells the
-decks never reach, such as the lane's ``ser5``. The bench that asks first makes the runs and the other one waits
-for them and reads them, so each corner's runs are made once. Either bench prints ``block_runs_stored`` (1 when
-it read them). Any change in a cell, the corner, the codes or the generators gives a new key. The planted faults
-run in a copy of the project and make their own runs.
+compared with. Both benches keep their runs in ``build/blockruns``, the delay sweep and the pulse runs apart,
+each under the SHA-256 of everything it reads: the header, the subcircuits that its decks reach (``ck_buf`` and
+``delay_mux`` for the sweep, ``wire_drv`` and below for the pulses), the channel and the far end, the deck
+generators and the driver codes. Folder names are left out, and so are cells that the decks never reach, such as
+the lane's ``ser5``. The bench that asks first makes a part and the other one waits for it and reads it, so each
+corner's runs are made once. The benches print ``sweep_stored`` and ``pulses_stored`` (1 when the part was read).
+Any change in a cell, the corner, the codes or the generators gives a new key. A planted fault in ``delay_mux``
+runs in a copy of the project, which makes its own sweep and reads the pulse runs, if the copy holds them.
 
 The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
 500 Ω, as in the lane bench. The driver codes are those that the logic's impedance loop finds on the replica

@@ -308,8 +308,8 @@ def trained_codes(header, netlist, workdir, vdd, channel):
     edges = skew.toggle_skews_ps(ac, b)
     figures = {'zcode_pu': zcal['zcode_pu'], 'zcode_pd': zcal['zcode_pd'],
                'model_skew_ps': skew.residual_ps(ac, b), 'model_skew_rise_ps': edges['rising'],
-               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu,
-               'block_runs_stored': int(reused)}
+               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu}
+    figures.update({f'{part}_stored': int(flag) for part, flag in reused.items()})
     return codes, skew.model, figures
 
 

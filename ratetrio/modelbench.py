@@ -129,7 +129,8 @@ def main(argv=None):
         show('zcode_pu', zcal['zcode_pu'])
         show('zcode_pd', zcal['zcode_pd'])
         runs, spice_cpu, reused = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
-        show('block_runs_stored', int(reused))
+        for part, flag in reused.items():
+            show(f'{part}_stored', int(flag))
         npz = workdir / 'model_blocks.npz'
         pulses.save(runs, npz)
 

@@ -24,11 +24,12 @@ MIRROR = (2, 1, 0)
 UI = 400e-12
 
 # Block runs already made with the same inputs are read from here. The lane and the model bench at one corner
-# ask for the same runs, and each used to make them.
+# ask for the same runs, and a planted fault in the delay line leaves the pulse runs as they were.
 STORE = ROOT / 'build/blockruns'
-# files whose text the runs depend on beyond the cells, the header and the channel
-KEYED_FILES = ('ratetrio/pulses.py', 'ratetrio/delay.py', 'ratetrio/spice.py', 'ratetrio/measure.py',
-               'spice/wire_drv.spice', 'benches/far_end.spice')
+# files whose text each part depends on beyond the cells and the header
+SWEEP_FILES = ('ratetrio/delay.py',)
+PULSE_FILES = ('ratetrio/pulses.py', 'ratetrio/spice.py', 'ratetrio/measure.py', 'spice/wire_drv.spice',
+               'benches/far_end.spice')
 
 
 @dataclass(frozen=True)
@@ -291,11 +292,10 @@ def mirrored(responses, levels, what):
     return responses[0][list(MIRROR)], levels[0]
 
 
-def store_key(header, cells, channel, vdd, codes, subckt, delays):
-    """SHA-256 of everything that the block runs read: the header, the subcircuits that the decks reach in the
-    cells, the channel, the bench files and the call's values. Folder names are left out."""
+def store_key(header, cells, tops, files, call):
+    """SHA-256 of what a part of the block runs reads: the header, the subcircuits that its decks reach from
+    `tops` (kit devices aside), the given files and the call's values. Folder names are left out."""
     text = pathlib.Path(cells).read_text() + '\n' + (ROOT / 'spice/wire_drv.spice').read_text()
-    tops = ['wire_drv'] + (['ck_buf', 'delay_mux'] if delays is None else [])
     try:
         used = netlist.used_subcircuits(text, tops)
     except netlist.NetlistError as error:
@@ -308,47 +308,78 @@ def store_key(header, cells, channel, vdd, codes, subckt, delays):
     add('header', pathlib.Path(header).read_text())
     for name in sorted(used):
         add(f'subckt {name}', '\n'.join(used[name]))
-    add('channel', pathlib.Path(channel).read_text())
-    for name in KEYED_FILES:
-        add(name, (ROOT / name).read_text())
-    table = None if delays is None else [[float(value) for value in edge] for edge in (delays.rise, delays.fall)]
-    add('call', repr((float(vdd), codes.as_list(), subckt, table)))
+    for path in files:
+        add(pathlib.Path(path).name, pathlib.Path(path).read_text())
+    add('call', repr(call))
     return digest.hexdigest()
 
 
+def stored(store, key, names, make):
+    """The arrays that make() returns, or those stored under key, and whether they came from the store.
+    A second bench asking for the same key waits until the first has stored it."""
+    store = pathlib.Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    path = store / f'{key}.npz'
+    with open(store / f'{key}.lock', 'w') as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                with np.load(path) as data:
+                    return {name: data[name] for name in names}, True
+            except (KeyError, ValueError, OSError) as error:
+                raise BlockRunError(f'{path}: not a block-run file ({error})') from None
+        arrays = make()
+        partial = store / f'{key}.partial.npz'
+        np.savez(partial, **arrays)
+        os.replace(partial, path)
+    return arrays, False
+
+
 def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
-        subckt='trio_channel', delays=None, parallel=4, store=STORE):
-    """Block runs of these inputs: read from the store when they were made before, else made here and stored.
-    Returns the runs, the CPU seconds spent here and whether they came from the store."""
+        subckt='trio_channel', delays=None, store=STORE):
+    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, each read from the store when
+    it was made before with the same inputs. Returns the runs, the CPU seconds spent here and, for each part,
+    whether it came from the store."""
     check_codes(codes)
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
     channel = pathlib.Path(channel or ROOT / 'build/channel/trio_channel.spice').resolve()
     for path in (header, netlist, channel):
         if not pathlib.Path(path).is_file():
             raise BlockRunError(f'{path}: no such file')
-    key = store_key(header, netlist, channel, vdd, codes, subckt, delays)
-    store = pathlib.Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-
-    # A second bench asking for the same runs waits here until the first has stored them.
-    with open(store / f'{key}.lock', 'w') as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = store / f'{key}.npz'
-        if stored.is_file():
-            return load(stored), 0.0, True
-        runs, cpu = simulate(header, netlist, workdir, vdd, codes, channel, subckt, delays, parallel)
-        partial = store / f'{key}.partial.npz'
-        save(runs, partial)
-        os.replace(partial, stored)
-    return runs, cpu, False
-
-
-def simulate(header, netlist, workdir, vdd, codes, channel, subckt='trio_channel', delays=None, parallel=4):
-    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, at most `parallel` ngspice
-    processes at once."""
-    workdir = pathlib.Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    pulse_key = store_key(header, netlist, ['wire_drv'], [ROOT / name for name in PULSE_FILES] + [channel],
+                          (float(vdd), codes.as_list(), subckt))
+    sweep_key = store_key(header, netlist, ['ck_buf', 'delay_mux'], [ROOT / name for name in SWEEP_FILES],
+                          (float(vdd), delay.MODEL_STEP_PS))
 
+    def sweep():
+        try:
+            table = delay.sweep(header, netlist, workdir / 'delay', vdd, max_step_ps=delay.MODEL_STEP_PS)
+        except delay.DelaySweepError as error:
+            raise BlockRunError(f'delay sweep: {error}') from None
+        return {'rise_ps': np.array(table.rise, dtype=float), 'fall_ps': np.array(table.fall, dtype=float)}
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulse_job = pool.submit(stored, store, pulse_key, ('time_s', 'response_v', 'levels_v'),
+                                lambda: pulse_runs(header, netlist, workdir, vdd, codes, channel, subckt))
+        sweep_job = None if delays is not None else pool.submit(stored, store, sweep_key, ('rise_ps', 'fall_ps'), sweep)
+        pulse, pulse_stored = pulse_job.result()
+        if sweep_job is None:
+            table, reused = {'rise_ps': delays.rise, 'fall_ps': delays.fall}, {}
+        else:
+            table, sweep_stored = sweep_job.result()
+            reused = {'sweep': sweep_stored}
+    reused['pulses'] = pulse_stored
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    runs = BlockRuns(np.array(table['rise_ps'], dtype=float), np.array(table['fall_ps'], dtype=float),
+                     pulse['time_s'], pulse['response_v'], pulse['levels_v'], codes)
+    return check(runs), cpu, reused
+
+
+def pulse_runs(header, netlist, workdir, vdd, codes, channel, subckt):
+    """The pulse runs of wires A and B at once, and wire C's from A's."""
     decks = []
     for wire in PULSED:
         folder = workdir / f'pulse_{wire}'
@@ -359,19 +390,9 @@ def simulate(header, netlist, workdir, vdd, codes, channel, subckt='trio_channel
         deck = folder / 'pulse.sp'
         deck.write_text(pulse_deck(header, netlist, channel, wire, codes, vdd, data_path, subckt))
         decks.append((deck, data_path))
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
-        sweep = pool.submit(delay.sweep, header, netlist, workdir / 'delay', vdd,
-                            max_step_ps=delay.MODEL_STEP_PS) if delays is None else None
-        pulses = [pool.submit(run_ngspice, deck) for deck, _ in decks]
-        for job in pulses:
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        for job in [pool.submit(run_ngspice, deck) for deck, _ in decks]:
             job.result()
-        try:
-            table = sweep.result() if sweep else delays
-        except delay.DelaySweepError as error:
-            raise BlockRunError(f'delay sweep: {error}') from None
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     responses, levels = [], []
     for index, (_, data_path) in enumerate(decks):
@@ -381,6 +402,4 @@ def simulate(header, netlist, workdir, vdd, codes, channel, subckt='trio_channel
     response, level = mirrored(responses, levels, workdir)
     responses.append(response)
     levels.append(level)
-    runs = BlockRuns(np.array(table.rise, dtype=float), np.array(table.fall, dtype=float), time,
-                     np.array(responses), np.array(levels), codes)
-    return check(runs), cpu
+    return {'time_s': time, 'response_v': np.array(responses), 'levels_v': np.array(levels)}

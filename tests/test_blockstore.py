@@ -36,9 +36,18 @@ def inputs(tmp_path):
     return folder
 
 
-def key(folder, cells=None, vdd=1.8, codes=pulses.FIRST_CUT, delays=None):
-    return pulses.store_key(folder / 'header.spice', cells or folder / 'cells.spice', folder / 'channel.spice',
-                            vdd, codes, 'trio_channel', delays)
+def key(folder, cells=None, tops=('wire_drv',), call=(1.8, [64, 64, 16, 16], 'trio_channel')):
+    return pulses.store_key(folder / 'header.spice', cells or folder / 'cells.spice', list(tops),
+                            [folder / 'channel.spice'], call)
+
+
+def fake_sweep(header, cells, workdir, vdd, max_step_ps):
+    return delay.Delays([300.0 + 5 * code for code in range(64)], [305.0 + 5 * code for code in range(64)])
+
+
+def fake_pulses(header, cells, workdir, vdd, codes, channel, subckt):
+    runs = synthetic_runs(step_ps=5.0)
+    return {'time_s': runs.time, 'response_v': runs.response, 'levels_v': runs.levels}
 
 
 def test_used_subcircuits_follow_the_hierarchy():
@@ -64,7 +73,6 @@ def test_key_leaves_out_folders_and_unused_cells(inputs, tmp_path):
 
 @pytest.mark.parametrize('change', [
     lambda folder: (folder / 'cells.spice').write_text(CELLS.replace('w=0.53', 'w=0.42')),
-    lambda folder: (folder / 'cells.spice').write_text(CELLS.replace('w=2 l=0.15', 'w=3 l=0.15')),
     lambda folder: (folder / 'cells.spice').write_text(CELLS.replace('.subckt predrv in out', '.subckt predrv out in')),
     lambda folder: (folder / 'header.spice').write_text('* ss\n.temp 27\n.param vdd=1.62\n'),
     lambda folder: (folder / 'channel.spice').write_text('.subckt trio_channel a b c fa fb fc\nR1 a fa 1\n.ends\n'),
@@ -75,15 +83,19 @@ def test_key_follows_every_input(inputs, change):
     assert key(inputs) != before
 
 
+def test_each_part_reads_its_own_cells(inputs):
+    pulses_key = key(inputs)
+    sweep_key = key(inputs, tops=('ck_buf', 'delay_mux'))
+    (inputs / 'cells.spice').write_text(CELLS.replace('w=2 l=0.15', 'w=3 l=0.15'))
+    assert key(inputs) == pulses_key
+    assert key(inputs, tops=('ck_buf', 'delay_mux')) != sweep_key
+
+
 def test_key_follows_the_call(inputs):
     base = key(inputs)
-    assert key(inputs, vdd=1.62) != base
-    assert key(inputs, codes=pulses.DriverCodes(64, 65, 16, 16)) != base
-    table = delay.Delays([300.0 + code for code in range(64)], [301.0 + code for code in range(64)])
-    assert key(inputs, delays=table) != base
-    # with a table given, the line's cells are not read
-    (inputs / 'cells.spice').write_text(CELLS.replace('w=2 l=0.15', 'w=3 l=0.15'))
-    assert key(inputs, delays=table) == key(inputs, delays=table)
+    assert key(inputs, call=(1.62, [64, 64, 16, 16], 'trio_channel')) != base
+    assert key(inputs, call=(1.8, [64, 65, 16, 16], 'trio_channel')) != base
+    assert key(inputs, call=(1.8, [64, 64, 16, 16], 'trio_channel_flex12')) != base
 
 
 def test_key_fails_on_a_missing_cell(inputs):
@@ -92,53 +104,63 @@ def test_key_fails_on_a_missing_cell(inputs):
         key(inputs)
 
 
+def run(inputs, folder, store, **options):
+    return pulses.run(inputs / 'header.spice', inputs / 'cells.spice', folder, 1.8, channel=inputs / 'channel.spice',
+                      store=store, **options)
+
+
 def test_second_run_reads_the_store(inputs, tmp_path, monkeypatch):
     made = []
-
-    def simulate(header, cells, workdir, vdd, codes, channel, subckt, delays, parallel):
-        made.append(workdir)
-        return synthetic_runs(step_ps=5.0), 123.0
-
-    monkeypatch.setattr(pulses, 'simulate', simulate)
+    monkeypatch.setattr(delay, 'sweep', lambda *args, **options: made.append('sweep') or fake_sweep(*args, **options))
+    monkeypatch.setattr(pulses, 'pulse_runs', lambda *args: made.append('pulses') or fake_pulses(*args))
     store = tmp_path / 'store'
-    args = (inputs / 'header.spice', inputs / 'cells.spice')
-    first = pulses.run(*args, tmp_path / 'model', 1.8, channel=inputs / 'channel.spice', store=store)
-    second = pulses.run(*args, tmp_path / 'lane', 1.8, channel=inputs / 'channel.spice', store=store)
-    assert made == [tmp_path / 'model']
-    assert first[1:] == (123.0, False) and second[1:] == (0.0, True)
-    assert np.array_equal(first[0].delay_rise, second[0].delay_rise)
+    first = run(inputs, tmp_path / 'model', store)
+    second = run(inputs, tmp_path / 'lane', store)
+    assert sorted(made) == ['pulses', 'sweep']
+    assert first[2] == {'sweep': False, 'pulses': False} and second[2] == {'sweep': True, 'pulses': True}
+    assert second[1] == 0.0
+    assert np.array_equal(first[0].delay_fall, second[0].delay_fall)
+    assert second[0].delay_fall[1] - second[0].delay_rise[1] == 5.0
     assert np.array_equal(first[0].response, second[0].response)
 
-    # other codes are made afresh
-    pulses.run(*args, tmp_path / 'other', 1.8, pulses.DriverCodes(64, 65, 16, 16), inputs / 'channel.spice',
-               store=store)
-    assert len(made) == 2
+    # a changed line makes the sweep again and reads the pulses
+    (inputs / 'cells.spice').write_text(CELLS.replace('w=2 l=0.15', 'w=3 l=0.15'))
+    third = run(inputs, tmp_path / 'fault', store)
+    assert third[2] == {'sweep': False, 'pulses': True} and made.count('sweep') == 2
+
+    # other codes make the pulses again; a given table needs no sweep
+    table = fake_sweep(None, None, None, None, 10)
+    fourth = run(inputs, tmp_path / 'other', store, codes=pulses.DriverCodes(64, 65, 16, 16), delays=table)
+    assert fourth[2] == {'pulses': False} and made.count('pulses') == 2
 
 
-def test_failed_runs_store_nothing(inputs, tmp_path, monkeypatch):
-    def simulate(*args):
+def test_failed_part_stores_nothing(inputs, tmp_path, monkeypatch):
+    monkeypatch.setattr(delay, 'sweep', fake_sweep)
+
+    def broken(*args):
         raise pulses.BlockRunError('ngspice failed')
 
-    monkeypatch.setattr(pulses, 'simulate', simulate)
+    monkeypatch.setattr(pulses, 'pulse_runs', broken)
     store = tmp_path / 'store'
     with pytest.raises(pulses.BlockRunError, match='ngspice failed'):
-        pulses.run(inputs / 'header.spice', inputs / 'cells.spice', tmp_path / 'run', 1.8,
-                   channel=inputs / 'channel.spice', store=store)
-    assert not list(store.glob('*.npz'))
+        run(inputs, tmp_path / 'run', store)
+    assert len(list(store.glob('*.npz'))) == 1
 
 
 def test_garbled_store_fails(inputs, tmp_path, monkeypatch):
-    monkeypatch.setattr(pulses, 'simulate', lambda *args: pytest.fail('made afresh'))
+    monkeypatch.setattr(delay, 'sweep', fake_sweep)
+    monkeypatch.setattr(pulses, 'pulse_runs', lambda *args: pytest.fail('made afresh'))
     store = tmp_path / 'store'
     store.mkdir()
-    (store / f'{key(inputs)}.npz').write_text('not an archive')
+    pulse_key = pulses.store_key(inputs / 'header.spice', inputs / 'cells.spice', ['wire_drv'],
+                                 [pulses.ROOT / name for name in pulses.PULSE_FILES] + [inputs / 'channel.spice'],
+                                 (1.8, pulses.FIRST_CUT.as_list(), 'trio_channel'))
+    (store / f'{pulse_key}.npz').write_text('not an archive')
     with pytest.raises(pulses.BlockRunError, match='not a block-run file'):
-        pulses.run(inputs / 'header.spice', inputs / 'cells.spice', tmp_path / 'run', 1.8,
-                   channel=inputs / 'channel.spice', store=store)
+        run(inputs, tmp_path / 'run', store)
 
 
 def test_missing_input_fails(inputs, tmp_path):
     (inputs / 'cells.spice').unlink()
     with pytest.raises(pulses.BlockRunError, match='no such file'):
-        pulses.run(inputs / 'header.spice', inputs / 'cells.spice', tmp_path / 'run', 1.8,
-                   channel=inputs / 'channel.spice', store=tmp_path / 'store')
+        run(inputs, tmp_path / 'run', tmp_path / 'store')
