@@ -14,7 +14,31 @@ toggle, B rises while A falls, so the rising BC-to-CA crossings carry the split 
 the other. The averaged detector cancels it, which is why training and the averaged figure did not show it.
 The model has one pulse response per wire, rising and falling alike, and does not show it either.
 
-The fix is not made yet. The driver's pull-up and pull-down edges (pre-driver, slices and pad) have to be
-brought together, and then the model needs a rising and a falling response per wire to follow. The lane
-prints each wire's rising and falling timing, so the split can be followed. The row stays in the pending
-list until then.
+Attempts
+--------
+
+The row's figure is the worse edge at the worst corner. Each attempt is a whole transistor lane at tt, ss and ff
+(schematic, 131 to 133 PRBS7 symbols, no error at any corner).
+
+================================================ ====================== ====================== ======================
+Attempt (rising / falling skew, ps)              tt                     ss                     ff
+================================================ ====================== ====================== ======================
+1. balanced line (R5-16), clean-clone run of     22.8 / −6.6            36.8 / −26.1           7.5 / 7.3
+   commit ab4d6eb
+2. pre-driver NAND stacks 0.42 to 0.53 µm,       7.3 / 10.3             9.0 / 0.5              −1.8 / 19.1
+   ``signoff sim`` on commit 63c4951 (tt, ss)
+   and on the block-run store branch (ff)
+================================================ ====================== ====================== ======================
+
+The first attempt balanced the delay line's own edges, which the wires' rise-fall split at the far end did not
+depend on. The second brought each wire's own split at the far end within 2 ps at every corner (the pre-driver
+notes, section Rising and falling edges), and the row fell from 36.8 to 19.1 ps at its worst corner, with tt
+and ss now met. At ff the mean of the two edges, which is the residual that training leaves on the lane, is
+8.7 ps, and half their difference (10.5 ps) adds to it. The difference comes from the mux in ``delay_mux``,
+whose outputs leave later after one ``ckd`` edge than after the other, and from ``ckd``'s duty cycle. In the
+toggle A and B run opposite parities at different codes, so their terms do not cancel. The ss run of the second
+attempt took 1240 CPU s for the transistor lane and the ff run 1561 s.
+
+The third attempt goes after the mux's parity. The model has one pulse response per wire, rising and falling
+alike, and still needs a rising and a falling response per wire to follow the split. The row stays in the
+pending list until it is met at every corner.
