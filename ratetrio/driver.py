@@ -15,7 +15,7 @@ TEST_CURRENT = 1e-3
 IBIAS = 20e-6
 TERMINATION_OHM = 50
 PAD_FF = 200
-CODES = calibration.CODE_MAX + 1
+BLOCK_CODES = 96
 ZCAL_PINS = (['rext'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
              + ['sel_pd', 'swap', 'ibias', 'out', 'vdd', 'vss'])
 
@@ -92,10 +92,12 @@ def _zcal_nodes():
     return ['0' if pin == 'vss' else pin for pin in ZCAL_PINS]
 
 
-# zcal on transistors, one search at a time
+# zcal on transistors, one block of codes a run
 
-def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, codes):
-    """One search: every code in codes on the stepped replica, the other replica at fixed_code."""
+def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, first, last):
+    """Codes first to last on the stepped replica as one DC sweep, the other replica at fixed_code."""
+    if not 0 <= first <= last <= calibration.CODE_MAX:
+        raise BenchError(f'zcal codes {first} to {last} outside 0..{calibration.CODE_MAX}')
     lines = [
         '* zcal search',
         f'.include {Path(header).resolve()}',
@@ -103,30 +105,39 @@ def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, codes):
         'Vvdd vdd 0 {vdd}',
         f'Ibias vdd ibias {IBIAS}',
         'Rext rext 0 {300*rext_scale}',
+        'Vcode code 0 0',
     ]
-    controls = ['sel_pd', 'swap'] + [f'code_pu{bit}' for bit in range(7)] + [f'code_pd{bit}' for bit in range(7)]
-    for pin in controls:
-        lines += [f'V{pin} {pin}_s 0 0', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
-    lines += [f'Xzcal {" ".join(_zcal_nodes())} zcal', '.control', 'set num_threads=1']
 
+    # The sweep runs half a code above each code, so that floor() reads every bit cleanly.
     stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
-    if sel_pd:
-        lines.append(f'alter vsel_pd dc = {vdd}')
-    if swap:
-        lines.append(f'alter vswap dc = {vdd}')
-    for bit, level in enumerate(_bits(fixed_code, 7)):
-        lines.append(f'alter v{fixed}{bit} dc = {vdd if level else 0}')
-    previous = None
-    for code in codes:
-        for bit, level in enumerate(_bits(code, 7)):
-            if previous is None or _bits(previous, 7)[bit] != level:
-                lines.append(f'alter v{stepped}{bit} dc = {vdd if level else 0}')
-        previous = code
-        lines += [
-            'op',
-            f'echo "zcal_point {code} $&v(out) $&v(rext) $&v(xzcal.stack_mid) $&v(xzcal.ref_75) $&v(xzcal.ref_50)"',
-        ]
-    lines += ['.endc', '.end', '']
+    levels = {'sel_pd': sel_pd, 'swap': swap}
+    levels.update({f'{fixed}{bit}': level for bit, level in enumerate(_bits(fixed_code, 7))})
+    for pin, level in levels.items():
+        lines += [f'V{pin} {pin}_s 0 {vdd if level else 0}', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
+    for bit in range(7):
+        pin = f'{stepped}{bit}'
+        lines += [f'B{pin} {pin}_s 0 V = {vdd} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))',
+                  f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
+    lines += [
+        f'Xzcal {" ".join(_zcal_nodes())} zcal',
+        '.control',
+        'set num_threads=1',
+        f'dc vcode {first + 0.5} {last + 0.5} 1',
+        'let index = 0',
+        'while index < length(v(out))',
+        '  let code_now = floor(v(code)[index])',
+        '  let out_now = v(out)[index]',
+        '  let rext_now = v(rext)[index]',
+        '  let mid_now = v(xzcal.stack_mid)[index]',
+        '  let ref75_now = v(xzcal.ref_75)[index]',
+        '  let ref50_now = v(xzcal.ref_50)[index]',
+        '  echo "zcal_point $&code_now $&out_now $&rext_now $&mid_now $&ref75_now $&ref50_now"',
+        '  let index = index + 1',
+        'end',
+        '.endc',
+        '.end',
+        '',
+    ]
     return '\n'.join(lines)
 
 
@@ -143,6 +154,8 @@ def read_zcal_points(log_text, codes, vdd):
             values = [float(token) for token in tokens[2:]]
         except ValueError:
             raise BenchError(f'garbled zcal line {line!r}') from None
+        if code not in codes:
+            raise BenchError(f'zcal result for code {code}, which the run did not ask for')
         points[code] = dict(zip(('out', 'rext', 'mid', 'ref_75', 'ref_50'), values))
     missing = [code for code in codes if code not in points]
     if missing:
@@ -153,7 +166,7 @@ def read_zcal_points(log_text, codes, vdd):
 
 
 class TransistorZcal:
-    """reached() for the twin, from ngspice runs of the zcal block, a search per run."""
+    """reached() for the twin, from ngspice runs of the zcal block, a block of codes of one search per run."""
 
     def __init__(self, header, netlist, workdir, vdd):
         self.header = header
@@ -175,9 +188,11 @@ class TransistorZcal:
 
     def _simulate(self, search, first_code):
         sel_pd, swap, fixed_code = search
-        codes = list(range(first_code, CODES))
+        last_code = min(first_code + BLOCK_CODES - 1, calibration.CODE_MAX)
+        codes = range(first_code, last_code + 1)
         name = f'zcal_sel{sel_pd}_swap{swap}_fixed{fixed_code}_from{first_code}.sp'
-        log = _run(self.workdir, name, zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swap, fixed_code, codes))
+        deck = zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swap, fixed_code, first_code, last_code)
+        log = _run(self.workdir, name, deck)
         self.runs += 1
         points = read_zcal_points(log, codes, self.vdd)
 
@@ -191,15 +206,19 @@ class TransistorZcal:
         self.points.setdefault(search, {}).update(points)
 
 
-SETTLE_START_NS = 20
-SETTLE_BACK_NS = 270
-SETTLE_STOP_NS = 520
+SETTLE_START_NS = 5
+SETTLE_WINDOWS_NS = (100, 250)
+SETTLE_MARGIN = 4
 EDGE_PS = 200
 
 
-def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
-    """Transient of zcal while the stepped code goes from before to after and back."""
-    start, back = SETTLE_START_NS, SETTLE_BACK_NS
+class NotFollowed(BenchError):
+    pass
+
+
+def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after, window_ns):
+    """Transient of zcal while the stepped code goes from before to after and back window_ns later."""
+    start, back = SETTLE_START_NS, SETTLE_START_NS + window_ns
     lines = [
         '* zcal settling after one code step',
         f'.include {Path(header).resolve()}',
@@ -230,7 +249,7 @@ def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
         f'Xzcal {" ".join(_zcal_nodes())} zcal',
         '.control',
         'set num_threads=1',
-        f'tran 100p {SETTLE_STOP_NS}n',
+        f'tran 100p {back + window_ns}n',
         'let reach = -1',
         'let leave = -1',
         f'meas tran reach when v(out)={half} rise=1 td={start}n',
@@ -243,8 +262,9 @@ def settle_deck(header, netlist, vdd, sel_pd, swap, fixed_code, before, after):
     return '\n'.join(lines)
 
 
-def read_settle(log_text):
+def read_settle(log_text, window_ns):
     """Delays in ns from the code step to out reading reached, and from the step back to out clearing."""
+    start, back = SETTLE_START_NS, SETTLE_START_NS + window_ns
     for line in log_text.splitlines():
         tokens = line.split()
         if tokens[:1] == ['settle']:
@@ -252,10 +272,27 @@ def read_settle(log_text):
                 reach, leave = (float(token) for token in tokens[1:])
             except ValueError:
                 raise BenchError(f'garbled settle line {line!r}') from None
-            if reach <= SETTLE_START_NS * 1e-9 or leave <= SETTLE_BACK_NS * 1e-9:
-                raise BenchError('zcal out did not follow the code step both ways')
-            return (reach * 1e9 - SETTLE_START_NS, leave * 1e9 - SETTLE_BACK_NS)
+            reach, leave = reach * 1e9 - start, leave * 1e9 - back
+            if not 0 < reach < window_ns or not 0 < leave < window_ns:
+                raise NotFollowed(f'zcal out did not follow the code step both ways within {window_ns} ns')
+            return reach, leave
     raise BenchError('settle run printed no result')
+
+
+def settle(workdir, name, header, netlist, vdd, sel_pd, fixed_code, result_code):
+    """Delays onto result_code from the code below and back, from the shortest window that holds them."""
+
+    # A window must hold four times the longer delay, so that the step back starts from a settled block.
+    for window_ns in SETTLE_WINDOWS_NS:
+        deck = settle_deck(header, netlist, vdd, sel_pd, 0, fixed_code, result_code - 1, result_code, window_ns)
+        try:
+            reach, leave = read_settle(_run(workdir, f'{name}_{window_ns}ns.sp', deck), window_ns)
+        except NotFollowed:
+            if window_ns == SETTLE_WINDOWS_NS[-1]:
+                raise
+            continue
+        if window_ns == SETTLE_WINDOWS_NS[-1] or SETTLE_MARGIN * max(reach, leave) <= window_ns:
+            return reach, leave
 
 
 # calibrated driver: three wires, A high, B low, C mid, far-end star
@@ -391,10 +428,9 @@ def main():
 
         # out after a one-code step onto the straight result of each step
         for sel_pd, step in ((0, 'pu'), (1, 'pd')):
-            result_code = result.results[(sel_pd, 0)]
             fixed_code = result.code_pu if sel_pd else 0
-            deck = settle_deck(header, netlist, vdd, sel_pd, 0, fixed_code, result_code - 1, result_code)
-            reach, leave = read_settle(_run(workdir, f'zcal_settle_{step}.sp', deck))
+            reach, leave = settle(workdir, f'zcal_settle_{step}', header, netlist, vdd, sel_pd, fixed_code,
+                                  result.results[(sel_pd, 0)])
             print(f'zcal_settle_{step}_ns = {max(reach, leave):.1f}')
 
         # driver at the stored codes

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from ratetrio import driver
@@ -70,24 +72,53 @@ def test_read_zcal_points_threshold_and_missing_codes():
     assert [points[code]['reached'] for code in range(5)] == [0, 0, 0, 1, 1]
     with pytest.raises(BenchError, match='no zcal result'):
         driver.read_zcal_points(log, range(6), VDD)
+    with pytest.raises(BenchError, match='did not ask'):
+        driver.read_zcal_points(log, range(1, 5), VDD)
     with pytest.raises(BenchError, match='garbled'):
         driver.read_zcal_points('zcal_point 3 1.8 x 0.9 1.35 0.9', [3], VDD)
+    with pytest.raises(BenchError, match='garbled'):
+        driver.read_zcal_points('zcal_point 3.5 1.8 1.3 0.9 1.35 0.9', [3], VDD)
+
+
+def stepped_levels(deck, prefix, sweep_value):
+    """Each stepped pin's level at one value of the swept source, from the deck's own expressions."""
+    levels = []
+    for bit in range(7):
+        line = next(line for line in deck.splitlines() if line.startswith(f'B{prefix}{bit} '))
+        expression = line.split(' V = ', 1)[1].replace('v(code)', repr(sweep_value))
+        levels.append(eval(expression, {'floor': math.floor}))
+    return levels
 
 
 def test_zcal_deck_sets_the_fixed_code_and_steps_the_other():
-    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, 1, 81, [0, 1, 2])
-    assert 'alter vsel_pd dc = 1.8' in deck and 'alter vswap dc = 1.8' in deck
+    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, 1, 81, 0, 95)
+    assert 'Vsel_pd sel_pd_s 0 1.8' in deck and 'Vswap swap_s 0 1.8' in deck
+    assert 'dc vcode 0.5 95.5 1' in deck
 
     # 81 = 1010001b on the pull-up replica, the pull-down code stepped
     for bit, level in enumerate([1, 0, 0, 0, 1, 0, 1]):
-        assert f'alter vcode_pu{bit} dc = {VDD if level else 0}' in deck
-    assert deck.count('alter vcode_pd0 dc') == 3
-    assert deck.count('\nop\n') == 3
+        assert f'Vcode_pu{bit} code_pu{bit}_s 0 {VDD if level else 0}' in deck
+    assert not any(line.startswith('Vcode_pd') for line in deck.splitlines())
     assert 'Rext rext 0 {300*rext_scale}' in deck
 
-    straight = driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, [5])
-    assert 'alter vsel_pd' not in straight and 'alter vswap' not in straight
-    assert 'alter vcode_pu2 dc = 1.8' in straight
+    straight = driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, 96, 127)
+    assert 'Vsel_pd sel_pd_s 0 0' in straight and 'Vswap swap_s 0 0' in straight
+    assert 'Vcode_pd6 code_pd6_s 0 0' in straight and 'Bcode_pu6 ' in straight
+    assert 'dc vcode 96.5 127.5 1' in straight
+
+
+@pytest.mark.parametrize('first, last', [(-1, 5), (5, 4), (0, 128)])
+def test_zcal_deck_refuses_codes_out_of_range(first, last):
+    with pytest.raises(BenchError, match='outside'):
+        driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, first, last)
+
+
+def test_zcal_deck_bits_follow_the_sweep():
+    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 0, 127)
+    for code in range(128):
+        assert stepped_levels(deck, 'code_pd', code + 0.5) == [VDD * bit for bit in driver._bits(code, 7)]
+    assert stepped_levels(deck, 'code_pd', 6.5) == [0, VDD, VDD, 0, 0, 0, 0]
+    assert stepped_levels(deck, 'code_pd', 96.5) == [0, 0, 0, 0, 0, VDD, VDD]
 
 
 ZCAL_SUBCKT = """.subckt zcal rext code_pu0 code_pu1 code_pu2 code_pu3 code_pu4 code_pu5 code_pu6 code_pd0
@@ -122,32 +153,61 @@ def test_zcal_pins_other_than_the_bench_fail(tmp_path, text):
 
 def test_zcal_decks_wire_every_pin_in_order():
     nodes = ' '.join(pin if pin != 'vss' else '0' for pin in driver.ZCAL_PINS)
-    for deck in (driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, [5]),
-                 driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96)):
+    for deck in (driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, 5, 5),
+                 driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96, 100)):
         assert f'Xzcal {nodes} zcal' in deck
         assert ' ck ' not in deck and 'Vck' not in deck
 
 
-def test_transistor_zcal_runs_each_search_once(monkeypatch, tmp_path):
-    runs = []
+def fake_search_run(trips, runs):
+    """ngspice stand-in: out reads reached from each search's trip code on, the block from the deck's sweep."""
 
     def fake_run(workdir, name, deck):
         runs.append(name)
-        sel_pd = int('alter vsel_pd' in deck)
-        swap = int('alter vswap' in deck)
-        codes = [int(line.split()[2]) for line in deck.splitlines() if line.startswith('echo "zcal_point')]
-        trip = (77 if swap else 75) if sel_pd else (82 if swap else 80)
-        return '\n'.join(f'zcal_point {code} {VDD if code >= trip else 0} 1 1 1 1' for code in codes)
+        sel_pd = int('Vsel_pd sel_pd_s 0 1.8' in deck)
+        swap = int('Vswap swap_s 0 1.8' in deck)
+        sweep = next(line for line in deck.splitlines() if line.startswith('dc vcode')).split()
+        first, last = int(float(sweep[2])), int(float(sweep[3]))
+        trip = trips[(sel_pd, swap)]
+        return '\n'.join(f'zcal_point {code} {VDD if code >= trip else 0} 1 1 1.35 0.9'
+                         for code in range(first, last + 1))
 
-    monkeypatch.setattr(driver, '_run', fake_run)
-    monkeypatch.setattr(driver, 'zcal_deck', lambda header, netlist, vdd, sel_pd, swap, fixed, codes: '\n'.join(
-        (['alter vsel_pd'] if sel_pd else []) + (['alter vswap'] if swap else [])
-        + [f'echo "zcal_point {code} x"' for code in codes]))
+    return fake_run
+
+
+def test_transistor_zcal_runs_one_block_a_search(monkeypatch, tmp_path):
+    runs = []
+    trips = {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
+    monkeypatch.setattr(driver, '_run', fake_search_run(trips, runs))
     plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
     result = calibrate(plant)
+    assert result.results == {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
     assert (result.code_pu, result.code_pd) == (81, 76)
-    assert plant.runs == 4 and len(runs) == 4
+    assert plant.runs == 4 and all(name.endswith('_from0.sp') for name in runs)
     assert len(plant.asked) == result.decisions
+
+
+def test_transistor_zcal_runs_another_block_past_the_first(monkeypatch, tmp_path):
+    # 95 is the last code of the first block, so its confirming code 96 needs the second
+    runs = []
+    trips = {(0, 0): 95, (0, 1): 100, (1, 0): 94, (1, 1): 120}
+    monkeypatch.setattr(driver, '_run', fake_search_run(trips, runs))
+    plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
+    result = calibrate(plant)
+    assert result.done
+    assert result.results == {(0, 0): 95, (0, 1): 100, (1, 0): 94, (1, 1): 120}
+    assert sorted(runs) == sorted(['zcal_sel0_swap0_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp',
+                                   'zcal_sel0_swap1_fixed0_from0.sp', 'zcal_sel0_swap1_fixed0_from96.sp',
+                                   'zcal_sel1_swap0_fixed98_from0.sp', 'zcal_sel1_swap1_fixed98_from0.sp',
+                                   'zcal_sel1_swap1_fixed98_from96.sp'])
+    assert plant.runs == 7 and len(plant.asked) == result.decisions
+
+    # a trip code above 127 runs the last block and fails the range
+    runs.clear()
+    trips[(0, 0)] = 128
+    result = calibrate(driver.TransistorZcal('h', 'n', tmp_path, VDD))
+    assert not result.done and result.reason == 'range'
+    assert runs == ['zcal_sel0_swap0_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp']
 
 
 def test_subckt_text(tmp_path):
@@ -181,7 +241,7 @@ def test_transistor_zcal_refuses_runs_with_different_mismatch(monkeypatch, tmp_p
 
     def fake_run(workdir, name, deck):
         tap = next(taps)
-        return '\n'.join(f'zcal_point {code} {VDD if code >= 80 else 0} 1 1 {tap}' for code in range(128))
+        return '\n'.join(f'zcal_point {code} {VDD if code >= 80 else 0} 1 1 {tap}' for code in range(96))
 
     monkeypatch.setattr(driver, '_run', fake_run)
     plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
@@ -215,24 +275,82 @@ def test_run_passes_model_warnings(monkeypatch, tmp_path):
 
 
 def test_settle_deck_steps_only_the_changing_bits():
-    # 95 = 1011111 to 96 = 1100000 on the pull-down replica, pull-up held at 81
-    deck = driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96)
+    # 95 = 1011111 to 96 = 1100000 on the pull-down replica, pull-up held at 81, back after 100 ns
+    deck = driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96, 100)
     steps = [line for line in deck.splitlines() if 'PWL' in line]
     assert len(steps) == 6
     assert all(line.startswith('Vcode_pd') for line in steps)
-    assert 'Vcode_pd5 code_pd5_s 0 PWL(0 0 2e-08 0 2.02e-08 1.8 ' in deck
-    assert 'Vcode_pd0 code_pd0_s 0 PWL(0 1.8 2e-08 1.8 2.02e-08 0 ' in deck
+    assert 'Vcode_pd5 code_pd5_s 0 PWL(0 0 5e-09 0 5.2e-09 1.8 1.05e-07 1.8 1.052e-07 0)' in deck
+    assert 'Vcode_pd0 code_pd0_s 0 PWL(0 1.8 5e-09 1.8 5.2e-09 0 1.05e-07 0 1.052e-07 1.8)' in deck
     assert 'Vcode_pu0 code_pu0_s 0 1.8' in deck and 'Vcode_pu1 code_pu1_s 0 0' in deck
     assert 'Vsel_pd sel_pd_s 0 1.8' in deck and 'Vswap swap_s 0 0' in deck
+    assert 'tran 100p 205n' in deck and 'td=105n' in deck
+
+    long = driver.settle_deck('h.spice', 'n.spice', VDD, 0, 0, 0, 80, 81, 250)
+    assert 'tran 100p 505n' in long and 'td=255n' in long and 'td=5n' in long
 
 
 def test_read_settle_known_delays_and_failures():
-    assert driver.read_settle('settle 4.5e-08 2.72e-07') == pytest.approx((25.0, 2.0))
-    with pytest.raises(BenchError, match='did not follow'):
-        driver.read_settle('settle -1 2.72e-07')
-    with pytest.raises(BenchError, match='did not follow'):
-        driver.read_settle('settle 4.5e-08 -1')
+    assert driver.read_settle('settle 3.0e-08 1.07e-07', 100) == pytest.approx((25.0, 2.0))
+    assert driver.read_settle('settle 7.0e-09 2.80e-07', 250) == pytest.approx((2.0, 25.0))
+    with pytest.raises(driver.NotFollowed, match='within 100 ns'):
+        driver.read_settle('settle -1 1.07e-07', 100)
+    with pytest.raises(driver.NotFollowed):
+        driver.read_settle('settle 3.0e-08 -1', 100)
+
+    # out rising only after the step back did not follow
+    with pytest.raises(driver.NotFollowed):
+        driver.read_settle('settle 1.1e-07 1.5e-07', 100)
     with pytest.raises(BenchError, match='garbled'):
-        driver.read_settle('settle 4.5e-08')
+        driver.read_settle('settle 4.5e-08', 100)
     with pytest.raises(BenchError, match='no result'):
-        driver.read_settle('')
+        driver.read_settle('', 100)
+
+
+def fake_settle_run(delays, runs):
+    """ngspice stand-in: out follows each window's step after the given (reach, leave) in ns, None for never."""
+
+    def fake_run(workdir, name, deck):
+        runs.append(name)
+        window = int(name.split('_')[-1].removesuffix('ns.sp'))
+        reach, leave = delays[window]
+        reach = -1 if reach is None else (driver.SETTLE_START_NS + reach) * 1e-9
+        leave = -1 if leave is None else (driver.SETTLE_START_NS + window + leave) * 1e-9
+        return f'settle {reach:.6g} {leave:.6g}\n'
+
+    return fake_run
+
+
+def test_settle_takes_the_short_window_when_it_holds_four_delays(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (2.1, 5.1), 250: (9.9, 9.9)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((2.1, 5.1))
+    assert runs == ['zcal_settle_pu_100ns.sp']
+
+    runs.clear()
+    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (25.0, 3.0), 250: (9.9, 9.9)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((25.0, 3.0))
+    assert len(runs) == 1
+
+
+@pytest.mark.parametrize('short', [(2.0, 26.0), (26.0, 2.0), (None, None), (3.0, None)])
+def test_settle_moves_to_the_long_window(monkeypatch, tmp_path, short):
+    runs = []
+    monkeypatch.setattr(driver, '_run', fake_settle_run({100: short, 250: (26.5, 3.5)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83) == pytest.approx((26.5, 3.5))
+    assert runs == ['zcal_settle_pd_100ns.sp', 'zcal_settle_pd_250ns.sp']
+
+
+@pytest.mark.parametrize('long', [(None, None), (80.0, None), (None, 3.0)])
+def test_settle_fails_when_out_never_follows(monkeypatch, tmp_path, long):
+    runs = []
+    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (None, None), 250: long}, runs))
+    with pytest.raises(driver.NotFollowed, match='within 250 ns'):
+        driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83)
+    assert len(runs) == 2
+
+
+def test_settle_takes_a_slow_block_in_the_long_window(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (None, None), 250: (180.0, 4.0)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((180.0, 4.0))
