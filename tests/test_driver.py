@@ -323,34 +323,39 @@ def fake_settle_run(delays, runs):
 
 def test_settle_takes_the_short_window_when_it_holds_four_delays(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (2.1, 5.1), 250: (9.9, 9.9)}, runs))
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: (2.1, 5.1), 100: (9.9, 9.9), 250: (9.9, 9.9)}, runs))
     assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((2.1, 5.1))
-    assert runs == ['zcal_settle_pu_100ns.sp']
+    assert runs == ['zcal_settle_pu_50ns.sp']
 
     runs.clear()
-    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (25.0, 3.0), 250: (9.9, 9.9)}, runs))
-    assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((25.0, 3.0))
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: (12.5, 3.0), 100: (9.9, 9.9), 250: (9.9, 9.9)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((12.5, 3.0))
     assert len(runs) == 1
 
 
-@pytest.mark.parametrize('short', [(2.0, 26.0), (26.0, 2.0), (None, None), (3.0, None)])
-def test_settle_moves_to_the_long_window(monkeypatch, tmp_path, short):
+@pytest.mark.parametrize('short', [(2.0, 13.0), (13.0, 2.0), (None, None), (3.0, None)])
+def test_settle_moves_to_a_longer_window(monkeypatch, tmp_path, short):
     runs = []
-    monkeypatch.setattr(driver, '_run', fake_settle_run({100: short, 250: (26.5, 3.5)}, runs))
-    assert driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83) == pytest.approx((26.5, 3.5))
-    assert runs == ['zcal_settle_pd_100ns.sp', 'zcal_settle_pd_250ns.sp']
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: short, 100: (13.5, 2.5), 250: (9.9, 9.9)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83) == pytest.approx((13.5, 2.5))
+    assert runs == ['zcal_settle_pd_50ns.sp', 'zcal_settle_pd_100ns.sp']
+
+    runs.clear()
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: short, 100: (2.5, 26.0), 250: (2.6, 26.5)}, runs))
+    assert driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83) == pytest.approx((2.6, 26.5))
+    assert runs == ['zcal_settle_pd_50ns.sp', 'zcal_settle_pd_100ns.sp', 'zcal_settle_pd_250ns.sp']
 
 
 @pytest.mark.parametrize('long', [(None, None), (80.0, None), (None, 3.0)])
 def test_settle_fails_when_out_never_follows(monkeypatch, tmp_path, long):
     runs = []
-    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (None, None), 250: long}, runs))
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: (None, None), 100: (None, None), 250: long}, runs))
     with pytest.raises(driver.NotFollowed, match='within 250 ns'):
         driver.settle(tmp_path, 'zcal_settle_pd', 'h', 'n', VDD, 1, 81, 83)
-    assert len(runs) == 2
+    assert len(runs) == 3
 
 
 def test_settle_takes_a_slow_block_in_the_long_window(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(driver, '_run', fake_settle_run({100: (None, None), 250: (180.0, 4.0)}, runs))
+    monkeypatch.setattr(driver, '_run', fake_settle_run({50: (None, None), 100: (None, None), 250: (180.0, 4.0)}, runs))
     assert driver.settle(tmp_path, 'zcal_settle_pu', 'h', 'n', VDD, 0, 0, 81) == pytest.approx((180.0, 4.0))
