@@ -102,11 +102,19 @@ Measured on transistors
 -----------------------
 
 The driver testbench (``python3 -m ratetrio.driver``, run by ``signoff sim signoff/ratetrio.toml
-driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``. For each of the four
-searches one ngspice run takes the operating point of ``zcal`` at every code from 0 to 127, and
+driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``, and
 ``calibration.calibrate`` reads the codes it asks for, one decision per code. R_ext is a bench
 resistor of 300 Ohm times the corner's ``rext_scale``, the bias a 20 uA bench source, and the code,
 select and swap pins are driven through 500 Ohm.
+
+Each search is simulated in blocks of 96 codes. One ngspice run covers the block from the code the
+counter asks for first, code 0, up to code 95, and another run from code 96 is made only when the
+counter asks beyond it, as the pull-down searches do at ss. A run is a DC sweep of one bench voltage,
+and each stepped code pin is driven from the floor of that voltage, so the sweep steps the code by one
+from point to point. An ``op`` per code made its own analysis and output plot every time, and a point
+of the sweep costs about half as much with the same 25 or so Newton iterations. In the runs under Run
+time below, every swept point printed the same five node voltages to six digits as the ``op`` of that
+code before the change, apart from ``out`` while it sits below 1 uV, which moved by at most 1 pV.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
@@ -156,8 +164,12 @@ CPU seconds                             51.6         51.0         67.6
 
 The settling row is a transient of ``zcal`` in the same bench, with 2 pF on ``rext`` for the pin and
 10 fF on ``out``. The stepped code moves by one, with 200 ps edges, from the code below the straight
-search's result onto it, and back 250 ns later. The figure is the longer of the two delays until
-``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows.
+search's result onto it, and back 50 ns later. The figure is the longer of the two delays until
+``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows. A window is taken
+only if it holds four times that figure, so that the step back starts from a settled block. Otherwise
+the transient is repeated with the step back after 100 ns and then after 250 ns, and the bench fails
+when ``out`` has not followed both steps within 250 ns. A slow crossing such as ``ss_cold`` (26.5 ns
+in the crossed-corner notes) therefore gets the 250 ns window that every run used before.
 
 The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
 pre-driver per array, enable gates inside the slice), and takes about a minute of CPU at each
@@ -168,7 +180,7 @@ this branch before merge gave the other figures of the table again, in 46, 48 an
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
 with the kit's mismatch switch on, and the bench includes that header in every deck of the sample.
-The four ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
+The ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
 and the bench stops if the divider taps differ between them. The driver deck draws its own devices.
 
 The figures below are from the schematic, in the run of this branch before merge, where every kit
