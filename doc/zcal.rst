@@ -114,7 +114,7 @@ and each stepped code pin is driven from the floor of that voltage, so the sweep
 from point to point. An ``op`` per code made its own analysis and output plot every time, and a point
 of the sweep costs about half as much with the same 25 or so Newton iterations. In the runs under Run
 time below, every swept point printed the same five node voltages to six digits as the ``op`` of that
-code before the change, apart from ``out`` while it sits below 1 uV, which moved by at most 1 pV.
+code before the change, apart from ``out`` while it sits below 1 uV, which moved by at most 15 pV.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
@@ -214,6 +214,35 @@ in samples that stored the same code. The twelve samples with pull-up code 81 gi
 samples, and the five with pull-down code 81 give ``zout_down_ohm`` from 50.65 to 50.72 Ohm, against
 50.19 to 50.77 Ohm. The 20 samples took 887 CPU seconds of the bench, and 889 in the rerun of the earlier
 design.
+
+Run time
+--------
+
+The table gives the CPU seconds of bench ``driver`` (schematic) on this branch before merge against a
+clone of commit 63c4951, the design before the change. The two ran side by side with one core each,
+so they saw the same load. Each pair printed the same figures in every run and every sample, apart
+from the CPU time, a peak memory of 854 against 855 MB once, and ``zcal_runs``, which is 6 at ss
+because both pull-down searches there need the block from 96.
+
+======================================  ===============  ===============
+Run of bench ``driver``                 Before (s)       After (s)
+======================================  ===============  ===============
+tt                                      46.6             16.0
+tt, 20 mismatch samples, each           35.2..52.9       17.7..24.4
+tt, 20 mismatch samples, sum            876              417
+ss                                      49.8             23.1
+ff                                      63.6             37.6
+ff, with the planted fault              61.8             39.7
+======================================  ===============  ===============
+
+Run alone from the decks of the tt run, under similar load, the levels deck took 4.7 s, each of the
+four sweeps 1.8 to 2.4 s and each settling transient 2.2 s. Two of the 20 samples took the 100 ns
+settling window (pull-up 23.8 ns in sample 5 and pull-down 14.8 ns in sample 10), and none the 250 ns
+one. In sample 5 the 50 ns window read 23.5 ns for the step back, because the block had not settled
+when the step back came, and the 100 ns window read the 23.8 ns of the 250 ns run before. At ff the levels deck alone takes about 21 s, because each of its operating points converges only
+through gmin stepping there (failure note on the driver bench's CPU). With the fault planted, bench
+``driver`` at ff still stored 82 and 80 and gave 42.67 and 41.96 Ohm, so rows ``zout_pullup`` and
+``zout_pulldown`` fail as before.
 
 Replica model
 -------------
