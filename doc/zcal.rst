@@ -172,8 +172,8 @@ when ``out`` has not followed both steps within 250 ns. A slow crossing such as 
 in the crossed-corner notes) therefore gets the 250 ns window that every run used before.
 
 The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
-pre-driver per array, enable gates inside the slice), and takes about a minute of CPU at each
-corner. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
+pre-driver per array, enable gates inside the slice), and took about a minute of CPU at each
+corner before the change under Run time. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
 digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB. The runs of
 this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU seconds.
 

@@ -12,7 +12,9 @@ The bench now sweeps each search as one DC sweep over a block of 96 codes and ru
 when the counter asks beyond the first. The settling transient steps back after 50 ns and is kept only
 when that window holds four times the delay, with windows of 100 and 250 ns after it. A 400 ps step
 limit would have halved the transient again, but it moved a settling time by 85 ps, from 6.4 to 6.3 ns
-in the printed digit, so the 100 ps step stays.
+in the printed digit, so the 100 ps step stays. Under the same load a run at tt now takes 16 to 24 CPU
+seconds against 35 to 53 before, with every figure printed as before (impedance calibration notes,
+section Run time).
 
 At ff the levels deck still takes about 21 of the run's 38 CPU seconds. Each of its three ``op`` fails
 the direct Newton solve and converges only through dynamic gmin stepping, about 430 iterations an
