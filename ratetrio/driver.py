@@ -94,10 +94,12 @@ def _zcal_nodes():
 
 # zcal on transistors, one block of codes a run
 
-def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, first, last):
-    """Codes first to last on the stepped replica as one DC sweep, the other replica at fixed_code."""
+def zcal_deck(header, netlist, vdd, sel_pd, swaps, fixed_code, first, last):
+    """Codes first to last on the stepped replica as one DC sweep for each swap setting, the other at fixed_code."""
     if not 0 <= first <= last <= calibration.CODE_MAX:
         raise BenchError(f'zcal codes {first} to {last} outside 0..{calibration.CODE_MAX}')
+    if not swaps or any(swap not in (0, 1) for swap in swaps) or len(set(swaps)) != len(swaps):
+        raise BenchError(f'zcal swap settings {swaps!r} are not 0 and 1 at most once each')
     lines = [
         '* zcal search',
         f'.include {Path(header).resolve()}',
@@ -110,7 +112,7 @@ def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, first, last):
 
     # The sweep runs half a code above each code, so that floor() reads every bit cleanly.
     stepped, fixed = ('code_pd', 'code_pu') if sel_pd else ('code_pu', 'code_pd')
-    levels = {'sel_pd': sel_pd, 'swap': swap}
+    levels = {'sel_pd': sel_pd, 'swap': 0}
     levels.update({f'{fixed}{bit}': level for bit, level in enumerate(_bits(fixed_code, 7))})
     for pin, level in levels.items():
         lines += [f'V{pin} {pin}_s 0 {vdd if level else 0}', f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
@@ -118,55 +120,55 @@ def zcal_deck(header, netlist, vdd, sel_pd, swap, fixed_code, first, last):
         pin = f'{stepped}{bit}'
         lines += [f'B{pin} {pin}_s 0 V = {vdd} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))',
                   f'R{pin} {pin}_s {pin} {SOURCE_OHM}']
-    lines += [
-        f'Xzcal {" ".join(_zcal_nodes())} zcal',
-        '.control',
-        'set num_threads=1',
-        f'dc vcode {first + 0.5} {last + 0.5} 1',
-        'let index = 0',
-        'while index < length(v(out))',
-        '  let code_now = floor(v(code)[index])',
-        '  let out_now = v(out)[index]',
-        '  let rext_now = v(rext)[index]',
-        '  let mid_now = v(xzcal.stack_mid)[index]',
-        '  let ref75_now = v(xzcal.ref_75)[index]',
-        '  let ref50_now = v(xzcal.ref_50)[index]',
-        '  echo "zcal_point $&code_now $&out_now $&rext_now $&mid_now $&ref75_now $&ref50_now"',
-        '  let index = index + 1',
-        'end',
-        '.endc',
-        '.end',
-        '',
-    ]
+    lines += [f'Xzcal {" ".join(_zcal_nodes())} zcal', '.control', 'set num_threads=1']
+    for swap in swaps:
+        lines += [
+            f'alter vswap dc = {vdd if swap else 0}',
+            f'dc vcode {first + 0.5} {last + 0.5} 1',
+            'let index = 0',
+            'while index < length(v(out))',
+            '  let code_now = floor(v(code)[index])',
+            '  let out_now = v(out)[index]',
+            '  let rext_now = v(rext)[index]',
+            '  let mid_now = v(xzcal.stack_mid)[index]',
+            '  let ref75_now = v(xzcal.ref_75)[index]',
+            '  let ref50_now = v(xzcal.ref_50)[index]',
+            f'  echo "zcal_point {swap} $&code_now $&out_now $&rext_now $&mid_now $&ref75_now $&ref50_now"',
+            '  let index = index + 1',
+            'end',
+        ]
+    lines += ['.endc', '.end', '']
     return '\n'.join(lines)
 
 
-def read_zcal_points(log_text, codes, vdd):
-    points = {}
+def read_zcal_points(log_text, swaps, codes, vdd):
+    """Points by swap setting and code, each with reached from out against vdd/2."""
+    points = {swap: {} for swap in swaps}
     for line in log_text.splitlines():
         tokens = line.split()
         if tokens[:1] != ['zcal_point']:
             continue
-        if len(tokens) != 7:
+        if len(tokens) != 8:
             raise BenchError(f'garbled zcal line {line!r}')
         try:
-            code = int(tokens[1])
-            values = [float(token) for token in tokens[2:]]
+            swap, code = int(tokens[1]), int(tokens[2])
+            values = [float(token) for token in tokens[3:]]
         except ValueError:
             raise BenchError(f'garbled zcal line {line!r}') from None
-        if code not in codes:
-            raise BenchError(f'zcal result for code {code}, which the run did not ask for')
-        points[code] = dict(zip(('out', 'rext', 'mid', 'ref_75', 'ref_50'), values))
-    missing = [code for code in codes if code not in points]
-    if missing:
-        raise BenchError(f'no zcal result for codes {missing[:8]}')
-    for code in codes:
-        points[code]['reached'] = int(points[code]['out'] > vdd / 2)
+        if swap not in points or code not in codes:
+            raise BenchError(f'zcal result for swap {swap} and code {code}, which the run did not ask for')
+        points[swap][code] = dict(zip(('out', 'rext', 'mid', 'ref_75', 'ref_50'), values))
+    for swap in swaps:
+        missing = [code for code in codes if code not in points[swap]]
+        if missing:
+            raise BenchError(f'no zcal result with swap {swap} for codes {missing[:8]}')
+        for code in codes:
+            points[swap][code]['reached'] = int(points[swap][code]['out'] > vdd / 2)
     return points
 
 
 class TransistorZcal:
-    """reached() for the twin, from ngspice runs of the zcal block, a block of codes of one search per run."""
+    """reached() for the twin, from ngspice runs of the zcal block over blocks of codes."""
 
     def __init__(self, header, netlist, workdir, vdd):
         self.header = header
@@ -190,20 +192,26 @@ class TransistorZcal:
         sel_pd, swap, fixed_code = search
         last_code = min(first_code + BLOCK_CODES - 1, calibration.CODE_MAX)
         codes = range(first_code, last_code + 1)
-        name = f'zcal_sel{sel_pd}_swap{swap}_fixed{fixed_code}_from{first_code}.sp'
-        deck = zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swap, fixed_code, first_code, last_code)
+
+        # The swapped search starts from code 0 as well, so its first block shares the straight search's run.
+        swaps = [swap]
+        if swap == 0 and first_code == 0 and (sel_pd, 1, fixed_code) not in self.points:
+            swaps.append(1)
+        name = f'zcal_sel{sel_pd}_swap{"".join(map(str, swaps))}_fixed{fixed_code}_from{first_code}.sp'
+        deck = zcal_deck(self.header, self.netlist, self.vdd, sel_pd, swaps, fixed_code, first_code, last_code)
         log = _run(self.workdir, name, deck)
         self.runs += 1
-        points = read_zcal_points(log, codes, self.vdd)
+        points = read_zcal_points(log, swaps, codes, self.vdd)
 
         # Every run of a sample must draw the same mismatch, which the divider taps show. Leakage
         # moves them by up to 84 uV between runs at ff and 85 C, so the guard allows 1 mV.
-        taps = (points[first_code]['ref_75'], points[first_code]['ref_50'])
+        taps = (points[swap][first_code]['ref_75'], points[swap][first_code]['ref_50'])
         if self.taps is None:
             self.taps = taps
         elif max(abs(new - old) for new, old in zip(taps, self.taps)) > TAP_TOLERANCE_V:
             raise BenchError(f'divider taps {taps} differ from the first run {self.taps}: runs drew different mismatch')
-        self.points.setdefault(search, {}).update(points)
+        for swept in swaps:
+            self.points.setdefault((sel_pd, swept, fixed_code), {}).update(points[swept])
 
 
 SETTLE_START_NS = 5

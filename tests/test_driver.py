@@ -67,17 +67,34 @@ def test_read_driver_missing_or_garbled(log):
 
 
 def test_read_zcal_points_threshold_and_missing_codes():
-    log = '\n'.join(f'zcal_point {code} {VDD if code >= 3 else 0.2} 1.3 0.9 1.35 0.9' for code in range(5))
-    points = driver.read_zcal_points(log, range(5), VDD)
-    assert [points[code]['reached'] for code in range(5)] == [0, 0, 0, 1, 1]
+    log = '\n'.join(f'zcal_point 0 {code} {VDD if code >= 3 else 0.2} 1.3 0.9 1.35 0.9' for code in range(5))
+    points = driver.read_zcal_points(log, [0], range(5), VDD)
+    assert [points[0][code]['reached'] for code in range(5)] == [0, 0, 0, 1, 1]
+    assert points[0][4]['rext'] == 1.3 and points[0][4]['ref_50'] == 0.9
     with pytest.raises(BenchError, match='no zcal result'):
-        driver.read_zcal_points(log, range(6), VDD)
+        driver.read_zcal_points(log, [0], range(6), VDD)
     with pytest.raises(BenchError, match='did not ask'):
-        driver.read_zcal_points(log, range(1, 5), VDD)
+        driver.read_zcal_points(log, [0], range(1, 5), VDD)
+    with pytest.raises(BenchError, match='did not ask'):
+        driver.read_zcal_points(log, [1], range(5), VDD)
     with pytest.raises(BenchError, match='garbled'):
-        driver.read_zcal_points('zcal_point 3 1.8 x 0.9 1.35 0.9', [3], VDD)
+        driver.read_zcal_points('zcal_point 0 3 1.8 x 0.9 1.35 0.9', [0], [3], VDD)
     with pytest.raises(BenchError, match='garbled'):
-        driver.read_zcal_points('zcal_point 3.5 1.8 1.3 0.9 1.35 0.9', [3], VDD)
+        driver.read_zcal_points('zcal_point 0 3.5 1.8 1.3 0.9 1.35 0.9', [0], [3], VDD)
+    with pytest.raises(BenchError, match='garbled'):
+        driver.read_zcal_points('zcal_point 3 1.8 1.3 0.9 1.35 0.9', [0], [3], VDD)
+
+
+def test_read_zcal_points_keeps_the_swap_settings_apart():
+    # swap 0 reaches from code 4, swap 1 from code 2, printed in both orders
+    lines = [f'zcal_point {swap} {code} {VDD if code >= trip else 0} 1.3 0.9 1.35 0.9'
+             for swap, trip in ((0, 4), (1, 2)) for code in range(6)]
+    for log in ('\n'.join(lines), '\n'.join(reversed(lines))):
+        points = driver.read_zcal_points(log, [0, 1], range(6), VDD)
+        assert [points[0][code]['reached'] for code in range(6)] == [0, 0, 0, 0, 1, 1]
+        assert [points[1][code]['reached'] for code in range(6)] == [0, 0, 1, 1, 1, 1]
+    with pytest.raises(BenchError, match='with swap 1'):
+        driver.read_zcal_points('\n'.join(lines[:6]), [0, 1], range(6), VDD)
 
 
 def stepped_levels(deck, prefix, sweep_value):
@@ -91,9 +108,11 @@ def stepped_levels(deck, prefix, sweep_value):
 
 
 def test_zcal_deck_sets_the_fixed_code_and_steps_the_other():
-    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, 1, 81, 0, 95)
-    assert 'Vsel_pd sel_pd_s 0 1.8' in deck and 'Vswap swap_s 0 1.8' in deck
-    assert 'dc vcode 0.5 95.5 1' in deck
+    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, [1], 81, 0, 95)
+    assert 'Vsel_pd sel_pd_s 0 1.8' in deck
+    assert deck.count('dc vcode 0.5 95.5 1') == 1
+    assert deck.index('alter vswap dc = 1.8') < deck.index('dc vcode')
+    assert 'echo "zcal_point 1 $&code_now' in deck
 
     # 81 = 1010001b on the pull-up replica, the pull-down code stepped
     for bit, level in enumerate([1, 0, 0, 0, 1, 0, 1]):
@@ -101,20 +120,29 @@ def test_zcal_deck_sets_the_fixed_code_and_steps_the_other():
     assert not any(line.startswith('Vcode_pd') for line in deck.splitlines())
     assert 'Rext rext 0 {300*rext_scale}' in deck
 
-    straight = driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, 96, 127)
-    assert 'Vsel_pd sel_pd_s 0 0' in straight and 'Vswap swap_s 0 0' in straight
+    straight = driver.zcal_deck('h.spice', 'n.spice', VDD, 0, [0], 0, 96, 127)
+    assert 'Vsel_pd sel_pd_s 0 0' in straight and 'alter vswap dc = 0\n' in straight
     assert 'Vcode_pd6 code_pd6_s 0 0' in straight and 'Bcode_pu6 ' in straight
     assert 'dc vcode 96.5 127.5 1' in straight
 
 
-@pytest.mark.parametrize('first, last', [(-1, 5), (5, 4), (0, 128)])
-def test_zcal_deck_refuses_codes_out_of_range(first, last):
-    with pytest.raises(BenchError, match='outside'):
-        driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, first, last)
+def test_zcal_deck_sweeps_both_swap_settings_in_order():
+    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 0, [0, 1], 0, 0, 95)
+    assert deck.count('dc vcode 0.5 95.5 1') == 2
+    order = [deck.index(text) for text in ('alter vswap dc = 0\n', 'zcal_point 0 ', 'alter vswap dc = 1.8',
+                                           'zcal_point 1 ')]
+    assert order == sorted(order)
+
+
+@pytest.mark.parametrize('first, last, swaps', [(-1, 5, [0]), (5, 4, [0]), (0, 128, [0]), (0, 5, []),
+                                                (0, 5, [2]), (0, 5, [0, 0])])
+def test_zcal_deck_refuses_codes_or_swaps_out_of_range(first, last, swaps):
+    with pytest.raises(BenchError, match='outside|swap'):
+        driver.zcal_deck('h.spice', 'n.spice', VDD, 0, swaps, 0, first, last)
 
 
 def test_zcal_deck_bits_follow_the_sweep():
-    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 0, 127)
+    deck = driver.zcal_deck('h.spice', 'n.spice', VDD, 1, [0], 81, 0, 127)
     for code in range(128):
         assert stepped_levels(deck, 'code_pd', code + 0.5) == [VDD * bit for bit in driver._bits(code, 7)]
     assert stepped_levels(deck, 'code_pd', 6.5) == [0, VDD, VDD, 0, 0, 0, 0]
@@ -153,29 +181,28 @@ def test_zcal_pins_other_than_the_bench_fail(tmp_path, text):
 
 def test_zcal_decks_wire_every_pin_in_order():
     nodes = ' '.join(pin if pin != 'vss' else '0' for pin in driver.ZCAL_PINS)
-    for deck in (driver.zcal_deck('h.spice', 'n.spice', VDD, 0, 0, 0, 5, 5),
+    for deck in (driver.zcal_deck('h.spice', 'n.spice', VDD, 0, [0], 0, 5, 5),
                  driver.settle_deck('h.spice', 'n.spice', VDD, 1, 0, 81, 95, 96, 100)):
         assert f'Xzcal {nodes} zcal' in deck
         assert ' ck ' not in deck and 'Vck' not in deck
 
 
 def fake_search_run(trips, runs):
-    """ngspice stand-in: out reads reached from each search's trip code on, the block from the deck's sweep."""
+    """ngspice stand-in: out reads reached from each search's trip code on, blocks and swaps from the deck."""
 
     def fake_run(workdir, name, deck):
         runs.append(name)
         sel_pd = int('Vsel_pd sel_pd_s 0 1.8' in deck)
-        swap = int('Vswap swap_s 0 1.8' in deck)
+        swaps = [int(line.split()[-1] != '0') for line in deck.splitlines() if line.startswith('alter vswap')]
         sweep = next(line for line in deck.splitlines() if line.startswith('dc vcode')).split()
         first, last = int(float(sweep[2])), int(float(sweep[3]))
-        trip = trips[(sel_pd, swap)]
-        return '\n'.join(f'zcal_point {code} {VDD if code >= trip else 0} 1 1 1.35 0.9'
-                         for code in range(first, last + 1))
+        return '\n'.join(f'zcal_point {swap} {code} {VDD if code >= trips[(sel_pd, swap)] else 0} 1 1 1.35 0.9'
+                         for swap in swaps for code in range(first, last + 1))
 
     return fake_run
 
 
-def test_transistor_zcal_runs_one_block_a_search(monkeypatch, tmp_path):
+def test_transistor_zcal_runs_one_block_a_step(monkeypatch, tmp_path):
     runs = []
     trips = {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
     monkeypatch.setattr(driver, '_run', fake_search_run(trips, runs))
@@ -183,8 +210,8 @@ def test_transistor_zcal_runs_one_block_a_search(monkeypatch, tmp_path):
     result = calibrate(plant)
     assert result.results == {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
     assert (result.code_pu, result.code_pd) == (81, 76)
-    assert plant.runs == 4 and all(name.endswith('_from0.sp') for name in runs)
-    assert len(plant.asked) == result.decisions
+    assert runs == ['zcal_sel0_swap01_fixed0_from0.sp', 'zcal_sel1_swap01_fixed81_from0.sp']
+    assert plant.runs == 2 and len(plant.asked) == result.decisions
 
 
 def test_transistor_zcal_runs_another_block_past_the_first(monkeypatch, tmp_path):
@@ -196,18 +223,27 @@ def test_transistor_zcal_runs_another_block_past_the_first(monkeypatch, tmp_path
     result = calibrate(plant)
     assert result.done
     assert result.results == {(0, 0): 95, (0, 1): 100, (1, 0): 94, (1, 1): 120}
-    assert sorted(runs) == sorted(['zcal_sel0_swap0_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp',
-                                   'zcal_sel0_swap1_fixed0_from0.sp', 'zcal_sel0_swap1_fixed0_from96.sp',
-                                   'zcal_sel1_swap0_fixed98_from0.sp', 'zcal_sel1_swap1_fixed98_from0.sp',
-                                   'zcal_sel1_swap1_fixed98_from96.sp'])
-    assert plant.runs == 7 and len(plant.asked) == result.decisions
+    assert runs == ['zcal_sel0_swap01_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp',
+                    'zcal_sel0_swap1_fixed0_from96.sp', 'zcal_sel1_swap01_fixed98_from0.sp',
+                    'zcal_sel1_swap1_fixed98_from96.sp']
+    assert plant.runs == 5 and len(plant.asked) == result.decisions
 
     # a trip code above 127 runs the last block and fails the range
     runs.clear()
     trips[(0, 0)] = 128
     result = calibrate(driver.TransistorZcal('h', 'n', tmp_path, VDD))
     assert not result.done and result.reason == 'range'
-    assert runs == ['zcal_sel0_swap0_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp']
+    assert runs == ['zcal_sel0_swap01_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp']
+
+
+def test_transistor_zcal_answers_each_swap_from_its_own_sweep(monkeypatch, tmp_path):
+    # unequal trips in both orders, so a swapped pair of sweeps moves both results
+    for trips in ({(0, 0): 85, (0, 1): 79, (1, 0): 88, (1, 1): 74},
+                  {(0, 0): 79, (0, 1): 85, (1, 0): 74, (1, 1): 88}):
+        monkeypatch.setattr(driver, '_run', fake_search_run(trips, []))
+        result = calibrate(driver.TransistorZcal('h', 'n', tmp_path, VDD))
+        assert result.results == trips
+        assert (result.code_pu, result.code_pd) == (82, 81)
 
 
 def test_subckt_text(tmp_path):
@@ -241,7 +277,8 @@ def test_transistor_zcal_refuses_runs_with_different_mismatch(monkeypatch, tmp_p
 
     def fake_run(workdir, name, deck):
         tap = next(taps)
-        return '\n'.join(f'zcal_point {code} {VDD if code >= 80 else 0} 1 1 {tap}' for code in range(96))
+        return '\n'.join(f'zcal_point {swap} {code} {VDD if code >= 80 else 0} 1 1 {tap}'
+                         for swap in (0, 1) for code in range(96))
 
     monkeypatch.setattr(driver, '_run', fake_run)
     plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
