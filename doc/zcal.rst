@@ -109,12 +109,14 @@ select and swap pins are driven through 500 Ohm.
 
 Each search is simulated in blocks of 96 codes. One ngspice run covers the block from the code the
 counter asks for first, code 0, up to code 95, and another run from code 96 is made only when the
-counter asks beyond it, as the pull-down searches do at ss. A run is a DC sweep of one bench voltage,
-and each stepped code pin is driven from the floor of that voltage, so the sweep steps the code by one
-from point to point. An ``op`` per code made its own analysis and output plot every time, and a point
-of the sweep costs about half as much with the same 25 or so Newton iterations. In the runs under Run
-time below, every swept point printed the same five node voltages to six digits as the ``op`` of that
-code before the change, apart from ``out`` while it sits below 1 uV, which moved by at most 15 pV.
+counter asks beyond it, as the pull-down searches do at ss. The swapped search of a step starts from
+code 0 as well, so its first block is swept in the same run, after the straight one. Each block is a DC
+sweep of one bench voltage, and each stepped code pin is driven from the floor of that voltage, so the
+sweep steps the code by one from point to point. An ``op`` per code made its own analysis and output
+plot every time, and a point of the sweep costs about half as much with the same 25 or so Newton
+iterations. In the runs under Run time below, every swept point printed the same five node voltages to
+six digits as the ``op`` of that code before the change, apart from ``out`` while it sits below 1 uV,
+which moved by at most 15 pV.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``

@@ -34,19 +34,25 @@ def _cpu_seconds():
 
 
 def _run(workdir, deck_name, text):
+    """Output of one ngspice run, which fails on an error in it or in the messages beside it."""
     workdir = Path(workdir)
     (workdir / deck_name).write_text(text)
     log_name = deck_name.replace('.sp', '.log')
-    with open(workdir / log_name, 'w') as log:
-        done = subprocess.run(['ngspice', '-b', deck_name], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    message_name = deck_name.replace('.sp', '.err')
+
+    # ngspice buffers its output but not its messages, so one file would get notes in the middle of lines.
+    with open(workdir / log_name, 'w') as log, open(workdir / message_name, 'w') as messages:
+        done = subprocess.run(['ngspice', '-b', deck_name], cwd=workdir, stdout=log, stderr=messages)
     log_text = (workdir / log_name).read_text(errors='replace')
+    message_text = (workdir / message_name).read_text(errors='replace')
     if done.returncode != 0:
         raise BenchError(f'ngspice exited with {done.returncode}, see {workdir / log_name}')
-    for line in log_text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith('error') or any(sign in lowered for sign in ('singular matrix', 'no convergence',
-                                                                         'aborted', 'timestep too small')):
-            raise BenchError(f'{workdir / log_name}: {line.strip()}')
+    for name, text in ((log_name, log_text), (message_name, message_text)):
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith('error') or any(sign in lowered for sign in ('singular matrix', 'no convergence',
+                                                                             'aborted', 'timestep too small')):
+                raise BenchError(f'{workdir / name}: {line.strip()}')
     return log_text
 
 

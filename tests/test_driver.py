@@ -286,15 +286,16 @@ def test_transistor_zcal_refuses_runs_with_different_mismatch(monkeypatch, tmp_p
         calibrate(plant)
 
 
+@pytest.mark.parametrize('stream', ['stdout', 'stderr'])
 @pytest.mark.parametrize('printed, code', [
     ('Error: no such vector v(out)\n', 0),
     ('warning, singular matrix:  check node xzcal.amp\n', 0),
     ('op simulation(s) aborted\n', 0),
     ('all fine\n', 1),
 ])
-def test_run_stops_on_a_failed_simulation(monkeypatch, tmp_path, printed, code):
+def test_run_stops_on_a_failed_simulation(monkeypatch, tmp_path, printed, code, stream):
     def fake_ngspice(command, cwd, stdout, stderr):
-        stdout.write(printed)
+        (stdout if stream == 'stdout' else stderr).write(printed)
         return driver.subprocess.CompletedProcess(command, code)
 
     monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
@@ -309,6 +310,20 @@ def test_run_passes_model_warnings(monkeypatch, tmp_path):
 
     monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
     assert 'zcal_point' in driver._run(tmp_path, 'deck.sp', '* deck\n')
+
+
+def test_run_keeps_messages_out_of_the_result_lines(monkeypatch, tmp_path):
+    # a gmin stepping note written while a result line is half out must not split that line
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write('zcal_point 1 6')
+        stderr.write('Note: Starting dynamic gmin stepping\n')
+        stdout.write('1 1.8 1.3 0.9 1.35 0.9\n')
+        return driver.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(driver.subprocess, 'run', fake_ngspice)
+    log = driver._run(tmp_path, 'deck.sp', '* deck\n')
+    assert driver.read_zcal_points(log, [1], [61], VDD)[1][61]['reached'] == 1
+    assert 'gmin' in (tmp_path / 'deck.err').read_text()
 
 
 def test_settle_deck_steps_only_the_changing_bits():

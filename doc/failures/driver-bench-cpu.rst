@@ -9,7 +9,8 @@ delays of 2 to 10 ns. With the mismatch row's 20 samples the bench runs about 25
 in CI, so these made up most of its CPU.
 
 The bench now sweeps each search as one DC sweep over a block of 96 codes and runs a second block only
-when the counter asks beyond the first. The settling transient steps back after 50 ns and is kept only
+when the counter asks beyond the first. The straight and swapped searches of a step share the run of
+their first block. The settling transient steps back after 50 ns and is kept only
 when that window holds four times the delay, with windows of 100 and 250 ns after it. A 400 ps step
 limit would have halved the transient again, but it moved a settling time by 85 ps, from 6.4 to 6.3 ns
 in the printed digit, so the 100 ps step stays. Under the same load a run at tt now takes 16 to 24 CPU
