@@ -173,11 +173,12 @@ the transient is repeated with the step back after 100 ns and then after 250 ns,
 when ``out`` has not followed both steps within 250 ns. A slow crossing such as ``ss_cold`` (26.5 ns
 in the crossed-corner notes) therefore gets the 250 ns window that every run used before.
 
-The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
-pre-driver per array, enable gates inside the slice), and took about a minute of CPU at each
-corner before the change under Run time. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
-digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB. The runs of
-this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU seconds.
+The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data pre-driver
+per array, enable gates inside the slice), and took about a minute of CPU at each corner before the
+change under Run time. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level
+errors to the digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB.
+The runs of this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU
+seconds.
 
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
@@ -222,29 +223,34 @@ Run time
 
 The table gives the CPU seconds of bench ``driver`` (schematic) on this branch before merge against a
 clone of commit 63c4951, the design before the change. The two ran side by side with one core each,
-so they saw the same load. Each pair printed the same figures in every run and every sample, apart
-from the CPU time, a peak memory of 854 against 855 MB once, and ``zcal_runs``, which is 6 at ss
-because both pull-down searches there need the block from 96.
+so they saw the same load. Each pair printed the same figures, apart from the CPU time and
+``zcal_runs``, which is 2 a run and 4 at ss, where both pull-down searches need the block from 96.
 
 ======================================  ===============  ===============
 Run of bench ``driver``                 Before (s)       After (s)
 ======================================  ===============  ===============
-tt                                      46.6             16.0
-tt, 20 mismatch samples, each           35.2..52.9       17.7..24.4
-tt, 20 mismatch samples, sum            876              417
-ss                                      49.8             23.1
-ff                                      63.6             37.6
-ff, with the planted fault              61.8             39.7
+tt                                      37.0             20.4
+tt, 18 mismatch samples, each           35.6..48.1       14.1..22.7
+tt, 18 mismatch samples, sum            771              322
+ss                                      41.4             22.0
+ff                                      55.0             30.5
+ff, with the planted fault              59.4             33.9
 ======================================  ===============  ===============
 
-Run alone from the decks of the tt run, under similar load, the levels deck took 4.7 s, each of the
-four sweeps 1.8 to 2.4 s and each settling transient 2.2 s. Two of the 20 samples took the 100 ns
-settling window (pull-up 23.8 ns in sample 5 and pull-down 14.8 ns in sample 10), and none the 250 ns
-one. In sample 5 the 50 ns window read 23.5 ns for the step back, because the block had not settled
-when the step back came, and the 100 ns window read the 23.8 ns of the 250 ns run before. At ff the levels deck alone takes about 21 s, because each of its operating points converges only
-through gmin stepping there (failure note on the driver bench's CPU). With the fault planted, bench
-``driver`` at ff still stored 82 and 80 and gave 42.67 and 41.96 Ohm, so rows ``zout_pullup`` and
-``zout_pulldown`` fail as before.
+Samples 16 and 20 of that run stopped on a garbled ``zcal`` line, because a gmin stepping note from
+ngspice had landed in the middle of a result line, so the table holds the other 18. The bench now
+keeps the messages of ngspice in a file of their own. A rerun of the 20 samples after that change, two
+at a time and not beside the earlier design, gave every figure of the run before the change again, in
+14.2 to 22.8 CPU seconds a sample and 358 s for the 20.
+
+Run alone from the decks of the tt run, the levels deck took 6.2 s, each of the two runs of sweeps 2.5
+to 4.2 s and each settling transient 2.2 s. Two of the 20 samples took the 100 ns settling window
+(pull-up 23.8 ns in sample 5 and pull-down 14.8 ns in sample 10), and none the 250 ns one. In sample 5
+the 50 ns window read 23.5 ns for the step back, because the block had not settled when the step back
+came, and the 100 ns window read the 23.8 ns of the 250 ns run before. At ff the levels deck alone
+takes about 21 s, because each of its operating points converges only through gmin stepping there
+(failure note on the driver bench's CPU). With the fault planted, bench ``driver`` at ff still stored
+82 and 80 and gave 42.67 and 41.96 Ohm, so rows ``zout_pullup`` and ``zout_pulldown`` fail as before.
 
 Replica model
 -------------
