@@ -102,11 +102,21 @@ Measured on transistors
 -----------------------
 
 The driver testbench (``python3 -m ratetrio.driver``, run by ``signoff sim signoff/ratetrio.toml
-driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``. For each of the four
-searches one ngspice run takes the operating point of ``zcal`` at every code from 0 to 127, and
+driver --corner C --samples 0``) closes the loop on the schematic of ``zcal``, and
 ``calibration.calibrate`` reads the codes it asks for, one decision per code. R_ext is a bench
 resistor of 300 Ohm times the corner's ``rext_scale``, the bias a 20 uA bench source, and the code,
 select and swap pins are driven through 500 Ohm.
+
+Each search is simulated in blocks of 96 codes. One ngspice run covers the block from the code the
+counter asks for first, code 0, up to code 95, and another run from code 96 is made only when the
+counter asks beyond it, as the pull-down searches do at ss. The swapped search of a step starts from
+code 0 as well, so its first block is swept in the same run, after the straight one. Each block is a DC
+sweep of one bench voltage, and each stepped code pin is driven from the floor of that voltage, so the
+sweep steps the code by one from point to point. An ``op`` per code made its own analysis and output
+plot every time, and a point of the sweep costs about half as much with the same 25 or so Newton
+iterations. In the runs under Run time below, every swept point printed the same five node voltages to
+six digits as the ``op`` of that code before the change, apart from ``out`` while it sits below 1 uV,
+which moved by at most 15 pV.
 
 The table gives the first code of each search that reads reached, with the compared node at the
 code before it and at that code. All figures are from the schematic, in the runs of bench ``driver``
@@ -156,19 +166,24 @@ CPU seconds                             51.6         51.0         67.6
 
 The settling row is a transient of ``zcal`` in the same bench, with 2 pF on ``rext`` for the pin and
 10 fF on ``out``. The stepped code moves by one, with 200 ps edges, from the code below the straight
-search's result onto it, and back 250 ns later. The figure is the longer of the two delays until
-``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows.
+search's result onto it, and back 50 ns later. The figure is the longer of the two delays until
+``out`` crosses vdd/2, and it is at most 10.4 ns against the 512 ns the logic allows. A window is taken
+only if it holds four times that figure, so that the step back starts from a settled block. Otherwise
+the transient is repeated with the step back after 100 ns and then after 250 ns, and the bench fails
+when ``out`` has not followed both steps within 250 ns. A slow crossing such as ``ss_cold`` (26.5 ns
+in the crossed-corner notes) therefore gets the 250 ns window that every run used before.
 
-The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data
-pre-driver per array, enable gates inside the slice), and takes about a minute of CPU at each
-corner. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level errors to the
-digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB. The runs of
-this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU seconds.
+The bench simulates 161 device instances in ``zcal`` and 1257 in the three wires (one data pre-driver
+per array, enable gates inside the slice), and took about a minute of CPU at each corner before the
+change under Run time. The clean-clone run of commit ad88fb6 gave the same impedances and mid-level
+errors to the digits that the README prints, in 40, 45 and 54 CPU seconds at tt, ss and ff and 855 MB.
+The runs of this branch before merge gave the other figures of the table again, in 46, 48 and 71 CPU
+seconds.
 
 The mismatch run is the same bench over 20 samples at tt (``signoff sim signoff/ratetrio.toml driver
 --corner tt``, seeds 1 to 20). signoff passes each sample's seed in the header as ``.option seed``
 with the kit's mismatch switch on, and the bench includes that header in every deck of the sample.
-The four ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
+The ``zcal`` runs of one sample have identical device cards, so they draw the same mismatch,
 and the bench stops if the divider taps differ between them. The driver deck draws its own devices.
 
 The figures below are from the schematic, in the run of this branch before merge, where every kit
@@ -202,6 +217,40 @@ in samples that stored the same code. The twelve samples with pull-up code 81 gi
 samples, and the five with pull-down code 81 give ``zout_down_ohm`` from 50.65 to 50.72 Ohm, against
 50.19 to 50.77 Ohm. The 20 samples took 887 CPU seconds of the bench, and 889 in the rerun of the earlier
 design.
+
+Run time
+--------
+
+The table gives the CPU seconds of bench ``driver`` (schematic) on this branch before merge against a
+clone of commit 63c4951, the design before the change. The two ran side by side with one core each,
+so they saw the same load. Each pair printed the same figures, apart from the CPU time and
+``zcal_runs``, which is 2 a run and 4 at ss, where both pull-down searches need the block from 96.
+
+======================================  ===============  ===============
+Run of bench ``driver``                 Before (s)       After (s)
+======================================  ===============  ===============
+tt                                      37.0             20.4
+tt, 18 mismatch samples, each           35.6..48.1       14.1..22.7
+tt, 18 mismatch samples, sum            771              322
+ss                                      41.4             22.0
+ff                                      55.0             30.5
+ff, with the planted fault              59.4             33.9
+======================================  ===============  ===============
+
+Samples 16 and 20 of that run stopped on a garbled ``zcal`` line, because a gmin stepping note from
+ngspice had landed in the middle of a result line, so the table holds the other 18. The bench now
+keeps the messages of ngspice in a file of their own. A rerun of the 20 samples after that change, two
+at a time and not beside the earlier design, gave every figure of the run before the change again, in
+14.2 to 22.8 CPU seconds a sample and 358 s for the 20.
+
+Run alone from the decks of the tt run, the levels deck took 6.2 s, each of the two runs of sweeps 2.5
+to 4.2 s and each settling transient 2.2 s. Two of the 20 samples took the 100 ns settling window
+(pull-up 23.8 ns in sample 5 and pull-down 14.8 ns in sample 10), and none the 250 ns one. In sample 5
+the 50 ns window read 23.5 ns for the step back, because the block had not settled when the step back
+came, and the 100 ns window read the 23.8 ns of the 250 ns run before. At ff the levels deck alone
+takes about 21 s, because each of its operating points converges only through gmin stepping there
+(failure note on the driver bench's CPU). With the fault planted, bench ``driver`` at ff still stored
+82 and 80 and gave 42.67 and 41.96 Ohm, so rows ``zout_pullup`` and ``zout_pulldown`` fail as before.
 
 Replica model
 -------------
