@@ -253,8 +253,11 @@ and capacitor corners at 1.71 V and 85 °C, ff is ff devices with the low ones a
 transient per code, codes 0 to 31 and 32 to 63 in two ngspice runs side by side, with ``ck_buf`` driving
 ``delay_mux`` as in the lane, and measures ``ckd`` against the ``ck_buf`` input at vdd/2. The clock starts
 with a pulse a whole period wide, and the sweep times the third rising and the third falling edge, after
-the line has settled, with a 5 ps step limit (failure note on the settled edges). Retime clock pins are
-lumped into capacitors (50 fF on ``ckd``), and the outputs carry 47 and 17 fF. The edge split of a code is
+the line has settled, with a 5 ps step limit (failure note on the settled edges). Each transient stops
+50 ps after the falling edge that the code before it gave, because one code moves an edge by at most 8 ps,
+and a code that comes later than that, as after a swap of coarse bits, runs again to 4.6 ns (failure note
+on the sweep's CPU time). Retime clock pins are lumped into capacitors (50 fF on ``ckd``), and the outputs
+carry 47 and 17 fF. The edge split of a code is
 its rising delay less its falling delay, each taken against code 0, and the bench prints the largest
 magnitude over the codes (``edge_split_ps``), which the project's configuration limits to 1 ps, the edge
 term of the skew budget. The smallest step, the split at code 18 and the duty cycle over the codes were

@@ -11,10 +11,13 @@ from ratetrio import netlist, spice
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
-# the third falling edge of ckd comes at about 4.0 ns for code 32 at ss
+# the third falling edge of ckd comes at about 4.25 ns for code 63 at ss
 TSTOP_NS = 4.6
 THIRD_FALL_PS = 2440
-STOP_MARGIN_PS = 400
+STOP_MARGIN_PS = 50
+# ck_buf input before Rck: a first pulse a whole period wide, then a 50 % clock (ps, share of vdd)
+CLOCK = ((0, 0), (20, 0), (60, 1), (820, 1), (860, 0), (1220, 0), (1260, 1), (1620, 1), (1660, 0),
+         (2020, 0), (2060, 1), (2420, 1), (2460, 0), (2820, 0), (2860, 1), (3220, 1), (3260, 0))
 # A 10 ps step limit moved the edge split of single codes by up to 0.4 ps at ff.
 MAX_STEP_PS = 5
 # The model's own sweep keeps 10 ps. At tt it moved both edges of every code by 1.8 ps alike, the steps by at
@@ -35,6 +38,13 @@ class Delays:
     fall: list
 
 
+def clock_source():
+    # Every corner must stay a breakpoint. A behavioural source of the same corners saved 5 % of the time points,
+    # but at a 10 ps step limit it moved single delays by up to 1.2 ps at ff.
+    points = ' '.join(f'{time_ps}p {"{vdd}" if level else 0}' for time_ps, level in CLOCK)
+    return f'Vck ck_src 0 PWL({points})'
+
+
 def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_step_ps=MAX_STEP_PS):
     half = vdd / 2
     lines = [
@@ -45,8 +55,7 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
         'Vvdd vdd 0 {vdd}',
         # The first pulse is a whole period wide. The first falling edge on a node with units switched off pumps
         # their floating plates and comes late, and at ss a narrow first pulse was lost on the way.
-        'Vck ck_src 0 PWL(0 0 20p 0 60p {vdd} 820p {vdd} 860p 0 1220p 0 1260p {vdd} 1620p {vdd} 1660p 0',
-        '+ 2020p 0 2060p {vdd} 2420p {vdd} 2460p 0 2820p 0 2860p {vdd} 3220p {vdd} 3260p 0)',
+        clock_source(),
         'Rck ck_src ck_in 100',
         'Xbuf ck_in ck_a ck_b ck_c vdd 0 ck_buf',
     ]
@@ -81,22 +90,29 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
 
     # One transient per code. The third edges are timed: after the wide first pulse a code's edges settle
     # over two periods, and the second edges still split by 2 ps more than settled ones at ss. Each transient
-    # stops a margin after the edge that the code before it gave, because the delay grows by a step at a time.
-    # A code far later than that finds no edge, and the sweep stops there.
+    # stops just after the falling edge that the code before it gave, because the delay grows by at most 8 ps a
+    # step. A code later than that, such as one after a coarse bit swap, runs again to the full stop.
+    measures = [
+        'let rise = -1',
+        'let fall = -1',
+        f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
+        f'meas tran fall trig v(ck_in) val={half} fall=3 targ v(ckd) val={half} fall=3',
+    ]
     lines.append(f'set tstop = {TSTOP_NS}n')
     for code in codes:
         for bit in range(6):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
+        lines += [f'tran 1p $tstop 0 {max_step_ps}p', *measures]
+        lines += ['if (rise lt 0) or (fall lt 0)', 'destroy all', f'tran 1p {TSTOP_NS}n 0 {max_step_ps}p',
+                  *measures, 'end']
         lines += [
-            f'tran 1p $tstop 0 {max_step_ps}p',
-            'let rise = -1',
-            'let fall = -1',
-            f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
-            f'meas tran fall trig v(ck_in) val={half} fall=3 targ v(ckd) val={half} fall=3',
             f'echo "{code} $&rise $&fall" >> {results}',
             f'let next = {THIRD_FALL_PS}p + fall + {STOP_MARGIN_PS}p',
             'set tstop = "$&next"',
+            'if fall lt 0',
+            f'set tstop = {TSTOP_NS}n',
+            'end',
             'destroy all',
         ]
     lines += ['.endc', '.end', '']

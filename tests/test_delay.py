@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -224,7 +225,7 @@ def test_missing_netlist_raises(tmp_path):
 def test_sweep_deck_holds_only_its_codes():
     from ratetrio.delay import sweep_deck
     deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(32, 64), 'part.txt')
-    assert deck.count('tran 1p') == 32
+    assert deck.count('tran 1p $tstop ') == 32
     assert 'echo "32 ' in deck and 'echo "63 ' in deck
     assert 'echo "31 ' not in deck
     assert '>> part.txt' in deck
@@ -233,14 +234,106 @@ def test_sweep_deck_holds_only_its_codes():
 def test_sweep_deck_stops_each_code_after_the_last_edge():
     from ratetrio.delay import STOP_MARGIN_PS, TSTOP_NS, sweep_deck
     deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(4))
-    assert deck.count(f'set tstop = {TSTOP_NS}n') == 1
+    # the first code runs to the full stop
+    assert deck.split('tran 1p')[0].count(f'set tstop = {TSTOP_NS}n') == 1
     assert deck.count('tran 1p $tstop ') == 4
     assert deck.count(f'+ fall + {STOP_MARGIN_PS}p') == 4
-    # settled edges: the third of each, after the wide first pulse
-    assert deck.count('rise=3 targ v(ckd) val=0.9 rise=3') == 4
-    assert deck.count('fall=3 targ v(ckd) val=0.9 fall=3') == 4
+    # settled edges: the third of each, after the wide first pulse, in the run and in its retry
+    assert deck.count('rise=3 targ v(ckd) val=0.9 rise=3') == 2 * 4
+    assert deck.count('fall=3 targ v(ckd) val=0.9 fall=3') == 2 * 4
     # the next stop is set after the code's own result is written
     assert deck.index('echo "0 ') < deck.index('set tstop = "$&next"')
+
+
+def test_sweep_deck_runs_a_late_code_again_to_the_full_stop():
+    from ratetrio.delay import TSTOP_NS, sweep_deck
+    deck = sweep_deck('header.spice', 'cells.spice', 1.8, range(3))
+    assert deck.count('if (rise lt 0) or (fall lt 0)') == 3
+    assert deck.count(f'tran 1p {TSTOP_NS}n 0 ') == 3
+    # the retry comes before the result is written, and a code without an edge leaves the full stop
+    first = deck.split('echo "1 ')[0]
+    assert first.index(f'tran 1p {TSTOP_NS}n') < first.index('echo "0 ')
+    assert deck.count(f'if fall lt 0\nset tstop = {TSTOP_NS}n\nend') == 3
+
+
+# clock of the sweep
+
+def crossings(points, level, rising):
+    """Times (ps) at which a piecewise-linear clock crosses `level` (share of vdd) in one direction."""
+    times = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return times
+
+
+def test_clock_third_edges():
+    from ratetrio.delay import CLOCK, THIRD_FALL_PS
+    rises, falls = crossings(CLOCK, 0.5, True), crossings(CLOCK, 0.5, False)
+    assert rises[:3] == [40, 1240, 2040]
+    assert falls[:3] == [840, 1640, 2440]
+    assert falls[2] == THIRD_FALL_PS
+    # a wide first pulse, then 400 ps high in every 800 ps
+    assert falls[0] - rises[0] == 800
+    assert falls[1] - rises[1] == falls[2] - rises[2] == 400
+    assert rises[2] - rises[1] == 800
+
+
+def test_clock_source_has_every_corner():
+    from ratetrio.delay import CLOCK, clock_source
+    source = clock_source()
+    assert source.startswith('Vck ck_src 0 PWL(')
+    values = source.split('PWL(')[1].rstrip(')').split()
+    assert len(values) == 2 * len(CLOCK)
+    assert values[:6] == ['0p', '0', '20p', '0', '60p', '{vdd}']
+    times = [int(value.rstrip('p')) for value in values[::2]]
+    assert times == sorted(times)
+
+
+# whole sweep on a stand-in line of ideal delays
+
+def shifted_clock(name, delay_ps):
+    """B source that repeats the sweep's clock `delay_ps` later."""
+    from ratetrio.delay import CLOCK
+    points = ', '.join(f'{time_ps + delay_ps}p, {"{vdd}" if level else 0}' for time_ps, level in CLOCK)
+    return f'{name} {name.lower()}_out vss V = pwl(time, 0, 0, {points})'
+
+
+def stand_in_cells():
+    # ck_buf without load, delay_mux the clock again 1 ns later (1.5 ns with c5 set), its rising edges 100 ps later
+    return '\n'.join([
+        '* stand-in cells',
+        '.subckt ck_buf ck_in ck_a ck_b ck_c vdd vss',
+        'Ra ck_a vss 1k',
+        'Rb ck_b vss 1k',
+        'Rc ck_c vss 1k',
+        '.ends',
+        '.subckt delay_mux ck_in c0 c1 c2 c3 c4 c5 up_e up_o dn_e dn_o up_main up_post dn_main dn_post ckd vdd vss',
+        shifted_clock('Bshort', 1000),
+        shifted_clock('Blong', 1500),
+        shifted_clock('Bshortlate', 1100),
+        shifted_clock('Blonglate', 1600),
+        'Bout ckd vss V = v(c5) > 0.9 ? min(v(blong_out), v(blonglate_out)) : min(v(bshort_out), v(bshortlate_out))',
+        *[f'R{name} {name} vss 1k' for name in ('up_main', 'up_post', 'dn_main', 'dn_post')],
+        '.ends',
+        '',
+    ])
+
+
+@pytest.mark.skipif(shutil.which('ngspice') is None, reason='needs ngspice')
+@pytest.mark.parametrize('parts', [1, 2])
+def test_sweep_of_a_stand_in_line(tmp_path, parts):
+    from ratetrio.delay import sweep
+    header = tmp_path / 'header.spice'
+    header.write_text('* stand-in header\n.param vdd=1.8\n')
+    cells = tmp_path / 'cells.spice'
+    cells.write_text(stand_in_cells())
+    # In one part, code 32 comes 500 ps after code 31 and needs the run to the full stop.
+    delays = sweep(header, cells, tmp_path / 'work', 1.8, parts=parts)
+    for code in range(CODES):
+        line = 1000 if code < 32 else 1500
+        assert delays.rise[code] == pytest.approx(line + 100, abs=1)
+        assert delays.fall[code] == pytest.approx(line, abs=1)
 
 
 # stored tables of the logic bench and the netlists they came from
