@@ -133,10 +133,11 @@ measured on its own (``doc/failures/lane-parse-time.rst``).
 In the clean-clone run of commit ad88fb6 the transistor lane took 1540, 1185 and 1601 CPU s at tt, ss and ff
 and peaked at 3015, 3014 and 3015 MB, within the project's budget of 30 CPU minutes and 3.5 GB a corner. The
 block runs before it (replica leg, delay sweep and three pulse runs) took 381, 315 and 317 CPU s, so the
-whole bench took 32, 25 and 32 CPU minutes. The delay sweep stops each code's transient 400 ps after the edge
-of the code before, which took its CPU time from 205 s to 142 s at tt with the same table to the last digit
-(``signoff sim`` runs recorded in commit f770534), and its 64 codes run as two processes at once. The pulse
-runs use the lane's 20 ps step limit and run at once with the sweep.
+whole bench took 32, 25 and 32 CPU minutes. The delay sweep stops each code's transient shortly after the edge
+of the code before. A stop 400 ps after it took the sweep's CPU time from 205 s to 142 s at tt with the same
+table to the last digit (``signoff sim`` runs recorded in commit f770534), and the stop is now 50 ps after it
+(failure note on the delay sweep's CPU time). Its 64 codes run as two processes at once. The pulse runs use
+the lane's 20 ps step limit and run at once with the sweep.
 
 The far end's receivers and phase detector are behavioural sources that draw no current from the pads, and
 their slicers are 1 mV wide, so every crossing of a pair forced short steps on the whole lane. The lane deck

@@ -12,4 +12,7 @@ The 10 ps step limit moved single codes by up to 0.46 ps at ff against runs with
 stayed within 0.02 ps there (codes 0, 1, 55 and 63).
 
 The sweep now times the third rising and falling edges with a 5 ps limit. Each code runs about 1.2 ns
-longer, and the bench takes about three times its CPU time of before (484 to 517 s a corner).
+longer, and the bench takes about three times its CPU time of before (484 to 517 s a corner). The third
+edges have not settled all the way. At ss the rising delay of code 0 was 0.17 ps shorter on the fourth edge
+and 0.64 ps shorter on the tenth, while code 63 stayed within 0.05 ps (failure note on the delay sweep's CPU
+time).
