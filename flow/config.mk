@@ -41,6 +41,7 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)post_grt.tcl
+export TRIO_FLOW_DIR = $(FLOW_DIR)
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)post_drt.tcl

@@ -101,6 +101,74 @@ def corner_slacks(text, corner):
     return worst['setup'], worst['hold']
 
 
+def exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop=1, dbu=1000):
+    """Gates that a detailed route may leave over a side-area antenna ratio, from a net's route guides.
+
+    boxes are (level, x0, y0, x1, y1) guides in database units, gates (name, (x0, y0, x1, y1), area in um2)
+    with the pin's outline, protectors the outlines of the driver and diode pins, and thickness the metal
+    thickness in um by routing level. A pin that touches a guide is taken to join it. Pins sit on
+    the levels up to the lowest one in thickness, which are not judged. A guide on a higher level that
+    spans at most hop gcells is taken as part of the level below. Returns (level, ratio, gate names) for
+    every group of gates whose metal on one level is over the limit.
+    """
+    if gcell <= 0 or dbu <= 0 or hop < 0 or not thickness:
+        raise FlowError(f'gcell {gcell}, hop {hop}, dbu {dbu} and thickness {thickness!r} must be given')
+    pin_level = min(thickness)
+    for box in boxes:
+        if len(box) != 5 or box[1] >= box[3] or box[2] >= box[4]:
+            raise FlowError(f'garbled guide {box!r}')
+    for gate in gates:
+        if len(gate) != 3 or len(gate[1]) != 4 or not gate[2] > 0:
+            raise FlowError(f'garbled gate {gate!r}')
+
+    def span(box):
+        return max(box[3] - box[1], box[4] - box[2]) - gcell
+
+    def touch(first, second):
+        return (abs(first[0] - second[0]) <= 1 and first[1] < second[3] and second[1] < first[3]
+                and first[2] < second[4] and second[2] < first[4])
+
+    def holds(box, pin):
+        return box[0] <= pin_level and box[1] <= pin[2] and pin[0] <= box[3] and box[2] <= pin[3] and pin[1] <= box[4]
+
+    found = []
+    for level in sorted({box[0] for box in boxes if box[0] >= pin_level}):
+        if level not in thickness:
+            raise FlowError(f'no metal thickness for level {level}')
+
+        # The detailed router can leave out a short hop on a higher layer and stay on this one, so such
+        # hops join the metal below them.
+        usable = [box for box in boxes if box[0] <= level or span(box) <= hop * gcell]
+        parent = list(range(len(usable)))
+
+        def root(index):
+            while parent[index] != index:
+                parent[index] = parent[parent[index]]
+                index = parent[index]
+            return index
+
+        for first in range(len(usable)):
+            for second in range(first):
+                if touch(usable[first], usable[second]):
+                    parent[root(first)] = root(second)
+        groups = {}
+        for index, box in enumerate(usable):
+            groups.setdefault(root(index), []).append(box)
+
+        for members in groups.values():
+            if any(holds(box, pin) for box in members for pin in protectors):
+                continue
+            names = [name for name, pin, _ in gates if any(holds(box, pin) for box in members)]
+            area = sum(gate[2] for gate in gates if gate[0] in names)
+            if not names:
+                continue
+            length = sum(span(box) for box in members if box[0] == level and span(box) > 0) / dbu
+            ratio = 2 * length * thickness[level] / area
+            if ratio > limit:
+                found.append((level, ratio, names))
+    return found
+
+
 def _cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
