@@ -70,12 +70,19 @@ Pin access is computed once, in global routing, which keeps the access points up
 repairs. The detailed router takes them from the database (``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``).
 Antennas are repaired with diodes only, and with a 10 % margin on the ratio, right after global routing
 (``flow/post_grt.tcl``), in place of the flow's own repair, which mostly moved long runs to another layer
-that the detailed router did not keep. Diodes put in after detailed routing would have no access points,
-so the flow's antenna loop there is switched off too, and ``flow/post_drt.tcl`` runs the same loop with a
-routing pass that computes access points afresh. It costs about 6 CPU minutes, but only when a net is
-still over an antenna ratio after detailed routing. On the RTL of commit 0aa20bb one net is, the one from the
-repair buffer ``wire671`` to an ``o22ai_1`` input, which global routing's repair could not fix with diodes
-(GRT-0243). The pass puts one diode on it and took 386 s of the 1400 CPU seconds in the one-thread run below.
+that the detailed router did not keep. That repair judges each net by its global route, which sometimes
+reaches a gate through a short hop on a higher layer. The detailed router often leaves such a hop out and
+stays on the lower layer, and the gate then sees lower metal that the repair saw joined to it only at the
+higher layer, together with the driver. The same step therefore runs ``flow/antenna_guard.py`` on the route
+guides. It takes every guide on a higher layer that spans at most two gcells as part of the layer below, and
+puts a diode beside each gate whose metal on one layer then reaches neither the driver nor a diode and
+exceeds a side-area ratio of 360 (the rule's 400 less the same margin).
+
+Diodes put in after detailed routing would have no access points, so the flow's antenna loop there is
+switched off too, and ``flow/post_drt.tcl`` runs the same loop with a routing pass that computes access
+points afresh. It costs 6 to 8 CPU minutes, only when a net is still over an antenna ratio after detailed
+routing, and stays as the safety net. Until the guard was added, it ran in every bench run for one net (the
+failure note on the antenna repair).
 
 Timing at each corner
 ---------------------
@@ -119,8 +126,10 @@ note on the missed ``ck125`` paths.
 .. image:: plots/flow_trio_tx_ctrl.png
    :width: 60 %
 
-The picture shows metal 1 to 5 of the final GDS of that run (``$PYTHON_EXE flow/plot.py RUN_FOLDER``,
-KLayout, with the ``orfs`` folder as ``RUN_FOLDER``). The steps took the following CPU time in that run:
+The picture shows metal 1 to 5 of the final GDS of the bench run with the antenna guard on this branch
+before merge, whose figures are given at the end of this section (``$PYTHON_EXE flow/plot.py RUN_FOLDER``,
+KLayout, with the ``orfs`` folder as ``RUN_FOLDER``). The steps took the following CPU time in the
+clean-clone run of 0aa20bb:
 
 =================================== ======== ====================================================
 Step                                CPU (s)  Where it goes
@@ -160,6 +169,33 @@ One thread needs the least CPU time. The routing step (``5_2_route`` with the an
 seconds on one thread and 1032 on four, global routing 247 and 271. Its wall time of 1916 s on a shared core
 is within the 34 minutes that each transistor lane bench took in the clean-clone run, so a sign-off run on
 8 cores should not get longer, but no clean-clone run has checked that yet.
+
+The antenna guard after global routing took the pass after detailed routing out of the bench. We ran bench
+``flow`` (``signoff sim``, one thread, one shared core) on this branch before merge, first without the guard
+(commit 63c4951, the same RTL and settings as 0aa20bb) and then with it, one run after the other:
+
+=============================== ============ ============ ==========================================
+Figure                          without      with guard   Note
+=============================== ============ ============ ==========================================
+``route_violations``            0            0
+``antenna_nets``                0            0            after the pass, and with no pass
+``setup_slack_slow_ns``         0.1347       0.1320
+``hold_slack_slow_ns``          0.3113       0.3105
+``setup_slack_fast_ns``         1.4821       1.4817
+``hold_slack_fast_ns``          0.1101       0.1099
+``cells``                       7481         7482         28 and 29 diodes
+``area_um2``                    61129        61131
+``cpu_seconds``                 1529         1131
+``wall_seconds``                1550         1137
+global routing (CPU s)          250          244          the guard about 6 s of it
+routing step (CPU s)            1060         634          of it 467 and 17 s (wall) after the router
+=============================== ============ ============ ==========================================
+
+The guard put diodes on ``net670`` and ``net542`` (ratios 446 and 491 in its model), and no net was over a
+ratio after detailed routing, which took four iterations (1232, 135, 108 and 0 violations) against five
+before. The block is legalised again around the two diodes, so every route can move, and the slow setup
+slack came out 2.7 ps lower. A run in between, which folded only hops of one gcell, guarded ``net670``
+alone, and the pass after detailed routing then repaired ``net542`` (1415 CPU s).
 
 What is not done
 ----------------

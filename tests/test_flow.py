@@ -134,6 +134,7 @@ def test_gates_of_a_group_share_the_metal(first, second):
 def test_diode_or_driver_in_the_group_protects_it():
     gates = [('g/A', pin(500), 0.04)]
     assert flow.exposed_gates(long_run(0), gates, [pin(20500), pin(700)], GCELL, THICKNESS, 300) == []
+    assert flow.exposed_gates(long_run(0), gates, [pin(20500), pin(1000)], GCELL, THICKNESS, 300) == []
     assert flow.exposed_gates(long_run(0), gates, [pin(10500)], GCELL, THICKNESS, 300) != []
 
 
