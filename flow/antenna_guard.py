@@ -14,7 +14,7 @@ from ratetrio.flow import exposed_gates  # noqa: E402
 THICKNESS = {'met1': 0.35, 'met2': 0.35, 'met3': 0.8, 'met4': 0.8, 'met5': 1.2}
 
 
-def net_exposure(net, gcell, limit, hop, thickness):
+def net_exposure(net, gcell, limit, hop, thickness, dbu):
     boxes = []
     for guide in net.getGuides():
         box = guide.getBox()
@@ -33,13 +33,16 @@ def net_exposure(net, gcell, limit, hop, thickness):
                 gates.append((name, pin, area))
     if not gates or not boxes:
         return []
-    return exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop)
+    return exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop, dbu)
 
 
 def main():
     if len(sys.argv) != 5:
         print('usage: openroad -python -exit flow/antenna_guard.py ODB LIMIT HOP OUT', file=sys.stderr)
         return 2
+    if not Path(sys.argv[1]).is_file():
+        print(f'antenna guard: no database {sys.argv[1]}', file=sys.stderr)
+        return 1
     database = odb.read_db(odb.dbDatabase.create(), sys.argv[1])
     block = database.getChip().getBlock()
     grid = block.getGCellGrid()
@@ -55,7 +58,8 @@ def main():
         if net.getSigType() in ('POWER', 'GROUND'):
             continue
         seen = set()
-        for level, ratio, names in net_exposure(net, gcell, limit, hop, thickness):
+        exposed = net_exposure(net, gcell, limit, hop, thickness, block.getDbUnitsPerMicron())
+        for level, ratio, names in exposed:
             if names[0] in seen:
                 continue
             seen.add(names[0])

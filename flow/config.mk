@@ -37,7 +37,8 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # Global routing gets little of met1, so horizontal runs go to met3 (flow/fastroute.tcl). The
 # detailed router takes the access points that global routing computed and kept up to date,
 # because computing them again costs about five CPU minutes. Both antenna repairs are therefore
-# our own (flow/post_grt.tcl with diodes, flow/post_drt.tcl only when a net is left over).
+# our own (flow/post_grt.tcl with diodes and flow/antenna_guard.py, flow/post_drt.tcl only when a
+# net is left over).
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)post_grt.tcl

@@ -106,10 +106,10 @@ def exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop=1, dbu=
 
     boxes are (level, x0, y0, x1, y1) guides in database units, gates (name, (x0, y0, x1, y1), area in um2)
     with the pin's outline, protectors the outlines of the driver and diode pins, and thickness the metal
-    thickness in um by routing level. A pin that touches a guide is taken to join it. Pins sit on
-    the levels up to the lowest one in thickness, which are not judged. A guide on a higher level that
-    spans at most hop gcells is taken as part of the level below. Returns (level, ratio, gate names) for
-    every group of gates whose metal on one level is over the limit.
+    thickness in um by routing level. A pin joins every guide that its outline touches on the levels up to
+    the lowest one in thickness. A guide on a higher level that spans at most hop gcells is taken as part
+    of the level below. Returns (level, ratio, gate names) for every group of gates whose metal on one
+    level is over the limit.
     """
     if gcell <= 0 or dbu <= 0 or hop < 0 or not thickness:
         raise FlowError(f'gcell {gcell}, hop {hop}, dbu {dbu} and thickness {thickness!r} must be given')
@@ -129,7 +129,8 @@ def exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop=1, dbu=
                 and first[2] < second[4] and second[2] < first[4])
 
     def holds(box, pin):
-        return box[0] <= pin_level and box[1] <= pin[2] and pin[0] <= box[3] and box[2] <= pin[3] and pin[1] <= box[4]
+        return (box[0] <= pin_level and box[1] <= pin[2] and pin[0] <= box[3]
+                and box[2] <= pin[3] and pin[1] <= box[4])
 
     found = []
     for level in sorted({box[0] for box in boxes if box[0] >= pin_level}):
@@ -159,9 +160,9 @@ def exposed_gates(boxes, gates, protectors, gcell, thickness, limit, hop=1, dbu=
             if any(holds(box, pin) for box in members for pin in protectors):
                 continue
             names = [name for name, pin, _ in gates if any(holds(box, pin) for box in members)]
-            area = sum(gate[2] for gate in gates if gate[0] in names)
             if not names:
                 continue
+            area = sum(gate[2] for gate in gates if gate[0] in names)
             length = sum(span(box) for box in members if box[0] == level and span(box) > 0) / dbu
             ratio = 2 * length * thickness[level] / area
             if ratio > limit:
