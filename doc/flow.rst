@@ -195,7 +195,8 @@ The guard put diodes on ``net670`` and ``net542`` (ratios 446 and 491 in its mod
 ratio after detailed routing, which took four iterations (1232, 135, 108 and 0 violations) against five
 before. The block is legalised again around the two diodes, so every route can move, and the slow setup
 slack came out 2.7 ps lower. A run in between, which folded only hops of one gcell, guarded ``net670``
-alone, and the pass after detailed routing then repaired ``net542`` (1415 CPU s).
+alone, and the pass after detailed routing then repaired ``net542`` (1415 CPU s). A second run with the
+guard, of commit 7e3a67a, gave the same figures and router iterations in 1117 CPU s and 1120 s of wall time.
 
 What is not done
 ----------------
