@@ -1,19 +1,21 @@
-* delay_mux bit order: single ones through both retimes, post one UI after main
+* delay_mux bit order: single ones through ser5 and both retimes, post one UI after main
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
+.include build/xschem/ser5.spice
 .include build/xschem/ck_buf.spice
 .include build/xschem/retime.spice
 .include build/xschem/delay_mux.spice
 .include build/xschem/ck_rep.spice
 
-* shift: clock_shift_ps of the lane's replica run at tt for these netlists, so ckr rises mid-bit
-.param ui=800p edge=40p shift=188.9p t0=1.6n
+* ck_in_delay: ck rises this long after every ph0 rise, at every corner (the fixed clock relation)
+* t0: first ph0 rise, so that the first word is loaded on ph3 at 3.2 ns
+.param ui=800p edge=40p ck_in_delay=662p t0=0.8n
 
-* supplies and wire clock, falling at k*ui
+* supplies and wire clock
 Vvdd vdd 0 {vdd}
-Vck ck_s 0 PULSE(0 {vdd} {ui/2-edge/2+shift} {edge} {edge} {ui/2-edge} {ui})
+Vck ck_s 0 PULSE(0 {vdd} {t0-ui+ck_in_delay-edge/2} {edge} {edge} {ui/2-edge} {ui})
 Rck ck_s ck 100
 Xbuf ck ck_a ck_b ck_c vdd 0 ck_buf
 
@@ -24,22 +26,42 @@ Xrep ck_b ckr vdd 0 ck_rep
 * eight more retime clocks and 45 fF of wire on ckr
 Cckr ckr 0 150f
 
-* ser5 streams, a single one in bit 2 (up_e), 4 (up_o), 6 (dn_e) and 8 (dn_o), two periods late
-* The latches hold start-up values until ckr and ckd run, so pulses are counted from 4 ns.
-Vue ue_s 0 PWL(0 0 {t0+2*ui-edge/2} 0 {t0+2*ui+edge/2} {vdd} {t0+3*ui-edge/2} {vdd} {t0+3*ui+edge/2} 0)
-Vuo uo_s 0 PWL(0 0 {t0+4*ui-edge/2} 0 {t0+4*ui+edge/2} {vdd} {t0+5*ui-edge/2} {vdd} {t0+5*ui+edge/2} 0)
-Vde de_s 0 PWL(0 0 {t0+6*ui-edge/2} 0 {t0+6*ui+edge/2} {vdd} {t0+7*ui-edge/2} {vdd} {t0+7*ui+edge/2} 0)
-Vdo do_s 0 PWL(0 0 {t0+8*ui-edge/2} 0 {t0+8*ui+edge/2} {vdd} {t0+9*ui-edge/2} {vdd} {t0+9*ui+edge/2} 0)
-Rue ue_s ue_d 500
-Ruo uo_s uo_d 500
-Rde de_s de_d 500
-Rdo do_s do_d 500
+* phases, with the phase inputs of the other eight ser5s of a lane by their charge at tt
+Vph0 ph0_s 0 PULSE(0 {vdd} {t0-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph1 ph1_s 0 PULSE(0 {vdd} {t0+ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph2 ph2_s 0 PULSE(0 {vdd} {t0+2*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph3 ph3_s 0 PULSE(0 {vdd} {t0+3*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Vph4 ph4_s 0 PULSE(0 {vdd} {t0+4*ui-edge/2} {edge} {edge} {ui-edge} {5*ui})
+Rph0 ph0_s ph0 100
+Rph1 ph1_s ph1 100
+Rph2 ph2_s ph2 100
+Rph3 ph3_s ph3 100
+Rph4 ph4_s ph4 100
+Cph0 ph0 0 32f
+Cph1 ph1 0 32f
+Cph2 ph2 0 32f
+Cph3 ph3 0 64f
+Cph4 ph4 0 32f
+
+* The first word is all zeros and flushes the ser5 start-up state. The second word, loaded at 7.2 ns and
+* launched 1.8 ns before, holds a single one on each stream: rail bits 0 (up E), 2 (down E), 5 (up O)
+* and 7 (down O), so each rail's O leaves two periods and one UI after its E.
+Vone one_s 0 PWL(0 0 {t0+8*ui-1.8n-edge/2} 0 {t0+8*ui-1.8n+edge/2} {vdd}
++ {t0+13*ui-1.8n-edge/2} {vdd} {t0+13*ui-1.8n+edge/2} 0)
+Rue one_s ue_d 500
+Rde one_s de_d 500
+Ruo one_s uo_d 500
+Rdo one_s do_d 500
+Xser_ue ue_d 0 0 0 0 ph0 ph1 ph2 ph3 ph4 ue_s vdd 0 ser5
+Xser_de 0 de_d 0 0 0 ph0 ph1 ph2 ph3 ph4 de_s vdd 0 ser5
+Xser_uo 0 0 uo_d 0 0 ph0 ph1 ph2 ph3 ph4 uo_s vdd 0 ser5
+Xser_do 0 0 0 do_d 0 ph0 ph1 ph2 ph3 ph4 do_s vdd 0 ser5
 
 * retime on the replica clock, then on ckd, as in the lane
-X1ue ue_d ckr ue_1 vdd 0 retime
-X1uo uo_d ckr uo_1 vdd 0 retime
-X1de de_d ckr de_1 vdd 0 retime
-X1do do_d ckr do_1 vdd 0 retime
+X1ue ue_s ckr ue_1 vdd 0 retime
+X1uo uo_s ckr uo_1 vdd 0 retime
+X1de de_s ckr de_1 vdd 0 retime
+X1do do_s ckr do_1 vdd 0 retime
 X2ue ue_1 ckd up_e vdd 0 retime
 X2uo uo_1 ckd up_o vdd 0 retime
 X2de de_1 ckd dn_e vdd 0 retime
@@ -71,26 +93,30 @@ Cdn_post dn_post 0 17f
 set num_threads=1
 save v(up_main) v(up_post) v(dn_main) v(dn_post) v(ckd)
 
+* codes and timing at the corner's own supply
+let supply = @vvdd[dc]
+let vh = supply / 2
+
 foreach code 0 32 63
   let bits = $code
   let k = 0
   while k < 6
     let b = floor(bits / 2)
-    let level = (bits - 2 * b) * 1.8
+    let level = (bits - 2 * b) * supply
     alter vc$&k dc = $&level
     let bits = b
     let k = k + 1
   end
-  tran 1p 11.6n 0 2p
+  tran 1p 14.4n 0 2p
 
   foreach rail up dn
     foreach out main post
-      * count the pulses after start-up, a lone one per input gives exactly two
+      * count the pulses after the second load, a lone one per input gives exactly two
       let n = 0
       let k = 1
       while k <= 4
         let t = -1
-        meas tran t when v({$rail}_{$out})=0.9 rise=$&k td=4n
+        meas tran t when v({$rail}_{$out})=$&vh rise=$&k td=7.2n
         if t > 0
           let n = n + 1
         end
@@ -101,10 +127,10 @@ foreach code 0 32 63
       let f1 = -1
       let r2 = -1
       let f2 = -1
-      meas tran r1 when v({$rail}_{$out})=0.9 rise=1 td=4n
-      meas tran f1 when v({$rail}_{$out})=0.9 fall=1 td=4n
-      meas tran r2 when v({$rail}_{$out})=0.9 rise=2 td=4n
-      meas tran f2 when v({$rail}_{$out})=0.9 fall=2 td=4n
+      meas tran r1 when v({$rail}_{$out})=$&vh rise=1 td=7.2n
+      meas tran f1 when v({$rail}_{$out})=$&vh fall=1 td=7.2n
+      meas tran r2 when v({$rail}_{$out})=$&vh rise=2 td=7.2n
+      meas tran f2 when v({$rail}_{$out})=$&vh fall=2 td=7.2n
       let {$out}_r1 = r1
       let {$out}_f1 = f1
       let {$out}_r2 = r2

@@ -123,7 +123,10 @@ let nbits = length(sent)
 let t0 = 1.6n
 let tck = 800p
 let ui = 400p
-let vh = 0.9
+
+* codes and timing at the corner's own supply
+let supply = @vvdd[dc]
+let vh = supply / 2
 
 * rail bit 0 leaves its ser5 at the first ph3 rise, and the run ends 7 UI after the last bit has left
 let tload = t0 + 3*tck
@@ -134,7 +137,7 @@ foreach code 0 32 63
   let k = 0
   while k < 6
     let b = floor(bits / 2)
-    let vc = (bits - 2 * b) * 1.8
+    let vc = (bits - 2 * b) * supply
     alter vc$&k dc = $&vc
     let bits = b
     let k = k + 1

@@ -11,7 +11,7 @@
 
 * ck_in_delay: ck rises this long after every ph0 rise, at every corner (the fixed clock relation)
 * t0: first ph0 rise, so that the first word is loaded on ph3 at 3.2 ns
-.param ui=800p edge=40p dbuf=118p ck_in_delay=662p t0=0.8n
+.param ui=800p edge=40p ck_in_delay=662p t0=0.8n
 
 * supplies and wire clock
 Vvdd vdd 0 {vdd}
@@ -87,87 +87,172 @@ Cup_post up_post 0 17f
 Cdn_main dn_main 0 47f
 Cdn_post dn_post 0 17f
 
-* Retime setup and hold found by moving the data edge, on wire C's clock at its second rise.
-* Setup flops see a rising d, hold flops a d that was high and falls near the edge.
-.param tb={ck_in_delay+ui+dbuf}
-Vs0 s0 0 PWL(0 0 {tb-60p-edge/2} 0 {tb-60p+edge/2} {vdd})
-Vs1 s1 0 PWL(0 0 {tb-40p-edge/2} 0 {tb-40p+edge/2} {vdd})
-Vs2 s2 0 PWL(0 0 {tb-20p-edge/2} 0 {tb-20p+edge/2} {vdd})
-Vs3 s3 0 PWL(0 0 {tb-10p-edge/2} 0 {tb-10p+edge/2} {vdd})
-Vs4 s4 0 PWL(0 0 {tb-edge/2} 0 {tb+edge/2} {vdd})
-Vs5 s5 0 PWL(0 0 {tb+10p-edge/2} 0 {tb+10p+edge/2} {vdd})
-Vh0 h0 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-40p-edge/2} {vdd} {tb-40p+edge/2} 0)
-Vh1 h1 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-20p-edge/2} {vdd} {tb-20p+edge/2} 0)
-Vh2 h2 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-10p-edge/2} {vdd} {tb-10p+edge/2} 0)
-Vh3 h3 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb-edge/2} {vdd} {tb+edge/2} 0)
-Vh4 h4 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+20p-edge/2} {vdd} {tb+20p+edge/2} 0)
-Vh5 h5 0 PWL(0 0 {tb-500p} 0 {tb-460p} {vdd} {tb+40p-edge/2} {vdd} {tb+40p+edge/2} 0)
+* Retime setup and hold found by moving the data edge, on wire C's clock at its second rise. Setup flops
+* see a rising d, hold flops a d that was high and falls near the edge. The sources are placed in the
+* control section from the second rise of ck_c measured in a first run, because ck_c's delay depends on the
+* flops' own clock load.
+Vs0 s0 0 PWL(0 0 1 0)
+Vs1 s1 0 PWL(0 0 1 0)
+Vs2 s2 0 PWL(0 0 1 0)
+Vs3 s3 0 PWL(0 0 1 0)
+Vs4 s4 0 PWL(0 0 1 0)
+Vs5 s5 0 PWL(0 0 1 0)
+Vs6 s6 0 PWL(0 0 1 0)
+Vs7 s7 0 PWL(0 0 1 0)
+Vh0 h0 0 PWL(0 0 1 0)
+Vh1 h1 0 PWL(0 0 1 0)
+Vh2 h2 0 PWL(0 0 1 0)
+Vh3 h3 0 PWL(0 0 1 0)
+Vh4 h4 0 PWL(0 0 1 0)
+Vh5 h5 0 PWL(0 0 1 0)
+Vh6 h6 0 PWL(0 0 1 0)
+Vh7 h7 0 PWL(0 0 1 0)
 XS0 s0 ck_c qs0 vdd 0 retime
 XS1 s1 ck_c qs1 vdd 0 retime
 XS2 s2 ck_c qs2 vdd 0 retime
 XS3 s3 ck_c qs3 vdd 0 retime
 XS4 s4 ck_c qs4 vdd 0 retime
 XS5 s5 ck_c qs5 vdd 0 retime
+XS6 s6 ck_c qs6 vdd 0 retime
+XS7 s7 ck_c qs7 vdd 0 retime
 XH0 h0 ck_c qh0 vdd 0 retime
 XH1 h1 ck_c qh1 vdd 0 retime
 XH2 h2 ck_c qh2 vdd 0 retime
 XH3 h3 ck_c qh3 vdd 0 retime
 XH4 h4 ck_c qh4 vdd 0 retime
 XH5 h5 ck_c qh5 vdd 0 retime
+XH6 h6 ck_c qh6 vdd 0 retime
+XH7 h7 ck_c qh7 vdd 0 retime
 
 .control
 set num_threads=1
+
+* codes and timing at the corner's own supply
+let supply = @vvdd[dc]
+let vh = supply / 2
+let edge = 40p
+compose setup_offsets values 110p 95p 80p 70p 60p 50p 40p 25p
+compose hold_offsets values (-40p) (-25p) (-15p) (-5p) 5p 15p 25p 40p
+
+* second rise of ck_c at the flops, from a first run at code 0
+tran 1p 2.6n 0 2p
+let tb = -1
+let tsrc = -1
+let tpin = -1
+meas tran tb when v(ck_c)=$&vh rise=2
+meas tran tsrc when v(ck_s)=$&vh rise=2
+meas tran tpin when v(ck)=$&vh rise=2
+let x = (tb - tsrc) * 1e12
+echo "ck_c_after_source_ps = $&x"
+let x = (tb - tpin) * 1e12
+echo "ck_c_after_pin_ps = $&x"
+set tb = "$&tb"
+destroy all
+
+* setup flops rise the given time before that rise, hold flops fall the given time after it
+let k = 0
+while k < 8
+  let t1 = $tb - setup_offsets[k] - edge / 2
+  let t2 = t1 + edge
+  set i = "$&k"
+  alter @vs{$i}[pwl] = [ 0 0 $&t1 0 $&t2 $&supply ]
+  let t1 = $tb + hold_offsets[k] - edge / 2
+  let t2 = t1 + edge
+  let t3 = $tb - 500p
+  let t4 = t3 + edge
+  alter @vh{$i}[pwl] = [ 0 0 $&t3 0 $&t4 $&supply $&t1 $&supply $&t2 0 ]
+  let k = k + 1
+end
 
 foreach code 0 32 63
   let bits = $code
   let k = 0
   while k < 6
     let b = floor(bits / 2)
-    let level = (bits - 2 * b) * 1.8
+    let level = (bits - 2 * b) * supply
     alter vc$&k dc = $&level
     let bits = b
     let k = k + 1
   end
-  tran 1p 8n 0 2p
+  tran 1p 9.2n 0 2p
+  let missing = 0
 
   * retime setup and hold requirement, once
   if $code = 0
-    meas tran tb when v(ck_c)=0.9 rise=2
-    let after = tb + 300p
-    let setup_req = 1
-    let hold_req = 1
-    foreach i 0 1 2 3 4 5
-      meas tran td when v(s$i)=0.9 rise=1
+    let tr = -1
+    meas tran tr when v(ck_c)=$&vh rise=2
+    let x = (tr - $tb) * 1e12
+    echo "ck_c_moved_ps = $&x"
+    let after = tr + 300p
+    let setup_req = 1e6
+    let hold_req = 1e6
+    let setup_first = 0
+    let setup_last = 0
+    let hold_first = 0
+    let hold_last = 0
+    foreach i 0 1 2 3 4 5 6 7
+      let td = -1
+      meas tran td when v(s$i)=$&vh rise=1
       meas tran q find v(qs$i) at=$&after
-      let offset = (tb - td) * 1e12
-      if q > 0.9
+      if td < 0
+        let missing = missing + 1
+      end
+      let offset = (tr - td) * 1e12
+      let taken = 0
+      if q > vh
         let setup_req = offset
+        let taken = 1
+      end
+      if $i = 0
+        let setup_first = taken
+      end
+      if $i = 7
+        let setup_last = taken
       end
       echo "retime_setup_offset{$i}_ps = $&offset"
-      echo "retime_setup_captured{$i} = $&q"
+      echo "retime_setup_captured{$i} = $&taken"
     end
-    foreach i 5 4 3 2 1 0
-      meas tran td when v(h$i)=0.9 fall=1
+    foreach i 7 6 5 4 3 2 1 0
+      let td = -1
+      meas tran td when v(h$i)=$&vh fall=1
       meas tran q find v(qh$i) at=$&after
-      let offset = (td - tb) * 1e12
-      if q > 0.9
+      if td < 0
+        let missing = missing + 1
+      end
+      let offset = (td - tr) * 1e12
+      let kept = 0
+      if q > vh
         let hold_req = offset
+        let kept = 1
+      end
+      if $i = 7
+        let hold_last = kept
+      end
+      if $i = 0
+        let hold_first = kept
       end
       echo "retime_hold_offset{$i}_ps = $&offset"
+      echo "retime_hold_kept{$i} = $&kept"
     end
+
+    * Each requirement lies inside its offsets only when the widest offset passes and the narrowest fails.
+    let resolved = setup_first * (1 - setup_last)
+    echo "retime_setup_resolved = $&resolved"
     echo "retime_setup_req_ps = $&setup_req"
+    let resolved = hold_last * (1 - hold_first)
+    echo "retime_hold_resolved = $&resolved"
     echo "retime_hold_req_ps = $&hold_req"
   end
 
   * hand-over: ue_1 launched on ckr, sampled by ckd at its pin
   * The first ckd rise after 5.6 ns, when the first retimes have run on ser5 bits for at least two periods.
   let tcap = -1
-  meas tran tcap when v(ckd)=0.9 rise=1 td=5.6n
+  meas tran tcap when v(ckd)=$&vh rise=1 td=5.6n
   let tprev = tcap - 800p
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(ue_1)=0.9 cross=1 td=$&tprev
-  meas tran t2 when v(ue_1)=0.9 cross=1 td=$&tcap
+  meas tran t1 when v(ue_1)=$&vh cross=1 td=$&tprev
+  meas tran t2 when v(ue_1)=$&vh cross=1 td=$&tcap
   let x = (tcap - t1) * 1e12
   echo "c{$code}_handover_setup_ps = $&x"
   let x = (t2 - tcap) * 1e12
@@ -178,8 +263,8 @@ foreach code 0 32 63
   let tnear = tcap - 200p
   let tb1 = -1
   let tl1 = -1
-  meas tran tb1 when v(xdm.ckdb)=0.9 fall=1 td=$&tnear
-  meas tran tl1 when v(xdm.ckdl)=0.9 rise=1 td=$&tnear
+  meas tran tb1 when v(xdm.ckdb)=$&vh fall=1 td=$&tnear
+  meas tran tl1 when v(xdm.ckdl)=$&vh rise=1 td=$&tnear
   let tclose = tl1
   if tb1 > tl1
     let tclose = tb1
@@ -188,8 +273,8 @@ foreach code 0 32 63
   foreach node ue1 uo1 ue2
     let t1 = -1
     let t2 = -1
-    meas tran t1 when v(xdm.{$node})=0.9 cross=1 td=$&tback
-    meas tran t2 when v(xdm.{$node})=0.9 cross=1 td=$&tclose
+    meas tran t1 when v(xdm.{$node})=$&vh cross=1 td=$&tback
+    meas tran t2 when v(xdm.{$node})=$&vh cross=1 td=$&tclose
     let x = (tclose - t1) * 1e12
     echo "c{$code}_{$node}_setup_ps = $&x"
     let x = (t2 - tclose) * 1e12
@@ -198,12 +283,12 @@ foreach code 0 32 63
 
   * O_lohi closes on ckd fall while O_lo opens
   let tf = -1
-  meas tran tf when v(ckd)=0.9 fall=1 td=$&tcap
+  meas tran tf when v(ckd)=$&vh fall=1 td=$&tcap
   let tnear = tf - 200p
   let tb1 = -1
   let tl1 = -1
-  meas tran tb1 when v(xdm.ckdb)=0.9 rise=1 td=$&tnear
-  meas tran tl1 when v(xdm.ckdl)=0.9 fall=1 td=$&tnear
+  meas tran tb1 when v(xdm.ckdb)=$&vh rise=1 td=$&tnear
+  meas tran tl1 when v(xdm.ckdl)=$&vh fall=1 td=$&tnear
   let tclose = tl1
   if tb1 > tl1
     let tclose = tb1
@@ -211,8 +296,8 @@ foreach code 0 32 63
   let tback = tclose - 800p
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(xdm.uyo)=0.9 cross=1 td=$&tback
-  meas tran t2 when v(xdm.uyo)=0.9 cross=1 td=$&tclose
+  meas tran t1 when v(xdm.uyo)=$&vh cross=1 td=$&tback
+  meas tran t2 when v(xdm.uyo)=$&vh cross=1 td=$&tclose
   let x = (tclose - t1) * 1e12
   echo "c{$code}_uyo_setup_ps = $&x"
   let x = (t2 - tclose) * 1e12
@@ -220,9 +305,55 @@ foreach code 0 32 63
 
   * E reaches the main mux before the mux selects it on the next ckd fall
   let te = -1
-  meas tran te when v(xdm.ue2)=0.9 cross=1 td=$&tcap
+  meas tran te when v(xdm.ue2)=$&vh cross=1 td=$&tcap
   let x = (tclose - te) * 1e12
   echo "c{$code}_ue2_select_setup_ps = $&x"
+
+  * Bits at main, one a UI: main holds the UI that ends at each ckd edge. Both streams toggle every bit
+  * with E and O in opposite phase, so each rail's main carries 1 0 0 1 repeated, from some phase.
+  let tend = 9.2n - 50p
+  foreach rail up dn
+    let level = vector(16)
+    let nsamp = 0
+    let te = tcap + 100p
+    while nsamp < 16
+      if te > tend
+        break
+      end
+      let tn = -1
+      meas tran tn when v(ckd)=$&vh cross=1 td=$&te
+      if tn < 0
+        break
+      end
+      if tn > tend
+        break
+      end
+      meas tran vs find v({$rail}_main) at=$&tn
+      let level[nsamp] = 0
+      if vs > vh
+        let level[nsamp] = 1
+      end
+      let te = tn + 50p
+      let nsamp = nsamp + 1
+    end
+    if nsamp < 6
+      let missing = missing + 1
+    end
+    let level = level[0, nsamp - 1]
+    let errors = nsamp
+    let p = 0
+    while p < 4
+      let j = vector(nsamp) + p - 4 * floor((vector(nsamp) + p) / 4)
+      let e = floor(mean(abs(level - floor(abs(j - 1.5)))) * nsamp + 0.5)
+      if e < errors
+        let errors = e
+      end
+      let p = p + 1
+    end
+    echo "c{$code}_{$rail}_main_bits = $&nsamp"
+    echo "c{$code}_{$rail}_main_errors = $&errors"
+  end
+  echo "c{$code}_meas_missing = $&missing"
   destroy all
 end
 .endc

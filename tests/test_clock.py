@@ -296,8 +296,64 @@ def test_lane_gives_ck_in_the_fixed_delay_after_ph0():
     assert 0 <= first_rise(sources, 'ck') < first_rise(sources, 'ph0')
 
 
-@pytest.mark.parametrize('deck', ['benches/dr1_chain.sp', 'benches/retime_margin.sp'])
+BENCH_DECKS = ['benches/dr1_chain.sp', 'benches/retime_margin.sp', 'benches/delay_mux_order.sp']
+
+
+@pytest.mark.parametrize('deck', BENCH_DECKS)
 def test_bench_decks_carry_the_fixed_relation(deck):
     found = re.findall(r'^\.param .*\bck_in_delay=([0-9.]+)p\b', (ROOT / deck).read_text(), re.M)
     assert len(found) == 1, f'{deck} must give ck_in_delay once as a .param in ps'
     assert float(found[0]) == pytest.approx(clock.CK_IN_DELAY_PS, abs=0.005)
+
+
+def deck_params(text):
+    params = {}
+    for line in text.splitlines():
+        if line.startswith('.param '):
+            for name, value in re.findall(r'(\w+)=(\S+)', line):
+                params[name] = deck_value(value, params)
+    return params
+
+
+def deck_value(token, params):
+    """A number or a braced expression of a deck, with SPICE scale suffixes."""
+    expression = re.sub(r'(?<![\w.])([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum])\b',
+                        lambda match: f'({match.group(1)}*{SCALE[match.group(2)]!r})', token.strip('{}'))
+    if not re.fullmatch(r'[\w\s.+\-*/()]+', expression):
+        raise ValueError(f'not a plain expression: {token}')
+    try:
+        return eval(expression, {'__builtins__': {}}, dict(params))
+    except NameError as error:
+        raise ValueError(f'{token}: {error}') from None
+
+
+def deck_rise(text, name, params):
+    """First half-way crossing and period of a deck's PULSE source, from the deck's own parameters."""
+    lines = [line for line in text.splitlines() if line.startswith(f'V{name} ')]
+    assert len(lines) == 1, f'no single source V{name}'
+    fields = re.search(r'PULSE\(([^)]*)\)', lines[0]).group(1).split()
+    values = [deck_value(field, params) for field in fields]
+    assert values[0] == 0 and values[2] >= 0
+    return values[2] + values[3] / 2, values[6]
+
+
+@pytest.mark.parametrize('deck', BENCH_DECKS)
+def test_bench_decks_time_the_clock_from_ph0(deck):
+    text = (ROOT / deck).read_text()
+    params = deck_params(text)
+    clock_rise, clock_period = deck_rise(text, 'ck', params)
+    phase_rise, phase_period = deck_rise(text, 'ph0', params)
+    assert clock_period == pytest.approx(PERIOD) and phase_period == pytest.approx(5 * PERIOD)
+    delay = clock_rise - phase_rise - clock.CK_IN_DELAY_PS * 1e-12
+    assert wrapped(delay) == pytest.approx(0, abs=1e-15)
+
+
+def test_deck_rise_follows_the_parameters():
+    text = '.param t0=1.6n ui=800p edge=40p ck_in_delay=300p\nVck a 0 PULSE(0 {vdd} {t0-ui+ck_in_delay-edge/2} ' \
+           '{edge} {edge} {ui/2-edge} {ui})\n'
+    params = deck_params(text) | {'vdd': 1.8}
+    assert deck_rise(text, 'ck', params) == pytest.approx((1.1e-9, 800e-12), abs=1e-18)
+    with pytest.raises(ValueError, match='plain expression'):
+        deck_value('{t0 % 2}', params)
+    with pytest.raises(ValueError, match='not defined'):
+        deck_value('{tck/2}', params)
