@@ -174,7 +174,7 @@ foreach code 0 32 63
     let bits = b
     let k = k + 1
   end
-  tran 1p 9.2n 0 2p
+  tran 1p 10n 0 2p
   let missing = 0
 
   * retime setup and hold requirement, once
@@ -245,9 +245,10 @@ foreach code 0 32 63
   end
 
   * hand-over: ue_1 launched on ckr, sampled by ckd at its pin
-  * The first ckd rise after 5.6 ns, when the first retimes have run on ser5 bits for at least two periods.
+  * The first ckd rise after 6.4 ns. At ss and code 63 the latch inputs first toggle about 5.8 ns, so an edge
+  * after 5.6 ns found no change in the period before it.
   let tcap = -1
-  meas tran tcap when v(ckd)=$&vh rise=1 td=5.6n
+  meas tran tcap when v(ckd)=$&vh rise=1 td=6.4n
   let tprev = tcap - 800p
   let t1 = -1
   let t2 = -1
@@ -311,7 +312,7 @@ foreach code 0 32 63
 
   * Bits at main, one a UI: main holds the UI that ends at each ckd edge. Both streams toggle every bit
   * with E and O in opposite phase, so each rail's main carries 1 0 0 1 repeated, from some phase.
-  let tend = 9.2n - 50p
+  let tend = 10n - 50p
   foreach rail up dn
     let level = vector(16)
     let nsamp = 0
