@@ -40,7 +40,8 @@ netlists in one file and the start-up lines that ``signoff`` gives ngspice, and 
 ``SIGNOFF_TEMP``, ``SIGNOFF_CORNER``, ``SIGNOFF_REXT_SCALE`` and the rest). The command benches then ran
 unchanged from the project root. With ``--deck`` it also copies a plain deck with its ``.lib``, ``vdd``,
 ``.temp`` and cell lines replaced by the header and the cells, as ``signoff`` drops a deck's own copies. The
-copied ``retime_margin.sp`` still drives the code pins to 1.8 V and times at 0.9 V, as the deck does at tt.
+``retime_margin.sp`` copied for the runs below drove the code pins to 1.8 V and timed at 0.9 V at every
+crossing. The deck now takes the corner's supply for both.
 
 ============================ ================================== ========================== ========= ===========
 Bench                        Run                                Cells                      Instances CPU (s)

@@ -113,9 +113,10 @@ Clock relation
 
 ``ck_in`` rises 662 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
 supply, and every clock and phase reaches the IP through 100 Ω with 40 ps edges, as in the lane. The relation
-is ``CK_IN_DELAY_PS`` in ``ratetrio/clock.py``, which the lane bench uses, and ``benches/dr1_chain.sp`` and
-``benches/retime_margin.sp`` carry it as the parameter ``ck_in_delay``. A test fails when a deck's value
-differs from the Python constant.
+is ``CK_IN_DELAY_PS`` in ``ratetrio/clock.py``, which the lane bench uses, and ``benches/dr1_chain.sp``,
+``benches/retime_margin.sp`` and ``benches/delay_mux_order.sp`` carry it as the parameter ``ck_in_delay``.
+A test fails when a deck's value differs from the Python constant, or when the deck's clock source, worked
+out from its own parameters, does not rise that long after ``ph0``.
 
 We chose it at the centre of the window in which every corner samples the ser5 bit. A corner samples the
 bit when each first retime on ``ckr`` takes every ser5 bit, on the ``ckr`` edge that took it well inside the
@@ -176,7 +177,9 @@ search therefore simulates each relation.
 
 The lane prints the same setup and hold (``ser5_setup_ps`` and ``ser5_hold_ps``, the smallest over all twelve
 ``ser5`` outputs and its whole run), from the saved ``ser5`` outputs and ``ckr``, and the stream that gave each.
-It has not been run with the fixed relation yet.
+The pulse run (section Latches and multiplexers) is a lane with the fixed relation, but its one pulse
+gives only two changes, with 371.3 ps of setup and 346.5 ps of hold at tt (wire A, up rail, odd stream). A
+PRBS lane with the relation is not among the runs of these notes.
 
 Latches and multiplexers
 ------------------------
@@ -296,26 +299,65 @@ At ``ss_cold`` (ss devices at −20 °C, outside sign-off) a copy of the sweep d
 63 gave duty cycles of 49.3 to 49.5 % and an edge split of up to 2.1 ps (code 32), on the line of this branch
 with the old output buffers and loads. The line before reached 61.9 % duty at code 63 there.
 
-The bit order through ``delay_mux`` (``benches/delay_mux_order.sp``) was run at tt on the schematics of
-this branch with the deck of this branch, which now clocks the first retimes from ``ck_rep`` as the lane
-does, with the clock source moved by the lane's ``clock_shift_ps`` for these netlists (188.9 ps), the data
-two periods late and the pulses counted from 4 ns (304 CPU s). A single one on each data input left
-exactly two pulses on each output at codes 0, 32 and 63, E before O, and ``post`` repeated ``main`` one UI
-later (finding R5-8):
+The bit order through ``delay_mux`` is checked by ``benches/delay_mux_order.sp``. Four ``ser5`` on the
+phases, with ``ck_in`` 662 ps after ``ph0``, send a single one on each stream through the first retime on
+``ckr`` and the retime on ``ckd``. The ones are rail bits 0 and 5 of the up rail and 2 and 7 of the down rail,
+in the second word, after a word of zeros that flushes the ``ser5`` start-up state. After the second load
+each output must carry exactly two pulses, E before O, and ``post`` must repeat ``main`` one UI later. The
+outputs carry the lumped pre-driver loads (47 and 17 fF), not the pre-driver itself. Because the data come
+from ``ser5`` on the fixed relation, the deck runs unchanged at every corner, where the deck before had its
+clock source moved by the replica's delay at tt and could not run elsewhere.
 
-.. table:: Bit order at tt, codes 0, 32 and 63, both rails
+We ran it at tt, ss and ff outside CI, on the schematics of commit 63c4951 (the balanced line) with the deck
+of this branch before merge, on copies made as for the hand-over deck below. At codes 0, 32 and 63 every
+output carried exactly two pulses, E before O, and ``post`` followed ``main`` by one UI (findings DR-2 and
+R5-8):
 
-   ============================================== ==================
-   Figure                                         Value (ps)
-   ============================================== ==================
-   E pulse on ``main``, width at half the supply  375.0 to 375.2
-   O pulse on ``main``, width                     395.5 to 395.7
-   O after E on ``main``, less two periods        398.2 to 398.5
-   ``post`` after ``main``, rising edges          397.5 to 401.6
-   ``post`` after ``main``, falling edges         379.2 to 415.9
-   ============================================== ==================
+.. table:: Bit order, codes 0, 32 and 63, both rails
 
-The lane's pulse response (``make pulse``) was not run.
+   =================================================== ================ ================ ================
+   Figure                                              tt               ss               ff
+   =================================================== ================ ================ ================
+   pulses on every output                              2                2                2
+   E pulse on ``main``, width at half the supply (ps)  375.0 to 375.2   367.8 to 369.2   375.6 to 376.2
+   O pulse on ``main``, width (ps)                     395.6 to 395.9   396.1 to 397.6   400.4 to 401.1
+   O after E on ``main``, less two periods (ps)        397.9 to 398.5   396.0 to 398.0   394.6 to 395.3
+   ``post`` after ``main``, rising edges (ps)          397.5 to 401.9   398.1 to 406.0   397.8 to 409.6
+   ``post`` after ``main``, falling edges (ps)         377.9 to 416.0   376.7 to 429.1   376.4 to 417.1
+   CPU time (s)                                        890              826              845
+   =================================================== ================ ================ ================
+
+If E and O left in the wrong order, O would follow E by 1200 ps rather than 2000 ps, and the row of O after
+E would read −400 ps. A ``post`` that carried the next bit rather than the previous one would lead ``main`` by one
+UI. At tt the figures are within 1.3 ps of those of the deck before, which fed the first retimes from PWL
+sources on the same schematics of ``delay_mux`` (304 CPU s).
+
+The pulse response of the lane shows the same order at the pads (``make pulse``). Wire A is driven high
+for one UI with B and C at mid, at tt, codes 0 and 0, the first-cut driver codes (64 main and 16 post units
+on each half) and rails encoded in Python. It ran on the schematics of this branch before merge, the balanced
+line with the pre-driver's 0.53 µm NAND stacks and ``ck_in`` 662 ps after ``ph0``, 4316 kit device instances
+in 545 CPU s and 3173 MB. The cursors are the response one UI apart around its peak, from the mid level
+before the pulse:
+
+.. table:: Pulse response of wire A at tt, transistors (mV)
+
+   ================ ============ ============ ============ ============
+   Pad              pre          main         post 1       post 2
+   ================ ============ ============ ============ ============
+   near end, A      −1.3         369.7        −81.3        5.1
+   far end, A       0.1          283.1        −13.1        10.6
+   ================ ============ ============ ============ ============
+
+The post tap pulls the near-end pad below mid level for the UI after the main pulse and not before it, so
+``post`` carries the bit that ``main`` sent one UI earlier (finding DR-2). The pre-cursor there is 0.3 % of
+the main cursor and the first post-cursor −22 %. At the far end the channel's own tail fills most of the
+dip. The plot is made from that run by ``python3 -m ratetrio.plots pulse build/runs/pulse
+doc/plots/pulse_tt.png``, with the four cursors of each pad marked.
+
+.. image:: plots/pulse_tt.png
+
+The first pulse plot was made on the first lane (commit 394b204) and is replaced. The pulse was not run at
+ss or ff.
 
 ``benches/retime_margin.sp`` on the first line (commit aed1eff) gave the retime's clock-to-output at tt, 77 ps to a rising and
 87 ps to a falling ``q`` into another retime, with its ``ck_buf`` branch loaded by four retimes and a
@@ -327,13 +369,93 @@ Hand-over
 
 The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over codes 0 to 63 (finding DR-1).
 ``benches/dr1_chain.sp`` sends 60 PRBS7 rail bits through ``ser5``, the first retime on ``ckr``, the retime on
-``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. We ran
-it once at each sign-off corner, outside CI, on copies whose ``.lib``, ``vdd``, ``.temp`` and cell lines were
-replaced by the corner's header (``ratetrio.corners.plain_deck``) and whose clock source was moved by the
-replica's delay at that corner, as the lane bench did before the fixed clock relation (225.6, 750.9 and
-440.7 ps at tt, ss and ff, finding R5-5). The deck starts its phases and data 1.6 ns
-late, so that the replica's clock runs before the first word. The runs are on the schematics of commit
-7a191bd with the deck of commit 04f3360, and were recorded in commit 664c681.
+``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. The
+deck starts its phases and data 1.6 ns late, so that the replica's clock runs before the first word, and
+``ck1g25`` rises 662 ps after every ``ph0`` rise at every corner. It drives the code pins and times every
+edge at the corner's own supply.
+
+We ran it at tt, ss and ff outside CI, on the schematics of commit 63c4951 (the balanced line) with the
+deck of this branch before merge. Each copy was made by ``python3 -m ratetrio.corners prepare CORNER FOLDER
+ser5 retime ck_buf delay_mux ck_rep --deck benches/dr1_chain.sp``, which replaces the deck's ``.lib``,
+``vdd``, ``.temp`` and cell lines by the corner's header, and run with ``ngspice -b`` on one thread.
+
+.. table:: Hand-over with the fixed clock relation, balanced line, codes 0 / 32 / 63
+
+   ================================================== ===================== ===================== =====================
+   Figure                                             tt                    ss                    ff
+   ================================================== ===================== ===================== =====================
+   rail bits in error, of 60                          0 / 0 / 0             0 / 0 / 0             0 / 0 / 0
+   first retime, data change before ``ckr`` (ps)      337.6                 613.9                 124.3
+   first retime, data change after ``ckr`` (ps)       347.1                 78.8                  602.8
+   onto ``ckd``, data change before (ps)              218.6 / 375.3 / 515.2 168.2 / 416.7 / 641.9 261.8 / 352.6 / 442.7
+   onto ``ckd``, data change after (ps)               569.7 / 409.3 / 271.1 622.8 / 363.2 / 137.8 523.9 / 441.0 / 347.3
+   ``ser5`` load to ``up_main`` (ps)                  1476 / 1616 / 1751    1808 / 2040 / 2265    1182 / 1263 / 1343
+   CPU time (s)                                       1375                  1380                  1321
+   ================================================== ===================== ===================== =====================
+
+No rail bit was lost at any corner or code, and every margin is positive. DR-1 holds with at least 168.2 ps
+of setup (ss, code 0) and 137.8 ps of hold (ss, code 63) onto ``ckd``. The first retime does not depend on
+the code, and its margins lie within 9 ps of those of the window deck at 662 ps (section Clock relation),
+which loads the clocks a little differently. The hold at ss is the smallest margin of the chain, 78.8 ps,
+and the setup at ff is 124.3 ps. The machine was shared with several other ngspice runs, so the CPU times
+are about 1.3 to 1.7 times those of a quiet machine. Each run peaked at 646 MB.
+
+The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
+feeds the first retimes from two ``ser5`` on the phases, with ``ck_in`` 662 ps after ``ph0`` and rail words
+of alternate bits, so that both streams toggle every bit with E and O in opposite phase. The down rail's
+retimes take the up rail's ``ser5`` outputs crossed. Sixteen more retimes on ``ck_c`` find the retime's own
+setup and hold. Their data edges are placed from the second rise of ``ck_c`` at the flip-flops, which a
+first 2.6 ns run at code 0 measures, so that the offsets come from the circuit at each corner (failure note
+on the assumed clock delay). The deck then times one ``ckd`` edge of each latch, the first after 6.4 ns,
+and checks the bits at both ``main`` outputs, one at each ``ckd`` edge after it, against the pattern
+1 0 0 1 that the alternate words give. A lost or repeated bit breaks that pattern, while E and O swapped
+within a period do not, which the bit-order deck covers.
+
+We ran it at tt, ss and ff on the schematics of commit 63c4951 with the deck of this branch before merge,
+on copies made as for ``dr1_chain.sp``.
+
+.. table:: Latches and the retime on ``ckd`` with the fixed clock relation, smallest over codes 0, 32 and 63
+
+   ================================================== ========= ========= =========
+   Figure                                             tt        ss        ff
+   ================================================== ========= ========= =========
+   ``ck_c`` rise after the clock source (ps)          180.9     214.7     144.9
+   retime setup needed, rising ``d`` (ps)             60.8      80.6      50.5
+   retime hold needed, falling ``d`` (ps)             −5.8      4.4       −5.5
+   hand-over, data before ``ckd`` (ps)                234.1     181.5     268.2
+   hand-over, data after ``ckd`` (ps)                 262.5     149.6     341.6
+   ``E_lo`` input, change after close (ps)            132.8     152.5     99.8
+   ``O_lo`` input, change after close (ps)            94.3      116.7     75.0
+   ``O_lohi`` input, change after close (ps)          134.5     176.6     102.4
+   E at main mux, change after deselect (ps)          160.2     188.8     119.7
+   E at main mux, settled before select (ps)          254.5     211.8     291.0
+   ``E_lo`` and E inputs, settled before close (ps)   649.2     602.2     669.7
+   ``O_lo`` and ``O_lohi`` inputs, settled (ps)       612.5     543.4     665.3
+   bits at ``main`` in error                          0 of 46   0 of 44   0 of 44
+   CPU time (s)                                       891       717       804
+   ================================================== ========= ========= =========
+
+No bit at ``main`` was in error, and every margin is positive. DR-10 holds with at least 181.5 ps of setup
+at ss (the hand-over at code 0, and 211.8 ps for E at the main multiplexer) and 75.0 ps of hold at ff
+(``O_lo``). The retime itself needs 50.5 to 80.6 ps of setup, and its ``d`` must be held from 5.8 ps before
+the clock at tt to 4.4 ps after it at ss. Each requirement is the smallest offset at which the flip-flop
+still took its bit, and the next offset, 10 to 15 ps smaller, failed, so both are resolved to that step at
+every corner. ``ck_c`` rose 10.5 to 10.8 ps later in the full run than in the first one, because the
+flip-flops' own data edges near the clock load it, so the offsets sit that far from their nominal values.
+They are printed against the rise of the full run.
+
+Over the codes the latch figures move by at most 11 ps, except those of ``O_lohi``, whose input change
+moves against the close by 80 ps over the codes at ss and by 32 ps at ff. At tt every figure is within 10 ps of the
+line before (table below), the main multiplexer's select the most, with 9.5 ps more. Each run peaked at
+1134 MB.
+
+Earlier runs
+~~~~~~~~~~~~
+
+Before the fixed relation the deck was run once at each sign-off corner with its clock source moved by the
+replica's delay at that corner, as the lane bench then did (225.6, 750.9 and 440.7 ps at tt, ss and ff,
+finding R5-5), on copies made with ``ratetrio.corners.plain_deck``. Those runs are on the schematics of
+commit 7a191bd with the deck of commit 04f3360, and were recorded in commit 664c681.
 
 .. table:: Hand-over, codes 0 / 32 / 63
 
@@ -367,8 +489,7 @@ machine.
    ================================================== =====================
 
 The hold at code 63 grew from 112 to 140 ps and the setup at code 0 fell from 184 to 167 ps: the window
-moved by 17 ps against ``ckr``, and the rising range at ss is 11 ps shorter. DR-1 holds at ss. The deck was
-not run again at tt and ff, nor ``retime_margin.sp`` at any corner.
+moved by 17 ps against ``ckr``, and the rising range at ss is 11 ps shorter.
 
 The first retime does not depend on the code. On the line before, the smallest margin was the hold at
 code 63 at ss, 112 ps, so DR-1 held at every corner. It was 136 ps with 4 µm path gate pfets, and the setup
@@ -381,12 +502,11 @@ way from the schematics of commit 7a191bd (this branch before merge). No rail bi
 and 63, and the first retime had 326.8 ps of setup and 356.8 ps of hold. The hand-over onto ``ckd`` kept
 217.5, 374.3 and 514.9 ps before and 570.7, 409.1 and 271.0 ps after, which is the tt column above to the
 ps, because ``ckr`` and ``ckd`` both follow ``ck_in`` and the relation moves neither against the other. The run
-took 1148 CPU s. ss and ff were not run again with the fixed relation.
+took 1148 CPU s.
 
-The latches need 100 ps of setup at ss and 40 ps of hold at ff (finding DR-10). ``benches/retime_margin.sp``
-ran on copies made the same way (deck of commit 4c1294f, schematics of commit 7a191bd, recorded in commit
-b9e62ce), with its twelve characterising retimes on wire C's branch so that wire B's
-branch carries only its line and the replica as in the lane. It times the ``ckd`` edges after 5.6 ns. With
+Before the fixed relation, ``benches/retime_margin.sp`` ran on copies made the same way (deck of commit
+4c1294f, schematics of commit 7a191bd, recorded in commit b9e62ce), with its twelve characterising retimes on wire C's branch so that wire B's
+branch carries only its line and the replica as in the lane. It timed the ``ckd`` edges after 5.6 ns. With
 the 4.15 µm path gate pfets, the first retimes at ss did not capture before about 4.5 ns, and the window
 after 4 ns that the deck used before found no data change there.
 
@@ -413,22 +533,21 @@ multiplexer before ``ckd`` falls at code 63, which was 182 ps in the run with 4 
 shorten the high phase of ``ckd`` at ss (42.1 % duty at code 63), and that phase is what E has. The hand-over hold at
 code 63 at ss is 102 ps here against 112 ps in the chain deck, which has other clock loads. The retime's
 hold at tt and ss is not resolved (the deck prints its starting value of 1 ps), and at ff it keeps a one
-whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks drive
-the code pins at 1.8 V and time at 0.9 V, as at tt.
+whose ``d`` falls 7 ps after the clock and loses one whose ``d`` falls 13 ps before it. Both decks then drove
+the code pins at 1.8 V and timed at 0.9 V at every corner.
 
-These latch figures are from the line before the balanced one and were not run again. The balanced line
-keeps the duty cycle of ``ckd`` at 50.4 % at ss over all codes (42.1 % at code 63 before), which gives E a
-longer high phase of ``ckd`` at code 63 than the line before gave it.
+These latch figures are from the line before the balanced one. The balanced line keeps the duty cycle of
+``ckd`` at 50.4 % at ss over all codes (42.1 % at code 63 before), which gives E a longer high phase of
+``ckd`` at code 63 than the line before gave it.
 
-For the fixed relation the deck's first retimes now take their data from two ``ser5`` on the phases, with
-rail words of alternate bits, instead of from sources that toggled at fixed times, because a source cannot
-follow the ``ser5`` delay from one corner to another. The down rail's retimes take the up rail's ``ser5``
-outputs crossed. It ran once at tt on the schematics of commit 7a191bd (this branch before merge), in
-516 CPU s. Over codes 0, 32 and 63 the retime needed 62 ps of setup and the hand-over kept 226.8 ps before
+For the fixed relation the deck's first retimes took their data from two ``ser5`` on the phases instead
+of from sources that toggled at fixed times, because a source cannot follow the ``ser5`` delay from one
+corner to another. That deck ran once at tt on the schematics of commit 7a191bd, in 516 CPU s. Over codes
+0, 32 and 63 the retime needed 62 ps of setup and the hand-over kept 226.8 ps before
 and 280.3 ps after ``ckd``. The latch figures were 123.9 ps (``E_lo``), 102.1 ps (``O_lo``), 187.5 ps
 (``O_lohi``), 151.3 ps after deselect and 254.7 ps before select at the main multiplexer, and 638.8 and
 665.2 ps settled before close. They moved by up to 52 ps against the tt column above, although the relation
-does not reach them. The deck times one ``ckd`` edge of each latch, whose data polarity now comes from the
-``ser5`` pattern, and we have not checked them edge by edge. The retime's hold is still not resolved at tt.
-The deck's setup and hold flops sit on ``ck_c`` with twelve retime clock pins, which put ``ck_c`` 52 ps later
-than the deck's ``dbuf`` of 118 ps assumes, so every hold edge fell before the clock.
+does not reach them. The deck timed one ``ckd`` edge of each latch, whose data polarity came from the
+``ser5`` pattern, and the retime's hold was still not resolved at tt. The deck's setup and hold flops sat on ``ck_c`` with twelve retime clock pins, which put ``ck_c`` 52 ps later
+than the deck's assumed buffer delay of 118 ps, so every hold edge fell before the clock. The runs above
+replace that one.

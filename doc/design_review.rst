@@ -41,16 +41,23 @@ Findings of the first review
        crossing ``ff_rc_high`` were not run. The lane's PRBS rows had no symbol error at tt, ss and ff in the
        clean-clone run of ad88fb6, with B late. B early is not run on the lane. Every one of these runs moves
        the clock source at each corner, which R5-5 finds hides the replica's drift. With the fixed relation
-       of R5-5 the chain ran again at tt alone, with no bit lost and the same hand-over margins to the ps.
+       of R5-5 the chain ran at tt, ss and ff on the balanced line (schematics of commit 63c4951, deck of
+       this branch before merge): no bit lost at codes 0, 32 and 63, and the hand-over onto ``ckd`` kept at
+       least 168.2 ps of setup (ss, code 0) and 137.8 ps of hold (ss, code 63). The crossings were not run
+       with the relation.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
      - S
      - ``post`` is the previous bit through latches on ``ckd`` (equations in the second table, R2-3).
-     - ``benches/delay_mux_order.sp`` (a single 1 on each input at codes 0, 32 and 63, commit aed1eff) and
-       ``make pulse`` (lane pulse response with the post tap on, commit 394b204) ran only on the first line of
-       MIM loads. Neither has been run on today's line. Both reruns wait for the work on ``delay_mux`` before
-       the block is drawn (R5-8).
+     - ``benches/delay_mux_order.sp`` (a single 1 on each stream from ``ser5`` on the fixed clock relation,
+       codes 0, 32 and 63) at tt, ss and ff, and ``make pulse`` (lane pulse response of wire A with 16 post
+       units, codes 0 and 0) at tt, both on the balanced line and the pre-driver with 0.53 µm NAND stacks
+       (schematics of commit 63c4951, this branch before merge). Every ``delay_mux`` output carried exactly
+       two pulses, E before O, and ``post`` followed ``main`` by 376 to 429 ps. At the near-end pad the
+       pulse has a main cursor of 369.7 mV, a first post-cursor of −81.3 mV and a pre-cursor of −1.3 mV
+       (delay path notes, section Latches and multiplexers). The runs on the first line (commits aed1eff
+       and 394b204) are superseded.
    * - DR-3
      - Loading on ph3 while d[0] is selected in ph0 sends each word as d3, d4, d0, d1, d2.
      - S
@@ -113,9 +120,12 @@ Findings of the first review
      - Retime-to-mux setup plus hold is 400 ps, which needs a corner spread of 1.67.
      - M
      - Setup at least 100 ps at ss and hold at least 40 ps at ff.
-     - ``benches/retime_margin.sp`` outside CI on copies at tt, ss and ff, on the schematics of commit 7a191bd
-       with the deck of commit 4c1294f: at least 133 ps of setup at ss and 74 ps of hold at ff (delay path
-       notes, section Hand-over).
+     - ``benches/retime_margin.sp`` outside CI on copies at tt, ss and ff, with ``ser5`` on the fixed clock
+       relation and its characterising flip-flops placed from the measured ``ck_c``, on the schematics of
+       commit 63c4951 with the deck of this branch before merge: at least 181.5 ps of setup at ss (211.8 ps
+       for E at the main multiplexer) and 75.0 ps of hold at ff, and no bit in error at ``main`` (delay path
+       notes, section Hand-over). On the line before (schematics of commit 7a191bd, deck of commit 4c1294f)
+       it gave 133 and 74 ps.
    * - DR-11
      - The skew budget was spent to 15.0 ps with no term for A-to-C matching or model error.
      - M
@@ -417,8 +427,14 @@ to R5-15.
        (schematics of commit a26ad21) the bounding corners were searched again: the window runs from 574.9
        (ff) to 749.4 ps (``ss_cold``), so the relation moved to 662 ps ± 87 ps, and at 662 ps all seven
        corners sampled every bit with at least 116.9 ps of setup (ff) and 79.4 ps of hold (ss).
-       ``tests/test_clock.py`` fails when a deck's ``ck_in_delay`` differs from the constant. The lane has
-       not been run with the relation, and ``dr1_chain.sp`` not at ss, ff or the crossings.
+       ``tests/test_clock.py`` fails when a deck's ``ck_in_delay`` differs from the constant, or when its
+       clock source does not rise that long after ``ph0``. On the schematics of commit 63c4951 (this branch
+       before merge) ``dr1_chain.sp`` lost no bit at tt, ss and ff, with 337.6 and 347.1, 613.9 and 78.8,
+       and 124.3 and 602.8 ps of setup and hold at its first retime, and ``retime_margin.sp`` and
+       ``delay_mux_order.sp`` ran on the relation at the same corners (DR-1, DR-2, DR-10). ``make pulse``
+       ran the lane with the relation at tt, whose one pulse gives only two ser5 changes (371.3 ps of setup,
+       346.5 ps of hold). A PRBS lane with the relation and ``dr1_chain.sp`` at the crossings were not run
+       on this branch.
    * - R5-6
      - A and C share ``dly_ac``, and the toggle pattern holds C at mid, so C's own delay enters neither
        CAL_RES nor the lane's skew figure. Six ``delay_mux`` lines at code 25 with mismatch at tt gave a
@@ -454,11 +470,15 @@ to R5-15.
        run again on today's line.
      - The documents name the run of each figure, most of them the clean-clone run of ad88fb6, and say what
        was superseded (DR-4, DR-9, DR-12, R3-1 to R3-3, R4-9) and what is not yet run.
-       ``delay_mux_order.sp`` ran at tt on the balanced line, with its first retimes on ``ck_rep``: at codes
-       0, 32 and 63 every output carried exactly two pulses, E before O, and post followed main by 397.5 to
-       401.6 ps on rising edges and 379 to 416 ps on falling ones (304 CPU s, delay path notes). The lane's
-       pulse response (``make pulse``) and ``doc/plots/pulse_tt.png`` have not been run again on the
-       balanced line and the fixed clock relation.
+       On the balanced line, the pre-driver with 0.53 µm NAND stacks and the fixed clock relation
+       (schematics of commit 63c4951, this branch before merge), ``delay_mux_order.sp`` now takes its ones
+       from ``ser5`` on the phases and ran at tt, ss and ff: at codes 0, 32 and 63 every output carried
+       exactly two pulses, E before O, and post followed main by 397.5 to 409.6 ps on rising edges and
+       376.4 to 429.1 ps on falling ones (890, 826 and 845 CPU s). ``make pulse`` ran at tt in
+       545 CPU s (4316 instances, 3173 MB): the near-end pad of wire A has cursors of −1.3 (pre), 369.7
+       (main), −81.3 and 5.1 mV (post), the far-end pad 0.1, 283.1, −13.1 and 10.6 mV, so the post tap
+       pulls against the UI after the main pulse and not the one before it. ``doc/plots/pulse_tt.png`` was
+       made from that run by ``python3 -m ratetrio.plots``. The pulse was not run at ss or ff.
    * - R5-9
      - The skew figure averages the rising-only and the falling-only BC-to-CA delays. Read apart from the
        lane waveforms of a clean-clone run over the toggle words, they are +19.2 and -10.9 ps at tt (4.2 on
