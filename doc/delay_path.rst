@@ -371,8 +371,8 @@ The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over code
 ``benches/dr1_chain.sp`` sends 60 PRBS7 rail bits through ``ser5``, the first retime on ``ckr``, the retime on
 ``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. The
 deck starts its phases and data 1.6 ns late, so that the replica's clock runs before the first word, and
-``ck1g25`` rises 662 ps after every ``ph0`` rise at every corner. It drives the code pins and times every
-edge at the corner's own supply.
+``ck1g25`` rises 662 ps after every ``ph0`` rise at every corner. It drives the code pins at the corner's
+own supply and times every edge at half of it.
 
 We ran it at tt, ss and ff outside CI, on the schematics of commit 63c4951 (the balanced line) with the
 deck of this branch before merge. Each copy was made by ``python3 -m ratetrio.corners prepare CORNER FOLDER
@@ -389,7 +389,7 @@ ser5 retime ck_buf delay_mux ck_rep --deck benches/dr1_chain.sp``, which replace
    first retime, data change after ``ckr`` (ps)       347.1                 78.8                  602.8
    onto ``ckd``, data change before (ps)              218.6 / 375.3 / 515.2 168.2 / 416.7 / 641.9 261.8 / 352.6 / 442.7
    onto ``ckd``, data change after (ps)               569.7 / 409.3 / 271.1 622.8 / 363.2 / 137.8 523.9 / 441.0 / 347.3
-   ``ser5`` load to ``up_main`` (ps)                  1476 / 1616 / 1751    1808 / 2040 / 2265    1182 / 1263 / 1343
+   first load to its first bit at ``up_main`` (ps)    1476 / 1616 / 1751    1808 / 2040 / 2265    1182 / 1263 / 1343
    CPU time (s)                                       1375                  1380                  1321
    ================================================== ===================== ===================== =====================
 
