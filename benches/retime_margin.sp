@@ -178,6 +178,7 @@ foreach code 0 32 63
   let missing = 0
 
   * retime setup and hold requirement, once
+  * The flops' data edges load ck_c by about 10 ps, so the offsets are taken against this run's rise.
   if $code = 0
     let tr = -1
     meas tran tr when v(ck_c)=$&vh rise=2
