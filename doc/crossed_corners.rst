@@ -166,7 +166,27 @@ The smallest margin at the crossings is the setup onto ``ckd`` at code 0 at ``ss
 about 95 ps that the retime needs there. The duty cycle now drifts downward at the hot corners (ss at
 85 °C reaches 42.1 %), where the chain lost no bit either (delay path notes, section Hand-over). The
 sign-off figures of the mended line are in the same notes. The lane was not run at the crossings, and
-``dr1_chain.sp`` was not run at ``ff_rc_high``.
+``dr1_chain.sp`` was not run at ``ff_rc_high`` with the clock moved.
+
+With the fixed clock relation (``ck_in`` 662 ps after ``ph0``) the chain deck ran at the two crossings that
+bound the clock window, ``ss_cold`` and ``ff_rc_high``, on the balanced line (schematics of commit 63c4951,
+deck of this branch before merge), with codes and timing at the crossing's own supply:
+
+================================================== ===================== =====================
+Figure, codes 0 / 32 / 63                          ``ss_cold``           ``ff_rc_high``
+================================================== ===================== =====================
+rail bits in error, of 60                          0 / 0 / 0             0 / 0 / 0
+first retime, data change before ``ckr`` (ps)      563.6                 125.8
+first retime, data change after ``ckr`` (ps)       97.7                  601.3
+onto ``ckd``, data change before (ps)              160.7 / 426.7 / 664.1 261.7 / 427.6 / 571.8
+onto ``ckd``, data change after (ps)               620.7 / 356.8 / 121.6 524.0 / 362.7 / 218.2
+CPU time (s)                                       1221                  1292
+================================================== ===================== =====================
+
+No bit was lost. The first retime's margins lie within 2 ps of those of the window deck at 662 ps on the
+late side at ``ss_cold`` (99.5 ps of hold there) and within 8 ps on the early side at ``ff_rc_high``
+(118.4 ps of setup), and the hand-over onto ``ckd`` keeps at least 121.6 ps (``ss_cold``, code 63). The
+chain was not run at ``ff_hot`` and ``ss_rc_low`` with the relation.
 
 Clock relation (``ck_buf``, ``ck_rep``, ``ser5``, ``retime``)
 ----------------------------------------------------------------
@@ -399,6 +419,6 @@ Not run
 -------
 
 Each bench ran once at each crossing, with no mismatch samples, and nothing was run on an extracted layout.
-The lane, ``ser5_prbs.sp``, ``delay_mux_order.sp`` and ``driver_levels.sp`` were not run at the crossings,
-and ``dr1_chain.sp`` was run at three of them with the clock source moved by the replica's delay, not with the
-fixed clock relation. The retime hold at ``ss_cold`` and ``ss_rc_low`` is not resolved by its deck, as described above.
+The lane, ``ser5_prbs.sp``, ``delay_mux_order.sp`` and ``driver_levels.sp`` were not run at the crossings.
+``dr1_chain.sp`` was run at three of them with the clock source moved by the replica's delay, and at
+``ss_cold`` and ``ff_rc_high`` with the fixed clock relation. The retime hold at ``ss_cold`` and ``ss_rc_low`` is not resolved by its deck, as described above.

@@ -43,8 +43,9 @@ Findings of the first review
        the clock source at each corner, which R5-5 finds hides the replica's drift. With the fixed relation
        of R5-5 the chain ran at tt, ss and ff on the balanced line (schematics of commit 63c4951, deck of
        this branch before merge): no bit lost at codes 0, 32 and 63, and the hand-over onto ``ckd`` kept at
-       least 168.2 ps of setup (ss, code 0) and 137.8 ps of hold (ss, code 63). The crossings were not run
-       with the relation.
+       least 168.2 ps of setup (ss, code 0) and 137.8 ps of hold (ss, code 63). At the crossings ``ss_cold``
+       and ``ff_rc_high`` it lost no bit either, with at least 121.6 ps (``ss_cold``, code 63, crossed-corner
+       notes). ``ff_hot`` and ``ss_rc_low`` were not run with the relation.
    * - DR-2
      - With only the retimed bits into the post mux, ``post`` carried bit n+1, a pre-cursor that the
        de-emphasis bench cannot tell from a post-cursor.
@@ -433,8 +434,9 @@ to R5-15.
        and 124.3 and 602.8 ps of setup and hold at its first retime, and ``retime_margin.sp`` and
        ``delay_mux_order.sp`` ran on the relation at the same corners (DR-1, DR-2, DR-10). ``make pulse``
        ran the lane with the relation at tt, whose one pulse gives only two ser5 changes (371.3 ps of setup,
-       346.5 ps of hold). A PRBS lane with the relation and ``dr1_chain.sp`` at the crossings were not run
-       on this branch.
+       346.5 ps of hold). ``dr1_chain.sp`` at ``ss_cold`` and ``ff_rc_high`` kept 97.7 ps of hold and
+       125.8 ps of setup at its first retime. A PRBS lane with the relation, and ``dr1_chain.sp`` at
+       ``ff_hot`` and ``ss_rc_low``, were not run on this branch.
    * - R5-6
      - A and C share ``dly_ac``, and the toggle pattern holds C at mid, so C's own delay enters neither
        CAL_RES nor the lane's skew figure. Six ``delay_mux`` lines at code 25 with mismatch at tt gave a
