@@ -39,6 +39,17 @@ whose outputs leave later after one ``ckd`` edge than after the other, and from 
 toggle A and B run opposite parities at different codes, so their terms do not cancel. The ss run of the second
 attempt took 1240 CPU s for the transistor lane and the ff run 1561 s.
 
+Half of the miss at ff is the trained residual. The lane's mean of the two edges is 8.8, 4.7 and 8.7 ps at
+tt, ss and ff in the second attempt, while the model on which the logic trained the codes gives −1.2, −6.9 and
+−1.8 ps for the same codes (``model_skew_rise_ps`` and ``model_skew_fall_ps`` of the same lane runs). The
+model places B against A and C about 10 ps away from where the lane puts it, at every corner. In the clean-clone
+run of commit ad88fb6 the two means were within 4 ps of each other, so the gap opened with the balanced line
+and the new pre-driver stacks. With the lane's mean at zero the worse edge at ff would be about 10.5 ps.
+Part of the gap is the clock buffer. Wire B's branch of ``ck_buf`` also drives the line replica, and in the
+delay sweep's deck at tt (code 0, the loads of bench ``delay``) it rose 1.6 ps after branch A and 4.2 ps after
+branch C, and fell 2.0 and 4.2 ps after them. The model takes every wire's clock from branch A's sweep, so it
+misses these few picoseconds. We have not found the rest.
+
 The third attempt goes after the mux's parity. The model has one pulse response per wire, rising and falling
 alike, and still needs a rising and a falling response per wire to follow the split. The row stays in the
 pending list until it is met at every corner.
