@@ -46,7 +46,8 @@ model places B against A and C about 10 ps away from where the lane puts it, at 
 run of commit ad88fb6 the two means were within 4 ps of each other, so the gap opened with the balanced line
 and the new pre-driver stacks. With the lane's mean at zero the worse edge at ff would be about 10.5 ps.
 Part of the gap is the clock buffer. Wire B's branch of ``ck_buf`` also drives the line replica, and in the
-delay sweep's deck at tt (code 0, the loads of bench ``delay``) it rose 1.6 ps after branch A and 4.2 ps after
+delay sweep's deck at tt (code 0, the loads of bench ``delay``, schematics of commit ab4d6eb, whose
+``ck_buf`` is today's) it rose 1.6 ps after branch A and 4.2 ps after
 branch C, and fell 2.0 and 4.2 ps after them. The model takes every wire's clock from branch A's sweep, so it
 misses these few picoseconds. We have not found the rest.
 
