@@ -200,6 +200,46 @@ cross-coupled inverter pair holds it back until the two-stage ``ckdl`` switches.
 multiplexer have their own inverters (6/2.4 µm for ``main``), because a weak latch inverter dipped by half the
 supply when the multiplexer node was connected to it.
 
+The pair holds ``ckdb`` back longer at a falling ``ckd`` than at a rising one, because its pull-up is a
+pfet against the pair's nfet. Until ``ckdb`` rises the E gate's nfet is off and the O gate's pfet still
+conducts, so the outputs used to leave a falling ``ckd`` 14 to 26 ps later than a rising one. ``ckdl``'s
+pull-down nfet is now 2.4 µm and the pair's nfet 0.65 µm. Both local clocks then switch 5 to 10 ps sooner
+at a falling ``ckd``, and ``ckdl`` 2 to 4 ps later at a rising one, which brings the two kinds of output
+edge together as seen from ``ck_in``. ``ckdb`` still trails ``ckdl`` by 16 to 21 ps at a falling edge. The
+failure note on the mux parity has the attempts.
+
+What reaches the wire is the rails' term of bench ``edges``, the outputs' even toggle against their odd one
+timed from ``ck_in``. It is the multiplexers' own term less the split of ``ckd``, whose driver makes it rise
+14 ps late at ff. The outputs follow ``h2`` through the local clocks and not ``ckd``, so at ff the term
+against ``ckd`` stays at 16 ps while the rails' term is 3 ps.
+
+.. table:: Rising and falling ``ckd`` edges through the multiplexers, before / after (ps)
+
+   ============================================================ ============= ============= =============
+   Figure                                                       tt            ss            ff
+   ============================================================ ============= ============= =============
+   ``main`` after a falling less after a rising ``ckd``         16.7 / 4.8    13.8 / −1.8   25.8 / 16.2
+   rails' term from ``ck_in`` (``rail_parity_ps``)              10.8 / −1.0   14.3 / −1.0   12.6 / 3.3
+   ``ckd`` rising less falling (``ckd_split_ps``)               7.2 / 7.1     1.0 / 1.0     14.3 / 14.2
+   even less odd toggle, far-end pad                            13.9 / −4.4   17.9 / −6.6   19.9 / 5.1
+   wire's own split, far-end pad (``split_far_ps``)             −2.2 / −2.2   −2.0 / −2.1   −7.7 / −7.8
+   worse BC-to-CA delay of the toggle (``skew_worse_ps``)       5.9 / 5.5     3.9 / 4.2     9.8 / 9.8
+   CPU time of the toggle run (s)                               561 / 708     561 / 544     868 / 896
+   ============================================================ ============= ============= =============
+
+The first row is from a deck of ``ck_buf``, ``delay_mux`` and its four retimes with 47 and 17 fF on the
+outputs and the clock source of bench ``edges``, run outside CI, and it is the same within 0.2 ps at code 0
+as at A's trained codes (25, 16 and 43). The other rows are bench ``edges --toggle`` at those codes with B
+at code 0, on the schematics of commit 3986f74 and of this branch before merge. The before and after runs
+did not run side by side, so their CPU times are not comparable.
+
+In the training toggle A and B send opposite levels from the same gates on the same ``ckd`` edges, so the
+rails' terms of the two wires cancel in the BC-to-CA delays as far as they agree, and the toggle barely
+moved. At ff it is set by the wire's own split, which the rising and falling delays carry with opposite
+signs. The deck of the first row put the mean output delay 2.8 to 3.4 ps earlier than before, with ``main`` and ``post``
+within 5.1 ps of each other on every edge (6.1 ps at ss before). The bit order and latch decks were not run
+again on this change.
+
 The output buffers drive the pre-drivers of ``wire_drv``: four pre-driver inputs and 40 fF of wire on
 ``main`` (47 fF), one pre-driver input and 15 fF of wire on ``post`` (17 fF). They are 3/1 µm then 4.7/1.5 µm
 for ``main`` and 1.5/0.5 µm then 1.8/0.6 µm for ``post``, with ``nfet_01v8_lvt`` nfets. The output stages
