@@ -324,6 +324,9 @@ boundaries from code 16 to 48 step by 7.8 to 8.0 ps, the fine steps by 6.6 to 7.
 code 7 to 8 by 6.9 ps.
 The range at ff is 10.5 ps above its limit. The table is from bench ``delay`` through ``signoff sim`` on the
 schematics of commit 9cc9c97, run by ``tests/cases/delay_tables/generate.py``, which stored the tables.
+The stored tables were made again on the local clocks of this branch before merge, whose devices do not load
+``h2``. Every delay moved by at most 0.03 ps, every row above is met as it was, and the runs took 433, 455
+and 424 CPU s at tt, ss and ff.
 
 For the line before this change the bench gave rising and falling ranges of 277.0 and 267.0 ps at tt, 468.0
 and 418.3 ps at ss and 157.4 and 162.6 ps at ff, duty cycles down to 48.40, 42.12 and 49.61 %, and 105 to
