@@ -237,8 +237,32 @@ In the training toggle A and B send opposite levels from the same gates on the s
 rails' terms of the two wires cancel in the BC-to-CA delays as far as they agree, and the toggle barely
 moved. At ff it is set by the wire's own split, which the rising and falling delays carry with opposite
 signs. The deck of the first row put the mean output delay 2.8 to 3.4 ps earlier than before, with ``main`` and ``post``
-within 5.1 ps of each other on every edge (6.1 ps at ss before). The bit order and latch decks were not run
-again on this change.
+within 5.1 ps of each other on every edge (6.1 ps at ss before). The bit order deck was not run again on
+this change.
+
+The latch deck (``benches/retime_margin.sp``) ran at ss and ff, on copies with the corner's header and the
+fixed clock relation, once with the local clocks before and once after, on the schematics otherwise of this
+branch before merge (480 to 590 CPU s a run). Each figure below is the smallest over codes 0, 32 and 63.
+The E gate now opens sooner after a falling ``ckd``, which takes 7 to 10 ps from E's settling before it is
+selected, and every latch hold lost 1 to 2 ps. DR-10 (100 ps of setup at ss, 40 ps of hold at ff) still
+holds.
+
+.. table:: Latches with the local clocks before / after (ps)
+
+   ================================================== ============= =============
+   Figure                                             ss            ff
+   ================================================== ============= =============
+   ``E_lo`` input, change after close                 154.5 / 152.4 98.8 / 97.7
+   ``O_lo`` input, change after close                 120.5 / 118.4 73.0 / 71.9
+   ``O_lohi`` input, change after close               174.1 / 172.9 103.7 / 103.1
+   E at main mux, change after deselect               194.3 / 192.2 116.7 / 115.6
+   E at main mux, settled before select               222.6 / 212.7 286.3 / 279.2
+   hand-over, data before / after ``ckd``             178.7 / 130.1 276.2 / 354.5
+   ================================================== ============= =============
+
+The hand-over row is the same before and after within 0.1 ps. At ss and code 63 the deck paired the
+settling of the ``E_lo`` and E inputs with the wrong edge in both runs (it printed the negatives of their
+hold figures), so those two figures are left out there.
 
 The output buffers drive the pre-drivers of ``wire_drv``: four pre-driver inputs and 40 fF of wire on
 ``main`` (47 fF), one pre-driver input and 15 fF of wire on ``post`` (17 fF). They are 3/1 µm then 4.7/1.5 µm
