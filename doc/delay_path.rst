@@ -244,7 +244,7 @@ The latch deck (``benches/retime_margin.sp``) ran at ss and ff, on copies with t
 fixed clock relation, once with the local clocks before and once after, on the schematics otherwise of this
 branch before merge (480 to 590 CPU s a run). Each figure below is the smallest over codes 0, 32 and 63.
 The E gate now opens sooner after a falling ``ckd``, which takes 7 to 10 ps from E's settling before it is
-selected, and every latch hold lost 1 to 2 ps. DR-10 (100 ps of setup at ss, 40 ps of hold at ff) still
+selected, and the latch holds lost up to 2 ps. DR-10 (100 ps of setup at ss, 40 ps of hold at ff) still
 holds.
 
 .. table:: Latches with the local clocks before / after (ps)
@@ -257,12 +257,12 @@ holds.
    ``O_lohi`` input, change after close               174.1 / 172.9 103.7 / 103.1
    E at main mux, change after deselect               194.3 / 192.2 116.7 / 115.6
    E at main mux, settled before select               222.6 / 212.7 286.3 / 279.2
-   hand-over, data before / after ``ckd``             178.7 / 130.1 276.2 / 354.5
+   hand-over, data before ``ckd``                     178.7 / 178.7 276.2 / 276.2
+   hand-over, data after ``ckd``                      130.1 / 130.0 354.5 / 354.6
    ================================================== ============= =============
 
-The hand-over row is the same before and after within 0.1 ps. At ss and code 63 the deck paired the
-settling of the ``E_lo`` and E inputs with the wrong edge in both runs (it printed the negatives of their
-hold figures), so those two figures are left out there.
+At ss and code 63 the deck paired the settling of the ``E_lo`` and E inputs with the wrong edge in both
+runs (it printed the negatives of their hold figures), so those two figures are left out there.
 
 The output buffers drive the pre-drivers of ``wire_drv``: four pre-driver inputs and 40 fF of wire on
 ``main`` (47 fF), one pre-driver input and 15 fF of wire on ``post`` (17 fF). They are 3/1 µm then 4.7/1.5 µm
