@@ -11,8 +11,8 @@ against the aligner's 0.8 µm nfet, which stays on until ``ckdl`` has fallen, so
 23 ps after ``ckdl`` at tt, ss and ff. At a rising ``ckd`` its 1 µm nfet wins against the aligner's pfet,
 and it followed ``ckdl`` by 5, 14 and 1 ps. While ``ckdb`` is still low after a falling edge, the nfet of
 the E gate is off and the pfet of the O gate still conducts, so a falling output waits for ``ckdb`` and a
-rising one fights the old level. At tt ``main`` fell 163.3 ps and rose 168.9 ps after a falling ``ckd``,
-against 138.7 and 160.7 ps after a rising one.
+rising one fights the old level. In the deck below ``main`` fell 163.3 ps and rose 168.9 ps after a falling
+``ckd`` at tt, against 138.7 and 160.7 ps after a rising one.
 
 We timed the attempts on a deck of ``ck_buf``, ``delay_mux`` and its four retimes on ``ckd``, with the
 clock source of bench ``edges``, 47 and 17 fF on the outputs and six periods of each toggle parity, on
