@@ -203,6 +203,70 @@ cross-coupled inverter pair holds it back until the two-stage ``ckdl`` switches.
 multiplexer have their own inverters (6/2.4 µm for ``main``), because a weak latch inverter dipped by half the
 supply when the multiplexer node was connected to it.
 
+The pair holds ``ckdb`` back longer at a falling ``ckd`` than at a rising one, because its pull-up is a
+pfet against the pair's nfet. Until ``ckdb`` rises the E gate's nfet is off and the O gate's pfet still
+conducts, so the outputs used to leave a falling ``ckd`` 14 to 26 ps later than a rising one. ``ckdl``'s
+pull-down nfet is now 2.4 µm and the pair's nfet 0.65 µm. Both local clocks then switch 5 to 10 ps sooner
+at a falling ``ckd``, and ``ckdl`` 2 to 4 ps later at a rising one, which brings the two kinds of output
+edge together as seen from ``ck_in``. ``ckdb`` still trails ``ckdl`` by 16 to 21 ps at a falling edge. The
+failure note on the mux parity has the attempts.
+
+What reaches the wire is the rails' term of bench ``edges``, the outputs' even toggle against their odd one
+timed from ``ck_in``. It is the multiplexers' own term less the split of ``ckd``, whose driver makes it rise
+14 ps late at ff. The outputs follow ``h2`` through the local clocks and not ``ckd``, so at ff the term
+against ``ckd`` stays at 16 ps while the rails' term is 3 ps.
+
+.. table:: Rising and falling ``ckd`` edges through the multiplexers, before / after (ps)
+
+   ============================================================ ============= ============= =============
+   Figure                                                       tt            ss            ff
+   ============================================================ ============= ============= =============
+   ``main`` after a falling less after a rising ``ckd``         16.7 / 4.8    13.8 / −1.8   25.8 / 16.2
+   rails' term from ``ck_in`` (``rail_parity_ps``)              10.8 / −1.0   14.3 / −1.0   12.6 / 3.3
+   ``ckd`` rising less falling (``ckd_split_ps``)               7.2 / 7.1     1.0 / 1.0     14.3 / 14.2
+   even less odd toggle, far-end pad                            13.9 / −4.4   17.9 / −6.6   19.9 / 5.1
+   wire's own split, far-end pad (``split_far_ps``)             −2.2 / −2.2   −2.0 / −2.1   −7.7 / −7.8
+   worse BC-to-CA delay of the toggle (``skew_worse_ps``)       5.9 / 5.5     3.9 / 4.2     9.8 / 9.8
+   CPU time of the toggle run (s)                               561 / 708     561 / 544     868 / 896
+   ============================================================ ============= ============= =============
+
+The first row is from a deck of ``ck_buf``, ``delay_mux`` and its four retimes with 47 and 17 fF on the
+outputs and the clock source of bench ``edges``, run outside CI, and it is the same within 0.2 ps at code 0
+as at A's trained codes (25, 16 and 43). The other rows are bench ``edges --toggle`` at those codes with B
+at code 0, on the schematics of commit 3986f74 and of this branch before merge. The before and after runs
+did not run side by side, so their CPU times are not comparable.
+
+In the training toggle A and B send opposite levels from the same gates on the same ``ckd`` edges, so the
+rails' terms of the two wires cancel in the BC-to-CA delays as far as they agree, and the toggle barely
+moved. At ff it is set by the wire's own split, which the rising and falling delays carry with opposite
+signs. The deck of the first row put the mean output delay 2.8 to 3.4 ps earlier than before, with ``main`` and ``post``
+within 5.1 ps of each other on every edge (6.1 ps at ss before). The bit order deck was not run again on
+this change.
+
+The latch deck (``benches/retime_margin.sp``) ran at ss and ff, on copies with the corner's header and the
+fixed clock relation, once with the local clocks before and once after, on the schematics otherwise of this
+branch before merge (480 to 590 CPU s a run). Each figure below is the smallest over codes 0, 32 and 63.
+The E gate now opens sooner after a falling ``ckd``, which takes 7 to 10 ps from E's settling before it is
+selected, and the latch holds lost up to 2 ps. DR-10 (100 ps of setup at ss, 40 ps of hold at ff) still
+holds.
+
+.. table:: Latches with the local clocks before / after (ps)
+
+   ================================================== ============= =============
+   Figure                                             ss            ff
+   ================================================== ============= =============
+   ``E_lo`` input, change after close                 154.5 / 152.4 98.8 / 97.7
+   ``O_lo`` input, change after close                 120.5 / 118.4 73.0 / 71.9
+   ``O_lohi`` input, change after close               174.1 / 172.9 103.7 / 103.1
+   E at main mux, change after deselect               194.3 / 192.2 116.7 / 115.6
+   E at main mux, settled before select               222.6 / 212.7 286.3 / 279.2
+   hand-over, data before ``ckd``                     178.7 / 178.7 276.2 / 276.2
+   hand-over, data after ``ckd``                      130.1 / 130.0 354.5 / 354.6
+   ================================================== ============= =============
+
+At ss and code 63 the deck paired the settling of the ``E_lo`` and E inputs with the wrong edge in both
+runs (it printed the negatives of their hold figures), so those two figures are left out there.
+
 The output buffers drive the pre-drivers of ``wire_drv``: four pre-driver inputs and 40 fF of wire on
 ``main`` (47 fF), one pre-driver input and 15 fF of wire on ``post`` (17 fF). They are 3/1 µm then 4.7/1.5 µm
 for ``main`` and 1.5/0.5 µm then 1.8/0.6 µm for ``post``, with ``nfet_01v8_lvt`` nfets. The output stages
@@ -290,8 +354,10 @@ boundaries from code 16 to 48 step by 7.8 to 8.0 ps, the fine steps by 6.6 to 7.
 code 7 to 8 by 6.9 ps.
 The range at ff is 10.5 ps above its limit. The table is from bench ``delay`` through ``signoff sim`` on the
 schematics of commit 9cc9c97, run by ``tests/cases/delay_tables/generate.py``, which stored the tables.
-With its shorter stops, the sweep of this branch before merge gave the same tables to the last digit at tt, ss
-and ff in 7 to 9 % fewer time points (failure note on the sweep's CPU time).
+With its shorter stops, the sweep gave the same tables to the last digit at tt, ss and ff in 7 to 9 % fewer
+time points (failure note on the sweep's CPU time). The stored tables were then made again on the local clocks
+of the mux parity change, whose devices do not load ``h2``. Every delay moved by at most 0.03 ps, every row
+above is met as it was, and the runs took 433, 455 and 424 CPU s at tt, ss and ff.
 
 For the line before this change the bench gave rising and falling ranges of 277.0 and 267.0 ps at tt, 468.0
 and 418.3 ps at ss and 157.4 and 162.6 ps at ff, duty cycles down to 48.40, 42.12 and 49.61 %, and 105 to
