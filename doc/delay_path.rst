@@ -237,8 +237,14 @@ In the training toggle A and B send opposite levels from the same gates on the s
 rails' terms of the two wires cancel in the BC-to-CA delays as far as they agree, and the toggle barely
 moved. At ff it is set by the wire's own split, which the rising and falling delays carry with opposite
 signs. The deck of the first row put the mean output delay 2.8 to 3.4 ps earlier than before, with ``main`` and ``post``
-within 5.1 ps of each other on every edge (6.1 ps at ss before). The bit order deck was not run again on
-this change.
+within 5.1 ps of each other on every edge (6.1 ps at ss before).
+
+The bit order deck ran at tt beside a copy on the local clocks before (345 and 326 CPU s). Before, it gave
+the figures of the bit order table below to the 0.1 ps. After, each output still carried exactly two pulses
+at codes 0, 32 and 63, E before O, and ``post`` repeated ``main`` one UI later. The E pulse on ``main`` is
+now 387.3 to 387.5 ps wide and the O pulse 383.6 to 383.8 ps, where they differed by 20 ps before. Their
+difference is twice the rails' term. O's rising edge now follows E's by 410.8 to 411.1 ps less two periods,
+and ``post`` follows ``main`` by 389.1 to 410.1 ps on rising and 390.8 to 404.1 ps on falling edges.
 
 The latch deck (``benches/retime_margin.sp``) ran at ss and ff, on copies with the corner's header and the
 fixed clock relation, once with the local clocks before and once after, on the schematics otherwise of this
