@@ -365,6 +365,14 @@ and B the odd one at code 0, and their rails' parity terms do not cancel. Narrow
 with today's line and mux, at the cost of the wire's own split, and would then follow terms that the
 balancing of the line and of the mux will change.
 
+The figures above come from the branch of the change, whose delay line was the one before the balanced line.
+On the balanced line (schematics of commit 3986f74, bench ``edges --toggle``) the wire's own split at the far-end
+pad is −2.2, −2.0 and −7.7 ps at tt, ss and ff, ``ckd`` rises 7.2, 1.0 and 14.3 ps later than it falls, and
+the rails add 10.8, 14.3 and 12.6 ps to the even toggle. The worse edge of the training toggle is 5.9, 3.9 and
+9.8 ps. With the mux's local clocks changed (failure note on the mux parity) the rails' term is −1.0, −1.0 and
+3.3 ps and the worse edge 5.5, 4.2 and 9.8 ps, so what is left at ff is the wire's own split, which the rising
+and the falling skew carry with opposite signs.
+
 The two halves of the pre-driver do not move together at ss. There half D's split is 16 ps smaller than
 half U's (12 ps before the change), against 6 and 1 ps at tt and ff, because its path through the pass gate
 falls more slowly there. It shows in the half-swing stretches, where half U or half D switches alone, and
