@@ -288,11 +288,12 @@ edge is in the lane notes, section Skew and wire timing.
 
 Each pulse run holds three ``wire_drv``, 1254 kit device instances, for 14.2 ns of transient, and reads its
 netlist with the kit's own ngspice start-up file. The bench's ngspice time is mostly the pulse runs and the
-delay sweep, and it ran at the lowest priority beside the three transistor lanes. The model itself takes under
+delay sweep. The block runs go at normal priority, since the lane at the same corner waits for them, and the
+rest of the bench at the lowest. The model itself takes under
 a minute.
 
 .. figure:: plots/model_stat_eye_ss.png
 
    Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
    B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the clean-clone
-   run of commit 11d94e6 (``stat_eye.png`` in its run folder), whose figures match those of the first table.
+   run of commit bfbe914 (``stat_eye.png`` in its run folder): 253 mV on the 8 dB channel and 88 mV on the flex.

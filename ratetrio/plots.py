@@ -10,7 +10,7 @@ matplotlib.use('Agg')
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ratetrio import lane, logic, measure
+from ratetrio import detector, lane, logic, measure
 
 NAMES = lane.WAVES
 
@@ -26,6 +26,8 @@ def eye(run_dir, out, title):
     rails = logic.record_rails(run_dir / 'plot_rails', (lane.WARMUP_WORDS + lane.TOGGLE_WORDS) // 2,
                                (lane.PRBS_WORDS + lane.TAIL_WORDS) // 2)
     states, prbs_symbols, toggle_count = lane.stream_from_rails(rails)
+    far = [data[f'v(far_{wire})'] for wire in 'abc']
+    data['v(cal_res)'], _ = detector.cal_res(run_dir / 'plot_detector', data['time'], far, 1.8)
     figures, _ = lane.analyse(data, states, prbs_symbols, toggle_count, 1.8)
     t = data['time']
     pairs = measure.pair_waveforms(data['v(far_a)'], data['v(far_b)'], data['v(far_c)'])

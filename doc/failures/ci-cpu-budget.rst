@@ -91,6 +91,40 @@ What we tried and left
 * The flow on two or four threads with ``OMP_WAIT_POLICY=PASSIVE`` took 1635 and 1503 CPU s against 1400
   on one thread.
 
+Second round
+------------
+
+The clean-clone run of commit ab4d6eb took 217 CPU minutes, with the balanced line, the settled-edge delay bench
+and the clock-path mismatch run added. Four more cuts were made, each measured beside the code before it under
+the same load.
+
+=========================================== ================ ============================================
+Cut                                         Where            Measured
+=========================================== ================ ============================================
+block runs kept under the SHA-256 of what   ``lane``,        the lane at tt read both parts from the
+they read, so the lane reads the model      ``model``, the   model bench's runs (322 CPU s before) and
+bench's runs at its corner                  fault            gave every figure to the last digit
+zcal searches as DC sweeps over blocks of   ``driver``       a run from 37.0 to 20.4 CPU s at tt, 55.0
+96 codes, settling read in a 50 ns window                    to 30.5 s at ff, 18 mismatch samples from
+                                                             771 to 322 s, every figure the same
+each code's transient stops 50 ps after     ``delay``,       7 to 9 % fewer time points, the same
+the edge of the code before                 ``model``        tables to the last digit
+a guard after global routing puts diodes    ``flow``         1529 to 1131 CPU s, 0 violations, slow
+on gates behind short hops that the                          setup slack 0.1347 to 0.1320 ns
+detailed router drops
+=========================================== ================ ============================================
+
+The store is described in the lane model notes (section Block runs). A planted fault in ``delay_mux`` changes
+only the sweep's key, so the fault's model bench makes its own sweep and reads the pulse runs when the copy
+that sign-off makes of the project holds them. The driver bench falls back to 100 and then 250 ns when the
+settling is not four times shorter than the window (impedance calibration notes, section Run time). The flow's
+guard is in the control logic layout notes, and the routing pass after detailed routing stays as the safety
+net.
+
+The sweep itself could not be cut further without moving its table. Nearly every time point sits on the step
+limit, so its cost follows the simulated time, and the third edges are still drifting by 0.1 to 0.2 ps a period
+at ss, so one long transient over all codes would move the low codes (failure note on the sweep's CPU time).
+
 What is left
 ------------
 

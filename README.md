@@ -39,34 +39,31 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit ab4d6eb, with the balanced delay line, its output buffers for the pre-driver load, the fixed clock
-relation and the worse-edge skew. Every transistor figure comes from the schematic (xschem leaf blocks and
-hand-written SPICE above them), and nothing is drawn or extracted yet. In that run the transistor lane at tt
-simulated to its end, but the far-end detector that runs afterwards on the recorded pads stopped on a time
-point that ngspice wrote twice, so the tt lane gave no figure to sign-off and the run ended in SIGNOFF FAIL.
-The detector's output is now linearised before it is written (commit 1604431). The tt lane column below is
-that run's recorded tt waveforms read again with the fixed detector and the same analysis, outside sign-off.
-Figures marked "model" come from the NumPy lane model, built at each corner from block simulations of the
-schematic. About 131 symbols a corner prove no low error rate.
+of commit bfbe914, with the balanced delay line, the pre-driver's 0.53 µm NAND stacks, the mux's local clocks,
+the fixed clock relation and the worse-edge skew. Every transistor figure comes from the schematic (xschem leaf
+blocks and hand-written SPICE above them), and nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN
+(exit 0): every row was met except the three that stand in `signoff/pending`, and the three planted faults
+were caught. Figures marked "model" come from the NumPy lane model, built at each corner from block
+simulations of the schematic. About 131 symbols a corner prove no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 132 | 131 | 133 | at least 127 | transistors, bench `lane` |
-| Inner eye height, lowest far-end pair (mV) | 329 | 300 | 348 | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, narrowest far-end pair (UI) | 0.73 | 0.70 | 0.72 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 22.8 | 36.8 | 7.5 | at most 15 (pending) | transistors, bench `lane`, trained codes |
-| Rising-only / falling-only skew (ps) | 22.8 / −6.6 | 36.8 / −26.1 | 7.5 / 7.3 | | transistors, bench `lane` |
-| A against C from PRBS edges (ps) | −1.0 | −1.6 | −0.9 | | transistors, bench `lane` |
-| ser5 to `ckr` setup / hold, smallest (ps) | 342 / 336 | 616 / 73 | 129 / 591 | | transistors, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 327 | 307 | 347 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye width, narrowest far-end pair (UI) | 0.75 | 0.75 | 0.75 | at least 0.30 at ss | transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 9.5 | 9.2 | 20.9 | at most 15 (pending) | transistors, bench `lane`, trained codes |
+| Rising-only / falling-only skew (ps) | 7.9 / 9.5 | 9.2 / 0.2 | −2.6 / 20.9 | | transistors, bench `lane` |
+| A against C from PRBS edges (ps) | −0.7 | −1.1 | −0.6 | | transistors, bench `lane` |
+| ser5 to `ckr` setup / hold, smallest (ps) | 343 / 336 | 616 / 74 | 128 / 590 | | transistors, bench `lane` |
 | Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` |
-| Lane power with PRBS (mW) | 77.6 | 71.6 | 84.6 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height / width against the lane, worst pair (%) | | 6.5 / 11.1 | 4.3 / 4.3 | at most 20 | model and transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 6.4 | 12.3 | 6.7 | at most 15 | model, bench `model` |
-| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 12.2 | 6.5 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 9.7 | 12.3 | 7.3 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 262 | 256 | 275 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 92 | 106 | 98 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Lane power with PRBS (mW) | 77.7 | 71.6 | 84.7 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height / width against the lane, worst pair (%) | 2.9 / 2.1 | 3.7 / 2.1 | 3.8 / 2.0 | at most 20 | model and transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.8 | 8.5 | 6.8 | at most 15 | model, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 9.0 | 8.8 | 6.9 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 10.1 | 8.5 | 7.5 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 253 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 80 | 88 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
 | Delay line range (ps) | 277.1 | 456.1 | 160.5 | at least 150 | transistors, bench `delay` |
@@ -75,79 +72,52 @@ schematic. About 131 symbols a corner prove no low error rate.
 | Largest split of the rising and falling delays against code 0 (ps) | 0.49 | 0.75 | 0.77 | at most 1 (own row) | transistors, bench `delay` |
 | Worst duty cycle of `ckd` over the codes (%) | 49.5 | 50.5 | 48.6 | | transistors, bench `delay` |
 
-The lane figures at tt other than the errors and symbols are not signed off, since sign-off got no tt lane
-figure in that run. The model's eye error against the lane at tt was not computed again.
-
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
 | De-emphasis with the post tap off (dB) | 0.00 | at most 0.5 | transistors, bench `deemph` |
 | Largest de-emphasis at N = 56 (dB) | 13.31 | at least 6 | transistors, bench `deemph` |
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
 | Mid level error, worst of 20 mismatch samples (% of swing) | 0.85 | at most 6 | transistors, bench `driver`, group weights on the kit devices |
-| Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, `signoff sim` of bench `driver` on the changed `sst_seg`, before merge |
-| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 7.60 / 4.49 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
-| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 32.3 / 19.1 | 2 (skew budget term) | from the row above |
+| Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, bench `driver` |
+| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 7.47 / 4.60 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
+| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 31.7 / 19.5 | 2 (skew budget term) | from the row above |
 | Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
 | Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 26 | | RTL in Icarus, bench `logic` |
 | Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
-| Setup / hold slack at the slow Liberty (ns) | 0.135 / 0.311 | at least 0 | routed, extracted, bench `flow` |
+| Setup / hold slack at the slow Liberty (ns) | 0.132 / 0.311 | at least 0 | routed, extracted, bench `flow` |
 | Setup / hold slack at the fast Liberty (ns) | 1.482 / 0.110 | at least 0 | routed, extracted, bench `flow` |
 
-The lane's power at tt was split by supply group in the run of commit 0aa20bb, before the balanced line (bench
-`lane`): `ser5` and retimes 3.5 mW, the delay lines and their replica 15.2 mW, pre-drivers 13.0 mW, slices and
-pads 45.8 mW and the clock buffer 1.3 mW, 78.8 mW in all against the estimate of 67 mW that the lane was
-designed to (`doc/lane.rst`).
+The lane's power at tt by supply group, in the same run (bench `lane`): `ser5` and retimes 3.5 mW, the delay
+lines and their replica 13.9 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.4 mW,
+77.7 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
 
-The eye of every far-end pair, from the lane runs of the clean-clone run of commit 0aa20bb, before the balanced
-line (transistors, and the model on the same symbols):
+The eye of every far-end pair in the same run (transistors):
 
 | Pair | tt height (mV), width (UI) | ss | ff |
 |---|---|---|---|
-| AB, lane | 333, 0.73 | 314, 0.75 | 344, 0.70 |
-| BC, lane | 331, 0.73 | 298, 0.75 | 352, 0.70 |
-| CA, lane | 342, 0.75 | 305, 0.72 | 353, 0.72 |
-| AB, model | 329, 0.78 | 318, 0.78 | 346, 0.77 |
-| BC, model | 315, 0.73 | 306, 0.75 | 334, 0.75 |
-| CA, model | 328, 0.77 | 306, 0.77 | 349, 0.75 |
+| AB | 335, 0.78 | 311, 0.77 | 352, 0.78 |
+| BC | 327, 0.75 | 307, 0.75 | 347, 0.77 |
+| CA | 340, 0.77 | 315, 0.77 | 358, 0.75 |
 
 The height and the width are each the worst over the three pairs, and the model is compared with the lane
-pair by pair, the largest error counting (`doc/model.rst`). Before that change the width was read on the
-lowest pair, so the runs before commit 0aa20bb give 0.75 UI at ss and a model width error of 0 % at tt.
+pair by pair, the largest error counting (`doc/model.rst`).
 
-| Cost in the clean-clone run of commit ab4d6eb | tt | ss | ff |
+| Cost in the clean-clone run of commit bfbe914 | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4316 | 4316 | 4316 |
-| CPU of the transistor lane (s) | not printed | 1146 | 1422 |
-| peak memory of the transistor lane (MB) | not printed | 3167 | 3167 |
-| CPU of the lane bench's block runs before it (s) | not printed | 408 | 346 |
-| CPU of bench `model` (s), ngspice and model | 502 + 22 | 413 + 23 | 447 + 24 |
-| CPU of bench `delay` (s), 5 ps step limit, third edges | 518 | 532 | 550 |
-| CPU of bench `driver` (s) | 44 | | |
+| CPU of the transistor lane (s) | 1724 | 1599 | 1785 |
+| peak memory of the transistor lane (MB) | 3167 | 3167 | 3167 |
+| CPU of the lane bench's block runs (s), read from bench `model`'s | 0 | 0 | 0 |
+| CPU of bench `model` (s), ngspice and model | 608 + 29 | 456 + 28 | 525 + 33 |
+| CPU of bench `delay` (s), 5 ps step limit, third edges | 476 | 490 | 506 |
+| CPU of bench `driver` (s) | 23 | 26 | 37 |
 
-In the same run bench `flow` took 1237 CPU s on one thread, bench `deemph` 151 s, bench `logic` 95 s, and bench
-`clockpath` about 14 s a sample over its 20 samples. The balanced line added 236 instances to the lane, and the
-delay bench now times settled edges at a 5 ps step limit, about three times its CPU before. The model's and
-the lane's own delay sweeps keep a 10 ps step limit (`ratetrio/delay.py`).
-
-| Cost in the clean-clone run of commit 0aa20bb | tt | ss | ff |
-|---|---|---|---|
-| kit device instances of the transistor lane | 4080 | 4080 | 4080 |
-| CPU of the transistor lane (s) | 1661 | 1193 | 1712 |
-| peak memory of the transistor lane (MB) | 3014 | 3015 | 3015 |
-| CPU of the lane bench's block runs before it (s) | 376 | 289 | 304 |
-| CPU of bench `model` (s), ngspice and model | 540 + 35 | 405 + 37 | 454 + 37 |
-| CPU and peak memory of bench `delay` (s, MB), 310 instances | 164, 245 | 180, 244 | 194, 245 |
-| CPU and peak memory of bench `driver` (s, MB), 1257 instances | 47, 855 | 42, 854 | 55, 855 |
-
-Bench `deemph` (1254 instances) peaked at 925 MB at tt, bench `logic` took 112 CPU s (28 before its
-training, mode-change and reset cases were added) and bench `flow` 1742 CPU s. The CPU times include
-contention, because up to 18 processes shared the 8 cores at the start of the run, and they vary by about
-10 % from run to run (the flow took 1212 CPU s in the run of commit ad88fb6). The transistor lane stays
-within its budget of 3.5 GB at every corner (3.0 GB), and took 28, 20 and 29 CPU minutes against its
-budget of 30. With its block runs the lane bench took 34, 25 and 34 CPU minutes. The lane decks now save only the vectors that the bench
-reads, which took 0.7 GB off each lane (`doc/failures/lane-saved-vectors.rst`), and the delay sweep stops
-each code's transient shortly after its edge (`doc/lane.rst`).
+In the same run bench `flow` took 1297 CPU s on one thread, bench `deemph` 156 s, bench `logic` 138 s, the
+driver's 20 mismatch samples 437 s and bench `clockpath` 353 s over its 20 samples. The lane and bench `model`
+at one corner share one set of block runs (`doc/model.rst`, section Block runs), so the lanes started their
+transients within two minutes of the run's start, beside every other bench, and took 20 to 50 % more CPU than
+in the run of ab4d6eb for the same work.
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Half of every step's units sit on a node that falls and half on one that rises for the same clock edge, so the
@@ -161,33 +131,35 @@ with 40 ps edges. On the schematics every sign-off corner and every crossing sam
 anywhere from 575 to 749 ps after `ph0`, so the relation holds within ±87 ps, bound by ff on one side and by
 `ss_cold` on the other (`make clock-window`, `doc/delay_path.rst`, section Clock relation). The window has no
 jitter or mismatch in it. The lane, `benches/dr1_chain.sp` and `benches/retime_margin.sp` use that relation,
-and the lane prints the smallest setup and hold of every ser5 output against `ckr`.
+and the lane prints the smallest setup and hold of every ser5 output against `ckr` (the results table).
 
 A and C share one delay code, so their skew comes from mismatch alone. Bench `clockpath` runs one wire's clock
 path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main pre-driver and its 64-unit
 slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
-which leaves one path a sigma of 0.47 ps. The run gives several times that (the table below), so A against C at
-3 sigma is about 20 ps, and rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to
-split `dly_ac` and train C against B with A at mid (finding R5-17), which is the step after the specification
-is built (`doc/clock_path.rst`).
+which leaves one path a sigma of 0.47 ps. The run of bfbe914 gives 7.47 and 4.60 ps, so A against C at 3 sigma
+is 31.7 ps for the rising and 19.5 ps for the falling output, and rows `ac_path_rise` and `ac_path_fall` stand
+in `signoff/pending`. The fix is to split `dly_ac` and train C against B with A at mid (finding R5-17), which is
+the step after the specification is built (`doc/clock_path.rst`).
 
 The residual skew row is taken at the worse edge, the larger of the rising-only and the falling-only BC-to-CA
 skews (finding R5-9), and the lane prints each wire's far-end timing for its rising and falling transitions.
-Every wire rises later than it falls at the far-end pads, by 27 to 32 ps at tt and 42 to 48 ps at ss on the
-line before the balanced one, mostly from the driver, so `skew_lane` misses its 15 ps at the worse edge and
-stands in `signoff/pending` (`doc/failures/lane-edge-split.rst`).
+Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks),
+and the third, the mux's local clocks, gave 20.9 ps at ff in the run above, with tt and ss met at 9.5 and
+9.2 ps. At ff about half of the miss is the trained residual: the lane's mean of the two edges is 9.1 ps
+where the model that trained the codes puts it at −1.8 ps. `skew_lane` stands in `signoff/pending` with its
+best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-Every row that `signoff` judges is met, on the schematic. The specification states the eye rows
-(`eye_height`, `eye_width`) with the delay line and mux drawn and extracted, so those two are met on the
-schematic only and stay open until that block is drawn. The parts of the specification that are not built
-yet (the drawn delay line and its planted layout fault, the datasheet, and the training trace that goes
-with the mode table and training sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI
-prints. The findings of the latest review that are still open (the clock timing, the line's edges and loads,
-the driver's mismatch weights, the A-to-C run and the CPU budget) are listed in the design review.
+Every row that `signoff` judges is met on the schematic, except the three that stand in `signoff/pending`
+(`skew_lane` at ff and the two A-to-C rows). The specification states the eye rows (`eye_height`, `eye_width`)
+with the delay line and mux drawn and extracted, so those two are met on the schematic only and stay open until
+that block is drawn. The parts of the specification that are not built yet (the drawn delay line and its
+planted layout fault, the datasheet, and the training trace that goes with the mode table and training
+sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI prints. The findings of the latest review
+that are still open (the lane's skew at ff, A against C and the CPU budget) are listed in the design review.
 
 ## Building and testing
 
@@ -215,7 +187,7 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | `deemph` | three `wire_drv` into the far-end star, every post setting up to the clamp | tt |
 | `driver` | the impedance loop closed on `zcal`, then the calibrated driver's impedance and mid level | tt, ss, ff, 20 mismatch samples at tt |
 | `model` | block runs, calibration and training through the logic on the model, B 100 ps late and early | tt, ss, ff |
-| `lane` | the model bench's steps again, then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
+| `lane` | the model bench's steps again (block runs made once a corner for both benches), then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
 | `logic` | the logic's self-checking bench around plants, the encoder and the reset test | none |
 | `flow` | `trio_tx_ctrl` through the installed OpenROAD flow scripts (`flow/`), router violations and slack at the slow and fast Liberty | none |
 
@@ -228,42 +200,31 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit ab4d6eb, with a
-copy of the locked limits beside it, it took 49.6 minutes of wall time on 8 cores and 217 CPU minutes in all
-(GNU time, 12851 s user and 179 s system), and its largest process (a transistor lane) peaked at 3.2 GB. At
-most 20.5 GB of the machine's memory was in use at once, which includes other runs on the machine at the end.
-The sign-off run ended in SIGNOFF FAIL, only because the tt lane's detector run stopped on a repeated time
-point (the results section). The three planted faults were caught (`skew_model_b_late` 135 ps with the coarse
-selects crossed, `logic_bench` 20 failures with training on the first sample, `zout_pullup` 42.7 Ohm with the
-replica leg drawn long), and every other row was met or stands in `signoff/pending`.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit bfbe914, with a
+copy of the locked limits beside it, it exited with 0 after 47.3 minutes of wall time on 8 cores and 206 CPU
+minutes in all (GNU time, 12137 s user and 195 s system). Its largest process (a transistor lane) peaked at
+3.2 GB, and at most 15.6 GB of the machine's memory was in use at once. The sign-off run ended in SIGNOFF OPEN
+with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were caught
+(`skew_model_b_late` 131.5 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with training
+on the first sample, `zout_pullup` 42.7 Ohm at tt with the replica leg drawn long).
 
-The specification aims at 30 minutes for CI. On a 2-core machine the CPU sum of that run needs at least 109
-minutes, within CI's limit of 120 but above our budget of 150 CPU minutes before the layout (R5-19), which is
-not met. The cuts below took about 30 CPU minutes off, and the balanced line, the settled-edge delay bench
-and the clock-path mismatch run added about 35 back: the delay bench three times about 9 minutes, the lane's
-236 more instances and the 20 clock-path samples. The earlier clean-clone run of 0aa20bb took 211 CPU
-minutes.
+The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout (R5-19),
+which is not met. That run split as follows, from the CPU that each bench prints (CPU minutes, the budget in
+brackets): the lane bench 85.2 (80), bench `model` 28.0 (15), the planted faults 18.9 (15), the flow 21.6
+(15), benches `driver`, `delay`, `deemph` and `logic` 38.1 (20), bench `clockpath` 5.9 (5), and pytest, the
+netlists and the installs about 8 (5).
 
-Since the run of 0aa20bb, wire C's pulse runs are taken from wire A's by symmetry, the transistor lane ends in the
-far-end pads with the phase detector run afterwards on the recorded pads, the statistical eye is cheaper and
-the flow runs on one thread (the failure note on CI's CPU budget). The CPU seconds before and after, measured
-on this branch before merge on a shared machine, where a CPU time moves by 10 to 15 % from run to run:
-
-| CPU (s) | before | after | runs |
-|---|---|---|---|
-| bench `model`, tt / ss / ff | 597 / 464 / 550 | 473 / 393 / 435 and 476 / 348 / 340 | `signoff sim` on 53b9d77 and after, two runs |
-| transistor lane at tt | 1647 | 1422 | the lane deck of the clean clone of 0aa20bb, one core |
-| lane bench's block runs at tt | 376 | 295 | clean clone of 0aa20bb, `signoff sim` after |
-| bench `flow` | 1742 | 1400 | clean clone of 0aa20bb, the bench's script on one thread after |
-| bench `driver` at tt, and its 20 mismatch samples | 47, about 900 | 38, 855 (not changed) | clean clone of 0aa20bb, `signoff sim` |
-| bench `deemph` at tt | | 138 (not changed) | `signoff sim` |
-| pytest | 87 | 87 | one core, 389 and 395 tests |
-
-Every figure that sign-off judges moved by no more than its last digits (the eye at tt by 0.04 mV, the lane's
-skew by 0.05 ps, the model's eye estimates by 0.6 mV at most, its skew rows not at all). Scaled by these
-ratios, the clean-clone run of 0aa20bb would have taken about 180 CPU minutes, so the budget of 150 is not
-met. Bench `model` and its planted fault, the flow and the
-four small benches stay over their shares, and the note lists what is left.
+Since the run of ab4d6eb (217 CPU minutes) four cuts were made, each measured beside the code before it under
+the same load (the failure note on CI's CPU budget): the lane reads bench `model`'s block runs at its corner,
+and the planted fault in `delay_mux` reads its pulse runs, instead of making them again; the driver's impedance
+searches run as DC sweeps in blocks of codes and its settling is read in a shorter window; the delay sweep
+stops each code sooner; and the flow puts diodes in after global routing so that it routes once. Together they
+take about 40 CPU minutes of work out of the run. The sum fell by only 11, because the CPU time of the same
+run grows with the load on this machine. The transistor lanes now start within two minutes, beside every
+other bench, and took 5108 CPU s against about 3870 s in the run of ab4d6eb, with the same netlist and about
+the same number of time points. A delay sweep of four codes took 19.0 CPU s on a quiet machine against about
+32 s inside that run. A two-core machine would run at most two processes at once, so its CPU sum would be
+lower than ours, but we have not run it.
 
 ## Repository
 
@@ -283,5 +244,6 @@ four small benches stay over their shares, and the note lists what is left.
 The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
 `python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
 `model_stat_eye_ss.png` by bench `model` and `flow_trio_tx_ctrl.png` by `flow/plot.py`. `eye_tt.png`
-and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit 11d94e6, `pulse_tt.png`
-from `make pulse` on the first lane, and the routed block from the flow run in `doc/flow.rst`.
+and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit bfbe914, `pulse_tt.png`
+from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver codes), and the
+routed block from the flow run in `doc/flow.rst`.
