@@ -28,6 +28,8 @@ Attempt (rising / falling skew, ps)              tt                     ss      
 2. pre-driver NAND stacks 0.42 to 0.53 µm,       7.3 / 10.3             9.0 / 0.5              −1.8 / 19.1
    ``signoff sim`` on commit 63c4951 (tt, ss)
    and on the block-run store branch (ff)
+3. mux local clocks (failure note on the mux     7.9 / 9.5              9.2 / 0.2              −2.6 / 20.9
+   parity), clean-clone run of commit bfbe914
 ================================================ ====================== ====================== ======================
 
 The first attempt balanced the delay line's own edges, which the wires' rise-fall split at the far end did not
@@ -51,6 +53,16 @@ delay sweep's deck at tt (code 0, the loads of bench ``delay``, schematics of co
 branch C, and fell 2.0 and 4.2 ps after them. The model takes every wire's clock from branch A's sweep, so it
 misses these few picoseconds. We have not found the rest.
 
-The third attempt goes after the mux's parity. The model has one pulse response per wire, rising and falling
-alike, and still needs a rising and a falling response per wire to follow the split. The row stays in the
-pending list until it is met at every corner.
+The third attempt went after the mux's parity. The mux outputs left a falling ``ckd`` 14 to 26 ps later than
+a rising one, and a stronger ``ckdl`` pull-down with a weaker aligner nfet brought the rails' parity term from
+10.8, 14.3 and 12.6 ps to −1.0, −1.0 and 3.3 ps at tt, ss and ff on bench ``edges``. The training toggle did not
+follow, because A and B send opposite levels from the same mux gates on the same ``ckd`` edges, so their
+parity terms cancel as far as they agree. In the clean-clone run of bfbe914 the row is 9.5 and 9.2 ps at tt
+and ss and 20.9 ps at ff, where the lane's mean is 9.1 ps against the model's −1.8 ps. The change is kept for
+the single wire's even and odd timing in a PRBS stream.
+
+After three attempts the row stays in the pending list with its best figure, 19.1 ps at ff. What is left at
+ff is the trained residual, which needs a model that places B as the lane does (the clock buffer's branch
+offsets above, and the part not yet found), and each wire's own rise-fall split of −7.7 ps at the far-end
+pad, which the rising and the falling skews carry with opposite signs. The model still has one pulse response
+per wire, rising and falling alike.
