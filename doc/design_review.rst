@@ -10,10 +10,10 @@ Severity is S (serious: a row or the data can fail) or M (moderate: a budget is 
 
 A run is named by the commit it ran on. The clean-clone run of a commit is the whole sign-off
 (``signoff run signoff/ratetrio.toml`` through ``.ci/run``) on a fresh clone of it. The clean-clone run
-of commit ad88fb6 gave the figures of the README, and the runs of commits 11d94e6 and c0c9915 gave the
-same figures to the last digit. Deck runs outside CI are named by the commit whose schematics they
-simulated. Today's schematics are those of commit 7a191bd, unchanged since. Every figure here is from
-the schematic, or from the model where it says so.
+of commit bfbe914 gave the figures of the README. Deck runs outside CI are named by the commit whose
+schematics they simulated. Today's schematics are those of commit bfbe914, with the balanced line, the
+pre-driver's 0.53 µm NAND stacks and the mux's local clocks. Every figure here is from the schematic, or
+from the model where it says so.
 
 Findings of the first review
 ----------------------------
@@ -134,7 +134,7 @@ Findings of the first review
      - The lane's skew figure (toggle words before the PRBS), 4.2, 2.4 and 2.9 ps, and bench ``model``, which
        takes every code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late,
        worst 3.5, 6.8 and 2.6 ps (model), both in the clean-clone run of ad88fb6. The A-to-C term measures
-       20.0 and 21.1 ps at 3 sigma against its 2 ps (R5-6), and the skew figure averages the rising and
+       31.7 and 19.5 ps at 3 sigma against its 2 ps in the clean-clone run of bfbe914 (R5-6), and the skew figure averages the rising and
        falling crossings (R5-9).
    * - DR-12
      - The CPU budget left out the planted faults.
@@ -450,8 +450,10 @@ to R5-15.
        ``ck_in`` to the slice output over 20 mismatch samples at tt, at most 0.471 ps. On the schematics of
        commit 7a191bd (this branch before merge) the sigma is 4.71 ps for the rising and 4.98 ps for the
        falling output, and 2.31 and 2.57 ps at ``ckd``, so A against C at 3 sigma is 20.0 and 21.1 ps
-       against 2 ps (clock path notes). Both rows are pending under R5-17. The lane's per-wire timing from
-       PRBS edges is not built.
+       against 2 ps (clock path notes). In the clean-clone run of bfbe914 the sigma is 7.47 and 4.60 ps,
+       31.7 and 19.5 ps at 3 sigma. Both rows are pending under R5-17. The lane prints each wire's timing
+       from PRBS edges, and A against C, without mismatch, is −0.7, −1.1 and −0.6 ps at tt, ss and ff in
+       the same run.
    * - R5-7
      - ``tests/cases/delay_tables`` were generated from the first line (code 0 at 467 ps), so the logic
        cases ran against a line that no longer exists.
@@ -496,14 +498,15 @@ to R5-15.
        the rising-only and falling-only skews with it. The model takes them from its own waveform, in which
        each transition carries the delay of its own ``ckd`` edge (failure note on model symbols on the
        wrong clock edge). The lane also prints each wire's rising, falling, even and odd timing from the
-       PRBS edges, and A and B against C (lane notes, section Skew and wire timing). Read with today's
-       measurement, the lane waveforms of the clean-clone run of 0aa20bb give 19.1, 24.0 and 9.2 ps at tt,
-       ss and ff (rising edge each time), and every wire there rises 27 to 48 ps later than it falls at
-       tt and ss, on B at code 0 as on A and C, so most of the split is the driver's and the balanced line
-       alone will not bring the row under 15 ps (failure note on wires that rise later than they fall).
-       Bench ``model`` on this branch before merge gives 7.3 and 6.7 ps at tt with B late and early
-       (model), and 5.3 and 15.9 ps at ss, against 0.2, 2.7, 4.6 and 5.8 ps averaged. ``skew_lane`` at tt
-       and ss and ``skew_model_b_early`` at ss are in the pending list. The balanced line is not built yet.
+       PRBS edges, and A and B against C (lane notes, section Skew and wire timing). Three attempts are
+       recorded (failure note on wires that rise later than they fall): the balanced line (R5-16), 36.8 ps
+       at ss in the clean-clone run of ab4d6eb; the pre-driver's NAND stacks at 0.53 µm, which bring each
+       wire's own rise-fall split at the far end within 2 ps on the line of their branch, 19.1 ps at ff
+       with tt and ss met (``signoff sim`` on 63c4951); and the mux's local clocks, 9.5, 9.2 and 20.9 ps
+       at tt, ss and ff in the clean-clone run of bfbe914. The model rows are met at every corner (6.8,
+       8.5 and 6.8 ps with B late). ``skew_lane`` stays in the pending list with its best figure. At ff
+       the lane trains to a mean of 9.1 ps where the model puts −1.8 ps, so a model that places B as the
+       lane does is the next step.
    * - R5-10
      - The driver's groups are weighted by ``m`` on the ``sst_seg`` instance, while the kit devices inside
        keep ``mult`` = 1, so each group is one mismatch draw at unit-leg sigma, about eight times too wide
@@ -585,8 +588,8 @@ to R5-15.
      - The A-to-C spread is measured first (20 samples of the clock path). If it exceeds its term,
        ``dly_ac`` splits into ``dly_a`` and ``dly_c`` (ports, DCODE, model and lane), A and C are trained
        together against B, and then C alone against B with A at mid, ending on the same side of B as A.
-     - Not fixed. The A-to-C run (R5-6) gives 20.0 and 21.1 ps at 3 sigma, ten times the 2 ps term, and
-       ``ckd`` alone gives 9.8 and 10.9 ps, so ``dly_ac`` is to split and C to be trained against B with A
+     - Not fixed. The A-to-C run (R5-6) gives 31.7 and 19.5 ps at 3 sigma in the clean-clone run of
+       bfbe914, ten times the 2 ps term, and ``ckd`` alone gave 9.8 and 10.9 ps on the branch of the bench, so ``dly_ac`` is to split and C to be trained against B with A
        at mid. That is the step after the specification is built.
    * - R5-18
      - Leaving the crossing's votes out of the close-vote limit (R5-1) lets pure noise pass. With CAL_RES
@@ -611,16 +614,14 @@ to R5-15.
      - A CPU table rebuilt from the measured run: 150 CPU minutes for everything before the layout and 180
        with it, the crossed corners kept as recorded make targets, and the clock-path mismatch run as one
        short transient a sample at the trained codes.
-     - Not met yet. Wire C's pulse runs come from wire A's by symmetry, the transistor lane ends in the
-       far-end pads with the detector run afterwards, and the flow runs on one thread, with every judged
-       figure within its last digits. Scaled from the parts measured on this branch before merge, the
-       run of 0aa20bb would take about 180 CPU minutes instead of 211, 185 with the clock-path mismatch
-       run. The lane bench is within its 80 minutes, while ``model``, its fault, the flow and the small
-       benches are not (the failure note on CI's CPU budget). The clean-clone run of ab4d6eb, with the
-       balanced line, the settled-edge delay bench and the clock-path mismatch run, took 217 CPU minutes
-       (49.6 minutes on 8 cores), so the budget is not met. Cuts measured but not made: the driver's
-       impedance searches run all 128 codes in every mismatch sample, and the flow reroutes once for one
-       antenna net.
+     - Not met. Since the clean-clone run of ab4d6eb (217 CPU minutes) the lane reads bench ``model``'s
+       block runs at its corner and the planted fault in ``delay_mux`` reads its pulse runs (a store keyed
+       by the SHA-256 of what the runs read), the driver's searches run as DC sweeps, the delay sweep stops
+       each code sooner, and the flow routes once. Measured side by side, that is about 40 CPU minutes of
+       work. The clean-clone run of bfbe914 took 206 CPU minutes (47.3 minutes on 8 cores, 15.6 GB at
+       most), because the same runs cost more CPU under a full machine: the three transistor lanes now
+       start at once beside every other bench and took 5108 CPU s against about 3870 s before. The split
+       by bench is in the README and in the failure note on CI's CPU budget.
    * - R5-20
      - ``preset_sel`` sits in CTRL beside ``mode``, and the preset's path to the driver is five cycles, so
        CTRL = {HS_DATA, long preset} after training at the short preset leaves main 72 and post 8 (1.9 dB)
