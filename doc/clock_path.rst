@@ -124,8 +124,32 @@ Both rows fail. A against C at 3 sigma is 20.0 ps for the rising and 21.1 ps for
 ten times the 2 ps term, and more than the whole 15 ps skew budget. A sigma from 20 samples is known to
 about ±16 %, which does not change this.
 
-Two parts of the figure are too large today. The shared input stage of ``ck_buf`` sits in both paths and
-cancels between A and C, but the bench counts it in each. The pre-driver (``m=4``) and the 64-unit group
+In the clean-clone run of commit bfbe914 (pre-driver NAND stacks at 0.53 µm, the slice groups weighted on
+the kit devices' ``mult``, the mux's local clocks) the same bench gave:
+
+=========================== ============ ==================
+Figure                      sigma (ps)   A to C, 3 sigma
+                                         (ps)
+=========================== ============ ==================
+``path_rise_ps``            7.47         31.7
+``path_fall_ps``            4.60         19.5
+``ckd_rise_ps``             2.43         10.3
+``ckd_fall_ps``             3.30         14.0
+``main_rise_ps``            1.21
+``main_fall_ps``            3.57
+``predrv_rise_ps``          6.20
+``predrv_fall_ps``          4.19
+``slice_rise_ps``           0.38
+``slice_fall_ps``           0.26
+=========================== ============ ==================
+
+The slice group's share fell to a few tenths of a picosecond once its weight reached the kit devices, and the
+pre-driver's is now the largest. The main pre-driver is still weighted by ``m=4`` on its instance in
+``spice/wire_drv.spice``, so it is one mismatch draw where four devices in parallel would average, and its
+share is overstated by about a factor of two.
+
+Two parts of the figure are too large in the table before. The shared input stage of ``ck_buf`` sits in both paths and
+cancels between A and C, but the bench counts it in each. The pre-driver (``m=4``) and, on that branch, the 64-unit group
 (``m=64``) are each one mismatch draw, because the instance multiplier does not reach the kit devices, as
 R5-10 finds for the slice groups, so their shares are overstated. Neither can bring the figure near 2 ps.
 ``ckd``, which holds only ``ck_buf`` and the line, gives 9.8 and 10.9 ps, and the six ``delay_mux`` lines
