@@ -128,31 +128,32 @@ at ss, so one long transient over all codes would move the low codes (failure no
 What is left
 ------------
 
-Scaled by the measured ratios, the parts of the run of 0aa20bb come to about 180 CPU minutes instead of
-211, or 185 with the clock-path mismatch run. These are estimates from the parts, not a clean-clone run.
+The clean-clone run of commit bfbe914, with every cut of both rounds, took 206 CPU minutes (GNU time, 47.3
+minutes on 8 cores). From the CPU that each bench prints:
 
 =================================== ============ ============ ============
-Part                                before (min) after (min)  share (min)
+Part                                ab4d6eb      bfbe914      share (min)
+                                    (min)        (min)
 =================================== ============ ============ ============
-bench ``lane``                      92.2         78.5         80
-bench ``model``                     25.1         19.2         15
-planted faults                      29.4         23.5         15
-bench ``flow``                      29.0         23.3         15
-``driver``, ``delay``, ``deemph``,  30.5         30.5         20
+bench ``lane``                      about 82     85.2         80
+bench ``model``                     24.0         28.0         15
+planted faults                      about 27     18.9         15
+bench ``flow``                      20.6         21.6         15
+``driver``, ``delay``, ``deemph``,  48.1         38.1         20
 ``logic``
-pytest                              1.5          1.5          5
-clock-path mismatch run             (none)       5            5
+bench ``clockpath``                 5.0          5.9          5
+pytest, netlists and installs       about 10     about 8      5
 =================================== ============ ============ ============
 
-Bench ``model`` and its planted fault stay over their shares because the delay sweep and four pulse runs
-remain in each. The largest costs left that no one has cut yet are:
+The work fell by about 40 CPU minutes (the lane's block runs 18, the fault's pulse runs 8, the driver 8 and the
+flow 7 as measured side by side), but the sum fell by 11. The transistor lanes no longer wait for their own
+block runs, so all three run from the first minutes beside bench ``model``, bench ``delay``, the driver's and
+the clock path's samples and the flow. They took 1724, 1599 and 1785 CPU s against 1146 and 1422 s at ss and
+ff in the run of ab4d6eb, with the same netlist. Bench ``model``'s block runs, which no longer run at the
+lowest priority, went the same way. On this machine the same run costs 1.3 to 1.7 times more CPU when every
+core is busy, which a two-core machine would not show to the same degree, but no run on two cores has been made.
 
-* the flow's second routing pass for one antenna net, 386 CPU s a run, because global routing's repair could
-  not fix that net with diodes (Control logic layout, section Placement and routing);
-* the driver's 20 mismatch samples, 855 CPU s at tt, where each sample's impedance searches run all 128 codes
-  (21 s) and its two settling runs last 520 ns for 5 to 6 ns of settling (14 s);
-* the delay sweep, about 105 CPU s at tt, which runs four times a corner (benches ``delay``, ``model``, the
-  fault's ``model`` and ``lane``);
-* bench ``deemph``, 138 CPU s for 110 operating points that each start afresh.
-
-So the budget of 150 CPU minutes is not met yet.
+So the budget of 150 CPU minutes is not met. The costs left are the three transistor lanes (about 65 CPU
+minutes even alone), the delay sweep at a 5 ps step in bench ``delay`` (24.5), the model's block runs at three
+corners and again in the fault (sweep and pulses), and the flow. The pre-driver's edges and the mux's clocks
+did not change the lane's instance count (4316).
