@@ -130,6 +130,11 @@ every time point. The lane deck now saves only the vectors that the bench reads,
 3.0 GB with the same figures (``doc/failures/lane-saved-vectors.rst``). The reading time of the netlist is
 measured on its own (``doc/failures/lane-parse-time.rst``).
 
+The lane now reads bench ``model``'s block runs at its corner instead of making them again (lane model
+notes, section Block runs). In the clean-clone run of commit bfbe914 it read both parts at tt, ss and ff, and
+its transistor lane took 1724, 1599 and 1785 CPU s with 4316 instances and a peak of 3167 MB. The earlier
+figures below are kept with their runs.
+
 In the clean-clone run of commit ad88fb6 the transistor lane took 1540, 1185 and 1601 CPU s at tt, ss and ff
 and peaked at 3015, 3014 and 3015 MB, within the project's budget of 30 CPU minutes and 3.5 GB a corner. The
 block runs before it (replica leg, delay sweep and three pulse runs) took 381, 315 and 317 CPU s, so the
