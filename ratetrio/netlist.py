@@ -22,9 +22,10 @@ def _logical_lines(text):
     return lines
 
 
-def subcircuits(text):
-    """Map each .subckt name (lower case) to its element lines."""
-    bodies = {}
+def _blocks(text):
+    """Logical lines of each .subckt (lower-case name), .subckt and .ends lines included, and the lines outside
+    any subcircuit under the name ''."""
+    blocks = {'': []}
     current = None
     for line in _logical_lines(text):
         words = line.split()
@@ -33,16 +34,22 @@ def subcircuits(text):
             if current is not None:
                 raise NetlistError(f'.subckt {words[1]} opens inside {current}')
             current = words[1].lower()
-            bodies[current] = []
+            blocks[current] = [line]
         elif keyword == '.ends':
             if current is None:
                 raise NetlistError('.ends with no .subckt')
+            blocks[current].append(line)
             current = None
-        elif current is not None:
-            bodies[current].append(words)
+        else:
+            blocks[current or ''].append(line)
     if current is not None:
         raise NetlistError(f'.subckt {current} has no .ends')
-    return bodies
+    return blocks
+
+
+def subcircuits(text):
+    """Map each .subckt name (lower case) to its element lines."""
+    return {name: [line.split() for line in lines[1:-1]] for name, lines in _blocks(text).items() if name}
 
 
 def _callee(words):
@@ -81,26 +88,7 @@ def count_instances(text, top):
 def used_subcircuits(text, tops):
     """The logical lines of every subcircuit that `tops` reach, kit devices aside, with the lines outside any
     subcircuit under the name ''."""
-    blocks = {'': []}
-    current = None
-    for line in _logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == '.subckt':
-            if current is not None:
-                raise NetlistError(f'.subckt {words[1]} opens inside {current}')
-            current = words[1].lower()
-            blocks[current] = [line]
-        elif keyword == '.ends':
-            if current is None:
-                raise NetlistError('.ends with no .subckt')
-            blocks[current].append(line)
-            current = None
-        else:
-            blocks[current or ''].append(line)
-    if current is not None:
-        raise NetlistError(f'.subckt {current} has no .ends')
-
+    blocks = _blocks(text)
     used = {'': blocks['']}
     waiting = [top.lower() for top in tops]
     while waiting:
