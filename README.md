@@ -179,6 +179,8 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | `make logic` | the logic bench (RTL in Icarus under cocotb) |
 | `make flow` | the control logic through the stock OpenROAD flow on sky130hd, routed and timed at its slow and fast Liberty |
 | `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
+| `make edges` | one wire's rising against falling transitions at both pads, at tt, ss and ff (`python3 -m ratetrio.edges --toggle` for the training toggle, `doc/driver.rst`) |
+| `make clock-window`, `make clock-crossed` | the window of `ck_in` delays after `ph0` in which the first retimes take every ser5 bit, at the sign-off corners and crossings, and at the four crossings alone (`doc/delay_path.rst`) |
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
 | Bench | What it runs | Corners |
