@@ -116,7 +116,7 @@ pair by pair, the largest error counting (`doc/model.rst`).
 In the same run bench `flow` took 1297 CPU s on one thread, bench `deemph` 156 s, bench `logic` 138 s, the
 driver's 20 mismatch samples 437 s and bench `clockpath` 353 s over its 20 samples. The lane and bench `model`
 at one corner share one set of block runs (`doc/model.rst`, section Block runs), so the lanes started their
-transients within two minutes of the run's start, beside every other bench, and took 20 to 50 % more CPU than
+transients within two minutes of the run's start, beside every other bench, and took 40 and 26 % more CPU at ss and ff than
 in the run of ab4d6eb for the same work.
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
