@@ -129,7 +129,8 @@ What is left
 ------------
 
 The clean-clone run of commit bfbe914, with every cut of both rounds, took 206 CPU minutes (GNU time, 47.3
-minutes on 8 cores). From the CPU that each bench prints:
+minutes on 8 cores), and a second one of commit cbce044 with the same design 199 CPU minutes (46.0 minutes).
+From the CPU that each bench prints in the first:
 
 =================================== ============ ============ ============
 Part                                ab4d6eb      bfbe914      share (min)

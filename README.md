@@ -208,7 +208,8 @@ minutes in all (GNU time, 12137 s user and 195 s system). Its largest process (a
 3.2 GB, and at most 15.6 GB of the machine's memory was in use at once. The sign-off run ended in SIGNOFF OPEN
 with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were caught
 (`skew_model_b_late` 131.5 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with training
-on the first sample, `zout_pullup` 42.7 Ohm at tt with the replica leg drawn long).
+on the first sample, `zout_pullup` 42.7 Ohm at tt with the replica leg drawn long). A second clean-clone run, of commit cbce044 (one pass of the netlist reader, documents), gave the same
+figures and verdict in 46.0 minutes and 199 CPU minutes (11781 s user and 177 s system).
 
 The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout (R5-19),
 which is not met. That run split as follows, from the CPU that each bench prints (CPU minutes, the budget in
