@@ -202,12 +202,17 @@ def fake_search_run(trips, runs):
     return fake_run
 
 
-def test_transistor_zcal_runs_one_block_a_step(monkeypatch, tmp_path):
+def calibrated_on_fake_runs(trips, monkeypatch, tmp_path):
+    """The loop closed on fake zcal runs that trip at the given codes, with the decks it ran."""
     runs = []
-    trips = {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
     monkeypatch.setattr(driver, '_run', fake_search_run(trips, runs))
     plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
-    result = calibrate(plant)
+    return plant, calibrate(plant), runs
+
+
+def test_transistor_zcal_runs_one_block_a_step(monkeypatch, tmp_path):
+    trips = {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
+    plant, result, runs = calibrated_on_fake_runs(trips, monkeypatch, tmp_path)
     assert result.results == {(0, 0): 82, (0, 1): 80, (1, 0): 77, (1, 1): 75}
     assert (result.code_pu, result.code_pd) == (81, 76)
     assert runs == ['zcal_sel0_swap01_fixed0_from0.sp', 'zcal_sel1_swap01_fixed81_from0.sp']
@@ -216,11 +221,8 @@ def test_transistor_zcal_runs_one_block_a_step(monkeypatch, tmp_path):
 
 def test_transistor_zcal_runs_another_block_past_the_first(monkeypatch, tmp_path):
     # 95 is the last code of the first block, so its confirming code 96 needs the second
-    runs = []
     trips = {(0, 0): 95, (0, 1): 100, (1, 0): 94, (1, 1): 120}
-    monkeypatch.setattr(driver, '_run', fake_search_run(trips, runs))
-    plant = driver.TransistorZcal('h', 'n', tmp_path, VDD)
-    result = calibrate(plant)
+    plant, result, runs = calibrated_on_fake_runs(trips, monkeypatch, tmp_path)
     assert result.done
     assert result.results == {(0, 0): 95, (0, 1): 100, (1, 0): 94, (1, 1): 120}
     assert runs == ['zcal_sel0_swap01_fixed0_from0.sp', 'zcal_sel0_swap0_fixed0_from96.sp',
