@@ -16,6 +16,7 @@ netlists: $(NETLISTS)
 
 # xschem writes no parameters on a top-level .subckt line, so a cell's own are added after it
 PARAMS_sst_seg := units=1
+PARAMS_predrv := units=1
 
 # xschem needs a writable HOME with .xschem in it
 build/xschem/%.spice: xschem/%.sch

@@ -165,7 +165,7 @@ Vun_mid un_mid 0 {vdd/2}
 * a disabled group of 64 units on its own supply, fed switching data
 Vvdd_off vdd_off 0 {vdd}
 Roff_in pat_m off_pin 500
-Xpre_off off_pin 0 off_d vdd_unit 0 predrv m=2
+Xpre_off off_pin 0 off_d vdd_unit 0 predrv units=2
 Xseg_off off_d gate_lo gate_lo off_out vdd_off 0 sst_seg units=64
 Voff_out off_out 0 {vdd/2}
 

@@ -109,8 +109,10 @@ Pre-driver
 
 ``predrv`` makes ``d = main and not post`` and drives the data input of every slice of its array.
 It is sized for a post array (31 units and 15 fF of estimated wire), and each main array takes four
-of them in parallel (``m=4``) for its 127 units, so every pre-driver of a wire carries about the
-same load.
+of them in parallel for its 127 units, so every pre-driver of a wire carries about the same load. The
+weight is the cell's parameter ``units``, passed to every kit device's ``mult`` and to its wire
+capacitors (finding R6-5), so that a mismatch run draws the four in parallel as one device four times as
+large rather than as one small device.
 
 =======  =========  ==========================================
 Port     Direction  Function

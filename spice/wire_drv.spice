@@ -5,10 +5,10 @@
 + pad vdd_pre vdd_out vss
 
 * one data pre-driver per array; a post pre-driver drives 31 slices, so the main arrays take four
-Xpum up_main vss d_um vdd_pre vss predrv m=4
-Xpup vdd_pre up_post d_up vdd_pre vss predrv m=1
-Xpdm vdd_pre dn_main d_dm vdd_pre vss predrv m=4
-Xpdp dn_post vss d_dp vdd_pre vss predrv m=1
+Xpum up_main vss d_um vdd_pre vss predrv units=4
+Xpup vdd_pre up_post d_up vdd_pre vss predrv units=1
+Xpdm vdd_pre dn_main d_dm vdd_pre vss predrv units=4
+Xpdp dn_post vss d_dp vdd_pre vss predrv units=1
 
 * half U, main array
 Xsum0 d_um mpu0 mpd0 core vdd_out vss sst_seg units=1
