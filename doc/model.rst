@@ -37,15 +37,14 @@ schematic blocks), C's responses matched A's swapped ones within 0.08 mV on the 
 flex, against a peak of 284 mV. C's levels differed from A's by up to 2.7 mV at ss. The two runs differ only in
 the order of the devices in the deck, so that is the spread of the level reading itself.
 
-The lane bench asks for the same block runs at its corner, to train its codes and to build the model it is
-compared with. Both benches keep their runs in ``build/blockruns``, the delay sweep and the pulse runs apart,
-each under the SHA-256 of everything it reads: the header, the subcircuits that its decks reach (``ck_buf`` and
-``delay_mux`` for the sweep, ``wire_drv`` and below for the pulses), the channel and the far end, the deck
-generators and the driver codes. Folder names are left out, and so are cells that the decks never reach, such as
-the lane's ``ser5``. The bench that asks first makes a part and the other one waits for it and reads it, so each
-corner's runs are made once. The benches print ``sweep_stored`` and ``pulses_stored`` (1 when the part was read).
-Any change in a cell, the corner, the codes or the generators gives a new key. A planted fault in ``delay_mux``
-runs in a copy of the project, which makes its own sweep and reads the pulse runs, if the copy holds them.
+The lane bench makes the same block runs at its corner, to train its codes and to build the model that it is
+compared with. Neither bench reads what the other made, and neither keeps anything for a later run. Each makes its
+runs in its own folder, the delay sweep (two ngspice processes) at once with the two pulse runs, one ngspice
+thread each. A result read across benches could be another bench's partial, stale or patched run, and the
+lane's cost would leave out work that it needs (finding R6-1). A planted fault in ``delay_mux`` therefore makes
+its own sweep and pulse runs in its copy of the project. The lane prints the CPU of everything that it runs
+before the transistor lane, as ``block_runs_cpu_s`` (the replica leg, the sweep, the pulse runs and the
+trainings in Icarus).
 
 The rails of each ``wire_drv`` come from PWL sources with 40 ps edges through 100 Ω, and the code pins through
 500 Ω, as in the lane bench. The driver codes are those that the logic's impedance loop finds on the replica
@@ -255,8 +254,8 @@ Skew at the worse edge
 The next table has the skew rows as they are now, each the worse of the rising-only and the falling-only skew
 (rising / falling in ps, positive when B is late). The tt and ss columns are ``signoff sim
 signoff/ratetrio.toml model --corner tt`` (and ``ss``) on this branch before merge. The ff column is today's
-model on the block runs of the ff lane of the clean-clone run of commit 0aa20bb (``--from-blocks``, without the
-flex runs), since bench ``model`` was not run at ff. The old model on the same block runs gives the averaged
+model on the block runs of the ff lane of the clean-clone run of commit 0aa20bb (read from that run's folder by an
+option of bench ``model`` since removed, without the flex runs), since bench ``model`` was not run at ff. The old model on the same block runs gives the averaged
 figures of the table above to the last digit at every corner, so the columns differ from it only in the
 model. All are model figures on schematic blocks.
 
@@ -288,9 +287,8 @@ edge is in the lane notes, section Skew and wire timing.
 
 Each pulse run holds three ``wire_drv``, 1254 kit device instances, for 14.2 ns of transient, and reads its
 netlist with the kit's own ngspice start-up file. The bench's ngspice time is mostly the pulse runs and the
-delay sweep. The block runs go at normal priority, since the lane at the same corner waits for them, and the
-rest of the bench at the lowest. The model itself takes under
-a minute.
+delay sweep. The block runs go at normal priority and the rest of the bench at the lowest, to leave the cores
+to the transistor lanes. The model itself takes under a minute.
 
 .. figure:: plots/model_stat_eye_ss.png
 

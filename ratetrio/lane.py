@@ -295,10 +295,11 @@ def design_codes(args):
 
 
 def trained_codes(header, netlist, workdir, vdd, channel):
-    """The model bench's steps again: the logic calibrates the driver and trains the delay codes on
-    this corner's model, B late."""
+    """The lane's own block runs, as bench model makes them at the corner: the logic calibrates the driver and
+    trains the delay codes on this corner's model, B late."""
+    before = spice.children_usage()[0]
     driver, zcal = modelbench.calibrated_codes(header, netlist, workdir, vdd)
-    runs, spice_cpu, reused = pulses.run(header, netlist, workdir / 'blocks', vdd, driver, channel)
+    runs, _ = pulses.run(header, netlist, workdir / 'blocks', vdd, driver, channel)
     npz = workdir / 'model_blocks.npz'
     pulses.save(runs, npz)
     skew = model.SkewModel(model.Model(runs, CHANNEL_OFFSET_PS), npz)
@@ -308,8 +309,7 @@ def trained_codes(header, netlist, workdir, vdd, channel):
     edges = skew.toggle_skews_ps(ac, b)
     figures = {'zcode_pu': zcal['zcode_pu'], 'zcode_pd': zcal['zcode_pd'],
                'model_skew_ps': skew.residual_ps(ac, b), 'model_skew_rise_ps': edges['rising'],
-               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice_cpu}
-    figures.update({f'{part}_stored': int(flag) for part, flag in reused.items()})
+               'model_skew_fall_ps': edges['falling'], 'block_runs_cpu_s': spice.children_usage()[0] - before}
     return codes, skew.model, figures
 
 

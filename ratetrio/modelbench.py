@@ -89,13 +89,8 @@ def parse_args(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     spice.corner_arguments(parser)
     parser.add_argument('--no-flex', action='store_true', help='leave out the 12 dB flex runs')
-    parser.add_argument('--from-blocks', type=pathlib.Path,
-                        help='run folder of an earlier model bench: its block runs instead of new ones (design runs)')
     parser.add_argument('--plot', type=pathlib.Path, help='PNG of the statistical eye (default: in the run folder)')
     args = parser.parse_args(argv)
-    if args.from_blocks:
-        args.workdir = args.workdir or str(args.from_blocks)
-        return args
     spice.require(parser, args)
     return args
 
@@ -121,21 +116,14 @@ def main(argv=None):
         raise pulses.BlockRunError(f'{CHANNEL} not found (build the channel with make channel)')
 
     # block runs at the corner
-    if args.from_blocks:
-        npz = args.from_blocks.resolve() / 'model_blocks.npz'
-        runs, spice_cpu = pulses.load(npz), 0.0
-    else:
-        codes, zcal = calibrated_codes(args.header, args.netlist, workdir, args.vdd)
-        show('zcode_pu', zcal['zcode_pu'])
-        show('zcode_pd', zcal['zcode_pd'])
-        runs, spice_cpu, reused = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
-        for part, flag in reused.items():
-            show(f'{part}_stored', int(flag))
-        npz = workdir / 'model_blocks.npz'
-        pulses.save(runs, npz)
+    codes, zcal = calibrated_codes(args.header, args.netlist, workdir, args.vdd)
+    show('zcode_pu', zcal['zcode_pu'])
+    show('zcode_pd', zcal['zcode_pd'])
+    runs, spice_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks', args.vdd, codes, CHANNEL)
+    npz = workdir / 'model_blocks.npz'
+    pulses.save(runs, npz)
 
-    # The lane at this corner may be waiting for the runs above. The rest yields the cores to the transistor
-    # lanes, which are a sign-off's longest runs.
+    # the rest yields the cores to the transistor lanes, a sign-off's longest runs
     os.nice(MODEL_NICENESS)
     for name, value in zip(('main_pu', 'main_pd', 'post_pu', 'post_pd'), runs.codes.as_list()):
         show(f'{name}_code', value)
@@ -186,16 +174,12 @@ def main(argv=None):
 
     # 12 dB flex, B late, trained on its own model
     if not args.no_flex:
-        if args.from_blocks:
-            flex_npz = args.from_blocks.resolve() / 'model_blocks_flex12.npz'
-            flex_runs = pulses.load(flex_npz)
-        else:
-            flex_runs, flex_cpu, _ = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd,
-                                             runs.codes, CHANNEL, subckt='trio_channel_flex12',
-                                             delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
-            spice_cpu += flex_cpu
-            flex_npz = workdir / 'model_blocks_flex12.npz'
-            pulses.save(flex_runs, flex_npz)
+        flex_runs, flex_cpu = pulses.run(args.header, args.netlist, workdir / 'blocks_flex12', args.vdd, runs.codes,
+                                         CHANNEL, subckt='trio_channel_flex12',
+                                         delays=delay.Delays(list(runs.delay_rise), list(runs.delay_fall)))
+        spice_cpu += flex_cpu
+        flex_npz = workdir / 'model_blocks_flex12.npz'
+        pulses.save(flex_runs, flex_npz)
         flex = model.SkewModel(model.Model(flex_runs, B_LATE_PS), flex_npz)
         flex_codes = trained(flex, train([flex], workdir)[0])
         flex_eye = flex.model.statistical_eye(*flex_codes)
@@ -208,17 +192,16 @@ def main(argv=None):
     eyes = {'8 dB': eye}
     if not args.no_flex:
         eyes['12 dB flex'] = flex_eye
-    corner = os.environ.get('SIGNOFF_CORNER') or (args.from_blocks.name if args.from_blocks else 'design run')
+    corner = os.environ.get('SIGNOFF_CORNER') or 'design run'
     write_plot(args.plot or workdir / 'stat_eye.png', eyes,
                f'Model statistical eye at {model.TARGET_BER:g}, B {B_LATE_PS:g} ps late, trained codes, '
                f'{corner}\nRJ {model.RJ_RMS * 1e12:g} ps rms, noise {model.NOISE_RMS * 1e3:g} mV rms')
 
     show('spice_cpu_s', spice_cpu)
     show('model_cpu_s', resource.getrusage(resource.RUSAGE_SELF).ru_utime)
-    if args.netlist:
-        text = pathlib.Path(args.netlist).read_text() + (ROOT / 'spice/wire_drv.spice').read_text()
-        show('pulse_run_instances', 3 * netlist.count_instances(text, 'wire_drv'))
-        show('sweep_instances', delay.sweep_instances(text))
+    text = pathlib.Path(args.netlist).read_text() + (ROOT / 'spice/wire_drv.spice').read_text()
+    show('pulse_run_instances', 3 * netlist.count_instances(text, 'wire_drv'))
+    show('sweep_instances', delay.sweep_instances(text))
     show('peak_mb', spice.children_usage()[1])
     return 0
 

@@ -83,25 +83,3 @@ def count_instances(text, top):
         return counts[name]
 
     return count(top.lower(), ())
-
-
-def used_subcircuits(text, tops):
-    """The logical lines of every subcircuit that `tops` reach, kit devices aside, with the lines outside any
-    subcircuit under the name ''."""
-    blocks = _blocks(text)
-    used = {'': blocks['']}
-    waiting = [top.lower() for top in tops]
-    while waiting:
-        name = waiting.pop()
-        if name in used:
-            continue
-        if name not in blocks:
-            raise NetlistError(f'no .subckt {name}')
-        used[name] = blocks[name]
-        for line in blocks[name][1:-1]:
-            words = line.split()
-            if words[0][0].lower() == 'x':
-                callee = _callee(words)
-                if not callee.startswith(KIT_PREFIX):
-                    waiting.append(callee)
-    return used

@@ -1,18 +1,14 @@
 """Block runs for the model: delay of every code and pulse responses of every wire into the far-end pads."""
 
-import fcntl
-import hashlib
-import os
 import pathlib
 import re
-import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from ratetrio import delay, measure, netlist, spice
+from ratetrio import delay, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WIRES = ('a', 'b', 'c')
@@ -22,14 +18,6 @@ PULSED = ('a', 'b')
 MIRROR = (2, 1, 0)
 
 UI = 400e-12
-
-# Block runs already made with the same inputs are read from here. The lane and the model bench at one corner
-# ask for the same runs, and a planted fault in the delay line leaves the pulse runs as they were.
-STORE = ROOT / 'build/blockruns'
-# files whose text each part depends on beyond the cells and the header
-SWEEP_FILES = ('ratetrio/delay.py',)
-PULSE_FILES = ('ratetrio/pulses.py', 'ratetrio/spice.py', 'ratetrio/measure.py', 'spice/wire_drv.spice',
-               'benches/far_end.spice')
 
 
 @dataclass(frozen=True)
@@ -292,54 +280,9 @@ def mirrored(responses, levels, what):
     return responses[0][list(MIRROR)], levels[0]
 
 
-def store_key(header, cells, tops, files, call):
-    """SHA-256 of what a part of the block runs reads: the header, the subcircuits that its decks reach from
-    `tops` (kit devices aside), the given files and the call's values. Folder names are left out."""
-    text = pathlib.Path(cells).read_text() + '\n' + (ROOT / 'spice/wire_drv.spice').read_text()
-    try:
-        used = netlist.used_subcircuits(text, tops)
-    except netlist.NetlistError as error:
-        raise BlockRunError(f'{cells}: {error}') from None
-    digest = hashlib.sha256()
-
-    def add(label, content):
-        digest.update(f'{label} {len(content)}\n{content}\n'.encode())
-
-    add('header', pathlib.Path(header).read_text())
-    for name in sorted(used):
-        add(f'subckt {name}', '\n'.join(used[name]))
-    for path in files:
-        add(pathlib.Path(path).name, pathlib.Path(path).read_text())
-    add('call', repr(call))
-    return digest.hexdigest()
-
-
-def stored(store, key, names, make):
-    """The arrays that make() returns, or those stored under key, and whether they came from the store.
-    A second bench asking for the same key waits until the first has stored it."""
-    store = pathlib.Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    path = store / f'{key}.npz'
-    with open(store / f'{key}.lock', 'w') as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            try:
-                with np.load(path) as data:
-                    return {name: data[name] for name in names}, True
-            except (KeyError, ValueError, OSError) as error:
-                raise BlockRunError(f'{path}: not a block-run file ({error})') from None
-        arrays = make()
-        partial = store / f'{key}.partial.npz'
-        np.savez(partial, **arrays)
-        os.replace(partial, path)
-    return arrays, False
-
-
-def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
-        subckt='trio_channel', delays=None, store=STORE):
-    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, each read from the store when
-    it was made before with the same inputs. Returns the runs, the CPU seconds spent here and, for each part,
-    whether it came from the store."""
+def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None, subckt='trio_channel', delays=None):
+    """Delay sweep (unless `delays` is given) and the pulse runs of wires A and B, all in `workdir` and at once,
+    one ngspice thread each. Returns the runs and the CPU seconds of their ngspice processes."""
     check_codes(codes)
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -348,34 +291,20 @@ def run(header, netlist, workdir, vdd, codes=FIRST_CUT, channel=None,
         if not pathlib.Path(path).is_file():
             raise BlockRunError(f'{path}: no such file')
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    pulse_key = store_key(header, netlist, ['wire_drv'], [ROOT / name for name in PULSE_FILES] + [channel],
-                          (float(vdd), codes.as_list(), subckt))
-    sweep_key = store_key(header, netlist, ['ck_buf', 'delay_mux'], [ROOT / name for name in SWEEP_FILES],
-                          (float(vdd), delay.MODEL_STEP_PS))
 
-    def sweep():
+    before = spice.children_usage()[0]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep_job = None if delays is not None else pool.submit(
+            delay.sweep, header, netlist, workdir / 'delay', vdd, max_step_ps=delay.MODEL_STEP_PS)
+        pulse = pulse_runs(header, netlist, workdir, vdd, codes, channel, subckt)
         try:
-            table = delay.sweep(header, netlist, workdir / 'delay', vdd, max_step_ps=delay.MODEL_STEP_PS)
+            table = delays if sweep_job is None else sweep_job.result()
         except delay.DelaySweepError as error:
             raise BlockRunError(f'delay sweep: {error}') from None
-        return {'rise_ps': np.array(table.rise, dtype=float), 'fall_ps': np.array(table.fall, dtype=float)}
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pulse_job = pool.submit(stored, store, pulse_key, ('time_s', 'response_v', 'levels_v'),
-                                lambda: pulse_runs(header, netlist, workdir, vdd, codes, channel, subckt))
-        sweep_job = None if delays is not None else pool.submit(stored, store, sweep_key, ('rise_ps', 'fall_ps'), sweep)
-        pulse, pulse_stored = pulse_job.result()
-        if sweep_job is None:
-            table, reused = {'rise_ps': delays.rise, 'fall_ps': delays.fall}, {}
-        else:
-            table, sweep_stored = sweep_job.result()
-            reused = {'sweep': sweep_stored}
-    reused['pulses'] = pulse_stored
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    runs = BlockRuns(np.array(table['rise_ps'], dtype=float), np.array(table['fall_ps'], dtype=float),
+    cpu = spice.children_usage()[0] - before
+    runs = BlockRuns(np.array(table.rise, dtype=float), np.array(table.fall, dtype=float),
                      pulse['time_s'], pulse['response_v'], pulse['levels_v'], codes)
-    return check(runs), cpu, reused
+    return check(runs), cpu
 
 
 def pulse_runs(header, netlist, workdir, vdd, codes, channel, subckt):
