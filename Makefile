@@ -8,7 +8,7 @@ CHANNEL := build/channel/trio_channel.spice
 TT := build/tt
 
 .PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin edges clean \
-	clock-window clock-crossed
+	clock-window clock-crossed lane-trtol
 
 all: lane
 
@@ -66,6 +66,17 @@ edges: netlists channel
 	for corner in tt ss ff; do \
 	  $(PYTHON) -m ratetrio.edges --corner $$corner --workdir build/runs/edges/$$corner || exit 1; \
 	done
+
+# The lane as sign-off runs it at tt, ss and ff, with ngspice's trtol at 1 instead of 7, for the numerical error of
+# its timing figures. Outside CI, the three corners at once, each about twice the CPU of CI's lane and 3.5 GB.
+LANE_CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf ck_rep
+lane-trtol: netlists channel
+	@pids=; for corner in tt ss ff; do \
+	  folder=build/runs/lane_trtol/$$corner; \
+	  ( set -e; settings=$$($(PYTHON) -m ratetrio.corners prepare $$corner $$folder $(LANE_CELLS)); eval "$$settings"; \
+	    $(PYTHON) -m ratetrio.lane --trtol 1 > $$folder/figures.txt 2> $$folder/progress.txt ) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss ff; do echo "== $$corner"; cat build/runs/lane_trtol/$$corner/figures.txt; done; exit $$status
 
 # the lane on behavioural stand-ins, as it was closed first
 standin: $(TT)/header.spice channel

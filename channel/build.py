@@ -3,9 +3,10 @@
 
 import os
 
-# Threaded BLAS adds CPU time but no speed on these small matrices.
+# BLAS is held to one thread whatever the caller set. With two or more threads the ladder fit moves in the
+# fifth digit, and the lane's timing with it.
 for _variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(_variable, "1")
+    os.environ[_variable] = "1"
 
 import argparse
 import dataclasses

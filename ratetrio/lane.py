@@ -230,17 +230,18 @@ def port_list(prefix, width):
     return ' '.join(f'{prefix}{index}' for index in range(width))
 
 
-def lane_deck(header, cells, codes, levels, stop, data_path, vdd):
+def lane_deck(header, cells, codes, levels, stop, data_path, vdd, trtol=None):
     rails = ' '.join(port_list(name, 10) for name in symbols.RAIL_NAMES)
     supplies = '\n'.join(f'Vdd_{group} vdd_{group} 0 {{vdd}}' for group in SUPPLIES)
     supply_ports = ' '.join(f'vdd_{group}' for group in SUPPLIES)
+    tolerance = '' if trtol is None else f'option trtol={trtol:g}\n'
     return f"""* ratetrio-tx lane, PRBS7 through pads and channel
-.include {header}
+{spice.include(header)}
 {cells}
 .include {ROOT / 'spice/wire_drv.spice'}
 .include {ROOT / 'spice/wire_tx.spice'}
 .include {ROOT / 'spice/trio_tx_lane.spice'}
-.include {codes['channel']}
+{spice.include(codes['channel'])}
 .include {ROOT / 'benches/far_end.spice'}
 
 * top-level supply nets are not called vdd, which ngspice would read as the parameter in B lines
@@ -272,7 +273,7 @@ set num_threads=1
 set wr_singlescale
 option noinit
 option klu
-save {' '.join(WAVES)}
+{tolerance}save {' '.join(WAVES)}
 tran 5p {stop:.6g} 0 {spice.STEP_LIMIT:.3g}
 wrdata {data_path} {' '.join(WAVES)}
 .endc
@@ -443,6 +444,8 @@ def parse_args(argv):
     parser.add_argument('--pulse', action='store_true', help='pulse response of wire A instead of PRBS')
     parser.add_argument('--python-rails', action='store_true',
                         help='rails encoded in Python instead of recorded from the logic (design runs only)')
+    parser.add_argument('--trtol', type=float,
+                        help="ngspice's trtol for the transistor lane instead of its default of 7 (design runs only)")
     args = parser.parse_args(argv)
     spice.require(parser, args, ('header', 'workdir', 'vdd'))
     standins = BLOCKS if args.standin == 'all' else tuple(filter(None, args.standin.split(',')))
@@ -489,7 +492,7 @@ def main(argv=None):
     name = 'pulse' if args.pulse else 'lane'
     deck = workdir / f'{name}.sp'
     data_path = workdir / f'{name}.dat'
-    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd))
+    deck.write_text(lane_deck(header, cells, codes, levels, stop, data_path, args.vdd, args.trtol))
     instances = lane_instances(cells)
     print(f'lane: {instances} kit device instances, {stop * 1e9:.1f} ns to simulate', file=sys.stderr, flush=True)
     run = spice.run(deck, workdir / f'{name}.log', stop=stop, label='lane')
@@ -516,6 +519,8 @@ def main(argv=None):
                     'lane_cpu_s': run.cpu_s, 'lane_peak_mb': run.peak_mb,
                     'lane_instances': instances, 'standin_blocks': len(args.standins),
                     'ck_in_delay_ps': clock.CK_IN_DELAY_PS})
+    if args.trtol is not None:
+        figures['trtol'] = args.trtol
     print_figures(figures)
 
     # a figure that could not be measured is left unprinted, so its row fails

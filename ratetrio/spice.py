@@ -1,5 +1,6 @@
 """ngspice runs with their CPU time, peak memory and progress."""
 
+import hashlib
 import os
 import pathlib
 import re
@@ -29,6 +30,15 @@ def kit_init():
     if not path.is_file():
         raise SpiceError(f'{path}: no such file')
     return path.read_text()
+
+
+def include(path):
+    """An .include line headed by the file's SHA-256, so that two decks are equal only where the files that
+    they include are, whatever folders the files lie in."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f'{path}: no such file')
+    return f'* sha256 {hashlib.sha256(path.read_bytes()).hexdigest()}\n.include {path}'
 
 
 def prepare(folder):

@@ -1,6 +1,7 @@
 """Tests of the trio channel reference and its fitted SPICE ladder."""
 
 import importlib.util
+import os
 import pathlib
 import shutil
 import subprocess
@@ -64,6 +65,13 @@ def netlist(tmp_path_factory):
                 in text)
     assert (folder / "channel_summary.json").is_file()
     return path
+
+
+def test_ladder_does_not_follow_the_callers_blas_threads(netlist, tmp_path):
+    run = subprocess.run([sys.executable, str(BUILD), "--out", str(tmp_path)], cwd=ROOT, capture_output=True,
+                         text=True, timeout=300, env={**os.environ, "OPENBLAS_NUM_THREADS": "4", "OMP_NUM_THREADS": "4"})
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "trio_channel.spice").read_bytes() == netlist.read_bytes()
 
 
 @pytest.fixture(scope="module")

@@ -45,9 +45,11 @@ def test_garbled_far_end_fails(tmp_path):
         detector.detector_deck(t[::-1], far, 1.8, tmp_path / 'd.dat')
 
 
-def test_lane_deck_ends_in_the_pads():
-    deck = lane.lane_deck('h.spice', '', {'ac': 0, 'b': 0, 'main_pu': 64, 'main_pd': 64, 'post_pu': 16,
-                                          'post_pd': 16, 'channel': 'ch.spice'},
+def test_lane_deck_ends_in_the_pads(tmp_path):
+    for name in ('h.spice', 'ch.spice'):
+        (tmp_path / name).write_text('* empty\n')
+    deck = lane.lane_deck(tmp_path / 'h.spice', '', {'ac': 0, 'b': 0, 'main_pu': 64, 'main_pd': 64, 'post_pu': 16,
+                                                     'post_pd': 16, 'channel': tmp_path / 'ch.spice'},
                           np.zeros((20, 3), dtype=int), 10e-9, 'lane.dat', 1.8)
     assert 'Xfe far_a far_b far_c far_end_pads' in deck
     assert 'cal_res' not in deck
