@@ -144,16 +144,37 @@ Figure                      sigma (ps)   A to C, 3 sigma
 =========================== ============ ==================
 
 The slice group's share fell to a few tenths of a picosecond once its weight reached the kit devices, and the
-pre-driver's is now the largest. The main pre-driver is still weighted by ``m=4`` on its instance in
-``spice/wire_drv.spice``, so it is one mismatch draw where four devices in parallel would average, and its
-share is overstated by about a factor of two.
+pre-driver's became the largest. The main pre-driver was then still weighted by ``m=4`` on its instance in
+``spice/wire_drv.spice``, so it was one mismatch draw where four devices in parallel would average (finding
+R6-5). ``predrv`` now takes the parameter ``units``, passed to every kit device's ``mult`` and to its wire
+capacitors, and the main arrays place it at ``units=4``. In the clean-clone run of commit b7437a0 the bench
+gave:
 
-Two parts of the figure are too large in the table before. The shared input stage of ``ck_buf`` sits in both paths and
-cancels between A and C, but the bench counts it in each. The pre-driver (``m=4``) and, on that branch, the 64-unit group
-(``m=64``) are each one mismatch draw, because the instance multiplier does not reach the kit devices, as
-R5-10 finds for the slice groups, so their shares are overstated. Neither can bring the figure near 2 ps.
-``ckd``, which holds only ``ck_buf`` and the line, gives 9.8 and 10.9 ps, and the six ``delay_mux`` lines
-of R5-6 gave a sigma of 3.8 and 2.2 ps without ``ck_buf``.
+=========================== ============ ==================
+Figure                      sigma (ps)   A to C, 3 sigma
+                                         (ps)
+=========================== ============ ==================
+``path_rise_ps``            5.01         21.3
+``path_fall_ps``            3.79         16.1
+``ckd_rise_ps``             2.43         10.3
+``ckd_fall_ps``             3.30         14.0
+``main_rise_ps``            1.22
+``main_fall_ps``            3.57
+``predrv_rise_ps``          3.10
+``predrv_fall_ps``          2.11
+``slice_rise_ps``           0.36
+``slice_fall_ps``           0.24
+=========================== ============ ==================
+
+The pre-driver's sigma halved, as four draws in parallel should, and no other stage moved by more than
+0.02 ps. At nominal the change leaves the circuit as it was, and the lane at tt gave the same figures to every
+printed digit before and after it (lane notes, section Numerical error).
+
+One part of the figure is still too large. The shared input stage of ``ck_buf`` sits in both paths and cancels
+between A and C, but the bench counts it in each (finding R6-6), so the A and C paths are to be simulated in one
+deck with the second training phase. It cannot bring the figure near 2 ps. ``ckd``, which holds only ``ck_buf``
+and the line, gives 10.3 and 14.0 ps, and the six ``delay_mux`` lines of R5-6 gave a sigma of 3.8 and 2.2 ps
+without ``ck_buf``.
 
 A and C cannot share a code, then. Finding R5-17 gives the way out. ``dly_ac`` splits into ``dly_a`` and
 ``dly_c``, A and C are trained together against B as today, and C is then trained alone against B with A
@@ -166,4 +187,6 @@ Cost
 The two runs of 20 samples took 249 and 279 CPU s, 9.5 to 21.7 s a sample, with 3407 to 3458 Newton
 iterations and a peak of 340 MB a sample. The deck holds 438 kit device instances. The machine was running
 about 12 to 15 processes on its 8 cores at the time, so the CPU time is high by an unknown share, while the
-iteration count does not depend on the load.
+iteration count does not depend on the load. In the clean-clone run of commit b7437a0 the 20 samples took
+196 CPU s, 6.1 to 13.7 s a sample, with 3425 to 3498 Newton iterations, a deck of 502 kit device instances and a
+peak of 380 MB a sample.

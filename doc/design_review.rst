@@ -10,10 +10,11 @@ Severity is S (serious: a row or the data can fail) or M (moderate: a budget is 
 
 A run is named by the commit it ran on. The clean-clone run of a commit is the whole sign-off
 (``signoff run signoff/ratetrio.toml`` through ``.ci/run``) on a fresh clone of it. The clean-clone run
-of commit bfbe914 gave the figures of the README. Deck runs outside CI are named by the commit whose
-schematics they simulated. Today's schematics are those of commit bfbe914, with the balanced line, the
-pre-driver's 0.53 µm NAND stacks and the mux's local clocks. Every figure here is from the schematic, or
-from the model where it says so.
+of commit b7437a0 gave the figures of the README. Deck runs outside CI are named by the commit whose
+schematics they simulated. Today's schematics are those of commit b7437a0, with the balanced line, the
+pre-driver's 0.53 µm NAND stacks with its weight on its devices, and the mux's local clocks. The schematics
+of commit bfbe914 differ only in that weight, with which the lane at tt gave the same figures to every
+printed digit. Every figure here is from the schematic, or from the model where it says so.
 
 Findings of the first review
 ----------------------------
@@ -134,8 +135,8 @@ Findings of the first review
      - The lane's skew figure (toggle words before the PRBS), 4.2, 2.4 and 2.9 ps, and bench ``model``, which
        takes every code's delay from ``delay_mux`` driven by ``ck_buf`` and sweeps B from 100 to 112 ps late,
        worst 3.5, 6.8 and 2.6 ps (model), both in the clean-clone run of ad88fb6. The A-to-C term measures
-       31.7 and 19.5 ps at 3 sigma against its 2 ps in the clean-clone run of bfbe914 (R5-6), and the skew figure averages the rising and
-       falling crossings (R5-9).
+       21.3 and 16.1 ps at 3 sigma against its 2 ps in the clean-clone run of b7437a0 (R5-6), and the skew
+       figure averages the rising and falling crossings (R5-9).
    * - DR-12
      - The CPU budget left out the planted faults.
      - M
@@ -451,9 +452,10 @@ to R5-15.
        commit 7a191bd (this branch before merge) the sigma is 4.71 ps for the rising and 4.98 ps for the
        falling output, and 2.31 and 2.57 ps at ``ckd``, so A against C at 3 sigma is 20.0 and 21.1 ps
        against 2 ps (clock path notes). In the clean-clone run of bfbe914 the sigma is 7.47 and 4.60 ps,
-       31.7 and 19.5 ps at 3 sigma. Both rows are pending under R5-17. The lane prints each wire's timing
-       from PRBS edges, and A against C, without mismatch, is −0.7, −1.1 and −0.6 ps at tt, ss and ff in
-       the same run.
+       and with the pre-driver's weight on its devices (R6-5) 5.01 and 3.79 ps in the clean-clone run of
+       b7437a0, 21.3 and 16.1 ps at 3 sigma. Both rows are pending under R5-17. The lane prints each wire's
+       timing from PRBS edges, and A against C, without mismatch, is −0.6, −1.1 and −0.7 ps at tt, ss and
+       ff in the run of b7437a0.
    * - R5-7
      - ``tests/cases/delay_tables`` were generated from the first line (code 0 at 467 ps), so the logic
        cases ran against a line that no longer exists.
@@ -503,10 +505,11 @@ to R5-15.
        at ss in the clean-clone run of ab4d6eb; the pre-driver's NAND stacks at 0.53 µm, which bring each
        wire's own rise-fall split at the far end within 2 ps on the line of their branch, 19.1 ps at ff
        with tt and ss met (``signoff sim`` on 63c4951); and the mux's local clocks, 9.5, 9.2 and 20.9 ps
-       at tt, ss and ff in the clean-clone run of bfbe914. The model rows are met at every corner (6.8,
-       8.5 and 6.8 ps with B late). ``skew_lane`` stays in the pending list with its best figure. At ff
-       the lane trains to a mean of 9.1 ps where the model puts −1.8 ps, so a model that places B as the
-       lane does is the next step.
+       at tt, ss and ff in the clean-clone run of bfbe914, whose channel netlist differed in its fifth
+       digit (R6-2). The same design gives 13.0, 8.9 and 20.4 ps in the clean-clone run of b7437a0. The
+       model rows are met at every corner (6.8, 8.0 and 6.9 ps with B late in that run). ``skew_lane``
+       stays in the pending list with its best figure. At ff the lane trains to a mean of 9.0 ps where the
+       model puts −1.8 ps, so a model that places B as the lane does is the next step (R6-3).
    * - R5-10
      - The driver's groups are weighted by ``m`` on the ``sst_seg`` instance, while the kit devices inside
        keep ``mult`` = 1, so each group is one mismatch draw at unit-leg sigma, about eight times too wide
@@ -588,9 +591,10 @@ to R5-15.
      - The A-to-C spread is measured first (20 samples of the clock path). If it exceeds its term,
        ``dly_ac`` splits into ``dly_a`` and ``dly_c`` (ports, DCODE, model and lane), A and C are trained
        together against B, and then C alone against B with A at mid, ending on the same side of B as A.
-     - Not fixed. The A-to-C run (R5-6) gives 31.7 and 19.5 ps at 3 sigma in the clean-clone run of
-       bfbe914, ten times the 2 ps term, and ``ckd`` alone gave 9.8 and 10.9 ps on the branch of the bench, so ``dly_ac`` is to split and C to be trained against B with A
-       at mid. That is the step after the specification is built.
+     - Not fixed. The A-to-C run (R5-6) gives 21.3 and 16.1 ps at 3 sigma in the clean-clone run of
+       b7437a0, eight to ten times the 2 ps term, and ``ckd`` alone 10.3 and 14.0 ps, so ``dly_ac`` is to
+       split and C to be trained against B with A at mid. That is the step after the specification is
+       built.
    * - R5-18
      - Leaving the crossing's votes out of the close-vote limit (R5-1) lets pure noise pass. With CAL_RES
        at 50 % errors, or floating, and B 100 ps late at tt, after two agreeing direction decisions codes 1
@@ -614,14 +618,13 @@ to R5-15.
      - A CPU table rebuilt from the measured run: 150 CPU minutes for everything before the layout and 180
        with it, the crossed corners kept as recorded make targets, and the clock-path mismatch run as one
        short transient a sample at the trained codes.
-     - Not met. Since the clean-clone run of ab4d6eb (217 CPU minutes) the lane reads bench ``model``'s
-       block runs at its corner and the planted fault in ``delay_mux`` reads its pulse runs (a store keyed
-       by the SHA-256 of what the runs read), the driver's searches run as DC sweeps, the delay sweep stops
-       each code sooner, and the flow routes once. Measured side by side, that is about 40 CPU minutes of
-       work. The clean-clone run of bfbe914 took 206 CPU minutes (47.3 minutes on 8 cores, 15.6 GB at
-       most), because the same runs cost more CPU under a full machine: the three transistor lanes now
-       start at once beside every other bench and took 5108 CPU s against about 3870 s before. The split
-       by bench is in the README and in the failure note on CI's CPU budget.
+     - Met. Since the clean-clone run of ab4d6eb (217 CPU minutes) the driver's searches run as DC sweeps,
+       the delay sweep stops each code sooner, and the flow routes once. The clean-clone run of bfbe914 took
+       206 CPU minutes (47.3 minutes on 8 cores) beside other work, which costs this machine 1.3 to 1.7 times
+       the CPU, and the run of 0121eb7 took 123 CPU minutes on a quiet machine (R6-10). With every bench
+       making its own block runs (R6-1) the clean-clone run of b7437a0 took 142.8 CPU minutes and 32.6
+       minutes on 8 cores with nothing else running, 15.7 GB at most. The split by bench is in the README
+       and in the failure note on CI's CPU budget.
    * - R5-20
      - ``preset_sel`` sits in CTRL beside ``mode``, and the preset's path to the driver is five cycles, so
        CTRL = {HS_DATA, long preset} after training at the short preset leaves main 72 and post 8 (1.9 dB)
@@ -632,3 +635,128 @@ to R5-15.
      - Bench ``logic`` on commit 8eaece7: cases ``mode_preset_with_mode`` (the long-flex codes 64/16 reach
        the driver 5 cycles after one CTRL write) and ``mode_refused_in_hs``, both failed on the RTL of
        f665936.
+
+Findings of the review of the delay line's repairs, before drawing
+------------------------------------------------------------------
+
+A clean-clone run of commit 0121eb7 on a machine with nothing else running, its lane decks and waveforms, the
+block-run code, the clock-path notes and the failure notes were read. R6-1 to R6-6 come from that reading, and
+R6-7 to R6-12 from a reading of the plan revised for them. R6-1, R6-2, R6-5 and the cost of R6-10 are repaired
+before the layout. R6-3, R6-4, R6-8 and R6-12 go with the work on the worse-edge skew, and R6-6, R6-7, R6-9,
+R6-11 and the twin of R6-10 with the second training phase (R5-17), both after the layout and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R6-1
+     - The lane and the planted ``delay_mux`` fault read the delay sweep and the pulse runs that bench
+       ``model`` kept in ``build/blockruns`` (``sweep_stored`` and ``pulses_stored`` 1 and
+       ``block_runs_cpu_s`` 0 at every corner of the run of 0121eb7). A bench stopped while it writes, or an
+       input that the key leaves out, hands another bench a partial or stale run as its own, and the lane's
+       cost leaves out work that it needs.
+     - S
+     - No store. Each bench makes every block run that it needs in its own folder and reads nothing that
+       another bench or an earlier run wrote. The lane prints the CPU of its own runs.
+     - The clean-clone run of commit b7437a0: the lane made its own replica leg, sweep, pulse runs and
+       trainings at every corner and printed ``block_runs_cpu_s`` of 295, 213 and 208 CPU s at tt, ss and ff.
+       It trained to the codes that bench ``model`` found (25, 16 and 43 for A and C, 0 for B), and at tt
+       every figure equalled to the last printed digit that of a clone of bfbe914 whose lane made its own
+       runs. The planted fault in ``delay_mux`` made its own pulse runs and was caught (131.0 ps at ss).
+   * - R6-2
+     - The README's lane figures at tt (9.5 ps, 77.7 mW, run of bfbe914) came back as 13.0 ps and 77.60 mW
+       from a clone of the same commit whose deck was byte-equal, and the same deck gave 11.2 ps at
+       ``trtol=1`` and 11.0 ps at ``reltol=3e-4``, so the timing figures carry about 2 ps of numerical error.
+     - S
+     - The channel fit, which followed the caller's BLAS threads in its fifth digit, is held to one thread,
+       and the lane deck carries the SHA-256 of the header and channel that it includes (failure note on lane
+       figures that did not repeat). ``make lane-trtol`` runs the lane at ``trtol=1`` at tt, ss and ff beside
+       CI's defaults, and the difference is the timing figures' numerical error, a term of the skew budget.
+     - Failure note on lane figures that did not repeat: two clones of bfbe914 with the channel fitted on
+       one and on two BLAS threads wrote byte-equal lane decks and gave 13.01 and 9.24 ps at tt.
+       ``tests/test_channel.py`` builds the fit with four threads set and compares it byte for byte, and
+       ``tests/test_decks.py`` writes the lane, pulse and sweep decks of two copies of the project and
+       compares them. ``make lane-trtol`` on the schematics of b7437a0 gave 11.2, 7.9 and 14.9 ps against CI's
+       13.0, 8.9 and 20.4 ps at tt, ss and ff, so the worse edge carries 1.8, 1.1 and 5.5 ps of numerical
+       error (lane notes, sections Numerical error and Skew budget; the README gives each timing figure's).
+   * - R6-3
+     - The model puts the mean of the toggle's two edges at −1.2, −6.8 and −1.8 ps at the trained codes and
+       the lane at 8.9, 4.8 and 8.8 ps (tt, ss, ff, run of 0121eb7), so training on the model leaves about
+       9 ps in the lane.
+     - M
+     - The model takes each wire's clock from its own branch of ``ck_buf`` and each wire's rising and
+       falling edges from its own runs, and a row of the project holds its mean toggle skew within 3 ps of
+       the lane's at every corner.
+     - Waits for the work on the worse-edge skew.
+   * - R6-4
+     - Wire B's branch of ``ck_buf`` also drives the line replica, and rose 1.6 and 4.2 ps after branches A
+       and C in the delay deck at tt.
+     - M
+     - The replica gets a branch of its own, loaded as the wires' branches are.
+     - Waits for the work on the worse-edge skew.
+   * - R6-5
+     - ``spice/wire_drv.spice`` placed the main pre-drivers with ``m=4`` on the instance, so bench
+       ``clockpath`` drew one pre-driver where four in parallel would average, and the pre-driver, the largest
+       share of the path's sigma (6.2 ps rising), was overstated by about two.
+     - M
+     - ``predrv`` takes the parameter ``units``, passed to every kit device's ``mult`` and to its wire
+       capacitors, and the main arrays place it at ``units=4``.
+     - Bench ``clockpath`` in the clean-clone run of commit b7437a0: the pre-driver's sigma fell from 6.20
+       and 4.19 ps to 3.10 and 2.11 ps, the path's from 7.47 and 4.60 to 5.01 and 3.79 ps, so A against C at
+       3 sigma is 21.3 and 16.1 ps (rows ``ac_path_rise`` and ``ac_path_fall``, pending under R5-17). The
+       driver's mismatch row gave 0.85 % at worst, as before, and the lane at tt the same figures to every
+       printed digit as before the change (clock path notes).
+   * - R6-6
+     - Bench ``clockpath`` multiplies one path's sigma by √2, while the input stage of ``ck_buf`` is common
+       to A and C.
+     - M
+     - The A and C paths in one deck, and the sigma of their difference.
+     - Waits for the second training phase (R5-17).
+   * - R6-7
+     - With B and C toggling and A at mid, a code of ``dly_c`` moves the detector by about 2.0 ps at tt and
+       1.2 ps at ff, so under 2 ps rms of detector noise about 4 % and 20 % of runs refuse a true crossing by
+       the first phase's votes.
+     - S
+     - The second phase takes its samples per decision from its smallest reading per code, scales its
+       time-out and decides its start code again.
+     - Waits for the second training phase.
+   * - R6-8
+     - In the toggle A rises while B falls, so a rise-fall split that both wires share adds in full. The run
+       of 0121eb7 has half sums of 4.0, 4.1 and 11.4 ps at tt, ss and ff.
+     - S
+     - The skew budget carries the half sum at each corner, the benches print each wire's split at code 0
+       and at the trained code, and the path's edges are brought together until the budget closes.
+     - Waits for the work on the worse-edge skew. Meanwhile ``skew_lane`` stands in the pending list.
+   * - R6-9
+     - Training removes path mismatch only as the mean of the two edges, so each wire keeps the split that
+       mismatch gives it, 3.4 to 9.3 ps at 3 sigma for a pair from the line alone.
+     - S
+     - Bench ``clockpath`` gives each path's split and the A-to-C difference from one deck, and the model's
+       mismatch run draws rising and falling offsets as pairs.
+     - Waits for the second training phase.
+   * - R6-10
+     - With every bench making its own runs the lane's block runs and the fault's pulse runs add about 26
+       CPU minutes to the 123 of the run of 0121eb7.
+     - M
+     - The clean-clone run is costed with R6-1 in place before drawing, and the model's mismatch trainings
+       run in the Python twin of the training logic.
+     - The clean-clone run of commit b7437a0 with R6-1 in place, on a machine with nothing else running:
+       142.8 CPU minutes and 32.6 minutes on 8 cores, 15.7 GB at most, split by bench in the README. The
+       twin for the model's mismatch trainings waits for the second training phase.
+   * - R6-11
+     - When C is late with ``dly_c`` at 0, stepping A and B together can move A against B by up to 2.5 ps at
+       ss where B's step crosses a coarse boundary and A's does not.
+     - M
+     - B steps alone until it passes C, then A is trained alone against B with the first phase's pattern.
+     - Waits for the second training phase.
+   * - R6-12
+     - ``skew_lane`` and the model agreement row read the A-and-B toggle with C at mid, so a model that
+       misplaced C would leave about 21 ps between B and C at ss with every row met.
+     - M
+     - Both take the worst of the three pairs from the per-wire timing of the PRBS edges.
+     - Waits for the work on the worse-edge skew.

@@ -93,6 +93,72 @@ the replica's delay at each corner, and every lane figure in these notes was tak
 the twelve ``ser5`` outputs and ``ckr``, and prints the smallest setup and hold of any ``ser5`` output against
 the ``ckr`` rise that samples it (``ser5_setup_ps`` and ``ser5_hold_ps``), with the stream that gave each.
 
+Numerical error
+---------------
+
+ngspice's default tolerances leave a few picoseconds of numerical error in the lane's timing, because the edges
+that the skew compares are a few picoseconds apart and each is placed by the time steps around it.
+``make lane-trtol`` runs the lane as sign-off runs it at tt, ss and ff, with ``trtol`` at 1 instead of ngspice's
+7 and everything else the same (the header and cells are written by ``ratetrio.corners`` as signoff writes them).
+Its decks differ from those of sign-off only in the option line and in the text of the header and cells. That
+text does not move the result: the tt lane deck of sign-off and the same deck with the cells as
+``ratetrio.corners`` writes them gave byte-equal waveforms over their first 10 ns. The runs of commit b7437a0
+(its clean-clone run and ``make lane-trtol`` on the same schematics) trained to the same codes and gave:
+
+=================================== ======================= ======================= =======================
+Figure, CI / ``trtol=1``            tt                      ss                      ff
+=================================== ======================= ======================= =======================
+``skew_ps``, worse edge (ps)        13.01 / 11.23           8.93 / 7.85             20.37 / 14.85
+``skew_rise_ps`` (ps)               5.10 / 3.63             8.93 / 7.85             −2.40 / −3.77
+``skew_fall_ps`` (ps)               13.01 / 11.23           0.73 / −0.04            20.37 / 14.85
+``skew_bc_minus_ca_ps`` (ps)        9.06 / 7.43             4.83 / 3.91             8.98 / 5.54
+``wire_a_minus_c_ps`` (ps)          −0.58 / −0.89           −1.08 / −1.29           −0.75 / −0.92
+``wire_b_minus_c_ps`` (ps)          1.74 / −0.22            −4.75 / −5.87           1.71 / −3.53
+``ser5_setup_ps`` (ps)              342.5 / 335.1           615.1 / 610.7           129.4 / 121.8
+``ser5_hold_ps`` (ps)               335.8 / 344.3           73.7 / 77.1             591.2 / 600.6
+``eye_height_mv`` (mV)              326.8 / 326.4           307.0 / 307.1           346.4 / 348.0
+``eye_width_ui`` (UI)               0.75 / 0.75             0.75 / 0.75             0.75 / 0.75
+``power_mw`` (mW)                   77.60 / 77.54           71.64 / 71.59           84.68 / 84.57
+symbol errors / compared            0 / 132 both            0 / 131 both            0 / 133 both
+transistor lane CPU (s)             1127 / 2190             1003 / 1876             1204 / 2581
+=================================== ======================= ======================= =======================
+
+We take the difference as each timing figure's numerical error at CI's settings: 1.8, 1.1 and 5.5 ps on the
+worse edge at tt, ss and ff, up to 5.2 ps on a wire's timing against C, and 3 to 9 ps on the ``ser5`` margins.
+The eye moves by at most 1.6 mV and the power by 0.1 mW. A channel netlist that differed from today's in its fifth digit moved the worse edge at tt by 3.8 ps
+at the same settings (failure note on lane figures that did not repeat), so other disturbances of the time
+steps move it by as much. At ``trtol=1`` the ff lane's worse edge is 14.85 ps, within the limit, so the miss at
+ff (5.4 ps) is no larger than its numerical error. The row is still judged on CI's figure and stands in the
+pending list.
+``reltol=1e-4`` and ``reltol=3e-4`` are not run here, because they stopped on a pad diode's time step at tt and at
+ff in earlier runs. The three runs of ``make lane-trtol`` took 44.7 minutes and 7296 CPU s together, 1.9, 1.9 and
+2.1 times the transistor lane's CPU of the clean-clone run, which is why CI keeps the defaults.
+
+Skew budget
+~~~~~~~~~~~
+
+The residual skew at the worse edge is budgeted at each corner as one step of the line, half the sum of the two
+toggling wires' rise-fall splits (in the toggle A rises while B falls, so a split that both share adds in full),
+3 ps for the toggle against the PRBS edges, 3 ps for the model against the transistors, and the lane's numerical
+error, against 15 ps. The terms of the run of b7437a0:
+
+====================================================== ========= ========= =========
+Term (ps)                                              tt        ss        ff
+====================================================== ========= ========= =========
+largest step of the line (bench ``delay``)             4.6       8.0       2.7
+half the difference of the rising and falling skews    4.0       4.1       11.4
+toggle against PRBS edges                              3         3         3
+model against transistors                              3         3         3
+numerical error of the worse edge (table above)        1.8       1.1       5.5
+sum                                                    16.4      19.2      25.6
+lane's worse edge at CI's settings                     13.0      8.9       20.4
+====================================================== ========= ========= =========
+
+The half difference is taken from the lane at CI's settings, which carries its own numerical error. The budget
+does not close at any corner, while the lane's own figure is met at tt and ss. What it needs is named in the
+failure note on wires that rise later than they fall: a model that places B as the lane does, and edges brought
+together so that the half sum falls.
+
 Cost
 ----
 
@@ -130,10 +196,13 @@ every time point. The lane deck now saves only the vectors that the bench reads,
 3.0 GB with the same figures (``doc/failures/lane-saved-vectors.rst``). The reading time of the netlist is
 measured on its own (``doc/failures/lane-parse-time.rst``).
 
-The lane now reads bench ``model``'s block runs at its corner instead of making them again (lane model
-notes, section Block runs). In the clean-clone run of commit bfbe914 it read both parts at tt, ss and ff, and
-its transistor lane took 1724, 1599 and 1785 CPU s with 4316 instances and a peak of 3167 MB. The earlier
-figures below are kept with their runs.
+For a while the lane read bench ``model``'s block runs at its corner instead of making them, so its printed cost
+left them out (finding R6-1). It makes them itself again (lane model notes, section Block runs). In the
+clean-clone run of commit b7437a0, on a machine with nothing else running, its own block runs (the replica leg,
+the delay sweep, the two pulse runs and the trainings in Icarus, ``block_runs_cpu_s``) took 295, 213 and 208 CPU
+s at tt, ss and ff, and the transistor lane 1127, 1003 and 1204 CPU s with 4316 instances and a peak of 3167 MB.
+Transistor lanes of the same design took 1724, 1599 and 1785 CPU s in the clean-clone run of bfbe914, which ran
+beside other work. The earlier figures below are kept with their runs.
 
 In the clean-clone run of commit ad88fb6 the transistor lane took 1540, 1185 and 1601 CPU s at tt, ss and ff
 and peaked at 3015, 3014 and 3015 MB, within the project's budget of 30 CPU minutes and 3.5 GB a corner. The

@@ -158,3 +158,19 @@ So the budget of 150 CPU minutes is not met. The costs left are the three transi
 minutes even alone), the delay sweep at a 5 ps step in bench ``delay`` (24.5), the model's block runs at three
 corners and again in the fault (sweep and pulses), and the flow. The pre-driver's edges and the mux's clocks
 did not change the lane's instance count (4316).
+
+A quiet machine
+---------------
+
+The clean-clone run of commit 0121eb7 took 123 CPU minutes when nothing else ran on the machine, as the review of
+the delay line's repairs records, against 199 to 217 for the runs above with the same work. Those runs shared
+the machine with other simulations, and this machine then takes 1.3 to 1.7 times the CPU for the same work. So
+the cuts of both rounds had met the budget, and the measured sums above say more about the load than about CI.
+A budget figure is now taken only from a clean-clone run with nothing else running.
+
+The store of block runs was then removed (finding R6-1), because a result read across benches can be another
+bench's partial, stale or patched run. The lane makes its own sweep, pulse runs, calibration and training, and
+the planted fault in ``delay_mux`` its own pulse runs. In the clean-clone run of commit b7437a0, on a quiet
+machine, that cost the lane 295, 213 and 208 CPU s at tt, ss and ff, and the whole run took 142.8 CPU minutes
+(8398 s user and 171 s system) and 32.6 minutes on 8 cores, within 150 and 45. The split by bench is in the
+README. The transistor lane at tt took 1127 CPU s there, against 1724 s in the busy run of bfbe914.

@@ -30,7 +30,13 @@ Attempt (rising / falling skew, ps)              tt                     ss      
    and on the block-run store branch (ff)
 3. mux local clocks (failure note on the mux     7.9 / 9.5              9.2 / 0.2              −2.6 / 20.9
    parity), clean-clone run of commit bfbe914
+   the same design, channel fit on one BLAS      5.1 / 13.0             8.9 / 0.7              −2.4 / 20.4
+   thread, clean-clone run of commit b7437a0
 ================================================ ====================== ====================== ======================
+
+The run of bfbe914 included a channel netlist that differed from the one-thread fit in its fifth digit, which
+moved its timing figures by a few picoseconds (failure note on lane figures that did not repeat). The last line
+is the same design, with the pre-driver's weight on its devices, which leaves the lane at nominal as it was.
 
 The first attempt balanced the delay line's own edges, which the wires' rise-fall split at the far end did not
 depend on. The second brought each wire's own split at the far end within 2 ps at every corner (the pre-driver
@@ -57,8 +63,8 @@ The third attempt went after the mux's parity. The mux outputs left a falling ``
 a rising one, and a stronger ``ckdl`` pull-down with a weaker aligner nfet brought the rails' parity term from
 10.8, 14.3 and 12.6 ps to −1.0, −1.0 and 3.3 ps at tt, ss and ff on bench ``edges``. The training toggle did not
 follow, because A and B send opposite levels from the same mux gates on the same ``ckd`` edges, so their
-parity terms cancel as far as they agree. In the clean-clone run of bfbe914 the row is 9.5 and 9.2 ps at tt
-and ss and 20.9 ps at ff, where the lane's mean is 9.1 ps against the model's −1.8 ps. The change is kept for
+parity terms cancel as far as they agree. In the clean-clone run of b7437a0 the row is 13.0 and 8.9 ps at tt
+and ss and 20.4 ps at ff, where the lane's mean is 9.0 ps against the model's −1.8 ps. The change is kept for
 the single wire's even and odd timing in a PRBS stream.
 
 After three attempts the row stays in the pending list with its best figure, 19.1 ps at ff. What is left at

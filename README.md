@@ -38,32 +38,33 @@ logic found on the model.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone
-of commit bfbe914, with the balanced delay line, the pre-driver's 0.53 µm NAND stacks, the mux's local clocks,
-the fixed clock relation and the worse-edge skew. Every transistor figure comes from the schematic (xschem leaf
-blocks and hand-written SPICE above them), and nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN
-(exit 0): every row was met except the three that stand in `signoff/pending`, and the three planted faults
-were caught. Figures marked "model" come from the NumPy lane model, built at each corner from block
+The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone of commit
+b7437a0, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
+0.53 µm NAND stacks with its weight on its devices, the mux's local clocks, the fixed clock relation, and benches
+that make their own block runs. Every transistor figure comes from the schematic (xschem leaf blocks and
+hand-written SPICE above them), and nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN (exit 0):
+every row was met except the three that stand in `signoff/pending`, and the three planted faults were caught.
+Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own block
 simulations of the schematic. About 131 symbols a corner prove no low error rate.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 132 | 131 | 133 | at least 127 | transistors, bench `lane` |
-| Inner eye height, lowest far-end pair (mV) | 327 | 307 | 347 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 327 | 307 | 346 | at least 50 at ss | transistors, bench `lane` |
 | Inner eye width, narrowest far-end pair (UI) | 0.75 | 0.75 | 0.75 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 9.5 | 9.2 | 20.9 | at most 15 (pending) | transistors, bench `lane`, trained codes |
-| Rising-only / falling-only skew (ps) | 7.9 / 9.5 | 9.2 / 0.2 | −2.6 / 20.9 | | transistors, bench `lane` |
-| A against C from PRBS edges (ps) | −0.7 | −1.1 | −0.6 | | transistors, bench `lane` |
-| ser5 to `ckr` setup / hold, smallest (ps) | 343 / 336 | 616 / 74 | 128 / 590 | | transistors, bench `lane` |
-| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` |
-| Lane power with PRBS (mW) | 77.7 | 71.6 | 84.7 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height / width against the lane, worst pair (%) | 2.9 / 2.1 | 3.7 / 2.1 | 3.8 / 2.0 | at most 20 | model and transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 6.8 | 8.5 | 6.8 | at most 15 | model, bench `model` |
-| Residual skew at the worse edge, B 100 ps early (ps) | 9.0 | 8.8 | 6.9 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 10.1 | 8.5 | 7.5 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 253 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 80 | 88 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 13.0 | 8.9 | 20.4 | at most 15 (pending) | transistors, bench `lane`, trained codes |
+| Rising-only / falling-only skew (ps) | 5.1 / 13.0 | 8.9 / 0.7 | −2.4 / 20.4 | | transistors, bench `lane` |
+| A against C from PRBS edges (ps) | −0.6 | −1.1 | −0.7 | | transistors, bench `lane` |
+| ser5 to `ckr` setup / hold, smallest (ps) | 343 / 336 | 615 / 74 | 129 / 591 | | transistors, bench `lane` |
+| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` and bench `lane` |
+| Lane power with PRBS (mW) | 77.6 | 71.6 | 84.7 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height / width against the lane, worst pair (%) | 3.1 / 4.1 | 3.3 / 2.1 | 3.6 / 2.0 | at most 20 | model and transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.8 | 8.0 | 6.9 | at most 15 | model, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 8.9 | 8.3 | 6.9 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 10.0 | 8.0 | 7.5 | | model, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
 | Delay line range (ps) | 277.1 | 456.1 | 160.5 | at least 150 | transistors, bench `delay` |
@@ -79,8 +80,8 @@ simulations of the schematic. About 131 symbols a corner prove no low error rate
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
 | Mid level error, worst of 20 mismatch samples (% of swing) | 0.85 | at most 6 | transistors, bench `driver`, group weights on the kit devices |
 | Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, bench `driver` |
-| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 7.47 / 4.60 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
-| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 31.7 / 19.5 | 2 (skew budget term) | from the row above |
+| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 5.01 / 3.79 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
+| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 21.3 / 16.1 | 2 (skew budget term) | from the row above |
 | Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
 | Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 26 | | RTL in Icarus, bench `logic` |
@@ -90,34 +91,56 @@ simulations of the schematic. About 131 symbols a corner prove no low error rate
 
 The lane's power at tt by supply group, in the same run (bench `lane`): `ser5` and retimes 3.5 mW, the delay
 lines and their replica 13.9 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.4 mW,
-77.7 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
+77.6 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
 
 The eye of every far-end pair in the same run (transistors):
 
 | Pair | tt height (mV), width (UI) | ss | ff |
 |---|---|---|---|
-| AB | 335, 0.78 | 311, 0.77 | 352, 0.78 |
-| BC | 327, 0.75 | 307, 0.75 | 347, 0.77 |
-| CA | 340, 0.77 | 315, 0.77 | 358, 0.75 |
+| AB | 335, 0.78 | 311, 0.77 | 353, 0.77 |
+| BC | 327, 0.77 | 307, 0.75 | 346, 0.77 |
+| CA | 341, 0.75 | 315, 0.77 | 358, 0.75 |
 
 The height and the width are each the worst over the three pairs, and the model is compared with the lane
 pair by pair, the largest error counting (`doc/model.rst`).
 
-| Cost in the clean-clone run of commit bfbe914 | tt | ss | ff |
+The lane's timing figures carry numerical error at ngspice's default tolerances, which CI keeps for its time.
+`make lane-trtol` runs the same lane at tt, ss and ff with `trtol` at 1 instead of 7 (about twice the CPU), and
+the difference is the numerical error that we state for each timing figure (`doc/lane.rst`, section Numerical
+error). Both runs are of the schematics and code of commit b7437a0, transistors, with the same trained codes
+and no symbol error.
+
+| Lane timing figure (ps), CI / `trtol=1` | tt | ss | ff | Numerical error, tt / ss / ff |
+|---|---|---|---|---|
+| Residual skew at the worse edge | 13.0 / 11.2 | 8.9 / 7.9 | 20.4 / 14.9 | 1.8 / 1.1 / 5.5 |
+| Rising-only skew | 5.1 / 3.6 | 8.9 / 7.9 | −2.4 / −3.8 | 1.5 / 1.1 / 1.4 |
+| Falling-only skew | 13.0 / 11.2 | 0.7 / 0.0 | 20.4 / 14.9 | 1.8 / 0.8 / 5.5 |
+| A against C from PRBS edges | −0.6 / −0.9 | −1.1 / −1.3 | −0.7 / −0.9 | 0.3 / 0.2 / 0.2 |
+| B against C from PRBS edges | 1.7 / −0.2 | −4.8 / −5.9 | 1.7 / −3.5 | 2.0 / 1.1 / 5.2 |
+| ser5 to `ckr` setup, smallest | 343 / 335 | 615 / 611 | 129 / 122 | 7.4 / 4.4 / 7.6 |
+| ser5 to `ckr` hold, smallest | 336 / 344 | 74 / 77 | 591 / 601 | 8.5 / 3.4 / 9.4 |
+
+The eye width stays at 0.75 UI at every corner, the eye height moves by at most 1.6 mV and the power by 0.1 mW.
+A channel netlist that differed only in its fifth digit moved the worse edge at tt by 3.8 ps at CI's settings
+(`doc/failures/lane-channel-threads.rst`), which is the same kind of error. The skew budget carries the numerical
+error as a term of its own (`doc/lane.rst`, section Skew budget). At `trtol=1` the ff lane meets 15 ps, so its
+miss in CI is no larger than its numerical error, but the row is judged on CI's figure and stays pending.
+
+| Cost in the clean-clone run of commit b7437a0 | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4316 | 4316 | 4316 |
-| CPU of the transistor lane (s) | 1724 | 1599 | 1785 |
+| CPU of the transistor lane (s) | 1127 | 1003 | 1204 |
 | peak memory of the transistor lane (MB) | 3167 | 3167 | 3167 |
-| CPU of the lane bench's block runs (s), read from bench `model`'s | 0 | 0 | 0 |
-| CPU of bench `model` (s), ngspice and model | 608 + 29 | 456 + 28 | 525 + 33 |
-| CPU of bench `delay` (s), 5 ps step limit, third edges | 476 | 490 | 506 |
-| CPU of bench `driver` (s) | 23 | 26 | 37 |
+| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 295 | 213 | 208 |
+| CPU of bench `model` (s), ngspice and model | 396 + 11 | 324 + 14 | 357 + 14 |
+| CPU of bench `delay` (s), 5 ps step limit, third edges | 280 | 289 | 297 |
+| CPU of bench `driver` (s) | 12 | 15 | 22 |
 
-In the same run bench `flow` took 1297 CPU s on one thread, bench `deemph` 156 s, bench `logic` 138 s, the
-driver's 20 mismatch samples 437 s and bench `clockpath` 353 s over its 20 samples. The lane and bench `model`
-at one corner share one set of block runs (`doc/model.rst`, section Block runs), so the lanes started their
-transients within two minutes of the run's start, beside every other bench, and took 40 and 26 % more CPU at ss and ff than
-in the run of ab4d6eb for the same work.
+In the same run bench `flow` took 721 CPU s on one thread, bench `deemph` 123 s, bench `logic` 66 s, the
+driver's 20 mismatch samples 272 s and bench `clockpath` 196 s over its 20 samples. The planted faults took
+889 CPU s, most of it bench `model` again at three corners with its own block runs (801 s). No bench reads
+another bench's results (finding R6-1), so the lane and bench `model` each make the same delay sweep and pulse
+runs at their corner.
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Half of every step's units sit on a node that falls and half on one that rises for the same clock edge, so the
@@ -136,18 +159,20 @@ and the lane prints the smallest setup and hold of every ser5 output against `ck
 A and C share one delay code, so their skew comes from mismatch alone. Bench `clockpath` runs one wire's clock
 path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main pre-driver and its 64-unit
 slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
-which leaves one path a sigma of 0.47 ps. The run of bfbe914 gives 7.47 and 4.60 ps, so A against C at 3 sigma
-is 31.7 ps for the rising and 19.5 ps for the falling output, and rows `ac_path_rise` and `ac_path_fall` stand
-in `signoff/pending`. The fix is to split `dly_ac` and train C against B with A at mid (finding R5-17), which is
-the step after the specification is built (`doc/clock_path.rst`).
+which leaves one path a sigma of 0.47 ps. With the pre-driver's weight on its kit devices (finding R6-5) the
+run of b7437a0 gives 5.01 and 3.79 ps, against 7.47 and 4.60 ps when the four main pre-drivers were one
+mismatch draw. A against C at 3 sigma is then 21.3 ps for the rising and 16.1 ps for the falling output, and
+rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to split `dly_ac` and train C
+against B with A at mid (finding R5-17), which is the step after the specification is built
+(`doc/clock_path.rst`).
 
 The residual skew row is taken at the worse edge, the larger of the rising-only and the falling-only BC-to-CA
 skews (finding R5-9), and the lane prints each wire's far-end timing for its rising and falling transitions.
 Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks),
-and the third, the mux's local clocks, gave 20.9 ps at ff in the run above, with tt and ss met at 9.5 and
-9.2 ps. At ff about half of the miss is the trained residual: the lane's mean of the two edges is 9.1 ps
-where the model that trained the codes puts it at −1.8 ps. `skew_lane` stands in `signoff/pending` with its
-best figure (`doc/failures/lane-edge-split.rst`).
+and the third, the mux's local clocks, did not move the toggle. In the run above it is 13.0 and 8.9 ps at tt and
+ss and 20.4 ps at ff. At ff about half of the miss is the trained residual: the lane's mean of the two edges is
+9.0 ps where the model that trained the codes puts it at −1.8 ps. `skew_lane` stands in `signoff/pending` with
+its best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
@@ -158,8 +183,9 @@ Every row that `signoff` judges is met on the schematic, except the three that s
 with the delay line and mux drawn and extracted, so those two are met on the schematic only and stay open until
 that block is drawn. The parts of the specification that are not built yet (the drawn delay line and its
 planted layout fault, the datasheet, and the training trace that goes with the mode table and training
-sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI prints. The findings of the latest review
-that are still open (the lane's skew at ff, A against C and the CPU budget) are listed in the design review.
+sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI prints. The findings of the latest reviews
+that are still open (the lane's skew at ff, the model's placement of the wires, A against C and the second
+training phase) are listed in the design review.
 
 ## Building and testing
 
@@ -181,6 +207,7 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | `make pulse` | the lane's pulse response of wire A with the post tap on, at typical |
 | `make edges` | one wire's rising against falling transitions at both pads, at tt, ss and ff (`python3 -m ratetrio.edges --toggle` for the training toggle, `doc/driver.rst`) |
 | `make clock-window`, `make clock-crossed` | the window of `ck_in` delays after `ph0` in which the first retimes take every ser5 bit, at the sign-off corners and crossings, and at the four crossings alone (`doc/delay_path.rst`) |
+| `make lane-trtol` | the lane as sign-off runs it at tt, ss and ff, with ngspice's `trtol` at 1, for the numerical error of its timing figures (`doc/lane.rst`) |
 | `make standin` | the lane on behavioural stand-ins, as it was first closed |
 
 | Bench | What it runs | Corners |
@@ -189,45 +216,50 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | `deemph` | three `wire_drv` into the far-end star, every post setting up to the clamp | tt |
 | `driver` | the impedance loop closed on `zcal`, then the calibrated driver's impedance and mid level | tt, ss, ff, 20 mismatch samples at tt |
 | `model` | block runs, calibration and training through the logic on the model, B 100 ps late and early | tt, ss, ff |
-| `lane` | the model bench's steps again (block runs made once a corner for both benches), then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
+| `lane` | its own block runs, calibration and training through the logic on the model with B 100 ps late, then the whole transistor lane with the logic's rails and codes | tt, ss, ff |
 | `logic` | the logic's self-checking bench around plants, the encoder and the reset test | none |
 | `flow` | `trio_tx_ctrl` through the installed OpenROAD flow scripts (`flow/`), router violations and slack at the slow and fast Liberty | none |
 
-Every bench that runs ngspice copies the kit's own start-up file (`libs.tech/ngspice/spinit`) beside
-its deck. Without it ngspice reads the lane's netlist in about 520 CPU seconds instead of 32, because
-its reading time grows with the square of the device count (`doc/failures/lane-parse-time.rst`).
+Every ngspice run under sign-off starts with the kit's compatibility mode (`ngbehavior=hsa`) and
+`ng_nomodcheck`: the lane, pulse, clock-path and detector decks from the kit's own start-up file
+(`libs.tech/ngspice/spinit`), which their benches copy beside them, and the other decks from sign-off's own.
+Without it ngspice reads the lane's netlist in about 520 CPU seconds instead of 32, because its reading time
+grows with the square of the device count (`doc/failures/lane-parse-time.rst`).
 
 The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_order.sp`,
 `retime_margin.sp`, `dr1_chain.sp`, `driver_levels.sp`) are plain ngspice decks at tt, run from the
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit bfbe914, with a
-copy of the locked limits beside it, it exited with 0 after 47.3 minutes of wall time on 8 cores and 206 CPU
-minutes in all (GNU time, 12137 s user and 195 s system). Its largest process (a transistor lane) peaked at
-3.2 GB, and at most 15.6 GB of the machine's memory was in use at once. The sign-off run ended in SIGNOFF OPEN
-with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were caught
-(`skew_model_b_late` 131.5 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with training
-on the first sample, `zout_pullup` 42.7 Ohm at tt with the replica leg drawn long). A second clean-clone run, of commit cbce044 (one pass of the netlist reader, documents), gave the same
-figures and verdict in 46.0 minutes and 199 CPU minutes (11781 s user and 177 s system).
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit b7437a0, with an empty
+HOME and nothing else running on the machine, it exited with 0 after 32.6 minutes of wall time on 8 cores and
+142.8 CPU minutes in all (GNU time, 8398 s user and 171 s system). Its largest process (a transistor lane)
+peaked at 3.2 GB, and at most 15.7 GB of the machine's memory was in use at once. The sign-off run ended in
+SIGNOFF OPEN with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were
+caught (`skew_model_b_late` 131.0 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with
+training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long).
 
-The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout (R5-19),
-which is not met. That run split as follows, from the CPU that each bench prints (CPU minutes, the budget in
-brackets): the lane bench 85.2 (80), bench `model` 28.0 (15), the planted faults 18.9 (15), the flow 21.6
-(15), benches `driver`, `delay`, `deemph` and `logic` 38.1 (20), bench `clockpath` 5.9 (5), and pytest, the
-netlists and the installs about 8 (5).
+The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout and 45 minutes
+of wall time on this machine, both met by that run. It split as follows, from the CPU that each bench prints
+(CPU minutes, the share of the design review's table in brackets):
 
-Since the run of ab4d6eb (217 CPU minutes) four cuts were made, each measured beside the code before it under
-the same load (the failure note on CI's CPU budget): the lane reads bench `model`'s block runs at its corner,
-and the planted fault in `delay_mux` reads its pulse runs, instead of making them again; the driver's impedance
-searches run as DC sweeps in blocks of codes and its settling is read in a shorter window; the delay sweep
-stops each code sooner; and the flow puts diodes in after global routing so that it routes once. Together they
-take about 40 CPU minutes of work out of the run. The sum fell by only 11, because the CPU time of the same
-run grows with the load on this machine. The transistor lanes now start within two minutes, beside every
-other bench, and took 5108 CPU s against about 3870 s in the run of ab4d6eb, with the same netlist and about
-the same number of time points. A delay sweep of four codes took 19.0 CPU s on a quiet machine against about
-32 s inside that run. A two-core machine would run at most two processes at once, so its CPU sum would be
-lower than ours, but we have not run it.
+| Part of the run | CPU (min) | Share |
+|---|---|---|
+| bench `lane`, tt, ss and ff, of which its own block runs 11.9 | 67.6 | 60 |
+| bench `model`, tt, ss and ff | 18.6 | 15 |
+| bench `delay`, tt, ss and ff | 14.4 | 10 |
+| bench `flow` | 12.0 | 15 |
+| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 11.7 | 15 |
+| planted faults 14.8, pytest, netlists, channel and installs 3.6 | 18.4 | 15 |
+| total | 142.8 | 150 |
+
+The benches no longer share block runs (finding R6-1). The lane makes its own delay sweep, pulse runs,
+calibration and training at each corner (716 CPU s over the three), and the planted fault in `delay_mux` makes
+its own pulse runs. The run of 0121eb7, whose lane read them from bench `model`, took 123 CPU minutes on the same
+kind of quiet machine, as the design review records. Earlier sums of 199 to 217 CPU minutes were measured with
+other work running beside CI, which costs this machine 1.3 to 1.7 times the CPU for the same work (failure note
+on CI's CPU budget): the transistor lane at tt took 1127 CPU s in the run of b7437a0 against 1724 s for the same work in the
+busy run of bfbe914. No run held to two cores was made of this commit.
 
 ## Repository
 
@@ -247,6 +279,6 @@ lower than ours, but we have not run it.
 The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
 `python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
 `model_stat_eye_ss.png` by bench `model` and `flow_trio_tx_ctrl.png` by `flow/plot.py`. `eye_tt.png`
-and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit bfbe914, `pulse_tt.png`
+and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit b7437a0, `pulse_tt.png`
 from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver codes), and the
 routed block from the flow run in `doc/flow.rst`.
