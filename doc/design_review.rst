@@ -668,6 +668,7 @@ R6-11 and the twin of R6-10 with the second training phase (R5-17), both after t
        It trained to the codes that bench ``model`` found (25, 16 and 43 for A and C, 0 for B), and at tt
        every figure equalled to the last printed digit that of a clone of bfbe914 whose lane made its own
        runs. The planted fault in ``delay_mux`` made its own pulse runs and was caught (131.0 ps at ss).
+       The clean-clone run of commit 61c80d6 gave every printed figure again, CPU and memory aside.
    * - R6-2
      - The README's lane figures at tt (9.5 ps, 77.7 mW, run of bfbe914) came back as 13.0 ps and 77.60 mW
        from a clone of the same commit whose deck was byte-equal, and the same deck gave 11.2 ps at
@@ -684,6 +685,8 @@ R6-11 and the twin of R6-10 with the second training phase (R5-17), both after t
        compares them. ``make lane-trtol`` on the schematics of b7437a0 gave 11.2, 7.9 and 14.9 ps against CI's
        13.0, 8.9 and 20.4 ps at tt, ss and ff, so the worse edge carries 1.8, 1.1 and 5.5 ps of numerical
        error (lane notes, sections Numerical error and Skew budget; the README gives each timing figure's).
+       Clean-clone runs of commits b7437a0 and 61c80d6 wrote byte-equal lane decks at tt, ss and ff, folder
+       names aside, and the same figures.
    * - R6-3
      - The model puts the mean of the toggle's two edges at −1.2, −6.8 and −1.8 ps at the trained codes and
        the lane at 8.9, 4.8 and 8.8 ps (tt, ss, ff, run of 0121eb7), so training on the model leaves about

@@ -173,4 +173,6 @@ bench's partial, stale or patched run. The lane makes its own sweep, pulse runs,
 the planted fault in ``delay_mux`` its own pulse runs. In the clean-clone run of commit b7437a0, on a quiet
 machine, that cost the lane 295, 213 and 208 CPU s at tt, ss and ff, and the whole run took 142.8 CPU minutes
 (8398 s user and 171 s system) and 32.6 minutes on 8 cores, within 150 and 45. The split by bench is in the
-README. The transistor lane at tt took 1127 CPU s there, against 1724 s in the busy run of bfbe914.
+README. The transistor lane at tt took 1127 CPU s there, against 1724 s in the busy run of bfbe914. A second
+quiet clean-clone run, of commit 61c80d6 with the same code, took 133.4 CPU minutes and 30.9 minutes, so the sum
+moves by about 7 % between two quiet runs of the same work.

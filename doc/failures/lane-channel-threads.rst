@@ -37,4 +37,5 @@ threads set and compares the two netlists byte for byte. The lane deck heads the
 its channel with each file's SHA-256, so two lane decks are equal only where the files that they include are
 equal too, and ``tests/test_decks.py`` writes the decks of two copies of the project under other folder names,
 hash seeds and BLAS settings and compares them. Another processor may still round the fit otherwise through its
-own BLAS kernels, and the digest line in its lane deck would then show it.
+own BLAS kernels, and the digest line in its lane deck would then show it. Two clean-clone runs, of commits
+b7437a0 and 61c80d6, then wrote byte-equal lane decks at tt, ss and ff and gave the same figures.

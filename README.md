@@ -45,7 +45,10 @@ that make their own block runs. Every transistor figure comes from the schematic
 hand-written SPICE above them), and nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN (exit 0):
 every row was met except the three that stand in `signoff/pending`, and the three planted faults were caught.
 Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own block
-simulations of the schematic. About 131 symbols a corner prove no low error rate.
+simulations of the schematic. About 131 symbols a corner prove no low error rate. A second clean-clone run, of
+commit 61c80d6 (these documents on top of b7437a0), wrote lane decks at tt, ss and ff that were byte-equal to
+the first run's once the folder names were set aside, and every figure that the benches print, CPU and memory
+aside, came out the same.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -237,7 +240,10 @@ HOME and nothing else running on the machine, it exited with 0 after 32.6 minute
 peaked at 3.2 GB, and at most 15.7 GB of the machine's memory was in use at once. The sign-off run ended in
 SIGNOFF OPEN with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were
 caught (`skew_model_b_late` 131.0 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with
-training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long).
+training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The second
+clean-clone run, of commit 61c80d6, gave the same verdict and figures in 30.9 minutes and 133.4 CPU minutes
+(7840 s user and 162 s system), with at most 15.0 GB in use, also on a quiet machine, so the CPU sum of one
+run moves by about 7 % from one run to the next.
 
 The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout and 45 minutes
 of wall time on this machine, both met by that run. It split as follows, from the CPU that each bench prints
