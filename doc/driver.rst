@@ -112,7 +112,10 @@ It is sized for a post array (31 units and 15 fF of estimated wire), and each ma
 of them in parallel for its 127 units, so every pre-driver of a wire carries about the same load. The
 weight is the cell's parameter ``units``, passed to every kit device's ``mult`` and to its wire
 capacitors (finding R6-5), so that a mismatch run draws the four in parallel as one device four times as
-large rather than as one small device.
+large rather than as one small device. In the clean-clone run of commit b7437a0 the driver's 20 mismatch samples
+gave a worst mid-level error of 0.85 % with 49.9 to 51.9 and 48.3 to 54.2 Ohm, as in the run of bfbe914 before
+the change, since the levels are set by the slices. Bench ``deemph`` gave 0.00, 13.31 and 1.34 dB as before, and
+bench ``clockpath`` the pre-driver's halved sigma (clock path notes).
 
 =======  =========  ==========================================
 Port     Direction  Function
