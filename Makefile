@@ -6,9 +6,10 @@ CELLS := ser5 retime delay_mux predrv sst_seg tx_pad ck_buf ck_rep zcal
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CHANNEL := build/channel/trio_channel.spice
 TT := build/tt
+LAYOUT := build/layout/delay_mux.gds
 
-.PHONY: all lane netlists channel test pytest signoff pending delay model driver deemph logic flow pulse standin edges clean \
-	clock-window clock-crossed lane-trtol
+.PHONY: all lane netlists channel layout layout-png test pytest signoff pending delay model driver deemph logic flow pulse \
+	standin edges clean clock-window clock-crossed lane-trtol
 
 all: lane
 
@@ -30,6 +31,16 @@ build/xschem/%.spice: xschem/%.sch
 
 channel: $(CHANNEL)
 
+# delay_mux drawn in Magic by its own script
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/delay_mux.py
+	$(PYTHON) layout/delay_mux.py --out build/layout
+
+# the committed picture of the layout, remade by hand after the layout changes
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/layout_delay_mux.png
+
 $(CHANNEL): channel/build.py
 	$(PYTHON) channel/build.py --out build/channel
 
@@ -38,7 +49,7 @@ lane: netlists channel $(TT)/header.spice $(TT)/cells.spice
 	$(PYTHON) -m ratetrio.lane --header $(TT)/header.spice --netlist $(TT)/cells.spice \
 	  --workdir build/runs/lane --vdd 1.8
 
-delay model driver deemph: netlists channel
+delay model driver deemph: netlists channel layout
 	signoff sim signoff/ratetrio.toml $@ --corner tt
 
 logic:
@@ -94,11 +105,12 @@ clock-crossed: netlists
 
 test: pytest pending signoff
 
-pytest: netlists channel
+pytest: netlists channel layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists channel
-	signoff run signoff/ratetrio.toml
+# both configurations, the second one even when the first fails
+signoff: netlists channel layout
+	@status=0; signoff run signoff/ratetrio.toml || status=1; signoff run signoff/delay_mux.toml || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"

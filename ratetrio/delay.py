@@ -1,3 +1,4 @@
+import argparse
 import hashlib
 import math
 import os
@@ -26,6 +27,14 @@ MODEL_STEP_PS = 10
 # cells whose netlists a stored delay table comes from
 TABLE_CELLS = ('ck_buf', 'delay_mux')
 DIGEST_TAG = '# sha256'
+# The range run's configuration lists delay_mux alone, so ck_buf comes from its schematic netlist.
+CK_BUF_NETLIST = Path('build/xschem/ck_buf.spice')
+# Code 63 runs first, so that code 0 after it stops in time without running again to the full stop.
+RANGE_CODES = (CODES - 1, 0)
+# The drawn line is about 1.5 times as slow as its schematic: at ss the third falling edge of code 63 comes at
+# about 4.8 ns, past the sweep's stop, and a line that loses a pulse puts it a period later.
+RANGE_TSTOP_NS = 7.0
+FIRST_EDGES = 'first_edges.txt'
 
 
 class DelaySweepError(Exception):
@@ -45,12 +54,14 @@ def clock_source():
     return f'Vck ck_src 0 PWL({points})'
 
 
-def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_step_ps=MAX_STEP_PS):
+def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_step_ps=MAX_STEP_PS, includes=(),
+               tstop_ns=TSTOP_NS, first_edges=None):
     half = vdd / 2
     lines = [
         '* delay_mux delay against code, driven by ck_buf',
         f'.include {Path(header).resolve()}',
         f'.include {Path(netlist).resolve()}',
+        *(f'.include {Path(name).resolve()}' for name in includes),
         '',
         'Vvdd vdd 0 {vdd}',
         # The first pulse is a whole period wide. The first falling edge on a node with units switched off pumps
@@ -98,20 +109,28 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
         f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
         f'meas tran fall trig v(ck_in) val={half} fall=3 targ v(ckd) val={half} fall=3',
     ]
-    lines.append(f'set tstop = {TSTOP_NS}n')
+    lines.append(f'set tstop = {tstop_ns}n')
     for code in codes:
         for bit in range(6):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f'alter vc{bit} dc = {level}')
         lines += [f'tran 1p $tstop 0 {max_step_ps}p', *measures]
-        lines += ['if (rise lt 0) or (fall lt 0)', 'destroy all', f'tran 1p {TSTOP_NS}n 0 {max_step_ps}p',
+        lines += ['if (rise lt 0) or (fall lt 0)', 'destroy all', f'tran 1p {tstop_ns}n 0 {max_step_ps}p',
                   *measures, 'end']
+        if first_edges:
+            lines += [
+                'let rise_first = -1',
+                'let fall_first = -1',
+                f'meas tran rise_first trig v(ck_in) val={half} rise=1 targ v(ckd) val={half} rise=1',
+                f'meas tran fall_first trig v(ck_in) val={half} fall=1 targ v(ckd) val={half} fall=1',
+                f'echo "{code} $&rise_first $&fall_first" >> {first_edges}',
+            ]
         lines += [
             f'echo "{code} $&rise $&fall" >> {results}',
             f'let next = {THIRD_FALL_PS}p + fall + {STOP_MARGIN_PS}p',
             'set tstop = "$&next"',
             'if fall lt 0',
-            f'set tstop = {TSTOP_NS}n',
+            f'set tstop = {tstop_ns}n',
             'end',
             'destroy all',
         ]
@@ -119,12 +138,14 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
     return '\n'.join(lines)
 
 
-def read_results(path):
+def read_results(path, codes=range(CODES)):
+    """Delays of `codes` in that order, from the lines 'code rise fall' (s) that a sweep deck writes."""
     path = Path(path)
     if not path.is_file():
         raise DelaySweepError(f'{path}: no such file')
-    rise = [None] * CODES
-    fall = [None] * CODES
+    place = {code: index for index, code in enumerate(codes)}
+    rise = [None] * len(place)
+    fall = [None] * len(place)
     for line_number, line in enumerate(path.read_text().splitlines(), start=1):
         tokens = line.split()
         if not tokens or tokens[0].startswith('#'):
@@ -136,17 +157,18 @@ def read_results(path):
             values = [float(token) for token in tokens[1:]]
         except ValueError:
             raise DelaySweepError(f'{path}:{line_number}: garbled line {line!r}') from None
-        if not 0 <= code < CODES:
+        if code not in place:
             raise DelaySweepError(f'{path}:{line_number}: code {code} out of range')
-        if rise[code] is not None:
+        index = place[code]
+        if rise[index] is not None:
             raise DelaySweepError(f'{path}:{line_number}: code {code} repeated')
 
         # A failed meas leaves the -1 set before it.
         for name, value in zip(('rise', 'fall'), values):
             if not math.isfinite(value) or value <= 0:
                 raise DelaySweepError(f'{path}:{line_number}: no {name} edge found for code {code}')
-        rise[code], fall[code] = (value * 1e12 for value in values)
-    missing = [code for code in range(CODES) if rise[code] is None]
+        rise[index], fall[index] = (value * 1e12 for value in values)
+    missing = [code for code, index in place.items() if rise[index] is None]
     if missing:
         raise DelaySweepError(f'{path}: no result for codes {missing[:8]}{"..." if len(missing) > 8 else ""}')
     return Delays(rise, fall)
@@ -182,11 +204,12 @@ def table_digests(path):
     return digests
 
 
-def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS):
-    """All codes, split over `parts` ngspice processes that run at once."""
+def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS, codes=range(CODES), includes=(),
+          tstop_ns=TSTOP_NS, first_edges=None):
+    """The codes, all by default, split over `parts` ngspice processes that run at once; delays in code order."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    for name in (header, netlist):
+    for name in (header, netlist, *includes):
         if not Path(name).is_file():
             raise DelaySweepError(f'{name}: no such file')
     results = workdir / RESULTS
@@ -199,8 +222,11 @@ def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS):
         part_results = workdir / f'{stem}.txt'
         if part_results.exists():
             part_results.unlink()
-        codes = range(part * CODES // parts, (part + 1) * CODES // parts)
-        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, codes, part_results.name, max_step_ps))
+        part_codes = codes[part * len(codes) // parts:(part + 1) * len(codes) // parts]
+        if first_edges and (workdir / first_edges).exists():
+            (workdir / first_edges).unlink()
+        (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, part_codes, part_results.name,
+                                                       max_step_ps, includes, tstop_ns, first_edges))
         log = open(workdir / f'{stem}.log', 'w')
         processes.append((subprocess.Popen(['ngspice', '-b', f'{stem}.sp'], cwd=workdir, stdout=log,
                                            stderr=subprocess.STDOUT), log, stem, part_results))
@@ -215,7 +241,7 @@ def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS):
 
     # one table of every code, read as a whole
     results.write_text(''.join(part.read_text() if part.is_file() else '' for *_, part in processes))
-    return read_results(results)
+    return read_results(results, sorted(codes))
 
 
 def sweep_instances(text):
@@ -230,8 +256,17 @@ def _edges(delays):
     return delays.rise, delays.fall
 
 
+def end_range_ps(delays):
+    """Range of a table of two codes, the first and the last, on the shorter edge."""
+    for edge in (delays.rise, delays.fall):
+        if len(edge) != 2:
+            raise ValueError(f'expected the delays of two codes per edge, got {len(edge)}')
+    return min(last - first for first, last in (delays.rise, delays.fall))
+
+
 def delay_range_ps(delays):
-    return min(edge[-1] - edge[0] for edge in _edges(delays))
+    rise, fall = _edges(delays)
+    return end_range_ps(Delays([rise[0], rise[-1]], [fall[0], fall[-1]]))
 
 
 def delay_step_ps(delays):
@@ -263,7 +298,58 @@ def code_nearest(delays, target_ps):
     return min(range(CODES), key=lambda code: (abs(above[code] - target_ps), code))
 
 
-def main():
+def lost_edges(settled, first, limit_ps=PERIOD_PS / 4):
+    """Codes whose settled edges lie a period or so away from their first ones: a clock pulse was lost."""
+    lost = []
+    for index, code in enumerate(sorted(RANGE_CODES)):
+        for edge in ('rise', 'fall'):
+            if abs(getattr(settled, edge)[index] - getattr(first, edge)[index]) > limit_ps:
+                lost.append(f'{edge} of code {code}')
+    return lost
+
+
+def range_figures(delays):
+    """Figures of a two-code run, code 0 and code 63, delays as the mean of the two edges."""
+    return {
+        'delay_range_ps': end_range_ps(delays),
+        'delay_code0_ps': (delays.rise[0] + delays.fall[0]) / 2,
+        f'delay_code{CODES - 1}_ps': (delays.rise[1] + delays.fall[1]) / 2,
+    }
+
+
+def main_range(header, netlist, workdir, vdd):
+    ck_buf = CK_BUF_NETLIST.resolve()
+    if not ck_buf.is_file():
+        print(f'delay: {ck_buf}: no such file; the range run drives delay_mux from the ck_buf schematic netlist, '
+              f'which make netlists writes', file=sys.stderr)
+        return 2
+    try:
+        delays = sweep(header, netlist, workdir, vdd, parts=1, codes=RANGE_CODES, includes=(ck_buf,),
+                       tstop_ns=RANGE_TSTOP_NS, first_edges=FIRST_EDGES)
+        # The third edges are timed. A line that swallows a pulse moves them by a whole period from the first.
+        lost = lost_edges(delays, read_results(Path(workdir) / FIRST_EDGES, sorted(RANGE_CODES)))
+        if lost:
+            raise DelaySweepError(f'ckd lost a clock pulse: the third edge lies more than {PERIOD_PS / 4:.0f} ps '
+                                  f'from the first for the {", ".join(lost)}')
+        figures = range_figures(delays)
+    except (DelaySweepError, ValueError) as error:
+        print(f'delay: {error}', file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f'{name} = {value:.2f}')
+    cpu, peak = spice.children_usage()
+    print(f'cpu_s = {cpu:.1f}')
+    print(f'peak_mb = {peak:.0f}')
+    return 0
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog='python3 -m ratetrio.delay')
+    parser.add_argument('--range', action='store_true',
+                        help=f'codes 0 and {CODES - 1} alone, with ck_buf from its schematic netlist')
+    options = parser.parse_args(argv)
+
     names = ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR', 'SIGNOFF_VDD')
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -274,6 +360,8 @@ def main():
     except ValueError:
         print(f'delay: SIGNOFF_VDD={os.environ["SIGNOFF_VDD"]!r} is not a number', file=sys.stderr)
         return 2
+    if options.range:
+        return main_range(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'], os.environ['SIGNOFF_DIR'], vdd)
 
     try:
         delays = sweep(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'],
@@ -303,4 +391,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

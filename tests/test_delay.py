@@ -1,11 +1,12 @@
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from ratetrio.delay import (CODES, TABLE_CELLS, Delays, DelaySweepError, code_nearest, delay_range_ps,
-                            delay_reversals, delay_step_ps, duty_cycle_pct, edge_split, netlist_digest,
-                            read_results, table_digests)
+from ratetrio.delay import (CODES, RANGE_CODES, TABLE_CELLS, Delays, DelaySweepError, code_nearest, delay_range_ps,
+                            delay_reversals, delay_step_ps, duty_cycle_pct, edge_split, end_range_ps, netlist_digest,
+                            range_figures, read_results, table_digests)
 
 
 def synthetic():
@@ -405,3 +406,167 @@ def test_sweep_deck_step_limit_bench_and_model():
     assert bench.count(f'tran 1p $tstop 0 {MAX_STEP_PS}p') == 2
     assert model.count(f'tran 1p $tstop 0 {MODEL_STEP_PS}p') == 2
     assert MAX_STEP_PS < MODEL_STEP_PS
+
+
+# range run of codes 0 and 63
+
+def ends():
+    # Each edge's range and each cross-edge difference differ: rise 220, fall 230, 238 and 212 across.
+    return Delays([300.0, 520.0], [308.0, 538.0])
+
+
+def test_end_range_known_answer():
+    assert end_range_ps(ends()) == pytest.approx(220.0)
+
+
+def test_range_figures_known_answer():
+    figures = range_figures(ends())
+    assert figures == {'delay_range_ps': pytest.approx(220.0), 'delay_code0_ps': pytest.approx(304.0),
+                       'delay_code63_ps': pytest.approx(529.0)}
+
+
+@pytest.mark.parametrize('rise, fall, worse', [((300, 470), (308, 498), 170), ((300, 530), (308, 498), 190)])
+def test_end_range_takes_the_worse_edge_in_either_order(rise, fall, worse):
+    assert end_range_ps(Delays(list(rise), list(fall))) == pytest.approx(worse)
+    assert end_range_ps(Delays(list(fall), list(rise))) == pytest.approx(worse)
+
+
+def test_end_range_agrees_with_the_full_table():
+    delays = synthetic()
+    delays.fall[-1] -= 20
+    ends_only = Delays([delays.rise[0], delays.rise[-1]], [delays.fall[0], delays.fall[-1]])
+    assert end_range_ps(ends_only) == pytest.approx(delay_range_ps(delays))
+
+
+def test_end_range_of_a_full_table_is_refused():
+    with pytest.raises(ValueError):
+        end_range_ps(synthetic())
+
+
+def range_table(path, lines):
+    path.write_text('\n'.join(lines) + '\n')
+    return path
+
+
+def test_range_table_read_back(tmp_path):
+    path = range_table(tmp_path / 'range.txt', ['63 5.2e-10 5.38e-10', '0 3.0e-10 3.08e-10'])
+    delays = read_results(path, (0, 63))
+    assert delays.rise == [pytest.approx(300.0), pytest.approx(520.0)]
+    assert delays.fall == [pytest.approx(308.0), pytest.approx(538.0)]
+
+
+@pytest.mark.parametrize('lines, message', [
+    (['0 3.0e-10 3.08e-10'], 'no result for codes'),
+    ([], 'no result for codes'),
+    (['0 3.0e-10 3.08e-10', '63 5.2e-10 -1'], 'no fall edge'),
+    (['0 3.0e-10 3.08e-10', '63 5.2e-10'], 'expected code, rise and fall'),
+    (['0 3.0e-10 3.08e-10', '63 5.2e-10 5.3e-10x'], 'garbled'),
+    (['0 3.0e-10 3.08e-10', '32 4.1e-10 4.2e-10', '63 5.2e-10 5.38e-10'], 'code 32 out of range'),
+    (['0 3.0e-10 3.08e-10', '0 3.0e-10 3.08e-10', '63 5.2e-10 5.38e-10'], 'repeated'),
+])
+def test_range_table_missing_or_garbled(tmp_path, lines, message):
+    with pytest.raises(DelaySweepError, match=message):
+        read_results(range_table(tmp_path / 'range.txt', lines), (0, 63))
+
+
+def test_range_deck_includes_ck_buf_and_only_its_codes():
+    from ratetrio.delay import sweep_deck
+    deck = sweep_deck('header.spice', 'cells.spice', 1.8, RANGE_CODES, includes=['ck_buf.spice'])
+    includes = [line for line in deck.splitlines() if line.startswith('.include')]
+    assert [Path(line.split()[1]).name for line in includes] == ['header.spice', 'cells.spice', 'ck_buf.spice']
+    assert deck.count('tran 1p $tstop ') == 2
+    assert 'echo "1 ' not in deck
+    # code 63 first, so that code 0 needs no second run
+    assert deck.index('echo "63 ') < deck.index('echo "0 ')
+
+
+def test_range_deck_has_its_own_stop():
+    from ratetrio.delay import RANGE_TSTOP_NS, TSTOP_NS, sweep_deck
+    deck = sweep_deck('header.spice', 'cells.spice', 1.8, RANGE_CODES, tstop_ns=RANGE_TSTOP_NS)
+    assert deck.count(f'set tstop = {RANGE_TSTOP_NS}n') == 3
+    assert deck.count(f'tran 1p {RANGE_TSTOP_NS}n 0 ') == 2
+    assert f'{TSTOP_NS}n' not in deck
+
+
+def range_environment(monkeypatch, tmp_path, ngspice):
+    """Signoff's variables and an ngspice stand-in that runs the given shell lines in the deck's folder."""
+    header = tmp_path / 'header.spice'
+    header.write_text('* header\n')
+    cells = tmp_path / 'cells.spice'
+    cells.write_text('* cells\n')
+    ck_buf = tmp_path / 'ck_buf.spice'
+    ck_buf.write_text('* ck_buf\n')
+    program = tmp_path / 'bin' / 'ngspice'
+    program.parent.mkdir()
+    program.write_text('#!/bin/sh\n' + ngspice + '\n')
+    program.chmod(0o755)
+    monkeypatch.setenv('PATH', f'{program.parent}:{os.environ["PATH"]}')
+    monkeypatch.setenv('SIGNOFF_HEADER', str(header))
+    monkeypatch.setenv('SIGNOFF_NETLIST', str(cells))
+    monkeypatch.setenv('SIGNOFF_DIR', str(tmp_path / 'work'))
+    monkeypatch.setenv('SIGNOFF_VDD', '1.8')
+    monkeypatch.setattr('ratetrio.delay.CK_BUF_NETLIST', ck_buf)
+    return tmp_path / 'work'
+
+
+def test_range_run_prints_its_figures(monkeypatch, tmp_path, capsys):
+    from ratetrio.delay import main
+    workdir = range_environment(monkeypatch, tmp_path,
+                                'echo "63 5.2e-10 5.38e-10" >> delay_sweep_0.txt\n'
+                                'echo "0 3.0e-10 3.08e-10" >> delay_sweep_0.txt\n'
+                                'echo "63 5.3e-10 5.5e-10" >> first_edges.txt\n'
+                                'echo "0 3.1e-10 3.2e-10" >> first_edges.txt')
+    assert main(['--range']) == 0
+    printed = capsys.readouterr().out
+    assert 'delay_range_ps = 220.00' in printed
+    assert 'delay_code0_ps = 304.00' in printed
+    assert 'delay_code63_ps = 529.00' in printed
+    assert 'cpu_s = ' in printed and 'peak_mb = ' in printed
+    deck = (workdir / 'delay_sweep_0.sp').read_text()
+    assert 'ck_buf.spice' in deck
+    assert deck.index('echo "63 ') < deck.index('echo "0 ')
+    assert not (workdir / 'delay_sweep_1.sp').exists()
+
+
+@pytest.mark.parametrize('ngspice', [
+    'echo "0 3.0e-10 3.08e-10" >> delay_sweep_0.txt',
+    'echo "0 3.0e-10 3.08e-10" >> delay_sweep_0.txt\necho "63 -1 5.38e-10" >> delay_sweep_0.txt',
+    'echo "0 3.0e-10 3.08e-10" >> delay_sweep_0.txt\necho "63 5.2e-10 5.38e-10" >> delay_sweep_0.txt\nexit 1',
+])
+def test_range_run_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys, ngspice):
+    from ratetrio.delay import main
+    range_environment(monkeypatch, tmp_path, ngspice)
+    assert main(['--range']) != 0
+    printed = capsys.readouterr()
+    assert 'delay_range_ps' not in printed.out
+    assert printed.err.startswith('delay: ')
+
+
+@pytest.mark.parametrize('first', ['63 13.2e-10 5.5e-10\n0 3.1e-10 3.2e-10', '63 5.3e-10 5.5e-10\n0 3.1e-10 -2.0e-10',
+                                   '63 5.3e-10 5.5e-10'])
+def test_range_run_fails_on_a_lost_pulse(monkeypatch, tmp_path, capsys, first):
+    # code 63's first rising edge a period before its third one, then a first edge before the input, then none
+    from ratetrio.delay import main
+    lines = ''.join(f'\necho "{line}" >> first_edges.txt' for line in first.split('\n'))
+    range_environment(monkeypatch, tmp_path, 'echo "63 5.2e-10 5.38e-10" >> delay_sweep_0.txt\n'
+                                             'echo "0 3.0e-10 3.08e-10" >> delay_sweep_0.txt' + lines)
+    assert main(['--range']) != 0
+    assert 'delay_range_ps' not in capsys.readouterr().out
+
+
+def test_lost_edges_known_answer():
+    from ratetrio.delay import Delays, lost_edges
+    settled = Delays([300.0, 1320.0], [308.0, 538.0])
+    first = Delays([302.0, 520.0], [310.0, 540.0])
+    assert lost_edges(settled, first) == ['rise of code 63']
+    assert lost_edges(first, settled) == ['rise of code 63']
+    assert lost_edges(Delays([300.0, 520.0], [308.0, 538.0]), first) == []
+    assert lost_edges(Delays([300.0, 520.0], [308.0, 338.0 + 800.0]), first) == ['fall of code 63']
+
+
+def test_range_run_needs_the_ck_buf_netlist(monkeypatch, tmp_path, capsys):
+    from ratetrio.delay import main
+    range_environment(monkeypatch, tmp_path, 'exit 0')
+    monkeypatch.setattr('ratetrio.delay.CK_BUF_NETLIST', tmp_path / 'absent.spice')
+    assert main(['--range']) != 0
+    assert 'absent.spice: no such file' in capsys.readouterr().err

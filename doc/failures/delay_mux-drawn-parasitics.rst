@@ -1,0 +1,104 @@
+The drawn delay line misses its delay rows
+==========================================
+
+``delay_mux`` is drawn by ``layout/delay_mux.py`` as one row of devices in signal order, with one metal1 track
+per net in a channel between the pfets and the nfets (``doc/layout.rst``). It passes DRC and matches its
+schematic, and its extraction meets every delay row at tt, but at ss and ff it does not meet all the delay rows
+that the schematic meets. The lane, model,
+delay and clock-path benches of ``signoff/ratetrio.toml`` therefore still simulate the schematic of
+``delay_mux``, and only the configuration of the drawn block (``signoff/delay_mux.toml``) simulates the
+extraction.
+
+Cause
+-----
+
+The schematic carried estimated wire loads of 1 fF on each node of the line and 4 to 10 fF on the clocks. The
+extraction gives each node of the line 12 to 25 fF of wiring (``d1`` 16 fF, ``d0`` 24 fF, ``ckdl`` 48 fF in
+the committed layout), because a node's track runs along most of a segment (about 30 µm) and the metal2 stubs
+of its pins cross the channel. The fine units on ``pf`` and ``d0``
+and the coarse units in the segments are loaded differently by that wiring, so their weights no longer match,
+and the edges of each stage no longer split as they did.
+
+Runs
+----
+
+Each was bench ``delay`` (``signoff sim signoff/ratetrio.toml delay``) with the ``layout`` key of
+``delay_mux`` set, so that it swept all 64 codes on the extraction (C only) at tt, or at tt, ss and ff, timing
+the third edges. The last row is the committed script with the schematic's sizes, swept with the stop of each
+transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge of code 63 comes at about
+4.8 ns.
+
+.. list-table:: Extracted line against its rows (range at least 150 ps, step at most 12 ps, edge split at most 1 ps)
+   :header-rows: 1
+
+   * - Layout and sizes
+     - Code 0 (ps)
+     - Range (ps)
+     - Step (ps)
+     - Edge split (ps)
+   * - schematic, estimated wire loads, tt
+     - 1042
+     - 277
+     - 4.6
+     - 0.49
+   * - one row, every stub through the channel, tt
+     - 2014
+     - 204
+     - 17.4
+     - 3.39
+   * - pfets above and nfets below the channel, abutted diffusion, decode beside each segment, plates on their
+       switches, tt
+     - 1504
+     - 323
+     - 13.4
+     - 1.21
+   * - same, ``pf`` and ``d0`` gates at 80 % width, tt / ff
+     - 1520 / 1162
+     - 332 / 207
+     - 6.1 / 5.9
+     - 1.21 / 1.91
+   * - same, ``pf`` pfets 7.1 µm, ``d0`` pfets 6.95 µm, segment 7's units ahead of its gates, tt / ss / ff
+     - 1524 / 1992 / 1165
+     - 329 / pulse lost / 206
+     - 6.1 / pulse lost / 4.3
+     - 2.53 / 16.2 / 1.01
+   * - committed: plates on their switches, a gate's nfets under its pfets where their columns carry one net,
+       schematic sizes, tt / ss / ff
+     - 1451 / 1903 / 1105
+     - 303 / 453 / 185
+     - 9.96 / 12.05 / 6.9
+     - 0.86 / 4.36 / 1.81
+
+- In the first row each switch node ran on a channel track to its MIM plate and carried 5 to 9 fF. In the off
+  state that parasitic sits in series with the units and took up to half of their weight, so the fine bits
+  weighed 2.0, 8.6 and 13.6 ps where 4.3, 8.6 and 17.2 were meant. Dropping each plate onto its switch's drains
+  brought the switch nodes to 0.7 to 3.7 fF (0.8 to 3.0 fF in the committed layout) and the fine steps back to
+  3.9 to 4.7 ps.
+- With the fine steps even, the coarse boundaries stepped by 11.5 to 13.4 ps at tt: one coarse step is about
+  25 % larger than eight fine steps, because the segments' smaller gates see the wiring more than the large
+  ``pf`` and ``d0`` gates do. Weakening those two gates to 80 % brought the step to 6 ps at tt and ff, but the
+  edges split by 1.2 to 1.9 ps, and trimming their pfets against each other moved the split into the coarse
+  segments (2.5 ps at tt).
+- At ss the one-row layouts lost a clock pulse at codes 56 to 63: the first low pulse after the bench's wide
+  first pulse shrank in every segment, from 393 ps at ``d1`` to 71 ps at ``h2``, and the ``ckd`` driver missed it.
+  The range run of ``signoff/delay_mux.toml`` first took the edge a period late as the code's delay and printed
+  a range of 1266 ps at ss. It now compares the settled edges with the first ones and fails such a run. The
+  committed layout keeps every pulse.
+- With a gate's nfets under its pfets the row is 537 µm instead of 710, and at tt every delay row is met on the
+  extraction. At ss the largest step is 12.05 ps, at the first coarse boundaries, and the split grows by about
+  1.6 ps in each of the first two segments and falls by 1.6 ps in the seventh. At ss the third edges have not
+  settled on the slower line either: a run of codes 0 to 63 in steps of 8 with 8 ns transients gave the fifth
+  rising edge of code 63 4.1 ps later than the third, where the fifth and seventh agree within 0.05 ps, and a
+  settled split of up to 5.1 ps (code 32). At ff every fine code splits the edges by a further −0.05 ps and
+  every segment by about −0.2 ps.
+
+Fix
+---
+
+Not found yet. The schematic's sizes are kept, and its estimated wire loads are gone because LVS cannot match an
+ideal capacitor. The schematic simulated by ``signoff/ratetrio.toml`` is therefore lighter than the drawn
+block, and ``layout`` stands in ``signoff/pending`` until the benches run on the extraction. Two things come
+next. The sweep must time edges that have settled on the drawn line at ss (the fifth, with a longer
+transient), and the split of the segments at ss and of the fine stage at ff must be trimmed on the extraction,
+by the select lines' decoupling and the widths of the path gates, together with a denser layout that takes
+the line's nodes and their stubs off the channel's upper tracks.

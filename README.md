@@ -22,7 +22,7 @@ logic found on the model.
         v                                v                          v                    |          |
  +-------------------+   +------------------+   +-----------------------------------+    |   +-------------+
  | ser5 x4 per wire  |-->| retime on ckr    |-->| retime on ckd                     |    |   | zcal        |
- | load on ph3 rise  |   | (bit centre)     |   | delay_mux: NAND delay line -> ckd,|    |   | replica legs|
+ | load on ph3 rise  |   | (bit centre)     |   | delay_mux* NAND delay line -> ckd,|    |   | replica legs|
  +-------------------+   +------------------+   | latches and 2:1 muxes -> main,post|    |   | vs R_ext    |
    ^ ph0..ph4 (250 MHz)    ^ ck_rep: code-0 line +-----------------------------------+    |   +-------------+
      from ckr's clock        replica -> ckr         ^ ck_buf (1.25 GHz), one branch a wire
@@ -34,6 +34,8 @@ logic found on the model.
             channel: 3 coupled lines, 10 cm board + 20 cm flex, 8 dB at 1.25 GHz, B 100 ps late
                                                                         |                |
             far end (bench model): 50 Ohm star, 200 fF pads, receivers AB BC CA, averaged phase detector
+
+ * drawn in Magic and checked with netgen (doc/layout.rst)
 ```
 
 ## Results
@@ -179,6 +181,29 @@ its best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
+`delay_mux` is drawn in Magic by `layout/delay_mux.py` and judged in its own configuration,
+`signoff/delay_mux.toml` (`doc/layout.rst`). Its figures below are from the extracted layout (capacitance
+only), in the runs named in `doc/layout.rst`: that configuration's own range run, and bench `delay` on the
+extraction over all 64 codes, which sign-off does not run yet.
+
+| Drawn `delay_mux` | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| DRC errors, Magic full rules and the kit's KLayout deck | 0 | | | 0 | layout |
+| LVS against the xschem netlist (netgen, kit setup) | match | | | match | layout and schematic |
+| Area (µm²), 537 x 25 µm | 13583 | | | | layout |
+| Delay range, code 0 to 63, worse edge (ps) | 303.0 | 452.5 | 184.9 | at least 150 | extracted, bench `line` |
+| Code 0 delay, mean of the edges (ps) | 1451 | 1903 | 1105 | | extracted, bench `line` |
+| Largest step over the 64 codes (ps) | 9.96 | 12.05 | 6.90 | at most 12 | extracted, bench `delay` |
+| Largest edge split against code 0 (ps) | 0.86 | 4.36 | 1.81 | at most 1 | extracted, bench `delay` |
+
+The drawn line is about 1.5 times as slow as its schematic, because each node of the line carries 12 to 25 fF
+of wiring where the schematic estimated 1 fF. It meets every delay row at tt, but not the step at ss and the
+edge split at ss and ff. So the lane, model, delay and clock-path benches still simulate the schematic of
+`delay_mux`, whose estimated wire loads had to go for LVS, and `layout` stands in `signoff/pending`
+(`doc/failures/delay_mux-drawn-parasitics.rst`). The eye rows at ss are not yet taken from the extracted line.
+
+![delay_mux as drawn](doc/plots/layout_delay_mux.png)
+
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
 Every row that `signoff` judges is met on the schematic, except the three that stand in `signoff/pending`
@@ -192,8 +217,9 @@ training phase) are listed in the design review.
 
 ## Building and testing
 
-The project uses ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with its
-flow scripts under `$FLOW_HOME` and KLayout, and
+The project uses ngspice 45, xschem, Magic, Netgen, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME` and KLayout (its Python module under `$PYTHON_EXE` for the layout
+picture), and
 Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and cocotb. It also needs `signoff`, the
 project's sign-off tool, which runs the benches at the typical, slow and fast corners and holds each
 figure to the specification. Only a last line of SIGNOFF PASS is signed off. A row listed in
@@ -203,7 +229,9 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf blocks, builds the channel and runs the lane at typical, showing its progress |
-| `make test` | the test command: pytest, the pending list, then `signoff run signoff/ratetrio.toml` |
+| `make test` | the test command: pytest, the pending list, then `signoff run` on `signoff/ratetrio.toml` and on `signoff/delay_mux.toml` |
+| `make layout` | draws `delay_mux` in Magic with `layout/delay_mux.py` into `build/layout/delay_mux.gds` |
+| `make layout-png` | the committed picture of the layout, `doc/plots/layout_delay_mux.png`, by `layout/plot.py` through KLayout's Python module |
 | `make delay`, `make model`, `make driver`, `make deemph` | one bench at typical through `signoff sim` |
 | `make logic` | the logic bench (RTL in Icarus under cocotb) |
 | `make flow` | the control logic through the stock OpenROAD flow on sky130hd, routed and timed at its slow and fast Liberty |
@@ -216,6 +244,7 @@ the specification that `signoff/pending` lists as not built yet are not signed o
 | Bench | What it runs | Corners |
 |---|---|---|
 | `delay` | `delay_mux` driven by `ck_buf`, all 64 codes on both clock edges | tt, ss, ff |
+| `line` (`signoff/delay_mux.toml`) | the extracted `delay_mux` driven by `ck_buf`, codes 0 and 63, range on the worse edge | tt, ss, ff |
 | `deemph` | three `wire_drv` into the far-end star, every post setting up to the clamp | tt |
 | `driver` | the impedance loop closed on `zcal`, then the calibrated driver's impedance and mid level | tt, ss, ff, 20 mismatch samples at tt |
 | `model` | block runs, calibration and training through the logic on the model, B 100 ps late and early | tt, ss, ff |
@@ -272,19 +301,21 @@ busy run of bfbe914. No run held to two cores was made of this commit.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf blocks: `ser5`, `retime`, `delay_mux`, `ck_rep`, `predrv`, `sst_seg`, `tx_pad`, `ck_buf`, `zcal` |
+| `layout/` | the script that draws `delay_mux` in Magic, and the one that renders its picture |
 | `spice/` | the levels above, `wire_drv`, `wire_tx` and `trio_tx_lane` |
 | `channel/` | channel generator (scikit-rf reference, RLGC ladder with skin and dielectric branches) |
 | `benches/` | far-end model, block benches and the behavioural stand-ins used while closing the lane |
 | `rtl/` | the control logic `trio_tx_ctrl`, one module a file |
 | `flow/` | the flow's configuration, constraints and timing scripts for `trio_tx_ctrl` |
 | `ratetrio/` | symbol coding, measurements, the model and its block runs, calibration, the benches, the logic runner and plots |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`ratetrio.toml` of kind models, `delay_mux.toml` of kind analog for the drawn block), the locked limits and the pending list |
 | `tests/` | pytest, the cocotb bench (`tests/logic/`), test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review, block notes, failure notes and plots |
 
 The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
 `python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
-`model_stat_eye_ss.png` by bench `model` and `flow_trio_tx_ctrl.png` by `flow/plot.py`. `eye_tt.png`
+`model_stat_eye_ss.png` by bench `model`, `flow_trio_tx_ctrl.png` by `flow/plot.py` and `layout_delay_mux.png`
+by `layout/plot.py` (`make layout-png`), which writes the SHA-256 of its GDS into the picture. `eye_tt.png`
 and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit b7437a0, `pulse_tt.png`
 from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver codes), and the
 routed block from the flow run in `doc/flow.rst`.
