@@ -307,13 +307,15 @@ Findings of the review of the first lane
        drawn, and crossing the two lowest code bits is absorbed by training.
      - S
      - The fault crosses two coarse code bits. Once the block is drawn its patch must change the layout
-       script and the schematic together. The block is not drawn yet, so today the patch changes the
-       schematic only.
+       script and the schematic together.
      - The ``[[fault]]`` entry ``delay-mux-coarse-swap`` (``tests/faults/delay_mux_coarse_swap.patch``, c3
        and c5 crossed where they enter the coarse decode), aimed at ``skew_model_b_late``. In the
        clean-clone run of ad88fb6 it moved that row to 123 ps at ss against the limit of 15 ps, and the
-       sign-off caught it. Its figures at tt and ff are not recorded. The layout part waits for the drawn
-       block (pending ``fault-layout``).
+       sign-off caught it. Since ``delay_mux`` is drawn the patch crosses the bits in the layout script as
+       well, and in the clean-clone run of 234bd79 it moved the row to 38.7, 130.7 and 19.4 ps at tt, ss and
+       ff. The benches of the models configuration still simulate the schematic (failure note on the drawn
+       delay line), so the extracted block's part of the slip is not yet simulated there. The drawn block
+       has a layout fault of its own, ``layout-fine-bits-reversed``, which LVS caught in the same run.
 
 Found during the design
 -----------------------

@@ -49,9 +49,10 @@ there on metal2 to the track of the line node. A group of four units is 2 x 2, a
 Results
 -------
 
-Run of ``signoff run signoff/delay_mux.toml`` on the working tree that became this commit, at tt, ss and ff,
-and of bench ``delay`` with the ``layout`` key of ``delay_mux`` set in ``signoff/ratetrio.toml`` (all 64 codes,
-transients stopped at 5.2 ns):
+Figures of ``signoff run signoff/delay_mux.toml`` in the clean-clone CI run of commit 234bd79, at tt, ss and ff,
+which gave the same figures as a run on the working tree before that commit, and of bench ``delay`` run on that
+working tree with the ``layout`` key of ``delay_mux`` set in ``signoff/ratetrio.toml`` (all 64 codes, transients
+stopped at 5.2 ns, third edges):
 
 .. list-table::
    :header-rows: 1

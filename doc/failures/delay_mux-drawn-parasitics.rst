@@ -92,11 +92,57 @@ transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge
   settled split of up to 5.1 ps (code 32). At ff every fine code splits the edges by a further −0.05 ps and
   every segment by about −0.2 ps.
 
+Trimming the edge split on the extraction
+-----------------------------------------
+
+Each run below changed one size in the schematic and the layout script alike, extracted the block and ran
+codes 0, 7, 8, 15, 16, 24, 32 to 56 in steps of 8, 55 and 63 at tt, ss and ff, driven by ``ck_buf`` as in
+bench ``delay``, timing the fifth edges in 6.6 ns transients ("no edge" means that the fifth edge did not come
+by 6.6 ns). The split of a segment is the change in the edge
+split at its coarse boundary (segment 1 at code 8, segment 2 at code 16). None of these sizes is committed.
+
+.. list-table:: Edge split of the extracted line, fifth edges (ps)
+   :header-rows: 1
+
+   * - Sizes
+     - Segment 2, tt / ss / ff
+     - Largest split, tt / ss / ff
+   * - as committed
+     - 0.00 / +1.63 / −0.16
+     - −0.69 / +5.11 / −1.79
+   * - merge gate pfets 5.2 µm (4.57)
+     - ss loses a clock pulse from code 24 on
+     -
+   * - merge gate pfets 4.2 µm
+     - +2.14 / +9.92 / +0.99
+     - +21.5 / no edge above code 55 / +7.0
+   * - merge gate nfets 1.6 µm (1.45)
+     - +2.35 / +10.8 / +0.91
+     - +21.8 / no edge above code 55 / +6.6
+   * - path gate pfets 4.2 µm (4.55)
+     - −2.33 / −6.61 / −1.49
+     - −20.7 / no edge above code 40 / −11.0
+   * - always-on switches 0.84 µm (0.42)
+     - −0.09 / +1.30 / −0.17
+     - −1.28 / +3.74 / −1.86
+   * - always-on switches 1.68 µm
+     - −0.11 / +1.26 / −0.17
+     - −1.40 / +3.54 / −1.85
+   * - selected switches 0.3 µm long (0.15)
+     - −0.11 / +1.40 / −0.19
+     - −1.41 / +4.07 / −1.94
+
+The pfet-to-nfet ratios of the path and merge gates move the split of every segment the same way at all three
+corners, about seven times as far at ss as at ff, and the ratio that brings ss to zero leaves about −0.4 ps a
+segment at ff. The switches move only ss, and by at most 0.4 ps a segment. So no combination of these sizes
+holds the split within 1 ps at tt, ss and ff on this layout. The fine stage adds about −0.07 ps a code at tt and
+ff, which the ratio of the ``pf`` and ``d0`` pfets trims.
+
 Fix
 ---
 
-Not found yet. The schematic's sizes are kept, and its estimated wire loads are gone because LVS cannot match an
-ideal capacitor. The schematic simulated by ``signoff/ratetrio.toml`` is therefore lighter than the drawn
+Not found yet, after the attempts above. The schematic's sizes are kept, and its estimated wire loads are gone
+because LVS cannot match an ideal capacitor. The schematic simulated by ``signoff/ratetrio.toml`` is therefore lighter than the drawn
 block, and ``layout`` stands in ``signoff/pending`` until the benches run on the extraction. Two things come
 next. The sweep must time edges that have settled on the drawn line at ss (the fifth, with a longer
 transient), and the split of the segments at ss and of the fine stage at ff must be trimmed on the extraction,

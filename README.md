@@ -41,42 +41,42 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone of commit
-b7437a0, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
-0.53 µm NAND stacks with its weight on its devices, the mux's local clocks, the fixed clock relation, and benches
-that make their own block runs. Every transistor figure comes from the schematic (xschem leaf blocks and
-hand-written SPICE above them), and nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN (exit 0):
-every row was met except the three that stand in `signoff/pending`, and the three planted faults were caught.
-Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own block
-simulations of the schematic. About 131 symbols a corner prove no low error rate. A second clean-clone run, of
-commit 61c80d6 (these documents on top of b7437a0), wrote lane decks at tt, ss and ff that were byte-equal to
-the first run's once the folder names were set aside, and every figure that the benches print, CPU and memory
-aside, came out the same.
+234bd79, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
+0.53 µm NAND stacks with its weight on its devices, the mux's local clocks, the fixed clock relation, benches
+that make their own block runs, and `delay_mux` drawn, whose schematic lost its estimated wire loads for LVS.
+Every transistor figure of these tables comes from the schematic (xschem leaf blocks and hand-written SPICE
+above them); the drawn block's own figures, from its extraction, follow further down. The run ended in SIGNOFF
+OPEN (exit 0): every row was met except the three that stand in `signoff/pending`, and the three planted faults
+were caught. Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own
+block simulations of the schematic. About 131 symbols a corner prove no low error rate. Two earlier clean-clone
+runs, of commits b7437a0 and 61c80d6, wrote byte-equal lane decks and the same figures, so one run of a commit
+stands for its figures.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
 | Symbols compared | 132 | 131 | 133 | at least 127 | transistors, bench `lane` |
-| Inner eye height, lowest far-end pair (mV) | 327 | 307 | 346 | at least 50 at ss | transistors, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 326 | 308 | 346 | at least 50 at ss | transistors, bench `lane` |
 | Inner eye width, narrowest far-end pair (UI) | 0.75 | 0.75 | 0.75 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 13.0 | 8.9 | 20.4 | at most 15 (pending) | transistors, bench `lane`, trained codes |
-| Rising-only / falling-only skew (ps) | 5.1 / 13.0 | 8.9 / 0.7 | −2.4 / 20.4 | | transistors, bench `lane` |
-| A against C from PRBS edges (ps) | −0.6 | −1.1 | −0.7 | | transistors, bench `lane` |
-| ser5 to `ckr` setup / hold, smallest (ps) | 343 / 336 | 615 / 74 | 129 / 591 | | transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 13.4 | 9.1 | 19.0 | at most 15 (pending) | transistors, bench `lane`, trained codes |
+| Rising-only / falling-only skew (ps) | 5.6 / 13.4 | 9.1 / 1.4 | −3.4 / 19.0 | | transistors, bench `lane` |
+| A against C from PRBS edges (ps) | −0.1 | −0.7 | −0.5 | | transistors, bench `lane` |
+| ser5 to `ckr` setup / hold, smallest (ps) | 344 / 336 | 615 / 73 | 128 / 591 | | transistors, bench `lane` |
 | Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` and bench `lane` |
-| Lane power with PRBS (mW) | 77.6 | 71.6 | 84.7 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height / width against the lane, worst pair (%) | 3.1 / 4.1 | 3.3 / 2.1 | 3.6 / 2.0 | at most 20 | model and transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 6.8 | 8.0 | 6.9 | at most 15 | model, bench `model` |
-| Residual skew at the worse edge, B 100 ps early (ps) | 8.9 | 8.3 | 6.9 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 10.0 | 8.0 | 7.5 | | model, bench `model` |
+| Lane power with PRBS (mW) | 77.2 | 71.2 | 84.2 | at most 200 at tt | transistors, bench `lane` |
+| Model eye height / width against the lane, worst pair (%) | 2.8 / 4.1 | 2.9 / 4.0 | 3.6 / 4.1 | at most 20 | model and transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.6 | 7.8 | 6.6 | at most 15 | model, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 8.0 | 6.5 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 9.7 | 7.8 | 7.5 | | model, bench `model` |
 | Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 277.1 | 456.1 | 160.5 | at least 150 | transistors, bench `delay` |
-| Delay line largest step (ps) | 4.6 | 8.0 | 2.7 | at most 12 | transistors, bench `delay` |
+| Delay line range (ps) | 276.7 | 455.9 | 160.3 | at least 150 | transistors, bench `delay` |
+| Delay line largest step (ps) | 4.7 | 8.1 | 2.7 | at most 12 | transistors, bench `delay` |
 | Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay` |
-| Largest split of the rising and falling delays against code 0 (ps) | 0.49 | 0.75 | 0.77 | at most 1 (own row) | transistors, bench `delay` |
-| Worst duty cycle of `ckd` over the codes (%) | 49.5 | 50.5 | 48.6 | | transistors, bench `delay` |
+| Largest split of the rising and falling delays against code 0 (ps) | 0.44 | 0.87 | 0.72 | at most 1 (own row) | transistors, bench `delay` |
+| Worst duty cycle of `ckd` over the codes (%) | 49.6 | 50.5 | 48.7 | | transistors, bench `delay` |
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
@@ -85,8 +85,8 @@ aside, came out the same.
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
 | Mid level error, worst of 20 mismatch samples (% of swing) | 0.85 | at most 6 | transistors, bench `driver`, group weights on the kit devices |
 | Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, bench `driver` |
-| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 5.01 / 3.79 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
-| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 21.3 / 16.1 | 2 (skew budget term) | from the row above |
+| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 4.90 / 3.69 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
+| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 20.8 / 15.7 | 2 (skew budget term) | from the row above |
 | Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
 | Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 26 | | RTL in Icarus, bench `logic` |
@@ -95,16 +95,16 @@ aside, came out the same.
 | Setup / hold slack at the fast Liberty (ns) | 1.482 / 0.110 | at least 0 | routed, extracted, bench `flow` |
 
 The lane's power at tt by supply group, in the same run (bench `lane`): `ser5` and retimes 3.5 mW, the delay
-lines and their replica 13.9 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.4 mW,
-77.6 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
+lines and their replica 13.5 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.4 mW,
+77.2 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
 
 The eye of every far-end pair in the same run (transistors):
 
 | Pair | tt height (mV), width (UI) | ss | ff |
 |---|---|---|---|
-| AB | 335, 0.78 | 311, 0.77 | 353, 0.77 |
-| BC | 327, 0.77 | 307, 0.75 | 346, 0.77 |
-| CA | 341, 0.75 | 315, 0.77 | 358, 0.75 |
+| AB | 336, 0.78 | 312, 0.78 | 353, 0.78 |
+| BC | 326, 0.77 | 308, 0.75 | 346, 0.77 |
+| CA | 340, 0.75 | 316, 0.75 | 357, 0.75 |
 
 The height and the width are each the worst over the three pairs, and the model is compared with the lane
 pair by pair, the largest error counting (`doc/model.rst`).
@@ -113,7 +113,8 @@ The lane's timing figures carry numerical error at ngspice's default tolerances,
 `make lane-trtol` runs the same lane at tt, ss and ff with `trtol` at 1 instead of 7 (about twice the CPU), and
 the difference is the numerical error that we state for each timing figure (`doc/lane.rst`, section Numerical
 error). Both runs are of the schematics and code of commit b7437a0, transistors, with the same trained codes
-and no symbol error.
+and no symbol error. That was before `delay_mux` lost its estimated wire loads, and `make lane-trtol` has not
+been run again since, so these figures are of the schematics of b7437a0.
 
 | Lane timing figure (ps), CI / `trtol=1` | tt | ss | ff | Numerical error, tt / ss / ff |
 |---|---|---|---|---|
@@ -131,19 +132,21 @@ A channel netlist that differed only in its fifth digit moved the worse edge at 
 error as a term of its own (`doc/lane.rst`, section Skew budget). At `trtol=1` the ff lane meets 15 ps, so its
 miss in CI is no larger than its numerical error, but the row is judged on CI's figure and stays pending.
 
-| Cost in the clean-clone run of commit b7437a0 | tt | ss | ff |
+| Cost in the clean-clone run of commit 234bd79 | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4316 | 4316 | 4316 |
-| CPU of the transistor lane (s) | 1127 | 1003 | 1204 |
+| CPU of the transistor lane (s) | 730 | 738 | 753 |
 | peak memory of the transistor lane (MB) | 3167 | 3167 | 3167 |
-| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 295 | 213 | 208 |
-| CPU of bench `model` (s), ngspice and model | 396 + 11 | 324 + 14 | 357 + 14 |
-| CPU of bench `delay` (s), 5 ps step limit, third edges | 280 | 289 | 297 |
-| CPU of bench `driver` (s) | 12 | 15 | 22 |
+| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 151 | 126 | 116 |
+| CPU of bench `model` (s), ngspice and model | 200 + 8 | 170 + 8 | 181 + 9 |
+| CPU of bench `delay` (s), 5 ps step limit, third edges | 148 | 151 | 157 |
+| CPU of bench `driver` (s) | 10 | 11 | 12 |
 
-In the same run bench `flow` took 721 CPU s on one thread, bench `deemph` 123 s, bench `logic` 66 s, the
-driver's 20 mismatch samples 272 s and bench `clockpath` 196 s over its 20 samples. The planted faults took
-889 CPU s, most of it bench `model` again at three corners with its own block runs (801 s). No bench reads
+In the same run bench `flow` took 467 CPU s on one thread, bench `deemph` 70 s, bench `logic` 43 s, the
+driver's 20 mismatch samples 182 s and bench `clockpath` 94 s over its 20 samples. The planted faults' benches
+printed 563 CPU s, most of it bench `model` again at three corners with its own block runs. The same work took
+35 to 50 % more CPU in the run of b7437a0 (lane 1127 / 1003 / 1204 s, flow 721 s), also on a quiet machine,
+so this machine's speed moved between the two runs by more than the work did. No bench reads
 another bench's results (finding R6-1), so the lane and bench `model` each make the same delay sweep and pulse
 runs at their corner.
 
@@ -166,7 +169,8 @@ path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main 
 slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
 which leaves one path a sigma of 0.47 ps. With the pre-driver's weight on its kit devices (finding R6-5) the
 run of b7437a0 gives 5.01 and 3.79 ps, against 7.47 and 4.60 ps when the four main pre-drivers were one
-mismatch draw. A against C at 3 sigma is then 21.3 ps for the rising and 16.1 ps for the falling output, and
+mismatch draw, and the run of 234bd79 gives 4.90 and 3.69 ps. A against C at 3 sigma is then 20.8 ps for the
+rising and 15.7 ps for the falling output, and
 rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to split `dly_ac` and train C
 against B with A at mid (finding R5-17), which is the step after the specification is built
 (`doc/clock_path.rst`).
@@ -174,9 +178,9 @@ against B with A at mid (finding R5-17), which is the step after the specificati
 The residual skew row is taken at the worse edge, the larger of the rising-only and the falling-only BC-to-CA
 skews (finding R5-9), and the lane prints each wire's far-end timing for its rising and falling transitions.
 Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks),
-and the third, the mux's local clocks, did not move the toggle. In the run above it is 13.0 and 8.9 ps at tt and
-ss and 20.4 ps at ff. At ff about half of the miss is the trained residual: the lane's mean of the two edges is
-9.0 ps where the model that trained the codes puts it at −1.8 ps. `skew_lane` stands in `signoff/pending` with
+and the third, the mux's local clocks, did not move the toggle. In the run above it is 13.4 and 9.1 ps at tt and
+ss and 19.0 ps at ff. At ff about half of the miss is the trained residual: the lane's mean of the two edges is
+7.8 ps where the model that trained the codes puts it at −1.0 ps. `skew_lane` stands in `signoff/pending` with
 its best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
@@ -207,11 +211,12 @@ edge split at ss and ff. So the lane, model, delay and clock-path benches still 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
 Every row that `signoff` judges is met on the schematic, except the three that stand in `signoff/pending`
-(`skew_lane` at ff and the two A-to-C rows). The specification states the eye rows (`eye_height`, `eye_width`)
-with the delay line and mux drawn and extracted, so those two are met on the schematic only and stay open until
-that block is drawn. The parts of the specification that are not built yet (the drawn delay line and its
-planted layout fault, the datasheet, and the training trace that goes with the mode table and training
-sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI prints. The findings of the latest reviews
+(`skew_lane` at ff and the two A-to-C rows), and the drawn block's configuration ends in SIGNOFF PASS. The
+specification states the eye rows (`eye_height`, `eye_width`) with the delay line and mux drawn and extracted,
+so those two are met on the schematic only and stay open until the lane runs on the extraction. The parts of
+the specification that are not built yet or not brought up to date (the benches on the extracted delay line,
+the datasheet, and the training trace that goes with the mode table and training sequence of `doc/logic.rst`)
+are listed in `signoff/pending`, which CI prints. The findings of the latest reviews
 that are still open (the lane's skew at ff, the model's placement of the wires, A against C and the second
 training phase) are listed in the design review.
 
@@ -263,38 +268,40 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit b7437a0, with an empty
-HOME and nothing else running on the machine, it exited with 0 after 32.6 minutes of wall time on 8 cores and
-142.8 CPU minutes in all (GNU time, 8398 s user and 171 s system). Its largest process (a transistor lane)
-peaked at 3.2 GB, and at most 15.7 GB of the machine's memory was in use at once. The sign-off run ended in
-SIGNOFF OPEN with 30 of 33 rows met and the other three in `signoff/pending`. The three planted faults were
-caught (`skew_model_b_late` 131.0 ps at ss with the coarse selects crossed, `logic_bench` 20 failures with
-training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The second
-clean-clone run, of commit 61c80d6, gave the same verdict and figures in 30.9 minutes and 133.4 CPU minutes
-(7840 s user and 162 s system), with at most 15.0 GB in use, also on a quiet machine, so the CPU sum of one
-run moves by about 7 % from one run to the next.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 234bd79, with an empty
+HOME and nothing else running on the machine, it exited with 0 after 20.6 minutes of wall time on 8 cores and
+88.3 CPU minutes in all (GNU time, 5180 s user and 120 s system). Its largest process (a transistor lane)
+peaked at 3.2 GB; the memory in use at once was not sampled in this run (15.7 GB at most in the run of b7437a0).
+The sign-off run of `signoff/ratetrio.toml` ended in SIGNOFF OPEN with 30 of 33 rows met and the other three in
+`signoff/pending`. Its three planted faults were caught (`skew_model_b_late` 130.7 ps at ss with the coarse
+selects crossed in the schematic and the layout script, `logic_bench` 20 failures with training on the first
+sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The run of `signoff/delay_mux.toml`
+ended in SIGNOFF PASS, with the planted layout fault caught by LVS. The clean-clone run of b7437a0 took 32.6
+minutes and 142.8 CPU minutes for nearly the same work, and that of 61c80d6 133.4 CPU minutes, both on a quiet
+machine too, so the CPU sum of one run moves from one run to the next by more than the work does.
 
-The specification aims at 30 minutes for CI, and our budget is 150 CPU minutes before the layout and 45 minutes
+The specification aims at 30 minutes for CI, and our budget is 180 CPU minutes with the layout and 45 minutes
 of wall time on this machine, both met by that run. It split as follows, from the CPU that each bench prints
 (CPU minutes, the share of the design review's table in brackets):
 
 | Part of the run | CPU (min) | Share |
 |---|---|---|
-| bench `lane`, tt, ss and ff, of which its own block runs 11.9 | 67.6 | 60 |
-| bench `model`, tt, ss and ff | 18.6 | 15 |
-| bench `delay`, tt, ss and ff | 14.4 | 10 |
-| bench `flow` | 12.0 | 15 |
-| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 11.7 | 15 |
-| planted faults 14.8, pytest, netlists, channel and installs 3.6 | 18.4 | 15 |
-| total | 142.8 | 150 |
+| bench `lane`, tt, ss and ff, of which its own block runs 6.6 | 43.6 | 60 |
+| bench `model`, tt, ss and ff | 9.6 | 15 |
+| bench `delay`, tt, ss and ff | 7.6 | 10 |
+| bench `flow` | 7.8 | 15 |
+| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 7.0 | 15 |
+| planted faults 9.4; pytest, netlists, channel, layout, the drawn block's configuration and installs 3.3 | 12.7 | 15 |
+| the drawn block in the benches above, not yet | | 30 |
+| total | 88.3 | 180 |
 
 The benches no longer share block runs (finding R6-1). The lane makes its own delay sweep, pulse runs,
-calibration and training at each corner (716 CPU s over the three), and the planted fault in `delay_mux` makes
-its own pulse runs. The run of 0121eb7, whose lane read them from bench `model`, took 123 CPU minutes on the same
+calibration and training at each corner (393 CPU s over the three in the run of 234bd79), and the planted fault
+in `delay_mux` makes its own pulse runs. The run of 0121eb7, whose lane read them from bench `model`, took 123 CPU minutes on the same
 kind of quiet machine, as the design review records. Earlier sums of 199 to 217 CPU minutes were measured with
 other work running beside CI, which costs this machine 1.3 to 1.7 times the CPU for the same work (failure note
 on CI's CPU budget): the transistor lane at tt took 1127 CPU s in the run of b7437a0 against 1724 s for the same work in the
-busy run of bfbe914. No run held to two cores was made of this commit.
+busy run of bfbe914. No run held to two cores was made of this commit or of 234bd79.
 
 ## Repository
 
@@ -316,6 +323,6 @@ The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
 `python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
 `model_stat_eye_ss.png` by bench `model`, `flow_trio_tx_ctrl.png` by `flow/plot.py` and `layout_delay_mux.png`
 by `layout/plot.py` (`make layout-png`), which writes the SHA-256 of its GDS into the picture. `eye_tt.png`
-and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit b7437a0, `pulse_tt.png`
+and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit 234bd79, `pulse_tt.png`
 from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver codes), and the
 routed block from the flow run in `doc/flow.rst`.
