@@ -15,34 +15,36 @@ SHA-256 of the GDS that it shows. ``tests/test_layout.py`` fails when the built 
 Floorplan
 ---------
 
-The block is one row, 537 µm long and 25 µm high, in signal order from left to right: the fine stage (``pf``
-and ``d0`` with their three switched unit groups each), the seven coarse segments, the ``ckd`` driver with the
-two local clocks ``ckdl`` and ``ckdb``, and then the latches and muxes stage by stage, each stage of the up
-rail beside the same stage of the down rail. So ``ckdl`` and ``ckdb`` run along one pair of tracks and reach the
-two rails of a stage within a stage's width of each other. Each segment has its select gates and its two 4 x
-2 µm select-line capacitors just ahead of it, so the select lines are local and only ``c3`` to ``c5`` run the
-length of the line.
+The block is one row, 537 µm long and 22 µm high, in signal order from left to right: the coarse decode with
+the two 4 x 2 µm capacitors of every select line, the fine stage (``pf`` and ``d0`` with their three switched
+unit groups each), the seven coarse segments, the ``ckd`` driver with the two local clocks ``ckdl`` and
+``ckdb``, and then the latches and muxes stage by stage, each stage of the up rail beside the same stage of
+the down rail. So ``ckdl`` and ``ckdb`` run along one pair of tracks and reach the two rails of a stage within a
+stage's width of each other.
 
 Every pfet sits above a channel of metal1 tracks and every nfet below it. Each source, drain and gate has a
 column of its own, 0.46 µm from the next, and leaves towards the channel on metal2. A gate's nfets sit under its
 pfets from the same column on where each shared column then carries one net, or a supply on one side, as in an
 inverter or a NAND; otherwise, as in the latches and muxes, the nfets follow the pfets. So no two stubs of
-different nets meet in a column. Each net has one track, and a node inside a stack, which sits in one shared
-column, needs none. The moving nets of the line and the clocks take the lower tracks, and the select lines, code
-bits and supply ties take tracks of their own above them, one empty track between. ``ckdl`` and ``ckdb`` keep an
-empty track on either side, since they are complements. Devices of one type and width that share a net share
-that diffusion column, as the stacks and parallel pairs of a gate do. Fingers are at most 4.6 µm wide.
+different nets meet in a column. Devices of one type and width that share a net share that diffusion column,
+as the stacks and parallel pairs of a gate do, and a node inside a stack needs no wire. Fingers are at most
+4.6 µm wide.
+
+Only the nets that move while the line runs have tracks in the channel, one each. ``ckdl`` and ``ckdb`` keep
+an empty track on either side, since they are complements. The line's own nets need three tracks and the
+latches and muxes sixteen, so the line's pfets sit lower, over a channel of three tracks, and the stubs of its
+nodes stay short. The select lines and code bits hold still, so they run on metal3 over the pfets, which keeps
+them off the channel, and a gate tied to a supply goes straight to its rail on metal2.
 
 The supplies are metal1 rails along the top and bottom edges, over continuous n-tap and p-tap strips, so every
-device is within a few micrometres of its well tap. Supply columns run straight into their rail on metal1. A gate
-tied to a supply takes a supply track in the channel, which meets its rail on metal2 at free columns about every
-40 µm. Ports are labelled on their tracks and rails.
+device is within a few micrometres of its well tap. Supply columns run straight into their rail on metal1.
+Ports are labelled on their tracks and rails.
 
 MIM units
 ---------
 
 Each group of 1 x 1 µm ``cap_mim_m3_1`` units sits over the nfet row on top of its own switch. Its metal3
-bottom plate drops onto the switch's drains with stacked vias, so the switch node carries 0.8 to 3.0 fF of
+bottom plate drops onto the switch's drains with stacked vias, so the switch node carries 0.7 to 4.2 fF of
 wiring. The top plates are joined on metal4 and taken to a landing 1.4 µm clear of every capacitor, and from
 there on metal2 to the track of the line node. A group of four units is 2 x 2, a group of two a column of two.
 

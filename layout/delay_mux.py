@@ -15,6 +15,7 @@ GRID = 0.46
 FINGER_MAX = 4.6
 TRACK_PITCH = 0.46
 TRACK_WIDTH = 0.14
+UPPER_PITCH = 0.7
 RAIL_WIDTH = 1.2
 # the two local clocks are complements: an empty track either side keeps them apart
 SPACED = {'ckdl', 'ckdb'}
@@ -78,8 +79,8 @@ def mos_cap(gate):
     return [Mos(f'{gate}_cap', 'n', 4.0, VSS, gate, VSS, l=2.0)]
 
 
-def switch(node, gate, m):
-    return [Mos(f'{node}_sw', 'n', 0.42, node, gate, VSS, m=m)]
+def switch(node, gate, m, w=0.42, l=0.15):
+    return [Mos(f'{node}_sw', 'n', w, node, gate, VSS, m=m, l=l)]
 
 
 class Mim:
@@ -127,6 +128,14 @@ def groups():
         7: nand('t7b', 't6', low, 1.0, 1.0) + inv('t7', 't7b', 1.0, 0.5),
     }
 
+    # The select lines hold still, so the decode and the select lines' capacitors sit ahead of the line and
+    # the lines run over the pfets on metal3, which keeps each segment short.
+    select = {i: (f't{i}', f't{i}b') for i in (1, 2, 3, 5, 6, 7)}
+    select[4] = (high, 'c5b')
+    for i in range(1, 8):
+        t, tb = select[i]
+        out.append((decode[i] + mos_cap(t) + mos_cap(tb), []))
+
     # input gate, first stage and the fine units on both of its nodes
     out.append((nand_sym('pf', 'ck_in', VDD, 8.65, 2.75), []))
     for bit, units in enumerate((1, 2, 4)):
@@ -136,21 +145,18 @@ def groups():
         out.append((switch(f'uf{bit + 3}', f'c{bit}', units), [Mim('d0', f'uf{bit + 3}', units)]))
 
     # seven coarse segments, each a choice between two paths of equal gate count
-    select = {i: (f't{i}', f't{i}b') for i in (1, 2, 3, 5, 6, 7)}
-    select[4] = (high, 'c5b')
     for i in range(1, 8):
         t, tb = select[i]
         node_in, node_out = f'd{i - 1}', ('h2' if i == 7 else f'd{i}')
         # the last segment's selected units sit on its input, where they balance the edges of the clock driver
         loaded = node_in if i == 7 else node_out
         selected = (switch(f'ud{i}', t, 4), [Mim(loaded, f'ud{i}', 4)])
-        out.append((decode[i] + mos_cap(t) + mos_cap(tb), []))
         if loaded == node_in:
             out.append(selected)
         out.append((nand_sym(f'pa{i}', node_in, t, 4.55, 1.45), []))
         out.append((switch(f'ua{i}', VDD, 4), [Mim(f'pa{i}', f'ua{i}', 4)]))
         out.append((nand_sym(f'pb{i}', node_in, tb, 4.55, 1.45), []))
-        out.append((switch(f'ub{i}', VSS, 4), [Mim(f'pb{i}', f'ub{i}', 4)]))
+        out.append((switch(f'ub{i}', VSS, 4, 1.26), [Mim(f'pb{i}', f'ub{i}', 4)]))
         out.append((nand_sym(node_out, f'pa{i}', f'pb{i}', 4.57, 1.45), []))
         if loaded == node_out:
             out.append(selected)
@@ -403,22 +409,19 @@ def abuts(before, device):
             and before.ends()[1] in item.ends())
 
 
-def assign_tracks(spans, spaced, below, first=0):
-    """Tracks from the bottom up, each filled by left edge. A net goes no lower than the nets in below[net],
-    whose stubs rise from the nfet row in its columns, and a net in spaced keeps the tracks either side of it
+def assign_tracks(spans, spaced):
+    """Tracks from the bottom up, each filled by left edge; a net in spaced keeps the tracks either side of it
     empty along its length."""
     taken = {}
     track_of = {}
 
     def free(index, left, right):
-        return all(right + 0.3 < a or left > b + 0.3 for a, b in taken.get(index, []))
+        return index < 0 or all(right + 0.3 < a or left > b + 0.3 for a, b in taken.get(index, []))
 
-    index = first
+    index = 0
     waiting = sorted(spans, key=lambda n: (spans[n][0], n))
     while waiting:
         for net in list(waiting):
-            if any(track_of.get(other, index) >= index for other in below.get(net, ()) if other in spans):
-                continue
             left, right = spans[net]
             around = (-1, 0, 1) if net in spaced else (0,)
             if all(free(index + k, left, right) for k in around):
@@ -427,23 +430,12 @@ def assign_tracks(spans, spaced, below, first=0):
                 track_of[net] = index
                 waiting.remove(net)
         index += 1
-        if index > first + 4 * len(spans) + 8:
-            raise ValueError(f'no track order satisfies the columns shared by {sorted(waiting)}')
-    return track_of, max(taken) + 1 if taken else first
+    return track_of, max(taken) + 1 if taken else 0
 
 
 def build(layout, order, ports):
     placed, mims, width = place(order)
     plates = {group.unit.bottom for group in mims}
-
-    # terminals that need the channel; a gate tied to a supply takes a track of that supply
-    spans = {}
-    columns = {}
-    used = set()
-
-    def add(net, x):
-        left, right = spans.get(net, (x, x))
-        spans[net] = (min(left, x), max(right, x))
 
     # a net whose terminals all sit in one column of one row, inside a stack, needs no track
     seen = {}
@@ -454,77 +446,62 @@ def build(layout, order, ports):
         seen.setdefault(group.unit.top, set()).add((round(group.landing / GRID), None))
     local = {net for net, found in seen.items() if len(found) == 1}
 
+    # Moving nets take metal1 tracks in the channel. Select lines and code bits hold still while the line
+    # runs, so they take metal3 tracks over the pfets, off the channel, and a gate tied to a supply goes
+    # straight to its rail on metal2.
+    spans = {}
+
+    def add(net, x):
+        left, right = spans.get(net, (x, x))
+        spans[net] = (min(left, x), max(right, x))
+
     for item in placed:
         for net, x, kind in item.terminals():
-            used.add(round(x / GRID))
-            if net in plates or net in local or kind == 'sd' and net in (VDD, VSS):
+            if net in plates or net in local or net in (VDD, VSS):
                 continue
             add(net, x)
-            columns.setdefault(round(x / GRID), {})['p' if item.upper else 'n'] = net
     for group in mims:
         add(group.unit.top, group.landing)
-        used.add(round(group.landing / GRID))
-
-    # each supply track meets its rail at free columns, about every 40 um
-    ties = {}
-    for net in (VDD, VSS):
-        if net not in spans:
-            continue
-        left, right = spans[net]
-        free_columns = [c for c in range(math.ceil(left / GRID), math.floor(right / GRID) + 1) if c not in used]
-        if not free_columns:
-            raise ValueError(f'no free column to tie the {net} track to its rail')
-        step = max(1, round(40 / GRID))
-        ties[net] = [free_columns[0] * GRID] + [c * GRID for c in free_columns[1:] if c - free_columns[0] >= step
-                                                and c % step == 0]
-        used.update(round(x / GRID) for x in ties[net])
     spans = {net: (left - 0.6, right + 0.2) for net, (left, right) in spans.items()}
-
-    # a stub from the pfet row and one from the nfet row share a column where the nfet's track is the lower
-    below = {}
-    for pair in columns.values():
-        if 'p' in pair and 'n' in pair and pair['p'] != pair['n']:
-            below.setdefault(pair['p'], set()).add(pair['n'])
-
-    # Select lines, code bits and supplies hold still while the line runs, so they go on tracks of their own
-    # above the line's nodes, one empty track between, instead of lying beside a node that moves.
-    still = {net for net in spans if STATIC(net) or net in (VDD, VSS)}
-    track_of, tracks = assign_tracks({n: s for n, s in spans.items() if n not in still}, SPACED, below)
-    upper, tracks = assign_tracks({n: s for n, s in spans.items() if n in still}, set(), below, tracks + 1)
-    track_of.update(upper)
-    crossed = [(p, n) for p, ns in below.items() for n in ns if track_of[n] >= track_of[p]]
-    if crossed:
-        raise ValueError(f'stubs from both rows would overlap in the columns of {crossed}')
+    still = {net for net in spans if STATIC(net)}
+    track_of, tracks = assign_tracks({n: s for n, s in spans.items() if n not in still}, SPACED)
+    upper, upper_tracks = assign_tracks({n: s for n, s in spans.items() if n in still}, set())
     y_track = {net: index * TRACK_PITCH for net, index in track_of.items()}
 
-    # rows and rails
-    top_track = (tracks - 1) * TRACK_PITCH
+    # The line needs a few tracks and the latches and muxes after it many, so the pfets of the line sit lower,
+    # over a channel only as high as the line's own nets need.
+    split = min(item.x0 for item in placed if item.device.name.startswith('ob_'))
+    line_tracks = 1 + max(index for net, index in track_of.items() if spans[net][0] < split)
+    edges = {True: (line_tracks - 1) * TRACK_PITCH + 0.9, False: (tracks - 1) * TRACK_PITCH + 0.9}
+
+    def edge_of(item):
+        return edges[item.x0 < split]
+
+    # rows, metal3 tracks and rails
     edge_n = -0.9
-    edge_p = top_track + 0.9
+    y_track.update({net: edges[True] + 0.5 + index * UPPER_PITCH for net, index in upper.items()})
     deepest_n = max(item.w for item in placed if not item.upper)
-    deepest_p = max(item.w for item in placed if item.upper)
     y_vss = edge_n - deepest_n - 0.13 - 0.6 - RAIL_WIDTH / 2
-    y_vdd = edge_p + deepest_p + 0.13 + 0.6 + RAIL_WIDTH / 2
+    y_vdd = max([edge_of(item) + item.w + 0.13 + 0.6 for item in placed if item.upper]
+                + [edges[True] + 0.5 + upper_tracks * UPPER_PITCH]) + RAIL_WIDTH / 2
 
     # devices and their stubs
     for item in placed:
-        edge, rail = (edge_p, y_vdd) if item.upper else (edge_n, y_vss)
+        edge, rail = (edge_of(item), y_vdd) if item.upper else (edge_n, y_vss)
         for net, x, y in item.draw(layout, edge, rail):
             if net in local:
                 continue
             layout.via1(x, y)
             if net in plates:
                 continue
-            layout.paint('metal2', x - 0.07, y, x + 0.07, y_track[net])
-            layout.via1(x, y_track[net])
-
-    # supply tracks tied to their rails
-    for net, xs in ties.items():
-        rail = y_vdd if net == VDD else y_vss
-        for x in xs:
-            layout.via1(x, y_track[net])
-            layout.paint('metal2', x - 0.07, y_track[net], x + 0.07, rail)
-            layout.via1(x, rail)
+            target = {VDD: y_vdd, VSS: y_vss}.get(net, y_track.get(net))
+            # a short stub is drawn as wide as its via pads, which would leave a notch between them
+            half = 0.14 if abs(target - y) < 0.8 else 0.07
+            layout.paint('metal2', x - half, y, x + half, target)
+            if net in still:
+                layout.via2(x, target)
+            else:
+                layout.via1(x, target)
 
     # MIM units over the nfet row
     for group in mims:
@@ -533,10 +510,11 @@ def build(layout, order, ports):
     # tracks, each labelled with its net
     for net, (left, right) in spans.items():
         y = y_track[net]
-        layout.paint('metal1', left + 0.1, y - TRACK_WIDTH / 2, right - 0.07, y + TRACK_WIDTH / 2)
+        layer, half = ('metal3', 0.15) if net in still else ('metal1', TRACK_WIDTH / 2)
+        layout.paint(layer, left + 0.1, y - half, right - 0.07, y + half)
         layout.tcl.append(f'box {left + 0.1:.3f}um {y - 0.07:.3f}um {left + 0.3:.3f}um {y + 0.07:.3f}um')
-        layout.tcl.append(f'label {net} FreeSans 0.1um 0 0 0 c metal1')
-        if net in ports and net not in (VDD, VSS):
+        layout.tcl.append(f'label {net} FreeSans 0.1um 0 0 0 c {layer}')
+        if net in ports:
             layout.tcl.append('port make')
 
     # supply rails with the well taps under them
@@ -550,8 +528,9 @@ def build(layout, order, ports):
         layout.tcl.append(f'box {x1 + 0.1:.3f}um {y - 0.1:.3f}um {x1 + 0.3:.3f}um {y + 0.1:.3f}um')
         layout.tcl.append(f'label {net} FreeSans 0.1um 0 0 0 c metal1')
         layout.tcl.append('port make')
-    layout.paint('nwell', x1 - 0.2, edge_p - 0.6, x2 + 0.2, y_vdd + 0.5)
-    return dict(devices=len(placed), groups=len(mims), tracks=tracks, width=x2 - x1,
+    layout.paint('nwell', x1 - 0.2, edges[True] - 0.6, split - GRID, y_vdd + 0.5)
+    layout.paint('nwell', split - GRID, edges[False] - 0.6, x2 + 0.2, y_vdd + 0.5)
+    return dict(devices=len(placed), groups=len(mims), tracks=tracks + upper_tracks, width=x2 - x1,
                 height=y_vdd - y_vss + RAIL_WIDTH)
 
 

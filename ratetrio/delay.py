@@ -12,28 +12,40 @@ from ratetrio import netlist, spice
 CODES = 64
 PERIOD_PS = 800.0
 RESULTS = 'delay_sweep.txt'
-# the third falling edge of ckd comes at about 4.25 ns for code 63 at ss
-TSTOP_NS = 4.6
-THIRD_FALL_PS = 2440
+# The fifth edges are timed, and the fifth falling edge of ckd comes at about 6.2 ns for code 63 at ss on the
+# drawn line.
+SETTLED_EDGE = 5
+TSTOP_NS = 6.8
+SETTLED_FALL_PS = 4040
 STOP_MARGIN_PS = 50
 # ck_buf input before Rck: a first pulse a whole period wide, then a 50 % clock (ps, share of vdd)
 CLOCK = ((0, 0), (20, 0), (60, 1), (820, 1), (860, 0), (1220, 0), (1260, 1), (1620, 1), (1660, 0),
-         (2020, 0), (2060, 1), (2420, 1), (2460, 0), (2820, 0), (2860, 1), (3220, 1), (3260, 0))
+         (2020, 0), (2060, 1), (2420, 1), (2460, 0), (2820, 0), (2860, 1), (3220, 1), (3260, 0),
+         (3620, 0), (3660, 1), (4020, 1), (4060, 0))
 # A 10 ps step limit moved the edge split of single codes by up to 0.4 ps at ff.
 MAX_STEP_PS = 5
 # The model's own sweep keeps 10 ps. At tt it moved both edges of every code by 1.8 ps alike, the steps by at
 # most 0.23 ps and the edge split by at most 0.21 ps, in 199 CPU s against about 480 at 5 ps.
 MODEL_STEP_PS = 10
-# cells whose netlists a stored delay table comes from
+# cells whose netlists a stored delay table comes from, and the script that draws delay_mux, whose extraction
+# the tables are swept on
 TABLE_CELLS = ('ck_buf', 'delay_mux')
+LAYOUT_SCRIPT = Path('layout/delay_mux.py')
+LAYOUT_TAG = 'delay_mux_layout'
+
+
+def layout_digest(path=LAYOUT_SCRIPT):
+    path = Path(path)
+    if not path.is_file():
+        raise DelaySweepError(f'{path}: no such layout script')
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 DIGEST_TAG = '# sha256'
 # The range run's configuration lists delay_mux alone, so ck_buf comes from its schematic netlist.
 CK_BUF_NETLIST = Path('build/xschem/ck_buf.spice')
 # Code 63 runs first, so that code 0 after it stops in time without running again to the full stop.
 RANGE_CODES = (CODES - 1, 0)
-# The drawn line is about 1.5 times as slow as its schematic: at ss the third falling edge of code 63 comes at
-# about 4.8 ns, past the sweep's stop, and a line that loses a pulse puts it a period later.
-RANGE_TSTOP_NS = 7.0
+# A line that loses a pulse puts the timed edge a period later than the sweep's stop.
+RANGE_TSTOP_NS = 7.8
 FIRST_EDGES = 'first_edges.txt'
 
 
@@ -99,15 +111,17 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
         'save v(ck_in) v(ckd)',
     ]
 
-    # One transient per code. The third edges are timed: after the wide first pulse a code's edges settle
-    # over two periods, and the second edges still split by 2 ps more than settled ones at ss. Each transient
+    # One transient per code. The fifth edges are timed: after the wide first pulse a code's edges settle
+    # over a few periods. On the schematic the second edges still split by 2 ps more than settled ones at ss,
+    # and on the drawn line at ss the third rising edge of code 63 came 4.1 ps before the fifth, where the
+    # fifth and the seventh agreed within 0.05 ps. Each transient
     # stops just after the falling edge that the code before it gave, because the delay grows by at most 8 ps a
     # step. A code later than that, such as one after a coarse bit swap, runs again to the full stop.
     measures = [
         'let rise = -1',
         'let fall = -1',
-        f'meas tran rise trig v(ck_in) val={half} rise=3 targ v(ckd) val={half} rise=3',
-        f'meas tran fall trig v(ck_in) val={half} fall=3 targ v(ckd) val={half} fall=3',
+        f'meas tran rise trig v(ck_in) val={half} rise={SETTLED_EDGE} targ v(ckd) val={half} rise={SETTLED_EDGE}',
+        f'meas tran fall trig v(ck_in) val={half} fall={SETTLED_EDGE} targ v(ckd) val={half} fall={SETTLED_EDGE}',
     ]
     lines.append(f'set tstop = {tstop_ns}n')
     for code in codes:
@@ -127,7 +141,7 @@ def sweep_deck(header, netlist, vdd, codes=range(CODES), results=RESULTS, max_st
             ]
         lines += [
             f'echo "{code} $&rise $&fall" >> {results}',
-            f'let next = {THIRD_FALL_PS}p + fall + {STOP_MARGIN_PS}p',
+            f'let next = {SETTLED_FALL_PS}p + fall + {STOP_MARGIN_PS}p',
             'set tstop = "$&next"',
             'if fall lt 0',
             f'set tstop = {tstop_ns}n',
@@ -326,10 +340,10 @@ def main_range(header, netlist, workdir, vdd):
     try:
         delays = sweep(header, netlist, workdir, vdd, parts=1, codes=RANGE_CODES, includes=(ck_buf,),
                        tstop_ns=RANGE_TSTOP_NS, first_edges=FIRST_EDGES)
-        # The third edges are timed. A line that swallows a pulse moves them by a whole period from the first.
+        # A line that swallows a pulse moves the timed edges by a whole period from the first.
         lost = lost_edges(delays, read_results(Path(workdir) / FIRST_EDGES, sorted(RANGE_CODES)))
         if lost:
-            raise DelaySweepError(f'ckd lost a clock pulse: the third edge lies more than {PERIOD_PS / 4:.0f} ps '
+            raise DelaySweepError(f'ckd lost a clock pulse: the timed edge lies more than {PERIOD_PS / 4:.0f} ps '
                                   f'from the first for the {", ".join(lost)}')
         figures = range_figures(delays)
     except (DelaySweepError, ValueError) as error:

@@ -239,9 +239,9 @@ def test_sweep_deck_stops_each_code_after_the_last_edge():
     assert deck.split('tran 1p')[0].count(f'set tstop = {TSTOP_NS}n') == 1
     assert deck.count('tran 1p $tstop ') == 4
     assert deck.count(f'+ fall + {STOP_MARGIN_PS}p') == 4
-    # settled edges: the third of each, after the wide first pulse, in the run and in its retry
-    assert deck.count('rise=3 targ v(ckd) val=0.9 rise=3') == 2 * 4
-    assert deck.count('fall=3 targ v(ckd) val=0.9 fall=3') == 2 * 4
+    # settled edges: the fifth of each, after the wide first pulse, in the run and in its retry
+    assert deck.count('rise=5 targ v(ckd) val=0.9 rise=5') == 2 * 4
+    assert deck.count('fall=5 targ v(ckd) val=0.9 fall=5') == 2 * 4
     # the next stop is set after the code's own result is written
     assert deck.index('echo "0 ') < deck.index('set tstop = "$&next"')
 
@@ -268,12 +268,12 @@ def crossings(points, level, rising):
     return times
 
 
-def test_clock_third_edges():
-    from ratetrio.delay import CLOCK, THIRD_FALL_PS
+def test_clock_settled_edges():
+    from ratetrio.delay import CLOCK, SETTLED_EDGE, SETTLED_FALL_PS
     rises, falls = crossings(CLOCK, 0.5, True), crossings(CLOCK, 0.5, False)
-    assert rises[:3] == [40, 1240, 2040]
-    assert falls[:3] == [840, 1640, 2440]
-    assert falls[2] == THIRD_FALL_PS
+    assert rises == [40, 1240, 2040, 2840, 3640]
+    assert falls == [840, 1640, 2440, 3240, 4040]
+    assert falls[SETTLED_EDGE - 1] == SETTLED_FALL_PS
     # a wide first pulse, then 400 ps high in every 800 ps
     assert falls[0] - rises[0] == 800
     assert falls[1] - rises[1] == falls[2] - rises[2] == 400
@@ -393,8 +393,10 @@ def test_table_digests_missing_or_garbled(tmp_path, lines, message):
 @pytest.mark.parametrize('corner', ['tt', 'ss', 'ff'])
 def test_stored_tables_come_from_todays_netlists(corner):
     # a changed delay line, drawn or not, needs new tables: python3 tests/cases/delay_tables/generate.py
+    from ratetrio.delay import LAYOUT_TAG, layout_digest
     stored = table_digests(TABLES / f'{corner}.txt')
     today = {cell: netlist_digest(NETLISTS / f'{cell}.spice') for cell in TABLE_CELLS}
+    today[LAYOUT_TAG] = layout_digest(Path(__file__).resolve().parents[1] / 'layout' / 'delay_mux.py')
     assert stored == today
     read_results(TABLES / f'{corner}.txt')
 
@@ -545,7 +547,7 @@ def test_range_run_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys, n
 @pytest.mark.parametrize('first', ['63 13.2e-10 5.5e-10\n0 3.1e-10 3.2e-10', '63 5.3e-10 5.5e-10\n0 3.1e-10 -2.0e-10',
                                    '63 5.3e-10 5.5e-10'])
 def test_range_run_fails_on_a_lost_pulse(monkeypatch, tmp_path, capsys, first):
-    # code 63's first rising edge a period before its third one, then a first edge before the input, then none
+    # code 63's first rising edge a period before its timed one, then a first edge before the input, then none
     from ratetrio.delay import main
     lines = ''.join(f'\necho "{line}" >> first_edges.txt' for line in first.split('\n'))
     range_environment(monkeypatch, tmp_path, 'echo "63 5.2e-10 5.38e-10" >> delay_sweep_0.txt\n'

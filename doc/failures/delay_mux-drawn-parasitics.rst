@@ -1,30 +1,29 @@
-The drawn delay line misses its delay rows
+The drawn delay line missed its delay rows
 ==========================================
 
 ``delay_mux`` is drawn by ``layout/delay_mux.py`` as one row of devices in signal order, with one metal1 track
-per net in a channel between the pfets and the nfets (``doc/layout.rst``). It passes DRC and matches its
-schematic, and its extraction meets every delay row at tt, but at ss and ff it does not meet all the delay rows
-that the schematic meets. The lane, model,
-delay and clock-path benches of ``signoff/ratetrio.toml`` therefore still simulate the schematic of
-``delay_mux``, and only the configuration of the drawn block (``signoff/delay_mux.toml``) simulates the
-extraction.
+per net in a channel between the pfets and the nfets (``doc/layout.rst``). Its first layouts passed DRC and
+matched the schematic, but their extractions missed delay rows that the schematic meets: at ss the largest
+step and the edge split, and at ff the edge split. Commit 234bd79 therefore kept the benches of
+``signoff/ratetrio.toml`` on the schematic, and only the configuration of the drawn block
+(``signoff/delay_mux.toml``) simulated the extraction.
 
 Cause
 -----
 
 The schematic carried estimated wire loads of 1 fF on each node of the line and 4 to 10 fF on the clocks. The
-extraction gives each node of the line 12 to 25 fF of wiring (``d1`` 16 fF, ``d0`` 24 fF, ``ckdl`` 48 fF in
-the committed layout), because a node's track runs along most of a segment (about 30 µm) and the metal2 stubs
-of its pins cross the channel. The fine units on ``pf`` and ``d0``
-and the coarse units in the segments are loaded differently by that wiring, so their weights no longer match,
-and the edges of each stage no longer split as they did.
+extraction of the layout of commit 234bd79 gives each node of the line 12 to 25 fF of wiring (``d1`` 16 fF,
+``d0`` 24 fF, ``ckdl`` 48 fF), because a node's track runs along most of a segment (about 30 µm) and the
+metal2 stubs of its pins cross the channel. The fine units on ``pf`` and ``d0`` and the coarse units in the
+segments are loaded differently by that wiring, so their weights no longer match, and the edges of each stage
+no longer split as they did.
 
 Runs
 ----
 
 Each was bench ``delay`` (``signoff sim signoff/ratetrio.toml delay``) with the ``layout`` key of
 ``delay_mux`` set, so that it swept all 64 codes on the extraction (C only) at tt, or at tt, ss and ff, timing
-the third edges. The last row is the committed script with the schematic's sizes, swept with the stop of each
+the third edges. The last row is the script of commit 234bd79 with the schematic's sizes, swept with the stop of each
 transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge of code 63 comes at about
 4.8 ns.
 
@@ -62,7 +61,7 @@ transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge
      - 329 / pulse lost / 206
      - 6.1 / pulse lost / 4.3
      - 2.53 / 16.2 / 1.01
-   * - committed: plates on their switches, a gate's nfets under its pfets where their columns carry one net,
+   * - commit 234bd79: plates on their switches, a gate's nfets under its pfets where their columns carry one net,
        schematic sizes, tt / ss / ff
      - 1451 / 1903 / 1105
      - 303 / 453 / 185
@@ -72,7 +71,7 @@ transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge
 - In the first row each switch node ran on a channel track to its MIM plate and carried 5 to 9 fF. In the off
   state that parasitic sits in series with the units and took up to half of their weight, so the fine bits
   weighed 2.0, 8.6 and 13.6 ps where 4.3, 8.6 and 17.2 were meant. Dropping each plate onto its switch's drains
-  brought the switch nodes to 0.7 to 3.7 fF (0.8 to 3.0 fF in the committed layout) and the fine steps back to
+  brought the switch nodes to 0.7 to 3.7 fF (0.8 to 3.0 fF in the layout of 234bd79) and the fine steps back to
   3.9 to 4.7 ps.
 - With the fine steps even, the coarse boundaries stepped by 11.5 to 13.4 ps at tt: one coarse step is about
   25 % larger than eight fine steps, because the segments' smaller gates see the wiring more than the large
@@ -83,7 +82,7 @@ transient at 5.2 ns instead of 4.6 ns, because at ss the drawn line's third edge
   first pulse shrank in every segment, from 393 ps at ``d1`` to 71 ps at ``h2``, and the ``ckd`` driver missed it.
   The range run of ``signoff/delay_mux.toml`` first took the edge a period late as the code's delay and printed
   a range of 1266 ps at ss. It now compares the settled edges with the first ones and fails such a run. The
-  committed layout keeps every pulse.
+  layout of 234bd79 keeps every pulse.
 - With a gate's nfets under its pfets the row is 537 µm instead of 710, and at tt every delay row is met on the
   extraction. At ss the largest step is 12.05 ps, at the first coarse boundaries, and the split grows by about
   1.6 ps in each of the first two segments and falls by 1.6 ps in the seventh. At ss the third edges have not
@@ -99,7 +98,7 @@ Each run below changed one size in the schematic and the layout script alike, ex
 codes 0, 7, 8, 15, 16, 24, 32 to 56 in steps of 8, 55 and 63 at tt, ss and ff, driven by ``ck_buf`` as in
 bench ``delay``, timing the fifth edges in 6.6 ns transients ("no edge" means that the fifth edge did not come
 by 6.6 ns). The split of a segment is the change in the edge
-split at its coarse boundary (segment 1 at code 8, segment 2 at code 16). None of these sizes is committed.
+split at its coarse boundary (segment 1 at code 8, segment 2 at code 16). The layout is that of commit 234bd79.
 
 .. list-table:: Edge split of the extracted line, fifth edges (ps)
    :header-rows: 1
@@ -107,7 +106,7 @@ split at its coarse boundary (segment 1 at code 8, segment 2 at code 16). None o
    * - Sizes
      - Segment 2, tt / ss / ff
      - Largest split, tt / ss / ff
-   * - as committed
+   * - as in 234bd79
      - 0.00 / +1.63 / −0.16
      - −0.69 / +5.11 / −1.79
    * - merge gate pfets 5.2 µm (4.57)
@@ -135,16 +134,53 @@ split at its coarse boundary (segment 1 at code 8, segment 2 at code 16). None o
 The pfet-to-nfet ratios of the path and merge gates move the split of every segment the same way at all three
 corners, about seven times as far at ss as at ff, and the ratio that brings ss to zero leaves about −0.4 ps a
 segment at ff. The switches move only ss, and by at most 0.4 ps a segment. So no combination of these sizes
-holds the split within 1 ps at tt, ss and ff on this layout. The fine stage adds about −0.07 ps a code at tt and
+holds the split within 1 ps at tt, ss and ff on the layout of 234bd79. The fine stage adds about −0.07 ps a code at tt and
 ff, which the ratio of the ``pf`` and ``d0`` pfets trims.
 
 Fix
 ---
 
-Not found yet, after the attempts above. The schematic's sizes are kept, and its estimated wire loads are gone
-because LVS cannot match an ideal capacitor. The schematic simulated by ``signoff/ratetrio.toml`` is therefore lighter than the drawn
-block, and ``layout`` stands in ``signoff/pending`` until the benches run on the extraction. Two things come
-next. The sweep must time edges that have settled on the drawn line at ss (the fifth, with a longer
-transient), and the split of the segments at ss and of the fine stage at ff must be trimmed on the extraction,
-by the select lines' decoupling and the widths of the path gates, together with a denser layout that takes
-the line's nodes and their stubs off the channel's upper tracks.
+Three changes together bring the extraction within every delay row at tt, ss and ff.
+
+- **A denser layout.** The select lines and code bits moved off the channel onto metal3 tracks over the pfets,
+  the decode and the select lines' capacitors moved ahead of the line, a gate tied to a supply goes straight to
+  its rail, and the line's pfets sit over a channel only as high as the line's own three tracks, where before
+  they sat over the 16 that the latches and muxes need. The nodes of the line carry 9 to 17 fF instead of 12 to
+  25 (``d1`` 11.2 fF, ``pa1`` 10.6 fF, ``d0`` 17 fF), and the line is 1.3 times as slow as its schematic
+  instead of 1.5. That alone took the largest split at ss from 5.1 to 2.5 ps, fifth edges.
+- **Wider held-off switches.** The switches of the units held off on ``pb`` went from 0.42 to 1.26 µm in the
+  schematic and the script. Their plates pump on every falling ``pb``, and a wider off switch loads that edge
+  more, which evens the edges of a selected path against an unselected one at ss and at ff alike: with 0.84 µm
+  the largest split was +1.49 / −0.82 ps at ss / ff, with 1.26 µm +0.72 / −0.56 ps. They cost range, 166 ps at
+  ff against 179 ps with 0.42 µm.
+- **Settled edges.** Bench ``delay`` times the fifth edges instead of the third, with transients to 6.8 ns,
+  since at ss the third edges of the drawn line had not settled (above).
+
+.. list-table:: Extracted line with the three changes, fifth edges, all 64 codes
+   :header-rows: 1
+
+   * - Corner
+     - Range (ps)
+     - Largest step (ps)
+     - Smallest step (ps)
+     - Largest edge split (ps)
+   * - tt
+     - 273.8
+     - 5.79
+     - 3.89
+     - +0.68
+   * - ss
+     - 427.9
+     - 7.42
+     - 2.79
+     - +0.72
+   * - ff
+     - 166.3
+     - 4.34
+     - 2.26
+     - −0.56
+
+With the third edges and the same layout, bench ``delay`` gave 0.57, 1.54 and 0.56 ps of split at tt, ss and
+ff, so at ss the settling alone was worth about a picosecond. The lane, model, delay and clock-path benches
+of ``signoff/ratetrio.toml`` now simulate the extraction (``layout`` key of ``delay_mux``), and their figures
+are in the README.

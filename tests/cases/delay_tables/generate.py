@@ -1,4 +1,4 @@
-"""Regenerate the per-code delay tables of delay_mux at tt, ss and ff from the delay bench."""
+"""Regenerate the per-code delay tables of delay_mux, as drawn and extracted, at tt, ss and ff from the delay bench."""
 import argparse
 import subprocess
 import sys
@@ -10,12 +10,14 @@ RUN = ROOT / 'build' / 'signoff' / 'ratetrio.sim.delay' / 'spec' / 'delay'
 CORNERS = ('tt', 'ss', 'ff')
 
 sys.path.insert(0, str(ROOT))
-from ratetrio.delay import DIGEST_TAG, TABLE_CELLS, netlist_digest, read_results  # noqa: E402
+from ratetrio.delay import (DIGEST_TAG, LAYOUT_TAG, TABLE_CELLS, layout_digest, netlist_digest,  # noqa: E402
+                            read_results)
 
 
 def generate(corner):
-    subprocess.run(['make', 'netlists'], cwd=ROOT, check=True)
+    subprocess.run(['make', 'netlists', 'layout'], cwd=ROOT, check=True)
     digests = {cell: netlist_digest(ROOT / 'build' / 'xschem' / f'{cell}.spice') for cell in TABLE_CELLS}
+    digests[LAYOUT_TAG] = layout_digest(ROOT / 'layout' / 'delay_mux.py')
 
     # signoff empties its run folder on every call, so the corners run one after another. It also
     # exits non-zero when a delay row is missed, which still leaves a whole table behind.
