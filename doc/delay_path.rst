@@ -360,7 +360,8 @@ The table is of the schematic with its estimated wire loads (1 fF on each node o
 clocks). Those loads went when the block was drawn, because LVS cannot match an ideal capacitor, and in the
 clean-clone run of commit 234bd79 the same bench gave a range of 276.7, 455.9 and 160.3 ps, a largest step of
 4.68, 8.07 and 2.66 ps, an edge split of 0.44, 0.87 and 0.72 ps and a code 0 delay of 1007, 1305 and 774 ps at
-tt, ss and ff. The drawn line itself is slower, and its figures are in ``doc/layout.rst``. The duty cycle of ``ckd`` now moves
+tt, ss and ff. Bench ``delay`` now times the fifth edges instead of the third, because the drawn line settles
+more slowly at ss, and the drawn line's own figures are in ``doc/layout.rst``. The duty cycle of ``ckd`` now moves
 by at most 0.1 % over the codes, where the line before went from 48.4 to 42.1 % at ss. At ss the coarse
 boundaries from code 16 to 48 step by 7.8 to 8.0 ps, the fine steps by 6.6 to 7.4 ps, and the step from
 code 7 to 8 by 6.9 ps.

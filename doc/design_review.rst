@@ -765,3 +765,49 @@ R6-11 and the twin of R6-10 with the second training phase (R5-17), both after t
      - M
      - Both take the worst of the three pairs from the per-wire timing of the PRBS edges.
      - Waits for the work on the worse-edge skew.
+
+Found while drawing the delay line
+----------------------------------
+
+These came up while ``delay_mux`` was drawn and its extraction simulated. They were not put to reviewers, and
+the failure note on the drawn delay line holds the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Finding
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R7-1
+     - The replica ``ck_rep`` is a schematic without the drawn wiring, so with the extracted line ``ckd`` came
+       318, 440 and 229 ps later against ``ckr`` at tt, ss and ff than the design assumes, and the lane lost 44
+       symbols at tt and 109 at ss (CI run of 2990e51, stopped after the lane). A replica with the same
+       wiring would add 214 ps to the ff-to-ss spread of ``ckr``, more than the 174 ps window of the fixed
+       clock relation.
+     - S
+     - None yet. The line's insertion delay, drawn, must spread from ff to ss within the window, or a divider
+       on ``ckr`` inside the IP must clock the first retimes and the logic, and the replica must be drawn by
+       the same script as the line.
+     - Pending key ``layout``. The benches of ``signoff/ratetrio.toml`` simulate the schematic until then.
+   * - R7-2
+     - The schematic's estimated wire loads were 1 fF a node of the line; the drawn nodes carry 9 to 25 fF,
+       which slowed the line by 1.3 to 2 times and parted its fine and coarse weights and its edges.
+     - S
+     - A denser layout (9 to 17 fF), and held-off switches of 1.26 µm, which the drawn wiring needs and the
+       schematic does not.
+     - Bench ``delay`` on the extraction, working tree of 2990e51: every delay row met at tt, ss and ff; the
+       schematic keeps 0.42 µm until the benches run on the extraction.
+   * - R7-3
+     - On the drawn line at ss the third edges, which bench ``delay`` timed, had not settled: the fifth rising
+       edge of code 63 came 4.1 ps after the third, worth about 1 ps of the edge split. On the schematic at ss
+       the split of code 61 against code 0 is 0.86, 1.10 and 1.18 ps on the third, fifth and seventh edges of
+       one 8 ns run, because code 0 still moves by 0.2 ps every two periods, so the 0.87 ps that met
+       ``delay_edge_split`` came from edges that had not settled.
+     - S
+     - Bench ``delay`` times the fifth edges, with transients to 6.8 ns. The schematic's split at ss then
+       misses 1 ps, 1.22 ps, and is not trimmed yet.
+     - ``delay_edge_split`` at ss in the pending list with that figure; the sweep deck's tests
+       (``tests/test_delay.py``) and the delay tables in ``tests/cases/delay_tables``.

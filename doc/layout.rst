@@ -51,10 +51,9 @@ there on metal2 to the track of the line node. A group of four units is 2 x 2, a
 Results
 -------
 
-Figures of ``signoff run signoff/delay_mux.toml`` in the clean-clone CI run of commit 234bd79, at tt, ss and ff,
-which gave the same figures as a run on the working tree before that commit, and of bench ``delay`` run on that
-working tree with the ``layout`` key of ``delay_mux`` set in ``signoff/ratetrio.toml`` (all 64 codes, transients
-stopped at 5.2 ns, third edges):
+Figures of ``signoff run signoff/delay_mux.toml`` on the extraction, run on the working tree of this commit,
+and of a 12-code sweep of the extraction driven by ``ck_buf`` as in bench ``delay`` (codes 0, 7, 8, 15, 16, 24,
+32, 40, 48, 55, 56, 63, fifth edges), run on the same layout outside sign-off:
 
 .. list-table::
    :header-rows: 1
@@ -66,26 +65,25 @@ stopped at 5.2 ns, third edges):
    * - netgen LVS against ``build/xschem/delay_mux.spice``, the kit's setup
      - match, 183 nets on either side, after parallel fingers and units are merged
    * - area (``delay_mux.area_um2``)
-     - 13583 µm²
+     - 11959 µm²
    * - device instances in the extraction
      - 523 (425 transistor fingers, 98 MIM units), against 366 in the schematic
-   * - delay range, code 0 to 63, worse edge, extracted (own row, at least 150 ps)
-     - 302.96 / 452.54 / 184.90 ps at tt / ss / ff
-   * - code 0 delay, mean of the edges, extracted
-     - 1451 / 1903 / 1105 ps, against 1008 / 1306 / 774 ps on the schematic
-   * - largest step, all 64 codes, extracted (at most 12 ps)
-     - 9.96 / 12.05 / 6.90 ps
-   * - edge split against code 0, extracted (at most 1 ps)
-     - 0.86 / 4.36 / 1.81 ps
+   * - wiring of the line's nodes, extracted
+     - 9 to 17 fF (``d1`` 11.2 fF, ``pa1`` 10.6 fF, ``d0`` 17.0 fF), ``ckdl`` and ``ckdb`` 40 and 36 fF
+   * - delay range, code 0 to 63, worse edge (own row, at least 150 ps)
+     - 296.7 / 463.6 / 179.5 ps at tt / ss / ff
+   * - code 0 delay, mean of the edges (12-code sweep)
+     - 1302 / 1712 / 989 ps
+   * - largest edge split against code 0 (12-code sweep; the row's limit is 1 ps)
+     - −0.77 / +2.48 / −1.60 ps
    * - planted layout fault (fine switches on ``d0`` with their code bits reversed)
      - caught by LVS
 
-The nodes of the line carry 12 to 25 fF of wiring in the extraction, where the schematic's estimate was 1 fF,
-so the drawn line is about 1.5 times as slow as its schematic. At tt it meets every delay row, but at ss its
-largest step and at ss and ff its edge split miss, and at ss the third edges that the sweep times have not
-settled. The benches of ``signoff/ratetrio.toml`` (lane, model, delay and clock path) therefore still simulate
-the schematic, whose estimated wire loads had to go for LVS, and ``layout`` stands in ``signoff/pending``. The
-runs and the attempts are in the failure note on the drawn delay line.
+The drawn line is 1.3 times as slow as its schematic, because its nodes carry about ten times the schematic's
+old wire estimate of 1 fF, and its edge split misses 1 ps at ss and ff. With the held-off switches at 1.26 µm
+it met every delay row at every corner, but then the lane on the extraction lost symbols at tt and ss, because
+the replica ``ck_rep`` no longer matches the line (failure note on the drawn delay line). So the benches of
+``signoff/ratetrio.toml`` simulate the schematic of ``delay_mux``, and ``layout`` stands in ``signoff/pending``.
 
 Slips that the layout guards against
 ------------------------------------
@@ -93,4 +91,5 @@ Slips that the layout guards against
 The planted layout fault (``tests/faults/layout_fine_bits_reversed.patch``) reverses the code bits of the fine
 switches on ``d0`` in the script, and LVS fails. The planted circuit fault that crosses ``c3`` and ``c5`` at the
 coarse decode (``tests/faults/delay_mux_coarse_swap.patch``) changes the schematic and the layout script alike,
-so the drawn block still matches its schematic and carries the slip once the benches run on the extraction.
+so the drawn block still matches its schematic and will carry the slip once the benches run on the
+extraction.

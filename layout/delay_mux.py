@@ -79,8 +79,8 @@ def mos_cap(gate):
     return [Mos(f'{gate}_cap', 'n', 4.0, VSS, gate, VSS, l=2.0)]
 
 
-def switch(node, gate, m, w=0.42, l=0.15):
-    return [Mos(f'{node}_sw', 'n', w, node, gate, VSS, m=m, l=l)]
+def switch(node, gate, m):
+    return [Mos(f'{node}_sw', 'n', 0.42, node, gate, VSS, m=m)]
 
 
 class Mim:
@@ -156,7 +156,7 @@ def groups():
         out.append((nand_sym(f'pa{i}', node_in, t, 4.55, 1.45), []))
         out.append((switch(f'ua{i}', VDD, 4), [Mim(f'pa{i}', f'ua{i}', 4)]))
         out.append((nand_sym(f'pb{i}', node_in, tb, 4.55, 1.45), []))
-        out.append((switch(f'ub{i}', VSS, 4, 1.26), [Mim(f'pb{i}', f'ub{i}', 4)]))
+        out.append((switch(f'ub{i}', VSS, 4), [Mim(f'pb{i}', f'ub{i}', 4)]))
         out.append((nand_sym(node_out, f'pa{i}', f'pb{i}', 4.57, 1.45), []))
         if loaded == node_out:
             out.append(selected)

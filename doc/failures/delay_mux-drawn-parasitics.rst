@@ -137,50 +137,81 @@ segment at ff. The switches move only ss, and by at most 0.4 ps a segment. So no
 holds the split within 1 ps at tt, ss and ff on the layout of 234bd79. The fine stage adds about −0.07 ps a code at tt and
 ff, which the ratio of the ``pf`` and ``d0`` pfets trims.
 
-Fix
----
+Three changes together
+----------------------
 
-Three changes together bring the extraction within every delay row at tt, ss and ff.
+Three changes together brought the extraction within every delay row at tt, ss and ff.
 
 - **A denser layout.** The select lines and code bits moved off the channel onto metal3 tracks over the pfets,
   the decode and the select lines' capacitors moved ahead of the line, a gate tied to a supply goes straight to
   its rail, and the line's pfets sit over a channel only as high as the line's own three tracks, where before
   they sat over the 16 that the latches and muxes need. The nodes of the line carry 9 to 17 fF instead of 12 to
   25 (``d1`` 11.2 fF, ``pa1`` 10.6 fF, ``d0`` 17 fF), and the line is 1.3 times as slow as its schematic
-  instead of 1.5. That alone took the largest split at ss from 5.1 to 2.5 ps, fifth edges.
+  instead of 1.5. With the schematic's sizes this took the largest split at ss from 5.1 to 2.5 ps (fifth
+  edges, codes as in the table above): −0.77, +2.48 and −1.60 ps at tt, ss and ff.
 - **Wider held-off switches.** The switches of the units held off on ``pb`` went from 0.42 to 1.26 µm in the
   schematic and the script. Their plates pump on every falling ``pb``, and a wider off switch loads that edge
   more, which evens the edges of a selected path against an unselected one at ss and at ff alike: with 0.84 µm
-  the largest split was +1.49 / −0.82 ps at ss / ff, with 1.26 µm +0.72 / −0.56 ps. They cost range, 166 ps at
-  ff against 179 ps with 0.42 µm.
+  the largest split was +1.49 / −0.82 ps at ss / ff, with 1.26 µm +0.72 / −0.56 ps.
 - **Settled edges.** Bench ``delay`` times the fifth edges instead of the third, with transients to 6.8 ns,
   since at ss the third edges of the drawn line had not settled (above).
 
-.. list-table:: Extracted line with the three changes, fifth edges, all 64 codes
+.. list-table:: Extracted line with the three changes, bench ``delay``, all 64 codes, fifth edges, working tree
+   of commit 2990e51
    :header-rows: 1
 
    * - Corner
      - Range (ps)
      - Largest step (ps)
-     - Smallest step (ps)
+     - Reversals
      - Largest edge split (ps)
    * - tt
-     - 273.8
-     - 5.79
-     - 3.89
-     - +0.68
+     - 273.9
+     - 5.80
+     - 0
+     - 0.64
    * - ss
      - 427.9
      - 7.42
-     - 2.79
-     - +0.72
+     - 0
+     - 0.95
    * - ff
      - 166.3
-     - 4.34
-     - 2.26
-     - −0.56
+     - 4.32
+     - 0
+     - 0.59
 
 With the third edges and the same layout, bench ``delay`` gave 0.57, 1.54 and 0.56 ps of split at tt, ss and
-ff, so at ss the settling alone was worth about a picosecond. The lane, model, delay and clock-path benches
-of ``signoff/ratetrio.toml`` now simulate the extraction (``layout`` key of ``delay_mux``), and their figures
-are in the README.
+ff, so at ss the settling alone was worth about a picosecond.
+
+The lane on the extraction
+--------------------------
+
+Commit 2990e51 set the ``layout`` key of ``delay_mux``, so that every bench of ``signoff/ratetrio.toml``
+simulated the extraction. Its clean-clone CI run was stopped once the lane had run at tt and ss. Bench
+``model`` met its rows (residual skew 6.3 / 2.7 / 6.4 ps with B late), but the transistor lane lost 44
+symbols at tt and 109 at ss, with closed eyes (−168 and −639 mV).
+
+The cause is the replica. ``ck_rep`` is the line at code 0 as a schematic without the drawn wiring, so ``ckd``
+now comes 318, 440 and 229 ps later against ``ckr`` at tt, ss and ff than the design assumes. On the schematic
+the hand-over onto ``ckd`` had 138 ps of data after ``ckd`` at ss and code 63 and 271 ps at tt (section
+Hand-over of the delay-path notes), so it no longer holds at the high codes, and at the trained codes it holds
+by a few tens of picoseconds at best. A replica that tracked the drawn line would move ``ckr`` by the same
+amounts instead, and the ff-to-ss spread of the code-0 delay grows from 531 ps on the schematic to 745 ps
+drawn. The 214 ps more are more than the whole window of ``ck_in`` delays after ``ph0`` (174 ps wide) in which
+every corner samples the ser5 bit with one fixed clock relation. That is an estimate from the code-0 delays:
+``make clock-window`` was not run on a replica with the drawn wiring. So neither replica serves the drawn line
+as it is.
+
+The wider held-off switches suit only the drawn wiring: on the schematic they gave 2 reversals at tt, a range
+of 142 ps with 14 reversals at ff, and a split of 1.82 ps at ss.
+
+Fix
+---
+
+Not found yet. The committed design keeps the schematic's held-off switches at 0.42 µm and the benches of
+``signoff/ratetrio.toml`` on the schematic, whose estimated wire loads had to go for LVS, and ``layout`` stands
+in ``signoff/pending``. The denser layout and the sweep on fifth edges stay. The next step is a line whose
+insertion delay, drawn, spreads from ff to ss within the clock relation's window, or a divider on ``ckr``
+inside the IP that also clocks the logic, as the architecture allows; then a replica drawn by the same script,
+and the held-off switches trimmed on the extraction again.
