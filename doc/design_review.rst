@@ -312,7 +312,7 @@ Findings of the review of the first lane
        and c5 crossed where they enter the coarse decode), aimed at ``skew_model_b_late``. In the
        clean-clone run of ad88fb6 it moved that row to 123 ps at ss against the limit of 15 ps, and the
        sign-off caught it. Since ``delay_mux`` is drawn the patch crosses the bits in the layout script as
-       well, and in the clean-clone run of 234bd79 it moved the row to 38.7, 130.7 and 19.4 ps at tt, ss and
+       well, and in the clean-clone run of d4fdafb it moved the row to 38.6, 130.7 and 19.7 ps at tt, ss and
        ff. The benches of the models configuration still simulate the schematic (failure note on the drawn
        delay line), so the extracted block's part of the slip is not yet simulated there. The drawn block
        has a layout fault of its own, ``layout-fine-bits-reversed``, which LVS caught in the same run.

@@ -41,12 +41,13 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone of commit
-234bd79, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
+d4fdafb, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
 0.53 µm NAND stacks with its weight on its devices, the mux's local clocks, the fixed clock relation, benches
-that make their own block runs, and `delay_mux` drawn, whose schematic lost its estimated wire loads for LVS.
+that make their own block runs, a delay sweep that times the fifth edges, and `delay_mux` drawn, whose
+schematic lost its estimated wire loads for LVS.
 Every transistor figure of these tables comes from the schematic (xschem leaf blocks and hand-written SPICE
 above them); the drawn block's own figures, from its extraction, follow further down. The run ended in SIGNOFF
-OPEN (exit 0): every row was met except the three that stand in `signoff/pending`, and the three planted faults
+OPEN (exit 0): every row was met except the four that stand in `signoff/pending`, and the three planted faults
 were caught. Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own
 block simulations of the schematic. About 131 symbols a corner prove no low error rate. Two earlier clean-clone
 runs, of commits b7437a0 and 61c80d6, wrote byte-equal lane decks and the same figures, so one run of a commit
@@ -64,19 +65,19 @@ stands for its figures.
 | ser5 to `ckr` setup / hold, smallest (ps) | 344 / 336 | 615 / 73 | 128 / 591 | | transistors, bench `lane` |
 | Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` and bench `lane` |
 | Lane power with PRBS (mW) | 77.2 | 71.2 | 84.2 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height / width against the lane, worst pair (%) | 2.8 / 4.1 | 2.9 / 4.0 | 3.6 / 4.1 | at most 20 | model and transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 6.6 | 7.8 | 6.6 | at most 15 | model, bench `model` |
-| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 8.0 | 6.5 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 9.7 | 7.8 | 7.5 | | model, bench `model` |
+| Model eye height / width against the lane, worst pair (%) | 2.8 / 4.1 | 2.9 / 4.0 | 3.5 / 4.1 | at most 20 | model and transistors, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.7 | 7.9 | 6.8 | at most 15 | model, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 8.1 | 6.7 | at most 15 | model, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 9.8 | 7.9 | 7.9 | | model, bench `model` |
 | Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
 | Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 276.7 | 455.9 | 160.3 | at least 150 | transistors, bench `delay` |
-| Delay line largest step (ps) | 4.7 | 8.1 | 2.7 | at most 12 | transistors, bench `delay` |
-| Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay` |
-| Largest split of the rising and falling delays against code 0 (ps) | 0.44 | 0.87 | 0.72 | at most 1 (own row) | transistors, bench `delay` |
-| Worst duty cycle of `ckd` over the codes (%) | 49.6 | 50.5 | 48.7 | | transistors, bench `delay` |
+| Delay line range (ps) | 276.8 | 455.8 | 160.4 | at least 150 | transistors, bench `delay`, fifth edges |
+| Delay line largest step (ps) | 4.7 | 8.1 | 2.7 | at most 12 | transistors, bench `delay`, fifth edges |
+| Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay`, fifth edges |
+| Largest split of the rising and falling delays against code 0 (ps) | 0.36 | 1.22 | 0.72 | at most 1 (own row, pending at ss) | transistors, bench `delay`, fifth edges |
+| Worst duty cycle of `ckd` over the codes (%) | 49.6 | 50.6 | 48.7 | | transistors, bench `delay`, fifth edges |
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
@@ -132,21 +133,22 @@ A channel netlist that differed only in its fifth digit moved the worse edge at 
 error as a term of its own (`doc/lane.rst`, section Skew budget). At `trtol=1` the ff lane meets 15 ps, so its
 miss in CI is no larger than its numerical error, but the row is judged on CI's figure and stays pending.
 
-| Cost in the clean-clone run of commit 234bd79 | tt | ss | ff |
+| Cost in the clean-clone run of commit d4fdafb | tt | ss | ff |
 |---|---|---|---|
 | kit device instances of the transistor lane | 4316 | 4316 | 4316 |
-| CPU of the transistor lane (s) | 730 | 738 | 753 |
+| CPU of the transistor lane (s) | 699 | 717 | 740 |
 | peak memory of the transistor lane (MB) | 3167 | 3167 | 3167 |
-| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 151 | 126 | 116 |
-| CPU of bench `model` (s), ngspice and model | 200 + 8 | 170 + 8 | 181 + 9 |
-| CPU of bench `delay` (s), 5 ps step limit, third edges | 148 | 151 | 157 |
-| CPU of bench `driver` (s) | 10 | 11 | 12 |
+| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 201 | 168 | 166 |
+| CPU of bench `model` (s), ngspice and model | 254 + 9 | 223 + 9 | 246 + 10 |
+| CPU of bench `delay` (s), 5 ps step limit, fifth edges | 219 | 221 | 234 |
+| CPU of bench `driver` (s) | 10 | 10 | 11 |
 
-In the same run bench `flow` took 467 CPU s on one thread, bench `deemph` 70 s, bench `logic` 43 s, the
-driver's 20 mismatch samples 182 s and bench `clockpath` 94 s over its 20 samples. The planted faults' benches
-printed 563 CPU s, most of it bench `model` again at three corners with its own block runs. The same work took
-35 to 50 % more CPU in the run of b7437a0 (lane 1127 / 1003 / 1204 s, flow 721 s), also on a quiet machine,
-so this machine's speed moved between the two runs by more than the work did. No bench reads
+In the same run bench `flow` took 468 CPU s on one thread, bench `deemph` 77 s, bench `logic` 46 s, the
+driver's 20 mismatch samples 198 s and bench `clockpath` 104 s over its 20 samples. The planted faults' benches
+printed 697 CPU s, most of it bench `model` again at three corners with its own block runs. The fifth edges
+cost bench `delay` 219 against 148 CPU s at tt on the third (run of 234bd79). The same work took 35 to 50 % more
+CPU in the run of b7437a0 (lane 1127 / 1003 / 1204 s, flow 721 s), also on a quiet machine, so this machine's
+speed moved between those runs by more than the work did. No bench reads
 another bench's results (finding R6-1), so the lane and bench `model` each make the same delay sweep and pulse
 runs at their corner.
 
@@ -169,7 +171,7 @@ path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main 
 slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
 which leaves one path a sigma of 0.47 ps. With the pre-driver's weight on its kit devices (finding R6-5) the
 run of b7437a0 gives 5.01 and 3.79 ps, against 7.47 and 4.60 ps when the four main pre-drivers were one
-mismatch draw, and the run of 234bd79 gives 4.90 and 3.69 ps. A against C at 3 sigma is then 20.8 ps for the
+mismatch draw, and the runs of 234bd79 and d4fdafb give 4.90 and 3.69 ps. A against C at 3 sigma is then 20.8 ps for the
 rising and 15.7 ps for the falling output, and
 rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to split `dly_ac` and train C
 against B with A at mid (finding R5-17), which is the step after the specification is built
@@ -180,38 +182,44 @@ skews (finding R5-9), and the lane prints each wire's far-end timing for its ris
 Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks),
 and the third, the mux's local clocks, did not move the toggle. In the run above it is 13.4 and 9.1 ps at tt and
 ss and 19.0 ps at ff. At ff about half of the miss is the trained residual: the lane's mean of the two edges is
-7.8 ps where the model that trained the codes puts it at −1.0 ps. `skew_lane` stands in `signoff/pending` with
+7.8 ps where the model that trained the codes puts it at −1.4 ps. `skew_lane` stands in `signoff/pending` with
 its best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 `delay_mux` is drawn in Magic by `layout/delay_mux.py` and judged in its own configuration,
 `signoff/delay_mux.toml` (`doc/layout.rst`). Its figures below are from the extracted layout (capacitance
-only), in the runs named in `doc/layout.rst`: that configuration's own range run, and bench `delay` on the
-extraction over all 64 codes, which sign-off does not run yet.
+only): that configuration's range run, a 12-code sweep of the extraction outside sign-off, and bench `delay`
+over all 64 codes on the extraction of commit 2990e51, whose held-off switches were 1.26 µm.
 
 | Drawn `delay_mux` | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | DRC errors, Magic full rules and the kit's KLayout deck | 0 | | | 0 | layout |
 | LVS against the xschem netlist (netgen, kit setup) | match | | | match | layout and schematic |
-| Area (µm²), 537 x 25 µm | 13583 | | | | layout |
-| Delay range, code 0 to 63, worse edge (ps) | 303.0 | 452.5 | 184.9 | at least 150 | extracted, bench `line` |
-| Code 0 delay, mean of the edges (ps) | 1451 | 1903 | 1105 | | extracted, bench `line` |
-| Largest step over the 64 codes (ps) | 9.96 | 12.05 | 6.90 | at most 12 | extracted, bench `delay` |
-| Largest edge split against code 0 (ps) | 0.86 | 4.36 | 1.81 | at most 1 | extracted, bench `delay` |
+| Area (µm²), 537 x 22 µm | 11959 | | | | layout |
+| Delay range, code 0 to 63, worse edge (ps) | 296.7 | 463.6 | 179.5 | at least 150 | extracted, bench `line` |
+| Code 0 delay, mean of the edges (ps) | 1302 | 1712 | 989 | | extracted, 12 codes, fifth edges |
+| Largest edge split against code 0 (ps) | −0.77 | +2.48 | −1.60 | at most 1 | extracted, 12 codes, fifth edges |
+| Held-off switches 1.26 µm (2990e51): range / largest step / edge split (ps) | 273.9 / 5.80 / 0.64 | 427.9 / 7.42 / 0.95 | 166.3 / 4.32 / 0.59 | 150 / 12 / 1 | extracted, bench `delay`, 64 codes |
+| Same, symbols lost in the transistor lane on the extraction | 44 | 109 | not run to the end | 0 | extracted, bench `lane` |
 
-The drawn line is about 1.5 times as slow as its schematic, because each node of the line carries 12 to 25 fF
-of wiring where the schematic estimated 1 fF. It meets every delay row at tt, but not the step at ss and the
-edge split at ss and ff. So the lane, model, delay and clock-path benches still simulate the schematic of
-`delay_mux`, whose estimated wire loads had to go for LVS, and `layout` stands in `signoff/pending`
-(`doc/failures/delay_mux-drawn-parasitics.rst`). The eye rows at ss are not yet taken from the extracted line.
+The drawn line is about 1.3 times as slow as its schematic, because each node of the line carries 9 to 17 fF
+of wiring where the schematic estimated 1 fF. With held-off switches of 1.26 µm it met every delay row, but the
+lane on it lost symbols, because the replica `ck_rep`, which clocks the first retimes, is a schematic without
+that wiring, so `ckd` came 229 to 440 ps later against `ckr` than the design assumes (finding R7-1). A replica
+with the same wiring would widen the spread of `ckr` over the corners beyond the window of the fixed clock
+relation. So the committed design keeps the switches at 0.42 µm and the lane, model, delay and clock-path
+benches on the schematic of `delay_mux`, whose estimated wire loads had to go for LVS, and `layout` stands in
+`signoff/pending` (`doc/failures/delay_mux-drawn-parasitics.rst`). The eye rows at ss are not yet taken from
+the extracted line.
 
 ![delay_mux as drawn](doc/plots/layout_delay_mux.png)
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-Every row that `signoff` judges is met on the schematic, except the three that stand in `signoff/pending`
-(`skew_lane` at ff and the two A-to-C rows), and the drawn block's configuration ends in SIGNOFF PASS. The
+Every row that `signoff` judges is met on the schematic, except the four that stand in `signoff/pending`
+(`skew_lane` at ff, `delay_edge_split` at ss and the two A-to-C rows), and the drawn block's configuration ends
+in SIGNOFF PASS. The
 specification states the eye rows (`eye_height`, `eye_width`) with the delay line and mux drawn and extracted,
 so those two are met on the schematic only and stay open until the lane runs on the extraction. The parts of
 the specification that are not built yet or not brought up to date (the benches on the extracted delay line,
@@ -268,17 +276,18 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 234bd79, with an empty
-HOME and nothing else running on the machine, it exited with 0 after 20.6 minutes of wall time on 8 cores and
-88.3 CPU minutes in all (GNU time, 5180 s user and 120 s system). Its largest process (a transistor lane)
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit d4fdafb, with an empty
+HOME and nothing else running on the machine, it exited with 0 after 22.6 minutes of wall time on 8 cores and
+99.2 CPU minutes in all (GNU time, 5840 s user and 114 s system). Its largest process (a transistor lane)
 peaked at 3.2 GB; the memory in use at once was not sampled in this run (15.7 GB at most in the run of b7437a0).
-The sign-off run of `signoff/ratetrio.toml` ended in SIGNOFF OPEN with 30 of 33 rows met and the other three in
-`signoff/pending`. Its three planted faults were caught (`skew_model_b_late` 130.7 ps at ss with the coarse
-selects crossed in the schematic and the layout script, `logic_bench` 20 failures with training on the first
-sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The run of `signoff/delay_mux.toml`
-ended in SIGNOFF PASS, with the planted layout fault caught by LVS. The clean-clone run of b7437a0 took 32.6
-minutes and 142.8 CPU minutes for nearly the same work, and that of 61c80d6 133.4 CPU minutes, both on a quiet
-machine too, so the CPU sum of one run moves from one run to the next by more than the work does.
+The sign-off run of `signoff/ratetrio.toml` ended in SIGNOFF OPEN with 29 of 33 rows met and the other four in
+`signoff/pending`. Its three planted faults were caught (`skew_model_b_late` 38.6, 130.7 and 19.7 ps at tt, ss
+and ff with the coarse selects crossed in the schematic and the layout script, `logic_bench` 20 failures with
+training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The run of
+`signoff/delay_mux.toml` ended in SIGNOFF PASS, with the planted layout fault caught by LVS. The clean-clone
+runs of 234bd79 and d3ed0ab took 88.3 and 92.6 CPU minutes with the third edges, that of b7437a0 32.6 minutes
+and 142.8 CPU minutes for nearly the same work, and that of 61c80d6 133.4 CPU minutes, all on a quiet machine,
+so the CPU sum of one run moves from one run to the next by more than the work does.
 
 The specification aims at 30 minutes for CI, and our budget is 180 CPU minutes with the layout and 45 minutes
 of wall time on this machine, both met by that run. It split as follows, from the CPU that each bench prints
@@ -286,22 +295,22 @@ of wall time on this machine, both met by that run. It split as follows, from th
 
 | Part of the run | CPU (min) | Share |
 |---|---|---|
-| bench `lane`, tt, ss and ff, of which its own block runs 6.6 | 43.6 | 60 |
-| bench `model`, tt, ss and ff | 9.6 | 15 |
-| bench `delay`, tt, ss and ff | 7.6 | 10 |
+| bench `lane`, tt, ss and ff, of which its own block runs 8.9 | 44.8 | 60 |
+| bench `model`, tt, ss and ff | 12.5 | 15 |
+| bench `delay`, tt, ss and ff | 11.2 | 10 |
 | bench `flow` | 7.8 | 15 |
-| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 7.0 | 15 |
-| planted faults 9.4; pytest, netlists, channel, layout, the drawn block's configuration and installs 3.3 | 12.7 | 15 |
+| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 7.6 | 15 |
+| planted faults 11.6; pytest, netlists, channel, layout, the drawn block's configuration and installs 3.7 | 15.3 | 15 |
 | the drawn block in the benches above, not yet | | 30 |
-| total | 88.3 | 180 |
+| total | 99.2 | 180 |
 
 The benches no longer share block runs (finding R6-1). The lane makes its own delay sweep, pulse runs,
-calibration and training at each corner (393 CPU s over the three in the run of 234bd79), and the planted fault
+calibration and training at each corner (534 CPU s over the three in the run of d4fdafb), and the planted fault
 in `delay_mux` makes its own pulse runs. The run of 0121eb7, whose lane read them from bench `model`, took 123 CPU minutes on the same
 kind of quiet machine, as the design review records. Earlier sums of 199 to 217 CPU minutes were measured with
 other work running beside CI, which costs this machine 1.3 to 1.7 times the CPU for the same work (failure note
 on CI's CPU budget): the transistor lane at tt took 1127 CPU s in the run of b7437a0 against 1724 s for the same work in the
-busy run of bfbe914. No run held to two cores was made of this commit or of 234bd79.
+busy run of bfbe914. No run held to two cores was made of this commit or of d4fdafb.
 
 ## Repository
 
