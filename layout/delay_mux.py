@@ -109,7 +109,7 @@ def rail(p):
 def groups():
     """Groups of devices in their order along the row, with the MIM units that each group carries."""
     out = []
-    # coarse decode, each select pair made just ahead of its segment
+    # coarse decode
     low, middle, high = 'c3', 'c4', 'c5'
     decode = {
         1: nor('t2b', high, middle, 2.0, 0.5) + inv('t2', 't2b', 1.0, 0.5)
