@@ -27,18 +27,11 @@ MAX_STEP_PS = 5
 # The model's own sweep keeps 10 ps. At tt it moved both edges of every code by 1.8 ps alike, the steps by at
 # most 0.23 ps and the edge split by at most 0.21 ps, in 199 CPU s against about 480 at 5 ps.
 MODEL_STEP_PS = 10
-# cells whose netlists a stored delay table comes from, and the script that draws delay_mux, whose extraction
-# the tables are swept on
+# cells whose netlists a stored delay table comes from, and the script that draws delay_mux, so that a new
+# layout asks for new tables too
 TABLE_CELLS = ('ck_buf', 'delay_mux')
 LAYOUT_SCRIPT = Path('layout/delay_mux.py')
 LAYOUT_TAG = 'delay_mux_layout'
-
-
-def layout_digest(path=LAYOUT_SCRIPT):
-    path = Path(path)
-    if not path.is_file():
-        raise DelaySweepError(f'{path}: no such layout script')
-    return hashlib.sha256(path.read_bytes()).hexdigest()
 DIGEST_TAG = '# sha256'
 # The range run's configuration lists delay_mux alone, so ck_buf comes from its schematic netlist.
 CK_BUF_NETLIST = Path('build/xschem/ck_buf.spice')
@@ -197,6 +190,13 @@ def netlist_digest(path):
     return hashlib.sha256('\n'.join(lines).encode()).hexdigest()
 
 
+def layout_digest(path=LAYOUT_SCRIPT):
+    path = Path(path)
+    if not path.is_file():
+        raise DelaySweepError(f'{path}: no such layout script')
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
 def table_digests(path):
     """Cell name to netlist digest, from the '# sha256 CELL HEX' lines of a stored table."""
     path = Path(path)
@@ -227,6 +227,8 @@ def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS, codes
         if not Path(name).is_file():
             raise DelaySweepError(f'{name}: no such file')
     results = workdir / RESULTS
+    if first_edges and (workdir / first_edges).exists():
+        (workdir / first_edges).unlink()
     if results.exists():
         results.unlink()
 
@@ -237,8 +239,6 @@ def sweep(header, netlist, workdir, vdd, parts=2, max_step_ps=MAX_STEP_PS, codes
         if part_results.exists():
             part_results.unlink()
         part_codes = codes[part * len(codes) // parts:(part + 1) * len(codes) // parts]
-        if first_edges and (workdir / first_edges).exists():
-            (workdir / first_edges).unlink()
         (workdir / f'{stem}.sp').write_text(sweep_deck(header, netlist, vdd, part_codes, part_results.name,
                                                        max_step_ps, includes, tstop_ns, first_edges))
         log = open(workdir / f'{stem}.log', 'w')
@@ -279,8 +279,7 @@ def end_range_ps(delays):
 
 
 def delay_range_ps(delays):
-    rise, fall = _edges(delays)
-    return end_range_ps(Delays([rise[0], rise[-1]], [fall[0], fall[-1]]))
+    return min(edge[-1] - edge[0] for edge in _edges(delays))
 
 
 def delay_step_ps(delays):
