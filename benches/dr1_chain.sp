@@ -12,7 +12,7 @@
 * ck_in_delay: ck1g25 rises this long after every ph0 rise, at every corner (the fixed clock relation)
 * t0: the phases and data start two periods late, so that ckr and ckd run before the first word (at ss and -20 C
 * the line drops its first clock pulse)
-.param t0=1.6n tck=800p edge=40p ck_in_delay=662p
+.param t0=1.6n tck=800p edge=40p ck_in_delay=294p
 .func tl(n) {t0+n*5*tck+0.6n}
 
 * supplies

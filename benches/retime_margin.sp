@@ -11,7 +11,7 @@
 
 * ck_in_delay: ck rises this long after every ph0 rise, at every corner (the fixed clock relation)
 * t0: first ph0 rise, so that the first word is loaded on ph3 at 3.2 ns
-.param ui=800p edge=40p ck_in_delay=662p t0=0.8n
+.param ui=800p edge=40p ck_in_delay=294p t0=0.8n
 
 * supplies and wire clock
 Vvdd vdd 0 {vdd}

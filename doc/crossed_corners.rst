@@ -191,9 +191,14 @@ chain was not run at ``ff_hot`` and ``ss_rc_low`` with the relation.
 Clock relation (``ck_buf``, ``ck_rep``, ``ser5``, ``retime``)
 ----------------------------------------------------------------
 
-The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 662 ps after every ``ph0``
-rise, at the centre of the window in which every corner samples the ser5 bit with the first retimes on
-``ckr`` (delay path notes, section Clock relation). On the balanced line (schematics of commit a26ad21) the
+The phases and ``ck_in`` keep one fixed relation at every corner, at the centre of the window in which every
+corner samples the ser5 bit with the first retimes on ``ckr`` (delay path notes, section Clock relation).
+Since the replica got its two output stages for the drawn line, the relation is 294 ps and the window runs
+202.7 to 386.3 ps, bound by ff and ``ss_cold``; at 294 ps every sign-off corner and crossing sampled every
+bit, with setup and hold of 551.1 and 100.2 ps at ``ss_cold``, 288.4 and 392.7 ps at ``ff_hot``, 587.9 and
+91.8 ps at ``ss_rc_low`` and 126.7 and 590.8 ps at ``ff_rc_high`` (``python3 -m ratetrio.clock --no-search``,
+26 to 36 CPU s a run). The rest of this section is from before that change, when the relation was 662 ps.
+On the balanced line (schematics of commit a26ad21) the
 window was searched again at ff, ``ff_rc_high``, ss, ``ss_cold`` and ``ss_rc_low``, and runs 574.9 to 749.4 ps,
 bound by ff and ``ss_cold`` as before. At 662 ps every crossing sampled every bit, with setup and hold of
 552.9 and 99.5 ps at ``ss_cold``, 289.3 and 390.9 ps at ``ff_hot``, 601.2 and 82.1 ps at ``ss_rc_low`` and

@@ -97,21 +97,27 @@ hand-over spread and on the replica retime). So the lane has one ``ck_rep``, a c
 on wire B's ``ck_buf`` branch. Its fine stage, ``d0`` and seven segments are the line's own gates with every
 select on the short path. The static long paths keep their gates as loads but not their units, and the
 units that are off at code 0 stay, seven on ``pf``, seven on ``d0``, four on each ``pbk`` and on ``d1`` to
-``d5`` and eight on ``d6`` (180 devices). With both on equal branches at tt, the replica's ``h2`` rose
-0.9 ps later than the line's at code 0 and fell 0.2 ps later (a run outside CI on the schematics of this
-branch). Its output is the ``ckd`` driver of the line and one more inverter (24/11 µm) for the twelve first
-retimes of the lane and 45 fF of wire, so ``ckr`` rises half a period after a code-0 ``ckd`` would, and the
-retime onto ``ckd`` sees half a period plus the code's own delay at every corner.
+``d5`` and eight on ``d6`` (180 devices), and its held-off switches on ``pbk`` are 1.26 µm as in the line.
+
+The replica is a schematic, while the benches run the line as drawn and extracted, which is 1.3 times as slow
+as its schematic (failure note on the drawn delay line). A replica that followed the drawn line would spread
+``ckr`` from ff to ss by about 210 ps more than the window of the fixed clock relation allows (design review,
+R7-1), so the replica does not follow it: it ends in two inverting stages (12/4.5 µm, then 30/14 µm for the
+twelve first retimes of the lane and 45 fF of wire), and ``ckd`` at code 0 comes 265, 368 and 195 ps after
+``ckr`` at tt, ss and ff (a deck outside CI with ``ck_buf``, the extraction on all three branches and the
+replica on ``ck_b``, on the working tree of this change). The retime onto ``ckd`` sees that offset plus the
+code's own delay, and section Hand-over gives its margins.
 
 The phases and ``ck_in`` come from outside the IP, and the IP has no ``ckr`` output, so nothing outside can
-follow the replica's delay, which moves by about 490 ps from ff to ss. The first retime therefore takes the
+follow the replica's delay, which moves by about 575 ps from ff to ss. The first retime therefore takes the
 ser5 bit wherever ``ckr`` falls in it at the corner, and the phases and ``ck_in`` keep one fixed relation at
-every corner (next section). Only the hand-over from ``ckr`` to ``ckd`` is shielded from the code-0 spread.
+every corner (next section). Only the hand-over from ``ckr`` to ``ckd`` is shielded from most of the code-0
+spread: of the line's 747 ps from ff to ss, 173 ps reach it.
 
 Clock relation
 --------------
 
-``ck_in`` rises 662 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
+``ck_in`` rises 294 ps after every ``ph0`` rise, at every corner. Both edges are taken at the sources, at half
 supply, and every clock and phase reaches the IP through 100 Ω with 40 ps edges, as in the lane. The relation
 is ``CK_IN_DELAY_PS`` in ``ratetrio/clock.py``, which the lane bench uses, and ``benches/dr1_chain.sp``,
 ``benches/retime_margin.sp`` and ``benches/delay_mux_order.sp`` carry it as the parameter ``ck_in_delay``.
@@ -122,51 +128,53 @@ We chose it at the centre of the window in which every corner samples the ser5 b
 bit when each first retime on ``ckr`` takes every ser5 bit, on the ``ckr`` edge that took it well inside the
 window, with a clock-to-output no more than 20 ps above its value there. The window's edges at a corner come
 from a bisection of the ``ck_in`` delay to 2.5 ps (``python3 -m ratetrio.clock --corners ...``), and the setup
-and hold at 662 ps from one run a corner at that delay (``python3 -m ratetrio.clock --no-search``).
+and hold at 294 ps from one run a corner at that delay (``python3 -m ratetrio.clock --no-search``).
 
-The balanced line and its replica put ``ckr`` 19 to 64 ps later than the line before them, so the window was
-searched again on them (schematics of commit a26ad21), at the corners that bound it: ff and ``ff_rc_high`` on
-the early side, ss, ``ss_cold`` and ``ss_rc_low`` on the late side, each started from 650 ps, 828 to 973 CPU s a
-corner. tt and ``ff_hot`` lay more than 240 ps inside the window on the line before, and were run at 662 ps only.
+The replica with two output stages (section Line replica) puts ``ckr`` about 430 ps earlier than the one
+before it, so the window was searched again on the schematics of this change, at the corners that bound it:
+ff and ``ff_rc_high`` on the early side, ss, ``ss_cold`` and ``ss_rc_low`` on the late side, each started
+from 290 ps, 316 to 421 CPU s a corner. The window deck holds no ``delay_mux``, so the drawn line does not
+enter it. tt and ``ff_hot`` lay more than 240 ps inside the window before, and were run at 294 ps only.
 
-.. table:: Window of the ``ck_in`` delay after ``ph0``, balanced line
+.. table:: Window of the ``ck_in`` delay after ``ph0``, replica with two output stages
 
    ============== ========== ========== ======== ============ ============ ============ ============
    Corner         early (ps) late (ps)  width    earlier at   later at     setup at     hold at
-                                        (ps)     662 ps       662 ps       662 ps       662 ps
+                                        (ps)     290 ps       290 ps       294 ps       294 ps
    ============== ========== ========== ======== ============ ============ ============ ============
-   tt             not run    not run                                        328.8        346.6
-   ss             142.5      759.0      616.5    519.5        97.0         604.9        79.4
-   ff             574.9      1268.3     693.4    87.1         606.3        116.9        599.9
-   ``ss_cold``    190.3      749.4      559.1    471.7        87.4         552.9        99.5
-   ``ff_hot``     not run    not run                                        289.3        390.9
-   ``ss_rc_low``  146.3      762.7      616.4    515.7        100.7        601.2        82.1
-   ``ff_rc_high`` 573.5      1266.8     693.3    88.5         604.8        118.4        598.4
+   tt             not run    not run                                        330.0        345.6
+   ss             −217.0     396.7      613.7    507.0        106.7        599.8        82.8
+   ff             202.7      895.7      693.0    87.3         605.7        122.1        595.7
+   ``ss_cold``    −171.8     386.3      558.1    461.8        96.3         551.1        100.2
+   ``ff_hot``     not run    not run                                        288.4        392.7
+   ``ss_rc_low``  −206.2     408.7      614.9    496.2        118.7        587.9        91.8
+   ``ff_rc_high`` 197.7      891.0      693.4    92.3         601.0        126.7        590.8
    ============== ========== ========== ======== ============ ============ ============ ============
 
-The edges are delays of ``ck_in`` after a ``ph0`` rise, and a late edge beyond 800 ps lies in the next
-period. "Earlier" and "later" are how far ``ck_in`` can move from 662 ps before the corner stops sampling.
-Setup is the time from the last ser5 output change to the ``ckr`` rise that samples the new bit, and hold the
-time from that rise to the next change, both at half supply and the smallest over every change. No run at
-662 ps lost a bit.
+The edges are delays of ``ck_in`` after a ``ph0`` rise; an early edge below 0 lies in the period before, and a
+late edge beyond 800 ps in the next. "Earlier" and "later" are how far ``ck_in`` can move from 290 ps, where
+the search started, before the corner stops sampling. Setup is the time from the last ser5 output change to
+the ``ckr`` rise that samples the new bit, and hold the time from that rise to the next change, both at half
+supply and the smallest over every change. No run at 294 ps lost a bit (7 runs, 209 CPU s).
 
-The common window runs from 574.9 ps, where ``ckr`` comes too soon after the slowest ser5 change at ff, to
-749.4 ps, where it comes too late before the next change at ``ss_cold``. Its centre is 662.2 ps, so the
-datasheet can state the relation as 662 ps ± 87 ps between the sources that drive ``ph0`` and ``ck_in``
-through 100 Ω, from the schematics, without jitter or mismatch. ff and ``ff_rc_high`` bind one side and
-``ss_cold`` the other.
+The common window runs from 202.7 ps, where ``ckr`` comes too soon after the slowest ser5 change at ff, to
+386.3 ps, where it comes too late before the next change at ``ss_cold``. Its centre is 294.5 ps, so the
+datasheet can state the relation as 294 ps ± 91 ps between the sources that drive ``ph0`` and ``ck_in``
+through 100 Ω, from the schematics, without jitter or mismatch. ff binds one side and ``ss_cold`` the other,
+as before, and the window is 9 ps wider than the 174 ps of the replica before, whose ``ckr`` spread from ff
+to ss by 585 ps against 575 now.
 
-On the line before the balanced one (schematics of commit 7a191bd) the same search over all seven corners gave
-a window of 594.2 to 783.2 ps, with its centre at 688.7 ps (104 CPU minutes). That search and its runs at
-689 ps are kept in the crossed-corner notes.
+With the replica before (schematics of commit a26ad21, the balanced line) the window ran from 574.9 to
+749.4 ps, with its centre at 662.2 ps, and on the line before the balanced one (commit 7a191bd) from 594.2 to
+783.2 ps. Those searches and their runs are kept in the crossed-corner notes and in the history of this file.
 
 The window deck (``make clock-window``) holds ``ck_buf`` with a 25 fF load on each branch, ``ck_rep`` with the
 twelve first retimes of a lane and 45 fF of wire on ``ckr``, and two ``ser5`` with their first retimes. The
 other ten retimes take toggling data, and the phase inputs of the other ten ``ser5`` are lumped by their
-charge at tt (4 fF on ``ph0``, ``ph1``, ``ph2`` and ``ph4``, 8 fF on ``ph3``, each). It has 600 device
-instances and runs 14.8 ns with a 5 ps step limit, in 55 to 76 CPU s a run on the shared machine. Three rail
-words of alternate bits give every ser5 window a rising and a falling change. The search took 14 or 15 runs
-a corner and 104 CPU minutes for the seven corners. In an earlier version of the deck, with its first load at
+charge at tt (4 fF on ``ph0``, ``ph1``, ``ph2`` and ``ph4``, 8 fF on ``ph3``, each). It has 640 device
+instances and runs 14.8 ns with a 5 ps step limit, in 21 to 36 CPU s a run. Three rail words of alternate
+bits give every ser5 window a rising and a falling change. The search took 15 runs a corner. On the balanced
+line it took 104 CPU minutes for the seven corners, on a machine then shared with other runs. In an earlier version of the deck, with its first load at
 2.4 ns, the tt setup moved by 0.5 ps from a 2 ps step limit to 5 ps, by 2.1 ps to 10 ps and by 8.1 ps to
 20 ps.
 
@@ -177,9 +185,8 @@ search therefore simulates each relation.
 
 The lane prints the same setup and hold (``ser5_setup_ps`` and ``ser5_hold_ps``, the smallest over all twelve
 ``ser5`` outputs and its whole run), from the saved ``ser5`` outputs and ``ckr``, and the stream that gave each.
-The pulse run (section Latches and multiplexers) is a lane with the fixed relation, but its one pulse
-gives only two changes, with 371.3 ps of setup and 346.5 ps of hold at tt (wire A, up rail, odd stream). A
-PRBS lane with the relation is not among the runs of these notes.
+The lane of ``signoff/ratetrio.toml`` runs with the relation at tt, ss and ff, and the README's results
+table gives its ``ser5`` margins with their run.
 
 Latches and multiplexers
 ------------------------
@@ -455,8 +462,30 @@ The hand-over budget is at least 100 ps of setup and hold onto ``ckd`` over code
 ``benches/dr1_chain.sp`` sends 60 PRBS7 rail bits through ``ser5``, the first retime on ``ckr``, the retime on
 ``ckd`` and ``delay_mux``, and times every data change against the clock edges on either side of it. The
 deck starts its phases and data 1.6 ns late, so that the replica's clock runs before the first word, and
-``ck1g25`` rises 662 ps after every ``ph0`` rise at every corner. It drives the code pins at the corner's
-own supply and times every edge at half of it.
+``ck1g25`` rises ``ck_in_delay`` after every ``ph0`` rise at every corner (the fixed clock relation, 294 ps).
+It drives the code pins at the corner's own supply and times every edge at half of it.
+
+On the drawn line we ran it at tt, ss and ff outside CI, on the working tree of this change: the schematics of
+``ser5``, ``retime``, ``ck_buf`` and ``ck_rep`` and the extraction of ``delay_mux``, with ``ck1g25`` 290 ps
+after ``ph0`` (the centre of the window was searched from there and came out at 294.5 ps), codes 0 and 63 in
+separate runs. Each copy was made by ``python3 -m ratetrio.corners prepare CORNER FOLDER ser5 retime ck_buf
+ck_rep --deck benches/dr1_chain.sp`` with ``build/extracted/delay_mux.spice`` included after the cells.
+
+.. table:: Hand-over on the extracted line, replica with two output stages, codes 0 / 63
+
+   ================================================== ===================== ===================== =====================
+   Figure                                             tt                    ss                    ff
+   ================================================== ===================== ===================== =====================
+   rail bits in error, of 60                          0 / 0                 0 / 0                 0 / 0
+   first retime, data change before ``ckr`` (ps)      334.1                 604.5                 125.9
+   first retime, data change after ``ckr`` (ps)       349.4                 84.9                  601.4
+   onto ``ckd``, data change before (ps)              155.2 / 451.3         236.5 / 678.6         106.7 / 275.2
+   onto ``ckd``, data change after (ps)               631.2 / 336.4         557.8 / 106.9         676.8 / 509.1
+   ================================================== ===================== ===================== =====================
+
+DR-1 holds with at least 106.7 ps of setup (ff, code 0) and 106.9 ps of hold (ss, code 63) onto ``ckd``. The
+first retime's smallest margin is the hold at ss, 84.9 ps, as on the schematic line. The tables below are
+from the schematic line with the replica before, and ``ck1g25`` 662 ps after ``ph0``.
 
 We ran it at tt, ss and ff outside CI, on the schematics of commit 63c4951 (the balanced line) with the
 deck of this branch before merge. Each copy was made by ``python3 -m ratetrio.corners prepare CORNER FOLDER

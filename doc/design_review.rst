@@ -788,18 +788,21 @@ the failure note on the drawn delay line holds the runs.
        wiring would add 214 ps to the ff-to-ss spread of ``ckr``, more than the 174 ps window of the fixed
        clock relation.
      - S
-     - None yet. The line's insertion delay, drawn, must spread from ff to ss within the window, or a divider
-       on ``ckr`` inside the IP must clock the first retimes and the logic, and the replica must be drawn by
-       the same script as the line.
-     - Pending key ``layout``. The benches of ``signoff/ratetrio.toml`` simulate the schematic until then.
+     - The replica need not follow the drawn line, only keep the hand-over inside its window. ``ck_rep`` ends
+       in two inverting stages (12/4.5 and 30/14 µm), so ``ckd`` at code 0 comes 265, 368 and 195 ps after
+       ``ckr`` at tt, ss and ff, ``ckr`` spreads by 575 ps from ff to ss, and ``ck_in`` rises 294 ps after
+       ``ph0``, the centre of the window searched again (202.7 to 386.3 ps). ``ck_rep`` is not drawn; when it
+       is, its output stages must keep these offsets against its own wiring.
+     - The benches of ``signoff/ratetrio.toml`` on the extraction: the lane's PRBS rows at tt, ss and ff;
+       ``benches/dr1_chain.sp`` on the extraction outside CI (delay path notes, section Hand-over).
    * - R7-2
      - The schematic's estimated wire loads were 1 fF a node of the line; the drawn nodes carry 9 to 25 fF,
        which slowed the line by 1.3 to 2 times and parted its fine and coarse weights and its edges.
      - S
      - A denser layout (9 to 17 fF), and held-off switches of 1.26 µm, which the drawn wiring needs and the
        schematic does not.
-     - Bench ``delay`` on the extraction, working tree of 2990e51: every delay row met at tt, ss and ff; the
-       schematic keeps 0.42 µm until the benches run on the extraction.
+     - Bench ``delay``, which runs on the extraction: range, step and reversals met at tt, ss and ff, the edge
+       split at ss not (R7-3).
    * - R7-3
      - On the drawn line at ss the third edges, which bench ``delay`` timed, had not settled: the fifth rising
        edge of code 63 came 4.1 ps after the third, worth about 1 ps of the edge split. On the schematic at ss
@@ -808,6 +811,18 @@ the failure note on the drawn delay line holds the runs.
        ``delay_edge_split`` came from edges that had not settled.
      - S
      - Bench ``delay`` times the fifth edges, with transients to 6.8 ns. The schematic's split at ss then
-       misses 1 ps, 1.22 ps, and is not trimmed yet.
+       misses 1 ps, 1.22 ps, and the extraction's, which the benches now run, 1.21 ps; one trim of the held-off
+       switches did not close it.
      - ``delay_edge_split`` at ss in the pending list with that figure; the sweep deck's tests
        (``tests/test_delay.py``) and the delay tables in ``tests/cases/delay_tables``.
+   * - R7-4
+     - As drawn, ``ckdl`` and ``ckdb`` carry about 40 fF of wire along both rails and switched 36 to 103 ps
+       after ``ckd``, so ``E_lo`` and ``O_lo`` were still open when the retimes on ``ckd`` launched the next
+       bit, and the latch nodes, with 17 to 21 fF of wire, had not settled when their latches closed at ss.
+       ``benches/dr1_chain.sp`` on the extraction lost 2 to 7 of 60 rail bits at tt and ss.
+     - S
+     - Local clock drivers ``ka`` 4/1.6, ``ckdl`` 12/5.8, ``ckdb`` 6/2.4 µm and the aligner 4/1.3 and 4/1.6 µm
+       bring both within about 20 ps of ``ckd``; input inverters 4/1.7 µm and pass gates of 1.68/1.2 µm into
+       ``E_lo`` and ``O_lo`` settle the latch nodes.
+     - ``benches/dr1_chain.sp`` on the extraction, codes 0 and 63, no bit lost at tt, ss and ff (outside CI);
+       the lane's PRBS rows; failure note on the drawn latches.

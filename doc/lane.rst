@@ -87,8 +87,9 @@ the transistor delay. The model takes every wire's delays from one table, a line
 ``ck_buf``, while in the lane wire B's line hangs on the ``ck_b`` branch, which also drives the line replica.
 A difference between the branches would account for part of it, but that has not been run apart.
 
-The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 662 ps after each ``ph0``
-rise (delay path notes, section Clock relation). Before that relation the bench moved its clock source by
+The phases and ``ck_in`` keep one fixed relation at every corner, ``ck_in`` rising 294 ps after each ``ph0``
+rise (delay path notes, section Clock relation); it was 662 ps before the replica got its two output stages
+for the drawn line, and the lane figures of these notes from before that change were taken at 662 ps. Before that relation the bench moved its clock source by
 the replica's delay at each corner, and every lane figure in these notes was taken so. The bench also saves
 the twelve ``ser5`` outputs and ``ckr``, and prints the smallest setup and hold of any ``ser5`` output against
 the ``ckr`` rise that samples it (``ser5_setup_ps`` and ``ser5_hold_ps``), with the stream that gave each.

@@ -15,7 +15,7 @@ SHA-256 of the GDS that it shows. ``tests/test_layout.py`` fails when the built 
 Floorplan
 ---------
 
-The block is one row, 537 µm long and 22 µm high, in signal order from left to right: the coarse decode with
+The block is one row, 538 µm long and 22 µm high, in signal order from left to right: the coarse decode with
 the two 4 x 2 µm capacitors of every select line, the fine stage (``pf`` and ``d0`` with their three switched
 unit groups each), the seven coarse segments, the ``ckd`` driver with the two local clocks ``ckdl`` and
 ``ckdb``, and then the latches and muxes stage by stage, each stage of the up rail beside the same stage of
@@ -51,9 +51,9 @@ there on metal2 to the track of the line node. A group of four units is 2 x 2, a
 Results
 -------
 
-Figures of ``signoff run signoff/delay_mux.toml`` on the extraction, run on the working tree of this commit,
-and of a 12-code sweep of the extraction driven by ``ck_buf`` as in bench ``delay`` (codes 0, 7, 8, 15, 16, 24,
-32, 40, 48, 55, 56, 63, fifth edges), run on the same layout outside sign-off:
+Figures of ``signoff run signoff/delay_mux.toml`` on the extraction and of bench ``delay`` of
+``signoff/ratetrio.toml``, which sweeps all 64 codes of the extraction driven by ``ck_buf`` and times the
+fifth edges, both in the clean-clone CI run that the README's results table names:
 
 .. list-table::
    :header-rows: 1
@@ -65,25 +65,26 @@ and of a 12-code sweep of the extraction driven by ``ck_buf`` as in bench ``dela
    * - netgen LVS against ``build/xschem/delay_mux.spice``, the kit's setup
      - match, 183 nets on either side, after parallel fingers and units are merged
    * - area (``delay_mux.area_um2``)
-     - 11959 µm²
+     - see the README's results
    * - device instances in the extraction
-     - 523 (425 transistor fingers, 98 MIM units), against 366 in the schematic
+     - 526 (428 transistor fingers, 98 MIM units), against 366 in the schematic
    * - wiring of the line's nodes, extracted
-     - 9 to 17 fF (``d1`` 11.2 fF, ``pa1`` 10.6 fF, ``d0`` 17.0 fF), ``ckdl`` and ``ckdb`` 40 and 36 fF
-   * - delay range, code 0 to 63, worse edge (own row, at least 150 ps)
-     - 296.7 / 463.6 / 179.5 ps at tt / ss / ff
-   * - code 0 delay, mean of the edges (12-code sweep)
-     - 1302 / 1712 / 989 ps
-   * - largest edge split against code 0 (12-code sweep; the row's limit is 1 ps)
-     - −0.77 / +2.48 / −1.60 ps
-   * - planted layout fault (fine switches on ``d0`` with their code bits reversed)
-     - caught by LVS
+     - 8.5 to 17 fF (``d1`` 11.2 fF, ``pa1`` 10.6 fF, ``d0`` 17.0 fF), ``ckdl`` and ``ckdb`` 42 and 38 fF, the
+       latch nodes of ``E_lo`` and ``O_lo`` 18 to 21 fF
+   * - delay rows, range, largest step, reversals and edge split (bench ``delay``)
+     - see the README's results table, "extracted"
 
-The drawn line is 1.3 times as slow as its schematic, because its nodes carry about ten times the schematic's
-old wire estimate of 1 fF, and its edge split misses 1 ps at ss and ff. With the held-off switches at 1.26 µm
-it met every delay row at every corner, but then the lane on the extraction lost symbols at tt and ss, because
-the replica ``ck_rep`` no longer matches the line (failure note on the drawn delay line). So the benches of
-``signoff/ratetrio.toml`` simulate the schematic of ``delay_mux``, and ``layout`` stands in ``signoff/pending``.
+Every bench of ``signoff/ratetrio.toml`` simulates this extraction in place of the schematic (``layout`` key of
+``delay_mux``), so the delay, model and clock-path benches and the lane carry the drawn wiring. Three things
+changed for that, each in the schematic and the script alike, with their runs in the failure notes on the
+drawn delay line and on the drawn latches (design review, R7-1, R7-2 and R7-4):
+
+- the held-off switches on ``pb`` are 1.26 µm, so that the drawn line's edges stay together at every corner;
+- the local clock drivers, the input inverters and pass gates of ``E_lo`` and ``O_lo``, and the ``main`` and
+  ``post`` buffers are larger, because their drawn nets carry 18 to 42 fF of wire that the schematic did not
+  have;
+- the replica ``ck_rep`` ends in two inverting stages and the fixed clock relation moved to 294 ps, since a
+  replica that followed the drawn line would spread ``ckr`` beyond the window of the relation.
 
 Slips that the layout guards against
 ------------------------------------
@@ -91,5 +92,5 @@ Slips that the layout guards against
 The planted layout fault (``tests/faults/layout_fine_bits_reversed.patch``) reverses the code bits of the fine
 switches on ``d0`` in the script, and LVS fails. The planted circuit fault that crosses ``c3`` and ``c5`` at the
 coarse decode (``tests/faults/delay_mux_coarse_swap.patch``) changes the schematic and the layout script alike,
-so the drawn block still matches its schematic and will carry the slip once the benches run on the
-extraction.
+so the drawn block still matches its schematic and the extraction that the benches simulate carries the
+slip, which moves the model's skew row (README, planted faults).

@@ -79,8 +79,8 @@ def mos_cap(gate):
     return [Mos(f'{gate}_cap', 'n', 4.0, VSS, gate, VSS, l=2.0)]
 
 
-def switch(node, gate, m):
-    return [Mos(f'{node}_sw', 'n', 0.42, node, gate, VSS, m=m)]
+def switch(node, gate, m, w=0.42, l=0.15):
+    return [Mos(f'{node}_sw', 'n', w, node, gate, VSS, m=m, l=l)]
 
 
 class Mim:
@@ -92,17 +92,21 @@ def rail(p):
     """One rail's latches, muxes and output buffers; the up rail is p = 'u', the down rail p = 'd'."""
     even, odd = ('up_e', 'up_o') if p == 'u' else ('dn_e', 'dn_o')
     main, post = ('up_main', 'up_post') if p == 'u' else ('dn_main', 'dn_post')
+    # each latch node carries 17 to 21 fF of wire here, so the input inverters and the pass gates into
+    # E_lo and O_lo are twice their first sizes, and the node settles before the latch closes at ss
     return [
-        [*inv(f'{p}e1', even, 2.0, 0.84), *inv(f'{p}e2', f'{p}e1', 6.0, 2.4)],
-        inv(f'{p}o1', odd, 2.0, 0.84),
-        latch(f'{p}xe', f'{p}e1', f'{p}ye', 'ckdl', 'ckdb', f'{p}ke', 0.84, 0.6, 1.2, 0.5),
-        latch(f'{p}xo', f'{p}o1', f'{p}yo', 'ckdl', 'ckdb', f'{p}ko', 0.84, 0.6, 1.2, 0.5),
+        [*inv(f'{p}e1', even, 4.0, 1.7), *inv(f'{p}e2', f'{p}e1', 6.0, 2.4)],
+        inv(f'{p}o1', odd, 4.0, 1.7),
+        latch(f'{p}xe', f'{p}e1', f'{p}ye', 'ckdl', 'ckdb', f'{p}ke', 1.68, 1.2, 1.2, 0.5),
+        latch(f'{p}xo', f'{p}o1', f'{p}yo', 'ckdl', 'ckdb', f'{p}ko', 1.68, 1.2, 1.2, 0.5),
         latch(f'{p}xh', f'{p}yo', f'{p}yh', 'ckdb', 'ckdl', f'{p}kh', 0.84, 0.6, 2.0, 0.84),
         [*inv(f'{p}zh', f'{p}yh', 2.4, 1.0), *inv(f'{p}yom', f'{p}xo', 6.0, 2.4), *inv(f'{p}yem', f'{p}xe', 2.4, 1.0)],
         mux_pair(f'{p}mm', f'{p}yom', f'{p}e2', 3.75, 2.5),
         mux_pair(f'{p}pm', f'{p}yem', f'{p}zh', 1.5, 1.0),
-        [*inv(f'{p}mb', f'{p}mm', 3.0, 1.0, 'l'), *inv(main, f'{p}mb', 4.7, 1.5, 'l')],
-        [*inv(f'{p}pb', f'{p}pm', 1.5, 0.5, 'l'), *inv(post, f'{p}pb', 1.8, 0.6, 'l')],
+        # output buffers sized on the extraction: each output's edges within about 10 ps of each other, post
+        # within about 20 ps of main
+        [*inv(f'{p}mb', f'{p}mm', 3.0, 1.2, 'l'), *inv(main, f'{p}mb', 5.4, 1.5, 'l')],
+        [*inv(f'{p}pb', f'{p}pm', 2.5, 1.2, 'l'), *inv(post, f'{p}pb', 4.2, 1.0, 'l')],
     ]
 
 
@@ -156,17 +160,20 @@ def groups():
         out.append((nand_sym(f'pa{i}', node_in, t, 4.55, 1.45), []))
         out.append((switch(f'ua{i}', VDD, 4), [Mim(f'pa{i}', f'ua{i}', 4)]))
         out.append((nand_sym(f'pb{i}', node_in, tb, 4.55, 1.45), []))
-        out.append((switch(f'ub{i}', VSS, 4), [Mim(f'pb{i}', f'ub{i}', 4)]))
+        out.append((switch(f'ub{i}', VSS, 4, 1.26), [Mim(f'pb{i}', f'ub{i}', 4)]))
         out.append((nand_sym(node_out, f'pa{i}', f'pb{i}', 4.57, 1.45), []))
         if loaded == node_out:
             out.append(selected)
 
     # ckd driver and the two local clocks of the latches and muxes
     out.append((inv('ob', 'h2', 4.0, 1.5) + inv('ckd', 'ob', 14.0, 6.5), []))
-    out.append((inv('ka', 'h2', 2.0, 0.8) + inv('ckdl', 'ka', 5.0, 2.4), []))
-    out.append((inv('ckdb', 'h2', 2.5, 1.0), []))
-    out.append(([Mos('ckdb_kp', 'p', 2.0, 'ckdb', 'ckdl', VDD), Mos('ckdb_kn', 'n', 0.65, 'ckdb', 'ckdl', VSS),
-                 Mos('ckdl_kp', 'p', 2.0, 'ckdl', 'ckdb', VDD), Mos('ckdl_kn', 'n', 0.8, 'ckdl', 'ckdb', VSS)], []))
+    # the local clocks run along both rails, about 40 fF of wire each: drivers this size keep them within
+    # about 20 ps of ckd, so the latches close before data launched on ckd reaches them
+    out.append((inv('ka', 'h2', 4.0, 1.6) + inv('ckdl', 'ka', 12.0, 5.8), []))
+    # ckdb's pfet sets when E leaves after a falling ckd against O after a rising one (about 14 ps a um)
+    out.append((inv('ckdb', 'h2', 6.6, 2.4), []))
+    out.append(([Mos('ckdb_kp', 'p', 4.0, 'ckdb', 'ckdl', VDD), Mos('ckdb_kn', 'n', 1.3, 'ckdb', 'ckdl', VSS),
+                 Mos('ckdl_kp', 'p', 4.0, 'ckdl', 'ckdb', VDD), Mos('ckdl_kn', 'n', 1.6, 'ckdl', 'ckdb', VSS)], []))
 
     # both rails stage by stage, so that ckdl and ckdb reach each stage of the two rails alike
     for up, down in zip(rail('u'), rail('d')):

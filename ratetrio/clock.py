@@ -15,7 +15,7 @@ from ratetrio import corners, measure, netlist, spice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ck_in rises this long after every ph0 rise, both at their sources and at half supply
-CK_IN_DELAY_PS = 662.0
+CK_IN_DELAY_PS = 294.0
 
 PERIOD = 800e-12
 EDGE = 40e-12

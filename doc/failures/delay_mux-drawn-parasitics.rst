@@ -209,9 +209,57 @@ of 142 ps with 14 reversals at ff, and a split of 1.82 ps at ss.
 Fix
 ---
 
-Not found yet. The committed design keeps the schematic's held-off switches at 0.42 µm and the benches of
-``signoff/ratetrio.toml`` on the schematic, whose estimated wire loads had to go for LVS, and ``layout`` stands
-in ``signoff/pending``. The denser layout and the sweep on fifth edges stay. The next step is a line whose
-insertion delay, drawn, spreads from ff to ss within the clock relation's window, or a divider on ``ckr``
-inside the IP that also clocks the logic, as the architecture allows; then a replica drawn by the same script,
-and the held-off switches trimmed on the extraction again.
+The replica need not follow the drawn line, only keep ``ckd`` inside the hand-over window at every corner while
+``ckr`` spreads from ff to ss no more than the window of the fixed clock relation allows. The change is in
+``ck_rep`` and in the relation, not in the line.
+
+- The held-off switches stay at 1.26 µm in the schematic and the script, and ``ck_rep`` takes the same width
+  for its held-off units. Every bench of ``signoff/ratetrio.toml`` simulates the extraction (``layout`` key of
+  ``delay_mux``).
+- ``ck_rep`` ends in two inverting stages, 12/4.5 µm and 30/14 µm, instead of the line's ``ckd`` driver and one
+  more inverter. ``ckr`` then has the polarity of ``ckd``, and ``ckd`` at code 0 comes 265, 368 and 195 ps after
+  it at tt, ss and ff, where the design had about 324, 310 and 342 ps before (half a period less the replica's
+  lead on the schematic line).
+- ``ck_in`` rises 294 ps after ``ph0`` instead of 662 ps, the centre of the window searched again with the new
+  replica (delay path notes, section Clock relation).
+
+The runs that chose the output stage were a deck outside CI with ``ck_buf`` driven through 100 Ω, the
+extraction on all three branches, ``ck_rep`` on ``ck_b`` with 201 fF on ``ckr`` (twelve retime clocks and
+45 fF of wire), timing the sixth edges; each figure is ``ckd`` at code 0 after ``ckr``, modulo a period.
+
+.. list-table:: Replica output against the drawn line (ps, tt / ss / ff)
+   :header-rows: 1
+
+   * - Replica
+     - ``ckd`` after ``ckr``
+   * - as in commit 1834d2e, against the schematic of the line
+     - 324 / 310 / 342
+   * - as before, against the extraction
+     - 613 / 708 / 551
+   * - held-off switches 1.26 µm
+     - 586 / 668 / 533
+   * - two stages, 4/1.5 and 24/11 µm
+     - 190 / 276 / 129
+   * - two stages, 6/2.25 and 24/11 µm
+     - 213 / 306 / 147
+   * - two stages, 12/4.5 and 30/14 µm
+     - 228 / 326 / 166
+   * - the same without the replica's load for ``ka`` and ``ckdb``
+     - 243 / 344 / 178
+   * - the same with the line's local clocks resized (failure note on the drawn latches)
+     - 265 / 368 / 195
+
+With the last replica, ``benches/dr1_chain.sp`` on the extraction (codes 0 and 63, ``ck_in`` 290 ps after
+``ph0``) sent all 60 rail bits at tt, ss and ff once the latches were resized, with at least 106.7 ps of setup
+(ff, code 0) and 106.9 ps of hold (ss, code 63) onto ``ckd`` (delay path notes, section Hand-over).
+
+With the benches on the extraction, bench ``delay`` splits the edges by 0.49, 1.21 and 0.58 ps at tt, ss
+and ff (largest over the codes against code 0, fifth edges), so ``delay_edge_split`` still misses 1 ps at ss,
+by about as much as on the schematic (1.22 ps). One trim was tried with the sweep of the table above (all 64
+codes, working tree of this change): held-off switches of 1.05 µm instead of 1.26 gave +0.42, +1.14 (code 34)
+and −0.62 ps, where 1.26 µm gave +0.50, −0.79 (code 63) and −0.56 ps in the same sweep, so the width moves the
+split at ss from one end of the codes to the other without closing it. That sweep reads the ss split about
+0.4 ps lower than the bench does.
+
+A replica drawn by the same script as the line would again slow with its wiring; ``ck_rep`` is not drawn, and
+when it is, its output stages must keep these offsets (design review, R7-1).

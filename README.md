@@ -154,15 +154,17 @@ runs at their corner.
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Half of every step's units sit on a node that falls and half on one that rises for the same clock edge, so the
-rising and falling delays of every code move together (finding R5-16). Its gates put about 1 ns between `ck_buf`
-and `ckd` at code 0, so a replica of the line at code 0 (`ck_rep`) clocks the first retimes, and the hand-over
-onto `ckd` sees only the code's delay.
+rising and falling delays of every code move together (finding R5-16). As drawn, its gates put 1.35 ns between `ck_buf`
+and `ckd` at code 0 at tt, 1.77 ns at ss and 1.02 ns at ff, so a replica of the line at code 0 (`ck_rep`, a
+schematic) clocks the first retimes, and the hand-over onto `ckd` sees the code's delay plus 195 to 368 ps by
+which the drawn line trails the replica (finding R7-1).
 
 The phases and the 1.25 GHz clock come from outside the IP with one fixed relation at every corner: `ck_in`
-rises 662 ps after every `ph0` rise, both taken at their sources at half supply, each source behind 100 Ohm
+rises 294 ps after every `ph0` rise, both taken at their sources at half supply, each source behind 100 Ohm
 with 40 ps edges. On the schematics every sign-off corner and every crossing samples the ser5 bit with `ck_in`
-anywhere from 575 to 749 ps after `ph0`, so the relation holds within ±87 ps, bound by ff on one side and by
-`ss_cold` on the other (`make clock-window`, `doc/delay_path.rst`, section Clock relation). The window has no
+anywhere from 203 to 386 ps after `ph0`, so the relation holds within ±91 ps, bound by ff on one side and by
+`ss_cold` on the other (`make clock-window`, `doc/delay_path.rst`, section Clock relation). The window deck
+holds no `delay_mux`, so the drawn line does not enter it. The window has no
 jitter or mismatch in it. The lane, `benches/dr1_chain.sp` and `benches/retime_margin.sp` use that relation,
 and the lane prints the smallest setup and hold of every ser5 output against `ckr` (the results table).
 
