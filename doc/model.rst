@@ -293,5 +293,6 @@ to the transistor lanes. The model itself takes under a minute.
 .. figure:: plots/model_stat_eye_ss.png
 
    Inner opening at an estimated 1e-12 against sampling phase, each pair on the 8 dB channel and the 12 dB flex,
-   B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on schematic blocks in the clean-clone
-   run of commit b7437a0 (``stat_eye.png`` in its run folder): 252 mV on the 8 dB channel and 87 mV on the flex.
+   B 100 ps late with trained codes. Model, drawn by bench ``model`` at ss on blocks with ``delay_mux`` extracted
+   in the clean-clone run of commit 5126b64 (``stat_eye.png`` in its run folder): 250 mV on the 8 dB channel and
+   87 mV on the flex.

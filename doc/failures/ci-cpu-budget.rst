@@ -176,3 +176,20 @@ machine, that cost the lane 295, 213 and 208 CPU s at tt, ss and ff, and the who
 README. The transistor lane at tt took 1127 CPU s there, against 1724 s in the busy run of bfbe914. A second
 quiet clean-clone run, of commit 61c80d6 with the same code, took 133.4 CPU minutes and 30.9 minutes, so the sum
 moves by about 7 % between two quiet runs of the same work.
+
+The benches on the drawn line
+-----------------------------
+
+Once every bench of ``signoff/ratetrio.toml`` simulated the extraction of ``delay_mux`` (commit 5126b64), the
+quiet clean-clone run took 181.1 CPU minutes (10718 s user and 145 s system) and 41.1 minutes on 8 cores,
+against 99.2 and 22.6 for d4fdafb on its schematic: 1.1 minutes over the 180 of the budget with the layout. The
+benches that hold the extracted block took 1.5 to 2.5 times their CPU (lane 59.1 against 36.0 minutes, its own
+block runs 21.4 against 8.9, bench ``model`` 28.5 against 12.5, bench ``delay`` 28.1 against 11.2, the planted
+faults 18.6 against 11.6), where the design review's table gave the drawn block 30 minutes. The extraction adds
+about 1500 capacitors to each instance, 1203 of them between two signal nets, and 160 transistor fingers.
+Bench ``driver``, which holds no ``delay_mux``, took the same CPU as before, and bench ``flow`` 1.4 times.
+
+Cause: four full 64-code sweeps of the extracted line at each corner (bench ``delay``, the lane's, bench
+``model``'s and the planted fault's), about 70 minutes of the run, and the lanes on the extraction. Not fixed
+yet: the step that would cut most is a sweep that steps the code within one transient instead of starting each
+code from rest, which changes the sweep's figures and needs its own tests.

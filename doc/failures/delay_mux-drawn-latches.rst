@@ -88,7 +88,11 @@ rails, timed ``up_main``, ``dn_main``, ``up_post`` and ``dn_post`` after each ``
      - −3.3 / +3.7 / −4.8
      - up to +13 / +21 / +6
 
-The schematic gives +0.5, +4.3 and −5.1 ps for the first column. With the last sizes ``main`` rises and falls
+The schematic gives +0.5, +4.3 and −5.1 ps for the first column. In the lane on the extraction (clean-clone run
+of 5126b64) the symbols that start on a falling ``ckd`` still come 5.6 and 5.5 ps early on A and C at tt, 3.8 to
+3.9 ps early at ff and up to 7.3 ps late on B at ss, against their mean timing, where the schematic lane kept
+every wire within 1.6 ps at tt and 3.7 ps at ss (run of d4fdafb); the offset moves with the corner more than one ``ckdb`` size can follow, and
+it feeds the rising-minus-falling half of ``skew_lane`` (22.4, 15.1 and 17.8 ps in that run). With the last sizes ``main`` rises and falls
 within 10 ps of each other at every corner, and ``post`` leaves within 21 ps of ``main``.
 
 Fix

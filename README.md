@@ -41,43 +41,43 @@ logic found on the model.
 ## Results
 
 The figures below come from one `signoff run signoff/ratetrio.toml` through `.ci/run` on a clean clone of commit
-d4fdafb, on a machine with nothing else running. That commit has the balanced delay line, the pre-driver's
-0.53 µm NAND stacks with its weight on its devices, the mux's local clocks, the fixed clock relation, benches
-that make their own block runs, a delay sweep that times the fifth edges, and `delay_mux` drawn, whose
-schematic lost its estimated wire loads for LVS.
-Every transistor figure of these tables comes from the schematic (xschem leaf blocks and hand-written SPICE
-above them); the drawn block's own figures, from its extraction, follow further down. The run ended in SIGNOFF
-OPEN (exit 0): every row was met except the four that stand in `signoff/pending`, and the three planted faults
-were caught. Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own
-block simulations of the schematic. About 131 symbols a corner prove no low error rate. Two earlier clean-clone
-runs, of commits b7437a0 and 61c80d6, wrote byte-equal lane decks and the same figures, so one run of a commit
-stands for its figures.
+5126b64, on a machine with nothing else running. In that commit every bench of `signoff/ratetrio.toml` simulates
+`delay_mux` as drawn by `layout/delay_mux.py` and extracted (capacitance only), with the replica `ck_rep` ending
+in two inverting stages and `ck_in` 294 ps after `ph0`. "Extracted" in the source column marks a figure from a
+bench that holds the extracted `delay_mux` (benches `delay`, `model`, `clockpath` and `lane`); the other blocks
+are xschem schematics and hand-written SPICE above them in every bench. The run ended in SIGNOFF OPEN (exit 0):
+every row was met except the four that stand in `signoff/pending`, and the three planted faults were caught.
+Figures marked "model" come from the NumPy lane model, built at each corner from the bench's own block
+simulations. About 131 symbols a corner prove no low error rate. Two earlier clean-clone runs, of commits
+b7437a0 and 61c80d6, wrote byte-equal lane decks and the same figures, so one run of a commit stands for its
+figures.
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
-| Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, bench `lane` |
-| Symbols compared | 132 | 131 | 133 | at least 127 | transistors, bench `lane` |
-| Inner eye height, lowest far-end pair (mV) | 326 | 308 | 346 | at least 50 at ss | transistors, bench `lane` |
-| Inner eye width, narrowest far-end pair (UI) | 0.75 | 0.75 | 0.75 | at least 0.30 at ss | transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 13.4 | 9.1 | 19.0 | at most 15 (pending) | transistors, bench `lane`, trained codes |
-| Rising-only / falling-only skew (ps) | 5.6 / 13.4 | 9.1 / 1.4 | −3.4 / 19.0 | | transistors, bench `lane` |
-| A against C from PRBS edges (ps) | −0.1 | −0.7 | −0.5 | | transistors, bench `lane` |
-| ser5 to `ckr` setup / hold, smallest (ps) | 344 / 336 | 615 / 73 | 128 / 591 | | transistors, bench `lane` |
-| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 43 / 0 | | logic on the model, bench `model` and bench `lane` |
-| Lane power with PRBS (mW) | 77.2 | 71.2 | 84.2 | at most 200 at tt | transistors, bench `lane` |
-| Model eye height / width against the lane, worst pair (%) | 2.8 / 4.1 | 2.9 / 4.0 | 3.5 / 4.1 | at most 20 | model and transistors, bench `lane` |
-| Residual skew at the worse edge, B 100 ps late (ps) | 6.7 | 7.9 | 6.8 | at most 15 | model, bench `model` |
-| Residual skew at the worse edge, B 100 ps early (ps) | 8.8 | 8.1 | 6.7 | at most 15 | model, bench `model` |
-| Worst residual, B 100 to 112 ps late (ps) | 9.8 | 7.9 | 7.9 | | model, bench `model` |
-| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 252 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
-| Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), bench `model` |
+| Symbol errors, PRBS7 through pads and channel | 0 | 0 | 0 | 0 | transistors, extracted, bench `lane` |
+| Symbols compared | 132 | 131 | 133 | at least 127 | transistors, extracted, bench `lane` |
+| Inner eye height, lowest far-end pair (mV) | 324 | 310 | 341 | at least 50 at ss | transistors, extracted, bench `lane` |
+| Inner eye width, narrowest far-end pair (UI) | 0.73 | 0.73 | 0.73 | at least 0.30 at ss | transistors, extracted, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 22.4 | 15.1 | 17.8 | at most 15 (pending) | transistors, extracted, bench `lane`, trained codes |
+| Rising-only / falling-only skew (ps) | 22.4 / −3.8 | 15.1 / 4.7 | −2.2 / 17.8 | | transistors, extracted, bench `lane` |
+| A against C from PRBS edges (ps) | 0.7 | 0.5 | 0.7 | | transistors, extracted, bench `lane` |
+| ser5 to `ckr` setup / hold, smallest (ps) | 344 / 335 | 611 / 76 | 136 / 585 | | transistors, extracted, bench `lane` |
+| Delay codes of A and C / B, trained by the logic on the model | 25 / 0 | 16 / 0 | 41 / 0 | | logic on the model, bench `model` and bench `lane` |
+| Lane power with PRBS (mW) | 84.3 | 77.2 | 91.7 | at most 200 at tt | transistors, extracted, bench `lane` |
+| Model eye height / width against the lane, worst pair (%) | 2.8 / 2.1 | 3.3 / 4.3 | 2.9 / 2.1 | at most 20 | model and transistors, extracted, bench `lane` |
+| Residual skew at the worse edge, B 100 ps late (ps) | 6.3 | 2.7 | 6.4 | at most 15 | model, extracted, bench `model` |
+| Residual skew at the worse edge, B 100 ps early (ps) | 8.2 | 5.0 | 7.6 | at most 15 | model, extracted, bench `model` |
+| Worst residual, B 100 to 112 ps late (ps) | 9.4 | 7.3 | 8.1 | | model, extracted, bench `model` |
+| Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 250 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), extracted, bench `model` |
+| Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), extracted, bench `model` |
 | Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
-| Delay line range (ps) | 276.8 | 455.8 | 160.4 | at least 150 | transistors, bench `delay`, fifth edges |
-| Delay line largest step (ps) | 4.7 | 8.1 | 2.7 | at most 12 | transistors, bench `delay`, fifth edges |
-| Delay line reversals | 0 | 0 | 0 | 0 | transistors, bench `delay`, fifth edges |
-| Largest split of the rising and falling delays against code 0 (ps) | 0.36 | 1.22 | 0.72 | at most 1 (own row, pending at ss) | transistors, bench `delay`, fifth edges |
-| Worst duty cycle of `ckd` over the codes (%) | 49.6 | 50.6 | 48.7 | | transistors, bench `delay`, fifth edges |
+| Delay line range (ps) | 274.5 | 427.6 | 166.7 | at least 150 | transistors, extracted, bench `delay`, fifth edges |
+| Delay line largest step (ps) | 6.0 | 7.4 | 4.5 | at most 12 | transistors, extracted, bench `delay`, fifth edges |
+| Delay line reversals | 0 | 0 | 0 | 0 | transistors, extracted, bench `delay`, fifth edges |
+| Largest split of the rising and falling delays against code 0 (ps) | 0.49 | 1.21 | 0.58 | at most 1 (own row, pending at ss) | transistors, extracted, bench `delay`, fifth edges |
+| Worst duty cycle of `ckd` over the codes (%) | 49.0 | 50.7 | 48.4 | | transistors, extracted, bench `delay`, fifth edges |
+| Code 0 delay, `ck_in` to `ckd`, mean of the edges (ps) | 1346 | 1774 | 1020 | | transistors, extracted, bench `delay` |
 
 | Figure at tt | Value | Limit | Source and run |
 |---|---|---|---|
@@ -86,26 +86,28 @@ stands for its figures.
 | Largest de-emphasis step at N = 56 (dB) | 1.34 | at most 1.5 | transistors, bench `deemph` |
 | Mid level error, worst of 20 mismatch samples (% of swing) | 0.85 | at most 6 | transistors, bench `driver`, group weights on the kit devices |
 | Output impedance over the 20 samples, up / down (Ohm) | 49.9 to 51.9 / 48.3 to 54.2 | 45 to 55 | transistors, bench `driver` |
-| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 4.90 / 3.69 | at most 0.47 (own rows, pending) | transistors, bench `clockpath`, 20 mismatch samples |
-| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 20.8 / 15.7 | 2 (skew budget term) | from the row above |
+| Sigma of one wire's clock path, `ck_in` to the slice output, rising / falling (ps) | 4.51 / 4.45 | at most 0.47 (own rows, pending) | transistors, extracted, bench `clockpath`, 20 mismatch samples |
+| A against C at 3 sigma, sqrt(2) times 3 sigma of one path, rising / falling (ps) | 19.1 / 18.9 | 2 (skew budget term) | from the row above |
 | Logic bench failures / cases | 0 / 58 | 0 / at least 6 | RTL in Icarus, bench `logic` |
 | Output bits unknown or off their reset value, held and after a reset during training | 0 | 0 | RTL in Icarus, bench `logic` |
-| Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 26 | | RTL in Icarus, bench `logic` |
+| Trainings with more than one step left, of 1000 at 10 % / 20 % CAL_RES sample errors | 1 / 24 | | RTL in Icarus, bench `logic` |
 | Router violations of the control logic | 0 | 0 | OpenROAD flow on sky130hd, bench `flow` |
 | Setup / hold slack at the slow Liberty (ns) | 0.132 / 0.311 | at least 0 | routed, extracted, bench `flow` |
 | Setup / hold slack at the fast Liberty (ns) | 1.482 / 0.110 | at least 0 | routed, extracted, bench `flow` |
 
-The lane's power at tt by supply group, in the same run (bench `lane`): `ser5` and retimes 3.5 mW, the delay
-lines and their replica 13.5 mW, pre-drivers 13.0 mW, slices and pads 45.8 mW and the clock buffer 1.4 mW,
-77.2 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`).
+The lane's power at tt by supply group, in the same run (bench `lane`): `ser5` and retimes 3.6 mW, the delay
+lines and their replica 20.3 mW, pre-drivers 13.0 mW, slices and pads 46.0 mW and the clock buffer 1.5 mW,
+84.3 mW in all against the estimate of 67 mW that the lane was designed to (`doc/lane.rst`). The delay lines
+took 13.5 mW on the schematic (run of d4fdafb); the drawn wiring and the larger local clock drivers and
+buffers that it needs (finding R7-4) add 6.8 mW.
 
-The eye of every far-end pair in the same run (transistors):
+The eye of every far-end pair in the same run (transistors, `delay_mux` extracted):
 
 | Pair | tt height (mV), width (UI) | ss | ff |
 |---|---|---|---|
-| AB | 336, 0.78 | 312, 0.78 | 353, 0.78 |
-| BC | 326, 0.77 | 308, 0.75 | 346, 0.77 |
-| CA | 340, 0.75 | 316, 0.75 | 357, 0.75 |
+| AB | 340, 0.75 | 310, 0.73 | 359, 0.75 |
+| BC | 324, 0.73 | 313, 0.73 | 341, 0.73 |
+| CA | 335, 0.75 | 322, 0.75 | 353, 0.75 |
 
 The height and the width are each the worst over the three pairs, and the model is compared with the lane
 pair by pair, the largest error counting (`doc/model.rst`).
@@ -133,24 +135,25 @@ A channel netlist that differed only in its fifth digit moved the worse edge at 
 error as a term of its own (`doc/lane.rst`, section Skew budget). At `trtol=1` the ff lane meets 15 ps, so its
 miss in CI is no larger than its numerical error, but the row is judged on CI's figure and stays pending.
 
-| Cost in the clean-clone run of commit d4fdafb | tt | ss | ff |
+| Cost in the clean-clone run of commit 5126b64 | tt | ss | ff |
 |---|---|---|---|
-| kit device instances of the transistor lane | 4316 | 4316 | 4316 |
-| CPU of the transistor lane (s) | 699 | 717 | 740 |
-| peak memory of the transistor lane (MB) | 3167 | 3167 | 3167 |
-| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 201 | 168 | 166 |
-| CPU of bench `model` (s), ngspice and model | 254 + 9 | 223 + 9 | 246 + 10 |
-| CPU of bench `delay` (s), 5 ps step limit, fifth edges | 219 | 221 | 234 |
-| CPU of bench `driver` (s) | 10 | 10 | 11 |
+| kit device instances of the transistor lane | 4792 | 4792 | 4792 |
+| CPU of the transistor lane (s) | 1286 | 974 | 1285 |
+| peak memory of the transistor lane (MB) | 3370 | 3371 | 3371 |
+| CPU of the lane bench's own block runs (s): replica leg, delay sweep, pulse runs, training in Icarus | 494 | 454 | 338 |
+| CPU of bench `model` (s), ngspice and model | 619 + 10 | 548 + 10 | 512 + 11 |
+| CPU of bench `delay` (s), 5 ps step limit, fifth edges | 547 | 568 | 574 |
+| CPU of bench `driver` (s) | 11 | 13 | 17 |
 
-In the same run bench `flow` took 468 CPU s on one thread, bench `deemph` 77 s, bench `logic` 46 s, the
-driver's 20 mismatch samples 198 s and bench `clockpath` 104 s over its 20 samples. The planted faults' benches
-printed 697 CPU s, most of it bench `model` again at three corners with its own block runs. The fifth edges
-cost bench `delay` 219 against 148 CPU s at tt on the third (run of 234bd79). The same work took 35 to 50 % more
-CPU in the run of b7437a0 (lane 1127 / 1003 / 1204 s, flow 721 s), also on a quiet machine, so this machine's
-speed moved between those runs by more than the work did. No bench reads
-another bench's results (finding R6-1), so the lane and bench `model` each make the same delay sweep and pulse
-runs at their corner.
+In the same run bench `flow` took 654 CPU s on one thread, bench `deemph` 81 s, bench `logic` 53 s, the
+driver's 20 mismatch samples 192 s and bench `clockpath` 210 s over its 20 samples. The planted faults' benches
+printed 1115 CPU s, most of it bench `model` again at three corners with its own block runs. Against the run of
+d4fdafb, whose benches simulated the schematic of `delay_mux`, every bench that holds the extracted block
+took 1.5 to 2.5 times the CPU (lane 1.7, bench `delay` 2.5, bench `model` 2.4 times), while bench `driver`
+and bench `deemph` took 1.0 and 1.05 times; bench `flow`, which holds no transistor block, took 1.4 times.
+The three lanes of the working tree of that commit, run outside CI with fewer runs beside them, took 1056, 866
+and 1066 CPU s. No bench reads another bench's results (finding R6-1), so the lane and bench `model` each make
+the same delay sweep and pulse runs at their corner.
 
 Each wire's delay line is a fine stage and seven NAND-selected segments of eight MIM units (`doc/delay_path.rst`).
 Half of every step's units sit on a node that falls and half on one that rises for the same clock edge, so the
@@ -173,62 +176,64 @@ path (`ck_buf`, `delay_mux` at the trained code, the retimes on `ckd`, the main 
 slice group into a pad load) over 20 mismatch samples at tt. The skew budget gives A against C 2 ps at 3 sigma,
 which leaves one path a sigma of 0.47 ps. With the pre-driver's weight on its kit devices (finding R6-5) the
 run of b7437a0 gives 5.01 and 3.79 ps, against 7.47 and 4.60 ps when the four main pre-drivers were one
-mismatch draw, and the runs of 234bd79 and d4fdafb give 4.90 and 3.69 ps. A against C at 3 sigma is then 20.8 ps for the
-rising and 15.7 ps for the falling output, and
+mismatch draw, and the runs of 234bd79 and d4fdafb give 4.90 and 3.69 ps. With `delay_mux` extracted, each
+finger of the drawn block is a mismatch draw of its own, and the run of 5126b64 gives 4.51 and 4.45 ps. A
+against C at 3 sigma is then 19.1 ps for the rising and 18.9 ps for the falling output, and
 rows `ac_path_rise` and `ac_path_fall` stand in `signoff/pending`. The fix is to split `dly_ac` and train C
 against B with A at mid (finding R5-17), which is the step after the specification is built
 (`doc/clock_path.rst`).
 
 The residual skew row is taken at the worse edge, the larger of the rising-only and the falling-only BC-to-CA
 skews (finding R5-9), and the lane prints each wire's far-end timing for its rising and falling transitions.
-Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks),
-and the third, the mux's local clocks, did not move the toggle. In the run above it is 13.4 and 9.1 ps at tt and
-ss and 19.0 ps at ff. At ff about half of the miss is the trained residual: the lane's mean of the two edges is
-7.8 ps where the model that trained the codes puts it at −1.4 ps. `skew_lane` stands in `signoff/pending` with
-its best figure (`doc/failures/lane-edge-split.rst`).
+Three recorded attempts brought it from 36.8 ps (ss, balanced line) to 19.1 ps (ff, pre-driver NAND stacks) on
+the schematic, and the third, the mux's local clocks, did not move the toggle. On the schematic of `delay_mux`
+(run of d4fdafb) it was 13.4, 9.1 and 19.0 ps at tt, ss and ff. With the extracted block (run above) it is
+22.4, 15.1 and 17.8 ps: the drawn mux sends the symbols that start on a falling `ckd` (E) up to 5.6 ps early at tt
+and 3.9 ps at ff and up to 7.3 ps late at ss, where the schematic kept them within 1.6 ps at tt, and in the toggle each wire
+rises on one parity and falls on the other, so that parity adds to half the difference of the rising-only and
+falling-only skews (failure note on the drawn latches). `skew_lane` stands in `signoff/pending` with these
+figures and its best figure (`doc/failures/lane-edge-split.rst`).
 
 The crossed corners of every block are in `doc/crossed_corners.rst`.
 
 `delay_mux` is drawn in Magic by `layout/delay_mux.py` and judged in its own configuration,
-`signoff/delay_mux.toml` (`doc/layout.rst`). Its figures below are from the extracted layout (capacitance
-only): that configuration's range run, a 12-code sweep of the extraction outside sign-off, and bench `delay`
-over all 64 codes on the extraction of commit 2990e51, whose held-off switches were 1.26 µm.
+`signoff/delay_mux.toml` (`doc/layout.rst`), and every bench of `signoff/ratetrio.toml` simulates its extraction
+(capacitance only). The figures below are from the clean-clone run of 5126b64: its DRC, LVS, area and range
+run in `signoff/delay_mux.toml`, and bench `delay` on the extraction (the results table above).
 
 | Drawn `delay_mux` | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | DRC errors, Magic full rules and the kit's KLayout deck | 0 | | | 0 | layout |
 | LVS against the xschem netlist (netgen, kit setup) | match | | | match | layout and schematic |
-| Area (µm²), 537 x 22 µm | 11959 | | | | layout |
-| Delay range, code 0 to 63, worse edge (ps) | 296.7 | 463.6 | 179.5 | at least 150 | extracted, bench `line` |
-| Code 0 delay, mean of the edges (ps) | 1302 | 1712 | 989 | | extracted, 12 codes, fifth edges |
-| Largest edge split against code 0 (ps) | −0.77 | +2.48 | −1.60 | at most 1 | extracted, 12 codes, fifth edges |
-| Held-off switches 1.26 µm (2990e51): range / largest step / edge split (ps) | 273.9 / 5.80 / 0.64 | 427.9 / 7.42 / 0.95 | 166.3 / 4.32 / 0.59 | 150 / 12 / 1 | extracted, bench `delay`, 64 codes |
-| Same, symbols lost in the transistor lane on the extraction | 44 | 109 | not run to the end | 0 | extracted, bench `lane` |
+| Area (µm²), 538 x 22 µm | 11980 | | | | layout |
+| Wiring on the extracted nets, in all (fF) | 1851 | | | | extracted |
+| Delay range, code 0 to 63, worse edge (ps) | 274.5 | 427.6 | 166.7 | at least 150 | extracted, bench `line` |
+| Largest step / reversals / edge split against code 0 (ps, -, ps) | 6.0 / 0 / 0.49 | 7.4 / 0 / 1.21 | 4.5 / 0 / 0.58 | 12 / 0 / 1 | extracted, bench `delay`, 64 codes |
+| `ckd` at code 0 after `ckr` (ps) | 265 | 368 | 195 | | extracted line, schematic replica, a deck outside CI on the working tree of 5126b64 |
+| Hand-over onto `ckd`: smallest setup (code 0) / hold (code 63) (ps) | 155 / 336 | 237 / 107 | 107 / 509 | at least 100 (finding DR-1) | extracted, `benches/dr1_chain.sp` outside CI, 60 rail bits, none lost |
 
-The drawn line is about 1.3 times as slow as its schematic, because each node of the line carries 9 to 17 fF
-of wiring where the schematic estimated 1 fF. With held-off switches of 1.26 µm it met every delay row, but the
-lane on it lost symbols, because the replica `ck_rep`, which clocks the first retimes, is a schematic without
-that wiring, so `ckd` came 229 to 440 ps later against `ckr` than the design assumes (finding R7-1). A replica
-with the same wiring would widen the spread of `ckr` over the corners beyond the window of the fixed clock
-relation. So the committed design keeps the switches at 0.42 µm and the lane, model, delay and clock-path
-benches on the schematic of `delay_mux`, whose estimated wire loads had to go for LVS, and `layout` stands in
-`signoff/pending` (`doc/failures/delay_mux-drawn-parasitics.rst`). The eye rows at ss are not yet taken from
-the extracted line.
+The drawn line is about 1.3 times as slow as its schematic, because each node of the line carries 8.5 to 17 fF
+of wiring where the schematic had estimated 1 fF, and the latches' nodes and local clocks carry 18 to 42 fF.
+Three changes, each in the schematic and the layout script alike, let the lane run on the extraction: held-off
+switches of 1.26 µm keep the drawn line's edges together (finding R7-2); larger local clock drivers, latch
+inputs and output buffers close the latches in time and keep the E and O symbols and the two outputs in step
+(finding R7-4, `doc/failures/delay_mux-drawn-latches.rst`); and the replica `ck_rep`, still a schematic, ends
+in two inverting stages so that `ckd` comes 195 to 368 ps after `ckr`, with the clock relation moved to 294 ps
+(finding R7-1, `doc/failures/delay_mux-drawn-parasitics.rst`). A replica drawn with the line's wiring would
+spread `ckr` beyond the window of the clock relation, so when `ck_rep` is drawn its output stages must keep
+these offsets.
 
 ![delay_mux as drawn](doc/plots/layout_delay_mux.png)
 
-![Far-end eye at tt](doc/plots/eye_tt.png)
+![Far-end eye at tt, delay_mux extracted](doc/plots/eye_tt.png)
 
-Every row that `signoff` judges is met on the schematic, except the four that stand in `signoff/pending`
-(`skew_lane` at ff, `delay_edge_split` at ss and the two A-to-C rows), and the drawn block's configuration ends
-in SIGNOFF PASS. The
-specification states the eye rows (`eye_height`, `eye_width`) with the delay line and mux drawn and extracted,
-so those two are met on the schematic only and stay open until the lane runs on the extraction. The parts of
-the specification that are not built yet or not brought up to date (the benches on the extracted delay line,
-the datasheet, and the training trace that goes with the mode table and training sequence of `doc/logic.rst`)
-are listed in `signoff/pending`, which CI prints. The findings of the latest reviews
-that are still open (the lane's skew at ff, the model's placement of the wires, A against C and the second
-training phase) are listed in the design review.
+Every row that `signoff` judges is met, the eye rows at ss on the lane with the extracted delay line and mux
+and trained codes, except the four that stand in `signoff/pending` (`skew_lane` at every corner,
+`delay_edge_split` at ss and the two A-to-C rows), and the drawn block's configuration ends in SIGNOFF PASS.
+The parts of the specification that are not built yet (the datasheet, and the training trace that goes with
+the mode table and training sequence of `doc/logic.rst`) are listed in `signoff/pending`, which CI prints. The
+findings of the latest reviews that are still open (the lane's skew, the model's placement of the wires, A
+against C and the second training phase) are listed in the design review.
 
 ## Building and testing
 
@@ -278,41 +283,42 @@ The block benches in `benches/` (`ser5_order.sp`, `ser5_prbs.sp`, `delay_mux_ord
 project root after `make netlists`, for example `ngspice -b benches/dr1_chain.sp`. Their figures are in
 the design notes and in `doc/design_review.rst`. `doc/crossed_corners.rst` holds the crossed corners.
 
-`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit d4fdafb, with an empty
-HOME and nothing else running on the machine, it exited with 0 after 22.6 minutes of wall time on 8 cores and
-99.2 CPU minutes in all (GNU time, 5840 s user and 114 s system). Its largest process (a transistor lane)
-peaked at 3.2 GB; the memory in use at once was not sampled in this run (15.7 GB at most in the run of b7437a0).
-The sign-off run of `signoff/ratetrio.toml` ended in SIGNOFF OPEN with 29 of 33 rows met and the other four in
-`signoff/pending`. Its three planted faults were caught (`skew_model_b_late` 38.6, 130.7 and 19.7 ps at tt, ss
-and ff with the coarse selects crossed in the schematic and the layout script, `logic_bench` 20 failures with
-training on the first sample, `zout_pullup` 42.7 to 44.0 Ohm with the replica leg drawn long). The run of
-`signoff/delay_mux.toml` ended in SIGNOFF PASS, with the planted layout fault caught by LVS. The clean-clone
-runs of 234bd79 and d3ed0ab took 88.3 and 92.6 CPU minutes with the third edges, that of b7437a0 32.6 minutes
-and 142.8 CPU minutes for nearly the same work, and that of 61c80d6 133.4 CPU minutes, all on a quiet machine,
-so the CPU sum of one run moves from one run to the next by more than the work does.
+`.ci/run` installs the Python packages and runs `make test`. On a clean clone of commit 5126b64, with an empty
+HOME and nothing else running on the machine, it exited with 0 after 41.1 minutes of wall time on 8 cores and
+181.1 CPU minutes in all (GNU time, 10718 s user and 145 s system). Its largest process (a transistor lane)
+peaked at 3.45 GB; the memory in use at once was not sampled in this run (15.7 GB at most in the run of
+b7437a0). The sign-off run of `signoff/ratetrio.toml` ended in SIGNOFF OPEN with 29 of 33 rows met and the other
+four in `signoff/pending`. Its three planted faults were caught (`skew_model_b_late` 38.5, 118.3 and 26.0 ps at
+tt, ss and ff with the coarse selects crossed in the schematic and the layout script, so in the extraction
+that the benches simulate; `logic_bench` 20 failures with training on the first sample; `zout_pullup` 42.7 to
+44.0 Ohm with the replica leg drawn long). The run of `signoff/delay_mux.toml` ended in SIGNOFF PASS, with the
+planted layout fault caught by LVS. Pytest ran 617 tests, all passed.
 
 The specification aims at 30 minutes for CI, and our budget is 180 CPU minutes with the layout and 45 minutes
-of wall time on this machine, both met by that run. It split as follows, from the CPU that each bench prints
-(CPU minutes, the share of the design review's table in brackets):
+of wall time on this machine. The wall time is met; the CPU sum of this run is 1.1 minutes over the budget.
+Against the run of d4fdafb (99.2 CPU minutes, benches on the schematic of `delay_mux`), the benches that hold
+the extracted block took 1.5 to 2.5 times their CPU, where the design review's table gave the drawn block 30 of
+the 180 minutes. It split as follows, from the CPU that each bench prints (CPU minutes, the share of the design
+review's table in the last column):
 
 | Part of the run | CPU (min) | Share |
 |---|---|---|
-| bench `lane`, tt, ss and ff, of which its own block runs 8.9 | 44.8 | 60 |
-| bench `model`, tt, ss and ff | 12.5 | 15 |
-| bench `delay`, tt, ss and ff | 11.2 | 10 |
-| bench `flow` | 7.8 | 15 |
-| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 7.6 | 15 |
-| planted faults 11.6; pytest, netlists, channel, layout, the drawn block's configuration and installs 3.7 | 15.3 | 15 |
-| the drawn block in the benches above, not yet | | 30 |
-| total | 99.2 | 180 |
+| bench `lane`, tt, ss and ff, of which its own block runs 21.4 | 80.6 | 60 |
+| bench `model`, tt, ss and ff | 28.5 | 15 |
+| bench `delay`, tt, ss and ff | 28.1 | 10 |
+| bench `flow` | 10.9 | 15 |
+| benches `driver` (with its 20 samples), `clockpath`, `deemph` and `logic` | 9.6 | 15 |
+| planted faults 18.6; pytest, netlists, channel, layout, the drawn block's configuration and installs 4.8 | 23.4 | 15 |
+| the drawn block in the benches above | included above | 30 |
+| total | 181.1 | 180 |
 
-The benches no longer share block runs (finding R6-1). The lane makes its own delay sweep, pulse runs,
-calibration and training at each corner (534 CPU s over the three in the run of d4fdafb), and the planted fault
-in `delay_mux` makes its own pulse runs. The run of 0121eb7, whose lane read them from bench `model`, took 123 CPU minutes on the same
-kind of quiet machine, as the design review records. Earlier sums of 199 to 217 CPU minutes were measured with
-other work running beside CI, which costs this machine 1.3 to 1.7 times the CPU for the same work (failure note
-on CI's CPU budget): the transistor lane at tt took 1127 CPU s in the run of b7437a0 against 1724 s for the same work in the
-busy run of bfbe914. No run held to two cores was made of this commit or of d4fdafb.
+The benches share no block runs (finding R6-1): the lane makes its own delay sweep, pulse runs, calibration and
+training at each corner (1286 CPU s over the three in this run), and the planted fault in `delay_mux` makes its
+own. Four full 64-code sweeps of the extracted line at each corner (bench `delay`, the lane's, bench `model`'s
+and the fault's) are now about 70 of the 181 minutes. CPU sums also move from run to run by more than the work
+does on this machine: the clean-clone runs of 234bd79 and d3ed0ab took 88.3 and 92.6 CPU minutes, that of
+b7437a0 142.8 and that of 61c80d6 133.4 CPU minutes for much the same work, and work running beside CI costs
+1.3 to 1.7 times the CPU (failure note on CI's CPU budget). No run held to two cores was made of this commit.
 
 ## Repository
 
@@ -334,6 +340,7 @@ The plots in `doc/plots/` are generated and committed: `channel_loss.png` by
 `python3 channel/build.py --plot`, `eye_tt.png` and `pulse_tt.png` by `python3 -m ratetrio.plots`,
 `model_stat_eye_ss.png` by bench `model`, `flow_trio_tx_ctrl.png` by `flow/plot.py` and `layout_delay_mux.png`
 by `layout/plot.py` (`make layout-png`), which writes the SHA-256 of its GDS into the picture. `eye_tt.png`
-and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit 234bd79, `pulse_tt.png`
-from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver codes), and the
+and `model_stat_eye_ss.png` are from the clean-clone sign-off run of commit 5126b64 (`delay_mux` extracted),
+`pulse_tt.png` from `make pulse` on the balanced line at tt (schematics of commit 63c4951, first-cut driver
+codes, before `delay_mux` was drawn), and the
 routed block from the flow run in `doc/flow.rst`.
