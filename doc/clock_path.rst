@@ -190,3 +190,14 @@ about 12 to 15 processes on its 8 cores at the time, so the CPU time is high by 
 iteration count does not depend on the load. In the clean-clone run of commit b7437a0 the 20 samples took
 196 CPU s, 6.1 to 13.7 s a sample, with 3425 to 3498 Newton iterations, a deck of 502 kit device instances and a
 peak of 380 MB a sample.
+
+On the drawn line
+-----------------
+
+Since commit 5126b64 the bench simulates the extraction of ``delay_mux`` (``layout`` key in
+``signoff/ratetrio.toml``), so every transistor finger of the drawn line, latches and muxes is a mismatch draw
+of its own, and the block carries its drawn wiring and the larger local clock drivers and buffers that the
+wiring needs (failure note on the drawn latches). In the clean-clone run of that commit the 20 samples gave a
+sigma of 4.51 ps for the rising and 4.45 ps for the falling output, so A against C at 3 sigma is 19.1 and
+18.9 ps, against 4.90 and 3.69 ps on the schematic (runs of 234bd79 and d4fdafb). The 20 samples took 210 CPU s.
+Both rows stay in ``signoff/pending``.
