@@ -189,6 +189,9 @@ faults 18.6 against 11.6), where the design review's table gave the drawn block 
 about 1500 capacitors to each instance, 1203 of them between two signal nets, and 160 transistor fingers.
 Bench ``driver``, which holds no ``delay_mux``, took the same CPU as before, and bench ``flow`` 1.4 times.
 
+A second quiet clean-clone run, of commit 11bb61f with the same sources, took 175.6 CPU minutes and 41.5
+minutes and gave the same figures, so the sum sits at the edge of the budget.
+
 Cause: four full 64-code sweeps of the extracted line at each corner (bench ``delay``, the lane's, bench
 ``model``'s and the planted fault's), about 70 minutes of the run, and the lanes on the extraction. Not fixed
 yet: the step that would cut most is a sweep that steps the code within one transient instead of starting each
