@@ -105,7 +105,9 @@ as its schematic (failure note on the drawn delay line). A replica that followed
 R7-1), so the replica does not follow it: it ends in two inverting stages (12/4.5 µm, then 30/14 µm for the
 twelve first retimes of the lane and 45 fF of wire), and ``ckd`` at code 0 comes 265, 368 and 195 ps after
 ``ckr`` at tt, ss and ff (a deck outside CI with ``ck_buf``, the extraction on all three branches and the
-replica on ``ck_b``, on the working tree of this change). The retime onto ``ckd`` sees that offset plus the
+replica on ``ck_b``, on the working tree of this change before the last sizes of the ``ckdb`` driver, 6 µm
+then 6.6 µm, and of the output buffers; neither is on the path from ``h2`` to ``ckd``, and the ``ckdb`` pfet
+adds 0.6 µm of gate to the 20 µm on ``h2``). The retime onto ``ckd`` sees that offset plus the
 code's own delay, and section Hand-over gives its margins.
 
 The phases and ``ck_in`` come from outside the IP, and the IP has no ``ckr`` output, so nothing outside can
@@ -465,7 +467,8 @@ deck starts its phases and data 1.6 ns late, so that the replica's clock runs be
 ``ck1g25`` rises ``ck_in_delay`` after every ``ph0`` rise at every corner (the fixed clock relation, 294 ps).
 It drives the code pins at the corner's own supply and times every edge at half of it.
 
-On the drawn line we ran it at tt, ss and ff outside CI, on the working tree of this change: the schematics of
+On the drawn line we ran it at tt, ss and ff outside CI, on the working tree of this change before the last
+sizes of the ``ckdb`` driver and the output buffers (section Line replica): the schematics of
 ``ser5``, ``retime``, ``ck_buf`` and ``ck_rep`` and the extraction of ``delay_mux``, with ``ck1g25`` 290 ps
 after ``ph0`` (the centre of the window was searched from there and came out at 294.5 ps), codes 0 and 63 in
 separate runs. Each copy was made by ``python3 -m ratetrio.corners prepare CORNER FOLDER ser5 retime ck_buf

@@ -104,5 +104,5 @@ inverters 4/1.7 µm, pass gates of ``E_lo`` and ``O_lo`` 1.68/1.2 µm, ``main`` 
 ``post`` buffer 2.5/1.2 and 4.2/1.0 µm. The lanes on the extraction with these sizes are in the README's
 results.
 
-The larger local clock gates load ``h2`` with 19.5 µm of gate instead of 11.8, so the line's code-0 delay grew by about
-20 ps; the replica's output gate, 16.5 µm on its ``h2``, loads it about as much.
+The larger local clock gates load ``h2`` with 20.1 µm of gate instead of 11.8, so the line's code-0 delay grew by
+about 20 ps; the replica's output gate puts 16.5 µm on its own ``h2``.

@@ -250,7 +250,8 @@ extraction on all three branches, ``ck_rep`` on ``ck_b`` with 201 fF on ``ckr`` 
      - 265 / 368 / 195
 
 With the last replica, ``benches/dr1_chain.sp`` on the extraction (codes 0 and 63, ``ck_in`` 290 ps after
-``ph0``) sent all 60 rail bits at tt, ss and ff once the latches were resized, with at least 106.7 ps of setup
+``ph0``, before the last sizes of ``ckdb`` and the output buffers) sent all 60 rail bits at tt, ss and ff once
+the latches were resized, with at least 106.7 ps of setup
 (ff, code 0) and 106.9 ps of hold (ss, code 63) onto ``ckd`` (delay path notes, section Hand-over).
 
 With the benches on the extraction, bench ``delay`` splits the edges by 0.49, 1.21 and 0.58 ps at tt, ss

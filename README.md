@@ -209,8 +209,8 @@ run in `signoff/delay_mux.toml`, and bench `delay` on the extraction (the result
 | Wiring on the extracted nets, in all (fF) | 1851 | | | | extracted |
 | Delay range, code 0 to 63, worse edge (ps) | 274.5 | 427.6 | 166.7 | at least 150 | extracted, bench `line` |
 | Largest step / reversals / edge split against code 0 (ps, -, ps) | 6.0 / 0 / 0.49 | 7.4 / 0 / 1.21 | 4.5 / 0 / 0.58 | 12 / 0 / 1 | extracted, bench `delay`, 64 codes |
-| `ckd` at code 0 after `ckr` (ps) | 265 | 368 | 195 | | extracted line, schematic replica, a deck outside CI on the working tree of 5126b64 |
-| Hand-over onto `ckd`: smallest setup (code 0) / hold (code 63) (ps) | 155 / 336 | 237 / 107 | 107 / 509 | at least 100 (finding DR-1) | extracted, `benches/dr1_chain.sp` outside CI, 60 rail bits, none lost |
+| `ckd` at code 0 after `ckr` (ps) | 265 | 368 | 195 | | extracted line, schematic replica, a deck outside CI on the working tree before the last sizes of `ckdb` (6 µm, now 6.6) and the output buffers |
+| Hand-over onto `ckd`: smallest setup (code 0) / hold (code 63) (ps) | 155 / 336 | 237 / 107 | 107 / 509 | at least 100 (finding DR-1) | extracted, `benches/dr1_chain.sp` outside CI, 60 rail bits, none lost, same working tree as the row above |
 
 The drawn line is about 1.3 times as slow as its schematic, because each node of the line carries 8.5 to 17 fF
 of wiring where the schematic had estimated 1 fF, and the latches' nodes and local clocks carry 18 to 42 fF.
