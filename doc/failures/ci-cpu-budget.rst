@@ -189,8 +189,8 @@ faults 18.6 against 11.6), where the design review's table gave the drawn block 
 about 1500 capacitors to each instance, 1203 of them between two signal nets, and 160 transistor fingers.
 Bench ``driver``, which holds no ``delay_mux``, took the same CPU as before, and bench ``flow`` 1.4 times.
 
-A second quiet clean-clone run, of commit 11bb61f with the same sources, took 175.6 CPU minutes and 41.5
-minutes and gave the same figures, so the sum sits at the edge of the budget.
+Two more quiet clean-clone runs with the same sources, of commits 11bb61f and efae0f2, took 175.6 and 166.4 CPU
+minutes (41.5 and 38.1 minutes) and gave the same figures, so the sum sits near the edge of the budget.
 
 Cause: four full 64-code sweeps of the extracted line at each corner (bench ``delay``, the lane's, bench
 ``model``'s and the planted fault's), about 70 minutes of the run, and the lanes on the extraction. Not fixed

@@ -296,11 +296,13 @@ planted layout fault caught by LVS. Pytest ran 617 tests, all passed.
 
 A second clean-clone run, of commit 11bb61f (this README and notes after 5126b64, no source changed), also
 exited with 0, gave the same figures to the last digit, and took 41.5 minutes and 175.6 CPU minutes (10388 s
-user and 150 s system).
+user and 150 s system); a third, of commit efae0f2 (notes only again), the same figures in 38.1 minutes and
+166.4 CPU minutes (9832 s user and 151 s system).
 
 The specification aims at 30 minutes for CI, and our budget is 180 CPU minutes with the layout and 45 minutes
 of wall time on this machine. The wall time is met in both runs; the CPU sum is 1.1 minutes over the budget in
-the run of 5126b64 and 4.4 minutes under it in the run of 11bb61f, so it sits at the budget's edge.
+the run of 5126b64 and 4.4 and 13.6 minutes under it in the runs of 11bb61f and efae0f2, so it sits near the
+budget's edge.
 Against the run of d4fdafb (99.2 CPU minutes, benches on the schematic of `delay_mux`), the benches that hold
 the extracted block took 1.5 to 2.5 times their CPU, where the design review's table gave the drawn block 30 of
 the 180 minutes. It split as follows, from the CPU that each bench prints (CPU minutes, the share of the design
