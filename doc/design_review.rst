@@ -343,6 +343,11 @@ Found during the design
        clean-clone run of ad88fb6. The cases that failed are in the failure notes on the hand-over spread and
        the replica retime. These runs moved the clock source by the replica's delay at each corner. The
        fixed relation of R5-5 holds at every corner and crossing with a window of 189 ps.
+   * - H-2
+     - A ZCODE taken at one supply and temperature extreme can leave 45 to 55 Ohm at the other.
+     - S
+     - ZCAL must run again after either moves (impedance calibration notes, Sequence).
+     - Nothing. Bench ``driver`` calibrates where it measures.
 
 Findings of the review of the logic, the model and the corners
 --------------------------------------------------------------

@@ -93,15 +93,15 @@ therefore lost and must be written again once the mode is back in OFF, ZCAL or T
 Modes
 -----
 
-========= ====================== ======================== =========================================================
+========= ====================== ======================== ===================================================================================
 Mode      Rails                  Codes that can change    Use
-========= ====================== ======================== =========================================================
+========= ====================== ======================== ===================================================================================
 OFF       all low (mid)          ZCODE, DCODE by override idle, overrides, preset changes
-ZCAL      all low (mid)          ZCODE by the loop        impedance calibration on ``start``
+ZCAL      all low (mid)          ZCODE by the loop        impedance calibration on ``start``, again after the supply or temperature has moved
 TRAIN     toggle pattern         DCODE by training        skew training on ``start``
 HS_PRBS   PRBS symbols           none                     link test
 HS_DATA   ``sym_in`` symbols     none                     data
-========= ====================== ======================== =========================================================
+========= ====================== ======================== ===================================================================================
 
 The driver codes come out of a pipeline of five registers: the selected α, the three de-emphasis stages
 and the code register itself. In OFF, ZCAL and TRAIN the codes follow it every cycle. From the write that

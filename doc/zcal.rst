@@ -73,7 +73,9 @@ each code, and the testbench checks that with a one-code step.
 Sequence
 --------
 
-The logic runs the loop in mode ZCAL on ``CTRL.start``. Every decision is a majority of
+The logic runs the loop in mode ZCAL on ``CTRL.start``. The stored codes hold at the supply and
+temperature of that run. A code held from one end of the supply and temperature range to the other leaves
+45 to 55 Ohm, so ZCAL must run again after either has moved. Every decision is a majority of
 ``TIMING.samples`` synchronised samples, taken ``TIMING.cycles_per_step`` cycles after the code is
 applied. For the pull-up step and then the pull-down step, and in each for ``swap`` = 0 and then 1:
 

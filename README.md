@@ -70,7 +70,7 @@ figures.
 | Worst residual, B 100 to 112 ps late (ps) | 9.4 | 7.3 | 8.1 | | model, extracted, bench `model` |
 | Statistical inner eye at an estimated 1e-12, 8 dB (mV) | 260 | 250 | 273 | | model (RJ 1 ps rms, noise 1 mV rms), extracted, bench `model` |
 | Same on 12 dB flex (mV), stretch | 80 | 87 | 87 | at least 25 | model (RJ 1 ps rms, noise 1 mV rms), extracted, bench `model` |
-| Output impedance, pull-up / pull-down after calibration (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
+| Output impedance, pull-up / pull-down after calibration at that corner (Ohm) | 50.5 / 50.1 | 51.7 / 51.7 | 50.1 / 49.4 | 45 to 55 | transistors, bench `driver` |
 | Mid level error after calibration (% of swing) | 0.13 | 0.13 | 0.31 | at most 6 | transistors, bench `driver` |
 | Delay line range (ps) | 274.5 | 427.6 | 166.7 | at least 150 | transistors, extracted, bench `delay`, fifth edges |
 | Delay line largest step (ps) | 6.0 | 7.4 | 4.5 | at most 12 | transistors, extracted, bench `delay`, fifth edges |
